@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+"""hemclock closed loop at one corner: presets fitted at the loop's own step, then the whole transistor loop."""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import jitter, loop_measure, measure, spice_run  # noqa: E402
+from benches.spice_run import ROOT, SimulationError  # noqa: E402
+
+# Frequency plan
+F_REF = 125e6
+T_REF = 1 / F_REF
+N_FRAC = 25.6
+F_TARGET = N_FRAC * F_REF
+
+# Simulator settings shared by every deck that feeds the loop (design review R9 and R12)
+STEP = 6e-12
+OPTIONS = ".option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6"
+
+# Lock test
+SEED = 20261222
+RESTART_CYCLES = 1
+START_CYCLES = 3
+PILOT_CYCLES = 7
+CLOSED_CYCLES = 40
+HOLD_CYCLES = 16
+PHASE_STEP = 25e-12
+GEAR = 5
+ACQ_STEP = 400
+LOCK_BOUND_STEPS = 4
+
+LOGIC_IMAGE = Path(os.environ.get("HEMCLOCK_LOGIC_IMAGE", ROOT / "build/logic/loop_cosim.vvp"))
+
+FINE_BITS = 11
+DTC_BITS = 11
+BAND_BITS = 5
+PROP_BITS = 5
+PROP_CENTRE = 16
+FINE_MID = 1024
+
+
+def bits(prefix, count):
+    return [f"{prefix}{index}" for index in range(count)]
+
+
+def preamble(c, title, parents=("dco", "mmd"), kit=("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4")):
+    """Title, corner models and cells, the parents from spice/, and the kit drivers a bench uses."""
+    netlist = c["netlist"].read_text()
+    lines = [title, f".include {c['header']}", f".include {c['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / (parent + '.sp')}" for parent in parents]
+    lines.append(spice_run.kit_subcircuits(kit, netlist))
+    lines.append(OPTIONS)
+    lines.append("vdd vdd 0 {vdd}")
+    lines.append("vbench vbench 0 {vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def static_bits(nets, values, vdd):
+    """Control bits held by DC levels, each reaching its pin through a kit inverter."""
+    lines = []
+    for net, value in zip(nets, values):
+        level = 0.0 if value else vdd
+        lines.append(f"v_{net}_src {net}_drive 0 {level}")
+        lines.append(f"x_{net}_inv {net} {net}_drive vdd 0 sg13g2_inv_1")
+    return "\n".join(lines) + "\n"
+
+
+def code_bits(code, count):
+    if not 0 <= code < 2 ** count:
+        raise ValueError(f"code {code} does not fit {count} bits")
+    return [(code >> index) & 1 for index in range(count)]
+
+
+def dco_instance():
+    nets = bits("band", BAND_BITS) + bits("fine", FINE_BITS) + bits("prop", PROP_BITS)
+    return (f"xdco {' '.join(nets)} ckv ckvb outp outn vdd 0 dco\n"
+            "c_phy_p outp 0 250f\nc_phy_n outn 0 250f\n"
+            ".ic v(xdco.p)=0.7 v(xdco.n)=0.5\n")
+
+
+def dco_frequency(c, band, fine, prop=PROP_CENTRE, name="fit_dco"):
+    """CKV frequency at fixed codes, from a short transient at the loop's step."""
+    deck = preamble(c, f"hemclock DCO fit, band {band} fine {fine}", parents=("dco",))
+    deck += static_bits(bits("band", BAND_BITS), code_bits(band, BAND_BITS), c["vdd"])
+    deck += static_bits(bits("fine", FINE_BITS), code_bits(fine, FINE_BITS), c["vdd"])
+    deck += static_bits(bits("prop", PROP_BITS), code_bits(prop, PROP_BITS), c["vdd"])
+    deck += dco_instance()
+    deck += "c_ckv_load ckv 0 15f\n"
+    deck += f"""
+.tran {STEP} 15n 0 {STEP} uic
+.control
+set num_threads=1
+run
+meas tran t_first when v(ckv)={c['vdd'] / 2} rise=14
+meas tran t_last when v(ckv)={c['vdd'] / 2} rise=34
+let f_ckv = 20 / (t_last - t_first)
+echo "f_ckv = $&f_ckv"
+echo hemclock_done
+.endc
+.end
+"""
+    output, cpu = spice_run.run_deck(c["dir"], name, deck)
+    values = spice_run.printed_values(output)
+    if "f_ckv" not in values or not math.isfinite(values["f_ckv"]):
+        raise SimulationError(f"{name}: no CKV frequency")
+    return values["f_ckv"], cpu
+
+
+def fit_dco(c):
+    """Band and fine presets for F_TARGET, and the fine and prop gains, at the loop's step."""
+    cpu = 0.0
+    low, high = 0, 2 ** BAND_BITS - 1
+    tried = {}
+    for _ in range(BAND_BITS):
+        band = (low + high + 1) // 2
+        tried[band], spent = dco_frequency(c, band, FINE_MID, name=f"fit_band{band}")
+        cpu += spent
+        if tried[band] > F_TARGET:
+            high = band - 1
+        else:
+            low = band
+    band = min(tried, key=lambda b: abs(tried[b] - F_TARGET))
+
+    delta = 256
+    f_mid = tried[band]
+    f_up, spent = dco_frequency(c, band, FINE_MID + delta, name="fit_fine_up")
+    cpu += spent
+    fine_gain = (f_up - f_mid) / delta
+    if fine_gain <= 0:
+        raise SimulationError(f"fine bank does not raise the frequency ({fine_gain:.3g} Hz per LSB)")
+    fine = int(round(FINE_MID + (F_TARGET - f_mid) / fine_gain))
+    if not 0 <= fine < 2 ** FINE_BITS:
+        raise SimulationError(f"band {band} can't reach {F_TARGET / 1e9:.4f} GHz within the fine range")
+
+    f_prop, spent = dco_frequency(c, band, FINE_MID, prop=PROP_CENTRE + 15, name="fit_prop")
+    cpu += spent
+    prop_gain = (f_prop - f_mid) / 15
+    return {"band": band, "fine": fine, "fine_hz": fine_gain, "prop_hz": prop_gain, "f_mid": f_mid}, cpu
+
+
+def reference_source(c, count, sigma, seed, start):
+    """Seeded reference edges behind a kit inverter, and their nominal times."""
+    rises = jitter.edge_times(T_REF, count, sigma, 0.0, seed, start)
+    points = jitter.pwl_points(rises, T_REF, 60e-12, c["vdd"], invert=True)
+    text = jitter.source_line("v_ref_src", "ref_drive", "0", points)
+    text += "x_ref_drive ref_in ref_drive vbench 0 sg13g2_inv_4\n"
+    return text, rises
+
+
+def fit_dtc(c):
+    """DTC delay per LSB at this corner, from two codes at the loop's step."""
+    delays, cpu = {}, 0.0
+    for code in (256, 1280):
+        deck = preamble(c, f"hemclock DTC fit, code {code}", parents=())
+        source, rises = reference_source(c, 4, 0.0, 1, 2e-9)
+        deck += source
+        deck += static_bits(bits("dtc", DTC_BITS), code_bits(code, DTC_BITS), c["vdd"])
+        deck += "xrefbuf ref_in ckref vdd 0 refbuf\n"
+        deck += f"xdtc ckref ckd {' '.join(bits('dtc', DTC_BITS))} vdd 0 dtc\n"
+        deck += "xbbpd ckd fb early vdd 0 bbpd\nv_fb fb 0 0\n"
+        deck += f"""
+.tran {STEP} {rises[-1] + 3e-9} 0 {STEP}
+.control
+set num_threads=1
+run
+meas tran delay_third trig v(ref_in) val={c['vdd'] / 2} rise=3 targ v(ckd) val={c['vdd'] / 2} rise=3
+meas tran delay_fourth trig v(ref_in) val={c['vdd'] / 2} rise=4 targ v(ckd) val={c['vdd'] / 2} rise=4
+echo "delay_third = $&delay_third"
+echo "delay_fourth = $&delay_fourth"
+echo hemclock_done
+.endc
+.end
+"""
+        output, spent = spice_run.run_deck(c["dir"], f"fit_dtc{code}", deck)
+        cpu += spent
+        values = spice_run.printed_values(output)
+        third, fourth = values.get("delay_third"), values.get("delay_fourth")
+        if third is None or fourth is None or abs(third - fourth) > 0.5e-12:
+            raise SimulationError(f"DTC fit at code {code}: delays {third} and {fourth} disagree or are missing")
+        delays[code] = fourth
+    lsb = (delays[1280] - delays[256]) / 1024
+    if lsb <= 0:
+        raise SimulationError(f"DTC delay does not rise with the code ({lsb:.3g} s per LSB)")
+    return {"lsb": lsb, "delay_at": delays}, cpu
+
+
+LOGIC_OUTPUTS = (bits("p", 4)[::-1] + bits("g", 2)[::-1] + ["restart"] + bits("dtc", DTC_BITS)[::-1]
+                 + bits("fine", FINE_BITS)[::-1] + bits("prop", PROP_BITS)[::-1] + bits("band", BAND_BITS)[::-1])
+
+
+def logic_block(c, presets):
+    """The loop's logic in d_cosim; each output reaches its pin through a kit inverter."""
+    arguments = " ".join(f'"+{key}={value}"' for key, value in presets.items())
+    digital = " ".join(f"d_{net}" for net in LOGIC_OUTPUTS)
+    inverted = " ".join(f"{net}_n" for net in LOGIC_OUTPUTS)
+    lines = [
+        f".model to_digital adc_bridge in_low={c['vdd'] / 2} in_high={c['vdd'] / 2} rise_delay=1e-12 fall_delay=1e-12",
+        # inverting bridge, so that one kit inverter restores each bit at its pin
+        f".model to_pin dac_bridge out_low={c['vdd']} out_high=0 out_undef={c['vdd'] / 2} t_rise=40p t_fall=40p",
+        f'.model logic d_cosim simulation="ivlng" delay=1e-12 sim_args=["{LOGIC_IMAGE}" {arguments}]',
+        "v_rst rst_a 0 {vdd}",
+        "a_inputs [ckref fb early rst_a] [d_ckref d_fb d_early d_rst] to_digital",
+        f"a_logic [d_ckref d_fb d_early d_rst] [{digital}] logic",
+        f"a_outputs [{digital}] [{inverted}] to_pin",
+    ]
+    for net in LOGIC_OUTPUTS:
+        lines.append(f"x_{net}_inv {net} {net}_n vdd 0 sg13g2_inv_1")
+        lines.append(f"c_{net}_wire {net} 0 4f")
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(c, presets, cycles, sigma, title):
+    """The whole transistor loop: reference, refbuf, DTC, BBPD, DCO, divider and the logic."""
+    deck = preamble(c, title)
+    source, rises = reference_source(c, cycles + 2, sigma, SEED, 2e-9)
+    deck += source
+    deck += "xrefbuf ref_in ckref vdd 0 refbuf\n"
+    deck += f"xdtc ckref ckd {' '.join(bits('dtc', DTC_BITS))} vdd 0 dtc\n"
+    deck += "xbbpd ckd fb early vdd 0 bbpd\n"
+    deck += dco_instance()
+    deck += f"xmmd ckv {' '.join(bits('p', 4))} g0 g1 restart fb vdd 0 mmd\n"
+    # estimated wire loads of the nets between the blocks
+    deck += "c_wire_ckd ckd 0 5f\nc_wire_fb fb 0 8f\nc_wire_early early 0 4f\nc_wire_ckref ckref 0 4f\n"
+    deck += logic_block(c, presets)
+    stop = rises[-1] + 1e-9
+    deck += f"""
+.save v(ref_in) v(ckref) v(ckd) v(fb) v(early) i(vdd)
+.tran {STEP} {stop} 0 {STEP}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+rusage totcputime
+run
+wrdata loop_waves.txt v(ckd) v(fb) v(early) i(vdd)
+rusage totcputime
+echo hemclock_done
+.endc
+.end
+"""
+    return deck, rises
+
+
+def edges(c, path):
+    """CKD and FB rising edges and the BBPD sign of each comparison, from the first FB edge on."""
+    time, (ckd, fb, early, current) = measure.read_table(path, ["v(ckd)", "v(fb)", "v(early)", "i(vdd)"])
+    level = c["vdd"] / 2
+    ckd_rises = measure.crossings(time, ckd, level, "rise")
+    fb_rises = measure.crossings(time, fb, level, "rise")
+    if fb_rises.size < 4:
+        raise SimulationError(f"only {fb_rises.size} FB edges: the divider or the DCO did not run")
+    ckd_rises = ckd_rises[(ckd_rises > fb_rises[0] - T_REF / 2) & (ckd_rises < time[-1] - 2.5e-9)]
+    signs = (measure.sample_at(time, early, ckd_rises + 2e-9) > level).astype(int)
+    return time, current, ckd_rises, fb_rises, signs
+
+
+def open_loop(c, path):
+    """Pilot run with the loop held open: phase and its drift, the BBPD's own zero in the loop,
+    and the simulator's own FB spread."""
+    _, _, ckd_rises, fb_rises, signs = edges(c, path)
+    # the first comparisons still hold the divider's start-up cycles
+    ckd_rises, fb_rises, signs = ckd_rises[START_CYCLES:], fb_rises[START_CYCLES:], signs[START_CYCLES:]
+    _, error, slips = loop_measure.pair_edges(ckd_rises, fb_rises, T_REF)
+    if slips:
+        raise SimulationError(f"{slips} unpaired edges with the loop open")
+    cycle = np.arange(error.size)
+    drift, start = np.polyfit(cycle, error, 1)
+    zero = loop_measure.sign_threshold(error, signs[: error.size])
+    periods = np.diff(fb_rises)
+    counts = np.round(periods * F_TARGET)
+    dco_period = periods.sum() / counts.sum()
+    return {
+        "error": error, "drift": drift, "zero": 0.0 if zero is None else zero, "zero_seen": zero is not None,
+        # the phase that a run at the corrected frequency starts with, back at the first compared edge
+        "start": start - drift * START_CYCLES,
+        "spread": float(np.std(periods - counts * dco_period)),
+    }
+
+
+def closed_loop(c, path, bound):
+    """Lock and power of the closed-loop run."""
+    time, current, ckd_rises, fb_rises, signs = edges(c, path)
+    ckd_rises, signs = ckd_rises[START_CYCLES:], signs[START_CYCLES:]
+    result = loop_measure.lock_figures(ckd_rises, fb_rises, signs, T_REF, bound, HOLD_CYCLES)
+    result["power_w"] = loop_measure.average_power(time, -current, c["vdd"], ckd_rises[-HOLD_CYCLES], ckd_rises[-1])
+    _, result["error"], _ = loop_measure.pair_edges(ckd_rises, fb_rises, T_REF)
+    return result
+
+
+def main():
+    c = spice_run.corner()
+    c["dir"].mkdir(parents=True, exist_ok=True)
+
+    # presets from the blocks at this corner and step
+    dco, fit_cpu = fit_dco(c)
+    dtc, spent = fit_dtc(c)
+    fit_cpu += spent
+    step_s = (ACQ_STEP >> GEAR) * dco["fine_hz"] / F_TARGET * T_REF
+    sigma = step_s
+    presets = {
+        "n_frac": N_FRAC, "dtc_gain": f"{(1 / F_TARGET) / dtc['lsb']:.4f}", "band": dco["band"],
+        "fine": dco["fine"], "kp": 4, "gear": GEAR, "gear_stop": GEAR, "acq_step": ACQ_STEP,
+        "restart_cycles": RESTART_CYCLES, "dtc_offset": 0, "start_trim": 0, "hold": 1,
+    }
+
+    # pilot with the loop open, no noise
+    cycles = RESTART_CYCLES + START_CYCLES + PILOT_CYCLES
+    deck, rises = loop_deck(c, presets, cycles, 0.0, f"hemclock loop held open at {c['name']}")
+    simulated = (rises[-1] + 1e-9) / T_REF
+    _, pilot_cpu = spice_run.run_deck(c["dir"], "pilot", deck, minutes=30)
+    pilot = open_loop(c, c["dir"] / "loop_waves.txt")
+    (c["dir"] / "loop_waves.txt").rename(c["dir"] / "pilot_waves.txt")
+
+    # closed loop from corrected presets with the chosen phase error
+    presets["hold"] = 0
+    presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * F_TARGET / dco["fine_hz"]))
+    # whole DCO periods from the divider's start trim, the rest from the DTC offset
+    late = PHASE_STEP + pilot["zero"] - pilot["start"]
+    presets["start_trim"] = math.ceil(late * F_TARGET)
+    presets["dtc_offset"] = int(round((presets["start_trim"] / F_TARGET - late) / dtc["lsb"]))
+    if (not 0 <= presets["dtc_offset"] < 2 ** DTC_BITS or not 0 <= presets["fine"] < 2 ** FINE_BITS
+            or not -4 <= presets["start_trim"] <= 3):
+        raise SimulationError(f"presets out of range: {presets}")
+    cycles = RESTART_CYCLES + START_CYCLES + CLOSED_CYCLES
+    deck, rises = loop_deck(c, presets, cycles, sigma, f"hemclock closed loop at {c['name']}")
+    simulated += (rises[-1] + 1e-9) / T_REF
+    _, loop_cpu = spice_run.run_deck(c["dir"], "loop", deck, minutes=40)
+    bound = LOCK_BOUND_STEPS * step_s + 3 * sigma
+    result = closed_loop(c, c["dir"] / "loop_waves.txt", bound)
+    np.savetxt(c["dir"] / "loop_errors.txt", result["error"] * 1e12, fmt="%.4f",
+               header=f"FB minus CKD in ps, one a reference cycle, closed loop at {c['name']}")
+
+    ratio = step_s / pilot["spread"] if pilot["spread"] > 0 else math.inf
+    locked = result["locked"] if ratio >= 10 else 0
+    rate = (pilot_cpu + loop_cpu) / 60 / simulated
+    figures = {
+        "band_preset": presets["band"], "fine_preset": presets["fine"], "dtc_offset": presets["dtc_offset"],
+        "start_trim": presets["start_trim"],
+        "fine_lsb_khz": dco["fine_hz"] / 1e3, "prop_unit_khz": dco["prop_hz"] / 1e3, "dtc_lsb_ps": dtc["lsb"] * 1e12,
+        "pilot_drift_ppm": pilot["drift"] / T_REF * 1e6, "bbpd_zero_ps": pilot["zero"] * 1e12,
+        "bbpd_zero_seen": int(pilot["zero_seen"]), "lock_point_ps": result["lock_point_ps"],
+        "tail_drift_ppm": result["tail_drift_ppm"], "fb_spread_ps": pilot["spread"] * 1e12,
+        "gear_step_ps": step_s * 1e12, "step_over_spread": min(ratio, 1e6), "ref_sigma_ps": sigma * 1e12,
+        "initial_error_ps": result["initial_error_ps"], "settle_cycles": result["settle_cycle"],
+        "slips": result["slips"], "tail_peak_ps": result["tail_peak_ps"], "lock_bound_ps": bound * 1e12,
+        "rate_min_per_cycle": rate, "fit_cpu_min": fit_cpu / 60, "pilot_cpu_min": pilot_cpu / 60,
+        "loop_cpu_min": loop_cpu / 60, "power_mw": result["power_w"] * 1e3, "locked": locked,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,114 @@
+"""Lock, settling and power figures of a closed-loop transient."""
+import numpy as np
+
+
+def pair_edges(ckd, fb, period):
+    """Pair every CKD rising edge with the FB rising edge nearest to it.
+
+    Returns the CKD times, the FB-minus-CKD errors, and the count of CKD edges
+    that found no FB edge within half a period or shared one with a neighbour:
+    each such edge is a slipped or missing cycle.
+    """
+    ckd = np.asarray(ckd, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if ckd.size < 2 or fb.size < 2:
+        raise ValueError("need two CKD and two FB edges or more")
+    if period <= 0:
+        raise ValueError("period must be positive")
+    nearest = np.clip(np.searchsorted(fb, ckd), 1, fb.size - 1)
+    before, after = fb[nearest - 1], fb[nearest]
+    choice = np.where(np.abs(before - ckd) <= np.abs(after - ckd), nearest - 1, nearest)
+    error = fb[choice] - ckd
+    good = np.abs(error) < period / 2
+    shared = np.zeros(ckd.size, dtype=bool)
+    shared[1:] = choice[1:] == choice[:-1]
+    slips = int(np.count_nonzero(~good | shared))
+    return ckd, error, slips
+
+
+def settle_cycle(error, bound):
+    """First cycle from which |error| stays within bound to the end; None if never."""
+    error = np.asarray(error, dtype=float)
+    if error.size == 0 or not np.all(np.isfinite(error)):
+        raise ValueError("errors must be a non-empty finite array")
+    outside = np.nonzero(np.abs(error) > bound)[0]
+    if outside.size == 0:
+        return 0
+    first = int(outside[-1]) + 1
+    return first if first < error.size else None
+
+
+def lock_figures(ckd, fb, early_signs, period, bound, hold, max_ppm=50.0):
+    """Judge lock against the loop's own lock point, the mean error over the last `hold` cycles.
+
+    Locked means: no slip; the error stays within bound of the lock point from some cycle
+    on, for at least the last `hold` cycles; both signs occur there; and the phase drifts
+    by less than max_ppm of the reference period a cycle there (frequency locked).
+    early_signs holds the BBPD decision of each paired cycle (1 early, 0 late).
+    """
+    times, error, slips = pair_edges(ckd, fb, period)
+    signs = np.asarray(early_signs, dtype=int)
+    if signs.size != error.size:
+        raise ValueError(f"{signs.size} signs for {error.size} cycles")
+    if not np.all((signs == 0) | (signs == 1)):
+        raise ValueError("signs must be 0 or 1")
+    if error.size < hold or hold < 2:
+        raise ValueError(f"{error.size} cycles is shorter than the hold of {hold}")
+    tail = error[-hold:]
+    centre = float(np.mean(tail))
+    settle = settle_cycle(error - centre, bound)
+    tail_signs = signs[-hold:]
+    toggles = bool(np.any(tail_signs == 1) and np.any(tail_signs == 0))
+    drift_ppm = float(np.polyfit(np.arange(hold), tail, 1)[0] / period * 1e6)
+    locked = (slips == 0 and settle is not None and settle <= error.size - hold and toggles
+              and abs(drift_ppm) <= max_ppm)
+    return {
+        "locked": int(locked),
+        "settle_cycle": -1 if settle is None else settle,
+        "slips": slips,
+        "lock_point_ps": centre * 1e12,
+        "tail_peak_ps": float(np.max(np.abs(tail - centre)) * 1e12),
+        "tail_drift_ppm": drift_ppm,
+        "initial_error_ps": float((error[0] - centre) * 1e12),
+    }
+
+
+def sign_threshold(error, early_signs):
+    """The error at which the BBPD's decision flips, from cycles on both sides of it.
+
+    Early (1) belongs to the more negative errors. Returns the midpoint between the
+    largest early error and the smallest late one, or None if one sign never occurs.
+    """
+    error = np.asarray(error, dtype=float)
+    signs = np.asarray(early_signs, dtype=int)
+    if error.shape != signs.shape or error.size == 0:
+        raise ValueError("errors and signs must be equal non-empty arrays")
+    if not np.all((signs == 0) | (signs == 1)) or not np.all(np.isfinite(error)):
+        raise ValueError("signs must be 0 or 1 and errors finite")
+    if not (np.any(signs == 1) and np.any(signs == 0)):
+        return None
+    return float((error[signs == 1].max() + error[signs == 0].min()) / 2)
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean supply power in watts over [start, stop], current drawn from the supply positive."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current must be equal arrays of two samples or more")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError("window lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two samples in the window")
+    t, i = time[inside], current[inside]
+    return vdd * float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def period_spread(rises):
+    """Cycle-to-cycle spread (rms of first differences of the periods) of a clock."""
+    rises = np.asarray(rises, dtype=float)
+    if rises.size < 4:
+        raise ValueError("need four rising edges or more")
+    periods = np.diff(rises)
+    return float(np.std(np.diff(periods)))

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who saw only the requirements and the plan
+and worked concrete cases through it. A second reading of the plan added R13 to R15. Each finding below keeps its
+failing case, its severity, the fix taken and the run that covers it. "Covered" means that run exists and passes
+at the corners named; "pending" names the part that will cover it, and the item stands in ``signoff/pending``
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - Loop gain is 0.8/sigma times the fine LSB over the frequency times 8 ns. Over the plan's ranges of LSB
+       (45 to 70 kHz) and BBPD jitter (0.5 to 1 ps) it spreads by three, and the bandwidth from 2.6 to 9 MHz,
+       where 2 to 5 MHz with 2 dB of peaking allows only 2.4.
+     - high
+     - A proportional bank of 31 small units (about 12 kHz) with Kp as a 4-bit count, and a background gain
+       control on the lag-one sign autocorrelation, so one register setting serves every corner and band.
+     - Proportional bank in ``dco_fine`` (dco bench prints its unit). Pending: gain control, model rows
+       bw_mhz and peaking_db at five frequencies, logic-bench cases with DCO gain x0.7 and x1.4.
+   * - R2
+     - Inverter delay moves by 2.2 to 2.7 from slow to fast. A 10-bit DTC of 750 ps at fast has an LSB of
+       1.5 ps or more at slow, and 1.2 ps at slow leaves 605 ps at fast, below 641 ps.
+     - high
+     - 11-bit DTC, 750 ps or more at fast, LSB of 1.0 ps or less at slow, INL budgeted in ps per corner.
+     - dtc bench (range_ps, lsb_ps, inl_ps) at tt, slow and fast. Pending: the crossings run.
+   * - R3
+     - An all-MIM tank moves -6 % at slow and +7 % at fast, so bands starting at 2.95 GHz at tt reach only
+       3.13 GHz at fast and tuning_low fails.
+     - high
+     - Bands placed from 2.90 to 3.52 GHz at tt, a band step of margin at each end; divider and logic clock
+       follow the higher top band.
+     - dco bench (cover_lo_ghz, cover_hi_ghz, overlap_min_pct) at tt, slow and fast.
+   * - R4
+     - The paper's re-timer samples the early output half a CKV period after it changes, about 1.5 FO4 at slow,
+       which extraction will eat, so FB jumps a CKV period and lock is lost. A first cell sized for 1.1 times
+       the top band drops pulses once extracted.
+     - high
+     - Sampler given a full CKV period or 40 % slack at slow on the schematic; first cell toggling to 1.25 times
+       the top band with wire loads; 25 % of a CKV period as slack through the re-timer's flip-flops.
+     - mmd_stream bench (sampler slack, highest frequency with the right count, every cycle's count) and mmd
+       bench at every corner, on the schematic. Pending: the same on the extracted cells.
+   * - R5
+     - Writing the frequency word from 25.00 to 25.04 while locked slews the integral path at about 0.5 ppm a
+       cycle and slips 57 cycles.
+     - high
+     - Every write goes through the sequencer, is applied whole, drops the lock flag and re-acquires from gear
+       0, with a band refine when the target leaves the band.
+     - Pending: sequencer and logic-bench write cases (25.04, 25.50, 26.24, and a Ki write).
+   * - R6
+     - The divider free-runs during band search, so the loop closes up to 4 ns off, the gears halve before
+       the phase is pulled in, and about 40 % of random starts never lock.
+     - high
+     - Divider restarted on a CKREF edge when the loop closes; gears step on the sign balance.
+     - Restart input of ``mmd`` released on a CKREF edge, used by the transistor loop. Pending: model cold start
+       swept over phase and frequency error, logic-bench case closing 3.9 ns off.
+   * - R7
+     - A count check of plus or minus one over a window passes a loop that slips once a window.
+     - medium
+     - A never-cleared reference-minus-FB count read on CKL, so one slip drops the flag; a fine code within Kp
+       of either end is flagged.
+     - Pending: lock detector and its logic-bench cases (1/(2W), 1/W, 2/W beyond the fine range; 10^5 clean
+       cycles).
+   * - R8
+     - The divider bench ran modulus changes the MASH never makes and missed 23 to 24, which flips every P bit
+       and both group bits; a transient group can fire the wrong reset and cut FB, the logic clock.
+     - medium
+     - Gray-coded group select registered with P; benches drive the MASH's own streams and every cross-group
+       pair both ways at 3.12 and 3.28 GHz.
+     - mmd bench (8 mismatch samples) and mmd_stream bench at every corner.
+   * - R9
+     - Devices are silent in transient, so a transistor phase-step response can't see the BBPD gain; trap at
+       6 ps also pulls the tank about 1200 ppm low, so presets from another step start tens of LSB off.
+     - medium
+     - bbpd bench measures the gain under seeded PWL jitter; the loop deck carries seeded reference timing noise;
+       every bench that feeds the loop runs at its time step.
+     - bbpd bench at every corner; the loop bench fits its presets at its own step. Pending: step_error_pct
+       from the model.
+   * - R10
+     - A DTC register clocked on the wrong edge changes no static figure, so no row moves and the planted
+       fault can't be caught.
+     - medium
+     - The planted DTC fault is two bits' capacitors swapped, which moves the spur row; the dtc bench launches
+       a code every cycle at the CKL instant at both duty extremes.
+     - dtc bench, launch part, at every corner. Pending: the fault entry with the spur row.
+   * - R11
+     - Benches share no results, so the loop repeats fits and faults rerun rows at every corner; the critical
+       path passes 35 minutes.
+     - medium
+     - A CPU table per bench, the loop bench fitting only DCO gain, DTC gain and BBPD, and the two-run form at
+       any corner over 30 minutes.
+     - CPU time of each bench recorded in the README from a full run.
+   * - R12
+     - Trap at 50 steps a DCO cycle runs the tank about 1300 ppm slow, and a 1 % change of the step pattern
+       from cycle to cycle moves FB by a whole proportional step of the tracking gear.
+     - high
+     - Measure the simulator's open-loop FB spread at fixed codes, run the lock test at a gear whose step is
+       ten times that spread with reference noise near the step, and fall back to the two-run form where no
+       step meets both.
+     - loop bench prints the open-loop spread, the gear's step and its own rate. Pending: the quarter-step
+       comparison run.
+   * - R13
+     - Cold start at slow from one reset DTC gain for all corners, the real DTC 40 % off: the MASH residual
+       reaches the BBPD as about 51 ps rms, the sign autocorrelation goes negative, and the gain control
+       drives Kp to its minimum, so frequency settling stalls until the LMS converges.
+     - high
+     - A fast-step LMS runs first and the gain control is frozen until it converges; every cold-start model run
+       starts from the same reset DTC gain at all corners and counts this time in the 20 us.
+     - Pending: LMS, gain control and the model's cold-start sweep.
+   * - R14
+     - Locked with the flag set, the DCO or the divider stops. FB stops, CKL stops, and the flag and any
+       pending handshake freeze, so the PHY keeps seeing lock with no clock.
+     - high
+     - A watchdog on CKREF clears the lock flag, aborts a pending handshake and restarts the sequencer when
+       FB has not toggled for a few reference cycles.
+     - Pending: lock detector, sequencer, and a stopped-FB case in the logic bench.
+   * - R15
+     - Locked at 3.150 GHz at -40 C at mid fine code, a write to 3.195 GHz (+1.43 %) stays inside the fine
+       range, so no refine runs; the loop locks about 45 codes from the end and warming to 125 C saturates
+       the fine code.
+     - medium
+     - A write runs the band refine unless the target lies within about one coarse step of the band's centre.
+     - Pending: sequencer, and a logic-bench case that drifts the DCO over the full temperature range after a
+       write.

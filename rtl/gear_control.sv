@@ -1,0 +1,49 @@
+`timescale 1ns / 1ps
+
+// Acquisition gear shifting on CKL. The signs are counted over windows of 16 comparisons,
+// and a window whose early and late counts differ by no more than the threshold shows
+// that the phase is held, so the next gear (half the step) is taken, up to gear_stop.
+// A fixed count of cycles would halve the gain before the phase is pulled in.
+module gear_control #(
+    parameter int THRESHOLD = 4
+) (
+    input  logic       ckl,
+    input  logic       rst_n,
+    input  logic       early,
+    input  logic       hold,
+    input  logic [3:0] gear_start,
+    input  logic [3:0] gear_stop,
+    output logic [3:0] gear
+);
+
+    logic [3:0] advance;
+    logic [3:0] count;
+    logic [4:0] early_count;
+    logic [4:0] early_total;
+    logic       balanced;
+
+    assign gear = gear_start + advance;
+
+    assign early_total = early_count + {4'd0, early};
+
+    // |2 * early - 16| <= THRESHOLD
+    assign balanced = (early_total >= 5'(8 - THRESHOLD / 2)) && (early_total <= 5'(8 + THRESHOLD / 2));
+
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            advance     <= '0;
+            count       <= '0;
+            early_count <= '0;
+        end else if (!hold) begin
+            count <= count + 4'd1;
+            if (count == 4'd15) begin
+                early_count <= '0;
+                if (balanced && gear < gear_stop)
+                    advance <= advance + 4'd1;
+            end else begin
+                early_count <= early_total;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,47 @@
+* First DIV2/3 cell, TSPC flip-flops with the gates folded into their first stage
+.subckt div23_tspc clk mi p rst fo fob mo vdd vss
+* modulus flip-flop, t = fo and mi
+xp11 n11 clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ fo and mi settle a period ahead, so small
+xp12 x1 fo n11 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as p11
+xp13 x1 mi n11 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as p11
+xn11 x1 fo n12 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ mi at the bottom keeps the fo edge off the mi net
+xn12 n12 mi vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as n11
+xp14 y1 clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ precharge of one small node
+xn13 y1 x1 n13 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ 1.5 for two in series
+xn14 n13 clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ as n13
+xp15 tb y1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ drives the prescaler and the output inverter
+xn15 tb y1 n15 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ 1.5 for two in series
+xn16 n15 clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ as n15
+xp16 mo tb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ to_rt into the sampler and its wire
+xn17 mo tb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ half the pull-up
+
+* prescaler flip-flop, next fo = not fo and not (p and t)
+xp21 pb p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ static bit, minimum
+xn21 pb p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ static bit, minimum
+xp22 n22 clk vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ toggle loop, sized with y for 4 GHz at slow
+xp23 x fob n22 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ as p22
+xp24 n23 pb n22 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ swallow branch has a full period
+xp25 x tb n23 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as p24
+xn22 x fob n24 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ toggle loop
+xn23 n24 pb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ swallow branch
+xn24 n24 tb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ swallow branch
+xp26 y clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ precharge
+xn25 y x n25 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=8.5e-13 as=8.5e-13 pd=5.68e-06 ps=5.68e-06 $ evaluates y in the first ps of clk high
+xn26 n25 clk vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=8.5e-13 as=8.5e-13 pd=5.68e-06 ps=5.68e-06 $ as n25
+xn27 y rst n25 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=8.5e-13 as=8.5e-13 pd=5.68e-06 ps=5.68e-06 $ restart discharges y on every clk high, so fo parks low
+xp27 fob y vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ drives the output inverter, the re-timer and x
+xn28 fob y n28 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=8.5e-13 as=8.5e-13 pd=5.68e-06 ps=5.68e-06 $ two in series
+xn29 n28 clk vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=8.5e-13 as=8.5e-13 pd=5.68e-06 ps=5.68e-06 $ as n28
+xp28 fo fob vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ drives the second cell's clock
+xn30 fo fob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ half the pull-up
+
+* estimated wire loads
+cx1 x1 vss 0.3f $ estimated wire load
+cy1 y1 vss 0.3f $ estimated wire load
+ctb tb vss 0.5f $ estimated wire load
+cmo mo vss 1.0f $ estimated wire load
+cx x vss 0.5f $ estimated wire load
+cy y vss 0.5f $ estimated wire load
+cfob fob vss 0.8f $ estimated wire load
+cfo fo vss 1.5f $ estimated wire load
+.ends

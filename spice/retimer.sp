@@ -1,0 +1,122 @@
+* Re-timer with the group-selected reset
+.subckt retimer to_rt ckv out1 out1b out2b out3 out4 g0 g1 p1 restart fb vdd vss
+* sampler, a full CKV period after to_rt moves
+xp51 n51 ckv vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06 $ 1.5 times the NMOS for two in series
+xp52 x5 to_rt n51 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06 $ as p51
+xn51 x5 to_rt vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ light load on to_rt
+xp53 y5 ckv vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ precharge
+xn52 y5 x5 n52 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ two in series
+xn53 n52 ckv vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ as n52
+xp54 setb y5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ drives the hold latch and the select latches
+xn54 setb y5 n54 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ two in series
+xn55 n54 ckv vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as n54
+
+* hold latch, set by the sampler and cleared by the group reset
+xp6aa hold setb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ clears within a short clear pulse
+xp6ab hold holdb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ as above
+xn6aa hold setb n6a vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ two in series
+xn6ab n6a holdb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ as above
+xp6ba holdb hold vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ as above
+xp6bb holdb clrb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ as above
+xn6ba holdb hold n6b vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ two in series
+xn6bb n6b clrb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ as above
+
+* output flip-flop, q7 is low while FB is high
+xp71 n71 ckv vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06 $ 1.5 times the NMOS for two in series
+xp72 x7 hold n71 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06 $ as p71
+xn71 x7 hold vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ a full period of slack
+xp73 y7 ckv vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ precharge
+xn72 y7 x7 n72 vss sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=7.65e-13 as=7.65e-13 pd=5.18e-06 ps=5.18e-06 $ two in series, the FB edge follows
+xn73 n72 ckv vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=7.65e-13 as=7.65e-13 pd=5.18e-06 ps=5.18e-06 $ as n72
+xp74 q7 y7 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ drives the FB gate
+xn74 q7 y7 n74 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ three in series, sets the FB rising edge
+xn75 n74 ckv n76 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ as n74
+xn76 n76 hold vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ opens the pull-down once hold is cleared
+xp76 q7 hold vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ keeps FB low after the clear pulse ends
+
+* FB gate, pulled low by the clear at once, and by q7 from the next CKV edge
+xpf1 nf1 clr vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ two in series into the BBPD and logic load
+xpf2 fb q7 nf1 vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ as pf1
+xnf1 fb q7 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ FB falling edge is not timed
+xnf2 fb clr vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ as nf1
+
+* group and p1, taken while to_rt is high and held on the gates
+* The latches close a CKV period before FB rises, so the new word that FB loads never races them.
+xpg to_rtb to_rt vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ three small gate loads
+xng to_rtb to_rt vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ as the pull-up
+xnl0 lg0 to_rt g0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ one gate load, held for one FB period
+xpl0 lg0 to_rtb g0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as the NMOS
+xnl1 lg1 to_rt g1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ one gate load, held for one FB period
+xpl1 lg1 to_rtb g1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as the NMOS
+xnl2 lp1 to_rt p1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ one gate load, held for one FB period
+xpl2 lp1 to_rtb p1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as the NMOS
+
+* early reset for group 11, and for N 26 and 27 in group 01
+xpe1 ne1 lg1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ static select, small
+xpe2 earlyb lg0 ne1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pe1
+xpe3 earlyb lp1 ne1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pe1
+xne1 earlyb lg1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ static select, minimum
+xne2 earlyb lg0 ne2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ two in series
+xne3 ne2 lp1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as ne2
+xpe early earlyb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ static select, small
+xne early earlyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ as the pull-up
+
+* state 110 on out4..out2
+xpa1 match_b out2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ three parallel pull-ups
+xpa2 match_b out3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pa1
+xpa3 match_b out4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pa1
+xna1 match_b out2b na1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ out2b switches last, so it sits on top
+xna2 na1 out3 na2 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ three in series
+xna3 na2 out4 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as na2
+xpa match match_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ drives the select gate
+xna match match_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as the pull-up
+
+* late arm, the match taken on out1 rising, one out1 period after the early reset
+xpm1 nm1 out1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ out1 is half the DCO rate, small
+xpm2 xm match_b nm1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pm1
+xnm1 xm match_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as pm1
+xpm3 ym out1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ precharge
+xnm2 ym xm nm2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series
+xnm3 nm2 out1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as nm2
+xpm4 armed ym vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ drives the select gate
+xnm4 armed ym nm4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series
+xnm5 nm4 out1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as nm4
+
+* early or late select
+xns1 state early match vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ one gate pair load
+xps1 state earlyb match vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as the NMOS
+xns2 state earlyb armed vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ one gate pair load
+xps2 state early armed vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as the NMOS
+
+* clear, out1b rising while the state matches, or restart
+xpd1 nd1 out1b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ out1b is the first cell's own node, so its load is small
+xpd2 nd1 state vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pd1
+xpd3 clrb restart nd1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pd1
+xnd1 clrb out1b nd2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ the state may arrive late in the out1b window
+xnd2 nd2 state vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ as nd1
+xnd3 clrb restart vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ restart is static
+xpclr clr clrb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ drives the FB gate
+xnclr clr clrb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as the pull-up
+
+* estimated wire loads
+cx5 x5 vss 0.3f $ estimated wire load
+cy5 y5 vss 0.3f $ estimated wire load
+csetb setb vss 1.0f $ estimated wire load
+chold hold vss 0.5f $ estimated wire load
+choldb holdb vss 0.5f $ estimated wire load
+cx7 x7 vss 0.3f $ estimated wire load
+cy7 y7 vss 0.3f $ estimated wire load
+cq7 q7 vss 0.8f $ estimated wire load
+clg0 lg0 vss 0.5f $ estimated wire load
+clg1 lg1 vss 0.5f $ estimated wire load
+clp1 lp1 vss 0.5f $ estimated wire load
+cmatch_b match_b vss 0.3f $ estimated wire load
+cmatch match vss 0.3f $ estimated wire load
+cxm xm vss 0.2f $ estimated wire load
+cym ym vss 0.2f $ estimated wire load
+carmed armed vss 0.3f $ estimated wire load
+cstate state vss 0.5f $ estimated wire load
+cclr clr vss 1.0f $ estimated wire load
+cclrb clrb vss 0.5f $ estimated wire load
+cfb fb vss 2.0f $ estimated wire load
+.ends

@@ -1,0 +1,180 @@
+`timescale 1ns / 1ps
+
+// Self-checking loop_logic bench: reset values, restart, filter signs and gears, divider
+// control and DTC code, with FB from an ideal divider
+module loop_logic_tb;
+
+    logic        ckref = 1'b0;
+    logic        fb = 1'b0;
+    logic        early = 1'b0;
+    logic        rst_n;
+    logic        hold = 1'b0;
+    logic [24:0] word = 25'(26843546);        // 25.6
+    logic [4:0]  band_preset = 5'd9;
+    logic [10:0] fine_preset = 11'd1000;
+    logic [19:0] dtc_gain = 20'(100000);       // 390.625 LSB a period
+    logic [10:0] dtc_offset = 11'd100;
+    logic [2:0]  start_trim = 3'd0;
+    logic [3:0]  kp = 4'd5;
+    logic [3:0]  gear_start = 4'd8;
+    logic [3:0]  gear_stop = 4'd8;
+    logic [10:0] acq_step = 11'd400;
+    logic [7:0]  restart_cycles = 8'd3;
+
+    logic [3:0]  p;
+    logic [1:0]  g;
+    logic        restart;
+    logic [10:0] dtc;
+    logic [10:0] fine;
+    logic [4:0]  prop;
+    logic [4:0]  band;
+
+    int failures = 0;
+
+    loop_logic dut (.*);
+
+    always #4 ckref = ~ckref;
+
+    task automatic check(string name, bit condition, string detail);
+        if (!condition) begin
+            failures++;
+            if (failures < 30) $display("FAIL %s at %0t: %s", name, $time, detail);
+        end
+    endtask
+
+    task automatic check_known(string name);
+        check({name, " unknown output"},
+              !$isunknown(p) && !$isunknown(g) && !$isunknown(restart) && !$isunknown(dtc)
+              && !$isunknown(fine) && !$isunknown(prop) && !$isunknown(band), "");
+    endtask
+
+    // One FB cycle: rise, then CKL (the fall) 4 ns later with the sign set before it
+    task automatic fb_cycle(bit sign);
+        fb = 1'b1;
+        #2 early = sign;
+        #2 fb = 1'b0;
+        #4;
+    endtask
+
+    task automatic reset_logic();
+        fb = 1'b0;
+        rst_n = 1'b0;
+        #3;
+        rst_n = 1'b1;
+        #1;
+    endtask
+
+    function automatic logic [1:0] group_of(int modulus);
+        if (modulus <= 23) return 2'b00;
+        if (modulus <= 27) return 2'b01;
+        return 2'b11;
+    endfunction
+
+    initial begin
+        int low, high, edges;
+        logic [3:0] p_before;
+        logic [20:0] residual_before = 21'h10_0000;
+
+        // Reset values before any clock
+        #0.5 rst_n = 1'b0;
+        #0.5;
+        check_known("reset");
+        check("reset restart", restart === 1'b1, "");
+        check("reset fine", fine === fine_preset, $sformatf("%0d", fine));
+        check("reset prop", prop === 5'd16, $sformatf("%0d", prop));
+        check("reset p", p === 4'd9 && g === 2'b01, $sformatf("p %0d g %b", p, g));
+        check("reset dtc", dtc === 11'd491, $sformatf("%0d", dtc));
+        start_trim = 3'b110;
+        #0.1 check("start trim", p === 4'd7 && g === 2'b00, $sformatf("p %0d g %b", p, g));
+        start_trim = 3'd0;
+        rst_n = 1'b1;
+
+        // Restart falls on the falling CKREF edge after restart_cycles rising ones, band loaded meanwhile
+        edges = 0;
+        while (restart) begin
+            @(ckref);
+            #0.1 if (ckref) edges++;
+        end
+        check("restart release", edges == 3 && ckref === 1'b0, $sformatf("after %0d rising edges, ckref %b", edges, ckref));
+        check("band preset", band === band_preset, $sformatf("%0d", band));
+
+        // Tracking gear: the sign goes to the proportional bank, the integral follows slowly
+        reset_logic();
+        fb_cycle(1'b1);
+        check("early prop", prop === 5'd11, $sformatf("%0d", prop));
+        check("early fine", fine <= fine_preset, $sformatf("%0d", fine));
+        repeat (200) fb_cycle(1'b1);
+        // Ki of 5 units is 34/1024 LSB a cycle: 1000.5 - 201 * 34/1024 = 993.8
+        check("early integral", fine === fine_preset - 11'd7, $sformatf("%0d", fine));
+        fb_cycle(1'b0);
+        check("late prop", prop === 5'd21, $sformatf("%0d", prop));
+        reset_logic();
+        repeat (200) fb_cycle(1'b0);
+        check("late integral", fine === fine_preset + 11'd7, $sformatf("%0d", fine));
+        check_known("tracking");
+
+        // Gear 0: the proportional step of 400 LSB goes to the fine code, prop stays centred
+        gear_start = 4'd0;
+        reset_logic();
+        fb_cycle(1'b0);
+        check("gear 0 late", fine >= fine_preset + 11'd400 && fine <= fine_preset + 11'd414, $sformatf("%0d", fine));
+        check("gear 0 prop", prop === 5'd16, $sformatf("%0d", prop));
+        fb_cycle(1'b1);
+        check("gear 0 early", fine >= fine_preset - 11'd400 && fine <= fine_preset - 11'd386, $sformatf("%0d", fine));
+
+        // Balanced signs halve the step every window, up to gear_stop
+        gear_stop = 4'd3;
+        reset_logic();
+        repeat (64) fb_cycle(1'b0 ^ fine[0]);
+        low = 2047;
+        high = 0;
+        repeat (32) begin
+            fb_cycle(fine > fine_preset);
+            if (fine < low) low = fine;
+            if (fine > high) high = fine;
+        end
+        check("gear stop", high - low >= 80 && high - low <= 120, $sformatf("swing %0d", high - low));
+
+        // Held signs keep gear 0: a late sign after 40 early ones still jumps 2 x 400 LSB
+        reset_logic();
+        repeat (40) fb_cycle(1'b1);
+        low = fine;
+        fb_cycle(1'b0);
+        check("held gear", fine - low >= 800 && fine - low <= 830, $sformatf("jump %0d", fine - low));
+
+        // Hold freezes the codes
+        gear_start = 4'd8;
+        gear_stop = 4'd8;
+        reset_logic();
+        hold = 1'b1;
+        repeat (10) fb_cycle(1'b1);
+        check("hold", fine === fine_preset && prop === 5'd16, $sformatf("fine %0d prop %0d", fine, prop));
+        hold = 1'b0;
+
+        // Divider control and DTC code over the MASH stream
+        reset_logic();
+        repeat (2000) begin
+            p_before = p;
+            fb = 1'b1;
+            #0.1;
+            check("group", g === group_of(16 + p), $sformatf("p %0d g %b", p, g));
+            check("range", 16 + p >= 24 && 16 + p <= 27, $sformatf("N %0d", 16 + p));
+            #3.9 fb = 1'b0;
+            #0.1;
+            check("dtc", dtc == ((longint'(dut.residual_delayed) * dtc_gain + 64'h800_0000) >> 28) + dtc_offset,
+                  $sformatf("dtc %0d residual %0d", dtc, dut.residual_delayed));
+            check("dtc one step late", dut.residual_delayed === residual_before,
+                  $sformatf("%0d against %0d", dut.residual_delayed, residual_before));
+            residual_before = dut.residual;
+            p_before = p;
+            #3.9;
+            check("p held between FB edges", p === p_before, "");
+        end
+        check_known("stream");
+
+        if (failures == 0) $display("PASS loop_logic_tb");
+        else $fatal(1, "loop_logic_tb: %0d failures", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,99 @@
+# LC DCO
+
+The DCO is a complementary cross-coupled LC oscillator on the tank nodes p and n. A 1.5 nH coil sets the inductance, and three capacitor banks tune it: a 5-bit MIM coarse bank that picks one of 32 bands, an 11-bit integral bank of NMOS varactors, and a 5-bit proportional bank for the loop's fast path. Every code raises the frequency as it rises. The clock buffer (dco_clkbuf) and the CML buffer (cml_buffer) hang on the same tank nodes and are described in their own note.
+
+| port | direction | function |
+|---|---|---|
+| b0 to b4 | in | coarse band, LSB first |
+| f0 to f10 | in | integral fine code, LSB first |
+| q0 to q4 | in | proportional code, weights 1, 2, 4, 8 and 16 units, 16 is the centre |
+| ckv, ckvb | out | rail-to-rail clocks for the divider and the re-timer |
+| outp, outn | out | CML output to the PHY |
+| vdd, vss | supply | 1.2 V and ground |
+
+The parent cell spice/dco.sp instantiates coil, dco_core, dco_coarse, dco_fine, dco_clkbuf and cml_buffer. All control bits must come from kit cells, as they do in the bench.
+
+## Tank and core
+
+The coil is an ideal pi model, because the kit has no inductor. It has 1.5 nH times coil_scale between p and n, a series resistance for Q = 10 at 3.2 GHz (3.0 ohm at tt), and at each end 60 fF of oxide into 400 ohm and 15 fF of substrate. The coil alone gives a parallel resistance of about 300 ohm at 3.2 GHz.
+
+The core uses 160 um NMOS and 320 um PMOS cross-coupled pairs at minimum length. A 512/0.3 um PMOS tail mirrors a 32/0.3 um diode 16:1, and a 2.1 kohm rppd resistor sets the reference, so the core needs no outside bias. Two 0.6 pF MIM capacitors hold the mirror gate and short the tail at twice the oscillation frequency. Port bias is the mirror gate, for probing.
+
+We sized the pairs for the start-up loop gain at slow. It is taken from an AC run at the operating point as the negative conductance (gm of the NMOS plus gm of the PMOS, over two) divided by the tank loss at the frequency where the tank admittance is real, with every block and load in place.
+
+| corner, band | loop gain |
+|---|---|
+| slow, band 18 (3.19 GHz) | 3.0 |
+| slow, band 0 (2.88 GHz) | 2.6 |
+| tt, band 18 | 4.1 |
+
+The pairs are wide because the headroom is small. At 1.14 V the NMOS gate, the PMOS gate and the tail drop must fit in the supply, so the pairs run at low overdrive and the tail sits near the edge of saturation. The current therefore moves with the corner, from 3.2 mA at slow to about 4.9 mA at fast.
+
+## Coarse bank
+
+Each bit is a pair of MIM capacitors, one from each tank node to a plate node, with an NMOS switch between the two plates. Bit 0 has 42 fF a side and a 14.9 um switch, and every higher bit doubles both. A set bit opens the switch, which leaves the MIM capacitors in series with the small junction capacitance of the switch and raises the frequency. A fixed 0.29 pF MIM capacitor between p and n puts the top band near 3.5 GHz.
+
+The plates need a defined DC level in both states. A closed switch has pull-downs of an eighth of its width on both plates, and an open switch has its plates lifted to vdd through rhigh resistors, which reverse-biases the junctions and keeps the switch off on the negative half of the swing. The pull-up resistors are scaled with the bit (60 kohm at bit 0 down to 3.4 kohm at bit 4), so every open plate settles in a few nanoseconds. Together they load the tank with about 0.15 mS when every bit is open. Note that the largest bits still take several nanoseconds to settle, so a frequency read right after a band change is off by up to 0.5 %.
+
+## Fine bank
+
+Both the integral and the proportional bank use NMOS varactor pairs. The gates sit on p and n, and the sources and drains of both devices are tied to one node that a kit cell drives to vdd or vss. The two gates move in antiphase, so the shared node carries no current at the oscillation frequency and a small cell can drive it. With the node low the channel forms over most of the cycle (high capacitance). With the node high it can't form, and the frequency rises.
+
+The integral bank uses 0.2 um channels. Bits f0 to f8 are binary in width from 0.16 um, each behind its own sg13g2_buf_1. Bits f9 and f10 are decoded into three unary units of 512 LSB (sg13g2_or2_1, sg13g2_buf_1 and sg13g2_and2_1), so the largest step in the code never switches more than one big device.
+
+A proportional unit of about 12 kHz is far smaller than the change of a minimum varactor, about 90 kHz. Each proportional bit therefore switches a pair of width 0.15 um plus its weight in units one way, and a minimum pair the other way, through two kit inverters. The fixed parts of the two pairs cancel, and only the width difference counts. A unit is 0.025 um of width.
+
+## Device count
+
+| cell | transistors | resistors | MIM capacitors |
+|---|---|---|---|
+| dco_core | 6 | 1 | 2 |
+| dco_coarse | 35 (10 in kit cells) | 10 | 11 |
+| dco_fine | 116 (72 in kit cells) | 0 | 0 |
+| total of these cells | 157 | 11 | 13 |
+
+The coil adds eight ideal elements. With the present clock and CML buffers the whole DCO holds about 220 kit devices.
+
+## Testbench
+
+The dco bench (benches/dco.sp, with benches/dco_tuning.py as its post script) instantiates the parent cell with a 250 fF PHY load on each CML output and a sg13g2_inv_4 on each clock. Every control bit is driven by a PWL source behind a kit inverter. The run uses trap with a 6 ps maximum step, the loop's own step, because trap at that step pulls the tank low and the presets must be taken at the same step.
+
+The deck runs two transients, one with the fine code at 0 and one at 2047. Each starts from the DC operating point with the tank pushed off balance by .ic, steps the prop code 0, 31 and 0 at band 18, and then sweeps bands 0 to 31 with the prop code at 16. A band is held long enough to settle from the largest bit that it toggles (1.4 ns for bit 0 up to 6 ns for bit 4), and each code is measured over the end of its interval, 1.6 ns for a band and 3 ns for a prop step. The post script decodes the codes from the bit waveforms, so no timing is shared between the deck and the script. It measures the frequency from the rising zero crossings of v(p) - v(n).
+
+| figure | meaning |
+|---|---|
+| cover_lo_ghz | lowest frequency of the chain of bands that rise with the code and overlap by 1 % or more, the chain that holds 3.2 GHz |
+| cover_hi_ghz | highest frequency of that chain |
+| overlap_min_pct | smallest overlap of two adjacent bands whose overlap, or gap, lies in 3.12 to 3.28 GHz, as a share of the frequency where they meet |
+| fine_range_pct | smallest fine range over all 32 bands, as a share of the band's lowest frequency |
+| fine_lsb_khz | fine range over 2047 at the band whose mid frequency is nearest 3.2 GHz |
+| prop_unit_khz | prop 31 less the mean of the two prop 0 readings, over 31, at band 18, mean of both fine extremes |
+| core_ma | core supply current (tail and reference devices), mean over the sweep |
+| tank_swing_v | differential peak amplitude of v(p) - v(n), mean over the sweep |
+| tank_cm_v | tank common mode, mean over the sweep |
+
+The mean of the two prop 0 readings stands in for prop 0 at the time of the prop 31 reading, which cancels a linear drift. The bench takes about 2.5 minutes of CPU at each corner.
+
+## Results
+
+The dco bench, run on 2026-12-22 with `signoff sim` at each corner, on the schematic.
+
+| figure | tt | slow | fast | required |
+|---|---|---|---|---|
+| cover_lo_ghz | 2.900 | 2.872 | 2.898 | at most 3.12 |
+| cover_hi_ghz | 3.504 | 3.540 | 3.454 | at least 3.28 |
+| overlap_min_pct | 3.13 | 2.80 | 3.68 | at least 1.0 |
+| fine_range_pct | 3.29 | 2.98 | 3.78 | 3 |
+| fine_lsb_khz | 60.7 | 56.3 | 69.8 | 45 to 70 |
+| prop_unit_khz | 13.1 | 14.1 | 13.5 | about 12 |
+| core_ma | 3.99 | 3.24 | 4.97 | 3 to 4 |
+| tank_swing_v | 1.05 | 0.95 | 1.15 | |
+| tank_cm_v | 0.49 | 0.46 | 0.52 | |
+
+The tuning curves at tt are in doc/plots/tuning_tt.png, made by benches/plot_tuning.py from the table that the post script leaves in the run folder (tuning_table.csv).
+
+CROSSINGS
+
+## Presets for the loop
+
+PRESETS

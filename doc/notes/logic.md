@@ -1,0 +1,97 @@
+# Loop logic
+
+The logic that acts inside the loop is the PI filter with its acquisition gears, the MASH 1-1, the DTC path and the divider control, under one top, `loop_logic`. It runs on CKL, the falling edge of FB, which in lock comes about 4 ns after each comparison, so the BBPD sign has settled and the DTC chain is idle whenever the logic moves. The band search, lock detector, sequencer, LMS and register block are not written yet, and their settings come in as presets for now.
+
+Every comparison is handled the same way. At CKL the sign (`early`) is taken straight into the PI filter, the MASH steps once, and the new fine, proportional and DTC codes leave the logic. The DTC captures its code on the next CKD rising and uses it for the reference edge after that. The modulus from the same MASH step is registered on the next FB rising edge as P<3:0> and the group g, and counts the divider period that this edge starts. So the DTC code and the modulus that belong to reference edge k+1 both come from the MASH step at CKL of cycle k-1, and the DTC always cancels the phase that the divider has accumulated.
+
+## Modules
+
+| module | clock | function |
+|---|---|---|
+| mash11 | CKL | MASH 1-1, 20-bit fraction, one-LSB LFSR dither in the first accumulator; gives N (N_int - 1 to N_int + 2) and the residual phase in DCO periods |
+| dtc_path | none | residual times the DTC gain, rounded and held to 0 to 2047 |
+| modulus_reg | FB rising | P = N - 16 and the Gray group (00 for N 16 to 23, 01 for 24 to 27, 11 for 28 to 31) |
+| gear_control | CKL | steps the gear up by one after a 16-sign window whose early and late counts differ by 4 or less |
+| pi_filter | CKL | integral and proportional paths, fine code and proportional code |
+| loop_logic | CKREF for band and restart | the top |
+| loop_cosim | none | simulation shell for d_cosim that reads the settings from plusargs |
+
+The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2, so the DTC code is the gain in LSB per period times that. With a gain of 390.625 (0.8 ps LSB at 3.2 GHz) the code runs from 0 to 781 and sits at 391 after reset.
+
+## Loop filter and gears
+
+In the tracking gear (gear 8) a sign sets the proportional code to 16 - Kp when early and 16 + Kp when late, and the integral moves by Ki = Kp x 223 / 32 in units of 1/1024 fine LSB. The value 223/1024 is the proportional unit over the fine LSB (12 kHz over 55 kHz), so Ki is Kp / 32 in frequency. The integral keeps 10 fraction bits and only its integer part reaches the fine bank.
+
+In gears 0 to 7 the proportional bank stays at 16 and the proportional step is added to the fine code instead. The step is `acq_step >> gear` fine LSBs, so with acq_step = 400 it runs 400, 200, 100, 50, 25, 12, 6 and 3 LSB, and gear 0 is about 0.7 % of 3.2 GHz. Ki is again the step over 32. The gear starts at `gear_start` and climbs by one after every balanced window until it reaches `gear_stop`. A window whose signs all point one way keeps the gear, because the phase is still being pulled in. Setting `gear_start = gear_stop` holds one gear, which is how the lock test below runs.
+
+Every code raises the DCO frequency as it rises, so a late sign (FB after CKD) raises the fine and proportional codes. Both codes saturate at their ends instead of wrapping.
+
+## Settings
+
+The settings are quasi-static inputs of loop_logic. In d_cosim they are plusargs on the model line, read once at start by loop_cosim, so a run changes them without a rebuild.
+
+| plusarg | input | default | meaning |
+|---|---|---|---|
+| n_frac | word[24:0] | 25.6 | N + alpha, rounded to 20 fraction bits |
+| band | band_preset[4:0] | 16 | coarse band, loaded on CKREF while restart is asserted |
+| fine | fine_preset[10:0] | 1024 | fine code until the first CKL, and the integral's start |
+| dtc_gain | dtc_gain[19:0] | 390.625 | DTC LSB per DCO period, 8 fraction bits |
+| kp | kp[3:0] | 4 | proportional units in the tracking gear |
+| gear | gear_start[3:0] | 0 | first gear |
+| gear_stop | gear_stop[3:0] | 8 | last gear (8 and above is tracking) |
+| acq_step | acq_step[10:0] | 400 | gear 0 step in fine LSB |
+| restart_cycles | restart_cycles[7:0] | 4 | restart falls on CKREF rising edge restart_cycles + 1 after reset |
+| hold | hold | 0 | 1 freezes the filter and the gears (open loop) |
+
+## Using the logic in ngspice
+
+`make logic` builds two Icarus images into build/logic: loop_cosim.vvp for the transistor loop, and loop_behavioural.vvp, which adds the behavioural divider for the deck below. d_cosim passes the inputs first and then the outputs, each in the order of the module's ports, and every vector goes most significant bit first. The instance for the transistor loop is
+
+```
+alogic [ckref_d fb_d early_d rst_n] [p3 p2 p1 p0 g1 g0 restart
++ dtc10 dtc9 dtc8 dtc7 dtc6 dtc5 dtc4 dtc3 dtc2 dtc1 dtc0
++ f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 q4 q3 q2 q1 q0 b4 b3 b2 b1 b0] logic
+.model logic d_cosim simulation="ivlng" delay=1e-12
++ sim_args=["build/logic/loop_cosim.vvp" "+n_frac=25.6" "+band=16" "+fine=1024"
++ "+dtc_gain=390.625" "+kp=4" "+gear=6" "+gear_stop=6" "+acq_step=400" "+restart_cycles=4" "+hold=0"]
+```
+
+with ngspice started in the project's root so that the image path resolves. The analog FB, CKREF and BBPD output reach the digital inputs through an adc_bridge at vdd/2. Every output bit goes through a dac_bridge into a kit sg13g2_buf_1 (pins X A VDD VSS, output first), and the buffer output is the control pin. The d_cosim delay must be set, because it defaults to 1 ns. Only one d_cosim instance of Icarus can run in an ngspice process, so any other Verilog of a deck belongs in the same top (as tb/loop_behavioural_top.sv does).
+
+The Verilog has no delays. A code therefore leaves d_cosim 1 ps after the CKL event and reaches the buffer output after the bridge ramp (20 ps) and the buffer. At the fine-code pins with a 5 fF wire load this took 66.6 ps at tt, 90.7 ps at slow and 51.0 ps at fast (median over the lock run below).
+
+## Behavioural loop
+
+benches/loop_behavioural.sp closes the loop on behavioural blocks, and `make loop-behavioural` (benches/logic_loop.py) runs it and prints the figures. The DCO is an XSPICE d_osc whose frequency is 3.2 GHz x (1 + 0.0055 (band - 16)) + 55 kHz (fine - 1024) + 12 kHz (prop - 16), set by a B-source from the kit buffers' outputs. The divider is the Verilog model tb/divider_model.sv, which reads P from the buffered pins on the second CKV edge after FB rises and holds FB high for half the count. The DTC is a chain of eleven binary stages of XSPICE gates (0.8 ps LSB) behind a fixed offset, with its code register on CKD rising, and the BBPD is a d_dff clocked by CKD with FB as data. The reference is an ideal 125 MHz d_osc, because an adc_bridge would add up to a time step of jitter to a real edge. Every edge time in this deck is exact event arithmetic, which is what the lock test needs.
+
+The lock test starts at N + alpha = 25.6, band 16 and fine code 1030, so the DCO starts 330 kHz (103 ppm) fast, and the DTC offset (483 ps) puts the FB edge 20 ps after CKD from the second comparison on. It runs 300 reference cycles in gear 6 held. Per design review R12 the gear is chosen so that one proportional step moves the FB edge by far more than the simulator's own cycle-to-cycle FB spread. The open-loop case (hold = 1, fixed codes) measures that spread as the rms change of the FB period less its count of DCO periods. Here it is below 1e-9 ps, and gear 6 moves FB by 6 x 55 kHz / 3.2 GHz x 8 ns = 0.825 ps a cycle. The transistor loop has to measure its own spread and may need a coarser gear.
+
+The acquisition case starts at fine code 1100 (4.2 MHz, 1300 ppm fast) in gear 0 and lets the gears climb to tracking (Kp = 4, 0.12 ps a cycle). It runs 500 cycles and is judged on the last 150.
+
+A run counts as locked when there is no slip, the FB - CKD error stays within three proportional steps of the last gear plus one DTC LSB (the DTC rounding a noiseless loop can't remove) for the cycles judged, and both signs occur there. The bound is 3.3 ps in the lock test and 1.2 ps in tracking.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock test: start error, FB - CKD (ps) | 19.8 | 22.0 | 19.7 |
+| lock test: settled from cycle | 36 | 41 | 36 |
+| lock test: cycle slips | 0 | 0 | 0 |
+| lock test: mean and peak error, last 200 cycles (ps) | 0.06, 1.73 | 0.12, 1.58 | 0.06, 1.69 |
+| lock test: DCO frequency error, last 200 cycles (ppm) | -0.35 | -0.17 | -0.50 |
+| open loop: FB spread (ps) | 3.9e-10 | 5.8e-10 | 5.7e-10 |
+| acquisition: start error (ps) | -74.2 | -71.8 | -74.4 |
+| acquisition: settled in tracking from cycle | 143 | 173 | 149 |
+| acquisition: cycle slips | 0 | 0 | 0 |
+| acquisition: mean and peak error, last 150 cycles (ps) | -0.05, 0.84 | -0.05, 0.83 | -0.05, 0.83 |
+| acquisition: DCO frequency error, last 150 cycles (ppm) | 0.40 | 0.42 | 0.41 |
+| CPU time per reference cycle, lock test (s) | 0.32 | 0.34 | 0.32 |
+
+These come from `python3 benches/logic_loop.py lock open acquire --corner C`, run on 2026-12-22. The corner changes only the kit buffers (MOS section, supply and temperature), since the behavioural blocks have no corner. Wall-clock time was within 2 % of the CPU time, and the three cases took about 5.5 CPU minutes a corner.
+
+The first comparison after restart sees an extra alpha x T_DCO (187 ps at 25.6). The first divider period counts N_int because no MASH step has run yet, while the reference advances N + alpha. From the second edge on, the divider and the DTC are aligned, which is why the start error is quoted from there.
+
+## Where the timing contract is not followed
+
+- The DTC code is not registered at the output. It is the product of the MASH residual register (clocked by CKL) and the gain, so it settles one multiplier delay after CKL and must be stable at the DTC before the next CKD rising, about 4 ns later. The flow has to constrain this path from CKL to the output.
+- Before the first FB edge after reset, P and g show N_int from the MASH combinationally, so that the first divider period already counts a valid modulus. From the first FB rising edge on they come from the register.
+- The band is loaded on CKREF while restart is asserted, not on CKL, because CKL does not run while the divider is held.
+- The behavioural DTC moves its stage selects 1 ns after CKD falls, when every stage is low, so that a select never cuts an edge in flight. The code is still captured on CKD rising and applies from the following reference edge, as in the DTC.
