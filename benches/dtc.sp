@@ -17,21 +17,22 @@ c_ckd_wire ckd vss 5f
 * Code words, LSB first. Each word appears 3 ns after a reference edge: first a warm-up
 * at full scale, then the sweep with every word held for two cycles, then a new word every
 * cycle (8 cycles with CKL at 60 % of the period, then 8 at 40 %).
-vdata0 data0 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 29n 0 29.05n {vdd} 45n {vdd} 45.05n 0 61n 0 61.05n {vdd} 77n {vdd} 77.05n 0 93n 0 93.05n {vdd} 109n {vdd} 109.05n 0 125n 0 125.05n {vdd} 141n {vdd} 141.05n 0 157n 0 157.05n {vdd} 173n {vdd} 173.05n 0 189n 0 189.05n {vdd} 205n {vdd} 205.05n 0 221n 0 221.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 357n 0 357.05n {vdd} 365n {vdd} 365.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 421n 0 421.05n {vdd} 429n {vdd} 429.05n 0 437n 0 437.05n {vdd} 453n {vdd} 453.05n 0)
-vdata1 data1 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 45n 0 45.05n {vdd} 77n {vdd} 77.05n 0 93n 0 93.05n {vdd} 109n {vdd} 109.05n 0 125n 0 125.05n {vdd} 141n {vdd} 141.05n 0 157n 0 157.05n {vdd} 173n {vdd} 173.05n 0 189n 0 189.05n {vdd} 205n {vdd} 205.05n 0 221n 0 221.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 437n 0 437.05n {vdd} 453n {vdd} 453.05n 0)
-vdata2 data2 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 61n 0 61.05n {vdd} 77n {vdd} 77.05n 0 93n 0 93.05n {vdd} 109n {vdd} 109.05n 0 125n 0 125.05n {vdd} 141n {vdd} 141.05n 0 157n 0 157.05n {vdd} 173n {vdd} 173.05n 0 189n 0 189.05n {vdd} 205n {vdd} 205.05n 0 221n 0 221.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 437n 0 437.05n {vdd} 453n {vdd} 453.05n 0)
-vdata3 data3 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 61n 0 61.05n {vdd} 77n {vdd} 77.05n 0 93n 0 93.05n {vdd} 109n {vdd} 109.05n 0 125n 0 125.05n {vdd} 141n {vdd} 141.05n 0 157n 0 157.05n {vdd} 173n {vdd} 173.05n 0 189n 0 189.05n {vdd} 205n {vdd} 205.05n 0 221n 0 221.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 437n 0 437.05n {vdd} 453n {vdd} 453.05n 0)
-vdata4 data4 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 77n 0 77.05n {vdd} 109n {vdd} 109.05n 0 125n 0 125.05n {vdd} 141n {vdd} 141.05n 0 157n 0 157.05n {vdd} 173n {vdd} 173.05n 0 189n 0 189.05n {vdd} 205n {vdd} 205.05n 0 221n 0 221.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 445n 0 445.05n {vdd} 453n {vdd} 453.05n 0)
-vdata5 data5 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 109n 0 109.05n {vdd} 141n {vdd} 141.05n 0 157n 0 157.05n {vdd} 173n {vdd} 173.05n 0 189n 0 189.05n {vdd} 205n {vdd} 205.05n 0 221n 0 221.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 445n 0 445.05n {vdd} 453n {vdd} 453.05n 0)
-vdata6 data6 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 141n 0 141.05n {vdd} 173n {vdd} 173.05n 0 189n 0 189.05n {vdd} 205n {vdd} 205.05n 0 221n 0 221.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 445n 0 445.05n {vdd} 453n {vdd} 453.05n 0)
-vdata7 data7 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 173n 0 173.05n {vdd} 205n {vdd} 205.05n 0 221n 0 221.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 445n 0 445.05n {vdd} 453n {vdd} 453.05n 0)
-vdata8 data8 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 205n 0 205.05n {vdd} 237n {vdd} 237.05n 0 253n 0 253.05n {vdd} 269n {vdd} 269.05n 0 285n 0 285.05n {vdd} 301n {vdd} 301.05n 0 317n 0 317.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 445n 0 445.05n {vdd} 453n {vdd} 453.05n 0)
-vdata9 data9 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 237n 0 237.05n {vdd} 269n {vdd} 269.05n 0 301n 0 301.05n {vdd} 341n {vdd} 341.05n 0 349n 0 349.05n {vdd} 357n {vdd} 357.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 413n 0 413.05n {vdd} 421n {vdd} 421.05n 0 445n 0 445.05n {vdd} 453n {vdd} 453.05n 0)
-vdata10 data10 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 269n 0 269.05n {vdd} 341n {vdd} 341.05n 0 349n 0 349.05n {vdd} 357n {vdd} 357.05n 0 365n 0 365.05n {vdd} 373n {vdd} 373.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0 397n 0 397.05n {vdd} 405n {vdd} 405.05n 0 413n 0 413.05n {vdd} 421n {vdd} 421.05n 0 429n 0 429.05n {vdd} 437n {vdd} 437.05n 0 445n 0 445.05n {vdd} 453n {vdd} 453.05n 0)
+vdata0 data0 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 29n 0 29.05n {vdd} 61n {vdd} 61.05n 0 77n 0 77.05n {vdd} 93n {vdd} 93.05n 0 109n 0 109.05n {vdd} 125n {vdd} 125.05n 0 141n 0 141.05n {vdd} 157n {vdd} 157.05n 0 173n 0 173.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 293n 0 293.05n {vdd} 301n {vdd} 301.05n 0 309n 0 309.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 357n 0 357.05n {vdd} 365n {vdd} 365.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0)
+vdata1 data1 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 45n 0 45.05n {vdd} 61n {vdd} 61.05n 0 77n 0 77.05n {vdd} 93n {vdd} 93.05n 0 109n 0 109.05n {vdd} 125n {vdd} 125.05n 0 141n 0 141.05n {vdd} 157n {vdd} 157.05n 0 173n 0 173.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 309n 0 309.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0)
+vdata2 data2 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 45n 0 45.05n {vdd} 61n {vdd} 61.05n 0 77n 0 77.05n {vdd} 93n {vdd} 93.05n 0 109n 0 109.05n {vdd} 125n {vdd} 125.05n 0 141n 0 141.05n {vdd} 157n {vdd} 157.05n 0 173n 0 173.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 309n 0 309.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0)
+vdata3 data3 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 45n 0 45.05n {vdd} 61n {vdd} 61.05n 0 77n 0 77.05n {vdd} 93n {vdd} 93.05n 0 109n 0 109.05n {vdd} 125n {vdd} 125.05n 0 141n 0 141.05n {vdd} 157n {vdd} 157.05n 0 173n 0 173.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 309n 0 309.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0)
+vdata4 data4 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 45n 0 45.05n {vdd} 61n {vdd} 61.05n 0 77n 0 77.05n {vdd} 93n {vdd} 93.05n 0 109n 0 109.05n {vdd} 125n {vdd} 125.05n 0 141n 0 141.05n {vdd} 157n {vdd} 157.05n 0 173n 0 173.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 309n 0 309.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 373n 0 373.05n {vdd} 389n {vdd} 389.05n 0)
+vdata5 data5 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 61n 0 61.05n {vdd} 93n {vdd} 93.05n 0 109n 0 109.05n {vdd} 125n {vdd} 125.05n 0 141n 0 141.05n {vdd} 157n {vdd} 157.05n 0 173n 0 173.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 317n 0 317.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0)
+vdata6 data6 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 93n 0 93.05n {vdd} 125n {vdd} 125.05n 0 141n 0 141.05n {vdd} 157n {vdd} 157.05n 0 173n 0 173.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 317n 0 317.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0)
+vdata7 data7 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 125n 0 125.05n {vdd} 157n {vdd} 157.05n 0 173n 0 173.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 317n 0 317.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0)
+vdata8 data8 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 157n 0 157.05n {vdd} 189n {vdd} 189.05n 0 205n 0 205.05n {vdd} 221n {vdd} 221.05n 0 253n 0 253.05n {vdd} 277n {vdd} 277.05n 0 317n 0 317.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0)
+vdata9 data9 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 189n 0 189.05n {vdd} 221n {vdd} 221.05n 0 237n 0 237.05n {vdd} 277n {vdd} 277.05n 0 285n 0 285.05n {vdd} 293n {vdd} 293.05n 0 317n 0 317.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 349n 0 349.05n {vdd} 357n {vdd} 357.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0)
+vdata10 data10 0 pwl(0 {vdd} 13n {vdd} 13.05n 0 221n 0 221.05n {vdd} 277n {vdd} 277.05n 0 285n 0 285.05n {vdd} 293n {vdd} 293.05n 0 301n 0 301.05n {vdd} 309n {vdd} 309.05n 0 317n 0 317.05n {vdd} 325n {vdd} 325.05n 0 333n 0 333.05n {vdd} 341n {vdd} 341.05n 0 349n 0 349.05n {vdd} 357n {vdd} 357.05n 0 365n 0 365.05n {vdd} 373n {vdd} 373.05n 0 381n 0 381.05n {vdd} 389n {vdd} 389.05n 0)
 
-* CKL stands in for the re-timer output: CKD delayed by 4.8 ns, then by 3.2 ns after the select
-* rises. The select moves once, between two launches of the same word.
-vsel sel 0 pwl(0 0 399.5n 0 399.55n {vdd})
+* CKL stands in for the re-timer output: CKD delayed by 4.8 ns, then by 3.2 ns once the select
+* rises. The select rises 2.5 ns after a word change, so a CKL edge that it adds can only launch
+* that word early.
+vsel sel 0 pwl(0 0 335.5n 0 335.55n {vdd})
 .model to_digital adc_bridge(in_low={vdd/2 - 0.05} in_high={vdd/2 + 0.05} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 .model delay_40 d_buffer(rise_delay=3.2n fall_delay=3.2n)
@@ -77,7 +78,7 @@ xcode10 c10 qa10 vdd vss sg13g2_inv_1
 * moved by up to 0.6 ps at slow whenever other nets switched during its flight.
 .option method=trap reltol=1e-4
 .control
-tran 1p 494n 0 6p
+tran 1p 422n 0 6p
 wrdata dtc_edges.txt v(dtc_in) v(ckd)
 wrdata dtc_pins.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
 .endc

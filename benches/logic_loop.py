@@ -116,9 +116,14 @@ def state_at(times, states, instants):
     return np.asarray(states)[index]
 
 
-def moduli_at(times, p_bits, fb_rises, settle=2e-12):
-    """N = 16 + P counted in each FB period, with P<3:0> (columns p3..p0) read just after each FB rise."""
-    bits = state_at(times, p_bits, np.asarray(fb_rises) + settle)
+def moduli_at(times, p_bits, fb_rises, margin=2e-12):
+    """N = 16 + P counted in each FB period, with P<3:0> (columns p3..p0) read just before the FB rise
+    that starts it.
+
+    The divider takes P as FB rises, so the value that the logic registers on that edge counts
+    in the next period.
+    """
+    bits = state_at(times, p_bits, np.asarray(fb_rises) - margin)
     if np.any(bits < 0):
         raise ValueError("unknown P bit at an FB edge")
     return 16 + bits @ np.array([8, 4, 2, 1])

@@ -29,7 +29,7 @@ START_CYCLES = 3
 PILOT_CYCLES = 7
 CLOSED_CYCLES = 40
 HOLD_CYCLES = 16
-PHASE_STEP = 25e-12
+PHASE_STEP = 30e-12
 GEAR = 5
 ACQ_STEP = 400
 LOCK_BOUND_STEPS = 4
@@ -80,7 +80,7 @@ def dco_instance():
     nets = bits("band", BAND_BITS) + bits("fine", FINE_BITS) + bits("prop", PROP_BITS)
     return (f"xdco {' '.join(nets)} ckv ckvb outp outn vdd 0 dco\n"
             "c_phy_p outp 0 250f\nc_phy_n outn 0 250f\n"
-            ".ic v(xdco.p)=0.7 v(xdco.n)=0.5\n")
+            ".ic v(xdco.p)=0.7 v(xdco.n)=0.3\n")
 
 
 def dco_frequency(c, band, fine, prop=PROP_CENTRE, name="fit_dco"):
@@ -264,14 +264,16 @@ def open_loop(c, path):
     """Pilot run with the loop held open: phase and its drift, the BBPD's own zero in the loop,
     and the simulator's own FB spread."""
     _, _, ckd_rises, fb_rises, signs = edges(c, path)
-    # the first comparisons still hold the divider's start-up cycles
-    ckd_rises, fb_rises, signs = ckd_rises[START_CYCLES:], fb_rises[START_CYCLES:], signs[START_CYCLES:]
-    _, error, slips = loop_measure.pair_edges(ckd_rises, fb_rises, T_REF)
+    _, every_error, slips = loop_measure.pair_edges(ckd_rises, fb_rises, T_REF)
     if slips:
         raise SimulationError(f"{slips} unpaired edges with the loop open")
-    cycle = np.arange(error.size)
-    drift, start = np.polyfit(cycle, error, 1)
-    zero = loop_measure.sign_threshold(error, signs[: error.size])
+    # every comparison, start-up ones too, brackets the BBPD's own zero
+    zero = loop_measure.sign_threshold(every_error, signs[: every_error.size])
+
+    # phase and drift from the comparisons after the divider's start-up cycles
+    error = every_error[START_CYCLES:]
+    fb_rises = fb_rises[START_CYCLES:]
+    drift, start = np.polyfit(np.arange(error.size), error, 1)
     periods = np.diff(fb_rises)
     counts = np.round(periods * F_TARGET)
     dco_period = periods.sum() / counts.sum()

@@ -16,7 +16,7 @@ xrs restart rs0 vdd 0 sg13g2_inv_1
 
 * modulus words, loaded by kit latches that open on FB rising
 * The sources switch three quarters into an FB cycle, while FB is low, so a first edge one
-* cycle early or late still loads cleanly. Latches stand in for flip-flops to halve the run time.
+* cycle early or late still loads cleanly. Latches stand in for flip-flops because they run faster.
 vp0 p0s 0 pwl(0 0 {2.0n+(18+18.75)*tck} 0 {2.0n+(18+18.75)*tck+30p} {vdd} {2.0n+(18+42.25)*tck} {vdd} {2.0n+(18+42.25)*tck+30p} 0 {2.0n+(18+66)*tck} 0 {2.0n+(18+66)*tck+30p} {vdd} {2.0n+(18+92.25)*tck} {vdd} {2.0n+(18+92.25)*tck+30p} 0 {2.0n+(18+120)*tck} 0 {2.0n+(18+120)*tck+30p} {vdd} {2.0n+(18+147.25)*tck} {vdd} {2.0n+(18+147.25)*tck+30p} 0 {2.0n+(18+172)*tck} 0 {2.0n+(18+172)*tck+30p} {vdd})
 vp1 p1s 0 pwl(0 {vdd} {2.0n+13*tck} {vdd} {2.0n+13*tck+30p} 0 {2.0n+(18+18.75)*tck} 0 {2.0n+(18+18.75)*tck+30p} {vdd} {2.0n+(18+42.25)*tck} {vdd} {2.0n+(18+42.25)*tck+30p} 0 {2.0n+(18+66)*tck} 0 {2.0n+(18+66)*tck+30p} {vdd} {2.0n+(18+92.25)*tck} {vdd} {2.0n+(18+92.25)*tck+30p} 0 {2.0n+(18+120)*tck} 0 {2.0n+(18+120)*tck+30p} {vdd} {2.0n+(18+147.25)*tck} {vdd} {2.0n+(18+147.25)*tck+30p} 0)
 vp2 p2s 0 pwl(0 {vdd} {2.0n+13*tck} {vdd} {2.0n+13*tck+30p} 0 {2.0n+(18+18.75)*tck} 0 {2.0n+(18+18.75)*tck+30p} {vdd} {2.0n+(18+66)*tck} {vdd} {2.0n+(18+66)*tck+30p} 0 {2.0n+(18+92.25)*tck} 0 {2.0n+(18+92.25)*tck+30p} {vdd} {2.0n+(18+147.25)*tck} {vdd} {2.0n+(18+147.25)*tck+30p} 0 {2.0n+(18+172)*tck} 0 {2.0n+(18+172)*tck+30p} {vdd})

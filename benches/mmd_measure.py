@@ -58,9 +58,12 @@ def analyse(time, signals, expected):
     if loaded[:len(expected)] != expected:
         raise ValueError(f"loaded moduli {loaded} do not follow the deck's order {expected}")
 
-    # Cycle k (FB edge k to k+1) must count the word loaded before edge k
-    counts = np.array([np.count_nonzero((ckv_rises >= start - 0.5 * period) & (ckv_rises < stop - 0.5 * period))
-                       for start, stop in zip(fb_rises[:-1], fb_rises[1:])])
+    # Cycle k (FB edge k to k+1) must count the word loaded before edge k. Each FB edge
+    # follows the last CKV edge before it by less than a period.
+    launch = np.searchsorted(ckv_rises, fb_rises) - 1
+    if launch[0] < 0:
+        raise ValueError("an FB edge comes before any CKV edge")
+    counts = np.diff(launch)
     count_errors = int(np.count_nonzero(counts != np.array(loaded[:counts.size])))
 
     duty = duty_cycles(fb_rises, fb_falls)
@@ -111,11 +114,11 @@ def main():
         time, values = read_wrdata(folder / name, len(COLUMNS))
         results.append(analyse(time, dict(zip(COLUMNS, values)), expected))
     figures = combine(results)
-    print(f"mmd.duty_min_pct = {figures['duty_min_pct']:.2f}")
-    print(f"mmd.duty_max_pct = {figures['duty_max_pct']:.2f}")
-    print(f"mmd.count_errors = {figures['count_errors']}")
-    print(f"mmd.read_clear_ps = {figures['read_clear_ps']:.1f}")
-    print(f"mmd.restart_cycles = {figures['restart_cycles']:.2f}")
+    print(f"duty_min_pct = {figures['duty_min_pct']:.2f}")
+    print(f"duty_max_pct = {figures['duty_max_pct']:.2f}")
+    print(f"count_errors = {figures['count_errors']}")
+    print(f"read_clear_ps = {figures['read_clear_ps']:.1f}")
+    print(f"restart_cycles = {figures['restart_cycles']:.2f}")
 
 
 if __name__ == "__main__":

@@ -59,7 +59,7 @@ module loop_cosim (
 
     // The loop stays open for the first open_cycles comparisons
     always @(negedge fb) begin
-        if (closed_count < open_cycles)
+        if (closed_count + 1 < open_cycles)
             closed_count <= closed_count + 1;
         else
             opening <= 1'b0;

@@ -38,6 +38,7 @@ module loop_logic (
     logic [4:0] modulus;
     logic [20:0] residual;
     logic [7:0] restart_count;
+    logic       band_loaded;
     logic [20:0] residual_delayed;
     logic [10:0] dtc_scaled;
     logic [11:0] dtc_sum;
@@ -49,8 +50,10 @@ module loop_logic (
         if (!rst_n) begin
             restart_count <= '0;
             band          <= 5'd16;
+            band_loaded   <= 1'b0;
         end else if (restart) begin
-            band <= band_preset;
+            band        <= band_preset;
+            band_loaded <= 1'b1;
             if (restart_count < restart_cycles)
                 restart_count <= restart_count + 8'd1;
         end
@@ -61,7 +64,7 @@ module loop_logic (
     always_ff @(negedge ckref or negedge rst_n) begin
         if (!rst_n)
             restart <= 1'b1;
-        else if (restart_count >= restart_cycles)
+        else if (band_loaded && restart_count >= restart_cycles)
             restart <= 1'b0;
     end
 

@@ -5,7 +5,7 @@
 * A set bit drives source and drain high, which keeps the channel from forming, so the
 * varactor drops to its low capacitance and the frequency rises.
 xb0 c0 f0 vdd vss sg13g2_buf_1
-xv0p c0 p c0 vss sg13_lv_nmos w=0.16u l=0.2u ng=1 ad=0.0544p as=0.0544p pd=1u ps=1u  $ 0.16 um width for one LSB (57 kHz), 0.2 um length for a 3.7 % range at 3.2 GHz
+xv0p c0 p c0 vss sg13_lv_nmos w=0.16u l=0.2u ng=1 ad=0.0544p as=0.0544p pd=1u ps=1u  $ 0.16 um width for one LSB (about 60 kHz), 0.2 um length for about 4 % range at 3.2 GHz
 xv0n c0 n c0 vss sg13_lv_nmos w=0.16u l=0.2u ng=1 ad=0.0544p as=0.0544p pd=1u ps=1u
 xb1 c1 f1 vdd vss sg13g2_buf_1
 xv1p c1 p c1 vss sg13_lv_nmos w=0.32u l=0.2u ng=1 ad=0.1088p as=0.1088p pd=1.32u ps=1.32u  $ 2 LSB
@@ -36,12 +36,12 @@ xv8n c8 n c8 vss sg13_lv_nmos w=40.96u l=0.2u ng=17 ad=6.602p as=6.602p pd=48.85
 xt1 t1 f9 f10 vdd vss sg13g2_or2_1
 xt2 t2 f10 vdd vss sg13g2_buf_1
 xt3 t3 f9 f10 vdd vss sg13g2_and2_1
-xu1p t1 p t1 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.68u ps=94.68u  $ 512 LSB each
-xu1n t1 n t1 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.68u ps=94.68u
-xu2p t2 p t2 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.68u ps=94.68u
-xu2n t2 n t2 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.68u ps=94.68u
-xu3p t3 p t3 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.68u ps=94.68u
-xu3n t3 n t3 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.68u ps=94.68u
+xu1p t1 p t1 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u  $ 512 LSB each, 1.3 % under 512 times the LSB width to match the binary bits
+xu1n t1 n t1 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
+xu2p t2 p t2 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
+xu2n t2 n t2 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
+xu3p t3 p t3 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
+xu3n t3 n t3 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
 
 * proportional bank, binary weights 1 to 16 units
 * Each bit moves a wide pair one way and a minimum pair the other, so only the width

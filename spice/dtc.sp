@@ -9,10 +9,10 @@ xm_nu1_p nu1 in vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.
 c_nu1_wire nu1 vss 3f
 * Gate capacitor, 0.5 um long so the channel follows a 100 ps ramp. Its source and drain
 * are driven to vss (on) or vdd (off), so no node floats and nothing is stored between cycles.
-xm_nu1_cap10 nu1_x10 nu1 nu1_x10 vss sg13_lv_nmos w=49.1u l=0.5u ng=17 ad=8.84p as=8.84p pd=58.1u ps=58.1u
+xm_nu1_cap10 nu1_x10 nu1 nu1_x10 vss sg13_lv_nmos w=49.37u l=0.5u ng=17 ad=8.89p as=8.89p pd=58.4u ps=58.4u
 * bit driver, NMOS at 0.3 of the capacitor width keeps its RC far below the ramp
-xm_nu1_drv10n nu1_x10 s10 vss vss sg13_lv_nmos w=14.73u l=0.13u ng=5 ad=3p as=3p pd=19.7u ps=19.7u
-xm_nu1_drv10p nu1_x10 s10 vdd vdd sg13_lv_pmos w=7.37u l=0.13u ng=3 ad=1.67p as=1.67p pd=11.2u ps=11.2u
+xm_nu1_drv10n nu1_x10 s10 vss vss sg13_lv_nmos w=14.81u l=0.13u ng=5 ad=3.02p as=3.02p pd=19.8u ps=19.8u
+xm_nu1_drv10p nu1_x10 s10 vdd vdd sg13_lv_pmos w=7.41u l=0.13u ng=3 ad=1.68p as=1.68p pd=11.2u ps=11.2u
 * follower, fast against the node ramp because its lag is what bends the delay curve
 xm_nu1_fn nu1_f nu1 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xm_nu1_fp nu1_f nu1 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -21,9 +21,9 @@ xm_nu1_fp nu1_f nu1 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=
 xm_nu2_n nu2 nu1_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 xm_nu2_p nu2 nu1_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
 c_nu2_wire nu2 vss 3f
-xm_nu2_cap10 nu2_x10 nu2 nu2_x10 vss sg13_lv_nmos w=49.1u l=0.5u ng=17 ad=8.84p as=8.84p pd=58.1u ps=58.1u
-xm_nu2_drv10n nu2_x10 s10 vss vss sg13_lv_nmos w=14.73u l=0.13u ng=5 ad=3p as=3p pd=19.7u ps=19.7u
-xm_nu2_drv10p nu2_x10 s10 vdd vdd sg13_lv_pmos w=7.37u l=0.13u ng=3 ad=1.67p as=1.67p pd=11.2u ps=11.2u
+xm_nu2_cap10 nu2_x10 nu2 nu2_x10 vss sg13_lv_nmos w=49.37u l=0.5u ng=17 ad=8.89p as=8.89p pd=58.4u ps=58.4u
+xm_nu2_drv10n nu2_x10 s10 vss vss sg13_lv_nmos w=14.81u l=0.13u ng=5 ad=3.02p as=3.02p pd=19.8u ps=19.8u
+xm_nu2_drv10p nu2_x10 s10 vdd vdd sg13_lv_pmos w=7.41u l=0.13u ng=3 ad=1.68p as=1.68p pd=11.2u ps=11.2u
 xm_nu2_fn nu2_f nu2 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xm_nu2_fp nu2_f nu2 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
@@ -31,9 +31,9 @@ xm_nu2_fp nu2_f nu2 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=
 xm_nu3_n nu3 nu2_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 xm_nu3_p nu3 nu2_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
 c_nu3_wire nu3 vss 3f
-xm_nu3_cap9 nu3_x9 nu3 nu3_x9 vss sg13_lv_nmos w=48.95u l=0.5u ng=17 ad=8.81p as=8.81p pd=57.9u ps=57.9u
-xm_nu3_drv9n nu3_x9 s9 vss vss sg13_lv_nmos w=14.69u l=0.13u ng=5 ad=3p as=3p pd=19.7u ps=19.7u
-xm_nu3_drv9p nu3_x9 s9 vdd vdd sg13_lv_pmos w=7.34u l=0.13u ng=3 ad=1.66p as=1.66p pd=11.1u ps=11.1u
+xm_nu3_cap9 nu3_x9 nu3 nu3_x9 vss sg13_lv_nmos w=49.17u l=0.5u ng=17 ad=8.85p as=8.85p pd=58.2u ps=58.2u
+xm_nu3_drv9n nu3_x9 s9 vss vss sg13_lv_nmos w=14.75u l=0.13u ng=5 ad=3.01p as=3.01p pd=19.7u ps=19.7u
+xm_nu3_drv9p nu3_x9 s9 vdd vdd sg13_lv_pmos w=7.38u l=0.13u ng=3 ad=1.67p as=1.67p pd=11.2u ps=11.2u
 xm_nu3_fn nu3_f nu3 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xm_nu3_fp nu3_f nu3 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 

@@ -51,12 +51,12 @@ def test_edges_and_state_at():
         ll.state_at(times, states, [-1.0])
 
 
-def test_moduli_read_after_each_fb_rise():
-    # P = 9 until 10 ns, then 10 (N 25 then 26), P bits listed p3..p0
+def test_moduli_read_before_each_fb_rise():
+    # P = 9 until just after the FB edge at 10 ns, then 10 (N 25 then 26), P bits listed p3..p0
     times = np.array([0.0, 10e-9 + 1e-12])
     bits = np.array([[1, 0, 0, 1], [1, 0, 1, 0]])
     moduli = ll.moduli_at(times, bits, [2e-9, 10e-9, 18e-9])
-    assert moduli.tolist() == [25, 26, 26]
+    assert moduli.tolist() == [25, 25, 26]
     with pytest.raises(ValueError):
         ll.moduli_at(times, np.array([[1, 0, -1, 1], [1, 0, 1, 0]]), [2e-9])
 

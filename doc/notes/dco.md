@@ -23,25 +23,26 @@ We sized the pairs for the start-up loop gain at slow. It is taken from an AC ru
 
 | corner, band | loop gain |
 |---|---|
-| slow, band 18 (3.19 GHz) | 3.0 |
-| slow, band 0 (2.88 GHz) | 2.6 |
+| slow, band 18 | 3.1 |
+| slow, band 0 | 2.7 |
 | tt, band 18 | 4.1 |
+| fast, band 18 | 5.3 |
 
-The pairs are wide because the headroom is small. At 1.14 V the NMOS gate, the PMOS gate and the tail drop must fit in the supply, so the pairs run at low overdrive and the tail sits near the edge of saturation. The current therefore moves with the corner, from 3.2 mA at slow to about 4.9 mA at fast.
+The pairs are wide because the headroom is small. At 1.14 V the NMOS gate, the PMOS gate and the tail drop must fit in the supply, so the pairs run at low overdrive and the tail sits near the edge of saturation. The current therefore moves with the corner, from 3.2 mA at slow to 5.0 mA at fast.
 
 ## Coarse bank
 
-Each bit is a pair of MIM capacitors, one from each tank node to a plate node, with an NMOS switch between the two plates. Bit 0 has 42 fF a side and a 14.9 um switch, and every higher bit doubles both. A set bit opens the switch, which leaves the MIM capacitors in series with the small junction capacitance of the switch and raises the frequency. A fixed 0.29 pF MIM capacitor between p and n puts the top band near 3.5 GHz.
+Each bit is a pair of MIM capacitors, one from each tank node to a plate node, with an NMOS switch between the two plates. Bit 0 has 42 fF a side and a 14.9 um switch, and every higher bit doubles both. A set bit opens the switch, which leaves the MIM capacitors in series with the small junction capacitance of the switch and raises the frequency. A fixed 0.28 pF MIM capacitor between p and n puts the top band near 3.5 GHz.
 
-The plates need a defined DC level in both states. A closed switch has pull-downs of an eighth of its width on both plates, and an open switch has its plates lifted to vdd through rhigh resistors, which reverse-biases the junctions and keeps the switch off on the negative half of the swing. The pull-up resistors are scaled with the bit (60 kohm at bit 0 down to 3.4 kohm at bit 4), so every open plate settles in a few nanoseconds. Together they load the tank with about 0.15 mS when every bit is open. Note that the largest bits still take several nanoseconds to settle, so a frequency read right after a band change is off by up to 0.5 %.
+The plates need a defined DC level in both states. A closed switch has pull-downs of an eighth of its width on both plates, and an open switch has its plates lifted to vdd through rhigh resistors, which reverse-biases the junctions and keeps the switch off on the negative half of the swing. The pull-up resistors are scaled with the bit (60 kohm at bit 0 down to 3.4 kohm at bit 4), so every open plate settles in a few nanoseconds. Together they load the tank with about 0.15 mS when every bit is open. Note that the largest bits still take several nanoseconds to settle, and for the first 2 ns after a change of bit 4 the frequency can be off by nearly 1 %.
 
 ## Fine bank
 
 Both the integral and the proportional bank use NMOS varactor pairs. The gates sit on p and n, and the sources and drains of both devices are tied to one node that a kit cell drives to vdd or vss. The two gates move in antiphase, so the shared node carries no current at the oscillation frequency and a small cell can drive it. With the node low the channel forms over most of the cycle (high capacitance). With the node high it can't form, and the frequency rises.
 
-The integral bank uses 0.2 um channels. Bits f0 to f8 are binary in width from 0.16 um, each behind its own sg13g2_buf_1. Bits f9 and f10 are decoded into three unary units of 512 LSB (sg13g2_or2_1, sg13g2_buf_1 and sg13g2_and2_1), so the largest step in the code never switches more than one big device.
+The integral bank uses 0.2 um channels. Bits f0 to f8 are binary in width from 0.16 um, each behind its own sg13g2_buf_1. Bits f9 and f10 are decoded into three unary units of 512 LSB (sg13g2_or2_1, sg13g2_buf_1 and sg13g2_and2_1), so the largest step in the code never switches more than one big device. A unit is 80.85 um wide, 1.3 % under 512 LSB widths, because the varactor capacitance does not scale exactly with width when the finger count changes, and at the full 512 widths the carries stepped by 6.5 LSB.
 
-A proportional unit of about 12 kHz is far smaller than the change of a minimum varactor, about 90 kHz. Each proportional bit therefore switches a pair of width 0.15 um plus its weight in units one way, and a minimum pair the other way, through two kit inverters. The fixed parts of the two pairs cancel, and only the width difference counts. A unit is 0.025 um of width.
+A proportional unit of about 12 kHz is far smaller than the change of a minimum varactor pair, about 60 kHz. Each proportional bit therefore switches a pair of width 0.15 um plus its weight in units one way, and a minimum pair the other way, through two kit inverters. The fixed parts of the two pairs cancel, and only the width difference counts. A unit is 0.025 um of width.
 
 ## Device count
 
@@ -76,24 +77,51 @@ The mean of the two prop 0 readings stands in for prop 0 at the time of the prop
 
 ## Results
 
-The dco bench, run on 2026-12-22 with `signoff sim` at each corner, on the schematic.
+The dco bench, run with `signoff sim` on 2026-12-22 at each corner, on the schematic. The first three rows are the specification's.
 
-| figure | tt | slow | fast | required |
+| figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| cover_lo_ghz | 2.900 | 2.872 | 2.898 | at most 3.12 |
-| cover_hi_ghz | 3.504 | 3.540 | 3.454 | at least 3.28 |
-| overlap_min_pct | 3.13 | 2.80 | 3.68 | at least 1.0 |
-| fine_range_pct | 3.29 | 2.98 | 3.78 | 3 |
-| fine_lsb_khz | 60.7 | 56.3 | 69.8 | 45 to 70 |
-| prop_unit_khz | 13.1 | 14.1 | 13.5 | about 12 |
-| core_ma | 3.99 | 3.24 | 4.97 | 3 to 4 |
-| tank_swing_v | 1.05 | 0.95 | 1.15 | |
+| cover_lo_ghz | 2.909 | 2.881 | 2.906 | at most 3.12 |
+| cover_hi_ghz | 3.519 | 3.557 | 3.466 | at least 3.28 |
+| overlap_min_pct | 3.05 | 2.76 | 3.60 | at least 1.0 |
+| fine_range_pct | 3.28 | 2.97 | 3.76 | 3 |
+| fine_lsb_khz | 60.8 | 56.5 | 68.9 | 45 to 70 |
+| prop_unit_khz | 13.1 | 14.3 | 13.6 | about 12 |
+| core_ma | 3.98 | 3.24 | 4.97 | 3 to 4 |
+| tank_swing_v | 1.05 | 0.95 | 1.16 | |
 | tank_cm_v | 0.49 | 0.46 | 0.52 | |
+| CPU time (s) | 161 | 154 | 184 | about 180 |
 
-The tuning curves at tt are in doc/plots/tuning_tt.png, made by benches/plot_tuning.py from the table that the post script leaves in the run folder (tuning_table.csv).
+The fine range at slow falls just under 3 % only at band 0 (2.88 GHz), which is never used at that corner. Every band that reaches into 3.12 to 3.28 GHz has 3.3 % or more. The range and the LSB pull against each other across the corners, because a larger bank that gave 3 % at band 0 at slow would push the LSB at fast over 70 kHz.
 
-CROSSINGS
+The tuning curves at tt are in doc/plots/tuning_tt.png, made by benches/plot_tuning.py from the table that the post script leaves in the run folder (tuning_table.csv). The step into band 16, where bit 4 opens and bits 0 to 3 close, reads 0.3 % against about 0.5 % for its neighbours, because the big plates are still settling when it is measured.
+
+## Crossings
+
+The same deck was run once outside CI at the crossings that the specification's ranges allow, with the header written by hand (kit corner libraries, temperature, supply and coil_scale as listed), on 2026-12-22. The coarse bands are placed for the crossing with slow devices and fast passives at 125 C at the bottom, and with fast devices and slow passives at -40 C at the top.
+
+| crossing | devices | passives | vdd (V) | temp (C) | coil_scale | cover_lo_ghz | cover_hi_ghz | overlap_min_pct | fine_range_pct | fine_lsb_khz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | ss | wcs | 1.14 | -40 | 1.03 | 2.903 | 3.570 | 2.47 | 2.69 | 51.0 |
+| fast and hot at low supply | ff | bcs | 1.14 | 125 | 0.97 | 2.941 | 3.523 | 3.69 | 3.94 | 69.5 |
+| slow devices, fast passives | ss | bcs | 1.14 | 125 | 0.97 | 3.091 | 3.741 | 2.97 | 3.40 | 54.2 |
+| fast devices, slow passives | ff | wcs | 1.26 | -40 | 1.03 | 2.738 | 3.308 | 3.50 | 3.29 | 69.3 |
+
+Every crossing holds the three rows. The margins are smallest where the devices and passives disagree. Slow devices with fast passives leave 0.9 % below 3.12 GHz, and fast devices with slow passives leave 0.9 % above 3.28 GHz, in both cases more than one band step.
 
 ## Presets for the loop
 
-PRESETS
+The loop takes its starting codes from runs at its own 6 ps step. These readings are from a scratch deck with the same cells, loads and drivers as the bench, at tt, holding each fine code for 5 ns and measuring the last 3 ns, on 2026-12-22. The prop code is 16.
+
+| target | band | fine code | frequency (GHz) |
+|---|---|---|---|
+| 3.12 GHz | 13 | 782 | 3.1181 |
+| 3.2 GHz | 18 | 864 | 3.1997 |
+| 3.2 GHz | 18 | 868 | 3.2000 |
+| 3.2 GHz | 18 | 872 | 3.2003 |
+| 3.2 GHz | 18 | 1008 | 3.2083 |
+| 3.28 GHz | 23 | 820 | 3.2787 |
+
+Near fine code 868 at band 18 the step is 56 to 72 kHz a code, about 60 kHz on average, and one prop unit is 13.1 kHz. For exactly 3.12 and 3.28 GHz the fine code goes about 30 and 20 codes higher than the rows above (813 at band 13, 841 at band 23). At the unary carries (511 to 512 and 1023 to 1024) the step is 27 to 38 kHz, measured with 8 ns per code.
+
+Start the loop deck from the DC operating point with the tank pushed off balance (.ic v(xdco.p)=0.7 v(xdco.n)=0.3), not from a supply ramp. With a ramp every open coarse plate has to charge through its pull-up at the same time, and the frequency keeps creeping for tens of nanoseconds. From the operating point the tank is within 15 ppm of its final frequency after 13 ns. A band change needs 1.5 ns (bit 0) to 6 ns (bit 4) before the frequency is good to about 0.05 %.

@@ -6,7 +6,7 @@ The first core (40 um NMOS and 80 um PMOS pairs, 240 um tail) drew 2.3 mA at slo
 
 ## Loop gain at slow short of 3 with the banks in place
 
-An AC run of the whole DCO at slow, with the switch, pull-up and varactor losses and both buffers, gave 2.6 at band 18. The pairs went to 160 um and 320 um, which gives 3.0. Their extra capacitance pulled the top band from 3.51 to 3.46 GHz at tt and further at fast, so the fixed MIM capacitor went from 0.49 pF to 0.28 pF and the LSB varactor from 0.15 um to 0.16 um to keep the fine range.
+An AC run of the whole DCO at slow, with the switch, pull-up and varactor losses and both buffers, gave 2.6 at band 18. The pairs went to 160 um and 320 um, which gives 3.1. Their extra capacitance pulled the top band from 3.51 to 3.46 GHz at tt and further at fast, so the fixed MIM capacitor went from 0.49 pF to 0.28 pF and the LSB varactor from 0.15 um to 0.16 um to keep the fine range.
 
 ## Fine range off by a factor of two
 
@@ -22,4 +22,8 @@ The open plates were lifted to vdd through 27 kohm, which took about 20 ns for t
 
 ## Prop unit 25 % high
 
-A prop unit of 0.03 um over the minimum pair gave 15 kHz at tt. It is now 0.025 um, which gives 12.7 kHz at tt, 12.3 kHz at slow and 13.0 kHz at fast.
+A prop unit of 0.03 um over the minimum pair gave 15 kHz at tt. It is now 0.025 um, which gives 13 to 14 kHz at the three corners.
+
+## Step at the unary carries
+
+With the unary units at exactly 512 times the LSB width, the step from fine code 1023 to 1024 (and from 511 to 512) at band 18 and tt was 460 kHz against about 65 kHz for an LSB nearby, a DNL of about +6.5 LSB. The varactor capacitance does not scale exactly with width when the finger count changes. The units were trimmed by 1.3 % to 80.85 um, which leaves a step of 27 to 38 kHz at those carries (about -0.5 LSB).

@@ -9,3 +9,7 @@
 **One Icarus a process.** A second d_cosim instance with simulation="ivlng" fails with "This VVP simulation has already run and can not be reused", because libvvp is loaded once. Every Verilog part of a deck (logic and behavioural divider here) sits in one top module.
 
 **`$isunknown` on a concatenation.** Icarus 13 returned 1 for `$isunknown({modulus, residual})` with both vectors known. The benches test each vector on its own.
+
+**Divider pipeline one cycle off.** In the transistor loop the DTC and the divider were out of step. The transistor divider's cells read P before TO_RT, so a P registered on an FB rising edge is counted from the next FB rising edge, one FB cycle later than the behavioural divider assumed (it took P on the second CKV edge after FB rose). The DTC then cancelled each MASH step one reference edge before the divider moved FB, which leaves the MASH phase (up to about one DCO period) at the BBPD. The residual now waits one more CKL (residual_delayed) before the DTC path, and the behavioural divider takes P as FB rises, like the transistor one.
+
+**Moduli read after the FB edge.** After that change the behavioural bench still read P just after each FB rise to find the count of each period, which is now the next period's value. The open-loop FB spread came out as 279 ps instead of below 1e-9 ps. benches/logic_loop.py now reads P just before each FB rise.

@@ -1,0 +1,66 @@
+# Reference buffer and DTC
+
+The reference buffer squares the 125 MHz reference with two kit inverters (sg13g2_inv_2, then sg13g2_inv_8) and drives the DTC. The DTC delays each rising edge by its 11-bit code and hands it to the BBPD as CKD. A higher code gives a longer delay. The DTC keeps its own code register, which captures c0 to c10 on the rising edge of its own output.
+
+| cell | port | function |
+|---|---|---|
+| refbuf | in | 125 MHz reference, one sg13g2_inv_2 input |
+| refbuf | out | squared reference into the DTC |
+| dtc | in | from refbuf out |
+| dtc | out | CKD, to the BBPD clock input |
+| dtc | c0 to c10 | code, LSB first, captured on the rising edge of out; drive each from a kit cell |
+| both | vdd, vss | 1.2 V and ground |
+
+## How the delay is made
+
+The chain has seven loaded stages. In each, a weak inverter (2.2/4.4 um at 0.26 um) discharges its node, and a follower inverter passes the edge on. The loads are NMOS gate capacitors, 0.5 um long. A small inverter for each bit drives the capacitor's source and drain to vss to switch it on, or to vdd to switch it off, so no node floats and the chain remembers nothing from one cycle to the next. Every loaded node falls when the reference rises, so it is low when CKD rises and the register switches the capacitors.
+
+Each stage carries one bit, so the bits add. This matters because the follower lags a slow ramp by roughly the square root of the ramp time, which bends the delay of a stage against its load. With one bit on a stage, that bend only sets the size of that bit's step, and the capacitor width trims it. The last stage is an exact double of a weak stage (driver, follower, wire and the follower's load), so a capacitor there counts half and the 1 LSB capacitor stays above minimum width.
+
+| stage | bits | capacitor W (um) | weight (LSB) |
+|---|---|---|---|
+| U1, U2 | c10 | 49.37 each | 512 each |
+| U3 | c9 | 49.17 | 512 |
+| V | c8 | 23.91 | 256 |
+| D1 | c7 | 11.64 | 128 |
+| D2 | c5, c6 | 2.90, 5.82 | 32, 64 |
+| L (doubled) | c0 to c4 | 0.15, 0.308, 0.6615, 1.3605, 2.704 | 1 to 16 |
+
+The widths were trimmed so that each bit's step is binary at tt, and the three U stages were then made 0.5 % wider to split the remaining drift between slow and fast. NMOS gate capacitors were chosen over MIM because the MIM's spread of 10 % either way made the range 2.66 times longer at slow than at fast, against 1.9 now. For example, code 1024 switches on U1 and U2 only, and adds about 1.5 times the LSB times 1024... that is, half the range.
+
+## Code register and timing
+
+The register is a master-slave transmission-gate flip-flop for each bit, clocked from out through two inverters. The master is open while CKD is low. Its stages are all minimum size, because a code can arrive while an edge is in flight (at slow, with CKL at 60 % of the period, the new code reaches the pins about 0.3 ns after the next reference edge has entered). After the slave, a static buffer drives the bit drivers, 2, 4 and 8 times wider for c8, c9 and c10.
+
+The code must be stable on the pins from its launch at CKL until the next rising edge of CKD. The register then switches the capacitors shortly after CKD rises, while every loaded node is low. The falling reference edge may pass through the chain during that switching. This does no harm, because the capacitors hold no charge from one cycle to the next, and the next rising edge enters 4.6 ns or more after CKD at every corner. The slave node is dynamic while CKD is low, about 4 ns.
+
+## Bench
+
+The dtc bench (benches/dtc.sp) feeds a 125 MHz sine through sg13g2_inv_1 and sg13g2_inv_2 into refbuf and the DTC, and loads CKD with an sg13g2_inv_1 (the BBPD's clock input, about 5 fF) and 5 fF of wire. Code words come from PWL sources into an XSPICE launch register, clocked by CKL, and reach each pin through an sg13g2_inv_1. CKL is CKD delayed by 4.8 ns, and by 3.2 ns in the last part of the run.
+
+The run has three parts. A warm-up at full scale is followed by a sweep of 16 codes, each held for two cycles: 0, 1, 31, 32, 63, 64, 127, 128, 255, 256, 511, 512, 1023, 1024, 1536 and 2047. Then eight codes are launched one per cycle with CKL at 60 %, and the same eight at 40 % (2047, 0, 1536, 1, 1024, 31, 2047, 0). The post script benches/dtc_figures.py reads the code of each edge from the pins at the CKD edge before it. An edge whose code matches the edge before gives the static delay of that code, and every edge that follows a code change is compared with it.
+
+| figure | meaning |
+|---|---|
+| range_ps | delay at code 2047 less delay at code 0 |
+| lsb_ps | range over 2047 |
+| inl_ps | worst distance of a swept code from the line through codes 0 and 2047 |
+| dnl_ps | worst error of a step between two adjacent swept codes |
+| launch_errors | edges after a code change that are more than half an LSB off their code's static delay |
+| launch_margin_ns | least time from the last pin crossing to the CKD edge that captures the new code |
+
+The bench uses reltol 1e-4. At the default of 1e-3 about 1 mV of Newton error stays on the slow stage nodes, and the edge moved by up to 0.6 ps at slow whenever other nets switched during its flight. The closed-loop deck will see the same error if it keeps the default.
+
+## Results
+
+Schematic with estimated wire loads, signoff sim of the dtc bench, 2026-12-22.
+
+| corner | range (ps) | LSB (ps) | INL (ps) | DNL (ps) | launch errors | launch margin (ns) | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1045.4 | 0.511 | 0.77 | 0.95 | 0 | 2.09 | 3 min 46 s |
+| slow | 1503.9 | 0.735 | 0.53 | 0.53 | 0 | 1.62 | 2 min 57 s |
+| fast | FAST_RANGE | FAST_LSB | FAST_INL | FAST_DNL | 0 | FAST_MARGIN | FAST_CPU |
+
+The delay from the DTC input is 1.33 ns at code 0 and 2.37 ns at code 2047 at tt, 1.91 to 3.41 ns at slow and 0.97 to 1.77 ns at fast. The DTC draws 0.14 mW at code 0 and 0.27 mW at code 2047 at tt, and refbuf 0.012 mW (scratch run with separate supplies). It holds 158 transistors and 7 wire capacitors, and refbuf holds two kit cells and 2 wire capacitors.
+
+Random jitter has not been estimated yet. The followers see slow ramps, so their flicker and thermal noise dominate, which is why every chain device is 0.26 um long.

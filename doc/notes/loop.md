@@ -1,0 +1,55 @@
+# Closed loop on transistors
+
+The loop bench (`benches/loop.py`, bench `loop` of `signoff/hemclock.toml`) runs the whole loop in one ngspice
+deck: a 125 MHz reference with seeded timing noise behind a kit inverter, refbuf, the DTC, the BBPD, the DCO with
+its coil, banks and both buffers (PHY load of 250 fF a side), the divider with the re-timer, and the logic of
+`rtl/` in d_cosim. Every logic output reaches its pin through an inverting dac_bridge and a kit sg13g2_inv_1, so
+each control net has a real driver. The deck holds about 670 transistors and runs at the plan's 6 ps step with
+trap.
+
+## How a run goes
+
+1. Fit at the corner and at the loop's step. Five short DCO transients find the band nearest 3.2 GHz at mid fine
+   code, and two more give the fine LSB and the proportional unit. Two refbuf and DTC transients give the DTC LSB,
+   from which the DTC gain register is set (DTC LSB per DCO period).
+2. Pilot. The whole deck runs with the loop held open (`+hold=1`), no reference noise, for the restart, three
+   start-up cycles and seven more. It gives the simulator's own cycle-to-cycle FB period spread at fixed codes,
+   the phase drift of the preset (the DCO runs about 900 ppm faster in the whole deck than in the DCO-only fit),
+   the phase at the first compared edge, and the error at which the BBPD's decision flips.
+3. Closed loop. The fine preset is corrected by the pilot's drift. The divider's start trim (whole DCO periods)
+   and the DTC offset place the first compared edge 30 ps late of the BBPD's flip point. The loop then runs 40
+   cycles at gear 5 (12 fine LSB, about 1.8 ps of FB movement a cycle) with seeded Gaussian timing noise of the same
+   size on the reference.
+4. Judgement. The lock point is the mean error over the last 16 cycles. The run is locked when no cycle slips,
+   the error stays within four gear steps plus three noise sigmas of the lock point from some cycle on, both signs
+   occur over the last 16 cycles, and the phase drifts by less than 50 ppm of the reference period a cycle there.
+   The gear step must also be ten times the pilot's FB spread (design review R12), or the run does not count.
+
+The reference noise is sized near the gear step, as design review R12 asks. It is not yet sized from the corner's
+`.noise`, which comes with the model.
+
+## Steps on the way
+
+The loop was first closed on behavioural blocks (`benches/loop_behavioural.sp`, see the logic notes). The blocks
+were then not swapped in one at a time: once each block's bench ran at tt, the whole transistor deck was assembled
+and opened (the pilot) to find what had to change. These were the failures met, each with its fix.
+
+- The first whole-deck run was stopped after 15 CPU minutes for eight cycles, far slower than its device count
+  predicts. It was not examined further, because block files had changed under its netlist in the meantime. The
+  deck rebuilt from the current files ran at about 22 CPU seconds a reference cycle, which is the cost of about
+  670 PSP devices at 3.8 Newton iterations a 6 ps step. A device that does not switch costs as much as one that
+  does, because ngspice does not bypass OSDI devices, so the device count sets the rate.
+- The divider counts a P value one FB cycle after the FB edge that registers it, because its cells read P before
+  TO_RT. The behavioural divider had counted it in the same cycle, so the DTC correction was one cycle off. The
+  residual now waits one more CKL in the logic (see the logic notes).
+- With the divider released on a rising CKREF edge, its first FB edge came about 5.5 ns later, half a reference
+  period from every CKD. The restart is now released on the falling edge.
+- The DTC's fixed delay rose by 0.6 ns when its load devices were redesigned, which moved FB 270 ps early, out of
+  the DTC offset's reach. The logic now takes a signed start trim that lengthens or shortens the divider's first
+  counted period by whole DCO periods, and the DTC offset does the rest.
+- The loop settled 25 ps away from where the 50 % crossings of CKD and FB coincide. That is the BBPD's own zero in
+  the loop: CKD from the DTC and FB from the re-timer have different edge rates, and the sense amplifier fires
+  well below mid-rail. The bench therefore judges lock against the loop's own lock point and places the phase
+  step from the flip point seen in the pilot.
+- The DCO ran about 900 ppm faster in the whole deck than in its own fit deck at the same step. The pilot's drift
+  corrects the fine preset, so the closed loop starts within a few ppm.
