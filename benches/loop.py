@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """hemclock closed loop at one corner: presets fitted at the loop's own step, then the whole transistor loop."""
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -27,14 +26,14 @@ SEED = 20261222
 RESTART_CYCLES = 1
 START_CYCLES = 3
 PILOT_CYCLES = 7
-CLOSED_CYCLES = 40
+CLOSED_CYCLES = 36
 HOLD_CYCLES = 16
 PHASE_STEP = 30e-12
 GEAR = 5
 ACQ_STEP = 400
 LOCK_BOUND_STEPS = 4
 
-LOGIC_IMAGE = Path(os.environ.get("HEMCLOCK_LOGIC_IMAGE", ROOT / "build/logic/loop_cosim.vvp"))
+LOGIC_IMAGE = ROOT / "build/logic/loop_cosim.vvp"
 
 FINE_BITS = 11
 DTC_BITS = 11
@@ -92,7 +91,7 @@ def dco_frequency(c, band, fine, prop=PROP_CENTRE, name="fit_dco"):
     deck += dco_instance()
     deck += "c_ckv_load ckv 0 15f\n"
     deck += f"""
-.tran {STEP} 15n 0 {STEP} uic
+.tran {STEP} 15n 0 {STEP}
 .control
 set num_threads=1
 run
@@ -236,10 +235,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-rusage totcputime
 run
 wrdata loop_waves.txt v(ckd) v(fb) v(early) i(vdd)
-rusage totcputime
 echo hemclock_done
 .endc
 .end

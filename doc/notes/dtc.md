@@ -15,7 +15,7 @@ The reference buffer squares the 125 MHz reference with two kit inverters (sg13g
 
 The chain has seven loaded stages. In each, a weak inverter (2.2/4.4 um at 0.26 um) discharges its node, and a follower inverter passes the edge on. The loads are NMOS gate capacitors, 0.5 um long. A small inverter for each bit drives the capacitor's source and drain to vss to switch it on, or to vdd to switch it off, so no node floats and the chain remembers nothing from one cycle to the next. Every loaded node falls when the reference rises, so it is low when CKD rises and the register switches the capacitors.
 
-Each stage carries one bit, so the bits add. This matters because the follower lags a slow ramp by roughly the square root of the ramp time, which bends the delay of a stage against its load. With one bit on a stage, that bend only sets the size of that bit's step, and the capacitor width trims it. The last stage is an exact double of a weak stage (driver, follower, wire and the follower's load), so a capacitor there counts half and the 1 LSB capacitor stays above minimum width.
+Each stage carries one bit, so the bits add. For example, code 1024 switches on U1 and U2 only and adds 523 ps at tt, half of the range. This matters because the follower lags a slow ramp by roughly the square root of the ramp time, which bends the delay of a stage against its load. With one bit on a stage, that bend only sets the size of that bit's step, and the capacitor width trims it. Only c5 and c6 share a stage, where the bend is small. The last stage is an exact double of a weak stage (driver, follower, wire and the follower's load), so a capacitor there counts half and the 1 LSB capacitor stays above minimum width.
 
 | stage | bits | capacitor W (um) | weight (LSB) |
 |---|---|---|---|
@@ -24,21 +24,21 @@ Each stage carries one bit, so the bits add. This matters because the follower l
 | V | c8 | 23.91 | 256 |
 | D1 | c7 | 11.64 | 128 |
 | D2 | c5, c6 | 2.90, 5.82 | 32, 64 |
-| L (doubled) | c0 to c4 | 0.15, 0.308, 0.6615, 1.3605, 2.704 | 1 to 16 |
+| L (doubled) | c0 to c4 | 0.15, 0.308, 0.6615, 1.361, 2.704 | 1 to 16 |
 
-The widths were trimmed so that each bit's step is binary at tt, and the three U stages were then made 0.5 % wider to split the remaining drift between slow and fast. NMOS gate capacitors were chosen over MIM because the MIM's spread of 10 % either way made the range 2.66 times longer at slow than at fast, against 1.9 now. For example, code 1024 switches on U1 and U2 only, and adds about 1.5 times the LSB times 1024... that is, half the range.
+The widths were trimmed so that each bit's step is binary at tt. The smaller stages still gain about 0.4 % on the U stages at slow and at fast, so the U stages were then made 0.5 % wider, which gives up a little at tt for less error at the extremes. NMOS gate capacitors were chosen over MIM because the MIM's spread of 10 % either way made the range 2.66 times longer at slow than at fast, against 1.9 now.
 
 ## Code register and timing
 
-The register is a master-slave transmission-gate flip-flop for each bit, clocked from out through two inverters. The master is open while CKD is low. Its stages are all minimum size, because a code can arrive while an edge is in flight (at slow, with CKL at 60 % of the period, the new code reaches the pins about 0.3 ns after the next reference edge has entered). After the slave, a static buffer drives the bit drivers, 2, 4 and 8 times wider for c8, c9 and c10.
+The register is a master-slave transmission-gate flip-flop for each bit, clocked from out through two inverters. The master is open while CKD is low. Its stages are all minimum size, because a code can arrive while an edge is in flight (at slow, with CKL at 60 % of the period, the new code reaches the pins about 0.3 ns after the next reference edge has entered). After the slave, a static buffer drives the bit drivers, 2, 4 and 8 times wider for c8, c9 and c10. Weak keepers hold the master and slave nodes, so the register is static.
 
-The code must be stable on the pins from its launch at CKL until the next rising edge of CKD. The register then switches the capacitors shortly after CKD rises, while every loaded node is low. The falling reference edge may pass through the chain during that switching. This does no harm, because the capacitors hold no charge from one cycle to the next, and the next rising edge enters 4.6 ns or more after CKD at every corner. The slave node is dynamic while CKD is low, about 4 ns.
+The code must be stable on the pins from its launch at CKL until the next rising edge of CKD. The register then switches the capacitors while every loaded node is low, and the bit drivers settle within 0.8 ns of CKD rising at slow (scratch run, 10 to 90 %). At slow and full scale that is 0.35 ns before the falling reference edge reaches the first stage. Should the falling edge overlap the switching, no harm is done, because the capacitors hold no charge from one cycle to the next. The next rising edge enters 4.5 ns or more after CKD at every corner.
 
 ## Bench
 
 The dtc bench (benches/dtc.sp) feeds a 125 MHz sine through sg13g2_inv_1 and sg13g2_inv_2 into refbuf and the DTC, and loads CKD with an sg13g2_inv_1 (the BBPD's clock input, about 5 fF) and 5 fF of wire. Code words come from PWL sources into an XSPICE launch register, clocked by CKL, and reach each pin through an sg13g2_inv_1. CKL is CKD delayed by 4.8 ns, and by 3.2 ns in the last part of the run.
 
-The run has three parts. A warm-up at full scale is followed by a sweep of 16 codes, each held for two cycles: 0, 1, 31, 32, 63, 64, 127, 128, 255, 256, 511, 512, 1023, 1024, 1536 and 2047. Then eight codes are launched one per cycle with CKL at 60 %, and the same eight at 40 % (2047, 0, 1536, 1, 1024, 31, 2047, 0). The post script benches/dtc_figures.py reads the code of each edge from the pins at the CKD edge before it. An edge whose code matches the edge before gives the static delay of that code, and every edge that follows a code change is compared with it.
+The run has three parts. A warm-up at full scale is followed by a sweep of 16 codes, each held for two cycles: 0, 1, 31, 32, 63, 64, 127, 128, 255, 256, 511, 512, 1023, 1024, 1536 and 2047. Then eight codes are launched one per cycle with CKL at 60 %, and the same eight at 40 % (2047, 0, 1536, 1, 1024, 31, 2047, 0). The post script benches/dtc_figures.py reads the code of each edge from the pins at the CKD edge before it. An edge whose code matches the edge before gives the static delay of that code, and every edge that follows a code change is compared with it. In the runs below those edges came within 0.065 ps of their static delays.
 
 | figure | meaning |
 |---|---|
@@ -59,8 +59,8 @@ Schematic with estimated wire loads, signoff sim of the dtc bench, 2026-12-22.
 |---|---|---|---|---|---|---|---|
 | tt | 1045.4 | 0.511 | 0.77 | 0.95 | 0 | 2.09 | 3 min 46 s |
 | slow | 1503.9 | 0.735 | 0.53 | 0.53 | 0 | 1.62 | 2 min 57 s |
-| fast | FAST_RANGE | FAST_LSB | FAST_INL | FAST_DNL | 0 | FAST_MARGIN | FAST_CPU |
+| fast | 797.2 | 0.389 | 0.43 | 0.46 | 0 | 2.34 | 3 min 33 s |
 
-The delay from the DTC input is 1.33 ns at code 0 and 2.37 ns at code 2047 at tt, 1.91 to 3.41 ns at slow and 0.97 to 1.77 ns at fast. The DTC draws 0.14 mW at code 0 and 0.27 mW at code 2047 at tt, and refbuf 0.012 mW (scratch run with separate supplies). It holds 158 transistors and 7 wire capacitors, and refbuf holds two kit cells and 2 wire capacitors.
+The delay from the DTC input is 1.33 ns at code 0 and 2.37 ns at code 2047 at tt, 1.91 to 3.41 ns at slow and 0.97 to 1.77 ns at fast. The DTC draws 0.14 mW at code 0 and 0.27 mW at code 2047 at tt, and refbuf 0.012 mW (scratch run at tt with separate supplies, 2026-12-22). It holds 202 transistors and 7 wire capacitors, and refbuf holds two kit cells and 2 wire capacitors.
 
 Random jitter has not been estimated yet. The followers see slow ramps, so their flicker and thermal noise dominate, which is why every chain device is 0.26 um long.

@@ -14,4 +14,6 @@
 
 **Launch delay of the bench flip-flops.** The XSPICE d_dff adds its own output delay (1 ns by default) on top of clk_delay, so the first bench launched codes 5.9 ns after CKD instead of 4.8 ns. Its rise_delay and fall_delay are now set to 1 ps.
 
+**Floating latch nodes.** The first register was dynamic: the slave node floats while CKD is low and the master node while it is high. At ss and -40 C (the slow and cold crossing) the bench's operating point did not converge, although the DTC alone, each kit inverter alone and the bench without the reference buffer all solved. Weak keepers (0.15/0.5 um) on both latch nodes make the register static, and the operating point now solves.
+
 **Pulse reference at slow.** With a pulse source for the reference, the slow run stopped with "timestep too small" at the corner of a reference edge, and moving the edge by 0.3 ps moved the stop with it. A sine reference squared by the kit drivers runs through.

@@ -123,3 +123,11 @@ These come from `python3 benches/logic_loop.py lock open acquire --corner C`, ru
 - Restart is released on a CKREF falling edge, not a rising one, to put the transistor divider's first FB edge near a CKD.
 - The band is loaded on CKREF rising while restart is asserted, not on CKL, because CKL does not run while the divider is held.
 - The behavioural DTC moves its stage selects 1 ns after CKD falls, when every stage is low, so that a select never cuts an edge in flight. The code is still captured on CKD rising and applies from the following reference edge, as in the DTC.
+
+## Parts still to come, and the rules they must keep
+
+The start-up sequencer, the lock detector, the band search, the LMS, the gain control and the register block are not written yet. A second reading of the plan (design review R13 to R15) adds three rules that they must keep, and each has its case waiting in `signoff/pending` until the logic bench runs it.
+
+- Cold start. A fast-step LMS runs first, from one reset DTC gain that is the same at every corner, and the gain control stays frozen until the LMS has converged. With the DTC gain 40 % off at slow, the MASH residual reaches the BBPD as about 51 ps rms, the sign autocorrelation turns negative, and a gain control left running would drive Kp to its minimum and stall the frequency settling. The LMS time counts in the 20 us of the cold-start row.
+- Stopped FB. A watchdog on CKREF clears the lock flag, aborts any pending handshake and restarts the sequencer when FB has not toggled for a few reference cycles. Without it a stopped DCO or divider also stops CKL, and the flag, the count and a frequency-word handshake freeze where they were. The logic bench gets a case that stops FB while locked.
+- Frequency writes. A write runs the band refine unless the new target lies within about one coarse step of the band's centre. A write that stays inside the fine range but near its end (3.150 to 3.195 GHz at -40 C is +1.43 % of a 3 % range) leaves no room for the drift to 125 C. The logic bench gets a case that drifts the DCO over the full temperature range after such a write.

@@ -17,7 +17,7 @@ trap.
    the phase drift of the preset (the DCO runs about 900 ppm faster in the whole deck than in the DCO-only fit),
    the phase at the first compared edge, and the error at which the BBPD's decision flips.
 3. Closed loop. The fine preset is corrected by the pilot's drift. The divider's start trim (whole DCO periods)
-   and the DTC offset place the first compared edge 30 ps late of the BBPD's flip point. The loop then runs 40
+   and the DTC offset place the first compared edge 30 ps late of the BBPD's flip point. The loop then runs 36
    cycles at gear 5 (12 fine LSB, about 1.8 ps of FB movement a cycle) with seeded Gaussian timing noise of the same
    size on the reference.
 4. Judgement. The lock point is the mean error over the last 16 cycles. The run is locked when no cycle slips,
