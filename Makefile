@@ -12,7 +12,7 @@ RTL := rtl/mash11.sv rtl/dtc_path.sv rtl/modulus_reg.sv rtl/gear_control.sv \
 COSIM := $(RTL) rtl/loop_cosim.sv
 BEHAVIOURAL := $(COSIM) tb/divider_model.sv tb/loop_behavioural_top.sv
 
-.PHONY: build logic test test-rtl test-python loop-behavioural clean
+.PHONY: build deps logic test test-rtl test-python loop-behavioural clean
 
 build: logic
 
@@ -28,9 +28,13 @@ $(LOGIC)/loop_behavioural.vvp: $(BEHAVIOURAL) | $(LOGIC)
 $(LOGIC):
 	mkdir -p $@
 
+# Python packages the benches and tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 test: test-python test-rtl
 
-test-python:
+test-python: deps
 	$(PYTHON) -m pytest -q tests
 
 # Icarus benches print PASS NAME when every check holds
@@ -63,7 +67,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: build
 	signoff sim signoff/hemclock.toml $* --corner $(CORNER)
 
 # The typical closed loop on transistors; its last line says whether it locked
-loop: build
+loop: deps build
 	signoff sim signoff/hemclock.toml loop --corner tt | tee $(BUILD)/loop_tt.txt
 	@grep -o 'locked=[0-9]' $(BUILD)/loop_tt.txt | sed 's/locked=1/LOCKED at tt/; s/locked=0/NOT LOCKED at tt/'
 

@@ -4,29 +4,34 @@ import math
 import numpy as np
 
 
-def read_wrdata(path, columns):
-    """Read a wrdata file of `columns` vectors; returns time and a list of value arrays.
-
-    wrdata writes a time column before every vector, so a row has 2*columns numbers.
-    """
+def _numeric_rows(path, lines, width, first_number):
+    """Rows of `width` finite numbers, in time order; any other line is an error."""
     rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * columns:
-                raise ValueError(f"{path}:{number}: expected {2 * columns} numbers, got {len(fields)}")
-            rows.append([float(field) for field in fields])
+    for number, line in enumerate(lines, first_number):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: expected {width} numbers, got {len(fields)}")
+        rows.append([float(field) for field in fields])
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two samples")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite sample")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if np.any(np.diff(data[:, 0]) < 0):
         raise ValueError(f"{path}: time runs backwards")
-    return time, [data[:, 2 * index + 1] for index in range(columns)]
+    return data
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file of `columns` vectors; returns time and a list of value arrays.
+
+    wrdata writes a time column before every vector, so a row has 2*columns numbers.
+    """
+    with open(path) as handle:
+        data = _numeric_rows(path, handle, 2 * columns, 1)
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
 def crossings(time, value, level, edge):
@@ -82,21 +87,7 @@ def read_table(path, names):
         expected = ["time"] + [name.lower() for name in names]
         if [field.lower() for field in header] != expected:
             raise ValueError(f"{path}: header {header} is not {expected}")
-        rows = []
-        for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(expected):
-                raise ValueError(f"{path}:{number}: expected {len(expected)} numbers, got {len(fields)}")
-            rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: fewer than two samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite sample")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
+        data = _numeric_rows(path, handle, len(expected), 2)
     return data[:, 0], [data[:, index + 1] for index in range(len(names))]
 
 

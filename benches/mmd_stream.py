@@ -20,7 +20,7 @@ EDGE = 15e-12
 RESTART = 2e-9
 LATENCY = 19            # CKV cycles from release to the first FB edge, with a cycle of margin
 STREAM_CYCLES = 8
-CHIRP = (3.3e9, 5.5e9, 20)   # start and stop frequency, and FB cycles at about N = 26
+CHIRP = (2.8e9, 5.6e9, 20)   # start and stop frequency, and FB cycles at about N = 26
 RUNS = [("low", 24.96, 3.12e9, True), ("high", 26.24, 3.28e9, False)]
 COLUMNS = ["ckv", "fb", "restart", "p0", "p1", "p2", "p3", "to_rt", "x5", "x7"]
 LOGIC_OUTPUTS = (["p3", "p2", "p1", "p0", "g1", "g0", "restart"]

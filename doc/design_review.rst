@@ -23,21 +23,25 @@ until then.
      - high
      - A proportional bank of 31 small units (about 12 kHz) with Kp as a 4-bit count, and a background gain
        control on the lag-one sign autocorrelation, so one register setting serves every corner and band.
-     - Proportional bank in ``dco_fine`` (dco bench prints its unit). Pending: gain control, model rows
-       bw_mhz and peaking_db at five frequencies, logic-bench cases with DCO gain x0.7 and x1.4.
+     - Covered in part: the proportional bank of 31 units (about 13 kHz) is in ``dco_fine`` and the dco
+       bench prints its unit at every corner. Pending: the gain control, the model rows bw_mhz and
+       peaking_db at five frequencies, and the logic-bench cases with the DCO gain x0.7 and x1.4.
    * - R2
      - Inverter delay moves by 2.2 to 2.7 from slow to fast. A 10-bit DTC of 750 ps at fast has an LSB of
        1.5 ps or more at slow, and 1.2 ps at slow leaves 605 ps at fast, below 641 ps.
      - high
      - 11-bit DTC, 750 ps or more at fast, LSB of 1.0 ps or less at slow, INL budgeted in ps per corner.
-     - dtc bench (range_ps, lsb_ps, inl_ps) at tt, slow and fast. Pending: the crossings run.
+     - Covered: the dtc bench prints range_ps, lsb_ps and inl_ps at tt, slow and fast (797 ps at fast,
+       0.735 ps at slow). The crossings ss -40 C and ff 125 C at 1.14 V were run once outside CI: range and
+       launch hold, but INL grows to 4 and 8 ps there (open, in ``signoff/pending``).
    * - R3
      - An all-MIM tank moves -6 % at slow and +7 % at fast, so bands starting at 2.95 GHz at tt reach only
        3.13 GHz at fast and tuning_low fails.
      - high
      - Bands placed from 2.90 to 3.52 GHz at tt, a band step of margin at each end; divider and logic clock
        follow the higher top band.
-     - dco bench (cover_lo_ghz, cover_hi_ghz, overlap_min_pct) at tt, slow and fast.
+     - Covered: the dco bench prints cover_lo_ghz, cover_hi_ghz and overlap_min_pct at tt, slow and fast,
+       and the four crossings were run once outside CI and hold.
    * - R4
      - The paper's re-timer samples the early output half a CKV period after it changes, about 1.5 FO4 at slow,
        which extraction will eat, so FB jumps a CKV period and lock is lost. A first cell sized for 1.1 times
@@ -45,8 +49,9 @@ until then.
      - high
      - Sampler given a full CKV period or 40 % slack at slow on the schematic; first cell toggling to 1.25 times
        the top band with wire loads; 25 % of a CKV period as slack through the re-timer's flip-flops.
-     - mmd_stream bench (sampler slack, highest frequency with the right count, every cycle's count) and mmd
-       bench at every corner, on the schematic. Pending: the same on the extracted cells.
+     - Covered on the schematic: the mmd_stream bench prints the sampler slack, the highest input frequency
+       with the right count and every cycle's count errors at tt, slow and fast. Pending: the same on the
+       extracted cells.
    * - R5
      - Writing the frequency word from 25.00 to 25.04 while locked slews the integral path at about 0.5 ppm a
        cycle and slips 57 cycles.
@@ -59,8 +64,9 @@ until then.
        the phase is pulled in, and about 40 % of random starts never lock.
      - high
      - Divider restarted on a CKREF edge when the loop closes; gears step on the sign balance.
-     - Restart input of ``mmd`` released on a CKREF edge, used by the transistor loop. Pending: model cold start
-       swept over phase and frequency error, logic-bench case closing 3.9 ns off.
+     - Covered in part: the logic releases the divider's restart on a CKREF falling edge and trims its first
+       count, and the transistor loop starts that way; gears step on the sign balance. Pending: the model's
+       cold start swept over phase and frequency error, and the logic-bench case closing 3.9 ns off.
    * - R7
      - A count check of plus or minus one over a window passes a loop that slips once a window.
      - medium
@@ -74,29 +80,33 @@ until then.
      - medium
      - Gray-coded group select registered with P; benches drive the MASH's own streams and every cross-group
        pair both ways at 3.12 and 3.28 GHz.
-     - mmd bench (8 mismatch samples) and mmd_stream bench at every corner.
+     - Covered: the logic registers a Gray group with P; the mmd bench (8 mismatch samples) and the
+       mmd_stream bench (the MASH's own streams from the project's RTL in d_cosim) run at every corner.
    * - R9
      - Devices are silent in transient, so a transistor phase-step response can't see the BBPD gain; trap at
        6 ps also pulls the tank about 1200 ppm low, so presets from another step start tens of LSB off.
      - medium
      - bbpd bench measures the gain under seeded PWL jitter; the loop deck carries seeded reference timing noise;
        every bench that feeds the loop runs at its time step.
-     - bbpd bench at every corner; the loop bench fits its presets at its own step. Pending: step_error_pct
-       from the model.
+     - Covered in part: the bbpd bench measures the slope at every corner (within 6 % of 0.8/sigma); the
+       loop bench fits its presets at its own step and carries seeded reference noise. Pending: the noise
+       sized from the corner's .noise, and step_error_pct from the model.
    * - R10
      - A DTC register clocked on the wrong edge changes no static figure, so no row moves and the planted
        fault can't be caught.
      - medium
      - The planted DTC fault is two bits' capacitors swapped, which moves the spur row; the dtc bench launches
        a code every cycle at the CKL instant at both duty extremes.
-     - dtc bench, launch part, at every corner. Pending: the fault entry with the spur row.
+     - Covered in part: the dtc bench launches a code every cycle at both duty extremes at every corner and
+       prints launch_errors. Pending: the fault entry with the spur row.
    * - R11
      - Benches share no results, so the loop repeats fits and faults rerun rows at every corner; the critical
        path passes 35 minutes.
      - medium
      - A CPU table per bench, the loop bench fitting only DCO gain, DTC gain and BBPD, and the two-run form at
        any corner over 30 minutes.
-     - CPU time of each bench recorded in the README from a full run.
+     - Covered in part: each bench's CPU time at tt is in the README. Pending: the fault entries and the
+       model fit, which are not built.
    * - R12
      - Trap at 50 steps a DCO cycle runs the tank about 1300 ppm slow, and a 1 % change of the step pattern
        from cycle to cycle moves FB by a whole proportional step of the tracking gear.
@@ -104,8 +114,8 @@ until then.
      - Measure the simulator's open-loop FB spread at fixed codes, run the lock test at a gear whose step is
        ten times that spread with reference noise near the step, and fall back to the two-run form where no
        step meets both.
-     - loop bench prints the open-loop spread, the gear's step and its own rate. Pending: the quarter-step
-       comparison run.
+     - Covered in part: the loop bench measures the open-loop spread in its pilot run, runs at a gear ten times
+       above it (19 times at tt) and prints its own rate. Pending: the quarter-step comparison run.
    * - R13
      - Cold start at slow from one reset DTC gain for all corners, the real DTC 40 % off: the MASH residual
        reaches the BBPD as about 51 ps rms, the sign autocorrelation goes negative, and the gain control

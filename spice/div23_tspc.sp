@@ -1,9 +1,9 @@
 * First DIV2/3 cell, TSPC flip-flops with the gates folded into their first stage
 .subckt div23_tspc clk mi p rst fo fob mo vdd vss
 * modulus flip-flop, t = fo and mi
-xp11 n11 clk vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ x1 must recharge within the CKV low phase at slow
-xp12 x1 fo n11 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ as p11
-xp13 x1 mi n11 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ as p11
+xp11 n11 clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ fo and mi settle a period ahead, so small
+xp12 x1 fo n11 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as p11
+xp13 x1 mi n11 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as p11
 xn11 x1 fo n12 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ mi at the bottom keeps the fo edge off the mi net
 xn12 n12 mi vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as n11
 xp14 y1 clk vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ precharge of one small node
@@ -18,8 +18,8 @@ xn17 mo tb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2
 * prescaler flip-flop, next fo = not fo and not (p and t)
 xp21 pb p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ static bit, minimum
 xn21 pb p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ static bit, minimum
-xp22 n22 clk vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ x must recharge within the CKV low phase at slow
-xp23 x fob n22 vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ as p22
+xp22 n22 clk vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ toggle loop, sized with the y stage
+xp23 x fob n22 vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ as p22
 xp24 n23 pb n22 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ swallow branch has a full period
 xp25 x tb n23 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as p24
 xn22 x fob n24 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ toggle loop

@@ -123,4 +123,4 @@ def test_clock_follows_the_segments():
     first = np.diff(rises[rises < parts[0][1]])
     assert 1 / np.median(first) == pytest.approx(3.12e9, rel=1e-3)
     last = np.diff(rises[rises > parts[1][0]])
-    assert 1 / last[-1] == pytest.approx(5.5e9, rel=0.02)
+    assert 1 / last[-1] == pytest.approx(mmd_stream.CHIRP[1], rel=0.01)

@@ -57,10 +57,19 @@ Schematic with estimated wire loads, signoff sim of the dtc bench, 2026-12-22.
 
 | corner | range (ps) | LSB (ps) | INL (ps) | DNL (ps) | launch errors | launch margin (ns) | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 1045.4 | 0.511 | 0.77 | 0.95 | 0 | 2.09 | 3 min 46 s |
-| slow | 1503.9 | 0.735 | 0.53 | 0.53 | 0 | 1.62 | 2 min 57 s |
-| fast | 797.2 | 0.389 | 0.43 | 0.46 | 0 | 2.34 | 3 min 33 s |
+| tt | 1045.3 | 0.511 | 0.77 | 0.90 | 0 | 2.08 | 4 min 6 s |
+| slow | 1503.9 | 0.735 | 0.51 | 0.54 | 0 | 1.62 | 4 min 14 s |
+| fast | 797.2 | 0.389 | 0.47 | 0.51 | 0 | 2.34 | 4 min 8 s |
 
-The delay from the DTC input is 1.33 ns at code 0 and 2.37 ns at code 2047 at tt, 1.91 to 3.41 ns at slow and 0.97 to 1.77 ns at fast. The DTC draws 0.14 mW at code 0 and 0.27 mW at code 2047 at tt, and refbuf 0.012 mW (scratch run at tt with separate supplies, 2026-12-22). It holds 202 transistors and 7 wire capacitors, and refbuf holds two kit cells and 2 wire capacitors.
+CPU is user time on a loaded machine, post script included. The bench was meant to take about 3 minutes, and the keepers and the tighter Newton tolerance took it past that.
+
+The bench was also run once at the two crossings that the corners leave out (signoff sim with --at, same date). Both keep the range and the launch timing, but the smaller stages gain on the three U stages by 4 % when hot and lose 2 % when cold, so the steps at codes 512 and 1024 open up. A trim of the widths cannot cover both ends. The likely cause is the follower lag that bends each stage's delay, which would change with temperature, but it has not been isolated. Only equal stages track at every temperature, and making c8 and the bits below unary would take many more stages.
+
+| crossing | range (ps) | LSB (ps) | INL (ps) | DNL (ps) | launch errors | launch margin (ns) |
+|---|---|---|---|---|---|---|
+| ss, 1.14 V, -40 C | 1089 | 0.532 | 4.16 | 5.80 | 0 | 2.04 |
+| ff, 1.14 V, 125 C | 1264.2 | 0.618 | 8.30 | 10.79 | 0 | 1.86 |
+
+The delay from the DTC input is 1.33 ns at code 0 and 2.37 ns at code 2047 at tt, 1.91 to 3.41 ns at slow and 0.97 to 1.77 ns at fast. The DTC draws 0.14 mW at code 0 and 0.27 mW at code 2047 at tt, and refbuf 0.012 mW (scratch run at tt with separate supplies, before the register keepers were added, 2026-12-22). It holds 202 transistors and 7 wire capacitors, and refbuf holds two kit cells and 2 wire capacitors.
 
 Random jitter has not been estimated yet. The followers see slow ramps, so their flicker and thermal noise dominate, which is why every chain device is 0.26 um long.

@@ -63,7 +63,7 @@ The mmd bench (benches/mmd.sp, figures from benches/mmd_measure.py) runs the mod
 | read_clear_ps | closest approach of any P or select read to an FB rising edge |
 | restart_cycles | CKV cycles from restart falling to the first FB edge |
 
-The mmd_stream bench (benches/mmd_stream.py, a command bench) runs the project's loop logic in d_cosim from the Icarus image that `make logic` builds, with the loop frozen and the logic clocked by this divider's FB, so P and g are the MASH's own streams. Icarus can host only one simulation in an ngspice process, so each frequency word gets its own deck: 24.96 with CKV at 3.12 GHz, and 26.24 at 3.28 GHz. After eight FB cycles of the first stream, the first deck restarts the divider and sweeps CKV as a linear chirp from 3.3 to 5.5 GHz over about 20 FB cycles, limited by that count, with the stream still running.
+The mmd_stream bench (benches/mmd_stream.py, a command bench) runs the project's loop logic in d_cosim from the Icarus image that `make logic` builds, with the loop frozen and the logic clocked by this divider's FB, so P and g are the MASH's own streams. Icarus can host only one simulation in an ngspice process, so each frequency word gets its own deck: 24.96 with CKV at 3.12 GHz, and 26.24 at 3.28 GHz. After eight FB cycles of the first stream, the first deck restarts the divider and sweeps CKV as a linear chirp from 2.8 to 5.6 GHz over about 20 FB cycles, limited by that count, with the stream still running.
 
 | figure | meaning |
 |---|---|
@@ -76,4 +76,22 @@ The slack figures stop at the first stage of each flip-flop. They leave out the 
 
 ## Results
 
-RESULTS_PLACEHOLDER
+All figures are from the schematic with estimated wire loads, run with `signoff sim` on 2026-12-22. The mmd rows hold over 8 mismatch samples at each corner, and the table gives the range over the samples.
+
+| figure | tt | slow | fast | target |
+|---|---|---|---|---|
+| mmd.duty_min_pct | MM_TT_MIN | MM_SLOW_MIN | MM_FAST_MIN | 40 or more (45 at tt) |
+| mmd.duty_max_pct | MM_TT_MAX | MM_SLOW_MAX | MM_FAST_MAX | 60 or less (55 at tt) |
+| mmd.count_errors | MM_TT_ERR | MM_SLOW_ERR | MM_FAST_ERR | 0 |
+| mmd.read_clear_ps | MM_TT_RC | MM_SLOW_RC | MM_FAST_RC | |
+| mmd.restart_cycles | MM_TT_RS | MM_SLOW_RS | MM_FAST_RS | |
+| mmd_stream.count_errors | 0 | 0 | 0 | 0 |
+| mmd_stream.sampler_slack_ps | 183 | 134 | 215 | |
+| mmd_stream.sampler_slack_pct | 59.9 | 43.8 | 70.4 | 40 or more at slow |
+| mmd_stream.path_slack_ps | 195 | 148 | 225 | |
+| mmd_stream.path_slack_pct | 63.9 | 48.5 | 73.8 | 25 or more at slow |
+| mmd_stream.fmax_ghz | 4.58 | 3.39 | 5.52 | 1.25 times the top band: 4.4, 4.1, 4.6 |
+
+The highest good count frequency misses its target at slow. The chirp counts right up to 3.39 GHz there, 1.03 times the slow top band, because the first cell's TSPC stages cannot recharge within the CKV low phase above that (see mmd_failures.md). The loop itself runs at 3.12 to 3.28 GHz, where every corner counts right and keeps the sampler and path slack above.
+
+The mmd bench takes about 200 to 240 s of CPU per sample, over the plan's 1.5 minutes, and mmd_stream about 280 to 300 s per corner, within its 5 minutes.

@@ -36,6 +36,16 @@ The re-timer first held g0, g1 and p1 in latches that were open during the sampl
 
 The latches are now open while to_rt is high, so they close one CKV period before FB rises. The nearest read of any P or select bit is now one CKV period (about 320 ps) from the FB edge that loads the next word.
 
-## Kit flip-flops doubled the divider bench run time
+## Kit flip-flops slowed the divider bench
 
 Loading P and g through six kit flip-flops (sg13g2_dfrbpq_1) clocked by FB made the 30 ns test deck take 46 s instead of 27 s without them. Kit latches (sg13g2_dlhq_1) that open while FB is high take 39 s and change P on FB rising just the same, because the words switch only while FB is low. The bench now uses the latches, and the modulus order was shortened to nine cycles at each frequency.
+
+## Re-timer path short of a quarter period at slow
+
+The first mmd_stream run at slow left 67 ps (22 % of a 3.28 GHz period) between the hold latch reaching the output flip-flop's first stage and the CKV edge that takes it, against the 25 % that the plan asks for. The sampler's output pull-down was a 1 um stack and the hold latch's set side 0.8 um. With a 2 um stack, a 1.5 um set device and a 1.5 um first stage in the output flip-flop, a direct run of the 26.24 stream at slow gave 148 ps (48 %).
+
+## Highest count frequency short of 1.25 times the top band at slow
+
+The plan asks the first cell to count right up to 1.25 times the top band, 4.1 GHz at slow. The chirp in mmd_stream counts right up to 3.40 GHz at slow (4.69 GHz at tt, 5.39 GHz at fast), which is only 1.03 times the slow top band of 3.3 GHz. Three designs were tried. The classic four-latch TSPC cell, even with its latches upsized, miscounted at 2.5 GHz at slow (see the first note). The two-flip-flop cell that is in use now reaches 3.40 GHz. Widening the precharge stacks of both flip-flops (2 and 3 um instead of 1 and 2 um) made it worse, with no correct count at 3.5 GHz, because the extra gate load landed on fo and on the second cell's modulus output.
+
+At 3.5 GHz and slow the modulus flip-flop's first stage does not recharge within the CKV low phase, which the bench's inverter pair leaves at about 43 % of the period (120 ps), so to_rt stays high for two CKV periods and the cell swallows twice. A kit FO4 inverter takes about 105 ps at this corner, so a 4.1 GHz half period is a little over one FO4, less than a TSPC stage with a two-transistor stack needs. The figure stays an open miss, with 3.40 GHz as its best value.
