@@ -114,8 +114,8 @@ until then.
      - Measure the simulator's open-loop FB spread at fixed codes, run the lock test at a gear whose step is
        ten times that spread with reference noise near the step, and fall back to the two-run form where no
        step meets both.
-     - Covered in part: the loop bench measures the open-loop spread in its pilot run, runs at a gear ten times
-       above it (19 times at tt) and prints its own rate. Pending: the quarter-step comparison run.
+     - Covered in part: the loop bench measures the open-loop spread in its pilot run, runs at a gear at least ten times
+       above it (20, 10.3 and 28 times at tt, slow and fast) and prints its own rate. Pending: the quarter-step comparison run.
    * - R13
      - Cold start at slow from one reset DTC gain for all corners, the real DTC 40 % off: the MASH residual
        reaches the BBPD as about 51 ps rms, the sign autocorrelation goes negative, and the gain control

@@ -26,36 +26,36 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from the run named beside it. "Schematic" means the transistor netlists of spice/ with
-estimated wire loads; nothing is extracted yet, and the loop model is not built yet.
+Every figure below comes from one whole `signoff run signoff/hemclock.toml` on a clean clone of 2026-12-22 (the
+run that `.ci/run` makes). "Schematic" means the transistor netlists of spice/ with estimated wire loads and
+junction areas; nothing is extracted yet, and the loop model is not built yet.
 
-| row (limit) | tt | slow | fast | source, run |
+| row (limit) | tt | slow | fast | source |
 |---|---|---|---|---|
-| tuning_low: lowest covered frequency (≤ 3.12 GHz) | 2.909 | 2.881 | 2.906 | schematic, dco bench |
-| tuning_high: highest covered frequency (≥ 3.28 GHz) | 3.519 | 3.557 | 3.466 | schematic, dco bench |
-| band_overlap: smallest overlap in 3.12 to 3.28 GHz (≥ 1 %) | 3.05 | 2.76 | 3.60 | schematic, dco bench |
-| dtc_range: DTC range (≥ 641 ps) | 1045.3 | 1503.9 | 797.2 | schematic, dtc bench |
-| duty_low and duty_high: FB duty over N 23 to 28, 8 mismatch samples (40 to 60 %) | MMD_TT | MMD_SLOW | MMD_FAST | schematic, mmd bench |
-| lock_typical: transistor loop locks at tt (1 = locked) | 1 | | | schematic, loop bench |
-| power: supply power in lock, CML and PHY load included (≤ 50 mW) | 12.42 | | | schematic, loop bench |
+| tuning_low: lowest covered frequency (at most 3.12 GHz) | 2.909 | 2.881 | 2.906 | schematic, dco bench |
+| tuning_high: highest covered frequency (at least 3.28 GHz) | 3.519 | 3.557 | 3.466 | schematic, dco bench |
+| band_overlap: smallest band overlap in 3.12 to 3.28 GHz (at least 1 %) | 3.05 | 2.76 | 3.60 | schematic, dco bench |
+| dtc_range: DTC range (at least 641 ps) | 1045 | 1504 | 797 | schematic, dtc bench |
+| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples (at least 40 %) | 47.03 | 48.17 | 46.81 | schematic, mmd bench |
+| duty_high: highest FB duty, same runs (at most 60 %) | 53.05 | 53.50 | 52.81 | schematic, mmd bench |
+| lock_typical and lock_corners: the transistor loop locks (1 = locked) | 1 | 1 | 1 | schematic, loop bench |
+| power: supply power in lock, CML and PHY load included (at most 50 mW, tt) | 12.5 | 9.5 | 16.1 | schematic, loop bench |
 | jitter, spur, bandwidth, peaking, cold_start, model_agreement | | | | not built (model) |
-| lock_corners: the loop locks at slow and fast | | | | not closed yet |
-| logic bench, reset test, flow rows | | | | not built |
+| logic_bench, logic_cases, reset_unknowns, route and slack rows | | | | not built |
 
-The block figures come from `signoff sim signoff/hemclock.toml BENCH --corner C` runs of 2026-12-22, and the loop
-figures from `signoff sim signoff/hemclock.toml loop --corner tt` of 2026-12-22. Both are schematic figures: the
-SPICE netlists of spice/ with estimated wire loads and junction areas, nothing extracted.
-
-Other block figures from the same runs:
+The typical figures of the other block benches come from their own `signoff sim` runs of 2026-12-22:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | DTC LSB (ps), INL (ps) | 0.511, 0.77 | 0.735, 0.51 | 0.389, 0.47 |
 | fine LSB (kHz), proportional unit (kHz), DCO core current (mA) | 60.8, 13.1, 3.98 | 56.5, 14.3, 3.24 | 68.9, 13.6, 4.97 |
-| BBPD gain against 0.8/sigma (%), offset (ps) | +4.8, +2.6 | +4.1, -1.5 | +5.4, +1.8 |
+| BBPD slope against 0.8/sigma (%), offset (ps) | +4.8, +2.6 | +4.1, -1.5 | +5.4, +1.8 |
 | CML swing at 3.28 GHz (mV differential peak-to-peak) | 1017 | 848 | 1081 |
+| divider: sampler slack (% of a CKV period), highest frequency counted right (GHz) | 59.9, 4.58 | 43.8, 3.39 | 70.4, 5.52 |
 
-Rows that are not met or not built yet stand in `signoff/pending`, each with its reason.
+Rows and plan targets that are not met or not built yet stand in `signoff/pending`, each with its reason. The
+divider's highest counted frequency at slow (3.39 GHz) misses the plan's 1.25 times the top band and is listed
+there.
 
 ## Sign-off
 
@@ -81,41 +81,46 @@ installs what it uses, builds, runs `make test`, then `signoff run signoff/hemcl
 ## The closed loop on transistors
 
 The loop bench fits the DCO gain, the DTC gain and the band at its corner and its own 6 ps step, runs the whole
-deck once with the loop held open (the pilot), and then closes it from corrected presets with a phase error of
-about 30 ps from the BBPD's own zero and seeded reference timing noise. `doc/notes/loop.md` describes the run and
-the failures met on the way, and `doc/plots/lock_tt.png` shows the lock transient. The figures of the typical run
-(`signoff sim signoff/hemclock.toml loop --corner tt`, 2026-12-22):
+deck once with the loop held open (the pilot), and then closes it from corrected presets with a phase error and
+seeded reference timing noise. `doc/notes/loop.md` describes the run and the failures met on the way, and
+`doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from that run's `loop_errors.txt`) shows the lock
+transient at tt, and `doc/plots/tuning_tt.png` (made by `benches/plot_tuning.py` from the dco bench) the tuning
+curves. Figures from the loop bench of the same whole run:
 
-| figure | value |
-|---|---|
-| devices in the deck | about 670 MOS (PSP), kit resistors and MIM capacitors |
-| simulation rate | 0.42 CPU minutes a reference cycle |
-| simulator's own FB period spread, open loop, fixed codes, no noise | 0.095 ps rms |
-| gear of the lock test | gear 5, 12 fine LSB, 1.83 ps of FB movement a cycle (19 times the spread) |
-| reference timing noise | 1.83 ps rms, seeded |
-| phase error at the first compared edge, from the lock point | 34.7 ps |
-| settled within 12.8 ps of the lock point from cycle | 12 |
-| peak error and phase drift over the last 16 cycles | 3.2 ps, 19.8 ppm |
-| cycle slips | 0 |
-| CPU time: fit, pilot, closed loop | 1.9, 5.0 and 19.1 minutes |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| devices in the deck | about 720 MOS | | |
+| simulation rate (CPU minutes a reference cycle) | 0.38 | 0.33 | 0.48 |
+| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.19 | 0.34 | 0.16 |
+| gear 4 step, FB movement a cycle (ps) | 3.77 | 3.52 | 4.33 |
+| step over spread (at least 10) | 20.2 | 10.3 | 27.8 |
+| reference timing noise, seeded (ps rms) | 3.77 | 3.52 | 4.33 |
+| first phase error from the lock point (ps) | 35.5 | 23.0 | 36.3 |
+| settled within the lock bound from cycle | 5 | 5 | 5 |
+| lock bound (ps), peak error over the last 16 cycles (ps) | 26.4, 10.1 | 24.7, 6.7 | 30.3, 10.6 |
+| phase drift over the last 16 cycles (ppm, at most 50) | 44.1 | 5.2 | 41.1 |
+| cycle slips | 0 | 0 | 0 |
+| CPU minutes: fit, pilot, closed loop | 1.7, 4.6, 15.1 | 1.7, 4.0, 13.3 | 1.7, 5.8, 19.3 |
 
-A 6 ps step meets both the spread rule (the gear step is more than ten times the spread) and the CPU budget at tt,
-so the whole transistor loop serves and the specification's two-run form is not used. Random jitter and phase
-noise have not been estimated yet. A noiseless transistor run shows no random jitter, and none is quoted from it.
+At each corner a 6 ps step met both the spread rule and the CPU budget, so the whole transistor loop serves and the
+specification's two-run form is not used. The frequency test is coarse: the drift fitted over 16 noisy cycles
+carries about 25 ppm rms of noise. Random jitter and phase noise have not been estimated yet. A noiseless
+transistor run shows no random jitter, and none is quoted from it.
 
 ## CPU time of the benches
 
-| bench | CPU a run (tt) | runs in a sign-off |
+| bench | CPU a run | runs in a sign-off |
 |---|---|---|
-| dco | 2.7 minutes | 3 |
-| dtc | 4.1 minutes | 3 |
-| bbpd | 2.6 minutes | 3 |
+| dco | 2.6 to 3.1 minutes | 3 |
+| dtc | 4.1 to 4.2 minutes | 3 |
+| bbpd | 2.6 to 3.0 minutes | 3 |
 | buffers | 7 seconds | 3 |
-| mmd | MMD_CPU | 24 (8 mismatch samples at each corner) |
-| mmd_stream | STREAM_CPU | 3 |
-| loop | 26 minutes | 3 (slow and fast still open) |
+| mmd | 3.3 to 4.0 minutes a sample | 24 (8 mismatch samples at each corner) |
+| mmd_stream | 4.6 to 5.0 minutes | 3 |
+| loop | 19 to 27 minutes | 3 |
 
-These are the CPU times that each bench's own runs of 2026-12-22 took at tt.
+The loop figures come from the whole run above and the others from each bench's own runs of 2026-12-22. The
+whole run took 40 minutes of wall time on 8 cores, with the loop bench as the critical path.
 
 ## Repository
 

@@ -4,7 +4,7 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/hemclock.toml`) runs
 deck: a 125 MHz reference with seeded timing noise behind a kit inverter, refbuf, the DTC, the BBPD, the DCO with
 its coil, banks and both buffers (PHY load of 250 fF a side), the divider with the re-timer, and the logic of
 `rtl/` in d_cosim. Every logic output reaches its pin through an inverting dac_bridge and a kit sg13g2_inv_1, so
-each control net has a real driver. The deck holds about 670 transistors and runs at the plan's 6 ps step with
+each control net has a real driver. The deck holds about 720 transistors and runs at the plan's 6 ps step with
 trap.
 
 ## How a run goes
@@ -17,13 +17,15 @@ trap.
    the phase drift of the preset (the DCO runs about 900 ppm faster in the whole deck than in the DCO-only fit),
    the phase at the first compared edge, and the error at which the BBPD's decision flips.
 3. Closed loop. The fine preset is corrected by the pilot's drift. The divider's start trim (whole DCO periods)
-   and the DTC offset place the first compared edge 30 ps late of the BBPD's flip point. The loop then runs 36
-   cycles at gear 5 (12 fine LSB, about 1.8 ps of FB movement a cycle) with seeded Gaussian timing noise of the same
-   size on the reference.
+   and the DTC offset place the first compared edge 60 ps late of the BBPD's flip point, or of the 50 % crossing
+   where the pilot did not see the flip. The loop then runs 34 cycles at gear 4 (25 fine LSB, about 3.8 ps of FB
+   movement a cycle at tt) with seeded Gaussian timing noise of the same size on the reference.
 4. Judgement. The lock point is the mean error over the last 16 cycles. The run is locked when no cycle slips,
    the error stays within four gear steps plus three noise sigmas of the lock point from some cycle on, both signs
    occur over the last 16 cycles, and the phase drifts by less than 50 ppm of the reference period a cycle there.
    The gear step must also be ten times the pilot's FB spread (design review R12), or the run does not count.
+   Note that with 3.8 ps of reference noise the drift fitted over 16 cycles carries about 25 ppm rms of noise of
+   its own, so the frequency test is coarse. A longer hold or a smaller gear would sharpen it at more CPU time.
 
 The reference noise is sized near the gear step, as design review R12 asks. It is not yet sized from the corner's
 `.noise`, which comes with the model.
@@ -51,5 +53,11 @@ and opened (the pilot) to find what had to change. These were the failures met, 
   the loop: CKD from the DTC and FB from the re-timer have different edge rates, and the sense amplifier fires
   well below mid-rail. The bench therefore judges lock against the loop's own lock point and places the phase
   step from the flip point seen in the pilot.
-- The DCO ran about 900 ppm faster in the whole deck than in its own fit deck at the same step. The pilot's drift
-  corrects the fine preset, so the closed loop starts within a few ppm.
+- The DCO ran about 900 ppm faster in the whole deck than in its own fit deck at the same step while the fit
+  started from initial conditions with `uic`. Started from the operating point, as the DCO bench does, the fit
+  lands within about 100 ppm, and the pilot's drift corrects the rest.
+- At gear 5 (1.8 ps a cycle) the pilot's spread came out at 0.19 ps once the divider and re-timer had been
+  resized, so the step was only 9.7 times the spread and the run did not count. The lock test moved to gear 4.
+- The pilot did not always see the BBPD's flip point, because with a well fitted preset the open-loop phase
+  hardly moves. The phase step is therefore 60 ps, so that the first error stays well clear of the lock point
+  even where the flip point is only known to lie near the 50 % crossing.

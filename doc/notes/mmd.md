@@ -27,7 +27,7 @@ That is 226 transistors in all, with an estimated wire load on every internal ne
 
 A word that the logic registers on FB rising k sets the length of FB cycle k + 1, from FB edge k + 1 to k + 2. Each cell reads its P bit near the end of the division cycle, before the re-timer has raised FB, so the word loaded by FB edge k arrives too late for cycle k. The first cell reads p0 on the CKV edge one period before the edge that launches FB (1.5 CKV periods before FB crosses half supply at tt), cells 2, 3 and 4 read about 2.1, 2.7 and 4.3 periods before it, and the re-timer takes g0, g1 and p1 while to_rt is high, which ends at the same time as the first cell's read. The word must therefore be stable from the FB edge that loads it until about a CKV period before the next FB edge, which the logic's FB-clocked register gives with a wide margin. Before the first FB edge after restart, P must already hold the first modulus.
 
-After restart falls, the first FB edge comes 18 CKV cycles later (18.2 to 18.6 measured over the corners, the fraction depending on where restart falls within a CKV period).
+After restart falls, the first FB edge comes 18 CKV cycles later (18.2 to 18.5 measured over the corners). The fraction depends on where restart falls within a CKV period, so a release on a reference edge can shift the first FB edge by up to one CKV period.
 
 ## Cells
 
@@ -80,11 +80,11 @@ All figures are from the schematic with estimated wire loads, run with `signoff 
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| mmd.duty_min_pct | MM_TT_MIN | MM_SLOW_MIN | MM_FAST_MIN | 40 or more (45 at tt) |
-| mmd.duty_max_pct | MM_TT_MAX | MM_SLOW_MAX | MM_FAST_MAX | 60 or less (55 at tt) |
-| mmd.count_errors | MM_TT_ERR | MM_SLOW_ERR | MM_FAST_ERR | 0 |
-| mmd.read_clear_ps | MM_TT_RC | MM_SLOW_RC | MM_FAST_RC | |
-| mmd.restart_cycles | MM_TT_RS | MM_SLOW_RS | MM_FAST_RS | |
+| mmd.duty_min_pct | 47.03 to 47.15 | 48.17 to 48.31 | 46.81 to 46.90 | 40 or more (45 at tt) |
+| mmd.duty_max_pct | 52.92 to 53.05 | 53.34 to 53.50 | 52.71 to 52.81 | 60 or less (55 at tt) |
+| mmd.count_errors | 0 | 0 | 0 | 0 |
+| mmd.read_clear_ps | 330 to 334 | 282 to 297 | 322 to 326 | |
+| mmd.restart_cycles | 18.33 to 18.34 | 18.51 to 18.53 | 18.17 to 18.18 | |
 | mmd_stream.count_errors | 0 | 0 | 0 | 0 |
 | mmd_stream.sampler_slack_ps | 183 | 134 | 215 | |
 | mmd_stream.sampler_slack_pct | 59.9 | 43.8 | 70.4 | 40 or more at slow |
