@@ -26,7 +26,7 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hemclock.toml` on a clean clone of 2026-12-22 (the
+Every figure below comes from one whole `signoff run signoff/hemclock.toml` on a clean clone of commit 642e1f1, 2026-12-22 (the
 run that `.ci/run` makes). "Schematic" means the transistor netlists of spice/ with estimated wire loads and
 junction areas; nothing is extracted yet, and the loop model is not built yet.
 
@@ -43,7 +43,7 @@ junction areas; nothing is extracted yet, and the loop model is not built yet.
 | jitter, spur, bandwidth, peaking, cold_start, model_agreement | | | | not built (model) |
 | logic_bench, logic_cases, reset_unknowns, route and slack rows | | | | not built |
 
-The typical figures of the other block benches come from their own `signoff sim` runs of 2026-12-22:
+The other block figures come from each bench's own `signoff sim` runs at the three corners, 2026-12-22:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
