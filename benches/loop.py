@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""hemclock closed loop at one corner: presets fitted at the loop's own step, then the whole transistor loop."""
+"""hemclock closed loop at one corner: presets fitted at the loop's own step, the whole transistor loop, and
+the loop model run from the same start."""
+import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -8,14 +11,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import jitter, loop_measure, measure, spice_run  # noqa: E402
+from benches import jitter, loop_compare, loop_measure, measure, spice_run  # noqa: E402
 from benches.spice_run import ROOT, SimulationError  # noqa: E402
 
 # Frequency plan
 F_REF = 125e6
 T_REF = 1 / F_REF
-N_FRAC = 25.6
-F_TARGET = N_FRAC * F_REF
+WORD = 25.6
+WORD_RANGE = (24.96, 26.24)
 
 # Simulator settings shared by every deck that feeds the loop (design review R9 and R12)
 STEP = 6e-12
@@ -25,13 +28,23 @@ OPTIONS = ".option method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6"
 SEED = 20261222
 RESTART_CYCLES = 1
 START_CYCLES = 3
-PILOT_CYCLES = 7
-CLOSED_CYCLES = 34
-HOLD_CYCLES = 16
-PHASE_STEP = 60e-12
-GEAR = 4
+PILOT_CYCLES = 4
+CLOSED_CYCLES = 37
+HOLD_CYCLES = 28
 ACQ_STEP = 400
+GEARS = (5, 4, 3, 2)
+SPREAD_MARGIN = 15
 LOCK_BOUND_STEPS = 4
+START_STEPS = 5
+MOST_EXTRA_CYCLES = 16
+MODEL_SEEDS = 8
+
+# The BBPD flips 20 to 35 ps late of the 50 % crossings in the loop. The first error is placed from this
+# figure rather than from the pilot's own reading, which can be far off when the open-loop phase hardly moves.
+FLIP_LATE = 30e-12
+
+# Outside CI: the same preset at the loop's step and at a quarter of it (design review R12)
+QUARTER_CYCLES = 20
 
 LOGIC_IMAGE = ROOT / "build/logic/loop_cosim.vvp"
 
@@ -45,6 +58,47 @@ FINE_MID = 1024
 
 def bits(prefix, count):
     return [f"{prefix}{index}" for index in range(count)]
+
+
+def frequency_word(text=None):
+    """N + alpha of the run, from LOOP_WORD (default 25.6), inside the specification's range."""
+    if text is None:
+        text = os.environ.get("LOOP_WORD", str(WORD))
+    try:
+        word = float(text)
+    except ValueError:
+        raise ValueError(f"LOOP_WORD {text!r} is not a number") from None
+    if not WORD_RANGE[0] - 1e-9 <= word <= WORD_RANGE[1] + 1e-9:
+        raise ValueError(f"LOOP_WORD {word} lies outside {WORD_RANGE[0]} to {WORD_RANGE[1]}")
+    return word
+
+
+def gear_step(gear, fine_hz, target):
+    """FB movement a reference cycle of one proportional step in an acquisition gear."""
+    return (ACQ_STEP >> gear) * fine_hz / target * T_REF
+
+
+def choose_gear(spread, fine_hz, target):
+    """The finest gear whose step is SPREAD_MARGIN times the simulator's FB spread, or None."""
+    for gear in GEARS:
+        if gear_step(gear, fine_hz, target) >= SPREAD_MARGIN * spread:
+            return gear
+    return None
+
+
+def place_start(start, wanted, target, lsb, top):
+    """Start trim and DTC offset that bring the first compared edge nearest the wanted error.
+
+    start is the error with no trim and no offset. Returns the trim, the offset and the error
+    that they give; the offset stays at or below top, so that the DTC code never clips.
+    """
+    best = None
+    for trim in range(-4, 4):
+        offset = min(max(int(round((start + trim / target - wanted) / lsb)), 0), top)
+        error = start + trim / target - offset * lsb
+        if best is None or abs(error - wanted) < abs(best[2] - wanted):
+            best = (trim, offset, error)
+    return best
 
 
 def preamble(c, title, parents=("dco", "mmd"), kit=("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4")):
@@ -110,8 +164,8 @@ echo hemclock_done
     return values["f_ckv"], cpu
 
 
-def fit_dco(c):
-    """Band and fine presets for F_TARGET, and the fine and prop gains, at the loop's step."""
+def fit_dco(c, target):
+    """Band and fine presets for the target, and the fine and prop gains, at the loop's step."""
     cpu = 0.0
     low, high = 0, 2 ** BAND_BITS - 1
     tried = {}
@@ -119,11 +173,11 @@ def fit_dco(c):
         band = (low + high + 1) // 2
         tried[band], spent = dco_frequency(c, band, FINE_MID, name=f"fit_band{band}")
         cpu += spent
-        if tried[band] > F_TARGET:
+        if tried[band] > target:
             high = band - 1
         else:
             low = band
-    band = min(tried, key=lambda b: abs(tried[b] - F_TARGET))
+    band = min(tried, key=lambda b: abs(tried[b] - target))
 
     delta = 256
     f_mid = tried[band]
@@ -132,9 +186,9 @@ def fit_dco(c):
     fine_gain = (f_up - f_mid) / delta
     if fine_gain <= 0:
         raise SimulationError(f"fine bank does not raise the frequency ({fine_gain:.3g} Hz per LSB)")
-    fine = int(round(FINE_MID + (F_TARGET - f_mid) / fine_gain))
+    fine = int(round(FINE_MID + (target - f_mid) / fine_gain))
     if not 0 <= fine < 2 ** FINE_BITS:
-        raise SimulationError(f"band {band} can't reach {F_TARGET / 1e9:.4f} GHz within the fine range")
+        raise SimulationError(f"band {band} can't reach {target / 1e9:.4f} GHz within the fine range")
 
     f_prop, spent = dco_frequency(c, band, FINE_MID, prop=PROP_CENTRE + 15, name="fit_prop")
     cpu += spent
@@ -143,7 +197,7 @@ def fit_dco(c):
 
 
 def reference_source(c, count, sigma, seed, start):
-    """Seeded reference edges behind a kit inverter, and their nominal times."""
+    """Seeded reference edges behind a kit inverter, and their times."""
     rises = jitter.edge_times(T_REF, count, sigma, 0.0, seed, start)
     points = jitter.pwl_points(rises, T_REF, 60e-12, c["vdd"], invert=True)
     text = jitter.source_line("v_ref_src", "ref_drive", "0", points)
@@ -213,7 +267,7 @@ def logic_block(c, presets):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(c, presets, cycles, sigma, title):
+def loop_deck(c, presets, cycles, sigma, title, step=STEP):
     """The whole transistor loop: reference, refbuf, DTC, BBPD, DCO, divider and the logic."""
     deck = preamble(c, title)
     source, rises = reference_source(c, cycles + 2, sigma, SEED, 2e-9)
@@ -229,7 +283,7 @@ def loop_deck(c, presets, cycles, sigma, title):
     stop = rises[-1] + 1e-9
     deck += f"""
 .save v(ref_in) v(ckref) v(ckd) v(fb) v(early) i(vdd)
-.tran {STEP} {stop} 0 {STEP}
+.tran {step} {stop} 0 {step}
 .control
 set num_threads=1
 set wr_singlescale
@@ -257,7 +311,7 @@ def edges(c, path):
     return time, current, ckd_rises, fb_rises, signs
 
 
-def open_loop(c, path):
+def open_loop(c, path, target):
     """Pilot run with the loop held open: phase and its drift, the BBPD's own zero in the loop,
     and the simulator's own FB spread."""
     _, _, ckd_rises, fb_rises, signs = edges(c, path)
@@ -269,90 +323,239 @@ def open_loop(c, path):
 
     # phase and drift from the comparisons after the divider's start-up cycles
     error = every_error[START_CYCLES:]
+    if error.size < 3:
+        raise SimulationError(f"only {error.size} compared edges after the start-up cycles")
     fb_rises = fb_rises[START_CYCLES:]
     drift, start = np.polyfit(np.arange(error.size), error, 1)
     periods = np.diff(fb_rises)
-    counts = np.round(periods * F_TARGET)
+    counts = np.round(periods * target)
     dco_period = periods.sum() / counts.sum()
     return {
         "error": error, "drift": drift, "zero": 0.0 if zero is None else zero, "zero_seen": zero is not None,
         # the phase that a run at the corrected frequency starts with, back at the first compared edge
-        "start": start - drift * START_CYCLES,
+        "start": start - drift * START_CYCLES, "fb_rises": fb_rises,
         "spread": float(np.std(periods - counts * dco_period)),
     }
 
 
-def closed_loop(c, path, bound):
-    """Lock and power of the closed-loop run."""
+def reference_offsets(ckd_rises, rises, start=2e-9):
+    """Timing offset of the reference edge behind each CKD edge (later positive)."""
+    index = np.searchsorted(rises, ckd_rises) - 1
+    if np.any(index < 0):
+        raise SimulationError("a CKD edge comes before every reference edge")
+    return rises[index] - (start + index * T_REF)
+
+
+def closed_loop(c, path, bound, rises):
+    """Lock, power and the per-cycle record of the closed-loop run."""
     time, current, ckd_rises, fb_rises, signs = edges(c, path)
     ckd_rises, signs = ckd_rises[START_CYCLES:], signs[START_CYCLES:]
     result = loop_measure.lock_figures(ckd_rises, fb_rises, signs, T_REF, bound, HOLD_CYCLES)
-    result["power_w"] = loop_measure.average_power(time, -current, c["vdd"], ckd_rises[-HOLD_CYCLES], ckd_rises[-1])
+    first = result["hold_start"]
+    if first >= 0:
+        result["power_w"] = loop_measure.average_power(time, -current, c["vdd"], ckd_rises[first], ckd_rises[-1])
+    else:
+        result["power_w"] = loop_measure.average_power(time, -current, c["vdd"], ckd_rises[-HOLD_CYCLES],
+                                                       ckd_rises[-1])
     _, result["error"], _ = loop_measure.pair_edges(ckd_rises, fb_rises, T_REF)
+    result["signs"] = signs
+    result["reference_offsets"] = reference_offsets(ckd_rises, rises)
+    # FB's own first error, without the stimulus on its CKD edge
+    result["first_error_ps"] = (result["error"][0] + result["reference_offsets"][0]) * 1e12 - result["lock_point_ps"]
     return result
+
+
+def quarter_step_check(c, presets, target):
+    """FB edges of the held-open loop at the loop's step and at a quarter of it, from the same preset."""
+    cycles = RESTART_CYCLES + START_CYCLES + QUARTER_CYCLES + 1
+    runs, cpu = {}, {}
+    for label, step in (("full", STEP), ("quarter", STEP / 4)):
+        deck, _ = loop_deck(c, presets, cycles, 0.0, f"hemclock loop held open at {c['name']}, step {step:.3g}",
+                            step=step)
+        _, cpu[label] = spice_run.run_deck(c["dir"], f"quarter_{label}", deck, minutes=180)
+        runs[label] = open_loop(c, c["dir"] / "loop_waves.txt", target)
+        (c["dir"] / "loop_waves.txt").rename(c["dir"] / f"quarter_{label}_waves.txt")
+    full, quarter = runs["full"]["fb_rises"], runs["quarter"]["fb_rises"]
+    count = min(QUARTER_CYCLES, full.size, quarter.size)
+    if count < QUARTER_CYCLES:
+        raise SimulationError(f"only {count} FB edges to compare, not {QUARTER_CYCLES}")
+    difference = quarter[:count] - full[:count]
+    slope, offset = np.polyfit(np.arange(count), difference, 1)
+    residual = difference - (offset + slope * np.arange(count))
+    figures = {
+        "quarter_offset_ps": difference[0] * 1e12,
+        "quarter_drift_ppm": slope / T_REF * 1e6,
+        "quarter_residual_rms_ps": float(np.std(residual)) * 1e12,
+        "quarter_residual_peak_ps": float(np.max(np.abs(residual))) * 1e12,
+        "quarter_step_change_ps": float(np.std(np.diff(difference))) * 1e12,
+        "full_spread_ps": runs["full"]["spread"] * 1e12,
+        "quarter_spread_ps": runs["quarter"]["spread"] * 1e12,
+        "full_cpu_min": cpu["full"] / 60, "quarter_cpu_min": cpu["quarter"] / 60,
+    }
+    np.savetxt(c["dir"] / "quarter_step_edges.txt", np.column_stack([full[:count], quarter[:count]]) * 1e12,
+               fmt="%.4f", header="FB rising edges (ps) at the loop's step and at a quarter of it")
+    return figures
+
+
+def band_frequency(dco, pilot, word):
+    """The band's frequency at the middle of the fine bank in the whole deck, from the pilot's drift."""
+    return word / (T_REF + pilot["drift"]) - dco["fine_hz"] * (dco["fine"] - FINE_MID)
+
+
+def model_parameters(c, dco, dtc, pilot, lock_point, word):
+    """Loop parameters from this run's own fit: the run's band, the fitted gains, a straight DTC,
+    no device noise, and the loop's own lock point as the BBPD's offset."""
+    from model.parameters import BAND_COUNT, LoopParameters
+
+    f_band = band_frequency(dco, pilot, word)
+    # The model needs a rising band table; 1 Hz a band keeps it flat for every purpose here.
+    band_hz = [f_band + (index - dco["band"]) for index in range(BAND_COUNT)]
+    return LoopParameters(
+        corner=c["name"], band_hz=band_hz, fine_lsb_hz=dco["fine_hz"], prop_unit_hz=dco["prop_hz"],
+        dco_gain_reference_hz=f_band, dco_noise_dbc_1mhz=-300.0, dco_flicker_corner_hz=0.0,
+        dtc_lsb_s=dtc["lsb"], dtc_inl_s=[0.0] * 2 ** DTC_BITS, dtc_jitter_s=0.0, dtc_flicker_corner_hz=0.0,
+        refbuf_jitter_s=0.0, bbpd_sigma_s=0.0, bbpd_offset_s=lock_point, bbpd_metastable_s=0.0,
+        reference_floor_dbc=-300.0,
+        sources={"all": f"loop bench fit and pilot at {c['name']}, word {word}"},
+    )
+
+
+def compare_with_model(c, dco, dtc, pilot, presets, result, word, spread):
+    """The model from the transistor run's first error with the same reference offsets, over several seeds."""
+    from model import loop as model_loop
+
+    params = model_parameters(c, dco, dtc, pilot, result["lock_point_ps"] * 1e-12, word)
+    error, offsets = result["error"], result["reference_offsets"]
+    runs = []
+    for seed in range(MODEL_SEEDS):
+        # the model's start is FB's own place, before the first edge's reference offset
+        runs.append(model_loop.phase_step(
+            params, word=word, band=presets["band"], fine_start=presets["fine"], dtc_gain=float(presets["dtc_gain"]),
+            dtc_offset=presets["dtc_offset"], kp=presets["kp"], gear=presets["gear"], acq_step=presets["acq_step"],
+            start_error_s=float(error[0] + offsets[0]), reference_noise_s=offsets, cycles=error.size,
+            fb_spread_s=spread, seed=seed))
+    record = {"error": error, "signs": result["signs"], "reference_offset": offsets,
+              "lock_point": result["lock_point_ps"] * 1e-12}
+    return loop_compare.compare(record, runs), runs
+
+
+def write_record(path, c, word, dco, dtc, pilot, presets, result):
+    """The closed run's per-cycle record with the settings that the model needs to repeat it."""
+    record = {
+        "generator": f"benches/loop.py, bench loop at {c['name']}; written by every run",
+        "corner": c["name"], "word": word, "band_hz": band_frequency(dco, pilot, word),
+        "fine_lsb_hz": dco["fine_hz"], "prop_unit_hz": dco["prop_hz"],
+        "dtc_lsb_s": dtc["lsb"], "fb_spread_s": pilot["spread"], "lock_point_s": result["lock_point_ps"] * 1e-12,
+        "presets": presets, "error_s": [float(value) for value in result["error"]],
+        "early": [int(value) for value in result["signs"]],
+        "reference_offset_s": [float(value) for value in result["reference_offsets"]],
+    }
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
 def main():
     c = spice_run.corner()
     c["dir"].mkdir(parents=True, exist_ok=True)
+    word = frequency_word()
+    target = word * F_REF
+    check = os.environ.get("LOOP_CHECK", "")
+    if check not in ("", "quarter_step"):
+        raise ValueError(f"LOOP_CHECK {check!r} is not quarter_step")
 
     # presets from the blocks at this corner and step
-    dco, fit_cpu = fit_dco(c)
+    dco, fit_cpu = fit_dco(c, target)
     dtc, spent = fit_dtc(c)
     fit_cpu += spent
-    step_s = (ACQ_STEP >> GEAR) * dco["fine_hz"] / F_TARGET * T_REF
-    sigma = step_s
     presets = {
-        "n_frac": N_FRAC, "dtc_gain": f"{(1 / F_TARGET) / dtc['lsb']:.4f}", "band": dco["band"],
-        "fine": dco["fine"], "kp": 4, "gear": GEAR, "gear_stop": GEAR, "acq_step": ACQ_STEP,
-        "restart_cycles": RESTART_CYCLES, "dtc_offset": 0, "start_trim": 0, "hold": 1,
+        "n_frac": word, "dtc_gain": f"{(1 / target) / dtc['lsb']:.4f}", "band": dco["band"],
+        "fine": dco["fine"], "kp": 4, "gear": GEARS[0], "gear_stop": GEARS[0], "acq_step": ACQ_STEP,
+        "restart_cycles": RESTART_CYCLES, "dtc_offset": 0, "start_trim": 0, "hold": 1, "open_cycles": 0,
     }
+    if check == "quarter_step":
+        figures = quarter_step_check(c, presets, target)
+        figures["fit_cpu_min"] = fit_cpu / 60
+        for name, value in figures.items():
+            print(f"{name} = {value:.5g}")
+        return 0
 
-    # pilot with the loop open, no noise
+    # pilot with the loop held open, no noise
     cycles = RESTART_CYCLES + START_CYCLES + PILOT_CYCLES
     deck, rises = loop_deck(c, presets, cycles, 0.0, f"hemclock loop held open at {c['name']}")
     simulated = (rises[-1] + 1e-9) / T_REF
     _, pilot_cpu = spice_run.run_deck(c["dir"], "pilot", deck, minutes=30)
-    pilot = open_loop(c, c["dir"] / "loop_waves.txt")
+    pilot = open_loop(c, c["dir"] / "loop_waves.txt", target)
     (c["dir"] / "loop_waves.txt").rename(c["dir"] / "pilot_waves.txt")
 
-    # closed loop from corrected presets with the chosen phase error
-    presets["hold"] = 0
-    presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * F_TARGET / dco["fine_hz"]))
-    # whole DCO periods from the divider's start trim, the rest from the DTC offset
-    late = PHASE_STEP + pilot["zero"] - pilot["start"]
-    presets["start_trim"] = math.ceil(late * F_TARGET)
-    presets["dtc_offset"] = int(round((presets["start_trim"] / F_TARGET - late) / dtc["lsb"]))
-    if (not 0 <= presets["dtc_offset"] < 2 ** DTC_BITS or not 0 <= presets["fine"] < 2 ** FINE_BITS
-            or not -4 <= presets["start_trim"] <= 3):
-        raise SimulationError(f"presets out of range: {presets}")
-    cycles = RESTART_CYCLES + START_CYCLES + CLOSED_CYCLES
+    # gear from the simulator's own spread (design review R12 and R23)
+    gear = choose_gear(pilot["spread"], dco["fine_hz"], target)
+    counted = gear is not None
+    if gear is None:
+        gear = GEARS[-1]
+    step_s = gear_step(gear, dco["fine_hz"], target)
+    sigma = step_s
+
+    # closed loop from corrected presets; the filter waits for the first compared edge
+    presets.update(hold=0, open_cycles=START_CYCLES, gear=gear, gear_stop=gear)
+    presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * target / dco["fine_hz"]))
+    # Whole DCO periods from the divider's start trim, the rest from the DTC offset. Where the trim's
+    # range or the DTC's top code keeps the first error from its place, the run gets the extra slew cycles.
+    wanted = FLIP_LATE + START_STEPS * step_s
+    top = 2 ** DTC_BITS - 1 - math.ceil(2 / target / dtc["lsb"])
+    if top < 0:
+        raise SimulationError(f"two DCO periods need more than the DTC's {2 ** DTC_BITS} codes")
+    trim, offset, placed = place_start(pilot["start"], wanted, target, dtc["lsb"], top)
+    presets.update(start_trim=trim, dtc_offset=offset)
+    extra = max(0, math.ceil((abs(placed - FLIP_LATE) - START_STEPS * step_s) / step_s - 0.5))
+    if extra > MOST_EXTRA_CYCLES:
+        raise SimulationError(f"the first error can't come nearer than {(placed - wanted) * 1e12:.0f} ps of its place")
+    if not 0 <= presets["fine"] < 2 ** FINE_BITS:
+        raise SimulationError(f"fine preset {presets['fine']} out of range")
+    cycles = RESTART_CYCLES + START_CYCLES + CLOSED_CYCLES + extra
     deck, rises = loop_deck(c, presets, cycles, sigma, f"hemclock closed loop at {c['name']}")
     simulated += (rises[-1] + 1e-9) / T_REF
     _, loop_cpu = spice_run.run_deck(c["dir"], "loop", deck, minutes=40)
     bound = LOCK_BOUND_STEPS * step_s + 3 * sigma
-    result = closed_loop(c, c["dir"] / "loop_waves.txt", bound)
+    result = closed_loop(c, c["dir"] / "loop_waves.txt", bound, rises)
     np.savetxt(c["dir"] / "loop_errors.txt", result["error"] * 1e12, fmt="%.4f",
-               header=f"FB minus CKD in ps, one a reference cycle, closed loop at {c['name']}")
+               header=f"FB minus CKD in ps, one a reference cycle, closed loop at {c['name']}, word {word}")
+    write_record(c["dir"] / "loop_record.json", c, word, dco, dtc, pilot, presets, result)
 
-    ratio = step_s / pilot["spread"] if pilot["spread"] > 0 else math.inf
-    locked = result["locked"] if ratio >= 10 else 0
+    locked = result["locked"] if counted else 0
     rate = (pilot_cpu + loop_cpu) / 60 / simulated
     figures = {
-        "band_preset": presets["band"], "fine_preset": presets["fine"], "dtc_offset": presets["dtc_offset"],
-        "start_trim": presets["start_trim"],
+        "word": word, "band_preset": presets["band"], "fine_preset": presets["fine"],
+        "dtc_offset": presets["dtc_offset"], "start_trim": presets["start_trim"],
+        "placement_miss_ps": (placed - wanted) * 1e12, "closed_cycles": CLOSED_CYCLES + extra,
         "fine_lsb_khz": dco["fine_hz"] / 1e3, "prop_unit_khz": dco["prop_hz"] / 1e3, "dtc_lsb_ps": dtc["lsb"] * 1e12,
         "pilot_drift_ppm": pilot["drift"] / T_REF * 1e6, "bbpd_zero_ps": pilot["zero"] * 1e12,
-        "bbpd_zero_seen": int(pilot["zero_seen"]), "lock_point_ps": result["lock_point_ps"],
-        "tail_drift_ppm": result["tail_drift_ppm"], "fb_spread_ps": pilot["spread"] * 1e12,
-        "gear_step_ps": step_s * 1e12, "step_over_spread": min(ratio, 1e6), "ref_sigma_ps": sigma * 1e12,
-        "initial_error_ps": result["initial_error_ps"], "settle_cycles": result["settle_cycle"],
-        "slips": result["slips"], "tail_peak_ps": result["tail_peak_ps"], "lock_bound_ps": bound * 1e12,
+        "bbpd_zero_seen": int(pilot["zero_seen"]), "fb_spread_ps": pilot["spread"] * 1e12, "gear": gear,
+        "gear_step_ps": step_s * 1e12, "step_over_spread": min(step_s / max(pilot["spread"], 1e-18), 1e6),
+        "ref_sigma_ps": sigma * 1e12, "first_error_ps": result["first_error_ps"],
+        "lock_point_ps": result["lock_point_ps"], "first_sign_change": result["hold_start"],
+        "hold_cycles": result["hold_cycles"], "settle_cycles": result["settle_cycle"], "slips": result["slips"],
+        "tail_peak_ps": result["tail_peak_ps"], "lock_bound_ps": bound * 1e12,
+        "tail_drift_ppm": result["tail_drift_ppm"], "tail_drift_noise_ppm": result["tail_drift_noise_ppm"],
         "rate_min_per_cycle": rate, "fit_cpu_min": fit_cpu / 60, "pilot_cpu_min": pilot_cpu / 60,
         "loop_cpu_min": loop_cpu / 60, "power_mw": result["power_w"] * 1e3, "locked": locked,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+    # the model from the same start; a comparison that can't run leaves step_error_pct unprinted
+    started = os.times()
+    try:
+        parts, runs = compare_with_model(c, dco, dtc, pilot, presets, result, word, pilot["spread"])
+    except Exception as error:  # noqa: BLE001, a model fault must not void the transistor figures above
+        print(f"loop comparison failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 0
+    finally:
+        finished = os.times()
+        print(f"compare_cpu_min = {(finished.user - started.user + finished.system - started.system) / 60:.5g}")
+    np.savetxt(c["dir"] / "model_errors.txt", np.column_stack(runs) * 1e12, fmt="%.4f",
+               header=f"model FB minus CKD in ps, one column a seed, from the closed loop's first error at {c['name']}")
+    for name, value in parts.items():
+        print(f"{name} = {value:.5g}")
     return 0
 
 

@@ -38,12 +38,36 @@ def settle_cycle(error, bound):
     return first if first < error.size else None
 
 
-def lock_figures(ckd, fb, early_signs, period, bound, hold, max_ppm=50.0):
-    """Judge lock against the loop's own lock point, the mean error over the last `hold` cycles.
+def drift_estimate(error, period):
+    """Phase drift a cycle, fitted as a straight line, and the standard error of that fit.
 
-    Locked means: no slip; the error stays within bound of the lock point from some cycle
-    on, for at least the last `hold` cycles; both signs occur there; and the phase drifts
-    by less than max_ppm of the reference period a cycle there (frequency locked).
+    Both are returned in ppm of the period. The standard error takes the residuals as white, so it
+    states the estimate's noise for a loop whose error wanders about a fixed lock point.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.size < 4 or not np.all(np.isfinite(error)):
+        raise ValueError("need four finite errors or more")
+    cycles = np.arange(error.size)
+    slope, intercept = np.polyfit(cycles, error, 1)
+    residual = error - (intercept + slope * cycles)
+    spread = np.sqrt(np.sum(residual ** 2) / (error.size - 2))
+    noise = spread * np.sqrt(12 / (error.size * (error.size ** 2 - 1)))
+    return float(slope / period * 1e6), float(noise / period * 1e6)
+
+
+def first_sign_change(early_signs):
+    """Index of the first BBPD decision that differs from the first one; None if all agree."""
+    signs = np.asarray(early_signs, dtype=int)
+    changed = np.nonzero(signs != signs[0])[0]
+    return int(changed[0]) if changed.size else None
+
+
+def lock_figures(ckd, fb, early_signs, period, bound, hold, max_ppm=50.0):
+    """Judge lock over the hold window, from the first change of the BBPD decision to the end.
+
+    Locked means: no slip; the window holds at least `hold` cycles; the error stays within bound
+    of the loop's own lock point (the window's mean) from the window's start on; both signs occur
+    there; and the phase drifts by at most max_ppm of the period a cycle (frequency locked).
     early_signs holds the BBPD decision of each paired cycle (1 early, 0 late).
     """
     times, error, slips = pair_edges(ckd, fb, period)
@@ -52,23 +76,30 @@ def lock_figures(ckd, fb, early_signs, period, bound, hold, max_ppm=50.0):
         raise ValueError(f"{signs.size} signs for {error.size} cycles")
     if not np.all((signs == 0) | (signs == 1)):
         raise ValueError("signs must be 0 or 1")
-    if error.size < hold or hold < 2:
-        raise ValueError(f"{error.size} cycles is shorter than the hold of {hold}")
-    tail = error[-hold:]
-    centre = float(np.mean(tail))
+    if hold < 4:
+        raise ValueError(f"a hold of {hold} cycles is too short to fit a drift")
+    first = first_sign_change(signs)
+    # a run that never turns is judged on its last `hold` cycles, and fails
+    start = first if first is not None else max(error.size - hold, 0)
+    window = error[start:]
+    if window.size < 4:
+        raise ValueError(f"{window.size} cycles after the first sign change, too few to judge")
+    centre = float(np.mean(window))
     settle = settle_cycle(error - centre, bound)
-    tail_signs = signs[-hold:]
-    toggles = bool(np.any(tail_signs == 1) and np.any(tail_signs == 0))
-    drift_ppm = float(np.polyfit(np.arange(hold), tail, 1)[0] / period * 1e6)
-    locked = (slips == 0 and settle is not None and settle <= error.size - hold and toggles
-              and abs(drift_ppm) <= max_ppm)
+    toggles = bool(np.any(signs[start:] == 1) and np.any(signs[start:] == 0))
+    drift_ppm, noise_ppm = drift_estimate(window, period)
+    locked = (slips == 0 and first is not None and window.size >= hold and settle is not None
+              and settle <= start and toggles and abs(drift_ppm) <= max_ppm)
     return {
         "locked": int(locked),
+        "hold_start": -1 if first is None else first,
+        "hold_cycles": int(window.size),
         "settle_cycle": -1 if settle is None else settle,
         "slips": slips,
         "lock_point_ps": centre * 1e12,
-        "tail_peak_ps": float(np.max(np.abs(tail - centre)) * 1e12),
+        "tail_peak_ps": float(np.max(np.abs(window - centre)) * 1e12),
         "tail_drift_ppm": drift_ppm,
+        "tail_drift_noise_ppm": noise_ppm,
         "initial_error_ps": float((error[0] - centre) * 1e12),
     }
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the requirements and the plan
-and worked concrete cases through it. A second reading of the plan added R13 to R15. Each finding below keeps its
+and worked concrete cases through it. A second reading of the plan added R13 to R15, and the review of the first loop that locked on transistors
+added R16 to R23. Each finding below keeps its
 failing case, its severity, the fix taken and the run that covers it. "Covered" means that run exists and passes
 at the corners named; "pending" names the part that will cover it, and the item stands in ``signoff/pending``
 until then.
@@ -139,3 +140,46 @@ until then.
      - A write runs the band refine unless the target lies within about one coarse step of the band's centre.
      - Pending: sequencer, and a logic-bench case that drifts the DCO over the full temperature range after a
        write.
+   * - R16
+     - The first DIV2/3 cell counted right only up to 3.39 GHz at slow, while the top band reaches 3.56 GHz
+       there and band search visits about 3.4 GHz. A divider that drops pulses reads a high frequency as low,
+       so band search and acquisition run away upwards.
+     - high
+     - The first cell resized so that the schematic with wire loads counts right to 4.0 GHz or more at slow;
+       3.6 GHz on the extracted cells at every corner (the drawn divider's locked rows).
+     - STATUS_R16
+   * - R17
+     - The lock test's frequency criterion passed at tt with 44 ppm against 50 ppm, while the drift fitted over
+       16 noisy cycles carries about 25 ppm rms of its own, so any change to a block could flip lock_typical.
+     - medium
+     - The drift is judged over a longer hold window, and its own noise is printed beside it.
+     - STATUS_R17
+   * - R18
+     - CI used 148 CPU minutes on a clean clone. A 2-core machine must still finish within 120 minutes, and
+       the model, logic, flow, drawn cells and faults would add about 70.
+     - high
+     - The whole of ``.ci/run`` is held to 180 CPU minutes: the mmd deck cut to about 1 minute a sample, the
+       model bench to 5 minutes a corner, the loop bench to about 21, and faults aimed at short rows.
+     - STATUS_R18
+   * - R19
+     - At gear 4 one differing sign puts the model and the transistor loop two steps apart, 21 to 30 % of the
+       first error, so a cycle-by-cycle comparison fails a correct model and can flip between runs.
+     - high
+     - Compare what both runs share deterministically (the slew up to the first sign change, the hold
+       window's mean and rms) with the model averaged over several seeds.
+     - STATUS_R19
+   * - R20
+     - A write from 25.00 to 26.24 lies beyond the fine range and needs a band refine, during which FB falls
+       about 15 cycles behind the reference. A case that asks for no slip on every write fails on every run.
+     - medium
+     - Writes that need no refine must not slip. Writes that refine drop the flag at the write, claim no lock
+       until relocked, relock within 20 us and never slip after the flag returns.
+     - STATUS_R20
+   * - R23
+     - The CI lock test ran at N + alpha = 25.6 only, at a fixed gear 4 whose step was only 10.3 times the
+       simulator's spread at slow, with the first error placed from a BBPD flip point that the pilot can
+       misjudge by 160 ps. Run at the ends of the range, the bench failed twice.
+     - high
+     - The gear is chosen from the pilot's spread (a step of 15 spreads or more), the first error is placed
+       without the flip point, and the end words 24.96 and 26.24 run at every corner by a make target.
+     - STATUS_R23

@@ -4,6 +4,7 @@
 // and a window whose early and late counts differ by no more than the threshold shows
 // that the phase is held, so the next gear (half the step) is taken, up to gear_stop.
 // A fixed count of cycles would halve the gain before the phase is pulled in.
+// Clear takes the gear back to gear_start.
 module gear_control #(
     parameter int THRESHOLD = 4
 ) (
@@ -11,6 +12,7 @@ module gear_control #(
     input  logic       rst_n,
     input  logic       early,
     input  logic       hold,
+    input  logic       clear,
     input  logic [3:0] gear_start,
     input  logic [3:0] gear_stop,
     output logic [3:0] gear
@@ -31,6 +33,10 @@ module gear_control #(
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
+            advance     <= '0;
+            count       <= '0;
+            early_count <= '0;
+        end else if (clear) begin
             advance     <= '0;
             count       <= '0;
             early_count <= '0;

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Simulation shell of loop_logic for ngspice d_cosim, with the settings taken from plusargs
+// Simulation shell of hemclock_logic for ngspice d_cosim. The plusargs are put into the
+// registers, with the sequencer in direct mode, the band search, LMS and gain control off.
 module loop_cosim (
     input  logic        ckref,
     input  logic        fb,
@@ -34,9 +35,15 @@ module loop_cosim (
     logic        power_on = 1'b1;
     logic [24:0] word;
     logic [19:0] gain;
+    logic [5:0]  control;
 
-    // d_cosim sets the inputs at time zero before the processes wait on them, so the
-    // reset edge there can be lost. A short internal pulse resets the logic for sure.
+    logic        locked, cal_failed;
+    logic [15:0] reg_rdata;
+
+    // The registers are forced rather than written, because a write needs CKREF edges and
+    // the loop must start on the same edge as without the register block. d_cosim sets the
+    // inputs at time zero before the processes wait on them, so the reset edge there can be
+    // lost, and a short internal pulse resets the logic for sure.
     initial begin
         void'($value$plusargs("n_frac=%f", n_frac));
         void'($value$plusargs("dtc_gain=%f", dtc_gain));
@@ -53,11 +60,31 @@ module loop_cosim (
         void'($value$plusargs("start_trim=%d", start_trim));
         word = 25'($rtoi(n_frac * 1048576.0 + 0.5));
         gain = 20'($rtoi(dtc_gain * 256.0 + 0.5));
+
+        // enable, hold, direct; band search, LMS and gain control off
+        control = {1'b1, 3'b000, hold != 0, 1'b1};
+        force core.registers.control        = control;
+        force core.registers.word           = word;
+        force core.registers.fine_preset    = 11'(fine_preset);
+        force core.registers.band_preset    = 5'(band_preset);
+        force core.registers.kp             = 4'(kp);
+        force core.registers.dtc_gain       = gain;
+        force core.registers.dtc_offset     = 11'(dtc_offset);
+        force core.registers.start_trim     = 3'(start_trim);
+        force core.registers.gear_start     = 4'(gear_start);
+        force core.registers.gear_stop      = 4'(gear_stop);
+        force core.registers.acq_step       = 11'(acq_step);
+        force core.registers.restart_cycles = 8'(restart_cycles);
+        if (open_cycles > 0)
+            force core.datapath.hold = 1'b1;
+
         #0.001 power_on = 1'b0;
         #0.001 power_on = 1'b1;
     end
 
-    // The loop stays open for the first open_cycles comparisons
+    // The loop stays open for the first open_cycles comparisons. Icarus evaluates a force
+    // once, so the hold is forced again when the count ends; opening falls in the NBA
+    // region, after the filter has taken this CKL.
     always @(negedge fb) begin
         if (closed_count + 1 < open_cycles)
             closed_count <= closed_count + 1;
@@ -65,30 +92,29 @@ module loop_cosim (
             opening <= 1'b0;
     end
 
-    loop_logic core (
-        .ckref          (ckref),
-        .fb             (fb),
-        .early          (early),
-        .rst_n          (rst_n & power_on),
-        .hold           (hold != 0 || (open_cycles > 0 && opening)),
-        .word           (word),
-        .band_preset    (5'(band_preset)),
-        .fine_preset    (11'(fine_preset)),
-        .dtc_gain       (gain),
-        .dtc_offset     (11'(dtc_offset)),
-        .start_trim     (3'(start_trim)),
-        .kp             (4'(kp)),
-        .gear_start     (4'(gear_start)),
-        .gear_stop      (4'(gear_stop)),
-        .acq_step       (11'(acq_step)),
-        .restart_cycles (8'(restart_cycles)),
-        .p              (p),
-        .g              (g),
-        .restart        (restart),
-        .dtc            (dtc),
-        .fine           (fine),
-        .prop           (prop),
-        .band           (band)
+    always @(negedge opening) begin
+        if (open_cycles > 0)
+            force core.datapath.hold = hold != 0;
+    end
+
+    hemclock_logic core (
+        .ckref       (ckref),
+        .fb          (fb),
+        .early       (early),
+        .rst_n       (rst_n & power_on),
+        .reg_write   (1'b0),
+        .reg_address (4'd0),
+        .reg_wdata   (16'd0),
+        .reg_rdata   (reg_rdata),
+        .p           (p),
+        .g           (g),
+        .restart     (restart),
+        .dtc         (dtc),
+        .fine        (fine),
+        .prop        (prop),
+        .band        (band),
+        .locked      (locked),
+        .cal_failed  (cal_failed)
     );
 
 endmodule

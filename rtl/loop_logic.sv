@@ -1,72 +1,55 @@
 `timescale 1ns / 1ps
 
 // The logic that acts in the loop: PI filter with acquisition gears, MASH 1-1, DTC path
-// and divider control. The datapath runs on CKL, the falling edge of FB, half a reference
-// period from every comparison. The modulus is registered again on FB rising for the
-// divider, and restart is released on a CKREF edge.
+// and divider control. It runs on CKL, the falling edge of FB, half a reference period
+// from every comparison, and the modulus is registered again on FB rising for the
+// divider. With the loop open the codes sit at their presets and the divider counts
+// N_int, which is how the band search measures the DCO.
 module loop_logic (
-    input  logic        ckref,
     input  logic        fb,
     input  logic        early,
     input  logic        rst_n,
 
     // Quasi-static settings
     input  logic        hold,
+    input  logic        open_loop,
+    input  logic        reacquire,
     input  logic [24:0] word,
-    input  logic [4:0]  band_preset,
     input  logic [10:0] fine_preset,
     input  logic [19:0] dtc_gain,
+    input  logic [19:0] dtc_centre,
     input  logic [10:0] dtc_offset,
     input  logic [2:0]  start_trim,
     input  logic [3:0]  kp,
+    input  logic [2:0]  ki_shift,
     input  logic [3:0]  gear_start,
     input  logic [3:0]  gear_stop,
     input  logic [10:0] acq_step,
-    input  logic [7:0]  restart_cycles,
 
     output logic [3:0]  p,
     output logic [1:0]  g,
-    output logic        restart,
     output logic [10:0] dtc,
     output logic [10:0] fine,
     output logic [4:0]  prop,
-    output logic [4:0]  band
+    output logic [3:0]  gear,
+    // Residual of the comparison being taken, for the LMS
+    output logic        residual_above,
+    output logic        residual_near
 );
 
-    logic       ckl;
-    logic [3:0] gear;
-    logic [4:0] modulus;
+    localparam logic [20:0] ONE_PERIOD = 21'h10_0000;
+    localparam logic [20:0] NEAR = 21'h01_0000;
+
+    logic        ckl;
+    logic [4:0]  modulus;
+    logic [4:0]  divider_modulus;
     logic [20:0] residual;
-    logic [7:0] restart_count;
-    logic       band_loaded;
     logic [20:0] residual_delayed;
     logic [10:0] dtc_scaled;
-    logic [11:0] dtc_sum;
+    logic signed [13:0] dtc_shift;
+    logic signed [14:0] dtc_sum;
 
     assign ckl = ~fb;
-
-    // Band and restart count on CKREF
-    always_ff @(posedge ckref or negedge rst_n) begin
-        if (!rst_n) begin
-            restart_count <= '0;
-            band          <= 5'd16;
-            band_loaded   <= 1'b0;
-        end else if (restart) begin
-            band        <= band_preset;
-            band_loaded <= 1'b1;
-            if (restart_count < restart_cycles)
-                restart_count <= restart_count + 8'd1;
-        end
-    end
-
-    // The divider is released on a falling CKREF edge, because its first FB edge comes
-    // 17 to 18 CKV cycles (about 5.5 ns) later, which then lands close to the next CKD
-    always_ff @(negedge ckref or negedge rst_n) begin
-        if (!rst_n)
-            restart <= 1'b1;
-        else if (band_loaded && restart_count >= restart_cycles)
-            restart <= 1'b0;
-    end
 
     // Modulus and DTC code from the same MASH step
     mash11 modulator (
@@ -77,11 +60,13 @@ module loop_logic (
         .residual (residual)
     );
 
+    assign divider_modulus = open_loop ? word[24:20] : modulus;
+
     // The divider counts P one FB cycle after it is registered, so the residual waits
     // one more CKL to stay aligned with the FB edge that its modulus moves
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n)
-            residual_delayed <= 21'h10_0000;
+            residual_delayed <= ONE_PERIOD;
         else
             residual_delayed <= residual;
     end
@@ -92,13 +77,29 @@ module loop_logic (
         .code     (dtc_scaled)
     );
 
-    assign dtc_sum = {1'b0, dtc_scaled} + {1'b0, dtc_offset};
-    assign dtc = dtc_sum[11] ? 11'h7ff : dtc_sum[10:0];
+    // The residual averages one period, so a gain away from dtc_centre would also move the
+    // mean CKD delay. The code is shifted back by the difference, so that an LMS step leaves
+    // the loop's phase where it was.
+    assign dtc_shift = 14'(($signed({1'b0, dtc_centre}) - $signed({1'b0, dtc_gain}) + 22'sd128) >>> 8);
+    assign dtc_sum = $signed({4'd0, dtc_scaled}) + $signed({4'd0, dtc_offset}) + dtc_shift;
+    assign dtc = dtc_sum < 0 ? 11'd0 : dtc_sum > 15'sd2047 ? 11'h7ff : dtc_sum[10:0];
+
+    // The code of residual_delayed reaches CKD at the next comparison, so its sign is
+    // held one more CKL to meet the BBPD sign of that comparison
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            residual_above <= 1'b0;
+            residual_near  <= 1'b1;
+        end else begin
+            residual_above <= residual_delayed > ONE_PERIOD;
+            residual_near  <= residual_delayed > ONE_PERIOD - NEAR && residual_delayed < ONE_PERIOD + NEAR;
+        end
+    end
 
     modulus_reg divider_control (
         .fb         (fb),
         .rst_n      (rst_n),
-        .modulus    (modulus),
+        .modulus    (divider_modulus),
         .start_trim (start_trim),
         .p          (p),
         .group      (g)
@@ -110,6 +111,7 @@ module loop_logic (
         .rst_n      (rst_n),
         .early      (early),
         .hold       (hold),
+        .clear      (open_loop || reacquire),
         .gear_start (gear_start),
         .gear_stop  (gear_stop),
         .gear       (gear)
@@ -120,8 +122,10 @@ module loop_logic (
         .rst_n       (rst_n),
         .early       (early),
         .hold        (hold),
+        .open_loop   (open_loop),
         .gear        (gear),
         .kp          (kp),
+        .ki_shift    (ki_shift),
         .acq_step    (acq_step),
         .fine_preset (fine_preset),
         .fine        (fine),

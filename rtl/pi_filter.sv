@@ -4,10 +4,9 @@
 // integral by Ki and sets the proportional offset to +-Kp, and both codes change on that
 // same edge. In the acquisition gears the step is too large for the proportional bank,
 // so it is added to the fine code and halves with each gear until tracking starts.
+// Opening the loop puts both codes back to their presets.
 module pi_filter #(
     parameter int TRACK_GEAR = 8,
-    // Ki is the proportional step over 2^KI_SHIFT, in frequency
-    parameter int KI_SHIFT = 5,
     // Proportional unit over fine LSB, Q10 (12 kHz / 55 kHz)
     parameter int PROP_UNIT_Q10 = 223
 ) (
@@ -15,8 +14,11 @@ module pi_filter #(
     input  logic        rst_n,
     input  logic        early,
     input  logic        hold,
+    input  logic        open_loop,
     input  logic [3:0]  gear,
     input  logic [3:0]  kp,
+    // Ki is the proportional step over 2^ki_shift, in frequency
+    input  logic [2:0]  ki_shift,
     input  logic [10:0] acq_step,
     input  logic [10:0] fine_preset,
     output logic [10:0] fine,
@@ -37,7 +39,8 @@ module pi_filter #(
     logic [20:0] integral_base;
     logic [21:0] integral_sum;
     logic [20:0] integral_next;
-    logic [11:0] fine_sum;
+    logic [21:0] fine_step;
+    logic signed [23:0] fine_sum;
     logic [10:0] fine_next;
     logic [4:0]  prop_next;
 
@@ -45,8 +48,8 @@ module pi_filter #(
 
     // Gear steps
     assign step = tracking ? 11'd0 : acq_step >> gear;
-    assign ki = tracking ? 21'(({17'd0, kp} * PROP_UNIT_Q10) >> KI_SHIFT)
-                         : 21'({10'd0, step} << (FRACTION - KI_SHIFT));
+    assign ki = tracking ? 21'(({17'd0, kp} * PROP_UNIT_Q10) >> ki_shift)
+                         : 21'({10'd0, step} << (4'(FRACTION) - {1'b0, ki_shift}));
 
     // Integral path, saturating at both ends
     assign integral_base = closed ? integral : {fine_preset, 10'h200};
@@ -54,10 +57,14 @@ module pi_filter #(
                                  : {1'b0, integral_base} + {1'b0, ki};
     assign integral_next = !integral_sum[21] ? integral_sum[20:0] : early ? '0 : FULL_SCALE;
 
-    // Proportional path
-    assign fine_sum = early ? {1'b0, integral_next[20:FRACTION]} - {1'b0, step}
-                            : {1'b0, integral_next[20:FRACTION]} + {1'b0, step};
-    assign fine_next = !fine_sum[11] ? fine_sum[10:0] : early ? '0 : 11'h7ff;
+    // Proportional path. The step goes in with Ki, in one adder beside the integral's, so
+    // the sign does not pass two carry chains. Where the integral saturates, the fine code
+    // saturates the same way, so the result equals adding the step to integral_next.
+    assign fine_step = {1'b0, ki} + {1'b0, step, 10'd0};
+    assign fine_sum  = early ? $signed({3'b0, integral_base}) - $signed({2'b0, fine_step})
+                             : $signed({3'b0, integral_base}) + $signed({2'b0, fine_step});
+    assign fine_next = fine_sum < 0 ? 11'd0 : fine_sum > $signed({3'b0, FULL_SCALE}) ? 11'h7ff
+                     : fine_sum[20:FRACTION];
     assign prop_next = !tracking ? 5'd16 : early ? 5'd16 - {1'b0, kp} : 5'd16 + {1'b0, kp};
 
     always_ff @(posedge ckl or negedge rst_n) begin
@@ -66,6 +73,8 @@ module pi_filter #(
             integral <= '0;
             fine_reg <= '0;
             prop_reg <= 5'd16;
+        end else if (open_loop) begin
+            closed   <= 1'b0;
         end else if (!hold) begin
             closed   <= 1'b1;
             integral <= integral_next;

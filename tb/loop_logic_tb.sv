@@ -1,39 +1,39 @@
 `timescale 1ns / 1ps
 
-// Self-checking loop_logic bench: reset values, restart, filter signs and gears, divider
-// control and DTC code, with FB from an ideal divider
+// Self-checking loop_logic bench: reset values, filter signs and gears, open loop and
+// re-acquisition, divider control, DTC code and the LMS residual, with FB from an ideal divider
 module loop_logic_tb;
 
-    logic        ckref = 1'b0;
     logic        fb = 1'b0;
     logic        early = 1'b0;
     logic        rst_n;
     logic        hold = 1'b0;
+    logic        open_loop = 1'b0;
+    logic        reacquire = 1'b0;
     logic [24:0] word = 25'(26843546);        // 25.6
-    logic [4:0]  band_preset = 5'd9;
     logic [10:0] fine_preset = 11'd1000;
     logic [19:0] dtc_gain = 20'(100000);       // 390.625 LSB a period
+    logic [19:0] dtc_centre = 20'(100000);
     logic [10:0] dtc_offset = 11'd100;
     logic [2:0]  start_trim = 3'd0;
     logic [3:0]  kp = 4'd5;
+    logic [2:0]  ki_shift = 3'd5;
     logic [3:0]  gear_start = 4'd8;
     logic [3:0]  gear_stop = 4'd8;
     logic [10:0] acq_step = 11'd400;
-    logic [7:0]  restart_cycles = 8'd3;
 
     logic [3:0]  p;
     logic [1:0]  g;
-    logic        restart;
     logic [10:0] dtc;
     logic [10:0] fine;
     logic [4:0]  prop;
-    logic [4:0]  band;
+    logic [3:0]  gear;
+    logic        residual_above;
+    logic        residual_near;
 
     int failures = 0;
 
     loop_logic dut (.*);
-
-    always #4 ckref = ~ckref;
 
     task automatic check(string name, bit condition, string detail);
         if (!condition) begin
@@ -44,8 +44,9 @@ module loop_logic_tb;
 
     task automatic check_known(string name);
         check({name, " unknown output"},
-              !$isunknown(p) && !$isunknown(g) && !$isunknown(restart) && !$isunknown(dtc)
-              && !$isunknown(fine) && !$isunknown(prop) && !$isunknown(band), "");
+              !$isunknown(p) && !$isunknown(g) && !$isunknown(dtc) && !$isunknown(fine)
+              && !$isunknown(prop) && !$isunknown(gear) && !$isunknown(residual_above)
+              && !$isunknown(residual_near), "");
     endtask
 
     // One FB cycle: rise, then CKL (the fall) 4 ns later with the sign set before it
@@ -71,15 +72,16 @@ module loop_logic_tb;
     endfunction
 
     initial begin
-        int low, high, edges;
+        int low, high;
+        bit above_expected;
         logic [3:0] p_before;
-        logic [20:0] residual_before = 21'h10_0000;
+        logic [20:0] residual_before;
 
         // Reset values before any clock
+        residual_before = 21'h10_0000;
         #0.5 rst_n = 1'b0;
         #0.5;
         check_known("reset");
-        check("reset restart", restart === 1'b1, "");
         check("reset fine", fine === fine_preset, $sformatf("%0d", fine));
         check("reset prop", prop === 5'd16, $sformatf("%0d", prop));
         check("reset p", p === 4'd9 && g === 2'b01, $sformatf("p %0d g %b", p, g));
@@ -88,15 +90,6 @@ module loop_logic_tb;
         #0.1 check("start trim", p === 4'd7 && g === 2'b00, $sformatf("p %0d g %b", p, g));
         start_trim = 3'd0;
         rst_n = 1'b1;
-
-        // Restart falls on the falling CKREF edge after restart_cycles rising ones, band loaded meanwhile
-        edges = 0;
-        while (restart) begin
-            @(ckref);
-            #0.1 if (ckref) edges++;
-        end
-        check("restart release", edges == 3 && ckref === 1'b0, $sformatf("after %0d rising edges, ckref %b", edges, ckref));
-        check("band preset", band === band_preset, $sformatf("%0d", band));
 
         // Tracking gear: the sign goes to the proportional bank, the integral follows slowly
         reset_logic();
@@ -151,6 +144,40 @@ module loop_logic_tb;
         check("hold", fine === fine_preset && prop === 5'd16, $sformatf("fine %0d prop %0d", fine, prop));
         hold = 1'b0;
 
+        // Ki at half the shift moves the integral twice as fast: 1000.5 - 201 * 69/1024 = 986.9
+        ki_shift = 3'd4;
+        reset_logic();
+        repeat (201) fb_cycle(1'b1);
+        check("ki shift", fine === fine_preset - 11'd14, $sformatf("%0d", fine));
+        ki_shift = 3'd5;
+
+        // Open loop: presets on the banks and N_int on the divider, then a fresh integral
+        repeat (5) fb_cycle(1'b0);
+        open_loop = 1'b1;
+        fb_cycle(1'b0);
+        check("open fine", fine === fine_preset && prop === 5'd16, $sformatf("fine %0d prop %0d", fine, prop));
+        repeat (20) begin
+            fb_cycle(1'b0);
+            check("open divider", p === 4'd9, $sformatf("p %0d", p));
+        end
+        check("open gear", gear === gear_start, $sformatf("%0d", gear));
+        open_loop = 1'b0;
+        fb_cycle(1'b1);
+        check("closed again", prop === 5'd11 && fine <= fine_preset, $sformatf("fine %0d prop %0d", fine, prop));
+
+        // Re-acquisition takes the gear back to gear_start
+        gear_start = 4'd0;
+        gear_stop = 4'd3;
+        reset_logic();
+        repeat (80) fb_cycle(fine > fine_preset);
+        check("gears climbed", gear === 4'd3, $sformatf("%0d", gear));
+        reacquire = 1'b1;
+        fb_cycle(fine > fine_preset);
+        reacquire = 1'b0;
+        check("re-acquired", gear === 4'd0, $sformatf("%0d", gear));
+        gear_start = 4'd8;
+        gear_stop = 4'd8;
+
         // Divider control and DTC code over the MASH stream
         reset_logic();
         repeat (2000) begin
@@ -159,8 +186,10 @@ module loop_logic_tb;
             #0.1;
             check("group", g === group_of(16 + p), $sformatf("p %0d g %b", p, g));
             check("range", 16 + p >= 24 && 16 + p <= 27, $sformatf("N %0d", 16 + p));
+            above_expected = dut.residual_delayed > 21'h10_0000;
             #3.9 fb = 1'b0;
             #0.1;
+            check("lms residual", residual_above === above_expected, "");
             check("dtc", dtc == ((longint'(dut.residual_delayed) * dtc_gain + 64'h800_0000) >> 28) + dtc_offset,
                   $sformatf("dtc %0d residual %0d", dtc, dut.residual_delayed));
             check("dtc one step late", dut.residual_delayed === residual_before,

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import loop
+from benches.spice_run import SimulationError
 
 VDD = 1.2
 
@@ -36,27 +37,84 @@ def test_code_bits_are_lsb_first_and_bounded():
         loop.code_bits(16, 4)
 
 
+def test_word_from_the_environment(monkeypatch):
+    monkeypatch.delenv("LOOP_WORD", raising=False)
+    assert loop.frequency_word() == 25.6
+    monkeypatch.setenv("LOOP_WORD", "24.96")
+    assert loop.frequency_word() == 24.96
+    for text in ("26.3", "24.9", "fast", ""):
+        with pytest.raises(ValueError):
+            loop.frequency_word(text)
+
+
+def test_gear_is_the_finest_with_fifteen_spreads():
+    # 60 kHz at 3.2 GHz: gear 4 (25 LSB) moves FB 3.75 ps a cycle, gear 3 7.5 ps, gear 5 (12 LSB) 1.8 ps
+    assert loop.gear_step(4, 60e3, 3.2e9) == pytest.approx(3.75e-12)
+    assert loop.choose_gear(0.10e-12, 60e3, 3.2e9) == 5
+    assert loop.choose_gear(0.20e-12, 60e3, 3.2e9) == 4
+    assert loop.choose_gear(0.26e-12, 60e3, 3.2e9) == 3
+    assert loop.choose_gear(0.50e-12, 60e3, 3.2e9) == 3
+    assert loop.choose_gear(0.51e-12, 60e3, 3.2e9) == 2
+    assert loop.choose_gear(1.1e-12, 60e3, 3.2e9) is None
+
+
+def test_start_placed_by_trim_and_offset():
+    # 3.2 GHz (312.5 ps a period), 0.5 ps DTC LSB: FB 350 ps early needs two periods less 225 ps of CKD delay
+    trim, offset, error = loop.place_start(-350e-12, 50e-12, 3.2e9, 0.5e-12, 800)
+    assert (trim, offset) == (2, 450)
+    assert error == pytest.approx(50e-12)
+    # the trim stops at three periods, so FB 1100 ps early is placed as late as it can be
+    trim, offset, error = loop.place_start(-1100e-12, 50e-12, 3.2e9, 0.5e-12, 800)
+    assert (trim, offset) == (3, 0)
+    assert error == pytest.approx(-162.5e-12)
+    # a low top code keeps the offset from clipping the DTC, at the price of a later first error
+    trim, offset, error = loop.place_start(-350e-12, 50e-12, 3.2e9, 0.5e-12, 300)
+    assert (trim, offset) == (2, 300)
+    assert error == pytest.approx(125e-12)
+    # FB late of its place needs a negative trim
+    trim, offset, error = loop.place_start(400e-12, 50e-12, 3.2e9, 0.5e-12, 800)
+    assert (trim, offset) == (-1, 75)
+    assert error == pytest.approx(50e-12)
+
+
 def test_pilot_reads_drift_zero_and_start(tmp_path):
     errors = (60 - 8 * np.arange(14)) * 1e-12
     waves = tmp_path / "waves.txt"
     write_waves(waves, errors, 21e-12)
-    pilot = loop.open_loop({"vdd": VDD}, waves)
+    pilot = loop.open_loop({"vdd": VDD}, waves, 25.6 * loop.F_REF)
     assert pilot["drift"] == pytest.approx(-8e-12, abs=0.1e-12)
+    # the first compared edge lies START_CYCLES after the first FB edge
     assert pilot["start"] == pytest.approx(60e-12, abs=1.5e-12)
     assert pilot["zero"] == pytest.approx(24e-12, abs=4.5e-12)
     assert pilot["zero_seen"]
 
 
+def test_reference_offsets_follow_each_ckd_edge():
+    rises = 2e-9 + loop.T_REF * np.arange(6) + np.array([0, 3, -2, 0, 5, -4]) * 1e-12
+    ckd = rises[[1, 2, 4]] + 1.2e-9
+    assert loop.reference_offsets(ckd, rises) == pytest.approx(np.array([3, -2, 5]) * 1e-12)
+    with pytest.raises(SimulationError):
+        loop.reference_offsets(rises[:1] - 1e-9, rises)
+
+
 def test_closed_loop_locks_on_its_own_lock_point(tmp_path):
-    errors = np.concatenate([np.linspace(60e-12, 26e-12, 12), 24e-12 + np.tile([1.5e-12, -1.5e-12], 14)])
+    errors = np.concatenate([np.linspace(60e-12, 26e-12, 6), 24e-12 + np.tile([1.5e-12, -1.5e-12], 16)])
     waves = tmp_path / "waves.txt"
     write_waves(waves, errors, 24e-12)
-    result = loop.closed_loop({"vdd": VDD}, waves, 6e-12)
+    # every reference edge 2 ps late
+    rises = 2e-9 + 2e-12 + loop.T_REF * np.arange(45)
+    result = loop.closed_loop({"vdd": VDD}, waves, 6e-12, rises)
     assert result["locked"] == 1
+    assert result["hold_cycles"] >= loop.HOLD_CYCLES
     assert result["lock_point_ps"] == pytest.approx(24.0, abs=0.5)
     assert result["power_w"] == pytest.approx(12e-3, rel=1e-3)
+    assert result["error"].size == result["signs"].size == result["reference_offsets"].size
+    assert result["reference_offsets"] == pytest.approx(np.full(result["error"].size, 2e-12))
+    first = result["error"][0] * 1e12
+    assert first == pytest.approx(39.6, abs=2.0)
+    assert result["first_error_ps"] == pytest.approx(first + 2.0 - result["lock_point_ps"])
 
 
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
-        loop.open_loop({"vdd": VDD}, tmp_path / "missing.txt")
+        loop.open_loop({"vdd": VDD}, tmp_path / "missing.txt", 25.6 * loop.F_REF)

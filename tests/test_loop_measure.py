@@ -41,27 +41,61 @@ def test_settle_cycle_finds_last_excursion():
 
 
 def test_lock_needs_both_signs_and_no_slip():
-    errors = np.concatenate([np.linspace(40e-12, 26e-12, 20), 25e-12 + np.tile([1e-12, -1e-12], 20)])
+    errors = np.concatenate([np.linspace(40e-12, 26e-12, 6), 25e-12 + np.tile([1e-12, -1e-12], 17)])
     ckd, fb = edges(errors)
     signs = (errors < 25e-12).astype(int)
     result = lm.lock_figures(ckd, fb, signs, PERIOD, 3e-12, 30)
     assert result["locked"] == 1
-    assert result["lock_point_ps"] == pytest.approx(25.0)
-    assert result["initial_error_ps"] == pytest.approx(15.0)
+    assert result["hold_start"] == 7
+    assert result["hold_cycles"] == 33
+    assert result["lock_point_ps"] == pytest.approx(25.0, abs=0.05)
+    assert result["initial_error_ps"] == pytest.approx(15.0, abs=0.05)
     stuck = lm.lock_figures(ckd, fb, np.ones_like(signs), PERIOD, 3e-12, 30)
     assert stuck["locked"] == 0
+    assert stuck["hold_start"] == -1
+
+
+def test_hold_window_must_be_long_enough():
+    # the same lock, but only 20 cycles are left after the first sign change
+    errors = np.concatenate([np.linspace(40e-12, 26e-12, 6), 25e-12 + np.tile([1e-12, -1e-12], 10)])
+    signs = (errors < 25e-12).astype(int)
+    short = lm.lock_figures(*edges(errors), signs, PERIOD, 3e-12, 28)
+    assert short["hold_cycles"] == 19
+    assert short["locked"] == 0
+    assert lm.lock_figures(*edges(errors), signs, PERIOD, 3e-12, 19)["locked"] == 1
 
 
 def test_drifting_phase_is_not_lock():
-    # 0.8 ps a cycle is 100 ppm of 8 ns: bounded over the tail, yet not frequency locked
+    # 0.8 ps a cycle is 100 ppm of 8 ns: bounded over the window, yet not frequency locked
     errors = np.arange(60) * 0.08e-12
     result = lm.lock_figures(*edges(errors), np.tile([0, 1], 30), PERIOD, 3e-12, 30)
     assert result["tail_drift_ppm"] == pytest.approx(10.0)
     assert result["locked"] == 1
-    errors = np.arange(60) * 0.8e-12
+    errors = np.arange(60) * -0.8e-12
     result = lm.lock_figures(*edges(errors), np.tile([0, 1], 30), PERIOD, 30e-12, 30)
-    assert result["tail_drift_ppm"] == pytest.approx(100.0)
+    assert result["tail_drift_ppm"] == pytest.approx(-100.0)
     assert result["locked"] == 0
+
+
+def test_drift_noise_follows_the_residuals():
+    # the pattern 2, -2, -2, 2 ps is orthogonal to a ramp, so it leaves the slope alone
+    cycles = np.arange(32)
+    pattern = np.tile([2e-12, -2e-12, -2e-12, 2e-12], 8)
+    drift, noise = lm.drift_estimate(0.04e-12 * cycles + pattern, PERIOD)
+    assert drift == pytest.approx(5.0)
+    # 2 ps * sqrt(32 / 30) * sqrt(12 / (32 * 1023)) = 0.0396 ps, 4.94 ppm of 8 ns
+    assert noise == pytest.approx(4.94, abs=0.01)
+    assert lm.drift_estimate(-0.04e-12 * cycles + pattern / 2, PERIOD) == pytest.approx((-5.0, noise / 2))
+    with pytest.raises(ValueError):
+        lm.drift_estimate([1e-12, np.nan, 0.0, 1e-12], PERIOD)
+    with pytest.raises(ValueError):
+        lm.drift_estimate([1e-12, 2e-12], PERIOD)
+
+
+def test_first_sign_change():
+    assert lm.first_sign_change([0, 0, 0, 1, 0]) == 3
+    assert lm.first_sign_change([1, 1, 0, 0]) == 2
+    assert lm.first_sign_change([1, 1, 1]) is None
 
 
 def test_sign_threshold_between_the_two_signs():

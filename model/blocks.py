@@ -1,0 +1,271 @@
+"""Blocks of the sampled loop model, one reference cycle a step, bit for bit with rtl/ where they are logic."""
+import math
+
+import numpy as np
+
+from .parameters import DTC_BITS, FINE_BITS, FINE_MID, PROP_CENTRE, LoopParameters
+
+FRACTION_BITS = 20
+ONE_PERIOD = 1 << FRACTION_BITS
+WORD_BITS = 25
+GAIN_FRACTION_BITS = 8
+FINE_TOP = (1 << FINE_BITS) - 1
+DTC_TOP = (1 << DTC_BITS) - 1
+TRACK_GEAR = 8
+KI_SHIFT = 5
+PROP_UNIT_Q10 = 223
+INTEGRAL_FRACTION = 10
+INTEGRAL_TOP = (FINE_TOP << INTEGRAL_FRACTION) | ((1 << INTEGRAL_FRACTION) - 1)
+GEAR_WINDOW = 16
+GEAR_THRESHOLD = 4
+MASH_SEED = 0x2545F491
+
+
+def _check_parameters(params):
+    if not isinstance(params, LoopParameters):
+        raise TypeError(f"expected LoopParameters, not {type(params).__name__}")
+    return params
+
+
+def frequency_word(value):
+    """25-bit word N.alpha from N + alpha (below 32) or from the raw word itself."""
+    if isinstance(value, bool):
+        raise TypeError("the frequency word must be a number")
+    if isinstance(value, (int, np.integer)) and value >= 32:
+        word = int(value)
+    else:
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError("the frequency word must be finite")
+        # as the benches round: floor(x * 2^20 + 0.5)
+        word = int(math.floor(value * ONE_PERIOD + 0.5))
+    if not 0 < word < (1 << WORD_BITS):
+        raise ValueError(f"frequency word {value!r} is out of the 25-bit range")
+    return word
+
+
+def gain_register(lsb_per_period):
+    """DTC gain register (LSB per DCO period, 8 fraction bits) from a number of LSB per period."""
+    value = float(lsb_per_period)
+    if not (math.isfinite(value) and 0 <= value < (1 << 12)):
+        raise ValueError(f"DTC gain {lsb_per_period!r} is out of the register's range")
+    return int(round(value * (1 << GAIN_FRACTION_BITS)))
+
+
+class Dco:
+    """Frequency from the band table, the fine bank and the proportional bank."""
+
+    def __init__(self, params, scale=1.0):
+        self.params = _check_parameters(params)
+        self.scale = float(scale)
+        self.band_hz = np.asarray(params.band_hz, dtype=float)
+        if np.any(np.diff(self.band_hz) <= 0):
+            raise ValueError("band_hz must rise with the band code")
+
+    def fine_lsb(self, band):
+        table = self.params.fine_lsb_band_hz
+        if table:
+            return float(table[band])
+        # a fixed capacitor step moves f by an amount that goes as f^3
+        ratio = self.band_hz[band] / self.params.dco_gain_reference_hz
+        return self.params.fine_lsb_hz * ratio ** 3
+
+    def prop_unit(self, band):
+        table = self.params.prop_unit_band_hz
+        if table:
+            return float(table[band])
+        ratio = self.band_hz[band] / self.params.dco_gain_reference_hz
+        return self.params.prop_unit_hz * ratio ** 3
+
+    def frequency(self, band, fine, prop=PROP_CENTRE):
+        band, fine, prop = int(band), int(fine), int(prop)
+        if not 0 <= band < self.band_hz.size:
+            raise ValueError(f"band {band} out of range")
+        if not 0 <= fine <= FINE_TOP or not 0 <= prop < 32:
+            raise ValueError(f"fine {fine} or prop {prop} out of range")
+        return self.scale * (self.band_hz[band] + self.fine_lsb(band) * (fine - FINE_MID)
+                             + self.prop_unit(band) * (prop - PROP_CENTRE))
+
+
+class Dtc:
+    """Delay over code 0, straight line plus the INL table."""
+
+    def __init__(self, params):
+        self.params = _check_parameters(params)
+        inl = np.asarray(params.dtc_inl_s, dtype=float)
+        codes = np.arange(DTC_TOP + 1)
+        self.table = codes * params.dtc_lsb_s + inl - inl[0]
+
+    def delay(self, code):
+        code = int(code)
+        if not 0 <= code <= DTC_TOP:
+            raise ValueError(f"DTC code {code} out of range")
+        return float(self.table[code])
+
+
+class Bbpd:
+    """Sense-amplifier decision with input noise, offset and a metastable window.
+
+    The error is t_FB - t_CKD. The decision flips at the offset, and inside the
+    metastable window around it the latch resolves either way at random.
+    """
+
+    def __init__(self, params, seed=0):
+        self.params = _check_parameters(params)
+        self.random = np.random.default_rng(seed)
+        self.sigma = float(params.bbpd_sigma_s)
+        self.offset = float(params.bbpd_offset_s)
+        self.window = float(params.bbpd_metastable_s)
+
+    def early(self, error_s, noise=None):
+        if noise is None:
+            noise = self.random.standard_normal() if self.sigma > 0 else 0.0
+        seen = float(error_s) + self.sigma * noise - self.offset
+        if abs(seen) < 0.5 * self.window:
+            return bool(self.random.random() < 0.5)
+        return seen < 0
+
+
+def dtc_code(residual, gain, offset=0, centre=None):
+    """rtl/dtc_path.sv and the adder of rtl/loop_logic.sv.
+
+    The code is shifted by the gain's distance from centre (the written gain), so that the
+    LMS moves the slope of the DTC and leaves its mean delay where it was.
+    """
+    product = residual * gain
+    rounded = ((product + (1 << 27)) >> 28) & 0x3FFF
+    code = min(rounded, DTC_TOP)
+    shift = 0 if centre is None else (centre - gain + 128) >> 8
+    return min(max(code + offset + shift, 0), DTC_TOP)
+
+
+class Mash11:
+    """rtl/mash11.sv: MASH 1-1 with a one-LSB LFSR dither in the first accumulator."""
+
+    def __init__(self, word):
+        self.word = frequency_word(word)
+        self.integer = self.word >> FRACTION_BITS
+        self.fraction = self.word & (ONE_PERIOD - 1)
+        self.reset()
+
+    def reset(self):
+        self.acc1 = 0
+        self.acc2 = 0
+        self.carry2_last = 0
+        self.lfsr = MASH_SEED
+        self.stepped = False
+        self.modulus_reg = 0
+        self.residual = ONE_PERIOD
+
+    @property
+    def modulus(self):
+        return self.modulus_reg if self.stepped else self.integer
+
+    def step(self):
+        dither = (self.lfsr >> 30) & 1
+        sum1 = self.acc1 + self.fraction + dither
+        carry1 = sum1 >> FRACTION_BITS
+        sum1 &= ONE_PERIOD - 1
+        sum2 = self.acc2 + sum1
+        carry2 = sum2 >> FRACTION_BITS
+        sum2 &= ONE_PERIOD - 1
+
+        self.modulus_reg = (self.integer + carry1 + carry2 - self.carry2_last) & 0x1F
+        self.residual = (ONE_PERIOD + self.acc2 - sum2) & ((1 << 21) - 1)
+        self.acc1, self.acc2, self.carry2_last = sum1, sum2, carry2
+        self.lfsr = ((self.lfsr << 1) & 0x7FFFFFFF) | (((self.lfsr >> 30) ^ (self.lfsr >> 27)) & 1)
+        self.stepped = True
+        return self.modulus_reg, self.residual
+
+    def sequence(self, count):
+        out = np.empty((count, 2), dtype=np.int64)
+        for index in range(count):
+            out[index] = self.step()
+        return out
+
+
+class GearControl:
+    """rtl/gear_control.sv: one gear up after a 16-sign window with a balance within 4."""
+
+    def __init__(self, gear_start=0, gear_stop=TRACK_GEAR):
+        self.gear_start = int(gear_start)
+        self.gear_stop = int(gear_stop)
+        self.advance = 0
+        self.count = 0
+        self.early_count = 0
+
+    @property
+    def gear(self):
+        return (self.gear_start + self.advance) & 0xF
+
+    def clock(self, early, hold=False):
+        if hold:
+            return
+        total = self.early_count + int(bool(early))
+        if self.count == GEAR_WINDOW - 1:
+            self.early_count = 0
+            balanced = 8 - GEAR_THRESHOLD // 2 <= total <= 8 + GEAR_THRESHOLD // 2
+            if balanced and self.gear < self.gear_stop:
+                self.advance += 1
+        else:
+            self.early_count = total & 0x1F
+        self.count = (self.count + 1) % GEAR_WINDOW
+
+
+class PiFilter:
+    """rtl/pi_filter.sv: integral and proportional paths with the acquisition gears."""
+
+    def __init__(self, kp=4, acq_step=400, fine_preset=FINE_MID, ki_shift=KI_SHIFT, sigma_delta=False):
+        self.kp = int(kp)
+        # model only: a first-order sigma-delta of the integral's fraction onto the fine LSB
+        self.sigma_delta = sigma_delta
+        self.fraction_sum = 0
+        self.acq_step = int(acq_step)
+        self.fine_preset = int(fine_preset)
+        self.ki_shift = int(ki_shift)
+        if not 0 <= self.kp <= 15 or not 0 <= self.acq_step <= FINE_TOP or not 0 <= self.fine_preset <= FINE_TOP:
+            raise ValueError("kp, acq_step or fine_preset out of range")
+        self.closed = False
+        self.integral = 0
+        self.fine_reg = 0
+        self.fine_exact = float(self.fine_preset)
+        self.prop_reg = PROP_CENTRE
+
+    @property
+    def fine(self):
+        return self.fine_reg if self.closed else self.fine_preset
+
+    @property
+    def prop(self):
+        return self.prop_reg if self.closed else PROP_CENTRE
+
+    def ki(self, gear):
+        if gear >= TRACK_GEAR:
+            return (self.kp * PROP_UNIT_Q10) >> self.ki_shift
+        return (self.acq_step >> gear) << (INTEGRAL_FRACTION - self.ki_shift)
+
+    def clock(self, early, gear, hold=False):
+        if hold:
+            return
+        tracking = gear >= TRACK_GEAR
+        step = 0 if tracking else self.acq_step >> gear
+        ki = self.ki(gear)
+        base = self.integral if self.closed else (self.fine_preset << INTEGRAL_FRACTION) | 0x200
+        integral = base - ki if early else base + ki
+        integral = min(max(integral, 0), INTEGRAL_TOP)
+        whole = integral >> INTEGRAL_FRACTION
+        if self.sigma_delta:
+            self.fraction_sum += integral & ((1 << INTEGRAL_FRACTION) - 1)
+            whole += self.fraction_sum >> INTEGRAL_FRACTION
+            self.fraction_sum &= (1 << INTEGRAL_FRACTION) - 1
+        fine = whole - step if early else whole + step
+        self.fine_reg = min(max(fine, 0), FINE_TOP)
+        # the code the bank would get without dropping the integral's fraction
+        exact = integral / (1 << INTEGRAL_FRACTION) + (-step if early else step)
+        self.fine_exact = min(max(exact, 0.0), float(FINE_TOP))
+        if tracking:
+            self.prop_reg = PROP_CENTRE - self.kp if early else PROP_CENTRE + self.kp
+        else:
+            self.prop_reg = PROP_CENTRE
+        self.integral = integral
+        self.closed = True

@@ -1,0 +1,456 @@
+"""Time-domain loop, one reference cycle a step: cold start, tracking and the phase step of the loop bench."""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .blocks import (DTC_TOP, FRACTION_BITS, GAIN_FRACTION_BITS, ONE_PERIOD, PROP_CENTRE, TRACK_GEAR, Dco, Dtc,
+                     GearControl, Mash11, PiFilter, dtc_code, frequency_word, gain_register)
+from .parameters import BAND_COUNT, F_REF, FINE_MID
+
+T_REF = 1.0 / F_REF
+
+# start-up sequencer, in reference cycles
+START_CYCLES = 1
+BIAS_WAIT_CYCLES = 63
+SEARCH_CYCLES = 64
+REFINE_CYCLES = 384
+COUNT_SETTLE = 4
+# one coarse step of 0.55 % over the refine window, in units of the word (2 + 1/8 - 1/64)
+REFINE_STEP_RATIO = 2.109375
+REFINE_MOST = 7
+REFINE_COUNTS = 3
+RESTART_HALF_CYCLES = 9
+
+# LMS on the DTC gain (LSB per DCO period, 8 fraction bits)
+LMS_FAST_STEP = 512
+LMS_SLOW_STEP = 32
+LMS_WINDOW = 64
+LMS_BALANCE = 8
+LMS_WINDOWS_SETTLED = 2
+# residuals this close to one period give no step, or the dither would bias the update
+LMS_DEAD_ZONE = ONE_PERIOD >> 4
+
+KP_LOWEST = 1
+KP_HIGHEST = 15
+LOCK_WINDOW = 256
+
+# frequency judged over this many reference cycles for the cold-start figure
+PPM_WINDOW = 32
+PPM_LIMIT = 50e-6
+
+
+@dataclass
+class Settings:
+    """Register values of the logic, at their reset values."""
+
+    kp: int = 4
+    ki_shift: int = 5
+    dtc_gain: float = 390.625
+    dtc_offset: int = 633
+    gear_start: int = 0
+    gear_stop: int = TRACK_GEAR
+    acq_step: int = 400
+    gain_target: int = 0
+    dead_band: int = 8
+    gain_window: int = 256
+    # model only: first-order sigma-delta on the integral's fraction
+    fine_sigma_delta: bool = False
+    lock_balance: int = 64
+    lock_windows: int = 1
+    # model only: run the LMS from this gear on and hold the gears there until it leaves its fast step
+    lms_hold_gear: int = None
+
+
+def reference_jitter(params):
+    """rms timing of a reference edge from the source floor, white up to f_ref / 2."""
+    return math.sqrt(10 ** (params.reference_floor_dbc / 10) / (4 * math.pi ** 2 * F_REF))
+
+
+def dco_step_sigma(params, frequency=3.2e9):
+    """rms FB timing step a reference cycle that gives the DCO's 1/f^2 phase noise."""
+    level = 10 ** (params.dco_noise_dbc_1mhz / 10)
+    return math.sqrt(level * 1e12 / (frequency ** 2 * F_REF))
+
+
+@dataclass
+class Record:
+    error: np.ndarray
+    early: np.ndarray
+    period: np.ndarray
+    modulus: np.ndarray
+    dco_phase: np.ndarray
+    fine: np.ndarray
+    kp: np.ndarray
+    gear: np.ndarray
+    dtc_gain: np.ndarray
+    locked: np.ndarray
+    slips: int
+    lms_settled_cycle: int = -1
+    lock_flag_cycle: int = -1
+    lms_drifting: bool = False
+    # timing offset of every CKD edge from the reference and its path, the stimulus of the loop's transfer
+    ckd_noise: np.ndarray = None
+
+
+class Loop:
+    """The closed loop from a compared edge on, with the logic's calibrations as switches.
+
+    The MASH runs from reset with its pipeline aligned, so period i counts the modulus of
+    step i - (latency - 2) and CKD k is delayed by the residual of step k - 1, which is how the
+    logic lines them up for a divider latency of two CKL cycles.
+    """
+
+    def __init__(self, params, word, *, band, fine_start, settings=None, lms=False, gain_control=False,
+                 lock_detector=False, device_noise=True, scale=1.0, seed=0):
+        self.params = params
+        self.settings = settings if settings is not None else Settings()
+        self.word = frequency_word(word)
+        self.dco = Dco(params, scale)
+        self.dtc = Dtc(params)
+        self.band = int(band)
+        if not 0 <= self.band < BAND_COUNT:
+            raise ValueError(f"band {band} out of range")
+        settings = self.settings
+        self.filter = PiFilter(kp=settings.kp, acq_step=settings.acq_step, fine_preset=fine_start,
+                               ki_shift=settings.ki_shift, sigma_delta=settings.fine_sigma_delta)
+        self.gears = GearControl(settings.gear_start, settings.gear_stop)
+        self.dtc_gain = gain_register(settings.dtc_gain)
+        self.dtc_offset = int(settings.dtc_offset)
+        if not 0 <= self.dtc_offset <= DTC_TOP:
+            raise ValueError(f"DTC offset {settings.dtc_offset} out of range")
+        self.lms = lms
+        self.gain_control = gain_control
+        self.lock_detector = lock_detector
+        self.device_noise = device_noise
+        self.random = np.random.default_rng(seed)
+
+    def run(self, cycles, start_error_s, reference_noise_s=None, fb_spread_s=0.0, frequency_step=0.0,
+            exact_fine=False):
+        params = self.params
+        settings = self.settings
+        cycles = int(cycles)
+        if cycles < 1:
+            raise ValueError("cycles must be positive")
+        if not math.isfinite(start_error_s):
+            raise ValueError("start_error_s must be finite")
+        if reference_noise_s is None:
+            reference_noise = np.zeros(cycles)
+        elif np.ndim(reference_noise_s) == 0:
+            reference_noise = np.full(cycles, float(reference_noise_s))
+        else:
+            reference_noise = np.asarray(reference_noise_s, dtype=float)
+            if reference_noise.ndim != 1 or reference_noise.size < cycles:
+                raise ValueError(f"reference_noise_s needs {cycles} entries, one a cycle")
+        if not np.all(np.isfinite(reference_noise[:cycles])):
+            raise ValueError("reference_noise_s must be finite")
+        if not (math.isfinite(fb_spread_s) and fb_spread_s >= 0):
+            raise ValueError("fb_spread_s must be a non-negative number")
+
+        # sequences drawn ahead
+        random = self.random
+        mash = Mash11(self.word)
+        shift = params.divider_latency - 2
+        sequence = mash.sequence(cycles + 4)
+        moduli = [mash.integer] * max(shift, 0) + sequence[:, 0].tolist()
+        moduli = moduli[max(-shift, 0):]
+        residuals = [ONE_PERIOD] + sequence[:, 1].tolist()
+        bbpd_noise = random.standard_normal(cycles) * params.bbpd_sigma_s
+        coin = random.random(cycles)
+        fb_noise = random.standard_normal(cycles) * fb_spread_s
+        if self.device_noise:
+            ckd_sigma = math.sqrt(reference_jitter(params) ** 2 + params.dtc_jitter_s ** 2
+                                  + params.refbuf_jitter_s ** 2)
+            ckd_noise = random.standard_normal(cycles) * ckd_sigma
+            dco_noise = random.standard_normal(cycles) * dco_step_sigma(params)
+        else:
+            ckd_noise = np.zeros(cycles)
+            dco_noise = np.zeros(cycles)
+        ckd_offsets = ckd_noise + reference_noise[:cycles]
+        ckd_noise = ckd_offsets.tolist()
+        bbpd_noise, coin, fb_noise, dco_noise = (bbpd_noise.tolist(), coin.tolist(), fb_noise.tolist(),
+                                                 dco_noise.tolist())
+
+        # DCO in closed form for speed
+        band_hz = self.dco.band_hz[self.band] * self.dco.scale
+        fine_hz = self.dco.fine_lsb(self.band) * self.dco.scale
+        prop_hz = self.dco.prop_unit(self.band) * self.dco.scale
+        duty = params.fb_duty
+        table = self.dtc.table.tolist()
+        offset = params.bbpd_offset_s
+        window = 0.5 * params.bbpd_metastable_s
+        high_time = duty * T_REF
+        step_scale = 1.0 + frequency_step
+
+        pi, gears = self.filter, self.gears
+        stop = settings.gear_stop
+        hold_gear = settings.lms_hold_gear
+        lms_gear = stop if hold_gear is None else min(hold_gear, stop)
+        gain = self.dtc_gain
+        # the code for CKD k is formed after CKL k - 2, so it carries the gain of that edge
+        gain_used = gain
+        dtc_offset = self.dtc_offset
+        kp = pi.kp
+        # target and dead band are in 1/128 of correlation
+        gain_window = settings.gain_window
+        upper = gain_window // 2 + (settings.gain_target + settings.dead_band) * gain_window // 256
+        lower = gain_window // 2 + (settings.gain_target - settings.dead_band) * gain_window // 256
+
+        # the first compared edge lands at the start error, less its own reference noise
+        centre = self.dtc_gain
+        code = dtc_code(residuals[0], gain, dtc_offset, centre)
+        fb = start_error_s + table[code]
+
+        errors = np.empty(cycles)
+        earlies = np.empty(cycles, dtype=np.int8)
+        periods = np.empty(cycles)
+        modulus_log = np.empty(cycles, dtype=np.int8)
+        phases = np.empty(cycles)
+        fines = np.empty(cycles, dtype=np.int16)
+        kps = np.empty(cycles, dtype=np.int8)
+        gear_log = np.empty(cycles, dtype=np.int8)
+        gains = np.empty(cycles)
+        locked_log = np.zeros(cycles, dtype=np.int8)
+
+        dco_phase = 0.0
+        target_period = T_REF * ONE_PERIOD / self.word
+        slip_base = 0
+        slips = 0
+
+        lms_step = LMS_FAST_STEP
+        lms_net = lms_count = lms_balanced = 0
+        lms_settled = -1
+        agreements = gain_count = 0
+        primed = False
+        last_early = False
+        lock_good = lock_early = lock_count = 0
+        lock_slipped = False
+        locked = False
+        flag_cycle = -1
+
+        frequency = step_scale * (band_hz + fine_hz * (pi.fine - FINE_MID) + prop_hz * (pi.prop - PROP_CENTRE))
+        for k in range(cycles):
+            residual = residuals[k]
+            code = dtc_code(residual, gain_used, dtc_offset, centre)
+            gain_used = gain
+            error = fb + fb_noise[k] - ckd_noise[k] - table[code]
+
+            # the CKD that this edge meets, and slips
+            wrapped = error - T_REF * math.floor(error / T_REF + 0.5)
+            whole = round((error - wrapped) / T_REF)
+            if whole != slip_base:
+                slips += abs(whole - slip_base)
+                slip_base = whole
+                lock_slipped = True
+                if locked:
+                    locked = False
+            errors[k] = wrapped
+
+            # BBPD: early when FB rose within its high time before CKD
+            seen = error + bbpd_noise[k] - offset
+            lead = (-seen) % T_REF
+            if min(lead, T_REF - lead, abs(lead - high_time)) < window:
+                early = coin[k] < 0.5
+            else:
+                early = lead < high_time
+            earlies[k] = early
+
+            # CKL: calibrations first, since they act on the gains of the next update
+            gear = gears.gear
+            at_stop = gear >= stop
+            if self.lms and gear >= lms_gear:
+                deviation = residual - ONE_PERIOD
+                if abs(deviation) >= LMS_DEAD_ZONE:
+                    up = early != (deviation > 0)
+                    gain += lms_step if up else -lms_step
+                    gain = min(max(gain, 0), (1 << 20) - 1)
+                    lms_net += 1 if up else -1
+                lms_count += 1
+                if lms_count == LMS_WINDOW:
+                    lms_balanced = lms_balanced + 1 if abs(lms_net) <= LMS_BALANCE else 0
+                    if lms_step == LMS_FAST_STEP and lms_balanced >= LMS_WINDOWS_SETTLED:
+                        lms_step = LMS_SLOW_STEP
+                        lms_settled = k
+                    lms_net = lms_count = 0
+            converged = not self.lms or lms_step == LMS_SLOW_STEP
+
+            if self.gain_control and at_stop and converged:
+                if primed and early == last_early:
+                    agreements += 1
+                primed = True
+                gain_count += 1
+                if gain_count == gain_window:
+                    if agreements > upper:
+                        kp = min(kp + 1, KP_HIGHEST)
+                    elif agreements < lower:
+                        kp = max(kp - 1, KP_LOWEST)
+                    agreements = gain_count = 0
+            else:
+                primed = False
+                agreements = gain_count = 0
+            last_early = early
+
+            if self.lock_detector and at_stop:
+                lock_early += early
+                lock_count += 1
+                if lock_count == LOCK_WINDOW:
+                    good = abs(2 * lock_early - LOCK_WINDOW) <= settings.lock_balance and not lock_slipped
+                    lock_good = lock_good + 1 if good else 0
+                    if not good:
+                        locked = False
+                    elif lock_good >= settings.lock_windows and not locked:
+                        locked = True
+                        flag_cycle = k
+                    lock_early = lock_count = 0
+                    lock_slipped = False
+            locked_log[k] = locked
+
+            old_frequency = frequency
+            pi.clock(early, gear)
+            # Kp changes on this CKL and the filter first uses it on the next
+            pi.kp = kp
+            if hold_gear is not None and self.lms:
+                gears.gear_stop = stop if lms_settled >= 0 else min(stop, hold_gear)
+            gears.clock(early)
+            fine = pi.fine_exact if exact_fine else pi.fine
+            frequency = step_scale * (band_hz + fine_hz * (fine - FINE_MID) + prop_hz * (pi.prop - PROP_CENTRE))
+
+            # FB period: old codes until CKL, new codes after
+            modulus = moduli[k]
+            period = modulus * (duty / old_frequency + (1.0 - duty) / frequency)
+            fb += period - T_REF + dco_noise[k]
+            dco_phase += period - modulus * target_period + dco_noise[k]
+
+            periods[k] = period
+            modulus_log[k] = modulus
+            phases[k] = dco_phase
+            fines[k] = pi.fine
+            kps[k] = kp
+            gear_log[k] = gear
+            gains[k] = gain / (1 << GAIN_FRACTION_BITS)
+
+        self.dtc_gain = gain
+        return Record(errors, earlies, periods, modulus_log, phases, fines, kps, gear_log, gains, locked_log, slips,
+                      lms_settled, flag_cycle, ckd_noise=ckd_offsets)
+
+
+def phase_step(params, *, word, band, fine_start, dtc_gain, dtc_offset, kp, gear, acq_step, start_error_s,
+               reference_noise_s, cycles, fb_spread_s=0.0, seed=0):
+    """FB minus CKD (s) at every compared reference edge of a phase step at one held gear.
+
+    Runs as the transistor loop bench does: MASH on, LMS and gain control off, no device
+    noise but the BBPD's own, the given reference edge offsets and white FB spread.
+    """
+    settings = Settings(kp=kp, dtc_gain=dtc_gain, dtc_offset=dtc_offset, gear_start=gear, gear_stop=gear,
+                        acq_step=acq_step)
+    loop = Loop(params, word, band=band, fine_start=fine_start, settings=settings, device_noise=False, seed=seed)
+    record = loop.run(cycles, start_error_s, reference_noise_s=reference_noise_s, fb_spread_s=fb_spread_s)
+    return record.error
+
+
+# cold start
+
+class Counter:
+    """The free-running divider at N_int, counted over CKREF windows as rtl/band_search.sv does."""
+
+    def __init__(self, params, word, phase=0.0, scale=1.0):
+        self.dco = Dco(params, scale)
+        self.word = frequency_word(word)
+        self.n_int = self.word >> FRACTION_BITS
+        self.phase = phase
+        self.cycles = 0
+
+    def run(self, band, cycles):
+        self.phase += self.dco.frequency(band, FINE_MID) * cycles * T_REF / self.n_int
+        self.cycles += cycles
+
+    def error(self, band, window):
+        """Count error e = C N_int 2^20 - W word over a window that opens after the settle cycles."""
+        self.run(band, COUNT_SETTLE)
+        before = math.floor(self.phase)
+        self.run(band, window)
+        count = math.floor(self.phase) - before
+        return count * self.n_int * ONE_PERIOD - window * self.word
+
+
+def band_search(params, word, phase=0.0, scale=1.0):
+    """Successive approximation from band 16, then the refine. Returns (band, cycles, failed)."""
+    counter = Counter(params, word, phase, scale)
+    band = 0
+    for bit in (16, 8, 4, 2, 1):
+        error = counter.error(band | bit, SEARCH_CYCLES)
+        counter.run(band | bit, 1)
+        if error <= 0:
+            band |= bit
+
+    # up to three counts, each moving by the rounded number of coarse steps it sees, keeping the best
+    step = REFINE_STEP_RATIO * counter.word
+    kept = None
+    for count in range(REFINE_COUNTS):
+        error = counter.error(band, REFINE_CYCLES)
+        moves = min(int(abs(error) / step + 0.5), REFINE_MOST)
+        counter.run(band, moves + 2)
+        if kept is None or abs(error) < abs(kept[1]):
+            kept = (band, error)
+        moved = max(band - moves, 0) if error > 0 else min(band + moves, BAND_COUNT - 1)
+        if moved == band or count == REFINE_COUNTS - 1:
+            break
+        band = moved
+    band, error = kept
+    failed = (band == 0 and error > 2 * step) or (band == BAND_COUNT - 1 and error < -2 * step)
+    return band, counter.cycles, failed
+
+
+@dataclass
+class ColdStart:
+    lock_us: float
+    flag_us: float
+    closed_us: float
+    band: int
+    failed: bool
+    kp: int
+    dtc_gain: float
+    slips: int
+    record: Record = None
+
+
+def frequency_settled(record, word):
+    """First cycle from which every PPM_WINDOW-cycle mean frequency stays within PPM_LIMIT, or -1."""
+    wanted = F_REF * frequency_word(word) / ONE_PERIOD
+    # mean DCO frequency over a window is its cycles over its time
+    time = np.concatenate([[0.0], np.cumsum(record.period)])
+    count = np.concatenate([[0], np.cumsum(record.modulus.astype(np.int64))])
+    mean = (count[PPM_WINDOW:] - count[:-PPM_WINDOW]) / (time[PPM_WINDOW:] - time[:-PPM_WINDOW])
+    bad = np.flatnonzero(np.abs(mean / wanted - 1) > PPM_LIMIT)
+    if bad.size == 0:
+        return 0
+    last = int(bad[-1]) + PPM_WINDOW
+    if last >= record.period.size - 4 * PPM_WINDOW:
+        return -1
+    return last
+
+
+def cold_start(params, word, *, start_error_s=0.0, frequency_error=0.0, settings=None, seed=1, cycles=2500,
+               keep_record=False):
+    """Reset to lock: bias wait, band search, refine, restart, gears, LMS, gain control and lock flag.
+
+    The DCO is moved by frequency_error at the moment the loop closes, which stands for any
+    error that the counts leave. Lock is the later of the frequency staying within 50 ppm and
+    the LMS leaving its fast step.
+    """
+    settings = settings if settings is not None else Settings()
+    random = np.random.default_rng(seed)
+    band, spent, failed = band_search(params, word, phase=random.random())
+    closed_at = START_CYCLES + BIAS_WAIT_CYCLES + spent + RESTART_HALF_CYCLES / 2
+    closed_us = closed_at * T_REF * 1e6
+    if failed:
+        return ColdStart(math.inf, math.inf, closed_us, band, True, settings.kp, settings.dtc_gain, 0)
+    loop = Loop(params, word, band=band, fine_start=FINE_MID, settings=settings, lms=True, gain_control=True,
+                lock_detector=True, device_noise=True, seed=seed)
+    record = loop.run(cycles, start_error_s, frequency_step=frequency_error)
+    settled = frequency_settled(record, word)
+    lms = record.lms_settled_cycle
+    lock = math.inf if settled < 0 or lms < 0 else (closed_at + max(settled, lms)) * T_REF * 1e6
+    flag = (closed_at + record.lock_flag_cycle) * T_REF * 1e6 if record.lock_flag_cycle >= 0 else math.inf
+    return ColdStart(lock, flag, closed_us, band, False, int(record.kp[-1]), float(record.dtc_gain[-1]),
+                     record.slips, record if keep_record else None)

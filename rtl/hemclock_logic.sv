@@ -1,0 +1,266 @@
+`timescale 1ns / 1ps
+
+// The logic of hemclock. The datapath (loop_logic), the LMS, the gain control and the
+// CKL half of the lock detector run on CKL, the falling edge of FB. The registers, the
+// sequencer, the band search and the watchdog run on CKREF. Settings reach CKL by the
+// toggle handshake, and status comes back through two-flop synchronisers.
+module hemclock_logic
+    import hemclock_pkg::*;
+(
+    input  logic        ckref,
+    input  logic        fb,
+    input  logic        early,
+    input  logic        rst_n,
+
+    input  logic        reg_write,
+    input  logic [3:0]  reg_address,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+
+    output logic [3:0]  p,
+    output logic [1:0]  g,
+    output logic        restart,
+    output logic [10:0] dtc,
+    output logic [10:0] fine,
+    output logic [4:0]  prop,
+    output logic [4:0]  band,
+    output logic        locked,
+    output logic        cal_failed
+);
+
+    logic       ckl;
+    logic       ckl_rst_n;
+    logic       datapath_clear;
+
+    settings_t  settings;
+    settings_t  settings_next;
+    settings_t  shadow;
+    settings_t  applied;
+
+    logic       enable, band_search_enable, direct;
+    logic [4:0] band_preset;
+    logic [7:0] restart_cycles;
+    logic       apply, apply_taken;
+    logic       launch, pending, load;
+
+    logic       search_start, search_refine, search_abort;
+    logic [4:0] search_band;
+    logic       search_done, search_failed;
+
+    state_t     state;
+    logic       watch, watchdog;
+
+    assign ckl = ~fb;
+
+    // The CKL side is cleared while restart holds FB still, so the release needs no
+    // synchroniser; the flow must treat this reset as asynchronous to CKL
+    assign ckl_rst_n = rst_n & ~datapath_clear;
+
+    // CKREF side
+    logic        tracking_ckref, lock_ckref, fine_limit_ckref, converged_ckref;
+    logic [34:0] snapshot_ckref;
+    logic [10:0] fine_now;
+    logic [3:0]  kp_now;
+    logic [19:0] gain_now;
+
+    assign {fine_now, kp_now, gain_now} = snapshot_ckref;
+
+    register_block registers (
+        .ckref          (ckref),
+        .rst_n          (rst_n),
+        .reg_write      (reg_write),
+        .reg_address    (reg_address),
+        .reg_wdata      (reg_wdata),
+        .reg_rdata      (reg_rdata),
+        .settings       (settings),
+        .enable         (enable),
+        .band_search    (band_search_enable),
+        .direct         (direct),
+        .band_preset    (band_preset),
+        .restart_cycles (restart_cycles),
+        .apply          (apply),
+        .apply_taken    (apply_taken),
+        .locked         (locked),
+        .cal_failed     (cal_failed),
+        .fine_limit     (fine_limit_ckref),
+        .lms_converged  (converged_ckref),
+        .state          (state),
+        .band           (band),
+        .fine_now       (fine_now),
+        .kp_now         (kp_now),
+        .gain_now       (gain_now)
+    );
+
+    sequencer control (
+        .ckref          (ckref),
+        .rst_n          (rst_n),
+        .settings       (settings),
+        .enable         (enable),
+        .band_search    (band_search_enable),
+        .direct         (direct),
+        .band_preset    (band_preset),
+        .restart_cycles (restart_cycles),
+        .apply          (apply),
+        .apply_taken    (apply_taken),
+        .search_start   (search_start),
+        .search_refine  (search_refine),
+        .search_abort   (search_abort),
+        .search_band    (search_band),
+        .search_done    (search_done),
+        .search_failed  (search_failed),
+        .settings_next  (settings_next),
+        .shadow         (shadow),
+        .launch         (launch),
+        .pending        (pending),
+        .datapath_clear (datapath_clear),
+        .tracking       (tracking_ckref),
+        .lock_detected  (lock_ckref),
+        .fine_now       (fine_now),
+        .watchdog       (watchdog),
+        .watch          (watch),
+        .state          (state),
+        .band           (band),
+        .restart        (restart),
+        .locked         (locked),
+        .cal_failed     (cal_failed)
+    );
+
+    band_search search (
+        .ckref      (ckref),
+        .fb         (fb),
+        .rst_n      (rst_n),
+        .start      (search_start),
+        .refine     (search_refine),
+        .abort      (search_abort),
+        .band_start (band),
+        .word       (shadow.word),
+        .band       (search_band),
+        .done       (search_done),
+        .failed     (search_failed)
+    );
+
+    settings_handshake crossing (
+        .ckref         (ckref),
+        .rst_n         (rst_n),
+        .ckl           (ckl),
+        .ckl_rst_n     (ckl_rst_n),
+        .clear         (datapath_clear),
+        .restart       (restart),
+        .settings_next (settings_next),
+        .launch        (launch),
+        .pending       (pending),
+        .shadow        (shadow),
+        .applied       (applied),
+        .load          (load)
+    );
+
+    // CKL side
+    logic [3:0]  gear;
+    logic        tracking;
+    logic        residual_above, residual_near;
+    logic [19:0] lms_gain;
+    logic [19:0] dtc_gain;
+    logic        converged;
+    logic [3:0]  kp_adapted;
+    logic [3:0]  kp;
+    logic        lock_ckl, fine_limit;
+    logic        lms_run, gain_control_run;
+
+    assign tracking = applied.closed && gear >= applied.gear_stop;
+    assign lms_run = tracking && applied.lms_enable && !applied.hold;
+    assign gain_control_run = tracking && applied.gain_control_enable && !applied.hold
+                           && (converged || !applied.lms_enable);
+
+    assign dtc_gain = applied.lms_enable ? lms_gain : applied.dtc_gain;
+    assign kp = applied.gain_control_enable ? kp_adapted : applied.kp;
+
+    loop_logic datapath (
+        .fb             (fb),
+        .early          (early),
+        .rst_n          (ckl_rst_n),
+        .hold           (applied.hold),
+        .open_loop      (!applied.closed),
+        .reacquire      (load),
+        .word           (applied.word),
+        .fine_preset    (applied.fine_preset),
+        .dtc_gain       (dtc_gain),
+        .dtc_centre     (applied.dtc_gain),
+        .dtc_offset     (applied.dtc_offset),
+        .start_trim     (applied.start_trim),
+        .kp             (kp),
+        .ki_shift       (applied.ki_shift),
+        .gear_start     (applied.gear_start),
+        .gear_stop      (applied.gear_stop),
+        .acq_step       (applied.acq_step),
+        .p              (p),
+        .g              (g),
+        .dtc            (dtc),
+        .fine           (fine),
+        .prop           (prop),
+        .gear           (gear),
+        .residual_above (residual_above),
+        .residual_near  (residual_near)
+    );
+
+    lms dtc_calibration (
+        .ckl          (ckl),
+        .rst_n        (rst_n),
+        .ckl_rst_n    (ckl_rst_n),
+        .early        (early),
+        .above        (residual_above),
+        .near         (residual_near),
+        .run          (lms_run),
+        .enable       (applied.lms_enable),
+        .gain_written (applied.dtc_gain),
+        .gain_epoch   (applied.gain_epoch),
+        .gain         (lms_gain),
+        .converged    (converged)
+    );
+
+    gain_control loop_gain (
+        .ckl        (ckl),
+        .rst_n      (rst_n),
+        .ckl_rst_n  (ckl_rst_n),
+        .early      (early),
+        .run        (gain_control_run),
+        .enable     (applied.gain_control_enable),
+        .kp_written (applied.kp),
+        .kp_epoch   (applied.kp_epoch),
+        .target     (applied.target),
+        .dead_band  (applied.dead_band),
+        .kp         (kp_adapted)
+    );
+
+    lock_detector lock (
+        .ckref        (ckref),
+        .rst_n        (rst_n),
+        .ckl          (ckl),
+        .ckl_rst_n    (ckl_rst_n),
+        .early        (early),
+        .tracking     (tracking && !applied.hold),
+        .clear        (load),
+        .balance      (applied.balance),
+        .lock_windows (applied.lock_windows),
+        .fine         (fine),
+        .kp           (kp),
+        .locked       (lock_ckl),
+        .fine_limit   (fine_limit),
+        .watch        (watch),
+        .watchdog     (watchdog)
+    );
+
+    // Status back to CKREF
+    sync2 tracking_sync   (.clk(ckref), .rst_n(rst_n), .in(tracking),   .out(tracking_ckref));
+    sync2 lock_sync       (.clk(ckref), .rst_n(rst_n), .in(lock_ckl),   .out(lock_ckref));
+    sync2 fine_limit_sync (.clk(ckref), .rst_n(rst_n), .in(fine_limit), .out(fine_limit_ckref));
+    sync2 converged_sync  (.clk(ckref), .rst_n(rst_n), .in(converged),  .out(converged_ckref));
+
+    status_snapshot #(.WIDTH(35)) snapshot (
+        .ckl         (ckl),
+        .ckref       (ckref),
+        .rst_n       (rst_n),
+        .value       ({fine, kp, dtc_gain}),
+        .value_ckref (snapshot_ckref)
+    );
+
+endmodule

@@ -1,0 +1,97 @@
+`timescale 1ns / 1ps
+
+// Sign-sign LMS of the DTC gain. Each comparison in the tracking gear moves the gain by
+// mu in the direction early XOR (r > 1 period), where r is the residual that delayed the
+// CKD of that comparison, so a gain that is too low rises. The step is fast until two
+// 64-comparison windows in a row whose steps up and down nearly cancel.
+module lms #(
+    parameter logic [19:0] GAIN_RESET = 20'h1_86A0,
+    parameter logic [19:0] FAST_STEP = 20'd512,
+    parameter logic [19:0] SLOW_STEP = 20'd32,
+    parameter int          SETTLED = 8
+) (
+    input  logic        ckl,
+    input  logic        rst_n,
+    input  logic        ckl_rst_n,
+    input  logic        early,
+    input  logic        above,
+    input  logic        near,
+    input  logic        run,
+    input  logic        enable,
+    input  logic [19:0] gain_written,
+    input  logic        gain_epoch,
+    output logic [19:0] gain,
+    output logic        converged
+);
+
+    logic        epoch_seen;
+    logic        up;
+    logic        step_taken;
+    logic [19:0] mu;
+    logic [20:0] raised;
+
+    assign up         = early ^ above;
+    assign step_taken = run && !near;
+    assign mu         = converged ? SLOW_STEP : FAST_STEP;
+    assign raised     = {1'b0, gain} + {1'b0, mu};
+
+    // Gain, kept over a restart
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            gain       <= GAIN_RESET;
+            epoch_seen <= 1'b0;
+        end else begin
+            epoch_seen <= gain_epoch;
+            if (!enable || epoch_seen != gain_epoch)
+                gain <= gain_written;
+            else if (step_taken) begin
+                if (up)
+                    gain <= raised[20] ? 20'hF_FFFF : raised[19:0];
+                else
+                    gain <= gain < mu ? 20'd0 : gain - mu;
+            end
+        end
+    end
+
+    // Fast step until the steps balance
+    logic [5:0] position;
+    logic       settled_once;
+    logic [6:0] ups;
+    logic [6:0] downs;
+    logic [6:0] ups_total;
+    logic [6:0] downs_total;
+    logic [6:0] spread;
+
+    assign ups_total   = ups + 7'(step_taken && up);
+    assign downs_total = downs + 7'(step_taken && !up);
+    assign spread      = ups_total > downs_total ? ups_total - downs_total : downs_total - ups_total;
+
+    always_ff @(posedge ckl or negedge ckl_rst_n) begin
+        if (!ckl_rst_n) begin
+            position  <= '0;
+            ups       <= '0;
+            downs     <= '0;
+            converged <= 1'b0;
+            settled_once <= 1'b0;
+        end else if (!enable || epoch_seen != gain_epoch) begin
+            position  <= '0;
+            ups       <= '0;
+            downs     <= '0;
+            converged <= 1'b0;
+            settled_once <= 1'b0;
+        end else if (run) begin
+            position <= position + 6'd1;
+            if (position == 6'd63) begin
+                ups   <= '0;
+                downs <= '0;
+                settled_once <= spread <= 7'(SETTLED);
+                if (spread <= 7'(SETTLED) && settled_once)
+                    converged <= 1'b1;
+            end else begin
+                ups   <= ups_total;
+                downs <= downs_total;
+            end
+        end
+    end
+
+endmodule

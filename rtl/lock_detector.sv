@@ -1,0 +1,157 @@
+`timescale 1ns / 1ps
+
+// Lock and loss-of-lock detector. A count of reference cycles that is never cleared is
+// read on CKL through Gray code and compared with the count of CKL edges; in lock CKL
+// sits well away from every CKREF edge, so the difference is exact and one slipped cycle
+// changes it. The flag also needs balanced signs over 256-sign windows. A watchdog on
+// CKREF notices when CKL stops, since the CKL side then can't drop the flag itself.
+module lock_detector #(
+    parameter int WINDOW = 256,
+    parameter int WATCHDOG_CYCLES = 8
+) (
+    input  logic        ckref,
+    input  logic        rst_n,
+    input  logic        ckl,
+    input  logic        ckl_rst_n,
+
+    // CKL side
+    input  logic        early,
+    input  logic        tracking,
+    input  logic        clear,
+    input  logic [7:0]  balance,
+    input  logic [3:0]  lock_windows,
+    input  logic [10:0] fine,
+    input  logic [3:0]  kp,
+    output logic        locked,
+    output logic        fine_limit,
+
+    // CKREF side
+    input  logic        watch,
+    output logic        watchdog
+);
+
+    // Reference count, CKREF
+    logic [7:0] reference_count;
+    logic [7:0] reference_gray;
+
+    function automatic logic [7:0] gray_to_binary(logic [7:0] gray);
+        logic [7:0] binary;
+        binary[7] = gray[7];
+        for (int i = 6; i >= 0; i--)
+            binary[i] = binary[i + 1] ^ gray[i];
+        return binary;
+    endfunction
+
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n) begin
+            reference_count <= '0;
+            reference_gray  <= '0;
+        end else begin
+            reference_count <= reference_count + 8'd1;
+            reference_gray  <= (reference_count + 8'd1) ^ ((reference_count + 8'd1) >> 1);
+        end
+    end
+
+    // Cycle difference, CKL
+    logic [7:0] gray_first, gray_second;
+    logic [7:0] reference_ckl;
+    logic [7:0] ckl_count;
+    logic [7:0] difference, last_difference;
+    logic [1:0] settled;
+    logic       slip;
+
+    assign reference_ckl = gray_to_binary(gray_second);
+
+    assign difference = reference_ckl - ckl_count;
+    assign slip = settled == 2'd3 && difference != last_difference;
+
+    // Sign balance over a window
+    localparam int COUNT_BITS = $clog2(WINDOW) + 1;
+
+    logic [COUNT_BITS-1:0] position;
+    logic [COUNT_BITS-1:0] early_count;
+    logic [COUNT_BITS-1:0] early_total;
+    logic [COUNT_BITS:0]   imbalance;
+    logic                  clean;
+    logic [3:0]            good_windows;
+    logic                  good;
+
+    assign early_total = early_count + COUNT_BITS'(early);
+    assign imbalance = early_total >= COUNT_BITS'(WINDOW / 2)
+                     ? (COUNT_BITS + 1)'(2 * early_total - WINDOW) : (COUNT_BITS + 1)'(WINDOW - 2 * early_total);
+    assign good = clean && !slip && imbalance <= (COUNT_BITS + 1)'(balance);
+
+    always_ff @(posedge ckl or negedge ckl_rst_n) begin
+        if (!ckl_rst_n) begin
+            gray_first      <= '0;
+            gray_second     <= '0;
+            ckl_count       <= '0;
+            last_difference <= '0;
+            settled         <= '0;
+            position        <= '0;
+            early_count     <= '0;
+            clean           <= 1'b1;
+            good_windows    <= '0;
+            locked          <= 1'b0;
+        end else begin
+            gray_first      <= reference_gray;
+            gray_second     <= gray_first;
+            ckl_count       <= ckl_count + 8'd1;
+            last_difference <= difference;
+            if (settled != 2'd3)
+                settled <= settled + 2'd1;
+
+            if (clear || !tracking) begin
+                position     <= '0;
+                early_count  <= '0;
+                clean        <= 1'b1;
+                good_windows <= '0;
+                locked       <= 1'b0;
+            end else begin
+                if (slip) begin
+                    clean  <= 1'b0;
+                    locked <= 1'b0;
+                end
+                if (position == COUNT_BITS'(WINDOW - 1)) begin
+                    position    <= '0;
+                    early_count <= '0;
+                    clean       <= 1'b1;
+                    if (good) begin
+                        if (good_windows != 4'hF)
+                            good_windows <= good_windows + 4'd1;
+                        if (good_windows + 4'd1 >= lock_windows)
+                            locked <= 1'b1;
+                    end else begin
+                        good_windows <= '0;
+                        locked       <= 1'b0;
+                    end
+                end else begin
+                    position    <= position + COUNT_BITS'(1);
+                    early_count <= early_total;
+                end
+            end
+        end
+    end
+
+    assign fine_limit = fine < {7'd0, kp} || fine > 11'd2047 - {7'd0, kp};
+
+    // Watchdog, CKREF
+    logic [2:0] toggle_sync;
+    logic [3:0] idle;
+
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n) begin
+            toggle_sync <= '0;
+            idle        <= '0;
+            watchdog    <= 1'b0;
+        end else begin
+            toggle_sync <= {toggle_sync[1:0], ckl_count[0]};
+            if (!watch || toggle_sync[2] != toggle_sync[1])
+                idle <= '0;
+            else if (idle != 4'hF)
+                idle <= idle + 4'd1;
+            watchdog <= watch && idle >= 4'(WATCHDOG_CYCLES - 1);
+        end
+    end
+
+endmodule

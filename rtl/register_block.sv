@@ -1,0 +1,189 @@
+`timescale 1ns / 1ps
+
+// Control and status registers on CKREF. The word and the DTC gain are staged in their
+// low halves and taken whole when the high half is written. Every write to a register
+// that the loop uses raises apply, which stays up until the sequencer takes it.
+module register_block
+    import hemclock_pkg::*;
+(
+    input  logic        ckref,
+    input  logic        rst_n,
+    input  logic        reg_write,
+    input  logic [3:0]  reg_address,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+
+    output settings_t   settings,
+    output logic        enable,
+    output logic        band_search,
+    output logic        direct,
+    output logic [4:0]  band_preset,
+    output logic [7:0]  restart_cycles,
+    output logic        apply,
+    input  logic        apply_taken,
+
+    // Status for reads
+    input  logic        locked,
+    input  logic        cal_failed,
+    input  logic        fine_limit,
+    input  logic        lms_converged,
+    input  state_t      state,
+    input  logic [4:0]  band,
+    input  logic [10:0] fine_now,
+    input  logic [3:0]  kp_now,
+    input  logic [19:0] gain_now
+);
+
+    localparam logic [24:0] WORD_RESET = 25'h199_999A;    // 25.6
+    localparam logic [19:0] GAIN_RESET = 20'h1_86A0;      // 390.625 LSB a period
+
+    logic [5:0]  control;
+    logic [15:0] word_low;
+    logic [24:0] word;
+    logic [10:0] fine_preset;
+    logic [3:0]  kp;
+    logic [2:0]  ki_shift;
+    logic        kp_epoch;
+    logic [15:0] gain_low;
+    logic [19:0] dtc_gain;
+    logic        gain_epoch;
+    logic [10:0] dtc_offset;
+    logic [2:0]  start_trim;
+    logic [3:0]  gear_start;
+    logic [3:0]  gear_stop;
+    logic [10:0] acq_step;
+    logic [7:0]  target;
+    logic [7:0]  dead_band;
+    logic [7:0]  balance;
+    logic [3:0]  lock_windows;
+
+    logic applying;
+
+    // Writes
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n) begin
+            control        <= 6'b01_1101;
+            word_low       <= WORD_RESET[15:0];
+            word           <= WORD_RESET;
+            fine_preset    <= 11'd1024;
+            band_preset    <= 5'd16;
+            kp             <= 4'd4;
+            ki_shift       <= 3'd5;
+            kp_epoch       <= 1'b0;
+            gain_low       <= GAIN_RESET[15:0];
+            dtc_gain       <= GAIN_RESET;
+            gain_epoch     <= 1'b0;
+            dtc_offset     <= 11'd633;
+            start_trim     <= '0;
+            gear_start     <= 4'd0;
+            gear_stop      <= 4'd8;
+            restart_cycles <= 8'd4;
+            acq_step       <= 11'd400;
+            target         <= 8'd0;
+            dead_band      <= 8'd8;
+            balance        <= 8'd64;
+            lock_windows   <= 4'd1;
+        end else if (reg_write) begin
+            case (reg_address)
+                4'h0: control <= reg_wdata[5:0];
+                4'h1: word_low <= reg_wdata;
+                4'h2: word <= {reg_wdata[8:0], word_low};
+                4'h3: {band_preset, fine_preset} <= reg_wdata;
+                4'h4: begin
+                    kp       <= reg_wdata[3:0];
+                    ki_shift <= reg_wdata[6:4];
+                    kp_epoch <= ~kp_epoch;
+                end
+                4'h5: gain_low <= reg_wdata;
+                4'h6: begin
+                    dtc_gain   <= {reg_wdata[3:0], gain_low};
+                    gain_epoch <= ~gain_epoch;
+                end
+                4'h7: begin
+                    dtc_offset <= reg_wdata[10:0];
+                    start_trim <= reg_wdata[14:12];
+                end
+                4'h8: {restart_cycles, gear_stop, gear_start} <= reg_wdata;
+                4'h9: acq_step <= reg_wdata[10:0];
+                4'hA: {dead_band, target} <= reg_wdata;
+                4'hB: begin
+                    balance      <= reg_wdata[7:0];
+                    lock_windows <= reg_wdata[11:8];
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // Apply request
+    assign applying = reg_write && reg_address != 4'h1 && reg_address != 4'h5 && reg_address < 4'hC;
+
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n)
+            apply <= 1'b0;
+        else if (applying)
+            apply <= 1'b1;
+        else if (apply_taken)
+            apply <= 1'b0;
+    end
+
+    logic        hold, lms_enable, gain_control_enable;
+    logic [8:0]  word_high;
+    logic [15:0] gain_now_low;
+    logic [3:0]  gain_now_high;
+
+    assign enable              = control[0];
+    assign hold                = control[1];
+    assign band_search         = control[2];
+    assign lms_enable          = control[3];
+    assign gain_control_enable = control[4];
+    assign direct              = control[5];
+    assign word_high           = word[24:16];
+    assign gain_now_low        = gain_now[15:0];
+    assign gain_now_high       = gain_now[19:16];
+
+    always_comb begin
+        settings                     = '0;
+        settings.word                = word;
+        settings.fine_preset         = fine_preset;
+        settings.dtc_gain            = dtc_gain;
+        settings.gain_epoch          = gain_epoch;
+        settings.dtc_offset          = dtc_offset;
+        settings.start_trim          = start_trim;
+        settings.kp                  = kp;
+        settings.ki_shift            = ki_shift;
+        settings.kp_epoch            = kp_epoch;
+        settings.gear_start          = gear_start;
+        settings.gear_stop           = gear_stop;
+        settings.acq_step            = acq_step;
+        settings.hold                = hold;
+        settings.lms_enable          = lms_enable;
+        settings.gain_control_enable = gain_control_enable;
+        settings.target              = target;
+        settings.dead_band           = dead_band;
+        settings.balance             = balance;
+        settings.lock_windows        = lock_windows;
+    end
+
+    // Reads
+    always_comb begin
+        case (reg_address)
+            4'h0: reg_rdata = {10'd0, control};
+            4'h1: reg_rdata = word_low;
+            4'h2: reg_rdata = {7'd0, word_high};
+            4'h3: reg_rdata = {band_preset, fine_preset};
+            4'h4: reg_rdata = {9'd0, ki_shift, kp};
+            4'h5: reg_rdata = gain_now_low;
+            4'h6: reg_rdata = {12'd0, gain_now_high};
+            4'h7: reg_rdata = {1'b0, start_trim, 1'b0, dtc_offset};
+            4'h8: reg_rdata = {restart_cycles, gear_stop, gear_start};
+            4'h9: reg_rdata = {5'd0, acq_step};
+            4'hA: reg_rdata = {dead_band, target};
+            4'hB: reg_rdata = {4'd0, lock_windows, balance};
+            4'hC: reg_rdata = {3'd0, band, state, lms_converged, fine_limit, cal_failed, locked};
+            4'hD: reg_rdata = {1'b0, kp_now, fine_now};
+            default: reg_rdata = '0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,81 @@
+`timescale 1ns / 1ps
+
+// Settings from CKREF to CKL by a toggle handshake. The CKREF copy (shadow) is written
+// only while restart holds the divider or when a handshake is launched, and stays still
+// until the acknowledge returns. While CKL is stopped after a clear, the datapath reads
+// the CKREF side directly, and the first CKL takes the copy.
+module settings_handshake
+    import hemclock_pkg::*;
+(
+    input  logic      ckref,
+    input  logic      rst_n,
+    input  logic      ckl,
+    input  logic      ckl_rst_n,
+
+    input  logic      clear,
+    input  logic      restart,
+    input  settings_t settings_next,
+    input  logic      launch,
+    output logic      pending,
+    output settings_t shadow,
+
+    output settings_t applied,
+    output logic      load
+);
+
+    settings_t copy;
+    logic      request;
+    logic [1:0] acknowledge_sync;
+    logic [1:0] request_sync;
+    logic      acknowledge;
+    logic      loaded;
+
+    // CKREF side
+    assign pending = request != acknowledge_sync[1];
+
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n) begin
+            shadow           <= '0;
+            request          <= 1'b0;
+            acknowledge_sync <= '0;
+        end else if (clear) begin
+            shadow           <= settings_next;
+            request          <= 1'b0;
+            acknowledge_sync <= '0;
+        end else begin
+            acknowledge_sync <= {acknowledge_sync[0], acknowledge};
+            if (restart)
+                shadow <= settings_next;
+            else if (launch && !pending) begin
+                shadow  <= settings_next;
+                request <= ~request;
+            end
+        end
+    end
+
+    // CKL side
+    always_ff @(posedge ckl or negedge ckl_rst_n) begin
+        if (!ckl_rst_n) begin
+            copy         <= '0;
+            request_sync <= '0;
+            acknowledge  <= 1'b0;
+            loaded       <= 1'b0;
+            load         <= 1'b0;
+        end else begin
+            request_sync <= {request_sync[0], request};
+            loaded       <= 1'b1;
+            load         <= 1'b0;
+            if (!loaded)
+                copy <= shadow;
+            else if (request_sync[1] != acknowledge) begin
+                copy        <= shadow;
+                acknowledge <= request_sync[1];
+                load        <= 1'b1;
+            end
+        end
+    end
+
+    // Direct path while CKL is stopped; a false path for timing
+    assign applied = loaded ? copy : restart ? settings_next : shadow;
+
+endmodule

@@ -1,0 +1,159 @@
+`timescale 1ns / 1ps
+
+// Directed checks of the LMS and the gain control: step signs and sizes, the dead zone,
+// the end of the fast step, reloads, and the direction and limits of Kp
+module calibration_tb;
+
+    logic        ckl = 1'b0;
+    logic        rst_n;
+    logic        early = 1'b0;
+    logic        above = 1'b0;
+    logic        near = 1'b0;
+    logic        lms_run = 1'b0;
+    logic        lms_enable = 1'b1;
+    logic [19:0] gain_written = 20'd100000;
+    logic        gain_epoch = 1'b0;
+    logic [19:0] gain;
+    logic        converged;
+
+    logic        gc_run = 1'b0;
+    logic        gc_enable = 1'b1;
+    logic [3:0]  kp_written = 4'd4;
+    logic        kp_epoch = 1'b0;
+    logic [7:0]  target = 8'd0;
+    logic [7:0]  dead_band = 8'd8;
+    logic [3:0]  kp;
+
+    int failures = 0;
+    logic [30:0] lfsr = 31'h0BAD_F00D;
+
+    lms dtc_calibration (
+        .ckl (ckl), .rst_n (rst_n), .ckl_rst_n (rst_n), .early (early), .above (above),
+        .near (near), .run (lms_run), .enable (lms_enable), .gain_written (gain_written),
+        .gain_epoch (gain_epoch), .gain (gain), .converged (converged)
+    );
+
+    gain_control loop_gain (
+        .ckl (ckl), .rst_n (rst_n), .ckl_rst_n (rst_n), .early (early), .run (gc_run),
+        .enable (gc_enable), .kp_written (kp_written), .kp_epoch (kp_epoch), .target (target),
+        .dead_band (dead_band), .kp (kp)
+    );
+
+    task automatic check(string name, bit condition, string detail);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s at %0t: %s", name, $time, detail);
+        end
+    endtask
+
+    task automatic tick();
+        #2 ckl = 1'b1;
+        #2 ckl = 1'b0;
+    endtask
+
+    task automatic random_sign();
+        lfsr = {lfsr[29:0], lfsr[30] ^ lfsr[27]};
+        early = lfsr[0];
+    endtask
+
+    initial begin
+        logic [19:0] start;
+
+        rst_n = 1'bx;
+        #1 rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+        check("reset gain", gain == 20'd100000 && !converged, $sformatf("%0d", gain));
+        check("reset kp", kp == 4'd4, $sformatf("%0d", kp));
+
+        // FB late with a long residual means too little DTC gain: the gain rises by the fast step
+        lms_run = 1'b1;
+        early = 1'b0;
+        above = 1'b1;
+        repeat (10) tick();
+        check("lms raises", gain == 20'd100000 + 10 * 512, $sformatf("%0d", gain));
+
+        // FB early with a long residual: it falls
+        early = 1'b1;
+        repeat (4) tick();
+        check("lms lowers", gain == 20'd100000 + 6 * 512, $sformatf("%0d", gain));
+
+        // Early with a short residual raises it again, and a residual near one period does nothing
+        above = 1'b0;
+        tick();
+        check("lms short residual", gain == 20'd100000 + 7 * 512, $sformatf("%0d", gain));
+        near = 1'b1;
+        repeat (5) tick();
+        check("lms dead zone", gain == 20'd100000 + 7 * 512, $sformatf("%0d", gain));
+        near = 1'b0;
+
+        // Balanced steps for two windows end the fast step; then it moves by 32
+        repeat (200) begin
+            early = ~early;
+            tick();
+        end
+        check("lms converged", converged, "");
+        start = gain;
+        early = 1'b0;
+        above = 1'b1;
+        repeat (3) tick();
+        check("lms slow step", gain == start + 3 * 32, $sformatf("%0d from %0d", gain, start));
+
+        // A write of the gain reloads it and starts the fast step again
+        gain_written = 20'd150000;
+        gain_epoch = 1'b1;
+        tick();
+        check("lms reload", gain == 20'd150000 && !converged, $sformatf("%0d", gain));
+        lms_run = 1'b0;
+        tick();
+        check("lms stopped", gain == 20'd150000, $sformatf("%0d", gain));
+        lms_enable = 1'b0;
+        gain_written = 20'd90000;
+        tick();
+        check("lms off follows the register", gain == 20'd90000, $sformatf("%0d", gain));
+
+        // Alternating signs (correlation -1) lower Kp by one a window, down to 1
+        gc_run = 1'b1;
+        repeat (256) begin
+            early = ~early;
+            tick();
+        end
+        check("kp lowered", kp == 4'd3, $sformatf("%0d", kp));
+        repeat (4 * 256) begin
+            early = ~early;
+            tick();
+        end
+        check("kp floor", kp == 4'd1, $sformatf("%0d", kp));
+
+        // Runs of equal signs (correlation near +1) raise it, up to 15
+        repeat (20 * 256) begin
+            if (lfsr[4:0] == 5'd0) early = ~early;
+            lfsr = {lfsr[29:0], lfsr[30] ^ lfsr[27]};
+            tick();
+        end
+        check("kp ceiling", kp == 4'd15, $sformatf("%0d", kp));
+
+        // Independent signs stay inside the dead band
+        kp_written = 4'd6;
+        kp_epoch = 1'b1;
+        tick();
+        check("kp reload", kp == 4'd6, $sformatf("%0d", kp));
+        repeat (8 * 256) begin
+            random_sign();
+            tick();
+        end
+        check("kp held on white signs", kp >= 4'd5 && kp <= 4'd7, $sformatf("%0d", kp));
+
+        // Frozen while not running
+        gc_run = 1'b0;
+        repeat (3 * 256) begin
+            early = ~early;
+            tick();
+        end
+        check("kp frozen", kp >= 4'd5 && kp <= 4'd7, $sformatf("%0d", kp));
+
+        if (failures == 0) $display("PASS calibration_tb");
+        else $display("FAIL calibration_tb: %0d failures", failures);
+        $finish;
+    end
+
+endmodule

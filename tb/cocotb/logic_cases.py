@@ -1,0 +1,437 @@
+"""Cases of the logic bench, each judged on the criterion that the logic bench notes give for it."""
+import cocotb
+
+import registers
+from closed_loop import RESET_RELEASE_S, ClosedLoop
+from plant import REFERENCE_PERIOD, PlantSettings
+
+LOCK_LIMIT_US = 20.0
+FREQUENCY_LIMIT_PPM = 50.0
+HOLD_US = 2.0
+# design review R1: loop gain a cycle for 2 to 5 MHz with 2 dB of peaking or less
+LOOP_GAIN_RANGE = (0.07, 0.17)
+LOCK_WINDOW = registers.LOCK_WINDOW
+# watchdog count, two synchroniser flops and the sequencer's own cycle
+WATCHDOG_LIMIT_CYCLES = registers.WATCHDOG_CYCLES + 4
+FLAG_DROP_CYCLES = 8
+CLEAN_LOCK_CYCLES = 100_000
+# DCO drift from -40 to 125 C, dco bench at ss with wcs passives (crossing table)
+TEMPERATURE_DRIFT = -0.006
+
+
+class Verdict:
+    """Collects the checks of one case and fails it with every miss listed."""
+
+    def __init__(self, dut, name):
+        self.log = dut._log
+        self.name = name
+        self.misses = []
+
+    def figure(self, label, value):
+        self.log.info(f"{self.name}: {label} = {value}")
+
+    def check(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+            self.log.error(f"{self.name}: {message}")
+
+    def close(self):
+        if self.misses:
+            raise AssertionError(f"{self.name}: " + "; ".join(self.misses))
+
+
+def us(seconds):
+    return None if seconds is None else round(seconds * 1e6, 3)
+
+
+async def locked_at(dut, verdict, corner, word, seed=1, settings=None, writes=()):
+    """Cold start that must lock; returns the loop and the claim time (None if it never locked)."""
+    loop = ClosedLoop(dut, corner, seed=seed, settings=settings)
+    await loop.power_up(word, writes)
+    claim = await loop.lock(LOCK_LIMIT_US)
+    verdict.figure("lock claimed (us after reset)", us(claim - RESET_RELEASE_S) if claim else None)
+    verdict.check(claim is not None, f"no lock within {LOCK_LIMIT_US} us of reset")
+    return loop, claim
+
+
+def check_claim(verdict, loop, claim, label="claim"):
+    error = loop.frequency_error_ppm(claim)
+    verdict.figure(f"frequency error at {label} (ppm)", round(error, 2))
+    verdict.check(abs(error) <= FREQUENCY_LIMIT_PPM, f"frequency {error:.1f} ppm off at {label}")
+
+
+def check_holds(verdict, loop, start, label="after the claim"):
+    slips = loop.slips(start)
+    drop = loop.first_drop(start)
+    verdict.figure(f"slips {label}", slips)
+    verdict.check(slips == 0, f"{slips} slips {label}")
+    verdict.check(drop is None, f"flag dropped {label} at {us(drop)} us")
+
+
+async def cold_start(dut, name, corner, word):
+    verdict = Verdict(dut, name)
+    loop, claim = await locked_at(dut, verdict, corner, word)
+    if claim is not None:
+        check_claim(verdict, loop, claim)
+        await loop.run_us(HOLD_US)
+        check_holds(verdict, loop, claim)
+    verdict.check(not loop.failed, "cal_failed raised")
+    verdict.close()
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    await cold_start(dut, "cold_start_tt", "tt", 25.6)
+
+
+@cocotb.test()
+async def cold_start_slow(dut):
+    await cold_start(dut, "cold_start_slow", "slow", 24.96)
+
+
+@cocotb.test()
+async def cold_start_fast(dut):
+    await cold_start(dut, "cold_start_fast", "fast", 26.24)
+
+
+async def word_write(dut, name, word, refine):
+    """Lock at 25.00, write a new word, and judge the relock (design review R5 and R20)."""
+    verdict = Verdict(dut, name)
+    loop, claim = await locked_at(dut, verdict, "tt", 25.0)
+    if claim is None:
+        verdict.close()
+    await loop.run_us(1.0)
+    verdict.check(loop.flag == 1, "the flag did not hold before the write")
+    written = await loop.write_word(word)
+    await loop.run_cycles(2 * FLAG_DROP_CYCLES, until=lambda plant: not loop.flag)
+    drop = loop.first_drop(claim)
+    verdict.figure("flag dropped after the write (cycles)",
+                   None if drop is None else round((drop - written) / REFERENCE_PERIOD, 1))
+    claim_again = await loop.lock(LOCK_LIMIT_US, since=written)
+    verdict.figure("relock (us after the write)", us(claim_again - written) if claim_again else None)
+    verdict.check(claim_again is not None, f"no lock within {LOCK_LIMIT_US} us of the write")
+    if refine:
+        verdict.check(drop is not None and 0 <= drop - written <= FLAG_DROP_CYCLES * REFERENCE_PERIOD,
+                      f"flag not dropped within {FLAG_DROP_CYCLES} cycles of the write")
+    if claim_again is not None:
+        check_claim(verdict, loop, claim_again, "the relock")
+        await loop.run_us(HOLD_US)
+        check_holds(verdict, loop, claim_again, "after the relock")
+        if not refine:
+            slips = loop.slips(written)
+            verdict.figure("slips from the write", slips)
+            verdict.check(slips == 0, f"{slips} slips from the write on")
+    verdict.close()
+
+
+@cocotb.test()
+async def write_25_04(dut):
+    await word_write(dut, "write_25_04", 25.04, refine=False)
+
+
+@cocotb.test()
+async def write_25_50(dut):
+    await word_write(dut, "write_25_50", 25.50, refine=True)
+
+
+@cocotb.test()
+async def write_26_24(dut):
+    await word_write(dut, "write_26_24", 26.24, refine=True)
+
+
+@cocotb.test()
+async def write_gain(dut):
+    """A Ki write while locked must not slip (design review R5)."""
+    verdict = Verdict(dut, "write_gain")
+    loop, claim = await locked_at(dut, verdict, "tt", 25.0)
+    if claim is None:
+        verdict.close()
+    await loop.run_us(1.0)
+    kp = registers.unpack(registers.LOOP_STATUS, await loop.read("loop_status"))["kp"]
+    verdict.figure("Kp in use", kp)
+    written = await loop.write_fields("gain", registers.GAIN, kp=kp, ki_shift=6)
+    await loop.run_cycles(2 * FLAG_DROP_CYCLES, until=lambda plant: not loop.flag)
+    claim_again = await loop.lock(LOCK_LIMIT_US, since=written)
+    verdict.figure("relock (us after the write)", us(claim_again - written) if claim_again else None)
+    verdict.check(claim_again is not None, f"no relock within {LOCK_LIMIT_US} us of the write")
+    await loop.run_us(HOLD_US)
+    slips = loop.slips(written)
+    verdict.figure("slips from the write", slips)
+    verdict.check(slips == 0, f"{slips} slips from the write on")
+    verdict.close()
+
+
+async def dco_gain(dut, name, gain):
+    """DCO gain scaled under the gain control (design review R1)."""
+    verdict = Verdict(dut, name)
+    loop = ClosedLoop(dut, "tt")
+    loop.oscillator.gain = gain
+    await loop.power_up(25.6)
+    claim = await loop.lock(LOCK_LIMIT_US)
+    verdict.figure("lock claimed (us after reset)", us(claim - RESET_RELEASE_S) if claim else None)
+    verdict.check(claim is not None, f"no lock within {LOCK_LIMIT_US} us of reset")
+    if claim is None:
+        verdict.close()
+    await loop.run_us(8.0)
+    kp = loop.recent_kp()
+    band = loop.plant.outputs["band"]
+    dco = loop.blocks.dco
+    step_hz = kp * dco.prop_unit(band) * gain
+    loop_gain = 0.8 / loop.parameters.bbpd_sigma_s * step_hz / loop.target_hz() * REFERENCE_PERIOD
+    verdict.figure("Kp", kp)
+    verdict.figure("sign autocorrelation, last 512 signs", round(loop.sign_correlation(512), 3))
+    verdict.figure("loop gain a cycle", round(loop_gain, 3))
+    low, high = LOOP_GAIN_RANGE
+    verdict.check(low <= loop_gain <= high, f"loop gain {loop_gain:.3f} outside {low} to {high}")
+    check_holds(verdict, loop, claim)
+    verdict.close()
+
+
+@cocotb.test()
+async def dco_gain_low(dut):
+    await dco_gain(dut, "dco_gain_low", 0.7)
+
+
+@cocotb.test()
+async def dco_gain_high(dut):
+    await dco_gain(dut, "dco_gain_high", 1.4)
+
+
+@cocotb.test()
+async def closed_off_phase(dut):
+    """The loop closes 3.9 ns off (design review R6)."""
+    verdict = Verdict(dut, "closed_off_phase")
+    settings = PlantSettings(start_offset_s=3.9e-9)
+    loop, claim = await locked_at(dut, verdict, "tt", 25.6, settings=settings)
+    if claim is not None:
+        check_claim(verdict, loop, claim)
+        await loop.run_us(HOLD_US)
+        check_holds(verdict, loop, claim)
+    verdict.close()
+
+
+@cocotb.test()
+async def target_outside_bands(dut):
+    """A target below every band: calibration must fail and no lock be claimed."""
+    verdict = Verdict(dut, "target_outside_bands")
+    loop = ClosedLoop(dut, "tt")
+    await loop.power_up(22.4)
+    await loop.run_us(LOCK_LIMIT_US, until=lambda plant: loop.failed)
+    raised = next((when for when, value in loop.cal_failed_changes if value), None)
+    verdict.figure("cal_failed (us after reset)", us(raised - RESET_RELEASE_S) if raised else None)
+    verdict.check(raised is not None, f"cal_failed not raised within {LOCK_LIMIT_US} us")
+    await loop.run_us(5.0)
+    verdict.check(loop.first_claim() is None, f"lock claimed at {us(loop.first_claim())} us")
+    verdict.check(loop.failed == 1, "cal_failed did not stay raised")
+    verdict.close()
+
+
+@cocotb.test()
+async def untrimmed_dtc_slow(dut):
+    """DTC gain 40 % low at slow: the fast LMS runs first (design review R13)."""
+    verdict = Verdict(dut, "untrimmed_dtc_slow")
+    word = 25.6
+    loop = ClosedLoop(dut, "slow")
+    right = 1 / (word * 125e6) / loop.parameters.dtc_lsb_s
+    await loop.power_up(word, registers.dtc_gain_writes(0.6 * right))
+    claim = await loop.lock(LOCK_LIMIT_US)
+    verdict.figure("lock claimed (us after reset)", us(claim - RESET_RELEASE_S) if claim else None)
+    verdict.check(claim is not None, f"no lock within {LOCK_LIMIT_US} us of reset")
+    if claim is not None:
+        check_claim(verdict, loop, claim)
+        verdict.figure("Kp at the claim", loop.recent_kp(16))
+        await loop.run_us(4.0)
+        gain = await loop.dtc_gain()
+        error = gain / right - 1
+        verdict.figure("DTC gain 4 us after the claim (LSB a period)", round(gain, 2))
+        verdict.figure("DTC gain error (%)", round(100 * error, 2))
+        verdict.check(abs(error) <= 0.1, f"DTC gain {100 * error:.1f} % off 4 us after the claim")
+        check_holds(verdict, loop, claim)
+    verdict.close()
+
+
+@cocotb.test()
+async def fb_stopped(dut):
+    """FB stops while locked (design review R14)."""
+    verdict = Verdict(dut, "fb_stopped")
+    loop, claim = await locked_at(dut, verdict, "tt", 25.6)
+    if claim is None:
+        verdict.close()
+    await loop.run_us(1.0)
+    loop.oscillator.stopped = True
+    stopped = loop.time
+    await loop.run_cycles(64)
+    last_edge = loop.plant.last_toggle
+    drop = loop.first_drop(stopped)
+    cycles = None if drop is None else (drop - last_edge) / REFERENCE_PERIOD
+    verdict.figure("flag dropped (cycles after FB last toggled)", None if cycles is None else round(cycles, 1))
+    verdict.check(cycles is not None and cycles <= WATCHDOG_LIMIT_CYCLES,
+                  f"flag not dropped within {WATCHDOG_LIMIT_CYCLES} cycles of FB's last toggle")
+    restarted = any(when > stopped and value for when, value in loop.restart_changes)
+    verdict.check(restarted, "the sequencer did not restart the divider")
+    loop.oscillator.stopped = False
+    resumed = loop.time
+    claim_again = await loop.lock(LOCK_LIMIT_US, since=resumed)
+    verdict.figure("relock (us after the DCO runs again)", us(claim_again - resumed) if claim_again else None)
+    verdict.check(claim_again is not None, f"no relock within {LOCK_LIMIT_US} us of the DCO running again")
+    verdict.close()
+
+
+@cocotb.test()
+async def one_slip(dut):
+    """One FB pulse swallowed in lock drops the flag (design review R7)."""
+    verdict = Verdict(dut, "one_slip")
+    loop, claim = await locked_at(dut, verdict, "tt", 25.6)
+    if claim is None:
+        verdict.close()
+    await loop.run_us(1.0)
+    loop.plant.swallow = 1
+    slipped = loop.time
+    await loop.run_cycles(64)
+    drop = loop.first_drop(slipped)
+    cycles = None if drop is None else (drop - slipped) / REFERENCE_PERIOD
+    verdict.figure("flag dropped (cycles after the slip)", None if cycles is None else round(cycles, 1))
+    verdict.check(cycles is not None and cycles <= FLAG_DROP_CYCLES,
+                  f"flag not dropped within {FLAG_DROP_CYCLES} cycles of one slip")
+    verdict.close()
+
+
+@cocotb.test()
+async def top_band_start_slow(dut):
+    """Cold start in the top band at slow, where the band search visits its highest frequencies
+    (design review R16)."""
+    verdict = Verdict(dut, "top_band_start_slow")
+    loop = ClosedLoop(dut, "slow")
+    word = round(float(loop.blocks.dco.frequency(31, 1024)) / 125e6, 4)
+    verdict.figure("word", word)
+    await loop.power_up(word)
+    claim = await loop.lock(LOCK_LIMIT_US)
+    verdict.figure("lock claimed (us after reset)", us(claim - RESET_RELEASE_S) if claim else None)
+    verdict.check(claim is not None, f"no lock within {LOCK_LIMIT_US} us of reset")
+    if claim is not None:
+        check_claim(verdict, loop, claim)
+        band = loop.plant.outputs["band"]
+        verdict.figure("band", band)
+        verdict.check(band >= 30, f"locked in band {band}, not next to the top band")
+        await loop.run_us(HOLD_US)
+        check_holds(verdict, loop, claim)
+    verdict.close()
+
+
+@cocotb.test()
+async def clean_lock_hold(dut):
+    """10^5 cycles of clean lock with no false drop (design review R7)."""
+    verdict = Verdict(dut, "clean_lock_hold")
+    loop, claim = await locked_at(dut, verdict, "tt", 25.6)
+    if claim is None:
+        verdict.close()
+    await loop.run_cycles(CLEAN_LOCK_CYCLES)
+    check_holds(verdict, loop, claim, f"in {CLEAN_LOCK_CYCLES} cycles of clean lock")
+    verdict.close()
+
+
+@cocotb.test()
+async def beyond_fine_range(dut):
+    """The DCO drifts until it is held 1/(2W), then 1/W and 2/W beyond the fine range: the flag
+    must drop within two windows and stay down (design review R7)."""
+    verdict = Verdict(dut, "beyond_fine_range")
+    loop = ClosedLoop(dut, "tt")
+    dco = loop.blocks.dco
+    # Lock with the band search off where 3.2 GHz needs fine code 1900. The acquisition
+    # step is cut to 128 so that gear 0 does not clip at the end of the bank.
+    fine = 1900
+    band = min(range(32), key=lambda b: abs(dco.frequency(b, fine) - 3.2e9))
+    word = round(float(dco.frequency(band, fine)) / 125e6, 6)
+    manual = [(registers.ADDRESS["preset"], registers.pack(registers.PRESET, fine_preset=fine, band_preset=band)),
+              (registers.ADDRESS["acq_step"], 128),
+              (registers.ADDRESS["control"], registers.pack(registers.CONTROL, **{**registers.CONTROL_RESET,
+                                                                                  "band_search": 0}))]
+    await loop.power_up(word, manual)
+    claim = await loop.lock(LOCK_LIMIT_US)
+    verdict.figure("band, word", (band, word))
+    verdict.check(claim is not None, f"no lock within {LOCK_LIMIT_US} us at fine code {fine}")
+    if claim is None:
+        verdict.close()
+    await loop.run_cycles(2 * LOCK_WINDOW)
+    verdict.check(loop.flag == 1, "the flag did not hold before the drift")
+
+    # Drift down at an eighth of the integral path's slew. The fine range ends where fine code
+    # 2047 with the proportional bank at its centre no longer reaches the target. Two windows
+    # past that end, the DCO is held where even proportional code 31 falls 1/(2W) short.
+    kp = registers.unpack(registers.LOOP_STATUS, await loop.read("loop_status"))["kp"]
+    ki_shift = registers.unpack(registers.GAIN, await loop.read("gain"))["ki_shift"]
+    rate = float(kp * dco.prop_unit(band)) / 2 ** ki_shift / 8
+    reach = loop.target_hz() - loop.oscillator.frequency(band, 2047, 16)
+    final = loop.target_hz() * (1 - 1 / (2 * LOCK_WINDOW)) - loop.oscillator.frequency(band, 2047, 31)
+    beyond = None
+    while beyond is None or loop.time - beyond < 2 * LOCK_WINDOW * REFERENCE_PERIOD:
+        loop.oscillator.offset_hz -= 64 * rate
+        if beyond is None and loop.oscillator.offset_hz < reach:
+            beyond = loop.time
+        await loop.run_cycles(64)
+    loop.oscillator.offset_hz = min(final, loop.oscillator.offset_hz)
+    verdict.figure("Kp, drift (Hz a cycle)", (kp, round(rate, 1)))
+    last_drop = loop.first_drop(claim)
+    verdict.figure("first drop (cycles after the end of the fine range)",
+                   None if last_drop is None else round((last_drop - beyond) / REFERENCE_PERIOD))
+    verdict.check(loop.flag_at(beyond - 2 * LOCK_WINDOW * REFERENCE_PERIOD) == 1,
+                  f"the flag was down {2 * LOCK_WINDOW} cycles before the end of the fine range")
+    await loop.run_cycles(16 * LOCK_WINDOW)
+
+    # then held 1/W and 2/W short as well
+    for windows in (1, 0.5):
+        shortfall = loop.target_hz() * (1 - 1 / (windows * LOCK_WINDOW)) - loop.oscillator.frequency(band, 2047, 31)
+        loop.oscillator.offset_hz = min(shortfall, loop.oscillator.offset_hz)
+        await loop.run_cycles(16 * LOCK_WINDOW)
+
+    drop = loop.first_drop(beyond) if loop.flag_at(beyond) else beyond
+    verdict.figure("flag dropped (cycles after the end of the fine range)",
+                   None if drop is None else round((drop - beyond) / REFERENCE_PERIOD))
+    verdict.check(drop is not None and drop - beyond <= 2 * LOCK_WINDOW * REFERENCE_PERIOD,
+                  f"flag not dropped within {2 * LOCK_WINDOW} cycles of the end of the fine range")
+    longest = loop.longest_claim(drop) if drop is not None else 0.0
+    verdict.figure("longest claim after the drop (cycles)", round(longest / REFERENCE_PERIOD))
+    verdict.check(longest <= 2 * LOCK_WINDOW * REFERENCE_PERIOD,
+                  f"a claim lasted {longest / REFERENCE_PERIOD:.0f} cycles beyond the fine range")
+    verdict.figure("slips beyond the fine range", loop.slips(beyond))
+    verdict.close()
+
+
+@cocotb.test()
+async def drift_after_write(dut):
+    """A write near the end of the fine range at -40 C, then the drift to 125 C (design review R15)."""
+    verdict = Verdict(dut, "drift_after_write")
+    loop, claim = await locked_at(dut, verdict, "fast", 25.2)
+    if claim is None:
+        verdict.close()
+    await loop.run_us(1.0)
+    written = await loop.write_word(25.56)
+    await loop.run_cycles(2 * FLAG_DROP_CYCLES, until=lambda plant: not loop.flag)
+    claim_again = await loop.lock(LOCK_LIMIT_US, since=written)
+    verdict.figure("relock (us after the write)", us(claim_again - written) if claim_again else None)
+    verdict.check(claim_again is not None, f"no relock within {LOCK_LIMIT_US} us of the write")
+    if claim_again is None:
+        verdict.close()
+    await loop.run_cycles(LOCK_WINDOW)
+    kp = registers.unpack(registers.LOOP_STATUS, await loop.read("loop_status"))["kp"]
+    ki_shift = registers.unpack(registers.GAIN, await loop.read("gain"))["ki_shift"]
+    band = loop.plant.outputs["band"]
+    # the drift runs at an eighth of the integral path's slew, which the loop follows
+    # with a sign balance well inside the lock window's threshold
+    rate = float(kp * loop.blocks.dco.prop_unit(band)) / 2 ** ki_shift / 8
+    cycles = round(abs(TEMPERATURE_DRIFT) * loop.target_hz() / rate)
+    verdict.figure("Kp, band, drift cycles", (kp, band, cycles))
+    first_code = len(loop.fine_log)
+    drift_start = loop.time
+    done = 0
+    while done < cycles:
+        step = min(64, cycles - done)
+        done += step
+        loop.oscillator.scale = 1 + TEMPERATURE_DRIFT * done / cycles
+        await loop.run_cycles(step)
+    await loop.run_cycles(LOCK_WINDOW)
+    codes = loop.fine_log[first_code:]
+    verdict.figure("fine code range during the drift", (min(codes), max(codes)))
+    verdict.check(kp <= min(codes) and max(codes) <= 2047 - kp, "the fine code came within Kp of an end")
+    check_holds(verdict, loop, drift_start, "during the drift")
+    verdict.close()

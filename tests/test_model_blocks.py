@@ -1,0 +1,194 @@
+import json
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.blocks import (ONE_PERIOD, Bbpd, Dco, Dtc, GearControl, Mash11, PiFilter, dtc_code, frequency_word,
+                          gain_register)
+from model.parameters import LoopParameters
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return LoopParameters.load(CASES / "model_development.json")
+
+
+# MASH
+
+def test_mash_matches_the_rtl_sequence():
+    reference = json.loads((CASES / "model_mash_sequence.json").read_text())
+    assert len(reference["cases"]) == 4
+    for case in reference["cases"]:
+        steps = len(case["modulus_residual"])
+        assert Mash11(case["word"]).sequence(steps).tolist() == case["modulus_residual"], case["n_frac"]
+
+
+def test_mash_mean_and_residual_bookkeeping():
+    word = frequency_word(25.6)
+    mash = Mash11(word)
+    sequence = mash.sequence(20000)
+    assert sequence[:, 0].min() >= 24 and sequence[:, 0].max() <= 27
+    assert sequence[:, 0].mean() == pytest.approx(25.6, abs=2e-4)
+    # what the residual leaves of the accumulated phase is the dither, one LSB or none a step
+    left = (np.cumsum(sequence[:, 0] - 25) * ONE_PERIOD - np.arange(1, 20001) * (word & (ONE_PERIOD - 1))
+            - (sequence[:, 1] - ONE_PERIOD))
+    assert set(np.diff(left).tolist()) <= {0, 1}
+
+
+def test_frequency_word_forms():
+    assert frequency_word(25.6) == int(25.6 * 2 ** 20 + 0.5)
+    assert frequency_word(26) == 26 << 20
+    assert frequency_word(26 << 20) == 26 << 20
+    for garbled in (float("nan"), -1.0, 40.0, True, "25.6x"):
+        with pytest.raises((ValueError, TypeError)):
+            frequency_word(garbled)
+
+
+# DTC
+
+def test_dtc_code_rounds_and_saturates():
+    gain = gain_register(390.625)
+    assert dtc_code(ONE_PERIOD, gain) == 391
+    assert dtc_code(0, gain) == 0
+    assert dtc_code(ONE_PERIOD // 2, gain) == 195
+    assert dtc_code(ONE_PERIOD, gain, offset=100) == 491
+    assert dtc_code(2 * ONE_PERIOD - 1, gain_register(2000.0)) == 2047
+    assert dtc_code(ONE_PERIOD, gain, offset=2000) == 2047
+
+
+def test_dtc_delay_is_line_plus_inl(params):
+    dtc = Dtc(params)
+    inl = params.dtc_inl_s
+    assert dtc.delay(0) == 0.0
+    assert dtc.delay(1) == pytest.approx(params.dtc_lsb_s + inl[1] - inl[0], abs=1e-18)
+    assert dtc.delay(1000) == pytest.approx(1000 * params.dtc_lsb_s + inl[1000] - inl[0], abs=1e-18)
+    assert dtc.delay(1000) - dtc.delay(999) == pytest.approx(0.511e-12, abs=0.02e-12)
+    for code in (-1, 2048):
+        with pytest.raises(ValueError):
+            dtc.delay(code)
+
+
+# DCO
+
+def test_dco_codes_move_the_frequency_by_their_units(params):
+    dco = Dco(params)
+    centre = dco.frequency(16, 1024, 16)
+    assert centre == pytest.approx(params.band_hz[16])
+    lsb = dco.fine_lsb(16)
+    # f^3 scaling from the reference frequency of the measured LSB
+    assert lsb == pytest.approx(60.8e3 * (params.band_hz[16] / 3.2e9) ** 3)
+    assert dco.frequency(16, 1030, 16) - centre == pytest.approx(6 * lsb)
+    assert dco.frequency(16, 1024, 20) - centre == pytest.approx(4 * dco.prop_unit(16))
+    assert dco.frequency(17, 1024, 16) > centre
+    with pytest.raises(ValueError):
+        dco.frequency(32, 1024, 16)
+    with pytest.raises(ValueError):
+        dco.frequency(16, 2048, 16)
+
+
+def test_dco_band_table_from_measurement_wins(params):
+    table = [50e3 + 100 * band for band in range(32)]
+    dco = Dco(replace(params, fine_lsb_band_hz=table))
+    assert dco.fine_lsb(5) == 50.5e3
+
+
+# BBPD
+
+def test_bbpd_sign_and_offset(params):
+    quiet = replace(params, bbpd_sigma_s=0.0, bbpd_metastable_s=0.0, bbpd_offset_s=2e-12)
+    bbpd = Bbpd(quiet, seed=1)
+    assert bbpd.early(-1e-12) is True
+    assert bbpd.early(1.9e-12) is True
+    assert bbpd.early(2.1e-12) is False
+    assert bbpd.early(30e-12) is False
+
+
+def test_bbpd_noise_sets_the_probability(params):
+    noisy = replace(params, bbpd_sigma_s=1e-12, bbpd_metastable_s=0.0, bbpd_offset_s=0.0)
+    bbpd = Bbpd(noisy, seed=4)
+    # one sigma late of the offset, P(early) = Phi(-1)
+    share = np.mean([bbpd.early(1e-12) for _ in range(20000)])
+    assert share == pytest.approx(0.1587, abs=0.01)
+    share = np.mean([bbpd.early(-2e-12) for _ in range(20000)])
+    assert share == pytest.approx(0.9772, abs=0.005)
+
+
+def test_bbpd_metastable_window_is_a_coin(params):
+    window = replace(params, bbpd_sigma_s=0.0, bbpd_metastable_s=1e-12, bbpd_offset_s=0.0)
+    bbpd = Bbpd(window, seed=2)
+    share = np.mean([bbpd.early(0.3e-12) for _ in range(4000)])
+    assert 0.45 < share < 0.55
+    assert bbpd.early(0.6e-12) is False
+
+
+# loop filter and gears
+
+def test_filter_and_gears_match_the_rtl_sequence():
+    reference = json.loads((CASES / "model_filter_sequence.json").read_text())
+    settings = reference["settings"]
+    pi = PiFilter(kp=settings["kp"], acq_step=settings["acq_step"], fine_preset=settings["fine_preset"],
+                  ki_shift=settings["ki_shift"])
+    gears = GearControl(settings["gear_start"], settings["gear_stop"])
+    assert len(reference["rows"]) == 400
+    for index, (early, gear, fine, prop) in enumerate(reference["rows"]):
+        pi.clock(early, gears.gear)
+        gears.clock(early)
+        assert (gears.gear, pi.fine, pi.prop) == (gear, fine, prop), index
+    assert gears.gear == 8
+
+
+def test_tracking_gear_steps():
+    pi = PiFilter(kp=4, fine_preset=1000)
+    pi.clock(early=False, gear=8)
+    # Ki = 4 * 223 / 32 = 27 in 1/1024 LSB, on top of the preset's half LSB
+    assert pi.integral == (1000 << 10) + 0x200 + 27
+    assert (pi.fine, pi.prop) == (1000, 20)
+    pi.clock(early=True, gear=8)
+    assert (pi.fine, pi.prop) == (1000, 12)
+
+
+def test_acquisition_step_and_saturation():
+    pi = PiFilter(kp=4, acq_step=400, fine_preset=100)
+    pi.clock(early=True, gear=0)
+    assert pi.fine == 0
+    pi = PiFilter(kp=4, acq_step=400, fine_preset=1900)
+    pi.clock(early=False, gear=1)
+    assert pi.fine == 2047
+    pi = PiFilter(kp=4, acq_step=400, fine_preset=1000)
+    pi.clock(early=False, gear=2)
+    assert pi.fine == 1000 + 100 + (100 * 32 + 512) // 1024
+
+
+def test_gears_hold_on_one_sided_windows():
+    gears = GearControl(0, 8)
+    for _ in range(64):
+        gears.clock(True)
+    assert gears.gear == 0
+    for index in range(64):
+        gears.clock(index % 2 == 0)
+    assert gears.gear == 4
+
+
+def test_garbled_settings_fail():
+    with pytest.raises(ValueError):
+        PiFilter(kp=16)
+    with pytest.raises(ValueError):
+        gain_register(-3.0)
+    with pytest.raises(ValueError):
+        gain_register(float("nan"))
+    assert math.isfinite(gain_register(390.625))
+
+
+@pytest.mark.parametrize("generator, case", [("mash_reference", "model_mash_sequence.json"),
+                                             ("filter_reference", "model_filter_sequence.json")])
+def test_stored_rtl_sequences_match_the_rtl_today(tmp_path, generator, case):
+    # Icarus must be present: a missing simulator fails this test rather than skipping it
+    module = __import__(f"model.{generator}", fromlist=["main"])
+    fresh = tmp_path / case
+    assert module.main(fresh) == 0
+    assert json.loads(fresh.read_text()) == json.loads((CASES / case).read_text())

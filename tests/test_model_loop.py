@@ -1,0 +1,203 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import figures
+from model.loop import (PPM_WINDOW, T_REF, Loop, Record, Settings, band_search, cold_start, frequency_settled,
+                        phase_step)
+from model.parameters import F_REF, LoopParameters
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP_S = 25 * 60.8e3 / 3.2e9 * T_REF
+
+
+@pytest.fixture(scope="module")
+def params():
+    return LoopParameters.load(CASES / "model_development.json")
+
+
+@pytest.fixture(scope="module")
+def ideal(params):
+    """Band 16 exactly on 3.2 GHz, a straight DTC and a noiseless BBPD with no offset."""
+    bands = list(params.band_hz)
+    bands[16] = 3.2e9
+    return replace(params, band_hz=bands, dtc_inl_s=[0.0] * 2048, bbpd_sigma_s=0.0, bbpd_offset_s=0.0,
+                   bbpd_metastable_s=0.0, fine_lsb_hz=60.8e3, dco_gain_reference_hz=3.2e9)
+
+
+def step(ideal, start, cycles=40, noise=None, **changes):
+    kwargs = dict(word=25.6, band=16, fine_start=1024, dtc_gain=(1 / 3.2e9) / ideal.dtc_lsb_s, dtc_offset=0, kp=4,
+                  gear=4, acq_step=400, start_error_s=start, reference_noise_s=np.zeros(cycles) if noise is None
+                  else noise, cycles=cycles)
+    kwargs.update(changes)
+    return phase_step(ideal, **kwargs)
+
+
+def test_phase_step_slews_at_the_gear_step(ideal):
+    error = step(ideal, 60e-12)
+    assert error.shape == (40,)
+    assert error[0] == pytest.approx(60e-12, abs=1e-18)
+    # gear 4 moves FB by 25 fine LSB a cycle, plus the integral's ramp
+    slope = np.diff(error[1:8])
+    assert np.all(slope < 0)
+    assert -1.35 * STEP_S < slope.mean() < -0.95 * STEP_S
+    # the first CKL changes the codes half way through the cycle
+    assert error[1] - error[0] == pytest.approx(-0.5 * 26 * STEP_S / 25, rel=0.05)
+    assert np.abs(error[-16:]).max() < 6 * STEP_S
+
+
+def test_phase_step_from_early_slews_up(ideal):
+    error = step(ideal, -45e-12)
+    assert np.all(np.diff(error[1:6]) > 0)
+    assert np.abs(error[-10:]).max() < 6 * STEP_S
+
+
+def test_phase_step_at_a_coarser_gear_moves_twice_as_fast(ideal):
+    fine = np.diff(step(ideal, 80e-12, gear=4)[1:5]).mean()
+    coarse = np.diff(step(ideal, 80e-12, gear=3)[1:5]).mean()
+    assert coarse / fine == pytest.approx(2.0, rel=0.1)
+
+
+def test_phase_step_takes_the_reference_noise_and_the_seed(ideal):
+    noise = np.random.default_rng(5).standard_normal(30) * 3e-12
+    error = step(ideal, 60e-12, cycles=30, noise=noise)
+    assert error[0] == pytest.approx(60e-12 - noise[0], abs=1e-18)
+    again = step(ideal, 60e-12, cycles=30, noise=noise, fb_spread_s=0.5e-12, seed=3)
+    same = step(ideal, 60e-12, cycles=30, noise=noise, fb_spread_s=0.5e-12, seed=3)
+    other = step(ideal, 60e-12, cycles=30, noise=noise, fb_spread_s=0.5e-12, seed=4)
+    assert np.array_equal(again, same)
+    assert not np.array_equal(again, other)
+
+
+def test_phase_step_refuses_garbled_inputs(ideal):
+    with pytest.raises(ValueError):
+        step(ideal, 60e-12, cycles=30, noise=np.zeros(10))
+    with pytest.raises(ValueError):
+        step(ideal, 60e-12, cycles=30, noise=np.full(30, np.nan))
+    with pytest.raises(ValueError):
+        step(ideal, float("nan"))
+    with pytest.raises(ValueError):
+        step(ideal, 60e-12, band=40)
+    with pytest.raises(ValueError):
+        step(ideal, 60e-12, fb_spread_s=-1e-12)
+    with pytest.raises(ValueError):
+        step(ideal, 60e-12, cycles=0)
+
+
+def test_band_search_finds_the_nearest_band(params):
+    table = np.asarray(params.band_hz)
+    for word in (24.96, 25.3, 25.6, 26.24):
+        band, cycles, failed = band_search(params, word, phase=0.4)
+        assert not failed
+        assert band == int(np.argmin(np.abs(table - word * F_REF))), word
+        # five searches of 69 cycles, then one to three refine counts of 390 cycles and a cycle a band moved
+        assert 5 * 69 + 390 <= cycles <= 5 * 69 + 3 * 397
+
+
+def test_band_search_fails_outside_every_band(params):
+    for phase in (0.0, 0.5):
+        assert band_search(params, 22.0, phase=phase)[2]
+        assert band_search(params, 29.5, phase=phase)[2]
+        assert not band_search(params, 23.4, phase=phase)[2]
+
+
+def test_band_search_follows_a_slower_dco(params):
+    band, _, _ = band_search(params, 25.6)
+    slower, _, _ = band_search(params, 25.6, scale=0.99)
+    assert slower > band
+
+
+def synthetic_record(errors_ppm):
+    errors_ppm = np.asarray(errors_ppm, dtype=float)
+    modulus = np.full(errors_ppm.size, 25)
+    period = modulus / (25.6 * F_REF * (1 + errors_ppm * 1e-6)) * 25.6 / 25
+    empty = np.zeros(errors_ppm.size)
+    return Record(empty, empty, period, modulus, empty, empty, empty, empty, empty, empty, 0)
+
+
+def test_frequency_settles_where_the_error_stays_inside():
+    # the 32-cycle mean passes 50 ppm once at most 4 cycles of 300 ppm are left in it
+    record = synthetic_record([300.0] * 200 + [10.0] * 800)
+    assert PPM_WINDOW == 32
+    assert frequency_settled(record, 25) == 227
+    # 7 cycles of 300 ppm and 25 of -20 ppm average 50 ppm
+    record = synthetic_record([10.0] * 200 + [300.0] * 50 + [-20.0] * 750)
+    assert frequency_settled(record, 25) == 274
+    assert frequency_settled(synthetic_record([80.0] * 1000), 25) == -1
+    assert frequency_settled(synthetic_record([-80.0] * 1000), 25) == -1
+
+
+def test_cold_start_locks_within_the_budget(params):
+    result = cold_start(params, 25.6, start_error_s=1e-9, frequency_error=0.004, seed=3, keep_record=True)
+    assert not result.failed and result.band == 16
+    assert 6.0 < result.closed_us < 10.0
+    assert result.closed_us < result.lock_us < 20.0
+    assert result.flag_us < 20.0
+    # the LMS has found the DTC's own gain from the reset value
+    assert result.dtc_gain == pytest.approx((1 / 3.2e9) / params.dtc_lsb_s, rel=0.01)
+    assert result.record.gear[-1] == 8
+
+
+def test_cold_start_outside_every_band_claims_no_lock(params):
+    result = cold_start(params, 29.5)
+    assert result.failed and math.isinf(result.lock_us) and math.isinf(result.flag_us)
+
+
+def test_lms_pulls_a_wrong_gain_in_both_directions(params):
+    wanted = (1 / 3.2e9) / params.dtc_lsb_s
+    fine = figures.nearest_fine(params, 25.6, 16)
+    for start in (0.7 * wanted, 1.3 * wanted):
+        loop = Loop(params, 25.6, band=16, fine_start=fine, settings=Settings(dtc_gain=start, gear_start=8), lms=True,
+                    seed=2)
+        record = loop.run(8000, 0.0)
+        assert record.dtc_gain[-1] == pytest.approx(wanted, rel=0.01), start
+
+
+def test_gain_control_moves_kp_both_ways(params):
+    fine = figures.nearest_fine(params, 25.6, 16)
+    for kp, target, moves in ((8, 40, "down"), (2, -40, "up")):
+        settings = Settings(kp=kp, gear_start=8, gain_target=target, dtc_gain=(1 / 3.2e9) / params.dtc_lsb_s)
+        record = Loop(params, 25.6, band=16, fine_start=fine, settings=settings, gain_control=True, seed=1).run(
+            3000, 0.0)
+        assert (record.kp[-1] < kp) if moves == "down" else (record.kp[-1] > kp)
+
+
+def test_farthest_bandwidth_in_either_order():
+    assert figures.farthest_bandwidth([1.9, 5.2]) == 5.2
+    assert figures.farthest_bandwidth([5.2, 1.9]) == 5.2
+    assert figures.farthest_bandwidth([3.0, 1.8, 4.9]) == 1.8
+    assert figures.farthest_bandwidth([4.9, 3.0, 1.8]) == 1.8
+
+
+def test_worst_line_in_either_order():
+    index = np.arange(figures.MEASURE_CYCLES)
+    phase = (0.2e-12 * np.sin(2 * np.pi * 1e6 / F_REF * index)
+             + 0.6e-12 * np.sin(2 * np.pi * 3e6 / F_REF * index))
+    for offsets in ([1e6, 3e6], [3e6, 1e6]):
+        level, offset = figures.worst_line(phase, offsets, 3.2e9)
+        assert offset == 3e6
+        assert level == pytest.approx(20 * math.log10(math.pi * 3.2e9 * 0.6e-12), abs=0.1)
+
+
+def test_harmonic_offsets_fold_and_drop_the_unresolved():
+    assert figures.harmonic_offsets(25.25)[:3] == pytest.approx([31.25e6, 62.5e6, 31.25e6])
+    assert figures.harmonic_offsets(25.0) == []
+    assert figures.harmonic_offsets(25.001)[0] == pytest.approx(125e3, rel=1e-3)
+
+
+def test_loop_figures_refuse_a_garbled_set():
+    with pytest.raises(TypeError):
+        figures.loop_figures({"corner": "tt"})
+
+
+def test_settled_kp_reads_the_record_in_either_order():
+    cycles = figures.MEASURE_CYCLES
+    kp = np.concatenate([np.full(cycles // 2, 3), np.full(cycles // 4, 5), np.full(cycles // 4 - 10, 4),
+                         np.full(10, 9)])
+    empty = np.zeros(cycles)
+    for values in (kp, kp[::-1]):
+        record = Record(empty, empty, empty, empty, empty, empty, values, empty, empty, empty, 0)
+        assert figures.settled_kp(record) == (3, 3, 5)

@@ -1,6 +1,6 @@
 # Loop logic
 
-The logic that acts inside the loop is the PI filter with its acquisition gears, the MASH 1-1, the DTC path and the divider control, under one top, `loop_logic`. It runs on CKL, the falling edge of FB, which in lock comes about 4 ns after each comparison, so the BBPD sign has settled and the DTC chain is idle whenever the logic moves. The band search, lock detector, sequencer, LMS and register block are not written yet, and their settings come in as presets for now.
+The logic of the loop is one top, `hemclock_logic`. Its datapath (`loop_logic`: the PI filter with its acquisition gears, the MASH 1-1, the DTC path and the divider control) runs on CKL, the falling edge of FB, which in lock comes about 4 ns after each comparison, so the BBPD sign has settled and the DTC chain is idle whenever the logic moves. The LMS, the gain control and the CKL half of the lock detector run on CKL as well. The register block, the sequencer, the band search and the watchdog run on CKREF. Settings cross from CKREF to CKL by a toggle handshake, and status comes back through two-flop synchronisers.
 
 Every comparison is handled the same way. At CKL the sign (`early`) is taken straight into the PI filter, the new fine and proportional codes leave the logic, and the MASH steps once. The modulus of that step is registered on the next FB rising edge as P<3:0> and the group g. The transistor divider reads P before its re-timer (TO_RT), so a value registered on an FB rising edge is counted from the following FB rising edge on. The residual of the same step is held for one more CKL (`residual_delayed`) before it is scaled into the DTC code, so that the DTC moves CKD on the same reference edge at which the divider moves FB. The DTC code and the modulus that belong to reference edge k+1 both come from the MASH step at CKL of cycle k-2.
 
@@ -13,22 +13,164 @@ For MASH step j, with FB rise k compared against CKD k and CKL k following FB ri
 | CKL j+1 | | moved to residual_delayed, DTC code leaves the logic |
 | FB rise j+2, CKD j+2 | read by the divider, counted until FB rise j+3 | code captured by the DTC |
 | FB rise j+3, CKD j+3 | FB carries the phase of m(j) | CKD delayed by r(j) |
+| CKL j+3 | | the sign of this comparison meets r(j) in the LMS |
 
 Only this feed-forward path is one cycle longer. The loop filter still acts on the DCO one CKL after the comparison.
+
+## Ports of hemclock_logic
+
+| port | direction | clock | meaning |
+|---|---|---|---|
+| ckref | in | | 125 MHz reference, the clock of the register block, sequencer, band search and watchdog |
+| fb | in | | divider output; CKL is ~fb |
+| early | in | CKL | BBPD sign, 1 when FB came before CKD |
+| rst_n | in | | asynchronous reset, active low |
+| reg_write | in | CKREF | writes reg_wdata to reg_address on a rising CKREF edge |
+| reg_address[3:0] | in | CKREF | register address, for writes and reads |
+| reg_wdata[15:0] | in | CKREF | write data |
+| reg_rdata[15:0] | out | none | the register at reg_address, combinational |
+| p[3:0], g[1:0] | out | FB rising | divider modulus N - 16 and Gray group |
+| restart | out | CKREF falling | holds the divider |
+| dtc[10:0] | out | CKL | DTC code |
+| fine[10:0], prop[4:0] | out | CKL | DCO fine and proportional codes |
+| band[4:0] | out | CKREF | DCO coarse band |
+| locked | out | CKREF | lock flag |
+| cal_failed | out | CKREF | the band search found no band for the target |
+
+## Register map
+
+Every register is 16 bits wide and reads back what was written, except where the table says otherwise. Bits not listed read 0. Writes to 0xC to 0xF are ignored.
+
+| address | name | bits | field | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | enable | 1 | 0 stops the sequencer with the divider held |
+| | | 1 | hold | 0 | freezes the filter and the gears (open loop at the present codes) |
+| | | 2 | band_search | 1 | 0 skips the band search and uses band_preset |
+| | | 3 | lms | 1 | runs the DTC gain LMS; 0 uses the written DTC gain |
+| | | 4 | gain_control | 1 | runs the background Kp control; 0 uses the written Kp |
+| | | 5 | direct | 0 | skips the bias wait and band search: every apply restarts the divider at once with the presets |
+| 0x1 | WORD_LOW | 15:0 | word[15:0] | 0x999A | staged, applied with WORD_HIGH |
+| 0x2 | WORD_HIGH | 8:0 | word[24:16] | 0x0199 | writing it applies the whole 25-bit word N + alpha (5 integer, 20 fraction bits), reset 25.6 |
+| 0x3 | PRESET | 10:0 | fine_preset | 1024 | fine code while the loop is open, and the integral's start |
+| | | 15:11 | band_preset | 16 | band when band_search is 0 or direct is 1 |
+| 0x4 | GAIN | 3:0 | kp | 4 | proportional units in tracking; the gain control starts from it |
+| | | 6:4 | ki_shift | 5 | Ki = Kp / 2^ki_shift in frequency |
+| 0x5 | DTC_GAIN_LOW | 15:0 | dtc_gain[15:0] | 0x86A0 | staged; reads the live LMS gain |
+| 0x6 | DTC_GAIN_HIGH | 3:0 | dtc_gain[19:16] | 0x1 | writing it applies the gain (DTC LSB per DCO period, 8 fraction bits, reset 390.625) and restarts the LMS from it; reads the live LMS gain |
+| 0x7 | DTC_OFFSET | 10:0 | dtc_offset | 633 | DTC LSB added to the scaled residual; the mean code is dtc_gain + dtc_offset |
+| | | 14:12 | start_trim | 0 | signed trim of the first modulus after restart |
+| 0x8 | GEARS | 3:0 | gear_start | 0 | first gear |
+| | | 7:4 | gear_stop | 8 | last gear (8 is tracking) |
+| | | 15:8 | restart_cycles | 4 | rising CKREF edges that restart is held for |
+| 0x9 | ACQ_STEP | 10:0 | acq_step | 400 | gear 0 step in fine LSB |
+| 0xA | GAIN_TARGET | 7:0 | target | 0 | signed, the gain control's target of the lag-one sign correlation in 1/128 |
+| | | 15:8 | dead_band | 8 | half-width of the gain control's dead band, same unit |
+| 0xB | LOCK | 7:0 | balance | 64 | largest early-minus-late difference in a 256-sign lock window |
+| | | 11:8 | lock_windows | 1 | good windows in a row before the flag rises |
+| 0xC | STATUS | 0 | locked | | the locked output |
+| (read only) | | 1 | cal_failed | | the cal_failed output |
+| | | 2 | fine_limit | | fine code within Kp of 0 or 2047 |
+| | | 3 | lms_converged | | the LMS has left its fast step |
+| | | 7:4 | state | | sequencer state (table below) |
+| | | 12:8 | band | | the band output |
+| 0xD | LOOP_STATUS | 10:0 | fine | | fine code, sampled every 16 CKL |
+| (read only) | | 14:11 | kp | | Kp in use |
+
+Three reset values changed after the first issue of this map, and the addresses, fields and widths did not: DTC_OFFSET from 0 to 633 (so that the LMS shift of the DTC code is not clipped, see DTC gain LMS), GAIN_TARGET from 16 and 4 to 0 and 8 (see Gain control), and lock_windows from 2 to 1 (the flag came 4 us after tracking, where 2 us is enough with 256-sign windows).
+
+Writes to WORD_LOW and DTC_GAIN_LOW only stage their half. A write to any other writable register is an apply: the sequencer takes the whole register set at once, so a word or a gain is never used half-written. Reads of 0x5, 0x6 and 0xD come from a snapshot that the CKL side refreshes every 16 CKL, so the two halves of the DTC gain can come from different snapshots while the LMS runs.
+
+## Sequencer
+
+The sequencer runs on CKREF. It leaves reset in START and brings the loop up in this order.
+
+| state | code | divider | loop | leaves after | next |
+|---|---|---|---|---|---|
+| START | 0 | held | open | one cycle; in direct mode it restarts the divider as RESTART does | BIAS_WAIT, or ACQUIRE in direct mode |
+| BIAS_WAIT | 1 | held | open | 63 cycles (0.5 us) | BAND_SEARCH, or RESTART when band_search is 0 |
+| BAND_SEARCH | 2 | runs at N_int | open | the search (2.8 us) and the refine (3.1 us a count, one to three counts) | RESTART, or FAILED |
+| REFINE | 3 | runs at N_int | open | the refine alone, after a write | RESTART, or FAILED |
+| RESTART | 4 | held | closed | restart_cycles rising edges, released on the next falling edge | ACQUIRE |
+| ACQUIRE | 5 | runs | closed | 4 cycles and the gear at gear_stop | TRACK |
+| TRACK | 6 | runs | closed | an apply, or the watchdog | |
+| FAILED | 7 | runs at N_int | open | an apply, or reset | |
+| APPLY | 8 | runs | as before | the handshake is acknowledged | ACQUIRE, or REFINE |
+| IDLE | 9 | held | open | enable set | START |
+
+In the directed testbench (see Verification) a cold start reached RESTART after 9.6 us, TRACK after 11.7 us and the lock flag after 13.7 us (13.3 to 17.8 us over the sweep). Most of it is the band search with two refine counts.
+
+While the divider is held, the datapath reads the registers directly, because CKL does not run. On the first CKL after restart the CKL side takes its own copy, and from then on a change reaches it only by the handshake. START after the watchdog and RESTART clear the CKL side (filter, MASH, gears, the LMS step, the lock detector) for their first two cycles, while restart already holds FB still. The LMS gain and Kp are kept.
+
+An apply in TRACK or ACQUIRE drops the lock flag and goes to APPLY. If the word changed and the new target lies more than 256 fine LSB from the band's centre, the handshake opens the loop and REFINE runs from the present band, followed by RESTART. Otherwise the handshake applies the new set with the loop closed, and the CKL side goes back to gear_start and clears its lock detector. The distance is `(fine - 1024) + (new word - old word) / 512` in fine LSB, where fine is the last snapshot. For example, a write from 25.60 to 25.64 while the fine code sits at 1040 gives 16 + 80 = 96, so no refine, while a write to 26.24 gives 1296. An apply in BAND_SEARCH, REFINE or FAILED, or one that clears enable, starts again from START. In direct mode every apply goes to RESTART, and no band search runs. A handshake is never started while another is pending, and a write that arrives meanwhile waits.
+
+The lock output is high only in TRACK, and only while the CKL side holds its flag. cal_failed is high in FAILED.
+
+## Band search and refine
+
+FB rising edges are counted by a 10-bit Gray counter on FB, read on CKREF through two flops. A count C over W reference cycles is compared with the target as `e = C x N_int x 2^20 - W x word`, so e / 2^20 is the error in DCO cycles over the window and no division is needed. The MASH is stopped while the loop is open, so the divider counts N_int. After each band change four cycles pass before the window opens.
+
+The search is a 5-bit successive approximation. It starts with band 16 and tries each bit from bit 4 down, counting over W = 64. When e > 0 the DCO is fast and the bit is cleared, otherwise it stays set. A count over 64 cycles resolves about 1.5 %, so the result can be two or three bands off, which the refine corrects.
+
+The refine counts over W = 384 at the band found and moves by k = round(|e| / S) bands against the sign of e, with k at most 7 and the band held to 0 to 31. S = 2.109 x word is one coarse step of 0.55 % over the window, and k is found by subtracting S once a cycle. It counts again at the new band, and once more if that count still asks for a move, and keeps the band with the smallest |e|. When k is 0 the refine ends. It fails (FAILED, cal_failed high, no lock claimed) when the band kept is 0 with e > 2S, or 31 with e < -2S, that is when the target lies more than two coarse steps beyond the end bands.
+
+## Lock detector and watchdog
+
+The CKREF side keeps an 8-bit Gray count of reference cycles that is never cleared. The CKL side reads it through two flops and subtracts its own count of CKL edges. In lock CKL comes about 5 ns after CKREF, well away from every CKREF edge, so the difference is exact and constant, and any slip changes it. A CKL within about 1 ns of a CKREF edge would read the count on either side of that edge.
+
+The CKL side judges windows of 256 signs. A window is good when the difference did not change during it, |2 x early - 256| <= balance, and the gear is at gear_stop. The flag rises after lock_windows good windows in a row. It drops at once when the difference changes, at the end of a window that is not good, on every handshake load and on a RESTART clear. fine_limit is raised while the fine code is below Kp or above 2047 - Kp.
+
+The watchdog on CKREF follows bit 0 of the CKL count through two flops. When that bit has not changed for 8 reference cycles while the divider runs, the sequencer drops the flag, abandons any pending handshake and starts again from START. The two-cycle clear that comes with START resets both ends of the handshake while FB is stopped. In direct mode it only drops the flag and sends the sequencer back to ACQUIRE, without a clear or a restart, because the divider benches hold the divider from outside.
+
+## DTC gain LMS
+
+The LMS is sign-sign. At every CKL in the tracking gear it takes the residual r that delayed this comparison's CKD (three MASH steps back, see the table above), and the gain moves by mu in the direction `early XOR (r > 1 period)`, so that a gain that is too low rises. A residual within 1/16 period of 1 gives no step. The step starts fast, mu = 2 DTC LSB per period (512 in gain units), and drops to mu = 1/8 LSB per period (32) after two 64-comparison windows in a row in which the steps up and down differ by 8 or less. The gain is held to 0 to 2^20 - 1.
+
+The residual averages one period, so a gain change alone would also move the mean CKD delay, by one LSB for each LSB per period. At the fast step that is a phase ramp of about 1 ps a cycle, which the tracking gear can't follow, and the lock windows then fail on their balance. The DTC code is therefore shifted by the difference between the written gain and the LMS gain, `code = r x gain + dtc_offset + (dtc_gain register - gain)`, so the mean code stays at the register's gain plus dtc_offset. The reset values put it at 1024, which leaves room for the full swing of r x gain at any gain up to 1023 LSB per period. With the LMS off the shift is zero and the code is the one of the loop benches.
+
+The gain leaves reset at 390.625 LSB per period at every corner, and is reloaded from DTC_GAIN only when that register is applied. A RESTART keeps the gain and starts the fast step again. With the LMS off the DTC path uses the register.
+
+## Gain control
+
+The gain control counts, over windows of 256 signs, how often a sign equals the one before it (A). The correlation is then (A - 128) / 128. At the end of a window Kp rises by one when A - 128 > target + dead_band and falls by one when A - 128 < target - dead_band, held to 1 to 15. It is frozen until the gear reaches gear_stop and the LMS has converged (or is off), and Kp is reloaded from GAIN only when that register is applied. Ki follows Kp through ki_shift.
+
+The reset target of 0 with a dead band of 8 is a first setting, and the loop model maps the register to bandwidth and peaking. With white BBPD noise of 0.7 ps and no DCO noise, as in the directed testbench, the correlation stays within about 10/128 of zero at every Kp, so a target of 16 drove Kp to 1 there and a target of 0 left it near where it was written.
+
+## Clock crossings
+
+| signal | from | to | how |
+|---|---|---|---|
+| settings (word, presets, gains, gears, enables, loop open or closed) | CKREF | CKL | toggle handshake; the CKREF copy stays still until the acknowledge returns |
+| reference cycle count | CKREF | CKL | 8-bit Gray code, two flops |
+| FB edge count | FB rising | CKREF | 10-bit Gray code, two flops |
+| tracking, lock flag, fine_limit, LMS converged | CKL | CKREF | two flops each |
+| fine, LMS gain, Kp snapshot | CKL | CKREF | snapshot with a toggle every 16 CKL, the toggle through two flops |
+| CKL count bit 0 (watchdog) | CKL | CKREF | two flops |
+| datapath clear | CKREF | CKL reset | released while restart holds FB still |
 
 ## Modules
 
 | module | clock | function |
 |---|---|---|
+| hemclock_logic | all | the top |
+| hemclock_pkg | none | the settings bundle and the sequencer states |
+| register_block | CKREF | registers, read mux and the apply request |
+| sequencer | CKREF | start-up and write sequence, band and restart outputs, lock and cal_failed flags |
+| band_search | CKREF, FB | FB edge count, successive approximation and refine |
+| settings_handshake | CKREF, CKL | the settings crossing, with the direct path while CKL is stopped |
+| lock_detector | CKL, CKREF | cycle difference, sign balance, fine_limit and the watchdog |
+| lms | CKL | sign-sign DTC gain calibration |
+| gain_control | CKL | Kp from the lag-one sign correlation |
+| status_snapshot | CKL, CKREF | fine code, DTC gain and Kp for reading on CKREF |
+| sync2 | any | two-flop synchroniser |
+| loop_logic | CKL | the datapath, with residual_delayed and the LMS residual on CKL |
 | mash11 | CKL | MASH 1-1, 20-bit fraction, one-LSB LFSR dither in the first accumulator, gives N (N_int - 1 to N_int + 2) and the residual phase in DCO periods |
 | dtc_path | none | residual times the DTC gain, rounded and held to 0 to 2047 |
 | modulus_reg | FB rising | P = N - 16 and the Gray group (00 for N 16 to 23, 01 for 24 to 27, 11 for 28 to 31), with the start trim before the first FB edge |
 | gear_control | CKL | steps the gear up by one after a 16-sign window whose early and late counts differ by 4 or less |
 | pi_filter | CKL | integral and proportional paths, fine code and proportional code |
-| loop_logic | CKL, CKREF | the top, with residual_delayed on CKL, the band and restart count on CKREF rising and the restart release on CKREF falling |
-| loop_cosim | none | simulation shell for d_cosim that reads the settings from plusargs |
+| loop_cosim | none | simulation shell for d_cosim that puts the plusargs into the registers |
 
-The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC code is the delayed residual times the gain in LSB per period, rounded, plus `dtc_offset`, and the sum is held at 2047. With a gain of 390.625 (0.8 ps LSB at 3.2 GHz) and no offset the code runs from 0 to 781. It sits at 391 after reset, because residual_delayed resets to one period.
+The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC code is the delayed residual times the gain in LSB per period, rounded, plus `dtc_offset` and the LMS shift, and the sum is held to 0 to 2047. With a gain of 390.625 (0.8 ps LSB at 3.2 GHz), no offset and the LMS off, the code runs from 0 to 781. It sits at 391 after reset, because residual_delayed resets to one period.
 
 ## Loop filter and gears
 
@@ -38,31 +180,35 @@ In gears 0 to 7 the proportional bank stays at 16 and the proportional step is a
 
 Every code raises the DCO frequency as it rises, so a late sign (FB after CKD) raises the fine and proportional codes. Both codes saturate at their ends instead of wrapping.
 
-## Settings
+The fine code is formed as `integral_base +- (Ki + step x 1024)` in one adder beside the integral's own, and held to 0 to 2047. Where the integral saturates the fine code saturates the same way, so this equals adding the step to the new integral, which `make shell-compare` confirms cycle for cycle with fine presets near both ends and a 2000-LSB step.
 
-The settings are quasi-static inputs of loop_logic. In d_cosim they are plusargs on the model line, read once at start by loop_cosim, so a run changes them without a rebuild.
+## Simulation shell
 
-| plusarg | input | default | meaning |
+In d_cosim the settings are plusargs on the model line, read once at start by loop_cosim, so a run changes them without a rebuild. The shell forces them into the registers of hemclock_logic at time zero, with CONTROL set to enable and direct (band search, LMS and gain control off), because a write through the port would need CKREF edges and the loop must start on the same edge as before the register block. Forced registers hold through any reset. Icarus prints a "sorry" note for each force, since it evaluates the value once, which is what the shell needs.
+
+| plusarg | register field | default | meaning |
 |---|---|---|---|
-| n_frac | word[24:0] | 25.6 | N + alpha, rounded to 20 fraction bits |
-| band | band_preset[4:0] | 16 | coarse band, loaded on CKREF rising while restart is asserted |
-| fine | fine_preset[10:0] | 1024 | fine code until the first CKL, and the integral's start |
-| dtc_gain | dtc_gain[19:0] | 390.625 | DTC LSB per DCO period, 8 fraction bits |
-| dtc_offset | dtc_offset[10:0] | 0 | DTC LSB added to the scaled residual |
-| start_trim | start_trim[2:0] | 0 | signed trim (-4 to 3) of the modulus shown before the first FB edge |
-| kp | kp[3:0] | 4 | proportional units in the tracking gear |
-| gear | gear_start[3:0] | 0 | first gear |
-| gear_stop | gear_stop[3:0] | 8 | last gear (8 and above is tracking) |
-| acq_step | acq_step[10:0] | 400 | gear 0 step in fine LSB |
-| restart_cycles | restart_cycles[7:0] | 4 | restart falls on the first CKREF falling edge after this many rising edges |
-| hold | hold | 0 | 1 freezes the filter and the gears (open loop) |
-| open_cycles | hold | 0 | K above 0 freezes the filter and the gears for the first K CKL edges |
+| n_frac | word | 25.6 | N + alpha, rounded to 20 fraction bits |
+| band | band_preset | 16 | coarse band, loaded on CKREF rising while restart is asserted |
+| fine | fine_preset | 1024 | fine code until the first CKL, and the integral's start |
+| dtc_gain | dtc_gain | 390.625 | DTC LSB per DCO period, 8 fraction bits |
+| dtc_offset | dtc_offset | 0 | DTC LSB added to the scaled residual |
+| start_trim | start_trim | 0 | signed trim (-4 to 3) of the modulus shown before the first FB edge |
+| kp | kp | 4 | proportional units in the tracking gear |
+| gear | gear_start | 0 | first gear |
+| gear_stop | gear_stop | 8 | last gear (8 and above is tracking) |
+| acq_step | acq_step | 400 | gear 0 step in fine LSB |
+| restart_cycles | restart_cycles | 4 | restart falls on the first CKREF falling edge after this many rising edges |
+| hold | CONTROL.hold | 0 | 1 freezes the filter and the gears (open loop) |
+| open_cycles | | 0 | K above 0 freezes the filter and the gears for the first K CKL edges |
 
 The start trim moves every FB edge after the first by whole DCO periods, and `dtc_offset` places CKD within one period, so the two together set the phase at which a run starts. The transistor loop bench takes both from its open-loop pilot run.
 
 Restart is released only after a rising CKREF edge has loaded the band preset, so `restart_cycles` = 0 still starts in the right band.
 
-`open_cycles` is counted in loop_cosim on FB falling edges, and the filter first moves on CKL K + 1 (with K = 3, at the fourth CKL).
+`open_cycles` is counted in loop_cosim on FB falling edges, and the filter first moves on CKL K + 1 (with K = 3, at the fourth CKL). The shell forces the datapath's hold input for it, since a register write would reach CKL only through the handshake, a few cycles later.
+
+In direct mode the watchdog only drops the flag, so a divider held from outside (mmd_stream holds it with its own restart) counts on exactly as before.
 
 ## Using the logic in ngspice
 
@@ -115,6 +261,8 @@ A run counts as locked when there is no slip, the FB - CKD error stays within th
 
 These come from `python3 benches/logic_loop.py lock open acquire --corner C`, run on 2026-12-22 after `make logic`. The corner changes only the kit buffers (MOS section, supply and temperature), since the behavioural blocks have no corner. The three cases took 5.5 CPU minutes at tt and slow and 6.2 at fast, and wall-clock time was within 2 % of the CPU time. The CPU time per cycle follows the machine's load (0.31 to 0.41 s over the nine runs), so it is a rough figure.
 
+With hemclock_logic inside loop_cosim, the three cases at tt gave every figure of the tt column again, to the digits shown (2026-12-22, the same command from a copy of benches/logic_loop.py whose image path pointed at an image built by `make LOGIC=build/logic_dev logic`, 5.0 CPU minutes).
+
 ## Where the timing contract is not followed
 
 - The plan has P, registered on FB rising, count the divider period that this edge starts. The transistor divider reads P before its re-timer, so the value counts from the next FB rising edge. The residual is delayed by one CKL to match, and the MASH step for reference edge k+1 is taken at CKL of cycle k-2 instead of k-1.
@@ -122,12 +270,62 @@ These come from `python3 benches/logic_loop.py lock open acquire --corner C`, ru
 - Before the first FB edge after reset, P and g show N_int + start_trim from the MASH combinationally, so that the divider counts a valid modulus from its first edge. From the first FB rising edge on they come from the register.
 - Restart is released on a CKREF falling edge, not a rising one, to put the transistor divider's first FB edge near a CKD.
 - The band is loaded on CKREF rising while restart is asserted, not on CKL, because CKL does not run while the divider is held.
+- The CKL side is reset by `rst_n` and by the sequencer's two-cycle clear, which comes from a CKREF flop. The clear is released only while restart holds FB still, so the flow must treat it as an asynchronous reset with no recovery check against CKL.
+- While the divider is held, the datapath reads the register outputs directly (settings_handshake, `applied` before the first CKL). That path carries no timing, because CKL does not run while it is used.
 - The behavioural DTC moves its stage selects 1 ns after CKD falls, when every stage is low, so that a select never cuts an edge in flight. The code is still captured on CKD rising and applies from the following reference edge, as in the DTC.
 
-## Parts still to come, and the rules they must keep
+## Verification
 
-The start-up sequencer, the lock detector, the band search, the LMS, the gain control and the register block are not written yet. A second reading of the plan (design review R13 to R15) adds three rules that they must keep, and each has its case waiting in `signoff/pending` until the logic bench runs it.
+`make test-rtl` runs the Icarus testbenches below, and each prints PASS NAME when every check holds. `make reset-test` and `make shell-compare` run two of them alone.
 
-- Cold start. A fast-step LMS runs first, from one reset DTC gain that is the same at every corner, and the gain control stays frozen until the LMS has converged. With the DTC gain 40 % off at slow, the MASH residual reaches the BBPD as about 51 ps rms, the sign autocorrelation turns negative, and a gain control left running would drive Kp to its minimum and stall the frequency settling. The LMS time counts in the 20 us of the cold-start row.
-- Stopped FB. A watchdog on CKREF clears the lock flag, aborts any pending handshake and restarts the sequencer when FB has not toggled for a few reference cycles. Without it a stopped DCO or divider also stops CKL, and the flag, the count and a frequency-word handshake freeze where they were. The logic bench gets a case that stops FB while locked.
-- Frequency writes. A write runs the band refine unless the new target lies within about one coarse step of the band's centre. A write that stays inside the fine range but near its end (3.150 to 3.195 GHz at -40 C is +1.43 % of a 3 % range) leaves no room for the drift to 125 C. The logic bench gets a case that drifts the DCO over the full temperature range after such a write.
+| testbench | checks |
+|---|---|
+| mash11_tb | the modulator's moduli, residuals and mean |
+| loop_logic_tb | datapath reset values, filter signs and gears, Ki shift, open loop, re-acquisition, divider control, DTC code and the LMS residual's timing |
+| calibration_tb | LMS step signs and sizes, dead zone, end of the fast step and reloads; Kp direction, limits, dead band and freeze |
+| hemclock_logic_tb | the whole logic around a behavioural DCO (0.55 % bands, 55 kHz fine LSB), divider, DTC (0.6 ps LSB) and BBPD with 0.7 ps of seeded CKD jitter: cold start and the search steps, LMS, writes with and without a refine, the watchdog, targets outside every band, direct mode and the registers |
+| reset_test | every output and reg_rdata at every address known during and after reset, with the inputs known from the start and with every input unknown until reset; prints x_outputs |
+| shell_compare_tb | loop_cosim against the shell before hemclock_logic (tb/loop_cosim_reference.sv, made by `make reference-shell`) on the same stimulus, at nine preset sets of the loop benches (among them the transistor loop's closed run, open for its first 3 CKL, at gears 2 and 5), two that drive the fine code into both ends, and three with the divider held from outside for 20 to 40 cycles, failing on any output that differs for 1 ps |
+
+Figures of hemclock_logic_tb from `make LOGIC=build/logic_dev test-rtl`, 2026-12-22 (the whole target took 15 s of CPU):
+
+| case | result |
+|---|---|
+| cold start at 25.6 | lock flag after 13.7 us, band 19, search steps 16, 24, 20, 18 |
+| LMS from 390.6 LSB a period | 520.0 after 32 us of lock (ideal 520.8) |
+| phase error in lock, 200 cycles | 2.5 ps peak |
+| write to 25.64 | no refine, no restart, no slipped cycle, flag back after 3.5 us |
+| write to 26.24 | refine to band 23, flag back after 10.4 us |
+| DCO stopped for 12 cycles, with a write pending | flag dropped, sequencer back to START, relocked after 13.5 us with the written word |
+| targets three band steps beyond band 31 and band 0 | FAILED at band 31 and band 0, cal_failed high, no lock |
+| direct mode, band preset 19 | lock flag after 5.8 us, no band search |
+| direct mode, DCO stopped for 12 cycles | flag dropped, no restart, relocked after 6.1 us |
+
+These are behavioural figures of the logic's own sequence, not the specification's cold-start row, which the loop model judges.
+
+`make logic-sweep` runs the same testbench with other DCO and DTC figures, and every run passed (build/logic_dev, 2026-12-22, 36 s of CPU for the ten runs). A run passes when the refined band's centre lies within one band step of the target, the LMS gain within 3 % of the ideal one, and the other checks hold as above. The band in parentheses is the one whose centre is nearest. Where they differ, the target lay within 0.1 band of the middle between two centres, inside the 0.26 % resolution of a 384-cycle count.
+
+| band step | fine LSB | DTC LSB | DCO offset (bands) | cold start: flag, band (nearest) | LMS gain (ideal) | write to 26.24 |
+|---|---|---|---|---|---|---|
+| 0.45 % | 55 kHz | 0.600 ps | -3.00 | 13.44 us, band 19 (19) | 521.12 (520.8) | band 24, 13.35 us |
+| 0.70 % | 55 kHz | 0.600 ps | -3.00 | 15.37 us, band 19 (19) | 521.00 (520.8) | band 23, 13.49 us |
+| 0.55 % | 55 kHz | 0.600 ps | -3.45 | 13.44 us, band 20 (19) | 520.88 (520.8) | band 24, 10.35 us |
+| 0.55 % | 55 kHz | 0.600 ps | +2.60 | 16.57 us, band 14 (13) | 520.25 (520.8) | band 18, 10.22 us |
+| 0.55 % | 45 kHz | 0.600 ps | -3.00 | 13.44 us, band 19 (19) | 520.50 (520.8) | band 23, 10.35 us |
+| 0.55 % | 70 kHz | 0.600 ps | -3.00 | 13.31 us, band 19 (19) | 520.50 (520.8) | band 23, 10.22 us |
+| 0.55 % | 55 kHz | 0.389 ps | -3.00 | 17.79 us, band 19 (19) | 803.88 (803.3) | band 23, 10.48 us |
+| 0.55 % | 55 kHz | 0.735 ps | -3.00 | 13.70 us, band 19 (19) | 424.25 (425.2) | band 23, 10.22 us |
+| 0.70 % | 55 kHz | 0.735 ps | -6.40 | 16.45 us, band 22 (22) | 424.75 (425.2) | band 26, 13.36 us |
+| 0.45 % | 69 kHz | 0.389 ps | +5.50 | 13.31 us, band 11 (10) | 803.12 (803.3) | band 16, 13.35 us |
+
+The RTL was synthesised with `yosys -p "read_slang <the RTL files of the Makefile>; synth -top hemclock_logic; check -assert; stat"` (Yosys 0.69 with its built-in read_slang, generic cells, 2026-12-22, 6 s of CPU). The top has 9554 cells, of which 1082 are flip-flops, and no latch. Each module alone, synthesised the same way with its own top: loop_logic 4194 cells (mostly the DTC path's multiplier), band_search 2519, sequencer 599, register_block 544, settings_handshake 541, lock_detector 389, lms 337 and gain_control 260. The kit's OpenROAD flow has not been run yet.
+
+A first timing estimate was made without placement or buffering: Yosys mapped the RTL to the slow Liberty (1.08 V, 125 C) with `dfflibmap` and `abc -D 6000`, and OpenSTA timed it with CKREF at 8 ns and FB at 6 ns as asynchronous clocks, ideal clocks and no wires (2026-12-22). Timed alone with its settings as false paths, the datapath before hemclock_logic missed 6 ns by 3.9 ns in the PI filter (sign to integral to fine code). With the variable Ki shift and the settings mux it missed by 7.1 ns, and by 5.0 ns once the fine code's step was added in the same adder as Ki (below). The whole logic misses by 9.1 ns on CKL and 10.6 ns on CKREF. Much of that is unbuffered fanout: the handshake's `loaded` flag drives 218 inputs (the settings mux) and restart 170 (the direct path and the shadow's enable). The rest of the CKL path is the gear's shift of acq_step and Ki in front of the PI filter's adder. The flow will have to buffer those nets and treat the settings copy as quasi-static, and the shifted step and Ki should then be registered from the next gear, so that only one carry chain lies between the sign and the fine code.
+
+## Rules from the design review
+
+Three rules of the design review's later findings shape the control logic, and each has its case in the logic bench.
+
+- Cold start (R13). Every cold start begins from the same DTC gain (390.625 LSB per period) at every corner, the LMS takes its fast step first, and the gain control stays frozen until the LMS has converged. With the DTC gain 40 % off at slow the MASH residual reaches the BBPD as about 51 ps rms, the sign correlation turns negative, and a gain control left running would drive Kp to its minimum.
+- Stopped FB (R14). The watchdog on CKREF drops the flag and restarts the sequencer when CKL has stopped, since the CKL side can't do it itself.
+- Frequency writes (R5, R15, R20). Every write goes through the sequencer and re-acquires from gear_start. A write that moves the target more than 256 fine LSB (0.44 % at 55 kHz, about one coarse step) from the band's centre runs the refine first, so the fine bank keeps room for the drift over temperature. Writes that refine drop the flag and relock. Writes that do not refine must not slip.

@@ -13,3 +13,19 @@
 **Divider pipeline one cycle off.** In the transistor loop the DTC and the divider were out of step. The transistor divider's cells read P before TO_RT, so a P registered on an FB rising edge is counted from the next FB rising edge, one FB cycle later than the behavioural divider assumed (it took P on the second CKV edge after FB rose). The DTC then cancelled each MASH step one reference edge before the divider moved FB, which leaves the MASH phase (up to about one DCO period) at the BBPD. The residual now waits one more CKL (residual_delayed) before the DTC path, and the behavioural divider takes P as FB rises, like the transistor one.
 
 **Moduli read after the FB edge.** After that change the behavioural bench still read P just after each FB rise to find the count of each period, which is now the next period's value. The open-loop FB spread came out as 279 ps instead of below 1e-9 ps. benches/logic_loop.py now reads P just before each FB rise.
+
+**LMS steps moved the loop's phase.** In the first directed run of hemclock_logic the lock flag came 8 us after the gears reached tracking, because the lock windows failed on their sign balance. The residual averages one period, so every LMS step of 2 LSB per period also moved the mean DTC code by 2 LSB, a phase ramp of about 1 ps a cycle that the tracking gear (0.12 ps a step at Kp = 4) can't follow. The DTC code is now shifted by the written gain minus the LMS gain, so the mean code stays put. The shift first pushed short residuals below code 0, where they were clipped and gave 17 ps errors in lock, so DTC_OFFSET now resets to 633, which puts the mean code at 1024.
+
+**LMS fast step ended too early.** The first window whose steps up and down differed by 8 or less ended the fast step at a gain of 437 instead of 521, because the signs are noisy while the gain is still far off, and the slow step then took 10 us more. The fast step now ends after two such windows in a row.
+
+**Refine stopped short.** A write from 25.6 to 26.24 (+2.5 %, about 4.5 bands) ended in band 22 with the fine code 0.8 % off centre, because the refine moved at most 3 bands and counted only twice. It now moves up to 7 bands, found by subtracting the nominal step once a cycle, and counts up to three times.
+
+**Gain control target.** With a target correlation of 16/128 the directed testbench drove Kp to 1 within 6 us of lock, because with white BBPD noise the correlation stays near zero at any Kp. The reset target is now 0 with a dead band of 8, and the loop model is to map the register.
+
+**CKL near a CKREF edge.** With the testbench's CKD 3 ns after CKREF, CKL came about 0.5 ns before the next CKREF edge, the Gray reference count was read on either side of it, and the lock detector saw slips that were not there. The testbench was wrong (the loop puts CKL about 5 ns after CKREF), but the detector needs CKL well away from the CKREF edges, which the notes now say.
+
+**Testbench DTC one cycle early.** The first directed testbench delayed each CKD by the code present at the CKREF edge, while the DTC captures its code on CKD and uses it from the next edge. The cancellation was then one MASH step off and the LMS ran to 2134 LSB a period. The testbench now captures the code on CKD.
+
+**Watchdog under a held divider.** mmd_stream holds the divider with its own restart while the logic runs in direct mode, and the logic's restart output goes nowhere. The first watchdog cleared the datapath whenever FB stopped for 8 reference cycles, so P would have jumped back to N_int there. The shell comparison with the divider held from outside for 40 cycles gave 5153 mismatches. In direct mode the watchdog now only drops the flag, and the comparison runs three such cases.
+
+**PI filter path too long for CKL.** A first timing estimate at the slow corner (no placement, no buffering) put the sign-to-fine-code path at about 13 ns against the 6 ns of CKL: the gear's shifts, the integral's adder and its saturation, then the fine code's adder and saturation in series, with the variable Ki shift added to it here. The fine code now comes from one adder beside the integral's (the step enters with Ki), which the shell comparison shows to be cycle for cycle the same, and the estimate improved by about 2 ns. The shifts still need to be registered from the next gear before the flow can close CKL.

@@ -1,0 +1,120 @@
+# Logic bench
+
+The logic bench runs `hemclock_logic` in Icarus under cocotb and closes every loop of the logic around the Python loop model. The plant stands in for the analog blocks one reference period at a time. It turns the band, fine and proportional codes into DCO frequency with the model's `Dco`, counts the DCO phase through the divider, delays each reference edge by the model's `Dtc` for the DUT's DTC code, and decides the BBPD sign with the model's `Bbpd`. Every edge time is exact float arithmetic in the plant, and Icarus only sees the edges in their order on a 1 ps grid. The bench also runs the reset test (`make reset-test`) and reports its count of unknown outputs.
+
+`python3 benches/logic_bench.py` (or `make logic-bench`) builds the RTL and the harness into build/logic_bench/, runs every case, prints each case's name with PASS or FAIL, and ends with these figures.
+
+| figure | meaning | row |
+|---|---|---|
+| failures | cases that failed | logic_bench (max 0) |
+| cases | cases run | logic_cases (at least 8) |
+| x_outputs | outputs unknown after reset, summed over the reset test's runs | reset_unknowns (max 0) |
+| cpu_minutes | CPU time of the whole bench, Icarus and the reset test included | |
+
+A build error, a simulator crash, a missing or unreadable results file, a case missing from it, or a reset test that prints no `x_outputs` line makes the bench exit non-zero, so none of them can read as a pass. `python3 benches/logic_bench.py NAME ...` runs only the named cases, for debugging, and prints no figures.
+
+## Files
+
+| file | contents |
+|---|---|
+| tb/cocotb/logic_harness.sv | the DUT with its outputs packed into one vector, so each event costs one read |
+| tb/cocotb/plant.py | the plant: reference, DTC, DCO phase, divider, BBPD |
+| tb/cocotb/harness.py | the cocotb driver that steps the simulator and the plant together |
+| tb/cocotb/closed_loop.py | register access, cold start, and what the cases measure |
+| tb/cocotb/registers.py | the register map of the logic's design notes |
+| tb/cocotb/loop_blocks.py | the model's blocks at one corner |
+| tb/cocotb/logic_cases.py | the cases |
+| tests/cases/logic_parameters_CORNER.json | the loop parameters at each corner |
+
+## Plant
+
+One driver coroutine owns every input of the logic. It asks the plant for the next event time, waits for it, applies the plant's writes, waits for the read-only phase and hands the settled outputs back. The outputs change only in response to these inputs, so nothing between two events is missed. A reference period costs about six events.
+
+| block | model |
+|---|---|
+| reference | 125 MHz, ideal edges; register writes are set up on the falling edge and taken on the next rising edge |
+| CKD | CKREF rising plus 300 ps of path plus `Dtc.delay(code)`, where the code is the one the DTC's own register took on the previous CKD edge |
+| DCO | `Dco.frequency(band, fine, prop)`, re-read whenever an output of the logic changes, and integrated as a phase |
+| divider | N = 16 + P, where P is the value the logic showed just before the FB rising edge that starts the period. FB stays high for N - 12 DCO periods up to N = 25 and N - 14 above, as the re-timer does, and each edge comes 60 ps after its DCO edge |
+| restart | holds FB low; after restart falls, the first FB edge comes on the 18th DCO edge, 17.2 to 18.2 DCO periods later |
+| BBPD | the sign is the model's decision on t_FB - t_CKD when FB rises within 100 ps after CKD or is high at CKD, and late when FB is low at CKD. It reaches the logic 150 ps after the later of the two edges, well before CKL |
+
+The cases change the plant only through the knobs a real part would turn: the DCO's gain (its fine and proportional slopes), a frequency offset, a scale for temperature, a stopped DCO, one swallowed FB pulse, and a later first FB edge after restart. The divider counts right at every frequency, which is what the locked divider rows ask of the drawn cells (design review R16).
+
+A slip is a change of the difference between the index of the CKD edge nearest each FB rising edge and the FB edge's own count. The frequency at a claim is the DCO phase advance over the 128 reference periods before it, divided by their time, against (N + alpha) x 125 MHz.
+
+## Parameters
+
+tests/cases/logic_parameters_tt.json is the model's development set (model/development_case.py). For slow and fast, the dco bench's covered ends, fine LSB and proportional unit, the dtc bench's LSB and the bbpd bench's offset at that corner replace the tt figures. `tests/cases/logic_parameters_draft.py` writes all three, and each file says so in its sources. These are development values, not fitted ones. They are to be replaced by the model bench's fitted sets, typed in with the run named beside them.
+
+## Cases
+
+Every case starts with a reset of the logic and a fresh plant with the BBPD seed 1. The frequency word and any other setting are written as soon as reset is released, which lands in the sequencer's bias wait. Times are counted from the release of reset unless the table says otherwise. A claim is a rising edge of `locked`, and the time of a write is the CKREF edge that takes the register. Each case prints its figures to build/logic_bench/cases.log.
+
+| case | corner | what is done | passes when |
+|---|---|---|---|
+| cold_start_tt | tt | cold start at 25.6 | the flag rises within 20 us of reset, the frequency is within 50 ppm at the claim, and there is no slip or drop for 2 us after it |
+| cold_start_slow | slow | cold start at 24.96 | as cold_start_tt |
+| cold_start_fast | fast | cold start at 26.24 | as cold_start_tt |
+| write_25_04 | tt | lock at 25.00, then write 25.04, which needs no refine | no slip from the write on, the flag high again within 20 us of the write, 50 ppm at that claim, and no slip or drop for 2 us after it (design review R5 and R20) |
+| write_25_50 | tt | lock at 25.00, then write 25.50, which refines | the flag drops within 8 reference cycles of the write, the relock comes within 20 us of the write at 50 ppm, and there is no slip or drop for 2 us after it, so no early claim is made (R20) |
+| write_26_24 | tt | lock at 25.00, then write 26.24, which refines | as write_25_50 |
+| write_gain | tt | lock at 25.00, then write GAIN with the Kp in use and ki_shift 6 (Ki halved) | no slip from the write on, and the flag high again within 20 us of the write (R5) |
+| dco_gain_low | tt | cold start at 25.6 with the DCO's gain times 0.7 | lock within 20 us, no slip or drop after the claim, and 8 us after the claim the loop gain a cycle, 0.8/sigma x Kp x prop unit x gain / f x 8 ns, lies in 0.07 to 0.17, the range that the architecture's loop dynamics give for 2 to 5 MHz with 2 dB of peaking or less (R1) |
+| dco_gain_high | tt | the same with the gain times 1.4 | as dco_gain_low |
+| closed_off_phase | tt | every first FB edge after restart comes 3.9 ns late | as cold_start_tt (R6) |
+| target_outside_bands | tt | cold start at 22.4 (2.8 GHz, below every band) | cal_failed rises within 20 us of reset and stays, and no lock is claimed up to 5 us after that |
+| untrimmed_dtc_slow | slow | the DTC gain written 40 % low before the cold start at 25.6 | lock within 20 us at 50 ppm, no slip or drop, and 4 us after the claim the LMS gain is within 10 % of the DCO period over the DTC LSB (R13) |
+| fb_stopped | tt | lock at 25.6, stop the DCO, and start it again 64 reference cycles later | the flag drops within 12 reference cycles of FB's last toggle (8 of the watchdog, two synchroniser flops and two of margin), restart is asserted again, and the loop relocks within 20 us of the DCO starting (R14) |
+| one_slip | tt | lock at 25.6, then the divider swallows one FB pulse | the flag drops within 8 reference cycles (R7) |
+| top_band_start_slow | slow | cold start at the centre of band 31 at slow (27.9934), where the band search visits the highest frequencies | as cold_start_tt, and the loop locks in band 30 or 31 (R16) |
+| clean_lock_hold | tt | lock at 25.6, then 100 000 reference cycles | no slip and no drop (R7) |
+| beyond_fine_range | tt | lock with the band search off in the band where 3.2 GHz needs fine code 1900 (acq_step 128), lower the DCO at an eighth of the integral path's slew until two windows past the end of the fine range, then hold it where its highest reach (fine 2047, proportional 31) is 1/(2W) below the target, then 1/W and 2/W, for 16W cycles each, W = 256 | the flag is still up 2W cycles before the fine range ends (fine 2047 with the proportional bank at its centre no longer reaches the target), is down within 2W cycles after that, and no claim lasts longer than 2W through the three holds (R7) |
+| drift_after_write | fast | lock at 25.2 (3.150 GHz at -40 C), write 25.56 (3.195 GHz), then scale the DCO by -0.6 % | relock within 20 us of the write, and during the drift and one window after it no slip, no drop, and the fine code never within Kp of either end (R15) |
+
+The drift of -0.6 % is the dco bench's change between -40 and 125 C at ss with wcs passives (the crossing table of the DCO notes), taken at mid-range. Both drifting cases run at an eighth of the integral path's greatest slew (Kp x prop unit / 2^ki_shift a cycle), so the sign balance stays far inside the lock window's threshold. That takes the loop tens of thousands of reference cycles, while a real temperature drift is far slower still.
+
+In beyond_fine_range the band search is off and the acquisition step is cut from 400 to 128, because gear 0 adds the whole step to the fine code and clips at 2047 this close to the end. A normal start never meets this, since the band search and the refine leave the fine code within about 256 LSB of the centre.
+
+## Results
+
+`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:42 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.46 CPU minutes, against the plan's 3. Rows logic_cases (18, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from the same run's build/logic_bench/cases.log.
+
+| case | result | figures |
+|---|---|---|
+| cold_start_tt | PASS | claim at 13.06 us, -14.6 ppm |
+| cold_start_slow | PASS | claim at 13.18 us, -0.8 ppm |
+| cold_start_fast | PASS | claim at 13.05 us, +0.8 ppm |
+| write_25_04 | PASS | flag down 1 cycle after the write, back 5.95 us after it, -6.7 ppm, no slip |
+| write_25_50 | PASS | flag down after 1 cycle, relock after 9.72 us, +0.3 ppm |
+| write_26_24 | PASS | flag down after 1 cycle, relock after 13.26 us, -1.1 ppm |
+| write_gain | PASS | Kp 4 in use, flag back 3.14 us after the write, no slip |
+| dco_gain_low | FAIL | Kp 7, sign correlation +0.11 over the last 512 signs, loop gain 0.43 a cycle |
+| dco_gain_high | FAIL | Kp 7, sign correlation +0.10, loop gain 0.86 a cycle |
+| closed_off_phase | PASS | claim at 13.82 us, +4.0 ppm |
+| target_outside_bands | PASS | cal_failed at 6.47 us, no claim |
+| untrimmed_dtc_slow | PASS | claim at 9.54 us, +0.7 ppm, LMS gain 424.85 against 425.2 (-0.07 %) |
+| fb_stopped | PASS | flag down 11.5 cycles after FB last toggled, relock 12.64 us after the DCO ran again |
+| one_slip | PASS | flag down 7 cycles after the swallowed pulse |
+| top_band_start_slow | PASS | claim at 12.92 us in band 31, +0.2 ppm |
+| clean_lock_hold | PASS | no slip or drop in 100 000 cycles |
+| beyond_fine_range | PASS | Kp 4, drift 194 Hz a cycle, flag down 376 cycles after the end of the fine range and not up again |
+| drift_after_write | PASS | relock 9.59 us after the write, Kp 5, 73 134 cycles of drift, fine code 1158 to 1442, no slip or drop |
+
+The two dco_gain cases are open misses of the logic, not of the bench. The gain control raises Kp by one a window, because the lag-one sign correlation stays above its target of 0 plus the dead band of 8/128 (0.0625). Eight microseconds after the claim Kp has reached 7 at both DCO gains, which puts the loop gain at 2.5 and 5 times the top of its range. A Kp that followed the DCO gain would be about twice as large at 0.7 as at 1.4. The model's notes reach the same conclusion from the model alone: the correlation follows the colour of the noise at the BBPD, not the loop gain. Both cases stay in the bench as listed misses.
+
+## Planted fault
+
+tests/faults/lms_sign.patch flips the sign of the LMS update in rtl/lms.sv. On a copy of the tree with the patch applied, `python3 benches/logic_bench.py` on 2026-12-22 ended with `failures = 5`: untrimmed_dtc_slow (the LMS gain ran down to 0), beyond_fine_range and drift_after_write (the flag dropped while the loop was still in range) failed besides the two dco_gain cases. The cold starts still locked within 50 ppm with the DTC gain at 0, so the LMS case is the one that guards the sign. Because the bench does not pass without the fault, the fault is not yet listed in the sign-off configuration, where it would count as caught only against a clean pass.
+
+## Problems met
+
+**Word written during reset.** The first frequency word was written two reference cycles after the bench started, while reset was still asserted, so the low half was lost and the loop locked at the upper half with the reset low half (24.975 for 24.96, 601 ppm off). Only words whose low half equals the reset value's came out right. The bench now waits four cycles, past the release of reset at 20.5 ns, before it writes.
+
+**Package order.** Icarus needs `hemclock_pkg` before the modules that import it, and the RTL files were taken in alphabetical order. The bench now puts every `*_pkg.sv` first.
+
+**Near-end acquisition.** beyond_fine_range first locked with the fine preset at 2030. Gear 0 adds 400 LSB to the fine code, which clips at 2047, so the gears never found a balanced window and the loop did not lock. Started directly in the tracking gear instead, it rang with 250 ps of phase error for several microseconds. The case now locks at fine code 1900 with acq_step 128 and drifts to the end.
+
+**Parked top band.** The first top-band case parked the DCO in band 31 with the fine preset at 2047 and then enabled the band search. The sequencer leaves IDLE with band 16, so the parking had no effect, and the fine preset stayed at 2047 through the search and acquisition. The case is now a cold start at the centre of band 31.
+
+**CPU time.** The first complete bench took 2.9 CPU minutes, half of it in cocotb's conversion of the packed output vector, which costs a Python call a bit. The harness now reads the vector's bit string and skips the read-only phase after events that write nothing, and the bench takes about 1.5 CPU minutes. The three long cases (clean_lock_hold, beyond_fine_range and drift_after_write) take most of it.

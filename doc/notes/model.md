@@ -1,0 +1,120 @@
+# Loop model
+
+The loop model in `model/` is a sampled model of hemclock that takes one step per reference cycle. The sign-off's model bench fits its parameters to the block benches at each corner and calls `loop_figures`, which gives the jitter, spur, bandwidth, peaking and cold-start rows. The loop bench calls `phase_step` on the same parameters and compares the result with the transistor loop. Wherever the model stands in for logic it follows `rtl/` bit for bit, and it is checked against Icarus runs of the RTL.
+
+## How a cycle is computed
+
+We keep the FB edge time relative to the ideal reference grid. Each step goes through the blocks in the order the silicon uses them.
+
+1. CKD k is the reference edge k, plus its timing noise, plus the DTC delay `table[code]`. The code comes from the MASH residual r through `dtc_code`, which implements `dtc_path.sv` and the adder of `loop_logic.sv`. That adder includes the LMS shift `(written gain - gain + 128) >> 8`.
+2. The error is e = t_FB - t_CKD, so a late FB is positive. The BBPD says early when FB rose within its high time (fb_duty of a period) before CKD. It adds its input noise, and it decides at its offset, so early means e + noise < offset. Inside the metastable window a seeded coin decides. Because the decision looks at where CKD falls within FB's high phase, a slipped cycle behaves as it does in the circuit.
+3. At CKL the calibrations take the sign (LMS, gain control, lock detector), and so do the PI filter and the gears (`pi_filter.sv`, `gear_control.sv`). As in the RTL, a new Kp reaches the filter on the next CKL, and a new LMS gain reaches CKD two comparisons later.
+4. The FB period is the modulus times the DCO period. The old codes hold for the first fb_duty of the period and the new codes for the rest, since the codes change at CKL. The DCO frequency is `band_hz[band] + fine_lsb (fine - 1024) + prop_unit (prop - 16)`. When the bench gives no per-band table, both gains scale as (f_band / dco_gain_reference_hz)^3, because a fixed capacitor step moves f by an amount proportional to f^3.
+
+The MASH pipeline is lined up the way the logic lines it up. Period i counts the modulus of MASH step i - (divider_latency - 2), and CKD k is delayed by the residual of step k - 1, where step 0 is the first step after reset. With the measured latency of two CKL cycles, FB and CKD therefore carry the same MASH step, and a run starts with no 2 alpha offset.
+
+We track the DCO's own phase alongside FB: it is the FB time less the time that an ideal DCO at N + alpha would need for the same moduli. Jitter and spurs are read from that phase, so the MASH pattern on FB does not count as output jitter.
+
+## Parameters
+
+`model/parameters.py` holds one set per corner (`LoopParameters`). The model bench fills the original fields. The fields added since have defaults, so an older set still loads.
+
+| field | unit | meaning |
+|---|---|---|
+| fine_lsb_band_hz, prop_unit_band_hz | Hz | per-band gains at mid code, if measured (32 entries or none) |
+| dco_gain_reference_hz | Hz | frequency at which fine_lsb_hz and prop_unit_hz were measured (3.2 GHz) |
+| bbpd_gain_scale | | measured BBPD slope over sqrt(2/pi)/sigma (1.0) |
+| refbuf_flicker_corner_hz | Hz | flicker corner of the refbuf jitter (0) |
+| fb_duty | | FB high time over its period, where CKL falls (0.5) |
+
+Every numeric field must be a finite number, and gains and LSBs must be positive. A set that is missing a field, has a list of the wrong length, or holds text where a number belongs fails at load time.
+
+`bbpd_offset_s` is the error e at which P(early) = 0.5, with FB late counted positive. The bbpd bench's skew is CKD - FB, so its centre enters with the opposite sign.
+
+## Logic in the model
+
+The logic's register settings are a `Settings` dataclass at their reset values (`register_block.sv`). These include kp 4, ki_shift 5, DTC gain 390.625, dtc_offset 633, gears 0 to 8, acq_step 400, gain-control target 0 with a dead band of 8, lock balance 64 and one lock window.
+
+| part | model | RTL source |
+|---|---|---|
+| MASH 1-1 with LFSR dither | `Mash11`, bit for bit | mash11.sv |
+| PI filter, gears | `PiFilter`, `GearControl`, bit for bit | pi_filter.sv, gear_control.sv |
+| DTC path and LMS shift | `dtc_code`, bit for bit | dtc_path.sv, loop_logic.sv |
+| band search and refine | `band_search`: SAR from 16 over 64 cycles, refine over 384 moving round(\|e\|/S) bands (at most 7), up to three counts keeping the smallest \|e\|, 4 settle cycles, fails beyond 2S at band 0 or 31 | band_search.sv |
+| LMS | sign-sign, early XOR (r > 1), no step within 1/16 period of 1, 512 then 32 after two balanced 64-windows (spread 8 or less), tracking gear only | lms.sv |
+| gain control | agreements of consecutive signs over 256, Kp +-1 outside target +- dead band, 1 to 15, frozen until tracking and the LMS has converged | gain_control.sv |
+| lock detector | 256-sign windows, balance, no slip, flag after lock_windows good windows, dropped at once on a slip | lock_detector.sv |
+
+`tests/cases/model_mash_sequence.json` (made by `model/mash_reference.py`) and `tests/cases/model_filter_sequence.json` (made by `model/filter_reference.py`) are Icarus runs of the RTL. The tests hold the model to them step by step: 300 MASH steps at each of four words, and 400 filter steps through every gear.
+
+Here is where the model still differs from the RTL, and why:
+
+- The sequencer is reduced to its timing. START, BIAS_WAIT (63 cycles), the band search as counted and RESTART (4.5 cycles) add up to the time at which the loop closes. Register writes, APPLY, the handshake, the watchdog and FAILED beyond the cal_failed decision are not modelled, so the model has no frequency-write case.
+- The loop closes with the MASH and pipeline already aligned, at the swept start phase. The restart's trimmed first counts are left to that sweep.
+- Clock-domain crossings are left out (the two-flop delays on status and the Gray counts). The lock detector's reference-minus-CKL count is replaced by counting wraps of e, which is the same thing whenever CKL is clear of CKREF.
+- `lms_hold_gear`, `fine_sigma_delta` and `gain_window` are settings of the model only, used for the studies below. At their defaults the model is the RTL.
+
+## Figures
+
+`loop_figures(params, seed=1, settings=None)` returns a flat dict of numbers. `python3 -m model.figures SET.json` prints them.
+
+Bandwidth, peaking and jitter come from five operating cases. These are 3.12, 3.2 and 3.28 GHz in the band that the band search picks, plus 3.12 GHz in the lowest band and 3.28 GHz in the highest band that reach them with 128 fine codes to spare. Each case runs the time-domain loop from the gears through the LMS and the gain control, with device noise, for 4096 settling cycles and 16384 measured cycles. The settling part is doubled until the DTC gain stops drifting (the halves of the record within 1 LSB per period). The settled Kp is the most frequent Kp of the record, and the jitter is taken there.
+
+- Random jitter is an estimate from simulated sensitivities and device noise, never from a noisy transient. Each source goes through its transfer function of the loop linearised at the BBPD gain sqrt(2/pi) x bbpd_gain_scale / sigma, where sigma is the rms at the BBPD input that these same sources produce (solved by iteration). The reference, refbuf, DTC, BBPD input noise and the MASH residual go through H. The DCO goes through 1 - H. The BBPD's own slicing noise (1 - K^2 sigma^2 per sign) goes through H / K. Every share is integrated from 10 kHz to 62.5 MHz. jitter_ps is the root sum of squares for the case with the most jitter, and the shares are those of that case.
+- The residual modulator noise comes from the time-domain run. We take the CKD error that the DTC leaves on the MASH residual (code rounding, INL, and the gain that the LMS held cycle by cycle), form its PSD, and pass it through H.
+- The fine-code quantisation share also comes from the time domain. The integral's integer part toggles in a slow pattern rather than as white noise, and a white estimate came out at a third of the real figure. We run the loop twice on the same draws at the settled Kp, once as built and once with the exact integral on the bank. The difference of the two output jitters is the share.
+- jitter_time_domain_ps is the integrated output jitter of the as-built run (from 15 kHz, white sources only). It is printed as a check on the linear estimate.
+- bw_mhz and peaking_db are measured on the time-domain loop as built. For each case it is run at the lowest and at the highest Kp that the gain control held for a tenth of the record or more, with the LMS gain frozen, for 131072 cycles. The closed-loop transfer from the CKD timing noise to the DCO phase is taken by cross-spectrum (2048-cycle Hann segments, then 8 log bins a decade). We take the -3 dB point above its peak and the peak itself. bw_mhz is the case farthest from 3.5 MHz, the middle of 2 to 5 MHz, with bw_low_mhz and bw_high_mhz beside it, and peaking_db is the largest. On a linear loop stepped cycle by cycle the same estimate reads back the closed form within 5 % and 0.3 dB. Repeated runs with other seeds scatter by about 0.4 dB in peaking. The linearised loop's figures are printed beside them as bw_linear_mhz and peaking_linear_db, for each case.
+- spur_dbc is the strongest line at the first six harmonics of the fractional frequency in the DCO phase after the LMS has converged. It is measured over 15 words from 24.96 to 26.24, including 24.999, 25.0005, 25.001, 25.9995 and 26.001 near the integers. A line of amplitude A (s) reads as 20 log10(pi f0 A) dBc. Lines closer than 8 bins (61 kHz) to the carrier are not resolved from a 16384-cycle record.
+- lock_us is the worst cold start over 24.96, 25.6 and 26.24, start phases from -4 to +3.5 ns in 0.5 ns steps, and frequency errors of -0.84, -0.42, 0, +0.42 and +0.84 %, which is 240 runs. Each run starts from reset (DTC gain 390.625), waits for the bias, searches and refines the band by counting, and closes the loop with the DCO moved by the frequency error. It then goes through the gears, the LMS and the gain control. Its lock time is the later of two points: the end of the last 32-cycle window whose mean DCO frequency is more than 50 ppm off, and the LMS leaving its fast step. A run still unlocked 1600 cycles after closing counts as inf, and lock_misses counts those runs.
+
+`phase_step(params, *, word, band, fine_start, dtc_gain, dtc_offset, kp, gear, acq_step, start_error_s, reference_noise_s, cycles, fb_spread_s=0.0, seed=0)` runs the loop as the transistor loop bench does. The gear is held, the MASH runs, the LMS and gain control are off, and the only device noise is the BBPD's. `word` is N + alpha (a raw 25-bit word is taken when it is 32 or more). `dtc_gain` is in LSB per period. reference_noise_s is one offset per reference edge. The first element is start_error_s less the first reference offset, and fb_spread_s adds white timing noise to every FB edge. The DCO runs at the frequency that `band_hz`, `fine_lsb_hz` and `prop_unit_hz` give, so a bench whose deck runs off the fitted table (the pilot's drift) must correct the set before the call.
+
+`python3 -m model.plot_noise SET.json --output PNG` plots the output phase noise by source for the case with the most jitter. The run that wrote the set is named in the title, taken from `--run` or from `sources["run"]`, and the plot fails without it.
+
+## Results at the development parameters
+
+`tests/cases/model_development.json` (made by `model/development_case.py`) uses the first loop's tt block figures from the README (fine LSB 60.8 kHz, proportional unit 13.1 kHz, DTC LSB 0.511 ps, INL scaled to 0.77 ps) and assumed noise values, each labelled in its `sources`. It is a test input, and none of its figures is a sign-off figure. The figures below are from `python3 -m model.figures tests/cases/model_development.json`, run on 2026-12-22 at the RTL's reset settings.
+
+| figure | development set | limit |
+|---|---|---|
+| jitter_ps (estimate, worst case 3.28 GHz in band 22) | 0.67 | 2.0 |
+| of which BBPD slicing, residual, reference, quantisation (ps) | 0.39, 0.33, 0.28, 0.23 | |
+| jitter_time_domain_ps (check, same case) | 0.61 | |
+| spur_dbc (worst at 25.0005, 62 kHz) | -61.6 | -40 (stretch -45) |
+| bw_mhz (low, high), with Kp held at 11 to 15 | 20.3 (16.8, 20.3) | 2 to 5 |
+| peaking_db | 1.85 | 2 |
+| lock_us | inf (2 of 240 runs not locked 1600 cycles after closing), worst locked run 17.4 | 20 |
+| CPU time of loop_figures, one core | 25 s | 90 s |
+
+The gain-control target maps to Kp and bandwidth as follows. These figures are from `python3 -m model.figures tests/cases/model_development.json --targets 4 8 12 16 20 24`, run on 2026-12-22. The gain control keeps moving Kp, so each case gives the lowest and highest Kp held for a tenth of the record or more, and the bandwidth and peaking are judged at both. The five cases are taken in the order 3.12, 3.2 and 3.28 GHz, then the low and high band.
+
+| target (1/128) | Kp held (five cases) | bandwidth (MHz) | worst peaking (dB) |
+|---|---|---|---|
+| 4 | 15, 11-15, 12-15, 4-7, 14-15 | 4.0 to 20.4 | 2.0 |
+| 8 | 11-14, 5-9, 4-6, 3-5, 8-10 | 3.5 to 17.2 | 2.9 |
+| 12 | 7-9, 4-6, 3-5, 1-4, 5-7 | 2.0 to 11.5 | 4.5 |
+| 16 | 4-6, 2-4, 1-3, 1-2, 4-5 | 2.0 to 8.6 | 4.5 |
+| 20 | 3-6, 1-3, 1-2, 1-2, 2-4 | 2.0 to 8.3 | 5.2 |
+| 24 | 1-3, 1-3, 1-2, 1-2, 1-3 | 2.0 to 6.3 | 6.8 |
+
+No single target holds 2 to 5 MHz and 2 dB at all five cases, even at one corner.
+
+## Failures met, and open findings
+
+- LMS left its fast step while the phase sat off the residual pattern. Before the LMS shift was added to the DTC code, a gain error also moved the mean CKD delay, so the signs went one way for hundreds of cycles. A one-sided window shows no correlation with r, so it passed as balanced, and the gain then crawled at the slow step. The RTL now shifts the code by the gain's distance from the written gain and needs two balanced windows. The model follows both changes.
+- DTC codes clipped at 0. With the shift and dtc_offset = 0, the mean code stays near 391 while the swing of r x gain reaches +-611 at tt, so codes below 0 were held there. The spur came out at -34 dBc. The RTL's reset offset of 633 centres the mean code at 1024, and the model uses it.
+- Fine-code quantisation was first estimated as white noise, which gave about a third of what the time-domain loop shows (0.23 ps in the table above), because the integral's integer part toggles slowly. The share now comes from the time domain. A first-order sigma-delta on the integral's 10 fraction bits (model setting `fine_sigma_delta`) brought it to 0.03 ps on the development set (`--settings fine_sigma_delta=1`, 2026-12-22). The RTL does not have it.
+- Open: the fine code's quantisation raises the loop's bandwidth and peaking. The fine LSB (60.8 kHz) is 4.6 proportional units, and the integral's integer part toggling by one LSB acts as a second bang-bang path. At 3.2 GHz the loop as built measured 4.4, 5.6, 6.3 and 8.1 MHz with 4.8, 4.9, 3.8 and 2.3 dB of peaking at Kp 2, 3, 4 and 6, where the linearised loop gives 2.4 to 7.4 MHz and 1.7 to 0.8 dB. With the exact integral on the bank the loop follows the linearised one within about 1 dB. A first-order sigma-delta on the integral's fraction (model setting `fine_sigma_delta`) gives 2.5 to 6.8 MHz with 2.8 to 1.3 dB. Adding ki_shift 7 gives 1.9 to 6.0 MHz with 0.6 to 1.6 dB. The command was `python3 -m model.figures tests/cases/model_development.json --responses 2 3 4 6`, with `--settings fine_sigma_delta=1` and `--settings ki_shift=7 fine_sigma_delta=1` (2026-12-22). The peaking row cannot be met as built at the Kp that 2 to 5 MHz needs.
+- Open: the lag-one sign correlation does not measure loop gain here. It follows the colour of the noise at the BBPD input. The reference and BBPD noise are white and pull the correlation towards 0 at any Kp, while the DCO noise and the fine code's slow toggling push it up. The correlation therefore changes little with Kp, less than a 256-sign window's own scatter of about 8/128. This is why the target table above spreads so widely, and why Kp wanders between windows. We also tried a 4096-sign window, a dead band of 4, the sigma-delta and a target of 8. With these, Kp followed a DCO gain of 0.7, 1.0 and 1.4 times the set's (Kp 2 to 5, 2 to 3 and 1 to 2 over the cases). It fell to 1 or 2 when the BBPD noise rose from 0.3 to 0.8 ps (0.9 to 1.8 MHz), and it rose to 5 to 8 when the DCO noise rose by 6 dB (5.2 to 7.8 MHz), both the wrong way. The command was `python3 -m model.figures tests/cases/model_development.json --settings gain_window=4096 fine_sigma_delta=1 dead_band=4 --targets 8`, alone and with `--set fine_lsb_hz=42560 prop_unit_hz=9170`, `--set fine_lsb_hz=85120 prop_unit_hz=18340`, `--set bbpd_sigma_s=0.8e-12` or `--set dco_noise_dbc_1mhz=-106` (2026-12-22). Until the gain control measures gain rather than colour, the bandwidth row depends on the corner's noise figures.
+- Open: a cold start half a reference period off (-4 ns) with the DCO 0.84 % fast at 24.96 never locks. FB leaves the BBPD's window in the first cycle, the first sign is late, and the loop slides with its signs balanced. The gears climb on the balanced windows, and a `cold_start` of 8000 cycles still slipped at its end. At +3.5 ns and +0.84 % the loop locks after three slips, at 23.3 us. At 24.96 the gear-0 step is 0.72 % of the carrier, below the 0.84 % error. The divider restart on a CKREF edge is meant to keep real starts far from half a period. The sweep still covers the whole period, so lock_us stays inf until acquisition recovers from such a start.
+- The model setting `lms_hold_gear=5` runs the LMS from gear 5 on and holds the gears there until it has converged. It brought the worst locked cold start from 17.4 to 14.7 us on the development set (`--settings lms_hold_gear=5`, 2026-12-22). The two runs above still miss.
+
+## What the model leaves out
+
+- Flicker noise of the DCO, DTC and refbuf appears only in the linear estimate, and the time-domain runs use white sources.
+- DCO phase noise is one 1/f^2 level and corner for every band, in time units independent of the carrier.
+- The code path from CKL to the banks and to the DTC is taken as settled at CKL (66 ps at tt), and the DCO retunes at once.
+- The band search counts with the DCO at fine code 1024. The DCO is not moved by temperature or supply during a run.
+- The cold start's frequency error is a step in the DCO at loop close, standing for whatever error the counts leave.
+- Jitter shares other than the residual and the quantisation go through the linearised loop, whose bandwidth is lower than the loop's as built (see the findings). On the development set the time-domain run gave 0.61 ps against the estimate's 0.67 ps, and both are printed.
