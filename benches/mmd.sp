@@ -1,28 +1,32 @@
-mmd bench: every N of the MASH range and its cross-group steps at 3.12 and 3.28 GHz
-* Modulus order 25 23 24 27 28 27 24 23 26; P loaded on FB rising k sets FB cycle k+1.
+mmd bench: every N of the MASH range and its cross-group steps, at 3.12 GHz and then 3.28 GHz in one run
+* Modulus order 25 23 24 27 28 27 24 23 26 25 23 24 27 28 27 24 23 26; P loaded on FB rising k sets FB cycle k+1.
 .include $ROOT/spice/mmd.sp
-.param tck=320.5p
+.param t1=320.5p t2=304.9p ts={251*t1}
 
 vdd vdd 0 {vdd}
 
-* CKV from a pulse source behind a clock-buffer-sized inverter pair
-vck ck0 0 pulse(0 {vdd} 0 15p 15p {tck/2-15p} {tck})
+* CKV, 251 periods at 3.12 GHz and then 3.28 GHz, behind a clock-buffer-sized inverter pair
+* CKV edge 24 launches the first FB edge and edge 251 the tenth, so the step falls between the two
+* halves of the order and no FB cycle mixes the two periods. The two sources are in series.
+vck1 ck0 ck00 pulse(0 {vdd} 0 15p 15p {t1/2-15p} {t1} 251)
+vck2 ck00 0 pulse(0 {vdd} {ts} 15p 15p {t2/2-15p} {t2})
 xck1 ck1 ck0 vdd 0 sg13g2_inv_2
 xck2 ckv ck1 vdd 0 sg13g2_inv_8
 
-* restart, released at 2.0 ns
-vrs rs0 0 pwl(0 0 2.0n 0 2.02n {vdd})
+* restart, released at 2.1 ns, midway between two CKV edges
+vrs rs0 0 pwl(0 0 2.1n 0 2.12n {vdd})
 xrs restart rs0 vdd 0 sg13g2_inv_1
 
 * modulus words, loaded by kit latches that open on FB rising
-* The sources switch three quarters into an FB cycle, while FB is low, so a first edge one
-* cycle early or late still loads cleanly. Latches stand in for flip-flops because they run faster.
-vp0 p0s 0 pwl(0 0 {2.0n+(18+18.75)*tck} 0 {2.0n+(18+18.75)*tck+30p} {vdd} {2.0n+(18+42.25)*tck} {vdd} {2.0n+(18+42.25)*tck+30p} 0 {2.0n+(18+66)*tck} 0 {2.0n+(18+66)*tck+30p} {vdd} {2.0n+(18+92.25)*tck} {vdd} {2.0n+(18+92.25)*tck+30p} 0 {2.0n+(18+120)*tck} 0 {2.0n+(18+120)*tck+30p} {vdd} {2.0n+(18+147.25)*tck} {vdd} {2.0n+(18+147.25)*tck+30p} 0 {2.0n+(18+172)*tck} 0 {2.0n+(18+172)*tck+30p} {vdd})
-vp1 p1s 0 pwl(0 {vdd} {2.0n+13*tck} {vdd} {2.0n+13*tck+30p} 0 {2.0n+(18+18.75)*tck} 0 {2.0n+(18+18.75)*tck+30p} {vdd} {2.0n+(18+42.25)*tck} {vdd} {2.0n+(18+42.25)*tck+30p} 0 {2.0n+(18+66)*tck} 0 {2.0n+(18+66)*tck+30p} {vdd} {2.0n+(18+92.25)*tck} {vdd} {2.0n+(18+92.25)*tck+30p} 0 {2.0n+(18+120)*tck} 0 {2.0n+(18+120)*tck+30p} {vdd} {2.0n+(18+147.25)*tck} {vdd} {2.0n+(18+147.25)*tck+30p} 0)
-vp2 p2s 0 pwl(0 {vdd} {2.0n+13*tck} {vdd} {2.0n+13*tck+30p} 0 {2.0n+(18+18.75)*tck} 0 {2.0n+(18+18.75)*tck+30p} {vdd} {2.0n+(18+66)*tck} {vdd} {2.0n+(18+66)*tck+30p} 0 {2.0n+(18+92.25)*tck} 0 {2.0n+(18+92.25)*tck+30p} {vdd} {2.0n+(18+147.25)*tck} {vdd} {2.0n+(18+147.25)*tck+30p} 0 {2.0n+(18+172)*tck} 0 {2.0n+(18+172)*tck+30p} {vdd})
-vp3 p3s 0 pwl(0 0 {2.0n+13*tck} 0 {2.0n+13*tck+30p} {vdd} {2.0n+(18+18.75)*tck} {vdd} {2.0n+(18+18.75)*tck+30p} 0 {2.0n+(18+147.25)*tck} 0 {2.0n+(18+147.25)*tck+30p} {vdd} {2.0n+(18+172)*tck} {vdd} {2.0n+(18+172)*tck+30p} 0)
-vg0 g0s 0 pwl(0 0 {2.0n+13*tck} 0 {2.0n+13*tck+30p} {vdd} {2.0n+(18+18.75)*tck} {vdd} {2.0n+(18+18.75)*tck+30p} 0 {2.0n+(18+147.25)*tck} 0 {2.0n+(18+147.25)*tck+30p} {vdd} {2.0n+(18+172)*tck} {vdd} {2.0n+(18+172)*tck+30p} 0)
-vg1 g1s 0 pwl(0 {vdd} {2.0n+(18+66)*tck} {vdd} {2.0n+(18+66)*tck+30p} 0 {2.0n+(18+92.25)*tck} 0 {2.0n+(18+92.25)*tck+30p} {vdd})
+* Each source switches three quarters into the FB cycle two ahead of the one it sets, while FB is
+* low, so a first edge one cycle early or late still loads cleanly. The sources are inverted at the
+* kit inverters. Latches stand in for flip-flops because they run faster.
+vp0 p0s 0 pwl(0 0 {42.75*t1} 0 {42.75*t1+30p} {vdd} {66.25*t1} {vdd} {66.25*t1+30p} 0 {90*t1} 0 {90*t1+30p} {vdd} {116.25*t1} {vdd} {116.25*t1+30p} 0 {144*t1} 0 {144*t1+30p} {vdd} {171.25*t1} {vdd} {171.25*t1+30p} 0 {196*t1} 0 {196*t1+30p} {vdd} {219.25*t1} {vdd} {219.25*t1+30p} 0 {ts+18.75*t2} 0 {ts+18.75*t2+30p} {vdd} {ts+42.25*t2} {vdd} {ts+42.25*t2+30p} 0 {ts+66*t2} 0 {ts+66*t2+30p} {vdd} {ts+92.25*t2} {vdd} {ts+92.25*t2+30p} 0 {ts+120*t2} 0 {ts+120*t2+30p} {vdd} {ts+147.25*t2} {vdd} {ts+147.25*t2+30p} 0 {ts+172*t2} 0 {ts+172*t2+30p} {vdd})
+vp1 p1s 0 pwl(0 {vdd} {19*t1} {vdd} {19*t1+30p} 0 {42.75*t1} 0 {42.75*t1+30p} {vdd} {66.25*t1} {vdd} {66.25*t1+30p} 0 {90*t1} 0 {90*t1+30p} {vdd} {116.25*t1} {vdd} {116.25*t1+30p} 0 {144*t1} 0 {144*t1+30p} {vdd} {171.25*t1} {vdd} {171.25*t1+30p} 0 {219.25*t1} 0 {219.25*t1+30p} {vdd} {244.5*t1} {vdd} {244.5*t1+30p} 0 {ts+18.75*t2} 0 {ts+18.75*t2+30p} {vdd} {ts+42.25*t2} {vdd} {ts+42.25*t2+30p} 0 {ts+66*t2} 0 {ts+66*t2+30p} {vdd} {ts+92.25*t2} {vdd} {ts+92.25*t2+30p} 0 {ts+120*t2} 0 {ts+120*t2+30p} {vdd} {ts+147.25*t2} {vdd} {ts+147.25*t2+30p} 0)
+vp2 p2s 0 pwl(0 {vdd} {19*t1} {vdd} {19*t1+30p} 0 {42.75*t1} 0 {42.75*t1+30p} {vdd} {90*t1} {vdd} {90*t1+30p} 0 {116.25*t1} 0 {116.25*t1+30p} {vdd} {171.25*t1} {vdd} {171.25*t1+30p} 0 {196*t1} 0 {196*t1+30p} {vdd} {244.5*t1} {vdd} {244.5*t1+30p} 0 {ts+18.75*t2} 0 {ts+18.75*t2+30p} {vdd} {ts+66*t2} {vdd} {ts+66*t2+30p} 0 {ts+92.25*t2} 0 {ts+92.25*t2+30p} {vdd} {ts+147.25*t2} {vdd} {ts+147.25*t2+30p} 0 {ts+172*t2} 0 {ts+172*t2+30p} {vdd})
+vp3 p3s 0 pwl(0 0 {19*t1} 0 {19*t1+30p} {vdd} {42.75*t1} {vdd} {42.75*t1+30p} 0 {171.25*t1} 0 {171.25*t1+30p} {vdd} {196*t1} {vdd} {196*t1+30p} 0 {244.5*t1} 0 {244.5*t1+30p} {vdd} {ts+18.75*t2} {vdd} {ts+18.75*t2+30p} 0 {ts+147.25*t2} 0 {ts+147.25*t2+30p} {vdd} {ts+172*t2} {vdd} {ts+172*t2+30p} 0)
+vg0 g0s 0 pwl(0 0 {19*t1} 0 {19*t1+30p} {vdd} {42.75*t1} {vdd} {42.75*t1+30p} 0 {171.25*t1} 0 {171.25*t1+30p} {vdd} {196*t1} {vdd} {196*t1+30p} 0 {244.5*t1} 0 {244.5*t1+30p} {vdd} {ts+18.75*t2} {vdd} {ts+18.75*t2+30p} 0 {ts+147.25*t2} 0 {ts+147.25*t2+30p} {vdd} {ts+172*t2} {vdd} {ts+172*t2+30p} 0)
+vg1 g1s 0 pwl(0 {vdd} {90*t1} {vdd} {90*t1+30p} 0 {116.25*t1} 0 {116.25*t1+30p} {vdd} {ts+66*t2} {vdd} {ts+66*t2+30p} 0 {ts+92.25*t2} 0 {ts+92.25*t2+30p} {vdd})
 vinit init0 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 1.3n 0 1.32n {vdd})
 xinit init init0 vdd 0 sg13g2_inv_1
 xclk load fb init vdd 0 sg13g2_or2_1
@@ -44,13 +48,11 @@ xdut ckv p0 p1 p2 p3 g0 g1 restart fb vdd 0 mmd
 * FB load: BBPD data input and the logic's input bridge, with wire
 cfb fb 0 15f
 
-.option method=trap
+* The pulse edges are breakpoints, which keep the steps short where it matters, so the step
+* ceiling can be 50 ps. A sine source of the same edge ran faster but miscounted at slow.
+.option method=trap klu
 .control
-tran 2p 81.5n 0 6p
-wrdata mmd_3p12.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) v(xdut.fo1) v(xdut.mo2) v(xdut.fo2) v(xdut.mo3) v(xdut.fo3) v(xdut.mo4)
-alterparam tck=304.9p
-reset
-tran 2p 77.6n 0 6p
-wrdata mmd_3p28.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) v(xdut.fo1) v(xdut.mo2) v(xdut.fo2) v(xdut.mo3) v(xdut.fo3) v(xdut.mo4)
+tran 10p 150.3n 0 50p
+wrdata mmd.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) v(xdut.fo1) v(xdut.mo2) v(xdut.fo2) v(xdut.mo3) v(xdut.fo3) v(xdut.mo4)
 .endc
 .end

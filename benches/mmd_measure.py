@@ -12,7 +12,10 @@ from benches.measure import crossings, duty_cycles, read_wrdata  # noqa: E402
 
 COLUMNS = ["ckv", "fb", "restart", "p0", "p1", "p2", "p3", "to_rt",
            "fo1", "mo2", "fo2", "mo3", "fo3", "mo4"]
-RUNS = ["mmd_3p12.dat", "mmd_3p28.dat"]
+RUN = "mmd.dat"
+FREQUENCIES = (3.12e9, 3.28e9)
+MODULI = range(23, 29)
+PAIRS = [(23, 24), (24, 23), (27, 28), (28, 27), (24, 27), (27, 24)]
 
 
 def modulus_order(deck_text):
@@ -21,6 +24,21 @@ def modulus_order(deck_text):
     if not match:
         raise ValueError("deck has no '* Modulus order' line")
     return [int(word) for word in match.group(1).split()]
+
+
+def frequency_step(ckv_rises, window=10, least=0.01):
+    """Index of the CKV edge that starts the first period of a new frequency, or None without a step.
+
+    Means over `window` periods on either side keep the simulator's few ps of edge noise out."""
+    gaps = np.diff(ckv_rises)
+    if gaps.size < 2 * window:
+        return None
+    means = np.convolve(gaps, np.ones(window) / window, "valid")
+    change = means[window:] - means[:-window]
+    index = int(np.argmax(np.abs(change)))
+    if abs(change[index]) < least * float(np.median(gaps)):
+        return None
+    return index + window
 
 
 def level_at(time, value, instants):
@@ -68,6 +86,14 @@ def analyse(time, signals, expected):
 
     duty = duty_cycles(fb_rises, fb_falls)
 
+    # Mean CKV period of each FB cycle, to tell the two halves of the run apart. A step in the
+    # CKV frequency must fall on an FB launch edge, or one FB cycle would mix the two periods.
+    periods = [float((ckv_rises[last] - ckv_rises[first]) / (last - first))
+               for first, last in zip(launch[:-1], launch[1:])]
+    step = frequency_step(ckv_rises)
+    if step is not None and step not in set(launch.tolist()):
+        raise ValueError(f"the CKV frequency steps at edge {step}, inside an FB cycle")
+
     # Each cell reads its P bit where its swallow latch closes: cell 1 on the CKV edge
     # that takes p0 while to_rt is high, cells 2 to 4 on their clock's falling edge while
     # their modulus output is high, and the re-timer where to_rt falls.
@@ -83,13 +109,41 @@ def analyse(time, signals, expected):
     every_read = np.concatenate(reads)
     clear = float(np.min(np.abs(every_read[:, None] - fb_rises[None, :])))
 
+    cycles = [{"modulus": modulus, "duty": float(value), "period": length}
+              for modulus, value, length in zip(loaded, duty, periods)]
     return {
+        "cycles": cycles,
         "duty_min": float(np.min(duty)),
         "duty_max": float(np.max(duty)),
         "count_errors": count_errors,
         "read_clear": clear,
         "restart_cycles": float((fb_rises[0] - releases[0]) / period),
     }
+
+
+def by_frequency(result, frequencies=FREQUENCIES, moduli=MODULI, pairs=PAIRS):
+    """Split one run's figures by CKV frequency. Every modulus and every cross-group step must
+    appear at every frequency, and every FB cycle must run at one of them."""
+    groups = {target: [] for target in frequencies}
+    previous = None
+    for cycle in result["cycles"]:
+        target = next((target for target in frequencies if abs(1 / cycle["period"] / target - 1) < 0.01), None)
+        if target is None:
+            raise ValueError(f"an FB cycle ran at {1e-9 / cycle['period']:.3f} GHz, none of the bench's frequencies")
+        step = (previous["modulus"], cycle["modulus"]) if previous and previous["target"] == target else None
+        groups[target].append({**cycle, "step": step})
+        previous = {**cycle, "target": target}
+    parts = []
+    for target, cycles in groups.items():
+        missing = sorted(set(moduli) - {cycle["modulus"] for cycle in cycles})
+        if missing:
+            raise ValueError(f"no FB cycle of N {missing} at {target * 1e-9:.2f} GHz")
+        unmet = sorted(set(pairs) - {cycle["step"] for cycle in cycles})
+        if unmet:
+            raise ValueError(f"steps {unmet} not run at {target * 1e-9:.2f} GHz")
+        duty = [cycle["duty"] for cycle in cycles]
+        parts.append({**result, "duty_min": min(duty), "duty_max": max(duty)})
+    return parts
 
 
 def combine(results):
@@ -109,13 +163,15 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # The run folder's copy of the deck has lost its comments, so read the project's own.
     expected = modulus_order(Path(__file__).with_name("mmd.sp").read_text())
-    results = []
-    for name in RUNS:
-        time, values = read_wrdata(folder / name, len(COLUMNS))
-        results.append(analyse(time, dict(zip(COLUMNS, values)), expected))
-    figures = combine(results)
+    time, values = read_wrdata(folder / RUN, len(COLUMNS))
+    result = analyse(time, dict(zip(COLUMNS, values)), expected)
+    low, high = by_frequency(result)
+    figures = combine([low, high])
     print(f"duty_min_pct = {figures['duty_min_pct']:.2f}")
     print(f"duty_max_pct = {figures['duty_max_pct']:.2f}")
+    for name, part in (("3p12", low), ("3p28", high)):
+        print(f"duty_min_{name}_pct = {100 * part['duty_min']:.2f}")
+        print(f"duty_max_{name}_pct = {100 * part['duty_max']:.2f}")
     print(f"count_errors = {figures['count_errors']}")
     print(f"read_clear_ps = {figures['read_clear_ps']:.1f}")
     print(f"restart_cycles = {figures['restart_cycles']:.2f}")

@@ -2,7 +2,9 @@
 """Divider stream bench: the MASH's own P streams, re-timer slack, and a CKV chirp to the highest count.
 
 The logic runs in ngspice's d_cosim from the Icarus image that `make logic` builds. Icarus can host
-one simulation in an ngspice process, so each frequency word gets a deck of its own.
+one simulation in an ngspice process, so each frequency word gets a deck of its own. The MASH streams
+at 24.96 and 26.24 hardly ever reach N = 23 or 28, so the chirp runs in a third deck with a fixed
+order of moduli, which changes two CKV periods after each FB edge, as the logic's register would.
 """
 import os
 import subprocess
@@ -20,15 +22,18 @@ EDGE = 15e-12
 RESTART = 2e-9
 LATENCY = 19            # CKV cycles from release to the first FB edge, with a cycle of margin
 STREAM_CYCLES = 8
-CHIRP = (2.8e9, 5.6e9, 20)   # start and stop frequency, and FB cycles at about N = 26
-RUNS = [("low", 24.96, 3.12e9, True), ("high", 26.24, 3.28e9, False)]
+CHIRP = (3.2e9, 5.2e9, 24)   # start and stop frequency, and FB cycles
+RUNS = [("low", 24.96, 3.12e9), ("high", 26.24, 3.28e9)]
+# every modulus once in six cycles, in steps the MASH can make and one group bit at a time
+SWEEP_ORDER = [23, 25, 27, 28, 26, 24]
+MODULI = range(23, 29)
 COLUMNS = ["ckv", "fb", "restart", "p0", "p1", "p2", "p3", "to_rt", "x5", "x7"]
 LOGIC_OUTPUTS = (["p3", "p2", "p1", "p0", "g1", "g0", "restart"]
                  + [f"{name}{bit}" for name, width in (("dtc", 11), ("fine", 11), ("prop", 5), ("band", 5))
                     for bit in reversed(range(width))])
 
 DECK = """\
-mmd_stream bench {name}: word {word}, CKV {frequency:.2f} GHz{chirp_title}
+mmd_stream bench {name}: word {word}, CKV {frequency:.2f} GHz
 .include {header}
 .include {netlist}
 .include {root}/spice/mmd.sp
@@ -42,7 +47,7 @@ vck ck0 0 pwl(
 xck1 ck1 ck0 vdd 0 sg13g2_inv_2
 xck2 ckv ck1 vdd 0 sg13g2_inv_8
 
-* restart, released {restart_ns:.1f} ns after the start and again before the chirp
+* restart, released {restart_ns:.1f} ns after the start
 vrs rs0 0 pwl(
 {restart}
 + )
@@ -81,21 +86,92 @@ wrdata {name}.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) 
 .end
 """
 
+SWEEP_DECK = """\
+mmd_stream bench sweep: moduli {order} over and over, CKV chirp from {start:.1f} to {stop:.1f} GHz
+.include {header}
+.include {netlist}
+.include {root}/spice/mmd.sp
+
+vdd vdd 0 {{vdd}}
+
+* CKV from a PWL source behind a clock-buffer-sized inverter pair
+vck ck0 0 pwl(
+{clock}
++ )
+xck1 ck1 ck0 vdd 0 sg13g2_inv_2
+xck2 ckv ck1 vdd 0 sg13g2_inv_8
+
+* restart, released between CKV edges 6 and 7, so edge 24 launches the first FB edge
+vrs rs0 0 pwl(
+{restart}
++ )
+xrs restart rs0 vdd 0 sg13g2_inv_1
+
+* moduli, each switched two CKV periods after the FB edge that would register it
+{words}
+xd0 p0 p0s vdd 0 sg13g2_inv_1
+xd1 p1 p1s vdd 0 sg13g2_inv_1
+xd2 p2 p2s vdd 0 sg13g2_inv_1
+xd3 p3 p3s vdd 0 sg13g2_inv_1
+xd4 g0 g0s vdd 0 sg13g2_inv_1
+xd5 g1 g1s vdd 0 sg13g2_inv_1
+
+xdut ckv p0 p1 p2 p3 g0 g1 restart fb vdd 0 mmd
+
+* FB load: BBPD data input and the logic's input bridge, with wire
+cfb fb 0 15f
+
+.option method=trap
+.control
+tran 2p {stop_time:.4e} 0 6p
+wrdata sweep.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) v(xdut.xretimer.x5) v(xdut.xretimer.x7)
+.endc
+.end
+"""
+FIRST_LAUNCH = 24
+
 
 class BenchError(Exception):
     pass
 
 
-def segments(word, frequency, chirp):
-    """(start, stop, frequency at start, frequency at stop) of each CKV segment."""
-    length = RESTART + (LATENCY + STREAM_CYCLES * word + 2) / frequency
-    result = [(0.0, length, frequency, frequency)]
-    if chirp:
-        start, stop, fb_cycles = CHIRP
-        count = round(fb_cycles * word)
-        span = RESTART + LATENCY / start + sum(1 / (start + (stop - start) * k / count) for k in range(count))
-        result.append((length, length + span, start, stop))
-    return result
+def segments(word, frequency):
+    """(start, stop, frequency at start, frequency at stop) of the stream's one CKV segment."""
+    return [(0.0, RESTART + (LATENCY + STREAM_CYCLES * word + 2) / frequency, frequency, frequency)]
+
+
+def sweep_plan(order=SWEEP_ORDER, chirp=CHIRP):
+    """CKV rising edges of the chirp, the moduli in order, and the switch instant of each word source.
+
+    The word of FB cycle j reaches the pins two CKV periods after the edge that launches FB edge j - 1,
+    well before the cells read it in the last four CKV periods of cycle j - 1."""
+    start, stop, cycles = chirp
+    moduli = [order[index % len(order)] for index in range(cycles)]
+    count = FIRST_LAUNCH + sum(moduli) + 3
+    periods = [1 / (start + (stop - start) * k / count) for k in range(count)]
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    launch = FIRST_LAUNCH + np.concatenate([[0], np.cumsum(moduli)])
+    switches = {index: float(edges[launch[index - 1] + 2]) for index in range(1, len(moduli))}
+    return edges, moduli, switches
+
+
+def word_sources(moduli, switches):
+    """PWL sources of p0..p3, g0 and g1, inverted, for the kit inverters in front of the pins."""
+    def bits(modulus):
+        value = modulus - 16
+        return [(value >> bit) & 1 for bit in range(4)] + [int(modulus >= 24), int(modulus >= 28)]
+
+    lines = []
+    for index, name in enumerate(["p0", "p1", "p2", "p3", "g0", "g1"]):
+        level = 1 - bits(moduli[0])[index]
+        points = [(0.0, level)]
+        for cycle in range(1, len(moduli)):
+            new = 1 - bits(moduli[cycle])[index]
+            if new != level:
+                points += [(switches[cycle], level), (switches[cycle] + 30e-12, new)]
+                level = new
+        lines.append(f"v{name} {name}s 0 pwl(\n{pwl(points)}\n+ )")
+    return "\n".join(lines)
 
 
 def clock_points(parts):
@@ -111,16 +187,9 @@ def clock_points(parts):
     return points
 
 
-def restart_points(parts):
+def restart_points(release):
     """Source levels for the inverter in front of restart: low while restart is held."""
-    points = []
-    for begin, _, _, _ in parts:
-        if points:
-            points += [(begin, 1), (begin + 20e-12, 0)]
-        else:
-            points += [(0.0, 0)]
-        points += [(begin + RESTART, 0), (begin + RESTART + 20e-12, 1)]
-    return points
+    return [(0.0, 0), (release, 0), (release + 20e-12, 1)]
 
 
 def pwl(points):
@@ -128,16 +197,9 @@ def pwl(points):
     return "\n".join("+ " + " ".join(words[index:index + 8]) for index in range(0, len(words), 8))
 
 
-def run_deck(directory, header, netlist, name, word, frequency, chirp):
-    parts = segments(word, frequency, chirp)
+def simulate(directory, name, text):
     deck = directory / f"{name}.sp"
-    deck.write_text(DECK.format(
-        name=name, word=word, frequency=frequency * 1e-9,
-        chirp_title=f", then a chirp to {CHIRP[1] * 1e-9:.1f} GHz" if chirp else "",
-        header=header, netlist=netlist, root=ROOT, restart_ns=RESTART * 1e9,
-        clock=pwl(clock_points(parts)), restart=pwl(restart_points(parts)),
-        image=LOGIC_IMAGE, outputs=" ".join(f"d_{net}" for net in LOGIC_OUTPUTS),
-        stop=parts[-1][1]))
+    deck.write_text(text)
     data = directory / f"{name}.dat"
     if data.exists():
         data.unlink()
@@ -146,7 +208,31 @@ def run_deck(directory, header, netlist, name, word, frequency, chirp):
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise BenchError(f"ngspice failed on {name}, see {name}.log")
     time, values = read_wrdata(data, len(COLUMNS))
-    return time, dict(zip(COLUMNS, values)), [begin for begin, _, _, _ in parts]
+    return time, dict(zip(COLUMNS, values))
+
+
+def run_stream(directory, header, netlist, name, word, frequency):
+    parts = segments(word, frequency)
+    text = DECK.format(
+        name=name, word=word, frequency=frequency * 1e-9, header=header, netlist=netlist, root=ROOT,
+        restart_ns=RESTART * 1e9, clock=pwl(clock_points(parts)), restart=pwl(restart_points(RESTART)),
+        image=LOGIC_IMAGE, outputs=" ".join(f"d_{net}" for net in LOGIC_OUTPUTS), stop=parts[-1][1])
+    time, signals = simulate(directory, name, text)
+    return time, signals, 0.0, float(time[-1])
+
+
+def run_sweep(directory, header, netlist):
+    edges, moduli, switches = sweep_plan()
+    points = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        points += [(begin, 0), (begin + EDGE, 1), ((begin + end) / 2, 1), ((begin + end) / 2 + EDGE, 0)]
+    release = edges[6] + 0.55 * (edges[7] - edges[6])
+    text = SWEEP_DECK.format(
+        order=" ".join(map(str, SWEEP_ORDER)), start=CHIRP[0] * 1e-9, stop=CHIRP[1] * 1e-9,
+        header=header, netlist=netlist, root=ROOT, clock=pwl(points), restart=pwl(restart_points(release)),
+        words=word_sources(moduli, switches), stop_time=float(edges[-1]))
+    time, signals = simulate(directory, "sweep", text)
+    return time, signals, 0.0, float(time[-1])
 
 
 def fb_cycles(time, signals, begin, end):
@@ -201,45 +287,63 @@ def slack(time, signals, begin, end):
     return sampler, path
 
 
-def analyse(runs):
-    """runs: list of (time, signals, segment starts, has chirp)."""
+def chirp_limits(cycles):
+    """Highest frequency up to which every cycle counted right, and the highest right count of each N below it."""
+    highest, by_modulus = 0.0, {}
+    for cycle in cycles:
+        if cycle["count"] != cycle["word"]:
+            break
+        frequency = 1 / cycle["period"]
+        highest = max(highest, frequency)
+        by_modulus[cycle["word"]] = max(by_modulus.get(cycle["word"], 0.0), frequency)
+    return highest, by_modulus
+
+
+def analyse(streams, sweeps):
+    """streams and sweeps: lists of (time, signals, begin, end)."""
     errors = 0
-    sampler, path, good = [], [], []
-    for time, signals, starts, chirp in runs:
+    sampler, path, limits = [], [], []
+    by_modulus = {}
+    for time, signals, begin, end in streams + sweeps:
         missing = [name for name in COLUMNS if name not in signals]
         if missing:
             raise BenchError(f"missing signals: {missing}")
-        bounds = list(zip(starts, starts[1:] + [float(time[-1])]))
-        stream = fb_cycles(time, signals, *bounds[0])
+    for time, signals, begin, end in streams:
+        stream = fb_cycles(time, signals, begin, end)
         if len(stream) < 4:
             raise BenchError("fewer than four FB cycles in a stream")
         if len({cycle["word"] for cycle in stream}) < 2:
             raise BenchError("a stream never changed its modulus")
         errors += sum(cycle["count"] != cycle["word"] for cycle in stream)
-        more_sampler, more_path = slack(time, signals, *bounds[0])
+        more_sampler, more_path = slack(time, signals, begin, end)
         sampler += more_sampler
         path += more_path
-        if chirp:
-            cycles = fb_cycles(time, signals, *bounds[1])
-            if len(cycles) < 3:
-                raise BenchError("the chirp gave fewer than three FB cycles")
-            for cycle in cycles:
-                if cycle["count"] != cycle["word"]:
-                    break
-                good.append(1 / cycle["period"])
-    if not good:
+    for time, signals, begin, end in sweeps:
+        cycles = fb_cycles(time, signals, begin, end)
+        if len(cycles) < 3:
+            raise BenchError("the chirp gave fewer than three FB cycles")
+        highest, reached = chirp_limits(cycles)
+        limits.append(highest)
+        for modulus, frequency in reached.items():
+            by_modulus[modulus] = max(by_modulus.get(modulus, 0.0), frequency)
+    if not streams or not limits:
+        raise BenchError("a stream or the chirp is missing")
+    if min(limits) <= 0:
         raise BenchError("no FB cycle of the chirp counted right")
     if not sampler:
         raise BenchError("no FB edge to time the re-timer on")
     worst_sampler = min(sampler, key=lambda item: item[0] / item[1])
     worst_path = min(path, key=lambda item: item[0] / item[1])
+    # a modulus that the chirp never counted right reads zero, so the figure fails its row
+    every = min(by_modulus.get(modulus, 0.0) for modulus in MODULI)
     return {
         "count_errors": int(errors),
         "sampler_slack_ps": 1e12 * worst_sampler[0],
         "sampler_slack_pct": 100 * worst_sampler[0] / worst_sampler[1],
         "path_slack_ps": 1e12 * worst_path[0],
         "path_slack_pct": 100 * worst_path[0] / worst_path[1],
-        "fmax_ghz": 1e-9 * max(good),
+        "fmax_ghz": 1e-9 * min(limits),
+        "fmax_every_n_ghz": 1e-9 * every,
     }
 
 
@@ -255,11 +359,9 @@ def main():
         print(f"mmd_stream bench: {LOGIC_IMAGE} is missing, run make logic", file=sys.stderr)
         return 1
     try:
-        runs = []
-        for name, word, frequency, chirp in RUNS:
-            time, signals, starts = run_deck(directory, header, netlist, name, word, frequency, chirp)
-            runs.append((time, signals, starts, chirp))
-        figures = analyse(runs)
+        streams = [run_stream(directory, header, netlist, name, word, frequency)
+                   for name, word, frequency in RUNS]
+        figures = analyse(streams, [run_sweep(directory, header, netlist)])
     except (BenchError, ValueError, OSError) as error:
         print(f"mmd_stream bench failed: {error}", file=sys.stderr)
         return 1
@@ -269,6 +371,7 @@ def main():
     print(f"path_slack_ps = {figures['path_slack_ps']:.1f}")
     print(f"path_slack_pct = {figures['path_slack_pct']:.1f}")
     print(f"fmax_ghz = {figures['fmax_ghz']:.2f}")
+    print(f"fmax_every_n_ghz = {figures['fmax_every_n_ghz']:.2f}")
     return 0
 
 

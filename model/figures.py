@@ -24,6 +24,7 @@ SETTLE_CYCLES = 4096
 MEASURE_CYCLES = 16384
 RESPONSE_CYCLES = 131072
 RESPONSE_SEGMENT = 8192
+RESPONSE_RUNS = 2
 LOCK_WORDS = (24.96, 25.6, 26.24)
 LOCK_PHASES_S = tuple(-4e-9 + 0.5e-9 * index for index in range(16))
 LOCK_FREQUENCY_ERRORS = (-0.0084, -0.0042, 0.0, 0.0042, 0.0084)
@@ -125,15 +126,19 @@ def measured_response(params, word, band, settings, kp, dtc_gain, seed):
     """Bandwidth and peaking of the time-domain loop as built, at one Kp.
 
     The closed-loop transfer is taken from the CKD timing noise to the DCO phase by cross-spectrum,
-    so the fine code's quantisation and the slicing act as they do in the loop.
+    so the fine code's quantisation and the slicing act as they do in the loop. Its magnitude is
+    averaged over RESPONSE_RUNS runs on their own draws.
     """
     fixed = replace(settings, kp=kp, dtc_gain=dtc_gain, gear_start=8)
-    loop = Loop(params, word, band=band, fine_start=nearest_fine(params, word, band), settings=fixed,
-                device_noise=True, seed=seed)
-    record = loop.run(SETTLE_CYCLES + RESPONSE_CYCLES, 0.0)
-    frequency, transfer = transfer_estimate(record.ckd_noise[SETTLE_CYCLES:], record.dco_phase[SETTLE_CYCLES:],
-                                            segment=RESPONSE_SEGMENT)
-    return response_figures(frequency, transfer)
+    power = 0.0
+    for run in range(RESPONSE_RUNS):
+        loop = Loop(params, word, band=band, fine_start=nearest_fine(params, word, band), settings=fixed,
+                    device_noise=True, seed=seed + 1000 * run)
+        record = loop.run(SETTLE_CYCLES + RESPONSE_CYCLES, 0.0)
+        frequency, transfer = transfer_estimate(record.ckd_noise[SETTLE_CYCLES:],
+                                                record.dco_phase[SETTLE_CYCLES:], segment=RESPONSE_SEGMENT)
+        power = power + np.abs(transfer) ** 2 / RESPONSE_RUNS
+    return response_figures(frequency, np.sqrt(power))
 
 
 def residual_error(params, word, gains, cycles):
@@ -162,7 +167,7 @@ def loop_at(params, kp, band, carrier, residual=None, ki_shift=5):
                          carrier_hz=carrier, residual=residual, ki_shift=ki_shift)
 
 
-def case_figures(params, name, word, band, settings, seed):
+def case_figures(params, name, word, band, settings, seed, responses=True):
     record = tracking_run(params, word, band, settings, seed)
     kp, kp_low, kp_high = settled_kp(record)
     carrier = F_REF * frequency_word(word) / ONE_PERIOD
@@ -172,12 +177,12 @@ def case_figures(params, name, word, band, settings, seed):
 
     # the gain control keeps moving Kp, so both ends of what it held are judged
     dtc_gain = float(record.dtc_gain[-1])
-    responses = [measured_response(params, word, band, settings, value, dtc_gain, seed)
-                 for value in sorted({kp_low, kp_high})]
-    bandwidth = farthest_bandwidth([value / 1e6 for value, _ in responses])
-    peaking = max(level for _, level in responses)
     linear = [bandwidth_and_peaking(loop_at(params, value, band, carrier, residual, settings.ki_shift)["loop"])
               for value in sorted({kp_low, kp_high})]
+    measured = ([measured_response(params, word, band, settings, value, dtc_gain, seed)
+                 for value in sorted({kp_low, kp_high})] if responses else linear)
+    bandwidth = farthest_bandwidth([value / 1e6 for value, _ in measured])
+    peaking = max(level for _, level in measured)
     shares = dict(budget["shares"])
     shares["quantisation"], time_domain, spectrum = quantisation_share(params, word, band, settings, kp,
                                                                        float(record.dtc_gain[-1]), seed)
@@ -351,9 +356,9 @@ def target_sweep(params, targets, seed=1, settings=None):
 
 
 def noise_curves(params, seed=1, settings=None):
-    """Output timing PSD by source at the case with the most jitter, for the plot."""
+    """Output timing PSD by source at the case with the most jitter, for the plot (no measured responses)."""
     settings = settings if settings is not None else Settings()
-    cases = [case_figures(params, name, word, band, settings, seed + index)
+    cases = [case_figures(params, name, word, band, settings, seed + index, responses=False)
              for index, (name, word, band) in enumerate(operating_cases(params))]
     worst = max(cases, key=lambda case: case["jitter"])
     return worst

@@ -49,8 +49,8 @@ def plot(params, run, output, seed=1):
     axis.set_ylim(-170, -80)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")
-    axis.set_title(f"hemclock phase noise by source at {carrier / 1e9:.2f} GHz, {params.corner}, Kp {case['kp']}, "
-                   f"bandwidth {case['bw_mhz']:.2f} MHz\nrun: {run}", fontsize=9)
+    axis.set_title(f"hemclock phase noise by source at {carrier / 1e9:.2f} GHz, {params.corner}, Kp {case['kp']}"
+                   f"\nrun: {run}", fontsize=9)
     figure.text(0.5, 0.01, f"Loop model {JITTER_METHOD}.", ha="center", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, dpi=120)

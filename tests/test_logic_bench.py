@@ -161,8 +161,11 @@ LOCKED_HZ = 3.125e9
 def test_divider_counts_the_modulus_and_restart_delay():
     plant = released(LOCKED_HZ)
     release = plant.time
-    run_plant(plant, 200e-9, outputs(restart=0))
+    log = run_plant(plant, 200e-9, outputs(restart=0))
     rises = [when for when, _, _ in plant.edges]
+    falls = [when for when, writes in log if writes.get("fb") == 0]
+    # N = 25 holds FB high for 13 DCO periods
+    assert [(fall - rise) * LOCKED_HZ for rise, fall in zip(rises, falls)] == pytest.approx([13.0] * len(falls))
     assert 17 <= (rises[0] - release) * LOCKED_HZ <= 18
     periods = [(b - a) * LOCKED_HZ for a, b in zip(rises, rises[1:])]
     assert periods == pytest.approx([25.0] * len(periods))
@@ -170,14 +173,16 @@ def test_divider_counts_the_modulus_and_restart_delay():
 
 
 def test_modulus_is_read_before_the_edge():
+    # a P that the logic shows before an FB edge sets the period that this edge starts
     plant = released(LOCKED_HZ)
-    state = outputs(restart=0)
-    run_plant(plant, 60e-9, state)
-    state = outputs(restart=0, p=11)
-    run_plant(plant, 120e-9, state)
+    run_plant(plant, 60e-9, outputs(restart=0))
+    changed = plant.time
+    run_plant(plant, 120e-9, outputs(restart=0, p=11))
     rises = [when for when, _, _ in plant.edges]
     periods = [round((b - a) * LOCKED_HZ, 6) for a, b in zip(rises, rises[1:])]
-    assert periods[-1] == 27 and 25 in periods
+    first = next(index for index, when in enumerate(rises) if when > changed)
+    assert periods[first - 1] == 25
+    assert set(periods[first:]) == {27}
 
 
 def test_early_follows_the_sign_of_fb_minus_ckd():

@@ -110,3 +110,100 @@ def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):
         mmd_measure.main()
+
+
+def stepped_run(moduli, high_cycles, periods, step=STEP):
+    """An ideal divider whose CKV period is periods[k] throughout FB cycle k (the restart and the
+    first cycle run at periods[0]). The word for cycle k is loaded on FB edge k-1."""
+    ckv_rises = [k * periods[0] for k in range(38)]
+    fb = [ckv_rises[-1]]
+    for modulus, period in zip(moduli, periods):
+        for _ in range(modulus):
+            ckv_rises.append(ckv_rises[-1] + period)
+        fb.append(ckv_rises[-1])
+    for _ in range(4):
+        ckv_rises.append(ckv_rises[-1] + periods[-1])
+    ckv_rises = np.array(ckv_rises)
+    time = np.arange(0.0, ckv_rises[-1] + periods[-1], step)
+    ckv = np.zeros_like(time)
+    for start, stop in zip(ckv_rises[:-1], ckv_rises[1:]):
+        ckv[(time >= start) & (time < (start + stop) / 2)] = VDD
+    # FB follows its launching CKV edge by a third of a period, as the re-timer does
+    fb = np.array(fb) + np.array(list(periods) + [periods[-1]]) / 3
+    highs = [cycles * period for cycles, period in zip(high_cycles, periods)] + [periods[-1]]
+    signals = {"ckv": ckv, "fb": pulse_train(time, fb, highs),
+               "restart": np.where(time < 20 * periods[0], VDD, 0.0)}
+    words = np.full(time.shape, moduli[0] - 16)
+    for index, edge in enumerate(fb[:-1]):
+        if index + 1 < len(moduli):
+            words[time >= edge + 2 * step] = moduli[index + 1] - 16
+    for bit in range(4):
+        signals[f"p{bit}"] = np.where((words >> bit) & 1, VDD, 0.0)
+    reads = fb - np.array(list(periods) + [periods[-1]])
+    signals["to_rt"] = pulse_train(time, reads - periods[0] + 10e-12, [periods[0]] * len(reads))
+    for clock, modulus in (("fo1", "mo2"), ("fo2", "mo3"), ("fo3", "mo4")):
+        signals[clock] = pulse_train(time, reads - 2 * periods[0], [2 * periods[0]] * len(reads))
+        signals[modulus] = pulse_train(time, reads - 3 * periods[0], [4 * periods[0]] * len(reads))
+    return time, signals
+
+
+ORDER = [25, 23, 24, 27, 28, 27, 24, 23, 26]
+SLOW, FAST = 1 / 3.12e9, 1 / 3.28e9
+
+
+def test_one_run_split_by_frequency():
+    # a lower duty at 3.28 GHz (N = 23 with 10 cycles high) and a higher one at 3.12 GHz
+    fast_highs = [12, 10, 12, 14, 14, 14, 12, 11, 13]
+    slow_highs = [12, 11, 12, 14, 15, 14, 12, 11, 13]
+    for first, second in ((slow_highs, fast_highs), (fast_highs, slow_highs)):
+        moduli = ORDER + ORDER
+        periods = [SLOW] * 9 + [FAST] * 9
+        time, signals = stepped_run(moduli, first + second, periods, step=2e-12)
+        result = mmd_measure.analyse(time, signals, moduli)
+        assert result["count_errors"] == 0
+        low, high = mmd_measure.by_frequency(result)
+        figures = mmd_measure.combine([low, high])
+        assert figures["duty_min_pct"] == pytest.approx(100 * 10 / 23, abs=0.3)
+        assert figures["duty_max_pct"] == pytest.approx(100 * 15 / 28, abs=0.3)
+        wanted_low = min(h / n for h, n in zip(first, ORDER))
+        assert low["duty_min"] == pytest.approx(wanted_low, abs=3e-3)
+        wanted_high = max(h / n for h, n in zip(second, ORDER))
+        assert high["duty_max"] == pytest.approx(wanted_high, abs=3e-3)
+
+
+def test_cycle_mixing_two_periods_fails():
+    moduli = [25, 23, 24]
+    time, signals = stepped_run(moduli, [12, 11, 12], [SLOW, SLOW, SLOW], step=2e-12)
+    # squeeze the second half of the middle FB cycle onto a shorter period
+    fb = mmd_measure.crossings(time, signals["fb"], VDD / 2, "rise")
+    middle = (fb[1] + fb[2]) / 2
+    late = time > middle
+    signals["ckv"][late] = np.where(((time[late] - middle) % FAST) < FAST / 2, VDD, 0.0)
+    with pytest.raises(ValueError):
+        mmd_measure.analyse(time, signals, moduli)
+
+
+def cycles_of(moduli, periods, duty=0.5):
+    return {"cycles": [{"modulus": n, "duty": duty, "period": p} for n, p in zip(moduli, periods)],
+            "duty_min": duty, "duty_max": duty, "count_errors": 0, "read_clear": 3e-10, "restart_cycles": 18.0}
+
+
+def test_every_modulus_at_both_frequencies():
+    result = cycles_of(ORDER + ORDER, [SLOW] * 9 + [FAST] * 9)
+    assert len(mmd_measure.by_frequency(result)) == 2
+    short = ORDER[:-1] + [25]   # no N = 26 at 3.28 GHz
+    with pytest.raises(ValueError):
+        mmd_measure.by_frequency(cycles_of(ORDER + short, [SLOW] * 9 + [FAST] * 9))
+
+
+def test_every_step_at_both_frequencies():
+    # 23 to 24 is run only at 3.12 GHz
+    second = [25, 24, 23, 27, 28, 27, 24, 23, 26]
+    with pytest.raises(ValueError):
+        mmd_measure.by_frequency(cycles_of(ORDER + second, [SLOW] * 9 + [FAST] * 9))
+
+
+def test_cycle_at_another_frequency_fails():
+    periods = [SLOW] * 9 + [FAST] * 8 + [1 / 3.5e9]
+    with pytest.raises(ValueError):
+        mmd_measure.by_frequency(cycles_of(ORDER + ORDER, periods))

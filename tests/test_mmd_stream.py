@@ -54,73 +54,107 @@ def stream_run(words, periods, sampler_margin, path_margin, extra=None):
     return time, signals
 
 
+def sweep_of(words, periods, extra=None):
+    time, signals = stream_run(words, periods, 150e-12, 100e-12, extra=extra)
+    return (time, signals, 0.0, float(time[-1]))
+
+
+def stream_of(words, periods, sampler_margin=250e-12, path_margin=250e-12, extra=None):
+    time, signals = stream_run(words, periods, sampler_margin, path_margin, extra=extra)
+    return (time, signals, 0.0, float(time[-1]))
+
+
+STREAM = [25, 24, 26, 25, 24]
+SWEEP = [23, 25, 27, 28, 26, 24, 23, 25]
+CHIRPED = [330e-12, 310e-12, 290e-12, 270e-12, 250e-12, 230e-12, 210e-12, 200e-12]
+
+
 def test_counts_slack_and_fmax():
-    words = [25, 24, 26, 25, 25, 24]
-    time, signals = stream_run(words, [320e-12] * 6, 200e-12, 150e-12)
-    chirp_words = [26, 26, 26, 26]
-    chirp_time, chirp_signals = stream_run(chirp_words, [300e-12, 250e-12, 200e-12, 180e-12],
-                                           150e-12, 100e-12, extra=3)
-    # join the chirp after the stream as a second segment
-    offset = time[-1] + STEP
-    joined_time = np.concatenate([time, chirp_time + offset])
-    both = {name: np.concatenate([signals[name], chirp_signals[name]]) for name in signals}
-    figures = mmd_stream.analyse([(joined_time, both, [0.0, offset], True)])
+    stream = stream_of([25, 24, 26, 25, 25, 24], [320e-12] * 6, 200e-12, 150e-12)
+    figures = mmd_stream.analyse([stream], [sweep_of(SWEEP, CHIRPED, extra=6)])
     assert figures["count_errors"] == 0
     assert figures["sampler_slack_ps"] == pytest.approx(200, abs=3)
     assert figures["sampler_slack_pct"] == pytest.approx(62.5, abs=1)
     assert figures["path_slack_pct"] == pytest.approx(100 * 150 / 320, abs=1)
-    assert figures["fmax_ghz"] == pytest.approx(5.0, abs=0.05)
+    # cycle 6 (N = 23 at 210 ps) counts 24, so the chirp holds up to the 230 ps cycle
+    assert figures["fmax_ghz"] == pytest.approx(1e-9 / 230e-12, abs=0.02)
+    assert figures["fmax_every_n_ghz"] == pytest.approx(1e-9 / 330e-12, abs=0.02)
 
 
 def test_extra_cycle_counts_as_error():
-    words = [25, 24, 26, 25, 25, 24]
-    time, signals = stream_run(words, [320e-12] * 6, 200e-12, 150e-12, extra=2)
-    figures = mmd_stream.analyse([(time, signals, [0.0], False)] + [chirp_only()])
+    stream = stream_of([25, 24, 26, 25, 25, 24], [320e-12] * 6, 200e-12, 150e-12, extra=2)
+    figures = mmd_stream.analyse([stream], [sweep_of(SWEEP, CHIRPED)])
     assert figures["count_errors"] == 1
 
 
-def chirp_only():
-    """A run whose stream is loose and whose chirp counts right throughout."""
-    return joined([25, 24, 26, 25, 24], [330e-12] * 5, [26, 26, 26], [300e-12] * 3)
-
-
-def joined(words, periods, chirp_words, chirp_periods, extra=None):
-    time, signals = stream_run(words, periods, 250e-12, 250e-12)
-    chirp_time, chirp_signals = stream_run(chirp_words, chirp_periods, 150e-12, 100e-12, extra=extra)
-    offset = time[-1] + STEP
-    both = {name: np.concatenate([signals[name], chirp_signals[name]]) for name in signals}
-    return (np.concatenate([time, chirp_time + offset]), both, [0.0, offset], True)
-
-
 def test_worst_slack_in_both_orders():
-    tight = stream_run([25, 24, 26, 25, 24], [320e-12] * 5, 60e-12, 150e-12)
-    loose = stream_run([25, 24, 26, 25, 24], [305e-12] * 5, 200e-12, 40e-12)
-    for order in ((tight, loose), (loose, tight)):
-        runs = [(time, signals, [0.0], False) for time, signals in order] + [chirp_only()]
-        figures = mmd_stream.analyse(runs)
+    tight = stream_of(STREAM, [320e-12] * 5, 60e-12, 150e-12)
+    loose = stream_of(STREAM, [305e-12] * 5, 200e-12, 40e-12)
+    for order in ([tight, loose], [loose, tight]):
+        figures = mmd_stream.analyse(order, [sweep_of(SWEEP, CHIRPED)])
         assert figures["sampler_slack_ps"] == pytest.approx(60, abs=3)
         assert figures["path_slack_ps"] == pytest.approx(40, abs=3)
 
 
+def test_fmax_is_the_lower_sweep_in_both_orders():
+    early = sweep_of(SWEEP, CHIRPED, extra=3)
+    late = sweep_of(SWEEP, CHIRPED, extra=6)
+    for sweeps in ([early, late], [late, early]):
+        figures = mmd_stream.analyse([stream_of(STREAM, [320e-12] * 5)], sweeps)
+        assert figures["fmax_ghz"] == pytest.approx(1e-9 / 290e-12, abs=0.02)
+
+
 def test_constant_stream_fails():
-    time, signals = stream_run([25] * 6, [320e-12] * 6, 200e-12, 150e-12)
     with pytest.raises(mmd_stream.BenchError):
-        mmd_stream.analyse([(time, signals, [0.0], False), chirp_only()])
+        mmd_stream.analyse([stream_of([25] * 6, [320e-12] * 6)], [sweep_of(SWEEP, CHIRPED)])
 
 
 def test_missing_signal_fails():
-    time, signals = stream_run([25, 24, 26, 25, 24], [320e-12] * 5, 200e-12, 150e-12)
+    time, signals, begin, end = stream_of(STREAM, [320e-12] * 5)
     del signals["x7"]
     with pytest.raises(mmd_stream.BenchError):
-        mmd_stream.analyse([(time, signals, [0.0], False), chirp_only()])
+        mmd_stream.analyse([(time, signals, begin, end)], [sweep_of(SWEEP, CHIRPED)])
+
+
+def test_missing_sweep_fails():
+    with pytest.raises(mmd_stream.BenchError):
+        mmd_stream.analyse([stream_of(STREAM, [320e-12] * 5)], [])
+
+
+def test_modulus_never_reached_reads_zero():
+    figures = mmd_stream.analyse([stream_of(STREAM, [320e-12] * 5)], [sweep_of([24, 25, 26, 27], [300e-12] * 4)])
+    assert figures["fmax_every_n_ghz"] == 0.0
+    assert figures["fmax_ghz"] == pytest.approx(1e-9 / 300e-12, abs=0.02)
+
+
+def cycle(word, frequency, count=None):
+    return {"word": word, "count": word if count is None else count, "period": 1 / frequency}
+
+
+def test_highest_right_count_of_each_modulus():
+    cycles = [cycle(23, 3.0e9), cycle(24, 3.2e9), cycle(25, 3.4e9), cycle(26, 3.6e9), cycle(27, 3.8e9),
+              cycle(28, 4.0e9), cycle(23, 4.2e9), cycle(24, 4.4e9, count=25), cycle(25, 4.6e9)]
+    highest, reached = mmd_stream.chirp_limits(cycles)
+    assert highest == pytest.approx(4.2e9)
+    assert reached[23] == pytest.approx(4.2e9)
+    assert reached[28] == pytest.approx(4.0e9)
+    assert reached[25] == pytest.approx(3.4e9)
+    assert reached[24] == pytest.approx(3.2e9)
 
 
 def test_clock_follows_the_segments():
-    parts = mmd_stream.segments(24.96, 3.12e9, True)
-    assert len(parts) == 2
-    points = mmd_stream.clock_points(parts)
-    rises = np.array([time for time, level in points if level == 1][::2])
-    first = np.diff(rises[rises < parts[0][1]])
-    assert 1 / np.median(first) == pytest.approx(3.12e9, rel=1e-3)
-    last = np.diff(rises[rises > parts[1][0]])
-    assert 1 / last[-1] == pytest.approx(mmd_stream.CHIRP[1], rel=0.01)
+    parts = mmd_stream.segments(24.96, 3.12e9)
+    rises = np.array([time for time, level in mmd_stream.clock_points(parts) if level == 1][::2])
+    assert 1 / np.median(np.diff(rises)) == pytest.approx(3.12e9, rel=1e-3)
+
+
+def test_sweep_plan_follows_the_chirp_and_the_order():
+    edges, moduli, switches = mmd_stream.sweep_plan()
+    periods = np.diff(edges)
+    assert 1 / periods[0] == pytest.approx(mmd_stream.CHIRP[0], rel=1e-3)
+    assert 1 / periods[-1] == pytest.approx(mmd_stream.CHIRP[1], rel=0.02)
+    assert set(moduli) == set(mmd_stream.MODULI)
+    launch = mmd_stream.FIRST_LAUNCH + np.concatenate([[0], np.cumsum(moduli)])
+    # each word arrives after the FB edge that registers it and long before the next cycle's reads
+    for index in range(1, len(moduli)):
+        assert edges[launch[index - 1]] < switches[index] < edges[launch[index] - 5]

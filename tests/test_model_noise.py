@@ -175,14 +175,15 @@ def linear_loop_run(loop, stimulus):
 def test_measured_transfer_of_a_linear_loop_matches_its_closed_form(kp):
     loop = noise.LinearLoop(kp=kp, prop_unit_hz=13.1e3, fine_lsb_hz=60.8e3, carrier_hz=3.2e9, k_bbpd=1.2e12)
     stimulus = np.random.default_rng(1).standard_normal(65536) * 0.5e-12
-    frequency, transfer = noise.transfer_estimate(stimulus, linear_loop_run(loop, stimulus))
+    # the segment that the loop figures use
+    frequency, transfer = noise.transfer_estimate(stimulus, linear_loop_run(loop, stimulus), segment=8192)
     bandwidth, peaking = noise.response_figures(frequency, transfer)
     expected_bandwidth, expected_peaking = noise.bandwidth_and_peaking(loop)
     assert bandwidth == pytest.approx(expected_bandwidth, rel=0.05)
     assert peaking == pytest.approx(expected_peaking, abs=0.3)
     # stimulus and response swapped give a transfer that rises, which has no bandwidth
     with pytest.raises(ValueError):
-        noise.response_figures(*noise.transfer_estimate(linear_loop_run(loop, stimulus), stimulus))
+        noise.response_figures(*noise.transfer_estimate(linear_loop_run(loop, stimulus), stimulus, segment=8192))
 
 
 def test_transfer_estimate_refuses_garbled_input():

@@ -78,7 +78,7 @@ In beyond_fine_range the band search is off and the acquisition step is cut from
 
 ## Results
 
-`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:42 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.46 CPU minutes, against the plan's 3. Rows logic_cases (18, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from the same run's build/logic_bench/cases.log.
+`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:53 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.38 CPU minutes, against the plan's 3. Rows logic_cases (18, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from the same run's build/logic_bench/cases.log.
 
 | case | result | figures |
 |---|---|---|

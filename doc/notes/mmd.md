@@ -5,12 +5,12 @@ The divider takes CKV from the clock buffer and gives FB to the BBPD and the log
 | file | subcircuit | devices |
 |---|---|---|
 | spice/mmd.sp | mmd: the four cells, the re-timer and a kit inverter for restart | 2 (kit inverter) |
-| spice/div23_tspc.sp | first cell, two TSPC flip-flops | 31 |
+| spice/div23_tspc.sp | first cell, two TSPC flip-flops and a local fo inverter | 33 |
 | spice/div23.sp | cells 2 and 3, TSPC latches and a TSPC flip-flop | 33 each |
 | spice/div23_static.sp | cell 4, static transmission-gate latches | 50 |
 | spice/retimer.sp | sampler, hold latch, output flip-flop, select latches and reset decode | 77 |
 
-That is 226 transistors in all, with an estimated wire load on every internal net of note.
+That is 228 transistors in all, with an estimated wire load on every internal net of note.
 
 ## Ports
 
@@ -25,19 +25,21 @@ That is 226 transistors in all, with an estimated wire load on every internal ne
 
 ## Timing that the logic must meet
 
-A word that the logic registers on FB rising k sets the length of FB cycle k + 1, from FB edge k + 1 to k + 2. Each cell reads its P bit near the end of the division cycle, before the re-timer has raised FB, so the word loaded by FB edge k arrives too late for cycle k. The first cell reads p0 on the CKV edge one period before the edge that launches FB (1.5 CKV periods before FB crosses half supply at tt), cells 2, 3 and 4 read about 2.1, 2.7 and 4.3 periods before it, and the re-timer takes g0, g1 and p1 while to_rt is high, which ends at the same time as the first cell's read. The word must therefore be stable from the FB edge that loads it until about a CKV period before the next FB edge, which the logic's FB-clocked register gives with a wide margin. Before the first FB edge after restart, P must already hold the first modulus.
+A word that the logic registers on FB rising k sets the length of FB cycle k + 1, from FB edge k + 1 to k + 2. Each cell reads its P bit near the end of the division cycle, before the re-timer has raised FB, so the word loaded by FB edge k arrives too late for cycle k. The first cell reads p0 on the CKV edge one period before the edge that launches FB, cells 2, 3 and 4 read about 2.1, 2.7 and 4.3 periods before it, and the re-timer takes g0, g1 and p1 while to_rt is high, which ends at the same time as the first cell's read. The word must therefore be stable from the FB edge that loads it until about a CKV period before the next FB edge, which the logic's FB-clocked register gives with a wide margin. Before the first FB edge after restart, P must already hold the first modulus.
 
-After restart falls, the first FB edge comes 18 CKV cycles later (18.2 to 18.5 measured over the corners). The fraction depends on where restart falls within a CKV period, so a release on a reference edge can shift the first FB edge by up to one CKV period.
+FB crosses half supply about 150 ps after the CKV edge that launches it at slow and 3.2 GHz. After restart falls, the first FB edge comes 18 CKV cycles later (17.9 to 18.3 measured over the corners, see Results). The fraction depends on where restart falls within a CKV period, so a release on a reference edge can shift the first FB edge by up to one CKV period.
 
 ## Cells
 
-The first cell has two TSPC flip-flops on the rising CKV edge. The modulus flip-flop registers t = fo and mi, where mi is the second cell's modulus output, and t is the divider's early output to_rt. The prescaler flip-flop makes next fo = not fo and not (p0 and t), so it divides by 2, and by 3 once per division cycle when p0 is set. Both inputs of the modulus flip-flop settle a full CKV period before the edge that takes them, which is what lets this cell count right at the slow corner, where a kit FO4 inverter takes about 105 ps. Restart discharges the prescaler's precharged node on every CKV high phase, so fo parks low while CKV keeps running.
+The first cell has two TSPC flip-flops on the rising CKV edge. The modulus flip-flop registers t = fo and mi, where mi is the second cell's modulus output, and t is the divider's early output to_rt. The prescaler flip-flop makes next fo = not fo and not (p0 and t), so it divides by 2, and by 3 once per division cycle when p0 is set. Restart discharges the prescaler's precharged node on every CKV high phase, so fo parks low while CKV keeps running.
+
+The fastest count is set by two loops of this cell. In the modulus flip-flop, x1 must rise in the CKV low phase that follows fo falling, so the cell feeds x1's stage from its own small inverter (fol) rather than from fo, which also clocks the second cell and the re-timer. The clocked pull-up of x1 is 3 um. In the prescaler, fob must fall while CKV is high and x must rise while it is low, and y must be fully precharged in between, or fob fights its pull-up and sits near 0.3 V. Every size that these loops set is explained beside its device.
 
 Cells 2 and 3 are the usual DIV2/3 cell: a modulus latch open while their clock is low, a swallow latch open while it is high, and a TSPC flip-flop for the prescaler. In every stack the net that must not move sits at the bottom, because a floating latch output otherwise loses half its swing to the gate charge of the stack below it. Cell 4 runs at an eighth of CKV or less and uses static latches with weak keepers. During restart the clocks of cells 2 to 4 stop low and small devices hold fo and sw low.
 
 ## Re-timer
 
-The sampler is a TSPC flip-flop on CKV rising that takes to_rt one full period after it moves. Its output pulse sets the hold latch, and the output flip-flop takes the hold latch on the next CKV rising edge, so FB rises two CKV edges after to_rt. FB is the NOR of the output flip-flop (q7) and the clear, so the clear pulls FB low at once. The cleared hold latch then holds q7 high until the next set, and the clear pulse can be short.
+The sampler is a TSPC flip-flop on CKV rising that takes to_rt one full period after it moves. Its output pulse sets the hold latch, and the output flip-flop takes the hold latch on the next CKV rising edge, so FB rises two CKV edges after to_rt. FB is the NOR of the output flip-flop (q7) and the clear, so the clear pulls FB low at once. The cleared hold latch then holds q7 high until the next set, and the clear pulse can be short. In the q7 pull-down the clock device sits next to q7, because the devices below it (y7 and hold) settle a period earlier and leave their nodes at ground, and only q7 has to move when CKV rises.
 
 The clear fires when out1 (the first cell's fo) falls while out4, out3 and out2 show 110, or one out1 period later. The early instant is 14 CKV cycles before the end of the division cycle. For the late one, a small flip-flop on out1 rising takes the same 110 state and fires the clear on the following out1 fall, 12 cycles before the end. Both are timed by out1, one gate after CKV, and not by the slow ripple through cells 3 and 4. The select follows the group and p1:
 
@@ -48,22 +50,33 @@ The clear fires when out1 (the first cell's fo) falls while out4, out3 and out2 
 | 26, 27 | 01 | 1 | early | N - 14 |
 | 28 to 31 | 11 | any | early | N - 14 |
 
-For example, N = 23 gives 11 cycles plus the gate delays, about 48.8 % at tt, and N = 26 gives 12 cycles, about 47 %. N 16 to 22 never occur in the loop, and their duty falls to 25 % at N = 16.
+For example, N = 23 gives 11 cycles plus the gate delays and N = 26 gives 12 cycles, and over N 23 to 28 the duty stays within 47.9 to 53.9 % at tt. N 16 to 22 never occur in the loop, and their duty falls to 25 % at N = 16.
 
 Out of group 01 we split on p1 because one fixed instant cannot cover four moduli within 45 to 55 %. The Gray group and p1 are held in latches that close a CKV period before FB rises, so the word that FB loads next can never switch the decode while it is acting.
 
 ## Benches
 
-The mmd bench (benches/mmd.sp, figures from benches/mmd_measure.py) runs the modulus order 25 23 24 27 28 27 24 23 26 at 3.12 GHz and again at 3.28 GHz. That covers N 23 to 28, the group steps 23 to 24, 24 to 23, 27 to 28 and 28 to 27, and 24 to 27 both ways, all of them steps that the MASH can make. CKV comes from a pulse source behind an inv_2 and inv_8 pair. The words reach P and g through kit latches that open on FB rising, as the logic's register would load them, and FB drives 15 fF for the BBPD, the logic's bridge and wire. The post script checks that the latches loaded the announced order, counts CKV edges in every FB cycle against the word loaded one FB edge earlier, and finds every read instant.
+### mmd
+
+The mmd bench (benches/mmd.sp, figures from benches/mmd_measure.py) runs the modulus order 25 23 24 27 28 27 24 23 26 at 3.12 GHz and then again at 3.28 GHz, in one transient. That covers N 23 to 28, the group steps 23 to 24, 24 to 23, 27 to 28 and 28 to 27, and 24 to 27 both ways, all of them steps that the MASH can make, at both frequencies. Nine cycles is the shortest order that holds all six steps and all six moduli.
+
+CKV comes from two pulse sources in series behind an inv_2 and inv_8 pair. The first gives 251 periods at 3.12 GHz and the second starts at 3.28 GHz where the first stops. Restart is released at 2.1 ns, between CKV edges 6 and 7, so edge 24 launches the first FB edge and edge 251 launches the tenth, and the step falls exactly between the two halves. The words reach P and g through kit latches that open on FB rising, as the logic's register would load them, and FB drives 15 fF for the BBPD, the logic's bridge and wire.
+
+The post script checks that the latches loaded the announced order, counts CKV edges in every FB cycle against the word loaded one FB edge earlier, and finds every read instant. It then finds the CKV frequency step from the data and stops if it does not fall on an FB launch edge. Each FB cycle is put with 3.12 or 3.28 GHz by its mean CKV period, and the script stops unless every modulus and every one of the six steps appears at both.
 
 | figure | meaning |
 |---|---|
-| duty_min_pct, duty_max_pct | lowest and highest FB duty over every FB cycle of both runs (rows duty_low and duty_high) |
+| duty_min_pct, duty_max_pct | lowest and highest FB duty over every FB cycle of the run (rows duty_low and duty_high) |
+| duty_min_3p12_pct and so on | the same at each frequency alone |
 | count_errors | FB cycles whose CKV count is not the word loaded for them |
 | read_clear_ps | closest approach of any P or select read to an FB rising edge |
 | restart_cycles | CKV cycles from restart falling to the first FB edge |
 
-The mmd_stream bench (benches/mmd_stream.py, a command bench) runs the project's loop logic in d_cosim from the Icarus image that `make logic` builds, with the loop frozen and the logic clocked by this divider's FB, so P and g are the MASH's own streams. Icarus can host only one simulation in an ngspice process, so each frequency word gets its own deck: 24.96 with CKV at 3.12 GHz, and 26.24 at 3.28 GHz. After eight FB cycles of the first stream, the first deck restarts the divider and sweeps CKV as a linear chirp from 2.8 to 5.6 GHz over about 20 FB cycles, limited by that count, with the stream still running.
+The deck runs with trap, KLU and a 50 ps ceiling on the step. The pulse edges are breakpoints, so the simulator still takes short steps at every CKV edge. A sine source of stepped frequency has no breakpoints and needed 4400 time points instead of 11 500, but it miscounted at slow with a 50 ps and with a 20 ps ceiling (see mmd_failures.md).
+
+### mmd_stream
+
+The mmd_stream bench (benches/mmd_stream.py, a command bench) runs three decks. Two run the project's loop logic in d_cosim from the Icarus image that `make logic` builds, with the loop frozen and the logic clocked by this divider's FB, so P and g are the MASH's own streams: 24.96 with CKV at 3.12 GHz, and 26.24 at 3.28 GHz, for eight FB cycles each. Icarus can host only one simulation in an ngspice process, so each word needs its own deck. Over eight cycles these streams take only N 24 to 27, so the third deck sweeps CKV as a linear chirp from 3.2 to 5.2 GHz over 24 FB cycles with the moduli 23 25 27 28 26 24 in turn. Each word reaches the pins two CKV periods after the FB edge that would register it, and every step of that order is one the MASH can make, with one group bit changing at a time.
 
 | figure | meaning |
 |---|---|
@@ -71,27 +84,41 @@ The mmd_stream bench (benches/mmd_stream.py, a command bench) runs the project's
 | sampler_slack_ps, sampler_slack_pct | time from the sampler's first stage taking to_rt to the CKV edge that samples it, worst cycle, and as a share of the CKV period |
 | path_slack_ps, path_slack_pct | the same for the output flip-flop taking the hold latch, which ends the path through the sampler, the hold latch and the output flip-flop |
 | fmax_ghz | highest chirp frequency up to which every FB cycle counted right |
+| fmax_every_n_ghz | lowest over N 23 to 28 of the highest chirp frequency at which a cycle of that N counted right, below the first miscount (0 if an N never counted right) |
 
-The slack figures stop at the first stage of each flip-flop. They leave out the rest of its setup time, about one gate, so they read high by that much.
+The slack figures stop at the first stage of each flip-flop. They leave out the rest of its setup time, about one gate, so they read high by that much. A count is read from the last CKV edge before each FB edge, so an FB edge that comes more than a CKV period after its launching edge reads as a miscount, and fmax_ghz includes the re-timer's own delay.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, run with `signoff sim` on 2026-12-22. The mmd rows hold over 8 mismatch samples at each corner, and the table gives the range over the samples.
+All figures are from the schematic with estimated wire loads, run with `signoff sim signoff/hemclock.toml BENCH --corner C` on 2026-12-22. The mmd rows hold over 8 mismatch samples at each corner, and the table gives the range over the samples.
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| mmd.duty_min_pct | 47.03 to 47.15 | 48.17 to 48.31 | 46.81 to 46.90 | 40 or more (45 at tt) |
-| mmd.duty_max_pct | 52.92 to 53.05 | 53.34 to 53.50 | 52.71 to 52.81 | 60 or less (55 at tt) |
+| mmd.duty_min_pct | 47.88 to 47.93 | 49.07 to 49.27 | 47.46 to 47.50 | 40 or more (45 at tt) |
+| mmd.duty_max_pct | 53.84 to 53.88 | 54.60 to 54.69 | 53.43 to 53.47 | 60 or less (55 at tt) |
 | mmd.count_errors | 0 | 0 | 0 | 0 |
-| mmd.read_clear_ps | 330 to 334 | 282 to 297 | 322 to 326 | |
-| mmd.restart_cycles | 18.33 to 18.34 | 18.51 to 18.53 | 18.17 to 18.18 | |
+| mmd.read_clear_ps | 277 to 283 | 276 to 287 | 285 to 289 | |
+| mmd.restart_cycles | 17.92 to 17.96 | 18.14 to 18.18 | 17.80 to 17.83 | |
 | mmd_stream.count_errors | 0 | 0 | 0 | 0 |
-| mmd_stream.sampler_slack_ps | 183 | 134 | 215 | |
-| mmd_stream.sampler_slack_pct | 59.9 | 43.8 | 70.4 | 40 or more at slow |
-| mmd_stream.path_slack_ps | 195 | 148 | 225 | |
-| mmd_stream.path_slack_pct | 63.9 | 48.5 | 73.8 | 25 or more at slow |
-| mmd_stream.fmax_ghz | 4.58 | 3.39 | 5.52 | 1.25 times the top band: 4.4, 4.1, 4.6 |
+| mmd_stream.sampler_slack_ps, pct | 201.5, 66.0 | 161.9, 52.8 | 227.6, 74.6 | 40 % or more at slow |
+| mmd_stream.path_slack_ps, pct | 175.9, 57.6 | 122.8, 40.1 | 211.1, 69.2 | 25 % or more at slow |
+| mmd_stream.fmax_ghz | 4.83 | 3.47 | 5.15 (end of the sweep) | 4.0 or more at slow |
+| mmd_stream.fmax_every_n_ghz | 4.43 | 0 | 4.74 | 4.0 or more at slow |
 
-The highest good count frequency misses its target at slow. The chirp counts right up to 3.39 GHz there, 1.03 times the slow top band, because the first cell's TSPC stages cannot recharge within the CKV low phase above that (see mmd_failures.md). The loop itself runs at 3.12 to 3.28 GHz, where every corner counts right and keeps the sampler and path slack above.
+The highest counted frequency at slow rose from 3.39 to 3.47 GHz and still misses 4.0 GHz. On the sweep at slow the N = 28 cycle at 3.64 GHz lost its FB edge, and at that point N 24, 26 and 28 had not yet come up, so fmax_every_n_ghz reads 0. Fixed-N chirps at slow (direct runs, 2026-12-22) place the limits: the first cell itself keeps its count to about 3.9 GHz, the sampler slips a CKV period from about 3.7 GHz (N = 24), and the early clear of N 27 and 28 fails from about 3.55 GHz, where the clear pulse (out1b high while the 110 state holds) shrinks to about 150 ps and the hold latch no longer clears fully (see mmd_failures.md). The loop's own range, 3.12 to 3.28 GHz, counts right at every corner with the slack above.
 
-The mmd bench takes about 200 to 240 s of CPU per sample, over the plan's 1.5 minutes, and mmd_stream about 280 to 300 s per corner, within its 5 minutes.
+The CKV drive of the benches matters above 3.6 GHz at slow. The inv_2 and inv_8 pair gives CKV edges of about 100 ps there, close to a sine, while the clock buffer's third stage (8 um and 4 um) is three times the inv_2. In a direct run at slow with an inv_4 in place of the inv_2 (fixed N = 25, chirp from 3.0 to 5.0 GHz, 2026-12-22) the re-timer kept every FB edge on time to 3.94 GHz and the first cell counted right to 3.94 GHz. The benches keep the inv_2.
+
+## Time step and CPU time of the mmd bench
+
+The deck was cut from two transients at a 6 ps step ceiling to one transient at 50 ps with KLU. The table compares the two decks on the cells of commit a614784 with no mismatch (`signoff sim signoff/hemclock.toml mmd --corner C --samples 0`, 2026-12-22). The duty moved by at most 0.10 % of an FB period, against the 0.3 % allowed.
+
+| corner | two transients, 6 ps: duty min, max (%) | CPU (min) | one transient, 50 ps, KLU: duty min, max (%) | CPU (min) | shift (points of duty) |
+|---|---|---|---|---|---|
+| tt | 47.13, 53.02 | 3.7 | 47.23, 53.11 | 1.4 | +0.10, +0.09 |
+| slow | 48.30, 53.48 | 4.1 | 48.36, 53.52 | 1.3 | +0.06, +0.04 |
+| fast | 46.88, 52.78 | 4.3 | 46.93, 52.84 | 1.8 | +0.05, +0.06 |
+
+Part of the shift comes from the restart release, which moved from 2.0 to 2.1 ns. With a 20 ps ceiling the slow corner read 48.34 and 53.53 at 2.0 CPU minutes, so 50 ps costs no accuracy that matters here.
+
+With the new cells, the 8 mismatch samples took 14.3 CPU minutes at tt (run with -j 2 on a loaded machine), 10.1 at slow and 12.7 at fast, that is 1.3 to 1.8 minutes a sample against 3.3 to 4.0 before, and 37 CPU minutes for the 24 runs of CI against 89. That is still over the plan's 1 minute. Most of the cost is the 11 500 time points that the CKV edges force and the 132 devices of the kit latches and inverters that load P. The mmd_stream bench took 5.0, 4.3 and 4.8 CPU minutes at tt, slow and fast.

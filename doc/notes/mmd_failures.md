@@ -46,6 +46,47 @@ The first mmd_stream run at slow left 67 ps (22 % of a 3.28 GHz period) between 
 
 ## Highest count frequency short of 1.25 times the top band at slow
 
-The plan asks the first cell to count right up to 1.25 times the top band, 4.1 GHz at slow. The chirp in mmd_stream counts right up to 3.40 GHz at slow (4.69 GHz at tt, 5.39 GHz at fast), which is only 1.03 times the slow top band of 3.3 GHz. Three designs were tried. The classic four-latch TSPC cell, even with its latches upsized, miscounted at 2.5 GHz at slow (see the first note). The two-flip-flop cell that is in use now reaches 3.40 GHz. Widening the precharge stacks of both flip-flops (2 and 3 um instead of 1 and 2 um) made it worse, with no correct count at 3.5 GHz, because the extra gate load landed on fo and on the second cell's modulus output.
+This note describes the first cell as it stood before the changes above. The plan asks the first cell to count right up to 1.25 times the top band, 4.1 GHz at slow. The chirp in mmd_stream counts right up to 3.40 GHz at slow (4.69 GHz at tt, 5.39 GHz at fast), which is only 1.03 times the slow top band of 3.3 GHz. Three designs were tried. The classic four-latch TSPC cell, even with its latches upsized, miscounted at 2.5 GHz at slow (see the first note). The two-flip-flop cell that is in use now reaches 3.40 GHz. Widening the precharge stacks of both flip-flops (2 and 3 um instead of 1 and 2 um) made it worse, with no correct count at 3.5 GHz, because the extra gate load landed on fo and on the second cell's modulus output.
 
 At 3.5 GHz and slow the modulus flip-flop's first stage does not recharge within the CKV low phase, which the bench's inverter pair leaves at about 43 % of the period (120 ps), so to_rt stays high for two CKV periods and the cell swallows twice. A kit FO4 inverter takes about 105 ps at this corner, so a 4.1 GHz half period is a little over one FO4, less than a TSPC stage with a two-transistor stack needs. The figure stays an open miss, with 3.40 GHz as its best value.
+
+## Wider first-cell gates made the re-timer lose FB
+
+The first attempt at design review R16 widened the modulus flip-flop's clocked pull-up (p11, p12 to 2.5 um) and the fo pull-down (n30 to 3 um). On a fixed-N chirp at slow (N = 28, 3.0 to 4.6 GHz) FB stopped at 3.45 GHz and stayed high. The extra gate load on fob slowed out1b, the clear pulse shrank to about 200 ps, and the hold latch's 0.8 um pull-down took hold only to 0.65 V, so q7 never went high and FB rose again after each clear (N = 28 counted 16, then 141).
+
+The hold latch's clear side is now 1.5 um (n6aa, n6ab, p6bb), and p76 1.5 um, so a clear of one CKV period at 3.6 GHz clears it fully.
+
+## FB edge more than a CKV period after its launching edge
+
+With the hold latch fixed, the chirp at slow read 26 for N = 25 from 3.6 GHz, while to_rt was still 25 CKV periods apart. FB crossed half supply 211 ps after its CKV edge at 3.2 GHz and 255 ps at 3.6 GHz, so above about 3.6 GHz it landed after the next CKV edge, and the count, which takes the last CKV edge before FB, read one too many. The q7 pull-down was three 2 um devices with the clock in the middle, and the FB gate two 3 um PMOS into 17 fF.
+
+The clock device now sits next to q7, so the nodes below it are already at ground when CKV rises, the three devices are 3 um and the FB pull-ups 4 um. FB follows its CKV edge by 150 ps at slow and 3.2 GHz.
+
+## Modulus flip-flop missed the CKV low phase
+
+At 3.4 to 3.6 GHz and slow, x1 (the modulus flip-flop's first stage) reached only 0.7 V in the CKV low phase after to_rt rose, y1 discharged halfway and to_rt stayed high for a second period, so the cell swallowed twice. Its input fo fell late, behind the 15 um of clock gates of the second cell and the re-timer on the same net, and the 1 um clocked pull-up was slow to lift x1. The prescaler's y node also recharged only to 0.8 to 1.0 V, so fob fought its pull-up and sat near 0.3 V.
+
+A local inverter (fol) now drives x1's stage alone, the x1 pull-up is 3 um, y's precharge 2.5 um and y1's 1.5 um. On a fixed-N chirp at slow the first cell then kept its count to about 3.8 GHz at N = 25.
+
+## Re-timer sampler slips a CKV period near 3.7 GHz at slow
+
+With the first cell at 3.84 GHz the sampler became the limit. At 3.67 GHz and above, to_rt (launched about 125 ps after its CKV edge) was not yet through the sampler's first stage when the next CKV edge came, FB moved one CKV period late and the count read one high. The sampler's input NMOS went from 0.8 to 2 um and the to_rt driver from 1.5 to 2.5 um, which lifted it to about 3.8 GHz.
+
+The bench's CKV plays a large part here. At slow the inv_2 and inv_8 pair gives CKV rise and fall times near 100 ps above 3.5 GHz, close to a sine. With an inv_4 in place of the inv_2 (closer to the clock buffer's 8 and 4 um third stage) the same cells kept the sampler in time to 4.06 GHz and FB 169 ps after its CKV edge at 3.94 GHz. The benches keep the inv_2, so the figure stays conservative.
+
+## Prescaler toggle loop short of 4.0 GHz at slow
+
+At a fixed 3.85 GHz and slow the prescaler flip-flop holds fo high for two periods once a cycle. fob falls only during CKV high through two 2.5 um NMOS and drives about 13 um of gates, so it reaches 0.3 V late, and x (which can rise only while CKV is low) gets to 0.75 V. Three changes made it worse: a 3.5 um fob pull-down (a deeper fob dip on the next rising edge, while y is still discharging), a second third stage that drove the fo inverter alone, and 3 um x pull-ups. This limit stays open.
+
+## Divider bench with a stepped sine source miscounted at slow
+
+To cut the mmd bench's CPU time, the pulse source gave way to a sine of stepped frequency, which has no breakpoints and needed 4400 time points instead of 11 500. With a 50 ps step ceiling the slow corner miscounted from the first FB cycle on. With 20 ps, and with a tanh-shaped sine of 18 ps edges, it still counted N + 1 at 3.28 GHz, where the old deck with a 6 ps ceiling counts right. The breakpoints of a pulse source keep the time steps short at every CKV edge, and the bench keeps it, with a 50 ps ceiling.
+
+## Restart release on a CKV edge
+
+The first one-transient deck released restart at 2.0 ns, within 20 ps of a CKV edge at tt. The first FB edge then followed CKV edge 23 instead of 24, the frequency step fell one period into an FB cycle, and the measurement stopped on a cycle that mixed the two periods. Restart is now released at 2.1 ns, about 80 ps after one edge and 240 ps before the next.
+
+## Early clear too short near 3.55 GHz at slow
+
+With the faster first cell and FB path, the sweep at slow lost the FB edge of an N = 28 cycle at 3.64 GHz, and fixed-N chirps lost N 27 and 28 from about 3.55 GHz. The clear is out1b high while the 110 state holds, and the state comes through cell 2, fob2 and a three-high NAND late in the out1b window, so the pulse shrinks to about 150 ps and reaches only 0.8 to 1.0 V. The hold latch then falls only to 0.75 V and FB rises again. Wider decode devices (NAND 2 um, select gates 1 um, clear driver 3 um) moved the failure from a lost edge to an extra one at the same frequency, and a direct 2 um clear device on hold did not lift it either. The cure is a clear that does not depend on the overlap of two edges, such as an early arm taken on out1 like the late one, and it is open.
+

@@ -64,7 +64,7 @@ Bandwidth, peaking and jitter come from five operating cases. These are 3.12, 3.
 - The residual modulator noise comes from the time-domain run. We take the CKD error that the DTC leaves on the MASH residual (code rounding, INL, and the gain that the LMS held cycle by cycle), form its PSD, and pass it through H.
 - The fine-code quantisation share also comes from the time domain. The integral's integer part toggles in a slow pattern rather than as white noise, and a white estimate came out at a third of the real figure. We run the loop twice on the same draws at the settled Kp, once as built and once with the exact integral on the bank. The difference of the two output jitters is the share.
 - jitter_time_domain_ps is the integrated output jitter of the as-built run (from 15 kHz, white sources only). It is printed as a check on the linear estimate.
-- bw_mhz and peaking_db are measured on the time-domain loop as built. For each case it is run at the lowest and at the highest Kp that the gain control held for a tenth of the record or more, with the LMS gain frozen, for 131072 cycles. The closed-loop transfer from the CKD timing noise to the DCO phase is taken by cross-spectrum (2048-cycle Hann segments, then 8 log bins a decade). We take the -3 dB point above its peak and the peak itself. bw_mhz is the case farthest from 3.5 MHz, the middle of 2 to 5 MHz, with bw_low_mhz and bw_high_mhz beside it, and peaking_db is the largest. On a linear loop stepped cycle by cycle the same estimate reads back the closed form within 5 % and 0.3 dB. Repeated runs with other seeds scatter by about 0.4 dB in peaking. The linearised loop's figures are printed beside them as bw_linear_mhz and peaking_linear_db, for each case.
+- bw_mhz and peaking_db are measured on the time-domain loop as built. For each case it is run at the lowest and at the highest Kp that the gain control held for a tenth of the record or more, with the LMS gain frozen, twice on their own draws for 131072 cycles each. The closed-loop transfer from the CKD timing noise to the DCO phase is taken by cross-spectrum (8192-cycle Hann segments). Its magnitude is averaged over the two runs and over log bins of 8 a decade, each holding at least 16 spectral points. We take the -3 dB point above its peak and the peak itself. bw_mhz is the case farthest from 3.5 MHz, the middle of 2 to 5 MHz, with bw_low_mhz and bw_high_mhz beside it, and peaking_db is the largest. On a linear loop stepped cycle by cycle the same estimate reads back the closed form within 5 % and 0.3 dB. Repeated runs with other seeds scatter by about 0.2 dB in peaking. The linearised loop's figures are printed beside them as bw_linear_mhz and peaking_linear_db, for each case.
 - spur_dbc is the strongest line at the first six harmonics of the fractional frequency in the DCO phase after the LMS has converged. It is measured over 15 words from 24.96 to 26.24, including 24.999, 25.0005, 25.001, 25.9995 and 26.001 near the integers. A line of amplitude A (s) reads as 20 log10(pi f0 A) dBc. Lines closer than 8 bins (61 kHz) to the carrier are not resolved from a 16384-cycle record.
 - lock_us is the worst cold start over 24.96, 25.6 and 26.24, start phases from -4 to +3.5 ns in 0.5 ns steps, and frequency errors of -0.84, -0.42, 0, +0.42 and +0.84 %, which is 240 runs. Each run starts from reset (DTC gain 390.625), waits for the bias, searches and refines the band by counting, and closes the loop with the DCO moved by the frequency error. It then goes through the gears, the LMS and the gain control. Its lock time is the later of two points: the end of the last 32-cycle window whose mean DCO frequency is more than 50 ppm off, and the LMS leaving its fast step. A run still unlocked 1600 cycles after closing counts as inf, and lock_misses counts those runs.
 
@@ -82,8 +82,8 @@ Bandwidth, peaking and jitter come from five operating cases. These are 3.12, 3.
 | of which BBPD slicing, residual, reference, quantisation (ps) | 0.39, 0.33, 0.28, 0.23 | |
 | jitter_time_domain_ps (check, same case) | 0.61 | |
 | spur_dbc (worst at 25.0005, 62 kHz) | -61.6 | -40 (stretch -45) |
-| bw_mhz (low, high), with Kp held at 11 to 15 | 20.3 (16.8, 20.3) | 2 to 5 |
-| peaking_db | 1.85 | 2 |
+| bw_mhz (low, high), with Kp held at 11 to 15 | 21.3 (17.0, 21.3) | 2 to 5 |
+| peaking_db | 1.98 | 2 |
 | lock_us | inf (2 of 240 runs not locked 1600 cycles after closing), worst locked run 17.4 | 20 |
 | CPU time of loop_figures, one core | 25 s | 90 s |
 
@@ -91,12 +91,12 @@ The gain-control target maps to Kp and bandwidth as follows. These figures are f
 
 | target (1/128) | Kp held (five cases) | bandwidth (MHz) | worst peaking (dB) |
 |---|---|---|---|
-| 4 | 15, 11-15, 12-15, 4-7, 14-15 | 4.0 to 20.4 | 2.0 |
-| 8 | 11-14, 5-9, 4-6, 3-5, 8-10 | 3.5 to 17.2 | 2.9 |
-| 12 | 7-9, 4-6, 3-5, 1-4, 5-7 | 2.0 to 11.5 | 4.5 |
-| 16 | 4-6, 2-4, 1-3, 1-2, 4-5 | 2.0 to 8.6 | 4.5 |
-| 20 | 3-6, 1-3, 1-2, 1-2, 2-4 | 2.0 to 8.3 | 5.2 |
-| 24 | 1-3, 1-3, 1-2, 1-2, 1-3 | 2.0 to 6.3 | 6.8 |
+| 4 | 15, 11-15, 12-15, 4-7, 14-15 | 4.5 to 21.3 | 2.4 |
+| 8 | 11-14, 5-9, 4-6, 3-5, 8-10 | 3.7 to 17.8 | 3.4 |
+| 12 | 7-9, 4-6, 3-5, 1-4, 5-7 | 2.3 to 11.7 | 4.3 |
+| 16 | 4-6, 2-4, 1-3, 1-2, 4-5 | 2.3 to 8.9 | 5.0 |
+| 20 | 3-6, 1-3, 1-2, 1-2, 2-4 | 2.3 to 8.7 | 6.3 |
+| 24 | 1-3, 1-3, 1-2, 1-2, 1-3 | 2.3 to 6.5 | 7.6 |
 
 No single target holds 2 to 5 MHz and 2 dB at all five cases, even at one corner.
 
@@ -105,8 +105,8 @@ No single target holds 2 to 5 MHz and 2 dB at all five cases, even at one corner
 - LMS left its fast step while the phase sat off the residual pattern. Before the LMS shift was added to the DTC code, a gain error also moved the mean CKD delay, so the signs went one way for hundreds of cycles. A one-sided window shows no correlation with r, so it passed as balanced, and the gain then crawled at the slow step. The RTL now shifts the code by the gain's distance from the written gain and needs two balanced windows. The model follows both changes.
 - DTC codes clipped at 0. With the shift and dtc_offset = 0, the mean code stays near 391 while the swing of r x gain reaches +-611 at tt, so codes below 0 were held there. The spur came out at -34 dBc. The RTL's reset offset of 633 centres the mean code at 1024, and the model uses it.
 - Fine-code quantisation was first estimated as white noise, which gave about a third of what the time-domain loop shows (0.23 ps in the table above), because the integral's integer part toggles slowly. The share now comes from the time domain. A first-order sigma-delta on the integral's 10 fraction bits (model setting `fine_sigma_delta`) brought it to 0.03 ps on the development set (`--settings fine_sigma_delta=1`, 2026-12-22). The RTL does not have it.
-- Open: the fine code's quantisation raises the loop's bandwidth and peaking. The fine LSB (60.8 kHz) is 4.6 proportional units, and the integral's integer part toggling by one LSB acts as a second bang-bang path. At 3.2 GHz the loop as built measured 4.4, 5.6, 6.3 and 8.1 MHz with 4.8, 4.9, 3.8 and 2.3 dB of peaking at Kp 2, 3, 4 and 6, where the linearised loop gives 2.4 to 7.4 MHz and 1.7 to 0.8 dB. With the exact integral on the bank the loop follows the linearised one within about 1 dB. A first-order sigma-delta on the integral's fraction (model setting `fine_sigma_delta`) gives 2.5 to 6.8 MHz with 2.8 to 1.3 dB. Adding ki_shift 7 gives 1.9 to 6.0 MHz with 0.6 to 1.6 dB. The command was `python3 -m model.figures tests/cases/model_development.json --responses 2 3 4 6`, with `--settings fine_sigma_delta=1` and `--settings ki_shift=7 fine_sigma_delta=1` (2026-12-22). The peaking row cannot be met as built at the Kp that 2 to 5 MHz needs.
-- Open: the lag-one sign correlation does not measure loop gain here. It follows the colour of the noise at the BBPD input. The reference and BBPD noise are white and pull the correlation towards 0 at any Kp, while the DCO noise and the fine code's slow toggling push it up. The correlation therefore changes little with Kp, less than a 256-sign window's own scatter of about 8/128. This is why the target table above spreads so widely, and why Kp wanders between windows. We also tried a 4096-sign window, a dead band of 4, the sigma-delta and a target of 8. With these, Kp followed a DCO gain of 0.7, 1.0 and 1.4 times the set's (Kp 2 to 5, 2 to 3 and 1 to 2 over the cases). It fell to 1 or 2 when the BBPD noise rose from 0.3 to 0.8 ps (0.9 to 1.8 MHz), and it rose to 5 to 8 when the DCO noise rose by 6 dB (5.2 to 7.8 MHz), both the wrong way. The command was `python3 -m model.figures tests/cases/model_development.json --settings gain_window=4096 fine_sigma_delta=1 dead_band=4 --targets 8`, alone and with `--set fine_lsb_hz=42560 prop_unit_hz=9170`, `--set fine_lsb_hz=85120 prop_unit_hz=18340`, `--set bbpd_sigma_s=0.8e-12` or `--set dco_noise_dbc_1mhz=-106` (2026-12-22). Until the gain control measures gain rather than colour, the bandwidth row depends on the corner's noise figures.
+- Open: the fine code's quantisation raises the loop's bandwidth and peaking. The fine LSB (60.8 kHz) is 4.6 proportional units, and the integral's integer part toggling by one LSB acts as a second bang-bang path. At 3.2 GHz the loop as built measured 4.8, 5.7, 6.6 and 8.6 MHz with 4.7, 4.6, 3.4 and 2.8 dB of peaking at Kp 2, 3, 4 and 6, where the linearised loop gives 2.4 to 7.4 MHz and 1.7 to 0.8 dB. With the exact integral on the bank the loop follows the linearised one within about 1 dB. A first-order sigma-delta on the integral's fraction (model setting `fine_sigma_delta`) gives 2.5 to 6.7 MHz with 2.2 to 1.5 dB. Adding ki_shift 7 gives 2.2 to 6.3 MHz with 1.3 to 1.0 dB. The command was `python3 -m model.figures tests/cases/model_development.json --responses 2 3 4 6`, with `--settings fine_sigma_delta=1` and `--settings ki_shift=7 fine_sigma_delta=1` (2026-12-22). The peaking row cannot be met as built at the Kp that 2 to 5 MHz needs.
+- Open: the lag-one sign correlation does not measure loop gain here. It follows the colour of the noise at the BBPD input. The reference and BBPD noise are white and pull the correlation towards 0 at any Kp, while the DCO noise and the fine code's slow toggling push it up. The correlation therefore changes little with Kp, less than a 256-sign window's own scatter of about 8/128. This is why the target table above spreads so widely, and why Kp wanders between windows. We also tried a 4096-sign window, a dead band of 4, the sigma-delta and a target of 8. With these, Kp followed a DCO gain of 0.7, 1.0 and 1.4 times the set's (Kp 2 to 5, 2 to 4 and 1 to 2 over the cases), but the peaking stayed at 1.5 to 3.4 dB because Kp settled low. Kp fell to 1 or 2 when the BBPD noise rose from 0.3 to 0.8 ps (1.3 to 2.0 MHz, up to 5.7 dB), and it rose to 5 to 8 when the DCO noise rose by 6 dB (6.2 to 8.8 MHz), both the wrong way. The command was `python3 -m model.figures tests/cases/model_development.json --settings gain_window=4096 fine_sigma_delta=1 dead_band=4 --targets 8`, alone and with `--set fine_lsb_hz=42560 prop_unit_hz=9170`, `--set fine_lsb_hz=85120 prop_unit_hz=18340`, `--set bbpd_sigma_s=0.8e-12` or `--set dco_noise_dbc_1mhz=-106` (2026-12-22). Until the gain control measures gain rather than colour, the bandwidth row depends on the corner's noise figures.
 - Open: a cold start half a reference period off (-4 ns) with the DCO 0.84 % fast at 24.96 never locks. FB leaves the BBPD's window in the first cycle, the first sign is late, and the loop slides with its signs balanced. The gears climb on the balanced windows, and a `cold_start` of 8000 cycles still slipped at its end. At +3.5 ns and +0.84 % the loop locks after three slips, at 23.3 us. At 24.96 the gear-0 step is 0.72 % of the carrier, below the 0.84 % error. The divider restart on a CKREF edge is meant to keep real starts far from half a period. The sweep still covers the whole period, so lock_us stays inf until acquisition recovers from such a start.
 - The model setting `lms_hold_gear=5` runs the LMS from gear 5 on and holds the gears there until it has converged. It brought the worst locked cold start from 17.4 to 14.7 us on the development set (`--settings lms_hold_gear=5`, 2026-12-22). The two runs above still miss.
 
