@@ -43,7 +43,7 @@ test-python: deps
 
 # Icarus benches print PASS NAME when every check holds
 test-rtl: $(LOGIC)/mash11_tb.vvp $(LOGIC)/loop_logic_tb.vvp $(LOGIC)/calibration_tb.vvp \
-          $(LOGIC)/hemclock_logic_tb.vvp reset-test shell-compare
+          $(LOGIC)/hemclock_logic_tb.vvp $(LOGIC)/power_up_tb.vvp reset-test shell-compare
 	$(VVP) -n $(LOGIC)/mash11_tb.vvp | tee $(LOGIC)/mash11_tb.log
 	grep -q '^PASS mash11_tb' $(LOGIC)/mash11_tb.log
 	$(VVP) -n $(LOGIC)/loop_logic_tb.vvp | tee $(LOGIC)/loop_logic_tb.log
@@ -52,6 +52,8 @@ test-rtl: $(LOGIC)/mash11_tb.vvp $(LOGIC)/loop_logic_tb.vvp $(LOGIC)/calibration
 	grep -q '^PASS calibration_tb' $(LOGIC)/calibration_tb.log
 	$(VVP) -n $(LOGIC)/hemclock_logic_tb.vvp | tee $(LOGIC)/hemclock_logic_tb.log
 	grep -q '^PASS hemclock_logic_tb' $(LOGIC)/hemclock_logic_tb.log
+	$(VVP) -n $(LOGIC)/power_up_tb.vvp $(POWER_UP_ARGS) | tee $(LOGIC)/power_up_tb.log
+	grep -q '^PASS power_up_tb' $(LOGIC)/power_up_tb.log
 
 $(LOGIC)/mash11_tb.vvp: rtl/mash11.sv tb/mash11_tb.sv | $(LOGIC)
 	$(IVERILOG) -g2012 -Wall -s mash11_tb -o $@ rtl/mash11.sv tb/mash11_tb.sv
@@ -64,6 +66,12 @@ $(LOGIC)/calibration_tb.vvp: rtl/lms.sv rtl/gain_control.sv tb/calibration_tb.sv
 
 $(LOGIC)/hemclock_logic_tb.vvp: $(RTL) tb/divider_model.sv tb/hemclock_logic_tb.sv | $(LOGIC)
 	$(IVERILOG) -g2012 -Wall -s hemclock_logic_tb -o $@ $(RTL) tb/divider_model.sv tb/hemclock_logic_tb.sv
+
+# FB high at power-up, with the loop held open at the loop bench's presets
+POWER_UP_ARGS := +n_frac=25.6 +band=17 +fine=1125 +gear=5 +gear_stop=5 +restart_cycles=1 +hold=1
+
+$(LOGIC)/power_up_tb.vvp: $(COSIM) tb/divider_model.sv tb/power_up_tb.sv | $(LOGIC)
+	$(IVERILOG) -g2012 -Wall -s power_up_tb -o $@ $(COSIM) tb/divider_model.sv tb/power_up_tb.sv
 
 # Reset test: every output known after reset, with the inputs known from the start and
 # with every input unknown until reset

@@ -185,7 +185,10 @@ class Mash11:
 
 
 class GearControl:
-    """rtl/gear_control.sv: one gear up after a 16-sign window with a balance within 4."""
+    """rtl/gear_control.sv: one gear up after a 16-sign window with a balance within 4.
+
+    A clear (open loop, re-acquisition or a slip in acquisition) returns to gear_start.
+    """
 
     def __init__(self, gear_start=0, gear_stop=TRACK_GEAR):
         self.gear_start = int(gear_start)
@@ -198,7 +201,10 @@ class GearControl:
     def gear(self):
         return (self.gear_start + self.advance) & 0xF
 
-    def clock(self, early, hold=False):
+    def clock(self, early, hold=False, clear=False):
+        if clear:
+            self.advance = self.count = self.early_count = 0
+            return
         if hold:
             return
         total = self.early_count + int(bool(early))
@@ -244,13 +250,16 @@ class PiFilter:
             return (self.kp * PROP_UNIT_Q10) >> self.ki_shift
         return (self.acq_step >> gear) << (INTEGRAL_FRACTION - self.ki_shift)
 
-    def clock(self, early, gear, hold=False):
+    def clock(self, early, gear, hold=False, aid=0):
+        """One CKL. aid (fine LSB, signed) moves the integral before the sign's update."""
         if hold:
             return
         tracking = gear >= TRACK_GEAR
         step = 0 if tracking else self.acq_step >> gear
         ki = self.ki(gear)
         base = self.integral if self.closed else (self.fine_preset << INTEGRAL_FRACTION) | 0x200
+        if aid:
+            base = min(max(base + (aid << INTEGRAL_FRACTION), 0), INTEGRAL_TOP)
         integral = base - ki if early else base + ki
         integral = min(max(integral, 0), INTEGRAL_TOP)
         whole = integral >> INTEGRAL_FRACTION

@@ -30,6 +30,9 @@ LMS_BALANCE = 8
 LMS_WINDOWS_SETTLED = 2
 # residuals this close to one period give no step, or the dither would bias the update
 LMS_DEAD_ZONE = ONE_PERIOD >> 4
+# CKL edges from the one that ends a slipped cycle to the one at which the aid moves the integral:
+# two for the synchronised reference count and one for the registered slip
+AID_LATENCY = 3
 
 KP_LOWEST = 1
 KP_HIGHEST = 15
@@ -51,6 +54,10 @@ class Settings:
     gear_start: int = 0
     gear_stop: int = TRACK_GEAR
     acq_step: int = 400
+    # the LMS runs from this gear on, and the gears wait there until it has converged
+    lms_gear: int = 5
+    # a single slip before tracking moves the integral by the gear_start step towards lock
+    frequency_aid: bool = True
     gain_target: int = 0
     dead_band: int = 8
     gain_window: int = 256
@@ -58,8 +65,6 @@ class Settings:
     fine_sigma_delta: bool = False
     lock_balance: int = 64
     lock_windows: int = 1
-    # model only: run the LMS from this gear on and hold the gears there until it leaves its fast step
-    lms_hold_gear: int = None
 
 
 def reference_jitter(params):
@@ -115,6 +120,8 @@ class Loop:
         self.filter = PiFilter(kp=settings.kp, acq_step=settings.acq_step, fine_preset=fine_start,
                                ki_shift=settings.ki_shift, sigma_delta=settings.fine_sigma_delta)
         self.gears = GearControl(settings.gear_start, settings.gear_stop)
+        if not 0 <= settings.lms_gear <= 15:
+            raise ValueError(f"lms_gear {settings.lms_gear} does not fit its 4-bit field")
         self.dtc_gain = gain_register(settings.dtc_gain)
         self.dtc_offset = int(settings.dtc_offset)
         if not 0 <= self.dtc_offset <= DTC_TOP:
@@ -184,8 +191,10 @@ class Loop:
 
         pi, gears = self.filter, self.gears
         stop = settings.gear_stop
-        hold_gear = settings.lms_hold_gear
-        lms_gear = stop if hold_gear is None else min(hold_gear, stop)
+        lms_gear = min(settings.lms_gear, stop)
+        aid_step = settings.acq_step >> settings.gear_start
+        # aid due at a CKL: -1 lowers the integral (FB gained a cycle), +1 raises it
+        aids = {}
         gain = self.dtc_gain
         # the code for CKD k is formed after CKL k - 2, so it carries the gain of that edge
         gain_used = gain
@@ -239,6 +248,9 @@ class Loop:
             wrapped = error - T_REF * math.floor(error / T_REF + 0.5)
             whole = round((error - wrapped) / T_REF)
             if whole != slip_base:
+                # the count difference is valid from the second CKL, and a jump by more than one is no aid
+                if settings.frequency_aid and k >= 1 and abs(whole - slip_base) == 1:
+                    aids[k + AID_LATENCY] = whole - slip_base
                 slips += abs(whole - slip_base)
                 slip_base = whole
                 lock_slipped = True
@@ -255,9 +267,11 @@ class Loop:
                 early = lead < high_time
             earlies[k] = early
 
-            # CKL: calibrations first, since they act on the gains of the next update
+            # CKL: calibrations first, since they act on the gains of the next update. Every
+            # block sees the LMS state from before this edge, as the registers do.
             gear = gears.gear
             at_stop = gear >= stop
+            converged = not self.lms or lms_step == LMS_SLOW_STEP
             if self.lms and gear >= lms_gear:
                 deviation = residual - ONE_PERIOD
                 if abs(deviation) >= LMS_DEAD_ZONE:
@@ -272,7 +286,6 @@ class Loop:
                         lms_step = LMS_SLOW_STEP
                         lms_settled = k
                     lms_net = lms_count = 0
-            converged = not self.lms or lms_step == LMS_SLOW_STEP
 
             if self.gain_control and at_stop and converged:
                 if primed and early == last_early:
@@ -306,12 +319,14 @@ class Loop:
             locked_log[k] = locked
 
             old_frequency = frequency
-            pi.clock(early, gear)
+            aid = aids.pop(k, 0)
+            if gear >= stop:
+                aid = 0
+            pi.clock(early, gear, aid=aid * aid_step)
             # Kp changes on this CKL and the filter first uses it on the next
             pi.kp = kp
-            if hold_gear is not None and self.lms:
-                gears.gear_stop = stop if lms_settled >= 0 else min(stop, hold_gear)
-            gears.clock(early)
+            gears.gear_stop = lms_gear if not converged else stop
+            gears.clock(early, clear=aid != 0)
             fine = pi.fine_exact if exact_fine else pi.fine
             frequency = step_scale * (band_hz + fine_hz * (fine - FINE_MID) + prop_hz * (pi.prop - PROP_CENTRE))
 
@@ -338,11 +353,12 @@ def phase_step(params, *, word, band, fine_start, dtc_gain, dtc_offset, kp, gear
                reference_noise_s, cycles, fb_spread_s=0.0, seed=0):
     """FB minus CKD (s) at every compared reference edge of a phase step at one held gear.
 
-    Runs as the transistor loop bench does: MASH on, LMS and gain control off, no device
-    noise but the BBPD's own, the given reference edge offsets and white FB spread.
+    Runs as the transistor loop bench does: MASH on, LMS, gain control and frequency aid
+    off, no device noise but the BBPD's own, the given reference edge offsets and white FB
+    spread.
     """
     settings = Settings(kp=kp, dtc_gain=dtc_gain, dtc_offset=dtc_offset, gear_start=gear, gear_stop=gear,
-                        acq_step=acq_step)
+                        acq_step=acq_step, frequency_aid=False)
     loop = Loop(params, word, band=band, fine_start=fine_start, settings=settings, device_noise=False, seed=seed)
     record = loop.run(cycles, start_error_s, reference_noise_s=reference_noise_s, fb_spread_s=fb_spread_s)
     return record.error

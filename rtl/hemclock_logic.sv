@@ -165,11 +165,22 @@ module hemclock_logic
     logic [3:0]  kp;
     logic        lock_ckl, fine_limit;
     logic        lms_run, gain_control_run;
+    logic [3:0]  lms_from;
+    logic [3:0]  gear_limit;
+    logic        acquiring;
+    logic        slip_ahead, slip_behind;
 
     assign tracking = applied.closed && gear >= applied.gear_stop;
-    assign lms_run = tracking && applied.lms_enable && !applied.hold;
+
+    // The LMS starts at lms_gear, and the gears wait there until it has converged
+    assign lms_from = applied.lms_gear < applied.gear_stop ? applied.lms_gear : applied.gear_stop;
+    assign gear_limit = applied.lms_enable && !converged ? lms_from : applied.gear_stop;
+    assign lms_run = applied.closed && gear >= lms_from && applied.lms_enable && !applied.hold;
     assign gain_control_run = tracking && applied.gain_control_enable && !applied.hold
                            && (converged || !applied.lms_enable);
+
+    // Frequency aid: a slip before tracking pushes the integral the way it shows
+    assign acquiring = applied.closed && applied.aid_enable && !applied.hold && gear < applied.gear_stop;
 
     assign dtc_gain = applied.lms_enable ? lms_gain : applied.dtc_gain;
     assign kp = applied.gain_control_enable ? kp_adapted : applied.kp;
@@ -190,8 +201,10 @@ module hemclock_logic
         .kp             (kp),
         .ki_shift       (applied.ki_shift),
         .gear_start     (applied.gear_start),
-        .gear_stop      (applied.gear_stop),
+        .gear_stop      (gear_limit),
         .acq_step       (applied.acq_step),
+        .aid_down       (acquiring && slip_ahead),
+        .aid_up         (acquiring && slip_behind),
         .p              (p),
         .g              (g),
         .dtc            (dtc),
@@ -245,6 +258,8 @@ module hemclock_logic
         .kp           (kp),
         .locked       (lock_ckl),
         .fine_limit   (fine_limit),
+        .slip_ahead   (slip_ahead),
+        .slip_behind  (slip_behind),
         .watch        (watch),
         .watchdog     (watchdog)
     );

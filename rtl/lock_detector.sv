@@ -3,8 +3,9 @@
 // Lock and loss-of-lock detector. A count of reference cycles that is never cleared is
 // read on CKL through Gray code and compared with the count of CKL edges; in lock CKL
 // sits well away from every CKREF edge, so the difference is exact and one slipped cycle
-// changes it. The flag also needs balanced signs over 256-sign windows. A watchdog on
-// CKREF notices when CKL stops, since the CKL side then can't drop the flag itself.
+// changes it. The flag also needs balanced signs over 256-sign windows. A single slip
+// also says which way the DCO is off, which the acquisition uses. A watchdog on CKREF
+// notices when CKL stops, since the CKL side then can't drop the flag itself.
 module lock_detector #(
     parameter int WINDOW = 256,
     parameter int WATCHDOG_CYCLES = 8
@@ -24,6 +25,9 @@ module lock_detector #(
     input  logic [3:0]  kp,
     output logic        locked,
     output logic        fine_limit,
+    // One slip the CKL before: FB gained a cycle on the reference, or lost one
+    output logic        slip_ahead,
+    output logic        slip_behind,
 
     // CKREF side
     input  logic        watch,
@@ -57,13 +61,15 @@ module lock_detector #(
     logic [7:0] reference_ckl;
     logic [7:0] ckl_count;
     logic [7:0] difference, last_difference;
+    logic [7:0] moved;
     logic [1:0] settled;
     logic       slip;
 
     assign reference_ckl = gray_to_binary(gray_second);
 
     assign difference = reference_ckl - ckl_count;
-    assign slip = settled == 2'd3 && difference != last_difference;
+    assign moved = difference - last_difference;
+    assign slip = settled == 2'd3 && moved != 8'd0;
 
     // Sign balance over a window
     localparam int COUNT_BITS = $clog2(WINDOW) + 1;
@@ -93,7 +99,12 @@ module lock_detector #(
             clean           <= 1'b1;
             good_windows    <= '0;
             locked          <= 1'b0;
+            slip_ahead      <= 1'b0;
+            slip_behind     <= 1'b0;
         end else begin
+            // A jump by more than one is a stopped or held divider, not a frequency error
+            slip_ahead      <= slip && moved == 8'hFF;
+            slip_behind     <= slip && moved == 8'h01;
             gray_first      <= reference_gray;
             gray_second     <= gray_first;
             ckl_count       <= ckl_count + 8'd1;

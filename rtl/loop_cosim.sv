@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 // Simulation shell of hemclock_logic for ngspice d_cosim. The plusargs are put into the
-// registers, with the sequencer in direct mode, the band search, LMS and gain control off.
+// registers, with the sequencer in direct mode, the band search, LMS, gain control and
+// frequency aid off.
 module loop_cosim (
     input  logic        ckref,
     input  logic        fb,
@@ -35,7 +36,7 @@ module loop_cosim (
     logic        power_on = 1'b1;
     logic [24:0] word;
     logic [19:0] gain;
-    logic [5:0]  control;
+    logic [6:0]  control;
 
     logic        locked, cal_failed;
     logic [15:0] reg_rdata;
@@ -61,8 +62,8 @@ module loop_cosim (
         word = 25'($rtoi(n_frac * 1048576.0 + 0.5));
         gain = 20'($rtoi(dtc_gain * 256.0 + 0.5));
 
-        // enable, hold, direct; band search, LMS and gain control off
-        control = {1'b1, 3'b000, hold != 0, 1'b1};
+        // enable, hold, direct; band search, LMS, gain control and frequency aid off
+        control = {1'b0, 1'b1, 3'b000, hold != 0, 1'b1};
         force core.registers.control        = control;
         force core.registers.word           = word;
         force core.registers.fine_preset    = 11'(fine_preset);

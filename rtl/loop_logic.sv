@@ -25,6 +25,9 @@ module loop_logic (
     input  logic [3:0]  gear_start,
     input  logic [3:0]  gear_stop,
     input  logic [10:0] acq_step,
+    // One slip in acquisition, and the way the DCO is off
+    input  logic        aid_down,
+    input  logic        aid_up,
 
     output logic [3:0]  p,
     output logic [1:0]  g,
@@ -105,13 +108,13 @@ module loop_logic (
         .group      (g)
     );
 
-    // Loop filter
+    // Loop filter. A slip in acquisition starts the gears again, as the phase is lost.
     gear_control gears (
         .ckl        (ckl),
         .rst_n      (rst_n),
         .early      (early),
         .hold       (hold),
-        .clear      (open_loop || reacquire),
+        .clear      (open_loop || reacquire || aid_down || aid_up),
         .gear_start (gear_start),
         .gear_stop  (gear_stop),
         .gear       (gear)
@@ -128,6 +131,9 @@ module loop_logic (
         .ki_shift    (ki_shift),
         .acq_step    (acq_step),
         .fine_preset (fine_preset),
+        .aid_down    (aid_down),
+        .aid_up      (aid_up),
+        .aid_step    (acq_step >> gear_start),
         .fine        (fine),
         .prop        (prop)
     );

@@ -4,7 +4,8 @@
 // integral by Ki and sets the proportional offset to +-Kp, and both codes change on that
 // same edge. In the acquisition gears the step is too large for the proportional bank,
 // so it is added to the fine code and halves with each gear until tracking starts.
-// Opening the loop puts both codes back to their presets.
+// A slip in acquisition moves the integral by one more gear-start step towards the
+// reference. Opening the loop puts both codes back to their presets.
 module pi_filter #(
     parameter int TRACK_GEAR = 8,
     // Proportional unit over fine LSB, Q10 (12 kHz / 55 kHz)
@@ -21,6 +22,10 @@ module pi_filter #(
     input  logic [2:0]  ki_shift,
     input  logic [10:0] acq_step,
     input  logic [10:0] fine_preset,
+    // Frequency aid, in fine LSB
+    input  logic        aid_down,
+    input  logic        aid_up,
+    input  logic [10:0] aid_step,
     output logic [10:0] fine,
     output logic [4:0]  prop
 );
@@ -36,6 +41,10 @@ module pi_filter #(
     logic        tracking;
     logic [10:0] step;
     logic [20:0] ki;
+    logic [20:0] integral_held;
+    logic [21:0] aid_amount;
+    logic [21:0] raised;
+    logic [21:0] lowered;
     logic [20:0] integral_base;
     logic [21:0] integral_sum;
     logic [20:0] integral_next;
@@ -51,8 +60,17 @@ module pi_filter #(
     assign ki = tracking ? 21'(({17'd0, kp} * PROP_UNIT_Q10) >> ki_shift)
                          : 21'({10'd0, step} << (4'(FRACTION) - {1'b0, ki_shift}));
 
+    // Frequency aid, saturating at both ends. It comes from registers at CKL, so the
+    // extra adder sits ahead of the sign's path, not in it.
+    assign integral_held = closed ? integral : {fine_preset, 10'h200};
+    assign aid_amount    = {1'b0, aid_step, 10'd0};
+    assign raised        = {1'b0, integral_held} + aid_amount;
+    assign lowered       = {1'b0, integral_held} - aid_amount;
+    assign integral_base = aid_up   ? (raised[21] ? FULL_SCALE : raised[20:0])
+                         : aid_down ? (lowered[21] ? 21'd0 : lowered[20:0])
+                         : integral_held;
+
     // Integral path, saturating at both ends
-    assign integral_base = closed ? integral : {fine_preset, 10'h200};
     assign integral_sum  = early ? {1'b0, integral_base} - {1'b0, ki}
                                  : {1'b0, integral_base} + {1'b0, ki};
     assign integral_next = !integral_sum[21] ? integral_sum[20:0] : early ? '0 : FULL_SCALE;

@@ -2,8 +2,8 @@
 
 // Settings from CKREF to CKL by a toggle handshake. The CKREF copy (shadow) is written
 // only while restart holds the divider or when a handshake is launched, and stays still
-// until the acknowledge returns. While CKL is stopped after a clear, the datapath reads
-// the CKREF side directly, and the first CKL takes the copy.
+// until the acknowledge returns. While CKL is stopped after a clear or held by restart, the
+// datapath reads the CKREF side directly, and the first CKL after the release takes the copy.
 module settings_handshake
     import hemclock_pkg::*;
 (
@@ -61,6 +61,10 @@ module settings_handshake
             acknowledge  <= 1'b0;
             loaded       <= 1'b0;
             load         <= 1'b0;
+        end else if (restart) begin
+            // FB can fall once at power-up while restart pulls it down, before the CKREF
+            // side has taken any settings, so the copy waits for the release
+            loaded <= 1'b0;
         end else begin
             request_sync <= {request_sync[0], request};
             loaded       <= 1'b1;

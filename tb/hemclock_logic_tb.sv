@@ -345,6 +345,13 @@ module hemclock_logic_tb;
 
         // Registers read back, status is read only
         reset_logic();
+        read_register(4'h0, value);
+        check("control reset", value == 16'h005D, $sformatf("%h", value));
+        read_register(4'h9, value);
+        check("acquisition step reset", value == 16'h5190, $sformatf("%h", value));
+        write_register(4'h9, 16'h8ABC);
+        read_register(4'h9, value);
+        check("acquisition step register", value == 16'h82BC, $sformatf("%h", value));
         write_register(4'h7, 16'h5123);
         write_register(4'hA, 16'h08F0);
         write_register(4'hB, 16'h0380);

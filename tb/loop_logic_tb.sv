@@ -21,6 +21,8 @@ module loop_logic_tb;
     logic [3:0]  gear_start = 4'd8;
     logic [3:0]  gear_stop = 4'd8;
     logic [10:0] acq_step = 11'd400;
+    logic        aid_down = 1'b0;
+    logic        aid_up = 1'b0;
 
     logic [3:0]  p;
     logic [1:0]  g;
@@ -73,6 +75,7 @@ module loop_logic_tb;
 
     initial begin
         int low, high;
+        logic [20:0] integral;
         bit above_expected;
         logic [3:0] p_before;
         logic [20:0] residual_before;
@@ -175,6 +178,48 @@ module loop_logic_tb;
         fb_cycle(fine > fine_preset);
         reacquire = 1'b0;
         check("re-acquired", gear === 4'd0, $sformatf("%0d", gear));
+        gear_start = 4'd8;
+        gear_stop = 4'd8;
+
+        // A slip moves the integral by the gear_start step (400 LSB) and starts the gears
+        // again. At gear 3 a late sign adds Ki = 50/32 LSB to it and a step of 50 to the code.
+        gear_start = 4'd0;
+        gear_stop = 4'd3;
+        reset_logic();
+        repeat (80) fb_cycle(fine > fine_preset);
+        check("gears climbed before the aid", gear === 4'd3, $sformatf("%0d", gear));
+        integral = dut.filter.integral;
+        aid_down = 1'b1;
+        fb_cycle(1'b0);
+        aid_down = 1'b0;
+        integral = integral - (400 << 10) + (50 << 5);
+        check("aid down", dut.filter.integral === integral && fine === 11'((integral >> 10) + 50),
+              $sformatf("fine %0d integral %0d", fine, dut.filter.integral));
+        check("aid restarts the gears", gear === 4'd0, $sformatf("%0d", gear));
+        // now in gear 0: an early sign takes 400/32 LSB and a step of 400
+        aid_up = 1'b1;
+        fb_cycle(1'b1);
+        aid_up = 1'b0;
+        integral = integral + (400 << 10) - (400 << 5);
+        check("aid up", dut.filter.integral === integral && fine === 11'((integral >> 10) - 400),
+              $sformatf("fine %0d integral %0d", fine, dut.filter.integral));
+        // the aid step follows gear_start, and the integral saturates at both ends
+        gear_start = 4'd2;
+        reset_logic();
+        aid_up = 1'b1;
+        repeat (12) fb_cycle(1'b0);
+        aid_up = 1'b0;
+        check("aid saturates high", fine === 11'h7ff && dut.filter.integral === 21'h1F_FFFF,
+              $sformatf("fine %0d", fine));
+        reset_logic();
+        aid_down = 1'b1;
+        fb_cycle(1'b0);
+        aid_down = 1'b0;
+        check("aid step from gear_start", fine === 11'(1000 - 100 + 100 + 3), $sformatf("%0d", fine));
+        aid_down = 1'b1;
+        repeat (12) fb_cycle(1'b1);
+        aid_down = 1'b0;
+        check("aid saturates low", fine === 11'd0 && dut.filter.integral === 21'd0, $sformatf("fine %0d", fine));
         gear_start = 4'd8;
         gear_stop = 4'd8;
 

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import (ONE_PERIOD, Bbpd, Dco, Dtc, GearControl, Mash11, PiFilter, dtc_code, frequency_word,
-                          gain_register)
+from model.blocks import (INTEGRAL_TOP, ONE_PERIOD, Bbpd, Dco, Dtc, GearControl, Mash11, PiFilter, dtc_code,
+                          frequency_word, gain_register)
 from model.parameters import LoopParameters
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -134,12 +134,50 @@ def test_filter_and_gears_match_the_rtl_sequence():
     pi = PiFilter(kp=settings["kp"], acq_step=settings["acq_step"], fine_preset=settings["fine_preset"],
                   ki_shift=settings["ki_shift"])
     gears = GearControl(settings["gear_start"], settings["gear_stop"])
-    assert len(reference["rows"]) == 400
-    for index, (early, gear, fine, prop) in enumerate(reference["rows"]):
-        pi.clock(early, gears.gear)
-        gears.clock(early)
+    step = settings["acq_step"] >> settings["gear_start"]
+    assert len(reference["rows"]) == 1000
+    for index, (early, aid, limit, gear, fine, prop) in enumerate(reference["rows"]):
+        pi.clock(early, gears.gear, aid=aid * step)
+        gears.gear_stop = limit
+        gears.clock(early, clear=aid != 0)
         assert (gears.gear, pi.fine, pi.prop) == (gear, fine, prop), index
-    assert gears.gear == 8
+    # the run holds gear 5 under the limit, and saturates the integral at both ends
+    rows = np.array(reference["rows"])
+    assert gears.gear > 0 and rows[:, 3].max() == 8
+    assert np.all(rows[(rows[:, 2] == 5), 3] <= 5) and np.sum(rows[:, 3] == 5) > 100
+    assert rows[:, 4].min() == 0 and rows[:, 4].max() == 2047
+
+
+def test_aid_moves_the_integral_and_saturates():
+    pi = PiFilter(kp=4, acq_step=400, fine_preset=1000)
+    pi.clock(early=False, gear=8, aid=-400)
+    # 1000.5 LSB less 400, plus Ki of 27/1024
+    assert pi.integral == (600 << 10) + 0x200 + 27
+    pi.clock(early=False, gear=8, aid=400)
+    assert pi.integral == (1000 << 10) + 0x200 + 54
+    pi.clock(early=True, gear=0, aid=-2047)
+    assert pi.integral == 0 and pi.fine == 0
+    pi.clock(early=False, gear=0, aid=2047)
+    assert pi.integral == INTEGRAL_TOP and pi.fine == 2047
+
+
+def test_clear_returns_to_the_first_gear_and_restarts_the_window():
+    gears = GearControl(2, 8)
+    for index in range(40):
+        gears.clock(index % 2 == 0)
+    assert gears.gear == 4
+    gears.clock(True, clear=True)
+    assert gears.gear == 2
+    # a clear wins over hold, as in the RTL
+    for index in range(16):
+        gears.clock(index % 2 == 0)
+    gears.clock(True, hold=True, clear=True)
+    assert gears.gear == 2
+    for index in range(15):
+        gears.clock(index % 2 == 0)
+    assert gears.gear == 2
+    gears.clock(False)
+    assert gears.gear == 3
 
 
 def test_tracking_gear_steps():
@@ -185,7 +223,8 @@ def test_garbled_settings_fail():
 
 
 @pytest.mark.parametrize("generator, case", [("mash_reference", "model_mash_sequence.json"),
-                                             ("filter_reference", "model_filter_sequence.json")])
+                                             ("filter_reference", "model_filter_sequence.json"),
+                                             ("slip_reference", "model_slip_sequence.json")])
 def test_stored_rtl_sequences_match_the_rtl_today(tmp_path, generator, case):
     # Icarus must be present: a missing simulator fails this test rather than skipping it
     module = __import__(f"model.{generator}", fromlist=["main"])

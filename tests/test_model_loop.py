@@ -1,3 +1,4 @@
+import json
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -6,8 +7,8 @@ import numpy as np
 import pytest
 
 from model import figures
-from model.loop import (PPM_WINDOW, T_REF, Loop, Record, Settings, band_search, cold_start, frequency_settled,
-                        phase_step)
+from model.loop import (AID_LATENCY, PPM_WINDOW, T_REF, Loop, Record, Settings, band_search, cold_start,
+                        frequency_settled, phase_step)
 from model.parameters import F_REF, LoopParameters
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -139,6 +140,65 @@ def test_cold_start_locks_within_the_budget(params):
     # the LMS has found the DTC's own gain from the reset value
     assert result.dtc_gain == pytest.approx((1 / 3.2e9) / params.dtc_lsb_s, rel=0.01)
     assert result.record.gear[-1] == 8
+
+
+def test_cold_start_half_a_period_off_with_a_fast_dco_locks(params):
+    # the first sign is late while the DCO is fast, so the loop slides and must take the aid
+    for word in (24.96, 25.6):
+        result = cold_start(params, word, start_error_s=-4e-9, frequency_error=0.0084, seed=201, cycles=1600,
+                            keep_record=True)
+        assert result.slips >= 1, word
+        assert result.lock_us < 20.0, word
+        assert result.record.gear[-1] == 8
+    # without the aid the same start at 24.96 is still slipping at the end
+    result = cold_start(params, 24.96, start_error_s=-4e-9, frequency_error=0.0084, seed=201, cycles=1600,
+                        settings=Settings(frequency_aid=False))
+    assert math.isinf(result.lock_us) and result.slips > 10
+
+
+def test_aid_pushes_the_integral_the_way_the_slip_shows(params):
+    # the loop closes half a period off in gear 0 with the DCO 0.84 % fast or slow
+    fine = figures.nearest_fine(params, 25.6, 16)
+    for error, sign in ((0.0084, -1), (-0.0084, 1)):
+        runs = {}
+        for aid in (False, True):
+            loop = Loop(params, 25.6, band=16, fine_start=fine, settings=Settings(frequency_aid=aid), seed=4)
+            runs[aid] = loop.run(300, -4e-9 if error > 0 else 3.9e-9, frequency_step=error)
+        first = next(k for k in range(1, 300) if runs[True].error[k] * runs[True].error[k - 1] < -(2e-9) ** 2)
+        moved = runs[True].fine[first + AID_LATENCY] - runs[False].fine[first + AID_LATENCY]
+        # one gear-0 step of 400 LSB, three CKL after the slipped cycle
+        assert sign * moved == 400, error
+        assert runs[True].fine[first + AID_LATENCY - 1] == runs[False].fine[first + AID_LATENCY - 1]
+
+
+def test_aid_stays_off_in_a_held_gear(ideal):
+    # the loop bench's case: one gear held, slipping from 0.33 % fast, identical with the aid on
+    records = [Loop(ideal, 25.6, band=16, fine_start=1200, settings=Settings(gear_start=4, gear_stop=4,
+                                                                              frequency_aid=aid), seed=1).run(400, 3.9e-9)
+               for aid in (False, True)]
+    assert records[0].slips > 0
+    assert np.array_equal(records[0].fine, records[1].fine)
+    assert np.array_equal(records[0].error, records[1].error)
+
+
+def test_lms_gear_outside_its_field_fails(params):
+    for value in (-1, 16):
+        with pytest.raises(ValueError):
+            Loop(params, 25.6, band=16, fine_start=1024, settings=Settings(lms_gear=value))
+
+
+def test_slip_aid_latency_matches_the_rtl():
+    reference = json.loads((CASES / "model_slip_sequence.json").read_text())
+    rows = np.array(reference["rows"])
+    counts, ahead, behind = rows[:, 0], rows[:, 1], rows[:, 2]
+    # the filter takes at CKL j the slip registered at CKL j - 1
+    for j in range(1, len(rows) - AID_LATENCY):
+        used = j + AID_LATENCY - 1
+        assert ahead[used] == (counts[j] == 0), j
+        assert behind[used] == (counts[j] == 2), j
+    assert ahead.sum() == 3 and behind.sum() == 4
+    # the held divider's jump of 20 is no aid
+    assert counts.max() == 21 and not ahead[np.argmax(counts):].any() and not behind[np.argmax(counts):].any()
 
 
 def test_cold_start_outside_every_band_claims_no_lock(params):

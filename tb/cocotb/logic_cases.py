@@ -17,6 +17,9 @@ FLAG_DROP_CYCLES = 8
 CLEAN_LOCK_CYCLES = 100_000
 # DCO drift from -40 to 125 C, dco bench at ss with wcs passives (crossing table)
 TEMPERATURE_DRIFT = -0.006
+# a start about half a reference period off, with the DCO off by more than the gear-0 step
+SLIDE_OFFSET_S = 3.5e-9
+SLIDE_ERROR = 0.0084
 
 
 class Verdict:
@@ -211,6 +214,31 @@ async def closed_off_phase(dut):
 
 
 @cocotb.test()
+async def slide_start(dut):
+    """The loop closes about half a reference period off at 24.96 with the DCO 0.84 % fast, a start
+    that slides with balanced signs unless the frequency aid pulls it in."""
+    verdict = Verdict(dut, "slide_start")
+    loop = ClosedLoop(dut, "tt", settings=PlantSettings(start_offset_s=SLIDE_OFFSET_S))
+    await loop.power_up(24.96)
+    # the DCO moves while the divider is held for the restart after the band search
+    await loop.run_us(LOCK_LIMIT_US, until=lambda plant: any(value for _, value in loop.restart_changes))
+    verdict.check(loop.restart == 1, "no restart after the band search")
+    loop.oscillator.offset_hz = SLIDE_ERROR * loop.target_hz()
+    closing = loop.time
+    claim = await loop.lock(LOCK_LIMIT_US)
+    verdict.figure("lock claimed (us after reset)", us(claim - RESET_RELEASE_S) if claim else None)
+    verdict.check(claim is not None, f"no lock within {LOCK_LIMIT_US} us of reset")
+    if claim is not None:
+        slips = loop.slips(closing, claim)
+        verdict.figure("slips before the claim", slips)
+        verdict.check(slips > 0, "the start did not slip, so the case does not reach the aid")
+        check_claim(verdict, loop, claim)
+        await loop.run_us(HOLD_US)
+        check_holds(verdict, loop, claim)
+    verdict.close()
+
+
+@cocotb.test()
 async def target_outside_bands(dut):
     """A target below every band: calibration must fail and no lock be claimed."""
     verdict = Verdict(dut, "target_outside_bands")
@@ -343,7 +371,8 @@ async def beyond_fine_range(dut):
     band = min(range(32), key=lambda b: abs(dco.frequency(b, fine) - 3.2e9))
     word = round(float(dco.frequency(band, fine)) / 125e6, 6)
     manual = [(registers.ADDRESS["preset"], registers.pack(registers.PRESET, fine_preset=fine, band_preset=band)),
-              (registers.ADDRESS["acq_step"], 128),
+              (registers.ADDRESS["acq_step"], registers.pack(registers.ACQ_STEP, **{**registers.ACQ_STEP_RESET,
+                                                                                    "acq_step": 128})),
               (registers.ADDRESS["control"], registers.pack(registers.CONTROL, **{**registers.CONTROL_RESET,
                                                                                   "band_search": 0}))]
     await loop.power_up(word, manual)

@@ -30,11 +30,14 @@ CONTROL = {
     "lms": (3, 1),
     "gain_control": (4, 1),
     "direct": (5, 1),
+    "aid": (6, 1),
 }
-CONTROL_RESET = {"enable": 1, "hold": 0, "band_search": 1, "lms": 1, "gain_control": 1, "direct": 0}
+CONTROL_RESET = {"enable": 1, "hold": 0, "band_search": 1, "lms": 1, "gain_control": 1, "direct": 0, "aid": 1}
 PRESET = {"fine_preset": (0, 11), "band_preset": (11, 5)}
 GAIN = {"kp": (0, 4), "ki_shift": (4, 3)}
 GEARS = {"gear_start": (0, 4), "gear_stop": (4, 4), "restart_cycles": (8, 8)}
+ACQ_STEP = {"acq_step": (0, 11), "lms_gear": (12, 4)}
+ACQ_STEP_RESET = {"acq_step": 400, "lms_gear": 5}
 STATUS = {
     "locked": (0, 1),
     "cal_failed": (1, 1),

@@ -49,6 +49,7 @@ Every register is 16 bits wide and reads back what was written, except where the
 | | | 3 | lms | 1 | runs the DTC gain LMS; 0 uses the written DTC gain |
 | | | 4 | gain_control | 1 | runs the background Kp control; 0 uses the written Kp |
 | | | 5 | direct | 0 | skips the bias wait and band search: every apply restarts the divider at once with the presets |
+| | | 6 | aid | 1 | runs the frequency aid in acquisition |
 | 0x1 | WORD_LOW | 15:0 | word[15:0] | 0x999A | staged, applied with WORD_HIGH |
 | 0x2 | WORD_HIGH | 8:0 | word[24:16] | 0x0199 | writing it applies the whole 25-bit word N + alpha (5 integer, 20 fraction bits), reset 25.6 |
 | 0x3 | PRESET | 10:0 | fine_preset | 1024 | fine code while the loop is open, and the integral's start |
@@ -63,6 +64,7 @@ Every register is 16 bits wide and reads back what was written, except where the
 | | | 7:4 | gear_stop | 8 | last gear (8 is tracking) |
 | | | 15:8 | restart_cycles | 4 | rising CKREF edges that restart is held for |
 | 0x9 | ACQ_STEP | 10:0 | acq_step | 400 | gear 0 step in fine LSB |
+| | | 15:12 | lms_gear | 5 | gear from which the LMS runs; the gears wait there until it has converged |
 | 0xA | GAIN_TARGET | 7:0 | target | 0 | signed, the gain control's target of the lag-one sign correlation in 1/128 |
 | | | 15:8 | dead_band | 8 | half-width of the gain control's dead band, same unit |
 | 0xB | LOCK | 7:0 | balance | 64 | largest early-minus-late difference in a 256-sign lock window |
@@ -76,7 +78,7 @@ Every register is 16 bits wide and reads back what was written, except where the
 | 0xD | LOOP_STATUS | 10:0 | fine | | fine code, sampled every 16 CKL |
 | (read only) | | 14:11 | kp | | Kp in use |
 
-Three reset values changed after the first issue of this map, and the addresses, fields and widths did not: DTC_OFFSET from 0 to 633 (so that the LMS shift of the DTC code is not clipped, see DTC gain LMS), GAIN_TARGET from 16 and 4 to 0 and 8 (see Gain control), and lock_windows from 2 to 1 (the flag came 4 us after tracking, where 2 us is enough with 256-sign windows).
+Three reset values changed after the first issue of this map, and the addresses, fields and widths did not: DTC_OFFSET from 0 to 633 (so that the LMS shift of the DTC code is not clipped, see DTC gain LMS), GAIN_TARGET from 16 and 4 to 0 and 8 (see Gain control), and lock_windows from 2 to 1 (the flag came 4 us after tracking, where 2 us is enough with 256-sign windows). Two fields were added later in bits that used to read 0: CONTROL.aid and ACQ_STEP.lms_gear (see Frequency aid and DTC gain LMS). A write to ACQ_STEP sets lms_gear as well, so software that wants the reset behaviour writes 5 there.
 
 Writes to WORD_LOW and DTC_GAIN_LOW only stage their half. A write to any other writable register is an apply: the sequencer takes the whole register set at once, so a word or a gain is never used half-written. Reads of 0x5, 0x6 and 0xD come from a snapshot that the CKL side refreshes every 16 CKL, so the two halves of the DTC gain can come from different snapshots while the LMS runs.
 
@@ -97,7 +99,7 @@ The sequencer runs on CKREF. It leaves reset in START and brings the loop up in 
 | APPLY | 8 | runs | as before | the handshake is acknowledged | ACQUIRE, or REFINE |
 | IDLE | 9 | held | open | enable set | START |
 
-In the directed testbench (see Verification) a cold start reached RESTART after 9.6 us, TRACK after 11.7 us and the lock flag after 13.7 us (13.3 to 17.8 us over the sweep). Most of it is the band search with two refine counts.
+In the directed testbench (see Verification) a cold start reached RESTART after 9.6 us, TRACK after 13.3 us and the lock flag after 15.4 us (14.9 to 18.6 us over the sweep). Most of it is the band search with two refine counts, and the gears wait in gear 5 until the LMS has converged.
 
 While the divider is held, the datapath reads the registers directly, because CKL does not run. On the first CKL after restart the CKL side takes its own copy, and from then on a change reaches it only by the handshake. START after the watchdog and RESTART clear the CKL side (filter, MASH, gears, the LMS step, the lock detector) for their first two cycles, while restart already holds FB still. The LMS gain and Kp are kept.
 
@@ -119,13 +121,17 @@ The CKREF side keeps an 8-bit Gray count of reference cycles that is never clear
 
 The CKL side judges windows of 256 signs. A window is good when the difference did not change during it, |2 x early - 256| <= balance, and the gear is at gear_stop. The flag rises after lock_windows good windows in a row. It drops at once when the difference changes, at the end of a window that is not good, on every handshake load and on a RESTART clear. fine_limit is raised while the fine code is below Kp or above 2047 - Kp.
 
+A change of the difference by exactly one is also registered as slip_ahead (down by one, so FB gained a reference cycle and the DCO is fast) or slip_behind (up by one), high for one CKL. A larger jump means a stopped or held divider and raises neither. The frequency aid uses them.
+
 The watchdog on CKREF follows bit 0 of the CKL count through two flops. When that bit has not changed for 8 reference cycles while the divider runs, the sequencer drops the flag, abandons any pending handshake and starts again from START. The two-cycle clear that comes with START resets both ends of the handshake while FB is stopped. In direct mode it only drops the flag and sends the sequencer back to ACQUIRE, without a clear or a restart, because the divider benches hold the divider from outside.
 
 ## DTC gain LMS
 
-The LMS is sign-sign. At every CKL in the tracking gear it takes the residual r that delayed this comparison's CKD (three MASH steps back, see the table above), and the gain moves by mu in the direction `early XOR (r > 1 period)`, so that a gain that is too low rises. A residual within 1/16 period of 1 gives no step. The step starts fast, mu = 2 DTC LSB per period (512 in gain units), and drops to mu = 1/8 LSB per period (32) after two 64-comparison windows in a row in which the steps up and down differ by 8 or less. The gain is held to 0 to 2^20 - 1.
+The LMS is sign-sign. At every CKL from gear lms_gear on (reset 5, or gear_stop if that is lower) it takes the residual r that delayed this comparison's CKD (three MASH steps back, see the table above), and the gain moves by mu in the direction `early XOR (r > 1 period)`, so that a gain that is too low rises. A residual within 1/16 period of 1 gives no step. The step starts fast, mu = 2 DTC LSB per period (512 in gain units), and drops to mu = 1/8 LSB per period (32) after two 64-comparison windows in a row in which the steps up and down differ by 8 or less. The gain is held to 0 to 2^20 - 1.
 
 The residual averages one period, so a gain change alone would also move the mean CKD delay, by one LSB for each LSB per period. At the fast step that is a phase ramp of about 1 ps a cycle, which the tracking gear can't follow, and the lock windows then fail on their balance. The DTC code is therefore shifted by the difference between the written gain and the LMS gain, `code = r x gain + dtc_offset + (dtc_gain register - gain)`, so the mean code stays at the register's gain plus dtc_offset. The reset values put it at 1024, which leaves room for the full swing of r x gain at any gain up to 1023 LSB per period. With the LMS off the shift is zero and the code is the one of the loop benches.
+
+Until the LMS has converged, the gears stop at lms_gear rather than gear_stop, so the loop reaches tracking and the lock detector only with a settled DTC gain. The LMS then goes on at the slow step in every gear from lms_gear up. Starting it in gear 5 rather than in tracking brought the model's worst cold start from 17.4 to 14.7 us on its development set and from 20.5 to 18.6 us on the fast set that the model bench saved. On the fast set the lock flag now comes 2.4 to 4.6 us after that lock, because it waits for tracking, where before it could rise while the LMS was still on its fast step. With the LMS off, or with lms_gear at gear_stop or above, the gears run to gear_stop as before.
 
 The gain leaves reset at 390.625 LSB per period at every corner, and is reloaded from DTC_GAIN only when that register is applied. A RESTART keeps the gain and starts the fast step again. With the LMS off the DTC path uses the register.
 
@@ -134,6 +140,16 @@ The gain leaves reset at 390.625 LSB per period at every corner, and is reloaded
 The gain control counts, over windows of 256 signs, how often a sign equals the one before it (A). The correlation is then (A - 128) / 128. At the end of a window Kp rises by one when A - 128 > target + dead_band and falls by one when A - 128 < target - dead_band, held to 1 to 15. It is frozen until the gear reaches gear_stop and the LMS has converged (or is off), and Kp is reloaded from GAIN only when that register is applied. Ki follows Kp through ki_shift.
 
 The reset target of 0 with a dead band of 8 is a first setting, and the loop model maps the register to bandwidth and peaking. With white BBPD noise of 0.7 ps and no DCO noise, as in the directed testbench, the correlation stays within about 10/128 of zero at every Kp, so a target of 16 drove Kp to 1 there and a target of 0 left it near where it was written.
+
+## Frequency aid
+
+A bang-bang detector can't tell a frequency error from a phase error. If the loop closes about half a reference period off with the DCO further off than the gear-0 step can pull, the phase slides through the comparison, and the signs come out early for half of each slip and late for the other half. The 16-sign windows that straddle a crossing look balanced, the gears climb, the steps shrink, and the loop never catches up. The loop model met this at 24.96 with the DCO 0.84 % fast, where the gear-0 step is 0.72 %.
+
+A slip says which way the frequency is off, and the lock detector already counts it. When slip_ahead or slip_behind is high while the loop is closed, not held, with CONTROL.aid set and the gear below gear_stop, the next CKL moves the integral by acq_step >> gear_start fine LSB against the slip (down when FB gained a cycle) and clears the gears back to gear_start. The gears start again because the phase is lost. In the model, a push without the restart left the loop in a slow gear with the frequency still off. The aid never acts in tracking, where a slip only drops the flag as before. At 24.96 the push (400 LSB at 56 kHz, 0.72 %) leaves 0.12 % of a 0.84 % error, and the loop locks one slip later.
+
+The latency is three CKL edges from the cycle in which CKL passed a CKREF edge. Two come from the Gray count's synchronising flops and one from the registered slip. The push goes into the integral's base ahead of the sign's adder. The base comes from registers at CKL, so the extra adder and its clamp settle long before the sign arrives and stay off the critical path.
+
+We chose the aid over a restart of the divider on a CKREF edge. A restart would need the sequencer to see the slip through a synchroniser and would still leave the frequency error to the gears, while the aid works on the CKL side alone with a count that was already there. The shell for d_cosim keeps it off with the other calibrations, so the loop benches run exactly as before. With the aid forced on in a copy of that shell, 13 of the 14 runs of `make shell-compare` still matched the shell before hemclock_logic (2026-12-22). The one that differed starts from gear 0 at 26.24 with the testbench's CKV fixed at 3.2 GHz, so its FB slips against CKREF about every 40 cycles.
 
 ## Clock crossings
 
@@ -157,7 +173,7 @@ The reset target of 0 with a dead band of 8 is a first setting, and the loop mod
 | sequencer | CKREF | start-up and write sequence, band and restart outputs, lock and cal_failed flags |
 | band_search | CKREF, FB | FB edge count, successive approximation and refine |
 | settings_handshake | CKREF, CKL | the settings crossing, with the direct path while CKL is stopped |
-| lock_detector | CKL, CKREF | cycle difference, sign balance, fine_limit and the watchdog |
+| lock_detector | CKL, CKREF | cycle difference, single slips with their direction, sign balance, fine_limit and the watchdog |
 | lms | CKL | sign-sign DTC gain calibration |
 | gain_control | CKL | Kp from the lag-one sign correlation |
 | status_snapshot | CKL, CKREF | fine code, DTC gain and Kp for reading on CKREF |
@@ -166,8 +182,8 @@ The reset target of 0 with a dead band of 8 is a first setting, and the loop mod
 | mash11 | CKL | MASH 1-1, 20-bit fraction, one-LSB LFSR dither in the first accumulator, gives N (N_int - 1 to N_int + 2) and the residual phase in DCO periods |
 | dtc_path | none | residual times the DTC gain, rounded and held to 0 to 2047 |
 | modulus_reg | FB rising | P = N - 16 and the Gray group (00 for N 16 to 23, 01 for 24 to 27, 11 for 28 to 31), with the start trim before the first FB edge |
-| gear_control | CKL | steps the gear up by one after a 16-sign window whose early and late counts differ by 4 or less |
-| pi_filter | CKL | integral and proportional paths, fine code and proportional code |
+| gear_control | CKL | steps the gear up by one after a 16-sign window whose early and late counts differ by 4 or less, and back to gear_start on a clear |
+| pi_filter | CKL | integral and proportional paths with the frequency aid, fine code and proportional code |
 | loop_cosim | none | simulation shell for d_cosim that puts the plusargs into the registers |
 
 The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC code is the delayed residual times the gain in LSB per period, rounded, plus `dtc_offset` and the LMS shift, and the sum is held to 0 to 2047. With a gain of 390.625 (0.8 ps LSB at 3.2 GHz), no offset and the LMS off, the code runs from 0 to 781. It sits at 391 after reset, because residual_delayed resets to one period.
@@ -176,7 +192,7 @@ The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC co
 
 In the tracking gear (gear 8) a sign sets the proportional code to 16 - Kp when early and 16 + Kp when late, and the integral moves by Ki = Kp x 223 / 32 in units of 1/1024 fine LSB. The value 223/1024 is the proportional unit over the fine LSB (12 kHz over 55 kHz), so Ki is Kp / 32 in frequency. The integral keeps 10 fraction bits and only its integer part reaches the fine bank.
 
-In gears 0 to 7 the proportional bank stays at 16 and the proportional step is added to the fine code instead. The step is `acq_step >> gear` fine LSBs, so with acq_step = 400 it runs 400, 200, 100, 50, 25, 12, 6 and 3 LSB, and gear 0 is about 0.7 % of 3.2 GHz. Ki is again the step over 32. The gear starts at `gear_start` and climbs by one after every balanced window until it reaches `gear_stop`. A window whose signs all point one way keeps the gear, because the phase is still being pulled in. Setting `gear_start = gear_stop` holds one gear, which is how the lock test below runs.
+In gears 0 to 7 the proportional bank stays at 16 and the proportional step is added to the fine code instead. The step is `acq_step >> gear` fine LSBs, so with acq_step = 400 it runs 400, 200, 100, 50, 25, 12, 6 and 3 LSB, and gear 0 is about 0.7 % of 3.2 GHz. Ki is again the step over 32. The gear starts at `gear_start` and climbs by one after every balanced window until it reaches `gear_stop`. A window whose signs all point one way keeps the gear, because the phase is still being pulled in. Setting `gear_start = gear_stop` holds one gear, which is how the lock test below runs. The gears also go back to gear_start on a frequency aid, and while the LMS has not converged they stop at lms_gear.
 
 Every code raises the DCO frequency as it rises, so a late sign (FB after CKD) raises the fine and proportional codes. Both codes saturate at their ends instead of wrapping.
 
@@ -184,7 +200,7 @@ The fine code is formed as `integral_base +- (Ki + step x 1024)` in one adder be
 
 ## Simulation shell
 
-In d_cosim the settings are plusargs on the model line, read once at start by loop_cosim, so a run changes them without a rebuild. The shell forces them into the registers of hemclock_logic at time zero, with CONTROL set to enable and direct (band search, LMS and gain control off), because a write through the port would need CKREF edges and the loop must start on the same edge as before the register block. Forced registers hold through any reset. Icarus prints a "sorry" note for each force, since it evaluates the value once, which is what the shell needs.
+In d_cosim the settings are plusargs on the model line, read once at start by loop_cosim, so a run changes them without a rebuild. The shell forces them into the registers of hemclock_logic at time zero, with CONTROL set to enable and direct (band search, LMS, gain control and frequency aid off), because a write through the port would need CKREF edges and the loop must start on the same edge as before the register block. Forced registers hold through any reset. Icarus prints a "sorry" note for each force, since it evaluates the value once, which is what the shell needs.
 
 | plusarg | register field | default | meaning |
 |---|---|---|---|
@@ -281,44 +297,46 @@ With hemclock_logic inside loop_cosim, the three cases at tt gave every figure o
 | testbench | checks |
 |---|---|
 | mash11_tb | the modulator's moduli, residuals and mean |
-| loop_logic_tb | datapath reset values, filter signs and gears, Ki shift, open loop, re-acquisition, divider control, DTC code and the LMS residual's timing |
+| loop_logic_tb | datapath reset values, filter signs and gears, Ki shift, open loop, re-acquisition, the frequency aid's step, gear restart and saturation, divider control, DTC code and the LMS residual's timing |
 | calibration_tb | LMS step signs and sizes, dead zone, end of the fast step and reloads; Kp direction, limits, dead band and freeze |
-| hemclock_logic_tb | the whole logic around a behavioural DCO (0.55 % bands, 55 kHz fine LSB), divider, DTC (0.6 ps LSB) and BBPD with 0.7 ps of seeded CKD jitter: cold start and the search steps, LMS, writes with and without a refine, the watchdog, targets outside every band, direct mode and the registers |
+| hemclock_logic_tb | the whole logic around a behavioural DCO (0.55 % bands, 55 kHz fine LSB), divider, DTC (0.6 ps LSB) and BBPD with 0.7 ps of seeded CKD jitter: cold start and the search steps, LMS, writes with and without a refine, the watchdog, targets outside every band, direct mode and the registers, with the reset values of CONTROL and ACQ_STEP |
 | reset_test | every output and reg_rdata at every address known during and after reset, with the inputs known from the start and with every input unknown until reset; prints x_outputs |
 | shell_compare_tb | loop_cosim against the shell before hemclock_logic (tb/loop_cosim_reference.sv, made by `make reference-shell`) on the same stimulus, at nine preset sets of the loop benches (among them the transistor loop's closed run, open for its first 3 CKL, at gears 2 and 5), two that drive the fine code into both ends, and three with the divider held from outside for 20 to 40 cycles, failing on any output that differs for 1 ps |
 
-Figures of hemclock_logic_tb from `make LOGIC=build/logic_dev test-rtl`, 2026-12-22 (the whole target took 15 s of CPU):
+Figures of hemclock_logic_tb from `make test-rtl`, 2026-12-22 (the whole target took 16 s of CPU), with the frequency aid and the LMS from gear 5. The earlier figures, with the LMS in tracking only, are in parentheses. No slip occurs in this testbench, so the aid does not act.
 
 | case | result |
 |---|---|
-| cold start at 25.6 | lock flag after 13.7 us, band 19, search steps 16, 24, 20, 18 |
-| LMS from 390.6 LSB a period | 520.0 after 32 us of lock (ideal 520.8) |
-| phase error in lock, 200 cycles | 2.5 ps peak |
+| cold start at 25.6 | lock flag after 15.4 us (13.7), band 19, search steps 16, 24, 20, 18 |
+| LMS from 390.6 LSB a period | 520.4 after 32 us of lock (520.0, ideal 520.8) |
+| phase error in lock, 200 cycles | 2.4 ps peak (2.5) |
 | write to 25.64 | no refine, no restart, no slipped cycle, flag back after 3.5 us |
-| write to 26.24 | refine to band 23, flag back after 10.4 us |
-| DCO stopped for 12 cycles, with a write pending | flag dropped, sequencer back to START, relocked after 13.5 us with the written word |
+| write to 26.24 | refine to band 23, flag back after 11.0 us (10.4) |
+| DCO stopped for 12 cycles, with a write pending | flag dropped, sequencer back to START, relocked after 14.3 us (13.5) with the written word |
 | targets three band steps beyond band 31 and band 0 | FAILED at band 31 and band 0, cal_failed high, no lock |
 | direct mode, band preset 19 | lock flag after 5.8 us, no band search |
 | direct mode, DCO stopped for 12 cycles | flag dropped, no restart, relocked after 6.1 us |
 
 These are behavioural figures of the logic's own sequence, not the specification's cold-start row, which the loop model judges.
 
-`make logic-sweep` runs the same testbench with other DCO and DTC figures, and every run passed (build/logic_dev, 2026-12-22, 36 s of CPU for the ten runs). A run passes when the refined band's centre lies within one band step of the target, the LMS gain within 3 % of the ideal one, and the other checks hold as above. The band in parentheses is the one whose centre is nearest. Where they differ, the target lay within 0.1 band of the middle between two centres, inside the 0.26 % resolution of a 384-cycle count.
+`make logic-sweep` runs the same testbench with other DCO and DTC figures, and every run passed (2026-12-22, 41 s of CPU for the ten runs, with the frequency aid and the LMS from gear 5). A run passes when the refined band's centre lies within one band step of the target, the LMS gain within 3 % of the ideal one, and the other checks hold as above. The band in parentheses is the one whose centre is nearest. Where they differ, the target lay within 0.1 band of the middle between two centres, inside the 0.26 % resolution of a 384-cycle count.
 
 | band step | fine LSB | DTC LSB | DCO offset (bands) | cold start: flag, band (nearest) | LMS gain (ideal) | write to 26.24 |
 |---|---|---|---|---|---|---|
-| 0.45 % | 55 kHz | 0.600 ps | -3.00 | 13.44 us, band 19 (19) | 521.12 (520.8) | band 24, 13.35 us |
-| 0.70 % | 55 kHz | 0.600 ps | -3.00 | 15.37 us, band 19 (19) | 521.00 (520.8) | band 23, 13.49 us |
-| 0.55 % | 55 kHz | 0.600 ps | -3.45 | 13.44 us, band 20 (19) | 520.88 (520.8) | band 24, 10.35 us |
-| 0.55 % | 55 kHz | 0.600 ps | +2.60 | 16.57 us, band 14 (13) | 520.25 (520.8) | band 18, 10.22 us |
-| 0.55 % | 45 kHz | 0.600 ps | -3.00 | 13.44 us, band 19 (19) | 520.50 (520.8) | band 23, 10.35 us |
-| 0.55 % | 70 kHz | 0.600 ps | -3.00 | 13.31 us, band 19 (19) | 520.50 (520.8) | band 23, 10.22 us |
-| 0.55 % | 55 kHz | 0.389 ps | -3.00 | 17.79 us, band 19 (19) | 803.88 (803.3) | band 23, 10.48 us |
-| 0.55 % | 55 kHz | 0.735 ps | -3.00 | 13.70 us, band 19 (19) | 424.25 (425.2) | band 23, 10.22 us |
-| 0.70 % | 55 kHz | 0.735 ps | -6.40 | 16.45 us, band 22 (22) | 424.75 (425.2) | band 26, 13.36 us |
-| 0.45 % | 69 kHz | 0.389 ps | +5.50 | 13.31 us, band 11 (10) | 803.12 (803.3) | band 16, 13.35 us |
+| 0.45 % | 55 kHz | 0.600 ps | -3.00 | 15.49 us, band 19 (19) | 520.62 (520.8) | band 24, 14.25 us |
+| 0.70 % | 55 kHz | 0.600 ps | -3.00 | 15.37 us, band 19 (19) | 521.12 (520.8) | band 23, 14.38 us |
+| 0.55 % | 55 kHz | 0.600 ps | -3.45 | 15.49 us, band 20 (19) | 520.50 (520.8) | band 24, 11.12 us |
+| 0.55 % | 55 kHz | 0.600 ps | +2.60 | 18.61 us, band 14 (13) | 521.12 (520.8) | band 18, 11.25 us |
+| 0.55 % | 45 kHz | 0.600 ps | -3.00 | 15.49 us, band 19 (19) | 520.38 (520.8) | band 23, 11.25 us |
+| 0.55 % | 70 kHz | 0.600 ps | -3.00 | 15.23 us, band 19 (19) | 521.50 (520.8) | band 23, 11.12 us |
+| 0.55 % | 55 kHz | 0.389 ps | -3.00 | 16.51 us, band 19 (19) | 803.25 (803.3) | band 23, 11.76 us |
+| 0.55 % | 55 kHz | 0.735 ps | -3.00 | 14.85 us, band 19 (19) | 424.88 (425.2) | band 23, 11.12 us |
+| 0.70 % | 55 kHz | 0.735 ps | -6.40 | 17.99 us, band 22 (22) | 424.75 (425.2) | band 26, 14.26 us |
+| 0.45 % | 69 kHz | 0.389 ps | +5.50 | 16.38 us, band 11 (10) | 802.38 (803.3) | band 16, 14.76 us |
 
-The RTL was synthesised with `yosys -p "read_slang <the RTL files of the Makefile>; synth -top hemclock_logic; check -assert; stat"` (Yosys 0.69 with its built-in read_slang, generic cells, 2026-12-22, 6 s of CPU). The top has 9554 cells, of which 1082 are flip-flops, and no latch. Each module alone, synthesised the same way with its own top: loop_logic 4194 cells (mostly the DTC path's multiplier), band_search 2519, sequencer 599, register_block 544, settings_handshake 541, lock_detector 389, lms 337 and gain_control 260. The kit's OpenROAD flow has not been run yet.
+Before the LMS started in gear 5 the flags of the same runs came 13.3 to 17.8 us after reset.
+
+The RTL was synthesised with `yosys -p "read_slang <the RTL files of the Makefile>; synth -top hemclock_logic; check -assert; stat"` (Yosys 0.69 with its built-in read_slang, generic cells, 2026-12-22, 6 s of CPU). The top has 9974 cells, of which 1099 are flip-flops, and no latch. Each module alone, synthesised the same way with its own top: loop_logic 4454 cells (mostly the DTC path's multiplier), band_search 2519, sequencer 599, register_block 559, settings_handshake 561, lock_detector 420, lms 337 and gain_control 260. The frequency aid and the LMS gear added 420 cells and 17 flip-flops (the top had 9554 and 1082 before). The kit's OpenROAD flow has not been run yet.
 
 A first timing estimate was made without placement or buffering: Yosys mapped the RTL to the slow Liberty (1.08 V, 125 C) with `dfflibmap` and `abc -D 6000`, and OpenSTA timed it with CKREF at 8 ns and FB at 6 ns as asynchronous clocks, ideal clocks and no wires (2026-12-22). Timed alone with its settings as false paths, the datapath before hemclock_logic missed 6 ns by 3.9 ns in the PI filter (sign to integral to fine code). With the variable Ki shift and the settings mux it missed by 7.1 ns, and by 5.0 ns once the fine code's step was added in the same adder as Ki (below). The whole logic misses by 9.1 ns on CKL and 10.6 ns on CKREF. Much of that is unbuffered fanout: the handshake's `loaded` flag drives 218 inputs (the settings mux) and restart 170 (the direct path and the shadow's enable). The rest of the CKL path is the gear's shift of acq_step and Ki in front of the PI filter's adder. The flow will have to buffer those nets and treat the settings copy as quasi-static, and the shifted step and Ki should then be registered from the next gear, so that only one carry chain lies between the sign and the fine code.
 

@@ -63,6 +63,7 @@ Every case starts with a reset of the logic and a fresh plant with the BBPD seed
 | dco_gain_low | tt | cold start at 25.6 with the DCO's gain times 0.7 | lock within 20 us, no slip or drop after the claim, and 8 us after the claim the loop gain a cycle, 0.8/sigma x Kp x prop unit x gain / f x 8 ns, lies in 0.07 to 0.17, the range that the architecture's loop dynamics give for 2 to 5 MHz with 2 dB of peaking or less (R1) |
 | dco_gain_high | tt | the same with the gain times 1.4 | as dco_gain_low |
 | closed_off_phase | tt | every first FB edge after restart comes 3.9 ns late | as cold_start_tt (R6) |
+| slide_start | tt | cold start at 24.96 with every first FB edge after restart 3.5 ns late, and the DCO moved 0.84 % fast while restart holds the divider after the band search | as cold_start_tt, and at least one slip between the restart and the claim, so that the start reached the frequency aid |
 | target_outside_bands | tt | cold start at 22.4 (2.8 GHz, below every band) | cal_failed rises within 20 us of reset and stays, and no lock is claimed up to 5 us after that |
 | untrimmed_dtc_slow | slow | the DTC gain written 40 % low before the cold start at 25.6 | lock within 20 us at 50 ppm, no slip or drop, and 4 us after the claim the LMS gain is within 10 % of the DCO period over the DTC LSB (R13) |
 | fb_stopped | tt | lock at 25.6, stop the DCO, and start it again 64 reference cycles later | the flag drops within 12 reference cycles of FB's last toggle (8 of the watchdog, two synchroniser flops and two of margin), restart is asserted again, and the loop relocks within 20 us of the DCO starting (R14) |
@@ -78,34 +79,39 @@ In beyond_fine_range the band search is off and the acquisition step is cut from
 
 ## Results
 
-`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:53 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.38 CPU minutes, against the plan's 3. Rows logic_cases (18, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from the same run's build/logic_bench/cases.log.
+`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:53 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.38 CPU minutes, against the plan's 3. After the frequency aid and the LMS from gear 5 were added to the logic, `python3 benches/logic_bench.py` (2026-12-22, 15:25 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.42 CPU minutes. Rows logic_cases (19, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from that run's build/logic_bench/cases.log, with those of the earlier run in parentheses where they differ.
 
 | case | result | figures |
 |---|---|---|
-| cold_start_tt | PASS | claim at 13.06 us, -14.6 ppm |
-| cold_start_slow | PASS | claim at 13.18 us, -0.8 ppm |
-| cold_start_fast | PASS | claim at 13.05 us, +0.8 ppm |
-| write_25_04 | PASS | flag down 1 cycle after the write, back 5.95 us after it, -6.7 ppm, no slip |
-| write_25_50 | PASS | flag down after 1 cycle, relock after 9.72 us, +0.3 ppm |
-| write_26_24 | PASS | flag down after 1 cycle, relock after 13.26 us, -1.1 ppm |
-| write_gain | PASS | Kp 4 in use, flag back 3.14 us after the write, no slip |
-| dco_gain_low | FAIL | Kp 7, sign correlation +0.11 over the last 512 signs, loop gain 0.43 a cycle |
+| cold_start_tt | PASS | claim at 15.62 us (13.06), -0.4 ppm (-14.6) |
+| cold_start_slow | PASS | claim at 14.46 us (13.18), +0.3 ppm (-0.8) |
+| cold_start_fast | PASS | claim at 16.12 us (13.05), -0.05 ppm (+0.8) |
+| write_25_04 | PASS | flag down 1 cycle after the write, back 3.78 us after it (5.95), -3.7 ppm (-6.7), no slip |
+| write_25_50 | PASS | flag down after 1 cycle, relock after 12.66 us (9.72), -0.5 ppm (+0.3) |
+| write_26_24 | PASS | flag down after 1 cycle, relock after 15.06 us (13.26), +0.6 ppm (-1.1) |
+| write_gain | PASS | Kp 5 in use (4), flag back 3.14 us after the write, no slip |
+| dco_gain_low | FAIL | Kp 6 (7), sign correlation +0.06 (+0.11) over the last 512 signs, loop gain 0.37 a cycle (0.43) |
 | dco_gain_high | FAIL | Kp 7, sign correlation +0.10, loop gain 0.86 a cycle |
-| closed_off_phase | PASS | claim at 13.82 us, +4.0 ppm |
+| closed_off_phase | PASS | claim at 16.00 us (13.82), -0.4 ppm (+4.0) |
+| slide_start | PASS | one slip after the restart, claim at 13.07 us, +0.1 ppm (new case) |
 | target_outside_bands | PASS | cal_failed at 6.47 us, no claim |
-| untrimmed_dtc_slow | PASS | claim at 9.54 us, +0.7 ppm, LMS gain 424.85 against 425.2 (-0.07 %) |
-| fb_stopped | PASS | flag down 11.5 cycles after FB last toggled, relock 12.64 us after the DCO ran again |
+| untrimmed_dtc_slow | PASS | claim at 11.58 us (9.54), -0.4 ppm (+0.7), LMS gain 425.48 against 425.2 (+0.07 %) |
+| fb_stopped | PASS | flag down 11.4 cycles after FB last toggled (11.5), relock 13.54 us after the DCO ran again (12.64) |
 | one_slip | PASS | flag down 7 cycles after the swallowed pulse |
-| top_band_start_slow | PASS | claim at 12.92 us in band 31, +0.2 ppm |
+| top_band_start_slow | PASS | claim at 13.82 us (12.92) in band 31, -0.3 ppm (+0.2) |
 | clean_lock_hold | PASS | no slip or drop in 100 000 cycles |
 | beyond_fine_range | PASS | Kp 4, drift 194 Hz a cycle, flag down 376 cycles after the end of the fine range and not up again |
-| drift_after_write | PASS | relock 9.59 us after the write, Kp 5, 73 134 cycles of drift, fine code 1158 to 1442, no slip or drop |
+| drift_after_write | PASS | relock 10.62 us after the write (9.59), Kp 6 (5), 60 945 cycles of drift (73 134), fine code 1158 to 1442, no slip or drop |
 
-The two dco_gain cases are open misses of the logic, not of the bench. The gain control raises Kp by one a window, because the lag-one sign correlation stays above its target of 0 plus the dead band of 8/128 (0.0625). Eight microseconds after the claim Kp has reached 7 at both DCO gains, which puts the loop gain at 2.5 and 5 times the top of its range. A Kp that followed the DCO gain would be about twice as large at 0.7 as at 1.4. The model's notes reach the same conclusion from the model alone: the correlation follows the colour of the noise at the BBPD, not the loop gain. Both cases stay in the bench as listed misses.
+The claims now come 1 to 3 us later, because the gears wait in gear 5 until the LMS has converged and the lock detector only starts in tracking. The frequency at the claim is closer, since the LMS has finished its fast step by then.
+
+For slide_start, a copy of the case with CONTROL.aid written 0 was run as a trial on 2026-12-22. It slipped 38 times and claimed no lock within 20 us. With the first FB edge 3.3 ns late or 4.5 ns early instead of 3.5 ns late, the trial also failed (7 and 27 slips). With the aid, starts 3.3 to 3.6 ns late and 4.5 and 4.6 ns early all locked after one slip, 12.6 to 16.1 us after reset.
+
+The two dco_gain cases are open misses of the logic, not of the bench. The gain control raises Kp by one a window, because the lag-one sign correlation stays above its target of 0 plus the dead band of 8/128 (0.0625). Eight microseconds after the claim Kp has reached 6 and 7 at DCO gains of 0.7 and 1.4, which puts the loop gain at 2.2 and 5 times the top of its range. A Kp that followed the DCO gain would be about twice as large at 0.7 as at 1.4. The model's notes reach the same conclusion from the model alone: the correlation follows the colour of the noise at the BBPD, not the loop gain. Both cases stay in the bench as listed misses.
 
 ## Planted fault
 
-tests/faults/lms_sign.patch flips the sign of the LMS update in rtl/lms.sv. On a copy of the tree with the patch applied, `python3 benches/logic_bench.py` on 2026-12-22 ended with `failures = 5`: untrimmed_dtc_slow (the LMS gain ran down to 0), beyond_fine_range and drift_after_write (the flag dropped while the loop was still in range) failed besides the two dco_gain cases. The cold starts still locked within 50 ppm with the DTC gain at 0, so the LMS case is the one that guards the sign. Because the bench does not pass without the fault, the fault is not yet listed in the sign-off configuration, where it would count as caught only against a clean pass.
+tests/faults/lms_sign.patch flips the sign of the LMS update in rtl/lms.sv. On a copy of the tree with the patch applied, `python3 benches/logic_bench.py` on 2026-12-22 ended with `failures = 5`: untrimmed_dtc_slow (the LMS gain ran down to 0), beyond_fine_range and drift_after_write (the flag dropped while the loop was still in range) failed besides the two dco_gain cases. The cold starts still locked within 50 ppm with the DTC gain at 0, so the LMS case is the one that guards the sign. Because the bench does not pass without the fault, the fault is not yet listed in the sign-off configuration, where it would count as caught only against a clean pass. With the frequency aid and the LMS from gear 5 the same check on 2026-12-22 ended with `failures = 16`. The LMS never converges with its sign flipped, so the gears stay in gear 5 and no flag rises. Only write_25_04 and write_gain, which lock first at 25.00, where every residual falls in the LMS's dead zone and the LMS converges without a step, and target_outside_bands passed.
 
 ## Problems met
 

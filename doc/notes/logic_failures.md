@@ -29,3 +29,5 @@
 **Watchdog under a held divider.** mmd_stream holds the divider with its own restart while the logic runs in direct mode, and the logic's restart output goes nowhere. The first watchdog cleared the datapath whenever FB stopped for 8 reference cycles, so P would have jumped back to N_int there. The shell comparison with the divider held from outside for 40 cycles gave 5153 mismatches. In direct mode the watchdog now only drops the flag, and the comparison runs three such cases.
 
 **PI filter path too long for CKL.** A first timing estimate at the slow corner (no placement, no buffering) put the sign-to-fine-code path at about 13 ns against the 6 ns of CKL: the gear's shifts, the integral's adder and its saturation, then the fine code's adder and saturation in series, with the variable Ki shift added to it here. The fine code now comes from one adder beside the integral's (the step enters with Ki), which the shell comparison shows to be cycle for cycle the same, and the estimate improved by about 2 ns. The shifts still need to be registered from the next gear before the flow can close CKL.
+
+**Settings lost at power-up.** The whole transistor loop counted 16 CKV cycles a period, with P at 0, the fine code at 0 and the group select at 3, although the same shell in Icarus gave the presets. The transistor divider starts with FB high and pulls it low as soon as restart rises, a few picoseconds into the run and well before the first CKREF edge. That falling FB is a CKL edge, and the CKL side of the settings handshake took its first copy from the CKREF side's shadow, which was still at its reset value of zero. Nothing launches a handshake in direct mode, so the datapath kept the zero settings for the whole run. The Icarus benches had started FB low, which hid it. The CKL side now holds off its first copy while restart is high, so the first CKL after the release takes it. tb/power_up_tb.sv starts FB high and fails on the old handshake (fine code 0, no P of 9 or 10 at 25.6).

@@ -8,7 +8,7 @@ We keep the FB edge time relative to the ideal reference grid. Each step goes th
 
 1. CKD k is the reference edge k, plus its timing noise, plus the DTC delay `table[code]`. The code comes from the MASH residual r through `dtc_code`, which implements `dtc_path.sv` and the adder of `loop_logic.sv`. That adder includes the LMS shift `(written gain - gain + 128) >> 8`.
 2. The error is e = t_FB - t_CKD, so a late FB is positive. The BBPD says early when FB rose within its high time (fb_duty of a period) before CKD. It adds its input noise, and it decides at its offset, so early means e + noise < offset. Inside the metastable window a seeded coin decides. Because the decision looks at where CKD falls within FB's high phase, a slipped cycle behaves as it does in the circuit.
-3. At CKL the calibrations take the sign (LMS, gain control, lock detector), and so do the PI filter and the gears (`pi_filter.sv`, `gear_control.sv`). As in the RTL, a new Kp reaches the filter on the next CKL, and a new LMS gain reaches CKD two comparisons later.
+3. At CKL the calibrations take the sign (LMS, gain control, lock detector), and so do the PI filter and the gears (`pi_filter.sv`, `gear_control.sv`). As in the RTL, a new Kp reaches the filter on the next CKL, and a new LMS gain reaches CKD two comparisons later. A single slip in acquisition moves the integral three CKL later (the frequency aid).
 4. The FB period is the modulus times the DCO period. The old codes hold for the first fb_duty of the period and the new codes for the rest, since the codes change at CKL. The DCO frequency is `band_hz[band] + fine_lsb (fine - 1024) + prop_unit (prop - 16)`. When the bench gives no per-band table, both gains scale as (f_band / dco_gain_reference_hz)^3, because a fixed capacitor step moves f by an amount proportional to f^3.
 
 The MASH pipeline is lined up the way the logic lines it up. Period i counts the modulus of MASH step i - (divider_latency - 2), and CKD k is delayed by the residual of step k - 1, where step 0 is the first step after reset. With the measured latency of two CKL cycles, FB and CKD therefore carry the same MASH step, and a run starts with no 2 alpha offset.
@@ -33,26 +33,28 @@ Every numeric field must be a finite number, and gains and LSBs must be positive
 
 ## Logic in the model
 
-The logic's register settings are a `Settings` dataclass at their reset values (`register_block.sv`). These include kp 4, ki_shift 5, DTC gain 390.625, dtc_offset 633, gears 0 to 8, acq_step 400, gain-control target 0 with a dead band of 8, lock balance 64 and one lock window.
+The logic's register settings are a `Settings` dataclass at their reset values (`register_block.sv`). These include kp 4, ki_shift 5, DTC gain 390.625, dtc_offset 633, gears 0 to 8, acq_step 400, the LMS from gear 5, the frequency aid on, gain-control target 0 with a dead band of 8, lock balance 64 and one lock window.
 
 | part | model | RTL source |
 |---|---|---|
 | MASH 1-1 with LFSR dither | `Mash11`, bit for bit | mash11.sv |
-| PI filter, gears | `PiFilter`, `GearControl`, bit for bit | pi_filter.sv, gear_control.sv |
+| PI filter, gears | `PiFilter`, `GearControl`, bit for bit, the aid and the gear limit included | pi_filter.sv, gear_control.sv, loop_logic.sv |
 | DTC path and LMS shift | `dtc_code`, bit for bit | dtc_path.sv, loop_logic.sv |
 | band search and refine | `band_search`: SAR from 16 over 64 cycles, refine over 384 moving round(\|e\|/S) bands (at most 7), up to three counts keeping the smallest \|e\|, 4 settle cycles, fails beyond 2S at band 0 or 31 | band_search.sv |
-| LMS | sign-sign, early XOR (r > 1), no step within 1/16 period of 1, 512 then 32 after two balanced 64-windows (spread 8 or less), tracking gear only | lms.sv |
+| LMS | sign-sign, early XOR (r > 1), no step within 1/16 period of 1, 512 then 32 after two balanced 64-windows (spread 8 or less), from lms_gear on, with the gears held there until it has converged | lms.sv, hemclock_logic.sv |
+| frequency aid | a single slip before tracking moves the integral by acq_step >> gear_start the way the slip shows, three CKL after the slipped cycle, and clears the gears | lock_detector.sv, hemclock_logic.sv |
 | gain control | agreements of consecutive signs over 256, Kp +-1 outside target +- dead band, 1 to 15, frozen until tracking and the LMS has converged | gain_control.sv |
 | lock detector | 256-sign windows, balance, no slip, flag after lock_windows good windows, dropped at once on a slip | lock_detector.sv |
 
-`tests/cases/model_mash_sequence.json` (made by `model/mash_reference.py`) and `tests/cases/model_filter_sequence.json` (made by `model/filter_reference.py`) are Icarus runs of the RTL. The tests hold the model to them step by step: 300 MASH steps at each of four words, and 400 filter steps through every gear.
+`tests/cases/model_mash_sequence.json` (made by `model/mash_reference.py`), `tests/cases/model_filter_sequence.json` (made by `model/filter_reference.py`) and `tests/cases/model_slip_sequence.json` (made by `model/slip_reference.py`) are Icarus runs of the RTL. The tests hold the model to them step by step: 300 MASH steps at each of four words, 1000 filter steps of loop_logic through every gear with aids at both ends of the integral and a gear limit of 5, and the slip outputs of the lock detector over 541 CKL edges that cross CKREF edges both ways and stop once for 20 cycles. A test regenerates each file and fails if the RTL no longer gives it.
 
 Here is where the model still differs from the RTL, and why:
 
 - The sequencer is reduced to its timing. START, BIAS_WAIT (63 cycles), the band search as counted and RESTART (4.5 cycles) add up to the time at which the loop closes. Register writes, APPLY, the handshake, the watchdog and FAILED beyond the cal_failed decision are not modelled, so the model has no frequency-write case.
 - The loop closes with the MASH and pipeline already aligned, at the swept start phase. The restart's trimmed first counts are left to that sweep.
 - Clock-domain crossings are left out (the two-flop delays on status and the Gray counts). The lock detector's reference-minus-CKL count is replaced by counting wraps of e, which is the same thing whenever CKL is clear of CKREF.
-- `lms_hold_gear`, `fine_sigma_delta` and `gain_window` are settings of the model only, used for the studies below. At their defaults the model is the RTL.
+- For the frequency aid the same wraps stand in for the count. The RTL sees a slip when CKL passes a CKREF edge, which happens where e is about half a period less the CKD delay (refbuf and DTC), rather than at exactly half a period. The slip is the same one with the same sign, seen some cycles earlier or later, and the model keeps the RTL's latency of three CKL edges from the slipped cycle to the aid.
+- `fine_sigma_delta` and `gain_window` are settings of the model only, used for the studies below. At their defaults the model is the RTL.
 
 ## Figures
 
@@ -74,18 +76,31 @@ Bandwidth, peaking and jitter come from five operating cases. These are 3.12, 3.
 
 ## Results at the development parameters
 
-`tests/cases/model_development.json` (made by `model/development_case.py`) uses the first loop's tt block figures from the README (fine LSB 60.8 kHz, proportional unit 13.1 kHz, DTC LSB 0.511 ps, INL scaled to 0.77 ps) and assumed noise values, each labelled in its `sources`. It is a test input, and none of its figures is a sign-off figure. The figures below are from `python3 -m model.figures tests/cases/model_development.json`, run on 2026-12-22 at the RTL's reset settings.
+`tests/cases/model_development.json` (made by `model/development_case.py`) uses the first loop's tt block figures from the README (fine LSB 60.8 kHz, proportional unit 13.1 kHz, DTC LSB 0.511 ps, INL scaled to 0.77 ps) and assumed noise values, each labelled in its `sources`. It is a test input, and none of its figures is a sign-off figure. The figures below are from `python3 -m model.figures tests/cases/model_development.json`, run on 2026-12-22 at the RTL's reset settings, with the frequency aid and the LMS from gear 5. The column before them is the same command on the logic before those two changes (same date).
 
-| figure | development set | limit |
-|---|---|---|
-| jitter_ps (estimate, worst case 3.28 GHz in band 22) | 0.67 | 2.0 |
-| of which BBPD slicing, residual, reference, quantisation (ps) | 0.39, 0.33, 0.28, 0.23 | |
-| jitter_time_domain_ps (check, same case) | 0.61 | |
-| spur_dbc (worst at 25.0005, 62 kHz) | -61.6 | -40 (stretch -45) |
-| bw_mhz (low, high), with Kp held at 11 to 15 | 21.3 (17.0, 21.3) | 2 to 5 |
-| peaking_db | 1.98 | 2 |
-| lock_us | inf (2 of 240 runs not locked 1600 cycles after closing), worst locked run 17.4 | 20 |
-| CPU time of loop_figures, one core | 25 s | 90 s |
+| figure | development set | before the aid | limit |
+|---|---|---|---|
+| jitter_ps (estimate, worst case 3.28 GHz in band 22) | 0.69 | 0.67 | 2.0 |
+| of which BBPD slicing, residual, reference, quantisation (ps) | 0.39, 0.35, 0.28, 0.24 | 0.39, 0.33, 0.28, 0.23 | |
+| jitter_time_domain_ps (check, same case) | 0.62 | 0.61 | |
+| spur_dbc (worst word, offset) | -62.5 (24.99, 1.25 MHz) | -61.6 (25.0005, 62 kHz) | -40 (stretch -45) |
+| bw_mhz (low, high), with Kp held at 12 to 15 | 21.1 (16.8, 21.1) | 21.3 (17.0, 21.3) | 2 to 5 |
+| peaking_db | 2.07 | 1.98 | 2 |
+| lock_us (runs not locked 1600 cycles after closing) | 14.5 (0 of 240) | inf (2 of 240), worst locked run 17.4 | 20 |
+| lock_flag_us, worst run | 19.0 | 18.3 over the locked runs | |
+| CPU time of loop_figures, one core | 28 s | 26 s | 90 s |
+
+The jitter, spur, bandwidth and peaking move by the scatter of the tracking runs, not by the aid, which fires in no tracking run. The peaking shows how large that scatter is. With the aid off and the LMS in gear 8 (`--settings frequency_aid=0 lms_gear=8`) the model differs from the one before only in that the gain control now starts one CKL after the LMS converges, as the RTL does, and the peaking of the same run went from 1.98 to 2.35 dB.
+
+The cold-start sweep was also run on the parameter sets that the model bench saved at each corner (`signoff sim signoff/hemclock.toml model --corner C` on the committed tree, 2026-12-22). The figures before the change are that bench's own printout, and the others come from `python3 -m model.figures` on each saved model_parameters.json (same date). These sets are not kept in the tree.
+
+| corner | lock_us before (misses) | lock_us now (misses) | worst flag now (us) | jitter_ps, spur_dbc, bw_mhz, peaking_db now |
+|---|---|---|---|---|
+| tt | inf (1), worst locked 17.6 | 15.7 (0) | 19.5 | 0.84, -46.0, 10.1, 3.09 |
+| slow | inf (4), worst locked 15.3 | 14.5 (0) | 18.1 | 0.92, -54.1, 7.67, 2.47 |
+| fast | inf (1), worst locked 20.5 | 18.2 (0) | 22.2 | 0.74, -55.5, 16.7, 2.29 |
+
+With the LMS from gear 5 the lock flag waits for the LMS to converge before the gears reach tracking, so on the fast set it now rises 2.4 to 4.6 us after the lock that the row measures. Before, it could rise while the LMS was still on its fast step. The flag is not a row of the specification.
 
 The gain-control target maps to Kp and bandwidth as follows. These figures are from `python3 -m model.figures tests/cases/model_development.json --targets 4 8 12 16 20 24`, run on 2026-12-22. The gain control keeps moving Kp, so each case gives the lowest and highest Kp held for a tenth of the record or more, and the bandwidth and peaking are judged at both. The five cases are taken in the order 3.12, 3.2 and 3.28 GHz, then the low and high band.
 
@@ -104,11 +119,14 @@ No single target holds 2 to 5 MHz and 2 dB at all five cases, even at one corner
 
 - LMS left its fast step while the phase sat off the residual pattern. Before the LMS shift was added to the DTC code, a gain error also moved the mean CKD delay, so the signs went one way for hundreds of cycles. A one-sided window shows no correlation with r, so it passed as balanced, and the gain then crawled at the slow step. The RTL now shifts the code by the gain's distance from the written gain and needs two balanced windows. The model follows both changes.
 - DTC codes clipped at 0. With the shift and dtc_offset = 0, the mean code stays near 391 while the swing of r x gain reaches +-611 at tt, so codes below 0 were held there. The spur came out at -34 dBc. The RTL's reset offset of 633 centres the mean code at 1024, and the model uses it.
-- Fine-code quantisation was first estimated as white noise, which gave about a third of what the time-domain loop shows (0.23 ps in the table above), because the integral's integer part toggles slowly. The share now comes from the time domain. A first-order sigma-delta on the integral's 10 fraction bits (model setting `fine_sigma_delta`) brought it to 0.03 ps on the development set (`--settings fine_sigma_delta=1`, 2026-12-22). The RTL does not have it.
+- Fine-code quantisation was first estimated as white noise, which gave about a third of what the time-domain loop shows (0.24 ps in the table above), because the integral's integer part toggles slowly. The share now comes from the time domain. A first-order sigma-delta on the integral's 10 fraction bits (model setting `fine_sigma_delta`) brought it to 0.03 ps on the development set (`--settings fine_sigma_delta=1`, 2026-12-22). The RTL does not have it.
 - Open: the fine code's quantisation raises the loop's bandwidth and peaking. The fine LSB (60.8 kHz) is 4.6 proportional units, and the integral's integer part toggling by one LSB acts as a second bang-bang path. At 3.2 GHz the loop as built measured 4.8, 5.7, 6.6 and 8.6 MHz with 4.7, 4.6, 3.4 and 2.8 dB of peaking at Kp 2, 3, 4 and 6, where the linearised loop gives 2.4 to 7.4 MHz and 1.7 to 0.8 dB. With the exact integral on the bank the loop follows the linearised one within about 1 dB. A first-order sigma-delta on the integral's fraction (model setting `fine_sigma_delta`) gives 2.5 to 6.7 MHz with 2.2 to 1.5 dB. Adding ki_shift 7 gives 2.2 to 6.3 MHz with 1.3 to 1.0 dB. The command was `python3 -m model.figures tests/cases/model_development.json --responses 2 3 4 6`, with `--settings fine_sigma_delta=1` and `--settings ki_shift=7 fine_sigma_delta=1` (2026-12-22). The peaking row cannot be met as built at the Kp that 2 to 5 MHz needs.
 - Open: the lag-one sign correlation does not measure loop gain here. It follows the colour of the noise at the BBPD input. The reference and BBPD noise are white and pull the correlation towards 0 at any Kp, while the DCO noise and the fine code's slow toggling push it up. The correlation therefore changes little with Kp, less than a 256-sign window's own scatter of about 8/128. This is why the target table above spreads so widely, and why Kp wanders between windows. We also tried a 4096-sign window, a dead band of 4, the sigma-delta and a target of 8. With these, Kp followed a DCO gain of 0.7, 1.0 and 1.4 times the set's (Kp 2 to 5, 2 to 4 and 1 to 2 over the cases), but the peaking stayed at 1.5 to 3.4 dB because Kp settled low. Kp fell to 1 or 2 when the BBPD noise rose from 0.3 to 0.8 ps (1.3 to 2.0 MHz, up to 5.7 dB), and it rose to 5 to 8 when the DCO noise rose by 6 dB (6.2 to 8.8 MHz), both the wrong way. The command was `python3 -m model.figures tests/cases/model_development.json --settings gain_window=4096 fine_sigma_delta=1 dead_band=4 --targets 8`, alone and with `--set fine_lsb_hz=42560 prop_unit_hz=9170`, `--set fine_lsb_hz=85120 prop_unit_hz=18340`, `--set bbpd_sigma_s=0.8e-12` or `--set dco_noise_dbc_1mhz=-106` (2026-12-22). Until the gain control measures gain rather than colour, the bandwidth row depends on the corner's noise figures.
-- Open: a cold start half a reference period off (-4 ns) with the DCO 0.84 % fast at 24.96 never locks. FB leaves the BBPD's window in the first cycle, the first sign is late, and the loop slides with its signs balanced. The gears climb on the balanced windows, and a `cold_start` of 8000 cycles still slipped at its end. At +3.5 ns and +0.84 % the loop locks after three slips, at 23.3 us. At 24.96 the gear-0 step is 0.72 % of the carrier, below the 0.84 % error. The divider restart on a CKREF edge is meant to keep real starts far from half a period. The sweep still covers the whole period, so lock_us stays inf until acquisition recovers from such a start.
-- The model setting `lms_hold_gear=5` runs the LMS from gear 5 on and holds the gears there until it has converged. It brought the worst locked cold start from 17.4 to 14.7 us on the development set (`--settings lms_hold_gear=5`, 2026-12-22). The two runs above still miss.
+- A cold start half a reference period off (-4 ns) with the DCO 0.84 % fast at 24.96 never locked. FB left the BBPD's window in the first cycle, so the first sign was late and pushed the DCO the wrong way. The loop then slid with its signs balanced, because a bang-bang detector on a sliding phase says early for half of each slip and late for the other half. Each time the phase crossed zero at speed, a 16-sign window straddled the crossing with balanced signs, and the gear climbed. Each climb halved the step and the integral's slew, and the integral never caught up with the error. At 24.96 the gear-0 step (0.72 % of the carrier) is also below the 0.84 % error. The model bench's saved sets missed 1 run at tt, 4 at slow (-0.84 % as well as +0.84 %) and 1 at fast.
+  The fix is a frequency aid in acquisition. A single slip says which way the DCO is off, since FB has gained or lost a reference cycle. The lock detector's reference-minus-CKL count already sees it, so a change of exactly one moves the integral by acq_step >> gear_start (400 fine LSB) that way, and returns the gears to gear_start. The aid acts only while the gear is below gear_stop, and it is a CONTROL bit (see the logic's notes). We tried it first without the gear return (with the LMS in gear 8). That fixed every miss of the development set but left one at the tt set (25.6, -3.5 ns, -0.84 %). After the push the loop sat in gear 2 with a slow integral and reached tracking with the frequency still off. Stopping the gears from climbing for the rest of a window with a slip, instead of returning them, also fixed the development set, but its worst run took 18.4 us against 17.4. With the return to gear_start, every corner's set locks in every run. A push of half the step (200 LSB) did as well on the development set, and the full step was kept because it needs fewer slips for a larger error. A restart of the divider on a CKREF edge was not tried, since it would need the sequencer to see the slip through a synchroniser and would still leave the frequency error to the gears.
+  These figures come from the lock sweep that `python3 -m model.figures SET.json` runs (`lock_sweep`), on the development set and the three saved sets, at the reset settings and with `--settings frequency_aid=0 lms_gear=8`, `frequency_aid=1 lms_gear=8` and `frequency_aid=0`, 2026-12-22. The same sweep with the cold-start seeds 7 and 13 in place of 201 missed no run on any of the four sets (worst locked run 12.6 to 18.3 us). With the frequency errors replaced by +-1.2 and +-1.5 %, the tt set missed 12 of 192 runs with the aid and 34 without. The 12 are the -1.5 % starts at 25.6, where the fine code ends at 2047, so the fine range and not the aid limits them. The logic bench's case slide_start shows the same kind of start on the RTL.
+- The LMS now runs from gear 5 on (register field lms_gear) and holds the gears there until it has converged, which was the model setting `lms_hold_gear` before. It removes no miss by itself, but it brings the worst locked start from 17.4 to 14.7 us on the development set and from 20.5 to 18.6 us on the fast set. The fast set needs it, since its worst start takes 20.6 us with the aid alone.
+- The model's gain control started on the CKL at which the LMS converged, one CKL before the RTL's, because the model updated the LMS before it looked at the LMS state. Every block of the model now sees the LMS state from before the edge, as the registers do.
 
 ## What the model leaves out
 
@@ -117,4 +135,4 @@ No single target holds 2 to 5 MHz and 2 dB at all five cases, even at one corner
 - The code path from CKL to the banks and to the DTC is taken as settled at CKL (66 ps at tt), and the DCO retunes at once.
 - The band search counts with the DCO at fine code 1024. The DCO is not moved by temperature or supply during a run.
 - The cold start's frequency error is a step in the DCO at loop close, standing for whatever error the counts leave.
-- Jitter shares other than the residual and the quantisation go through the linearised loop, whose bandwidth is lower than the loop's as built (see the findings). On the development set the time-domain run gave 0.61 ps against the estimate's 0.67 ps, and both are printed.
+- Jitter shares other than the residual and the quantisation go through the linearised loop, whose bandwidth is lower than the loop's as built (see the findings). On the development set the time-domain run gave 0.62 ps against the estimate's 0.69 ps, and both are printed.

@@ -6,25 +6,65 @@ The DTC table comes from one transient through refbuf and DTC, with a new code e
 
 ## Results
 
-`signoff sim signoff/hemclock.toml model --corner C`, schematic, 2026-12-22.
+`signoff sim signoff/hemclock.toml model --corner C`, schematic, 2026-12-22. The fast column comes from a clean copy of commit c3bdaac.
 
-| figure | tt | slow |
-|---|---|---|
-| jitter (ps rms, model) | 0.860 | 0.908 |
-| spur (dBc, model) | -46.0 | -54.8 |
-| bandwidth (MHz, model) | 10.1 (missed) | 7.62 (missed) |
-| peaking (dB, model) | 3.48 (missed) | 2.60 (missed) |
-| cold start | 1 of 240 runs never locked, no figure | 4 of 240 never locked, no figure |
-| DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.511, 0.73, 0.36 | 0.735, 0.75, 0.57 |
-| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.90, 0.063 | 1.06, 0.108 |
-| BBPD offset (ps), noise (ps rms, estimate) | +2.56, 0.058 | -1.55, 0.151 |
-| CPU: blocks, DCO, whole bench (min) | 2.58, 2.60, 5.70 | 3.15, 2.55, 6.15 |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter (ps rms, model) | 0.860 | 0.908 | 0.744 |
+| spur (dBc, model) | -46.0 | -54.8 | -54.2 |
+| bandwidth (MHz, model) | 10.1 (missed) | 7.62 (missed) | 16.7 (missed) |
+| peaking (dB, model) | 3.48 (missed) | 2.60 (missed) | 2.17 (missed) |
+| cold start | 1 of 240 runs never locked, no figure | 4 of 240 never locked, no figure | 1 of 240 never locked, no figure |
+| DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.511, 0.73, 0.36 | 0.735, 0.75, 0.57 | 0.390, 0.72, 0.45 |
+| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.90, 0.063 | 1.06, 0.108 | 0.57, 0.040 |
+| BBPD offset (ps), noise (ps rms, estimate) | +2.56, 0.058 | -1.55, 0.151 | +1.80, 0.089 |
+| CPU: blocks, DCO, whole bench (min) | 2.58, 2.60, 5.70 | 3.15, 2.55, 6.15 | 1.69, 1.77, 3.93 |
 
-The fast corner, the planted capacitor swap and the two DTC crossings have not been run yet.
+At fast the worst spur is at N + alpha = 26.01, 3.75 MHz from the carrier, and the worst locked cold start took 20.5 us.
+
+## DTC crossings
+
+The DTC's INL grows to several picoseconds at two crossings that the corners leave out (Reference buffer and DTC, Results). We ran the model bench once at each of them on the same clean copy, 2026-12-22:
+
+```
+signoff sim signoff/hemclock.toml model --corner slow --at temp=-40
+signoff sim signoff/hemclock.toml model --corner fast --at vdd=1.14 --at temp=125
+```
+
+At ff, 1.14 V, 125 C the spur row is missed: the worst line is -33.4 dBc at N + alpha = 26.01, 1.25 MHz from the carrier. The jitter, bandwidth and peaking rows are missed there too.
+
+| figure | ff, 1.14 V, 125 C |
+|---|---|
+| jitter (ps rms, model) | 2.37 (missed), worst at 26.24, Kp settled at 1 |
+| spur (dBc, model) | -33.4 (missed) |
+| bandwidth (MHz, model) | 1.43 (missed), 1.43 to 5.08 over the five cases |
+| peaking (dB, model) | 10.0 (missed) |
+| cold start | 1 of 240 never locked, no figure, worst locked run 12.1 us |
+| DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.617, 7.83, 1.35 |
+| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.86, 0.074 |
+| BBPD offset (ps), noise (ps rms, estimate) | -0.73, 0.121 |
+| CPU: blocks, DCO, whole bench (min) | 1.79, 1.65, 3.84 |
+
+At ss, 1.14 V, -40 C the bench stopped in the edge noise decks and printed no figure (see Problems met). A scratch copy of the bench that gives the starting guesses as `.nodeset` got through the block measurements (DTC LSB 0.533 ps, INL 3.41 ps), but then `loop_figures` stopped in `jitter_budget` with "the BBPD gain did not converge". The spur part of `loop_figures` alone, run on that copy's saved parameter set with the same words and seeds, gave -34.8 dBc at 26.01, 1.25 MHz from the carrier. That misses the spur row as well, but it is a scratch figure and not the bench's.
+
+## Planted capacitor swap
+
+tests/faults/dtc_capacitor_swap.patch connects the c5 and c6 capacitors of stage D2 to each other's bit drivers. The bit weights follow the capacitors, so bit 5 weighs about twice its value and bit 6 about half, while the LMS can only trim the DTC's gain. The spur row catches it at every corner. These come from `signoff sim signoff/hemclock.toml model --corner C` on a copy of commit c3bdaac with the patch applied, 2026-12-22, and the clean spur is from the Results table.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| spur (dBc, model), swapped | -19.0 | -13.7 | -21.5 |
+| spur (dBc, model), clean | -46.0 | -54.8 | -54.2 |
+| worst spur at N + alpha, offset (MHz) | 26.001, 0.63 | 26.001, 0.38 | 26.001, 0.75 |
+| bit 5, bit 6 weight (ps), swapped | 31.8, 16.7 | 46.1, 24.0 | 23.7, 12.9 |
+| DTC INL (ps), swapped | 16.4 | 23.6 | 12.2 |
+
+The jitter row is missed as well (4.76, 6.96 and 5.60 ps rms).
 
 ## Problems met
 
 - The sum of single-bit weights misses code 96 by 0.36 ps at tt, because c5 and c6 share stage D2. A pair term fitted on code 96 made code 2047 miss by 0.41 ps instead, so the table stays a plain sum and the worst check is printed.
 - A 20 ps time step moved every delay by about 4 ps and scattered the small bits, so the weight run keeps the loop's 6 ps step.
-- Holding a node with a behavioural current source made the operating point need gmin stepping, and a hold without good starting guesses found a solution at 3.1 V. The hold is now a linear G source, and each noise deck starts from the run's own node voltages before and after the edge.
+- Holding a node with a behavioural current source made the operating point need gmin stepping, and a hold without good starting guesses found a solution at 3.1 V. The hold is now a linear G source, and each noise deck is given the run's own node voltages before and after the edge.
+- Those node voltages are written as `.ic` lines, which ngspice applies only to a transient, so the `op` of every held point starts without them. At the three corners every point still converged on its target. At ss, 1.14 V, -40 C the first point of the V stage's follower output (held at 0.034 V) came out at 2.16 V, and the op at 0.479 V then failed after gmin stepping, source stepping and the transient op. With the same deck's guesses written as `.nodeset`, all four points converged on their targets at once (0.6 CPU seconds against 38 for a single failed op). The bench must give its guesses as `.nodeset` for the crossings to run. It still writes `.ic`.
 - At slow the block measurements take 3.2 CPU minutes against 2.5, mostly the weight run and gmin stepping in the noise decks.
