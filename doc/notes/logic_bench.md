@@ -45,7 +45,7 @@ A slip is a change of the difference between the index of the CKD edge nearest e
 
 ## Parameters
 
-tests/cases/logic_parameters_tt.json is the model's development set (model/development_case.py). For slow and fast, the dco bench's covered ends, fine LSB and proportional unit, the dtc bench's LSB and the bbpd bench's offset at that corner replace the tt figures. `tests/cases/logic_parameters_draft.py` writes all three, and each file says so in its sources. These are development values, not fitted ones. They are to be replaced by the model bench's fitted sets, typed in with the run named beside them.
+tests/cases/logic_parameters_CORNER.json are the loop parameters that the model bench fitted at tt, slow and fast (`signoff sim signoff/hemclock.toml model --corner CORNER`, 2026-12-22, on the block netlists and benches of commit 3f5742b). Each is that run's model_parameters.json, copied unchanged, and its sources name the run. The development sets that stood here before were written from the development case with a few block figures of each corner.
 
 ## Cases
 
@@ -79,7 +79,7 @@ In beyond_fine_range the band search is off and the acquisition step is cut from
 
 ## Results
 
-`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:53 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.38 CPU minutes, against the plan's 3. After the frequency aid and the LMS from gear 5 were added to the logic, `python3 benches/logic_bench.py` (2026-12-22, 15:25 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.42 CPU minutes. Rows logic_cases (19, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from that run's build/logic_bench/cases.log, with those of the earlier run in parentheses where they differ.
+`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:53 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.38 CPU minutes, against the plan's 3. After the frequency aid and the LMS from gear 5 were added to the logic, `python3 benches/logic_bench.py` (2026-12-22, 15:25 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.42 CPU minutes. The same bench on the fitted parameter sets (`python3 benches/logic_bench.py`, 2026-12-22, 15:52 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.66 CPU minutes, with the same two misses. There the cold starts claimed lock at 15.48, 14.34 and 19.25 us at tt, slow and fast, the writes to 25.50 and 26.24 relocked after 12.66 and 14.81 us, and the gain control held Kp at 5 and 6 with the DCO gain at 0.7 and 1.4 times, a loop gain of 1.27 and 3.06 a cycle. Rows logic_cases (19, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from that run's build/logic_bench/cases.log, with those of the earlier run in parentheses where they differ.
 
 | case | result | figures |
 |---|---|---|
@@ -111,7 +111,7 @@ The two dco_gain cases are open misses of the logic, not of the bench. The gain 
 
 ## Planted fault
 
-tests/faults/lms_sign.patch flips the sign of the LMS update in rtl/lms.sv. On a copy of the tree with the patch applied, `python3 benches/logic_bench.py` on 2026-12-22 ended with `failures = 5`: untrimmed_dtc_slow (the LMS gain ran down to 0), beyond_fine_range and drift_after_write (the flag dropped while the loop was still in range) failed besides the two dco_gain cases. The cold starts still locked within 50 ppm with the DTC gain at 0, so the LMS case is the one that guards the sign. Because the bench does not pass without the fault, the fault is not yet listed in the sign-off configuration, where it would count as caught only against a clean pass. With the frequency aid and the LMS from gear 5 the same check on 2026-12-22 ended with `failures = 16`. The LMS never converges with its sign flipped, so the gears stay in gear 5 and no flag rises. Only write_25_04 and write_gain, which lock first at 25.00, where every residual falls in the LMS's dead zone and the LMS converges without a step, and target_outside_bands passed.
+tests/faults/lms_sign.patch flips the sign of the LMS update in rtl/lms.sv. On a copy of the tree with the patch applied, `python3 benches/logic_bench.py` on 2026-12-22 ended with `failures = 5`: untrimmed_dtc_slow (the LMS gain ran down to 0), beyond_fine_range and drift_after_write (the flag dropped while the loop was still in range) failed besides the two dco_gain cases. The cold starts still locked within 50 ppm with the DTC gain at 0, so the LMS case is the one that guards the sign. Because the whole bench does not pass without the fault, its [[fault]] entry in signoff/hemclock.toml runs only the cases that pass clean and that the LMS bears on (`python3 benches/logic_bench.py cold_start_tt cold_start_slow cold_start_fast untrimmed_dtc_slow`) and expects `untrimmed_dtc_slow FAIL`. `signoff run signoff/hemclock.toml --only faults` with that entry alone passed it on 2026-12-22: the command exited with 1 and printed that line. With the frequency aid and the LMS from gear 5 the same check on 2026-12-22 ended with `failures = 16`. The LMS never converges with its sign flipped, so the gears stay in gear 5 and no flag rises. Only write_25_04 and write_gain, which lock first at 25.00, where every residual falls in the LMS's dead zone and the LMS converges without a step, and target_outside_bands passed.
 
 ## Problems met
 
