@@ -79,7 +79,7 @@ In beyond_fine_range the band search is off and the acquisition step is cut from
 
 ## Results
 
-`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:53 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.38 CPU minutes, against the plan's 3. After the frequency aid and the LMS from gear 5 were added to the logic, `python3 benches/logic_bench.py` (2026-12-22, 15:25 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.42 CPU minutes. The same bench on the fitted parameter sets (`python3 benches/logic_bench.py`, 2026-12-22, 15:52 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.66 CPU minutes, with the same two misses. There the cold starts claimed lock at 15.48, 14.34 and 19.25 us at tt, slow and fast, the writes to 25.50 and 26.24 relocked after 12.66 and 14.81 us, and the gain control held Kp at 5 and 6 with the DCO gain at 0.7 and 1.4 times, a loop gain of 1.27 and 3.06 a cycle. Rows logic_cases (19, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from that run's build/logic_bench/cases.log, with those of the earlier run in parentheses where they differ.
+`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:53 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.38 CPU minutes, against the plan's 3. After the frequency aid and the LMS from gear 5 were added to the logic, `python3 benches/logic_bench.py` (2026-12-22, 15:25 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.42 CPU minutes. The same bench on the fitted parameter sets (`python3 benches/logic_bench.py`, 2026-12-22, 15:43 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.66 CPU minutes, with the same two misses. There the cold starts claimed lock at 15.48, 14.34 and 19.25 us at tt, slow and fast, the writes to 25.50 and 26.24 relocked after 12.66 and 14.81 us, and the gain control held Kp at 5 and 6 with the DCO gain at 0.7 and 1.4 times, a loop gain of 1.27 and 3.06 a cycle. Rows logic_cases (19, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from that run's build/logic_bench/cases.log, with those of the earlier run in parentheses where they differ.
 
 | case | result | figures |
 |---|---|---|
