@@ -299,14 +299,14 @@ def judge(folder, plusargs, dtc_lsb, hold, closed, cpu, wall):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cases", nargs="*", default=list(CASES), choices=list(CASES))
+    parser.add_argument("cases", nargs="*", choices=list(CASES), help="run only these cases")
     parser.add_argument("--corner", default="tt", choices=list(CORNERS))
     arguments = parser.parse_args()
     if not VVP.exists():
         raise SystemExit(f"{VVP} is missing: run make logic")
 
     failed = False
-    for name in arguments.cases:
+    for name in arguments.cases or list(CASES):
         case = CASES[name]
         try:
             folder, cpu, wall, text = run_case(name, case, arguments.corner)

@@ -66,5 +66,5 @@ The jitter row is missed as well (4.76, 6.96 and 5.60 ps rms).
 - The sum of single-bit weights misses code 96 by 0.36 ps at tt, because c5 and c6 share stage D2. A pair term fitted on code 96 made code 2047 miss by 0.41 ps instead, so the table stays a plain sum and the worst check is printed.
 - A 20 ps time step moved every delay by about 4 ps and scattered the small bits, so the weight run keeps the loop's 6 ps step.
 - Holding a node with a behavioural current source made the operating point need gmin stepping, and a hold without good starting guesses found a solution at 3.1 V. The hold is now a linear G source, and each noise deck is given the run's own node voltages before and after the edge.
-- Those node voltages are written as `.ic` lines, which ngspice applies only to a transient, so the `op` of every held point starts without them. At the three corners every point still converged on its target. At ss, 1.14 V, -40 C the first point of the V stage's follower output (held at 0.034 V) came out at 2.16 V, and the op at 0.479 V then failed after gmin stepping, source stepping and the transient op. With the same deck's guesses written as `.nodeset`, all four points converged on their targets at once (0.6 CPU seconds against 38 for a single failed op). The bench must give its guesses as `.nodeset` for the crossings to run. It still writes `.ic`.
+- Those node voltages are written as `.ic` lines, which ngspice applies only to a transient, so the `op` of every held point starts without them. At the three corners every point still converged on its target. At ss, 1.14 V, -40 C the first point of the V stage's follower output (held at 0.034 V) came out at 2.16 V, and the op at 0.479 V then failed after gmin stepping, source stepping and the transient op. With the same deck's guesses written as `.nodeset`, all four points converged on their targets at once (0.6 CPU seconds against 38 for a single failed op). The bench now gives its guesses as `.nodeset`. At tt the DTC's white jitter estimate then fell from 0.90 to 0.59 ps an edge (`signoff sim signoff/hemclock.toml model --corner tt`, 2026-12-22, before and after), so some held points of the earlier runs had settled away from their targets without failing. At ss, 1.14 V, -40 C the bench with `.nodeset` got through the block measurements and then stopped in `jitter_budget` with "the BBPD gain did not converge", as the scratch copy did.
 - At slow the block measurements take 3.2 CPU minutes against 2.5, mostly the weight run and gmin stepping in the noise decks.
