@@ -299,9 +299,12 @@ def judge(folder, plusargs, dtc_lsb, hold, closed, cpu, wall):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cases", nargs="*", choices=list(CASES), help="run only these cases")
+    parser.add_argument("cases", nargs="*", help=f"run only these cases ({', '.join(CASES)})")
     parser.add_argument("--corner", default="tt", choices=list(CORNERS))
     arguments = parser.parse_args()
+    unknown = [name for name in arguments.cases if name not in CASES]
+    if unknown:
+        parser.error(f"unknown cases: {', '.join(unknown)}")
     if not VVP.exists():
         raise SystemExit(f"{VVP} is missing: run make logic")
 
