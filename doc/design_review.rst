@@ -24,9 +24,11 @@ until then.
      - high
      - A proportional bank of 31 small units (about 12 kHz) with Kp as a 4-bit count, and a background gain
        control on the lag-one sign autocorrelation, so one register setting serves every corner and band.
-     - Covered in part: the proportional bank of 31 units (about 13 kHz) is in ``dco_fine`` and the dco
-       bench prints its unit at every corner. Pending: the gain control, the model rows bw_mhz and
-       peaking_db at five frequencies, and the logic-bench cases with the DCO gain x0.7 and x1.4.
+     - Not met, open in ``signoff/pending``. The proportional bank of 31 units is in ``dco_fine``, and the gain
+       control runs on the lag-one sign correlation. The model bench puts the bandwidth at 12.6, 7.8 and 19.5 MHz
+       and the peaking at 4.2, 2.5 and 2.2 dB at tt, slow and fast (2026-12-22), and the logic bench's cases
+       with the DCO gain x0.7 and x1.4 fail. The model notes show that the correlation follows the colour of the
+       noise at the BBPD more than the loop gain.
    * - R2
      - Inverter delay moves by 2.2 to 2.7 from slow to fast. A 10-bit DTC of 750 ps at fast has an LSB of
        1.5 ps or more at slow, and 1.2 ps at slow leaves 605 ps at fast, below 641 ps.
@@ -59,22 +61,27 @@ until then.
      - high
      - Every write goes through the sequencer, is applied whole, drops the lock flag and re-acquires from gear
        0, with a band refine when the target leaves the band.
-     - Pending: sequencer and logic-bench write cases (25.04, 25.50, 26.24, and a Ki write).
+     - Covered: every write goes through the sequencer and the settings handshake, and the logic bench's
+       write_25_04, write_25_50, write_26_24 and write_gain pass (see R20).
    * - R6
      - The divider free-runs during band search, so the loop closes up to 4 ns off, the gears halve before
        the phase is pulled in, and about 40 % of random starts never lock.
      - high
      - Divider restarted on a CKREF edge when the loop closes; gears step on the sign balance.
-     - Covered in part: the logic releases the divider's restart on a CKREF falling edge and trims its first
-       count, and the transistor loop starts that way; gears step on the sign balance. Pending: the model's
-       cold start swept over phase and frequency error, and the logic-bench case closing 3.9 ns off.
+     - Covered: the divider's restart is released on a CKREF falling edge with a trimmed first count, the gears
+       step on the sign balance, and a single slip before tracking moves the integral by the gear-0 step towards
+       lock and returns the gears to their start (the frequency aid). The model bench's cold start over the
+       whole period and +-0.84 % locks in all 240 runs at tt, slow and fast (15.7, 14.5 and 18.2 us, 2026-12-22),
+       and the logic bench closes 3.9 ns off (closed_off_phase) and half a period off with the DCO 0.84 %
+       fast (slide_start).
    * - R7
      - A count check of plus or minus one over a window passes a loop that slips once a window.
      - medium
      - A never-cleared reference-minus-FB count read on CKL, so one slip drops the flag; a fine code within Kp
        of either end is flagged.
-     - Pending: lock detector and its logic-bench cases (1/(2W), 1/W, 2/W beyond the fine range; 10^5 clean
-       cycles).
+     - Covered: the lock detector keeps a never-cleared reference-minus-CKL count and flags a fine code within Kp
+       of either end. The logic bench's one_slip drops the flag within 8 cycles, beyond_fine_range holds
+       1/(2W), 1/W and 2/W beyond the fine range, and clean_lock_hold runs 100 000 cycles with no drop.
    * - R8
      - The divider bench ran modulus changes the MASH never makes and missed 23 to 24, which flips every P bit
        and both group bits; a transient group can fire the wrong reset and cut FB, the logic clock.
@@ -89,25 +96,27 @@ until then.
      - medium
      - bbpd bench measures the gain under seeded PWL jitter; the loop deck carries seeded reference timing noise;
        every bench that feeds the loop runs at its time step.
-     - Covered in part: the bbpd bench measures the slope at every corner (within 6 % of 0.8/sigma); the
-       loop bench fits its presets at its own step and carries seeded reference noise. Pending: the noise
-       sized from the corner's .noise, and step_error_pct from the model.
+     - Covered: the bbpd bench measures the slope at every corner (within 6 % of 0.8/sigma), the loop bench fits its
+       presets at its own step and carries seeded reference noise near the gear step, the device noise goes into
+       the model bench's jitter estimate, and step_error_pct comes from the model (see R19).
    * - R10
      - A DTC register clocked on the wrong edge changes no static figure, so no row moves and the planted
        fault can't be caught.
      - medium
      - The planted DTC fault is two bits' capacitors swapped, which moves the spur row; the dtc bench launches
        a code every cycle at the CKL instant at both duty extremes.
-     - Covered in part: the dtc bench launches a code every cycle at both duty extremes at every corner and
-       prints launch_errors. Pending: the fault entry with the spur row.
+     - Covered: the dtc bench launches a code every cycle at both duty extremes at every corner, and the
+       [[fault]] dtc_capacitor_swap moves the spur row to -19.0, -13.7 and -21.5 dBc at tt, slow and fast
+       (patched copies, 2026-12-22).
    * - R11
      - Benches share no results, so the loop repeats fits and faults rerun rows at every corner; the critical
        path passes 35 minutes.
      - medium
      - A CPU table per bench, the loop bench fitting only DCO gain, DTC gain and BBPD, and the two-run form at
        any corner over 30 minutes.
-     - Covered in part: each bench's CPU time at tt is in the README. Pending: the fault entries and the
-       model fit, which are not built.
+     - Covered: the loop bench fits only the DCO and DTC gains and the band, the model bench measures the blocks
+       once a corner, the faults rerun one row or four logic cases, and the README's CPU table gives every bench
+       from a named whole run.
    * - R12
      - Trap at 50 steps a DCO cycle runs the tank about 1300 ppm slow, and a 1 % change of the step pattern
        from cycle to cycle moves FB by a whole proportional step of the tracking gear.
@@ -115,8 +124,9 @@ until then.
      - Measure the simulator's open-loop FB spread at fixed codes, run the lock test at a gear whose step is
        ten times that spread with reference noise near the step, and fall back to the two-run form where no
        step meets both.
-     - Covered in part: the loop bench measures the open-loop spread in its pilot run, runs at a gear at least ten times
-       above it (20, 10.3 and 28 times at tt, slow and fast) and prints its own rate. Pending: the quarter-step comparison run.
+     - Covered: the loop bench measures the open-loop spread in its pilot run and runs at the finest gear whose
+       step is 15 spreads or more (see R23). The quarter-step comparison was run once at tt, and its figures are
+       in the loop notes.
    * - R13
      - Cold start at slow from one reset DTC gain for all corners, the real DTC 40 % off: the MASH residual
        reaches the BBPD as about 51 ps rms, the sign autocorrelation goes negative, and the gain control
@@ -124,22 +134,26 @@ until then.
      - high
      - A fast-step LMS runs first and the gain control is frozen until it converges; every cold-start model run
        starts from the same reset DTC gain at all corners and counts this time in the 20 us.
-     - Pending: LMS, gain control and the model's cold-start sweep.
+     - Covered: the fast-step LMS runs from gear 5 with the gears held there until it converges, the gain
+       control is frozen until then, and every cold start begins from 390.625 LSB a period. The logic bench's
+       untrimmed_dtc_slow passes, and the model's cold start counts the LMS in its time (see R6).
    * - R14
      - Locked with the flag set, the DCO or the divider stops. FB stops, CKL stops, and the flag and any
        pending handshake freeze, so the PHY keeps seeing lock with no clock.
      - high
      - A watchdog on CKREF clears the lock flag, aborts a pending handshake and restarts the sequencer when
        FB has not toggled for a few reference cycles.
-     - Pending: lock detector, sequencer, and a stopped-FB case in the logic bench.
+     - Covered: a watchdog on CKREF drops the flag, aborts a pending handshake and restarts the sequencer; the
+       logic bench's fb_stopped drops the flag within 12 reference cycles and relocks.
    * - R15
      - Locked at 3.150 GHz at -40 C at mid fine code, a write to 3.195 GHz (+1.43 %) stays inside the fine
        range, so no refine runs; the loop locks about 45 codes from the end and warming to 125 C saturates
        the fine code.
      - medium
      - A write runs the band refine unless the target lies within about one coarse step of the band's centre.
-     - Pending: sequencer, and a logic-bench case that drifts the DCO over the full temperature range after a
-       write.
+     - Covered: a write refines the band unless the target lies within about one coarse step of the band's
+       centre; the logic bench's drift_after_write relocks and keeps the fine code clear of both ends through
+       a drift of -0.6 %.
    * - R16
      - The first DIV2/3 cell counted right only up to 3.39 GHz at slow, while the top band reaches 3.56 GHz
        there and band search visits about 3.4 GHz. A divider that drops pulses reads a high frequency as low,
@@ -147,34 +161,48 @@ until then.
      - high
      - The first cell resized so that the schematic with wire loads counts right to 4.0 GHz or more at slow;
        3.6 GHz on the extracted cells at every corner (the drawn divider's locked rows).
-     - STATUS_R16
+     - Not met, open as ``mmd_fmax_slow``. The first cell gained a local copy of fo for its modulus flip-flop and wider
+       clocked devices, and the re-timer's sampler, hold latch and output stack were resized (three attempts in the
+       divider's failure notes). The mmd_stream chirp counts right to 4.83, 3.47 and 5.15 GHz (end of the sweep)
+       at tt, slow and fast (``signoff sim`` of mmd_stream, 2026-12-22). The loop's own range counts right at every
+       corner. The extracted figures come with the drawn cells.
    * - R17
      - The lock test's frequency criterion passed at tt with 44 ppm against 50 ppm, while the drift fitted over
        16 noisy cycles carries about 25 ppm rms of its own, so any change to a block could flip lock_typical.
      - medium
      - The drift is judged over a longer hold window, and its own noise is printed beside it.
-     - STATUS_R17
+     - Covered in part. The drift is now fitted over the hold window from the first changed decision to the end,
+       33 to 36 cycles, and printed with its own noise (tail_drift_noise_ppm). The loop bench at tt read 3.6 ppm
+       with 24 ppm of noise (2026-12-22), so the noise is still half the limit rather than a fifth. Open as
+       ``loop_drift_noise``.
    * - R18
      - CI used 148 CPU minutes on a clean clone. A 2-core machine must still finish within 120 minutes, and
        the model, logic, flow, drawn cells and faults would add about 70.
      - high
      - The whole of ``.ci/run`` is held to 180 CPU minutes: the mmd deck cut to about 1 minute a sample, the
        model bench to 5 minutes a corner, the loop bench to about 21, and faults aimed at short rows.
-     - STATUS_R18
+     - See the README's CPU table, which gives every bench and the sum from a named whole run. The mmd deck is now
+       one transient a sample (1.3 to 1.8 CPU minutes), the loop's pilot runs four cycles, and the model bench
+       takes 3.7 to 4.5 CPU minutes a corner. The planted faults rerun the spur row and four logic cases only.
    * - R19
      - At gear 4 one differing sign puts the model and the transistor loop two steps apart, 21 to 30 % of the
        first error, so a cycle-by-cycle comparison fails a correct model and can flip between runs.
      - high
      - Compare what both runs share deterministically (the slew up to the first sign change, the hold
        window's mean and rms) with the model averaged over several seeds.
-     - STATUS_R19
+     - Covered: ``benches/loop_compare.py`` compares the slew up to the first changed decision and the hold window's
+       mean and rms, with the model averaged over eight seeds; its test passes a correct model on a recorded tt run
+       with a split sign and fails a model with the DCO gain doubled. step_error_pct was 11.1 % at tt and 4.6 %
+       at slow (loop bench, 2026-12-22); the whole run's figures are in the README.
    * - R20
      - A write from 25.00 to 26.24 lies beyond the fine range and needs a band refine, during which FB falls
        about 15 cycles behind the reference. A case that asks for no slip on every write fails on every run.
      - medium
      - Writes that need no refine must not slip. Writes that refine drop the flag at the write, claim no lock
        until relocked, relock within 20 us and never slip after the flag returns.
-     - STATUS_R20
+     - Covered: the logic bench's write_25_04 and write_gain do not slip, and write_25_50 and write_26_24 drop the
+       flag one cycle after the write and relock 12.7 and 14.8 us after it with no slip once the flag returns
+       (``python3 benches/logic_bench.py`` on the fitted parameter sets, 2026-12-22).
    * - R23
      - The CI lock test ran at N + alpha = 25.6 only, at a fixed gear 4 whose step was only 10.3 times the
        simulator's spread at slow, with the first error placed from a BBPD flip point that the pilot can
@@ -182,4 +210,8 @@ until then.
      - high
      - The gear is chosen from the pilot's spread (a step of 15 spreads or more), the first error is placed
        without the flip point, and the end words 24.96 and 26.24 run at every corner by a make target.
-     - STATUS_R23
+     - Covered in part. The gear is the finest whose step is 15 pilot spreads or more (gear 3, 25.9 and 25.2
+       spreads at tt and slow), and the first error is placed eight gear steps beyond a fixed 30 ps flip estimate,
+       without the pilot's flip point. ``make loop-ends`` runs 24.96 and 26.24 at tt, slow and fast; on
+       2026-12-22 every run locked at tt and slow, and at 24.96 and slow the model's slew missed by 25.4 %
+       (open as ``loop_end_word_agreement``). The fast runs are in the loop notes.

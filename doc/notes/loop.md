@@ -13,22 +13,30 @@ trap.
    code, and two more give the fine LSB and the proportional unit. Two refbuf and DTC transients give the DTC LSB,
    from which the DTC gain register is set (DTC LSB per DCO period).
 2. Pilot. The whole deck runs with the loop held open (`+hold=1`), no reference noise, for the restart, three
-   start-up cycles and seven more. It gives the simulator's own cycle-to-cycle FB period spread at fixed codes,
-   the phase drift of the preset (the DCO runs about 900 ppm faster in the whole deck than in the DCO-only fit),
-   the phase at the first compared edge, and the error at which the BBPD's decision flips.
-3. Closed loop. The fine preset is corrected by the pilot's drift. The divider's start trim (whole DCO periods)
-   and the DTC offset place the first compared edge 60 ps late of the BBPD's flip point, or of the 50 % crossing
-   where the pilot did not see the flip. The loop then runs 34 cycles at gear 4 (25 fine LSB, about 3.8 ps of FB
-   movement a cycle at tt) with seeded Gaussian timing noise of the same size on the reference.
-4. Judgement. The lock point is the mean error over the last 16 cycles. The run is locked when no cycle slips,
-   the error stays within four gear steps plus three noise sigmas of the lock point from some cycle on, both signs
-   occur over the last 16 cycles, and the phase drifts by less than 50 ppm of the reference period a cycle there.
-   The gear step must also be ten times the pilot's FB spread (design review R12), or the run does not count.
-   Note that with 3.8 ps of reference noise the drift fitted over 16 cycles carries about 25 ppm rms of noise of
-   its own, so the frequency test is coarse. A longer hold or a smaller gear would sharpen it at more CPU time.
+   start-up cycles and four more. It gives the simulator's own cycle-to-cycle FB period spread at fixed codes,
+   the phase drift of the preset against the DCO-only fit, and the phase at the first compared edge.
+3. Gear. The lock test runs at the finest gear whose FB step is 15 times the pilot's spread or more (design
+   review R12 and R23). With the present cells that is gear 3 at every corner, about 7.5 ps of FB movement a
+   cycle at tt. A run where no gear qualifies does not count.
+4. Closed loop. The fine preset is corrected by the pilot's drift. The divider's start trim (whole DCO periods)
+   and the DTC offset place the first compared edge eight gear steps late of a fixed 30 ps flip estimate. The
+   BBPD flips 20 to 45 ps late of the 50 % crossings in the loop, and the pilot cannot be relied on to find the
+   point, because with a well fitted preset the open-loop phase hardly moves. The loop then runs 37 cycles with
+   seeded Gaussian timing noise of the gear step's size on the reference.
+5. Judgement. The hold window runs from the first changed BBPD decision to the end, 33 to 36 cycles, and its
+   mean error is the lock point. The run is locked when no cycle slips, the error stays within four gear steps
+   plus three noise sigmas of the lock point through the window, both decisions occur there, and the phase
+   drifts by less than 50 ppm of the reference period a cycle. The drift's own noise is printed beside it
+   (tail_drift_noise_ppm). It is 21 to 24 ppm with the gear-3 reference noise, half the limit, so the frequency
+   test is still coarse (design review R17).
+6. The model from the same start. `model.loop.phase_step` runs the loop from the transistor run's own first
+   error, with the same reference offsets and the bench's fitted gains, over eight seeds of its BBPD noise.
+   `benches/loop_compare.py` compares the slew of the error up to the first changed decision, and the hold
+   window's mean and rms, with the model's averages. step_error_pct is the largest of the three differences,
+   as a share of the transistor figure (design review R19).
 
-The reference noise is sized near the gear step, as design review R12 asks. It is not yet sized from the corner's
-`.noise`, which comes with the model.
+The reference noise is a stated stimulus near the gear step. The loop's device noise belongs to the jitter
+estimate of the model bench.
 
 ## Steps on the way
 
@@ -61,3 +69,11 @@ and opened (the pilot) to find what had to change. These were the failures met, 
 - The pilot did not always see the BBPD's flip point, because with a well fitted preset the open-loop phase
   hardly moves. The phase step is therefore 60 ps, so that the first error stays well clear of the lock point
   even where the flip point is only known to lie near the 50 % crossing.
+- Once the loop's logic became the whole of `hemclock_logic` behind the d_cosim shell, the loop bench at tt
+  stopped locking: FB came every 16 CKV cycles with P at 0, the fine code at 0 and the group select at 3, and the
+  pilot read 1970 ppm of drift. FB starts high in the transistor divider and falls as restart rises, before the
+  first CKREF edge, and the settings handshake took its first copy on that edge while the CKREF side still held
+  zeros. The handshake now waits for the release (see the logic's failure notes), and the run at tt locked again.
+- With the first error five gear steps beyond the flip estimate, the first error at slow came only 15 ps from the
+  lock point (45 ps late of the 50 % crossings there), so the slew compared with the model spanned two cycles and
+  step_error_pct read 22.2 %. Eight steps give it several cycles at every corner, and slow then read 4.6 %.
