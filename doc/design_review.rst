@@ -172,16 +172,17 @@ until then.
      - medium
      - The drift is judged over a longer hold window, and its own noise is printed beside it.
      - Covered in part. The drift is now fitted over the hold window from the first changed decision to the end,
-       33 to 36 cycles, and printed with its own noise (tail_drift_noise_ppm). The loop bench at tt read 3.6 ppm
-       with 24 ppm of noise (2026-12-22), so the noise is still half the limit rather than a fifth. Open as
-       ``loop_drift_noise``.
+       31 to 33 cycles, and printed with its own noise (tail_drift_noise_ppm). In the whole sign-off run of commit
+       88229d7 the drift read 27.8, 2.0 and -2.8 ppm with 22.6, 22.5 and 11.1 ppm of noise at tt, slow and fast,
+       so the noise is still up to half the limit rather than a fifth. Open as ``loop_drift_noise``.
    * - R18
      - CI used 148 CPU minutes on a clean clone. A 2-core machine must still finish within 120 minutes, and
        the model, logic, flow, drawn cells and faults would add about 70.
      - high
      - The whole of ``.ci/run`` is held to 180 CPU minutes: the mmd deck cut to about 1 minute a sample, the
        model bench to 5 minutes a corner, the loop bench to about 21, and faults aimed at short rows.
-     - See the README's CPU table, which gives every bench and the sum from a named whole run. The mmd deck is now
+     - Covered: the whole of ``.ci/run`` took 176.4 CPU minutes on a clean clone of commit 88229d7, and the
+       README's CPU table gives every bench from that run. The mmd deck is now
        one transient a sample (1.3 to 1.8 CPU minutes), the loop's pilot runs four cycles, and the model bench
        takes 3.7 to 4.5 CPU minutes a corner. The planted faults rerun the spur row and four logic cases only.
    * - R19
@@ -192,8 +193,9 @@ until then.
        window's mean and rms) with the model averaged over several seeds.
      - Covered: ``benches/loop_compare.py`` compares the slew up to the first changed decision and the hold window's
        mean and rms, with the model averaged over eight seeds; its test passes a correct model on a recorded tt run
-       with a split sign and fails a model with the DCO gain doubled. step_error_pct was 11.1 % at tt and 4.6 %
-       at slow (loop bench, 2026-12-22); the whole run's figures are in the README.
+       with a split sign and fails a model with the DCO gain doubled. step_error_pct was 11.1, 4.6 and 19.1 % at
+       tt, slow and fast in the whole sign-off run of commit 88229d7. At fast the hold window's rms sets it, close
+       to the limit.
    * - R20
      - A write from 25.00 to 26.24 lies beyond the fine range and needs a band refine, during which FB falls
        about 15 cycles behind the reference. A case that asks for no slip on every write fails on every run.
@@ -210,8 +212,8 @@ until then.
      - high
      - The gear is chosen from the pilot's spread (a step of 15 spreads or more), the first error is placed
        without the flip point, and the end words 24.96 and 26.24 run at every corner by a make target.
-     - Covered in part. The gear is the finest whose step is 15 pilot spreads or more (gear 3, 25.9 and 25.2
-       spreads at tt and slow), and the first error is placed eight gear steps beyond a fixed 30 ps flip estimate,
+     - Covered in part. The gear is the finest whose step is 15 pilot spreads or more (gear 3, 3 and 4 with
+       25.9, 25.2 and 25.4 spreads at tt, slow and fast), and the first error is placed eight gear steps beyond a fixed 30 ps flip estimate,
        without the pilot's flip point. ``make loop-ends`` runs 24.96 and 26.24 at tt, slow and fast; on
        2026-12-22 every run locked at tt and slow, and at 24.96 and slow the model's slew missed by 25.4 %
        (open as ``loop_end_word_agreement``). The fast runs are in the loop notes.

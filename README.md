@@ -26,9 +26,10 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/hemclock.toml` on a clean clone of commit 642e1f1, 2026-12-22 (the
-run that `.ci/run` makes). "Schematic" means the transistor netlists of spice/ with estimated wire loads and
-junction areas; nothing is extracted yet, and the loop model is not built yet.
+Every figure below comes from one whole `signoff run signoff/hemclock.toml` on a clean clone of commit 88229d7,
+2026-12-22 (the run that `.ci/run` makes), which ended SIGNOFF OPEN. "Schematic" means the transistor netlists of
+spice/ with estimated wire loads and junction areas; nothing is extracted yet. "Model" means the loop model of
+model/ with its parameters measured on those netlists at the same corner in the same run.
 
 | row (limit) | tt | slow | fast | source |
 |---|---|---|---|---|
@@ -36,33 +37,45 @@ junction areas; nothing is extracted yet, and the loop model is not built yet.
 | tuning_high: highest covered frequency (at least 3.28 GHz) | 3.519 | 3.557 | 3.466 | schematic, dco bench |
 | band_overlap: smallest band overlap in 3.12 to 3.28 GHz (at least 1 %) | 3.05 | 2.76 | 3.60 | schematic, dco bench |
 | dtc_range: DTC range (at least 641 ps) | 1045 | 1504 | 797 | schematic, dtc bench |
-| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples (at least 40 %) | 47.03 | 48.17 | 46.81 | schematic, mmd bench |
-| duty_high: highest FB duty, same runs (at most 60 %) | 53.05 | 53.50 | 52.81 | schematic, mmd bench |
+| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples (at least 40 %) | 47.88 | 49.07 | 47.46 | schematic, mmd bench |
+| duty_high: highest FB duty, same runs (at most 60 %) | 53.88 | 54.69 | 53.47 | schematic, mmd bench |
+| jitter: integrated 10 kHz to 62.5 MHz (at most 2 ps rms, estimate) | 0.751 | 0.910 | 0.674 | model, model bench |
+| spur: worst fractional spur after the LMS (at most -40 dBc; stretch -45) | -45.8 | -53.1 | -53.3 | model, model bench |
+| bandwidth: closed-loop -3 dB (2 to 5 MHz) | 12.6 (missed) | 7.78 (missed) | 19.5 (missed) | model, model bench |
+| peaking (at most 2 dB) | 4.17 (missed) | 2.55 (missed) | 2.18 (missed) | model, model bench |
+| cold_start: worst of 240 starts to 50 ppm (at most 20 us) | 15.7 | 14.5 | 18.2 | model, model bench |
 | lock_typical and lock_corners: the transistor loop locks (1 = locked) | 1 | 1 | 1 | schematic, loop bench |
-| power: supply power in lock, CML and PHY load included (at most 50 mW, tt) | 12.5 | 9.5 | 16.1 | schematic, loop bench |
-| jitter, spur, bandwidth, peaking, cold_start, model_agreement | | | | not built (model) |
-| logic_bench, logic_cases, reset_unknowns, route and slack rows | | | | not built |
+| model_agreement: model against transistors (at most 20 %) | 11.1 | 4.6 | 19.1 | schematic and model, loop bench |
+| power: supply power in lock, CML and PHY load included (at most 50 mW, tt) | 12.5 | 9.6 | 16.2 | schematic, loop bench |
+| logic_bench: failed cases (at most 0) | 2 (missed) | | | logic bench, cocotb and Icarus |
+| logic_cases: cases run (at least 8) | 19 | | | logic bench |
+| reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | reset test, Icarus |
+| cml_swing: CML swing at 3.28 GHz (at least 600 mV, own row) | 1017 | 848 | 1081 | schematic, buffers bench |
+| ckv_swing: smallest CKV peak-to-peak (at least 1.08 V, own row) | 1.33 | 1.25 | 1.39 | schematic, buffers bench |
+| route_violations, slack_slow, slack_fast | | | | not built (flow) |
 
-The other block figures come from each bench's own `signoff sim` runs at the three corners, 2026-12-22:
+The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity and `.noise` of the
+DCO, `.noise` along the DTC's and refbuf's edges, the BBPD's input noise, the reference as a stated floor of
+-150 dBc/Hz), each taken through its transfer function of the loop, plus the residual modulator noise of a
+time-domain model run. At tt the shares are 0.45 ps from the DCO, 0.39 ps from the MASH residual after the DTC,
+0.33 ps from the fine code's quantisation, 0.22 ps from the DTC, 0.21 ps from the BBPD's slicing and 0.11 ps from
+the reference. `doc/plots/phase_noise_tt.png` (made by `python3 -m model.plot_noise` from that run's
+model_parameters.json) shows them by source.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| DTC LSB (ps), INL (ps) | 0.511, 0.77 | 0.735, 0.51 | 0.389, 0.47 |
-| fine LSB (kHz), proportional unit (kHz), DCO core current (mA) | 60.8, 13.1, 3.98 | 56.5, 14.3, 3.24 | 68.9, 13.6, 4.97 |
-| BBPD slope against 0.8/sigma (%), offset (ps) | +4.8, +2.6 | +4.1, -1.5 | +5.4, +1.8 |
-| CML swing at 3.28 GHz (mV differential peak-to-peak) | 1017 | 848 | 1081 |
-| divider: sampler slack (% of a CKV period), highest frequency counted right (GHz) | 59.9, 4.58 | 43.8, 3.39 | 70.4, 5.52 |
+The two planted faults of `signoff/hemclock.toml` were caught in the same run: the DTC capacitor swap moved the
+spur row past -40 dBc at every corner, and the LMS sign slip failed the logic bench's untrimmed DTC case.
 
-Rows and plan targets that are not met or not built yet stand in `signoff/pending`, each with its reason. The
-divider's highest counted frequency at slow (3.39 GHz) misses the plan's 1.25 times the top band and is listed
-there.
+Rows that are missed or not built, and plan targets that are not met, stand in `signoff/pending` with their
+reasons. The bandwidth and peaking rows miss because the gain control's lag-one sign correlation follows the colour
+of the noise at the BBPD more than the loop gain, so Kp settles too high (doc/notes/model.md). The same cause
+fails the logic bench's two cases with the DCO gain at 0.7 and 1.4 times.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the project's machines (`signoff help` is its manual).
-It runs every bench of `signoff/hemclock.toml` at the typical, slow and fast corners and holds each figure to the
-specification's locked limits in `signoff/hemclock.limits.toml`. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+It runs every bench of `signoff/hemclock.toml` that a row uses at the typical, slow and fast corners and holds each
+figure to the specification's locked limits in `signoff/hemclock.limits.toml`. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -73,63 +86,115 @@ make loop     # builds the logic and runs the typical closed loop on transistors
 make test     # builds the logic and passes the tests (pytest and the Icarus benches)
 ```
 
-Both install the Python packages of `requirements.txt` first. `make bench-NAME CORNER=slow` runs one bench at one
-corner, and `make signoff` the whole sign-off. CI runs `.ci/run`, which
-installs what it uses, builds, runs `make test`, then `signoff run signoff/hemclock.toml`, and prints
-`signoff/pending`.
+Both install the Python packages of `requirements.txt` first (numpy, matplotlib, pytest and cocotb for the logic
+bench). `make bench-NAME CORNER=slow` runs one bench at one corner, `make logic-bench` the cocotb bench, and
+`make signoff` the whole sign-off. CI runs `.ci/run`, which installs what it uses, builds, runs `make test`, then
+`signoff run signoff/hemclock.toml`, and prints `signoff/pending`. Runs outside CI: `make loop-ends` (the
+transistor loop at 24.96 and 26.24 at every corner), `make loop-behavioural`, `make logic-sweep` and
+`make bench-dco_noise`.
+
+## Registers
+
+The logic has a synchronous register port on CKREF (reg_write, reg_address<3:0>, reg_wdata<15:0>,
+reg_rdata<15:0>). doc/notes/logic.md describes the ports, the sequencer and each calibration.
+
+Every register is 16 bits wide and reads back what was written, except where the table says otherwise. Bits not listed read 0. Writes to 0xC to 0xF are ignored.
+
+| address | name | bits | field | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | enable | 1 | 0 stops the sequencer with the divider held |
+| | | 1 | hold | 0 | freezes the filter and the gears (open loop at the present codes) |
+| | | 2 | band_search | 1 | 0 skips the band search and uses band_preset |
+| | | 3 | lms | 1 | runs the DTC gain LMS; 0 uses the written DTC gain |
+| | | 4 | gain_control | 1 | runs the background Kp control; 0 uses the written Kp |
+| | | 5 | direct | 0 | skips the bias wait and band search: every apply restarts the divider at once with the presets |
+| | | 6 | aid | 1 | runs the frequency aid in acquisition |
+| 0x1 | WORD_LOW | 15:0 | word[15:0] | 0x999A | staged, applied with WORD_HIGH |
+| 0x2 | WORD_HIGH | 8:0 | word[24:16] | 0x0199 | writing it applies the whole 25-bit word N + alpha (5 integer, 20 fraction bits), reset 25.6 |
+| 0x3 | PRESET | 10:0 | fine_preset | 1024 | fine code while the loop is open, and the integral's start |
+| | | 15:11 | band_preset | 16 | band when band_search is 0 or direct is 1 |
+| 0x4 | GAIN | 3:0 | kp | 4 | proportional units in tracking; the gain control starts from it |
+| | | 6:4 | ki_shift | 5 | Ki = Kp / 2^ki_shift in frequency |
+| 0x5 | DTC_GAIN_LOW | 15:0 | dtc_gain[15:0] | 0x86A0 | staged; reads the live LMS gain |
+| 0x6 | DTC_GAIN_HIGH | 3:0 | dtc_gain[19:16] | 0x1 | writing it applies the gain (DTC LSB per DCO period, 8 fraction bits, reset 390.625) and restarts the LMS from it; reads the live LMS gain |
+| 0x7 | DTC_OFFSET | 10:0 | dtc_offset | 633 | DTC LSB added to the scaled residual; the mean code is dtc_gain + dtc_offset |
+| | | 14:12 | start_trim | 0 | signed trim of the first modulus after restart |
+| 0x8 | GEARS | 3:0 | gear_start | 0 | first gear |
+| | | 7:4 | gear_stop | 8 | last gear (8 is tracking) |
+| | | 15:8 | restart_cycles | 4 | rising CKREF edges that restart is held for |
+| 0x9 | ACQ_STEP | 10:0 | acq_step | 400 | gear 0 step in fine LSB |
+| | | 15:12 | lms_gear | 5 | gear from which the LMS runs; the gears wait there until it has converged |
+| 0xA | GAIN_TARGET | 7:0 | target | 0 | signed, the gain control's target of the lag-one sign correlation in 1/128 |
+| | | 15:8 | dead_band | 8 | half-width of the gain control's dead band, same unit |
+| 0xB | LOCK | 7:0 | balance | 64 | largest early-minus-late difference in a 256-sign lock window |
+| | | 11:8 | lock_windows | 1 | good windows in a row before the flag rises |
+| 0xC | STATUS | 0 | locked | | the locked output |
+| (read only) | | 1 | cal_failed | | the cal_failed output |
+| | | 2 | fine_limit | | fine code within Kp of 0 or 2047 |
+| | | 3 | lms_converged | | the LMS has left its fast step |
+| | | 7:4 | state | | sequencer state (table below) |
+| | | 12:8 | band | | the band output |
+| 0xD | LOOP_STATUS | 10:0 | fine | | fine code, sampled every 16 CKL |
+| (read only) | | 14:11 | kp | | Kp in use |
 
 ## The closed loop on transistors
 
 The loop bench fits the DCO gain, the DTC gain and the band at its corner and its own 6 ps step, runs the whole
 deck once with the loop held open (the pilot), and then closes it from corrected presets with a phase error and
-seeded reference timing noise. `doc/notes/loop.md` describes the run and the failures met on the way, and
-`doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from that run's `loop_errors.txt`) shows the lock
-transient at tt, and `doc/plots/tuning_tt.png` (made by `benches/plot_tuning.py` from the dco bench) the tuning
-curves. Figures from the loop bench of the same whole run:
+seeded reference timing noise. It then runs the loop model from the same first error with the same reference
+offsets and compares the two. `doc/notes/loop.md` describes the run and the failures met on the way, and
+`doc/plots/lock_tt.png` (made by `benches/plot_lock.py` from that run's loop_errors.txt and model_errors.txt)
+shows the lock transient at tt with the model beside it. `doc/plots/tuning_tt.png` (made by
+`benches/plot_tuning.py` from the dco bench) shows the tuning curves. Figures from the loop bench of the same whole
+run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| devices in the deck | about 720 MOS | | |
-| simulation rate (CPU minutes a reference cycle) | 0.38 | 0.33 | 0.48 |
-| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.19 | 0.34 | 0.16 |
-| gear 4 step, FB movement a cycle (ps) | 3.77 | 3.52 | 4.33 |
-| step over spread (at least 10) | 20.2 | 10.3 | 27.8 |
-| reference timing noise, seeded (ps rms) | 3.77 | 3.52 | 4.33 |
-| first phase error from the lock point (ps) | 35.5 | 23.0 | 36.3 |
-| settled within the lock bound from cycle | 5 | 5 | 5 |
-| lock bound (ps), peak error over the last 16 cycles (ps) | 26.4, 10.1 | 24.7, 6.7 | 30.3, 10.6 |
-| phase drift over the last 16 cycles (ppm, at most 50) | 44.1 | 5.2 | 41.1 |
+| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.29 | 0.28 | 0.17 |
+| gear, and its FB step a cycle (ps) | 3, 7.54 | 3, 7.05 | 4, 4.33 |
+| step over spread (at least 15) | 25.9 | 25.2 | 25.4 |
+| reference timing noise, seeded (ps rms) | 7.54 | 7.05 | 4.33 |
+| first phase error from the lock point (ps) | 58.4 | 38.7 | 41.3 |
+| lock bound (ps), peak error in the hold window (ps) | 52.8, 17.0 | 49.3, 22.5 | 30.3, 8.8 |
+| phase drift over the hold window (ppm, at most 50), its noise (ppm) | 27.8, 22.6 | 2.0, 22.5 | -2.8, 11.1 |
 | cycle slips | 0 | 0 | 0 |
-| CPU minutes: fit, pilot, closed loop | 1.7, 4.6, 15.1 | 1.7, 4.0, 13.3 | 1.7, 5.8, 19.3 |
+| model against transistors: slew, hold mean, hold rms (%) | 11.1, 0.3, 6.7 | 4.6, 4.6, 4.4 | 9.3, 0.4, 19.1 |
+| CPU minutes: fit, pilot, closed loop | 1.9, 4.6, 21.5 | 1.8, 4.0, 18.2 | 1.9, 5.5, 25.6 |
 
-At each corner a 6 ps step met both the spread rule and the CPU budget, so the whole transistor loop serves and the
-specification's two-run form is not used. The frequency test is coarse: the drift fitted over 16 noisy cycles
-carries about 25 ppm rms of noise. Random jitter and phase noise have not been estimated yet. A noiseless
-transistor run shows no random jitter, and none is quoted from it.
+The frequency test is still coarse: the drift's own noise is about half the limit (design review R17).
 
 ## CPU time of the benches
 
-| bench | CPU a run | runs in a sign-off |
-|---|---|---|
-| dco | 2.6 to 3.1 minutes | 3 |
-| dtc | 4.1 to 4.2 minutes | 3 |
-| bbpd | 2.6 to 3.0 minutes | 3 |
-| buffers | 7 seconds | 3 |
-| mmd | 3.3 to 4.0 minutes a sample | 24 (8 mismatch samples at each corner) |
-| mmd_stream | 4.6 to 5.0 minutes | 3 |
-| loop | 19 to 27 minutes | 3 |
+The whole of `.ci/run` on the clean clone of commit 88229d7 took 176.4 CPU minutes (user and system time of
+every process, from `/usr/bin/time`) and 47 minutes of wall time on 8 cores. The loop, model and logic benches
+print their own CPU time. The deck benches print none, so their figures are the wall time of each run folder, which
+reads high where runs shared a core.
 
-The loop figures come from the whole run above and the others from each bench's own runs of 2026-12-22. The
-whole run took 40 minutes of wall time on 8 cores, with the loop bench as the critical path.
+| bench | CPU a run (minutes) | runs in a sign-off | total (minutes) |
+|---|---|---|---|
+| dco | 3.5 to 3.8 (wall) | 3 | 11.0 |
+| dtc | 5.6 to 6.0 (wall) | 3 | 17.5 |
+| buffers | 0.1 (wall) | 3 | 0.3 |
+| mmd | 1.4 to 2.5 a sample (wall) | 24 (8 mismatch samples at each corner) | 44.3 |
+| loop | 24.1 to 32.9 | 3 | 84.9 |
+| model | 4.4 to 4.6 | 3 | 13.4 |
+| logic | 1.9 | 1 | 1.9 |
+| faults: the spur row on the swapped DTC, four logic cases | about 4.5 a corner | 3 and 1 | about 13.5 |
+| build, pytest and the Icarus benches | | 1 | about 1.5 |
+
+The sum of the rows (188 minutes) is higher than the measured whole (176.4) because of the wall times. The bbpd,
+mmd_stream and dco_noise benches are not run in CI, since no row uses them. The loop bench is over its plan target
+of 21 minutes a corner, and the dtc bench over its 3.
 
 ## Repository
 
 | folder | holds |
 |---|---|
 | spice/ | one subcircuit a file, each size explained beside its device |
-| rtl/ | the logic that acts in the loop, one SystemVerilog module a file |
-| benches/ | ngspice decks, the loop bench and the measurement code |
-| tb/ | Icarus benches of the logic and the behavioural divider |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| rtl/ | the logic, one SystemVerilog module a file |
+| model/ | the sampled loop model and its parameter sets |
+| benches/ | ngspice decks, the loop, model and logic benches and the measurement code |
+| tb/ | Icarus benches of the logic, the cocotb logic bench and the behavioural divider |
+| signoff/ | the sign-off configuration, the locked limits copies and the pending list |
 | doc/ | design review, design notes and plots |
-| tests/ | short tests of the measurement code |
+| tests/ | short tests of the measurement code and the model, test inputs and planted faults |

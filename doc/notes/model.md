@@ -76,7 +76,7 @@ Bandwidth, peaking and jitter come from five operating cases. These are 3.12, 3.
 
 ## Results at the development parameters
 
-`tests/cases/model_development.json` (made by `model/development_case.py`) uses the first loop's tt block figures from the README (fine LSB 60.8 kHz, proportional unit 13.1 kHz, DTC LSB 0.511 ps, INL scaled to 0.77 ps) and assumed noise values, each labelled in its `sources`. It is a test input, and none of its figures is a sign-off figure. The figures below are from `python3 -m model.figures tests/cases/model_development.json`, run on 2026-12-22 at the RTL's reset settings, with the frequency aid and the LMS from gear 5. The column before them is the same command on the logic before those two changes (same date).
+`tests/cases/model_development.json` (made by `model/development_case.py`) uses the tt block figures of the first closed loop's benches (fine LSB 60.8 kHz, proportional unit 13.1 kHz, DTC LSB 0.511 ps, INL scaled to 0.77 ps) and assumed noise values, each labelled in its `sources`. It is a test input, and none of its figures is a sign-off figure. The figures below are from `python3 -m model.figures tests/cases/model_development.json`, run on 2026-12-22 at the RTL's reset settings, with the frequency aid and the LMS from gear 5. The column before them is the same command on the logic before those two changes (same date).
 
 | figure | development set | before the aid | limit |
 |---|---|---|---|

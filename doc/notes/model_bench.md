@@ -6,21 +6,22 @@ The DTC table comes from one transient through refbuf and DTC, with a new code e
 
 ## Results
 
-`signoff sim signoff/hemclock.toml model --corner C`, schematic, 2026-12-22. The fast column comes from a clean copy of commit c3bdaac.
+The model bench in the whole sign-off run of commit 88229d7 (`signoff run signoff/hemclock.toml` on a clean clone, 2026-12-22), schematic.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| jitter (ps rms, model) | 0.860 | 0.908 | 0.744 |
-| spur (dBc, model) | -46.0 | -54.8 | -54.2 |
-| bandwidth (MHz, model) | 10.1 (missed) | 7.62 (missed) | 16.7 (missed) |
-| peaking (dB, model) | 3.48 (missed) | 2.60 (missed) | 2.17 (missed) |
-| cold start | 1 of 240 runs never locked, no figure | 4 of 240 never locked, no figure | 1 of 240 never locked, no figure |
+| jitter (ps rms, model, estimate) | 0.751 | 0.910 | 0.674 |
+| spur (dBc, model) | -45.8 at 24.96, 5 MHz | -53.1 at 24.96, 5 MHz | -53.3 at 26.01, 3.75 MHz |
+| bandwidth (MHz, model) | 12.6 (missed) | 7.78 (missed) | 19.5 (missed) |
+| peaking (dB, model) | 4.17 (missed) | 2.55 (missed) | 2.18 (missed) |
+| cold start (us, worst of 240) | 15.7 | 14.5 | 18.2 |
+| Kp that the gain control settled at | 4 | 15 | 15 |
 | DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.511, 0.73, 0.36 | 0.735, 0.75, 0.57 | 0.390, 0.72, 0.45 |
-| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.90, 0.063 | 1.06, 0.108 | 0.57, 0.040 |
+| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.59, 0.063 | 1.06, 0.108 | 0.38, 0.040 |
 | BBPD offset (ps), noise (ps rms, estimate) | +2.56, 0.058 | -1.55, 0.151 | +1.80, 0.089 |
-| CPU: blocks, DCO, whole bench (min) | 2.58, 2.60, 5.70 | 3.15, 2.55, 6.15 | 1.69, 1.77, 3.93 |
+| CPU: blocks, DCO, whole bench (min) | 2.04, 2.08, 4.60 | 1.83, 1.95, 4.36 | 1.76, 2.08, 4.45 |
 
-At fast the worst spur is at N + alpha = 26.01, 3.75 MHz from the carrier, and the worst locked cold start took 20.5 us.
+The worst cold start at every corner was a start at -3.5 ns with the DCO 0.84 % slow. Before the frequency aid and the LMS from gear 5 were added, one, four and one of the 240 starts never locked at tt, slow and fast (`signoff sim signoff/hemclock.toml model --corner C` on commit c3bdaac, 2026-12-22), and the bench printed no lock_us.
 
 ## DTC crossings
 
@@ -49,12 +50,12 @@ At ss, 1.14 V, -40 C the bench stopped in the edge noise decks and printed no fi
 
 ## Planted capacitor swap
 
-tests/faults/dtc_capacitor_swap.patch connects the c5 and c6 capacitors of stage D2 to each other's bit drivers. The bit weights follow the capacitors, so bit 5 weighs about twice its value and bit 6 about half, while the LMS can only trim the DTC's gain. The spur row catches it at every corner. These come from `signoff sim signoff/hemclock.toml model --corner C` on a copy of commit c3bdaac with the patch applied, 2026-12-22, and the clean spur is from the Results table.
+tests/faults/dtc_capacitor_swap.patch connects the c5 and c6 capacitors of stage D2 to each other's bit drivers. The bit weights follow the capacitors, so bit 5 weighs about twice its value and bit 6 about half, while the LMS can only trim the DTC's gain. The spur row catches it at every corner. These come from `signoff sim signoff/hemclock.toml model --corner C` on a copy of commit c3bdaac with the patch applied, 2026-12-22, beside the clean spur of the same commit. The [[fault]] entry dtc_capacitor_swap reruns the spur row on a patched copy in every sign-off, and the whole run of commit 88229d7 caught it.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | spur (dBc, model), swapped | -19.0 | -13.7 | -21.5 |
-| spur (dBc, model), clean | -46.0 | -54.8 | -54.2 |
+| spur (dBc, model), clean, commit c3bdaac | -46.0 | -54.8 | -54.2 |
 | worst spur at N + alpha, offset (MHz) | 26.001, 0.63 | 26.001, 0.38 | 26.001, 0.75 |
 | bit 5, bit 6 weight (ps), swapped | 31.8, 16.7 | 46.1, 24.0 | 23.7, 12.9 |
 | DTC INL (ps), swapped | 16.4 | 23.6 | 12.2 |
