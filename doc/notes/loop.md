@@ -47,22 +47,22 @@ limit, while the slew and the mean agreed within 9.3 and 0.4 %.
 ### Ends of the range
 
 `make loop-ends` runs the bench at 24.96 and 26.24 at each corner. These runs were made one at a time with
-`LOOP_WORD=W signoff sim signoff/hemclock.toml loop --corner C` on commit 88229d7's loop bench (2026-12-22), which is
-what the target runs. The 24.96 run at fast first stopped at the bench's 45-minute limit while the machine was
+`LOOP_WORD=W signoff sim signoff/hemclock.toml loop --corner C` on commit 83b3611 (2026-12-22), which is what the
+target runs. Its loop bench, logic, model and netlists are those of 88229d7. The 24.96 run at fast first stopped at the bench's 45-minute limit while the machine was
 shared by eleven simulations, and it was run again with the limit tripled.
 
 | word, corner | band | gear, step over spread | first error (ps) | slips | drift, its noise (ppm) | locked | step_error_pct |
 |---|---|---|---|---|---|---|---|
 | 24.96, tt | 12 | 4, 27.0 | 26.9 | 0 | -1.2, 11.8 | 1 | 17.3 |
 | 24.96, slow | 13 | 4, 21.1 | 7.1 | 0 | 7.9, 10.9 | 1 | 25.4 (missed) |
-| 24.96, fast | END_FAST |
+| 24.96, fast | 14 | 5, 18.8 | -28.3 | 0 | -1.3, 5.5 | 1 | 12.0 |
 | 26.24, tt | 22 | 3, 28.1 | 62.2 | 0 | 6.4, 21.1 | 1 | 5.3 |
 | 26.24, slow | 21 | 3, 19.1 | 39.6 | 0 | 6.1, 21.3 | 1 | 11.6 |
 | 26.24, fast | 25 | 4, 31.0 | 51.1 | 0 | 10.8, 15.8 | 1 | 4.8 |
 
 At 24.96 and slow the loop's lock point lies about 50 ps late of the 50 % crossings, beyond the fixed 30 ps flip
 estimate plus eight gear-4 steps, so the first error came only 7 ps from it. The slew then spans a cycle or two,
-and the model's slew differed by 25.4 %. The item stands in `signoff/pending` as loop_end_word_agreement.
+and the model's slew differed by 25.4 %. The item stands in `signoff/pending` as loop_end_word_agreement. At 24.96 and fast the pilot's spread allowed gear 5, whose small step put the first error 28 ps early of the lock point, the other side from the one aimed at, and the loop still settled without a slip.
 
 ## Steps on the way
 
