@@ -125,8 +125,9 @@ until then.
        ten times that spread with reference noise near the step, and fall back to the two-run form where no
        step meets both.
      - Covered: the loop bench measures the open-loop spread in its pilot run and runs at the finest gear whose
-       step is 15 spreads or more (see R23). The quarter-step comparison was run once at tt, and its figures are
-       in the loop notes.
+       step is 15 spreads or more (see R23). The quarter-step comparison, run once at tt (2026-12-22), showed
+       744 ppm of constant pull, which the presets carry, and 0.12 ps rms from cycle to cycle, a sixtieth of the
+       gear step; its figures are in the loop notes.
    * - R13
      - Cold start at slow from one reset DTC gain for all corners, the real DTC 40 % off: the MASH residual
        reaches the BBPD as about 51 ps rms, the sign autocorrelation goes negative, and the gain control

@@ -64,6 +64,26 @@ At 24.96 and slow the loop's lock point lies about 50 ps late of the 50 % crossi
 estimate plus eight gear-4 steps, so the first error came only 7 ps from it. The slew then spans a cycle or two,
 and the model's slew differed by 25.4 %. The item stands in `signoff/pending` as loop_end_word_agreement. At 24.96 and fast the pilot's spread allowed gear 5, whose small step put the first error 28 ps early of the lock point, the other side from the one aimed at, and the loop still settled without a slip.
 
+### The loop's step against a quarter of it
+
+`LOOP_CHECK=quarter_step signoff sim signoff/hemclock.toml loop --corner tt` runs the whole deck held open from
+the same preset twice, at the 6 ps step and at 1.5 ps, and compares the first 20 FB edges (design review R12). It
+was run once on commit 83b3611, 2026-12-22, with the bench's time limit tripled, since the quarter-step run alone
+takes 30 CPU minutes.
+
+| figure | value |
+|---|---|
+| first FB edge, quarter step minus full step (ps) | -26.3 |
+| drift between the two runs (ppm of the reference period) | -744 |
+| residual about that straight line, rms and peak (ps) | 0.10, 0.17 |
+| cycle-to-cycle change of the difference (ps rms) | 0.12 |
+| FB period spread at the full step and at the quarter step (ps rms) | 0.24, 0.23 |
+| CPU: fit, full step, quarter step (minutes) | 2.2, 13.3, 30.0 |
+
+The 6 ps step runs the tank 744 ppm off the finer step, which the fit and the pilot share, so the presets carry it.
+What the step adds from cycle to cycle is 0.12 ps, about a sixtieth of the gear-3 step, and the spread that the
+pilot measures is the same at both steps.
+
 ## Steps on the way
 
 The loop was first closed on behavioural blocks (`benches/loop_behavioural.sp`, see the logic notes). The blocks
