@@ -28,7 +28,10 @@ until then.
        control runs on the lag-one sign correlation. The model bench puts the bandwidth at 12.6, 7.8 and 19.5 MHz
        and the peaking at 4.2, 2.5 and 2.2 dB at tt, slow and fast (2026-12-22), and the logic bench's cases
        with the DCO gain x0.7 and x1.4 fail. The model notes show that the correlation follows the colour of the
-       noise at the BBPD more than the loop gain.
+       noise at the BBPD more than the loop gain. A model-only study (model notes, 2026-12-22) of a gain control
+       that correlates an LFSR dither of 3 proportional units with the next BBPD sign over 32768 signs, with a
+       sigma-delta on the integral's fraction and ki_shift 6, met 2 to 5 MHz and 2 dB in all five cases at tt,
+       slow and fast and at 0.7 and 1.4 times the DCO gain. The logic does not have it yet.
    * - R2
      - Inverter delay moves by 2.2 to 2.7 from slow to fast. A 10-bit DTC of 750 ps at fast has an LSB of
        1.5 ps or more at slow, and 1.2 ps at slow leaves 605 ps at fast, below 641 ps.

@@ -7,8 +7,8 @@ import numpy as np
 
 from .blocks import FINE_TOP, ONE_PERIOD, Dco, Dtc, Mash11, dtc_code, frequency_word, gain_register
 from .loop import T_REF, Loop, Settings, band_search, cold_start
-from .noise import (BAND_LOW_HZ, bandwidth_and_peaking, integrate, jitter_budget, line_amplitude, log_smooth,
-                    response_figures, sequence_psd, spur_dbc, transfer_estimate)
+from .noise import (BAND_LOW_HZ, bandwidth_and_peaking, dither_psd, integrate, jitter_budget, line_amplitude,
+                    log_smooth, response_figures, sequence_psd, spur_dbc, transfer_estimate)
 from .parameters import F_REF, FINE_MID, LoopParameters
 
 JITTER_METHOD = ("estimate from simulated sensitivities and device noise through the linearised loop, "
@@ -187,6 +187,12 @@ def case_figures(params, name, word, band, settings, seed, responses=True):
     shares["quantisation"], time_domain, spectrum = quantisation_share(params, word, band, settings, kp,
                                                                        float(record.dtc_gain[-1]), seed)
     budget["psd"]["quantisation"] = np.interp(budget["grid"], *log_smooth(*spectrum))
+    if settings.gain_dither:
+        dco = Dco(params)
+        _, error = budget["loop"].transfers(budget["grid"])
+        budget["psd"]["dither"] = np.abs(error) ** 2 * dither_psd(
+            settings.gain_dither * dco.prop_unit(band), carrier, settings.dither_difference, budget["grid"])
+        shares["dither"] = math.sqrt(integrate(budget["psd"]["dither"], budget["grid"]))
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
     return {
         "name": name, "word": word, "band": band, "kp": kp, "kp_low": kp_low, "kp_high": kp_high,

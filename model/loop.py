@@ -36,6 +36,11 @@ AID_LATENCY = 3
 
 KP_LOWEST = 1
 KP_HIGHEST = 15
+PROP_TOP = 31
+# dither of the gain control: 15-bit LFSR (x^15 + x^14 + 1), and its target in 1/1024 of Kp times correlation
+DITHER_SEED = 0x4A3B
+DITHER_TAPS = (14, 13)
+DITHER_TARGET_SCALE = 1024
 LOCK_WINDOW = 256
 
 # frequency judged over this many reference cycles for the cold-start figure
@@ -63,6 +68,12 @@ class Settings:
     gain_window: int = 256
     # model only: first-order sigma-delta on the integral's fraction
     fine_sigma_delta: bool = False
+    # model only: +-gain_dither proportional units of LFSR dither in tracking, and a gain control that steps Kp
+    # until Kp times the dither's correlation with the next sign is nearest dither_target (1/1024)
+    gain_dither: int = 0
+    dither_target: int = 0
+    # model only: put the dither's first difference on the code, so its phase step lasts one cycle
+    dither_difference: bool = False
     lock_balance: int = 64
     lock_windows: int = 1
 
@@ -96,6 +107,8 @@ class Record:
     lms_drifting: bool = False
     # timing offset of every CKD edge from the reference and its path, the stimulus of the loop's transfer
     ckd_noise: np.ndarray = None
+    # mean of the dither times the next sign (early +1) over the gain control's windows, when it dithers
+    dither_correlation: float = None
 
 
 class Loop:
@@ -124,6 +137,11 @@ class Loop:
             raise ValueError(f"lms_gear {settings.lms_gear} does not fit its 4-bit field")
         self.dtc_gain = gain_register(settings.dtc_gain)
         self.dtc_offset = int(settings.dtc_offset)
+        if not 0 <= settings.gain_dither <= 7:
+            raise ValueError(f"gain_dither {settings.gain_dither} is outside 0 to 7")
+        if settings.gain_dither and not 0 < settings.dither_target < 16 * DITHER_TARGET_SCALE:
+            raise ValueError(f"dither_target {settings.dither_target} is outside 1 to "
+                             f"{16 * DITHER_TARGET_SCALE - 1}")
         if not 0 <= self.dtc_offset <= DTC_TOP:
             raise ValueError(f"DTC offset {settings.dtc_offset} out of range")
         self.lms = lms
@@ -204,6 +222,12 @@ class Loop:
         gain_window = settings.gain_window
         upper = gain_window // 2 + (settings.gain_target + settings.dead_band) * gain_window // 256
         lower = gain_window // 2 + (settings.gain_target - settings.dead_band) * gain_window // 256
+        dither = settings.gain_dither
+        dither_goal = 2 * settings.dither_target * gain_window
+        lfsr = DITHER_SEED
+        # dither of the last CKL (the one the next sign answers) and of the one before, +-1 or 0 when off
+        pending = last_dither = 0
+        correlation = correlation_total = correlation_count = 0
 
         # the first compared edge lands at the start error, less its own reference noise
         centre = self.dtc_gain
@@ -287,7 +311,24 @@ class Loop:
                         lms_settled = k
                     lms_net = lms_count = 0
 
-            if self.gain_control and at_stop and converged:
+            if dither and self.gain_control and at_stop and converged:
+                if pending:
+                    agreement = 1 if early == (pending > 0) else -1
+                    correlation += agreement
+                    correlation_total += agreement
+                    correlation_count += 1
+                    gain_count += 1
+                if gain_count == gain_window:
+                    # nearest Kp: step only when Kp -+ 1/2 would still miss the target the same way
+                    scaled = correlation * DITHER_TARGET_SCALE
+                    if (2 * kp - 1) * scaled > dither_goal:
+                        kp = max(kp - 1, KP_LOWEST)
+                    elif (2 * kp + 1) * scaled < dither_goal:
+                        kp = min(kp + 1, KP_HIGHEST)
+                    correlation = gain_count = 0
+            elif dither:
+                correlation = gain_count = 0
+            elif self.gain_control and at_stop and converged:
                 if primed and early == last_early:
                     agreements += 1
                 primed = True
@@ -328,7 +369,17 @@ class Loop:
             gears.gear_stop = lms_gear if not converged else stop
             gears.clock(early, clear=aid != 0)
             fine = pi.fine_exact if exact_fine else pi.fine
-            frequency = step_scale * (band_hz + fine_hz * (fine - FINE_MID) + prop_hz * (pi.prop - PROP_CENTRE))
+            prop = pi.prop
+            if dither and at_stop and converged:
+                feedback = ((lfsr >> DITHER_TAPS[0]) ^ (lfsr >> DITHER_TAPS[1])) & 1
+                lfsr = ((lfsr << 1) | feedback) & 0x7FFF
+                present = 1 if lfsr & 1 else -1
+                shift = present - last_dither if settings.dither_difference else present
+                prop = min(max(prop + dither * shift, 0), PROP_TOP)
+                pending = last_dither = present
+            else:
+                pending = last_dither = 0
+            frequency = step_scale * (band_hz + fine_hz * (fine - FINE_MID) + prop_hz * (prop - PROP_CENTRE))
 
             # FB period: old codes until CKL, new codes after
             modulus = moduli[k]
@@ -345,8 +396,11 @@ class Loop:
             gains[k] = gain / (1 << GAIN_FRACTION_BITS)
 
         self.dtc_gain = gain
-        return Record(errors, earlies, periods, modulus_log, phases, fines, kps, gear_log, gains, locked_log, slips,
-                      lms_settled, flag_cycle, ckd_noise=ckd_offsets)
+        record = Record(errors, earlies, periods, modulus_log, phases, fines, kps, gear_log, gains, locked_log,
+                        slips, lms_settled, flag_cycle, ckd_noise=ckd_offsets)
+        if correlation_count:
+            record.dither_correlation = correlation_total / correlation_count
+        return record
 
 
 def phase_step(params, *, word, band, fine_start, dtc_gain, dtc_offset, kp, gear, acq_step, start_error_s,

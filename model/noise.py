@@ -207,6 +207,21 @@ def spur_dbc(amplitude_s, carrier_hz):
     return 20 * math.log10(beta / 2)
 
 
+def dither_psd(step_hz, carrier_hz, difference, frequency):
+    """One-sided PSD (s^2/Hz) of the FB phase that a +-step_hz dither a reference cycle adds before the loop.
+
+    A plain dither is white in frequency, so its phase walks. Its first difference leaves each phase
+    step for one cycle only, which is white in phase.
+    """
+    if not (step_hz > 0 and carrier_hz > 0):
+        raise ValueError("the dither step and the carrier must be positive")
+    step_s = step_hz / carrier_hz / F_REF
+    white = 2 * step_s ** 2 / F_REF * np.ones_like(np.asarray(frequency, dtype=float))
+    if difference:
+        return white
+    return white / (2 * np.sin(np.pi * np.asarray(frequency) / F_REF)) ** 2
+
+
 def jitter_budget(params, *, kp, prop_unit_hz, fine_lsb_hz, carrier_hz, residual=None, ki_shift=KI_SHIFT,
                   iterations=60):
     """Output jitter by source with the BBPD gain solved from the rms error at its input.

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import figures
+from model import figures, noise
+from model.blocks import Dco
 from model.loop import (AID_LATENCY, PPM_WINDOW, T_REF, Loop, Record, Settings, band_search, cold_start,
                         frequency_settled, phase_step)
 from model.parameters import F_REF, LoopParameters
@@ -261,3 +262,53 @@ def test_settled_kp_reads_the_record_in_either_order():
     for values in (kp, kp[::-1]):
         record = Record(empty, empty, empty, empty, empty, empty, values, empty, empty, empty, 0)
         assert figures.settled_kp(record) == (3, 3, 5)
+
+
+def dithered(params, cycles, kp=4, seed=1, **changes):
+    fine = figures.nearest_fine(params, 25.6, 16)
+    settings = Settings(kp=kp, gear_start=8, gain_dither=4, dither_difference=True, dither_target=240,
+                        gain_window=4096, dtc_gain=(1 / 3.2e9) / params.dtc_lsb_s)
+    settings = replace(settings, **changes)
+    return Loop(params, 25.6, band=16, fine_start=fine, settings=settings, gain_control=True, seed=seed).run(
+        cycles, 0.0)
+
+
+def test_dither_correlation_reads_the_bbpd_gain_times_the_dither_step(params):
+    record = dithered(params, 40000)
+    dco = Dco(params)
+    carrier = F_REF * 25.6
+    step_s = 4 * dco.prop_unit(16) / carrier * T_REF
+    sigma = math.sqrt(np.var(record.error[4000:]) + params.bbpd_sigma_s ** 2)
+    expected = (1 - params.fb_duty) * math.sqrt(2 / math.pi) / sigma * step_s
+    assert record.dither_correlation == pytest.approx(expected, rel=0.3)
+
+
+def test_dither_gain_control_moves_kp_both_ways(params):
+    for kp, target, moves in ((10, 100, "down"), (2, 600, "up")):
+        record = dithered(params, 20000, kp=kp, dither_target=target)
+        assert (record.kp[-1] < kp) if moves == "down" else (record.kp[-1] > kp)
+
+
+def test_dither_settings_leave_the_loop_alone_while_it_is_off(params):
+    plain = dithered(params, 3000, gain_dither=0, dither_target=0, dither_difference=False, gain_window=256)
+    idle = dithered(params, 3000, gain_dither=0, gain_window=256)
+    assert np.array_equal(plain.dco_phase, idle.dco_phase) and np.array_equal(plain.kp, idle.kp)
+    assert plain.dither_correlation is None
+
+
+@pytest.mark.parametrize("changes", [dict(gain_dither=8), dict(gain_dither=-1), dict(dither_target=0),
+                                     dict(dither_target=1 << 14)])
+def test_garbled_dither_settings_fail(params, changes):
+    with pytest.raises(ValueError):
+        dithered(params, 10, **changes)
+
+
+def test_dither_psd_holds_the_phase_step_variance():
+    grid = np.geomspace(1e3, F_REF / 2, 4000)
+    step_s = 4 * 10e3 / 3.2e9 / F_REF
+    white = noise.dither_psd(4 * 10e3, 3.2e9, True, grid)
+    assert noise.integrate(white, grid, grid[0], grid[-1]) == pytest.approx(step_s ** 2, rel=0.01)
+    walk = noise.dither_psd(4 * 10e3, 3.2e9, False, np.array([1e5]))
+    assert walk[0] == pytest.approx(step_s ** 2 * F_REF / (2 * math.pi ** 2 * 1e10), rel=0.01)
+    with pytest.raises(ValueError):
+        noise.dither_psd(-1.0, 3.2e9, True, grid)

@@ -54,7 +54,7 @@ Here is where the model still differs from the RTL, and why:
 - The loop closes with the MASH and pipeline already aligned, at the swept start phase. The restart's trimmed first counts are left to that sweep.
 - Clock-domain crossings are left out (the two-flop delays on status and the Gray counts). The lock detector's reference-minus-CKL count is replaced by counting wraps of e, which is the same thing whenever CKL is clear of CKREF.
 - For the frequency aid the same wraps stand in for the count. The RTL sees a slip when CKL passes a CKREF edge, which happens where e is about half a period less the CKD delay (refbuf and DTC), rather than at exactly half a period. The slip is the same one with the same sign, seen some cycles earlier or later, and the model keeps the RTL's latency of three CKL edges from the slipped cycle to the aid.
-- `fine_sigma_delta` and `gain_window` are settings of the model only, used for the studies below. At their defaults the model is the RTL.
+- `fine_sigma_delta`, `gain_window`, `gain_dither`, `dither_target` and `dither_difference` are settings of the model only, used for the studies below. At their defaults the model is the RTL.
 
 ## Figures
 
@@ -121,12 +121,104 @@ No single target holds 2 to 5 MHz and 2 dB at all five cases, even at one corner
 - DTC codes clipped at 0. With the shift and dtc_offset = 0, the mean code stays near 391 while the swing of r x gain reaches +-611 at tt, so codes below 0 were held there. The spur came out at -34 dBc. The RTL's reset offset of 633 centres the mean code at 1024, and the model uses it.
 - Fine-code quantisation was first estimated as white noise, which gave about a third of what the time-domain loop shows (0.24 ps in the table above), because the integral's integer part toggles slowly. The share now comes from the time domain. A first-order sigma-delta on the integral's 10 fraction bits (model setting `fine_sigma_delta`) brought it to 0.03 ps on the development set (`--settings fine_sigma_delta=1`, 2026-12-22). The RTL does not have it.
 - Open: the fine code's quantisation raises the loop's bandwidth and peaking. The fine LSB (60.8 kHz) is 4.6 proportional units, and the integral's integer part toggling by one LSB acts as a second bang-bang path. At 3.2 GHz the loop as built measured 4.8, 5.7, 6.6 and 8.6 MHz with 4.7, 4.6, 3.4 and 2.8 dB of peaking at Kp 2, 3, 4 and 6, where the linearised loop gives 2.4 to 7.4 MHz and 1.7 to 0.8 dB. With the exact integral on the bank the loop follows the linearised one within about 1 dB. A first-order sigma-delta on the integral's fraction (model setting `fine_sigma_delta`) gives 2.5 to 6.7 MHz with 2.2 to 1.5 dB. Adding ki_shift 7 gives 2.2 to 6.3 MHz with 1.3 to 1.0 dB. The command was `python3 -m model.figures tests/cases/model_development.json --responses 2 3 4 6`, with `--settings fine_sigma_delta=1` and `--settings ki_shift=7 fine_sigma_delta=1` (2026-12-22). The peaking row cannot be met as built at the Kp that 2 to 5 MHz needs.
-- Open: the lag-one sign correlation does not measure loop gain here. It follows the colour of the noise at the BBPD input. The reference and BBPD noise are white and pull the correlation towards 0 at any Kp, while the DCO noise and the fine code's slow toggling push it up. The correlation therefore changes little with Kp, less than a 256-sign window's own scatter of about 8/128. This is why the target table above spreads so widely, and why Kp wanders between windows. We also tried a 4096-sign window, a dead band of 4, the sigma-delta and a target of 8. With these, Kp followed a DCO gain of 0.7, 1.0 and 1.4 times the set's (Kp 2 to 5, 2 to 4 and 1 to 2 over the cases), but the peaking stayed at 1.5 to 3.4 dB because Kp settled low. Kp fell to 1 or 2 when the BBPD noise rose from 0.3 to 0.8 ps (1.3 to 2.0 MHz, up to 5.7 dB), and it rose to 5 to 8 when the DCO noise rose by 6 dB (6.2 to 8.8 MHz), both the wrong way. The command was `python3 -m model.figures tests/cases/model_development.json --settings gain_window=4096 fine_sigma_delta=1 dead_band=4 --targets 8`, alone and with `--set fine_lsb_hz=42560 prop_unit_hz=9170`, `--set fine_lsb_hz=85120 prop_unit_hz=18340`, `--set bbpd_sigma_s=0.8e-12` or `--set dco_noise_dbc_1mhz=-106` (2026-12-22). Until the gain control measures gain rather than colour, the bandwidth row depends on the corner's noise figures.
+- Open: the lag-one sign correlation does not measure loop gain here. It follows the colour of the noise at the BBPD input. The reference and BBPD noise are white and pull the correlation towards 0 at any Kp, while the DCO noise and the fine code's slow toggling push it up. The correlation therefore changes little with Kp, less than a 256-sign window's own scatter of about 8/128. This is why the target table above spreads so widely, and why Kp wanders between windows. We also tried a 4096-sign window, a dead band of 4, the sigma-delta and a target of 8. With these, Kp followed a DCO gain of 0.7, 1.0 and 1.4 times the set's (Kp 2 to 5, 2 to 4 and 1 to 2 over the cases), but the peaking stayed at 1.5 to 3.4 dB because Kp settled low. Kp fell to 1 or 2 when the BBPD noise rose from 0.3 to 0.8 ps (1.3 to 2.0 MHz, up to 5.7 dB), and it rose to 5 to 8 when the DCO noise rose by 6 dB (6.2 to 8.8 MHz), both the wrong way. The command was `python3 -m model.figures tests/cases/model_development.json --settings gain_window=4096 fine_sigma_delta=1 dead_band=4 --targets 8`, alone and with `--set fine_lsb_hz=42560 prop_unit_hz=9170`, `--set fine_lsb_hz=85120 prop_unit_hz=18340`, `--set bbpd_sigma_s=0.8e-12` or `--set dco_noise_dbc_1mhz=-106` (2026-12-22). Until the gain control measures gain rather than colour, the bandwidth row depends on the corner's noise figures. The attempts with a gain control that measures the loop gain itself are listed at the end of this section.
 - A cold start half a reference period off (-4 ns) with the DCO 0.84 % fast at 24.96 never locked. FB left the BBPD's window in the first cycle, so the first sign was late and pushed the DCO the wrong way. The loop then slid with its signs balanced, because a bang-bang detector on a sliding phase says early for half of each slip and late for the other half. Each time the phase crossed zero at speed, a 16-sign window straddled the crossing with balanced signs, and the gear climbed. Each climb halved the step and the integral's slew, and the integral never caught up with the error. At 24.96 the gear-0 step (0.72 % of the carrier) is also below the 0.84 % error. The model bench's saved sets missed 1 run at tt, 4 at slow (-0.84 % as well as +0.84 %) and 1 at fast.
   The fix is a frequency aid in acquisition. A single slip says which way the DCO is off, since FB has gained or lost a reference cycle. The lock detector's reference-minus-CKL count already sees it, so a change of exactly one moves the integral by acq_step >> gear_start (400 fine LSB) that way, and returns the gears to gear_start. The aid acts only while the gear is below gear_stop, and it is a CONTROL bit (see the logic's notes). We tried it first without the gear return (with the LMS in gear 8). That fixed every miss of the development set but left one at the tt set (25.6, -3.5 ns, -0.84 %). After the push the loop sat in gear 2 with a slow integral and reached tracking with the frequency still off. Stopping the gears from climbing for the rest of a window with a slip, instead of returning them, also fixed the development set, but its worst run took 18.4 us against 17.4. With the return to gear_start, every corner's set locks in every run. A push of half the step (200 LSB) did as well on the development set, and the full step was kept because it needs fewer slips for a larger error. A restart of the divider on a CKREF edge was not tried, since it would need the sequencer to see the slip through a synchroniser and would still leave the frequency error to the gears.
   These figures come from the lock sweep that `python3 -m model.figures SET.json` runs (`lock_sweep`), on the development set and the three saved sets, at the reset settings and with `--settings frequency_aid=0 lms_gear=8`, `frequency_aid=1 lms_gear=8` and `frequency_aid=0`, 2026-12-22. The same sweep with the cold-start seeds 7 and 13 in place of 201 missed no run on any of the four sets (worst locked run 12.6 to 18.3 us). With the frequency errors replaced by +-1.2 and +-1.5 %, the tt set missed 12 of 192 runs with the aid and 34 without. The 12 are the -1.5 % starts at 25.6, where the fine code ends at 2047, so the fine range and not the aid limits them. The logic bench's case slide_start shows the same kind of start on the RTL.
 - The LMS now runs from gear 5 on (register field lms_gear) and holds the gears there until it has converged, which was the model setting `lms_hold_gear` before. It removes no miss by itself, but it brings the worst locked start from 17.4 to 14.7 us on the development set and from 20.5 to 18.6 us on the fast set. The fast set needs it, since its worst start takes 20.6 us with the aid alone.
 - The model's gain control started on the CKL at which the LMS converged, one CKL before the RTL's, because the model updated the LMS before it looked at the LMS state. Every block of the model now sees the LMS state from before the edge, as the registers do.
+
+### Attempts toward the bandwidth and peaking rows: a gain control that measures loop gain
+
+The logic does not have this gain control yet. It is a study in the model only, made with the model settings `gain_dither`, `dither_target` and `dither_difference`, and `gain_window` as its window. At their defaults (0, 0, off) the model is the RTL.
+
+In tracking, once the LMS has converged, a 15-bit LFSR (x^15 + x^14 + 1) gives a dither d = +-1 at every CKL. The proportional code moves by gain_dither x d, or by gain_dither x (d less the dither of the CKL before) with `dither_difference`, and it is held to 0 to 31. The sign of the next comparison is correlated with that dither (an early sign after a raised code counts +1, otherwise -1) over gain_window signs. A raised code shortens the rest of the period, so FB comes earlier by (1 - fb_duty) a u T_ref / f_c, where a is gain_dither, u the band's proportional unit and f_c the carrier. The mean correlation is therefore
+
+c = (1 - fb_duty) a K u T_ref / f_c,
+
+where K is the BBPD gain. The loop gain a cycle of the proportional path is G = Kp K u T_ref / f_c, so Kp c = (1 - fb_duty) a G measures G whatever the colour of the noise. At the end of a window Kp moves one step towards the value that brings Kp c nearest dither_target / 1024. It falls when (2 Kp - 1) c is above 2 dither_target / 1024, rises when (2 Kp + 1) c is below it, and is held to 1 to 15. In logic this is an up/down counter, a product of Kp with the count and a comparison, with no divider. For example, a = 4, fb_duty 0.5 and G = 0.125 give a target of 0.5 x 4 x 0.125 x 1024 = 256.
+
+The first difference is used because a plain dither is white in frequency, so its phase walks until the loop pulls it back. The difference leaves each phase step for one cycle only. Its jitter share is estimated like the DCO's, as the dither's phase PSD through 1 - H of the linearised loop (`dither_psd` in model/noise.py), and it is printed as jitter_dither_ps and added to jitter_ps. In attempts 1 and 2 the share was still taken from two time-domain runs with and without the dither. That difference was too noisy (it read 0 for a dither of 2 on the development set), so it was dropped.
+
+The target comes from the linearised loop at 3.2 GHz in the band that the band search picks (`loop_at` and `bandwidth_and_peaking` in model/figures.py and model/noise.py, ki_shift 5, Kp 1 to 15 on the three sets, 2026-12-22). K is the one solved from the whole rms at the BBPD input (0.9, 1.3 and 0.7 ps at tt, slow and fast).
+
+| set | Kp | G a cycle | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|
+| tt | 3, 5, 6, 8 | 0.065, 0.117, 0.142, 0.189 | 2.11, 3.51, 4.22, 5.72 | 2.46, 1.67, 1.46, 1.20 |
+| slow | 5, 8, 10, 12 | 0.069, 0.111, 0.139, 0.165 | 2.26, 3.40, 4.18, 4.99 | 2.51, 1.83, 1.58, 1.40 |
+| fast | 2, 3, 4, 5 | 0.065, 0.107, 0.146, 0.184 | 2.06, 3.17, 4.29, 5.46 | 2.29, 1.66, 1.34, 1.15 |
+
+At every corner 2 MHz falls at a G of about 0.065 and 5 MHz at about 0.165, which agrees with the 0.07 to 0.17 that the logic bench uses, and 3.5 MHz falls at 0.11 to 0.12. The linear loop needs G above about 0.09 for 2 dB. We aimed at G = 0.12 to 0.14. Note that the logic bench takes K as 0.8 / bbpd_sigma_s, from the BBPD's own noise alone. In these sets the whole rms at the BBPD input is 8 to 16 times bbpd_sigma_s, so the two definitions of G agree only for a loop with no other noise.
+
+Every attempt below ran `python3 -m model.figures tests/cases/logic_parameters_C.json --settings S` on 2026-12-22, with `--set fine_lsb_hz=F prop_unit_hz=P` for the DCO gain times 0.7 and 1.4, with F and P (Hz) as below.
+
+| set | F, P at 0.7 | F, P at 1.4 |
+|---|---|---|
+| tt | 42270, 7301 | 84540, 14602 |
+| slow | 39389, 6400 | 78778, 12800 |
+| fast | 48525, 8960 | 97050, 17920 |
+
+ The bandwidth is given over the five cases, jitter_ps is followed by the dither's share, and lock_us counts as missed above 20 us.
+
+| attempt | settings S besides dither_difference=1 |
+|---|---|
+| 1 | gain_dither=4 dither_target=240 gain_window=8192 |
+| 2 | as 1, with fine_sigma_delta=1 ki_shift=7 |
+| 3a | gain_dither=4 dither_target=280 gain_window=8192 fine_sigma_delta=1 ki_shift=7 |
+| 3b, 4 | gain_dither=4 dither_target=280 gain_window=8192 fine_sigma_delta=1 ki_shift=6 |
+| 5 | gain_dither=4 dither_target=256 gain_window=32768 fine_sigma_delta=1 ki_shift=6 |
+| 6 | gain_dither=3 dither_target=192 gain_window=32768 fine_sigma_delta=1 ki_shift=6 |
+
+| attempt | set | DCO gain | Kp held (five cases) | bandwidth (MHz) | peaking (dB) | jitter_ps (dither) | spur_dbc | lock_us |
+|---|---|---|---|---|---|---|---|---|
+| 1 | tt | 1.0 | 6, 5, 6, 6-7, 5-6 | 4.99 to 6.76 (missed) | 5.04 (missed) | 0.71 (0.11) | -45.6 | 15.7 |
+| 1 | slow | 1.0 | 9-10, 10-11, 7-8, 10-11, 6-7 | 4.61 to 5.60 (missed) | 3.96 (missed) | 0.90 (0.13) | -53.6 | 14.5 |
+| 1 | fast | 1.0 | 3-4, 3, 3-4, 3-4, 3 | 3.82 to 7.57 (missed) | 5.94 (missed) | 0.67 (0.15) | -53.6 | 18.2 |
+| 2 | tt | 1.0 | 5, 4-5, 6-7, 6-7, 5 | 2.21 to 4.04 | 1.80 | 0.66 (0.06) | -46.5 | 17.4 |
+| 2 | slow | 1.0 | 7-8, 11-12, 8, 7-8, 8-9 | 2.35 to 3.89 | 1.07 | 0.77 (0.09) | -54.9 | 16.8 |
+| 2 | fast | 1.0 | 3-4, 3-4, 3, 3-4, 2-3 | 1.86 to 2.73 (missed) | 0.96 | 0.56 (0.07) | -57.3 | 20.8 (missed) |
+| 3a | fast | 1.0 | 4, 3-4, 3, 5-6, 3 | 2.73 to 5.17 (missed) | 0.96 | 0.54 (0.13) | -57.0 | 20.8 (missed) |
+| 3b | fast | 1.0 | 4-5, 3-4, 4, 4, 3 | 2.93 to 4.59 | 1.32 | 0.50 (0.15) | -56.2 | 19.7 |
+| 3b | tt | 1.0 | 6-7, 6-7, 6-7, 6-7, 5-6 | 3.15 to 4.26 | 1.79 | 0.61 (0.12) | -46.9 | 15.8 |
+| 4 | tt | 0.7 | 11-12, 9-10, 10-11, 9-10, 12-13 | 3.81 to 5.39 (missed) | 1.40 | 0.61 (0.08) | -46.6 | 17.6 |
+| 4 | tt | 1.0 | 6-7, 6-7, 6-7, 6-7, 5-6 | 3.15 to 4.26 | 1.79 | 0.61 (0.12) | -46.9 | 15.8 |
+| 4 | tt | 1.4 | 5-6, 4, 4, 6-7, 4-5 | 3.24 to 5.82 (missed) | 1.59 | 0.64 (0.15) | -46.7 | 14.7 |
+| 4 | slow | 0.7 | 15, 15, 15, 15, 13 | 3.24 to 3.81 | 1.42 | 0.79 (0.07) | -54.9 | 15.9 |
+| 4 | slow | 1.0 | 14-15, 10-11, 9-10, 9-10, 8-9 | 2.98 to 4.95 | 1.16 | 0.81 (0.09) | -54.2 | 14.8 |
+| 4 | slow | 1.4 | 7-8, 7-8, 6-7, 6-7, 6 | 2.89 to 4.25 | 1.18 | 0.78 (0.13) | -55.3 | 14.3 |
+| 4 | fast | 0.7 | 5-6, 5, 5, 7-8, 6 | 3.10 to 4.95 | 1.28 | 0.48 (0.09) | -56.8 | 19.9 |
+| 4 | fast | 1.0 | 4-5, 3-4, 4, 4, 3 | 2.93 to 4.59 | 1.32 | 0.50 (0.15) | -56.2 | 19.7 |
+| 4 | fast | 1.4 | 3, 3, 2-3, 3-4, 3 | 2.73 to 4.75 | 1.16 | 0.55 (0.19) | -56.2 | 18.6 |
+| 5 | tt | 0.7 | 9, 8, 11, 14, 11 | 3.48 to 5.34 (missed) | 1.41 | 0.59 (0.08) | -45.8 | 17.6 |
+| 5 | tt | 1.0 | 6, 6, 6, 7, 6 | 3.57 to 4.13 | 1.79 | 0.61 (0.11) | -46.8 | 15.8 |
+| 5 | tt | 1.4 | 4, 4, 5, 5, 4 | 3.20 to 4.44 | 1.70 | 0.60 (0.15) | -46.3 | 14.7 |
+| 5 | slow | 0.7 | 15, 15, 15, 15, 15 | 3.24 to 3.91 | 1.23 | 0.78 (0.06) | -54.1 | 15.9 |
+| 5 | slow | 1.0 | 13, 11, 13, 9, 9 | 3.10 to 4.70 | 1.32 | 0.79 (0.10) | -52.6 | 14.8 |
+| 5 | slow | 1.4 | 8, 6, 6, 7, 6 | 3.19 to 4.01 | 1.29 | 0.78 (0.13) | -53.4 | 14.3 |
+| 5 | fast | 0.7 | 5, 5, 4, 5, 5 | 2.78 to 3.83 | 1.31 | 0.51 (0.10) | -55.6 | 19.9 |
+| 5 | fast | 1.0 | 4, 4, 3, 4, 3 | 2.85 to 3.89 | 1.21 | 0.51 (0.14) | -55.9 | 19.7 |
+| 5 | fast | 1.4 | 3, 3, 2, 3, 2 | 2.62 to 4.14 | 1.39 | 0.55 (0.19) | -57.3 | 18.6 |
+| 6 | tt | 0.7 | 7, 9, 9, 10, 10 | 2.91 to 4.85 | 1.46 | 0.62 (0.05) | -46.3 | 17.6 |
+| 6 | tt | 1.0 | 6, 6, 6, 7, 6 | 3.44 to 4.19 | 1.82 | 0.59 (0.08) | -46.7 | 15.8 |
+| 6 | tt | 1.4 | 4, 5, 5, 5, 4 | 3.20 to 4.41 | 1.63 | 0.60 (0.11) | -46.0 | 14.7 |
+| 6 | slow | 0.7 | 15, 13, 15, 15, 14 | 3.35 to 3.90 | 1.40 | 0.79 (0.05) | -53.7 | 15.9 |
+| 6 | slow | 1.0 | 13, 9, 9, 9, 8 | 3.11 to 4.49 | 1.21 | 0.79 (0.07) | -54.5 | 14.8 |
+| 6 | slow | 1.4 | 9, 6, 6, 6, 6 | 2.89 to 4.59 | 1.40 | 0.78 (0.09) | -54.2 | 14.3 |
+| 6 | fast | 0.7 | 5, 5, 4, 5, 4 | 2.73 to 3.35 | 1.28 | 0.51 (0.07) | -55.7 | 19.9 |
+| 6 | fast | 1.0 | 4, 4, 3, 3, 3 | 2.59 to 3.90 | 1.32 | 0.53 (0.09) | -55.9 | 19.7 |
+| 6 | fast | 1.4 | 3, 3, 2, 3, 2 | 2.69 to 4.11 | 1.06 | 0.53 (0.15) | -56.4 | 18.6 |
+
+Attempt 1 shows that the estimator works. Kp now follows the loop gain of each set (5 to 7 at tt, 6 to 11 at slow, 3 to 4 at fast, close to the linear figures above), where the lag-one correlation drove Kp to 15 at slow and fast. The loop as built still ran 1.3 to 2.5 times the linear bandwidth at the same Kp with up to 5.9 dB of peaking, which is the fine code's second bang-bang path of the finding above. The sigma-delta with ki_shift 7 (attempt 2) brought every peaking under 2 dB, but the fast set's high band fell to 1.86 MHz, and its cold start took 20.8 us, most likely because the slower integral takes longer over the last of the frequency error. With ki_shift 6 the cold start came back to 19.7 us (attempt 3b).
+
+In attempt 4 a window of 8192 signs left a scatter in c of about 1/sqrt(8192), 18 % of c at Kp 5, so Kp wandered by one step around its target and the bandwidth is judged at the far end. A window of 32768 (attempt 5) held one Kp in every case. What was left is the tt set at 0.7 times the DCO gain, whose low band settled at Kp 14 and 5.34 MHz. With a dither of 4 in the difference form the code swings by up to 8, so above Kp 7 the held code is clipped at 0 or 31 in some cycles. The clipped dither moves the phase less, c reads low, and Kp climbs further. A dither of 3 with the target scaled to 192 (attempt 6) clips above Kp 9 and gave 2.91 to 4.85 MHz on that case.
+
+Attempt 6 meets the bandwidth, peaking, jitter, spur and cold-start rows in all 45 cases (five cases, three sets, three DCO gains), with one register setting. Its bandwidth spans 2.59 to 4.85 MHz, its peaking is at most 1.82 dB, jitter_ps is 0.51 to 0.79 ps, the spur is -46.0 dBc or lower and lock_us is at most 19.9 us. The margins are thin in places: 1.82 dB at tt, 4.85 MHz at tt with 0.7 times the DCO gain, and 19.9 us at fast. At slow with 0.7 times the DCO gain Kp sits at its limit of 15 in three cases, so a weaker DCO there would leave the range. Each figure is from one seed.
+
+A second seed on the tt set at attempt 5's settings (`--seed 2`) gave Kp 5 to 6, 3.01 to 3.88 MHz and at most 1.40 dB, against 3.57 to 4.13 MHz and 1.79 dB with seed 1.
+
+The cost in jitter is the dither's share, 0.05 to 0.19 ps rms over every attempt from 3a on (0.05 to 0.15 ps in attempt 6). It adds in quadrature to totals of 0.5 to 0.8 ps, well inside 2 ps. The jitter_ps of these attempts is lower than the sign-off run's figures because the sigma-delta removes most of the quantisation share. The dither itself does not move the spur or the cold start. Attempt 1 gives the same lock_us as the sign-off run's model bench (15.7, 14.5 and 18.2 us). The dither starts only after the LMS has converged, and Kp moves one step a window (262 us at 32768 signs), so from its reset value of 4 it can take up to 2.9 ms to reach 15. Each run of these settings took 60 to 175 s of CPU against about 25 s, because the settling part of a tracking run is 16 windows.
+
+Open points for the logic: the proportional code needs room for Kp and the dither together (a sixth bit, or a separate dither capacitor), since Kp reaches 15 at slow with 0.7 times the DCO gain, and the result depends on the sigma-delta on the integral's fraction and on ki_shift 6 as well as on the dither.
 
 ## What the model leaves out
 
