@@ -246,6 +246,11 @@ def held_guesses(after, before, index, level, vdd):
         elif not name.startswith("ref_") and abs(value - after.get(name, value)) > vdd / 4:
             guesses[name] = value
     guesses[EDGE_NODES[index][1].lower()] = level
+    return nodeset_lines(guesses)
+
+
+def nodeset_lines(guesses):
+    """Starting guesses for the operating point; ngspice's op ignores .ic lines."""
     return "".join(f".nodeset v({name}) = {value:.9g}\n" for name, value in sorted(guesses.items()))
 
 
@@ -462,7 +467,7 @@ def measure_edge_noise(c, edge):
     before = read_guesses(c["dir"] / "before_edge.ic")
     spectra_after, spectra_before = {}, {}
 
-    at_rest = "".join(f".nodeset v({name}) = {value:.9g}\n" for name, value in sorted(before.items()))
+    at_rest = nodeset_lines(before)
     control, runs = noise_control(c, False)
     _, spent = spice_run.run_deck(c["dir"], "edge_noise_before", noise_deck(c, False, at_rest) + control, minutes=10)
     cpu += spent

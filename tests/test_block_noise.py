@@ -283,3 +283,8 @@ def test_balance_level_interpolates_the_one_crossing():
 def test_band_rms_of_white_noise():
     frequency = np.logspace(3, 12, 37)
     assert bn.band_rms(frequency, np.full(37, 1e-9), 1e10) == pytest.approx(1e-9 * math.sqrt(1e10 - 1e3), rel=1e-6)
+
+
+def test_starting_guesses_are_nodesets_which_the_operating_point_reads():
+    # .ic lines are read only by a transient, so a held op would start without them
+    assert bn.nodeset_lines({"xdtc.nu1": 0.5, "ckd": 1.2}) == ".nodeset v(ckd) = 1.2\n.nodeset v(xdtc.nu1) = 0.5\n"
