@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Writes tests/cases/model_filter_sequence.json from an Icarus run of the filter and gears in rtl/loop_logic.sv."""
 import json
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
+
+from model import icarus_reference
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "model_filter_sequence.json"
@@ -78,17 +78,7 @@ def bench():
 
 
 def main(case=CASE):
-    with tempfile.TemporaryDirectory() as name:
-        directory = Path(name)
-        (directory / "filter_sequence.sv").write_text(bench())
-        image = directory / "filter.vvp"
-        subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "filter_sequence", "-o", str(image),
-                        *[str(ROOT / "rtl" / source) for source in DATAPATH],
-                        str(directory / "filter_sequence.sv")], check=True, timeout=60)
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True, timeout=60)
-    rows = [[int(value) for value in line.split()] for line in result.stdout.splitlines() if line[:1].isdigit()]
-    if len(rows) != STEPS:
-        raise RuntimeError(f"Icarus gave {len(rows)} steps, not {STEPS}")
+    rows = icarus_reference.rows("filter_sequence", bench(), [ROOT / "rtl" / source for source in DATAPATH], STEPS)
     Path(case).write_text(json.dumps({
         "generated": "by model/filter_reference.py from an Icarus run of the gears and PI filter in rtl/loop_logic.sv",
         "settings": SETTINGS,

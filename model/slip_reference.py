@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Writes tests/cases/model_slip_sequence.json from an Icarus run of the slip outputs of rtl/lock_detector.sv."""
 import json
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
+
+from model import icarus_reference
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "model_slip_sequence.json"
@@ -58,17 +58,7 @@ endmodule
 
 def main(case=CASE):
     bench = BENCH.replace("PERIOD_COUNT", str(len(PERIODS))).replace("PERIOD_LIST", ", ".join(map(str, PERIODS)))
-    with tempfile.TemporaryDirectory() as name:
-        directory = Path(name)
-        (directory / "slip_sequence.sv").write_text(bench)
-        image = directory / "slip.vvp"
-        subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "slip_sequence", "-o", str(image),
-                        str(ROOT / "rtl" / "lock_detector.sv"), str(directory / "slip_sequence.sv")],
-                       check=True, timeout=60)
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True, timeout=60)
-    rows = [[int(value) for value in line.split()] for line in result.stdout.splitlines() if line[:1].isdigit()]
-    if len(rows) != len(PERIODS):
-        raise RuntimeError(f"Icarus gave {len(rows)} CKL edges, not {len(PERIODS)}")
+    rows = icarus_reference.rows("slip_sequence", bench, [ROOT / "rtl" / "lock_detector.sv"], len(PERIODS))
     Path(case).write_text(json.dumps({
         "generated": "by model/slip_reference.py from an Icarus run of the slip outputs of rtl/lock_detector.sv",
         "periods_ps": PERIODS,

@@ -46,7 +46,7 @@ The logic's register settings are a `Settings` dataclass at their reset values (
 | gain control | agreements of consecutive signs over 256, Kp +-1 outside target +- dead band, 1 to 15, frozen until tracking and the LMS has converged | gain_control.sv |
 | lock detector | 256-sign windows, balance, no slip, flag after lock_windows good windows, dropped at once on a slip | lock_detector.sv |
 
-`tests/cases/model_mash_sequence.json` (made by `model/mash_reference.py`), `tests/cases/model_filter_sequence.json` (made by `model/filter_reference.py`) and `tests/cases/model_slip_sequence.json` (made by `model/slip_reference.py`) are Icarus runs of the RTL. The tests hold the model to them step by step: 300 MASH steps at each of four words, 1000 filter steps of loop_logic through every gear with aids at both ends of the integral and a gear limit of 5, and the slip outputs of the lock detector over 541 CKL edges that cross CKREF edges both ways and stop once for 20 cycles. A test regenerates each file and fails if the RTL no longer gives it.
+`tests/cases/model_mash_sequence.json` (made by `model/mash_reference.py`), `tests/cases/model_filter_sequence.json` (made by `model/filter_reference.py`) and `tests/cases/model_slip_sequence.json` (made by `model/slip_reference.py`) are Icarus runs of the RTL, the last two through `model/icarus_reference.py`. The tests hold the model to them step by step: 300 MASH steps at each of four words, 1000 filter steps of loop_logic through every gear with aids at both ends of the integral and a gear limit of 5, and the slip outputs of the lock detector over 541 CKL edges that cross CKREF edges both ways and stop once for 20 cycles. A test regenerates each file and fails if the RTL no longer gives it.
 
 Here is where the model still differs from the RTL, and why:
 
