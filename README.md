@@ -165,26 +165,26 @@ The frequency test is still coarse: the drift's own noise is about half the limi
 
 ## CPU time of the benches
 
-The whole of `.ci/run` on the clean clone of commit 88229d7 took 176.4 CPU minutes (user and system time of
-every process, from `/usr/bin/time`) and 47 minutes of wall time on 8 cores. The loop, model and logic benches
-print their own CPU time. The deck benches print none, so their figures are the wall time of each run folder, which
-reads high where runs shared a core.
+The whole of `.ci/run` on the clean clone of commit 88229d7 (2026-12-22) took 176.4 CPU minutes (user and system
+time of every process, from `/usr/bin/time`) and 47 minutes of wall time on 8 cores. The loop, model and logic
+benches and the faults' model runs print their own CPU time. The build and tests were timed alone on the same tree
+(`make clean` then `make deps build test`, 0.4 CPU minutes). The deck benches print none, so they take the rest
+of the measured whole, signoff's own netlisting and checks included, and their wall times show how it splits.
 
-| bench | CPU a run (minutes) | runs in a sign-off | total (minutes) |
-|---|---|---|---|
-| dco | 3.5 to 3.8 (wall) | 3 | 11.0 |
-| dtc | 5.6 to 6.0 (wall) | 3 | 17.5 |
-| buffers | 0.1 (wall) | 3 | 0.3 |
-| mmd | 1.4 to 2.5 a sample (wall) | 24 (8 mismatch samples at each corner) | 44.3 |
-| loop | 24.1 to 32.9 | 3 | 84.9 |
-| model | 4.4 to 4.6 | 3 | 13.4 |
-| logic | 1.9 | 1 | 1.9 |
-| faults: the spur row on the swapped DTC, four logic cases | about 4.5 a corner | 3 and 1 | about 13.5 |
-| build, pytest and the Icarus benches | | 1 | about 1.5 |
+| part | runs in a sign-off | CPU (minutes) |
+|---|---|---|
+| loop: 28.0, 24.1 and 32.9 at tt, slow and fast | 3 | 84.9 |
+| model: 4.6, 4.4 and 4.4 | 3 | 13.4 |
+| logic | 1 | 1.9 |
+| faults: the spur row on the swapped DTC (4.4, 4.5 and 4.3), four logic cases twice | 3 and 2 | 13.3 |
+| build, pytest and the Icarus benches | 1 | 0.4 |
+| deck benches and signoff itself: dco (11.0 minutes of wall time), dtc (17.5), buffers (0.3), mmd (44.3 over 24 samples) | 33 | 62.5 |
+| whole of `.ci/run` | | 176.4 |
 
-The sum of the rows (188 minutes) is higher than the measured whole (176.4) because of the wall times. The bbpd,
-mmd_stream and dco_noise benches are not run in CI, since no row uses them. The loop bench is over its plan target
-of 21 minutes a corner, and the dtc bench over its 3.
+The bbpd, mmd_stream and dco_noise benches are not run in CI, since no row uses them. The loop bench is over its
+plan target of 21 minutes a corner, and the dtc bench (about 5.8 minutes of wall time a corner) over its 3; both
+stand in `signoff/pending`. Spread over two cores, the 176.4 minutes come to about 90 minutes of wall time (not run on
+such a machine), and the longest single run, the loop at fast, takes 33.
 
 ## Repository
 
