@@ -20,6 +20,21 @@ BEHAVIOURAL := $(COSIM) tb/divider_model.sv tb/loop_behavioural_top.sv
 
 build: logic
 
+# Drawn cells: each layout/CELL.py writes build/gds/CELL.gds through KLayout with the kit's PCells
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+LAYOUTS := div23_tspc retimer
+GDS := $(BUILD)/gds
+
+.PHONY: layout
+layout: $(addprefix $(GDS)/,$(addsuffix .gds,$(LAYOUTS)))
+
+$(GDS)/%.gds: layout/%.py | $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+
+$(GDS):
+	mkdir -p $@
+
 # Icarus images for ngspice d_cosim
 logic: $(LOGIC)/loop_cosim.vvp $(LOGIC)/loop_behavioural.vvp
 
