@@ -18,7 +18,7 @@ BEHAVIOURAL := $(COSIM) tb/divider_model.sv tb/loop_behavioural_top.sv
 .PHONY: build deps logic test test-rtl test-python loop-behavioural clean reset-test \
         shell-compare reference-shell
 
-build: logic
+build: logic layout
 
 # Drawn cells: each layout/CELL.py writes build/gds/CELL.gds through KLayout with the kit's PCells
 KLAYOUT ?= klayout

@@ -78,7 +78,7 @@ xcode10 c10 qa10 vdd vss sg13g2_inv_1
 * moved by up to 0.6 ps at slow whenever other nets switched during its flight.
 .option method=trap reltol=1e-4
 .control
-tran 1p 422n 0 6p
+tran 1p 422n 0 20p
 wrdata dtc_edges.txt v(dtc_in) v(ckd)
 wrdata dtc_pins.txt v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10)
 .endc

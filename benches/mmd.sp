@@ -1,5 +1,5 @@
 mmd bench: every N of the MASH range and its cross-group steps, at 3.12 GHz and then 3.28 GHz in one run
-* Modulus order 25 23 24 27 28 27 24 23 26 25 23 24 27 28 27 24 23 26; P loaded on FB rising k sets FB cycle k+1.
+* Modulus order 25 23 24 27 28 27 24 23 26 25 23 24 27 28 27 24 23 26; the word after FB edge k sets FB cycle k+1.
 .include $ROOT/spice/mmd.sp
 .param t1=320.5p t2=304.9p ts={251*t1}
 
@@ -17,31 +17,22 @@ xck2 ckv ck1 vdd 0 sg13g2_inv_8
 vrs rs0 0 pwl(0 0 2.1n 0 2.12n {vdd})
 xrs restart rs0 vdd 0 sg13g2_inv_1
 
-* modulus words, loaded by kit latches that open on FB rising
-* Each source switches three quarters into the FB cycle two ahead of the one it sets, while FB is
-* low, so a first edge one cycle early or late still loads cleanly. The sources are inverted at the
-* kit inverters. Latches stand in for flip-flops because they run faster.
-vp0 p0s 0 pwl(0 0 {42.75*t1} 0 {42.75*t1+30p} {vdd} {66.25*t1} {vdd} {66.25*t1+30p} 0 {90*t1} 0 {90*t1+30p} {vdd} {116.25*t1} {vdd} {116.25*t1+30p} 0 {144*t1} 0 {144*t1+30p} {vdd} {171.25*t1} {vdd} {171.25*t1+30p} 0 {196*t1} 0 {196*t1+30p} {vdd} {219.25*t1} {vdd} {219.25*t1+30p} 0 {ts+18.75*t2} 0 {ts+18.75*t2+30p} {vdd} {ts+42.25*t2} {vdd} {ts+42.25*t2+30p} 0 {ts+66*t2} 0 {ts+66*t2+30p} {vdd} {ts+92.25*t2} {vdd} {ts+92.25*t2+30p} 0 {ts+120*t2} 0 {ts+120*t2+30p} {vdd} {ts+147.25*t2} {vdd} {ts+147.25*t2+30p} 0 {ts+172*t2} 0 {ts+172*t2+30p} {vdd})
-vp1 p1s 0 pwl(0 {vdd} {19*t1} {vdd} {19*t1+30p} 0 {42.75*t1} 0 {42.75*t1+30p} {vdd} {66.25*t1} {vdd} {66.25*t1+30p} 0 {90*t1} 0 {90*t1+30p} {vdd} {116.25*t1} {vdd} {116.25*t1+30p} 0 {144*t1} 0 {144*t1+30p} {vdd} {171.25*t1} {vdd} {171.25*t1+30p} 0 {219.25*t1} 0 {219.25*t1+30p} {vdd} {244.5*t1} {vdd} {244.5*t1+30p} 0 {ts+18.75*t2} 0 {ts+18.75*t2+30p} {vdd} {ts+42.25*t2} {vdd} {ts+42.25*t2+30p} 0 {ts+66*t2} 0 {ts+66*t2+30p} {vdd} {ts+92.25*t2} {vdd} {ts+92.25*t2+30p} 0 {ts+120*t2} 0 {ts+120*t2+30p} {vdd} {ts+147.25*t2} {vdd} {ts+147.25*t2+30p} 0)
-vp2 p2s 0 pwl(0 {vdd} {19*t1} {vdd} {19*t1+30p} 0 {42.75*t1} 0 {42.75*t1+30p} {vdd} {90*t1} {vdd} {90*t1+30p} 0 {116.25*t1} 0 {116.25*t1+30p} {vdd} {171.25*t1} {vdd} {171.25*t1+30p} 0 {196*t1} 0 {196*t1+30p} {vdd} {244.5*t1} {vdd} {244.5*t1+30p} 0 {ts+18.75*t2} 0 {ts+18.75*t2+30p} {vdd} {ts+66*t2} {vdd} {ts+66*t2+30p} 0 {ts+92.25*t2} 0 {ts+92.25*t2+30p} {vdd} {ts+147.25*t2} {vdd} {ts+147.25*t2+30p} 0 {ts+172*t2} 0 {ts+172*t2+30p} {vdd})
-vp3 p3s 0 pwl(0 0 {19*t1} 0 {19*t1+30p} {vdd} {42.75*t1} {vdd} {42.75*t1+30p} 0 {171.25*t1} 0 {171.25*t1+30p} {vdd} {196*t1} {vdd} {196*t1+30p} 0 {244.5*t1} 0 {244.5*t1+30p} {vdd} {ts+18.75*t2} {vdd} {ts+18.75*t2+30p} 0 {ts+147.25*t2} 0 {ts+147.25*t2+30p} {vdd} {ts+172*t2} {vdd} {ts+172*t2+30p} 0)
-vg0 g0s 0 pwl(0 0 {19*t1} 0 {19*t1+30p} {vdd} {42.75*t1} {vdd} {42.75*t1+30p} 0 {171.25*t1} 0 {171.25*t1+30p} {vdd} {196*t1} {vdd} {196*t1+30p} 0 {244.5*t1} 0 {244.5*t1+30p} {vdd} {ts+18.75*t2} {vdd} {ts+18.75*t2+30p} 0 {ts+147.25*t2} 0 {ts+147.25*t2+30p} {vdd} {ts+172*t2} {vdd} {ts+172*t2+30p} 0)
-vg1 g1s 0 pwl(0 {vdd} {90*t1} {vdd} {90*t1+30p} 0 {116.25*t1} 0 {116.25*t1+30p} {vdd} {ts+66*t2} {vdd} {ts+66*t2+30p} 0 {ts+92.25*t2} 0 {ts+92.25*t2+30p} {vdd})
-vinit init0 0 pwl(0 {vdd} 1n {vdd} 1.02n 0 1.3n 0 1.32n {vdd})
-xinit init init0 vdd 0 sg13g2_inv_1
-xclk load fb init vdd 0 sg13g2_or2_1
-xd0 p0d p0s vdd 0 sg13g2_inv_1
-xd1 p1d p1s vdd 0 sg13g2_inv_1
-xd2 p2d p2s vdd 0 sg13g2_inv_1
-xd3 p3d p3s vdd 0 sg13g2_inv_1
-xd4 g0d g0s vdd 0 sg13g2_inv_1
-xd5 g1d g1s vdd 0 sg13g2_inv_1
-xl0 p0 p0d load vdd 0 sg13g2_dlhq_1
-xl1 p1 p1d load vdd 0 sg13g2_dlhq_1
-xl2 p2 p2d load vdd 0 sg13g2_dlhq_1
-xl3 p3 p3d load vdd 0 sg13g2_dlhq_1
-xl4 g0 g0d load vdd 0 sg13g2_dlhq_1
-xl5 g1 g1d load vdd 0 sg13g2_dlhq_1
+* modulus words, each switched 2.25 CKV periods after the edge that launches the FB edge ahead
+* of its cycle: FB edges launch on CKV edges 24 49 72 96 123 151 178 202 225 251 276 299 323 350
+* 378 405 429 452 478. The cells read the word in the last CKV periods of the cycle before, as
+* they read the logic's register. The sources are inverted at the kit inverters.
+vp0 p0s 0 pwl(0 0 {51.25*t1} 0 {51.25*t1+30p} {vdd} {74.25*t1} {vdd} {74.25*t1+30p} 0 {98.25*t1} 0 {98.25*t1+30p} {vdd} {125.25*t1} {vdd} {125.25*t1+30p} 0 {153.25*t1} 0 {153.25*t1+30p} {vdd} {180.25*t1} {vdd} {180.25*t1+30p} 0 {204.25*t1} 0 {204.25*t1+30p} {vdd} {227.25*t1} {vdd} {227.25*t1+30p} 0 {ts+27.25*t2} 0 {ts+27.25*t2+30p} {vdd} {ts+50.25*t2} {vdd} {ts+50.25*t2+30p} 0 {ts+74.25*t2} 0 {ts+74.25*t2+30p} {vdd} {ts+101.25*t2} {vdd} {ts+101.25*t2+30p} 0 {ts+129.25*t2} 0 {ts+129.25*t2+30p} {vdd} {ts+156.25*t2} {vdd} {ts+156.25*t2+30p} 0 {ts+180.25*t2} 0 {ts+180.25*t2+30p} {vdd})
+vp1 p1s 0 pwl(0 {vdd} {26.25*t1} {vdd} {26.25*t1+30p} 0 {51.25*t1} 0 {51.25*t1+30p} {vdd} {74.25*t1} {vdd} {74.25*t1+30p} 0 {98.25*t1} 0 {98.25*t1+30p} {vdd} {125.25*t1} {vdd} {125.25*t1+30p} 0 {153.25*t1} 0 {153.25*t1+30p} {vdd} {180.25*t1} {vdd} {180.25*t1+30p} 0 {227.25*t1} 0 {227.25*t1+30p} {vdd} {ts+2.25*t2} {vdd} {ts+2.25*t2+30p} 0 {ts+27.25*t2} 0 {ts+27.25*t2+30p} {vdd} {ts+50.25*t2} {vdd} {ts+50.25*t2+30p} 0 {ts+74.25*t2} 0 {ts+74.25*t2+30p} {vdd} {ts+101.25*t2} {vdd} {ts+101.25*t2+30p} 0 {ts+129.25*t2} 0 {ts+129.25*t2+30p} {vdd} {ts+156.25*t2} {vdd} {ts+156.25*t2+30p} 0)
+vp2 p2s 0 pwl(0 {vdd} {26.25*t1} {vdd} {26.25*t1+30p} 0 {51.25*t1} 0 {51.25*t1+30p} {vdd} {98.25*t1} {vdd} {98.25*t1+30p} 0 {125.25*t1} 0 {125.25*t1+30p} {vdd} {180.25*t1} {vdd} {180.25*t1+30p} 0 {204.25*t1} 0 {204.25*t1+30p} {vdd} {ts+2.25*t2} {vdd} {ts+2.25*t2+30p} 0 {ts+27.25*t2} 0 {ts+27.25*t2+30p} {vdd} {ts+74.25*t2} {vdd} {ts+74.25*t2+30p} 0 {ts+101.25*t2} 0 {ts+101.25*t2+30p} {vdd} {ts+156.25*t2} {vdd} {ts+156.25*t2+30p} 0 {ts+180.25*t2} 0 {ts+180.25*t2+30p} {vdd})
+vp3 p3s 0 pwl(0 0 {26.25*t1} 0 {26.25*t1+30p} {vdd} {51.25*t1} {vdd} {51.25*t1+30p} 0 {180.25*t1} 0 {180.25*t1+30p} {vdd} {204.25*t1} {vdd} {204.25*t1+30p} 0 {ts+2.25*t2} 0 {ts+2.25*t2+30p} {vdd} {ts+27.25*t2} {vdd} {ts+27.25*t2+30p} 0 {ts+156.25*t2} 0 {ts+156.25*t2+30p} {vdd} {ts+180.25*t2} {vdd} {ts+180.25*t2+30p} 0)
+vg0 g0s 0 pwl(0 0 {26.25*t1} 0 {26.25*t1+30p} {vdd} {51.25*t1} {vdd} {51.25*t1+30p} 0 {180.25*t1} 0 {180.25*t1+30p} {vdd} {204.25*t1} {vdd} {204.25*t1+30p} 0 {ts+2.25*t2} 0 {ts+2.25*t2+30p} {vdd} {ts+27.25*t2} {vdd} {ts+27.25*t2+30p} 0 {ts+156.25*t2} 0 {ts+156.25*t2+30p} {vdd} {ts+180.25*t2} {vdd} {ts+180.25*t2+30p} 0)
+vg1 g1s 0 pwl(0 {vdd} {98.25*t1} {vdd} {98.25*t1+30p} 0 {125.25*t1} 0 {125.25*t1+30p} {vdd} {ts+74.25*t2} {vdd} {ts+74.25*t2+30p} 0 {ts+101.25*t2} 0 {ts+101.25*t2+30p} {vdd})
+xd0 p0 p0s vdd 0 sg13g2_inv_1
+xd1 p1 p1s vdd 0 sg13g2_inv_1
+xd2 p2 p2s vdd 0 sg13g2_inv_1
+xd3 p3 p3s vdd 0 sg13g2_inv_1
+xd4 g0 g0s vdd 0 sg13g2_inv_1
+xd5 g1 g1s vdd 0 sg13g2_inv_1
 
 xdut ckv p0 p1 p2 p3 g0 g1 restart fb vdd 0 mmd
 

@@ -37,14 +37,4 @@ xn30 fo fob vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68
 xp29 fol fob vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ local fo for the modulus flip-flop only, so its edge skips the second cell's clock load
 xn31 fol fob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ fol falling starts the x1 rise, so wider than the pull-up
 
-* estimated wire loads
-cx1 x1 vss 0.3f $ estimated wire load
-cy1 y1 vss 0.3f $ estimated wire load
-ctb tb vss 0.5f $ estimated wire load
-cmo mo vss 1.0f $ estimated wire load
-cx x vss 0.5f $ estimated wire load
-cy y vss 0.5f $ estimated wire load
-cfob fob vss 0.8f $ estimated wire load
-cfo fo vss 1.5f $ estimated wire load
-cfol fol vss 0.3f $ estimated wire load
 .ends

@@ -98,25 +98,4 @@ xnd3 clrb restart vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-
 xpclr clr clrb vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ drives the FB gate
 xnclr clr clrb vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as the pull-up
 
-* estimated wire loads
-cx5 x5 vss 0.3f $ estimated wire load
-cy5 y5 vss 0.3f $ estimated wire load
-csetb setb vss 1.0f $ estimated wire load
-chold hold vss 0.5f $ estimated wire load
-choldb holdb vss 0.5f $ estimated wire load
-cx7 x7 vss 0.3f $ estimated wire load
-cy7 y7 vss 0.3f $ estimated wire load
-cq7 q7 vss 0.8f $ estimated wire load
-clg0 lg0 vss 0.5f $ estimated wire load
-clg1 lg1 vss 0.5f $ estimated wire load
-clp1 lp1 vss 0.5f $ estimated wire load
-cmatch_b match_b vss 0.3f $ estimated wire load
-cmatch match vss 0.3f $ estimated wire load
-cxm xm vss 0.2f $ estimated wire load
-cym ym vss 0.2f $ estimated wire load
-carmed armed vss 0.3f $ estimated wire load
-cstate state vss 0.5f $ estimated wire load
-cclr clr vss 1.0f $ estimated wire load
-cclrb clrb vss 0.5f $ estimated wire load
-cfb fb vss 2.0f $ estimated wire load
 .ends

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider stream bench: the MASH's own P streams, re-timer slack, and a CKV chirp to the highest count.
+"""Re-timer bench: the divider on the MASH's own P streams, re-timer slack, and a CKV chirp to the highest frequency.
 
 The logic runs in ngspice's d_cosim from the Icarus image that `make logic` builds. Icarus can host
 one simulation in an ngspice process, so each frequency word gets a deck of its own. The MASH streams
@@ -28,12 +28,13 @@ RUNS = [("low", 24.96, 3.12e9), ("high", 26.24, 3.28e9)]
 SWEEP_ORDER = [23, 25, 27, 28, 26, 24]
 MODULI = range(23, 29)
 COLUMNS = ["ckv", "fb", "restart", "p0", "p1", "p2", "p3", "to_rt", "x5", "x7"]
+PROBES = {"to_rt": "xdut.to_rt", "x5": "xdut.xretimer.x5", "x7": "xdut.xretimer.x7"}
 LOGIC_OUTPUTS = (["p3", "p2", "p1", "p0", "g1", "g0", "restart"]
                  + [f"{name}{bit}" for name, width in (("dtc", 11), ("fine", 11), ("prop", 5), ("band", 5))
                     for bit in reversed(range(width))])
 
 DECK = """\
-mmd_stream bench {name}: word {word}, CKV {frequency:.2f} GHz
+retimer bench {name}: word {word}, CKV {frequency:.2f} GHz
 .include {header}
 .include {netlist}
 .include {root}/spice/mmd.sp
@@ -80,14 +81,14 @@ cfb fb 0 15f
 
 .option method=trap
 .control
-tran 2p {stop:.4e} 0 6p
+tran 2p {stop:.4e} 0 20p
 wrdata {name}.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) v(xdut.xretimer.x5) v(xdut.xretimer.x7)
 .endc
 .end
 """
 
 SWEEP_DECK = """\
-mmd_stream bench sweep: moduli {order} over and over, CKV chirp from {start:.1f} to {stop:.1f} GHz
+{bench} bench {name}: moduli {order} over and over, CKV from {start:.2f} to {stop:.2f} GHz
 .include {header}
 .include {netlist}
 .include {root}/spice/mmd.sp
@@ -123,12 +124,13 @@ cfb fb 0 15f
 
 .option method=trap
 .control
-tran 2p {stop_time:.4e} 0 6p
-wrdata sweep.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) v(xdut.xretimer.x5) v(xdut.xretimer.x7)
+tran 2p {stop_time:.4e} 0 20p
+wrdata {name}.dat {probes}
 .endc
 .end
 """
 FIRST_LAUNCH = 24
+PLACEMENT = 2           # CKV rising edges from to_rt rising to the FB edge that it launches
 
 
 class BenchError(Exception):
@@ -197,7 +199,11 @@ def pwl(points):
     return "\n".join("+ " + " ".join(words[index:index + 8]) for index in range(0, len(words), 8))
 
 
-def simulate(directory, name, text):
+def probes(columns):
+    return " ".join(f"v({PROBES.get(column, column)})" for column in columns)
+
+
+def simulate(directory, name, text, columns=COLUMNS):
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     data = directory / f"{name}.dat"
@@ -207,8 +213,8 @@ def simulate(directory, name, text):
     (directory / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise BenchError(f"ngspice failed on {name}, see {name}.log")
-    time, values = read_wrdata(data, len(COLUMNS))
-    return time, dict(zip(COLUMNS, values))
+    time, values = read_wrdata(data, len(columns))
+    return time, dict(zip(columns, values))
 
 
 def run_stream(directory, header, netlist, name, word, frequency):
@@ -221,17 +227,18 @@ def run_stream(directory, header, netlist, name, word, frequency):
     return time, signals, 0.0, float(time[-1])
 
 
-def run_sweep(directory, header, netlist):
-    edges, moduli, switches = sweep_plan()
+def run_sweep(directory, header, netlist, order=SWEEP_ORDER, chirp=CHIRP, name="sweep", bench="retimer",
+              columns=COLUMNS):
+    edges, moduli, switches = sweep_plan(order, chirp)
     points = []
     for begin, end in zip(edges[:-1], edges[1:]):
         points += [(begin, 0), (begin + EDGE, 1), ((begin + end) / 2, 1), ((begin + end) / 2 + EDGE, 0)]
     release = edges[6] + 0.55 * (edges[7] - edges[6])
     text = SWEEP_DECK.format(
-        order=" ".join(map(str, SWEEP_ORDER)), start=CHIRP[0] * 1e-9, stop=CHIRP[1] * 1e-9,
+        bench=bench, name=name, order=" ".join(map(str, order)), start=chirp[0] * 1e-9, stop=chirp[1] * 1e-9,
         header=header, netlist=netlist, root=ROOT, clock=pwl(points), restart=pwl(restart_points(release)),
-        words=word_sources(moduli, switches), stop_time=float(edges[-1]))
-    time, signals = simulate(directory, "sweep", text)
+        words=word_sources(moduli, switches), stop_time=float(edges[-1]), probes=probes(columns))
+    time, signals = simulate(directory, name, text, columns)
     return time, signals, 0.0, float(time[-1])
 
 
@@ -254,12 +261,18 @@ def fb_cycles(time, signals, begin, end):
     launch = np.searchsorted(ckv, fb) - 1
     if launch[0] < 0:
         raise BenchError("an FB edge comes before any CKV edge of its segment")
+    to_rt = crossings(time, signals["to_rt"], half, "rise")
     result = []
     loaded = word(fb[0] - 2 * period)
     for index in range(fb.size - 1):
         inside = ckv[launch[index]:launch[index + 1] + 1]
+        closing = fb[index + 1]
+        source = to_rt[(to_rt < closing) & (to_rt > fb[index])]
+        if source.size == 0:
+            raise BenchError(f"no to_rt edge ahead of the FB edge at {closing:.4e} s")
+        placed = int(np.count_nonzero((ckv > source[-1]) & (ckv <= closing)))
         result.append({"count": int(launch[index + 1] - launch[index]), "word": loaded,
-                       "period": float(np.median(np.diff(inside)))})
+                       "period": float(np.median(np.diff(inside))), "placed": placed})
         loaded = word(fb[index] + 0.25 * (fb[index + 1] - fb[index]))
     return result
 
@@ -299,11 +312,22 @@ def chirp_limits(cycles):
     return highest, by_modulus
 
 
+def placement_limits(cycles):
+    """Highest frequency at which each N's closing FB edge came on the right CKV edge, up to the first that did not."""
+    by_modulus = {}
+    for cycle in cycles:
+        if cycle["placed"] != PLACEMENT:
+            break
+        frequency = 1 / cycle["period"]
+        by_modulus[cycle["word"]] = max(by_modulus.get(cycle["word"], 0.0), frequency)
+    return by_modulus
+
+
 def analyse(streams, sweeps):
     """streams and sweeps: lists of (time, signals, begin, end)."""
-    errors = 0
+    errors, misplaced = 0, 0
     sampler, path, limits = [], [], []
-    by_modulus = {}
+    by_modulus, placed = {}, {}
     for time, signals, begin, end in streams + sweeps:
         missing = [name for name in COLUMNS if name not in signals]
         if missing:
@@ -315,6 +339,7 @@ def analyse(streams, sweeps):
         if len({cycle["word"] for cycle in stream}) < 2:
             raise BenchError("a stream never changed its modulus")
         errors += sum(cycle["count"] != cycle["word"] for cycle in stream)
+        misplaced += sum(cycle["placed"] != PLACEMENT for cycle in stream)
         more_sampler, more_path = slack(time, signals, begin, end)
         sampler += more_sampler
         path += more_path
@@ -326,6 +351,8 @@ def analyse(streams, sweeps):
         limits.append(highest)
         for modulus, frequency in reached.items():
             by_modulus[modulus] = max(by_modulus.get(modulus, 0.0), frequency)
+        for modulus, frequency in placement_limits(cycles).items():
+            placed[modulus] = max(placed.get(modulus, 0.0), frequency)
     if not streams or not limits:
         raise BenchError("a stream or the chirp is missing")
     if min(limits) <= 0:
@@ -334,16 +361,20 @@ def analyse(streams, sweeps):
         raise BenchError("no FB edge to time the re-timer on")
     worst_sampler = min(sampler, key=lambda item: item[0] / item[1])
     worst_path = min(path, key=lambda item: item[0] / item[1])
-    # a modulus that the chirp never counted right reads zero, so the figure fails its row
+    # a modulus that the chirp never counted or placed right reads zero, so the figure fails its row
     every = min(by_modulus.get(modulus, 0.0) for modulus in MODULI)
+    retimer = min(placed.get(modulus, 0.0) for modulus in MODULI)
     return {
         "count_errors": int(errors),
+        "placement_errors": int(misplaced),
+        "stream_errors": int(errors + misplaced),
+        "fmax_ghz": 1e-9 * retimer,
         "sampler_slack_ps": 1e12 * worst_sampler[0],
         "sampler_slack_pct": 100 * worst_sampler[0] / worst_sampler[1],
         "path_slack_ps": 1e12 * worst_path[0],
         "path_slack_pct": 100 * worst_path[0] / worst_path[1],
-        "fmax_ghz": 1e-9 * min(limits),
-        "fmax_every_n_ghz": 1e-9 * every,
+        "count_fmax_ghz": 1e-9 * min(limits),
+        "count_fmax_every_n_ghz": 1e-9 * every,
     }
 
 
@@ -353,25 +384,28 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
-        print(f"mmd_stream bench: missing environment: {error}", file=sys.stderr)
+        print(f"retimer bench: missing environment: {error}", file=sys.stderr)
         return 2
     if not LOGIC_IMAGE.exists():
-        print(f"mmd_stream bench: {LOGIC_IMAGE} is missing, run make logic", file=sys.stderr)
+        print(f"retimer bench: {LOGIC_IMAGE} is missing, run make logic", file=sys.stderr)
         return 1
     try:
         streams = [run_stream(directory, header, netlist, name, word, frequency)
                    for name, word, frequency in RUNS]
         figures = analyse(streams, [run_sweep(directory, header, netlist)])
     except (BenchError, ValueError, OSError) as error:
-        print(f"mmd_stream bench failed: {error}", file=sys.stderr)
+        print(f"retimer bench failed: {error}", file=sys.stderr)
         return 1
     print(f"count_errors = {figures['count_errors']}")
+    print(f"placement_errors = {figures['placement_errors']}")
+    print(f"stream_errors = {figures['stream_errors']}")
     print(f"sampler_slack_ps = {figures['sampler_slack_ps']:.1f}")
     print(f"sampler_slack_pct = {figures['sampler_slack_pct']:.1f}")
     print(f"path_slack_ps = {figures['path_slack_ps']:.1f}")
     print(f"path_slack_pct = {figures['path_slack_pct']:.1f}")
     print(f"fmax_ghz = {figures['fmax_ghz']:.2f}")
-    print(f"fmax_every_n_ghz = {figures['fmax_every_n_ghz']:.2f}")
+    print(f"count_fmax_ghz = {figures['count_fmax_ghz']:.2f}")
+    print(f"count_fmax_every_n_ghz = {figures['count_fmax_every_n_ghz']:.2f}")
     return 0
 
 

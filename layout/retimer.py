@@ -1,0 +1,375 @@
+# Re-timer layout, one row of NMOS below and PMOS above a channel of six gate tracks
+import klayout.db as db
+
+# Columns are counted in half pitches: even for a source or drain strip, odd for a gate.
+HALF = 0.255
+Y_NTOP = 3.8
+Y_TRACK0 = Y_NTOP + 0.35
+Y_PBOT = Y_TRACK0 + 5 * 0.5 + 0.35
+Y_PTOP = Y_PBOT + 4.0
+Y_VDD = Y_PTOP + 0.75
+LAST = 108
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("retimer")
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0)}
+LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def y_of(track):
+    return Y_TRACK0 + 0.5 * track
+
+
+def label(layer, net, x, y):
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(net, db.Trans(db.Point(um(x), um(y)))))
+
+
+# devices, each by its left strip
+cells = {}
+
+
+def device(kind, strip, width):
+    key = (kind, width)
+    if key not in cells:
+        cells[key] = layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": "0.13u", "ng": 1})
+    y = Y_NTOP - width if kind == "nmos" else Y_PBOT
+    top.insert(db.CellInstArray(cells[key].cell_index(), db.Trans(db.Point(um(x_of(2 * strip + 1) - 0.405), um(y)))))
+
+
+NMOS = [  # name, left strip, width
+    ("xng", 0, 0.3), ("xnl0", 2, 0.4), ("xnl1", 4, 0.4), ("xnl2", 6, 0.4),
+    ("xne1", 8, 0.3), ("xne2", 9, 0.4), ("xne3", 10, 0.4), ("xne", 12, 0.3),
+    ("xna1", 14, 1.0), ("xna2", 15, 1.0), ("xna3", 16, 1.0), ("xna", 17, 0.4),
+    ("xns1", 18, 0.6), ("xns2", 19, 0.6),
+    ("xnm4", 20, 0.6), ("xnm5", 21, 0.6), ("xnm2", 23, 0.6), ("xnm3", 24, 0.6), ("xnm1", 25, 0.4),
+    ("xnd2", 27, 1.5), ("xnd1", 28, 1.5), ("xnd3", 29, 0.4), ("xnclr", 31, 1.0),
+    ("xn6aa", 33, 1.5), ("xn6ab", 34, 1.5), ("xn6bb", 35, 0.8), ("xn6ba", 36, 0.8),
+    ("xn51", 38, 2.0), ("xn53", 39, 1.5), ("xn52", 40, 1.5), ("xn54", 42, 2.0), ("xn55", 43, 2.0),
+    ("xn76", 44, 3.0), ("xn74", 45, 3.0), ("xn75", 46, 3.0), ("xn71", 48, 1.5), ("xn73", 49, 2.25), ("xn72", 50, 2.25),
+    ("xnf1", 52, 1.5), ("xnf2", 53, 1.5)]
+PMOS = [
+    ("xpg", 0, 0.5), ("xpl0", 2, 0.4), ("xpl1", 4, 0.4), ("xpl2", 6, 0.4),
+    ("xpe1", 8, 0.6), ("xpe2", 9, 0.6), ("xpe3", 10, 0.6), ("xpe", 12, 0.5),
+    ("xpa1", 14, 0.6), ("xpa2", 15, 0.6), ("xpa3", 16, 0.6), ("xpa", 17, 0.8),
+    ("xps1", 18, 0.6), ("xps2", 19, 0.6),
+    ("xpm4", 20, 0.8), ("xpm3", 21, 0.5), ("xpm2", 24, 0.6), ("xpm1", 25, 0.6),
+    ("xpd2", 27, 1.0), ("xpd1", 28, 1.0), ("xpd3", 29, 1.0), ("xpclr", 31, 2.0),
+    ("xp6aa", 33, 1.5), ("xp6ab", 34, 1.5), ("xp6bb", 35, 1.5), ("xp6ba", 36, 0.8),
+    ("xp52", 38, 1.2), ("xp51", 39, 1.2), ("xp54", 42, 1.5), ("xp53", 43, 1.0),
+    ("xp72", 45, 1.2), ("xp71", 46, 1.2), ("xp76", 47, 1.5), ("xp74", 48, 3.0), ("xp73", 49, 1.5),
+    ("xpf2", 52, 4.0), ("xpf1", 53, 4.0)]
+# A strip shared by two widths is widened by DELTA: the narrower gate's end would otherwise come
+# 0.04 um from the wider diffusion (Gat.d). Columns right of it move over by the same amount.
+DELTA = 0.04
+widened = set()
+for table in (NMOS, PMOS):
+    width_at = {strip: width for name, strip, width in table}
+    widened |= {strip for strip in width_at if strip - 1 in width_at and width_at[strip - 1] != width_at[strip]}
+
+
+def x_of(column):
+    return column * HALF + DELTA * sum(1 for strip in widened if 2 * strip < column)
+
+
+for name, strip, width in NMOS:
+    device("nmos", strip, width)
+for name, strip, width in PMOS:
+    device("pmos", strip, width)
+
+# The PCells' contacts on a shared strip of two widths overlap into bars, so all diffusion
+# contacts are drawn again, on the wider device's strip.
+top.flatten(True)
+top.shapes(index["cont"]).clear()
+for table, kind in ((NMOS, "nmos"), (PMOS, "pmos")):
+    strips = {}
+    for name, strip, width in table:
+        for side, x in ((strip, x_of(2 * strip + 1) - 0.255), (strip + 1, x_of(2 * strip + 1) + 0.255)):
+            if width > strips.get(side, (0, 0))[0]:
+                strips[side] = (width, x)
+    for width, x in strips.values():
+        bottom = Y_NTOP - width if kind == "nmos" else Y_PBOT
+        count = int((width - 0.3) / 0.34 + 1e-6) + 1
+        step = (width - 0.3) / (count - 1) if count > 1 else 0
+        for number in range(count):
+            y = round((bottom + 0.15 + number * step) / 0.005) * 0.005
+            rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+# wells, implant and taps
+right = x_of(LAST)
+rect("nwell", -0.6, Y_PBOT - 0.31, right + 0.6, Y_VDD + 0.45)
+rect("psd", -0.33, Y_PBOT - 0.3, right + 0.33, Y_PTOP + 0.3)
+rect("m1", -0.5, 0.0, right + 0.5, 0.6)
+rect("m1", -0.5, Y_VDD - 0.3, right + 0.5, Y_VDD + 0.3)
+rect("activ", -0.35, 0.15, right + 0.35, 0.45)
+rect("psd", -0.4, 0.12, right + 0.4, 0.48)
+rect("activ", -0.35, Y_VDD - 0.15, right + 0.35, Y_VDD + 0.15)
+tap = -0.2
+while tap + 0.15 <= right + 0.35:
+    square("cont", tap, 0.3, 0.16)
+    square("cont", tap, Y_VDD, 0.16)
+    tap += 0.4
+label("m1", "vss", 0.0, 0.3)
+label("m1", "vdd", 0.0, Y_VDD)
+
+# sources to the rails
+for strip in (0, 8, 11, 12, 17, 22, 25, 27, 30, 31, 35, 39, 44, 49, 53):
+    rect("m1", x_of(2 * strip) - 0.08, 0.3, x_of(2 * strip) + 0.08, Y_NTOP)
+for strip in (0, 8, 12, 15, 17, 21, 26, 31, 33, 35, 37, 40, 43, 47, 49, 54):
+    rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_VDD)
+
+
+# wiring primitives
+def via1(x, y):
+    square("via1", x, y, 0.19)
+
+
+def strip_via(column, zone):
+    x, y = x_of(column), (Y_PBOT + 0.15 if zone == "p" else Y_NTOP - 0.15)
+    # The pad runs on along the strip, away from the channel, for 0.09 um2 of Metal1 on short strips.
+    if zone == "p":
+        rect("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.305)
+    else:
+        rect("m1", x - 0.105, y - 0.305, x + 0.105, y + 0.145)
+    via1(x, y)
+    return y
+
+
+def m2(column, y0, y1):
+    x = x_of(column)
+    rect("m2", x - 0.1, min(y0, y1) - 0.145, x + 0.1, max(y0, y1) + 0.145)
+
+
+def gate(column, zone, track):
+    x, y = x_of(column), y_of(track)
+    low = Y_NTOP if "n" in zone else y - 0.15
+    high = Y_PBOT if "p" in zone else y + 0.15
+    rect("poly", x - 0.065, low, x + 0.065, high)
+    square("poly", x, y, 0.3)
+    square("cont", x, y, 0.16)
+    square("m1", x, y, 0.31)
+
+
+def track(number, first, last):
+    rect("m1", x_of(first) - 0.155, y_of(number) - 0.155, x_of(last) + 0.155, y_of(number) + 0.155)
+
+
+def drop(column, zone, number):
+    m2(column, strip_via(column, zone), y_of(number))
+    via1(x_of(column), y_of(number))
+
+
+def strap(column, *numbers):
+    m2(column, strip_via(column, "n"), strip_via(column, "p"))
+    for number in numbers:
+        via1(x_of(column), y_of(number))
+
+
+def jumper(column, low, high):
+    m2(column, y_of(low), y_of(high))
+
+
+def stack(column, number):
+    x, y = x_of(column), y_of(number)
+    via1(x, y)
+    square("m2", x, y, 0.38)
+    square("via2", x, y, 0.19)
+
+
+def metal3(number, first, last):
+    rect("m3", x_of(first) - 0.145, y_of(number) - 0.1, x_of(last) + 0.145, y_of(number) + 0.1)
+
+
+# group latches and to_rt inverter
+gate(1, "np", 0)
+for column in (5, 9, 13):
+    gate(column, "p", 5)
+    gate(column, "n", 0)
+track(0, 1, 16)
+track(5, 2, 13)
+strap(2, 5)
+for column, net in ((4, "g0"), (8, "g1"), (12, "p1")):
+    strap(column)
+    label("m2", net, x_of(column), y_of(2.5))
+strap(6, 1)
+strap(10, 2)
+strap(14, 3)
+track(1, 6, 19)
+# lg1 runs on past its gate to the decode column, where lp1 ends too
+track(2, 10, 22)
+track(3, 14, 22)
+label("m1", "to_rt", x_of(1), y_of(0))
+
+# early reset select
+gate(17, "np", 2)
+gate(19, "np", 1)
+gate(21, "np", 5)
+track(5, 21, 22)
+jumper(22, 2, 5)
+via1(x_of(22), y_of(5))
+via1(x_of(22), y_of(3))  # early select decode, lp1 on track 3 (lg1 passes on track 2)
+gate(25, "np", 4)
+track(4, 18, 39)
+drop(18, "n", 4)
+drop(20, "p", 4)
+strap(26, 0, 5)
+track(0, 26, 37)
+track(5, 26, 39)
+
+# ne2 is too short a strip for Metal1 area on its own
+rect("m1", x_of(20) - 0.12, Y_NTOP - 0.4, x_of(20) + 0.12, Y_NTOP)
+
+# ne1 over the top of pe1 to pe3
+for strip in (9, 11):
+    rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_PBOT + 1.6)
+rect("m1", x_of(18) - 0.08, Y_PBOT + 1.35, x_of(22) + 0.08, Y_PBOT + 1.6)
+
+# state match
+for column, net in ((29, "out2b"), (31, "out3"), (33, "out4")):
+    gate(column, "np", 1)
+    track(1, column, column)
+    label("m1", net, x_of(column), y_of(1))
+gate(35, "np", 2)
+strap(28, 2)
+drop(32, "p", 2)
+track(2, 28, 51)
+
+# early or late select
+strap(36)
+gate(37, "p", 4)
+gate(37, "n", 0)
+strap(38, 1)
+gate(39, "p", 5)
+gate(39, "n", 4)
+strap(40)
+track(1, 38, 55)
+
+# late arm
+gate(41, "np", 3)
+drop(44, "p", 3)
+drop(46, "n", 3)
+track(3, 41, 46)
+gate(43, "np", 0)
+gate(49, "n", 0)
+track(0, 43, 50)
+jumper(50, 0, 4)
+via1(x_of(50), y_of(0))
+via1(x_of(50), y_of(4))
+gate(51, "p", 4)
+track(4, 50, 51)
+label("m1", "out1", x_of(43), y_of(0))
+gate(47, "n", 5)
+drop(48, "p", 5)
+drop(52, "n", 5)
+track(5, 47, 52)
+gate(49, "p", 2)
+gate(51, "n", 2)
+
+# clear
+gate(55, "np", 1)
+gate(57, "np", 3)
+track(3, 57, 57)
+label("m1", "out1b", x_of(57), y_of(3))
+gate(59, "np", 0)
+track(0, 56, 59)
+square("m2", x_of(56), y_of(0), 0.38)
+via1(x_of(56), y_of(0))  # restart pin via
+label("m2", "restart", x_of(56), y_of(0))
+drop(58, "n", 2)
+drop(60, "p", 2)
+gate(63, "np", 2)
+track(2, 58, 71)
+strap(64)
+square("via2", x_of(64), y_of(2), 0.19)
+
+# nd1 over the top of pd1 to pd3, with vdd of pd1 and pd2 taken up on Metal2
+for strip in (27, 29):
+    rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_PBOT + 1.6)
+rect("m1", x_of(54) - 0.08, Y_PBOT + 1.35, x_of(58) + 0.08, Y_PBOT + 1.6)
+rect("m1", x_of(56) - 0.105, Y_PBOT + 0.5, x_of(56) + 0.105, Y_PBOT + 0.79)
+via1(x_of(56), Y_PBOT + 0.645)
+rect("m2", x_of(56) - 0.1, Y_PBOT + 0.5, x_of(56) + 0.1, Y_VDD + 0.145)
+via1(x_of(56), Y_VDD)
+
+# hold latch
+gate(67, "np", 5)
+track(5, 67, 84)
+gate(69, "np", 4)
+drop(72, "p", 4)
+drop(74, "n", 4)
+track(4, 69, 74)
+gate(71, "np", 2)
+gate(73, "np", 3)
+drop(66, "n", 3)
+drop(68, "p", 3)
+track(3, 66, 97)
+
+# sampler
+gate(77, "np", 0)
+track(0, 77, 78)
+stack(16, 0)
+stack(78, 0)
+metal3(0, 16, 78)
+gate(79, "np", 1)
+gate(87, "np", 1)
+strap(76, 2)
+gate(81, "n", 2)
+track(2, 76, 81)
+gate(85, "np", 4)
+drop(82, "n", 4)
+drop(88, "p", 4)
+track(4, 82, 88)
+strap(84, 5)
+
+# output flip-flop, CKV on one Metal1 track
+gate(93, "np", 1)
+gate(99, "np", 1)
+track(1, 79, 99)
+label("m1", "ckv", x_of(90), y_of(1))
+for column in (89, 97):
+    gate(column, "n", 3)
+for column in (91, 95):
+    gate(column, "p", 3)
+gate(91, "n", 2)
+track(2, 91, 92)
+jumper(92, 2, 4)
+via1(x_of(92), y_of(2))
+via1(x_of(92), y_of(4))
+gate(97, "p", 4)
+drop(100, "p", 4)
+drop(102, "n", 4)
+track(4, 92, 102)
+gate(101, "n", 0)
+drop(90, "p", 0)
+drop(96, "n", 0)
+track(0, 90, 101)
+drop(94, "n", 5)
+drop(96, "p", 5)
+track(5, 94, 105)
+
+# FB gate
+gate(105, "np", 5)
+gate(107, "np", 2)
+track(2, 107, 107)
+stack(107, 2)
+metal3(2, 64, 107)
+strap(104, 0)
+drop(108, "n", 0)
+track(0, 104, 108)
+label("m1", "fb", x_of(106), y_of(0))
+
+layout.write(output)

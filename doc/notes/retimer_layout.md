@@ -1,0 +1,53 @@
+# Re-timer layout
+
+## Floorplan
+
+The re-timer is drawn as one row by layout/retimer.py, with the NMOS devices below, the PMOS devices above and a channel of six gate tracks between them. From left to right it holds the group latches, the early-reset select, the state match, the early or late select, the late arm, the clear, the hold latch, the sampler, the output flip-flop and the FB gate. Every device is the kit's single-finger PCell at its schematic size, so no ng in spice/retimer.sp was changed. Devices in series or sharing a node are abutted on one diffusion strip.
+
+Gates are contacted in the channel and joined there on Metal1. Source and drain strips reach the channel on Metal2, and only to_rt and clr cross the cell on Metal3. The four CKV gates of the sampler and the output flip-flop share their poly between the NMOS and the PMOS, so CKV is one straight Metal1 track of about 5 um with four contacts. The precharge nodes y5 and y7 are also on Metal1 tracks, with short Metal2 drops to their strips.
+
+Two places in the script are kept for the planted faults in tests/faults. The restart pin is a Metal2 pad joined to the gate stub by one via, marked "restart pin via". The gates of xpe3 and xne3 reach the lp1 track through one via on a short Metal2 jumper, marked "early select decode", and lg1 runs on to the same column one track lower.
+
+## Failures met and their fixes
+
+### Sampler pull-down drawn on the wrong node
+
+The first draw shared the y5 strip between xn52 and xn54, but xn54's drain is setb and its gate is y5. LVS found y5, setb and y7 unmatched. The sampler's NMOS row was split into two stacks, so that setb gets its own strip under the PMOS setb strip and the two are strapped on Metal2.
+
+### Gate end too close to a wider diffusion (Gat.d)
+
+Where two devices of different widths share a strip, the narrower device's poly end runs 0.18 um past its own diffusion and comes 0.04 um from the wider device's diffusion, against 0.07 um in Gat.d (18 places). Each such shared strip is now widened by 0.04 um, and the columns to its right move over by the same amount, in both rows so that shared gates stay aligned.
+
+### Overlapping PCell contacts read as contact bars (CntB.a1, CntB.b, CntB.b2, CntB.h1)
+
+On a strip shared by two widths the two PCells' contact columns overlap, and the deck takes the merged shapes for contact bars that are too short and too close. The script flattens the devices, deletes their diffusion contacts and draws one column of 0.16 um contacts on each strip at the wider device's position.
+
+### Substrate implant too close to the NMOS gates (pSD.j)
+
+The pSD of the VSS tap came 0.28 um from the gates of the 3 um NMOS devices, against 0.30 um. The tap implant now ends at 0.48 um, 0.03 um over the tap diffusion.
+
+### Small Metal1 islands (M1.d)
+
+The strip of a 0.4 um device with a via pad on it held less than 0.09 um2 of Metal1 (17 places). The via pads are now 0.45 um long and run on along the strip, away from the channel. The internal node ne2 has no via, so its strip was widened to 0.24 um.
+
+### Tap contacts past the tap diffusion (Cnt.c, Cnt.g2)
+
+The last tap contact at the right end stuck out of the tap diffusion and its implant. The tap loop now stops where a contact still has 0.07 um of diffusion around it.
+
+### Tool notes
+
+`make layout` also builds build/gds/div23_tspc.gds, and it stops while layout/div23_tspc.py is absent, so the re-timer alone is built with `make build/gds/retimer.gds`. The Makefile was not changed.
+
+## Figures
+
+These come from `signoff run signoff/hemclock_divider.toml --only drawn` on 2026-12-22 at 20:19 UTC (build/signoff/hemclock_divider/report.json). The first cell's items failed in that run because its GDS does not exist yet.
+
+| Figure | Value |
+| --- | --- |
+| drc | no violation |
+| lvs | 77 devices and 14 ports match |
+| Size | 29.34 um x 12.20 um |
+| retimer.area_um2 | 357.95 |
+| retimer.wiring_fF | 61.15 |
+
+The size was read from the bounding box of build/gds/retimer.gds written by the same script, and it agrees with the area. Summed per net over build/extracted/retimer.spice (`signoff extract signoff/hemclock_divider.toml retimer`, same day), the fast path carries 3.9 fF on y7, 3.7 fF on CKV, 3.5 fF on q7 and 2.7 fF on y5, couplings included. The largest coupling on y7 is 0.9 fF to q7, whose track runs next to it.
