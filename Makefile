@@ -100,7 +100,7 @@ $(LOGIC)/reset_test.vvp: $(RTL) tb/reset_test.sv | $(LOGIC)
 	$(IVERILOG) -g2012 -Wall -s reset_test -o $@ $(RTL) tb/reset_test.sv
 
 # The d_cosim shell against the one before hemclock_logic, at the loop benches' presets, and
-# with the divider held from outside for a while, as mmd_stream does
+# with the divider held from outside for a while, as the retimer bench does
 COMPARE_RUNS := \
     "+restart_cycles=1 +band=17 +fine=1000 +dtc_gain=611.5 +gear=4 +gear_stop=4 +hold=1" \
     "+restart_cycles=1 +band=17 +fine=1000 +dtc_gain=611.5 +gear=4 +gear_stop=4 +start_trim=2 +dtc_offset=300" \
@@ -159,16 +159,27 @@ loop-behavioural: logic
 	$(PYTHON) benches/logic_loop.py
 
 clean:
-	rm -rf $(LOGIC)
+	rm -rf $(LOGIC) $(GDS)
+
+# One PNG of each drawn cell from its built GDS
+.PHONY: layout-plots
+layout-plots: layout
+	for cell in $(LAYOUTS); do \
+	    $(KLAYOUT) -zz -r layout/plot_layout.py -rd gds=$(GDS)/$$cell.gds -rd png=doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 # Benches at one corner while designing (CORNER=tt, slow or fast)
 CORNER ?= tt
-BENCHES := dco dtc bbpd buffers mmd mmd_stream loop
+BENCHES := dco dtc bbpd buffers mmd loop
+DIVIDER_BENCHES := first_cell retimer duty
 
-.PHONY: $(addprefix bench-,$(BENCHES)) loop signoff
+.PHONY: $(addprefix bench-,$(BENCHES) $(DIVIDER_BENCHES)) loop signoff
 
 $(addprefix bench-,$(BENCHES)): bench-%: build
 	signoff sim signoff/hemclock.toml $* --corner $(CORNER)
+
+$(addprefix bench-,$(DIVIDER_BENCHES)): bench-%: build
+	signoff sim signoff/hemclock_divider.toml $* --corner $(CORNER)
 
 # The typical closed loop on transistors; its last line says whether it locked
 loop: deps build
@@ -176,6 +187,7 @@ loop: deps build
 	@grep -o 'locked=[0-9]' $(BUILD)/loop_tt.txt | sed 's/locked=1/LOCKED at tt/; s/locked=0/NOT LOCKED at tt/'
 
 signoff: build
+	signoff run signoff/hemclock_divider.toml
 	signoff run signoff/hemclock.toml
 
 # Logic bench: the cocotb cases closed around the loop model, and the reset test
@@ -216,3 +228,17 @@ loop-ends: deps build
 	  done; \
 	done; \
 	exit $$failed
+
+# The divider benches at the crossings that the corners leave out, outside CI: ss at the lowest supply
+# and -40 C, and ff at the lowest supply and 125 C, on the extracted cells. Each run's output goes to
+# build/crossings.
+.PHONY: divider-crossings
+divider-crossings: deps build
+	mkdir -p $(BUILD)/crossings
+	for bench in first_cell retimer duty; do \
+	  signoff sim signoff/hemclock_divider.toml $$bench --corner slow --at temp=-40 > $(BUILD)/crossings/$${bench}_ss_cold.txt 2>&1; \
+	  signoff sim signoff/hemclock_divider.toml $$bench --corner fast --at vdd=1.14,temp=125 > $(BUILD)/crossings/$${bench}_ff_hot.txt 2>&1; \
+	done
+	signoff sim signoff/hemclock.toml mmd --corner slow --at temp=-40 --samples 0 > $(BUILD)/crossings/mmd_ss_cold.txt 2>&1
+	signoff sim signoff/hemclock.toml mmd --corner fast --at vdd=1.14,temp=125 --samples 0 > $(BUILD)/crossings/mmd_ff_hot.txt 2>&1
+	cat $(BUILD)/crossings/*.txt

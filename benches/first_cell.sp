@@ -5,11 +5,11 @@ first_cell bench: the first DIV2/3 cell on a CKV chirp with the second cell, div
 
 vdd vdd 0 {vdd}
 
-* CKV chirp from f0 to f1 twice, behind a clock-buffer-sized inverter pair
+* CKV chirp from f0 to f1 twice, behind the kit inverters nearest the clock buffer's last two stages
 * The phase is the integral of the frequency, so it stays continuous where the second chirp
 * starts again from f0. The tanh squares the sine to edges of about 25 ps.
 bck ck0 0 v = {vdd}/2*(1+tanh(3*sin(6.283185307*(f0*time + 0.5*k*(time < tc ? time*time : tc*tc + (time-tc)*(time-tc))))))
-xck1 ck1 ck0 vdd 0 sg13g2_inv_2
+xck1 ck1 ck0 vdd 0 sg13g2_inv_4
 xck2 ckv ck1 vdd 0 sg13g2_inv_8
 
 * restart at the start and again where the modulus bit rises

@@ -22,7 +22,7 @@ EDGE = 15e-12
 RESTART = 2e-9
 LATENCY = 19            # CKV cycles from release to the first FB edge, with a cycle of margin
 STREAM_CYCLES = 8
-CHIRP = (3.2e9, 5.2e9, 24)   # start and stop frequency, and FB cycles
+CHIRP = (3.3e9, 4.5e9, 24)   # start and stop frequency, and FB cycles
 RUNS = [("low", 24.96, 3.12e9), ("high", 26.24, 3.28e9)]
 # every modulus once in six cycles, in steps the MASH can make and one group bit at a time
 SWEEP_ORDER = [23, 25, 27, 28, 26, 24]
@@ -41,11 +41,11 @@ retimer bench {name}: word {word}, CKV {frequency:.2f} GHz
 
 vdd vdd 0 {{vdd}}
 
-* CKV from a PWL source behind a clock-buffer-sized inverter pair
+* CKV from a PWL source behind the kit inverters nearest the clock buffer's last two stages
 vck ck0 0 pwl(
 {clock}
 + )
-xck1 ck1 ck0 vdd 0 sg13g2_inv_2
+xck1 ck1 ck0 vdd 0 sg13g2_inv_4
 xck2 ckv ck1 vdd 0 sg13g2_inv_8
 
 * restart, released {restart_ns:.1f} ns after the start
@@ -95,11 +95,11 @@ SWEEP_DECK = """\
 
 vdd vdd 0 {{vdd}}
 
-* CKV from a PWL source behind a clock-buffer-sized inverter pair
+* CKV from a PWL source behind the kit inverters nearest the clock buffer's last two stages
 vck ck0 0 pwl(
 {clock}
 + )
-xck1 ck1 ck0 vdd 0 sg13g2_inv_2
+xck1 ck1 ck0 vdd 0 sg13g2_inv_4
 xck2 ckv ck1 vdd 0 sg13g2_inv_8
 
 * restart, released between CKV edges 6 and 7, so edge 24 launches the first FB edge

@@ -54,10 +54,10 @@ def device(kind, strip, width):
 NMOS = [  # name, left strip, width
     ("xng", 0, 0.3), ("xnl0", 2, 0.4), ("xnl1", 4, 0.4), ("xnl2", 6, 0.4),
     ("xne1", 8, 0.3), ("xne2", 9, 0.4), ("xne3", 10, 0.4), ("xne", 12, 0.3),
-    ("xna1", 14, 1.0), ("xna2", 15, 1.0), ("xna3", 16, 1.0), ("xna", 17, 0.4),
-    ("xns1", 18, 0.6), ("xns2", 19, 0.6),
+    ("xna1", 14, 2.0), ("xna2", 15, 2.0), ("xna3", 16, 2.0), ("xna", 17, 0.8),
+    ("xns1", 18, 1.0), ("xns2", 19, 1.0),
     ("xnm4", 20, 0.6), ("xnm5", 21, 0.6), ("xnm2", 23, 0.6), ("xnm3", 24, 0.6), ("xnm1", 25, 0.4),
-    ("xnd2", 27, 1.5), ("xnd1", 28, 1.5), ("xnd3", 29, 0.4), ("xnclr", 31, 1.0),
+    ("xnd2", 27, 2.5), ("xnd1", 28, 2.5), ("xnd3", 29, 0.4), ("xnclr", 31, 1.5),
     ("xn6aa", 33, 1.5), ("xn6ab", 34, 1.5), ("xn6bb", 35, 0.8), ("xn6ba", 36, 0.8),
     ("xn51", 38, 2.0), ("xn53", 39, 1.5), ("xn52", 40, 1.5), ("xn54", 42, 2.0), ("xn55", 43, 2.0),
     ("xn76", 44, 3.0), ("xn74", 45, 3.0), ("xn75", 46, 3.0), ("xn71", 48, 1.5), ("xn73", 49, 2.25), ("xn72", 50, 2.25),
@@ -65,10 +65,10 @@ NMOS = [  # name, left strip, width
 PMOS = [
     ("xpg", 0, 0.5), ("xpl0", 2, 0.4), ("xpl1", 4, 0.4), ("xpl2", 6, 0.4),
     ("xpe1", 8, 0.6), ("xpe2", 9, 0.6), ("xpe3", 10, 0.6), ("xpe", 12, 0.5),
-    ("xpa1", 14, 0.6), ("xpa2", 15, 0.6), ("xpa3", 16, 0.6), ("xpa", 17, 0.8),
-    ("xps1", 18, 0.6), ("xps2", 19, 0.6),
+    ("xpa1", 14, 0.6), ("xpa2", 15, 0.6), ("xpa3", 16, 0.6), ("xpa", 17, 1.6),
+    ("xps1", 18, 1.0), ("xps2", 19, 1.0),
     ("xpm4", 20, 0.8), ("xpm3", 21, 0.5), ("xpm2", 24, 0.6), ("xpm1", 25, 0.6),
-    ("xpd2", 27, 1.0), ("xpd1", 28, 1.0), ("xpd3", 29, 1.0), ("xpclr", 31, 2.0),
+    ("xpd2", 27, 1.0), ("xpd1", 28, 1.0), ("xpd3", 29, 1.0), ("xpclr", 31, 3.0),
     ("xp6aa", 33, 1.5), ("xp6ab", 34, 1.5), ("xp6bb", 35, 1.5), ("xp6ba", 36, 0.8),
     ("xp52", 38, 1.2), ("xp51", 39, 1.2), ("xp54", 42, 1.5), ("xp53", 43, 1.0),
     ("xp72", 45, 1.2), ("xp71", 46, 1.2), ("xp76", 47, 1.5), ("xp74", 48, 3.0), ("xp73", 49, 1.5),
@@ -127,9 +127,9 @@ label("m1", "vss", 0.0, 0.3)
 label("m1", "vdd", 0.0, Y_VDD)
 
 # sources to the rails
-for strip in (0, 8, 11, 12, 17, 22, 25, 27, 30, 31, 35, 39, 44, 49, 53):
+for strip in (0, 8, 11, 13, 17, 22, 25, 27, 30, 31, 35, 39, 44, 49, 53):
     rect("m1", x_of(2 * strip) - 0.08, 0.3, x_of(2 * strip) + 0.08, Y_NTOP)
-for strip in (0, 8, 12, 15, 17, 21, 26, 31, 33, 35, 37, 40, 43, 47, 49, 54):
+for strip in (0, 8, 13, 15, 17, 21, 26, 31, 33, 35, 37, 40, 43, 47, 49, 54):
     rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_VDD)
 
 
@@ -226,9 +226,10 @@ gate(25, "np", 4)
 track(4, 18, 39)
 drop(18, "n", 4)
 drop(20, "p", 4)
-strap(26, 0, 5)
-track(0, 26, 37)
-track(5, 26, 39)
+# early takes the left strip of its inverter, so that its strap is not beside the match_b strap
+strap(24, 0, 5)
+track(0, 24, 37)
+track(5, 24, 39)
 
 # ne2 is too short a strip for Metal1 area on its own
 rect("m1", x_of(20) - 0.12, Y_NTOP - 0.4, x_of(20) + 0.12, Y_NTOP)
@@ -246,7 +247,12 @@ for column, net in ((29, "out2b"), (31, "out3"), (33, "out4")):
 gate(35, "np", 2)
 strap(28, 2)
 drop(32, "p", 2)
-track(2, 28, 51)
+track(2, 28, 35)
+# match_b reaches the late arm on Metal3, so that it does not run beside state on Metal1
+square("via2", x_of(32), y_of(2), 0.19)
+metal3(2, 32, 48)
+stack(48, 2)
+track(2, 48, 51)
 
 # early or late select
 strap(36)

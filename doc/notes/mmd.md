@@ -60,9 +60,9 @@ Out of group 01 we split on p1 because one fixed instant cannot cover four modul
 
 The mmd bench (benches/mmd.sp, figures from benches/mmd_measure.py) runs the modulus order 25 23 24 27 28 27 24 23 26 at 3.12 GHz and then again at 3.28 GHz, in one transient. That covers N 23 to 28, the group steps 23 to 24, 24 to 23, 27 to 28 and 28 to 27, and 24 to 27 both ways, all of them steps that the MASH can make, at both frequencies. Nine cycles is the shortest order that holds all six steps and all six moduli.
 
-CKV comes from two pulse sources in series behind an inv_2 and inv_8 pair. The first gives 251 periods at 3.12 GHz and the second starts at 3.28 GHz where the first stops. Restart is released at 2.1 ns, between CKV edges 6 and 7, so edge 24 launches the first FB edge and edge 251 launches the tenth, and the step falls exactly between the two halves. The words reach P and g through kit latches that open on FB rising, as the logic's register would load them, and FB drives 15 fF for the BBPD, the logic's bridge and wire.
+CKV comes from two pulse sources in series behind an inv_2 and inv_8 pair. The first gives 251 periods at 3.12 GHz and the second starts at 3.28 GHz where the first stops. Restart is released at 2.1 ns, between CKV edges 6 and 7, so edge 24 launches the first FB edge and edge 251 launches the tenth, and the step falls exactly between the two halves. Each word reaches P and g through a kit inverter 2.25 CKV periods after the edge that launches the FB edge ahead of its cycle, so the cells read it in the last CKV periods of the cycle before, as they read the logic's register. FB drives 15 fF for the BBPD, the logic's bridge and wire.
 
-The post script checks that the latches loaded the announced order, counts CKV edges in every FB cycle against the word loaded one FB edge earlier, and finds every read instant. It then finds the CKV frequency step from the data and stops if it does not fall on an FB launch edge. Each FB cycle is put with 3.12 or 3.28 GHz by its mean CKV period, and the script stops unless every modulus and every one of the six steps appears at both.
+The post script checks that the pins carried the announced order, counts CKV edges in every FB cycle against the word loaded one FB edge earlier, and finds every read instant. It then finds the CKV frequency step from the data and stops if it does not fall on an FB launch edge. Each FB cycle is put with 3.12 or 3.28 GHz by its mean CKV period, and the script stops unless every modulus and every one of the six steps appears at both.
 
 | figure | meaning |
 |---|---|
@@ -74,19 +74,41 @@ The post script checks that the latches loaded the announced order, counts CKV e
 
 The deck runs with trap, KLU and a 50 ps ceiling on the step. The pulse edges are breakpoints, so the simulator still takes short steps at every CKV edge. A sine source of stepped frequency has no breakpoints and needed 4400 time points instead of 11 500, but it miscounted at slow with a 50 ps and with a 20 ps ceiling (see mmd_failures.md).
 
-### mmd_stream
+### first_cell
 
-The mmd_stream bench (benches/mmd_stream.py, a command bench) runs three decks. Two run the project's loop logic in d_cosim from the Icarus image that `make logic` builds, with the loop frozen and the logic clocked by this divider's FB, so P and g are the MASH's own streams: 24.96 with CKV at 3.12 GHz, and 26.24 at 3.28 GHz, for eight FB cycles each. Icarus can host only one simulation in an ngspice process, so each word needs its own deck. Over eight cycles these streams take only N 24 to 27, so the third deck sweeps CKV as a linear chirp from 3.2 to 5.2 GHz over 24 FB cycles with the moduli 23 25 27 28 26 24 in turn. Each word reaches the pins two CKV periods after the FB edge that would register it, and every step of that order is one the MASH can make, with one group bit changing at a time.
+The first_cell bench (benches/first_cell.sp, figures from benches/first_cell.py) drives the first cell through an inv_4 and inv_8 pair, the kit inverters nearest the clock buffer's last two stages, with a CKV chirp from 2.8 to 5.6 GHz over 80 ns. The second cell sits on fo and always swallows, so its modulus output asks the first cell for a third CKV period once in every fo2 cycle, as it does in the divider. The pair counts 4 with P low in the first chirp and 5 with P high in the second. The re-timer loads mo, fo and fob, with the estimated wire between the cells. Each fo2 cycle's count is its length in CKV periods, since counting CKV edges between fo2 edges adds one wherever fo2's delay grows past a whole period.
 
 | figure | meaning |
 |---|---|
-| count_errors | FB cycles of both streams whose CKV count is not the word loaded for them |
+| fmax_by4_ghz, fmax_by5_ghz | highest CKV frequency before the first wrong count, with P low and high |
+| fmax_ghz | the lower of the two (row first_cell_fmax) |
+
+### retimer
+
+The retimer bench (benches/retimer.py, a command bench) runs three decks, with CKV behind an inv_4 and inv_8 pair. Two run the project's loop logic in d_cosim from the Icarus image that `make logic` builds, with the loop frozen and the logic clocked by this divider's FB, so P and g are the MASH's own streams: 24.96 with CKV at 3.12 GHz, and 26.24 at 3.28 GHz, for eight FB cycles each. Icarus can host only one simulation in an ngspice process, so each word needs its own deck. Over eight cycles these streams take only N 24 to 27, so the third deck sweeps CKV as a linear chirp from 3.3 to 4.5 GHz over 24 FB cycles with the moduli 23 25 27 28 26 24 in turn. Each word reaches the pins two CKV periods after the FB edge that would register it, and every step of that order is one the MASH can make, with one group bit changing at a time.
+
+An FB edge is on the right CKV edge when it comes on the second CKV edge after to_rt rises, as it does at every corner below the limit. Judged from to_rt, the re-timer's figure does not move with the first cell's count.
+
+| figure | meaning |
+|---|---|
+| stream_errors | FB cycles of both streams that count other than their word, or whose FB edge misses its CKV edge (row stream_errors) |
+| count_errors, placement_errors | the two parts of stream_errors |
 | sampler_slack_ps, sampler_slack_pct | time from the sampler's first stage taking to_rt to the CKV edge that samples it, worst cycle, and as a share of the CKV period |
 | path_slack_ps, path_slack_pct | the same for the output flip-flop taking the hold latch, which ends the path through the sampler, the hold latch and the output flip-flop |
-| fmax_ghz | highest chirp frequency up to which every FB cycle counted right |
-| fmax_every_n_ghz | lowest over N 23 to 28 of the highest chirp frequency at which a cycle of that N counted right, below the first miscount (0 if an N never counted right) |
+| fmax_ghz | lowest over N 23 to 28 of the highest chirp frequency at which an FB edge of that N came on its CKV edge, below the first that did not (row retimer_fmax; 0 if an N never did) |
+| count_fmax_ghz | highest chirp frequency up to which every FB cycle counted right |
+| count_fmax_every_n_ghz | the same as fmax_ghz for the counts |
 
-The slack figures stop at the first stage of each flip-flop. They leave out the rest of its setup time, about one gate, so they read high by that much. A count is read from the last CKV edge before each FB edge, so an FB edge that comes more than a CKV period after its launching edge reads as a miscount, and fmax_ghz includes the re-timer's own delay.
+The slack figures stop at the first stage of each flip-flop. They leave out the rest of its setup time, about one gate, so they read high by that much. Each N comes up once in six cycles of the chirp, which rises by 0.05 GHz a cycle, so fmax_ghz reads up to 0.3 GHz below the first misplaced edge. A chirp to 5.2 GHz over the same 24 cycles put that step at 0.5 GHz, and at slow it read 3.55 GHz while every edge came on time up to 3.95 GHz.
+
+### duty
+
+The duty bench (benches/duty.py) runs the re-timer bench's sweep deck at a fixed 3.28 GHz with the moduli 23 25 27 28 26 24 23, nominal devices. Each modulus has its own FB high time, so the distance of the duty from one half at each modulus shows a group decoded from the wrong bits, which moves one or two moduli by two CKV periods (about 8 % of duty) and stays inside the 40 to 60 % rows.
+
+| figure | meaning |
+|---|---|
+| duty_nN_pct | the duty at modulus N |
+| duty_offset_pct | the largest distance from 50 % over N 23 to 28 (row duty_offset) |
 
 ## Results
 

@@ -4,7 +4,7 @@
 
 The re-timer is drawn as one row by layout/retimer.py, with the NMOS devices below, the PMOS devices above and a channel of six gate tracks between them. From left to right it holds the group latches, the early-reset select, the state match, the early or late select, the late arm, the clear, the hold latch, the sampler, the output flip-flop and the FB gate. Every device is the kit's single-finger PCell at its schematic size, so no ng in spice/retimer.sp was changed. Devices in series or sharing a node are abutted on one diffusion strip.
 
-Gates are contacted in the channel and joined there on Metal1. Source and drain strips reach the channel on Metal2, and only to_rt and clr cross the cell on Metal3. The four CKV gates of the sampler and the output flip-flop share their poly between the NMOS and the PMOS, so CKV is one straight Metal1 track of about 5 um with four contacts. The precharge nodes y5 and y7 are also on Metal1 tracks, with short Metal2 drops to their strips.
+Gates are contacted in the channel and joined there on Metal1. Source and drain strips reach the channel on Metal2. Only to_rt and clr cross the cell on Metal3, and match_b takes Metal3 from the match inverter to the late arm so that it does not run beside state. The four CKV gates of the sampler and the output flip-flop share their poly between the NMOS and the PMOS, so CKV is one straight Metal1 track of about 5 um with four contacts. The precharge nodes y5 and y7 are also on Metal1 tracks, with short Metal2 drops to their strips.
 
 Two places in the script are kept for the planted faults in tests/faults. The restart pin is a Metal2 pad joined to the gate stub by one via, marked "restart pin via". The gates of xpe3 and xne3 reach the lp1 track through one via on a short Metal2 jumper, marked "early select decode", and lg1 runs on to the same column one track lower.
 
@@ -34,13 +34,31 @@ The strip of a 0.4 um device with a via pad on it held less than 0.09 um2 of Met
 
 The last tap contact at the right end stuck out of the tap diffusion and its implant. The tap loop now stops where a contact still has 0.07 um of diffusion around it.
 
+### Clear pulse too short at slow with the drawn wire
+
+With the extracted layout at ss, 1.14 V and 125 C and CKV at 3.28 GHz, clrb only dipped to 0.28 V for about 130 ps. The state reached the clear NAND about 250 ps after out4 rose, late in the out1b window, because the drawn wire on match_b, state, the selects, hold and the clear nets came to about 3 to 6 fF each against the 0.3 to 1 fF we had estimated. Hold was never cleared and FB stuck high. A run of the same extracted netlist with the match NAND3, the match inverter, the select gates, the clear NAND and the clr inverter widened cleared hold fully, with clrb at 0 V for 330 ps, and FB fell on time. We took those widths into spice/retimer.sp and the layout. The NAND3 devices went from 1 to 2 um, the match inverter from 0.8 and 0.4 um to 1.6 and 0.8 um, the select gates from 0.6 to 1 um, the clear NAND stack from 1.5 to 2.5 um and the clr inverter from 2 and 1 um to 3 and 1.5 um. The cell keeps its size, since the widest new devices still fit the rows.
+
+We also took some wire off the path. match_b now reaches the late arm on Metal3 instead of on the Metal1 track beside state, and the early inverter drives early from its left strip, so that the early strap no longer runs beside the match_b strap. early and earlyb are static for a whole FB period, so we let them take a little more wire in return. Moving hold onto Metal3 over the sampler saved 0.2 fF but put more of it on clr, which moves the other way during the clear, so hold stays on Metal1. The per-net sums over build/extracted/retimer.spice, couplings included, are below.
+
+| Net | Before (fF) | After (fF) |
+| --- | --- | --- |
+| match_b | 4.53 | 4.02 |
+| state | 3.63 | 3.45 |
+| early | 3.42 | 3.57 |
+| earlyb | 3.64 | 3.77 |
+| hold | 5.78 | 5.81 |
+| clr | 3.24 | 3.56 |
+| clrb | 2.83 | 3.08 |
+
+The wider devices bring larger strips and contact columns, which is why clr and clrb grew. The extracted netlist of the new layout has not been simulated at slow yet.
+
 ### Tool notes
 
-`make layout` also builds build/gds/div23_tspc.gds, and it stops while layout/div23_tspc.py is absent, so the re-timer alone is built with `make build/gds/retimer.gds`. The Makefile was not changed.
+`make layout` builds build/gds/div23_tspc.gds and build/gds/retimer.gds, and both are needed for the drawn group. The re-timer alone is built with `make build/gds/retimer.gds`.
 
 ## Figures
 
-These come from `signoff run signoff/hemclock_divider.toml --only drawn` on 2026-12-22 at 20:19 UTC (build/signoff/hemclock_divider/report.json). The first cell's items failed in that run because its GDS does not exist yet.
+These come from `signoff run signoff/hemclock_divider.toml --only drawn` on 2026-12-22 at 20:47 UTC (build/signoff/hemclock_divider/report.json). The first cell passed DRC and LVS in the same run.
 
 | Figure | Value |
 | --- | --- |
@@ -48,6 +66,6 @@ These come from `signoff run signoff/hemclock_divider.toml --only drawn` on 2026
 | lvs | 77 devices and 14 ports match |
 | Size | 29.34 um x 12.20 um |
 | retimer.area_um2 | 357.95 |
-| retimer.wiring_fF | 61.15 |
+| retimer.wiring_fF | 62.41 |
 
 The size was read from the bounding box of build/gds/retimer.gds written by the same script, and it agrees with the area. Summed per net over build/extracted/retimer.spice (`signoff extract signoff/hemclock_divider.toml retimer`, same day), the fast path carries 3.9 fF on y7, 3.7 fF on CKV, 3.5 fF on q7 and 2.7 fF on y5, couplings included. The largest coupling on y7 is 0.9 fF to q7, whose track runs next to it.
