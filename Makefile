@@ -235,10 +235,16 @@ loop-ends: deps build
 .PHONY: divider-crossings
 divider-crossings: deps build
 	mkdir -p $(BUILD)/crossings
+	@failed=0; \
 	for bench in first_cell retimer duty; do \
-	  signoff sim signoff/hemclock_divider.toml $$bench --corner slow --at temp=-40 > $(BUILD)/crossings/$${bench}_ss_cold.txt 2>&1; \
-	  signoff sim signoff/hemclock_divider.toml $$bench --corner fast --at vdd=1.14,temp=125 > $(BUILD)/crossings/$${bench}_ff_hot.txt 2>&1; \
-	done
-	signoff sim signoff/hemclock.toml mmd --corner slow --at temp=-40 --samples 0 > $(BUILD)/crossings/mmd_ss_cold.txt 2>&1
-	signoff sim signoff/hemclock.toml mmd --corner fast --at vdd=1.14,temp=125 --samples 0 > $(BUILD)/crossings/mmd_ff_hot.txt 2>&1
-	cat $(BUILD)/crossings/*.txt
+	  signoff sim signoff/hemclock_divider.toml $$bench --corner slow --at temp=-40 \
+	    > $(BUILD)/crossings/$${bench}_ss_cold.txt 2>&1 || failed=1; \
+	  signoff sim signoff/hemclock_divider.toml $$bench --corner fast --at vdd=1.14 --at temp=125 \
+	    > $(BUILD)/crossings/$${bench}_ff_hot.txt 2>&1 || failed=1; \
+	done; \
+	signoff sim signoff/hemclock.toml mmd --corner slow --at temp=-40 --samples 0 \
+	  > $(BUILD)/crossings/mmd_ss_cold.txt 2>&1 || failed=1; \
+	signoff sim signoff/hemclock.toml mmd --corner fast --at vdd=1.14 --at temp=125 --samples 0 \
+	  > $(BUILD)/crossings/mmd_ff_hot.txt 2>&1 || failed=1; \
+	cat $(BUILD)/crossings/*.txt; \
+	exit $$failed

@@ -267,10 +267,9 @@ def fb_cycles(time, signals, begin, end):
     for index in range(fb.size - 1):
         inside = ckv[launch[index]:launch[index + 1] + 1]
         closing = fb[index + 1]
+        # an FB edge with no to_rt edge in its cycle has no right CKV edge, so it reads as misplaced
         source = to_rt[(to_rt < closing) & (to_rt > fb[index])]
-        if source.size == 0:
-            raise BenchError(f"no to_rt edge ahead of the FB edge at {closing:.4e} s")
-        placed = int(np.count_nonzero((ckv > source[-1]) & (ckv <= closing)))
+        placed = int(np.count_nonzero((ckv > source[-1]) & (ckv <= closing))) if source.size else 0
         result.append({"count": int(launch[index + 1] - launch[index]), "word": loaded,
                        "period": float(np.median(np.diff(inside))), "placed": placed})
         loaded = word(fb[index] + 0.25 * (fb[index + 1] - fb[index]))

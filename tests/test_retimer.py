@@ -14,12 +14,13 @@ def square(time, rises, high):
     return value
 
 
-def stream_run(words, periods, sampler_margin, path_margin, extra=None, late=None):
+def stream_run(words, periods, sampler_margin, path_margin, extra=None, late=None, missing=None):
     """A divider that counts `words` with CKV periods `periods` (one per FB cycle).
 
     The word for FB cycle k is loaded on FB edge k - 1. x5 falls sampler_margin before the
     CKV edge two edges ahead of FB, x7 falls path_margin before the edge just ahead of FB.
-    to_rt rises just after the third CKV edge ahead of each FB edge, one edge later for FB edge `late`.
+    to_rt rises just after the third CKV edge ahead of each FB edge, one edge later for FB edge `late`,
+    and not at all for FB edge `missing`.
     """
     counts = list(words)
     if extra is not None:
@@ -47,7 +48,8 @@ def stream_run(words, periods, sampler_margin, path_margin, extra=None, late=Non
     for bit in range(4):
         signals[f"p{bit}"] = np.where((loaded >> bit) & 1, VDD, 0.0)
     before = [ckv_rises[ckv_rises < edge] for edge in fb]
-    sources = [edges[-3 + int(index == late)] + 20e-12 for index, edges in enumerate(before) if edges.size >= 3]
+    sources = [edges[-3 + int(index == late)] + 20e-12 for index, edges in enumerate(before)
+               if edges.size >= 3 and index != missing]
     signals["to_rt"] = square(time, sources, 60e-12)
     x5_falls = [edges[-2] - sampler_margin for edges in before if edges.size >= 2]
     x7_falls = [edges[-1] - path_margin for edges in before if edges.size >= 2]
@@ -56,8 +58,8 @@ def stream_run(words, periods, sampler_margin, path_margin, extra=None, late=Non
     return time, signals
 
 
-def sweep_of(words, periods, extra=None, late=None):
-    time, signals = stream_run(words, periods, 150e-12, 100e-12, extra=extra, late=late)
+def sweep_of(words, periods, extra=None, late=None, missing=None):
+    time, signals = stream_run(words, periods, 150e-12, 100e-12, extra=extra, late=late, missing=missing)
     return (time, signals, 0.0, float(time[-1]))
 
 
@@ -183,3 +185,10 @@ def test_late_edge_in_a_stream_counts():
     assert figures["placement_errors"] == 1
     assert figures["count_errors"] == 0
     assert figures["stream_errors"] == 1
+
+
+def test_fb_edge_without_its_to_rt_edge_is_misplaced():
+    # FB edge 5 closes cycle 4 (N = 26), which had no to_rt edge, so N = 26 and 24 never came right
+    figures = retimer.analyse([stream_of(STREAM, [320e-12] * 5)], [sweep_of(SWEEP, CHIRPED, missing=5)])
+    assert figures["fmax_ghz"] == 0.0
+    assert figures["count_fmax_ghz"] == pytest.approx(1e-9 / 200e-12, abs=0.05)

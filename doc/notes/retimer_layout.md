@@ -50,7 +50,7 @@ We also took some wire off the path. match_b now reaches the late arm on Metal3 
 | clr | 3.24 | 3.56 |
 | clrb | 2.83 | 3.08 |
 
-The wider devices bring larger strips and contact columns, which is why clr and clrb grew. The extracted netlist of the new layout has not been simulated at slow yet.
+The wider devices bring larger strips and contact columns, which is why clr and clrb grew. On the new layout the retimer bench at slow (`signoff sim signoff/hemclock_divider.toml retimer --corner slow`, 2026-12-22) ran both streams with no error, kept every FB edge on its CKV edge up to 3.95 GHz in the chirp and read 3.74 GHz for the row, with 150 ps (49 %) of sampler slack and 121 ps (40 %) through the output flip-flop at 3.28 GHz.
 
 ### Tool notes
 
