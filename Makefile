@@ -23,7 +23,7 @@ build: logic layout
 # Drawn cells: each layout/CELL.py writes build/gds/CELL.gds through KLayout with the kit's PCells
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
-LAYOUTS := div23_tspc retimer
+LAYOUTS := div23_tspc retimer div23 div23_static
 GDS := $(BUILD)/gds
 
 .PHONY: layout

@@ -510,6 +510,10 @@ def main():
         raise SimulationError(f"the first error can't come nearer than {(placed - wanted) * 1e12:.0f} ps of its place")
     if not 0 <= presets["fine"] < 2 ** FINE_BITS:
         raise SimulationError(f"fine preset {presets['fine']} out of range")
+    # The finest gear slewed at about half a step a cycle and turned only at cycle 12 at fast, which left
+    # 26 cycles of hold, so its run gets START_STEPS more cycles.
+    if gear == GEARS[0]:
+        extra += START_STEPS
     cycles = RESTART_CYCLES + START_CYCLES + CLOSED_CYCLES + extra
     deck, rises = loop_deck(c, presets, cycles, sigma, f"hemclock closed loop at {c['name']}")
     simulated += (rises[-1] + 1e-9) / T_REF

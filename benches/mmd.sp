@@ -41,7 +41,9 @@ cfb fb 0 15f
 
 * The pulse edges are breakpoints, which keep the steps short where it matters, so the step
 * ceiling can be 50 ps. A sine source of the same edge ran faster but miscounted at slow.
-.option method=trap klu
+* At ss and -40 C the operating point found no solution without rshunt, since the cells' held
+* nodes have almost no leakage there. A 1 Tohm path from every node leaves the edges alone.
+.option method=trap klu rshunt=1e12
 .control
 tran 10p 150.3n 0 50p
 wrdata mmd.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) v(xdut.fo1) v(xdut.mo2) v(xdut.fo2) v(xdut.mo3) v(xdut.fo3) v(xdut.mo4)

@@ -55,9 +55,11 @@ until then.
      - high
      - Sampler given a full CKV period or 40 % slack at slow on the schematic; first cell toggling to 1.25 times
        the top band with wire loads; 25 % of a CKV period as slack through the re-timer's flip-flops.
-     - Covered on the schematic: the mmd_stream bench prints the sampler slack, the highest input frequency
-       with the right count and every cycle's count errors at tt, slow and fast. Pending: the same on the
-       extracted cells.
+     - Covered on the extracted cells: the retimer bench of the divider configuration runs the MASH's own
+       streams and a chirp at every corner with the drawn first cell and re-timer. In the sign-off run of
+       commit 1657cac it left 150 ps (49 %) of sampler slack and 121 ps (40 %) through the output flip-flop at
+       slow and 3.28 GHz, and row retimer_fmax read 4.23, 3.74 and 4.23 GHz at tt, slow and fast. The drawn wire
+       first broke the re-timer's clear at slow, which the re-timer's layout notes record with its fix.
    * - R5
      - Writing the frequency word from 25.00 to 25.04 while locked slews the integral path at about 0.5 ppm a
        cycle and slips 57 cycles.
@@ -165,11 +167,12 @@ until then.
      - high
      - The first cell resized so that the schematic with wire loads counts right to 4.0 GHz or more at slow;
        3.6 GHz on the extracted cells at every corner (the drawn divider's locked rows).
-     - Not met, open as ``mmd_fmax_slow``. The first cell gained a local copy of fo for its modulus flip-flop and wider
-       clocked devices, and the re-timer's sampler, hold latch and output stack were resized (three attempts in the
-       divider's failure notes). The mmd_stream chirp counts right to 4.83, 3.47 and 5.15 GHz (end of the sweep)
-       at tt, slow and fast (``signoff sim`` of mmd_stream, 2026-12-22). The loop's own range counts right at every
-       corner. The extracted figures come with the drawn cells.
+     - Covered on the extracted first cell: row first_cell_fmax (the first cell and the second cell counting
+       4 and 5 on a CKV chirp through the kit inverters nearest the clock buffer) read 5.56, 4.13 and 5.56 GHz
+       at tt, slow and fast in the sign-off run of commit 1657cac, the fast figure being the end of the chirp.
+       The schematic once counted only to 3.47 GHz at slow in the old stream chirp, behind an inv_2 and with
+       estimated junction areas larger than the drawn ones. The second and last cells are on their schematics
+       in that bench.
    * - R17
      - The lock test's frequency criterion passed at tt with 44 ppm against 50 ppm, while the drift fitted over
        16 noisy cycles carries about 25 ppm rms of its own, so any change to a block could flip lock_typical.
@@ -209,6 +212,27 @@ until then.
      - Covered: the logic bench's write_25_04 and write_gain do not slip, and write_25_50 and write_26_24 drop the
        flag one cycle after the write and relock 12.7 and 14.8 us after it with no slip once the flag returns
        (``python3 benches/logic_bench.py`` on the fitted parameter sets, 2026-12-22).
+   * - R21
+     - The first cell's schematic carried its port nets' wire (mo 1.0 fF, fo 1.5 fF, fob 0.8 fF). Drawn and
+       extracted alone, each cell holds only its own metal, so to_rt, fo1 and fob1 would be judged with no wire
+       between the cells.
+     - medium
+     - spice/mmd.sp puts the estimated wire on every net between a drawn cell and its neighbours (to_rt
+       1.0 fF, fo1 1.5 fF, fob1 0.8 fF, fb 2.0 fF) until the divider is drawn as one, and the first_cell bench
+       carries the same.
+     - Covered: every bench that includes spice/mmd.sp (mmd, retimer, duty and the loop) and the first_cell
+       bench simulate the extracted cells with that wire, in the sign-off run of commit 1657cac.
+   * - R22
+     - Once the re-timer is drawn, every bench simulates its extracted netlist, so a decode fault patched into
+       spice/retimer.sp changes only the LVS reference, the row does not move, and the fault counts as not
+       caught.
+     - medium
+     - The decode fault patches the schematic and layout/retimer.py alike, its build remakes the GDS, and a
+       sharper own row catches it: duty_offset, the largest distance of the duty from 50 % over N 23 to 28 on
+       the short duty bench, at most 6 %, where the 40 to 60 % rows let an 8 % move through.
+     - Covered: in the sign-off run of commit 1657cac the clean divider read 3.33, 3.89 and 2.95 % at tt, slow
+       and fast, LVS still matched on the patched copy, and the fault check caught both re-timer faults (the
+       missing restart via fails LVS).
    * - R23
      - The CI lock test ran at N + alpha = 25.6 only, at a fixed gear 4 whose step was only 10.3 times the
        simulator's spread at slow, with the first error placed from a BBPD flip point that the pilot can

@@ -39,14 +39,4 @@ xp36 fob rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=
 xp37 fo fob vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ drives the next cell's clock
 xn37 fo fob vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ half the pull-up
 
-* estimated wire loads
-cx1 x1 vss 0.3f $ estimated wire load
-cmo mo vss 0.8f $ estimated wire load
-cx2 x2 vss 0.3f $ estimated wire load
-csw sw vss 0.3f $ estimated wire load
-cswb swb vss 0.4f $ estimated wire load
-cxa xa vss 0.4f $ estimated wire load
-cy y vss 0.4f $ estimated wire load
-cfob fob vss 0.6f $ estimated wire load
-cfo fo vss 1.2f $ estimated wire load
 .ends

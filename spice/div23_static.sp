@@ -60,13 +60,4 @@ xn4r s4 rst vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=
 xpo fo fob vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ drives the re-timer decode and the modulus latch
 xno fo fob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ as the pull-up
 
-* estimated wire loads
-cclkb clkb vss 0.5f $ estimated wire load
-cs1 s1 vss 0.3f $ estimated wire load
-cmo mo vss 0.8f $ estimated wire load
-cswb swb vss 0.5f $ estimated wire load
-cs3 s3 vss 0.3f $ estimated wire load
-cs4 s4 vss 0.3f $ estimated wire load
-cfob fob vss 0.5f $ estimated wire load
-cfo fo vss 1.0f $ estimated wire load
 .ends

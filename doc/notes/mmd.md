@@ -10,7 +10,7 @@ The divider takes CKV from the clock buffer and gives FB to the BBPD and the log
 | spice/div23_static.sp | cell 4, static transmission-gate latches | 50 |
 | spice/retimer.sp | sampler, hold latch, output flip-flop, select latches and reset decode | 77 |
 
-That is 228 transistors in all, with an estimated wire load on every internal net of note.
+That is 228 transistors in all. Each cell is drawn by its own script in layout/ and simulated from its extracted layout, and spice/mmd.sp adds an estimated wire load on the nets between the drawn cells until the divider is drawn as one (design review R21).
 
 ## Ports
 
@@ -76,7 +76,7 @@ The deck runs with trap, KLU and a 50 ps ceiling on the step. The pulse edges ar
 
 ### first_cell
 
-The first_cell bench (benches/first_cell.sp, figures from benches/first_cell.py) drives the first cell through an inv_4 and inv_8 pair, the kit inverters nearest the clock buffer's last two stages, with a CKV chirp from 2.8 to 5.6 GHz over 80 ns. The second cell sits on fo and always swallows, so its modulus output asks the first cell for a third CKV period once in every fo2 cycle, as it does in the divider. The pair counts 4 with P low in the first chirp and 5 with P high in the second. The re-timer loads mo, fo and fob, with the estimated wire between the cells. Each fo2 cycle's count is its length in CKV periods, since counting CKV edges between fo2 edges adds one wherever fo2's delay grows past a whole period.
+The first_cell bench (benches/first_cell.sp, figures from benches/first_cell.py) drives the first cell through an inv_4 and inv_8 pair, the kit inverters nearest the clock buffer's last two stages, with a CKV chirp from 2.8 to 5.6 GHz over 80 ns. The second cell sits on fo and always swallows, so its modulus output asks the first cell for a third CKV period once in every fo2 cycle, as it does in the divider. The pair counts 4 with P low in the first chirp and 5 with P high in the second. The re-timer loads mo, fo and fob, with the estimated wire between the cells. Every cell of this bench is extracted. Each fo2 cycle's count is its length in CKV periods, since counting CKV edges between fo2 edges adds one wherever fo2's delay grows past a whole period.
 
 | figure | meaning |
 |---|---|
@@ -130,6 +130,23 @@ All figures are from the schematic with estimated wire loads, run with `signoff 
 The highest counted frequency at slow rose from 3.39 to 3.47 GHz and still misses 4.0 GHz. On the sweep at slow the N = 28 cycle at 3.64 GHz lost its FB edge, and at that point N 24, 26 and 28 had not yet come up, so fmax_every_n_ghz reads 0. Fixed-N chirps at slow (direct runs, 2026-12-22) place the limits: the first cell itself keeps its count to about 3.9 GHz, the sampler slips a CKV period from about 3.7 GHz (N = 24), and the early clear of N 27 and 28 fails from about 3.55 GHz, where the clear pulse (out1b high while the 110 state holds) shrinks to about 150 ps and the hold latch no longer clears fully (see mmd_failures.md). The loop's own range, 3.12 to 3.28 GHz, counts right at every corner with the slack above.
 
 The CKV drive of the benches matters above 3.6 GHz at slow. The inv_2 and inv_8 pair gives CKV edges of about 100 ps there, close to a sine, while the clock buffer's third stage (8 um and 4 um) is three times the inv_2. In a direct run at slow with an inv_4 in place of the inv_2 (fixed N = 25, chirp from 3.0 to 5.0 GHz, 2026-12-22) the re-timer kept every FB edge on time to 3.94 GHz and the first cell counted right to 3.94 GHz. The benches keep the inv_2.
+
+## Crossings
+
+Each divider bench was run once outside CI at the two crossings that the corners leave out, with the drawn first cell and re-timer extracted and the second and last cells on their schematics (`make divider-crossings`, or `signoff sim` with `--at` as in that target, 2026-12-22, on commit 1657cac with the retimer bench's fix of the next commit). Every figure holds its row.
+
+| figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | row |
+|---|---|---|---|
+| first_cell.fmax_ghz | 4.00 | 5.56 (end of the chirp) | 3.6 or more |
+| retimer.fmax_ghz | 3.74 | 4.23 | 3.6 or more |
+| retimer.stream_errors | 0 | 0 | 0 |
+| retimer.sampler_slack_ps, pct | 139.8, 45.7 | 207.7, 68.0 | |
+| retimer.path_slack_ps, pct | 113.7, 37.2 | 191.4, 62.7 | |
+| duty.duty_offset_pct | 3.79 | 3.25 | 6 or less |
+| mmd.duty_min_pct, duty_max_pct (no mismatch) | 48.20, 53.76 | 47.39, 53.34 | 40 to 60 |
+| mmd.count_errors | 0 | 0 | |
+
+The mmd deck first stopped at ss and -40 C with no operating point, NaN on every node even after gmin and source stepping. The cells' held nodes have almost no leakage there. With `rshunt=1e12` (1 Tohm from every node) the operating point converges, and the deck keeps that option at every corner. The retimer bench first stopped at the same crossing on an FB edge with no to_rt edge in its cycle, far above the limit in the chirp. It now counts such an edge as misplaced.
 
 ## Time step and CPU time of the mmd bench
 
