@@ -14,10 +14,10 @@ xn55 n54 ckv vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4
 * hold latch, set by the sampler and cleared by the group reset
 xp6aa hold setb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ sets fast for the output flip-flop, clears within a short pulse
 xp6ab hold holdb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ as above
-xn6aa hold setb n6a vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ clears hold within the clear pulse, which lasts about one CKV period near 3.6 GHz
-xn6ab n6a holdb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ as n6aa
+xn6aa hold setb n6a vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ the latch must flip on a clear pulse of about 140 ps at slow, which is all the early reset leaves with mismatch
+xn6ab n6a holdb vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ as n6aa
 xp6ba holdb hold vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ as above
-xp6bb holdb clrb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ raises holdb at once on the clear, as n6aa
+xp6bb holdb clrb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ raises holdb within a clear pulse of about 140 ps at slow, as n6aa
 xn6ba holdb hold n6b vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ two in series
 xn6bb n6b clrb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ as above
 

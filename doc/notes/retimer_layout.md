@@ -52,13 +52,17 @@ We also took some wire off the path. match_b now reaches the late arm on Metal3 
 
 The wider devices bring larger strips and contact columns, which is why clr and clrb grew. On the new layout the retimer bench at slow (`signoff sim signoff/hemclock_divider.toml retimer --corner slow`, 2026-12-22) ran both streams with no error, kept every FB edge on its CKV edge up to 3.95 GHz in the chirp and read 3.74 GHz for the row, with 150 ps (49 %) of sampler slack and 121 ps (40 %) through the output flip-flop at 3.28 GHz.
 
+### Hold latch too slow for a short clear pulse
+
+At slow with mismatch, in two of eight samples of the whole extracted divider, the state reached the clear NAND late in the out1b window in the early-reset mode (N 26 and 27), and clrb fell for only about 140 ps. holdb rose too slowly on so short a pulse, so the hold latch did not flip before clrb returned, and FB fell for a moment and rose again, which gave an extra FB edge. A run of the extracted netlist with three widths doubled counted right, and we took those widths into spice/retimer.sp and the layout. The holdb pull-up on clrb (xp6bb) and the hold pull-down stack (xn6aa and xn6ab) went from 1.5 to 3 um, and no other device changed. The strips these devices share with narrower ones were already widened for Gat.d, so no column moved and the cell keeps its size. The wiring of the cell went from 62.41 to 63.24 fF.
+
 ### Tool notes
 
 `make layout` builds build/gds/div23_tspc.gds and build/gds/retimer.gds, and both are needed for the drawn group. The re-timer alone is built with `make build/gds/retimer.gds`.
 
 ## Figures
 
-These come from `signoff run signoff/hemclock_divider.toml --only drawn` on 2026-12-22 at 20:47 UTC (build/signoff/hemclock_divider/report.json). The first cell passed DRC and LVS in the same run.
+These come from `signoff run signoff/hemclock_divider.toml --only drawn` on 2026-12-22 at 22:35 UTC (build/signoff/hemclock_divider/report.json). The other three divider cells passed DRC and LVS in the same run.
 
 | Figure | Value |
 | --- | --- |
@@ -66,6 +70,6 @@ These come from `signoff run signoff/hemclock_divider.toml --only drawn` on 2026
 | lvs | 77 devices and 14 ports match |
 | Size | 29.34 um x 12.20 um |
 | retimer.area_um2 | 357.95 |
-| retimer.wiring_fF | 62.41 |
+| retimer.wiring_fF | 63.24 |
 
-The size was read from the bounding box of build/gds/retimer.gds written by the same script, and it agrees with the area. Summed per net over build/extracted/retimer.spice (`signoff extract signoff/hemclock_divider.toml retimer`, same day), the fast path carries 3.9 fF on y7, 3.7 fF on CKV, 3.5 fF on q7 and 2.7 fF on y5, couplings included. The largest coupling on y7 is 0.9 fF to q7, whose track runs next to it.
+The size was read from the bounding box of build/gds/retimer.gds written by the same script, and it agrees with the area. Summed per net over build/signoff/hemclock_divider/netlists/retimer.spice from the same run, the fast path carries 3.9 fF on y7, 3.7 fF on CKV, 3.5 fF on q7 and 2.7 fF on y5, couplings included. The largest coupling on y7 is 0.9 fF to q7, whose track runs next to it.
