@@ -57,9 +57,11 @@ until then.
        the top band with wire loads; 25 % of a CKV period as slack through the re-timer's flip-flops.
      - Covered on the extracted cells: the retimer bench of the divider configuration runs the MASH's own
        streams and a chirp at every corner with the drawn first cell and re-timer. In the sign-off run of
-       commit 1657cac it left 150 ps (49 %) of sampler slack and 121 ps (40 %) through the output flip-flop at
-       slow and 3.28 GHz, and row retimer_fmax read 4.23, 3.74 and 4.23 GHz at tt, slow and fast. The drawn wire
-       first broke the re-timer's clear at slow, which the re-timer's layout notes record with its fix.
+       commit ec78ef7 it left 150 ps (49 %) of sampler slack and 97 ps (32 %) through the output flip-flop at
+       slow and 3.28 GHz, and row retimer_fmax read 4.23, 3.65 and 4.23 GHz at tt, slow and fast. The drawn wire
+       first broke the re-timer's clear at slow, which the re-timer's layout notes record with its fix. Open:
+       the early clear of N 26 and 27 still races out1b at slow with mismatch, which costs duty_high two CKV
+       periods in one sample (``retimer_early_clear``).
    * - R5
      - Writing the frequency word from 25.00 to 25.04 while locked slews the integral path at about 0.5 ppm a
        cycle and slips 57 cycles.
@@ -94,7 +96,8 @@ until then.
      - Gray-coded group select registered with P; benches drive the MASH's own streams and every cross-group
        pair both ways at 3.12 and 3.28 GHz.
      - Covered: the logic registers a Gray group with P; the mmd bench (8 mismatch samples) and the
-       mmd_stream bench (the MASH's own streams from the project's RTL in d_cosim) run at every corner.
+       retimer bench (the MASH's own streams from the project's RTL in d_cosim, row stream_errors) run at every
+       corner in CI.
    * - R9
      - Devices are silent in transient, so a transistor phase-step response can't see the BBPD gain; trap at
        6 ps also pulls the tank about 1200 ppm low, so presets from another step start tens of LSB off.
@@ -169,10 +172,9 @@ until then.
        3.6 GHz on the extracted cells at every corner (the drawn divider's locked rows).
      - Covered on the extracted first cell: row first_cell_fmax (the first cell and the second cell counting
        4 and 5 on a CKV chirp through the kit inverters nearest the clock buffer) read 5.56, 4.13 and 5.56 GHz
-       at tt, slow and fast in the sign-off run of commit 1657cac, the fast figure being the end of the chirp.
+       at tt, slow and fast in the sign-off run of commit ec78ef7, the fast figure being the end of the chirp.
        The schematic once counted only to 3.47 GHz at slow in the old stream chirp, behind an inv_2 and with
-       estimated junction areas larger than the drawn ones. The second and last cells are on their schematics
-       in that bench.
+       estimated junction areas larger than the drawn ones. All four divider cells are drawn and extracted.
    * - R17
      - The lock test's frequency criterion passed at tt with 44 ppm against 50 ppm, while the drift fitted over
        16 noisy cycles carries about 25 ppm rms of its own, so any change to a block could flip lock_typical.
@@ -188,10 +190,11 @@ until then.
      - high
      - The whole of ``.ci/run`` is held to 180 CPU minutes: the mmd deck cut to about 1 minute a sample, the
        model bench to 5 minutes a corner, the loop bench to about 21, and faults aimed at short rows.
-     - Covered: the whole of ``.ci/run`` took 176.4 CPU minutes on a clean clone of commit 88229d7, and the
-       README's CPU table gives every bench from that run. The mmd deck is now
-       one transient a sample (1.3 to 1.8 CPU minutes), the loop's pilot runs four cycles, and the model bench
-       takes 3.7 to 4.5 CPU minutes a corner. The planted faults rerun the spur row and four logic cases only.
+     - Covered: the whole of ``.ci/run``, drawn divider and both configurations included, took 149.9 CPU
+       minutes on a clean clone of commit ec78ef7, and the README's CPU table splits it. The mmd deck is one
+       transient a sample with the words driven straight onto the pins, the loop's pilot runs four cycles, and
+       the model bench takes about 3.8 CPU minutes a corner. The planted faults rerun the dtc bench, the duty
+       bench, LVS and four logic cases only.
    * - R19
      - At gear 4 one differing sign puts the model and the transistor loop two steps apart, 21 to 30 % of the
        first error, so a cycle-by-cycle comparison fails a correct model and can flip between runs.
@@ -221,7 +224,7 @@ until then.
        1.0 fF, fo1 1.5 fF, fob1 0.8 fF, fb 2.0 fF) until the divider is drawn as one, and the first_cell bench
        carries the same.
      - Covered: every bench that includes spice/mmd.sp (mmd, retimer, duty and the loop) and the first_cell
-       bench simulate the extracted cells with that wire, in the sign-off run of commit 1657cac.
+       bench simulate the extracted cells with that wire, in the sign-off run of commit ec78ef7.
    * - R22
      - Once the re-timer is drawn, every bench simulates its extracted netlist, so a decode fault patched into
        spice/retimer.sp changes only the LVS reference, the row does not move, and the fault counts as not
@@ -230,7 +233,7 @@ until then.
      - The decode fault patches the schematic and layout/retimer.py alike, its build remakes the GDS, and a
        sharper own row catches it: duty_offset, the largest distance of the duty from 50 % over N 23 to 28 on
        the short duty bench, at most 6 %, where the 40 to 60 % rows let an 8 % move through.
-     - Covered: in the sign-off run of commit 1657cac the clean divider read 3.33, 3.89 and 2.95 % at tt, slow
+     - Covered: in the sign-off run of commit ec78ef7 the clean divider read 3.39, 3.95 and 2.99 % at tt, slow
        and fast, LVS still matched on the patched copy, and the fault check caught both re-timer faults (the
        missing restart via fails LVS).
    * - R23

@@ -187,7 +187,7 @@ Restart is released only after a rising CKREF edge has loaded the band preset, s
 
 `open_cycles` is counted in loop_cosim on FB falling edges, and the filter first moves on CKL K + 1 (with K = 3, at the fourth CKL). The shell forces the datapath's hold input for it, since a register write would reach CKL only through the handshake, a few cycles later.
 
-In direct mode the watchdog only drops the flag, so a divider held from outside (mmd_stream holds it with its own restart) counts on exactly as before.
+In direct mode the watchdog only drops the flag, so a divider held from outside (the retimer bench holds it with its own restart) counts on exactly as before.
 
 ## Using the logic in ngspice
 

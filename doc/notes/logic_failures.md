@@ -26,7 +26,7 @@
 
 **Testbench DTC one cycle early.** The first directed testbench delayed each CKD by the code present at the CKREF edge, while the DTC captures its code on CKD and uses it from the next edge. The cancellation was then one MASH step off and the LMS ran to 2134 LSB a period. The testbench now captures the code on CKD.
 
-**Watchdog under a held divider.** mmd_stream holds the divider with its own restart while the logic runs in direct mode, and the logic's restart output goes nowhere. The first watchdog cleared the datapath whenever FB stopped for 8 reference cycles, so P would have jumped back to N_int there. The shell comparison with the divider held from outside for 40 cycles gave 5153 mismatches. In direct mode the watchdog now only drops the flag, and the comparison runs three such cases.
+**Watchdog under a held divider.** The divider stream bench (now the retimer bench) holds the divider with its own restart while the logic runs in direct mode, and the logic's restart output goes nowhere. The first watchdog cleared the datapath whenever FB stopped for 8 reference cycles, so P would have jumped back to N_int there. The shell comparison with the divider held from outside for 40 cycles gave 5153 mismatches. In direct mode the watchdog now only drops the flag, and the comparison runs three such cases.
 
 **PI filter path too long for CKL.** A first timing estimate at the slow corner (no placement, no buffering) put the sign-to-fine-code path at about 13 ns against the 6 ns of CKL: the gear's shifts, the integral's adder and its saturation, then the fine code's adder and saturation in series, with the variable Ki shift added to it here. The fine code now comes from one adder beside the integral's (the step enters with Ki), which the shell comparison shows to be cycle for cycle the same, and the estimate improved by about 2 ns. The shifts still need to be registered from the next gear before the flow can close CKL.
 

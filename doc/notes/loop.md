@@ -123,3 +123,5 @@ and opened (the pilot) to find what had to change. These were the failures met, 
 - With the first error five gear steps beyond the flip estimate, the first error at slow came only 15 ps from the
   lock point (45 ps late of the 50 % crossings there), so the slew compared with the model spanned two cycles and
   step_error_pct read 22.2 %. Eight steps give it several cycles at every corner, and slow then read 4.6 %.
+
+The first run with the drawn divider cells chose gear 5 at fast, since the extracted netlist left less simulator spread (15.2 spreads a step in gear 5). In that gear the loop slewed at about half a step a cycle and turned only at cycle 12, which left 26 hold cycles against the 28 that the lock test asks for, so lock_corners read 0 at fast with a 5.7 ps tail peak and no slip (sign-off run of commit 1657cac). A run in the finest gear now gets START_STEPS more closed cycles, and fast then locked with 45 closed cycles (sign-off run of commit ce68fab).

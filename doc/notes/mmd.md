@@ -112,24 +112,30 @@ The duty bench (benches/duty.py) runs the re-timer bench's sweep deck at a fixed
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, run with `signoff sim signoff/hemclock.toml BENCH --corner C` on 2026-12-22. The mmd rows hold over 8 mismatch samples at each corner, and the table gives the range over the samples.
+All figures are from the whole `.ci/run` on a clean clone of commit ec78ef7 (2026-12-22), with all four cells
+extracted. The mmd rows hold over 8 mismatch samples at each corner, and the table gives the range over the samples.
+The other benches run without mismatch.
 
-| figure | tt | slow | fast | target |
+| figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| mmd.duty_min_pct | 47.88 to 47.93 | 49.07 to 49.27 | 47.46 to 47.50 | 40 or more (45 at tt) |
-| mmd.duty_max_pct | 53.84 to 53.88 | 54.60 to 54.69 | 53.43 to 53.47 | 60 or less (55 at tt) |
-| mmd.count_errors | 0 | 0 | 0 | 0 |
-| mmd.read_clear_ps | 277 to 283 | 276 to 287 | 285 to 289 | |
-| mmd.restart_cycles | 17.92 to 17.96 | 18.14 to 18.18 | 17.80 to 17.83 | |
-| mmd_stream.count_errors | 0 | 0 | 0 | 0 |
-| mmd_stream.sampler_slack_ps, pct | 201.5, 66.0 | 161.9, 52.8 | 227.6, 74.6 | 40 % or more at slow |
-| mmd_stream.path_slack_ps, pct | 175.9, 57.6 | 122.8, 40.1 | 211.1, 69.2 | 25 % or more at slow |
-| mmd_stream.fmax_ghz | 4.83 | 3.47 | 5.15 (end of the sweep) | 4.0 or more at slow |
-| mmd_stream.fmax_every_n_ghz | 4.43 | 0 | 4.74 | 4.0 or more at slow |
+| mmd.duty_min_pct | 47.43 to 47.57 | 48.94 to 49.29 | 47.05 to 47.16 | 40 or more |
+| mmd.duty_max_pct | 53.39 to 53.48 | 53.84 to 59.26 | 52.98 to 53.10 | 60 or less |
+| first_cell.fmax_ghz | 5.56 | 4.13 | 5.56 | 3.6 or more |
+| retimer.fmax_ghz | 4.23 | 3.65 | 4.23 | 3.6 or more |
+| retimer.count_fmax_ghz | 4.47 | 3.89 | 4.47 | |
+| retimer.stream_errors | 0 | 0 | 0 | 0 |
+| retimer.sampler_slack_ps, pct | 193.5, 63.4 | 150.0, 49.2 | 222.6, 73.0 | |
+| retimer.path_slack_ps, pct | 161.4, 53.1 | 97.3, 31.9 | 201.4, 66.1 | |
+| duty.duty_offset_pct | 3.39 | 3.95 | 2.99 | 6 or less |
 
-The highest counted frequency at slow rose from 3.39 to 3.47 GHz and still misses 4.0 GHz. On the sweep at slow the N = 28 cycle at 3.64 GHz lost its FB edge, and at that point N 24, 26 and 28 had not yet come up, so fmax_every_n_ghz reads 0. Fixed-N chirps at slow (direct runs, 2026-12-22) place the limits: the first cell itself keeps its count to about 3.9 GHz, the sampler slips a CKV period from about 3.7 GHz (N = 24), and the early clear of N 27 and 28 fails from about 3.55 GHz, where the clear pulse (out1b high while the 110 state holds) shrinks to about 150 ps and the hold latch no longer clears fully (see mmd_failures.md). The loop's own range, 3.12 to 3.28 GHz, counts right at every corner with the slack above.
+The retimer's fmax_ghz at tt and fast is the last right cycle of the top N in the chirp, which ends at 4.5 GHz, so
+it is a floor. The first cell's figure at tt and fast is the end of its chirp (5.6 GHz) for the same reason.
 
-The CKV drive of the benches matters above 3.6 GHz at slow. The inv_2 and inv_8 pair gives CKV edges of about 100 ps there, close to a sine, while the clock buffer's third stage (8 um and 4 um) is three times the inv_2. In a direct run at slow with an inv_4 in place of the inv_2 (fixed N = 25, chirp from 3.0 to 5.0 GHz, 2026-12-22) the re-timer kept every FB edge on time to 3.94 GHz and the first cell counted right to 3.94 GHz. The benches keep the inv_2.
+At slow the re-timer is the tighter of the two. Its sampler keeps 49 % of a period and the path through the output flip-flop 32 % at
+3.28 GHz, and the chirp kept every FB edge on its CKV edge up to about 3.9 GHz. The wider hold latch cost the
+path about 23 ps. The early clear of N 26 and 27
+is the weak point: its state arrives late in the out1b window, and one slow mismatch sample needs the second
+out1b window to clear FB, which puts duty_high close to its limit (see the failure notes).
 
 ## Crossings
 
@@ -160,4 +166,4 @@ The deck was cut from two transients at a 6 ps step ceiling to one transient at 
 
 Part of the shift comes from the restart release, which moved from 2.0 to 2.1 ns. With a 20 ps ceiling the slow corner read 48.34 and 53.53 at 2.0 CPU minutes, so 50 ps costs no accuracy that matters here.
 
-With the new cells, the 8 mismatch samples took 14.3 CPU minutes at tt (run with -j 2 on a loaded machine), 10.1 at slow and 12.7 at fast, that is 1.3 to 1.8 minutes a sample against 3.3 to 4.0 before, and 37 CPU minutes for the 24 runs of CI against 89. That is still over the plan's 1 minute. Most of the cost is the 11 500 time points that the CKV edges force and the 132 devices of the kit latches and inverters that load P. The mmd_stream bench took 5.0, 4.3 and 4.8 CPU minutes at tt, slow and fast.
+With the new cells, the 8 mismatch samples took 14.3 CPU minutes at tt (run with -j 2 on a loaded machine), 10.1 at slow and 12.7 at fast, that is 1.3 to 1.8 minutes a sample against 3.3 to 4.0 before, and 37 CPU minutes for the 24 runs of CI against 89. That is still over the plan's 1 minute. Most of the cost is the 11 500 time points that the CKV edges force and the 132 devices of the kit latches and inverters that load P. The mmd_stream bench took 5.0, 4.3 and 4.8 CPU minutes at tt, slow and fast. Without the kit latches that loaded P, a nominal run at tt took 0.9 CPU minutes against 1.5 with them (`signoff sim signoff/hemclock.toml mmd --corner tt --schematic --samples 0`, 2026-12-22), with the duty within 0.02 % of an FB period. The retimer bench (then mmd_stream) took 4.3 CPU minutes at tt at a 6 ps step ceiling and 2.9 at 20 ps, with its slack figures within 0.5 ps.

@@ -90,3 +90,9 @@ The first one-transient deck released restart at 2.0 ns, within 20 ps of a CKV e
 
 With the faster first cell and FB path, the sweep at slow lost the FB edge of an N = 28 cycle at 3.64 GHz, and fixed-N chirps lost N 27 and 28 from about 3.55 GHz. The clear is out1b high while the 110 state holds, and the state comes through cell 2, fob2 and a three-high NAND late in the out1b window, so the pulse shrinks to about 150 ps and reaches only 0.8 to 1.0 V. The hold latch then falls only to 0.75 V and FB rises again. Wider decode devices (NAND 2 um, select gates 1 um, clear driver 3 um) moved the failure from a lost edge to an extra one at the same frequency, and a direct 2 um clear device on hold did not lift it either. The cure is a clear that does not depend on the overlap of two edges, such as an early arm taken on out1 like the late one, and it is open.
 
+
+## Extra FB edge in the early clear at slow with mismatch
+
+With all four cells drawn and extracted, two of the eight slow mismatch samples of the mmd bench put an extra FB edge into cycles of N 26 and 27 at 3.28 GHz (sign-off run of commit ce68fab), and the post script stopped on the loaded order. In the early-reset mode the state follows the 110 match, which now comes about 0.4 CKV periods after out1b rises, so clrb dips for only about 140 ps. holdb rose too slowly on it, the hold latch did not flip before clrb returned, and FB fell for a moment and rose again. The next out1b window cleared hold. Doubling the holdb pull-up on clrb and the hold pull-down stack (1.5 to 3 um) made the latch flip on that pulse in a direct run of the failing sample.
+
+With that change all eight slow samples count right (`signoff sim signoff/hemclock.toml mmd --corner slow`, 2026-12-22), but in one of them the first clear still misses and the second one clears hold, two CKV periods later, so duty_high reads 59.26 % against 60. The race itself, a match that comes late in the out1b window, is still there and stands in signoff/pending. Taking the early-mode state from a match registered half an out1 period ahead, as the late arm does, would remove it.
