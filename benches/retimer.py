@@ -33,8 +33,8 @@ LOGIC_OUTPUTS = (["p3", "p2", "p1", "p0", "g1", "g0", "restart"]
                  + [f"{name}{bit}" for name, width in (("dtc", 11), ("fine", 11), ("prop", 5), ("band", 5))
                     for bit in reversed(range(width))])
 
-DECK = """\
-retimer bench {name}: word {word}, CKV {frequency:.2f} GHz
+HEAD = """\
+{title}
 .include {header}
 .include {netlist}
 .include {root}/spice/mmd.sp
@@ -48,12 +48,28 @@ vck ck0 0 pwl(
 xck1 ck1 ck0 vdd 0 sg13g2_inv_4
 xck2 ckv ck1 vdd 0 sg13g2_inv_8
 
-* restart, released {restart_ns:.1f} ns after the start
+* restart, released {release}
 vrs rs0 0 pwl(
 {restart}
 + )
 xrs restart rs0 vdd 0 sg13g2_inv_1
+"""
 
+TAIL = """
+xdut ckv p0 p1 p2 p3 g0 g1 restart fb vdd 0 mmd
+
+* FB load: BBPD data input and the logic's input bridge, with wire
+cfb fb 0 15f
+
+.option method=trap
+.control
+tran 2p {stop:.4e} 0 20p
+wrdata {name}.dat {probes}
+.endc
+.end
+"""
+
+STREAM_LOGIC = """
 * loop logic with the loop frozen; only its P and group reach the divider
 vref ref0 0 pulse(0 {{vdd}} 1n 30p 30p 3.97n 8n)
 xref ckref ref0 vdd 0 sg13g2_inv_1
@@ -73,41 +89,9 @@ xp2 p2 p2_n vdd 0 sg13g2_inv_1
 xp3 p3 p3_n vdd 0 sg13g2_inv_1
 xg0 g0 g0_n vdd 0 sg13g2_inv_1
 xg1 g1 g1_n vdd 0 sg13g2_inv_1
-
-xdut ckv p0 p1 p2 p3 g0 g1 restart fb vdd 0 mmd
-
-* FB load: BBPD data input and the logic's input bridge, with wire
-cfb fb 0 15f
-
-.option method=trap
-.control
-tran 2p {stop:.4e} 0 20p
-wrdata {name}.dat v(ckv) v(fb) v(restart) v(p0) v(p1) v(p2) v(p3) v(xdut.to_rt) v(xdut.xretimer.x5) v(xdut.xretimer.x7)
-.endc
-.end
 """
 
-SWEEP_DECK = """\
-{bench} bench {name}: moduli {order} over and over, CKV from {start:.2f} to {stop:.2f} GHz
-.include {header}
-.include {netlist}
-.include {root}/spice/mmd.sp
-
-vdd vdd 0 {{vdd}}
-
-* CKV from a PWL source behind the kit inverters nearest the clock buffer's last two stages
-vck ck0 0 pwl(
-{clock}
-+ )
-xck1 ck1 ck0 vdd 0 sg13g2_inv_4
-xck2 ckv ck1 vdd 0 sg13g2_inv_8
-
-* restart, released between CKV edges 6 and 7, so edge 24 launches the first FB edge
-vrs rs0 0 pwl(
-{restart}
-+ )
-xrs restart rs0 vdd 0 sg13g2_inv_1
-
+SWEEP_WORDS = """
 * moduli, each switched two CKV periods after the FB edge that would register it
 {words}
 xd0 p0 p0s vdd 0 sg13g2_inv_1
@@ -116,19 +100,9 @@ xd2 p2 p2s vdd 0 sg13g2_inv_1
 xd3 p3 p3s vdd 0 sg13g2_inv_1
 xd4 g0 g0s vdd 0 sg13g2_inv_1
 xd5 g1 g1s vdd 0 sg13g2_inv_1
-
-xdut ckv p0 p1 p2 p3 g0 g1 restart fb vdd 0 mmd
-
-* FB load: BBPD data input and the logic's input bridge, with wire
-cfb fb 0 15f
-
-.option method=trap
-.control
-tran 2p {stop_time:.4e} 0 20p
-wrdata {name}.dat {probes}
-.endc
-.end
 """
+DECK = HEAD + STREAM_LOGIC + TAIL
+SWEEP_DECK = HEAD + SWEEP_WORDS + TAIL
 FIRST_LAUNCH = 24
 PLACEMENT = 2           # CKV rising edges from to_rt rising to the FB edge that it launches
 
@@ -220,9 +194,10 @@ def simulate(directory, name, text, columns=COLUMNS):
 def run_stream(directory, header, netlist, name, word, frequency):
     parts = segments(word, frequency)
     text = DECK.format(
-        name=name, word=word, frequency=frequency * 1e-9, header=header, netlist=netlist, root=ROOT,
-        restart_ns=RESTART * 1e9, clock=pwl(clock_points(parts)), restart=pwl(restart_points(RESTART)),
-        image=LOGIC_IMAGE, outputs=" ".join(f"d_{net}" for net in LOGIC_OUTPUTS), stop=parts[-1][1])
+        title=f"retimer bench {name}: word {word}, CKV {frequency * 1e-9:.2f} GHz", name=name, word=word,
+        header=header, netlist=netlist, root=ROOT, release=f"{RESTART * 1e9:.1f} ns after the start",
+        clock=pwl(clock_points(parts)), restart=pwl(restart_points(RESTART)), image=LOGIC_IMAGE,
+        outputs=" ".join(f"d_{net}" for net in LOGIC_OUTPUTS), stop=parts[-1][1], probes=probes(COLUMNS))
     time, signals = simulate(directory, name, text)
     return time, signals, 0.0, float(time[-1])
 
@@ -234,10 +209,13 @@ def run_sweep(directory, header, netlist, order=SWEEP_ORDER, chirp=CHIRP, name="
     for begin, end in zip(edges[:-1], edges[1:]):
         points += [(begin, 0), (begin + EDGE, 1), ((begin + end) / 2, 1), ((begin + end) / 2 + EDGE, 0)]
     release = edges[6] + 0.55 * (edges[7] - edges[6])
+    title = (f"{bench} bench {name}: moduli {' '.join(map(str, order))} over and over, "
+             f"CKV from {chirp[0] * 1e-9:.2f} to {chirp[1] * 1e-9:.2f} GHz")
     text = SWEEP_DECK.format(
-        bench=bench, name=name, order=" ".join(map(str, order)), start=chirp[0] * 1e-9, stop=chirp[1] * 1e-9,
-        header=header, netlist=netlist, root=ROOT, clock=pwl(points), restart=pwl(restart_points(release)),
-        words=word_sources(moduli, switches), stop_time=float(edges[-1]), probes=probes(columns))
+        title=title, name=name, header=header, netlist=netlist, root=ROOT,
+        release="between CKV edges 6 and 7, so edge 24 launches the first FB edge", clock=pwl(points),
+        restart=pwl(restart_points(release)), words=word_sources(moduli, switches), stop=float(edges[-1]),
+        probes=probes(columns))
     time, signals = simulate(directory, name, text, columns)
     return time, signals, 0.0, float(time[-1])
 
@@ -299,11 +277,11 @@ def slack(time, signals, begin, end):
     return sampler, path
 
 
-def chirp_limits(cycles):
-    """Highest frequency up to which every cycle counted right, and the highest right count of each N below it."""
+def right_limits(cycles, right):
+    """Highest frequency up to the first cycle that is not right, and the highest right one of each N."""
     highest, by_modulus = 0.0, {}
     for cycle in cycles:
-        if cycle["count"] != cycle["word"]:
+        if not right(cycle):
             break
         frequency = 1 / cycle["period"]
         highest = max(highest, frequency)
@@ -311,15 +289,14 @@ def chirp_limits(cycles):
     return highest, by_modulus
 
 
+def chirp_limits(cycles):
+    """Highest frequency up to which every cycle counted right, and the highest right count of each N below it."""
+    return right_limits(cycles, lambda cycle: cycle["count"] == cycle["word"])
+
+
 def placement_limits(cycles):
     """Highest frequency at which each N's closing FB edge came on the right CKV edge, up to the first that did not."""
-    by_modulus = {}
-    for cycle in cycles:
-        if cycle["placed"] != PLACEMENT:
-            break
-        frequency = 1 / cycle["period"]
-        by_modulus[cycle["word"]] = max(by_modulus.get(cycle["word"], 0.0), frequency)
-    return by_modulus
+    return right_limits(cycles, lambda cycle: cycle["placed"] == PLACEMENT)[1]
 
 
 def analyse(streams, sweeps):
