@@ -51,6 +51,19 @@ class LinearLoop:
         delay = (1 - self.duty) * z1 + self.duty * z1 ** 2
         return self.k_bbpd / F_REF / self.carrier * delay * accumulate * (self.kp_hz + self.ki_hz * accumulate)
 
+    def stable(self):
+        """True when every closed-loop pole lies inside the unit circle.
+
+        With w = 1/z the characteristic equation is (1 - w)^2 + K D(w) (kp + ki - kp w) = 0, where
+        D(w) = (1 - duty) w + duty w^2; times z^3 it is the cubic below. A pole on the circle is the
+        accumulator cancelling a proportional-only path, and counts as stable.
+        """
+        gain = self.k_bbpd / F_REF / self.carrier
+        total = self.kp_hz + self.ki_hz
+        cubic = np.array([1.0, -2.0, 1.0, 0.0])
+        cubic[1:] += gain * np.polymul([1 - self.duty, self.duty], [total, -self.kp_hz])
+        return bool(np.all(np.abs(np.roots(cubic)) <= 1 + 1e-9))
+
     def transfers(self, frequency):
         """Closed-loop H (reference side to output) and E = 1 - H (DCO side to output)."""
         gain = self.open_loop(frequency)
@@ -222,8 +235,60 @@ def dither_psd(step_hz, carrier_hz, difference, frequency):
     return white / (2 * np.sin(np.pi * np.asarray(frequency) / F_REF)) ** 2
 
 
-def jitter_budget(params, *, kp, prop_unit_hz, fine_lsb_hz, carrier_hz, residual=None, ki_shift=KI_SHIFT,
-                  iterations=60):
+def self_consistent_rms(input_rms, start=1e-12, floor=1e-15, ceiling=1e-8, tolerance=1e-9):
+    """The rms sigma at the BBPD input for which input_rms(sigma) gives sigma back.
+
+    input_rms(sigma) is the rms that the loop, linearised at the BBPD gain of sigma, leaves at the
+    input, or None where that loop is unstable. The root of log(input_rms(sigma) / sigma) is
+    bracketed from start by doubling or halving and then bisected in log sigma, so a weak loop
+    whose rms follows sigma closely converges as fast as a strong one.
+    """
+    def excess(sigma):
+        rms = input_rms(sigma)
+        if rms is None:
+            return None
+        if not (math.isfinite(rms) and rms > 0):
+            raise ArithmeticError(f"the rms at the BBPD input came out as {rms} for a gain set by {sigma:.3g} s")
+        return math.log(rms / sigma)
+
+    gap = excess(start)
+    if gap is None:
+        raise ArithmeticError(f"the loop is unstable at the BBPD gain of {start:.3g} s rms, where the solve starts")
+    low = high = start
+    if gap > 0:
+        while gap > 0:
+            low, high = high, high * 2
+            if high > ceiling:
+                raise ArithmeticError(f"the BBPD gain did not converge: the rms at its input exceeds the rms "
+                                      f"that sets the gain up to {ceiling:.3g} s, so the loop holds no lock point")
+            gap = excess(high)
+    else:
+        while gap <= 0:
+            low, high = low / 2, low
+            if low < floor:
+                raise ArithmeticError(f"the BBPD gain did not converge: the rms at its input stays below the rms "
+                                      f"that sets the gain down to {floor:.3g} s")
+            gap = excess(low)
+            if gap is None:
+                raise ArithmeticError(f"the BBPD gain did not converge: the loop turns unstable at "
+                                      f"{low:.3g} s rms before the rms at the BBPD input meets the rms "
+                                      f"that sets the gain")
+
+    # low gives back more than itself, high less
+    while high / low - 1 > tolerance:
+        middle = math.sqrt(low * high)
+        gap = excess(middle)
+        if gap is None:
+            raise ArithmeticError(f"the BBPD gain did not converge: the loop is unstable at {middle:.3g} s rms, "
+                                  f"between two gains where it was stable")
+        if gap > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def jitter_budget(params, *, kp, prop_unit_hz, fine_lsb_hz, carrier_hz, residual=None, ki_shift=KI_SHIFT):
     """Output jitter by source with the BBPD gain solved from the rms error at its input.
 
     residual is (frequency, psd) of the modulator's residual timing error at CKD, or None.
@@ -243,26 +308,24 @@ def jitter_budget(params, *, kp, prop_unit_hz, fine_lsb_hz, carrier_hz, residual
         "quantisation": fine_quantisation_psd(fine_lsb_hz, carrier_hz, grid),
     }
 
-    sigma = 1e-12
-    for _ in range(iterations):
-        k_bbpd = params.bbpd_gain_scale * SQRT_2_OVER_PI / sigma
-        loop = LinearLoop(kp=kp, prop_unit_hz=prop_unit_hz, fine_lsb_hz=fine_lsb_hz, carrier_hz=carrier_hz,
-                          k_bbpd=k_bbpd, duty=params.fb_duty, ki_shift=ki_shift)
-        closed, error = loop.transfers(grid)
-        slicer = max(1 - (k_bbpd * sigma) ** 2, 0.0) * 2 / F_REF
-        at_input = (np.abs(error) ** 2 * (sum(sources_in.values()) + sum(sources_dco.values()))
-                    + np.abs(closed) ** 2 / k_bbpd ** 2 * slicer)
-        updated = math.sqrt(integrate(at_input, grid, grid[0], grid[-1]))
-        if abs(updated / sigma - 1) < 1e-6:
-            sigma = updated
-            break
-        sigma = math.sqrt(sigma * updated)
-    else:
-        raise ArithmeticError("the BBPD gain did not converge")
+    def loop_for(sigma):
+        return LinearLoop(kp=kp, prop_unit_hz=prop_unit_hz, fine_lsb_hz=fine_lsb_hz, carrier_hz=carrier_hz,
+                          k_bbpd=params.bbpd_gain_scale * SQRT_2_OVER_PI / sigma, duty=params.fb_duty,
+                          ki_shift=ki_shift)
 
-    k_bbpd = params.bbpd_gain_scale * SQRT_2_OVER_PI / sigma
-    loop = LinearLoop(kp=kp, prop_unit_hz=prop_unit_hz, fine_lsb_hz=fine_lsb_hz, carrier_hz=carrier_hz,
-                      k_bbpd=k_bbpd, duty=params.fb_duty, ki_shift=ki_shift)
+    def input_rms(sigma):
+        loop = loop_for(sigma)
+        if not loop.stable():
+            return None
+        closed, error = loop.transfers(grid)
+        slicer = max(1 - (loop.k_bbpd * sigma) ** 2, 0.0) * 2 / F_REF
+        at_input = (np.abs(error) ** 2 * (sum(sources_in.values()) + sum(sources_dco.values()))
+                    + np.abs(closed) ** 2 / loop.k_bbpd ** 2 * slicer)
+        return math.sqrt(integrate(at_input, grid, grid[0], grid[-1]))
+
+    sigma = self_consistent_rms(input_rms)
+    loop = loop_for(sigma)
+    k_bbpd = loop.k_bbpd
     closed, error = loop.transfers(grid)
     shaped = {name: np.abs(closed) ** 2 * psd for name, psd in sources_in.items()}
     shaped.update({name: np.abs(error) ** 2 * psd for name, psd in sources_dco.items()})

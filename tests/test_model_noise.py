@@ -109,6 +109,47 @@ def test_noisier_bbpd_lowers_its_gain(params):
     assert high["shares"]["bbpd"] > 3 * low["shares"]["bbpd"]
 
 
+@pytest.mark.parametrize("answer", [0.3e-12, 4e-12])
+def test_fixed_point_of_a_slowly_moving_rms(answer):
+    # rms = answer^0.05 sigma^0.95: each damped step of the old solve closed only 2.5 % of the gap
+    def input_rms(sigma):
+        return answer ** 0.05 * sigma ** 0.95
+    assert noise.self_consistent_rms(input_rms) == pytest.approx(answer, rel=1e-8)
+
+
+def test_fixed_point_that_does_not_exist_is_named():
+    with pytest.raises(ArithmeticError, match="no lock point"):
+        noise.self_consistent_rms(lambda sigma: 2 * sigma)
+    with pytest.raises(ArithmeticError, match="stays below"):
+        noise.self_consistent_rms(lambda sigma: 0.5 * sigma)
+    # below 0.1 ps the loop is unstable, and the rms never catches up on the way there
+    with pytest.raises(ArithmeticError, match="unstable"):
+        noise.self_consistent_rms(lambda sigma: None if sigma < 0.1e-12 else 0.5 * sigma)
+    with pytest.raises(ArithmeticError):
+        noise.self_consistent_rms(lambda sigma: float("nan"))
+
+
+@pytest.mark.parametrize("gain, stable", [(0.5, True), (1.9, True), (2.1, False)])
+def test_proportional_loop_is_stable_below_a_gain_of_two(gain, stable):
+    carrier, unit, kp = 3.2e9, 10e3, 4
+    loop = noise.LinearLoop(kp=kp, prop_unit_hz=unit, fine_lsb_hz=60e3, carrier_hz=carrier,
+                            k_bbpd=gain * F_REF * carrier / (kp * unit), duty=0.0, ki_shift=13)
+    assert loop.stable() is stable
+
+
+def test_weak_loop_gain_converges(params):
+    # Kp 1 with the DCO's noise and flicker corner at ss, 1.14 V, -40 C: the rms at the BBPD input
+    # follows the rms that sets the gain at about the 0.65th power
+    weak = replace(params, dco_noise_dbc_1mhz=-117.0, dco_flicker_corner_hz=19.5e6)
+    kwargs = dict(kp=1, prop_unit_hz=8.5e3, fine_lsb_hz=50.6e3, carrier_hz=3.2e9)
+    budget = noise.jitter_budget(weak, **kwargs)
+    assert 2e-12 < budget["sigma_input"] < 8e-12
+    assert budget["k_bbpd"] == pytest.approx(math.sqrt(2 / math.pi) / budget["sigma_input"], rel=1e-9)
+    assert budget["loop"].stable()
+    quieter = noise.jitter_budget(replace(weak, dco_noise_dbc_1mhz=-123.0), **kwargs)
+    assert quieter["sigma_input"] < 0.8 * budget["sigma_input"]
+
+
 def test_garbled_inputs_fail():
     grid = noise.frequency_grid()
     with pytest.raises(ValueError):
