@@ -15,30 +15,34 @@ The reference buffer squares the 125 MHz reference with two kit inverters (sg13g
 
 The chain has seven loaded stages. In each, a weak inverter (2.2/4.4 um at 0.26 um) discharges its node, and a follower inverter passes the edge on. The loads are NMOS gate capacitors, 0.5 um long. A small inverter for each bit drives the capacitor's source and drain to vss to switch it on, or to vdd to switch it off, so no node floats and the chain remembers nothing from one cycle to the next. Every loaded node falls when the reference rises, so it is low when CKD rises and the register switches the capacitors.
 
-Each stage carries one bit, so the bits add. For example, code 1024 switches on U1 and U2 only and adds 523 ps at tt, half of the range. This matters because the follower lags a slow ramp by roughly the square root of the ramp time, which bends the delay of a stage against its load. With one bit on a stage, that bend only sets the size of that bit's step, and the capacitor width trims it. Only c5 and c6 share a stage, where the bend is small. The last stage is an exact double of a weak stage (driver, follower, wire and the follower's load), so a capacitor there counts half and the 1 LSB capacitor stays above minimum width.
+Each stage carries one bit, so the bits add. For example, code 1024 switches on U1 and U2 only and adds half of the range. This matters because the follower lags a slow ramp by roughly the square root of the ramp time, which bends the delay of a stage against its load. With one bit on a stage, that bend only sets the size of that bit's step. Only c5 and c6 share a stage. The last stage is an exact double of a weak stage (driver, follower, wire and the follower's load), so a capacitor there counts half and the 1 LSB capacitor stays above minimum width.
 
-| stage | bits | capacitor W (um) | weight (LSB) |
-|---|---|---|---|
-| U1, U2 | c10 | 49.37 each | 512 each |
-| U3 | c9 | 49.17 | 512 |
-| V | c8 | 23.91 | 256 |
-| D1 | c7 | 11.64 | 128 |
-| D2 | c5, c6 | 2.90, 5.82 | 32, 64 |
-| L (doubled) | c0 to c4 | 0.15, 0.308, 0.6615, 1.361, 2.704 | 1 to 16 |
+The bend is steepest at an empty node, and how steep it is changes with temperature. So every stage carries the same 512 LSB of gate as a U stage (0.0964 um of width an LSB, twice that on L). The part that the stage's bits don't switch is split into a capacitor held on (source and drain tied to vss) and one held off (tied to vdd). A small bit is then switched on the same stretch of the curve as a U stage's, and its step follows the U stages over temperature and supply. The held-off part matters as much as the held-on part, because a gate capacitor that is off still loads the node through its depletion and overlap capacitance, and that part moves with temperature too. Without it the INL at ff, 1.14 V, 125 C came to 5.2 ps (scratch deck below).
 
-The widths were trimmed so that each bit's step is binary at tt. The smaller stages still gain about 0.4 % on the U stages at slow and at fast, so the U stages were then made 0.5 % wider, which gives up a little at tt for less error at the extremes. NMOS gate capacitors were chosen over MIM because the MIM's spread of 10 % either way made the range 2.66 times longer at slow than at fast, against 1.9 now.
+The centre of each small stage's span sits 48 LSB below a U stage's midpoint of 256. A U stage's span is wider and reaches the steep low end, so its mean step per LSB is a little higher than that at its midpoint. The 48 LSB came from two scratch runs at the crossings.
+
+| stage | bits | switched W (um) | held on W (um) | held off W (um) | weight (LSB) |
+|---|---|---|---|---|---|
+| U1, U2 | c10 | 49.37 each | | | 512 each |
+| U3 | c9 | 49.17 | | | 512 |
+| V | c8 | 24.68 | 7.714 | 16.97 | 256 |
+| D1 | c7 | 12.34 | 13.89 | 23.14 | 128 |
+| D2 | c5, c6 | 3.086, 6.171 | 15.43 | 24.68 | 32, 64 |
+| L (doubled) | c0 to c4 | 0.1929, 0.3857, 0.7714, 1.543, 3.086 | 37.12 | 55.64 | 1 to 16 |
+
+The switched widths are plain multiples of the unit width. Only the U stages keep the trim of the first version, in which the U stages were made 0.5 % wider than binary at tt. NMOS gate capacitors were chosen over MIM because the MIM's spread of 10 % either way made the range 2.66 times longer at slow than at fast, against 1.9 now.
 
 ## Code register and timing
 
-The register is a master-slave transmission-gate flip-flop for each bit, clocked from out through two inverters. The master is open while CKD is low. Its stages are all minimum size, because a code can arrive while an edge is in flight (at slow, with CKL at 60 % of the period, the new code reaches the pins about 0.3 ns after the next reference edge has entered). After the slave, a static buffer drives the bit drivers, 2, 4 and 8 times wider for c8, c9 and c10. Weak keepers hold the master and slave nodes, so the register is static.
+The register is a master-slave transmission-gate flip-flop for each bit, clocked from out through two inverters. The master is open while CKD is low. Its stages are all minimum size, because a code can arrive while an edge is in flight (at slow and full scale, with CKL at 60 % of the period, the new code reaches the pins about 1.2 ns after the next reference edge has entered). After the slave, a static buffer drives the bit drivers, 2, 4 and 8 times wider for c8, c9 and c10. Weak keepers hold the master and slave nodes, so the register is static.
 
-The code must be stable on the pins from its launch at CKL until the next rising edge of CKD. The register then switches the capacitors while every loaded node is low, and the bit drivers settle within 0.8 ns of CKD rising at slow (scratch run, 10 to 90 %). At slow and full scale that is 0.35 ns before the falling reference edge reaches the first stage. Should the falling edge overlap the switching, no harm is done, because the capacitors hold no charge from one cycle to the next. The next rising edge enters 4.5 ns or more after CKD at every corner.
+The code must be stable on the pins from its launch at CKL until the next rising edge of CKD. The register then switches the capacitors, and the bit drivers settled within 0.8 ns of CKD rising at slow in a scratch run of the first version (10 to 90 %). At slow and full scale CKD now rises 4.29 ns after the DTC's input edge, so the falling reference edge is already in the first stages while the capacitors switch. No harm is done, because the capacitors hold no charge from one cycle to the next and every node has settled long before the next rising edge. That edge enters 3.7 ns or more after CKD at every corner.
 
 ## Bench
 
 The dtc bench (benches/dtc.sp) feeds a 125 MHz sine through sg13g2_inv_1 and sg13g2_inv_2 into refbuf and the DTC, and loads CKD with an sg13g2_inv_1 (the BBPD's clock input, about 5 fF) and 5 fF of wire. Code words come from PWL sources into an XSPICE launch register, clocked by CKL, and reach each pin through an sg13g2_inv_1. CKL is CKD delayed by 4.8 ns, and by 3.2 ns in the last part of the run.
 
-The run has three parts. A warm-up at full scale is followed by a sweep of 16 codes, each held for two cycles: 0, 1, 31, 32, 63, 64, 127, 128, 255, 256, 511, 512, 1023, 1024, 1536 and 2047. Then eight codes are launched one per cycle with CKL at 60 %, and the same eight at 40 % (2047, 0, 1536, 1, 1024, 31, 2047, 0). The post script benches/dtc_figures.py reads the code of each edge from the pins at the CKD edge before it. An edge whose code matches the edge before gives the static delay of that code, and every edge that follows a code change is compared with it. In the runs below those edges came within 0.065 ps of their static delays.
+The run has three parts. A warm-up at full scale is followed by a sweep of 16 codes, each held for two cycles: 0, 1, 31, 32, 63, 64, 127, 128, 255, 256, 511, 512, 1023, 1024, 1536 and 2047. Then eight codes are launched one per cycle with CKL at 60 %, and the same eight at 40 % (2047, 0, 1536, 1, 1024, 31, 2047, 0). The post script benches/dtc_figures.py reads the code of each edge from the pins at the CKD edge before it. An edge whose code matches the edge before gives the static delay of that code, and every edge that follows a code change is compared with it. In the runs below those edges came within 0.15 ps of their static delays.
 
 | figure | meaning |
 |---|---|
