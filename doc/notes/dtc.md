@@ -57,23 +57,30 @@ The bench uses reltol 1e-4. At the default of 1e-3 about 1 mV of Newton error st
 
 ## Results
 
-Schematic with estimated wire loads, signoff sim of the dtc bench, 2026-12-22.
+Schematic with estimated wire loads, `signoff sim signoff/hemclock.toml dtc --corner C --out DIR` on commit 3bb9ea7's netlist, 2026-12-23. The crossings add `--at vdd=1.14 --at temp=-40` to the slow corner and `--at vdd=1.14 --at temp=125` to the fast one.
 
-| corner | range (ps) | LSB (ps) | INL (ps) | DNL (ps) | launch errors | launch margin (ns) | CPU |
+| corner | range (ps) | LSB (ps) | INL (ps) | DNL (ps) | launch errors | launch margin (ns) | delay at codes 0 and 2047 (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 1045.3 | 0.511 | 0.77 | 0.90 | 0 | 2.08 | 4 min 6 s |
-| slow | 1503.9 | 0.735 | 0.51 | 0.54 | 0 | 1.62 | 4 min 14 s |
-| fast | 797.2 | 0.389 | 0.47 | 0.51 | 0 | 2.34 | 4 min 8 s |
+| tt | 1046.6 | 0.511 | 0.46 | 0.55 | 0 | 2.08 | 1.92, 2.97 |
+| slow | 1504.5 | 0.735 | 0.89 | 1.05 | 0 | 1.61 | 2.78, 4.29 |
+| fast | 796.8 | 0.389 | 0.20 | 0.33 | 0 | 2.34 | 1.41, 2.21 |
+| ss, 1.14 V, -40 C | 1094.6 | 0.535 | 0.51 | 0.87 | 0 | 2.03 | 2.13, 3.23 |
+| ff, 1.14 V, 125 C | 1253.8 | 0.613 | 0.86 | 1.34 | 0 | 1.87 | 2.21, 3.46 |
 
-CPU is user time on a loaded machine, post script included. The bench was meant to take about 3 minutes, and the keepers and the tighter Newton tolerance took it past that.
+The delays run from the DTC input to CKD. The ss, 1.14 V, -40 C run took 2 min 34 s of user time, post script included, and the other runs were not timed. The first version took about 4 minutes a corner on a loaded machine.
 
-The bench was also run once at the two crossings that the corners leave out (signoff sim with --at, same date). Both keep the range and the launch timing, but the smaller stages gain on the three U stages by 4 % when hot and lose 2 % when cold, so the steps at codes 512 and 1024 open up. A trim of the widths cannot cover both ends. The likely cause is the follower lag that bends each stage's delay, which would change with temperature, but it has not been isolated. Only equal stages track at every temperature, and making c8 and the bits below unary would take many more stages.
+Before the held capacitors were added, the same bench gave an INL of 0.77, 0.51 and 0.47 ps at tt, slow and fast, but 4.16 ps at ss, 1.14 V, -40 C and 8.30 ps at ff, 1.14 V, 125 C, with delays of 1.33 to 2.37 ns at tt. The held capacitors add about 0.6 ns of delay at tt and 0.9 ns at slow. The range does not change.
 
-| crossing | range (ps) | LSB (ps) | INL (ps) | DNL (ps) | launch errors | launch margin (ns) |
-|---|---|---|---|---|---|---|
-| ss, 1.14 V, -40 C | 1089 | 0.532 | 4.16 | 5.80 | 0 | 2.04 |
-| ff, 1.14 V, 125 C | 1264.2 | 0.618 | 8.30 | 10.79 | 0 | 1.86 |
+We chose the held capacitors with a scratch deck, which runs refbuf and the DTC as the bench does with the code pins held static, and takes the delay of the second of two reference edges at 16 codes (ngspice with the kit's corner models, 2026-12-23). On the first version it gave 5.07 and 8.19 ps at the two crossings where the bench gave 4.16 and 8.30 ps, so it ranks netlists well but can read up to 0.9 ps off the bench.
 
-The delay from the DTC input is 1.33 ns at code 0 and 2.37 ns at code 2047 at tt, 1.91 to 3.41 ns at slow and 0.97 to 1.77 ns at fast. The DTC draws 0.14 mW at code 0 and 0.27 mW at code 2047 at tt, and refbuf 0.012 mW (scratch run at tt with separate supplies, before the register keepers were added, 2026-12-22). It holds 202 transistors and 7 wire capacitors, and refbuf holds two kit cells and 2 wire capacitors.
+| scratch run | INL at ss, 1.14 V, -40 C (ps) | INL at ff, 1.14 V, 125 C (ps) |
+|---|---|---|
+| first version | 5.07 | 8.19 |
+| held on and held off, centred at 256 LSB, small bits as trimmed before | 2.03 | 3.47 |
+| same, bits of stage L at twice the unit width | 0.59 | 1.80 |
+| same, centred 48 LSB lower (this netlist) | 0.76 | 0.59 |
+| same, held-off capacitors left out | 1.53 | 5.21 |
 
-Random jitter has not been estimated yet. The followers see slow ramps, so their flicker and thermal noise dominate, which is why every chain device is 0.26 um long.
+The DTC draws 0.24 mW at code 0 and 0.37 mW at code 2047 at tt, and 0.28 and 0.43 mW at fast (scratch deck at 125 MHz with the DTC on its own supply, 2026-12-23). The first version drew 0.14 and 0.27 mW at tt in the same deck. It holds 210 transistors and 7 wire capacitors, and refbuf holds two kit cells and 2 wire capacitors.
+
+The model bench's random jitter of the DTC (an estimate from .noise along the full-scale edge) rose with the held capacitors from 0.54 to 0.60 ps an edge at ss, 1.14 V, -40 C and from 0.86 to 0.96 ps at ff, 1.14 V, 125 C. The followers see slow ramps, so their flicker and thermal noise dominate, which is why every chain device is 0.26 um long. The model's figures at the crossings are in the model bench note (Model bench, DTC crossings).

@@ -17,3 +17,5 @@
 **Floating latch nodes.** The first register was dynamic: the slave node floats while CKD is low and the master node while it is high. At ss and -40 C (the slow and cold crossing) the bench's operating point did not converge, although the DTC alone, each kit inverter alone and the bench without the reference buffer all solved. Weak keepers (0.15/0.5 um) on both latch nodes make the register static, and the operating point now solves.
 
 **Pulse reference at slow.** With a pulse source for the reference, the slow run stopped with "timestep too small" at the corner of a reference edge, and moving the edge by 0.3 ps moved the stop with it. A sine reference squared by the kit drivers runs through.
+
+**Small stages drifting at the crossings.** With the widths trimmed at tt, the smaller stages gained 4 % on the three U stages at ff, 1.14 V, 125 C and lost 2 % at ss, 1.14 V, -40 C, which gave an INL of 8.30 and 4.16 ps there. Each small stage started from an empty node, where the follower's lag bends the delay most steeply, while a U stage spans the whole curve, and the bend's steepness moves with temperature. A trim of the widths can only suit one temperature. Every stage now carries a U stage's 512 LSB of gate, with the part that its bits don't switch held on or held off, so every bit is switched on the same stretch of the curve. The INL at those crossings is now 0.86 and 0.51 ps. Leaving out the held-off part brought the hot INL back to 5.2 ps, because an off gate capacitor still loads the node and moves with temperature.
