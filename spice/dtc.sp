@@ -38,19 +38,10 @@ xm_nu3_fn nu3_f nu3 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p p
 xm_nu3_fp nu3_f nu3 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * stage V: c8 (256 LSB)
-* Every stage below carries a U stage's 512 LSB of gate (0.0964 um each), part switched and the rest
-* held on or held off, so each bit's step is taken at the load where a U stage takes its own and
-* tracks the U stages over temperature and supply. A step taken nearer the empty node is steeper,
-* and by a share that changes with temperature.
 xm_nv_n nv nu3_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 xm_nv_p nv nu3_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
 c_nv_wire nv vss 3f
-* 256 LSB at the unit width
-xm_nv_cap8 nv_x8 nv nv_x8 vss sg13_lv_nmos w=24.68u l=0.5u ng=8 ad=4.2p as=5.25p pd=27.4u ps=34.3u
-* 80 LSB held on and 176 held off. The centre sits 48 LSB below a U stage's 256, as the U stage's
-* wider span leans on its steep low end. 48 balanced the steps at ff 1.14 V 125 C and ss 1.14 V -40 C.
-xm_nv_on vss nv vss vss sg13_lv_nmos w=7.714u l=0.5u ng=3 ad=1.75p as=1.75p pd=11.6u ps=11.6u
-xm_nv_off vdd nv vdd vss sg13_lv_nmos w=16.97u l=0.5u ng=6 ad=2.89p as=3.85p pd=19u ps=25.3u
+xm_nv_cap8 nv_x8 nv nv_x8 vss sg13_lv_nmos w=23.91u l=0.5u ng=8 ad=4.06p as=5.08p pd=26.6u ps=33.3u
 xm_nv_drv8n nv_x8 s8 vss vss sg13_lv_nmos w=7.17u l=0.13u ng=3 ad=1.63p as=1.63p pd=10.9u ps=10.9u
 xm_nv_drv8p nv_x8 s8 vdd vdd sg13_lv_pmos w=3.58u l=0.13u ng=2 ad=0.609p as=1.22p pd=4.26u ps=8.52u
 xm_nv_fn nv_f nv vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -60,11 +51,7 @@ xm_nv_fp nv_f nv vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.6
 xm_nd1_n nd1 nv_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 xm_nd1_p nd1 nv_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
 c_nd1_wire nd1 vss 3f
-* 128 LSB at the unit width
-xm_nd1_cap7 nd1_x7 nd1 nd1_x7 vss sg13_lv_nmos w=12.34u l=0.5u ng=4 ad=2.1p as=3.15p pd=13.7u ps=20.5u
-* 144 LSB held on and 240 held off
-xm_nd1_on vss nd1 vss vss sg13_lv_nmos w=13.89u l=0.5u ng=5 ad=2.83p as=2.83p pd=18.7u ps=18.7u
-xm_nd1_off vdd nd1 vdd vss sg13_lv_nmos w=23.14u l=0.5u ng=8 ad=3.93p as=4.92p pd=25.9u ps=32.3u
+xm_nd1_cap7 nd1_x7 nd1 nd1_x7 vss sg13_lv_nmos w=11.64u l=0.5u ng=4 ad=1.98p as=2.97p pd=13u ps=19.5u
 xm_nd1_drv7n nd1_x7 s7 vss vss sg13_lv_nmos w=3.49u l=0.13u ng=2 ad=0.593p as=1.19p pd=4.17u ps=8.34u
 xm_nd1_drv7p nd1_x7 s7 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
 xm_nd1_fn nd1_f nd1 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -74,14 +61,10 @@ xm_nd1_fp nd1_f nd1 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=
 xm_nd2_n nd2 nd1_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
 xm_nd2_p nd2 nd1_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
 c_nd2_wire nd2 vss 3f
-* 32 and 64 LSB at the unit width
-xm_nd2_cap5 nd2_x5 nd2 nd2_x5 vss sg13_lv_nmos w=3.086u l=0.5u ng=1 ad=1.05p as=1.05p pd=6.85u ps=6.85u
+xm_nd2_cap5 nd2_x5 nd2 nd2_x5 vss sg13_lv_nmos w=2.9u l=0.5u ng=1 ad=0.986p as=0.986p pd=6.48u ps=6.48u
 xm_nd2_drv5n nd2_x5 s5 vss vss sg13_lv_nmos w=0.87u l=0.13u ng=1 ad=0.296p as=0.296p pd=2.42u ps=2.42u
 xm_nd2_drv5p nd2_x5 s5 vdd vdd sg13_lv_pmos w=0.43u l=0.13u ng=1 ad=0.146p as=0.146p pd=1.54u ps=1.54u
-xm_nd2_cap6 nd2_x6 nd2 nd2_x6 vss sg13_lv_nmos w=6.171u l=0.5u ng=2 ad=1.05p as=2.1p pd=6.85u ps=13.7u
-* 160 LSB held on and 256 held off
-xm_nd2_on vss nd2 vss vss sg13_lv_nmos w=15.43u l=0.5u ng=5 ad=3.15p as=3.15p pd=20.6u ps=20.6u
-xm_nd2_off vdd nd2 vdd vss sg13_lv_nmos w=24.68u l=0.5u ng=9 ad=4.66p as=4.66p pd=30.8u ps=30.8u
+xm_nd2_cap6 nd2_x6 nd2 nd2_x6 vss sg13_lv_nmos w=5.82u l=0.5u ng=2 ad=0.989p as=1.98p pd=6.5u ps=13u
 xm_nd2_drv6n nd2_x6 s6 vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
 xm_nd2_drv6p nd2_x6 s6 vdd vdd sg13_lv_pmos w=0.88u l=0.13u ng=1 ad=0.299p as=0.299p pd=2.44u ps=2.44u
 * follower at twice the size, as it drives the doubled LSB stage
@@ -93,25 +76,21 @@ xm_nd2_fp nd2_f nd2 vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 ad=1.02p as=2.04p pd=
 xm_nl_n nl nd2_f vss vss sg13_lv_nmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
 xm_nl_p nl nd2_f vdd vdd sg13_lv_pmos w=8.8u l=0.26u ng=3 ad=1.99p as=1.99p pd=13.1u ps=13.1u
 c_nl_wire nl vss 6f
-* 1 to 16 LSB at twice the unit width
-xm_nl_cap0 nl_x0 nl nl_x0 vss sg13_lv_nmos w=0.1929u l=0.5u ng=1 ad=0.0656p as=0.0656p pd=1.07u ps=1.07u
+xm_nl_cap0 nl_x0 nl nl_x0 vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv0n nl_x0 s0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv0p nl_x0 s0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap1 nl_x1 nl nl_x1 vss sg13_lv_nmos w=0.3857u l=0.5u ng=1 ad=0.131p as=0.131p pd=1.45u ps=1.45u
+xm_nl_cap1 nl_x1 nl nl_x1 vss sg13_lv_nmos w=0.308u l=0.5u ng=1 ad=0.105p as=0.105p pd=1.3u ps=1.3u
 xm_nl_drv1n nl_x1 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv1p nl_x1 s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap2 nl_x2 nl nl_x2 vss sg13_lv_nmos w=0.7714u l=0.5u ng=1 ad=0.262p as=0.262p pd=2.22u ps=2.22u
+xm_nl_cap2 nl_x2 nl nl_x2 vss sg13_lv_nmos w=0.6615u l=0.5u ng=1 ad=0.225p as=0.225p pd=2u ps=2u
 xm_nl_drv2n nl_x2 s2 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xm_nl_drv2p nl_x2 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap3 nl_x3 nl nl_x3 vss sg13_lv_nmos w=1.543u l=0.5u ng=1 ad=0.525p as=0.525p pd=3.77u ps=3.77u
+xm_nl_cap3 nl_x3 nl nl_x3 vss sg13_lv_nmos w=1.361u l=0.5u ng=1 ad=0.463p as=0.463p pd=3.4u ps=3.4u
 xm_nl_drv3n nl_x3 s3 vss vss sg13_lv_nmos w=0.41u l=0.13u ng=1 ad=0.139p as=0.139p pd=1.5u ps=1.5u
 xm_nl_drv3p nl_x3 s3 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-xm_nl_cap4 nl_x4 nl nl_x4 vss sg13_lv_nmos w=3.086u l=0.5u ng=1 ad=1.05p as=1.05p pd=6.85u ps=6.85u
+xm_nl_cap4 nl_x4 nl nl_x4 vss sg13_lv_nmos w=2.704u l=0.5u ng=1 ad=0.919p as=0.919p pd=6.09u ps=6.09u
 xm_nl_drv4n nl_x4 s4 vss vss sg13_lv_nmos w=0.81u l=0.13u ng=1 ad=0.275p as=0.275p pd=2.3u ps=2.3u
 xm_nl_drv4p nl_x4 s4 vdd vdd sg13_lv_pmos w=0.41u l=0.13u ng=1 ad=0.139p as=0.139p pd=1.5u ps=1.5u
-* 192.5 LSB held on and 288.5 held off, at twice the unit width
-xm_nl_on vss nl vss vss sg13_lv_nmos w=37.12u l=0.5u ng=13 ad=6.8p as=6.8p pd=44.7u ps=44.7u
-xm_nl_off vdd nl vdd vss sg13_lv_nmos w=55.64u l=0.5u ng=19 ad=9.96p as=9.96p pd=65.4u ps=65.4u
 xm_nl_fn out nl vss vss sg13_lv_nmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm_nl_fp out nl vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
 * dummy gate on out, so the last follower sees the load of a doubled driver

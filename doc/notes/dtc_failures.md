@@ -18,4 +18,6 @@
 
 **Pulse reference at slow.** With a pulse source for the reference, the slow run stopped with "timestep too small" at the corner of a reference edge, and moving the edge by 0.3 ps moved the stop with it. A sine reference squared by the kit drivers runs through.
 
-**Small stages drifting at the crossings.** With the widths trimmed at tt, the smaller stages gained 4 % on the three U stages at ff, 1.14 V, 125 C and lost 2 % at ss, 1.14 V, -40 C, which gave an INL of 8.30 and 4.16 ps there. Each small stage started from an empty node, where the follower's lag bends the delay most steeply, while a U stage spans the whole curve, and the bend's steepness moves with temperature. A trim of the widths can only suit one temperature. Every stage now carries a U stage's 512 LSB of gate, with the part that its bits don't switch held on or held off, so every bit is switched on the same stretch of the curve. The INL at those crossings is now 0.86 and 0.51 ps. Leaving out the held-off part brought the hot INL back to 5.2 ps, because an off gate capacitor still loads the node and moves with temperature.
+**Small stages drifting at the crossings.** With the widths trimmed at tt, the smaller stages gain 4 % on the three U stages at ff, 1.14 V, 125 C and lose 2 % at ss, 1.14 V, -40 C, which gives an INL of 8.30 and 4.16 ps there. Each small stage starts from a nearly empty node, where the follower's lag bends the delay most steeply, while a U stage spans the whole curve, and the bend's steepness moves with temperature and process. A trim of the widths can only suit one of the two. Giving every stage a U stage's 512 LSB of gate, partly held on and partly held off, makes the stages track (0.51 and 0.86 ps), but it adds 0.9 ns of delay at slow, which the model bench's weight run and the loop bench's DTC fit do not allow. The netlist keeps the trimmed stages for now (Reference buffer and DTC, Attempts at the crossings).
+
+**Matched stages too slow for the benches.** The matched DTC took 4.29 ns from its input to CKD at slow and full scale. The model bench's weight run at slow then stopped with "a CKD edge does not follow its own reference edge", since it expects CKD within 4 ns of the reference edge. The trimmed stages take 3.41 ns, and 2.85 ns at code 1280, where the loop bench's DTC fit allows about 3 ns.
