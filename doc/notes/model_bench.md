@@ -25,30 +25,43 @@ The worst cold start at every corner was a start at -3.5 ns with the DCO 0.84 % 
 
 ## DTC crossings
 
-Two crossings that the corners leave out, ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, are where the DTC's stages drift apart most. With the first DTC the INL grew to 3.4 and 7.8 ps there. At ff, 1.14 V, 125 C the spur row was missed at -33.4 dBc, and at ss, 1.14 V, -40 C the bench stopped in `jitter_budget` with "the BBPD gain did not converge" (model bench on a clean copy, 2026-12-22). Every DTC stage now carries the same gate load (Reference buffer and DTC, How the delay is made), and both crossings meet the spur row by a wide margin. These runs are on commit 3bb9ea7, 2026-12-23:
+Two crossings that the corners leave out, ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, are where the DTC's stages drift apart most, and its INL grows to 3.4 and 7.8 ps (Reference buffer and DTC, Results). We ran the model bench at both on commit cb378f1, 2026-12-23:
 
 ```
 signoff sim signoff/hemclock.toml model --corner slow --at vdd=1.14 --at temp=-40 --out DIR
 signoff sim signoff/hemclock.toml model --corner fast --at vdd=1.14 --at temp=125 --out DIR
-signoff sim signoff/hemclock.toml model --corner tt --out DIR
 ```
 
-| figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | tt |
-|---|---|---|---|
-| jitter (ps rms, model, estimate) | 0.694 | 0.987 | 0.752 |
-| spur (dBc, model) | -57.0 at 24.96, 5 MHz | -51.9 at 24.999, 0.125 MHz | -58.5 at 26.01, 2.5 MHz |
-| bandwidth (MHz, model) | 10.7 (missed) | 11.2 (missed) | 13.4 (missed) |
-| peaking (dB, model) | 2.31 (missed) | 2.27 (missed) | 2.25 (missed) |
-| cold start (us, worst of 240) | 17.4 | 10.6 | 15.7 |
-| Kp that the gain control settled at | 15 | 15 | 15 |
-| DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.535, 0.52, 0.16 | 0.613, 0.81, 0.63 | 0.511, 0.37, 0.29 |
-| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.60, 0.078 | 0.96, 0.074 | 0.65, 0.063 |
-| BBPD offset (ps), noise (ps rms, estimate) | +1.67, 0.273 | -0.73, 0.121 | +2.56, 0.058 |
-| CPU: blocks, DCO, whole bench (min) | 1.87, 1.52, 3.87 | 1.77, 1.49, 3.75 | 1.81, 1.71, 3.96 |
+Both miss the spur row, and the gain control settles at Kp 1, so the jitter, bandwidth and peaking rows are missed as well.
 
-The stop at ss, 1.14 V, -40 C came from the solve for the BBPD gain, not from the DTC. On the first DTC's parameters the gain control settled at Kp 1 at 3.20 GHz. In so weak a loop the rms at the BBPD input is mostly DCO noise, and it follows the rms that sets the BBPD gain at about the 0.65th power. The solve took the geometric mean of its guess and the result at each step, which closed only about 17 % of the remaining gap, so 60 steps did not reach the tolerance of 1e-6. `jitter_budget` now brackets the fixed point by doubling or halving from 1 ps and bisects in log sigma, and it rejects any gain at which the linearised loop is unstable. Where there is no fixed point it says so: the rms at the input stays above or below the rms that sets the gain over 1 fs to 10 ns, or the loop turns unstable first. Where the old solve converged, the new one agrees with it to 1e-7.
+| figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---|---|
+| jitter (ps rms, model, estimate) | 3.82 (missed), worst at 25.6 | 2.48 (missed), worst at 25.6 |
+| spur (dBc, model) | -34.8 (missed) at 26.01, 1.25 MHz | -33.5 (missed) at 26.01, 1.25 MHz |
+| bandwidth (MHz, model) | 5.60 (missed) | 1.38 (missed) |
+| peaking (dB, model) | 9.85 (missed) | 10.2 (missed) |
+| cold start (us, worst of 240) | 17.6 | 10.9 |
+| Kp that the gain control settled at | 1 | 1 |
+| rms at the BBPD input (ps) | 4.02 | 2.55 |
+| DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.533, 3.41, 0.75 | 0.617, 7.83, 1.35 |
+| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.54, 0.078 | 0.86, 0.074 |
+| BBPD offset (ps), noise (ps rms, estimate) | +1.67, 0.273 | -0.73, 0.121 |
+| CPU: blocks, DCO, whole bench (min) | 1.55, 1.52, 3.51 | 1.57, 1.41, 3.37 |
 
-With the new solve, `loop_figures` ran through on the parameter set that the first DTC's run at ss, 1.14 V, -40 C saved (`signoff sim signoff/hemclock.toml model --corner slow --at vdd=1.14 --at temp=-40`, 2026-12-23, the model rerun on its model_parameters.json). It gave a spur of -34.8 dBc at 26.01, 1.25 MHz from the carrier, and 3.82 ps of jitter with Kp at 1, where the BBPD input carried 4.0 ps rms. The new DTC's run above settled at Kp 15, and its parameter set runs through with the old solve as well, to the same figures.
+Until that commit the bench stopped at ss, 1.14 V, -40 C in `jitter_budget` with "the BBPD gain did not converge". With Kp at 1 the loop is weak, and the rms at the BBPD input is mostly DCO noise (3.7 of the 4.0 ps). It follows the rms that sets the BBPD gain at about the 0.65th power. The solve took the geometric mean of its guess and the result at each step, which closed only about 17 % of the remaining gap, so 60 steps did not reach the tolerance of 1e-6. `jitter_budget` now brackets the fixed point by doubling or halving from 1 ps and bisects in log sigma, and it rejects any gain at which the linearised loop is unstable. Where there is no fixed point it says so: the rms at the input stays above or below the rms that sets the gain over 1 fs to 10 ns, or the loop turns unstable first. Where the old solve converged, the new one agrees with it to 1e-7.
+
+With a DTC whose stages all carry the same gate load (Reference buffer and DTC, Attempts at the crossings, attempt 2), the same benches met the spur row at both crossings, and the gain control settled at Kp 15 (commit 3bb9ea7, 2026-12-23, and `--corner tt` and `--corner fast` on commit 3d81fd6, which holds the same netlist and model). That DTC is not in the netlist, because at slow (`--corner slow`, same date) this bench's weight run stopped with "a CKD edge does not follow its own reference edge".
+
+| figure, matched DTC | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | tt | fast |
+|---|---|---|---|---|
+| jitter (ps rms, model, estimate) | 0.694 | 0.987 | 0.752 | 0.694 |
+| spur (dBc, model) | -57.0 at 24.96, 5 MHz | -51.9 at 24.999, 0.125 MHz | -58.5 at 26.01, 2.5 MHz | -59.8 at 25.01, 2.5 MHz |
+| bandwidth (MHz, model) | 10.7 (missed) | 11.2 (missed) | 13.4 (missed) | 19.1 (missed) |
+| peaking (dB, model) | 2.31 (missed) | 2.27 (missed) | 2.25 (missed) | 2.32 (missed) |
+| cold start (us, worst of 240) | 17.4 | 10.6 | 15.7 | 18.2 |
+| Kp that the gain control settled at | 15 | 15 | 15 | 15 |
+| DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.535, 0.52, 0.16 | 0.613, 0.81, 0.63 | 0.511, 0.37, 0.29 | 0.389, 0.40, 0.15 |
+| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.60, 0.078 | 0.96, 0.074 | 0.65, 0.063 | 0.41, 0.040 |
 
 ## Planted capacitor swap
 
