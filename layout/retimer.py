@@ -54,10 +54,9 @@ def device(kind, strip, width):
 NMOS = [  # name, left strip, width
     ("xng", 0, 0.3), ("xnl0", 2, 0.4), ("xnl1", 4, 0.4), ("xnl2", 6, 0.4),
     ("xne1", 8, 0.3), ("xne2", 9, 0.4), ("xne3", 10, 0.4), ("xne", 12, 0.3),
-    ("xna1", 14, 2.0), ("xna2", 15, 2.0), ("xna3", 16, 2.0), ("xna", 17, 0.8),
-    ("xns1", 18, 1.0), ("xns2", 19, 1.0),
+    ("xna1", 14, 1.0), ("xna2", 15, 1.0), ("xno", 16, 0.4), ("xns1", 17, 0.6), ("xns2", 18, 0.6),
     ("xnm4", 20, 0.6), ("xnm5", 21, 0.6), ("xnm2", 23, 0.6), ("xnm3", 24, 0.6), ("xnm1", 25, 0.4),
-    ("xnd2", 27, 2.5), ("xnd1", 28, 2.5), ("xnd3", 29, 0.4), ("xnclr", 31, 1.5),
+    ("xnd3", 27, 0.4), ("xnd1", 28, 3.0), ("xnd2", 29, 3.0), ("xnd4", 30, 3.0), ("xnclr", 31, 1.5),
     ("xn6aa", 33, 3.0), ("xn6ab", 34, 3.0), ("xn6bb", 35, 0.8), ("xn6ba", 36, 0.8),
     ("xn51", 38, 2.0), ("xn53", 39, 1.5), ("xn52", 40, 1.5), ("xn54", 42, 2.0), ("xn55", 43, 2.0),
     ("xn76", 44, 3.0), ("xn74", 45, 3.0), ("xn75", 46, 3.0), ("xn71", 48, 1.5), ("xn73", 49, 2.25), ("xn72", 50, 2.25),
@@ -65,10 +64,9 @@ NMOS = [  # name, left strip, width
 PMOS = [
     ("xpg", 0, 0.5), ("xpl0", 2, 0.4), ("xpl1", 4, 0.4), ("xpl2", 6, 0.4),
     ("xpe1", 8, 0.6), ("xpe2", 9, 0.6), ("xpe3", 10, 0.6), ("xpe", 12, 0.5),
-    ("xpa1", 14, 0.6), ("xpa2", 15, 0.6), ("xpa3", 16, 0.6), ("xpa", 17, 1.6),
-    ("xps1", 18, 1.0), ("xps2", 19, 1.0),
+    ("xpa1", 14, 0.6), ("xpa2", 15, 0.6), ("xpo", 16, 0.6), ("xps1", 17, 0.6), ("xps2", 18, 0.6),
     ("xpm4", 20, 0.8), ("xpm3", 21, 0.5), ("xpm2", 24, 0.6), ("xpm1", 25, 0.6),
-    ("xpd2", 27, 1.0), ("xpd1", 28, 1.0), ("xpd3", 29, 1.0), ("xpclr", 31, 3.0),
+    ("xpd3", 27, 1.0), ("xpd1", 28, 1.0), ("xpd2", 29, 1.0), ("xpd4", 30, 1.0), ("xpclr", 31, 3.0),
     ("xp6aa", 33, 1.5), ("xp6ab", 34, 1.5), ("xp6bb", 35, 3.0), ("xp6ba", 36, 0.8),
     ("xp52", 38, 1.2), ("xp51", 39, 1.2), ("xp54", 42, 1.5), ("xp53", 43, 1.0),
     ("xp72", 45, 1.2), ("xp71", 46, 1.2), ("xp76", 47, 1.5), ("xp74", 48, 3.0), ("xp73", 49, 1.5),
@@ -127,9 +125,9 @@ label("m1", "vss", 0.0, 0.3)
 label("m1", "vdd", 0.0, Y_VDD)
 
 # sources to the rails
-for strip in (0, 8, 11, 13, 17, 22, 25, 27, 30, 31, 35, 39, 44, 49, 53):
+for strip in (0, 8, 11, 13, 16, 22, 25, 27, 31, 35, 39, 44, 49, 53):
     rect("m1", x_of(2 * strip) - 0.08, 0.3, x_of(2 * strip) + 0.08, Y_NTOP)
-for strip in (0, 8, 13, 15, 17, 21, 26, 31, 33, 35, 37, 40, 43, 47, 49, 54):
+for strip in (0, 8, 13, 14, 16, 21, 26, 31, 33, 35, 37, 40, 43, 47, 49, 54):
     rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_VDD)
 
 
@@ -223,13 +221,13 @@ jumper(22, 2, 5)
 via1(x_of(22), y_of(5))
 via1(x_of(22), y_of(3))  # early select decode, lp1 on track 3 (lg1 passes on track 2)
 gate(25, "np", 4)
-track(4, 18, 39)
+track(4, 18, 37)
 drop(18, "n", 4)
 drop(20, "p", 4)
 # early takes the left strip of its inverter, so that its strap is not beside the match_b strap
 strap(24, 0, 5)
-track(0, 24, 37)
-track(5, 24, 39)
+track(0, 24, 35)
+track(5, 24, 37)
 
 # ne2 is too short a strip for Metal1 area on its own
 rect("m1", x_of(20) - 0.12, Y_NTOP - 0.4, x_of(20) + 0.12, Y_NTOP)
@@ -239,30 +237,34 @@ for strip in (9, 11):
     rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_PBOT + 1.6)
 rect("m1", x_of(18) - 0.08, Y_PBOT + 1.35, x_of(22) + 0.08, Y_PBOT + 1.6)
 
-# state match
-for column, net in ((29, "out2b"), (31, "out3"), (33, "out4")):
-    gate(column, "np", 1)
-    track(1, column, column)
-    label("m1", net, x_of(column), y_of(1))
-gate(35, "np", 2)
-strap(28, 2)
-drop(32, "p", 2)
-track(2, 28, 35)
-# match_b reaches the late arm on Metal3, so that it does not run beside state on Metal1
-square("via2", x_of(32), y_of(2), 0.19)
-metal3(2, 32, 48)
+# arm match, out3 with out2 or out2b
+gate(29, "np", 1)
+track(1, 29, 29)
+label("m1", "out3", x_of(29), y_of(1))
+gate(31, "np", 1)
+track(1, 31, 36)
+strap(36, 1)
+gate(33, "np", 3)
+track(3, 33, 38)
+strap(38, 3)
+label("m1", "out2b", x_of(33), y_of(3))
+strap(34)
+drop(28, "n", 2)
+drop(30, "p", 2)
+track(2, 28, 30)
+# match_b reaches the arm on Metal3, so that it does not run beside armed on Metal1
+square("via2", x_of(30), y_of(2), 0.19)
+metal3(2, 30, 48)
 stack(48, 2)
 track(2, 48, 51)
 
 # early or late select
-strap(36)
-gate(37, "p", 4)
-gate(37, "n", 0)
-strap(38, 1)
-gate(39, "p", 5)
-gate(39, "n", 4)
-strap(40)
-track(1, 38, 55)
+gate(35, "p", 4)
+gate(35, "n", 0)
+gate(37, "p", 5)
+gate(37, "n", 4)
+strap(40, 1)
+track(1, 40, 59)
 
 # late arm
 gate(41, "np", 3)
@@ -286,30 +288,33 @@ gate(49, "p", 2)
 gate(51, "n", 2)
 
 # clear
-gate(55, "np", 1)
+gate(55, "np", 0)
+track(0, 54, 55)
+square("m2", x_of(54), y_of(0), 0.38)
+via1(x_of(54), y_of(0))  # restart pin via
+label("m2", "restart", x_of(54), y_of(0))
 gate(57, "np", 3)
 track(3, 57, 57)
 label("m1", "out1b", x_of(57), y_of(3))
-gate(59, "np", 0)
-track(0, 56, 59)
-square("m2", x_of(56), y_of(0), 0.38)
-via1(x_of(56), y_of(0))  # restart pin via
-label("m2", "restart", x_of(56), y_of(0))
-drop(58, "n", 2)
-drop(60, "p", 2)
+gate(59, "np", 1)
+gate(61, "np", 4)
+track(4, 61, 61)
+label("m1", "out4", x_of(61), y_of(4))
+drop(56, "n", 2)
+drop(54, "p", 2)
 gate(63, "np", 2)
-track(2, 58, 71)
+track(2, 54, 71)
 strap(64)
 square("via2", x_of(64), y_of(2), 0.19)
 
-# nd1 over the top of pd1 to pd3, with vdd of pd1 and pd2 taken up on Metal2
-for strip in (27, 29):
+# nd1 over the top of pd1, pd2 and pd4, with vdd of pd1 and pd2 taken up on Metal2
+for strip in (28, 30):
     rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_PBOT + 1.6)
-rect("m1", x_of(54) - 0.08, Y_PBOT + 1.35, x_of(58) + 0.08, Y_PBOT + 1.6)
-rect("m1", x_of(56) - 0.105, Y_PBOT + 0.5, x_of(56) + 0.105, Y_PBOT + 0.79)
-via1(x_of(56), Y_PBOT + 0.645)
-rect("m2", x_of(56) - 0.1, Y_PBOT + 0.5, x_of(56) + 0.1, Y_VDD + 0.145)
-via1(x_of(56), Y_VDD)
+rect("m1", x_of(56) - 0.08, Y_PBOT + 1.35, x_of(60) + 0.08, Y_PBOT + 1.6)
+rect("m1", x_of(58) - 0.105, Y_PBOT + 0.5, x_of(58) + 0.105, Y_PBOT + 0.79)
+via1(x_of(58), Y_PBOT + 0.645)
+rect("m2", x_of(58) - 0.1, Y_PBOT + 0.5, x_of(58) + 0.1, Y_VDD + 0.145)
+via1(x_of(58), Y_VDD)
 
 # hold latch
 gate(67, "np", 5)

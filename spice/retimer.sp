@@ -61,39 +61,39 @@ xne3 ne2 lp1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd
 xpe early earlyb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ static select, small
 xne early earlyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ as the pull-up
 
-* state 110 on out4..out2
-xpa1 match_b out2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ three parallel pull-ups
-xpa2 match_b out3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pa1
-xpa3 match_b out4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pa1
-xna1 match_b out2b na1 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ out2b switches last, so it sits on top, and 2 um lets the match reach state early in the out1b window at slow with the drawn wire
-xna2 na1 out3 na2 vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ three in series, as na1
-xna3 na2 out4 vss vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 $ as na2
-xpa match match_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-06 ps=3.88e-06 $ drives the select gates and the drawn state wire, so the match reaches state early in the out1b window at slow
-xna match match_b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ as the pull-up
+* match of out3 with out2 (early) or out2b (late)
+* The arm takes 011 on out4..out2 in the early mode and 110 in the late one. Both also occur with out4
+* low earlier in the cycle, and out4 in the clear stack keeps those from firing.
+xpo out2 out2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ one small TG load
+xno out2 out2b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as the pull-up
+xns1 bit2 early out2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ static select, bit2 settles an out1 period ahead of its use
+xps1 bit2 earlyb out2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as the NMOS
+xns2 bit2 earlyb out2b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as xns1
+xps2 bit2 early out2b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as the NMOS
+xpa1 match_b out3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two parallel pull-ups, match_b has a full out1 period to rise
+xpa2 match_b bit2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pa1
+xna1 match_b out3 na1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ out3 comes last in the early mode, so it sits on top
+xna2 na1 bit2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ two in series
 
-* late arm, the match taken on out1 rising, one out1 period after the early reset
+* arm, the match taken on out1 rising, half an out1 period ahead of the clear
 xpm1 nm1 out1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ out1 is half the DCO rate, small
 xpm2 xm match_b nm1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pm1
 xnm1 xm match_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as pm1
 xpm3 ym out1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ precharge
 xnm2 ym xm nm2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series
 xnm3 nm2 out1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as nm2
-xpm4 armed ym vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ drives the select gate
+xpm4 armed ym vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ drives the clear stack on the drawn armed wire
 xnm4 armed ym nm4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series
 xnm5 nm4 out1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as nm4
 
-* early or late select
-xns1 state early match vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ passes the match into the drawn state wire early in the out1b window at slow
-xps1 state earlyb match vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as the NMOS
-xns2 state earlyb armed vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as ns1
-xps2 state early armed vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as the NMOS
-
-* clear, out1b rising while the state matches, or restart
+* clear, out1b rising while armed and out4 is high, or restart
 xpd1 nd1 out1b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ out1b is the first cell's own node, so its load is small
-xpd2 nd1 state vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pd1
+xpd2 nd1 armed vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pd1
+xpd4 nd1 out4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pd1
 xpd3 clrb restart nd1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pd1
-xnd1 clrb out1b nd2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=8.5e-13 as=8.5e-13 pd=5.68e-06 ps=5.68e-06 $ the state may arrive late in the out1b window, so the stack must clear hold in what is left of it at slow
-xnd2 nd2 state vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=8.5e-13 as=8.5e-13 pd=5.68e-06 ps=5.68e-06 $ as nd1
+xnd1 clrb out1b nd2 vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ out1b switches last, so it sits on top, and three in series
+xnd2 nd2 armed nd3 vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ as nd1
+xnd4 nd3 out4 vss vss sg13_lv_nmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ as nd1, out4 rises about half a CKV period before out1b in the early mode at slow
 xnd3 clrb restart vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ restart is static
 xpclr clr clrb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 $ drives the FB gate at the end of the drawn clr wire, which crosses the cell
 xnclr clr clrb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ as the pull-up
