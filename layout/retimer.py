@@ -54,8 +54,8 @@ def device(kind, strip, width):
 NMOS = [  # name, left strip, width
     ("xng", 0, 0.3), ("xnl0", 2, 0.4), ("xnl1", 4, 0.4), ("xnl2", 6, 0.4),
     ("xne1", 8, 0.3), ("xne2", 9, 0.4), ("xne3", 10, 0.4), ("xne", 12, 0.3),
-    ("xna1", 14, 1.0), ("xna2", 15, 1.0), ("xno", 16, 0.4), ("xns1", 17, 0.6), ("xns2", 18, 0.6),
-    ("xnm4", 20, 0.6), ("xnm5", 21, 0.6), ("xnm2", 23, 0.6), ("xnm3", 24, 0.6), ("xnm1", 25, 0.4),
+    ("xno", 13, 0.4), ("xns1", 14, 0.6), ("xns2", 15, 0.6), ("xna2", 17, 1.5), ("xna1", 18, 1.5),
+    ("xnm2", 20, 0.6), ("xnm3", 21, 0.6), ("xnm5", 22, 0.6), ("xnm4", 23, 0.6), ("xni", 25, 0.5),
     ("xnd3", 27, 0.4), ("xnd1", 28, 3.0), ("xnd2", 29, 3.0), ("xnd4", 30, 3.0), ("xnclr", 31, 1.5),
     ("xn6aa", 33, 3.0), ("xn6ab", 34, 3.0), ("xn6bb", 35, 0.8), ("xn6ba", 36, 0.8),
     ("xn51", 38, 2.0), ("xn53", 39, 1.5), ("xn52", 40, 1.5), ("xn54", 42, 2.0), ("xn55", 43, 2.0),
@@ -64,8 +64,8 @@ NMOS = [  # name, left strip, width
 PMOS = [
     ("xpg", 0, 0.5), ("xpl0", 2, 0.4), ("xpl1", 4, 0.4), ("xpl2", 6, 0.4),
     ("xpe1", 8, 0.6), ("xpe2", 9, 0.6), ("xpe3", 10, 0.6), ("xpe", 12, 0.5),
-    ("xpa1", 14, 0.6), ("xpa2", 15, 0.6), ("xpo", 16, 0.6), ("xps1", 17, 0.6), ("xps2", 18, 0.6),
-    ("xpm4", 20, 0.8), ("xpm3", 21, 0.5), ("xpm2", 24, 0.6), ("xpm1", 25, 0.6),
+    ("xpo", 13, 0.6), ("xps1", 14, 0.6), ("xps2", 15, 0.6), ("xpm1", 17, 1.0), ("xpa1", 18, 1.0), ("xpa2", 19, 1.0),
+    ("xpm3", 21, 0.5), ("xpm4", 22, 0.8), ("xpi", 25, 1.0),
     ("xpd3", 27, 1.0), ("xpd1", 28, 1.0), ("xpd2", 29, 1.0), ("xpd4", 30, 1.0), ("xpclr", 31, 3.0),
     ("xp6aa", 33, 1.5), ("xp6ab", 34, 1.5), ("xp6bb", 35, 3.0), ("xp6ba", 36, 0.8),
     ("xp52", 38, 1.2), ("xp51", 39, 1.2), ("xp54", 42, 1.5), ("xp53", 43, 1.0),
@@ -125,9 +125,9 @@ label("m1", "vss", 0.0, 0.3)
 label("m1", "vdd", 0.0, Y_VDD)
 
 # sources to the rails
-for strip in (0, 8, 11, 13, 16, 22, 25, 27, 31, 35, 39, 44, 49, 53):
+for strip in (0, 8, 11, 13, 17, 22, 25, 27, 31, 35, 39, 44, 49, 53):
     rect("m1", x_of(2 * strip) - 0.08, 0.3, x_of(2 * strip) + 0.08, Y_NTOP)
-for strip in (0, 8, 13, 14, 16, 21, 26, 31, 33, 35, 37, 40, 43, 47, 49, 54):
+for strip in (0, 8, 13, 17, 22, 25, 31, 33, 35, 37, 40, 43, 47, 49, 54):
     rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_VDD)
 
 
@@ -221,13 +221,12 @@ jumper(22, 2, 5)
 via1(x_of(22), y_of(5))
 via1(x_of(22), y_of(3))  # early select decode, lp1 on track 3 (lg1 passes on track 2)
 gate(25, "np", 4)
-track(4, 18, 37)
+track(4, 18, 31)
 drop(18, "n", 4)
 drop(20, "p", 4)
-# early takes the left strip of its inverter, so that its strap is not beside the match_b strap
 strap(24, 0, 5)
-track(0, 24, 35)
-track(5, 24, 37)
+track(0, 24, 29)
+track(5, 24, 31)
 
 # ne2 is too short a strip for Metal1 area on its own
 rect("m1", x_of(20) - 0.12, Y_NTOP - 0.4, x_of(20) + 0.12, Y_NTOP)
@@ -237,55 +236,49 @@ for strip in (9, 11):
     rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_PBOT + 1.6)
 rect("m1", x_of(18) - 0.08, Y_PBOT + 1.35, x_of(22) + 0.08, Y_PBOT + 1.6)
 
-# arm match, out3 with out2 or out2b
-gate(29, "np", 1)
-track(1, 29, 29)
-label("m1", "out3", x_of(29), y_of(1))
-gate(31, "np", 1)
-track(1, 31, 36)
-strap(36, 1)
-gate(33, "np", 3)
-track(3, 33, 38)
-strap(38, 3)
-label("m1", "out2b", x_of(33), y_of(3))
-strap(34)
-drop(28, "n", 2)
-drop(30, "p", 2)
-track(2, 28, 30)
-# match_b reaches the arm on Metal3, so that it does not run beside armed on Metal1
-square("via2", x_of(30), y_of(2), 0.19)
-metal3(2, 30, 48)
-stack(48, 2)
-track(2, 48, 51)
+# out2 inverter and select
+gate(27, "np", 1)
+track(1, 27, 32)
+strap(32, 1)
+label("m1", "out2b", x_of(27), y_of(1))
+strap(28)
+gate(29, "n", 0)
+gate(29, "p", 4)
+gate(31, "n", 4)
+gate(31, "p", 5)
+strap(30, 2)
+track(2, 30, 39)
 
-# early or late select
+# arm
+gate(35, "n", 2)
 gate(35, "p", 4)
-gate(35, "n", 0)
-gate(37, "p", 5)
-gate(37, "n", 4)
-strap(40, 1)
-track(1, 40, 59)
-
-# late arm
-gate(41, "np", 3)
-drop(44, "p", 3)
-drop(46, "n", 3)
-track(3, 41, 46)
-gate(43, "np", 0)
-gate(49, "n", 0)
-track(0, 43, 50)
-jumper(50, 0, 4)
-via1(x_of(50), y_of(0))
-via1(x_of(50), y_of(4))
-gate(51, "p", 4)
-track(4, 50, 51)
-label("m1", "out1", x_of(43), y_of(0))
+gate(37, "np", 3)
+track(3, 37, 37)
+label("m1", "out3", x_of(37), y_of(3))
+gate(39, "p", 2)
+strap(38, 1)
+gate(41, "n", 1)
+track(1, 38, 41)
+gate(43, "np", 4)
+gate(45, "n", 4)
+track(4, 35, 45)
+label("m1", "out1", x_of(43), y_of(4))
+gate(45, "p", 5)
 gate(47, "n", 5)
-drop(48, "p", 5)
-drop(52, "n", 5)
-track(5, 47, 52)
-gate(49, "p", 2)
-gate(51, "n", 2)
+drop(40, "n", 5)
+drop(42, "p", 5)
+track(5, 40, 47)
+gate(51, "np", 3)
+drop(46, "p", 3)
+drop(48, "n", 3)
+track(3, 46, 51)
+strap(52, 1)
+track(1, 52, 59)
+
+# nm1 over the top of pm1, pa1 and pa2
+for strip in (18, 20):
+    rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_PBOT + 1.6)
+rect("m1", x_of(36) - 0.08, Y_PBOT + 1.35, x_of(40) + 0.08, Y_PBOT + 1.6)
 
 # clear
 gate(55, "np", 0)

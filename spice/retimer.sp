@@ -61,30 +61,30 @@ xne3 ne2 lp1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd
 xpe early earlyb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ static select, small
 xne early earlyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ as the pull-up
 
-* match of out3 with out2 (early) or out2b (late)
-* The arm takes 011 on out4..out2 in the early mode and 110 in the late one. Both also occur with out4
-* low earlier in the cycle, and out4 in the clear stack keeps those from firing.
+* out2 for the early mode, and the select of out2 or out2b
 xpo out2 out2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ one small TG load
 xno out2 out2b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as the pull-up
 xns1 bit2 early out2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ static select, bit2 settles an out1 period ahead of its use
 xps1 bit2 earlyb out2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as the NMOS
 xns2 bit2 earlyb out2b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as xns1
 xps2 bit2 early out2b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as the NMOS
-xpa1 match_b out3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two parallel pull-ups, match_b has a full out1 period to rise
-xpa2 match_b bit2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pa1
-xna1 match_b out3 na1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ out3 comes last in the early mode, so it sits on top
-xna2 na1 bit2 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ two in series
 
-* arm, the match taken on out1 rising, half an out1 period ahead of the clear
-xpm1 nm1 out1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ out1 is half the DCO rate, small
-xpm2 xm match_b nm1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as pm1
-xnm1 xm match_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as pm1
+* arm, out3 and bit2 taken on out1 rising, half an out1 period ahead of the clear
+* The arm takes 011 on out4..out2 in the early mode and 110 in the late one. Both also occur with out4
+* low earlier in the cycle, and out4 in the clear stack keeps those from firing.
+xpa1 xm_b out3 nm1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ two parallel, in series with pm1, and no wider so that the nm1 strap clears the strips
+xpa2 xm_b bit2 nm1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pa1
+xpm1 nm1 out1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pa1
+xna1 xm_b out3 na1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ out3 comes last in the early mode, about half a CKV period before out1 rises at slow and 3.9 GHz, so it sits on top and xm_b falls through this stack alone
+xna2 na1 bit2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ two in series
 xpm3 ym out1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ precharge
-xnm2 ym xm nm2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series
+xnm2 ym xm_b nm2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series
 xnm3 nm2 out1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as nm2
-xpm4 armed ym vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ drives the clear stack on the drawn armed wire
-xnm4 armed ym nm4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series
+xpm4 armed_b ym vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=2.72e-13 as=2.72e-13 pd=2.28e-06 ps=2.28e-06 $ one inverter load
+xnm4 armed_b ym nm4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series
 xnm5 nm4 out1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as nm4
+xpi armed armed_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ drives the clear stack on the drawn armed wire
+xni armed armed_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ as the pull-up
 
 * clear, out1b rising while armed and out4 is high, or restart
 xpd1 nd1 out1b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ out1b is the first cell's own node, so its load is small
