@@ -54,7 +54,7 @@ def device(kind, strip, width):
 NMOS = [  # name, left strip, width
     ("xng", 0, 0.3), ("xnl0", 2, 0.4), ("xnl1", 4, 0.4), ("xnl2", 6, 0.4),
     ("xne1", 8, 0.3), ("xne2", 9, 0.4), ("xne3", 10, 0.4), ("xne", 12, 0.3),
-    ("xno", 13, 0.4), ("xns1", 14, 0.6), ("xns2", 15, 0.6), ("xna2", 17, 1.5), ("xna1", 18, 1.5),
+    ("xns2", 15, 0.6), ("xna2", 17, 1.5), ("xna1", 18, 1.5),
     ("xnm2", 20, 0.6), ("xnm3", 21, 0.6), ("xnm5", 22, 0.6), ("xnm4", 23, 0.6), ("xni", 25, 0.5),
     ("xnd3", 27, 0.4), ("xnd1", 28, 3.0), ("xnd2", 29, 3.0), ("xnd4", 30, 3.0), ("xnclr", 31, 1.5),
     ("xn6aa", 33, 3.0), ("xn6ab", 34, 3.0), ("xn6bb", 35, 0.8), ("xn6ba", 36, 0.8),
@@ -64,7 +64,7 @@ NMOS = [  # name, left strip, width
 PMOS = [
     ("xpg", 0, 0.5), ("xpl0", 2, 0.4), ("xpl1", 4, 0.4), ("xpl2", 6, 0.4),
     ("xpe1", 8, 0.6), ("xpe2", 9, 0.6), ("xpe3", 10, 0.6), ("xpe", 12, 0.5),
-    ("xpo", 13, 0.6), ("xps1", 14, 0.6), ("xps2", 15, 0.6), ("xpm1", 17, 1.0), ("xpa1", 18, 1.0), ("xpa2", 19, 1.0),
+    ("xps1", 14, 0.6), ("xps2", 15, 0.6), ("xpm1", 17, 1.0), ("xpa1", 18, 1.0), ("xpa2", 19, 1.0),
     ("xpm3", 21, 0.5), ("xpm4", 22, 0.8), ("xpi", 25, 1.0),
     ("xpd3", 27, 1.0), ("xpd1", 28, 1.0), ("xpd2", 29, 1.0), ("xpd4", 30, 1.0), ("xpclr", 31, 3.0),
     ("xp6aa", 33, 1.5), ("xp6ab", 34, 1.5), ("xp6bb", 35, 3.0), ("xp6ba", 36, 0.8),
@@ -127,7 +127,7 @@ label("m1", "vdd", 0.0, Y_VDD)
 # sources to the rails
 for strip in (0, 8, 11, 13, 17, 22, 25, 27, 31, 35, 39, 44, 49, 53):
     rect("m1", x_of(2 * strip) - 0.08, 0.3, x_of(2 * strip) + 0.08, Y_NTOP)
-for strip in (0, 8, 13, 17, 22, 25, 31, 33, 35, 37, 40, 43, 47, 49, 54):
+for strip in (0, 8, 13, 14, 17, 22, 25, 31, 33, 35, 37, 40, 43, 47, 49, 54):
     rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_VDD)
 
 
@@ -224,8 +224,7 @@ gate(25, "np", 4)
 track(4, 18, 31)
 drop(18, "n", 4)
 drop(20, "p", 4)
-strap(24, 0, 5)
-track(0, 24, 29)
+strap(24, 5)
 track(5, 24, 31)
 
 # ne2 is too short a strip for Metal1 area on its own
@@ -236,13 +235,10 @@ for strip in (9, 11):
     rect("m1", x_of(2 * strip) - 0.08, Y_PBOT, x_of(2 * strip) + 0.08, Y_PBOT + 1.6)
 rect("m1", x_of(18) - 0.08, Y_PBOT + 1.35, x_of(22) + 0.08, Y_PBOT + 1.6)
 
-# out2 inverter and select
-gate(27, "np", 1)
-track(1, 27, 32)
+# bit2 select
 strap(32, 1)
-label("m1", "out2b", x_of(27), y_of(1))
-strap(28)
-gate(29, "n", 0)
+track(1, 31, 32)
+label("m1", "out2b", x_of(32), y_of(1))
 gate(29, "p", 4)
 gate(31, "n", 4)
 gate(31, "p", 5)

@@ -61,17 +61,15 @@ xne3 ne2 lp1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd
 xpe early earlyb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ static select, small
 xne early earlyb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 $ as the pull-up
 
-* out2 for the early mode, and the select of out2 or out2b
-xpo out2 out2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ one small TG load
-xno out2 out2b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-06 ps=1.48e-06 $ as the pull-up
-xns1 bit2 early out2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ static select, bit2 settles an out1 period ahead of its use
-xps1 bit2 earlyb out2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as the NMOS
-xns2 bit2 earlyb out2b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as xns1
+* bit2, out2b in the late mode and high in the early one
+xps1 bit2 earlyb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ static select, bit2 settles an out1 period ahead of its use
+xns2 bit2 earlyb out2b vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as ps1
 xps2 bit2 early out2b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ as the NMOS
 
 * arm, out3 and bit2 taken on out1 rising, half an out1 period ahead of the clear
-* The arm takes 011 on out4..out2 in the early mode and 110 in the late one. Both also occur with out4
-* low earlier in the cycle, and out4 in the clear stack keeps those from firing.
+* The arm takes 110 on out4..out2 in the late mode, and in the early one any state with out3 high, which
+* first comes as 011 an out1 period ahead of 110. out4 in the clear stack keeps the states of the same kind
+* earlier in the cycle from firing. If out4 comes too late for the early window, 110 clears FB in the next.
 xpa1 xm_b out3 nm1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ two parallel, in series with pm1, and no wider so that the nm1 strap clears the strips
 xpa2 xm_b bit2 nm1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pa1
 xpm1 nm1 out1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pa1
