@@ -73,7 +73,7 @@ xps2 bit2 early out2b vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-
 xpa1 xm_b out3 nm1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ two parallel, in series with pm1, and no wider so that the nm1 strap clears the strips
 xpa2 xm_b bit2 nm1 vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pa1
 xpm1 nm1 out1 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ as pa1
-xna1 xm_b out3 na1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ out3 comes last in the early mode, about half a CKV period before out1 rises at slow and 3.9 GHz, so it sits on top and xm_b falls through this stack alone
+xna1 xm_b out3 na1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ out3 comes last in the early mode, about half a CKV period before out1 rises at slow and 3.85 GHz, so it sits on top and xm_b falls through this stack alone
 xna2 na1 bit2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 $ two in series
 xpm3 ym out1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ precharge
 xnm2 ym xm_b nm2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 $ two in series

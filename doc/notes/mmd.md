@@ -41,7 +41,11 @@ Cells 2 and 3 are the usual DIV2/3 cell: a modulus latch open while their clock 
 
 The sampler is a TSPC flip-flop on CKV rising that takes to_rt one full period after it moves. Its output pulse sets the hold latch, and the output flip-flop takes the hold latch on the next CKV rising edge, so FB rises two CKV edges after to_rt. FB is the NOR of the output flip-flop (q7) and the clear, so the clear pulls FB low at once. The cleared hold latch then holds q7 high until the next set, and the clear pulse can be short. In the q7 pull-down the clock device sits next to q7, because the devices below it (y7 and hold) settle a period earlier and leave their nodes at ground, and only q7 has to move when CKV rises.
 
-The clear fires when out1 (the first cell's fo) falls while out4, out3 and out2 show 110, or one out1 period later. The early instant is 14 CKV cycles before the end of the division cycle. For the late one, a small flip-flop on out1 rising takes the same 110 state and fires the clear on the following out1 fall, 12 cycles before the end. Both are timed by out1, one gate after CKV, and not by the slow ripple through cells 3 and 4. The select follows the group and p1:
+The clear fires when out1 (the first cell's fo) falls, at one of two instants in the middle of the division cycle. A small TSPC flip-flop on out1 rising (the arm) takes out3 alone in the early mode, or out3 with out2b in the late mode, and the clear stack fires when out1b rises while the arm is set and out4 is high. On out4..out2 the early arm first catches the state 011 that comes just before 110, and the late arm catches 110 itself, one out1 period later. The early clear therefore comes 14 CKV cycles before the end of the division cycle and the late one 12. The match sits in the arm's first stage, so the arm is set a few gates after out1 rises, half an out1 period before the clear. out4 rises about half a CKV period before out1b at slow and 3.28 GHz, so the clear starts on out1b itself. Both instants are timed by out1, one gate after CKV, and not by the slow ripple through cells 3 and 4.
+
+The states that the arm takes also occur earlier in the cycle while out4 is still low (011 and 010), and out4 in the clear stack keeps them from firing. In the early mode the arm is set again on 110, so if out4 comes too late for the first out1b window, as it does at slow above about 3.8 GHz, the next window clears FB at the late instant. When the first window has already cleared FB, that second pulse finds the hold latch cleared and changes nothing.
+
+The mode follows the group and p1:
 
 | N | g1 g0 | p1 | clear | FB high, CKV cycles |
 |---|---|---|---|---|
@@ -50,7 +54,7 @@ The clear fires when out1 (the first cell's fo) falls while out4, out3 and out2 
 | 26, 27 | 01 | 1 | early | N - 14 |
 | 28 to 31 | 11 | any | early | N - 14 |
 
-For example, N = 23 gives 11 cycles plus the gate delays and N = 26 gives 12 cycles, and over N 23 to 28 the duty stays within 47.9 to 53.9 % at tt. N 16 to 22 never occur in the loop, and their duty falls to 25 % at N = 16.
+For example, N = 23 gives 11 cycles plus the gate delays and N = 26 gives 12 cycles, and over N 23 to 28 the duty stays within 47.6 to 53.6 % at tt over eight mismatch samples. N 16 to 22 never occur in the loop. With the earlier decode their duty fell to 25 % at N = 16, and no bench has run them with the present arm.
 
 Out of group 01 we split on p1 because one fixed instant cannot cover four moduli within 45 to 55 %. The Gray group and p1 are held in latches that close a CKV period before FB rises, so the word that FB loads next can never switch the decode while it is acting.
 
@@ -112,30 +116,25 @@ The duty bench (benches/duty.py) runs the re-timer bench's sweep deck at a fixed
 
 ## Results
 
-All figures are from the whole `.ci/run` on a clean clone of commit ec78ef7 (2026-12-22), with all four cells
-extracted. The mmd rows hold over 8 mismatch samples at each corner, and the table gives the range over the samples.
-The other benches run without mismatch.
+The divider benches come from the whole `signoff run -j 2 signoff/hemclock_divider.toml` on commit 2985f55 (2026-12-23, 02:28 to 02:38 UTC, SIGNOFF PASS with both faults caught), with all four cells extracted. The mmd rows come from `signoff sim -j 2 signoff/hemclock.toml mmd --corner C` on the same commit (2026-12-23, 02:38 to 02:52 UTC). They hold over 8 mismatch samples at each corner, and the table gives the range over the samples. The other benches run without mismatch.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| mmd.duty_min_pct | 47.43 to 47.57 | 48.94 to 49.29 | 47.05 to 47.16 | 40 or more |
-| mmd.duty_max_pct | 53.39 to 53.48 | 53.84 to 59.26 | 52.98 to 53.10 | 60 or less |
+| mmd.duty_min_pct | 47.56 to 47.63 | 47.96 to 48.07 | 47.15 to 47.23 | 40 or more |
+| mmd.duty_max_pct | 53.51 to 53.57 | 53.89 to 54.01 | 53.09 to 53.18 | 60 or less |
 | first_cell.fmax_ghz | 5.56 | 4.13 | 5.56 | 3.6 or more |
 | retimer.fmax_ghz | 4.23 | 3.65 | 4.23 | 3.6 or more |
 | retimer.count_fmax_ghz | 4.47 | 3.89 | 4.47 | |
 | retimer.stream_errors | 0 | 0 | 0 | 0 |
-| retimer.sampler_slack_ps, pct | 193.5, 63.4 | 150.0, 49.2 | 222.6, 73.0 | |
-| retimer.path_slack_ps, pct | 161.4, 53.1 | 97.3, 31.9 | 201.4, 66.1 | |
-| duty.duty_offset_pct | 3.39 | 3.95 | 2.99 | 6 or less |
+| retimer.sampler_slack_ps, pct | 193.8, 63.5 | 150.6, 49.4 | 222.7, 73.0 | |
+| retimer.path_slack_ps, pct | 161.4, 53.1 | 97.6, 32.0 | 201.4, 66.0 | |
+| duty.duty_offset_pct | 3.50 | 4.03 | 3.09 | 6 or less |
 
 The retimer's fmax_ghz at tt and fast is the last right cycle of the top N in the chirp, which ends at 4.5 GHz, so
 it is a floor. The first cell's figure at tt and fast is the end of its chirp (5.6 GHz) for the same reason.
 
 At slow the re-timer is the tighter of the two. Its sampler keeps 49 % of a period and the path through the output flip-flop 32 % at
-3.28 GHz, and the chirp kept every FB edge on its CKV edge up to about 3.9 GHz. The wider hold latch cost the
-path about 23 ps. The early clear of N 26 and 27
-is the weak point: its state arrives late in the out1b window, and one slow mismatch sample needs the second
-out1b window to clear FB, which puts duty_high close to its limit (see the failure notes).
+3.28 GHz, and the chirp kept every FB edge on its CKV edge up to about 3.9 GHz. Since the early clear is taken from the arm, every slow mismatch sample clears FB in the first out1b window, and duty_max is set by N = 25 in the late mode. The third device in the clear stack moved the late-mode duty up by about 0.1 % against the sign-off run of commit ec78ef7, and the early-mode duty down by about 1.5 % at slow, because the clear no longer waits for the match.
 
 ## Crossings
 

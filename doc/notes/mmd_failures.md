@@ -88,11 +88,31 @@ The first one-transient deck released restart at 2.0 ns, within 20 ps of a CKV e
 
 ## Early clear too short near 3.55 GHz at slow
 
-With the faster first cell and FB path, the sweep at slow lost the FB edge of an N = 28 cycle at 3.64 GHz, and fixed-N chirps lost N 27 and 28 from about 3.55 GHz. The clear is out1b high while the 110 state holds, and the state comes through cell 2, fob2 and a three-high NAND late in the out1b window, so the pulse shrinks to about 150 ps and reaches only 0.8 to 1.0 V. The hold latch then falls only to 0.75 V and FB rises again. Wider decode devices (NAND 2 um, select gates 1 um, clear driver 3 um) moved the failure from a lost edge to an extra one at the same frequency, and a direct 2 um clear device on hold did not lift it either. The cure is a clear that does not depend on the overlap of two edges, such as an early arm taken on out1 like the late one, and it is open.
+With the faster first cell and FB path, the sweep at slow lost the FB edge of an N = 28 cycle at 3.64 GHz, and fixed-N chirps lost N 27 and 28 from about 3.55 GHz. The clear is out1b high while the 110 state holds, and the state comes through cell 2, fob2 and a three-high NAND late in the out1b window, so the pulse shrinks to about 150 ps and reaches only 0.8 to 1.0 V. The hold latch then falls only to 0.75 V and FB rises again. Wider decode devices (NAND 2 um, select gates 1 um, clear driver 3 um) moved the failure from a lost edge to an extra one at the same frequency, and a direct 2 um clear device on hold did not lift it either. The cure is a clear that does not depend on the overlap of two edges, such as an early arm taken on out1 like the late one. Such an arm is now in place (see the last two notes), and the chirp at slow keeps every FB edge on time up to 3.89 GHz.
 
 
 ## Extra FB edge in the early clear at slow with mismatch
 
 With all four cells drawn and extracted, two of the eight slow mismatch samples of the mmd bench put an extra FB edge into cycles of N 26 and 27 at 3.28 GHz (sign-off run of commit ce68fab), and the post script stopped on the loaded order. In the early-reset mode the state follows the 110 match, which now comes about 0.4 CKV periods after out1b rises, so clrb dips for only about 140 ps. holdb rose too slowly on it, the hold latch did not flip before clrb returned, and FB fell for a moment and rose again. The next out1b window cleared hold. Doubling the holdb pull-up on clrb and the hold pull-down stack (1.5 to 3 um) made the latch flip on that pulse in a direct run of the failing sample.
 
-With that change all eight slow samples count right (`signoff sim signoff/hemclock.toml mmd --corner slow`, 2026-12-22), but in one of them the first clear still misses and the second one clears hold, two CKV periods later, so duty_high reads 59.26 % against 60. The race itself, a match that comes late in the out1b window, is still there and stands in signoff/pending. Taking the early-mode state from a match registered half an out1 period ahead, as the late arm does, would remove it.
+With that change all eight slow samples count right (`signoff sim signoff/hemclock.toml mmd --corner slow`, 2026-12-22), but in one of them the first clear still misses and the second one clears hold, two CKV periods later, so duty_high reads 59.26 % against 60. The race itself, a match that comes late in the out1b window, stayed until the change in the next note.
+
+## Early clear raced its own match
+
+In the early mode the clear fired on out1b high while the live 110 match held. The last input of that match is out4, from the static fourth cell, and it rose only about 0.47 CKV periods before out1b at slow and 3.28 GHz. The NAND3, the match inverter and the select then took about 0.6 periods more, so the state reached the clear stack 0.15 periods after out1b rose with nominal devices and about 0.4 periods after it in the worst mismatch sample. That sample needed the second out1b window, and duty_high read 59.26 % against 60 (`signoff sim signoff/hemclock.toml mmd --corner slow`, 2026-12-23, 01:12 UTC, commit 612c069).
+
+The fix takes the early state from the arm, which is registered on out1 rising half an out1 period before the clear, and moves out4 out of the match into the clear stack, where it gates the clear directly. In the early mode the arm takes out3 alone, which is first set on 011, one out1 period ahead of 110. In the late mode it takes out3 with out2b (110). out4 is low during the earlier states of the same kind, so they cannot fire. The match inverter, the NAND3 and the select after the arm are gone, and the match sits in the arm's first stage. The cell has 74 devices instead of 77.
+
+| figure, slow | before | after |
+| --- | --- | --- |
+| mmd.duty_max_pct over 8 samples | 53.84 to 59.26 | 53.89 to 54.01 |
+| duty.duty_n27_pct, nominal | 51.55 | 50.10 |
+| retimer.fmax_ghz | 3.65 | 3.65 |
+
+The figures before come from the runs of commit 612c069 named above and the sign-off run of commit ec78ef7, and those after from the runs of commit 2985f55 in "Multi-modulus divider and re-timer", section Results.
+
+## Early arm lost FB near 3.85 GHz at slow
+
+The first version of the fix made the arm take out3 with out2 in the early mode, through a separate NAND2 and the old arm, on commit 6a77a14. All eight slow mismatch samples of the mmd bench then read duty_max 53.94 to 54.00 % (`signoff sim -j 2 signoff/hemclock.toml mmd --corner slow`, 2026-12-23, 01:28 UTC), but the retimer chirp at slow lost FB in an N = 28 cycle at 3.85 GHz, and retimer_fmax fell to 3.56 GHz against 3.6 (`signoff sim signoff/hemclock_divider.toml retimer --corner slow`, 2026-12-23, 01:35 UTC). Two things came late at that frequency. The NAND2 and the arm's two-high PMOS first stage left xm barely set when out1 rose, so armed rose only 1.3 CKV periods later, and out4 rose with out1b, so clrb fell only to 0.41 V before out1b fell. No later state set the arm while out4 was high, so FB stayed high.
+
+Merging the match into the arm's first stage (commit 73f1ff6) set the arm 0.7 periods ahead of out1b, but out4 still came too late and the figure stayed at 3.56 GHz. With the arm taking out3 alone in the early mode, 110 sets it once more and the next out1b window clears FB. The chirp then kept every edge on time up to 3.89 GHz and retimer_fmax read 3.65 GHz again (same command, 2026-12-23, 01:57 UTC, commit 2985f55).

@@ -2,9 +2,9 @@
 
 ## Floorplan
 
-The re-timer is drawn as one row by layout/retimer.py, with the NMOS devices below, the PMOS devices above and a channel of six gate tracks between them. From left to right it holds the group latches, the early-reset select, the state match, the early or late select, the late arm, the clear, the hold latch, the sampler, the output flip-flop and the FB gate. Every device is the kit's single-finger PCell at its schematic size, so no ng in spice/retimer.sp was changed. Devices in series or sharing a node are abutted on one diffusion strip.
+The re-timer is drawn as one row by layout/retimer.py, with the NMOS devices below, the PMOS devices above and a channel of six gate tracks between them. From left to right it holds the group latches, the early-reset select, the bit2 select, the arm, the clear, the hold latch, the sampler, the output flip-flop and the FB gate. Every device is the kit's single-finger PCell at its schematic size, so no ng in spice/retimer.sp was changed. Devices in series or sharing a node are abutted on one diffusion strip.
 
-Gates are contacted in the channel and joined there on Metal1. Source and drain strips reach the channel on Metal2. Only to_rt and clr cross the cell on Metal3, and match_b takes Metal3 from the match inverter to the late arm so that it does not run beside state. The four CKV gates of the sampler and the output flip-flop share their poly between the NMOS and the PMOS, so CKV is one straight Metal1 track of about 5 um with four contacts. The precharge nodes y5 and y7 are also on Metal1 tracks, with short Metal2 drops to their strips.
+Gates are contacted in the channel and joined there on Metal1. Source and drain strips reach the channel on Metal2. Only to_rt and clr cross the cell on Metal3. The four CKV gates of the sampler and the output flip-flop share their poly between the NMOS and the PMOS, so CKV is one straight Metal1 track of about 5 um with four contacts. The precharge nodes y5 and y7 are also on Metal1 tracks, with short Metal2 drops to their strips.
 
 Two places in the script are kept for the planted faults in tests/faults. The restart pin is a Metal2 pad joined to the gate stub by one via, marked "restart pin via". The gates of xpe3 and xne3 reach the lp1 track through one via on a short Metal2 jumper, marked "early select decode", and lg1 runs on to the same column one track lower.
 
@@ -56,20 +56,36 @@ The wider devices bring larger strips and contact columns, which is why clr and 
 
 At slow with mismatch, in two of eight samples of the whole extracted divider, the state reached the clear NAND late in the out1b window in the early-reset mode (N 26 and 27), and clrb fell for only about 140 ps. holdb rose too slowly on so short a pulse, so the hold latch did not flip before clrb returned, and FB fell for a moment and rose again, which gave an extra FB edge. A run of the extracted netlist with three widths doubled counted right, and we took those widths into spice/retimer.sp and the layout. The holdb pull-up on clrb (xp6bb) and the hold pull-down stack (xn6aa and xn6ab) went from 1.5 to 3 um, and no other device changed. The strips these devices share with narrower ones were already widened for Gat.d, so no column moved and the cell keeps its size. The wiring of the cell went from 62.41 to 63.24 fF.
 
+### Early clear taken from the arm
+
+The early clear no longer waits for a live match (see the divider failure notes), so the match NAND3, its inverter and the early or late select went, and out4 joined the clear stack. The arm's first stage now holds the match, with out3 on top of its NMOS stack and bit2 below, and bit2 comes from a PMOS pull-up on earlyb and a transmission gate for out2b. The region between the early-reset select and the clear was drawn again as three diffusion chains: the bit2 select, the arm's first stage with its out1 pull-up, and the arm's last two stages with the output inverter that drives armed. nm1 joins the two outer strips of the first stage over the top, as nd1 does in the clear, so those PMOS devices stay at 1 um. The clear chain took the out4 pair in the strip that was free before the clr inverter, and restart moved to the left end of the chain, so the restart pin is now at column 54. match_b and its Metal3 wire are gone.
+
+The cell lost three devices and 0.5 um2, and the wiring went from 63.24 to 60.28 fF. The per-net sums over the extracted netlist, couplings included, are below (build/signoff/hemclock_divider/netlists/retimer.spice of the runs below and of commit 612c069).
+
+| Net | Before (fF) | After (fF) |
+| --- | --- | --- |
+| match_b | 4.02 | gone |
+| state | 3.45 | gone |
+| armed | 1.34 | 2.33 |
+| bit2 | | 2.30 |
+| clrb | 3.11 | 3.89 |
+| early | 3.57 | 1.72 |
+| earlyb | 3.77 | 2.95 |
+
 ### Tool notes
 
 `make layout` builds build/gds/div23_tspc.gds and build/gds/retimer.gds, and both are needed for the drawn group. The re-timer alone is built with `make build/gds/retimer.gds`.
 
 ## Figures
 
-These come from `signoff run signoff/hemclock_divider.toml --only drawn` on 2026-12-22 at 22:35 UTC (build/signoff/hemclock_divider/report.json). The other three divider cells passed DRC and LVS in the same run.
+These come from `signoff run -j 2 signoff/hemclock_divider.toml` on commit 2985f55, 2026-12-23 from 02:28 to 02:38 UTC (SIGNOFF PASS, build/signoff/hemclock_divider/report.json). The other three divider cells passed DRC and LVS in the same run.
 
 | Figure | Value |
 | --- | --- |
 | drc | no violation |
-| lvs | 77 devices and 14 ports match |
-| Size | 29.34 um x 12.20 um |
-| retimer.area_um2 | 357.95 |
-| retimer.wiring_fF | 63.24 |
+| lvs | 74 devices and 14 ports match |
+| Size | 29.22 um x 12.20 um |
+| retimer.area_um2 | 356.48 |
+| retimer.wiring_fF | 60.28 |
 
-The size was read from the bounding box of build/gds/retimer.gds written by the same script, and it agrees with the area. Summed per net over build/signoff/hemclock_divider/netlists/retimer.spice from the same run, the fast path carries 3.9 fF on y7, 3.7 fF on CKV, 3.5 fF on q7 and 2.7 fF on y5, couplings included. The largest coupling on y7 is 0.9 fF to q7, whose track runs next to it.
+The size was read with KLayout from the bounding box of build/gds/retimer.gds written by the same script, and it agrees with the area. Summed per net over build/signoff/hemclock_divider/netlists/retimer.spice from the same run, the fast path still carries 3.9 fF on y7, 3.7 fF on CKV, 3.5 fF on q7 and 2.7 fF on y5, couplings included.
