@@ -17,7 +17,9 @@ The parent cell spice/dco.sp instantiates coil, dco_core, dco_coarse, dco_fine, 
 
 The coil is an ideal pi model, because the kit has no inductor. It has 1.5 nH times coil_scale between p and n, a series resistance for Q = 10 at 3.2 GHz (3.0 ohm at tt), and at each end 60 fF of oxide into 400 ohm and 15 fF of substrate. The coil alone gives a parallel resistance of about 300 ohm at 3.2 GHz.
 
-The core uses 160 um NMOS and 320 um PMOS cross-coupled pairs at minimum length. A 512/0.3 um PMOS tail mirrors a 32/0.3 um diode 16:1, and a 2.1 kohm rppd resistor sets the reference, so the core needs no outside bias. Two 0.6 pF MIM capacitors hold the mirror gate and short the tail at twice the oscillation frequency. Port bias is the mirror gate, for probing.
+The core uses 160 um NMOS and 320 um PMOS cross-coupled pairs at minimum length. A 2048/1.2 um PMOS tail mirrors a 512/4.8 um diode, and a 2.4 kohm rppd resistor sets the reference, so the core needs no outside bias. Two 0.6 pF MIM capacitors hold the mirror gate and short the tail at twice the oscillation frequency. Port bias is the mirror gate, for probing.
+
+The tail and its diode are long because their flicker noise sets the DCO's 1/f³ corner. A slow change of the tail current moves the frequency, and the diode's flicker reaches the tail 16 times larger through the mirror. The tail keeps the W/L of a 512/0.3 um device, so its overdrive and headroom stay those of the short tail, and the diode has the tail's gate area. At 4.8 um the diode's threshold is a little lower than the tail's, which makes the mirror slightly weaker than 16:1, and the resistor is trimmed for 4 mA at tt. The corner is now 0.2 MHz at tt instead of 20 MHz (see DCO figures for the loop model, Results).
 
 We sized the pairs for the start-up loop gain at slow. It is taken from an AC run at the operating point as the negative conductance (gm of the NMOS plus gm of the PMOS, over two) divided by the tank loss at the frequency where the tank admittance is real, with every block and load in place.
 
@@ -29,6 +31,17 @@ We sized the pairs for the start-up loop gain at slow. It is taken from an AC ru
 | fast, band 18 | 5.3 |
 
 The pairs are wide because the headroom is small. At 1.14 V the NMOS gate, the PMOS gate and the tail drop must fit in the supply, so the pairs run at low overdrive and the tail sits near the edge of saturation. The current therefore moves with the corner, from 3.2 mA at slow to 5.0 mA at fast.
+
+The loop gains above were taken with the 512/0.3 um tail. For the long tail we compared start-up in transient runs of the whole DCO at band 0 and fine code 0, the lowest tank resistance, with 49 fF on CKV. In the kick runs the supply is steady, the operating point is balanced and a 0.4 fC kick into p at 5 ns starts the oscillation, and the growth rate of the envelope stands in for the loop gain. In the ramp runs the supply rises over 50 ns and the oscillation starts by itself. The decks were written by hand from the kit's corner libraries and run directly in ngspice on 2026-12-23.
+
+| run | corner | 0.3 um tail | 1.2 um tail |
+|---|---|---|---|
+| kick, growth of the envelope | slow | 2.21 per ns | 2.22 per ns |
+| kick, growth of the envelope | ss, 1.14 V, -40 C, wcs | 1.25 per ns | 1.29 per ns |
+| ramp, 90 % of the final swing after the supply | slow | 1 ns | 32 ns |
+| ramp, 90 % of the final swing after the supply | ss, 1.14 V, -40 C, wcs | 8 ns | 24 ns |
+
+The long tail grows the oscillation as fast as the short one, so the loop gain is unchanged. After a ramp it starts later, because the mirror gate now carries the large gates of both devices and needs a few tens of nanoseconds to settle, which is well inside the 0.5 us that the sequencer waits.
 
 ## Coarse bank
 
@@ -77,20 +90,21 @@ The mean of the two prop 0 readings stands in for prop 0 at the time of the prop
 
 ## Results
 
-The dco bench, run with `signoff sim` on 2026-12-22 at each corner, on the schematic. The first three rows are the specification's.
+The dco bench, run with `signoff sim` on 2026-12-23 at each corner, on the schematic with the long tail. The first three rows are the specification's. The figures of the 512/0.3 um tail (2026-12-22) are in parentheses.
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
-| cover_lo_ghz | 2.909 | 2.881 | 2.906 | at most 3.12 |
-| cover_hi_ghz | 3.519 | 3.557 | 3.466 | at least 3.28 |
-| overlap_min_pct | 3.05 | 2.76 | 3.60 | at least 1.0 |
-| fine_range_pct | 3.28 | 2.97 | 3.76 | 3 |
-| fine_lsb_khz | 60.8 | 56.5 | 68.9 | 45 to 70 |
-| prop_unit_khz | 13.1 | 14.3 | 13.6 | about 12 |
-| core_ma | 3.98 | 3.24 | 4.97 | 3 to 4 |
-| tank_swing_v | 1.05 | 0.95 | 1.16 | |
-| tank_cm_v | 0.49 | 0.46 | 0.52 | |
-| CPU time (s) | 161 | 154 | 184 | about 180 |
+| cover_lo_ghz | 2.907 (2.909) | 2.879 (2.881) | 2.893 (2.906) | at most 3.12 |
+| cover_hi_ghz | 3.517 (3.519) | 3.571 (3.557) | 3.410 (3.466) | at least 3.28 |
+| overlap_min_pct | 3.02 (3.05) | 2.80 (2.76) | 3.44 (3.60) | at least 1.0 |
+| fine_range_pct | 3.25 (3.28) | 3.01 (2.97) | 3.53 (3.76) | 3 |
+| fine_lsb_khz | 60.1 (60.8) | 56.4 (56.5) | 65.4 (68.9) | 45 to 70 |
+| prop_unit_khz | 11.8 (13.1) | 11.2 (14.3) | 8.9 (13.6) | about 12 |
+| core_ma | 3.99 (3.98) | 3.22 (3.24) | 5.02 (4.97) | 3 to 4 |
+| tank_swing_v | 1.03 (1.05) | 0.95 (0.95) | 1.11 (1.16) | |
+| tank_cm_v | 0.48 (0.49) | 0.46 (0.46) | 0.51 (0.52) | |
+
+At fast the long tail lowers the top band by 1.6 % and the prop unit by a third, with the same current and 5 % less swing. Removing the 0.6 pF tail capacitor left the top band at fast where it was (3.409 GHz), so the tail node's capacitance is not the cause. The core takes 3.99 mA at tt, 4.8 mW at 1.2 V against the plan's 5 mW.
 
 The fine range at slow falls just under 3 % only at band 0 (2.88 GHz), which is never used at that corner. Every band that reaches into 3.12 to 3.28 GHz has 3.3 % or more. The range and the LSB pull against each other across the corners, because a larger bank that gave 3 % at band 0 at slow would push the LSB at fast over 70 kHz.
 
@@ -107,7 +121,7 @@ The same deck was run once outside CI at the crossings that the specification's 
 | slow devices, fast passives | ss | bcs | 1.14 | 125 | 0.97 | 3.091 | 3.741 | 2.97 | 3.40 | 54.2 |
 | fast devices, slow passives | ff | wcs | 1.26 | -40 | 1.03 | 2.738 | 3.308 | 3.50 | 3.29 | 69.3 |
 
-Every crossing holds the three rows. The margins are smallest where the devices and passives disagree. Slow devices with fast passives leave 0.9 % below 3.12 GHz, and fast devices with slow passives leave 0.9 % above 3.28 GHz, in both cases more than one band step.
+Every crossing holds the three rows. With the long tail the crossing of fast devices and slow passives, the one closest to its limit, was run again on 2026-12-23 and gave 2.744 and 3.299 GHz, 3.35 % of overlap, 3.21 % of fine range and 65.3 kHz of LSB, so 0.6 % is left above 3.28 GHz. The other three crossings have not been run with the long tail. The margins are smallest where the devices and passives disagree. Slow devices with fast passives leave 0.9 % below 3.12 GHz, and fast devices with slow passives leave 0.9 % above 3.28 GHz, in both cases more than one band step.
 
 ## Presets for the loop
 

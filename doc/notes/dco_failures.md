@@ -27,3 +27,11 @@ A prop unit of 0.03 um over the minimum pair gave 15 kHz at tt. It is now 0.025 
 ## Step at the unary carries
 
 With the unary units at exactly 512 times the LSB width, the step from fine code 1023 to 1024 (and from 511 to 512) at band 18 and tt was 460 kHz against about 65 kHz for an LSB nearby, a DNL of about +6.5 LSB. The varactor capacitance does not scale exactly with width when the finger count changes. The units were trimmed by 1.3 % to 80.85 um, which leaves a step of 27 to 38 kHz at those carries (about -0.5 LSB).
+
+## Flicker corner of 12 to 23 MHz from the tail mirror
+
+The dco_noise bench put the 1/f³ corner at 20, 11.9 and 22.5 MHz at tt, slow and fast, with 99.9 % of the flicker from the tail mirror. A slow change of the tail current moves the frequency, so the tail's flicker reaches the phase through the ISF's average. Most of it was not the 512/0.3 um tail but the 32/0.3 um diode. The diode's flicker voltage is mirrored onto the tail's gate, where it makes 16 times its own current noise, from a sixteenth of the gate area, and at tt the diode gave ten times the tail's own flicker current.
+
+We made both devices longer at the same W/L, which keeps the overdrive and the headroom and lowers the flicker current by the gate area. At 1.2 um for both (2048/1.2 and 128/1.2 um) the corner fell to 1.5 MHz at tt, with the diode still ten times the tail. The diode then went to 512/4.8 um, the tail's area, and the corner fell to 0.2 MHz. The longer diode has a lower threshold, which took the core from 3.96 to 3.84 mA at tt, and the reference resistor went from 16 to 18 um to bring it back.
+
+The 1/f² level at 1 MHz rose by 2.4, 1.0 and 4.4 dB at tt, slow and fast against the short tail at the same current, but the jitter above 3 MHz still fell from 134 to 85 fs at tt. A tail capacitor of 0.15 pF or none instead of 0.6 pF moved it by less than 0.3 dB, so the tail capacitor stays.
