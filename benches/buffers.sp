@@ -17,11 +17,11 @@ rsn sn n 300
 xclk p n ckv ckvb vddc 0 dco_clkbuf
 xcml p n outp outn vddm 0 cml_buffer
 
-* first DIV2/3 cell (10 fF) and re-timer sampler (5 fF) on each clock
-cdivp ckv 0 10f
-csamp ckv 0 5f
-cdivn ckvb 0 10f
-csamn ckvb 0 5f
+* divider clock load
+* CKV clocks the first DIV2/3 cell and the re-timer, which draw 44, 47 and 49 fF of charge-equivalent
+* capacitance at slow, tt and fast when they count on it. We load CKV with the largest. CKVB drives
+* no cell in the loop and carries only the wire inside the buffer.
+cckv ckv 0 49f
 
 * PHY load
 cphyp outp 0 250f

@@ -18,6 +18,9 @@ SIMULATED_BANDS = (0, 8, 16, 24, 31)
 FINE_DELTA = 256
 PROP_TOP = 31
 
+# charge-equivalent CKV load of the counting divider, largest of the three corners
+CKV_LOAD = "49f"
+
 # Frequency runs stop soon after the loop's measurement window (CKV rises 14 to 34). Before the
 # fit, each band is given a frequency well under any corner's, so its run is long enough.
 WINDOW_CYCLES = 35
@@ -74,7 +77,7 @@ def code_deck(c, title, band, fine, prop):
                                 ("prop", loop.PROP_BITS, prop)):
         deck += loop.static_bits(loop.bits(prefix, count), loop.code_bits(code, count), c["vdd"])
     deck += loop.dco_instance()
-    deck += "c_ckv_load ckv 0 15f\n"
+    deck += f"c_ckv_load ckv 0 {CKV_LOAD}\n"
     return deck
 
 

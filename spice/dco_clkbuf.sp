@@ -10,7 +10,7 @@ xmn2 cp bp vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmp2 cp bp vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmn3 dp cp vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u      $ tapers by 1.3 and 1.5 toward the output
 xmp3 dp cp vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmn4 ckv dp vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ drives 15 fF of divider and re-timer clock
+xmn4 ckv dp vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u   $ drives the 49 fF of the first divider cell and the re-timer
 xmp4 ckv dp vdd vdd sg13_lv_pmos w=12u l=0.13u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 
 * ckvb chain, from n, sized as the ckv chain

@@ -11,3 +11,5 @@
 **Figures printed with the bench prefix.** The bench first printed `buffers.cin_ff = ...`, and signoff reported that no figure was printed. A deck prints the bare name (`cin_ff = ...`) and signoff adds the bench name.
 
 **Parameters in the control section.** A `.param` value can't be used in a `.control` expression. The bench reads the source resistance back from the device (`@rsp[resistance]`) so that the value is written once.
+
+**CKV load a third of the real one.** The bench loaded CKV and CKVB with 15 fF each, 10 fF for the TSPC cell and 5 fF for the sampler. The first cell and the re-timer, counting from their extracted layouts, draw 44 to 49 fF from CKV over the corners, since 31 um of clocked gates hang on it. CKVB drives no cell in the loop. The bench now loads CKV with 49 fF and leaves CKVB with its own wire, and the chain keeps its sizes (see the Results).
