@@ -40,6 +40,8 @@ The phase noise is an estimate from simulated sensitivities and device noise, ne
 
 The tail still gives almost all of the flicker, but the corner lies far below the loop bandwidth of 2 to 5 MHz, where the loop suppresses the DCO's noise.
 
+The model bench takes these figures into its jitter row. `signoff sim signoff/hemclock.toml model --corner tt --out DIR` on 2026-12-23 gave 0.70 ps rms of jitter (estimate, row met against 2.0 ps), with 0.090 ps from the DCO. The same run from a copy of the project with the 512/0.3 um tail gave 0.75 ps, with 0.155 ps from the DCO. The model was not run at slow or fast with the long tail.
+
 ## Tail flicker
 
 With the 512/0.3 um tail and its 32/0.3 um diode (2026-12-22) the corner was 20, 11.9 and 22.5 MHz at tt, slow and fast, and the 1/f² level -115.9, -115.3 and -117.6 dBc/Hz. About nine tenths of the tail's flicker came from the diode. We tried three mirrors, each with the same command at tt on 2026-12-23. The third row and the tail capacitor variants below ran from a copy of the project in which only dco_core.sp differed. The core current is from the dco bench on the same design.
