@@ -116,10 +116,13 @@ COMPARE_RUNS := \
     "+hold=1 +restart_cycles=1 +n_frac=26.24 +stop_at=200 +stop_cycles=40" \
     "+gear=4 +gear_stop=4 +restart_cycles=1 +stop_at=500 +stop_cycles=20"
 
+# The frozen shell predates the sigma-delta and ki_shift 6, so the comparison runs the old filter settings
+COMPARE_FILTER := +ki_shift=5 +sigma_delta=0
+
 shell-compare: $(LOGIC)/shell_compare_tb.vvp
 	rm -f $(LOGIC)/shell_compare.log
 	for run in $(COMPARE_RUNS); do \
-	    $(VVP) -n $(LOGIC)/shell_compare_tb.vvp $$run | tee $(LOGIC)/shell_compare_run.log; \
+	    $(VVP) -n $(LOGIC)/shell_compare_tb.vvp $$run $(COMPARE_FILTER) | tee $(LOGIC)/shell_compare_run.log; \
 	    grep -q '^PASS shell_compare_tb' $(LOGIC)/shell_compare_run.log || exit 1; \
 	    cat $(LOGIC)/shell_compare_run.log >> $(LOGIC)/shell_compare.log; \
 	done

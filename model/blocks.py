@@ -12,7 +12,7 @@ GAIN_FRACTION_BITS = 8
 FINE_TOP = (1 << FINE_BITS) - 1
 DTC_TOP = (1 << DTC_BITS) - 1
 TRACK_GEAR = 8
-KI_SHIFT = 5
+KI_SHIFT = 6
 PROP_UNIT_Q10 = 223
 INTEGRAL_FRACTION = 10
 INTEGRAL_TOP = (FINE_TOP << INTEGRAL_FRACTION) | ((1 << INTEGRAL_FRACTION) - 1)
@@ -219,18 +219,23 @@ class GearControl:
 
 
 class PiFilter:
-    """rtl/pi_filter.sv: integral and proportional paths with the acquisition gears."""
+    """rtl/pi_filter.sv: integral and proportional paths with the acquisition gears.
 
-    def __init__(self, kp=4, acq_step=400, fine_preset=FINE_MID, ki_shift=KI_SHIFT, sigma_delta=False):
+    The fine code is taken from one sum, as the RTL takes it: the integral's base, the
+    sigma-delta residue and the dither, plus or minus Ki and the gear step.
+    """
+
+    def __init__(self, kp=4, acq_step=400, fine_preset=FINE_MID, ki_shift=KI_SHIFT, sigma_delta=True):
         self.kp = int(kp)
-        # model only: a first-order sigma-delta of the integral's fraction onto the fine LSB
-        self.sigma_delta = sigma_delta
-        self.fraction_sum = 0
+        self.sigma_delta = bool(sigma_delta)
+        self.residue = 0
         self.acq_step = int(acq_step)
         self.fine_preset = int(fine_preset)
         self.ki_shift = int(ki_shift)
         if not 0 <= self.kp <= 15 or not 0 <= self.acq_step <= FINE_TOP or not 0 <= self.fine_preset <= FINE_TOP:
             raise ValueError("kp, acq_step or fine_preset out of range")
+        if not 0 <= self.ki_shift <= 7:
+            raise ValueError(f"ki_shift {ki_shift} does not fit its 3-bit field")
         self.closed = False
         self.integral = 0
         self.fine_reg = 0
@@ -250,8 +255,9 @@ class PiFilter:
             return (self.kp * PROP_UNIT_Q10) >> self.ki_shift
         return (self.acq_step >> gear) << (INTEGRAL_FRACTION - self.ki_shift)
 
-    def clock(self, early, gear, hold=False, aid=0):
-        """One CKL. aid (fine LSB, signed) moves the integral before the sign's update."""
+    def clock(self, early, gear, hold=False, aid=0, dither=0):
+        """One CKL. aid (fine LSB, signed) moves the integral before the sign's update, and
+        dither (fine LSB, -2 to 2) is the gain control's offset on this CKL's fine code."""
         if hold:
             return
         tracking = gear >= TRACK_GEAR
@@ -262,15 +268,13 @@ class PiFilter:
             base = min(max(base + (aid << INTEGRAL_FRACTION), 0), INTEGRAL_TOP)
         integral = base - ki if early else base + ki
         integral = min(max(integral, 0), INTEGRAL_TOP)
-        whole = integral >> INTEGRAL_FRACTION
-        if self.sigma_delta:
-            self.fraction_sum += integral & ((1 << INTEGRAL_FRACTION) - 1)
-            whole += self.fraction_sum >> INTEGRAL_FRACTION
-            self.fraction_sum &= (1 << INTEGRAL_FRACTION) - 1
-        fine = whole - step if early else whole + step
-        self.fine_reg = min(max(fine, 0), FINE_TOP)
+        fine_base = base + (self.residue if self.sigma_delta else 0) + (dither << INTEGRAL_FRACTION)
+        fine_step = ki + (step << INTEGRAL_FRACTION)
+        fine_sum = fine_base - fine_step if early else fine_base + fine_step
+        self.fine_reg = min(max(fine_sum >> INTEGRAL_FRACTION, 0), FINE_TOP)
+        self.residue = fine_sum & ((1 << INTEGRAL_FRACTION) - 1) if self.sigma_delta else 0
         # the code the bank would get without dropping the integral's fraction
-        exact = integral / (1 << INTEGRAL_FRACTION) + (-step if early else step)
+        exact = integral / (1 << INTEGRAL_FRACTION) + (-step if early else step) + dither
         self.fine_exact = min(max(exact, 0.0), float(FINE_TOP))
         if tracking:
             self.prop_reg = PROP_CENTRE - self.kp if early else PROP_CENTRE + self.kp
@@ -278,3 +282,82 @@ class PiFilter:
             self.prop_reg = PROP_CENTRE
         self.integral = integral
         self.closed = True
+
+
+DITHER_SEED = 0x4A3B
+DITHER_TAPS = (14, 13)
+WINDOW_BASE = 512
+KP_LOWEST = 1
+KP_HIGHEST = 15
+
+
+class GainControl:
+    """rtl/gain_control.sv: Kp from the correlation of an LFSR dither with the next sign.
+
+    The fine code moves by the first difference of d = +-1, so one dither step is a phase step
+    of one fine LSB for one cycle. Over a window of 512 << field signs, c is the mean of d times
+    the next sign (early +1). Kp moves until Kp c is nearest target / 1024: straight there while
+    the windows are shorter than window_final, one step a window after that. With adapt off it
+    only dithers.
+    """
+
+    def __init__(self, kp=4, target=368, window_start=2, window_final=5, adapt=True):
+        if not 0 <= target < 1 << 10:
+            raise ValueError(f"dither_target {target} does not fit its 10-bit field")
+        if not 0 <= window_start <= window_final <= 7:
+            raise ValueError(f"windows {window_start} to {window_final} are not fields of 0 to 7")
+        if not 0 <= kp <= KP_HIGHEST:
+            raise ValueError(f"kp {kp} does not fit its 4-bit field")
+        self.kp = int(kp)
+        self.target = int(target)
+        self.window_start = int(window_start)
+        self.window_final = int(window_final)
+        self.adapt = adapt
+        self.lfsr = DITHER_SEED
+        # dither of the last CKL (the one the next sign answers), +-1, or 0 when none was applied
+        self.last = 0
+        self.position = self.count = 0
+        self.doublings = self.measured = self.measured_window = 0
+        self.due = self.free = False
+        self.agreement_total = self.signs = 0
+
+    def dither(self, run):
+        """Fine-code offset of this CKL, from the registers before it."""
+        present = 1 if self.lfsr & 1 else -1
+        return present - self.last if run else 0
+
+    def clock(self, early, run):
+        window_now = min(self.window_start + self.doublings, self.window_final)
+        window_end = False
+        if run and self.last:
+            agreement = 1 if early == (self.last > 0) else -1
+            self.agreement_total += agreement
+            self.signs += 1
+            count_total = self.count + agreement
+            window_end = self.position == (WINDOW_BASE << window_now) - 1
+
+        if run and self.adapt:
+            if self.due or self.free:
+                threshold = self.target << self.measured_window
+                if (2 * self.kp - 1) * self.measured > threshold:
+                    self.kp = max(self.kp - 1, KP_LOWEST)
+                elif (2 * self.kp + 1) * self.measured < threshold:
+                    self.kp = min(self.kp + 1, KP_HIGHEST)
+            self.due = window_end
+            if window_end:
+                self.measured, self.measured_window = count_total, window_now
+                self.free = window_now < self.window_final
+                self.doublings += self.free
+        else:
+            self.due = self.free = False
+
+        if run:
+            if self.last:
+                self.position, self.count = (0, 0) if window_end else (self.position + 1, count_total)
+            present = 1 if self.lfsr & 1 else -1
+            feedback = ((self.lfsr >> DITHER_TAPS[0]) ^ (self.lfsr >> DITHER_TAPS[1])) & 1
+            self.lfsr = ((self.lfsr << 1) | feedback) & 0x7FFF
+            self.last = present
+        else:
+            self.last = 0
+            self.position = self.count = 0

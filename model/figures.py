@@ -6,7 +6,7 @@ from dataclasses import replace
 import numpy as np
 
 from .blocks import FINE_TOP, ONE_PERIOD, Dco, Dtc, Mash11, dtc_code, frequency_word, gain_register
-from .loop import T_REF, Loop, Settings, band_search, cold_start
+from .loop import T_REF, WINDOW_BASE, Loop, Settings, band_search, cold_start
 from .noise import (BAND_LOW_HZ, bandwidth_and_peaking, dither_psd, integrate, jitter_budget, line_amplitude,
                     log_smooth, response_figures, sequence_psd, spur_dbc, transfer_estimate)
 from .parameters import F_REF, FINE_MID, LoopParameters
@@ -36,6 +36,8 @@ KP_HELD_SHARE = 0.1
 # fine codes kept clear of either end when a band is called usable for a frequency
 FINE_MARGIN = 128
 BW_MIDDLE_MHZ = 3.5
+# full-length gain-control windows that a tracking run settles for after the short ones
+GAIN_SETTLE_WINDOWS = 4
 
 
 def usable_bands(params, frequency):
@@ -70,7 +72,8 @@ def nearest_fine(params, word, band):
 
 
 def settle_cycles(settings):
-    return max(SETTLE_CYCLES, 16 * settings.gain_window)
+    short = sum(WINDOW_BASE << field for field in range(settings.window_start, settings.window_final))
+    return max(SETTLE_CYCLES, short + GAIN_SETTLE_WINDOWS * (WINDOW_BASE << settings.window_final))
 
 
 def tracking_run(params, word, band, settings, seed, cycles=None):
@@ -114,7 +117,7 @@ def quantisation_share(params, word, band, settings, kp, dtc_gain, seed):
     spectra = []
     for exact in (False, True):
         loop = Loop(params, word, band=band, fine_start=nearest_fine(params, word, band), settings=fixed,
-                    device_noise=True, seed=seed)
+                    dither=True, device_noise=True, seed=seed)
         spectra.append(output_psd(loop.run(SETTLE_CYCLES + MEASURE_CYCLES, 0.0, exact_fine=exact)))
     frequency = spectra[0][0]
     levels = [integrate(psd, frequency, max(BAND_LOW_HZ, frequency[0]), frequency[-1]) for _, psd in spectra]
@@ -133,7 +136,7 @@ def measured_response(params, word, band, settings, kp, dtc_gain, seed):
     power = 0.0
     for run in range(RESPONSE_RUNS):
         loop = Loop(params, word, band=band, fine_start=nearest_fine(params, word, band), settings=fixed,
-                    device_noise=True, seed=seed + 1000 * run)
+                    dither=True, device_noise=True, seed=seed + 1000 * run)
         record = loop.run(SETTLE_CYCLES + RESPONSE_CYCLES, 0.0)
         frequency, transfer = transfer_estimate(record.ckd_noise[SETTLE_CYCLES:],
                                                 record.dco_phase[SETTLE_CYCLES:], segment=RESPONSE_SEGMENT)
@@ -187,12 +190,11 @@ def case_figures(params, name, word, band, settings, seed, responses=True):
     shares["quantisation"], time_domain, spectrum = quantisation_share(params, word, band, settings, kp,
                                                                        float(record.dtc_gain[-1]), seed)
     budget["psd"]["quantisation"] = np.interp(budget["grid"], *log_smooth(*spectrum))
-    if settings.gain_dither:
-        dco = Dco(params)
-        _, error = budget["loop"].transfers(budget["grid"])
-        budget["psd"]["dither"] = np.abs(error) ** 2 * dither_psd(
-            settings.gain_dither * dco.prop_unit(band), carrier, settings.dither_difference, budget["grid"])
-        shares["dither"] = math.sqrt(integrate(budget["psd"]["dither"], budget["grid"]))
+    # the gain control's dither, one fine LSB in first-difference form
+    _, error = budget["loop"].transfers(budget["grid"])
+    budget["psd"]["dither"] = np.abs(error) ** 2 * dither_psd(Dco(params).fine_lsb(band), carrier, True,
+                                                            budget["grid"])
+    shares["dither"] = math.sqrt(integrate(budget["psd"]["dither"], budget["grid"]))
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
     return {
         "name": name, "word": word, "band": band, "kp": kp, "kp_low": kp_low, "kp_high": kp_high,
@@ -348,7 +350,7 @@ def target_sweep(params, targets, seed=1, settings=None):
     settings = settings if settings is not None else Settings()
     rows = []
     for target in targets:
-        trial = replace(settings, gain_target=int(target))
+        trial = replace(settings, dither_target=int(target))
         for index, (name, word, band) in enumerate(operating_cases(params)):
             record = tracking_run(params, word, band, trial, seed + index)
             kp, kp_low, kp_high = settled_kp(record)
@@ -394,7 +396,7 @@ def main(argv=None):
     parser.add_argument("--settings", nargs="+", metavar="NAME=VALUE",
                         help="change the logic's register settings from their reset values, for studies")
     parser.add_argument("--targets", type=int, nargs="+",
-                        help="only map these gain-control targets (1/128) to Kp, bandwidth and peaking")
+                        help="only map these gain-control targets (1/1024) to Kp, bandwidth and peaking")
     parser.add_argument("--responses", type=int, nargs="+", metavar="KP",
                         help="only measure bandwidth and peaking at 3.2 GHz at these fixed Kp")
     arguments = parser.parse_args(argv)

@@ -9,7 +9,10 @@ from model import icarus_reference
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "model_filter_sequence.json"
 STEPS = 1000
-SETTINGS = {"kp": 4, "ki_shift": 5, "acq_step": 400, "fine_preset": 1000, "gear_start": 0, "gear_stop": 8}
+SETTINGS = {"kp": 4, "ki_shift": 6, "acq_step": 400, "fine_preset": 1000, "gear_start": 0, "gear_stop": 8,
+            "sigma_delta": 1}
+# the gain control's dither (-2 to 2 fine LSB) from this step on, in every gear
+DITHER_FROM = 300
 DATAPATH = ["mash11.sv", "dtc_path.sv", "modulus_reg.sv", "gear_control.sv", "pi_filter.sv", "loop_logic.sv"]
 
 # Frequency aid at these steps (-1 lowers the integral, +1 raises it). The datapath takes an
@@ -28,6 +31,7 @@ module filter_sequence;
     logic early = 1'b0;
     logic aid_down = 1'b0;
     logic aid_up = 1'b0;
+    logic signed [2:0] dither = 3'sd0;
     logic [3:0] gear_stop = 4'd8;
     logic [3:0] p;
     logic [1:0] g;
@@ -40,17 +44,21 @@ module filter_sequence;
     int aid;
     loop_logic datapath (.fb(fb), .early(early), .rst_n(rst_n), .hold(1'b0), .open_loop(1'b0), .reacquire(1'b0),
                          .word(25'd26843546), .fine_preset(11'd1000), .dtc_gain(20'd100000), .dtc_centre(20'd100000),
-                         .dtc_offset(11'd0), .start_trim(3'd0), .kp(4'd4), .ki_shift(3'd5), .gear_start(4'd0),
-                         .gear_stop(gear_stop), .acq_step(11'd400), .aid_down(aid_down), .aid_up(aid_up), .p(p),
+                         .dtc_offset(11'd0), .start_trim(3'd0), .kp(4'd4), .ki_shift(3'd6), .gear_start(4'd0),
+                         .gear_stop(gear_stop), .acq_step(11'd400), .sigma_delta(1'b1), .dither(dither),
+                         .aid_down(aid_down), .aid_up(aid_up), .p(p),
                          .g(g), .dtc(dtc), .fine(fine), .prop(prop), .gear(gear), .residual_above(residual_above),
                          .residual_near(residual_near));
     always #4 fb = ~fb;
+    // Every input is set in FB's low half, after CKL, as the logic's registers set them
     initial begin
         repeat (2) @(posedge fb);
-        rst_n = 1'b1;
+        @(negedge fb);
+        #1 rst_n = 1'b1;
         for (int step = 0; step < STEPS; step++) begin
             // signs mostly balanced, with runs, so the gears climb
             early = lfsr[0] ^ lfsr[3];
+            dither = step >= DITHER_FROM ? 3'(int'(lfsr[6:4]) % 5 - 2) : 3'sd0;
             lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
             aid = 0;
             case (step)
@@ -61,9 +69,9 @@ LIMITS            default: ;
             endcase
             aid_down = aid < 0;
             aid_up = aid > 0;
-            @(negedge fb);
-            #1 $display("%0d %0d %0d %0d %0d %0d", early, aid, gear_stop, gear, fine, prop);
             @(posedge fb);
+            @(negedge fb);
+            #1 $display("%0d %0d %0d %0d %0d %0d %0d", early, aid, gear_stop, dither, gear, fine, prop);
         end
         $finish;
     end
@@ -74,7 +82,8 @@ endmodule
 def bench():
     aids = "".join(f"                {step}: aid = {value};\n" for step, value in AIDS.items())
     limits = "".join(f"                {step}: gear_stop = 4'd{value};\n" for step, value in LIMITS.items())
-    return BENCH.replace("STEPS", str(STEPS)).replace("AIDS", aids).replace("LIMITS", limits)
+    return (BENCH.replace("STEPS", str(STEPS)).replace("DITHER_FROM", str(DITHER_FROM)).replace("AIDS", aids)
+            .replace("LIMITS", limits))
 
 
 def main(case=CASE):
@@ -82,8 +91,8 @@ def main(case=CASE):
     Path(case).write_text(json.dumps({
         "generated": "by model/filter_reference.py from an Icarus run of the gears and PI filter in rtl/loop_logic.sv",
         "settings": SETTINGS,
-        "columns": ["early", "aid (-1 down, +1 up)", "gear limit", "gear after the edge", "fine after the edge",
-                    "prop after the edge"],
+        "columns": ["early", "aid (-1 down, +1 up)", "gear limit", "dither", "gear after the edge",
+                    "fine after the edge", "prop after the edge"],
         "rows": rows}))
     print(f"wrote {case}")
     return 0

@@ -4,8 +4,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .blocks import (DTC_TOP, FRACTION_BITS, GAIN_FRACTION_BITS, ONE_PERIOD, PROP_CENTRE, TRACK_GEAR, Dco, Dtc,
-                     GearControl, Mash11, PiFilter, dtc_code, frequency_word, gain_register)
+from .blocks import (DTC_TOP, FRACTION_BITS, GAIN_FRACTION_BITS, ONE_PERIOD, PROP_CENTRE, TRACK_GEAR,
+                     WINDOW_BASE, Dco, Dtc, GainControl, GearControl, Mash11, PiFilter, dtc_code, frequency_word,
+                     gain_register)
 from .parameters import BAND_COUNT, F_REF, FINE_MID
 
 T_REF = 1.0 / F_REF
@@ -34,13 +35,6 @@ LMS_DEAD_ZONE = ONE_PERIOD >> 4
 # two for the synchronised reference count and one for the registered slip
 AID_LATENCY = 3
 
-KP_LOWEST = 1
-KP_HIGHEST = 15
-PROP_TOP = 31
-# dither of the gain control: 15-bit LFSR (x^15 + x^14 + 1), and its target in 1/1024 of Kp times correlation
-DITHER_SEED = 0x4A3B
-DITHER_TAPS = (14, 13)
-DITHER_TARGET_SCALE = 1024
 LOCK_WINDOW = 256
 
 # frequency judged over this many reference cycles for the cold-start figure
@@ -53,7 +47,7 @@ class Settings:
     """Register values of the logic, at their reset values."""
 
     kp: int = 4
-    ki_shift: int = 5
+    ki_shift: int = 6
     dtc_gain: float = 390.625
     dtc_offset: int = 633
     gear_start: int = 0
@@ -63,17 +57,13 @@ class Settings:
     lms_gear: int = 5
     # a single slip before tracking moves the integral by the gear_start step towards lock
     frequency_aid: bool = True
-    gain_target: int = 0
-    dead_band: int = 8
-    gain_window: int = 256
-    # model only: first-order sigma-delta on the integral's fraction
-    fine_sigma_delta: bool = False
-    # model only: +-gain_dither proportional units of LFSR dither in tracking, and a gain control that steps Kp
-    # until Kp times the dither's correlation with the next sign is nearest dither_target (1/1024)
-    gain_dither: int = 0
-    dither_target: int = 0
-    # model only: put the dither's first difference on the code, so its phase step lasts one cycle
-    dither_difference: bool = False
+    # first-order sigma-delta of the integral's fraction onto the fine code
+    fine_sigma_delta: bool = True
+    # Kp is moved until Kp times the dither's correlation with the next sign is nearest dither_target / 1024
+    dither_target: int = 368
+    # windows of 512 << field signs, from window_start up to window_final
+    window_start: int = 2
+    window_final: int = 5
     lock_balance: int = 64
     lock_windows: int = 1
 
@@ -120,7 +110,7 @@ class Loop:
     """
 
     def __init__(self, params, word, *, band, fine_start, settings=None, lms=False, gain_control=False,
-                 lock_detector=False, device_noise=True, scale=1.0, seed=0):
+                 dither=None, lock_detector=False, device_noise=True, scale=1.0, seed=0):
         self.params = params
         self.settings = settings if settings is not None else Settings()
         self.word = frequency_word(word)
@@ -137,15 +127,14 @@ class Loop:
             raise ValueError(f"lms_gear {settings.lms_gear} does not fit its 4-bit field")
         self.dtc_gain = gain_register(settings.dtc_gain)
         self.dtc_offset = int(settings.dtc_offset)
-        if not 0 <= settings.gain_dither <= 7:
-            raise ValueError(f"gain_dither {settings.gain_dither} is outside 0 to 7")
-        if settings.gain_dither and not 0 < settings.dither_target < 16 * DITHER_TARGET_SCALE:
-            raise ValueError(f"dither_target {settings.dither_target} is outside 1 to "
-                             f"{16 * DITHER_TARGET_SCALE - 1}")
         if not 0 <= self.dtc_offset <= DTC_TOP:
             raise ValueError(f"DTC offset {settings.dtc_offset} out of range")
         self.lms = lms
         self.gain_control = gain_control
+        # the dither runs with the gain control, or alone for studies at a fixed Kp
+        self.dither = gain_control if dither is None else dither
+        self.gain = GainControl(settings.kp, settings.dither_target, settings.window_start, settings.window_final,
+                                adapt=gain_control)
         self.lock_detector = lock_detector
         self.device_noise = device_noise
         self.random = np.random.default_rng(seed)
@@ -217,17 +206,7 @@ class Loop:
         # the code for CKD k is formed after CKL k - 2, so it carries the gain of that edge
         gain_used = gain
         dtc_offset = self.dtc_offset
-        kp = pi.kp
-        # target and dead band are in 1/128 of correlation
-        gain_window = settings.gain_window
-        upper = gain_window // 2 + (settings.gain_target + settings.dead_band) * gain_window // 256
-        lower = gain_window // 2 + (settings.gain_target - settings.dead_band) * gain_window // 256
-        dither = settings.gain_dither
-        dither_goal = 2 * settings.dither_target * gain_window
-        lfsr = DITHER_SEED
-        # dither of the last CKL (the one the next sign answers) and of the one before, +-1 or 0 when off
-        pending = last_dither = 0
-        correlation = correlation_total = correlation_count = 0
+        gain_control = self.gain
 
         # the first compared edge lands at the start error, less its own reference noise
         centre = self.dtc_gain
@@ -253,9 +232,6 @@ class Loop:
         lms_step = LMS_FAST_STEP
         lms_net = lms_count = lms_balanced = 0
         lms_settled = -1
-        agreements = gain_count = 0
-        primed = False
-        last_early = False
         lock_good = lock_early = lock_count = 0
         lock_slipped = False
         locked = False
@@ -311,38 +287,11 @@ class Loop:
                         lms_settled = k
                     lms_net = lms_count = 0
 
-            if dither and self.gain_control and at_stop and converged:
-                if pending:
-                    agreement = 1 if early == (pending > 0) else -1
-                    correlation += agreement
-                    correlation_total += agreement
-                    correlation_count += 1
-                    gain_count += 1
-                if gain_count == gain_window:
-                    # nearest Kp: step only when Kp -+ 1/2 would still miss the target the same way
-                    scaled = correlation * DITHER_TARGET_SCALE
-                    if (2 * kp - 1) * scaled > dither_goal:
-                        kp = max(kp - 1, KP_LOWEST)
-                    elif (2 * kp + 1) * scaled < dither_goal:
-                        kp = min(kp + 1, KP_HIGHEST)
-                    correlation = gain_count = 0
-            elif dither:
-                correlation = gain_count = 0
-            elif self.gain_control and at_stop and converged:
-                if primed and early == last_early:
-                    agreements += 1
-                primed = True
-                gain_count += 1
-                if gain_count == gain_window:
-                    if agreements > upper:
-                        kp = min(kp + 1, KP_HIGHEST)
-                    elif agreements < lower:
-                        kp = max(kp - 1, KP_LOWEST)
-                    agreements = gain_count = 0
-            else:
-                primed = False
-                agreements = gain_count = 0
-            last_early = early
+            # gain control, from the register values before this edge
+            dithering = self.dither and at_stop and converged
+            shift = gain_control.dither(dithering)
+            gain_control.clock(early, dithering)
+            kp = gain_control.kp
 
             if self.lock_detector and at_stop:
                 lock_early += early
@@ -363,22 +312,13 @@ class Loop:
             aid = aids.pop(k, 0)
             if gear >= stop:
                 aid = 0
-            pi.clock(early, gear, aid=aid * aid_step)
+            pi.clock(early, gear, aid=aid * aid_step, dither=shift)
             # Kp changes on this CKL and the filter first uses it on the next
             pi.kp = kp
             gears.gear_stop = lms_gear if not converged else stop
             gears.clock(early, clear=aid != 0)
             fine = pi.fine_exact if exact_fine else pi.fine
             prop = pi.prop
-            if dither and at_stop and converged:
-                feedback = ((lfsr >> DITHER_TAPS[0]) ^ (lfsr >> DITHER_TAPS[1])) & 1
-                lfsr = ((lfsr << 1) | feedback) & 0x7FFF
-                present = 1 if lfsr & 1 else -1
-                shift = present - last_dither if settings.dither_difference else present
-                prop = min(max(prop + dither * shift, 0), PROP_TOP)
-                pending = last_dither = present
-            else:
-                pending = last_dither = 0
             frequency = step_scale * (band_hz + fine_hz * (fine - FINE_MID) + prop_hz * (prop - PROP_CENTRE))
 
             # FB period: old codes until CKL, new codes after
@@ -398,8 +338,8 @@ class Loop:
         self.dtc_gain = gain
         record = Record(errors, earlies, periods, modulus_log, phases, fines, kps, gear_log, gains, locked_log,
                         slips, lms_settled, flag_cycle, ckd_noise=ckd_offsets)
-        if correlation_count:
-            record.dither_correlation = correlation_total / correlation_count
+        if gain_control.signs:
+            record.dither_correlation = gain_control.agreement_total / gain_control.signs
         return record
 
 

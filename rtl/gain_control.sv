@@ -1,76 +1,141 @@
 `timescale 1ns / 1ps
 
-// Background control of Kp from the lag-one correlation of the signs. Over each window
-// of 256 signs we count the signs equal to the one before (A); the correlation is
-// (A - 128) / 128. A correlation above the target means the phase wanders between
-// corrections, so Kp rises, and one below it means the loop overshoots, so Kp falls.
+// Background control of Kp from a measured loop gain. In tracking a 15-bit LFSR dithers the
+// fine code by the first difference of d = +-1, and the next sign is correlated with d over a
+// window of signs. That correlation is the phase step of one dither step in units of the BBPD
+// gain, whatever the colour of the noise, so Kp times it is the proportional loop gain, and Kp
+// is moved until that product is nearest target / 1024. The first windows are short and Kp
+// goes straight to the nearest value; once they reach full length Kp moves one step a window.
 module gain_control #(
-    parameter logic [3:0] KP_RESET = 4'd4
+    parameter logic [3:0]  KP_RESET = 4'd4,
+    parameter logic [14:0] LFSR_SEED = 15'h4A3B
 ) (
-    input  logic       ckl,
-    input  logic       rst_n,
-    input  logic       ckl_rst_n,
-    input  logic       early,
-    input  logic       run,
-    input  logic       enable,
-    input  logic [3:0] kp_written,
-    input  logic       kp_epoch,
-    input  logic [7:0] target,
-    input  logic [7:0] dead_band,
-    output logic [3:0] kp
+    input  logic              ckl,
+    input  logic              rst_n,
+    input  logic              ckl_rst_n,
+    input  logic              early,
+    input  logic              run,
+    input  logic              enable,
+    input  logic [3:0]        kp_written,
+    input  logic              kp_epoch,
+    input  logic [9:0]        target,
+    // windows of 512 << field signs
+    input  logic [2:0]        window_start,
+    input  logic [2:0]        window_final,
+    output logic [3:0]        kp,
+    // fine-code offset of this CKL, -2 to +2
+    output logic signed [2:0] dither
 );
 
-    logic        epoch_seen;
-    logic        last_early;
-    logic        primed;
-    logic [7:0]  position;
-    logic [8:0]  agreements;
-    logic [8:0]  agreements_total;
-    logic signed [10:0] correlation;
-    logic signed [10:0] upper, lower;
-    logic        raise, lower_kp;
+    logic [14:0]        lfsr;
+    logic signed [1:0]  present;
+    logic signed [1:0]  last;
+    logic               pending;
+    logic               pending_valid;
+    logic [15:0]        position;
+    logic signed [17:0] count;
+    logic signed [17:0] count_total;
+    logic               counted;
+    logic               window_end;
+    logic [3:0]         window_sum;
+    logic [2:0]         window_now;
+    logic [15:0]        window_last;
 
-    assign agreements_total = agreements + 9'(primed && early == last_early);
-    assign correlation = $signed({2'b0, agreements_total}) - 11'sd128;
-    assign upper = $signed({{3{target[7]}}, target}) + $signed({3'b0, dead_band});
-    assign lower = $signed({{3{target[7]}}, target}) - $signed({3'b0, dead_band});
-    assign raise    = correlation > upper;
-    assign lower_kp = correlation < lower;
+    logic               epoch_seen;
+    logic [2:0]         doublings;
+    logic signed [17:0] measured;
+    logic [2:0]         measured_window;
+    logic               due;
+    logic               free;
+    logic signed [22:0] product;
+    logic signed [23:0] threshold;
+    logic signed [23:0] below;
+    logic signed [23:0] above;
+    logic               lower_kp;
+    logic               raise_kp;
 
-    // Kp, kept over a restart
-    always_ff @(posedge ckl or negedge rst_n) begin
-        if (!rst_n) begin
-            kp         <= KP_RESET;
-            epoch_seen <= 1'b0;
+    // Dither
+    assign present = lfsr[0] ? 2'sd1 : -2'sd1;
+    assign dither  = run ? 3'(present) - 3'(last) : 3'sd0;
+
+    // Correlation window
+    assign window_sum  = {1'b0, window_start} + {1'b0, doublings};
+    assign window_now  = window_sum > {1'b0, window_final} ? window_final : window_sum[2:0];
+    assign window_last = (16'd512 << window_now) - 16'd1;
+    assign counted     = run && pending_valid;
+    assign window_end  = counted && position == window_last;
+    assign count_total = count + (early == pending ? 18'sd1 : -18'sd1);
+
+    always_ff @(posedge ckl or negedge ckl_rst_n) begin
+        if (!ckl_rst_n) begin
+            lfsr          <= LFSR_SEED;
+            last          <= '0;
+            pending       <= 1'b0;
+            pending_valid <= 1'b0;
+            position      <= '0;
+            count         <= '0;
+        end else if (!run) begin
+            last          <= '0;
+            pending_valid <= 1'b0;
+            position      <= '0;
+            count         <= '0;
         end else begin
-            epoch_seen <= kp_epoch;
-            if (!enable || epoch_seen != kp_epoch)
-                kp <= kp_written;
-            else if (run && position == 8'd255) begin
-                if (raise && kp != 4'd15)
-                    kp <= kp + 4'd1;
-                else if (lower_kp && kp > 4'd1)
-                    kp <= kp - 4'd1;
+            lfsr          <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            last          <= present;
+            pending       <= lfsr[0];
+            pending_valid <= 1'b1;
+            if (counted) begin
+                position <= window_end ? 16'd0 : position + 16'd1;
+                count    <= window_end ? 18'sd0 : count_total;
             end
         end
     end
 
-    // Correlation window
-    always_ff @(posedge ckl or negedge ckl_rst_n) begin
-        if (!ckl_rst_n) begin
-            last_early <= 1'b0;
-            primed     <= 1'b0;
-            position   <= '0;
-            agreements <= '0;
-        end else if (!run) begin
-            primed     <= 1'b0;
-            position   <= '0;
-            agreements <= '0;
+    // Nearest Kp: step down when (2 Kp - 1) c is above 2 target / 1024, up when (2 Kp + 1) c
+    // is below it, with c = measured / (512 << measured_window)
+    assign product   = $signed({1'b0, kp}) * measured;
+    assign threshold = $signed({7'd0, target, 7'd0}) >>> (3'd7 - measured_window);
+    assign below     = 24'(product) * 2 - 24'(measured);
+    assign above     = 24'(product) * 2 + 24'(measured);
+    assign lower_kp  = below > threshold;
+    assign raise_kp  = above < threshold;
+
+    // Kp and the window schedule, kept over a restart
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            kp              <= KP_RESET;
+            epoch_seen      <= 1'b0;
+            doublings       <= '0;
+            measured        <= '0;
+            measured_window <= '0;
+            due             <= 1'b0;
+            free            <= 1'b0;
         end else begin
-            last_early <= early;
-            primed     <= 1'b1;
-            position   <= position + 8'd1;
-            agreements <= position == 8'd255 ? 9'd0 : agreements_total;
+            epoch_seen <= kp_epoch;
+            if (!enable || epoch_seen != kp_epoch) begin
+                kp        <= kp_written;
+                doublings <= '0;
+                due       <= 1'b0;
+                free      <= 1'b0;
+            end else if (!run) begin
+                due  <= 1'b0;
+                free <= 1'b0;
+            end else begin
+                if (due || free) begin
+                    if (lower_kp && kp > 4'd1)
+                        kp <= kp - 4'd1;
+                    else if (raise_kp && kp != 4'd15)
+                        kp <= kp + 4'd1;
+                end
+                due <= window_end;
+                if (window_end) begin
+                    measured        <= count_total;
+                    measured_window <= window_now;
+                    free            <= window_now < window_final;
+                    if (window_now < window_final)
+                        doublings <= doublings + 3'd1;
+                end
+            end
         end
     end
 

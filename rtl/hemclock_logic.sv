@@ -162,6 +162,7 @@ module hemclock_logic
     logic [19:0] dtc_gain;
     logic        converged;
     logic [3:0]  kp_adapted;
+    logic signed [2:0] dither;
     logic [3:0]  kp;
     logic        lock_ckl, fine_limit;
     logic        lms_run, gain_control_run;
@@ -203,6 +204,8 @@ module hemclock_logic
         .gear_start     (applied.gear_start),
         .gear_stop      (gear_limit),
         .acq_step       (applied.acq_step),
+        .sigma_delta    (applied.sigma_delta),
+        .dither         (dither),
         .aid_down       (acquiring && slip_ahead),
         .aid_up         (acquiring && slip_behind),
         .p              (p),
@@ -231,17 +234,19 @@ module hemclock_logic
     );
 
     gain_control loop_gain (
-        .ckl        (ckl),
-        .rst_n      (rst_n),
-        .ckl_rst_n  (ckl_rst_n),
-        .early      (early),
-        .run        (gain_control_run),
-        .enable     (applied.gain_control_enable),
-        .kp_written (applied.kp),
-        .kp_epoch   (applied.kp_epoch),
-        .target     (applied.target),
-        .dead_band  (applied.dead_band),
-        .kp         (kp_adapted)
+        .ckl          (ckl),
+        .rst_n        (rst_n),
+        .ckl_rst_n    (ckl_rst_n),
+        .early        (early),
+        .run          (gain_control_run),
+        .enable       (applied.gain_control_enable),
+        .kp_written   (applied.kp),
+        .kp_epoch     (applied.kp_epoch),
+        .target       (applied.target),
+        .window_start (applied.window_start),
+        .window_final (applied.window_final),
+        .kp           (kp_adapted),
+        .dither       (dither)
     );
 
     lock_detector lock (

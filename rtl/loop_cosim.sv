@@ -2,7 +2,8 @@
 
 // Simulation shell of hemclock_logic for ngspice d_cosim. The plusargs are put into the
 // registers, with the sequencer in direct mode, the band search, LMS, gain control and
-// frequency aid off.
+// frequency aid off. The filter's ki_shift and sigma-delta keep their reset values unless
+// a plusarg sets them.
 module loop_cosim (
     input  logic        ckref,
     input  logic        fb,
@@ -30,13 +31,15 @@ module loop_cosim (
     int     open_cycles = 0;
     int     dtc_offset = 0;
     int     start_trim = 0;
+    int     ki_shift = 6;
+    int     sigma_delta = 1;
     int     closed_count = 0;
     logic   opening = 1'b1;
 
     logic        power_on = 1'b1;
     logic [24:0] word;
     logic [19:0] gain;
-    logic [6:0]  control;
+    logic [7:0]  control;
 
     logic        locked, cal_failed;
     logic [15:0] reg_rdata;
@@ -59,16 +62,19 @@ module loop_cosim (
         void'($value$plusargs("open_cycles=%d", open_cycles));
         void'($value$plusargs("dtc_offset=%d", dtc_offset));
         void'($value$plusargs("start_trim=%d", start_trim));
+        void'($value$plusargs("ki_shift=%d", ki_shift));
+        void'($value$plusargs("sigma_delta=%d", sigma_delta));
         word = 25'($rtoi(n_frac * 1048576.0 + 0.5));
         gain = 20'($rtoi(dtc_gain * 256.0 + 0.5));
 
-        // enable, hold, direct; band search, LMS, gain control and frequency aid off
-        control = {1'b0, 1'b1, 3'b000, hold != 0, 1'b1};
+        // enable, hold, direct, sigma-delta; band search, LMS, gain control and frequency aid off
+        control = {sigma_delta != 0, 1'b0, 1'b1, 3'b000, hold != 0, 1'b1};
         force core.registers.control        = control;
         force core.registers.word           = word;
         force core.registers.fine_preset    = 11'(fine_preset);
         force core.registers.band_preset    = 5'(band_preset);
         force core.registers.kp             = 4'(kp);
+        force core.registers.ki_shift       = 3'(ki_shift);
         force core.registers.dtc_gain       = gain;
         force core.registers.dtc_offset     = 11'(dtc_offset);
         force core.registers.start_trim     = 3'(start_trim);

@@ -25,6 +25,9 @@ module loop_logic (
     input  logic [3:0]  gear_start,
     input  logic [3:0]  gear_stop,
     input  logic [10:0] acq_step,
+    input  logic        sigma_delta,
+    // Gain control's dither on the fine code
+    input  logic signed [2:0] dither,
     // One slip in acquisition, and the way the DCO is off
     input  logic        aid_down,
     input  logic        aid_up,
@@ -122,6 +125,7 @@ module loop_logic (
 
     pi_filter filter (
         .ckl         (ckl),
+        .fb          (fb),
         .rst_n       (rst_n),
         .early       (early),
         .hold        (hold),
@@ -131,6 +135,8 @@ module loop_logic (
         .ki_shift    (ki_shift),
         .acq_step    (acq_step),
         .fine_preset (fine_preset),
+        .sigma_delta (sigma_delta),
+        .dither      (dither),
         .aid_down    (aid_down),
         .aid_up      (aid_up),
         .aid_step    (acq_step >> gear_start),

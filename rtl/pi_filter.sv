@@ -4,30 +4,34 @@
 // integral by Ki and sets the proportional offset to +-Kp, and both codes change on that
 // same edge. In the acquisition gears the step is too large for the proportional bank,
 // so it is added to the fine code and halves with each gear until tracking starts.
-// A slip in acquisition moves the integral by one more gear-start step towards the
-// reference. Opening the loop puts both codes back to their presets.
+// A first-order sigma-delta carries the integral's fraction onto the fine code, and the
+// gain control's dither is added to it. A slip in acquisition moves the integral by one
+// more gear-start step towards the reference. Opening the loop restores the presets.
 module pi_filter #(
     parameter int TRACK_GEAR = 8,
     // Proportional unit over fine LSB, Q10 (12 kHz / 55 kHz)
     parameter int PROP_UNIT_Q10 = 223
 ) (
-    input  logic        ckl,
-    input  logic        rst_n,
-    input  logic        early,
-    input  logic        hold,
-    input  logic        open_loop,
-    input  logic [3:0]  gear,
-    input  logic [3:0]  kp,
+    input  logic              ckl,
+    input  logic              fb,
+    input  logic              rst_n,
+    input  logic              early,
+    input  logic              hold,
+    input  logic              open_loop,
+    input  logic [3:0]        gear,
+    input  logic [3:0]        kp,
     // Ki is the proportional step over 2^ki_shift, in frequency
-    input  logic [2:0]  ki_shift,
-    input  logic [10:0] acq_step,
-    input  logic [10:0] fine_preset,
+    input  logic [2:0]        ki_shift,
+    input  logic [10:0]       acq_step,
+    input  logic [10:0]       fine_preset,
+    input  logic              sigma_delta,
+    input  logic signed [2:0] dither,
     // Frequency aid, in fine LSB
-    input  logic        aid_down,
-    input  logic        aid_up,
-    input  logic [10:0] aid_step,
-    output logic [10:0] fine,
-    output logic [4:0]  prop
+    input  logic              aid_down,
+    input  logic              aid_up,
+    input  logic [10:0]       aid_step,
+    output logic [10:0]       fine,
+    output logic [4:0]        prop
 );
 
     localparam int FRACTION = 10;
@@ -35,9 +39,11 @@ module pi_filter #(
 
     logic        closed;
     logic [20:0] integral;
+    logic [9:0]  residue;
     logic [10:0] fine_reg;
     logic [4:0]  prop_reg;
 
+    // Terms ready before the sign
     logic        tracking;
     logic [10:0] step;
     logic [20:0] ki;
@@ -46,10 +52,23 @@ module pi_filter #(
     logic [21:0] raised;
     logic [21:0] lowered;
     logic [20:0] integral_base;
+    logic signed [24:0] fine_base;
+
+    // The same terms, taken on FB rising
+    logic        primed;
+    logic        tracking_q;
+    logic [20:0] ki_q;
+    logic [21:0] fine_step_q;
+    logic [20:0] base_q;
+    logic signed [24:0] fine_base_q;
+    logic [4:0]  prop_up_q;
+    logic [4:0]  prop_down_q;
+
+    // Sign's path
     logic [21:0] integral_sum;
     logic [20:0] integral_next;
-    logic [21:0] fine_step;
-    logic signed [23:0] fine_sum;
+    logic signed [24:0] fine_sum;
+    logic signed [14:0] fine_whole;
     logic [10:0] fine_next;
     logic [4:0]  prop_next;
 
@@ -60,8 +79,7 @@ module pi_filter #(
     assign ki = tracking ? 21'(({17'd0, kp} * PROP_UNIT_Q10) >> ki_shift)
                          : 21'({10'd0, step} << (4'(FRACTION) - {1'b0, ki_shift}));
 
-    // Frequency aid, saturating at both ends. It comes from registers at CKL, so the
-    // extra adder sits ahead of the sign's path, not in it.
+    // Frequency aid, saturating at both ends
     assign integral_held = closed ? integral : {fine_preset, 10'h200};
     assign aid_amount    = {1'b0, aid_step, 10'd0};
     assign raised        = {1'b0, integral_held} + aid_amount;
@@ -70,32 +88,61 @@ module pi_filter #(
                          : aid_down ? (lowered[21] ? 21'd0 : lowered[20:0])
                          : integral_held;
 
+    // The fine code's base carries the sigma-delta residue and the dither. Both are whole
+    // numbers of fractions, so the sum's low bits are the residue's next value.
+    assign fine_base = $signed({4'd0, integral_base}) + $signed({15'd0, sigma_delta ? residue : 10'd0})
+                     + ($signed(25'(dither)) <<< FRACTION);
+
+    // Everything above comes from CKL registers and settles in FB's low half. It is taken on
+    // FB rising, so the sign, which arrives with FB, meets only the adders below before CKL.
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            primed      <= 1'b0;
+            tracking_q  <= 1'b0;
+            ki_q        <= '0;
+            fine_step_q <= '0;
+            base_q      <= '0;
+            fine_base_q <= '0;
+            prop_up_q   <= 5'd16;
+            prop_down_q <= 5'd16;
+        end else begin
+            primed      <= 1'b1;
+            tracking_q  <= tracking;
+            ki_q        <= ki;
+            fine_step_q <= {1'b0, ki} + {1'b0, step, 10'd0};
+            base_q      <= integral_base;
+            fine_base_q <= fine_base;
+            prop_up_q   <= 5'd16 + {1'b0, kp};
+            prop_down_q <= 5'd16 - {1'b0, kp};
+        end
+    end
+
     // Integral path, saturating at both ends
-    assign integral_sum  = early ? {1'b0, integral_base} - {1'b0, ki}
-                                 : {1'b0, integral_base} + {1'b0, ki};
+    assign integral_sum  = early ? {1'b0, base_q} - {1'b0, ki_q} : {1'b0, base_q} + {1'b0, ki_q};
     assign integral_next = !integral_sum[21] ? integral_sum[20:0] : early ? '0 : FULL_SCALE;
 
-    // Proportional path. The step goes in with Ki, in one adder beside the integral's, so
-    // the sign does not pass two carry chains. Where the integral saturates, the fine code
-    // saturates the same way, so the result equals adding the step to integral_next.
-    assign fine_step = {1'b0, ki} + {1'b0, step, 10'd0};
-    assign fine_sum  = early ? $signed({3'b0, integral_base}) - $signed({2'b0, fine_step})
-                             : $signed({3'b0, integral_base}) + $signed({2'b0, fine_step});
-    assign fine_next = fine_sum < 0 ? 11'd0 : fine_sum > $signed({3'b0, FULL_SCALE}) ? 11'h7ff
-                     : fine_sum[20:FRACTION];
-    assign prop_next = !tracking ? 5'd16 : early ? 5'd16 - {1'b0, kp} : 5'd16 + {1'b0, kp};
+    // Fine code. The step goes in with Ki, in one adder beside the integral's, so the sign
+    // does not pass two carry chains.
+    assign fine_sum   = early ? fine_base_q - $signed({3'd0, fine_step_q})
+                              : fine_base_q + $signed({3'd0, fine_step_q});
+    assign fine_whole = 15'(fine_sum >>> FRACTION);
+    assign fine_next  = fine_whole < 0 ? 11'd0 : fine_whole > 15'sd2047 ? 11'h7ff : fine_whole[10:0];
+    assign prop_next  = !tracking_q ? 5'd16 : early ? prop_down_q : prop_up_q;
 
+    // A CKL with no FB rise since reset has no terms, so it leaves the filter alone
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             closed   <= 1'b0;
             integral <= '0;
+            residue  <= '0;
             fine_reg <= '0;
             prop_reg <= 5'd16;
         end else if (open_loop) begin
             closed   <= 1'b0;
-        end else if (!hold) begin
+        end else if (!hold && primed) begin
             closed   <= 1'b1;
             integral <= integral_next;
+            residue  <= sigma_delta ? fine_sum[9:0] : 10'd0;
             fine_reg <= fine_next;
             prop_reg <= prop_next;
         end

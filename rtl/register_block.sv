@@ -37,7 +37,7 @@ module register_block
     localparam logic [24:0] WORD_RESET = 25'h199_999A;    // 25.6
     localparam logic [19:0] GAIN_RESET = 20'h1_86A0;      // 390.625 LSB a period
 
-    logic [6:0]  control;
+    logic [7:0]  control;
     logic [15:0] word_low;
     logic [24:0] word;
     logic [10:0] fine_preset;
@@ -53,8 +53,9 @@ module register_block
     logic [3:0]  gear_stop;
     logic [10:0] acq_step;
     logic [3:0]  lms_gear;
-    logic [7:0]  target;
-    logic [7:0]  dead_band;
+    logic [9:0]  target;
+    logic [2:0]  window_start;
+    logic [2:0]  window_final;
     logic [7:0]  balance;
     logic [3:0]  lock_windows;
 
@@ -63,13 +64,13 @@ module register_block
     // Writes
     always_ff @(posedge ckref or negedge rst_n) begin
         if (!rst_n) begin
-            control        <= 7'b101_1101;
+            control        <= 8'b1101_1101;
             word_low       <= WORD_RESET[15:0];
             word           <= WORD_RESET;
             fine_preset    <= 11'd1024;
             band_preset    <= 5'd16;
             kp             <= 4'd4;
-            ki_shift       <= 3'd5;
+            ki_shift       <= 3'd6;
             kp_epoch       <= 1'b0;
             gain_low       <= GAIN_RESET[15:0];
             dtc_gain       <= GAIN_RESET;
@@ -81,13 +82,14 @@ module register_block
             restart_cycles <= 8'd4;
             acq_step       <= 11'd400;
             lms_gear       <= 4'd5;
-            target         <= 8'd0;
-            dead_band      <= 8'd8;
+            target         <= 10'd368;
+            window_start   <= 3'd2;
+            window_final   <= 3'd5;
             balance        <= 8'd64;
             lock_windows   <= 4'd1;
         end else if (reg_write) begin
             case (reg_address)
-                4'h0: control <= reg_wdata[6:0];
+                4'h0: control <= reg_wdata[7:0];
                 4'h1: word_low <= reg_wdata;
                 4'h2: word <= {reg_wdata[8:0], word_low};
                 4'h3: {band_preset, fine_preset} <= reg_wdata;
@@ -110,7 +112,7 @@ module register_block
                     acq_step <= reg_wdata[10:0];
                     lms_gear <= reg_wdata[15:12];
                 end
-                4'hA: {dead_band, target} <= reg_wdata;
+                4'hA: {window_final, window_start, target} <= reg_wdata;
                 4'hB: begin
                     balance      <= reg_wdata[7:0];
                     lock_windows <= reg_wdata[11:8];
@@ -132,7 +134,7 @@ module register_block
             apply <= 1'b0;
     end
 
-    logic        hold, lms_enable, gain_control_enable, aid_enable;
+    logic        hold, lms_enable, gain_control_enable, aid_enable, sigma_delta;
     logic [8:0]  word_high;
     logic [15:0] gain_now_low;
     logic [3:0]  gain_now_high;
@@ -144,6 +146,7 @@ module register_block
     assign gain_control_enable = control[4];
     assign direct              = control[5];
     assign aid_enable          = control[6];
+    assign sigma_delta         = control[7];
     assign word_high           = word[24:16];
     assign gain_now_low        = gain_now[15:0];
     assign gain_now_high       = gain_now[19:16];
@@ -167,8 +170,10 @@ module register_block
         settings.lms_enable          = lms_enable;
         settings.gain_control_enable = gain_control_enable;
         settings.aid_enable          = aid_enable;
+        settings.sigma_delta         = sigma_delta;
         settings.target              = target;
-        settings.dead_band           = dead_band;
+        settings.window_start        = window_start;
+        settings.window_final        = window_final;
         settings.balance             = balance;
         settings.lock_windows        = lock_windows;
     end
@@ -176,7 +181,7 @@ module register_block
     // Reads
     always_comb begin
         case (reg_address)
-            4'h0: reg_rdata = {9'd0, control};
+            4'h0: reg_rdata = {8'd0, control};
             4'h1: reg_rdata = word_low;
             4'h2: reg_rdata = {7'd0, word_high};
             4'h3: reg_rdata = {band_preset, fine_preset};
@@ -186,7 +191,7 @@ module register_block
             4'h7: reg_rdata = {1'b0, start_trim, 1'b0, dtc_offset};
             4'h8: reg_rdata = {restart_cycles, gear_stop, gear_start};
             4'h9: reg_rdata = {lms_gear, 1'b0, acq_step};
-            4'hA: reg_rdata = {dead_band, target};
+            4'hA: reg_rdata = {window_final, window_start, target};
             4'hB: reg_rdata = {4'd0, lock_windows, balance};
             4'hC: reg_rdata = {3'd0, band, state, lms_converged, fine_limit, cal_failed, locked};
             4'hD: reg_rdata = {1'b0, kp_now, fine_now};

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Directed checks of the LMS and the gain control: step signs and sizes, the dead zone,
-// the end of the fast step, reloads, and the direction and limits of Kp
+// the end of the fast step, reloads, the dither, and the direction, speed and limits of Kp
 module calibration_tb;
 
     logic        ckl = 1'b0;
@@ -20,9 +20,13 @@ module calibration_tb;
     logic        gc_enable = 1'b1;
     logic [3:0]  kp_written = 4'd4;
     logic        kp_epoch = 1'b0;
-    logic [7:0]  target = 8'd0;
-    logic [7:0]  dead_band = 8'd8;
+    logic [9:0]  target = 10'd368;
+    logic [2:0]  window_start = 3'd0;
+    logic [2:0]  window_final = 3'd2;
     logic [3:0]  kp;
+    logic signed [2:0] dither;
+    int          dither_sum;
+    bit          dither_ok;
 
     int failures = 0;
     logic [30:0] lfsr = 31'h0BAD_F00D;
@@ -36,7 +40,7 @@ module calibration_tb;
     gain_control loop_gain (
         .ckl (ckl), .rst_n (rst_n), .ckl_rst_n (rst_n), .early (early), .run (gc_run),
         .enable (gc_enable), .kp_written (kp_written), .kp_epoch (kp_epoch), .target (target),
-        .dead_band (dead_band), .kp (kp)
+        .window_start (window_start), .window_final (window_final), .kp (kp), .dither (dither)
     );
 
     task automatic check(string name, bit condition, string detail);
@@ -111,45 +115,86 @@ module calibration_tb;
         tick();
         check("lms off follows the register", gain == 20'd90000, $sformatf("%0d", gain));
 
-        // Alternating signs (correlation -1) lower Kp by one a window, down to 1
+        // The dither is the first difference of +-1, so its sum is the last value
+        check("no dither while stopped", dither == 3'sd0, $sformatf("%0d", dither));
         gc_run = 1'b1;
-        repeat (256) begin
-            early = ~early;
-            tick();
-        end
-        check("kp lowered", kp == 4'd3, $sformatf("%0d", kp));
-        repeat (4 * 256) begin
-            early = ~early;
-            tick();
-        end
-        check("kp floor", kp == 4'd1, $sformatf("%0d", kp));
-
-        // Runs of equal signs (correlation near +1) raise it, up to 15
-        repeat (20 * 256) begin
-            if (lfsr[4:0] == 5'd0) early = ~early;
-            lfsr = {lfsr[29:0], lfsr[30] ^ lfsr[27]};
-            tick();
-        end
-        check("kp ceiling", kp == 4'd15, $sformatf("%0d", kp));
-
-        // Independent signs stay inside the dead band
-        kp_written = 4'd6;
-        kp_epoch = 1'b1;
-        tick();
-        check("kp reload", kp == 4'd6, $sformatf("%0d", kp));
-        repeat (8 * 256) begin
+        dither_sum = 0;
+        dither_ok = 1'b1;
+        repeat (100) begin
+            #1 dither_sum += dither;
+            if (dither_sum != 1 && dither_sum != -1) dither_ok = 1'b0;
             random_sign();
             tick();
         end
-        check("kp held on white signs", kp >= 4'd5 && kp <= 4'd7, $sformatf("%0d", kp));
-
-        // Frozen while not running
+        check("dither steps", dither_ok, $sformatf("sum %0d", dither_sum));
         gc_run = 1'b0;
-        repeat (3 * 256) begin
-            early = ~early;
+        tick();
+        check("dither stops", dither == 3'sd0, $sformatf("%0d", dither));
+
+        // Signs that repeat the last dither (c = 1): after the first short window Kp goes
+        // straight to the nearest value, 1, one step a CKL
+        kp_written = 4'd4;
+        kp_epoch = ~kp_epoch;
+        tick();
+        gc_run = 1'b1;
+        repeat (512) begin
+            early = loop_gain.pending;
             tick();
         end
-        check("kp frozen", kp >= 4'd5 && kp <= 4'd7, $sformatf("%0d", kp));
+        check("kp before the first window ends", kp == 4'd4, $sformatf("%0d", kp));
+        repeat (4) begin
+            early = loop_gain.pending;
+            tick();
+        end
+        check("kp jumps down", kp == 4'd1, $sformatf("%0d", kp));
+
+        // Signs against the dither (c = -1) take it up to 15 after the next window
+        repeat (1024 + 16) begin
+            early = ~loop_gain.pending;
+            tick();
+        end
+        check("kp jumps up", kp == 4'd15, $sformatf("%0d", kp));
+
+        // At full length Kp moves one step a window
+        window_start = 3'd0;
+        window_final = 3'd0;
+        kp_written = 4'd8;
+        kp_epoch = ~kp_epoch;
+        tick();
+        check("kp reload", kp == 4'd8, $sformatf("%0d", kp));
+        repeat (512 + 4) begin
+            early = loop_gain.pending;
+            tick();
+        end
+        check("kp one step", kp == 4'd7, $sformatf("%0d", kp));
+        repeat (512) begin
+            early = loop_gain.pending;
+            tick();
+        end
+        check("kp second step", kp == 4'd6, $sformatf("%0d", kp));
+
+        // A correlation near target / 1024 / Kp holds Kp: 6 of 16 signs follow the dither (c = 0.375)
+        kp_written = 4'd1;
+        kp_epoch = ~kp_epoch;
+        tick();
+        repeat (8 * 512) begin
+            random_sign();
+            if (lfsr[4:1] < 4'd6) early = loop_gain.pending;
+            tick();
+        end
+        check("kp held near its target", kp == 4'd1, $sformatf("%0d", kp));
+
+        // Frozen while not running, and the register's value when disabled
+        gc_run = 1'b0;
+        repeat (3 * 512) begin
+            early = loop_gain.pending;
+            tick();
+        end
+        check("kp frozen", kp == 4'd1, $sformatf("%0d", kp));
+        gc_enable = 1'b0;
+        kp_written = 4'd9;
+        tick();
+        check("kp from the register when disabled", kp == 4'd9, $sformatf("%0d", kp));
 
         if (failures == 0) $display("PASS calibration_tb");
         else $display("FAIL calibration_tb: %0d failures", failures);

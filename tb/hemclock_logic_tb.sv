@@ -346,7 +346,11 @@ module hemclock_logic_tb;
         // Registers read back, status is read only
         reset_logic();
         read_register(4'h0, value);
-        check("control reset", value == 16'h005D, $sformatf("%h", value));
+        check("control reset", value == 16'h00DD, $sformatf("%h", value));
+        read_register(4'h4, value);
+        check("gain reset", value == 16'h0064, $sformatf("%h", value));
+        read_register(4'hA, value);
+        check("gain control reset", value == 16'hA970, $sformatf("%h", value));
         read_register(4'h9, value);
         check("acquisition step reset", value == 16'h5190, $sformatf("%h", value));
         write_register(4'h9, 16'h8ABC);

@@ -23,6 +23,11 @@ module loop_logic_tb;
     logic [10:0] acq_step = 11'd400;
     logic        aid_down = 1'b0;
     logic        aid_up = 1'b0;
+    logic        sigma_delta = 1'b0;
+    logic signed [2:0] dither = 3'sd0;
+    longint      fine_total;
+    longint      integral_total;
+    int          integral_before;
 
     logic [3:0]  p;
     logic [1:0]  g;
@@ -182,7 +187,7 @@ module loop_logic_tb;
         gear_stop = 4'd8;
 
         // A slip moves the integral by the gear_start step (400 LSB) and starts the gears
-        // again. At gear 3 a late sign adds Ki = 50/32 LSB to it and a step of 50 to the code.
+        // again. The aid is registered on CKL in the logic, so it is set here before FB rises. At gear 3 a late sign adds Ki = 50/32 LSB to it and a step of 50 to the code.
         gear_start = 4'd0;
         gear_stop = 4'd3;
         reset_logic();
@@ -190,7 +195,7 @@ module loop_logic_tb;
         check("gears climbed before the aid", gear === 4'd3, $sformatf("%0d", gear));
         integral = dut.filter.integral;
         aid_down = 1'b1;
-        fb_cycle(1'b0);
+        #1 fb_cycle(1'b0);
         aid_down = 1'b0;
         integral = integral - (400 << 10) + (50 << 5);
         check("aid down", dut.filter.integral === integral && fine === 11'((integral >> 10) + 50),
@@ -198,7 +203,7 @@ module loop_logic_tb;
         check("aid restarts the gears", gear === 4'd0, $sformatf("%0d", gear));
         // now in gear 0: an early sign takes 400/32 LSB and a step of 400
         aid_up = 1'b1;
-        fb_cycle(1'b1);
+        #1 fb_cycle(1'b1);
         aid_up = 1'b0;
         integral = integral + (400 << 10) - (400 << 5);
         check("aid up", dut.filter.integral === integral && fine === 11'((integral >> 10) - 400),
@@ -207,21 +212,62 @@ module loop_logic_tb;
         gear_start = 4'd2;
         reset_logic();
         aid_up = 1'b1;
-        repeat (12) fb_cycle(1'b0);
+        #1 repeat (12) fb_cycle(1'b0);
         aid_up = 1'b0;
         check("aid saturates high", fine === 11'h7ff && dut.filter.integral === 21'h1F_FFFF,
               $sformatf("fine %0d", fine));
         reset_logic();
         aid_down = 1'b1;
-        fb_cycle(1'b0);
+        #1 fb_cycle(1'b0);
         aid_down = 1'b0;
         check("aid step from gear_start", fine === 11'(1000 - 100 + 100 + 3), $sformatf("%0d", fine));
         aid_down = 1'b1;
-        repeat (12) fb_cycle(1'b1);
+        #1 repeat (12) fb_cycle(1'b1);
         aid_down = 1'b0;
         check("aid saturates low", fine === 11'd0 && dut.filter.integral === 21'd0, $sformatf("fine %0d", fine));
         gear_start = 4'd8;
         gear_stop = 4'd8;
+
+        // The dither adds to this CKL's fine code and leaves the integral alone. It comes from
+        // CKL registers in the logic, so it is set here well before FB rises.
+        reset_logic();
+        repeat (40) fb_cycle(1'b0);
+        integral_before = dut.filter.integral;
+        dither = 3'sd2;
+        #1 fb_cycle(1'b0);
+        check("dither integral", dut.filter.integral === 21'(integral_before + 34),
+              $sformatf("%0d from %0d", dut.filter.integral, integral_before));
+        check("dither up", fine === 11'((dut.filter.integral >> 10) + 2), $sformatf("fine %0d", fine));
+        dither = -3'sd2;
+        #1 fb_cycle(1'b1);
+        check("dither down", fine === 11'((dut.filter.integral >> 10) - 2), $sformatf("fine %0d", fine));
+        dither = 3'sd0;
+        #1 fb_cycle(1'b1);
+        check("dither gone", fine === 11'(dut.filter.integral >> 10), $sformatf("fine %0d", fine));
+
+        // The sigma-delta keeps the fine code's sum within one LSB of the integral's
+        sigma_delta = 1'b1;
+        reset_logic();
+        fine_total = 0;
+        integral_total = 0;
+        repeat (300) begin
+            fb_cycle(fine > fine_preset);
+            fine_total += fine;
+            integral_total += dut.filter.integral;
+        end
+        check("sigma-delta mean", fine_total * 1024 - integral_total < 1024 && integral_total - fine_total * 1024 < 1024,
+              $sformatf("fine sum %0d, integral sum %0d / 1024", fine_total, integral_total));
+        sigma_delta = 1'b0;
+        reset_logic();
+        fine_total = 0;
+        integral_total = 0;
+        repeat (300) begin
+            fb_cycle(fine > fine_preset);
+            fine_total += fine;
+            integral_total += dut.filter.integral;
+        end
+        check("truncated mean", integral_total - fine_total * 1024 > 100 * 1024,
+              $sformatf("fine sum %0d, integral sum %0d / 1024", fine_total, integral_total));
 
         // Divider control and DTC code over the MASH stream
         reset_logic();

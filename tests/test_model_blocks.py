@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.blocks import (INTEGRAL_TOP, ONE_PERIOD, Bbpd, Dco, Dtc, GearControl, Mash11, PiFilter, dtc_code,
-                          frequency_word, gain_register)
+from model.blocks import (INTEGRAL_TOP, ONE_PERIOD, Bbpd, Dco, Dtc, GainControl, GearControl, Mash11, PiFilter,
+                          dtc_code, frequency_word, gain_register)
 from model.parameters import LoopParameters
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -132,24 +132,46 @@ def test_filter_and_gears_match_the_rtl_sequence():
     reference = json.loads((CASES / "model_filter_sequence.json").read_text())
     settings = reference["settings"]
     pi = PiFilter(kp=settings["kp"], acq_step=settings["acq_step"], fine_preset=settings["fine_preset"],
-                  ki_shift=settings["ki_shift"])
+                  ki_shift=settings["ki_shift"], sigma_delta=settings["sigma_delta"])
     gears = GearControl(settings["gear_start"], settings["gear_stop"])
     step = settings["acq_step"] >> settings["gear_start"]
     assert len(reference["rows"]) == 1000
-    for index, (early, aid, limit, gear, fine, prop) in enumerate(reference["rows"]):
-        pi.clock(early, gears.gear, aid=aid * step)
+    for index, (early, aid, limit, dither, gear, fine, prop) in enumerate(reference["rows"]):
+        pi.clock(early, gears.gear, aid=aid * step, dither=dither)
         gears.gear_stop = limit
         gears.clock(early, clear=aid != 0)
         assert (gears.gear, pi.fine, pi.prop) == (gear, fine, prop), index
     # the run holds gear 5 under the limit, and saturates the integral at both ends
     rows = np.array(reference["rows"])
-    assert gears.gear > 0 and rows[:, 3].max() == 8
-    assert np.all(rows[(rows[:, 2] == 5), 3] <= 5) and np.sum(rows[:, 3] == 5) > 100
-    assert rows[:, 4].min() == 0 and rows[:, 4].max() == 2047
+    assert gears.gear > 0 and rows[:, 4].max() == 8
+    assert np.all(rows[(rows[:, 2] == 5), 4] <= 5) and np.sum(rows[:, 4] == 5) > 100
+    assert rows[:, 5].min() == 0 and rows[:, 5].max() == 2047
+    assert set(rows[:, 3]) == {-2, -1, 0, 1, 2}
+
+
+def test_gain_control_matches_the_rtl_sequence():
+    reference = json.loads((CASES / "model_gain_sequence.json").read_text())
+    settings = reference["settings"]
+    control = GainControl(settings["kp"], settings["target"], settings["window_start"], settings["window_final"])
+    assert len(reference["rows"]) == 9000
+    for index, (early, run, dither, kp) in enumerate(reference["rows"]):
+        control.clock(bool(early), bool(run))
+        assert (control.dither(bool(run)), control.kp) == (dither, kp), index
+    # Kp jumped by more than one in the short windows and moved both ways
+    kps = np.array(reference["rows"])[:, 3]
+    steps = np.diff(kps)
+    assert steps.max() >= 1 and steps.min() <= -1 and np.any(np.abs(np.diff(np.flatnonzero(steps))) == 1)
+
+
+def test_gain_control_refuses_garbled_settings():
+    for changes in (dict(target=1024), dict(target=-1), dict(window_start=6, window_final=5), dict(window_final=8),
+                    dict(kp=16)):
+        with pytest.raises(ValueError):
+            GainControl(**changes)
 
 
 def test_aid_moves_the_integral_and_saturates():
-    pi = PiFilter(kp=4, acq_step=400, fine_preset=1000)
+    pi = PiFilter(kp=4, acq_step=400, fine_preset=1000, ki_shift=5, sigma_delta=False)
     pi.clock(early=False, gear=8, aid=-400)
     # 1000.5 LSB less 400, plus Ki of 27/1024
     assert pi.integral == (600 << 10) + 0x200 + 27
@@ -181,13 +203,32 @@ def test_clear_returns_to_the_first_gear_and_restarts_the_window():
 
 
 def test_tracking_gear_steps():
-    pi = PiFilter(kp=4, fine_preset=1000)
+    pi = PiFilter(kp=4, fine_preset=1000, ki_shift=5, sigma_delta=False)
     pi.clock(early=False, gear=8)
     # Ki = 4 * 223 / 32 = 27 in 1/1024 LSB, on top of the preset's half LSB
     assert pi.integral == (1000 << 10) + 0x200 + 27
     assert (pi.fine, pi.prop) == (1000, 20)
     pi.clock(early=True, gear=8)
     assert (pi.fine, pi.prop) == (1000, 12)
+
+
+def test_sigma_delta_carries_the_fraction_and_the_dither_adds_once():
+    # reset settings: Ki = 4 * 223 / 64 = 13 in 1/1024 LSB, from 1000.5 LSB
+    pi = PiFilter(kp=4, fine_preset=1000)
+    fines = []
+    for index in range(2048):
+        pi.clock(early=index % 2 == 1, gear=8)
+        fines.append(pi.fine)
+    # the integral toggles between 1000.5 and 1000.5 + 13/1024, so the code averages 1000.5
+    assert np.mean(fines) == pytest.approx(1000.5 + 6.5 / 1024, abs=1 / 2048)
+    truncated = PiFilter(kp=4, fine_preset=1000, sigma_delta=False)
+    truncated.clock(early=False, gear=8)
+    assert truncated.fine == 1000
+    before = pi.integral
+    pi.clock(early=False, gear=8, dither=2)
+    assert pi.integral == before + 13 and pi.fine - ((pi.integral + 512) >> 10) in (1, 2)
+    pi.clock(early=True, gear=8, dither=-2)
+    assert pi.integral == before and pi.fine - (pi.integral >> 10) in (-2, -1)
 
 
 def test_acquisition_step_and_saturation():
@@ -197,7 +238,7 @@ def test_acquisition_step_and_saturation():
     pi = PiFilter(kp=4, acq_step=400, fine_preset=1900)
     pi.clock(early=False, gear=1)
     assert pi.fine == 2047
-    pi = PiFilter(kp=4, acq_step=400, fine_preset=1000)
+    pi = PiFilter(kp=4, acq_step=400, fine_preset=1000, ki_shift=5, sigma_delta=False)
     pi.clock(early=False, gear=2)
     assert pi.fine == 1000 + 100 + (100 * 32 + 512) // 1024
 
@@ -224,6 +265,7 @@ def test_garbled_settings_fail():
 
 @pytest.mark.parametrize("generator, case", [("mash_reference", "model_mash_sequence.json"),
                                              ("filter_reference", "model_filter_sequence.json"),
+                                             ("gain_reference", "model_gain_sequence.json"),
                                              ("slip_reference", "model_slip_sequence.json")])
 def test_stored_rtl_sequences_match_the_rtl_today(tmp_path, generator, case):
     # Icarus must be present: a missing simulator fails this test rather than skipping it

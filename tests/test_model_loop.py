@@ -151,8 +151,10 @@ def test_cold_start_half_a_period_off_with_a_fast_dco_locks(params):
         assert result.slips >= 1, word
         assert result.lock_us < 20.0, word
         assert result.record.gear[-1] == 8
-    # without the aid the same start at 24.96 is still slipping at the end
-    result = cold_start(params, 24.96, start_error_s=-4e-9, frequency_error=0.0084, seed=201, cycles=1600,
+    # from 3.9 ns late the aid locks after one slip, and without it the loop is still slipping at the end
+    aided = cold_start(params, 24.96, start_error_s=3.9e-9, frequency_error=0.0084, seed=201, cycles=1600)
+    assert aided.lock_us < 20.0 and aided.slips == 1
+    result = cold_start(params, 24.96, start_error_s=3.9e-9, frequency_error=0.0084, seed=201, cycles=1600,
                         settings=Settings(frequency_aid=False))
     assert math.isinf(result.lock_us) and result.slips > 10
 
@@ -217,15 +219,6 @@ def test_lms_pulls_a_wrong_gain_in_both_directions(params):
         assert record.dtc_gain[-1] == pytest.approx(wanted, rel=0.01), start
 
 
-def test_gain_control_moves_kp_both_ways(params):
-    fine = figures.nearest_fine(params, 25.6, 16)
-    for kp, target, moves in ((8, 40, "down"), (2, -40, "up")):
-        settings = Settings(kp=kp, gear_start=8, gain_target=target, dtc_gain=(1 / 3.2e9) / params.dtc_lsb_s)
-        record = Loop(params, 25.6, band=16, fine_start=fine, settings=settings, gain_control=True, seed=1).run(
-            3000, 0.0)
-        assert (record.kp[-1] < kp) if moves == "down" else (record.kp[-1] > kp)
-
-
 def test_farthest_bandwidth_in_either_order():
     assert figures.farthest_bandwidth([1.9, 5.2]) == 5.2
     assert figures.farthest_bandwidth([5.2, 1.9]) == 5.2
@@ -264,40 +257,51 @@ def test_settled_kp_reads_the_record_in_either_order():
         assert figures.settled_kp(record) == (3, 3, 5)
 
 
-def dithered(params, cycles, kp=4, seed=1, **changes):
+def dithered(params, cycles, kp=4, seed=1, gain_control=True, dither=None, **changes):
     fine = figures.nearest_fine(params, 25.6, 16)
-    settings = Settings(kp=kp, gear_start=8, gain_dither=4, dither_difference=True, dither_target=240,
-                        gain_window=4096, dtc_gain=(1 / 3.2e9) / params.dtc_lsb_s)
-    settings = replace(settings, **changes)
-    return Loop(params, 25.6, band=16, fine_start=fine, settings=settings, gain_control=True, seed=seed).run(
-        cycles, 0.0)
+    settings = replace(Settings(kp=kp, gear_start=8, dtc_gain=(1 / 3.2e9) / params.dtc_lsb_s), **changes)
+    return Loop(params, 25.6, band=16, fine_start=fine, settings=settings, gain_control=gain_control, dither=dither,
+                seed=seed).run(cycles, 0.0)
 
 
-def test_dither_correlation_reads_the_bbpd_gain_times_the_dither_step(params):
+def test_dither_correlation_reads_the_bbpd_gain_times_one_fine_step(params):
     record = dithered(params, 40000)
-    dco = Dco(params)
     carrier = F_REF * 25.6
-    step_s = 4 * dco.prop_unit(16) / carrier * T_REF
+    step_s = Dco(params).fine_lsb(16) / carrier * T_REF
     sigma = math.sqrt(np.var(record.error[4000:]) + params.bbpd_sigma_s ** 2)
     expected = (1 - params.fb_duty) * math.sqrt(2 / math.pi) / sigma * step_s
     assert record.dither_correlation == pytest.approx(expected, rel=0.3)
 
 
 def test_dither_gain_control_moves_kp_both_ways(params):
-    for kp, target, moves in ((10, 100, "down"), (2, 600, "up")):
+    for kp, target, moves in ((10, 100, "down"), (2, 900, "up")):
         record = dithered(params, 20000, kp=kp, dither_target=target)
         assert (record.kp[-1] < kp) if moves == "down" else (record.kp[-1] > kp)
 
 
-def test_dither_settings_leave_the_loop_alone_while_it_is_off(params):
-    plain = dithered(params, 3000, gain_dither=0, dither_target=0, dither_difference=False, gain_window=256)
-    idle = dithered(params, 3000, gain_dither=0, gain_window=256)
-    assert np.array_equal(plain.dco_phase, idle.dco_phase) and np.array_equal(plain.kp, idle.kp)
+def test_short_windows_jump_and_full_windows_step(params):
+    record = dithered(params, 40000, kp=2, dither_target=900, window_start=1, window_final=3)
+    changes = np.flatnonzero(np.diff(record.kp))
+    # a jump of two or more steps on consecutive CKL after a short window
+    assert np.any(np.diff(changes[changes < 1024 + 2048 + 16]) == 1)
+    # full windows of 4096 signs move Kp once each at most
+    late = changes[changes > 1024 + 2048 + 16]
+    assert np.all(np.diff(late) >= 4096)
+    assert np.all(np.abs(np.diff(record.kp.astype(int)))[late] == 1)
+
+
+def test_gain_control_off_neither_dithers_nor_moves_kp(params):
+    plain = dithered(params, 3000, gain_control=False)
+    still = dithered(params, 3000, gain_control=False, dither=False)
+    assert np.array_equal(plain.dco_phase, still.dco_phase) and np.all(plain.kp == 4)
     assert plain.dither_correlation is None
+    # dithered at a fixed Kp the phase differs, and Kp still holds
+    study = dithered(params, 3000, gain_control=False, dither=True)
+    assert not np.array_equal(study.dco_phase, still.dco_phase) and np.all(study.kp == 4)
 
 
-@pytest.mark.parametrize("changes", [dict(gain_dither=8), dict(gain_dither=-1), dict(dither_target=0),
-                                     dict(dither_target=1 << 14)])
+@pytest.mark.parametrize("changes", [dict(dither_target=1 << 10), dict(dither_target=-1),
+                                     dict(window_start=6, window_final=5), dict(window_final=8)])
 def test_garbled_dither_settings_fail(params, changes):
     with pytest.raises(ValueError):
         dithered(params, 10, **changes)
