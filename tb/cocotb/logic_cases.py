@@ -1,15 +1,22 @@
 """Cases of the logic bench, each judged on the criterion that the logic bench notes give for it."""
+import math
+from dataclasses import replace
+
 import cocotb
+
+from model.figures import measured_response
+from model.loop import Settings, reference_jitter
 
 import registers
 from closed_loop import RESET_RELEASE_S, ClosedLoop
-from plant import REFERENCE_PERIOD, PlantSettings
+from plant import REFERENCE_HZ, REFERENCE_PERIOD, PlantSettings
 
 LOCK_LIMIT_US = 20.0
 FREQUENCY_LIMIT_PPM = 50.0
 HOLD_US = 2.0
-# design review R1: loop gain a cycle for 2 to 5 MHz with 2 dB of peaking or less
-LOOP_GAIN_RANGE = (0.07, 0.17)
+# the loop's bandwidth and peaking in the specification
+BANDWIDTH_MHZ = (2.0, 5.0)
+PEAKING_DB = 2.0
 LOCK_WINDOW = registers.LOCK_WINDOW
 # watchdog count, two synchroniser flops and the sequencer's own cycle
 WATCHDOG_LIMIT_CYCLES = registers.WATCHDOG_CYCLES + 4
@@ -152,7 +159,8 @@ async def write_gain(dut):
     await loop.run_us(1.0)
     kp = registers.unpack(registers.LOOP_STATUS, await loop.read("loop_status"))["kp"]
     verdict.figure("Kp in use", kp)
-    written = await loop.write_fields("gain", registers.GAIN, kp=kp, ki_shift=6)
+    # Ki halved from its reset value
+    written = await loop.write_fields("gain", registers.GAIN, kp=kp, ki_shift=registers.GAIN_RESET["ki_shift"] + 1)
     await loop.run_cycles(2 * FLAG_DROP_CYCLES, until=lambda plant: not loop.flag)
     claim_again = await loop.lock(LOCK_LIMIT_US, since=written)
     verdict.figure("relock (us after the write)", us(claim_again - written) if claim_again else None)
@@ -164,28 +172,62 @@ async def write_gain(dut):
     verdict.close()
 
 
+def gain_control_cycles():
+    """Signs that the gain control takes through its short windows and two full ones."""
+    fields = registers.GAIN_TARGET_RESET
+    short = sum(512 << field for field in range(fields["window_start"], fields["window_final"]))
+    return short + 2 * (512 << fields["window_final"])
+
+
+def ckd_sigma(parameters):
+    """White timing noise of a CKD edge in the model: reference, refbuf and DTC."""
+    return math.sqrt(reference_jitter(parameters) ** 2 + parameters.refbuf_jitter_s ** 2
+                     + parameters.dtc_jitter_s ** 2)
+
+
+def bench_loop(parameters, gain):
+    """The model's loop as the plant of a dco_gain case builds it: the DCO's gain scaled and its
+    own noise left out."""
+    return replace(parameters, fine_lsb_hz=parameters.fine_lsb_hz * gain,
+                   prop_unit_hz=parameters.prop_unit_hz * gain,
+                   fine_lsb_band_hz=[value * gain for value in parameters.fine_lsb_band_hz],
+                   prop_unit_band_hz=[value * gain for value in parameters.prop_unit_band_hz],
+                   dco_noise_dbc_1mhz=-250.0)
+
+
 async def dco_gain(dut, name, gain):
-    """DCO gain scaled under the gain control (design review R1)."""
+    """DCO gain scaled under the gain control (design review R1). The loop that the plant
+    closes at the RTL's settled Kp must have the specification's bandwidth and peaking."""
     verdict = Verdict(dut, name)
     loop = ClosedLoop(dut, "tt")
     loop.oscillator.gain = gain
+    # The gain control measures the loop gain against the noise at the BBPD, so the plant
+    # gets the CKD noise of the model's loop here, lumped into the BBPD's own.
+    loop.blocks.bbpd.sigma = math.hypot(loop.parameters.bbpd_sigma_s, ckd_sigma(loop.parameters))
     await loop.power_up(25.6)
     claim = await loop.lock(LOCK_LIMIT_US)
     verdict.figure("lock claimed (us after reset)", us(claim - RESET_RELEASE_S) if claim else None)
     verdict.check(claim is not None, f"no lock within {LOCK_LIMIT_US} us of reset")
     if claim is None:
         verdict.close()
-    await loop.run_us(8.0)
-    kp = loop.recent_kp()
+    claimed_at = len(loop.prop_log)
+    await loop.run_cycles(gain_control_cycles())
+    kp = registers.unpack(registers.LOOP_STATUS, await loop.read("loop_status"))["kp"]
+    held = [abs(prop - 16) for prop in loop.prop_log[claimed_at:]]
+    last_change = max((index for index in range(1, len(held)) if held[index] != held[index - 1]), default=0)
     band = loop.plant.outputs["band"]
-    dco = loop.blocks.dco
-    step_hz = kp * dco.prop_unit(band) * gain
-    loop_gain = 0.8 / loop.parameters.bbpd_sigma_s * step_hz / loop.target_hz() * REFERENCE_PERIOD
-    verdict.figure("Kp", kp)
-    verdict.figure("sign autocorrelation, last 512 signs", round(loop.sign_correlation(512), 3))
-    verdict.figure("loop gain a cycle", round(loop_gain, 3))
-    low, high = LOOP_GAIN_RANGE
-    verdict.check(low <= loop_gain <= high, f"loop gain {loop_gain:.3f} outside {low} to {high}")
+    target = loop.target_hz()
+    bandwidth, peaking = measured_response(
+        bench_loop(loop.parameters, gain), target / REFERENCE_HZ, band, Settings(), kp,
+        1 / target / loop.parameters.dtc_lsb_s, seed=1)
+    verdict.figure("settled Kp", kp)
+    marks = [cycles for cycles in (0, 2500, 15000, len(held) - 1) if cycles < len(held)]
+    verdict.figure("Kp at the claim and 20, 120 and 377 us after it", [held[cycles] for cycles in marks])
+    verdict.figure("Kp last moved (us after the claim)", round(last_change * REFERENCE_PERIOD * 1e6, 1))
+    verdict.figure("bandwidth (MHz), peaking (dB)", (round(bandwidth / 1e6, 2), round(peaking, 2)))
+    low, high = BANDWIDTH_MHZ
+    verdict.check(low <= bandwidth / 1e6 <= high, f"bandwidth {bandwidth / 1e6:.2f} MHz outside {low} to {high}")
+    verdict.check(peaking <= PEAKING_DB, f"peaking {peaking:.2f} dB above {PEAKING_DB}")
     check_holds(verdict, loop, claim)
     verdict.close()
 

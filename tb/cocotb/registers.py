@@ -31,10 +31,15 @@ CONTROL = {
     "gain_control": (4, 1),
     "direct": (5, 1),
     "aid": (6, 1),
+    "sigma_delta": (7, 1),
 }
-CONTROL_RESET = {"enable": 1, "hold": 0, "band_search": 1, "lms": 1, "gain_control": 1, "direct": 0, "aid": 1}
+CONTROL_RESET = {"enable": 1, "hold": 0, "band_search": 1, "lms": 1, "gain_control": 1, "direct": 0, "aid": 1,
+                 "sigma_delta": 1}
 PRESET = {"fine_preset": (0, 11), "band_preset": (11, 5)}
 GAIN = {"kp": (0, 4), "ki_shift": (4, 3)}
+GAIN_RESET = {"kp": 4, "ki_shift": 6}
+GAIN_TARGET = {"target": (0, 10), "window_start": (10, 3), "window_final": (13, 3)}
+GAIN_TARGET_RESET = {"target": 368, "window_start": 2, "window_final": 5}
 GEARS = {"gear_start": (0, 4), "gear_stop": (4, 4), "restart_cycles": (8, 8)}
 ACQ_STEP = {"acq_step": (0, 11), "lms_gear": (12, 4)}
 ACQ_STEP_RESET = {"acq_step": 400, "lms_gear": 5}

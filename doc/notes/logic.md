@@ -39,9 +39,48 @@ Only this feed-forward path is one cycle longer. The loop filter still acts on t
 
 ## Register map
 
-The register map is in the README (Registers).
+The registers sit on a synchronous port on CKREF. Every register is 16 bits wide and reads back what was written, except where the table says otherwise. Bits not listed read 0, and writes to 0xC to 0xF are ignored.
 
-Three reset values changed after the first issue of this map, and the addresses, fields and widths did not: DTC_OFFSET from 0 to 633 (so that the LMS shift of the DTC code is not clipped, see DTC gain LMS), GAIN_TARGET from 16 and 4 to 0 and 8 (see Gain control), and lock_windows from 2 to 1 (the flag came 4 us after tracking, where 2 us is enough with 256-sign windows). Two fields were added later in bits that used to read 0: CONTROL.aid and ACQ_STEP.lms_gear (see Frequency aid and DTC gain LMS). A write to ACQ_STEP sets lms_gear as well, so software that wants the reset behaviour writes 5 there.
+| address | name | bits | field | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | enable | 1 | 0 stops the sequencer with the divider held |
+| | | 1 | hold | 0 | freezes the filter and the gears (open loop at the present codes) |
+| | | 2 | band_search | 1 | 0 skips the band search and uses band_preset |
+| | | 3 | lms | 1 | runs the DTC gain LMS; 0 uses the written DTC gain |
+| | | 4 | gain_control | 1 | runs the gain control and its dither; 0 uses the written Kp |
+| | | 5 | direct | 0 | skips the bias wait and band search: every apply restarts the divider at once with the presets |
+| | | 6 | aid | 1 | runs the frequency aid in acquisition |
+| | | 7 | sigma_delta | 1 | carries the integral's fraction onto the fine code; 0 truncates it |
+| 0x1 | WORD_LOW | 15:0 | word[15:0] | 0x999A | staged, applied with WORD_HIGH |
+| 0x2 | WORD_HIGH | 8:0 | word[24:16] | 0x0199 | writing it applies the whole 25-bit word N + alpha (5 integer, 20 fraction bits), reset 25.6 |
+| 0x3 | PRESET | 10:0 | fine_preset | 1024 | fine code while the loop is open, and the integral's start |
+| | | 15:11 | band_preset | 16 | band when band_search is 0 or direct is 1 |
+| 0x4 | GAIN | 3:0 | kp | 4 | proportional units in tracking; the gain control starts from it |
+| | | 6:4 | ki_shift | 6 | Ki = Kp / 2^ki_shift in frequency |
+| 0x5 | DTC_GAIN_LOW | 15:0 | dtc_gain[15:0] | 0x86A0 | staged; reads the live LMS gain |
+| 0x6 | DTC_GAIN_HIGH | 3:0 | dtc_gain[19:16] | 0x1 | writing it applies the gain (DTC LSB per DCO period, 8 fraction bits, reset 390.625) and restarts the LMS from it; reads the live LMS gain |
+| 0x7 | DTC_OFFSET | 10:0 | dtc_offset | 633 | DTC LSB added to the scaled residual; the mean code is dtc_gain + dtc_offset |
+| | | 14:12 | start_trim | 0 | signed trim of the first modulus after restart |
+| 0x8 | GEARS | 3:0 | gear_start | 0 | first gear |
+| | | 7:4 | gear_stop | 8 | last gear (8 is tracking) |
+| | | 15:8 | restart_cycles | 4 | rising CKREF edges that restart is held for |
+| 0x9 | ACQ_STEP | 10:0 | acq_step | 400 | gear 0 step in fine LSB |
+| | | 15:12 | lms_gear | 5 | gear from which the LMS runs; the gears wait there until it has converged |
+| 0xA | GAIN_TARGET | 9:0 | target | 368 | the gain control's target of Kp times the dither correlation, in 1/1024 |
+| | | 12:10 | window_start | 2 | first correlation window, 512 << window_start signs (2048) |
+| | | 15:13 | window_final | 5 | full correlation window, 512 << window_final signs (16384) |
+| 0xB | LOCK | 7:0 | balance | 64 | largest early-minus-late difference in a 256-sign lock window |
+| | | 11:8 | lock_windows | 1 | good windows in a row before the flag rises |
+| 0xC | STATUS | 0 | locked | | the locked output |
+| (read only) | | 1 | cal_failed | | the cal_failed output |
+| | | 2 | fine_limit | | fine code within Kp of 0 or 2047 |
+| | | 3 | lms_converged | | the LMS has left its fast step |
+| | | 7:4 | state | | sequencer state (see Sequencer) |
+| | | 12:8 | band | | the band output |
+| 0xD | LOOP_STATUS | 10:0 | fine | | fine code, sampled every 16 CKL |
+| (read only) | | 14:11 | kp | | Kp in use |
+
+Some reset values changed after the first issue of this map: DTC_OFFSET from 0 to 633 (so that the LMS shift of the DTC code is not clipped, see DTC gain LMS), lock_windows from 2 to 1 (the flag came 4 us after tracking, where 2 us is enough with 256-sign windows), and ki_shift from 5 to 6 with the sigma-delta (see Loop filter and gears). Fields were added in bits that used to read 0: CONTROL.aid, CONTROL.sigma_delta and ACQ_STEP.lms_gear. A write to ACQ_STEP sets lms_gear as well, so software that wants the reset behaviour writes 5 there, and a write to CONTROL must keep bit 7 set for the sigma-delta. GAIN_TARGET held the lag-one correlation's target and dead band (reset 0 and 8) until the gain control below replaced it.
 
 Writes to WORD_LOW and DTC_GAIN_LOW only stage their half. A write to any other writable register is an apply: the sequencer takes the whole register set at once, so a word or a gain is never used half-written. Reads of 0x5, 0x6 and 0xD come from a snapshot that the CKL side refreshes every 16 CKL, so the two halves of the DTC gain can come from different snapshots while the LMS runs.
 
@@ -100,9 +139,17 @@ The gain leaves reset at 390.625 LSB per period at every corner, and is reloaded
 
 ## Gain control
 
-The gain control counts, over windows of 256 signs, how often a sign equals the one before it (A). The correlation is then (A - 128) / 128. At the end of a window Kp rises by one when A - 128 > target + dead_band and falls by one when A - 128 < target - dead_band, held to 1 to 15. It is frozen until the gear reaches gear_stop and the LMS has converged (or is off), and Kp is reloaded from GAIN only when that register is applied. Ki follows Kp through ki_shift.
+The gain control sets Kp from a measurement of the loop gain. In tracking, once the LMS has converged, a 15-bit LFSR (x^15 + x^14 + 1, seed 0x4A3B) gives d = +-1 at every CKL, and the fine code carries the first difference of d on top of the filter's own value (an offset of -2, 0 or +2 LSB, or +-1 on the first CKL). The phase of FB therefore moves by d fine-LSB steps of one cycle each, and the sign of the next comparison answers it. We count the agreements (an early sign after a raised code counts +1, otherwise -1) over a window of 512 << field signs. The mean c of that count is
 
-The reset target of 0 with a dead band of 8 is a first setting, and the loop model maps the register to bandwidth and peaking. With white BBPD noise of 0.7 ps and no DCO noise, as in the directed testbench, the correlation stays within about 10/128 of zero at every Kp, so a target of 16 drove Kp to 1 there and a target of 0 left it near where it was written.
+c = (1 - fb_duty) K F T_ref / f_c,
+
+where K is the BBPD gain at whatever noise the loop has, F the fine LSB and f_c the carrier. The loop gain a cycle of the proportional path is G = Kp K u T_ref / f_c with u the proportional unit, so Kp c = (1 - fb_duty) G F / u. At the end of a window Kp moves towards the value that puts Kp c nearest target / 1024: down when (2 Kp - 1) x count > target << window, up when (2 Kp + 1) x count < target << window, held to 1 to 15. That is one 4 x 18-bit product and two comparisons, with no divider.
+
+The first window is 2048 signs (window_start) and each following one is twice as long, up to 16384 (window_final). After a short window Kp goes straight to the nearest value, one step a CKL on the held count, so it is close after 16 us of tracking. From the first full window on it moves one step a window. The schedule starts again after reset and after a write of GAIN, and Kp is kept over a restart or a frequency write. Everything is frozen while the loop is not tracking or is held, and with CONTROL.gain_control at 0 there is no dither and Kp is the register's.
+
+The target of 368 aims at G of about 0.125 a cycle. With fb_duty 0.5 and F / u = 5.79, 6.15 and 5.42 at tt, slow and fast, it gives G = 0.124, 0.117 and 0.133. On the linearised loop 2 MHz falls at G of about 0.065 and 5 MHz at about 0.165 at every corner (loop model notes, Attempts toward the bandwidth and peaking rows). Because c is measured through the BBPD, K is the one that the whole noise at its input sets, and that is what the lag-one correlation before it could not see.
+
+The dither goes on the fine code rather than the proportional code so that the proportional code has room for both. Kp reaches 15 at slow with 0.7 times the DCO gain, and 16 +- 15 already fills the 5-bit code, while a dither of 3 units in the first-difference form needs 6 more codes on each side. A sixth proportional bit would have meant a new bank in the DCO. The fine code sits within about 256 LSB of mid-range after the band search, and fine_limit rises within Kp of either end, so two LSB of swing fit everywhere. One fine LSB is 5.4 to 6.2 proportional units, so the dither is larger than the 3 units that the model tried first and its correlation is about twice as strong for the same window. Its share of the output jitter is 0.15 to 0.17 ps rms (loop model notes). Note that the fine bank's step at its unary carries (511 to 512 and 1023 to 1024) is about half the usual one, so a loop parked within two codes of a carry reads c low and settles at a Kp up to about 1.5 times too high.
 
 ## Frequency aid
 
@@ -138,7 +185,7 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 | settings_handshake | CKREF, CKL | the settings crossing, with the direct path while CKL is stopped |
 | lock_detector | CKL, CKREF | cycle difference, single slips with their direction, sign balance, fine_limit and the watchdog |
 | lms | CKL | sign-sign DTC gain calibration |
-| gain_control | CKL | Kp from the lag-one sign correlation |
+| gain_control | CKL | LFSR dither of the fine code and Kp from its correlation with the next sign |
 | status_snapshot | CKL, CKREF | fine code, DTC gain and Kp for reading on CKREF |
 | sync2 | any | two-flop synchroniser |
 | loop_logic | CKL | the datapath, with residual_delayed and the LMS residual on CKL |
@@ -146,24 +193,26 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 | dtc_path | none | residual times the DTC gain, rounded and held to 0 to 2047 |
 | modulus_reg | FB rising | P = N - 16 and the Gray group (00 for N 16 to 23, 01 for 24 to 27, 11 for 28 to 31), with the start trim before the first FB edge |
 | gear_control | CKL | steps the gear up by one after a 16-sign window whose early and late counts differ by 4 or less, and back to gear_start on a clear |
-| pi_filter | CKL | integral and proportional paths with the frequency aid, fine code and proportional code |
+| pi_filter | CKL, FB rising | integral and proportional paths with the frequency aid, sigma-delta and dither, fine code and proportional code |
 | loop_cosim | none | simulation shell for d_cosim that puts the plusargs into the registers |
 
 The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC code is the delayed residual times the gain in LSB per period, rounded, plus `dtc_offset` and the LMS shift, and the sum is held to 0 to 2047. With a gain of 390.625 (0.8 ps LSB at 3.2 GHz), no offset and the LMS off, the code runs from 0 to 781. It sits at 391 after reset, because residual_delayed resets to one period.
 
 ## Loop filter and gears
 
-In the tracking gear (gear 8) a sign sets the proportional code to 16 - Kp when early and 16 + Kp when late, and the integral moves by Ki = Kp x 223 / 32 in units of 1/1024 fine LSB. The value 223/1024 is the proportional unit over the fine LSB (12 kHz over 55 kHz), so Ki is Kp / 32 in frequency. The integral keeps 10 fraction bits and only its integer part reaches the fine bank.
+In the tracking gear (gear 8) a sign sets the proportional code to 16 - Kp when early and 16 + Kp when late, and the integral moves by Ki = Kp x 223 / 64 in units of 1/1024 fine LSB. The value 223/1024 is the proportional unit over the fine LSB (12 kHz over 55 kHz), so Ki is Kp / 2^ki_shift = Kp / 64 in frequency. The integral keeps 10 fraction bits. A first-order sigma-delta carries the fraction onto the fine bank: the residue left by the last code is added to the next sum, and only the carry reaches the code. Without it the integer part toggled in slow patterns that acted as a second bang-bang path, and the loop ran at up to 2.5 times its linear bandwidth with up to 5.9 dB of peaking (loop model notes). With the sigma-delta, ki_shift 6 rather than 7 keeps the cold start inside 20 us.
 
-In gears 0 to 7 the proportional bank stays at 16 and the proportional step is added to the fine code instead. The step is `acq_step >> gear` fine LSBs, so with acq_step = 400 it runs 400, 200, 100, 50, 25, 12, 6 and 3 LSB, and gear 0 is about 0.7 % of 3.2 GHz. Ki is again the step over 32. The gear starts at `gear_start` and climbs by one after every balanced window until it reaches `gear_stop`. A window whose signs all point one way keeps the gear, because the phase is still being pulled in. Setting `gear_start = gear_stop` holds one gear, which is how the lock test below runs. The gears also go back to gear_start on a frequency aid, and while the LMS has not converged they stop at lms_gear.
+In gears 0 to 7 the proportional bank stays at 16 and the proportional step is added to the fine code instead. The step is `acq_step >> gear` fine LSBs, so with acq_step = 400 it runs 400, 200, 100, 50, 25, 12, 6 and 3 LSB, and gear 0 is about 0.7 % of 3.2 GHz. Ki is again the step over 2^ki_shift. The gear starts at `gear_start` and climbs by one after every balanced window until it reaches `gear_stop`. A window whose signs all point one way keeps the gear, because the phase is still being pulled in. Setting `gear_start = gear_stop` holds one gear, which is how the lock test below runs. The gears also go back to gear_start on a frequency aid, and while the LMS has not converged they stop at lms_gear.
 
 Every code raises the DCO frequency as it rises, so a late sign (FB after CKD) raises the fine and proportional codes. Both codes saturate at their ends instead of wrapping.
 
-The fine code is formed as `integral_base +- (Ki + step x 1024)` in one adder beside the integral's own, and held to 0 to 2047. Where the integral saturates the fine code saturates the same way, so this equals adding the step to the new integral, which `make shell-compare` confirms cycle for cycle with fine presets near both ends and a 2000-LSB step.
+The fine code is formed as `(integral_base + residue + dither x 1024) +- (Ki + step x 1024)` in one adder beside the integral's own, and held to 0 to 2047. Its low ten bits are the next residue, since the step and the dither are whole LSBs. Away from the ends this equals adding the step and the dither to the new integral's carry. Where the integral saturates the sum saturates the same way, and the model follows the RTL's form there too.
+
+Only the sign and its two adders lie between FB rising and CKL. Ki, the gear step, the aid's push, the sigma-delta residue and the dither all come from registers that change on CKL, so they are added in FB's low half and taken on FB rising (`ki_q`, `fine_step_q`, `base_q`, `fine_base_q`, and the two proportional codes). The sign arrives about 150 ps after the later of FB and CKD, so in lock it has FB's high half (about 4 ns) for one carry chain and its clamp. A CKL with no FB rise since reset leaves the filter alone. That never happens in use, because restart holds FB low before the loop closes. With ki_shift 5 and the sigma-delta off, `make shell-compare` shows the filter equal to the one before this change cycle for cycle, with fine presets near both ends and a 2000-LSB step.
 
 ## Simulation shell
 
-In d_cosim the settings are plusargs on the model line, read once at start by loop_cosim, so a run changes them without a rebuild. The shell forces them into the registers of hemclock_logic at time zero, with CONTROL set to enable and direct (band search, LMS, gain control and frequency aid off), because a write through the port would need CKREF edges and the loop must start on the same edge as before the register block. Forced registers hold through any reset. Icarus prints a "sorry" note for each force, since it evaluates the value once, which is what the shell needs.
+In d_cosim the settings are plusargs on the model line, read once at start by loop_cosim, so a run changes them without a rebuild. The shell forces them into the registers of hemclock_logic at time zero, with CONTROL set to enable and direct (band search, LMS, gain control and frequency aid off), because a write through the port would need CKREF edges and the loop must start on the same edge as before the register block. The sigma-delta and ki_shift keep their reset values (on and 6) unless a plusarg sets them. Forced registers hold through any reset. Icarus prints a "sorry" note for each force, since it evaluates the value once, which is what the shell needs.
 
 | plusarg | register field | default | meaning |
 |---|---|---|---|
@@ -180,6 +229,8 @@ In d_cosim the settings are plusargs on the model line, read once at start by lo
 | restart_cycles | restart_cycles | 4 | restart falls on the first CKREF falling edge after this many rising edges |
 | hold | CONTROL.hold | 0 | 1 freezes the filter and the gears (open loop) |
 | open_cycles | | 0 | K above 0 freezes the filter and the gears for the first K CKL edges |
+| ki_shift | ki_shift | 6 | Ki = Kp / 2^ki_shift |
+| sigma_delta | CONTROL.sigma_delta | 1 | 0 truncates the integral's fraction |
 
 The start trim moves every FB edge after the first by whole DCO periods, and `dtc_offset` places CKD within one period, so the two together set the phase at which a run starts. The transistor loop bench takes both from its open-loop pilot run.
 
@@ -251,6 +302,7 @@ With hemclock_logic inside loop_cosim, the three cases at tt gave every figure o
 - The band is loaded on CKREF rising while restart is asserted, not on CKL, because CKL does not run while the divider is held.
 - The CKL side is reset by `rst_n` and by the sequencer's two-cycle clear, which comes from a CKREF flop. The clear is released only while restart holds FB still, so the flow must treat it as an asynchronous reset with no recovery check against CKL.
 - While the divider is held, the datapath reads the register outputs directly (settings_handshake, `applied` before the first CKL). That path carries no timing, because CKL does not run while it is used.
+- The PI filter takes Ki, the gear step, the integral's base and the proportional codes on FB rising, from CKL registers, and the sign meets them at the next CKL. Both halves of the FB period are half-cycle paths, CKL to FB rising and FB rising to CKL, and the flow must time them as such.
 - The behavioural DTC moves its stage selects 1 ns after CKD falls, when every stage is low, so that a select never cuts an edge in flight. The code is still captured on CKD rising and applies from the following reference edge, as in the DTC.
 
 ## Verification
@@ -260,48 +312,51 @@ With hemclock_logic inside loop_cosim, the three cases at tt gave every figure o
 | testbench | checks |
 |---|---|
 | mash11_tb | the modulator's moduli, residuals and mean |
-| loop_logic_tb | datapath reset values, filter signs and gears, Ki shift, open loop, re-acquisition, the frequency aid's step, gear restart and saturation, divider control, DTC code and the LMS residual's timing |
-| calibration_tb | LMS step signs and sizes, dead zone, end of the fast step and reloads; Kp direction, limits, dead band and freeze |
+| loop_logic_tb | datapath reset values, filter signs and gears, Ki shift, open loop, re-acquisition, the frequency aid's step, gear restart and saturation, the dither's offset, the sigma-delta's mean against truncation, divider control, DTC code and the LMS residual's timing |
+| calibration_tb | LMS step signs and sizes, dead zone, end of the fast step and reloads; the dither's steps, Kp's jump after a short window, one step a full window, limits, reload and freeze |
 | hemclock_logic_tb | the whole logic around a behavioural DCO (0.55 % bands, 55 kHz fine LSB), divider, DTC (0.6 ps LSB) and BBPD with 0.7 ps of seeded CKD jitter: cold start and the search steps, LMS, writes with and without a refine, the watchdog, targets outside every band, direct mode and the registers, with the reset values of CONTROL and ACQ_STEP |
 | reset_test | every output and reg_rdata at every address known during and after reset, with the inputs known from the start and with every input unknown until reset; prints x_outputs |
-| shell_compare_tb | loop_cosim against the shell before hemclock_logic (tb/loop_cosim_reference.sv, made by `make reference-shell`) on the same stimulus, at nine preset sets of the loop benches (among them the transistor loop's closed run, open for its first 3 CKL, at gears 2 and 5), two that drive the fine code into both ends, and three with the divider held from outside for 20 to 40 cycles, failing on any output that differs for 1 ps |
+| shell_compare_tb | loop_cosim against the shell before hemclock_logic (tb/loop_cosim_reference.sv, made by `make reference-shell`) on the same stimulus, at nine preset sets of the loop benches (among them the transistor loop's closed run, open for its first 3 CKL, at gears 2 and 5), two that drive the fine code into both ends, and three with the divider held from outside for 20 to 40 cycles, failing on any output that differs for 1 ps. The runs pass ki_shift 5 and the sigma-delta off, the filter settings of that shell |
 
-Figures of hemclock_logic_tb from `make test-rtl`, 2026-12-22 (the whole target took 16 s of CPU), with the frequency aid and the LMS from gear 5. The earlier figures, with the LMS in tracking only, are in parentheses. No slip occurs in this testbench, so the aid does not act.
+Figures of hemclock_logic_tb from `make test-rtl`, 2026-12-23 (the whole target took 17 s of CPU), with the dither gain control, the sigma-delta and ki_shift 6. The figures before that change (2026-12-22, lag-one gain control, ki_shift 5) are in parentheses. No slip occurs in this testbench, so the aid does not act.
 
 | case | result |
 |---|---|
-| cold start at 25.6 | lock flag after 15.4 us (13.7), band 19, search steps 16, 24, 20, 18 |
-| LMS from 390.6 LSB a period | 520.4 after 32 us of lock (520.0, ideal 520.8) |
-| phase error in lock, 200 cycles | 2.4 ps peak (2.5) |
-| write to 25.64 | no refine, no restart, no slipped cycle, flag back after 3.5 us |
-| write to 26.24 | refine to band 23, flag back after 11.0 us (10.4) |
-| DCO stopped for 12 cycles, with a write pending | flag dropped, sequencer back to START, relocked after 14.3 us (13.5) with the written word |
+| cold start at 25.6 | lock flag after 16.0 us (15.4), band 19, search steps 16, 24, 20, 18 |
+| LMS from 390.6 LSB a period | 520.1 after 32 us of lock (520.4, ideal 520.8) |
+| Kp 32 us after the lock | 9 |
+| phase error in lock, 200 cycles | 2.5 ps peak (2.4) |
+| write to 25.64 | no refine, no restart, no slipped cycle, flag back after 4.5 us (3.5) |
+| write to 26.24 | refine to band 23, flag back after 11.5 us (11.0) |
+| DCO stopped for 12 cycles, with a write pending | flag dropped, sequencer back to START, relocked after 12.0 us (14.3) with the written word |
 | targets three band steps beyond band 31 and band 0 | FAILED at band 31 and band 0, cal_failed high, no lock |
-| direct mode, band preset 19 | lock flag after 5.8 us, no band search |
-| direct mode, DCO stopped for 12 cycles | flag dropped, no restart, relocked after 6.1 us |
+| direct mode, band preset 19 | lock flag after 7.0 us (5.8), no band search |
+| direct mode, DCO stopped for 12 cycles | flag dropped, no restart, relocked after 4.1 us (6.1) |
+
+The testbench's only noise is 0.7 ps of white CKD jitter, so the gain control settles higher there (Kp 9) than in the loop model's corners.
 
 These are behavioural figures of the logic's own sequence, not the specification's cold-start row, which the loop model judges.
 
-`make logic-sweep` runs the same testbench with other DCO and DTC figures, and every run passed (2026-12-22, 41 s of CPU for the ten runs, with the frequency aid and the LMS from gear 5). A run passes when the refined band's centre lies within one band step of the target, the LMS gain within 3 % of the ideal one, and the other checks hold as above. The band in parentheses is the one whose centre is nearest. Where they differ, the target lay within 0.1 band of the middle between two centres, inside the 0.26 % resolution of a 384-cycle count.
+`make logic-sweep` runs the same testbench with other DCO and DTC figures, and every run passed (2026-12-23, with the dither gain control, the sigma-delta and ki_shift 6). A run passes when the refined band's centre lies within one band step of the target, the LMS gain within 3 % of the ideal one, and the other checks hold as above. The band in parentheses is the one whose centre is nearest. Where they differ, the target lay within 0.1 band of the middle between two centres, inside the 0.26 % resolution of a 384-cycle count.
 
 | band step | fine LSB | DTC LSB | DCO offset (bands) | cold start: flag, band (nearest) | LMS gain (ideal) | write to 26.24 |
 |---|---|---|---|---|---|---|
-| 0.45 % | 55 kHz | 0.600 ps | -3.00 | 15.49 us, band 19 (19) | 520.62 (520.8) | band 24, 14.25 us |
-| 0.70 % | 55 kHz | 0.600 ps | -3.00 | 15.37 us, band 19 (19) | 521.12 (520.8) | band 23, 14.38 us |
-| 0.55 % | 55 kHz | 0.600 ps | -3.45 | 15.49 us, band 20 (19) | 520.50 (520.8) | band 24, 11.12 us |
-| 0.55 % | 55 kHz | 0.600 ps | +2.60 | 18.61 us, band 14 (13) | 521.12 (520.8) | band 18, 11.25 us |
-| 0.55 % | 45 kHz | 0.600 ps | -3.00 | 15.49 us, band 19 (19) | 520.38 (520.8) | band 23, 11.25 us |
-| 0.55 % | 70 kHz | 0.600 ps | -3.00 | 15.23 us, band 19 (19) | 521.50 (520.8) | band 23, 11.12 us |
-| 0.55 % | 55 kHz | 0.389 ps | -3.00 | 16.51 us, band 19 (19) | 803.25 (803.3) | band 23, 11.76 us |
-| 0.55 % | 55 kHz | 0.735 ps | -3.00 | 14.85 us, band 19 (19) | 424.88 (425.2) | band 23, 11.12 us |
-| 0.70 % | 55 kHz | 0.735 ps | -6.40 | 17.99 us, band 22 (22) | 424.75 (425.2) | band 26, 14.26 us |
-| 0.45 % | 69 kHz | 0.389 ps | +5.50 | 16.38 us, band 11 (10) | 802.38 (803.3) | band 16, 14.76 us |
+| 0.45 % | 55 kHz | 0.600 ps | -3.00 | 16.00 us, band 19 (19) | 521.38 (520.8) | band 24, 14.63 us |
+| 0.70 % | 55 kHz | 0.600 ps | -3.00 | 16.14 us, band 19 (19) | 521.12 (520.8) | band 23, 15.02 us |
+| 0.55 % | 55 kHz | 0.600 ps | -3.45 | 16.13 us, band 20 (19) | 520.00 (520.8) | band 24, 11.76 us |
+| 0.55 % | 55 kHz | 0.600 ps | +2.60 | 19.38 us, band 14 (13) | 521.50 (520.8) | band 18, 11.89 us |
+| 0.55 % | 45 kHz | 0.600 ps | -3.00 | 16.25 us, band 19 (19) | 520.25 (520.8) | band 23, 11.63 us |
+| 0.55 % | 70 kHz | 0.600 ps | -3.00 | 16.00 us, band 19 (19) | 520.12 (520.8) | band 23, 11.12 us |
+| 0.55 % | 55 kHz | 0.389 ps | -3.00 | 17.66 us, band 19 (19) | 804.25 (803.3) | band 23, 11.76 us |
+| 0.55 % | 55 kHz | 0.735 ps | -3.00 | 15.49 us, band 19 (19) | 424.88 (425.2) | band 23, 11.50 us |
+| 0.70 % | 55 kHz | 0.735 ps | -6.40 | 18.12 us, band 22 (22) | 425.00 (425.2) | band 26, 15.02 us |
+| 0.45 % | 69 kHz | 0.389 ps | +5.50 | 17.66 us, band 11 (10) | 804.62 (803.3) | band 16, 14.89 us |
 
-Before the LMS started in gear 5 the flags of the same runs came 13.3 to 17.8 us after reset.
+The flags come 0.1 to 1.3 us later than with ki_shift 5 (14.9 to 18.6 us on 2026-12-22), since the integral moves half as fast in acquisition. Before the LMS started in gear 5 the flags of the same runs came 13.3 to 17.8 us after reset.
 
 The RTL was synthesised with `yosys -p "read_slang <the RTL files of the Makefile>; synth -top hemclock_logic; check -assert; stat"` (Yosys 0.69 with its built-in read_slang, generic cells, 2026-12-22, 6 s of CPU). The top has 9974 cells, of which 1099 are flip-flops, and no latch. Each module alone, synthesised the same way with its own top: loop_logic 4454 cells (mostly the DTC path's multiplier), band_search 2519, sequencer 599, register_block 559, settings_handshake 561, lock_detector 420, lms 337 and gain_control 260. The frequency aid and the LMS gear added 420 cells and 17 flip-flops (the top had 9554 and 1082 before). The kit's OpenROAD flow has not been run yet.
 
-A first timing estimate was made without placement or buffering: Yosys mapped the RTL to the slow Liberty (1.08 V, 125 C) with `dfflibmap` and `abc -D 6000`, and OpenSTA timed it with CKREF at 8 ns and FB at 6 ns as asynchronous clocks, ideal clocks and no wires (2026-12-22). Timed alone with its settings as false paths, the datapath before hemclock_logic missed 6 ns by 3.9 ns in the PI filter (sign to integral to fine code). With the variable Ki shift and the settings mux it missed by 7.1 ns, and by 5.0 ns once the fine code's step was added in the same adder as Ki (below). The whole logic misses by 9.1 ns on CKL and 10.6 ns on CKREF. Much of that is unbuffered fanout: the handshake's `loaded` flag drives 218 inputs (the settings mux) and restart 170 (the direct path and the shadow's enable). The rest of the CKL path is the gear's shift of acq_step and Ki in front of the PI filter's adder. The flow will have to buffer those nets and treat the settings copy as quasi-static, and the shifted step and Ki should then be registered from the next gear, so that only one carry chain lies between the sign and the fine code.
+A first timing estimate was made without placement or buffering: Yosys mapped the RTL to the slow Liberty (1.08 V, 125 C) with `dfflibmap` and `abc -D 6000`, and OpenSTA timed it with CKREF at 8 ns and FB at 6 ns as asynchronous clocks, ideal clocks and no wires (2026-12-22). Timed alone with its settings as false paths, the datapath before hemclock_logic missed 6 ns by 3.9 ns in the PI filter (sign to integral to fine code). With the variable Ki shift and the settings mux it missed by 7.1 ns, and by 5.0 ns once the fine code's step was added in the same adder as Ki (below). The whole logic misses by 9.1 ns on CKL and 10.6 ns on CKREF. Much of that is unbuffered fanout: the handshake's `loaded` flag drives 218 inputs (the settings mux) and restart 170 (the direct path and the shadow's enable). The rest of the CKL path is the gear's shift of acq_step and Ki in front of the PI filter's adder. The flow will have to buffer those nets and treat the settings copy as quasi-static. The shifted step and Ki are now registered on FB rising (see Loop filter and gears), so only one carry chain and its clamp lie between the sign and the fine code, and the shift, the product Kp x 223 and the residue's adder run in FB's low half. That estimate has not been repeated since.
 
 ## Rules from the design review
 
