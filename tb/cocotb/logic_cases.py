@@ -7,6 +7,7 @@ import cocotb
 from model.figures import measured_response
 from model.loop import Settings, reference_jitter
 
+import measures
 import registers
 from closed_loop import RESET_RELEASE_S, ClosedLoop
 from plant import REFERENCE_HZ, REFERENCE_PERIOD, PlantSettings
@@ -24,6 +25,8 @@ FLAG_DROP_CYCLES = 8
 CLEAN_LOCK_CYCLES = 100_000
 # DCO drift from -40 to 125 C, dco bench at ss with wcs passives (crossing table)
 TEMPERATURE_DRIFT = -0.006
+# drift_after_write runs at this fraction of the integral path's slew
+DRIFT_SLEW_SHARE = 6
 # a start about half a reference period off, with the DCO off by more than the gear-0 step
 SLIDE_OFFSET_S = 3.5e-9
 SLIDE_ERROR = 0.0084
@@ -173,10 +176,10 @@ async def write_gain(dut):
 
 
 def gain_control_cycles():
-    """Signs that the gain control takes through its short windows and two full ones."""
+    """Signs that the gain control takes through its short windows and the first full one."""
     fields = registers.GAIN_TARGET_RESET
     short = sum(512 << field for field in range(fields["window_start"], fields["window_final"]))
-    return short + 2 * (512 << fields["window_final"])
+    return short + (512 << fields["window_final"]) + 64
 
 
 def ckd_sigma(parameters):
@@ -222,7 +225,7 @@ async def dco_gain(dut, name, gain):
         1 / target / loop.parameters.dtc_lsb_s, seed=1)
     verdict.figure("settled Kp", kp)
     marks = [cycles for cycles in (0, 2500, 15000, len(held) - 1) if cycles < len(held)]
-    verdict.figure("Kp at the claim and 20, 120 and 377 us after it", [held[cycles] for cycles in marks])
+    verdict.figure("Kp at the claim and 20, 120 and 246 us after it", [held[cycles] for cycles in marks])
     verdict.figure("Kp last moved (us after the claim)", round(last_change * REFERENCE_PERIOD * 1e6, 1))
     verdict.figure("bandwidth (MHz), peaking (dB)", (round(bandwidth / 1e6, 2), round(peaking, 2)))
     low, high = BANDWIDTH_MHZ
@@ -487,21 +490,25 @@ async def drift_after_write(dut):
     kp = registers.unpack(registers.LOOP_STATUS, await loop.read("loop_status"))["kp"]
     ki_shift = registers.unpack(registers.GAIN, await loop.read("gain"))["ki_shift"]
     band = loop.plant.outputs["band"]
-    # the drift runs at an eighth of the integral path's slew, which the loop follows
-    # with a sign balance well inside the lock window's threshold
-    rate = float(kp * loop.blocks.dco.prop_unit(band)) / 2 ** ki_shift / 8
-    cycles = round(abs(TEMPERATURE_DRIFT) * loop.target_hz() / rate)
-    verdict.figure("Kp, band, drift cycles", (kp, band, cycles))
+    # The drift runs at a sixth of the integral path's slew at the Kp in use, which the loop
+    # follows with a sign balance inside the lock window's threshold. The gain control moves
+    # Kp during the drift, so the rate follows it.
+    unit = float(loop.blocks.dco.prop_unit(band)) / 2 ** ki_shift / DRIFT_SLEW_SHARE / loop.target_hz()
     first_code = len(loop.fine_log)
     drift_start = loop.time
-    done = 0
-    while done < cycles:
-        step = min(64, cycles - done)
-        done += step
-        loop.oscillator.scale = 1 + TEMPERATURE_DRIFT * done / cycles
-        await loop.run_cycles(step)
+    drift = 0.0
+    cycles = 0
+    while drift > TEMPERATURE_DRIFT:
+        in_use = measures.common_kp(loop.prop_log, 64)
+        drift = max(drift - 64 * in_use * unit, TEMPERATURE_DRIFT)
+        loop.oscillator.scale = 1 + drift
+        await loop.run_cycles(64)
+        cycles += 64
+    verdict.figure("Kp at the start, band, drift cycles", (kp, band, cycles))
     await loop.run_cycles(LOCK_WINDOW)
     codes = loop.fine_log[first_code:]
+    held = [abs(prop - 16) for prop in loop.prop_log[first_code:]]
+    verdict.figure("Kp during the drift (lowest, highest)", (min(held), max(held)))
     verdict.figure("fine code range during the drift", (min(codes), max(codes)))
     verdict.check(kp <= min(codes) and max(codes) <= 2047 - kp, "the fine code came within Kp of an end")
     check_holds(verdict, loop, drift_start, "during the drift")

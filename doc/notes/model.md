@@ -33,20 +33,20 @@ Every numeric field must be a finite number, and gains and LSBs must be positive
 
 ## Logic in the model
 
-The logic's register settings are a `Settings` dataclass at their reset values (`register_block.sv`). These include kp 4, ki_shift 5, DTC gain 390.625, dtc_offset 633, gears 0 to 8, acq_step 400, the LMS from gear 5, the frequency aid on, gain-control target 0 with a dead band of 8, lock balance 64 and one lock window.
+The logic's register settings are a `Settings` dataclass at their reset values (`register_block.sv`). These include kp 4, ki_shift 6, the sigma-delta on, DTC gain 390.625, dtc_offset 633, gears 0 to 8, acq_step 400, the LMS from gear 5, the frequency aid on, gain-control target 368 with windows from 2048 to 16384 signs, lock balance 64 and one lock window.
 
 | part | model | RTL source |
 |---|---|---|
 | MASH 1-1 with LFSR dither | `Mash11`, bit for bit | mash11.sv |
-| PI filter, gears | `PiFilter`, `GearControl`, bit for bit, the aid and the gear limit included | pi_filter.sv, gear_control.sv, loop_logic.sv |
+| PI filter, gears | `PiFilter`, `GearControl`, bit for bit, the aid, the sigma-delta, the dither and the gear limit included | pi_filter.sv, gear_control.sv, loop_logic.sv |
 | DTC path and LMS shift | `dtc_code`, bit for bit | dtc_path.sv, loop_logic.sv |
 | band search and refine | `band_search`: SAR from 16 over 64 cycles, refine over 384 moving round(\|e\|/S) bands (at most 7), up to three counts keeping the smallest \|e\|, 4 settle cycles, fails beyond 2S at band 0 or 31 | band_search.sv |
 | LMS | sign-sign, early XOR (r > 1), no step within 1/16 period of 1, 512 then 32 after two balanced 64-windows (spread 8 or less), from lms_gear on, with the gears held there until it has converged | lms.sv, hemclock_logic.sv |
 | frequency aid | a single slip before tracking moves the integral by acq_step >> gear_start the way the slip shows, three CKL after the slipped cycle, and clears the gears | lock_detector.sv, hemclock_logic.sv |
-| gain control | agreements of consecutive signs over 256, Kp +-1 outside target +- dead band, 1 to 15, frozen until tracking and the LMS has converged | gain_control.sv |
+| gain control | `GainControl`, bit for bit: LFSR dither of the fine code, its correlation with the next sign, Kp nearest target / 1024 over windows of 2048 to 16384 signs, 1 to 15, frozen until tracking and the LMS has converged | gain_control.sv |
 | lock detector | 256-sign windows, balance, no slip, flag after lock_windows good windows, dropped at once on a slip | lock_detector.sv |
 
-`tests/cases/model_mash_sequence.json` (made by `model/mash_reference.py`), `tests/cases/model_filter_sequence.json` (made by `model/filter_reference.py`) and `tests/cases/model_slip_sequence.json` (made by `model/slip_reference.py`) are Icarus runs of the RTL, the last two through `model/icarus_reference.py`. The tests hold the model to them step by step: 300 MASH steps at each of four words, 1000 filter steps of loop_logic through every gear with aids at both ends of the integral and a gear limit of 5, and the slip outputs of the lock detector over 541 CKL edges that cross CKREF edges both ways and stop once for 20 cycles. A test regenerates each file and fails if the RTL no longer gives it.
+`tests/cases/model_mash_sequence.json` (made by `model/mash_reference.py`), `tests/cases/model_filter_sequence.json` (made by `model/filter_reference.py`), `tests/cases/model_gain_sequence.json` (made by `model/gain_reference.py`) and `tests/cases/model_slip_sequence.json` (made by `model/slip_reference.py`) are Icarus runs of the RTL, the last three through `model/icarus_reference.py`. The tests hold the model to them step by step: 300 MASH steps at each of four words, 1000 filter steps of loop_logic through every gear with aids at both ends of the integral, a gear limit of 5, the sigma-delta and a dither of -2 to 2 from step 300 on, 9000 CKL of the gain control with signs that follow its dither more or less closely and a stop in the middle, and the slip outputs of the lock detector over 541 CKL edges that cross CKREF edges both ways and stop once for 20 cycles. A test regenerates each file and fails if the RTL no longer gives it.
 
 Here is where the model still differs from the RTL, and why:
 
@@ -54,7 +54,7 @@ Here is where the model still differs from the RTL, and why:
 - The loop closes with the MASH and pipeline already aligned, at the swept start phase. The restart's trimmed first counts are left to that sweep.
 - Clock-domain crossings are left out (the two-flop delays on status and the Gray counts). The lock detector's reference-minus-CKL count is replaced by counting wraps of e, which is the same thing whenever CKL is clear of CKREF.
 - For the frequency aid the same wraps stand in for the count. The RTL sees a slip when CKL passes a CKREF edge, which happens where e is about half a period less the CKD delay (refbuf and DTC), rather than at exactly half a period. The slip is the same one with the same sign, seen some cycles earlier or later, and the model keeps the RTL's latency of three CKL edges from the slipped cycle to the aid.
-- `fine_sigma_delta`, `gain_window`, `gain_dither`, `dither_target` and `dither_difference` are settings of the model only, used for the studies below. At their defaults the model is the RTL.
+- The bandwidth and quantisation runs hold Kp and keep the dither running (`Loop(..., dither=True)`), a mode that the RTL does not have. It stands for the settled loop, whose dither never stops.
 
 ## Figures
 
@@ -102,7 +102,7 @@ The cold-start sweep was also run on the parameter sets that the model bench sav
 
 With the LMS from gear 5 the lock flag waits for the LMS to converge before the gears reach tracking, so on the fast set it now rises 2.4 to 4.6 us after the lock that the row measures. Before, it could rise while the LMS was still on its fast step. The flag is not a row of the specification.
 
-The gain-control target maps to Kp and bandwidth as follows. These figures are from `python3 -m model.figures tests/cases/model_development.json --targets 4 8 12 16 20 24`, run on 2026-12-22. The gain control keeps moving Kp, so each case gives the lowest and highest Kp held for a tenth of the record or more, and the bandwidth and peaking are judged at both. The five cases are taken in the order 3.12, 3.2 and 3.28 GHz, then the low and high band.
+For the lag-one gain control that the logic had then, its target mapped to Kp and bandwidth as follows. These figures are from `python3 -m model.figures tests/cases/model_development.json --targets 4 8 12 16 20 24`, run on 2026-12-22. The gain control keeps moving Kp, so each case gives the lowest and highest Kp held for a tenth of the record or more, and the bandwidth and peaking are judged at both. The five cases are taken in the order 3.12, 3.2 and 3.28 GHz, then the low and high band.
 
 | target (1/128) | Kp held (five cases) | bandwidth (MHz) | worst peaking (dB) |
 |---|---|---|---|
@@ -119,9 +119,9 @@ No single target holds 2 to 5 MHz and 2 dB at all five cases, even at one corner
 
 - LMS left its fast step while the phase sat off the residual pattern. Before the LMS shift was added to the DTC code, a gain error also moved the mean CKD delay, so the signs went one way for hundreds of cycles. A one-sided window shows no correlation with r, so it passed as balanced, and the gain then crawled at the slow step. The RTL now shifts the code by the gain's distance from the written gain and needs two balanced windows. The model follows both changes.
 - DTC codes clipped at 0. With the shift and dtc_offset = 0, the mean code stays near 391 while the swing of r x gain reaches +-611 at tt, so codes below 0 were held there. The spur came out at -34 dBc. The RTL's reset offset of 633 centres the mean code at 1024, and the model uses it.
-- Fine-code quantisation was first estimated as white noise, which gave about a third of what the time-domain loop shows (0.24 ps in the table above), because the integral's integer part toggles slowly. The share now comes from the time domain. A first-order sigma-delta on the integral's 10 fraction bits (model setting `fine_sigma_delta`) brought it to 0.03 ps on the development set (`--settings fine_sigma_delta=1`, 2026-12-22). The RTL does not have it.
-- Open: the fine code's quantisation raises the loop's bandwidth and peaking. The fine LSB (60.8 kHz) is 4.6 proportional units, and the integral's integer part toggling by one LSB acts as a second bang-bang path. At 3.2 GHz the loop as built measured 4.8, 5.7, 6.6 and 8.6 MHz with 4.7, 4.6, 3.4 and 2.8 dB of peaking at Kp 2, 3, 4 and 6, where the linearised loop gives 2.4 to 7.4 MHz and 1.7 to 0.8 dB. With the exact integral on the bank the loop follows the linearised one within about 1 dB. A first-order sigma-delta on the integral's fraction (model setting `fine_sigma_delta`) gives 2.5 to 6.7 MHz with 2.2 to 1.5 dB. Adding ki_shift 7 gives 2.2 to 6.3 MHz with 1.3 to 1.0 dB. The command was `python3 -m model.figures tests/cases/model_development.json --responses 2 3 4 6`, with `--settings fine_sigma_delta=1` and `--settings ki_shift=7 fine_sigma_delta=1` (2026-12-22). The peaking row cannot be met as built at the Kp that 2 to 5 MHz needs.
-- Open: the lag-one sign correlation does not measure loop gain here. It follows the colour of the noise at the BBPD input. The reference and BBPD noise are white and pull the correlation towards 0 at any Kp, while the DCO noise and the fine code's slow toggling push it up. The correlation therefore changes little with Kp, less than a 256-sign window's own scatter of about 8/128. This is why the target table above spreads so widely, and why Kp wanders between windows. We also tried a 4096-sign window, a dead band of 4, the sigma-delta and a target of 8. With these, Kp followed a DCO gain of 0.7, 1.0 and 1.4 times the set's (Kp 2 to 5, 2 to 4 and 1 to 2 over the cases), but the peaking stayed at 1.5 to 3.4 dB because Kp settled low. Kp fell to 1 or 2 when the BBPD noise rose from 0.3 to 0.8 ps (1.3 to 2.0 MHz, up to 5.7 dB), and it rose to 5 to 8 when the DCO noise rose by 6 dB (6.2 to 8.8 MHz), both the wrong way. The command was `python3 -m model.figures tests/cases/model_development.json --settings gain_window=4096 fine_sigma_delta=1 dead_band=4 --targets 8`, alone and with `--set fine_lsb_hz=42560 prop_unit_hz=9170`, `--set fine_lsb_hz=85120 prop_unit_hz=18340`, `--set bbpd_sigma_s=0.8e-12` or `--set dco_noise_dbc_1mhz=-106` (2026-12-22). Until the gain control measures gain rather than colour, the bandwidth row depends on the corner's noise figures. The attempts with a gain control that measures the loop gain itself are listed at the end of this section.
+- Fine-code quantisation was first estimated as white noise, which gave about a third of what the time-domain loop shows (0.24 ps in the table above), because the integral's integer part toggles slowly. The share now comes from the time domain. A first-order sigma-delta on the integral's 10 fraction bits (model setting `fine_sigma_delta`) brought it to 0.03 ps on the development set (`--settings fine_sigma_delta=1`, 2026-12-22). The RTL has it now, on at reset.
+- Open: the fine code's quantisation raises the loop's bandwidth and peaking. The fine LSB (60.8 kHz) is 4.6 proportional units, and the integral's integer part toggling by one LSB acts as a second bang-bang path. At 3.2 GHz the loop as built measured 4.8, 5.7, 6.6 and 8.6 MHz with 4.7, 4.6, 3.4 and 2.8 dB of peaking at Kp 2, 3, 4 and 6, where the linearised loop gives 2.4 to 7.4 MHz and 1.7 to 0.8 dB. With the exact integral on the bank the loop follows the linearised one within about 1 dB. A first-order sigma-delta on the integral's fraction (model setting `fine_sigma_delta`) gives 2.5 to 6.7 MHz with 2.2 to 1.5 dB. Adding ki_shift 7 gives 2.2 to 6.3 MHz with 1.3 to 1.0 dB. The command was `python3 -m model.figures tests/cases/model_development.json --responses 2 3 4 6`, with `--settings fine_sigma_delta=1` and `--settings ki_shift=7 fine_sigma_delta=1` (2026-12-22). The peaking row cannot be met as built at the Kp that 2 to 5 MHz needs. The sigma-delta and ki_shift 6, now in the logic, close this finding (see The gain control in the logic).
+- Open: the lag-one sign correlation does not measure loop gain here. It follows the colour of the noise at the BBPD input. The reference and BBPD noise are white and pull the correlation towards 0 at any Kp, while the DCO noise and the fine code's slow toggling push it up. The correlation therefore changes little with Kp, less than a 256-sign window's own scatter of about 8/128. This is why the target table above spreads so widely, and why Kp wanders between windows. We also tried a 4096-sign window, a dead band of 4, the sigma-delta and a target of 8. With these, Kp followed a DCO gain of 0.7, 1.0 and 1.4 times the set's (Kp 2 to 5, 2 to 4 and 1 to 2 over the cases), but the peaking stayed at 1.5 to 3.4 dB because Kp settled low. Kp fell to 1 or 2 when the BBPD noise rose from 0.3 to 0.8 ps (1.3 to 2.0 MHz, up to 5.7 dB), and it rose to 5 to 8 when the DCO noise rose by 6 dB (6.2 to 8.8 MHz), both the wrong way. The command was `python3 -m model.figures tests/cases/model_development.json --settings gain_window=4096 fine_sigma_delta=1 dead_band=4 --targets 8`, alone and with `--set fine_lsb_hz=42560 prop_unit_hz=9170`, `--set fine_lsb_hz=85120 prop_unit_hz=18340`, `--set bbpd_sigma_s=0.8e-12` or `--set dco_noise_dbc_1mhz=-106` (2026-12-22). Until the gain control measures gain rather than colour, the bandwidth row depends on the corner's noise figures. The attempts with a gain control that measures the loop gain itself are listed at the end of this section, and the logic now has one of them.
 - A cold start half a reference period off (-4 ns) with the DCO 0.84 % fast at 24.96 never locked. FB left the BBPD's window in the first cycle, so the first sign was late and pushed the DCO the wrong way. The loop then slid with its signs balanced, because a bang-bang detector on a sliding phase says early for half of each slip and late for the other half. Each time the phase crossed zero at speed, a 16-sign window straddled the crossing with balanced signs, and the gear climbed. Each climb halved the step and the integral's slew, and the integral never caught up with the error. At 24.96 the gear-0 step (0.72 % of the carrier) is also below the 0.84 % error. The model bench's saved sets missed 1 run at tt, 4 at slow (-0.84 % as well as +0.84 %) and 1 at fast.
   The fix is a frequency aid in acquisition. A single slip says which way the DCO is off, since FB has gained or lost a reference cycle. The lock detector's reference-minus-CKL count already sees it, so a change of exactly one moves the integral by acq_step >> gear_start (400 fine LSB) that way, and returns the gears to gear_start. The aid acts only while the gear is below gear_stop, and it is a CONTROL bit (see the logic's notes). We tried it first without the gear return (with the LMS in gear 8). That fixed every miss of the development set but left one at the tt set (25.6, -3.5 ns, -0.84 %). After the push the loop sat in gear 2 with a slow integral and reached tracking with the frequency still off. Stopping the gears from climbing for the rest of a window with a slip, instead of returning them, also fixed the development set, but its worst run took 18.4 us against 17.4. With the return to gear_start, every corner's set locks in every run. A push of half the step (200 LSB) did as well on the development set, and the full step was kept because it needs fewer slips for a larger error. A restart of the divider on a CKREF edge was not tried, since it would need the sequencer to see the slip through a synchroniser and would still leave the frequency error to the gears.
   These figures come from the lock sweep that `python3 -m model.figures SET.json` runs (`lock_sweep`), on the development set and the three saved sets, at the reset settings and with `--settings frequency_aid=0 lms_gear=8`, `frequency_aid=1 lms_gear=8` and `frequency_aid=0`, 2026-12-22. The same sweep with the cold-start seeds 7 and 13 in place of 201 missed no run on any of the four sets (worst locked run 12.6 to 18.3 us). With the frequency errors replaced by +-1.2 and +-1.5 %, the tt set missed 12 of 192 runs with the aid and 34 without. The 12 are the -1.5 % starts at 25.6, where the fine code ends at 2047, so the fine range and not the aid limits them. The logic bench's case slide_start shows the same kind of start on the RTL.
@@ -219,6 +219,24 @@ A second seed on the tt set at attempt 5's settings (`--seed 2`) gave Kp 5 to 6,
 The cost in jitter is the dither's share, 0.05 to 0.19 ps rms over every attempt from 3a on (0.05 to 0.15 ps in attempt 6). It adds in quadrature to totals of 0.5 to 0.8 ps, well inside 2 ps. The jitter_ps of these attempts is lower than the sign-off run's figures because the sigma-delta removes most of the quantisation share. The dither itself does not move the spur or the cold start. Attempt 1 gives the same lock_us as the sign-off run's model bench (15.7, 14.5 and 18.2 us). The dither starts only after the LMS has converged, and Kp moves one step a window (262 us at 32768 signs), so from its reset value of 4 it can take up to 2.9 ms to reach 15. Each run of these settings took 60 to 175 s of CPU against about 25 s, because the settling part of a tracking run is 16 windows.
 
 Open points for the logic: the proportional code needs room for Kp and the dither together (a sixth bit, or a separate dither capacitor), since Kp reaches 15 at slow with 0.7 times the DCO gain, and the result depends on the sigma-delta on the integral's fraction and on ki_shift 6 as well as on the dither.
+
+### The gain control in the logic
+
+The logic now has this gain control, and the model's defaults are the RTL's (see Logic in the model and the logic notes, Gain control). Three things differ from attempt 6.
+
+- The dither is one fine LSB in the first-difference form, on the fine code, rather than 3 proportional units on the proportional code. At Kp 15 the proportional code already spans 1 to 31, so it had no room left for the dither. A fine LSB is 5.4 to 6.2 proportional units at the three corners, so the target becomes 368 for the same G of about 0.125 (G = 0.124, 0.117 and 0.133 at tt, slow and fast).
+- The windows start at 2048 signs and double up to 16384. After each short window Kp goes straight to the value nearest the target, and from the first full window on it moves one step a window. The fine dither correlates about twice as strongly as the 3-unit one, so a 16384-sign window scatters about as little as the 32768 of attempt 6. In the logic bench Kp had settled 240 to 380 us after the lock claim, where one step a 32768-sign window from reset took up to 2.9 ms.
+- A tracking run settles for the short windows and four full ones (79 872 cycles) rather than 16 windows, so loop_figures takes 43 to 51 s of CPU at a corner.
+
+Attempt 7 is this design at the reset settings, run as `python3 -m model.figures tests/cases/logic_parameters_C.json` on 2026-12-23 (commit 0a3d830), and the model bench then gave the same figures on its own fits (`signoff sim signoff/hemclock.toml model --corner C --out DIR`, 2026-12-23, same model). Every case held one Kp over its measured record.
+
+| corner | Kp (five cases) | bandwidth (MHz) | peaking (dB) | jitter_ps (dither) | spur_dbc | lock_us | model bench CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 7, 5, 6, 7, 5 | 2.95 to 4.09 | 1.60 | 0.64 (0.15) | -46.3 | 15.8 | 4.47 |
+| slow | 8, 8, 8, 11, 7 | 2.86 to 3.87 | 1.26 | 0.78 (0.16) | -53.1 | 14.8 | 4.25 |
+| fast | 3, 4, 3, 4, 3 | 2.79 to 3.89 | 1.16 | 0.53 (0.17) | -55.6 | 19.7 | 4.47 |
+
+Every row that the model bench judges is met at every corner: bandwidth 2 to 5 MHz, peaking 2 dB, jitter 2 ps, spur -40 dBc and its stretch goal of -45, and cold start 20 us with no run missed of 240. The thin margins are the cold start at fast (19.7 us, as in attempts 3b to 6, set by ki_shift 6) and the spur's stretch goal at tt (-46.3 dBc). The DCO gain was not scaled in these runs. At tt with the DCO gain at 0.7 and 1.4 times, the logic bench's dco_gain cases settle the RTL at Kp 7 and 4, and the model measures 3.0 and 3.4 MHz with 1.2 and 1.0 dB there (logic bench notes, Results).
 
 ## What the model leaves out
 
