@@ -59,8 +59,8 @@ Every case starts with a reset of the logic and a fresh plant with the BBPD seed
 | write_25_04 | tt | lock at 25.00, then write 25.04, which needs no refine | no slip from the write on, the flag high again within 20 us of the write, 50 ppm at that claim, and no slip or drop for 2 us after it (design review R5 and R20) |
 | write_25_50 | tt | lock at 25.00, then write 25.50, which refines | the flag drops within 8 reference cycles of the write, the relock comes within 20 us of the write at 50 ppm, and there is no slip or drop for 2 us after it, so no early claim is made (R20) |
 | write_26_24 | tt | lock at 25.00, then write 26.24, which refines | as write_25_50 |
-| write_gain | tt | lock at 25.00, then write GAIN with the Kp in use and ki_shift 6 (Ki halved) | no slip from the write on, and the flag high again within 20 us of the write (R5) |
-| dco_gain_low | tt | cold start at 25.6 with the DCO's gain times 0.7 | lock within 20 us, no slip or drop after the claim, and 8 us after the claim the loop gain a cycle, 0.8/sigma x Kp x prop unit x gain / f x 8 ns, lies in 0.07 to 0.17, the range that the architecture's loop dynamics give for 2 to 5 MHz with 2 dB of peaking or less (R1) |
+| write_gain | tt | lock at 25.00, then write GAIN with the Kp in use and ki_shift 7, one above its reset value (Ki halved) | no slip from the write on, and the flag high again within 20 us of the write (R5) |
+| dco_gain_low | tt | cold start at 25.6 with the DCO's gain times 0.7, and the BBPD's noise raised to the white CKD noise of the model's loop (0.75 ps at tt) | lock within 20 us, no slip or drop after the claim, and at the Kp that the RTL holds after the gain control's short windows and its first full one (30 784 cycles after the claim), the model's measured bandwidth lies in 2 to 5 MHz with at most 2 dB of peaking (R1) |
 | dco_gain_high | tt | the same with the gain times 1.4 | as dco_gain_low |
 | closed_off_phase | tt | every first FB edge after restart comes 3.9 ns late | as cold_start_tt (R6) |
 | slide_start | tt | cold start at 24.96 with every first FB edge after restart 3.5 ns late, and the DCO moved 0.84 % fast while restart holds the divider after the band search | as cold_start_tt, and at least one slip between the restart and the claim, so that the start reached the frequency aid |
@@ -73,45 +73,47 @@ Every case starts with a reset of the logic and a fresh plant with the BBPD seed
 | beyond_fine_range | tt | lock with the band search off in the band where 3.2 GHz needs fine code 1900 (acq_step 128), lower the DCO at an eighth of the integral path's slew until two windows past the end of the fine range, then hold it where its highest reach (fine 2047, proportional 31) is 1/(2W) below the target, then 1/W and 2/W, for 16W cycles each, W = 256 | the flag is still up 2W cycles before the fine range ends (fine 2047 with the proportional bank at its centre no longer reaches the target), is down within 2W cycles after that, and no claim lasts longer than 2W through the three holds (R7) |
 | drift_after_write | fast | lock at 25.2 (3.150 GHz at -40 C), write 25.56 (3.195 GHz), then scale the DCO by -0.6 % | relock within 20 us of the write, and during the drift and one window after it no slip, no drop, and the fine code never within Kp of either end (R15) |
 
-The drift of -0.6 % is the dco bench's change between -40 and 125 C at ss with wcs passives (the crossing table of the DCO notes), taken at mid-range. Both drifting cases run at an eighth of the integral path's greatest slew (Kp x prop unit / 2^ki_shift a cycle), so the sign balance stays far inside the lock window's threshold. That takes the loop tens of thousands of reference cycles, while a real temperature drift is far slower still.
+The drift of -0.6 % is the dco bench's change between -40 and 125 C at ss with wcs passives (the crossing table of the DCO notes), taken at mid-range. The drifting cases run at a fraction of the integral path's greatest slew (Kp x prop unit / 2^ki_shift a cycle), an eighth in beyond_fine_range and a sixth in drift_after_write, so the sign balance stays inside the lock window's threshold. In drift_after_write the gain control moves Kp during the drift, and the rate follows the Kp in use, read from the proportional code every 64 cycles. That takes the loop hundreds of thousands of reference cycles, while a real temperature drift is far slower still.
+
+The dco_gain cases judge the gain control by what the specification asks of the loop. The gain control measures the loop gain against the noise at the BBPD input, and in the model's loop that noise is 0.8 to 1.5 ps rms, while the plant's BBPD alone has 0.06 ps. In a plant that quiet the RTL settles at a low Kp that is right for that plant, and a limit on Kp x prop unit x 0.8 / bbpd_sigma_s would judge a loop with no other noise. These two cases therefore add the model's white CKD noise (reference, refbuf and DTC, 0.75 ps at tt) to the BBPD's own, read the Kp that the RTL settles at, and measure the bandwidth and peaking of the model's loop with the same DCO gain and the same noise at that Kp (`measured_response` of model/figures.py, DCO noise left out as in the plant). With no added noise the same measurement read 13 and 29 MHz with 6.6 and 6.8 dB at the RTL's Kp of 5 and 3 (2026-12-23), because a loop this quiet is far from the linear one that bandwidth describes.
 
 In beyond_fine_range the band search is off and the acquisition step is cut from 400 to 128, because gear 0 adds the whole step to the fine code and clips at 2047 this close to the end. A normal start never meets this, since the band search and the refine leave the fine code within about 256 LSB of the centre.
 
 ## Results
 
-`signoff sim signoff/hemclock.toml logic --corner tt` on 2026-12-22 (07:53 UTC), on the development parameter sets, printed `failures=2, cases=18, x_outputs=0` in 1.38 CPU minutes, against the plan's 3. After the frequency aid and the LMS from gear 5 were added to the logic, `python3 benches/logic_bench.py` (2026-12-22, 15:25 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.42 CPU minutes. The same bench on the fitted parameter sets (`python3 benches/logic_bench.py`, 2026-12-22, 15:43 UTC) printed `failures = 2, cases = 19, x_outputs = 0` in 1.66 CPU minutes, with the same two misses. There the cold starts claimed lock at 15.48, 14.34 and 19.25 us at tt, slow and fast, the writes to 25.50 and 26.24 relocked after 12.66 and 14.81 us, and the gain control held Kp at 5 and 6 with the DCO gain at 0.7 and 1.4 times, a loop gain of 1.27 and 3.06 a cycle. Rows logic_cases (19, at least 8) and reset_unknowns (0, at most 0) were met, and logic_bench was missed by two cases. The figures below come from that run's build/logic_bench/cases.log, with those of the earlier run in parentheses where they differ.
+`python3 benches/logic_bench.py` on 2026-12-23 (02:10 UTC, the tree of commit af037eb) printed `failures = 0, cases = 19, x_outputs = 0` in 3.44 CPU minutes, with the dither gain control, the sigma-delta and ki_shift 6 in the logic. Rows logic_bench (0, at most 0), logic_cases (19, at least 8) and reset_unknowns (0, at most 0) are met. The figures below come from that run's build/logic_bench/cases.log, with those of the run on 2026-12-22 (15:43 UTC, lag-one gain control, ki_shift 5) in parentheses where they differ. `signoff sim signoff/hemclock.toml logic --corner tt --out /tmp/h_gain/logic_tt`, started at 02:33 UTC on 2026-12-23 on commit af037eb, printed `failures=0, cases=19, x_outputs=0, cpu_minutes=3.24` and met the same three rows.
 
 | case | result | figures |
 |---|---|---|
-| cold_start_tt | PASS | claim at 15.62 us (13.06), -0.4 ppm (-14.6) |
-| cold_start_slow | PASS | claim at 14.46 us (13.18), +0.3 ppm (-0.8) |
-| cold_start_fast | PASS | claim at 16.12 us (13.05), -0.05 ppm (+0.8) |
-| write_25_04 | PASS | flag down 1 cycle after the write, back 3.78 us after it (5.95), -3.7 ppm (-6.7), no slip |
-| write_25_50 | PASS | flag down after 1 cycle, relock after 12.66 us (9.72), -0.5 ppm (+0.3) |
-| write_26_24 | PASS | flag down after 1 cycle, relock after 15.06 us (13.26), +0.6 ppm (-1.1) |
-| write_gain | PASS | Kp 5 in use (4), flag back 3.14 us after the write, no slip |
-| dco_gain_low | FAIL | Kp 6 (7), sign correlation +0.06 (+0.11) over the last 512 signs, loop gain 0.37 a cycle (0.43) |
-| dco_gain_high | FAIL | Kp 7, sign correlation +0.10, loop gain 0.86 a cycle |
-| closed_off_phase | PASS | claim at 16.00 us (13.82), -0.4 ppm (+4.0) |
-| slide_start | PASS | one slip after the restart, claim at 13.07 us, +0.1 ppm (new case) |
+| cold_start_tt | PASS | claim at 16.12 us (15.62), -0.8 ppm (-0.4) |
+| cold_start_slow | PASS | claim at 15.10 us (14.46), -0.2 ppm (+0.3) |
+| cold_start_fast | PASS | claim at 19.76 us (16.12), -0.2 ppm (-0.05) |
+| write_25_04 | PASS | flag down 1 cycle after the write, back 4.29 us after it (3.78), +6.7 ppm (-3.7), no slip |
+| write_25_50 | PASS | flag down after 1 cycle, relock after 13.30 us (12.66), -0.6 ppm (-0.5) |
+| write_26_24 | PASS | flag down after 1 cycle, relock after 14.94 us (15.06), -0.1 ppm (+0.6) |
+| write_gain | PASS | Kp 4 in use (5), flag back 3.14 us after the write, no slip |
+| dco_gain_low | PASS (FAIL) | Kp 4, 12, 8 and 8 at the claim and 20, 120 and 246 us after it, settled at 8; 3.39 MHz, 1.06 dB |
+| dco_gain_high | PASS (FAIL) | Kp 4, 8, 5 and 4, settled at 4; 3.41 MHz, 1.00 dB |
+| closed_off_phase | PASS | claim at 13.38 us (16.00), -0.1 ppm (-0.4) |
+| slide_start | PASS | one slip after the restart, claim at 16.73 us (13.07), -0.1 ppm (+0.1) |
 | target_outside_bands | PASS | cal_failed at 6.47 us, no claim |
-| untrimmed_dtc_slow | PASS | claim at 11.58 us (9.54), -0.4 ppm (+0.7), LMS gain 425.48 against 425.2 (+0.07 %) |
-| fb_stopped | PASS | flag down 11.4 cycles after FB last toggled (11.5), relock 13.54 us after the DCO ran again (12.64) |
+| untrimmed_dtc_slow | PASS | claim at 12.22 us (11.58), -0.6 ppm (-0.4), LMS gain 424.34 against 425.2 (-0.19 %) |
+| fb_stopped | PASS | flag down 11.4 cycles after FB last toggled, relock 14.30 us after the DCO ran again (13.54) |
 | one_slip | PASS | flag down 7 cycles after the swallowed pulse |
-| top_band_start_slow | PASS | claim at 13.82 us (12.92) in band 31, -0.3 ppm (+0.2) |
+| top_band_start_slow | PASS | claim at 10.94 us (13.82) in band 31, -0.2 ppm (-0.3) |
 | clean_lock_hold | PASS | no slip or drop in 100 000 cycles |
-| beyond_fine_range | PASS | Kp 4, drift 194 Hz a cycle, flag down 376 cycles after the end of the fine range and not up again |
-| drift_after_write | PASS | relock 10.62 us after the write (9.59), Kp 6 (5), 60 945 cycles of drift (73 134), fine code 1158 to 1442, no slip or drop |
+| beyond_fine_range | PASS | Kp 4, drift 77.5 Hz a cycle, flag down 120 cycles after the end of the fine range (376) and not up again |
+| drift_after_write | PASS | relock 13.99 us after the write (10.62), Kp 4 at the start and 2 to 4 during the drift, 287 680 cycles of drift (60 945), fine code 1041 to 1326, no slip or drop |
 
-The claims now come 1 to 3 us later, because the gears wait in gear 5 until the LMS has converged and the lock detector only starts in tracking. The frequency at the claim is closer, since the LMS has finished its fast step by then.
+The claims of the cold starts come up to 3.6 us later than before, because with ki_shift 6 the integral moves half as fast in acquisition. They stay inside 20 us, and the model's cold-start row, which judges the specification, is 19.7 us at fast (loop model notes, The gain control in the logic).
 
-For slide_start, a copy of the case with CONTROL.aid written 0 was run as a trial on 2026-12-22. It slipped 38 times and claimed no lock within 20 us. With the first FB edge 3.3 ns late or 4.5 ns early instead of 3.5 ns late, the trial also failed (7 and 27 slips). With the aid, starts 3.3 to 3.6 ns late and 4.5 and 4.6 ns early all locked after one slip, 12.6 to 16.1 us after reset.
+In the dco_gain cases the first short window (2048 signs) made Kp overshoot to 12 and 8, and the longer windows brought it back. Kp held 8 and 4 for the last 130 us of the low case and the last 2 us of the high one. The same run of the high case with a second full window (`python3 benches/logic_bench.py`, 2026-12-23, 01:55 UTC) held Kp 4 to 377 us after the claim, and the low case moved once more, to 7 (3.00 MHz, 1.19 dB). The loop model's own gain control, run on the same loop (the tt set with the DCO gain scaled, its noise left out, `tracking_run` of model/figures.py, seed 1, 2026-12-23), settled at 7 and 4, so the RTL and the model agree within one step. An earlier form of these cases, which added no noise to the plant, had the RTL settle at 5 and 3.
 
-The two dco_gain cases are open misses of the logic, not of the bench. The gain control raises Kp by one a window, because the lag-one sign correlation stays above its target of 0 plus the dead band of 8/128 (0.0625). Eight microseconds after the claim Kp has reached 6 and 7 at DCO gains of 0.7 and 1.4, which puts the loop gain at 2.2 and 5 times the top of its range. A Kp that followed the DCO gain would be about twice as large at 0.7 as at 1.4. The model's notes reach the same conclusion from the model alone: the correlation follows the colour of the noise at the BBPD, not the loop gain. Both cases stay in the bench as listed misses.
+The CPU time grew from 1.66 to 3.44 minutes, most of it in drift_after_write (94 s, against about 20 s before), whose drift takes longer at ki_shift 6 and at the lower Kp that the gain control holds in this plant, and in the two dco_gain cases (13 s each).
 
 ## Planted fault
 
-tests/faults/lms_sign.patch flips the sign of the LMS update in rtl/lms.sv. On a copy of the tree with the patch applied, `python3 benches/logic_bench.py` on 2026-12-22 ended with `failures = 5`: untrimmed_dtc_slow (the LMS gain ran down to 0), beyond_fine_range and drift_after_write (the flag dropped while the loop was still in range) failed besides the two dco_gain cases. The cold starts still locked within 50 ppm with the DTC gain at 0, so the LMS case is the one that guards the sign. Because the whole bench does not pass without the fault, its [[fault]] entry in signoff/hemclock.toml runs only the cases that pass clean and that the LMS bears on (`python3 benches/logic_bench.py cold_start_tt cold_start_slow cold_start_fast untrimmed_dtc_slow`) and expects `untrimmed_dtc_slow FAIL`. `signoff run signoff/hemclock.toml --only faults` with that entry alone passed it on 2026-12-22: the command exited with 1 and printed that line. With the frequency aid and the LMS from gear 5 the same check on 2026-12-22 ended with `failures = 16`. The LMS never converges with its sign flipped, so the gears stay in gear 5 and no flag rises. Only write_25_04 and write_gain, which lock first at 25.00, where every residual falls in the LMS's dead zone and the LMS converges without a step, and target_outside_bands passed.
+tests/faults/lms_sign.patch flips the sign of the LMS update in rtl/lms.sv. On a copy of the tree with the patch applied, `python3 benches/logic_bench.py` on 2026-12-22 ended with `failures = 5`: untrimmed_dtc_slow (the LMS gain ran down to 0), beyond_fine_range and drift_after_write (the flag dropped while the loop was still in range) failed besides the two dco_gain cases. The cold starts still locked within 50 ppm with the DTC gain at 0, so the LMS case is the one that guards the sign. Because the whole bench does not pass without the fault, its [[fault]] entry in signoff/hemclock.toml runs only the cases that pass clean and that the LMS bears on (`python3 benches/logic_bench.py cold_start_tt cold_start_slow cold_start_fast untrimmed_dtc_slow`) and expects `untrimmed_dtc_slow FAIL`. `signoff run signoff/hemclock.toml --only faults` with that entry alone passed it on 2026-12-22: the command exited with 1 and printed that line. With the frequency aid and the LMS from gear 5 the same check on 2026-12-22 ended with `failures = 16`. The LMS never converges with its sign flipped, so the gears stay in gear 5 and no flag rises. Only write_25_04 and write_gain, which lock first at 25.00, where every residual falls in the LMS's dead zone and the LMS converges without a step, and target_outside_bands passed. With the dither gain control, the sigma-delta and ki_shift 6, the same four cases on a copy of the tree of commit af037eb with the patch applied (`python3 benches/logic_bench.py cold_start_tt cold_start_slow cold_start_fast untrimmed_dtc_slow`, 2026-12-23) all failed and the command exited with 1, so `untrimmed_dtc_slow FAIL` is printed and the fault is still caught. The patch applies to the tree unchanged.
 
 ## Problems met
 

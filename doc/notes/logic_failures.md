@@ -31,3 +31,9 @@
 **PI filter path too long for CKL.** A first timing estimate at the slow corner (no placement, no buffering) put the sign-to-fine-code path at about 13 ns against the 6 ns of CKL: the gear's shifts, the integral's adder and its saturation, then the fine code's adder and saturation in series, with the variable Ki shift added to it here. The fine code now comes from one adder beside the integral's (the step enters with Ki), which the shell comparison shows to be cycle for cycle the same, and the estimate improved by about 2 ns. The shifts still need to be registered from the next gear before the flow can close CKL.
 
 **Settings lost at power-up.** The whole transistor loop counted 16 CKV cycles a period, with P at 0, the fine code at 0 and the group select at 3, although the same shell in Icarus gave the presets. The transistor divider starts with FB high and pulls it low as soon as restart rises, a few picoseconds into the run and well before the first CKREF edge. That falling FB is a CKL edge, and the CKL side of the settings handshake took its first copy from the CKREF side's shadow, which was still at its reset value of zero. Nothing launches a handshake in direct mode, so the datapath kept the zero settings for the whole run. The Icarus benches had started FB low, which hid it. The CKL side now holds off its first copy while restart is high, so the first CKL after the release takes it. tb/power_up_tb.sv starts FB high and fails on the old handshake (fine code 0, no P of 9 or 10 at 25.6).
+
+**Filter inputs set with FB rising.** Once the PI filter took its terms on FB rising, loop_logic_tb and the filter reference bench failed on the aid and dither checks (fine 1001 where 1003 was due). They set the aid and the dither in the same time step as FB rose, and the FB flop sampled them before the continuous assignments had settled. In the logic these inputs come from CKL registers, half a period ahead. Both benches now set them in FB's low half.
+
+**No room for the dither on the proportional code.** The model's gain control dithered the proportional code by 3 units in the first-difference form, which swings it by 6 codes each way. At slow with 0.7 times the DCO gain Kp reaches 15, and 16 +- 15 already fills the 5-bit code, so the dither was clipped and the correlation read low. The dither is now one LSB of the fine code, which has room at any Kp.
+
+**Drift case outran a lower Kp.** drift_after_write first failed with the flag dropped 25 us into the drift. The plant has only the BBPD's own noise, so the gain control lowered Kp from 4 to 2 (and later to 1) during the drift, while the drift rate had been set from the Kp read at its start. The drift then needed a quarter of the integral's slew, which puts the lock window's sign balance at its threshold. The case now sets the rate from the Kp in use every 64 cycles, at a sixth of the slew, so the drift takes 287 680 cycles where a fixed Kp of 4 took 192 848.

@@ -90,6 +90,8 @@ Bandwidth, peaking and jitter come from five operating cases. These are 3.12, 3.
 | lock_flag_us, worst run | 19.0 | 18.3 over the locked runs | |
 | CPU time of loop_figures, one core | 28 s | 26 s | 90 s |
 
+The same command at the reset settings of the dither gain control, the sigma-delta and ki_shift 6 (2026-12-23, commit 0a3d830) gave jitter_ps 0.44 (dither share 0.17), spur_dbc -62.8, bw_mhz 3.87 to 5.09 with Kp 4 in the worst-jitter case, peaking_db 1.52 and lock_us 15.7 (0 of 240 missed), in 47 s of CPU. This set is a test input, so its 5.09 MHz is no sign-off figure. It shows that on a set with little noise at the BBPD input (0.68 ps) the top of the range has no margin, at 3.12 GHz and in the low band with Kp 5.
+
 The jitter, spur, bandwidth and peaking move by the scatter of the tracking runs, not by the aid, which fires in no tracking run. The peaking shows how large that scatter is. With the aid off and the LMS in gear 8 (`--settings frequency_aid=0 lms_gear=8`) the model differs from the one before only in that the gain control now starts one CKL after the LMS converges, as the RTL does, and the peaking of the same run went from 1.98 to 2.35 dB.
 
 The cold-start sweep was also run on the parameter sets that the model bench saved at each corner (`signoff sim signoff/hemclock.toml model --corner C` on the committed tree, 2026-12-22). The figures before the change are that bench's own printout, and the others come from `python3 -m model.figures` on each saved model_parameters.json (same date). These sets are not kept in the tree.

@@ -23,6 +23,20 @@ The model bench in the whole sign-off run of commit 88229d7 (`signoff run signof
 
 The worst cold start at every corner was a start at -3.5 ns with the DCO 0.84 % slow. Before the frequency aid and the LMS from gear 5 were added, one, four and one of the 240 starts never locked at tt, slow and fast (`signoff sim signoff/hemclock.toml model --corner C` on commit c3bdaac, 2026-12-22), and the bench printed no lock_us.
 
+With the dither gain control, the sigma-delta and ki_shift 6 in the logic, the bench was run at each corner on the model of commit 0a3d830 (`signoff sim signoff/hemclock.toml model --corner C --out /tmp/h_gain/model_C`, 2026-12-23). Its block fits came out the same as those of tests/cases/logic_parameters_C.json, and so did every loop figure.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter (ps rms, model, estimate) | 0.636 | 0.784 | 0.532 |
+| spur (dBc, model) | -46.3 at 26.01, 1.25 MHz | -53.1 at 25.01, 1.25 MHz | -55.6 at 26.001, 0.38 MHz |
+| bandwidth (MHz, model, farthest from 3.5) | 4.09 (2.95 to 4.09) | 2.86 (2.86 to 3.87) | 2.79 (2.79 to 3.89) |
+| peaking (dB, model) | 1.60 | 1.26 | 1.16 |
+| cold start (us, worst of 240) | 15.8 | 14.8 | 19.7 |
+| Kp settled at, worst-jitter case | 5 | 7 | 3 |
+| CPU: loop model (s), whole bench (min) | 50.5, 4.47 | 46.2, 4.25 | 45.7, 4.47 |
+
+Every row that the bench judges is met at every corner.
+
 ## DTC crossings
 
 The DTC's INL grows to several picoseconds at two crossings that the corners leave out (Reference buffer and DTC, Results). We ran the model bench once at each of them on the same clean copy, 2026-12-22:
