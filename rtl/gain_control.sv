@@ -1,11 +1,10 @@
 `timescale 1ns / 1ps
 
-// Background control of Kp from a measured loop gain. In tracking a 15-bit LFSR dithers the
-// fine code by the first difference of d = +-1, and the next sign is correlated with d over a
-// window of signs. That correlation is the phase step of one dither step in units of the BBPD
-// gain, whatever the colour of the noise, so Kp times it is the proportional loop gain, and Kp
-// is moved until that product is nearest target / 1024. The first windows are short and Kp
-// goes straight to the nearest value; once they reach full length Kp moves one step a window.
+// Background control of Kp from a measured loop gain. In tracking an LFSR dithers the fine
+// code by the first difference of d = +-1, and the next sign is correlated with d over a window,
+// which gives the BBPD gain at whatever noise the loop has. Kp is moved until Kp times that
+// correlation is nearest target / 1024, straight there after the short first windows and one
+// step a window once they reach full length.
 module gain_control #(
     parameter logic [3:0]  KP_RESET = 4'd4,
     parameter logic [14:0] LFSR_SEED = 15'h4A3B

@@ -145,7 +145,7 @@ c = (1 - fb_duty) K F T_ref / f_c,
 
 where K is the BBPD gain at whatever noise the loop has, F the fine LSB and f_c the carrier. The loop gain a cycle of the proportional path is G = Kp K u T_ref / f_c with u the proportional unit, so Kp c = (1 - fb_duty) G F / u. At the end of a window Kp moves towards the value that puts Kp c nearest target / 1024: down when (2 Kp - 1) x count > target << window, up when (2 Kp + 1) x count < target << window, held to 1 to 15. That is one 4 x 18-bit product and two comparisons, with no divider.
 
-The first window is 2048 signs (window_start) and each following one is twice as long, up to 16384 (window_final). After a short window Kp goes straight to the nearest value, one step a CKL on the held count, so it is close after 16 us of tracking. From the first full window on it moves one step a window. The schedule starts again after reset and after a write of GAIN, and Kp is kept over a restart or a frequency write. Everything is frozen while the loop is not tracking or is held, and with CONTROL.gain_control at 0 there is no dither and Kp is the register's.
+The first window is 2048 signs (window_start) and each following one is twice as long, up to 16384 (window_final). After a short window Kp goes straight to the nearest value, one step a CKL on the held count. The first window of 2048 signs can leave it far off (it went from 4 to 12 and 8 in the logic bench's dco_gain cases), and the next two bring it within a step of where it settles, about 115 us into tracking. From the first full window on it moves one step a window. The schedule starts again after reset and after a write of GAIN, and Kp is kept over a restart or a frequency write. Everything is frozen while the loop is not tracking or is held, and with CONTROL.gain_control at 0 there is no dither and Kp is the register's.
 
 The target of 368 aims at G of about 0.125 a cycle. With fb_duty 0.5 and F / u = 5.79, 6.15 and 5.42 at tt, slow and fast, it gives G = 0.124, 0.117 and 0.133. On the linearised loop 2 MHz falls at G of about 0.065 and 5 MHz at about 0.165 at every corner (loop model notes, Attempts toward the bandwidth and peaking rows). Because c is measured through the BBPD, K is the one that the whole noise at its input sets, and that is what the lag-one correlation before it could not see.
 
