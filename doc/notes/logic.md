@@ -356,7 +356,9 @@ The flags come 0.1 to 1.3 us later than with ki_shift 5 (14.9 to 18.6 us on 2026
 
 The RTL was synthesised with `yosys -p "read_slang <the RTL files of the Makefile>; synth -top hemclock_logic; check -assert; stat"` (Yosys 0.69 with its built-in read_slang, generic cells, 2026-12-22, 6 s of CPU). The top has 9974 cells, of which 1099 are flip-flops, and no latch. Each module alone, synthesised the same way with its own top: loop_logic 4454 cells (mostly the DTC path's multiplier), band_search 2519, sequencer 599, register_block 559, settings_handshake 561, lock_detector 420, lms 337 and gain_control 260. The frequency aid and the LMS gear added 420 cells and 17 flip-flops (the top had 9554 and 1082 before). The kit's OpenROAD flow has not been run yet.
 
-A first timing estimate was made without placement or buffering: Yosys mapped the RTL to the slow Liberty (1.08 V, 125 C) with `dfflibmap` and `abc -D 6000`, and OpenSTA timed it with CKREF at 8 ns and FB at 6 ns as asynchronous clocks, ideal clocks and no wires (2026-12-22). Timed alone with its settings as false paths, the datapath before hemclock_logic missed 6 ns by 3.9 ns in the PI filter (sign to integral to fine code). With the variable Ki shift and the settings mux it missed by 7.1 ns, and by 5.0 ns once the fine code's step was added in the same adder as Ki (below). The whole logic misses by 9.1 ns on CKL and 10.6 ns on CKREF. Much of that is unbuffered fanout: the handshake's `loaded` flag drives 218 inputs (the settings mux) and restart 170 (the direct path and the shadow's enable). The rest of the CKL path is the gear's shift of acq_step and Ki in front of the PI filter's adder. The flow will have to buffer those nets and treat the settings copy as quasi-static. The shifted step and Ki are now registered on FB rising (see Loop filter and gears), so only one carry chain and its clamp lie between the sign and the fine code, and the shift, the product Kp x 223 and the residue's adder run in FB's low half. That estimate has not been repeated since.
+A first timing estimate was made without placement or buffering: Yosys mapped the RTL to the slow Liberty (1.08 V, 125 C) with `dfflibmap` and `abc -D 6000`, and OpenSTA timed it with CKREF at 8 ns and FB at 6 ns as asynchronous clocks, ideal clocks and no wires (2026-12-22). Timed alone with its settings as false paths, the datapath before hemclock_logic missed 6 ns by 3.9 ns in the PI filter (sign to integral to fine code). With the variable Ki shift and the settings mux it missed by 7.1 ns, and by 5.0 ns once the fine code's step was added in the same adder as Ki (below). The whole logic misses by 9.1 ns on CKL and 10.6 ns on CKREF. Much of that is unbuffered fanout: the handshake's `loaded` flag drives 218 inputs (the settings mux) and restart 170 (the direct path and the shadow's enable). The rest of the CKL path is the gear's shift of acq_step and Ki in front of the PI filter's adder. The flow will have to buffer those nets and treat the settings copy as quasi-static. The shifted step and Ki are now registered on FB rising (see Loop filter and gears), so only one carry chain and its clamp lie between the sign and the fine code, and the shift, the product Kp x 223 and the residue's adder run in FB's low half.
+
+That split does not meet timing yet. pi_filter alone was mapped the same way (`yosys -p "read_slang rtl/pi_filter.sv; synth -top pi_filter; dfflibmap -liberty LIB; abc -D 6000 -liberty LIB"` with the slow Liberty, 2026-12-23) and timed in OpenSTA with FB and CKL as one 6 ns clock in antiphase (3 ns halves), the sign arriving 0.15 ns after FB rising and the other inputs 0.3 ns after CKL, with ideal clocks and no wires. The sign's path to the fine code is the 25-bit adder as a ripple chain and its clamp, 6.3 ns, and misses its half by 3.6 ns. The low half, from CKL through the aid's adder, the residue's adder and the dither to the FB-rising registers, misses by 6.3 ns. Both halves together hold about the same logic as the full-period path before. The next step is to form both sums (plus and minus the step) and their clamps ahead of the sign, so that the sign only selects, and to take the aid and the residue into the integral's own register on CKL so that the low half holds one adder. The flow's timing-driven mapping should also give a faster adder than this ripple chain.
 
 ## Rules from the design review
 
