@@ -208,7 +208,7 @@ Every code raises the DCO frequency as it rises, so a late sign (FB after CKD) r
 
 The fine code is formed as `(integral_base + residue + dither x 1024) +- (Ki + step x 1024)` in one adder beside the integral's own, and held to 0 to 2047. Its low ten bits are the next residue, since the step and the dither are whole LSBs. Away from the ends this equals adding the step and the dither to the new integral's carry. Where the integral saturates the sum saturates the same way, and the model follows the RTL's form there too.
 
-Only the sign and its two adders lie between FB rising and CKL. Ki, the gear step, the aid's push, the sigma-delta residue and the dither all come from registers that change on CKL, so they are added in FB's low half and taken on FB rising (`ki_q`, `fine_step_q`, `base_q`, `fine_base_q`, and the two proportional codes). The sign arrives about 150 ps after the later of FB and CKD, so in lock it has FB's high half (about 4 ns) for one carry chain and its clamp. A CKL with no FB rise since reset leaves the filter alone. That never happens in use, because restart holds FB low before the loop closes. With ki_shift 5 and the sigma-delta off, `make shell-compare` shows the filter equal to the one before this change cycle for cycle, with fine presets near both ends and a 2000-LSB step.
+Only the sign and its two adders lie between FB rising and CKL. Ki, the gear step, the aid's push, the sigma-delta residue and the dither all come from registers that change on CKL, so they are added in FB's low half and taken on FB rising (`ki_q`, `fine_step_q`, `base_q`, `fine_base_q`, and the two proportional codes). The sign arrives about 150 ps after the later of FB and CKD, so in lock it has FB's high half (about 4 ns) for one carry chain and its clamp. A first estimate at slow says that is not yet enough (see the timing estimate under Verification). A CKL with no FB rise since reset leaves the filter alone. That never happens in use, because restart holds FB low before the loop closes. With ki_shift 5 and the sigma-delta off, `make shell-compare` shows the filter equal to the one before this change cycle for cycle, with fine presets near both ends and a 2000-LSB step.
 
 ## Simulation shell
 
