@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""BBPD bench: gain under seeded CKD jitter, offset, resolution time and power."""
+"""BBPD bench: gain under seeded CKD jitter, offset and its spread under mismatch, resolution time and power."""
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +27,9 @@ RESOLVE_CYCLES = 8
 IDEAL_GAIN = math.sqrt(2 / math.pi)
 # At 20 ps the decision of about one cycle in 600 came out 0.5 ps off at fast.
 MAX_STEP = "10p"
+MISMATCH_SAMPLES = 16
+MISMATCH_SEED = 2029
+MISMATCH_SKEWS = np.arange(-12, 12.25, 0.5) * 1e-12
 
 DECK = """\
 bbpd bench {title}
@@ -62,8 +66,71 @@ echo "supply current" $&supply_current
 """
 
 
+MISMATCH_DECK = """\
+bbpd bench {title}
+.include {header}
+.include {netlist}
+
+* The kit inverter's own devices with mismatch turned off. Drawn drivers moved the CKD slope,
+* and with it the sampling instant, by about 1 ps rms even after the pin crossings were used.
+.subckt matched_inv_1 y a vdd vss
+xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u mm_ok=0
+xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u mm_ok=0
+.ends matched_inv_1
+
+vdd_dut vdd_dut 0 {{vdd}}
+vdd_drive vdd_drive 0 {{vdd}}
+{ckd_source}
+{fb_source}
+{copies}
+.option method=trap
+.control
+set num_threads=1
+tran 0.5p {stop} 0 {max_step}
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+MISMATCH_COPY = """\
+xdrive_ckd{index} ckd{index} ckd_source vdd_drive 0 matched_inv_1
+xdrive_fb{index} fb{index} fb_source vdd_drive 0 matched_inv_1
+c_wire_ckd{index} ckd{index} 0 5f
+c_wire_fb{index} fb{index} 0 5f
+xdut{index} ckd{index} fb{index} early{index} vdd_dut 0 bbpd
+xload{index} early_load{index} early{index} vdd_drive 0 sg13g2_inv_1
+"""
+
+MOS_LIBRARY = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)(mos_[a-z]{2})(_mismatch)?[ \t]*$",
+                         re.IGNORECASE | re.MULTILINE)
+SEED_OPTION = re.compile(r"^\.option\s+seed\s*=\s*\d+[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's MOS mismatch sections and our own seed."""
+    libraries = MOS_LIBRARY.findall(text)
+    if not any("cornermoslv" in prefix.lower() for prefix, _, _ in libraries):
+        raise BenchError("the header has no cornerMOSlv.lib section to draw mismatch from")
+    if len(SEED_OPTION.findall(text)) > 1:
+        raise BenchError("the header sets the seed more than once")
+    text = MOS_LIBRARY.sub(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", text)
+    text = SEED_OPTION.sub("", text)
+    return text.rstrip("\n") + f"\n.option seed={int(seed)}\n"
+
+
+def offset_spread(offsets):
+    """Mean, sample sigma, worst sample (sign kept) and |mean| + 3 sigma of the sample offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 3 or not np.all(np.isfinite(offsets)):
+        raise ValueError("need three or more finite offsets")
+    mean = float(np.mean(offsets))
+    sigma = float(np.std(offsets, ddof=1))
+    return {"mean": mean, "sigma": sigma, "worst": worst_by_magnitude(offsets),
+            "three_sigma": abs(mean) + 3 * sigma}
 
 
 def probit_fit(skews, early, iterations=50):
@@ -226,6 +293,61 @@ def sweep(directory, name, header, netlist, skews, vdd):
     return signs[1:]
 
 
+def measure_mismatch(directory, header, netlist, vdd, threshold, samples=MISMATCH_SAMPLES):
+    """Offset at the pins of each mismatch sample, from one static sweep around the nominal threshold.
+
+    Every sample is a copy of the bench's drivers, cell and load in one deck, so the kit
+    draws each copy's devices apart. The drivers belong to the DTC and the re-timer, so
+    they are drawn without mismatch.
+    """
+    sample_header = directory / "header_mismatch.spice"
+    sample_header.write_text(mismatch_header(Path(header).read_text(), MISMATCH_SEED))
+    skews = threshold + MISMATCH_SKEWS
+    count = skews.size + 1
+    ckd_rises = jitter.edge_times(PERIOD, count, 0.0, start=PERIOD)
+    fb_rises = ckd_rises - np.concatenate([[-100e-12], skews])
+    ckd_points = jitter.pwl_points(ckd_rises, PERIOD, SOURCE_RAMP, vdd, invert=True)
+    fb_points = jitter.pwl_points(fb_rises, PERIOD, SOURCE_RAMP, vdd, invert=True)
+    data = directory / "mismatch.data"
+    deck = directory / "mismatch.sp"
+    deck.write_text(MISMATCH_DECK.format(
+        title="mismatch", header=sample_header, netlist=netlist,
+        ckd_source=jitter.source_line("vckd", "ckd_source", "0", ckd_points).strip(),
+        fb_source=jitter.source_line("vfb", "fb_source", "0", fb_points).strip(),
+        copies="".join(MISMATCH_COPY.format(index=index) for index in range(samples)),
+        stop=f"{max(ckd_rises[-1], fb_rises[-1]) + PERIOD:.12e}", max_step=MAX_STEP, data=data,
+        vectors=" ".join(f"v(ckd{index}) v(fb{index}) v(early{index})" for index in range(samples))))
+    if data.exists():
+        data.unlink()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
+    (directory / "mismatch.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        raise BenchError("ngspice failed on mismatch, see mismatch.log")
+    time, columns = read_wrdata(data, 3 * samples)
+    return sample_offsets(time, columns, vdd, skews, ckd_rises, fb_rises)
+
+
+def sample_offsets(time, columns, vdd, skews, ckd_rises, fb_rises):
+    """Offset at the pins of each copy: its own step in the sweep plus its own driver delay difference.
+
+    columns holds CKD, FB and early of every copy in turn. The first cycle is a warm-up,
+    and skews are those of the cycles after it.
+    """
+    if len(columns) < 3 or len(columns) % 3:
+        raise BenchError(f"{len(columns)} waveforms are not CKD, FB and early of whole copies")
+    offsets = []
+    for index in range(len(columns) // 3):
+        ckd, fb, early = columns[3 * index:3 * index + 3]
+        try:
+            ckd_pins, fb_pins, signs, _ = cycle_signs(time, ckd, fb, early, vdd, len(ckd_rises), PERIOD)
+            threshold = step_threshold(skews, signs[1:])
+        except (BenchError, ValueError) as error:
+            raise BenchError(f"mismatch sample {index}: {error}") from None
+        shift = np.mean((ckd_pins - ckd_rises) - (fb_pins - fb_rises))
+        offsets.append(threshold + shift)
+    return np.array(offsets)
+
+
 def main():
     try:
         directory = Path(os.environ["SIGNOFF_DIR"])
@@ -311,6 +433,8 @@ def measure(directory, header, netlist, vdd):
     threshold = find_threshold(directory, header, netlist, vdd)
     gain = measure_gain(directory, header, netlist, vdd, threshold)
     resolve, power = measure_resolve(directory, header, netlist, vdd, threshold)
+    offsets = measure_mismatch(directory, header, netlist, vdd, threshold)
+    spread = offset_spread(offsets)
 
     shift = gain["shift"]
     report = [f"static threshold {threshold * 1e12:.3f} ps at the sources, driver delay difference {shift * 1e12:.3f} ps",
@@ -319,6 +443,10 @@ def measure(directory, header, netlist, vdd):
         report.append(f"sigma {value * 1e12:.1f} ps: slope error {error:+.1f} % (ideal slicer on the same draws"
                       f" {ideal:+.1f} %), P(early) of 0.5 at {(center + shift) * 1e12:+.3f} ps at the pins")
     report.append(f"resolution {resolve * 1e12:.0f} ps, power {power * 1e6:.1f} uW")
+    report.append(f"mismatch, {offsets.size} samples (seed {MISMATCH_SEED}): offsets at the pins "
+                  + " ".join(f"{value * 1e12:+.2f}" for value in offsets) + " ps")
+    report.append(f"mismatch: mean {spread['mean'] * 1e12:+.2f} ps, sigma {spread['sigma'] * 1e12:.2f} ps,"
+                  f" |mean| + 3 sigma {spread['three_sigma'] * 1e12:.2f} ps")
     (directory / "bbpd_report.txt").write_text("\n".join(report) + "\n")
     for line in report:
         print(line, file=sys.stderr)
@@ -327,6 +455,9 @@ def measure(directory, header, netlist, vdd):
         "offset_ps": (gain["center"][0] + shift) * 1e12,
         "resolve_ps": resolve * 1e12,
         "power_uw": power * 1e6,
+        "offset_sigma_ps": spread["sigma"] * 1e12,
+        "offset_worst_ps": spread["worst"] * 1e12,
+        "offset_3sigma_ps": spread["three_sigma"] * 1e12,
     }
 
 

@@ -114,3 +114,87 @@ def test_cycle_signs_rejects_a_missing_edge():
 def test_ideal_gain_constant():
     assert bbpd.IDEAL_GAIN == pytest.approx(0.7979, abs=1e-4)
     assert math.isclose(bbpd.IDEAL_GAIN ** 2, 2 / math.pi)
+
+
+def test_mismatch_header_draws_from_the_mismatch_sections():
+    header = (".lib /kit/models/cornerMOSlv.lib mos_ss\n"
+              ".lib /kit/models/cornerMOShv.lib mos_ss\n"
+              ".lib /kit/models/cornerRES.lib res_wcs\n"
+              ".option seed=1 \n.temp 125\n")
+    text = bbpd.mismatch_header(header, 2029)
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch\n" in text
+    assert ".lib /kit/models/cornerMOShv.lib mos_ss_mismatch\n" in text
+    assert "res_wcs\n" in text and "res_wcs_mismatch" not in text
+    assert "seed=1" not in text and text.count(".option seed=2029") == 1
+    again = bbpd.mismatch_header(text, 7)
+    assert "mos_ss_mismatch_mismatch" not in again and again.count(".option seed=7") == 1
+
+
+@pytest.mark.parametrize("header", [
+    ".lib /kit/models/cornerRES.lib res_typ\n",
+    ".lib /kit/models/cornerMOSlv.lib\n",
+    "",
+    ".lib /kit/models/cornerMOSlv.lib mos_tt\n.option seed=1\n.option seed=2\n",
+])
+def test_mismatch_header_rejects_a_header_it_cannot_read(header):
+    with pytest.raises(bbpd.BenchError):
+        bbpd.mismatch_header(header, 1)
+
+
+def test_offset_spread():
+    spread = bbpd.offset_spread([1e-12, 2e-12, 3e-12, 6e-12])
+    assert spread["mean"] == pytest.approx(3e-12)
+    assert spread["sigma"] == pytest.approx(math.sqrt(14 / 3) * 1e-12)
+    assert spread["three_sigma"] == pytest.approx(3e-12 + 3 * math.sqrt(14 / 3) * 1e-12)
+    assert bbpd.offset_spread([-6e-12, 1e-12, 2e-12])["worst"] == -6e-12
+    assert bbpd.offset_spread([2e-12, 1e-12, -6e-12])["worst"] == -6e-12
+    assert bbpd.offset_spread([-2e-12, -3e-12, 4e-12])["worst"] == 4e-12
+    assert bbpd.offset_spread([-5e-12, -6e-12, -4e-12])["three_sigma"] == pytest.approx(5e-12 + 3e-12)
+    for bad in ([1e-12, 2e-12], [1e-12, float("nan"), 2e-12], [[1e-12, 2e-12, 3e-12]]):
+        with pytest.raises(ValueError):
+            bbpd.offset_spread(bad)
+
+
+def ramp_waveform(time, corners):
+    points_time, points_value = zip(*corners)
+    return np.interp(time, points_time, points_value)
+
+
+def sweep_copy(ckd_rises, fb_rises, first_early, ckd_delay, fb_delay, vdd=1.2, ramp=10e-12):
+    """Corner points of one copy: pins that lag their sources, and early rising in cycle `first_early`."""
+    def clock(rises, delay):
+        corners = [(0.0, 0.0)]
+        for rise in rises + delay:
+            corners += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd),
+                        (rise + bbpd.PERIOD / 2 - ramp / 2, vdd), (rise + bbpd.PERIOD / 2 + ramp / 2, 0.0)]
+        return corners
+
+    turn = ckd_rises[first_early] + 300e-12
+    early = [(0.0, 0.0), (turn - ramp / 2, 0.0), (turn + ramp / 2, vdd)]
+    return clock(ckd_rises, ckd_delay), clock(fb_rises, fb_delay), early
+
+
+def test_sample_offsets_reads_each_copy_with_its_own_driver_shift():
+    skews = np.arange(-2, 2.5, 0.5) * 1e-12
+    count = skews.size + 1
+    ckd_rises = bbpd.PERIOD * np.arange(1, count + 1)
+    fb_rises = ckd_rises - np.concatenate([[-100e-12], skews])
+    copies = [sweep_copy(ckd_rises, fb_rises, 6, 20e-12, 20.3e-12),
+              sweep_copy(ckd_rises, fb_rises, 3, 21e-12, 20e-12)]
+    corners = [point for copy in copies for wave in copy for point in wave]
+    time = np.unique(np.concatenate([[point[0] for point in corners], ckd_rises[-1] + np.arange(0, 2.2e-9, 0.1e-9)]))
+    columns = [ramp_waveform(time, wave) for copy in copies for wave in copy]
+    offsets = bbpd.sample_offsets(time, columns, 1.2, skews, ckd_rises, fb_rises)
+    # copy 0 turns between +0.0 and +0.5 ps, copy 1 between -1.5 and -1.0 ps
+    assert offsets[0] == pytest.approx(0.25e-12 - 0.3e-12, abs=0.01e-12)
+    assert offsets[1] == pytest.approx(-1.25e-12 + 1e-12, abs=0.01e-12)
+
+    with pytest.raises(bbpd.BenchError):
+        bbpd.sample_offsets(time, columns[:4], 1.2, skews, ckd_rises, fb_rises)
+    stuck = list(columns)
+    stuck[2] = np.zeros_like(time)
+    with pytest.raises(bbpd.BenchError):
+        bbpd.sample_offsets(time, stuck, 1.2, skews, ckd_rises, fb_rises)
+    short = [column[time < ckd_rises[-2]] for column in columns]
+    with pytest.raises(bbpd.BenchError):
+        bbpd.sample_offsets(time[time < ckd_rises[-2]], short, 1.2, skews, ckd_rises, fb_rises)
