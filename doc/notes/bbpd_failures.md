@@ -15,3 +15,7 @@
 **Time step.** With a 20 ps maximum step, about one decision in 600 came out 0.5 ps off at fast. Tightening reltol to 1e-4 made the sweeps non-monotonic. The bench uses a 10 ps maximum step, and it reports how many jittered decisions are out of order with the effective skew.
 
 **Figures printed with the bench prefix.** The command bench first printed `bbpd.gain_error_pct = ...`, and signoff reported that no figure was printed. It prints the bare name, and signoff adds the bench name.
+
+**Driver mismatch read as detector offset.** The first mismatch deck drove every copy through a drawn sg13g2_inv_1. With mismatch on the drivers alone the offsets at the pins still spread by 0.95 ps, because a driver's mismatch changes the CKD slope and with it the sampling instant, which the pin crossing doesn't see. The mismatch deck now drives each copy through the kit inverter's devices with mismatch turned off, since the DTC and the re-timer carry their own.
+
+**Offset spread set by the tail.** Four mismatch samples spread the offset by about 4 ps, and one gave +6 ps. Gate offsets of 20 mV, one device at a time, showed that the minimum-length tail moved the threshold by 0.125 ps per mV, because its Vt moves the sampling instant and nothing on the FB side follows it. The regeneration NMOS came next at 0.1 ps per mV, ahead of the input pair. The tail now has four times the area and the pairs two to three times, which narrowed the spread from 2.5 to 1.5 ps at tt and from 3.9 to 2.4 ps at slow. A longer tail also samples later at slow than at tt, so the nominal offset now spans +4.2 to -4.7 ps over the corners.
