@@ -52,20 +52,14 @@ module pi_filter #(
     logic [21:0] raised;
     logic [21:0] lowered;
     logic [20:0] integral_base;
-    logic signed [24:0] fine_base;
+    logic signed [24:0] carried;
+    logic signed [24:0] offset_up, offset_down;
 
-    // The same terms, taken on FB rising
+    // Both outcomes of the sign
     logic        primed;
-    logic        tracking_q;
-    logic [20:0] ki_q;
-    logic [21:0] fine_step_q;
-    logic [20:0] base_q;
-    logic signed [24:0] fine_base_q;
-    logic [4:0]  prop_up_q;
-    logic [4:0]  prop_down_q;
-
-    // Sign's path
-    logic [21:0] integral_sum;
+    logic [21:0] fine_step;
+    logic [21:0] integral_up, integral_down;
+    logic signed [24:0] fine_up, fine_down;
     logic [20:0] integral_next;
     logic signed [24:0] fine_sum;
     logic signed [14:0] fine_whole;
@@ -88,46 +82,37 @@ module pi_filter #(
                          : aid_down ? (lowered[21] ? 21'd0 : lowered[20:0])
                          : integral_held;
 
-    // The fine code's base carries the sigma-delta residue and the dither. Both are whole
-    // numbers of fractions, so the sum's low bits are the residue's next value.
-    assign fine_base = $signed({4'd0, integral_base}) + $signed({15'd0, sigma_delta ? residue : 10'd0})
-                     + ($signed(25'(dither)) <<< FRACTION);
+    // The fine code carries the sigma-delta residue and the dither. Both are whole numbers
+    // of fractions, so the sum's low bits are the residue's next value.
+    assign carried = $signed({15'd0, sigma_delta ? residue : 10'd0}) + ($signed(25'(dither)) <<< FRACTION);
 
-    // Everything above comes from CKL registers and settles in FB's low half. It is taken on
-    // FB rising, so the sign, which arrives with FB, meets only the adders below before CKL.
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n) begin
-            primed      <= 1'b0;
-            tracking_q  <= 1'b0;
-            ki_q        <= '0;
-            fine_step_q <= '0;
-            base_q      <= '0;
-            fine_base_q <= '0;
-            prop_up_q   <= 5'd16;
-            prop_down_q <= 5'd16;
-        end else begin
-            primed      <= 1'b1;
-            tracking_q  <= tracking;
-            ki_q        <= ki;
-            fine_step_q <= {1'b0, ki} + {1'b0, step, 10'd0};
-            base_q      <= integral_base;
-            fine_base_q <= fine_base;
-            prop_up_q   <= 5'd16 + {1'b0, kp};
-            prop_down_q <= 5'd16 - {1'b0, kp};
-        end
-    end
+    // Both sums are formed from CKL registers during the whole CKL period, so the sign,
+    // which arrives shortly before CKL, only selects between them. The terms that do not
+    // come from the integral are added first, so its own path meets one adder after the aid.
+    assign fine_step     = {1'b0, ki} + {1'b0, step, 10'd0};
+    assign offset_up     = carried + $signed({3'd0, fine_step});
+    assign offset_down   = carried - $signed({3'd0, fine_step});
+    assign integral_up   = {1'b0, integral_base} + {1'b0, ki};
+    assign integral_down = {1'b0, integral_base} - {1'b0, ki};
+    assign fine_up       = $signed({4'd0, integral_base}) + offset_up;
+    assign fine_down     = $signed({4'd0, integral_base}) + offset_down;
 
     // Integral path, saturating at both ends
-    assign integral_sum  = early ? {1'b0, base_q} - {1'b0, ki_q} : {1'b0, base_q} + {1'b0, ki_q};
-    assign integral_next = !integral_sum[21] ? integral_sum[20:0] : early ? '0 : FULL_SCALE;
+    assign integral_next = early ? (integral_down[21] ? 21'd0 : integral_down[20:0])
+                                 : (integral_up[21] ? FULL_SCALE : integral_up[20:0]);
 
-    // Fine code. The step goes in with Ki, in one adder beside the integral's, so the sign
-    // does not pass two carry chains.
-    assign fine_sum   = early ? fine_base_q - $signed({3'd0, fine_step_q})
-                              : fine_base_q + $signed({3'd0, fine_step_q});
+    // Fine code, with the acquisition step beside Ki
+    assign fine_sum   = early ? fine_down : fine_up;
     assign fine_whole = 15'(fine_sum >>> FRACTION);
     assign fine_next  = fine_whole < 0 ? 11'd0 : fine_whole > 15'sd2047 ? 11'h7ff : fine_whole[10:0];
-    assign prop_next  = !tracking_q ? 5'd16 : early ? prop_down_q : prop_up_q;
+    assign prop_next  = !tracking ? 5'd16 : early ? 5'd16 - {1'b0, kp} : 5'd16 + {1'b0, kp};
+
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n)
+            primed <= 1'b0;
+        else
+            primed <= 1'b1;
+    end
 
     // A CKL with no FB rise since reset has no terms, so it leaves the filter alone
     always_ff @(posedge ckl or negedge rst_n) begin
