@@ -208,7 +208,7 @@ Every code raises the DCO frequency as it rises, so a late sign (FB after CKD) r
 
 The fine code is formed as `(integral_base + residue + dither x 1024) +- (Ki + step x 1024)` in one adder beside the integral's own, and held to 0 to 2047. Its low ten bits are the next residue, since the step and the dither are whole LSBs. Away from the ends this equals adding the step and the dither to the new integral's carry. Where the integral saturates the sum saturates the same way, and the model follows the RTL's form there too.
 
-Only the sign and its two adders lie between FB rising and CKL. Ki, the gear step, the aid's push, the sigma-delta residue and the dither all come from registers that change on CKL, so they are added in FB's low half and taken on FB rising (`ki_q`, `fine_step_q`, `base_q`, `fine_base_q`, and the two proportional codes). The sign arrives about 150 ps after the later of FB and CKD, so in lock it has FB's high half (about 4 ns) for one carry chain and its clamp. A first estimate at slow says that is not yet enough (see the timing estimate under Verification). A CKL with no FB rise since reset leaves the filter alone. That never happens in use, because restart holds FB low before the loop closes. With ki_shift 5 and the sigma-delta off, `make shell-compare` shows the filter equal to the one before this change cycle for cycle, with fine presets near both ends and a 2000-LSB step.
+The sign only selects. Both outcomes of a comparison (integral plus and minus Ki, the fine code plus and minus Ki and the gear step, each with its clamp) are formed from CKL registers during the whole CKL period, and the sign, which arrives about 150 ps after the later of FB and CKD, picks one of them at the next CKL. The terms that do not come from the integral (Ki, the gear step, the sigma-delta residue and the dither) are summed first, so the integral's own path holds the aid's adder and one more adder with its clamp. A CKL with no FB rise since reset leaves the filter alone. That never happens in use, because restart holds FB low before the loop closes. `make test`, the Icarus filter and gain-control references included, gives the same codes cycle for cycle as the split on FB rising that came before it.
 
 ## Simulation shell
 
@@ -302,7 +302,7 @@ With hemclock_logic inside loop_cosim, the three cases at tt gave every figure o
 - The band is loaded on CKREF rising while restart is asserted, not on CKL, because CKL does not run while the divider is held.
 - The CKL side is reset by `rst_n` and by the sequencer's two-cycle clear, which comes from a CKREF flop. The clear is released only while restart holds FB still, so the flow must treat it as an asynchronous reset with no recovery check against CKL.
 - While the divider is held, the datapath reads the register outputs directly (settings_handshake, `applied` before the first CKL). That path carries no timing, because CKL does not run while it is used.
-- The PI filter takes Ki, the gear step, the integral's base and the proportional codes on FB rising, from CKL registers, and the sign meets them at the next CKL. Both halves of the FB period are half-cycle paths, CKL to FB rising and FB rising to CKL, and the flow must time them as such.
+- The PI filter forms both outcomes of the sign a CKL period ahead, so the sign's own path from the BBPD is a select. Every other filter path is a full CKL period from CKL registers.
 - The behavioural DTC moves its stage selects 1 ns after CKD falls, when every stage is low, so that a select never cuts an edge in flight. The code is still captured on CKD rising and applies from the following reference edge, as in the DTC.
 
 ## Verification
@@ -358,7 +358,7 @@ The RTL was synthesised with `yosys -p "read_slang <the RTL files of the Makefil
 
 A first timing estimate was made without placement or buffering: Yosys mapped the RTL to the slow Liberty (1.08 V, 125 C) with `dfflibmap` and `abc -D 6000`, and OpenSTA timed it with CKREF at 8 ns and FB at 6 ns as asynchronous clocks, ideal clocks and no wires (2026-12-22). Timed alone with its settings as false paths, the datapath before hemclock_logic missed 6 ns by 3.9 ns in the PI filter (sign to integral to fine code). With the variable Ki shift and the settings mux it missed by 7.1 ns, and by 5.0 ns once the fine code's step was added in the same adder as Ki (below). The whole logic misses by 9.1 ns on CKL and 10.6 ns on CKREF. Much of that is unbuffered fanout: the handshake's `loaded` flag drives 218 inputs (the settings mux) and restart 170 (the direct path and the shadow's enable). The rest of the CKL path is the gear's shift of acq_step and Ki in front of the PI filter's adder. The flow will have to buffer those nets and treat the settings copy as quasi-static. The shifted step and Ki are now registered on FB rising (see Loop filter and gears), so only one carry chain and its clamp lie between the sign and the fine code, and the shift, the product Kp x 223 and the residue's adder run in FB's low half.
 
-That split does not meet timing yet. pi_filter alone was mapped the same way (`yosys -p "read_slang rtl/pi_filter.sv; synth -top pi_filter; dfflibmap -liberty LIB; abc -D 6000 -liberty LIB"` with the slow Liberty, 2026-12-23) and timed in OpenSTA with FB and CKL as one 6 ns clock in antiphase (3 ns halves), the sign arriving 0.15 ns after FB rising and the other inputs 0.3 ns after CKL, with ideal clocks and no wires. The sign's path to the fine code is the 25-bit adder as a ripple chain and its clamp, 6.3 ns, and misses its half by 3.6 ns. The low half, from CKL through the aid's adder, the residue's adder and the dither to the FB-rising registers, misses by 6.3 ns. Both halves together hold about the same logic as the full-period path before. The next step is to form both sums (plus and minus the step) and their clamps ahead of the sign, so that the sign only selects, and to take the aid and the residue into the integral's own register on CKL so that the low half holds one adder. The flow's timing-driven mapping should also give a faster adder than this ripple chain.
+That split does not meet timing yet. pi_filter alone was mapped the same way (`yosys -p "read_slang rtl/pi_filter.sv; synth -top pi_filter; dfflibmap -liberty LIB; abc -D 6000 -liberty LIB"` with the slow Liberty, 2026-12-23) and timed in OpenSTA with FB and CKL as one 6 ns clock in antiphase (3 ns halves), the sign arriving 0.15 ns after FB rising and the other inputs 0.3 ns after CKL, with ideal clocks and no wires. The sign's path to the fine code is the 25-bit adder as a ripple chain and its clamp, 6.3 ns, and misses its half by 3.6 ns. The low half, from CKL through the aid's adder, the residue's adder and the dither to the FB-rising registers, misses by 6.3 ns. Both halves together hold about the same logic as the full-period path before. The next step is to form both sums (plus and minus the step) and their clamps ahead of the sign, so that the sign only selects, and to take the aid and the residue into the integral's own register on CKL so that the low half holds one adder. The flow's timing-driven mapping should also give a faster adder than this ripple chain. We then formed both sums ahead of the sign and removed the FB-rising registers. Mapped and timed the same way (one 6 ns CKL clock, the sign 3.15 ns after CKL, 2026-12-23), pi_filter alone missed by 7.7 ns with the residue and dither added to the integral's base, and by 4.3 ns once the terms that do not come from the integral were summed first (the committed form). Forming each sum for every outcome of the aid as well made it 5.6 ns, because the chain of terms (Kp x 223, the shift, the step, the residue and the aid) then became the longest path, so that form was not kept. The remaining path is the closed mux, the aid's 21-bit adder and the 25-bit fine sum, mapped by ABC as ripple chains at about 0.2 ns a bit.
 
 ## Rules from the design review
 
