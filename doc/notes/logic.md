@@ -39,50 +39,11 @@ Only this feed-forward path is one cycle longer. The loop filter still acts on t
 
 ## Register map
 
-The registers sit on a synchronous port on CKREF. Every register is 16 bits wide and reads back what was written, except where the table says otherwise. Bits not listed read 0, and writes to 0xC to 0xF are ignored.
+The register table is in the datasheet (Registers).
 
-| address | name | bits | field | reset | meaning |
-|---|---|---|---|---|---|
-| 0x0 | CONTROL | 0 | enable | 1 | 0 stops the sequencer with the divider held |
-| | | 1 | hold | 0 | freezes the filter and the gears (open loop at the present codes) |
-| | | 2 | band_search | 1 | 0 skips the band search and uses band_preset |
-| | | 3 | lms | 1 | runs the DTC gain LMS; 0 uses the written DTC gain |
-| | | 4 | gain_control | 1 | runs the gain control and its dither; 0 uses the written Kp |
-| | | 5 | direct | 0 | skips the bias wait and band search: every apply restarts the divider at once with the presets |
-| | | 6 | aid | 1 | runs the frequency aid in acquisition |
-| | | 7 | sigma_delta | 1 | carries the integral's fraction onto the fine code; 0 truncates it |
-| 0x1 | WORD_LOW | 15:0 | word[15:0] | 0x999A | staged, applied with WORD_HIGH |
-| 0x2 | WORD_HIGH | 8:0 | word[24:16] | 0x0199 | writing it applies the whole 25-bit word N + alpha (5 integer, 20 fraction bits), reset 25.6 |
-| 0x3 | PRESET | 10:0 | fine_preset | 1024 | fine code while the loop is open, and the integral's start |
-| | | 15:11 | band_preset | 16 | band when band_search is 0 or direct is 1 |
-| 0x4 | GAIN | 3:0 | kp | 4 | proportional units in tracking; the gain control starts from it |
-| | | 6:4 | ki_shift | 6 | Ki = Kp / 2^ki_shift in frequency |
-| 0x5 | DTC_GAIN_LOW | 15:0 | dtc_gain[15:0] | 0x86A0 | staged; reads the live LMS gain |
-| 0x6 | DTC_GAIN_HIGH | 3:0 | dtc_gain[19:16] | 0x1 | writing it applies the gain (DTC LSB per DCO period, 8 fraction bits, reset 390.625) and restarts the LMS from it; reads the live LMS gain |
-| 0x7 | DTC_OFFSET | 10:0 | dtc_offset | 633 | DTC LSB added to the scaled residual; the mean code is dtc_gain + dtc_offset |
-| | | 14:12 | start_trim | 0 | signed trim of the first modulus after restart |
-| 0x8 | GEARS | 3:0 | gear_start | 0 | first gear |
-| | | 7:4 | gear_stop | 8 | last gear (8 is tracking) |
-| | | 15:8 | restart_cycles | 4 | rising CKREF edges that restart is held for |
-| 0x9 | ACQ_STEP | 10:0 | acq_step | 400 | gear 0 step in fine LSB |
-| | | 15:12 | lms_gear | 5 | gear from which the LMS runs; the gears wait there until it has converged |
-| 0xA | GAIN_TARGET | 9:0 | target | 368 | the gain control's target of Kp times the dither correlation, in 1/1024 |
-| | | 12:10 | window_start | 2 | first correlation window, 512 << window_start signs (2048) |
-| | | 15:13 | window_final | 5 | full correlation window, 512 << window_final signs (16384) |
-| 0xB | LOCK | 7:0 | balance | 64 | largest early-minus-late difference in a 256-sign lock window |
-| | | 11:8 | lock_windows | 1 | good windows in a row before the flag rises |
-| 0xC | STATUS | 0 | locked | | the locked output |
-| (read only) | | 1 | cal_failed | | the cal_failed output |
-| | | 2 | fine_limit | | fine code within Kp of 0 or 2047 |
-| | | 3 | lms_converged | | the LMS has left its fast step |
-| | | 7:4 | state | | sequencer state (see Sequencer) |
-| | | 12:8 | band | | the band output |
-| 0xD | LOOP_STATUS | 10:0 | fine | | fine code, sampled every 16 CKL |
-| (read only) | | 14:11 | kp | | Kp in use |
+Some reset values changed after the first issue of this map: DTC_OFFSET from 0 to 633 (so that the LMS shift of the DTC code is not clipped, see DTC gain LMS), lock_windows from 2 to 1 (the flag came 4 us after tracking, where 2 us is enough with 256-sign windows), and ki_shift from 5 to 6 with the sigma-delta (see Loop filter and gears). Fields were added in bits that used to read 0: CONTROL.aid, CONTROL.sigma_delta and ACQ_STEP.lms_gear. GAIN_TARGET held the lag-one correlation's target and dead band (reset 0 and 8) until the gain control below replaced it.
 
-Some reset values changed after the first issue of this map: DTC_OFFSET from 0 to 633 (so that the LMS shift of the DTC code is not clipped, see DTC gain LMS), lock_windows from 2 to 1 (the flag came 4 us after tracking, where 2 us is enough with 256-sign windows), and ki_shift from 5 to 6 with the sigma-delta (see Loop filter and gears). Fields were added in bits that used to read 0: CONTROL.aid, CONTROL.sigma_delta and ACQ_STEP.lms_gear. A write to ACQ_STEP sets lms_gear as well, so software that wants the reset behaviour writes 5 there, and a write to CONTROL must keep bit 7 set for the sigma-delta. GAIN_TARGET held the lag-one correlation's target and dead band (reset 0 and 8) until the gain control below replaced it.
-
-Writes to WORD_LOW and DTC_GAIN_LOW only stage their half. A write to any other writable register is an apply: the sequencer takes the whole register set at once, so a word or a gain is never used half-written. Reads of 0x5, 0x6 and 0xD come from a snapshot that the CKL side refreshes every 16 CKL, so the two halves of the DTC gain can come from different snapshots while the LMS runs.
+Reads of 0x5, 0x6 and 0xD come from a snapshot that the CKL side refreshes every 16 CKL, so the two halves of the DTC gain can come from different snapshots while the LMS runs.
 
 ## Sequencer
 
