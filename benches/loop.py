@@ -39,6 +39,9 @@ START_STEPS = 8
 MOST_EXTRA_CYCLES = 16
 MODEL_SEEDS = 8
 
+# BBPD decision read 2 ns after CKD; a CKD edge closer than this to the end is dropped
+DECISION_WAIT = 2.5e-9
+
 # The BBPD flips 20 to 35 ps late of the 50 % crossings in the loop. The first error is placed from this
 # figure rather than from the pilot's own reading, which can be far off when the open-loop phase hardly moves.
 FLIP_LATE = 30e-12
@@ -239,7 +242,8 @@ echo hemclock_done
     lsb = (delays[1280] - delays[256]) / 1024
     if lsb <= 0:
         raise SimulationError(f"DTC delay does not rise with the code ({lsb:.3g} s per LSB)")
-    return {"lsb": lsb, "delay_at": delays}, cpu
+    latest = delays[1280] + (2 ** DTC_BITS - 1 - 1280) * lsb
+    return {"lsb": lsb, "delay_at": delays, "latest": latest}, cpu
 
 
 LOGIC_OUTPUTS = (bits("p", 4)[::-1] + bits("g", 2)[::-1] + ["restart"] + bits("dtc", DTC_BITS)[::-1]
@@ -267,10 +271,18 @@ def logic_block(c, presets):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(c, presets, cycles, sigma, title, step=STEP):
-    """The whole transistor loop: reference, refbuf, DTC, BBPD, DCO, divider and the logic."""
+def deck_stop(rises, ckd_latest):
+    """End of a loop transient: the last CKD edge and its BBPD decision are in."""
+    return rises[-1] + ckd_latest + DECISION_WAIT + 0.5e-9
+
+
+def loop_deck(c, presets, cycles, sigma, title, ckd_latest, step=STEP):
+    """The whole transistor loop: reference, refbuf, DTC, BBPD, DCO, divider and the logic.
+
+    ckd_latest is the longest delay from a reference edge to its CKD edge (the DTC's top code).
+    """
     deck = preamble(c, title)
-    source, rises = reference_source(c, cycles + 2, sigma, SEED, 2e-9)
+    source, rises = reference_source(c, cycles + 1, sigma, SEED, 2e-9)
     deck += source
     deck += "xrefbuf ref_in ckref vdd 0 refbuf\n"
     deck += f"xdtc ckref ckd {' '.join(bits('dtc', DTC_BITS))} vdd 0 dtc\n"
@@ -280,7 +292,7 @@ def loop_deck(c, presets, cycles, sigma, title, step=STEP):
     # estimated wire loads of the nets between the blocks
     deck += "c_wire_ckd ckd 0 5f\nc_wire_fb fb 0 8f\nc_wire_early early 0 4f\nc_wire_ckref ckref 0 4f\n"
     deck += logic_block(c, presets)
-    stop = rises[-1] + 1e-9
+    stop = deck_stop(rises, ckd_latest)
     deck += f"""
 .save v(ref_in) v(ckref) v(ckd) v(fb) v(early) i(vdd)
 .tran {step} {stop} 0 {step}
@@ -306,7 +318,7 @@ def edges(c, path):
     fb_rises = measure.crossings(time, fb, level, "rise")
     if fb_rises.size < 4:
         raise SimulationError(f"only {fb_rises.size} FB edges: the divider or the DCO did not run")
-    ckd_rises = ckd_rises[(ckd_rises > fb_rises[0] - T_REF / 2) & (ckd_rises < time[-1] - 2.5e-9)]
+    ckd_rises = ckd_rises[(ckd_rises > fb_rises[0] - T_REF / 2) & (ckd_rises < time[-1] - DECISION_WAIT)]
     signs = (measure.sample_at(time, early, ckd_rises + 2e-9) > level).astype(int)
     return time, current, ckd_rises, fb_rises, signs
 
@@ -365,13 +377,13 @@ def closed_loop(c, path, bound, rises):
     return result
 
 
-def quarter_step_check(c, presets, target):
+def quarter_step_check(c, presets, target, ckd_latest):
     """FB edges of the held-open loop at the loop's step and at a quarter of it, from the same preset."""
     cycles = RESTART_CYCLES + START_CYCLES + QUARTER_CYCLES + 1
     runs, cpu = {}, {}
     for label, step in (("full", STEP), ("quarter", STEP / 4)):
         deck, _ = loop_deck(c, presets, cycles, 0.0, f"hemclock loop held open at {c['name']}, step {step:.3g}",
-                            step=step)
+                            ckd_latest, step=step)
         _, cpu[label] = spice_run.run_deck(c["dir"], f"quarter_{label}", deck, minutes=180)
         runs[label] = open_loop(c, c["dir"] / "loop_waves.txt", target)
         (c["dir"] / "loop_waves.txt").rename(c["dir"] / f"quarter_{label}_waves.txt")
@@ -472,7 +484,7 @@ def main():
         "restart_cycles": RESTART_CYCLES, "dtc_offset": 0, "start_trim": 0, "hold": 1, "open_cycles": 0,
     }
     if check == "quarter_step":
-        figures = quarter_step_check(c, presets, target)
+        figures = quarter_step_check(c, presets, target, dtc["latest"])
         figures["fit_cpu_min"] = fit_cpu / 60
         for name, value in figures.items():
             print(f"{name} = {value:.5g}")
@@ -480,8 +492,8 @@ def main():
 
     # pilot with the loop held open, no noise
     cycles = RESTART_CYCLES + START_CYCLES + PILOT_CYCLES
-    deck, rises = loop_deck(c, presets, cycles, 0.0, f"hemclock loop held open at {c['name']}")
-    simulated = (rises[-1] + 1e-9) / T_REF
+    deck, rises = loop_deck(c, presets, cycles, 0.0, f"hemclock loop held open at {c['name']}", dtc["latest"])
+    simulated = deck_stop(rises, dtc["latest"]) / T_REF
     _, pilot_cpu = spice_run.run_deck(c["dir"], "pilot", deck, minutes=30)
     pilot = open_loop(c, c["dir"] / "loop_waves.txt", target)
     (c["dir"] / "loop_waves.txt").rename(c["dir"] / "pilot_waves.txt")
@@ -494,8 +506,9 @@ def main():
     step_s = gear_step(gear, dco["fine_hz"], target)
     sigma = step_s
 
-    # closed loop from corrected presets; the filter waits for the first compared edge
-    presets.update(hold=0, open_cycles=START_CYCLES, gear=gear, gear_stop=gear)
+    # Closed loop from corrected presets. The logic counts FB's fall at power-up among its open
+    # cycles (FB starts high), so one more is asked for to close the loop on the first compared edge.
+    presets.update(hold=0, open_cycles=START_CYCLES + 1, gear=gear, gear_stop=gear)
     presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * target / dco["fine_hz"]))
     # Whole DCO periods from the divider's start trim, the rest from the DTC offset. Where the trim's
     # range or the DTC's top code keeps the first error from its place, the run gets the extra slew cycles.
@@ -515,8 +528,8 @@ def main():
     if gear == GEARS[0]:
         extra += START_STEPS
     cycles = RESTART_CYCLES + START_CYCLES + CLOSED_CYCLES + extra
-    deck, rises = loop_deck(c, presets, cycles, sigma, f"hemclock closed loop at {c['name']}")
-    simulated += (rises[-1] + 1e-9) / T_REF
+    deck, rises = loop_deck(c, presets, cycles, sigma, f"hemclock closed loop at {c['name']}", dtc["latest"])
+    simulated += deck_stop(rises, dtc["latest"]) / T_REF
     _, loop_cpu = spice_run.run_deck(c["dir"], "loop", deck, minutes=40)
     bound = LOCK_BOUND_STEPS * step_s + 3 * sigma
     result = closed_loop(c, c["dir"] / "loop_waves.txt", bound, rises)
