@@ -7,12 +7,12 @@ from benches.spice_run import SimulationError
 VDD = 1.2
 
 
-def write_waves(path, errors, zero):
+def write_waves(path, errors, zero, tail=3.5e-9):
     """CKD at 125 MHz and FB offset by the given errors; early high where FB leads the BBPD's zero."""
     period = loop.T_REF
     ckd_rises = 3e-9 + period * np.arange(len(errors))
     fb_rises = ckd_rises + np.asarray(errors)
-    time = np.arange(0.0, ckd_rises[-1] + 3.5e-9, 2e-12)
+    time = np.arange(0.0, ckd_rises[-1] + tail, 2e-12)
 
     def clock(rises):
         phase = np.full(time.shape, np.inf)
@@ -113,6 +113,21 @@ def test_closed_loop_locks_on_its_own_lock_point(tmp_path):
     first = result["error"][0] * 1e12
     assert first == pytest.approx(39.6, abs=2.0)
     assert result["first_error_ps"] == pytest.approx(first + 2.0 - result["lock_point_ps"])
+
+
+def test_deck_ends_once_the_last_decision_is_in(tmp_path):
+    rises = 2e-9 + loop.T_REF * np.arange(10)
+    stop = loop.deck_stop(rises, 2.2e-9)
+    assert stop - rises[-1] == pytest.approx(2.2e-9 + loop.DECISION_WAIT + 0.5e-9)
+    assert stop - rises[-1] < loop.T_REF
+
+    # the last CKD edge counts only with its decision inside the run
+    errors = np.full(8, 20e-12)
+    for tail, count in ((loop.DECISION_WAIT + 0.1e-9, 8), (loop.DECISION_WAIT - 0.1e-9, 7)):
+        waves = tmp_path / f"waves_{count}.txt"
+        write_waves(waves, errors, 0.0, tail=tail)
+        _, _, ckd_rises, _, signs = loop.edges({"vdd": VDD}, waves)
+        assert ckd_rises.size == signs.size == count
 
 
 def test_missing_waves_fail(tmp_path):
