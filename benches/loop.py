@@ -39,6 +39,10 @@ START_STEPS = 8
 MOST_EXTRA_CYCLES = 16
 MODEL_SEEDS = 8
 
+# The 34th CKV rise of a DCO fit comes by 10.9 ns from 3.15 GHz up; 12.5 ns covers bands down to about
+# 2.85 GHz, and a band below that stops the fit with no CKV frequency.
+FIT_STOP = 12.5e-9
+
 # BBPD decision read 2 ns after CKD; a CKD edge closer than this to the end is dropped
 DECISION_WAIT = 2.5e-9
 
@@ -148,7 +152,7 @@ def dco_frequency(c, band, fine, prop=PROP_CENTRE, name="fit_dco"):
     deck += dco_instance()
     deck += "c_ckv_load ckv 0 15f\n"
     deck += f"""
-.tran {STEP} 15n 0 {STEP}
+.tran {STEP} {FIT_STOP} 0 {STEP}
 .control
 set num_threads=1
 run
