@@ -13,7 +13,7 @@ hemclock loop closed on behavioural blocks, logic in d_cosim
 * its first changed decision on.
 .model logic d_cosim simulation="ivlng" delay=1e-12
 + sim_args=["build/logic/loop_behavioural.vvp" "+n_frac=25.6" "+band=16" "+fine=1025"
-+ "+dtc_gain=390.625" "+dtc_offset=407" "+start_trim=0" "+kp=4" "+gear=6" "+gear_stop=6"
++ "+dtc_gain=390.625" "+dtc_offset=391" "+start_trim=0" "+kp=4" "+gear=6" "+gear_stop=6"
 + "+acq_step=400" "+restart_cycles=4" "+hold=0" "+open_cycles=0" "+first_rise=25"]
 
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
@@ -76,9 +76,9 @@ adtc_sense [d10_a d9_a d8_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a]
 + [dtc10_pin dtc9_pin dtc8_pin dtc7_pin dtc6_pin dtc5_pin dtc4_pin dtc3_pin dtc2_pin dtc1_pin dtc0_pin] to_digital
 
 * Behavioural DTC: binary stages of XSPICE gates, so every edge time is exact.
-* The fixed delay and a dtc_offset of one DCO period (391) and 16 codes put FB about 11 ps
-* (13 gear-6 steps) after CKD from the third FB edge on, where the divider and the DTC start to agree.
-.param dtc_lsb=0.8p dtc_fixed=483p
+* The fixed delay and a dtc_offset code of one DCO period (391) put FB about 11 ps (13 gear-6
+* steps) after CKD from the third FB edge on, where the divider and the DTC start to agree.
+.param dtc_lsb=0.8p dtc_fixed=495.8p
 .model gate_and d_and rise_delay=1e-12 fall_delay=1e-12
 .model gate_or d_or rise_delay=1e-12 fall_delay=1e-12
 .subckt dtc_stage in out select select_n delay=1p

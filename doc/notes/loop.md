@@ -211,8 +211,10 @@ The lock case of `make loop-behavioural` is judged as the transistor bench judge
 decision on. It started 103 ppm fast (fine code 1030), about one gear-6 step a cycle, so after the slew the
 integral still had to remove that offset. The error overshot to -4.5 ps and came inside the 3.3 ps bound only at
 cycle 31, twenty cycles after the first changed decision. The deck now starts as the transistor bench does, one
-fine LSB (17 ppm) fast, which is about what the pilot's correction leaves, and with `dtc_offset` = 407, so that the
-first error is 10.8 ps. `make loop-behavioural` on the deck of commit 359e493 (2026-12-23) then gave these figures at tt.
+fine LSB (17 ppm) fast, which is about what the pilot's correction leaves, and with the behavioural DTC's fixed
+delay 12.8 ps longer (495.8 ps), so that the first error is 10.8 ps. `make loop-behavioural` on commit 359e493,
+which moved the same 12.8 ps into `dtc_offset` (407), gave these figures at tt (2026-12-23), and
+`python3 benches/logic_loop.py lock` on the present deck gave the same to the printed digits.
 
 | figure | value |
 |---|---|
