@@ -46,7 +46,7 @@ FIT_STOP = 12.5e-9
 # BBPD decision read 2 ns after CKD; a CKD edge closer than this to the end is dropped
 DECISION_WAIT = 2.5e-9
 
-# The BBPD flips 20 to 35 ps late of the 50 % crossings in the loop. The first error is placed from this
+# The BBPD flips 20 to 50 ps late of the 50 % crossings in the loop. The first error is placed from this
 # figure rather than from the pilot's own reading, which can be far off when the open-loop phase hardly moves.
 FLIP_LATE = 30e-12
 

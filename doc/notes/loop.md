@@ -134,7 +134,16 @@ shared by eleven simulations, and it was run again with the limit tripled.
 
 At 24.96 and slow the loop's lock point lies about 50 ps late of the 50 % crossings, beyond the fixed 30 ps flip
 estimate plus eight gear-4 steps, so the first error came only 7 ps from it. The slew then spans a cycle or two,
-and the model's slew differed by 25.4 %. The item stands in `signoff/pending` as loop_end_word_agreement. At 24.96 and fast the pilot's spread allowed gear 5, whose small step put the first error 28 ps early of the lock point, the other side from the one aimed at, and the loop still settled without a slip.
+and the model's slew differed by 25.4 %.
+
+With the loop closing on the first compared edge and 42 closed cycles, 24.96 at slow was run again alone with
+`LOOP_WORD=24.96 signoff sim signoff/hemclock.toml loop --corner slow --samples 0 --out DIR` on commit fa21beb
+(2026-12-23). The first error again came only 9.0 ps from the lock point (46.3 ps), and the decision changed at
+cycle 2, but the model's slew now differed by 8.3 % (-2.51 against -2.72 ps a cycle), the hold mean by 7.0 % and
+the hold rms by 3.9 %. The loop locked with 41 hold cycles, a drift of -3.6 ppm and 8.0 ppm of noise, in 19.2 CPU
+minutes. The other five end runs were not repeated on this commit.
+
+At 24.96 and fast the pilot's spread allowed gear 5, whose small step put the first error 28 ps early of the lock point, the other side from the one aimed at, and the loop still settled without a slip.
 
 ### The loop's step against a quarter of it
 
