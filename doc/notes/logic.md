@@ -229,7 +229,7 @@ After its first FB edge the divider counts two periods that the MASH does not ac
 
 benches/loop_behavioural.sp closes the loop on behavioural blocks, and `make loop-behavioural` (benches/logic_loop.py) runs it and prints the figures. The DCO is an XSPICE d_osc whose frequency is 3.2 GHz x (1 + 0.0055 (band - 16)) + 55 kHz (fine - 1024) + 12 kHz (prop - 16), set by a B-source from the kit buffers' outputs. The divider is the Verilog model tb/divider_model.sv. It takes P from the buffered pins as FB rises, as the transistor cells do, and holds FB high for half the count. Its first FB edge comes on CKV edge `first_rise` after restart falls, whatever P is. The deck uses 25 rather than the transistor divider's 17 to 18, because an earlier edge would put FB about 2 ns ahead of CKD, out of the behavioural DTC's reach. The DTC is a chain of eleven binary stages of XSPICE gates (0.8 ps LSB) behind a fixed 483 ps delay, with its code register on CKD rising, and the BBPD is a d_dff clocked by CKD with FB as data. The reference is an ideal 125 MHz d_osc, because an adc_bridge would add up to a time step of jitter to a real edge. Every edge time in this deck is exact event arithmetic, which is what the lock test needs.
 
-The lock test starts at N + alpha = 25.6, band 16 and fine code 1030, so the DCO starts 330 kHz (103 ppm) fast. With dtc_offset = 391 (one DCO period, so the code runs from 391 to 1172) the third FB edge comes 20 ps after its CKD. The run lasts 300 reference cycles in gear 6 held. Per design review R12 the gear is chosen so that one proportional step moves the FB edge by far more than the simulator's own cycle-to-cycle FB spread. The open-loop case (hold = 1, fixed codes) measures that spread as the rms change of the FB period less its count of DCO periods, where the count of each period is the P in force just before the FB edge that starts it. Here the spread is below 1e-9 ps, and gear 6 moves FB by 6 x 55 kHz / 3.2 GHz x 8 ns = 0.825 ps a cycle. The transistor loop has to measure its own spread and may need a coarser gear.
+The lock test starts at N + alpha = 25.6, band 16 and fine code 1025, so the DCO starts one fine LSB (55 kHz) fast, as the transistor bench starts. With dtc_offset = 391 (one DCO period, so the code runs from 391 to 1172) and a fixed DTC delay of 495.8 ps, the first compared FB edge comes about 11 ps from the lock point, and the run is judged from the first changed decision on. The run lasts 300 reference cycles in gear 6 held. Per design review R12 the gear is chosen so that one proportional step moves the FB edge by far more than the simulator's own cycle-to-cycle FB spread. The open-loop case (hold = 1, fixed codes) measures that spread as the rms change of the FB period less its count of DCO periods, where the count of each period is the P in force just before the FB edge that starts it. Here the spread is below 1e-9 ps, and gear 6 moves FB by 6 x 55 kHz / 3.2 GHz x 8 ns = 0.825 ps a cycle. The transistor loop has to measure its own spread and may need a coarser gear.
 
 The acquisition case starts at fine code 1100 (4.2 MHz, 1300 ppm fast) in gear 0 and lets the gears climb to tracking (Kp = 4, 0.12 ps a cycle). It runs 500 cycles and is judged on the last 150. Its start error is larger than in the lock test. At its faster start frequency one CKV edge falls just before the release instead of just after it, which delays every FB edge by one DCO period.
 
