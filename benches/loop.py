@@ -45,6 +45,9 @@ FIT_STOP = 12.5e-9
 
 # BBPD decision read 2 ns after CKD; a CKD edge closer than this to the end is dropped
 DECISION_WAIT = 2.5e-9
+# the loop deck's supplies: vdd feeds the logic's pin drivers, each block has its own
+SUPPLY_BLOCKS = ("refbuf", "dtc", "bbpd", "dco", "mmd")
+SUPPLY_CURRENTS = ("i(vdd)", *(f"i(v_{block})" for block in SUPPLY_BLOCKS))
 
 # The BBPD flips 20 to 50 ps late of the 50 % crossings in the loop. The first error is placed from this
 # figure rather than from the pilot's own reading, which can be far off when the open-loop phase hardly moves.
@@ -136,9 +139,9 @@ def code_bits(code, count):
     return [(code >> index) & 1 for index in range(count)]
 
 
-def dco_instance():
+def dco_instance(supply="vdd"):
     nets = bits("band", BAND_BITS) + bits("fine", FINE_BITS) + bits("prop", PROP_BITS)
-    return (f"xdco {' '.join(nets)} ckv ckvb outp outn vdd 0 dco\n"
+    return (f"xdco {' '.join(nets)} ckv ckvb outp outn {supply} 0 dco\n"
             "c_phy_p outp 0 250f\nc_phy_n outn 0 250f\n"
             ".ic v(xdco.p)=0.7 v(xdco.n)=0.3\n")
 
@@ -288,17 +291,19 @@ def loop_deck(c, presets, cycles, sigma, title, ckd_latest, step=STEP):
     deck = preamble(c, title)
     source, rises = reference_source(c, cycles + 1, sigma, SEED, 2e-9)
     deck += source
-    deck += "xrefbuf ref_in ckref vdd 0 refbuf\n"
-    deck += f"xdtc ckref ckd {' '.join(bits('dtc', DTC_BITS))} vdd 0 dtc\n"
-    deck += "xbbpd ckd fb early vdd 0 bbpd\n"
-    deck += dco_instance()
-    deck += f"xmmd ckv {' '.join(bits('p', 4))} g0 g1 restart fb vdd 0 mmd\n"
+    # each block on a supply of its own, for the power by block; vdd feeds the logic's pin drivers
+    deck += "".join(f"v_{block} vdd_{block} 0 {{vdd}}\n" for block in SUPPLY_BLOCKS)
+    deck += "xrefbuf ref_in ckref vdd_refbuf 0 refbuf\n"
+    deck += f"xdtc ckref ckd {' '.join(bits('dtc', DTC_BITS))} vdd_dtc 0 dtc\n"
+    deck += "xbbpd ckd fb early vdd_bbpd 0 bbpd\n"
+    deck += dco_instance("vdd_dco")
+    deck += f"xmmd ckv {' '.join(bits('p', 4))} g0 g1 restart fb vdd_mmd 0 mmd\n"
     # estimated wire loads of the nets between the blocks
     deck += "c_wire_ckd ckd 0 5f\nc_wire_fb fb 0 8f\nc_wire_early early 0 4f\nc_wire_ckref ckref 0 4f\n"
     deck += logic_block(c, presets)
     stop = deck_stop(rises, ckd_latest)
     deck += f"""
-.save v(ref_in) v(ckref) v(ckd) v(fb) v(early) i(vdd)
+.save v(ref_in) v(ckref) v(ckd) v(fb) v(early) {' '.join(SUPPLY_CURRENTS)}
 .tran {step} {stop} 0 {step}
 .control
 set num_threads=1
@@ -306,7 +311,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata loop_waves.txt v(ckd) v(fb) v(early) i(vdd)
+wrdata loop_waves.txt v(ckd) v(fb) v(early) {' '.join(SUPPLY_CURRENTS)}
 echo hemclock_done
 .endc
 .end
@@ -314,9 +319,18 @@ echo hemclock_done
     return deck, rises
 
 
+def block_powers(c, path, start, stop):
+    """Mean power of each supply over [start, stop], the logic's pin drivers under "pins"."""
+    time, currents = measure.read_table(path, ["v(ckd)", "v(fb)", "v(early)", *SUPPLY_CURRENTS])
+    names = ["pins", *SUPPLY_BLOCKS]
+    return {name: loop_measure.average_power(time, -current, c["vdd"], start, stop)
+            for name, current in zip(names, currents[3:])}
+
+
 def edges(c, path):
     """CKD and FB rising edges and the BBPD sign of each comparison, from the first FB edge on."""
-    time, (ckd, fb, early, current) = measure.read_table(path, ["v(ckd)", "v(fb)", "v(early)", "i(vdd)"])
+    time, (ckd, fb, early, *currents) = measure.read_table(path, ["v(ckd)", "v(fb)", "v(early)", *SUPPLY_CURRENTS])
+    current = np.sum(currents, axis=0)
     level = c["vdd"] / 2
     ckd_rises = measure.crossings(time, ckd, level, "rise")
     fb_rises = measure.crossings(time, fb, level, "rise")
@@ -368,11 +382,9 @@ def closed_loop(c, path, bound, rises):
     ckd_rises, signs = ckd_rises[START_CYCLES:], signs[START_CYCLES:]
     result = loop_measure.lock_figures(ckd_rises, fb_rises, signs, T_REF, bound, HOLD_CYCLES)
     first = result["hold_start"]
-    if first >= 0:
-        result["power_w"] = loop_measure.average_power(time, -current, c["vdd"], ckd_rises[first], ckd_rises[-1])
-    else:
-        result["power_w"] = loop_measure.average_power(time, -current, c["vdd"], ckd_rises[-HOLD_CYCLES],
-                                                       ckd_rises[-1])
+    start = ckd_rises[first] if first >= 0 else ckd_rises[-HOLD_CYCLES]
+    result["power_w"] = loop_measure.average_power(time, -current, c["vdd"], start, ckd_rises[-1])
+    result["block_power_w"] = block_powers(c, path, start, ckd_rises[-1])
     _, result["error"], _ = loop_measure.pair_edges(ckd_rises, fb_rises, T_REF)
     result["signs"] = signs
     result["reference_offsets"] = reference_offsets(ckd_rises, rises)
@@ -559,6 +571,8 @@ def main():
         "rate_min_per_cycle": rate, "fit_cpu_min": fit_cpu / 60, "pilot_cpu_min": pilot_cpu / 60,
         "loop_cpu_min": loop_cpu / 60, "power_mw": result["power_w"] * 1e3, "locked": locked,
     }
+    for name, value in result["block_power_w"].items():
+        figures[f"power_{name}_mw"] = value * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()

@@ -5,6 +5,7 @@ from benches import loop
 from benches.spice_run import SimulationError
 
 VDD = 1.2
+SUPPLY_AMPS = (0.2e-3, 0.4e-3, 0.3e-3, 0.1e-3, 7.0e-3, 2.0e-3)
 
 
 def write_waves(path, errors, zero, tail=3.5e-9):
@@ -24,10 +25,11 @@ def write_waves(path, errors, zero, tail=3.5e-9):
     for rise, error in zip(ckd_rises, errors):
         window = (time >= rise + 0.5e-9) & (time < rise + period)
         early[window] = VDD if error < zero else 0.0
-    current = np.full(time.shape, -10e-3)
+    # pins, refbuf, dtc, bbpd, dco and mmd draw unequal currents, 10 mA in all
+    currents = [np.full(time.shape, -amps) for amps in SUPPLY_AMPS]
     with open(path, "w") as handle:
-        handle.write(" time v(ckd) v(fb) v(early) i(vdd)\n")
-        for row in zip(time, clock(ckd_rises), clock(fb_rises), early, current):
+        handle.write(" time v(ckd) v(fb) v(early) " + " ".join(loop.SUPPLY_CURRENTS) + "\n")
+        for row in zip(time, clock(ckd_rises), clock(fb_rises), early, *currents):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
@@ -108,6 +110,10 @@ def test_closed_loop_locks_on_its_own_lock_point(tmp_path):
     assert result["hold_cycles"] >= loop.HOLD_CYCLES
     assert result["lock_point_ps"] == pytest.approx(24.0, abs=0.5)
     assert result["power_w"] == pytest.approx(12e-3, rel=1e-3)
+    names = ("pins", *loop.SUPPLY_BLOCKS)
+    assert list(result["block_power_w"]) == list(names)
+    for name, amps in zip(names, SUPPLY_AMPS):
+        assert result["block_power_w"][name] == pytest.approx(amps * VDD, rel=1e-3)
     assert result["error"].size == result["signs"].size == result["reference_offsets"].size
     assert result["reference_offsets"] == pytest.approx(np.full(result["error"].size, 2e-12))
     first = result["error"][0] * 1e12
