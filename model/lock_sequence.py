@@ -9,7 +9,7 @@ from .parameters import LoopParameters
 
 TRACK_GEAR = 8
 WORD = 25.6
-CYCLES = 6000
+CYCLES = 20000
 
 
 def first_cycle(flags):
@@ -38,8 +38,11 @@ def sequence(params, word=WORD, cycles=CYCLES, seed=1):
         ("lock flag", result.flag_us),
     ]
     if kp_moves.size:
-        steps.append((f"first gain-control step, Kp {record.kp[kp_moves[0]]} to {record.kp[kp_moves[0] + 1]}",
-                      closed + (kp_moves[0] + 1) * to_us))
+        first, last = kp_moves[0], kp_moves[-1]
+        steps.append((f"first gain-control step, Kp {record.kp[first]} to {record.kp[first + 1]}",
+                      closed + (first + 1) * to_us))
+        if last != first:
+            steps.append((f"last Kp change in the run, to {record.kp[last + 1]}", closed + (last + 1) * to_us))
     for name, value in steps:
         if not math.isfinite(value) or value < 0:
             raise ValueError(f"no time for '{name}' in the run")
