@@ -16,7 +16,7 @@ COSIM := $(RTL) rtl/loop_cosim.sv
 BEHAVIOURAL := $(COSIM) tb/divider_model.sv tb/loop_behavioural_top.sv
 
 .PHONY: build deps logic test test-rtl test-python loop-behavioural clean reset-test \
-        shell-compare reference-shell
+        shell-compare reference-shell flow
 
 build: logic layout
 
@@ -248,3 +248,9 @@ divider-crossings: deps build
 	  > $(BUILD)/crossings/mmd_ff_hot.txt 2>&1 || failed=1; \
 	cat $(BUILD)/crossings/*.txt; \
 	exit $$failed
+
+# The logic through the kit's stock OpenROAD flow into build/flow, with its figures
+FLOW_HOME ?= /opt/orfs/flow
+
+flow:
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON) flow/run.py

@@ -1,0 +1,49 @@
+# hemclock logic on the ORFS ihp-sg13g2 platform
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export DESIGN_NAME = hemclock_logic
+export DESIGN_NICKNAME = hemclock_logic
+export PLATFORM = ihp-sg13g2
+
+# Sources, in the order of the Makefile's RTL list
+export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/, hemclock_pkg.sv mash11.sv dtc_path.sv \
+    modulus_reg.sv gear_control.sv pi_filter.sv loop_logic.sv sync2.sv status_snapshot.sv \
+    settings_handshake.sv register_block.sv band_search.sv lock_detector.sv lms.sv \
+    gain_control.sv sequencer.sv hemclock_logic.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export HEMCLOCK_SDC = $(FLOW_DIR)/constraint.sdc
+
+# The default Kogge-Stone carry map kept ABC busy for over ten CPU minutes on this
+# logic, so Booth multipliers and Yosys' own carry chains are used instead.
+export SYNTH_OPERATIONS_ARGS = -booth
+
+# Both corners in one session, so that repair sees slow setup and fast hold together
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+
+# Repair effort, held to the CPU budget. Repair after the tree works on the worst 5 % of
+# the failing endpoints, and the global router's own repair pass is skipped.
+export TNS_END_PERCENT = 5
+export SKIP_LAST_GASP = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# Floorplan. Timing repair before placement only resized gates on a netlist with no
+# buffers, and spent minutes on the reset's fanout, so ABC's buffers are removed
+# instead and placement buffers the nets.
+export REMOVE_ABC_BUFFERS = 1
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+# Tracks on the cells' grid, and routing capacity held back for the detailed router
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Liberty's fanout limit of 8 binds the clock tree as well
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Decap cells are left out of the fill because they broke detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

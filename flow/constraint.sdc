@@ -1,0 +1,81 @@
+# hemclock logic: CKREF, and FB whose falling edge is CKL
+current_design hemclock_logic
+
+# Clocks
+create_clock -name ckref -period 8.0 [get_ports ckref]
+
+# CKL is ~fb inside the logic, so the CKL registers take the falling edge of this clock.
+# The top band over N = 23 at slow gives 155 MHz, hence 6.0 ns.
+create_clock -name fb -period 6.0 [get_ports fb]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Port drive and load
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# Register port, synchronous to CKREF
+set register_inputs [get_ports {reg_write reg_address[*] reg_wdata[*]}]
+set_input_delay -clock ckref -max 2.0 $register_inputs
+set_input_delay -clock ckref -min 0.1 $register_inputs
+set_output_delay -clock ckref -max 2.0 [get_ports {reg_rdata[*]}]
+set_output_delay -clock ckref -min 0.0 [get_ports {reg_rdata[*]}]
+
+# Sequencer outputs to the divider and the DCO bank
+set ckref_outputs [get_ports {restart band[*] locked cal_failed}]
+set_output_delay -clock ckref -max 2.0 $ckref_outputs
+set_output_delay -clock ckref -min 0.0 $ckref_outputs
+
+# BBPD sign, resolved about 1 ns after FB rises and held until the next comparison
+set_input_delay -clock fb -max 1.0 [get_ports early]
+set_input_delay -clock fb -min 0.0 [get_ports early]
+
+# P and the group are read by the divider cells during the FB cycle that follows
+set_output_delay -clock fb -max 3.0 [get_ports {p[*] g[*]}]
+set_output_delay -clock fb -min 0.0 [get_ports {p[*] g[*]}]
+
+# The tank retunes at any time, so the DCO codes get a whole CKL cycle
+set_output_delay -clock fb -clock_fall -max 1.0 [get_ports {fine[*] prop[*]}]
+set_output_delay -clock fb -clock_fall -min 0.0 [get_ports {fine[*] prop[*]}]
+
+# The DTC takes its code on CKD rising, which comes with FB rising in lock
+set_output_delay -clock fb -max 0.3 [get_ports {dtc[*]}]
+set_output_delay -clock fb -min 0.0 [get_ports {dtc[*]}]
+
+# Crossings from CKREF to CKL
+
+# The first stage of the request synchroniser and the Gray-coded reference count.
+# One CKL period keeps the Gray bits within one code of each other.
+set ckref_to_ckl_sync [get_cells {crossing.request* lock.reference_gray*}]
+set_max_delay 6.0 -ignore_clock_latency -from $ckref_to_ckl_sync -to [get_clocks fb]
+set_false_path -hold -from $ckref_to_ckl_sync -to [get_clocks fb]
+
+# The shadow is still from the launch until the acknowledge returns, and the copy takes
+# it two CKL edges after the request reaches the synchroniser.
+set shadow [get_cells {crossing.shadow*}]
+set_max_delay 6.0 -ignore_clock_latency -from $shadow -to [get_cells {crossing.copy*}]
+set_false_path -hold -from $shadow -to [get_cells {crossing.copy*}]
+
+# Settings that reach the CKL side through the direct path of the handshake, the restart
+# and the CKL-side clear. They change only while restart holds FB still, and the first CKL
+# after the release comes more than a CKREF period after the last change.
+set quasi_static [get_cells {crossing.shadow* registers.* control.*}]
+set_max_delay 8.0 -ignore_clock_latency -from $quasi_static -to [get_clocks fb]
+set_false_path -hold -from $quasi_static -to [get_clocks fb]
+
+# The external reset is asynchronous to both clocks
+set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# Crossings from CKL and FB to CKREF
+
+# First stages of the two-flop synchronisers, the toggles and the Gray-coded FB count
+set ckref_sync_first [get_cells {crossing.acknowledge_sync[0]* *_sync.first* snapshot.toggle_sync[0]* \
+    lock.toggle_sync[0]* search.gray_first*}]
+set_max_delay 6.0 -ignore_clock_latency -from [get_clocks fb] -to $ckref_sync_first
+set_false_path -hold -from [get_clocks fb] -to $ckref_sync_first
+
+# The snapshot is still for a CKREF cycle or more when the CKREF side copies it
+set_max_delay 8.0 -ignore_clock_latency -from [get_cells {snapshot.snapshot*}] -to [get_cells {snapshot.value_ckref*}]
+set_false_path -hold -from [get_cells {snapshot.snapshot*}] -to [get_cells {snapshot.value_ckref*}]
