@@ -46,8 +46,9 @@ set_output_delay -clock fb -min 0.0 [get_ports {dtc[*]}]
 # Crossings from CKREF to CKL
 
 # The first stage of the request synchroniser and the Gray-coded reference count.
-# One CKL period keeps the Gray bits within one code of each other.
-set ckref_to_ckl_sync [get_cells {crossing.request* lock.reference_gray*}]
+# One CKL period keeps the Gray bits within one code of each other. Synthesis merges the
+# Gray code's top bit with the binary count's, so that register is named here too.
+set ckref_to_ckl_sync [get_cells {crossing.request* lock.reference_gray* lock.reference_count[7]*}]
 set_max_delay 6.0 -ignore_clock_latency -from $ckref_to_ckl_sync -to [get_clocks fb]
 set_false_path -hold -from $ckref_to_ckl_sync -to [get_clocks fb]
 
@@ -58,15 +59,21 @@ set_max_delay 6.0 -ignore_clock_latency -from $shadow -to [get_cells {crossing.c
 set_false_path -hold -from $shadow -to [get_cells {crossing.copy*}]
 
 # Settings that reach the CKL side through the direct path of the handshake, the restart
-# and the CKL-side clear. They change only while restart holds FB still, and the first CKL
-# after the release comes more than a CKREF period after the last change.
-set quasi_static [get_cells {crossing.shadow* registers.* control.*}]
+# and the CKL-side clear. The datapath reads the direct path only while restart holds FB
+# still, and the first CKL after the release comes more than a CKREF period after the last
+# change. The fine code's snapshot enters the settings in the sequencer, so it counts here.
+set quasi_static [get_cells {crossing.shadow* registers.* control.* snapshot.value_ckref*}]
 set_max_delay 8.0 -ignore_clock_latency -from $quasi_static -to [get_clocks fb]
 set_false_path -hold -from $quasi_static -to [get_clocks fb]
 
 # The external reset is asynchronous to both clocks
 set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# The handshake's loaded flag rises on the CKL edge at which the copy takes the shadow, so
+# the settings mux it selects keeps its value, and its paths get two CKL cycles.
+set_multicycle_path -setup 2 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
+set_multicycle_path -hold 1 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 
 # Crossings from CKL and FB to CKREF
 

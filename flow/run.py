@@ -14,7 +14,6 @@ FLOW = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "hemclock_logic"
-LIBRARY = Path("/opt/orfs/flow/platforms/ihp-sg13g2/lib")
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -147,16 +146,20 @@ def cores():
     return subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
 
 
+def flow_home(env):
+    return env.get("FLOW_HOME", "/opt/orfs/flow")
+
+
 def run_flow(env):
-    flow_home = env.get("FLOW_HOME", "/opt/orfs/flow")
-    command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               f"WORK_HOME={WORK}", f"FLOW_HOME={flow_home}", f"NUM_CORES={cores()}"]
+    home = flow_home(env)
+    command = ["make", "-f", f"{home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+               f"WORK_HOME={WORK}", f"FLOW_HOME={home}", f"NUM_CORES={cores()}"]
     return timed(command, WORK / "flow.log", env)
 
 
 def run_sta(corner, mode, results, env):
     env = dict(env, FLOW_RESULTS=str(results), FLOW_SDC=str(FLOW / "constraint.sdc"),
-               FLOW_LIBERTY=str(LIBRARY / LIBERTY[corner]), FLOW_MODE=mode)
+               FLOW_LIBERTY=f"{flow_home(env)}/platforms/{PLATFORM}/lib/{LIBERTY[corner]}", FLOW_MODE=mode)
     log = WORK / f"final_{mode}_{corner}.log"
     seconds = timed(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "final_sta.tcl")], log, env)
     return read(log), seconds
