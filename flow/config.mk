@@ -45,5 +45,5 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Decap cells are left out of the fill because they broke detailed routing
+# Fillers only. Decap cells in the fill are a known trap of this kit's flow.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -54,6 +54,8 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 
 Routing is clean in every run, so the violations row is met. The slack rows are not: the slow corner misses by about 10.5 ns and the fast one by 2.8 ns. The flow's CPU is over five times the 10 minutes of the plan, and most of it is detailed routing of about 19 000 cells.
 
+The flow bench runs once in CI, so at 53.5 CPU minutes it would take CI from 149.4 to about 203 CPU minutes, over the 180 allowed. Its time-out is 60 minutes, since attempt 2 took 29 minutes on 2 cores.
+
 ![Routed logic of attempt 2](../plots/flow_routing.png)
 
 The plot is the flow's own final_routing picture of attempt 2, scaled down to 550 pixels.
