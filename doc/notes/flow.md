@@ -62,7 +62,7 @@ The plot is the flow's own final_routing picture of attempt 2, scaled down to 55
 
 ## Attempts
 
-**Attempt 1.** The first complete run, with CORE_UTILIZATION 45, no limit on repair, and the first SDC (without the snapshot in the quasi-static settings, the merged Gray bit, or the two cycles from the loaded flag). Command `make -f /opt/orfs/flow/Makefile DESIGN_CONFIG=/work/h_flow/flow/config.mk WORK_HOME=build/flow NUM_CORES=2` under /usr/bin/time (2026-12-23, 01:54 to 02:31 UTC), then flow/final_sta.tcl at each corner. The figures are in the table. Detailed routing took 40 of the 65 CPU minutes, the global router's repair 11 and the repair after the tree 8.
+**Attempt 1.** The first complete run, with CORE_UTILIZATION 45, no limit on repair, and the first SDC (without the snapshot in the quasi-static settings, the merged Gray bit, or the two cycles from the loaded flag). Command `make -f /opt/orfs/flow/Makefile DESIGN_CONFIG=$ROOT/flow/config.mk WORK_HOME=$ROOT/build/flow NUM_CORES=2` from build/flow under /usr/bin/time, with ROOT the project's root (2026-12-23, 01:54 to 02:31 UTC), then flow/final_sta.tcl at each corner. The figures are in the table. Detailed routing took 40 of the 65 CPU minutes, the global router's repair 11 and the repair after the tree 8.
 
 **Attempt 2.** The repair limits and the lower utilization of the table above, same RTL and SDC as attempt 1. Command `NUM_CORES=2 python3 flow/run.py` (2026-12-23, from 02:39 UTC). Both clean in routing, and the slack moved by less than 0.1 ns. The CPU fell from 65 to 54 minutes, as the repair after the tree took 3 minutes and global routing 4, but detailed routing still took 40 CPU minutes (20 minutes on 2 cores). The cells sit in a cluster of about 60 % density in a larger core (plot below), so the router's work did not fall with the utilization.
 
@@ -84,7 +84,7 @@ These are the worst paths of attempt 3 at slow, grouped by start and end.
 
 ## Problems met
 
-**ABC did not finish.** The stock synthesis maps adders with a Kogge-Stone carry network, and ABC then ran for more than ten CPU minutes on this logic (twice, stopped by hand). Booth multipliers without the extra map synthesise in 36 s and 14 700 cells.
+**ABC did not finish.** The stock synthesis maps adders with a Kogge-Stone carry network, and ABC then ran for more than ten CPU minutes on this logic (both runs were stopped). Booth multipliers without the extra map synthesise in 36 s and 14 700 cells.
 
 **Repair before placement.** The floorplan step's timing repair worked on the unplaced, unbuffered netlist and spent minutes on the reset's fanout of 1000 flops (slack -19.7 ns from a recovery time of 4.7 ns at an unbuffered slew). ABC's buffers are now removed instead, and placement buffers the nets.
 
