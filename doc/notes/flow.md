@@ -51,10 +51,11 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 | attempt 1 | 0 | -10.51 | -4.05 | 425 049, 236 026 | 18 999 | 18.6 | 64.8 |
 | attempt 2 | 0 | -10.54 | -4.11 | 546 633, 233 250 | 18 867 | 18.6 | 53.5 |
 | attempt 3 (timing only) | 0 | -10.51 | -2.83 | as attempt 1 | | | 0.2 |
+| attempt 4 | 0 | -10.41 | -2.81 | 546 633, 233 375 | 18 837 | 18.6 | 51.3 |
 
-Routing is clean in every run, so the violations row is met. The slack rows are not: the slow corner misses by about 10.5 ns and the fast one by 2.8 ns. The flow's CPU is over five times the 10 minutes of the plan, and most of it is detailed routing of about 19 000 cells.
+Routing is clean in every run, so the violations row is met. The slack rows are not: the slow corner misses by about 10.4 ns and the fast one by 2.8 ns. The flow's CPU is over five times the 10 minutes of the plan, and most of it is detailed routing of about 19 000 cells.
 
-The flow bench runs once in CI, so at 53.5 CPU minutes it would take CI from 149.4 to about 203 CPU minutes, over the 180 allowed. Its time-out is 60 minutes, since attempt 2 took 29 minutes on 2 cores.
+The flow bench runs once in CI, so at 51 to 54 CPU minutes it would take CI from 149.4 to about 203 CPU minutes, over the 180 allowed. Its time-out is 60 minutes, since attempt 2 took 29 minutes on 2 cores.
 
 ![Routed logic of attempt 2](../plots/flow_routing.png)
 
@@ -66,11 +67,13 @@ The plot is the flow's own final_routing picture of attempt 2, scaled down to 55
 
 **Attempt 2.** The repair limits and the lower utilization of the table above, same RTL and SDC as attempt 1. Command `NUM_CORES=2 python3 flow/run.py` (2026-12-23, from 02:39 UTC). Both clean in routing, and the slack moved by less than 0.1 ns. The CPU fell from 65 to 54 minutes, as the repair after the tree took 3 minutes and global routing 4, but detailed routing still took 40 CPU minutes (20 minutes on 2 cores). The cells sit in a cluster of about 60 % density in a larger core (plot below), so the router's work did not fall with the utilization.
 
-**Attempt 3.** The SDC as committed: the fine code's snapshot (snapshot.value_ckref) joins the quasi-static settings, the merged top bit of the reference Gray count is named with the Gray bits, and the loaded flag gets two CKL cycles. flow/final_sta.tcl timed attempt 1's routed database with it at both corners (2026-12-23, 02:58 UTC). Setup at fast improved from -4.05 to -2.83 ns, and slow stays at -10.51 ns because the DTC path sets it. The flow itself was not run again with this SDC before the deadline.
+**Attempt 3.** The SDC as committed: the fine code's snapshot (snapshot.value_ckref) joins the quasi-static settings, the merged top bit of the reference Gray count is named with the Gray bits, and the loaded flag gets two CKL cycles. flow/final_sta.tcl timed attempt 1's routed database with it at both corners (2026-12-23, 02:58 UTC). Setup at fast improved from -4.05 to -2.83 ns, and slow stays at -10.51 ns because the DTC path sets it. 
+
+**Attempt 4.** The whole flow with the committed configuration and SDC, command `NUM_CORES=2 python3 flow/run.py` (2026-12-23, 03:08 to 03:37 UTC). Repair now saw the crossings as bounded and the loaded flag's two cycles, and the slack came within 0.1 ns of attempt 3's, so the RTL sets it.
 
 ## Failing paths
 
-These are the worst paths of attempt 3 at slow, grouped by start and end.
+These are the worst paths of attempt 3 at slow (attempt 4 agrees within 0.1 ns), grouped by start and end.
 
 | path | slack (ns) | what it needs |
 |---|---|---|
