@@ -131,51 +131,15 @@ bench). `make bench-NAME CORNER=slow` runs one bench at one corner, `make logic-
 layouts), runs `make test`, then `signoff run signoff/hemclock_divider.toml` and `signoff run signoff/hemclock.toml`,
 and prints `signoff/pending`. Runs outside CI: `make loop-ends` (the transistor loop at 24.96 and 26.24 at every
 corner), `make divider-crossings` (the divider benches at ss and -40 C and at ff and 125 C, both at 1.14 V),
-`make loop-behavioural`, `make logic-sweep` and `make bench-dco_noise`.
+`make loop-behavioural`, `make logic-sweep`, `make bench-dco_noise` and `make flow` (the logic through the stock
+OpenROAD flow, about 51 CPU minutes, see doc/notes/flow.md). `python3 -m model.lock_sequence FILE` prints the lock
+sequence's times from a model bench's model_parameters.json.
 
 ## Registers
 
 The logic has a synchronous register port on CKREF (reg_write, reg_address<3:0>, reg_wdata<15:0>,
-reg_rdata<15:0>). doc/notes/logic.md describes the ports, the sequencer and each calibration.
-
-Every register is 16 bits wide and reads back what was written, except where the table says otherwise. Bits not listed read 0. Writes to 0xC to 0xF are ignored.
-
-| address | name | bits | field | reset | meaning |
-|---|---|---|---|---|---|
-| 0x0 | CONTROL | 0 | enable | 1 | 0 stops the sequencer with the divider held |
-| | | 1 | hold | 0 | freezes the filter and the gears (open loop at the present codes) |
-| | | 2 | band_search | 1 | 0 skips the band search and uses band_preset |
-| | | 3 | lms | 1 | runs the DTC gain LMS; 0 uses the written DTC gain |
-| | | 4 | gain_control | 1 | runs the background Kp control; 0 uses the written Kp |
-| | | 5 | direct | 0 | skips the bias wait and band search: every apply restarts the divider at once with the presets |
-| | | 6 | aid | 1 | runs the frequency aid in acquisition |
-| 0x1 | WORD_LOW | 15:0 | word[15:0] | 0x999A | staged, applied with WORD_HIGH |
-| 0x2 | WORD_HIGH | 8:0 | word[24:16] | 0x0199 | writing it applies the whole 25-bit word N + alpha (5 integer, 20 fraction bits), reset 25.6 |
-| 0x3 | PRESET | 10:0 | fine_preset | 1024 | fine code while the loop is open, and the integral's start |
-| | | 15:11 | band_preset | 16 | band when band_search is 0 or direct is 1 |
-| 0x4 | GAIN | 3:0 | kp | 4 | proportional units in tracking; the gain control starts from it |
-| | | 6:4 | ki_shift | 5 | Ki = Kp / 2^ki_shift in frequency |
-| 0x5 | DTC_GAIN_LOW | 15:0 | dtc_gain[15:0] | 0x86A0 | staged; reads the live LMS gain |
-| 0x6 | DTC_GAIN_HIGH | 3:0 | dtc_gain[19:16] | 0x1 | writing it applies the gain (DTC LSB per DCO period, 8 fraction bits, reset 390.625) and restarts the LMS from it; reads the live LMS gain |
-| 0x7 | DTC_OFFSET | 10:0 | dtc_offset | 633 | DTC LSB added to the scaled residual; the mean code is dtc_gain + dtc_offset |
-| | | 14:12 | start_trim | 0 | signed trim of the first modulus after restart |
-| 0x8 | GEARS | 3:0 | gear_start | 0 | first gear |
-| | | 7:4 | gear_stop | 8 | last gear (8 is tracking) |
-| | | 15:8 | restart_cycles | 4 | rising CKREF edges that restart is held for |
-| 0x9 | ACQ_STEP | 10:0 | acq_step | 400 | gear 0 step in fine LSB |
-| | | 15:12 | lms_gear | 5 | gear from which the LMS runs; the gears wait there until it has converged |
-| 0xA | GAIN_TARGET | 7:0 | target | 0 | signed, the gain control's target of the lag-one sign correlation in 1/128 |
-| | | 15:8 | dead_band | 8 | half-width of the gain control's dead band, same unit |
-| 0xB | LOCK | 7:0 | balance | 64 | largest early-minus-late difference in a 256-sign lock window |
-| | | 11:8 | lock_windows | 1 | good windows in a row before the flag rises |
-| 0xC | STATUS | 0 | locked | | the locked output |
-| (read only) | | 1 | cal_failed | | the cal_failed output |
-| | | 2 | fine_limit | | fine code within Kp of 0 or 2047 |
-| | | 3 | lms_converged | | the LMS has left its fast step |
-| | | 7:4 | state | | sequencer state (table below) |
-| | | 12:8 | band | | the band output |
-| 0xD | LOOP_STATUS | 10:0 | fine | | fine code, sampled every 16 CKL |
-| (read only) | | 14:11 | kp | | Kp in use |
+reg_rdata<15:0>). The register map is in doc/datasheet.md (Registers), and doc/notes/logic.md describes the
+ports, the sequencer and each calibration.
 
 ## The closed loop on transistors
 
@@ -237,4 +201,5 @@ of wall time (not run on such a machine), and the longest single run, the loop a
 | layout/ | one layout script a drawn cell, and the PNG plotter |
 | signoff/ | the two sign-off configurations, the locked limits copies and the pending list |
 | doc/ | design review, design notes and plots |
+| flow/ | the stock OpenROAD flow of the logic: configuration, constraints and the script that runs and reads it |
 | tests/ | short tests of the measurement code and the model, test inputs and planted faults |
