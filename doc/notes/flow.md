@@ -52,6 +52,7 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 | attempt 2 | 0 | -10.54 | -4.11 | 546 633, 233 250 | 18 867 | 18.6 | 53.5 |
 | attempt 3 (timing only) | 0 | -10.51 | -2.83 | as attempt 1 | | | 0.2 |
 | attempt 4 | 0 | -10.41 | -2.81 | 546 633, 233 375 | 18 837 | 18.6 | 51.3 |
+| attempt 5 (RTL with the dither gain control) | 0 | -11.46 | -3.25 | 615 201, 263 723 | 21 769 | 20.7 | 82.1 (6 threads) |
 
 Routing is clean in every run, so the violations row is met. The slack rows are not: the slow corner misses by about 10.4 ns and the fast one by 2.8 ns. The flow's CPU is over five times the 10 minutes of the plan, and most of it is detailed routing of about 19 000 cells.
 
@@ -70,6 +71,8 @@ The plot is the flow's own final_routing picture of attempt 2, scaled down to 55
 **Attempt 3.** The SDC as committed: the fine code's snapshot (snapshot.value_ckref) joins the quasi-static settings, the merged top bit of the reference Gray count is named with the Gray bits, and the loaded flag gets two CKL cycles. flow/final_sta.tcl timed attempt 1's routed database with it at both corners (2026-12-23, 02:58 UTC). Setup at fast improved from -4.05 to -2.83 ns, and slow stays at -10.51 ns because the DTC path sets it. 
 
 **Attempt 4.** The whole flow with the committed configuration and SDC, command `NUM_CORES=2 python3 flow/run.py` (2026-12-23, 03:08 to 03:37 UTC). Repair now saw the crossings as bounded and the loaded flag's two cycles, and the slack came within 0.1 ns of attempt 3's, so the RTL sets it.
+
+**Attempt 5.** The RTL of attempts 1 to 4 was that of the logic before the dither gain control, the fine sigma-delta and the filter's both-outcome form. The same configuration ran on the RTL with them (commit 0f16dca, `NUM_CORES=6 python3 flow/run.py` at the lowest priority beside a CI run, 2026-12-23, 03:38 to 04:10 UTC). Routing is still clean. The logic grew to 21 769 cells and 263 723 um2 of cells, and the slow slack fell to -11.46 ns, where the restart register and the DTC path to the dtc port lead. Six threads took 82 CPU minutes against 51 on two.
 
 ## Failing paths
 
