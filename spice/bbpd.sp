@@ -2,18 +2,17 @@
 .subckt bbpd ckd fb early vdd vss
 
 * tail and input pair
-* The tail's own Vt moves the sampling instant by about 0.1 ps per mV, and at 0.48/0.13 um it
-* was the largest term of the offset spread, so it now has four times the area. Its width
-* trims the offset, and 0.8 um moves it by -4.4 ps at tt and -6.9 ps at slow.
-xm_tail tail ckd vss vss sg13_lv_nmos w=0.9u l=0.26u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u ; 8.6 mV Vt sigma, 0.9 ps of offset
-xm_in_fb x_fb fb_d tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the old area, 0.4 ps of offset
-xm_in_ref x_ref fb_n tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; matches xm_in_fb
+* The tail width sets when the amplifier samples and so the offset. 0.48 um puts the
+* threshold within 2.5 ps of zero skew at tt, slow and fast; 0.45 and 0.5 um move it by 2 to 4 ps.
+xm_tail tail ckd vss vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.16p as=0.16p pd=1.64u ps=1.64u ; sets the sampling instant, see above
+xm_in_fb x_fb fb_d tail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; Vt sigma 11 mV (kit 3.9 mV um), about 0.4 ps on the input edge
+xm_in_ref x_ref fb_n tail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xm_in_fb
 
 * regeneration pair
-xm_n_fb early_n late_n x_fb vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; Vt here shifts the decision by 0.1 ps per mV, so three times the old area
-xm_n_ref late_n early_n x_ref vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; matches xm_n_fb
-xm_p_fb early_n late_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; restores the high side, twice the old area
-xm_p_ref late_n early_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xm_p_fb
+xm_n_fb early_n late_n x_fb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; gm against about 6 fF a side
+xm_n_ref late_n early_n x_ref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xm_n_fb
+xm_p_fb early_n late_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; only restores the high side, kept small for load
+xm_p_ref late_n early_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matches xm_p_fb
 
 * The inputs swap soon after every decision, because FB keeps rising. This always-on device
 * keeps a path to ground under the low output after its own input has turned off.
@@ -26,17 +25,17 @@ xm_pre_x_fb x_fb ckd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p 
 xm_pre_x_ref x_ref ckd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; matches xm_pre_x_fb
 * A floating tail charged through the pair to a level set by the CKD low time, which moved
 * the threshold by 1.5 ps between 2 and 8 ns cycles. We precharge it to vdd instead.
-xm_pre_tail tail ckd vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.218p as=0.218p pd=1.96u ps=1.96u ; reaches vdd well inside the low half
+xm_pre_tail tail ckd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; reaches vdd well inside the low half
 
 * FB delay and complement
 * Two stages of delay make up for the amplifier's own sampling delay. The complement is taken
 * after the true input, so both input devices are on while FB changes and neither side floats.
-xm_delay_n fb_slow fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; one small gate on the FB pin, 0.9 ps of offset that only the pin load can buy down
+xm_delay_n fb_slow fb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fast first stage, one small gate on the FB pin
 xm_delay_p fb_slow fb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; equal rise and fall
-xm_true_n fb_d fb_slow vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the larger pair and the complement
-xm_true_p fb_d fb_slow vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; 0.08 ps per mV, so twice the old area
-xm_comp_n fb_n fb_d vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; drives one input gate
-xm_comp_p fb_n fb_d vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u ; equal rise and fall
+xm_true_n fb_d fb_slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives one input gate and one inverter
+xm_true_p fb_d fb_slow vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.26p as=0.26p pd=2.18u ps=2.18u ; equal rise and fall
+xm_comp_n fb_n fb_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives one input gate
+xm_comp_p fb_n fb_d vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.26p as=0.26p pd=2.18u ps=2.18u ; equal rise and fall
 
 * Buffer both outputs before the latch. The latch's input load depends on its state, and
 * loading the sense nodes with it directly gave about 4 ps of hysteresis.

@@ -61,23 +61,23 @@ The offset budget of 5 ps is met when every one of the 16 samples at every corne
 
 ## Results
 
-From `signoff sim signoff/hemclock.toml bbpd --corner CORNER --out DIR` at commit 3f42f50, run on 2026-12-23.
+The cell is at the sizes of the first row of the table under Offset under mismatch. Attempt 3 of that section gave a
+smaller spread, but its resolution run in the model bench broke at slow (BBPD failures, "Larger tail broke the
+resolution run at slow"), so it was not kept. From `signoff sim signoff/hemclock.toml bbpd --corner CORNER --out DIR`
+with the bench of commit 64883d2, run on 2026-12-23 at tt and slow. Fast was not run with the 16-sample bench.
 
 | corner | gain_error_pct | offset_ps | offset_sigma_ps | offset_worst_ps | offset_3sigma_ps | resolve_ps | power_uw |
 |---|---|---|---|---|---|---|---|
-| tt | -4.5 | +3.2 | 1.53 | +6.0 | 7.7 | 534 | 15.1 |
-| slow | -9.1 | -4.7 | 2.39 | -10.8 | 12.0 | 793 | 13.6 |
-| fast | -4.5 | +4.2 | 1.09 | +6.0 | 7.3 | 361 | 17.1 |
+| tt | +4.8 | +2.6 | 2.47 | +7.5 | 10.1 | 512 | 10.6 |
+| slow | +4.1 | -1.5 | 3.86 | -9.7 | 13.0 | 762 | 9.5 |
 
-At tt 1 of 1500 jittered decisions came out of order with the effective skew, and the ideal slicer on the same draws gave the same slope errors within 0.6 %, so the detector is still a hard slicer. The driver delay difference at tt grew from 0.8 to 4.4 ps, because the larger tail loads the bench's CKD inverter more. The offset is read at the pins, so that difference does not enter it.
-
-The offset under mismatch is not met. At tt and fast the worst sample misses by 1 ps, mostly because the nominal offset of +3 to +4 ps takes up most of the budget. At slow the spread itself is 2.4 ps. The attempts are in the next section.
+The offset under mismatch is not met. The attempts are in the section Offset under mismatch.
 
 ## Effect on the loop
 
-The model bench measures the BBPD again at each corner and hands its figures to the loop model. We ran `signoff sim signoff/hemclock.toml model --corner tt --out DIR` once with the cell before (commit 64883d2) and once with the present sizes (commit 3f42f50), on 2026-12-23.
+The model bench measures the BBPD again at each corner and hands its figures to the loop model. We ran `signoff sim signoff/hemclock.toml model --corner tt --out DIR` once with the cell as it is (commit 64883d2) and once with the sizes of attempt 3 (commit 3f42f50), on 2026-12-23.
 
-| figure | before | now | budget |
+| figure | cell as kept | attempt 3 | budget |
 |---|---|---|---|
 | bbpd_offset_s | 2.56 ps | 3.20 ps | 5 ps |
 | bbpd_sigma_s, input-referred noise | 0.058 ps | 0.188 ps | 0.3 ps |
@@ -104,7 +104,7 @@ Each attempt below was run with the bench of commit 64883d2 (16 samples, seed 20
 | before, at slow | -1.5 | 3.86 | -9.7 | 13.0 | +4.1 | 762 | 9.5 |
 | 1: pair 2, regeneration 2 and 1, true and complement 0.75/1.1, tail 0.64/0.13 | +3.5 | 2.13 | +7.3 | 10.0 | -5.1 | 512 | 13.8 |
 | 2: as 1 with the tail at 0.8/0.26 | +6.6 | 1.58 | +9.4 | 11.2 | +4.7 | 511 | 13.9 |
-| 3: as 2 with regeneration NMOS 3, true 1/1.5 and the tail at 0.9/0.26 (committed) | +3.2 | 1.53 | +6.0 | 7.7 | -4.5 | 534 | 15.1 |
+| 3: as 2 with regeneration NMOS 3, true 1/1.5 and the tail at 0.9/0.26 (not kept) | +3.2 | 1.53 | +6.0 | 7.7 | -4.5 | 534 | 15.1 |
 
 Attempt 1 scaled the pairs and left the tail short, and the spread narrowed by only 14 %, because the tail was the largest term. Attempt 2 gave the tail four times the area, which took the spread to 1.6 ps, but it also sampled later, so the nominal offset rose to +6.6 ps. Attempt 3 trimmed that back with the tail width, after a larger regeneration pair had slowed the amplifier again. At slow attempt 3 gives a sigma of 2.4 ps and a worst sample of -10.8 ps (table above).
 
@@ -113,8 +113,6 @@ We also swept three other changes outside the bench, with a ±60 ps coarse sweep
 ## Open points
 
 - The offset under mismatch misses 5 ps at every corner. What is left is the nominal offset of about +3 to +4 ps at tt and fast against -4.7 ps at slow, and the FB pin stage (0.9 ps), which can't grow without more load on FB. A trim of the nominal offset that moves tt and fast without moving slow would bring tt and fast inside the budget.
-- The larger tail and its precharge add about 3 fF to CKD, which the dtc bench still models as one sg13g2_inv_1.
-- The cell has 31 transistors against a budget of about 30.
 
 ## Jitter generator
 

@@ -19,3 +19,14 @@
 **Driver mismatch read as detector offset.** The first mismatch deck drove every copy through a drawn sg13g2_inv_1. With mismatch on the drivers alone the offsets at the pins still spread by 0.95 ps, because a driver's mismatch changes the CKD slope and with it the sampling instant, which the pin crossing doesn't see. The mismatch deck now drives each copy through the kit inverter's devices with mismatch turned off, since the DTC and the re-timer carry their own.
 
 **Offset spread set by the tail.** Four mismatch samples spread the offset by about 4 ps, and one gave +6 ps. Gate offsets of 20 mV, one device at a time, showed that the minimum-length tail moved the threshold by 0.125 ps per mV, because its Vt moves the sampling instant and nothing on the FB side follows it. The regeneration NMOS came next at 0.1 ps per mV, ahead of the input pair. The tail now has four times the area and the pairs two to three times, which narrowed the spread from 2.5 to 1.5 ps at tt and from 3.9 to 2.4 ps at slow. A longer tail also samples later at slow than at tt, so the nominal offset now spans +4.2 to -4.7 ps over the corners.
+
+## Larger tail broke the resolution run at slow
+
+With the sizes of attempt 3 (commit 3f42f50) the model bench stopped at slow in the whole `.ci/run` of commit
+e0845e1 (2026-12-23) with "signs [1, 0, 1, 0, 1, 0, 1, 1] do not follow the skews [1, 0, 1, 0, 1, 0, 1, 0]". The
+resolution run clocks the cell every reference period at skews of both signs around the threshold that single
+decisions found, and at the smallest skew below it the cell still answered as in the cycle before. The bbpd bench
+had judged attempt 3 only at fixed skews, one decision a run, and the model bench had been run at tt alone. The
+likely cause is the larger tail node, which no longer fully resets within the period at slow. The cell went back to
+the sizes before the attempts, which pass the resolution run at every corner (whole `.ci/run` of commit ec78ef7).
+
