@@ -29,8 +29,12 @@ GDS := $(BUILD)/gds
 .PHONY: layout
 layout: $(addprefix $(GDS)/,$(addsuffix .gds,$(LAYOUTS)))
 
+# Each run gets its own TMPDIR: the kit's PyCell library writes its preprocessed modules into the temporary
+# folder under fixed names and deletes them after loading, so two KLayout runs at once can lose each other's
+# (doc/notes/retimer_layout.md, Failures).
 $(GDS)/%.gds: layout/%.py | $(GDS)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$@
+	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp \
+	    $(KLAYOUT) -zz -r $< -rd output=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 $(GDS):
 	mkdir -p $@

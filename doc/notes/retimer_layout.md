@@ -72,6 +72,17 @@ The cell lost three devices and 0.5 um2, and the wiring went from 63.24 to 60.28
 | early | 3.57 | 1.72 |
 | earlyb | 3.77 | 2.95 |
 
+### Layout build lost a kit module in the fault check
+
+Cause: the whole `.ci/run` on a clean clone of commit 9ec041c (2026-12-23) failed the divider configuration's
+fault check, because the build of the patched re-timer stopped in the kit's PyCell library with
+`FileNotFoundError: /tmp/pnpMPA_code_pre.py`. The library writes each preprocessed PCell module into the temporary
+folder under a fixed name and deletes it after loading, so two KLayout runs started together (here the two re-timer
+faults' builds) can delete each other's file. The run before it had passed the same check, so the race is
+intermittent.
+
+Fix: the Makefile's GDS rule gives each KLayout run its own TMPDIR, made by mktemp and removed afterwards.
+
 ### Tool notes
 
 `make layout` builds build/gds/div23_tspc.gds and build/gds/retimer.gds, and both are needed for the drawn group. The re-timer alone is built with `make build/gds/retimer.gds`.
