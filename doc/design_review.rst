@@ -24,14 +24,12 @@ until then.
      - high
      - A proportional bank of 31 small units (about 12 kHz) with Kp as a 4-bit count, and a background gain
        control on the lag-one sign autocorrelation, so one register setting serves every corner and band.
-     - Not met, open in ``signoff/pending``. The proportional bank of 31 units is in ``dco_fine``, and the gain
-       control runs on the lag-one sign correlation. The model bench puts the bandwidth at 12.6, 7.8 and 19.5 MHz
-       and the peaking at 4.2, 2.5 and 2.2 dB at tt, slow and fast (2026-12-22), and the logic bench's cases
-       with the DCO gain x0.7 and x1.4 fail. The model notes show that the correlation follows the colour of the
-       noise at the BBPD more than the loop gain. A model-only study (model notes, 2026-12-22) of a gain control
-       that correlates an LFSR dither of 3 proportional units with the next BBPD sign over 32768 signs, with a
-       sigma-delta on the integral's fraction and ki_shift 6, met 2 to 5 MHz and 2 dB in all five cases at tt,
-       slow and fast and at 0.7 and 1.4 times the DCO gain. The logic does not have it yet.
+     - Covered: the proportional bank of 31 units is in ``dco_fine``, and the gain control correlates an LFSR
+       dither of the fine code with the next BBPD sign and steps Kp towards its target over windows of 2048 to
+       16384 signs, with a sigma-delta on the integral's fraction. The model bench put the bandwidth at 3.23, 2.64
+       and 2.66 MHz and the peaking at 1.77, 1.38 and 1.44 dB at tt, slow and fast in the sign-off run of commit
+       403ec14, and the logic bench's cases with the DCO gain x0.7 and x1.4 pass. The earlier control on the
+       lag-one sign correlation missed both rows, and the model notes keep that study.
    * - R2
      - Inverter delay moves by 2.2 to 2.7 from slow to fast. A 10-bit DTC of 750 ps at fast has an LSB of
        1.5 ps or more at slow, and 1.2 ps at slow leaves 605 ps at fast, below 641 ps.
@@ -39,7 +37,8 @@ until then.
      - 11-bit DTC, 750 ps or more at fast, LSB of 1.0 ps or less at slow, INL budgeted in ps per corner.
      - Covered: the dtc bench prints range_ps, lsb_ps and inl_ps at tt, slow and fast (797 ps at fast,
        0.735 ps at slow). The crossings ss -40 C and ff 125 C at 1.14 V were run once outside CI: range and
-       launch hold, but INL grows to 4 and 8 ps there (open, in ``signoff/pending``).
+       launch hold, but INL grows to 3.4 and 7.8 ps there and the model's spur to -34.8 and -33.5 dBc, open after
+       three attempts as ``dtc_crossing_spur``.
    * - R3
      - An all-MIM tank moves -6 % at slow and +7 % at fast, so bands starting at 2.95 GHz at tt reach only
        3.13 GHz at fast and tuning_low fails.
@@ -56,12 +55,11 @@ until then.
      - Sampler given a full CKV period or 40 % slack at slow on the schematic; first cell toggling to 1.25 times
        the top band with wire loads; 25 % of a CKV period as slack through the re-timer's flip-flops.
      - Covered on the extracted cells: the retimer bench of the divider configuration runs the MASH's own
-       streams and a chirp at every corner with the drawn first cell and re-timer. In the sign-off run of
-       commit ec78ef7 it left 150 ps (49 %) of sampler slack and 97 ps (32 %) through the output flip-flop at
-       slow and 3.28 GHz, and row retimer_fmax read 4.23, 3.65 and 4.23 GHz at tt, slow and fast. The drawn wire
-       first broke the re-timer's clear at slow, which the re-timer's layout notes record with its fix. Open:
-       the early clear of N 26 and 27 still races out1b at slow with mismatch, which costs duty_high two CKV
-       periods in one sample (``retimer_early_clear``).
+       streams and a chirp at every corner with the drawn first cell and re-timer. Row retimer_fmax read 4.23,
+       3.65 and 4.23 GHz at tt, slow and fast in the sign-off run of commit 403ec14. The drawn wire first broke
+       the re-timer's clear at slow, and later the early clear of N 26 and 27 raced out1b at slow with mismatch.
+       The re-timer now arms the early clear from out3 on the rising edge of out1, and duty_high read 54.01 % at
+       slow over eight mismatch samples in the same run. The re-timer's layout notes record both.
    * - R5
      - Writing the frequency word from 25.00 to 25.04 while locked slews the integral path at about 0.5 ppm a
        cycle and slips 57 cycles.
@@ -78,7 +76,8 @@ until then.
      - Covered: the divider's restart is released on a CKREF falling edge with a trimmed first count, the gears
        step on the sign balance, and a single slip before tracking moves the integral by the gear-0 step towards
        lock and returns the gears to their start (the frequency aid). The model bench's cold start over the
-       whole period and +-0.84 % locks in all 240 runs at tt, slow and fast (15.7, 14.5 and 18.2 us, 2026-12-22),
+       whole period and +-0.84 % locks in all 240 runs at tt, slow and fast (15.6, 14.8 and 16.2 us in the sign-off
+       run of commit 403ec14),
        and the logic bench closes 3.9 ns off (closed_off_phase) and half a period off with the DCO 0.84 %
        fast (slide_start).
    * - R7
@@ -180,32 +179,35 @@ until then.
        16 noisy cycles carries about 25 ppm rms of its own, so any change to a block could flip lock_typical.
      - medium
      - The drift is judged over a longer hold window, and its own noise is printed beside it.
-     - Covered in part. The drift is now fitted over the hold window from the first changed decision to the end,
-       31 to 33 cycles, and printed with its own noise (tail_drift_noise_ppm). In the whole sign-off run of commit
-       88229d7 the drift read 27.8, 2.0 and -2.8 ppm with 22.6, 22.5 and 11.1 ppm of noise at tt, slow and fast,
-       so the noise is still up to half the limit rather than a fifth. Open as ``loop_drift_noise``.
+     - Not met. The drift is fitted over the hold window from the first changed decision to the end, 34 to 36
+       cycles, and printed with its own noise (tail_drift_noise_ppm). In the sign-off run of commit 403ec14 it
+       read 4.4, 58.6 and 1.6 ppm with 10.4, 18.0 and 12.6 ppm of noise at tt, slow and fast, so lock_corners
+       failed at slow. Three attempts on the window are in the loop notes, and the row stands as
+       ``loop_drift_noise`` and ``hemclock:spec:lock_corners`` in ``signoff/pending``.
    * - R18
      - CI used 148 CPU minutes on a clean clone. A 2-core machine must still finish within 120 minutes, and
        the model, logic, flow, drawn cells and faults would add about 70.
      - high
      - The whole of ``.ci/run`` is held to 180 CPU minutes: the mmd deck cut to about 1 minute a sample, the
        model bench to 5 minutes a corner, the loop bench to about 21, and faults aimed at short rows.
-     - Covered: the whole of ``.ci/run``, drawn divider and both configurations included, took 149.9 CPU
-       minutes on a clean clone of commit ec78ef7, and the README's CPU table splits it. The mmd deck is one
+     - Covered: the whole of ``.ci/run``, drawn divider and both configurations included, took 162.8 CPU
+       minutes on a clean clone of commit 403ec14, and the README's CPU table splits it. The mmd deck is one
        transient a sample with the words driven straight onto the pins, the loop's pilot runs four cycles, and
-       the model bench takes about 3.8 CPU minutes a corner. The planted faults rerun the dtc bench, the duty
-       bench, LVS and four logic cases only.
+       the model bench takes about 4.5 CPU minutes a corner. The planted faults rerun the dtc bench, the duty
+       bench, LVS and four logic cases only. The stock flow of the logic, about 51 CPU minutes a run, would take
+       it past 180 and runs as ``make flow`` outside CI.
    * - R19
      - At gear 4 one differing sign puts the model and the transistor loop two steps apart, 21 to 30 % of the
        first error, so a cycle-by-cycle comparison fails a correct model and can flip between runs.
      - high
      - Compare what both runs share deterministically (the slew up to the first sign change, the hold
        window's mean and rms) with the model averaged over several seeds.
-     - Covered: ``benches/loop_compare.py`` compares the slew up to the first changed decision and the hold window's
-       mean and rms, with the model averaged over eight seeds; its test passes a correct model on a recorded tt run
-       with a split sign and fails a model with the DCO gain doubled. step_error_pct was 11.1, 4.6 and 19.1 % at
-       tt, slow and fast in the whole sign-off run of commit 88229d7. At fast the hold window's rms sets it, close
-       to the limit.
+     - Covered in part: ``benches/loop_compare.py`` compares the slew up to the first changed decision and the
+       hold window's mean and rms, with the model averaged over eight seeds; its test passes a correct model on a
+       recorded tt run with a split sign and fails a model with the DCO gain doubled. step_error_pct read 8.4,
+       21.7 and 14.2 % at tt, slow and fast in the sign-off run of commit 403ec14. At slow the transistor error
+       carries a wander with the fractional word's period that the model does not, and the row stands in
+       ``signoff/pending``.
    * - R20
      - A write from 25.00 to 26.24 lies beyond the fine range and needs a band refine, during which FB falls
        about 15 cycles behind the reference. A case that asks for no slip on every write fails on every run.
@@ -243,8 +245,9 @@ until then.
      - high
      - The gear is chosen from the pilot's spread (a step of 15 spreads or more), the first error is placed
        without the flip point, and the end words 24.96 and 26.24 run at every corner by a make target.
-     - Covered in part. The gear is the finest whose step is 15 pilot spreads or more (gear 3, 3 and 4 with
-       25.9, 25.2 and 25.4 spreads at tt, slow and fast), and the first error is placed eight gear steps beyond a fixed 30 ps flip estimate,
-       without the pilot's flip point. ``make loop-ends`` runs 24.96 and 26.24 at tt, slow and fast; on
-       2026-12-22 all six runs locked with no slip, and at 24.96 and slow the model's slew missed by 25.4 %
-       (open as ``loop_end_word_agreement``). The figures are in the loop notes.
+     - Covered: the gear is the finest whose step is 15 pilot spreads or more (gear 4, 3 and 4 with 19.7, 16.5
+       and 27.5 spreads at tt, slow and fast in the sign-off run of commit 403ec14), the first error is placed
+       eight gear steps beyond a fixed 30 ps flip estimate, without the pilot's flip point, and the loop closes on
+       the first compared edge. ``make loop-ends`` runs 24.96 and 26.24 at tt, slow and fast; on 2026-12-22 all
+       six runs locked with no slip, and 24.96 at slow, the one whose slew missed then, agreed within 8.3 % when
+       run again on commit fa21beb. The figures are in the loop notes.

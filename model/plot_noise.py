@@ -17,6 +17,7 @@ from model.parameters import F_REF, LoopParameters  # noqa: E402
 LABELS = {
     "dco": "DCO", "reference": "reference", "refbuf": "refbuf", "dtc": "DTC", "bbpd": "BBPD input noise",
     "limit_cycle": "BBPD slicing", "residual": "MASH residual after DTC", "quantisation": "fine code quantisation",
+    "dither": "gain-control dither",
 }
 
 

@@ -26,68 +26,71 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit ec78ef7, 2026-12-22, which ran
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 403ec14 (2026-12-23), which ran
 `signoff run` on both configurations. The divider configuration ended SIGNOFF PASS and the loop configuration
-SIGNOFF OPEN. "Schematic" means the transistor netlists of spice/ with estimated wire loads and junction areas.
-"Extracted" means the four drawn divider cells from their layouts, with the wire between them estimated in
+SIGNOFF FAIL, on the two slow rows of the closed transistor loop that are marked missed (they now stand in
+`signoff/pending`). "Schematic" means the transistor netlists of spice/ with estimated wire loads and junction
+areas. "Extracted" means the four drawn divider cells from their layouts, with the wire between them estimated in
 spice/mmd.sp; every bench that holds the divider simulates it that way, the closed loop included. "Model" means the
 loop model of model/ with its parameters measured on the netlists at the same corner in the same run.
+doc/datasheet.md gives the same table with the lock sequence, area, power by block and the jitter budget.
 
-| row (limit) | tt | slow | fast | source |
+| row (limit) | tt | slow | fast | source, bench |
 |---|---|---|---|---|
-| tuning_low: lowest covered frequency (at most 3.12 GHz) | 2.909 | 2.881 | 2.906 | schematic, dco bench |
-| tuning_high: highest covered frequency (at least 3.28 GHz) | 3.519 | 3.557 | 3.466 | schematic, dco bench |
-| band_overlap: smallest band overlap in 3.12 to 3.28 GHz (at least 1 %) | 3.05 | 2.76 | 3.60 | schematic, dco bench |
-| dtc_range: DTC range (at least 641 ps) | 1045 | 1504 | 797 | schematic, dtc bench |
-| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples (at least 40 %) | 47.43 | 48.94 | 47.05 | extracted divider, mmd bench |
-| duty_high: highest FB duty, same runs (at most 60 %) | 53.48 | 59.26 | 53.10 | extracted divider, mmd bench |
-| jitter: integrated 10 kHz to 62.5 MHz (at most 2 ps rms, estimate) | 0.751 | 0.910 | 0.674 | model, model bench |
-| spur: worst fractional spur after the LMS (at most -40 dBc; stretch -45) | -45.8 | -53.1 | -53.3 | model, model bench |
-| bandwidth: closed-loop -3 dB (2 to 5 MHz) | 12.6 (missed) | 7.78 (missed) | 19.5 (missed) | model, model bench |
-| peaking (at most 2 dB) | 4.17 (missed) | 2.55 (missed) | 2.18 (missed) | model, model bench |
-| cold_start: worst of 240 starts to 50 ppm (at most 20 us) | 15.7 | 14.5 | 18.2 | model, model bench |
-| lock_typical and lock_corners: the transistor loop locks (1 = locked) | 1 | 1 | 1 | schematic blocks with the extracted divider, loop bench |
-| model_agreement: model against transistors (at most 20 %) | 16.6 | 14.2 | 8.3 | the same and model, loop bench |
-| power: supply power in lock, CML and PHY load included (at most 50 mW, tt) | 12.5 | 9.6 | 16.2 | the same, loop bench (row at tt only) |
-| logic_bench: failed cases (at most 0) | 2 (missed) | | | logic bench, cocotb and Icarus |
-| logic_cases: cases run (at least 8) | 19 | | | logic bench |
-| reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | reset test, Icarus |
-| route_violations, slack_slow, slack_fast | | | | not built (flow) |
-| dtc_inl: DTC INL over the swept codes (at most 1.5 ps, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc bench |
-| cml_swing: CML swing at 3.28 GHz (at least 600 mV, own row) | 1017 | 848 | 1081 | schematic, buffers bench |
-| ckv_swing: smallest CKV peak-to-peak (at least 1.08 V, own row) | 1.33 | 1.25 | 1.39 | schematic, buffers bench |
-
-The drawn divider's own rows, from `signoff/hemclock_divider.toml`:
-
-| row (limit) | tt | slow | fast | source |
-|---|---|---|---|---|
-| first_cell_fmax: first cell counting 4 and 5 (at least 3.6 GHz) | 5.56 | 4.13 | 5.56 | extracted, first_cell bench |
-| retimer_fmax: every FB edge on its CKV edge, N 23 to 28 (at least 3.6 GHz) | 4.23 | 3.65 | 4.23 | extracted, retimer bench |
-| stream_errors: count or placement errors over the MASH streams (at most 0, own row) | 0 | 0 | 0 | extracted, retimer bench |
-| duty_offset: largest distance of the duty from 50 % (at most 6 %, own row) | 3.39 | 3.95 | 2.99 | extracted, duty bench |
+| tuning_low: lowest covered frequency, GHz (at most 3.12) | 2.907 | 2.879 | 2.893 | schematic, dco |
+| tuning_high: highest covered frequency, GHz (at least 3.28) | 3.517 | 3.571 | 3.410 | schematic, dco |
+| band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.02 | 2.80 | 3.44 | schematic, dco |
+| dtc_range: DTC range, ps (at least 641) | 1045 | 1504 | 797 | schematic, dtc |
+| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
+| duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
+| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.534 | 0.722 | 0.438 | model, model |
+| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.1 | -53.3 | -56.1 | model, model |
+| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 3.23 | 2.64 | 2.66 | model, model |
+| peaking: jitter peaking, dB (at most 2) | 1.77 | 1.38 | 1.44 | model, model |
+| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 15.6 | 14.8 | 16.2 | model, model |
+| lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 0 (missed) | 1 | schematic with the extracted divider, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 8.4 | 21.7 (missed) | 14.2 | the same and model, loop |
+| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.5 | 9.6 | 16.3 | the same, loop |
+| logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
+| logic_cases: cases run (at least 8) | 19 | | | logic |
+| reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
+| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow`, not in CI |
+| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -11.46 (missed) | | | routed logic, `make flow`, not in CI |
+| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | -3.25 (missed) | | | routed logic, `make flow`, not in CI |
+| dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc |
+| cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
+| ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
+| first_cell_fmax: first DIV2/3 cell counting 4 and 5, GHz (at least 3.6) | 5.56 | 4.13 | 5.56 | extracted, first_cell |
+| retimer_fmax: every FB edge on its CKV edge, N 23 to 28, GHz (at least 3.6) | 4.23 | 3.65 | 4.23 | extracted, retimer |
+| stream_errors: count or placement errors over the MASH's streams (at most 0) | 0 | 0 | 0 | extracted, retimer |
+| duty_offset: largest distance of the duty from 50 %, % (at most 6, own row) | 3.50 | 4.03 | 3.09 | extracted, duty |
 
 The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity and `.noise` of the
 DCO, `.noise` along the DTC's and refbuf's edges, the BBPD's input noise, the reference as a stated floor of
--150 dBc/Hz), each taken through its transfer function of the loop, plus the residual modulator noise of a
-time-domain model run. At tt the shares are 0.45 ps from the DCO, 0.39 ps from the MASH residual after the DTC,
-0.33 ps from the fine code's quantisation, 0.22 ps from the DTC, 0.21 ps from the BBPD's slicing and 0.11 ps from
-the reference. `doc/plots/phase_noise_tt.png` (made by `python3 -m model.plot_noise` from that run's
-model_parameters.json) shows them by source.
+-150 dBc/Hz), each taken through its transfer function of the loop, plus the residual modulator noise, the fine
+code's quantisation and the gain control's dither from time-domain model runs. At tt the largest shares are
+0.35 ps from the MASH residual after the DTC, 0.24 ps from the DTC, 0.21 ps from the BBPD's slicing and 0.17 ps
+from the gain control's dither. `doc/plots/phase_noise_tt.png` (made by `python3 -m model.plot_noise` from that
+run's model_parameters.json) shows them by source.
 
-The four planted faults were caught in the same run. The DTC capacitor swap fails the DTC INL row at every
-corner (it also took the spur row past -40 dBc when it was aimed there), and the LMS sign slip fails the logic
-bench's untrimmed DTC case. The re-timer's group decoded from the wrong bit, patched into its schematic and its
-layout script alike, still matches LVS and fails the duty_offset row, and a missing via on the re-timer's restart
-net fails LVS.
+The gain control correlates a pseudo-random dither of the fine code with the next BBPD sign and steps Kp until
+that correlation reaches its target, so one register setting gives 2.6 to 3.6 MHz of bandwidth over every band
+and corner in the model. An earlier form, which used the lag-one correlation of the signs, followed the colour of
+the noise at the BBPD more than the loop gain and missed the bandwidth and peaking rows (doc/notes/model.md).
 
-Rows that are missed or not built, and plan targets that are not met, stand in `signoff/pending` with their
-reasons. The bandwidth and peaking rows miss because the gain control's lag-one sign correlation follows the colour
-of the noise at the BBPD more than the loop gain, so Kp settles too high (doc/notes/model.md). The same cause
-fails the logic bench's two cases with the DCO gain at 0.7 and 1.4 times.
+The four planted faults were caught in the same run. The DTC capacitor swap fails the DTC INL row at every corner,
+and the LMS sign slip fails the logic bench's untrimmed DTC case. The re-timer's group decoded from the wrong bit,
+patched into its schematic and its layout script alike, still matches LVS and fails the duty_offset row, and a
+missing via on the re-timer's restart net fails LVS.
 
-duty_high holds at slow with little margin. In the early-reset mode (N 26 and 27) the re-timer's state comes late
-in the out1b window, so in one slow mismatch sample the first clear misses and the next one clears FB two CKV
-periods later (doc/notes/mmd_failures.md). That race stands in `signoff/pending`.
+At slow the transistor loop stayed within its lock bound with no slip, but the drift fitted over its 36-cycle hold
+window read 58.6 ppm against 50 and its error wandered with 10.0 ps rms, where the model started from the same
+error with the same reference timing noise gave 7.8 ps. The difference carries a pattern of the fractional word's
+period of about 4 ps, which tt and fast do not show. The same bench locked at slow in the earlier runs of commits
+fa21beb and e0845e1, with 7.6 and 17.1 % of model agreement. The logic's three flow rows are judged by `make flow`
+outside CI, whose CPU budget one run would overrun, and the slack rows miss by 11.5 and 3.3 ns there
+(doc/notes/flow.md). Every row that is missed, and the plan targets that are not met, stand in `signoff/pending`
+with their attempts and best figures.
 
 ## Sign-off
 
@@ -110,11 +113,11 @@ spice/mmd.sp adds an estimated wire load on the nets between the cells until the
 | div23_tspc, first DIV2/3 cell | 33 | 12.96 x 9.23 | 119.62 | 22.3 | doc/plots/layout_div23_tspc.png |
 | div23, cells 2 and 3 | 33 | 13.53 x 7.23 | 97.82 | 17.7 | doc/plots/layout_div23.png |
 | div23_static, cell 4 | 50 | 16.50 x 7.30 | 120.45 | 32.3 | doc/plots/layout_div23_static.png |
-| retimer | 77 | 29.34 x 12.20 | 357.95 | 63.2 | doc/plots/layout_retimer.png |
+| retimer | 74 | 29.22 x 12.20 | 356.48 | 60.3 | doc/plots/layout_retimer.png |
 
-The areas are sign-off's CELL.area_um2 and the wiring its CELL.wiring_fF (vdd and vss included), from the
-whole run named under Results. `make layout-plots` makes the PNGs from the built GDS. The layout notes in doc/notes/
-give each cell's floorplan and the failures met while drawing it.
+The areas are sign-off's CELL.area_um2 and the wiring its CELL.wiring_fF (vdd and vss included), from the whole
+run named under Results. `make layout-plots` makes the PNGs from the built GDS. The layout notes in doc/notes/ give
+each cell's floorplan and the failures met while drawing it.
 
 ## Set-up and use
 
@@ -154,40 +157,43 @@ run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.17 | 0.23 | 0.14 |
-| gear, and its FB step a cycle (ps) | 4, 3.77 | 4, 3.52 | 4, 4.33 |
-| step over spread (at least 15) | 22.2 | 15.3 | 31.2 |
-| reference timing noise, seeded (ps rms) | 3.77 | 3.52 | 4.33 |
-| first phase error from the lock point (ps) | 28.6 | 7.4 | 42.2 |
-| closed cycles | 37 | 37 | 37 |
-| lock bound (ps), peak error in the hold window (ps) | 26.4, 10.1 | 24.7, 14.1 | 30.3, 9.8 |
-| phase drift over the hold window (ppm, at most 50), its noise (ppm) | 9.9, 12.4 | 0.4, 10.2 | 1.0, 12.7 |
+| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.19 | 0.44 | 0.15 |
+| gear, and its FB step a cycle (ps) | 4, 3.76 | 3, 7.22 | 4, 4.16 |
+| step over spread (at least 15) | 19.7 | 16.5 | 27.5 |
+| reference timing noise, seeded (ps rms) | 3.76 | 7.22 | 4.16 |
+| first phase error from the lock point (ps) | 32.9 | 49.6 | 89.6 |
+| closed cycles, hold window (cycles) | 42, 34 | 42, 36 | 54, 35 |
+| lock bound (ps), peak error in the hold window (ps) | 26.4, 11.2 | 50.6, 21.2 | 29.1, 13.1 |
+| phase drift over the hold window (ppm, at most 50), its noise (ppm) | 4.4, 10.4 | 58.6 (missed), 18.0 | 1.6, 12.6 |
 | cycle slips | 0 | 0 | 0 |
-| model against transistors: slew, hold mean, hold rms (%) | 14.4, 0.2, 16.6 | 14.2, 6.3, 2.6 | 8.3, 0.1, 0.8 |
-| CPU minutes: fit, pilot, closed loop | 1.7, 4.0, 16.6 | 1.6, 3.5, 15.0 | 1.6, 4.8, 21.2 |
+| model against transistors: slew, hold mean, hold rms (%) | 2.1, 1.4, 8.4 | 1.2, 1.3, 21.7 (missed) | 3.3, 1.3, 14.2 |
+| power in lock (mW) | 12.55 | 9.61 | 16.26 |
+| CPU minutes: fit, pilot, closed loop | 1.5, 4.0, 20.1 | 1.4, 3.4, 16.7 | 1.4, 4.7, 31.1 |
 
-The frequency test is still coarse: the drift's own noise is about a quarter of the limit (design review R17).
+The frequency test is still coarse. The drift's own noise is a fifth to a third of the limit (design review R17),
+and at slow a wander that the model does not show takes the drift past the limit.
 
 ## CPU time of the benches
 
-The whole of `.ci/run` on the clean clone of commit ec78ef7 (2026-12-22) took 149.9 CPU minutes (user and
-system time of every process, from `/usr/bin/time`) and 41 minutes of wall time on 8 cores. The loop, model
-and logic benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck and
-divider benches, signoff's drawn checks and both fault checks, which print none.
+The whole of `.ci/run` on the clean clone of commit 403ec14 (2026-12-23) took 162.8 CPU minutes (user and system
+time of every process, from `/usr/bin/time`) and 50 minutes of wall time on 8 cores. The loop, model and logic
+benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck and divider
+benches, signoff's drawn checks and both fault checks, which print none.
 
 | part | runs in a sign-off | CPU (minutes) |
 |---|---|---|
-| loop: 22.4, 20.1 and 27.6 at tt, slow and fast | 3 | 70.0 |
-| model: 4.0, 4.0 and 4.0 | 3 | 12.0 |
-| logic | 1 | 1.6 |
-| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 66.3 |
-| whole of `.ci/run` | | 149.9 |
+| loop: 25.7, 21.5 and 37.2 at tt, slow and fast | 3 | 84.4 |
+| model: 4.5, 4.5 and 4.4 | 3 | 13.4 |
+| logic | 1 | 3.5 |
+| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 61.6 |
+| whole of `.ci/run` | | 162.8 |
 
-Against the run of commit 88229d7 (176.4 minutes), the mmd deck lost the kit latches that loaded P (a third less
-CPU a sample), the dtc and retimer decks run at a 20 ps step ceiling, and the DTC capacitor swap is caught by the
-short dtc bench instead of the model bench. That paid for the divider's benches. The bbpd and dco_noise benches
-are not run in CI, since no row uses them. Spread over two cores, the 149.9 minutes come to about 75 minutes
-of wall time (not run on such a machine), and the longest single run, the loop at fast, takes 28.
+Against the run of commit ec78ef7 (149.9 minutes), the loop at fast grew by 9.6 minutes, because its first error
+lay 90 ps from the lock point and the bench ran 12 more cycles to keep a full hold window, and the logic bench by
+1.9 minutes with the gain control's longer cases. The stock flow is not in `.ci/run`: one run takes about 51 CPU
+minutes and would take it to about 214. The bbpd and dco_noise benches are not run in CI, since no row uses them.
+Spread over two cores, the 162.8 minutes come to about 82 minutes of wall time (not run on such a machine), and the
+longest single run, the loop at fast, takes 37.
 
 ## Repository
 
