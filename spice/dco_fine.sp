@@ -4,6 +4,10 @@
 * integral bank, binary bits f0 to f8
 * A set bit drives source and drain high, which keeps the channel from forming, so the
 * varactor drops to its low capacitance and the frequency rises.
+* The drivers grow with the bits from f5 on (buf_2 to buf_16), so that the large source and
+* drain nodes settle about as fast as the small ones. With buf_1 on every bit, the 512 LSB units
+* took 2 to 3 ns at slow, and a code that fell across a carry (1110 to 1010) raised the
+* frequency for that time by the binary bits that rose, a phase kick of about -10 ps.
 xb0 c0 f0 vdd vss sg13g2_buf_1
 xv0p c0 p c0 vss sg13_lv_nmos w=0.16u l=0.2u ng=1 ad=0.0544p as=0.0544p pd=1u ps=1u  $ 0.16 um width for one LSB (about 60 kHz), 0.2 um length for about 4 % range at 3.2 GHz
 xv0n c0 n c0 vss sg13_lv_nmos w=0.16u l=0.2u ng=1 ad=0.0544p as=0.0544p pd=1u ps=1u
@@ -19,23 +23,25 @@ xv3n c3 n c3 vss sg13_lv_nmos w=1.28u l=0.2u ng=1 ad=0.4352p as=0.4352p pd=3.24u
 xb4 c4 f4 vdd vss sg13g2_buf_1
 xv4p c4 p c4 vss sg13_lv_nmos w=2.56u l=0.2u ng=2 ad=0.384p as=0.8704p pd=3.16u ps=6.48u  $ 16 LSB
 xv4n c4 n c4 vss sg13_lv_nmos w=2.56u l=0.2u ng=2 ad=0.384p as=0.8704p pd=3.16u ps=6.48u
-xb5 c5 f5 vdd vss sg13g2_buf_1
+xb5 c5 f5 vdd vss sg13g2_buf_2
 xv5p c5 p c5 vss sg13_lv_nmos w=5.12u l=0.2u ng=3 ad=1.092p as=1.092p pd=8.107u ps=8.107u  $ 32 LSB
 xv5n c5 n c5 vss sg13_lv_nmos w=5.12u l=0.2u ng=3 ad=1.092p as=1.092p pd=8.107u ps=8.107u
-xb6 c6 f6 vdd vss sg13g2_buf_1
+xb6 c6 f6 vdd vss sg13g2_buf_4
 xv6p c6 p c6 vss sg13_lv_nmos w=10.24u l=0.2u ng=5 ad=1.925p as=1.925p pd=14.17u ps=14.17u  $ 64 LSB
 xv6n c6 n c6 vss sg13_lv_nmos w=10.24u l=0.2u ng=5 ad=1.925p as=1.925p pd=14.17u ps=14.17u
-xb7 c7 f7 vdd vss sg13g2_buf_1
+xb7 c7 f7 vdd vss sg13g2_buf_8
 xv7p c7 p c7 vss sg13_lv_nmos w=20.48u l=0.2u ng=9 ad=3.504p as=3.504p pd=25.84u ps=25.84u  $ 128 LSB
 xv7n c7 n c7 vss sg13_lv_nmos w=20.48u l=0.2u ng=9 ad=3.504p as=3.504p pd=25.84u ps=25.84u
-xb8 c8 f8 vdd vss sg13g2_buf_1
+xb8 c8 f8 vdd vss sg13g2_buf_16
 xv8p c8 p c8 vss sg13_lv_nmos w=40.96u l=0.2u ng=17 ad=6.602p as=6.602p pd=48.85u ps=48.85u  $ 256 LSB
 xv8n c8 n c8 vss sg13_lv_nmos w=40.96u l=0.2u ng=17 ad=6.602p as=6.602p pd=48.85u ps=48.85u
 
-* integral bank, f9 and f10 as three unary units of 512 LSB
-xt1 t1 f9 f10 vdd vss sg13g2_or2_1
-xt2 t2 f10 vdd vss sg13g2_buf_1
-xt3 t3 f9 f10 vdd vss sg13g2_and2_1
+* integral bank, f9 and f10 as three unary units of 512 LSB, each behind a buf_16
+xt1 t1d f9 f10 vdd vss sg13g2_or2_1
+xt1b t1 t1d vdd vss sg13g2_buf_16
+xt2 t2 f10 vdd vss sg13g2_buf_16
+xt3 t3d f9 f10 vdd vss sg13g2_and2_1
+xt3b t3 t3d vdd vss sg13g2_buf_16
 xu1p t1 p t1 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u  $ 512 LSB each, 1.3 % under 512 times the LSB width to match the binary bits
 xu1n t1 n t1 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
 xu2p t2 p t2 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u

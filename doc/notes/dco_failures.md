@@ -35,3 +35,26 @@ The dco_noise bench put the 1/f³ corner at 20, 11.9 and 22.5 MHz at tt, slow an
 We made both devices longer at the same W/L, which keeps the overdrive and the headroom and lowers the flicker current by the gate area. At 1.2 um for both (2048/1.2 and 128/1.2 um) the corner fell to 1.5 MHz at tt, with the diode still ten times the tail. The diode then went to 512/4.8 um, the tail's area, and the corner fell to 0.2 MHz. The longer diode has a lower threshold, which took the core from 3.96 to 3.84 mA at tt, and the reference resistor went from 16 to 18 um to bring it back.
 
 The 1/f² level at 1 MHz rose by 2.4, 1.0 and 4.4 dB at tt, slow and fast against the short tail at the same current, but the jitter above 3 MHz still fell from 134 to 85 fs at tt. A tail capacitor of 0.15 pF or none instead of 0.6 pF moved it by less than 0.3 dB, so the tail capacitor stays.
+
+## Phase kick when the fine code falls across a carry
+
+Cause: every node of the integral bank was driven by a sg13g2_buf_1, whatever its varactors. At slow, in the scratch deck described below, the node of a 512 LSB unit (two 80.85 um devices) reached 90 % of its swing 1.7 to 2.1 ns after its pin's edge, f8 0.9 to 1.1 ns and f7 0.6 to 0.7 ns after it. A falling node adds its capacitance only near the end of its swing, where the channel forms, so a code that fell across a carry (1110 to 1010: the unit falls, the binary bits rise by 414 LSB) held the frequency up by about 24 MHz for more than a nanosecond. In the loop bench at slow of the whole CI run of commit 403ec14 (2026-12-23) the fine code dithered across 1024 (999 to 1112). Replayed through the model's filter with that run's own decisions, every change to early moved FB by -10.9 ps against the model (mean of 7), and every change to late by +2.0 ps. At tt and fast, where the codes stayed clear of the units' carries (1112 to 1165 and 907 to 962), the same figures were -1.0 and +0.6 ps and -0.4 and +0.5 ps. The hold rms came to 10.0 ps against the model's 7.8 and the loop did not lock (doc/notes/loop.md, Model agreement).
+
+Fix: the drivers grow with the bits, buf_2, buf_4, buf_8 and buf_16 on f5 to f8, and a buf_16 on each unit (f10 drives its own, the or2 and and2 decodes drive one each). The scratch deck holds the DCO alone at band 17, with each fine pin behind the loop's kit inv_1, a 40 ps edge and 4 fF of wire, and toggles the code every 8 ns (2026-12-23). In it the 90 % points are now 0.37 to 0.42 ns for the unit, 0.32 to 0.35 ns for f8 and 0.28 to 0.30 ns for f7. The phase kick of each switch is the distance between the settled phase lines before and after it, over four switches each way, and a negative kick is FB early.
+
+| switch | corner | buf_1 on every node (ps) | sized drivers (ps) |
+| --- | --- | --- | --- |
+| 1110 to 1010, across 1024 | slow | -10.28 to -10.45 | -1.25 to -1.66 |
+| 1010 to 1110 | slow | +1.59 to +1.93 | +0.88 to +1.55 |
+| 560 to 460, across 512 | slow | -10.60 to -10.84 | -2.41 to -2.86 |
+| 460 to 560 | slow | +1.44 to +1.76 | +1.59 to +2.15 |
+| 1586 to 1486, across 1536 | slow | -10.48 to -10.68 | -2.03 to -2.33 |
+| 1486 to 1586 | slow | +1.69 to +2.07 | +1.81 to +2.10 |
+| 1150 to 1050, no unit | slow | -0.61 to -0.82 | -0.45 to -0.74 |
+| 1050 to 1150 | slow | +0.68 to +1.05 | +0.65 to +1.04 |
+| 1165 to 1114 | tt | -0.70 to -0.82 | -0.23 to -0.53 |
+| 1114 to 1165 | tt | +0.41 to +0.64 | +0.34 to +0.64 |
+| 962 to 910 (band 22) | fast | -0.49 to -0.71 | -0.37 to -0.69 |
+| 910 to 962 (band 22) | fast | +0.13 to +0.43 | +0.31 to +0.49 |
+
+Two variants did no better. Two buf_16 on each unit gave -1.49 to -2.01 and +1.47 to +1.96 ps across 1024 and -2.74 to -3.33 ps across 512, and sg13g2_or2_2 and and2_2 for the decodes left the 512 carry at -2.40 to -2.83 ps. The or2 and and2 add two gate delays to the units t1 and t3, which is what is left at the 512 and 1536 carries. The static figures of the dco bench moved by 1 % or less, except the prop unit (see DCO, Results).
