@@ -36,18 +36,22 @@ xb8 c8 f8 vdd vss sg13g2_buf_16
 xv8p c8 p c8 vss sg13_lv_nmos w=40.96u l=0.2u ng=17 ad=6.602p as=6.602p pd=48.85u ps=48.85u  $ 256 LSB
 xv8n c8 n c8 vss sg13_lv_nmos w=40.96u l=0.2u ng=17 ad=6.602p as=6.602p pd=48.85u ps=48.85u
 
-* integral bank, f9 and f10 as three unary units of 512 LSB, each behind a buf_16
+* integral bank, f9 and f10 as three unary units of 512 LSB, each behind two buf_16, so that every node
+* from f4 up carries about 3.5 um of varactor width per um of driver output NMOS
 xt1 t1d f9 f10 vdd vss sg13g2_or2_1
 xt1b t1 t1d vdd vss sg13g2_buf_16
+xt1c t1 t1d vdd vss sg13g2_buf_16
 xt2 t2 f10 vdd vss sg13g2_buf_16
+xt2c t2 f10 vdd vss sg13g2_buf_16
 xt3 t3d f9 f10 vdd vss sg13g2_and2_1
 xt3b t3 t3d vdd vss sg13g2_buf_16
-xu1p t1 p t1 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u  $ 512 LSB each, 1.3 % under 512 times the LSB width to match the binary bits
-xu1n t1 n t1 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
-xu2p t2 p t2 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
-xu2n t2 n t2 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
-xu3p t3 p t3 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
-xu3n t3 n t3 vss sg13_lv_nmos w=80.85u l=0.2u ng=33 ad=12.59p as=12.59p pd=93.58u ps=93.58u
+xt3c t3 t3d vdd vss sg13g2_buf_16
+xu1p t1 p t1 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.82u ps=94.82u  $ 512 LSB each, 512 times the LSB width
+xu1n t1 n t1 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.82u ps=94.82u
+xu2p t2 p t2 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.82u ps=94.82u
+xu2n t2 n t2 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.82u ps=94.82u
+xu3p t3 p t3 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.82u ps=94.82u
+xu3n t3 n t3 vss sg13_lv_nmos w=81.92u l=0.2u ng=33 ad=12.76p as=12.76p pd=94.82u ps=94.82u
 
 * proportional bank, binary weights 1 to 16 units
 * Each bit moves a wide pair one way and a minimum pair the other, so only the width

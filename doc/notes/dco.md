@@ -53,7 +53,7 @@ The plates need a defined DC level in both states. A closed switch has pull-down
 
 Both the integral and the proportional bank use NMOS varactor pairs. The gates sit on p and n, and the sources and drains of both devices are tied to one node that a kit cell drives to vdd or vss. The two gates move in antiphase, so the shared node carries no current at the oscillation frequency and a small cell can drive it. With the node low the channel forms over most of the cycle (high capacitance). With the node high it can't form, and the frequency rises.
 
-The integral bank uses 0.2 um channels. Bits f0 to f8 are binary in width from 0.16 um. Bits f9 and f10 are decoded into three unary units of 512 LSB (f9 or f10 through sg13g2_or2_1, f10 itself, and f9 and f10 through sg13g2_and2_1), so the largest step in the code never switches more than one big device. Each bit's node is driven by a kit buffer that grows with its varactors: sg13g2_buf_1 for f0 to f4, buf_2, buf_4, buf_8 and buf_16 for f5 to f8, and a buf_16 for each unit, so that the large nodes settle within a few hundred picoseconds at slow. With a buf_1 on every node, a code that fell across a carry kicked the phase by about -10 ps at slow (see the failure notes). A unit is 80.85 um wide, 1.3 % under 512 LSB widths, because the varactor capacitance does not scale exactly with width when the finger count changes, and at the full 512 widths the carries stepped by 6.5 LSB.
+The integral bank uses 0.2 um channels. Bits f0 to f8 are binary in width from 0.16 um. Bits f9 and f10 are decoded into three unary units of 512 LSB (f9 or f10 through sg13g2_or2_1, f10 itself, and f9 and f10 through sg13g2_and2_1), so the largest step in the code never switches more than one big device. Each bit's node is driven by a kit buffer that grows with its varactors: sg13g2_buf_1 for f0 to f4, buf_2, buf_4, buf_8 and buf_16 for f5 to f8, and two buf_16 for each unit. From f4 up every node then carries 3.46 um of varactor width per um of its driver's output NMOS, so the large nodes settle within a few hundred picoseconds at slow, and each node sits as far from its rail as the others. The varactors pump a small current into their node at twice the oscillation frequency, and a weak driver lets the node stand off its rail by tens of millivolts, which lowers that bit's weight. With a buf_1 on every node, a code that fell across a carry kicked the phase by about -10 ps at slow, and the units had to be trimmed to 80.85 um, 1.3 % under 512 LSB widths, for the carries to step by about one LSB. With the drivers in proportion, a unit is 81.92 um wide, 512 times the LSB width, and the carries step by about one LSB again (see the failure notes).
 
 A proportional unit of about 12 kHz is far smaller than the change of a minimum varactor pair, about 60 kHz. Each proportional bit therefore switches a pair of width 0.15 um plus its weight in units one way, and a minimum pair the other way, through two kit inverters. The fixed parts of the two pairs cancel, and only the width difference counts. A unit is 0.025 um of width.
 
@@ -63,10 +63,10 @@ A proportional unit of about 12 kHz is far smaller than the change of a minimum 
 |---|---|---|---|
 | dco_core | 6 | 1 | 2 |
 | dco_coarse | 35 (10 in kit cells) | 10 | 11 |
-| dco_fine | 124 (80 in kit cells) | 0 | 0 |
-| total of these cells | 165 | 11 | 13 |
+| dco_fine | 136 (92 in kit cells) | 0 | 0 |
+| total of these cells | 177 | 11 | 13 |
 
-The coil adds eight ideal elements. With the present clock and CML buffers the whole DCO holds about 230 kit devices.
+The coil adds eight ideal elements. With the present clock and CML buffers the whole DCO holds about 240 kit devices.
 
 ## Testbench
 
@@ -110,18 +110,18 @@ The fine range at slow falls just under 3 % only at band 0 (2.88 GHz), which is 
 
 The tuning curves at tt are in doc/plots/tuning_tt.png, made by benches/plot_tuning.py from the table that the post script leaves in the run folder (tuning_table.csv). The step into band 16, where bit 4 opens and bits 0 to 3 close, reads 0.3 % against about 0.5 % for its neighbours, because the big plates are still settling when it is measured.
 
-With the fine bank's drivers sized to their bits (see the failure notes), the same bench read the figures below, against a run of commit 403ec14 before the change (`signoff sim signoff/hemclock.toml dco --corner C`, 2026-12-23, both). The band edges, the fine range, the LSB, the current and the swing moved by 1.1 % or less. The prop unit, a difference of about 300 kHz between readings a few nanoseconds apart, moved by 1.7 % at tt, 1.5 % at slow and 18 % at fast (8.86 to 10.43 kHz), although the prop bank did not change. The loop bench fits its own prop unit at each corner.
+With the fine bank's drivers sized to their bits and the units at 512 LSB widths (see the failure notes), the same bench read the figures below, against a run of commit 403ec14 before the change (`signoff sim signoff/hemclock.toml dco --corner C`, 2026-12-23, both). The fine LSB and the fine range rose by 2.9 to 3.3 %, since the units are 1.3 % wider and the bits' nodes now swing to their rails, and the LSB at fast stays under the 70 kHz of the target. The band edges moved by 0.15 % or less. The prop unit, a difference of about 300 kHz between readings a few nanoseconds apart, moved by -2.6, -1.4 and +5.2 %, although the prop bank did not change. The loop bench fits its own gains at each corner.
 
 | figure | tt, before | tt, after | slow, before | slow, after | fast, before | fast, after |
 |---|---|---|---|---|---|---|
-| cover_lo_ghz | 2.9072 | 2.9074 | 2.8786 | 2.8779 | 2.8934 | 2.8946 |
-| cover_hi_ghz | 3.5169 | 3.5170 | 3.5714 | 3.5715 | 3.4102 | 3.4102 |
-| overlap_min_pct | 3.024 | 3.014 | 2.795 | 2.809 | 3.440 | 3.403 |
-| fine_range_pct | 3.250 | 3.248 | 3.008 | 3.032 | 3.531 | 3.502 |
-| fine_lsb_khz | 60.05 | 60.08 | 56.36 | 56.58 | 65.43 | 64.77 |
-| prop_unit_khz | 11.84 | 11.64 | 11.23 | 11.39 | 8.86 | 10.43 |
-| core_ma | 3.990 | 3.997 | 3.224 | 3.229 | 5.017 | 5.031 |
-| tank_swing_v | 1.035 | 1.029 | 0.951 | 0.947 | 1.111 | 1.103 |
+| cover_lo_ghz | 2.9072 | 2.9032 | 2.8786 | 2.8747 | 2.8934 | 2.8894 |
+| cover_hi_ghz | 3.5169 | 3.5148 | 3.5714 | 3.5695 | 3.4102 | 3.4078 |
+| overlap_min_pct | 3.024 | 3.128 | 2.795 | 2.892 | 3.440 | 3.557 |
+| fine_range_pct | 3.250 | 3.354 | 3.008 | 3.107 | 3.531 | 3.640 |
+| fine_lsb_khz | 60.05 | 61.99 | 56.36 | 58.01 | 65.43 | 67.38 |
+| prop_unit_khz | 11.84 | 11.53 | 11.23 | 11.07 | 8.86 | 9.32 |
+| core_ma | 3.990 | 3.998 | 3.224 | 3.230 | 5.017 | 5.032 |
+| tank_swing_v | 1.035 | 1.028 | 0.951 | 0.946 | 1.111 | 1.101 |
 
 ## Crossings
 
