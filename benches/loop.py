@@ -88,12 +88,26 @@ def gear_step(gear, fine_hz, target):
     return (ACQ_STEP >> gear) * fine_hz / target * T_REF
 
 
-def choose_gear(spread, fine_hz, target):
-    """The finest gear whose step is SPREAD_MARGIN times the simulator's FB spread, or None."""
-    for gear in GEARS:
-        if gear_step(gear, fine_hz, target) >= SPREAD_MARGIN * spread:
-            return gear
-    return None
+def choose_gear(spread, fine_hz, target, placeable=None):
+    """The finest gear whose step is SPREAD_MARGIN times the simulator's FB spread, or None.
+
+    placeable(gear), where given, says whether the gear's first error can be placed. A gear that
+    meets the margin but can't be placed gives way to the next coarser one; where none can be
+    placed, the finest that meets the margin is returned, so that its placement reports the miss.
+    """
+    meeting = [gear for gear in GEARS if gear_step(gear, fine_hz, target) >= SPREAD_MARGIN * spread]
+    if not meeting:
+        return None
+    if placeable is not None:
+        for gear in meeting:
+            if placeable(gear):
+                return gear
+    return meeting[0]
+
+
+def extra_cycles(placed, step):
+    """Slew cycles beyond START_STEPS that a first error at placed needs in a gear of this step."""
+    return max(0, math.ceil((abs(placed - FLIP_LATE) - START_STEPS * step) / step - 0.5))
 
 
 def place_start(start, wanted, target, lsb, top):
@@ -514,8 +528,20 @@ def main():
     pilot = open_loop(c, c["dir"] / "loop_waves.txt", target)
     (c["dir"] / "loop_waves.txt").rename(c["dir"] / "pilot_waves.txt")
 
-    # gear from the simulator's own spread (design review R12 and R23)
-    gear = choose_gear(pilot["spread"], dco["fine_hz"], target)
+    # Whole DCO periods from the divider's start trim, the rest from the DTC offset. The offset's
+    # range is less than a DCO period at fast, so some first errors can't be placed in a fine gear.
+    top = 2 ** DTC_BITS - 1 - math.ceil(2 / target / dtc["lsb"])
+    if top < 0:
+        raise SimulationError(f"two DCO periods need more than the DTC's {2 ** DTC_BITS} codes")
+
+    def placement(gear):
+        step = gear_step(gear, dco["fine_hz"], target)
+        trim, offset, placed = place_start(pilot["start"], FLIP_LATE + START_STEPS * step, target, dtc["lsb"], top)
+        return trim, offset, placed, extra_cycles(placed, step)
+
+    # gear from the simulator's own spread (design review R12 and R23), the finest that can be placed
+    gear = choose_gear(pilot["spread"], dco["fine_hz"], target,
+                       placeable=lambda candidate: placement(candidate)[3] <= MOST_EXTRA_CYCLES)
     counted = gear is not None
     if gear is None:
         gear = GEARS[-1]
@@ -526,15 +552,11 @@ def main():
     # cycles (FB starts high), so one more is asked for to close the loop on the first compared edge.
     presets.update(hold=0, open_cycles=START_CYCLES + 1, gear=gear, gear_stop=gear)
     presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * target / dco["fine_hz"]))
-    # Whole DCO periods from the divider's start trim, the rest from the DTC offset. Where the trim's
-    # range or the DTC's top code keeps the first error from its place, the run gets the extra slew cycles.
+    # Where the trim's range or the DTC's top code keeps the first error from its place, the run gets
+    # the extra slew cycles.
     wanted = FLIP_LATE + START_STEPS * step_s
-    top = 2 ** DTC_BITS - 1 - math.ceil(2 / target / dtc["lsb"])
-    if top < 0:
-        raise SimulationError(f"two DCO periods need more than the DTC's {2 ** DTC_BITS} codes")
-    trim, offset, placed = place_start(pilot["start"], wanted, target, dtc["lsb"], top)
+    trim, offset, placed, extra = placement(gear)
     presets.update(start_trim=trim, dtc_offset=offset)
-    extra = max(0, math.ceil((abs(placed - FLIP_LATE) - START_STEPS * step_s) / step_s - 0.5))
     if extra > MOST_EXTRA_CYCLES:
         raise SimulationError(f"the first error can't come nearer than {(placed - wanted) * 1e12:.0f} ps of its place")
     if not 0 <= presets["fine"] < 2 ** FINE_BITS:

@@ -60,6 +60,27 @@ def test_gear_is_the_finest_with_fifteen_spreads():
     assert loop.choose_gear(1.1e-12, 60e3, 3.2e9) is None
 
 
+def test_gear_gives_way_when_its_first_error_cannot_be_placed():
+    # spread 0.10 ps allows gears 5, 4, 3 and 2; the finest placeable one is taken
+    assert loop.choose_gear(0.10e-12, 60e3, 3.2e9, placeable=lambda gear: gear != 5) == 4
+    assert loop.choose_gear(0.10e-12, 60e3, 3.2e9, placeable=lambda gear: gear <= 3) == 3
+    # none placeable: the finest meeting the margin, whose placement then reports the miss
+    assert loop.choose_gear(0.10e-12, 60e3, 3.2e9, placeable=lambda gear: False) == 5
+    # the margin still rules out the finer gears
+    assert loop.choose_gear(0.26e-12, 60e3, 3.2e9, placeable=lambda gear: True) == 3
+    assert loop.choose_gear(1.1e-12, 60e3, 3.2e9, placeable=lambda gear: True) is None
+
+
+def test_extra_slew_cycles_of_a_misplaced_first_error():
+    step = 4e-12
+    wanted = loop.FLIP_LATE + loop.START_STEPS * step
+    assert loop.extra_cycles(wanted, step) == 0
+    assert loop.extra_cycles(wanted - 10e-12, step) == 0
+    # 48 ps beyond its place is 12 steps of 4 ps, 24 ps at 2 ps steps is 12 as well
+    assert loop.extra_cycles(wanted + 48e-12, step) == 12
+    assert loop.extra_cycles(loop.FLIP_LATE + loop.START_STEPS * 2e-12 + 24e-12, 2e-12) == 12
+
+
 def test_start_placed_by_trim_and_offset():
     # 3.2 GHz (312.5 ps a period), 0.5 ps DTC LSB: FB 350 ps early needs two periods less 225 ps of CKD delay
     trim, offset, error = loop.place_start(-350e-12, 50e-12, 3.2e9, 0.5e-12, 800)
