@@ -53,7 +53,7 @@ The plates need a defined DC level in both states. A closed switch has pull-down
 
 Both the integral and the proportional bank use NMOS varactor pairs. The gates sit on p and n, and the sources and drains of both devices are tied to one node that a kit cell drives to vdd or vss. The two gates move in antiphase, so the shared node carries no current at the oscillation frequency and a small cell can drive it. With the node low the channel forms over most of the cycle (high capacitance). With the node high it can't form, and the frequency rises.
 
-The integral bank uses 0.2 um channels. Bits f0 to f8 are binary in width from 0.16 um. Bits f9 and f10 are decoded into three unary units of 512 LSB (f9 or f10 through sg13g2_or2_1, f10 itself, and f9 and f10 through sg13g2_and2_1), so the largest step in the code never switches more than one big device. Each bit's node is driven by a kit buffer that grows with its varactors: sg13g2_buf_1 for f0 to f4, buf_2, buf_4, buf_8 and buf_16 for f5 to f8, and two buf_16 for each unit. From f4 up every node then carries 3.46 um of varactor width per um of its driver's output NMOS, so the large nodes settle within a few hundred picoseconds at slow, and each node sits as far from its rail as the others. The varactors pump a small current into their node at twice the oscillation frequency, and a weak driver lets the node stand off its rail by tens of millivolts, which lowers that bit's weight. With a buf_1 on every node, a code that fell across a carry kicked the phase by about -10 ps at slow, and the units had to be trimmed to 80.85 um, 1.3 % under 512 LSB widths, for the carries to step by about one LSB. With the drivers in proportion, a unit is 81.92 um wide, 512 times the LSB width, and the carries step by about one LSB again (see the failure notes).
+The integral bank uses 0.2 um channels. Bits f0 to f8 are binary in width from 0.16 um. Bits f9 and f10 are decoded into three unary units of 512 LSB (f9 or f10 through sg13g2_or2_1, f10 itself, and f9 and f10 through sg13g2_and2_1), so the largest step in the code never switches more than one big device. Each bit's node is driven by a kit buffer that grows with its varactors: sg13g2_buf_1 for f0 to f4, buf_2, buf_4, buf_8 and buf_16 for f5 to f8, and two buf_16 for each unit. From f4 up every node then carries 3.46 um of varactor width per um of its driver's output NMOS, so the large nodes settle within a few hundred picoseconds at slow and each bit keeps its share of the weight. The varactors pump a small current into their node at twice the oscillation frequency, and a weak driver lets the node stand off its rail by tens of millivolts, which lowers that bit's weight. With a buf_1 on every node, a code that fell across a carry kicked the phase by about -10 ps at slow, and the units had to be trimmed to 80.85 um, 1.3 % under 512 LSB widths, for the carries to step by about one LSB. With the drivers in proportion, a unit is 81.92 um wide, 512 times the LSB width, and the carries 1023 to 1024 and 511 to 512 step by +140 and +87 kHz at tt, against an LSB of about 60 kHz (see the failure notes).
 
 A proportional unit of about 12 kHz is far smaller than the change of a minimum varactor pair, about 60 kHz. Each proportional bit therefore switches a pair of width 0.15 um plus its weight in units one way, and a minimum pair the other way, through two kit inverters. The fixed parts of the two pairs cancel, and only the width difference counts. A unit is 0.025 um of width.
 

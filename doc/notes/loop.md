@@ -98,11 +98,73 @@ earlier commits, at 25.6 and at the end words, it changed the mean difference fr
 | 1 | hold rms without the cross term, recomputed from stored runs | no new run | 13.9, 5.7, 2.1 for the hold rms alone (16.6, 2.6, 0.8 before) |
 | 2 | the loop closes on the first compared edge | A | 5.4, not run, 17.4 |
 | 3 | 42 closed cycles | B and C | 5.9, 7.6, 18.1 |
+| 4 | the DCO fine bank's drivers sized with their bits, one buf_16 on each unit, so a fine code that falls across a carry no longer kicks FB (commit fcca1f6) | D | 2.6, 8.2, 5.8 (8.4, 21.7, 14.2 in the sign-off run of commit 403ec14) |
+| 5 | two buf_16 on each unit and the units at 512 LSB widths, so the carries step by one to two LSB instead of -25 (commit 81e4c7a) | E | not run, 16.4, no figure (see below) |
 
 At fast the slew and the mean agree within 3.5 and 0.6 %, and the model follows the transistor run's error cycle
 by cycle, but the transistor run wanders further in places (39 ps at cycle 15 against the model's 32), so the
 hold rms differs by 18 %. The model's eight seeds share the reference offsets and differ only in the FB spread, so
 they scatter by 1 to 4 % and do not show how far one run's rms can move.
+
+The whole CI run of commit 403ec14 (2026-12-23) failed the loop at slow: the hold rms was 10.01 ps against the
+model's 7.83 (step_error_pct 21.7 %), and the tail drift 58.6 ppm with 18.0 ppm of noise, so locked read 0. The
+difference between the transistor error and the model's seed mean had an rms of 8.7 ps in the hold window, a
+lag-one correlation of 0.56 and means of -4.2 to +4.0 ps by cycle index mod 5, against 2.7 and 3.0 ps and no such
+pattern at tt and fast. The records of that run placed it in the DCO:
+
+- The DTC's delay, CKD less the reference edge, stayed within 0.95 ps peak to peak of the model's straight line
+  (the fitted LSB of 0.736 ps) over its five codes (221 to 731), and the same code gave the same delay to 0.03 ps
+  through the run.
+- The FB edge sat at the same place in its CKV period within 1 ps (0.0756 to 0.0789 of a period) for N 25 and 26,
+  with the DCO's phase taken from the second harmonic of its supply current.
+- The model's own filter, fed with the run's decisions, gave each FB period from the fine code and a fitted band
+  frequency and gain. The periods matched within 0.78 ps rms, except where the decision changed. There an early
+  decision after a late one moved FB by -10.9 ps against the model (mean of 7), and a late one after an early one
+  by +2.0 ps. At tt and fast the same figures were -1.0 and +0.6 ps and -0.4 and +0.5 ps.
+
+At slow the fine code dithered across 1024 (999 to 1112, gear 3), so each change switched a 512 LSB unit against
+the binary bits, whose buf_1 drivers left the unit's node 1 to 2 ns behind (DCO failure notes). Each change to
+early thus pushed FB further early, and the loop took cycles to walk it back. Four of the seven changes to early
+came at the same place in the MASH's five-cycle pattern, which gave the difference its period of five. At tt (1112 to 1165) and
+fast (907 to 962) the codes stayed clear of the units' carries. Runs D and E were made with
+`signoff sim signoff/hemclock.toml loop --corner C --samples 0 --out DIR` on 2026-12-23, D on commit fcca1f6 (slow
+alone beside short block benches, then tt and fast two at once) and E on commit 81e4c7a (slow and fast two at
+once).
+
+| figure, slow | sign-off run of commit 403ec14 | D | E |
+|---|---|---|---|
+| fine codes in the closed run | 999 to 1112 | 1009 to 1120 | 1057 to 1163 |
+| FB against the model at a change to early, to late (ps) | -10.9, +2.0 | -2.1, +0.9 | -1.4, +0.8 |
+| transistor less model mean in the hold: rms (ps), lag-one correlation | 8.7, 0.56 | 3.6, 0.45 | 6.5, 0.57 |
+| pilot spread (ps), gear | 0.44, 3 | 0.47, 3 | 0.45, 3 |
+| first changed decision, hold cycles | 7, 36 | 7, 36 | 7, 36 |
+| lock point (ps), peak error in the hold (ps) | 39.9, 21.2 | 42.2, 16.4 | 45.5, 17.0 |
+| drift (ppm, at most 50), its noise (ppm) | 58.6, 18.0 | 24.3, 15.2 | 14.5, 16.5 |
+| locked | 0 | 1 | 1 |
+| model: slew, hold mean, hold rms (%) | 1.2, 1.3, 21.7 | 2.4, 1.1, 8.2 | 2.6, 0.0, 16.4 |
+| hold rms, transistor and model (ps) | 10.01, 7.83 | 7.64, 8.27 | 8.10, 9.43 |
+| step_error_pct (at most 20) | 21.7 | 8.2 | 16.4 |
+| CPU minutes: fit, pilot, closed loop | 1.4, 3.4, 16.7 | 1.7, 3.7, 15.3 | 1.6, 3.5, 16.9 |
+
+All three runs chose gear 3 at slow, not gear 4, because the first of the pilot's four periods came about 0.8 ps
+long, which puts the spread above the 0.24 ps that gear 4 allows.
+
+In E the codes no longer crossed 1024, and the changes of the decision moved FB by -1.4 and +0.8 ps against the
+model, as at tt and fast. The model's hold rms came out 16 % above the transistor run's, the other way from the
+sign-off run, and the difference from the model's mean has no five-cycle pattern left (-1.9 to +2.4 ps by cycle
+index mod 5). The eight seeds of the model scatter by 6 % (9.10 to 9.68 ps), and they share the reference offsets,
+so a single run's hold rms can move further than that (see above).
+
+D at tt and fast read step_error_pct 2.6 and 5.8 % (locked, drift -0.5 and -2.4 ppm), but its pilot drifts were
+-881 and -981 ppm against -250 and -11 in the sign-off run. In commit fcca1f6 the units stepped the frequency by
+-25 LSB at their carries (DCO failure notes), so the fit's straight line through codes 1024 and 1280 put the codes
+below 1024 (854 at tt in band 18, 943 at fast) about 45 LSB off, and the pilot took it out. Commit 81e4c7a put the
+carries back. E at fast did not run its closed loop: its pilot spread came out at 0.128 ps against 0.151 in the
+sign-off run, which allowed gear 5 (2.0 ps a cycle), and the placement of the first error then missed by 67 ps,
+more than the bench's 16 extra cycles of gear 5 can slew ("the first error can't come nearer than 67 ps of its
+place"). At fast the DTC offset tops out at 441 codes (172 ps), less than a DCO period, so some start phases can't
+be reached with the start trim's whole periods. The sign-off run of commit 403ec14 and D at fast both sat at that top
+(dtc_offset 441) and missed by 48 and 41 ps in gear 4. This stands open.
 
 ### CPU time
 
