@@ -26,9 +26,9 @@ until then.
        control on the lag-one sign autocorrelation, so one register setting serves every corner and band.
      - Covered: the proportional bank of 31 units is in ``dco_fine``, and the gain control correlates an LFSR
        dither of the fine code with the next BBPD sign and steps Kp towards its target over windows of 2048 to
-       16384 signs, with a sigma-delta on the integral's fraction. The model bench put the bandwidth at 3.23, 2.64
-       and 2.66 MHz and the peaking at 1.77, 1.38 and 1.44 dB at tt, slow and fast in the sign-off run of commit
-       403ec14, and the logic bench's cases with the DCO gain x0.7 and x1.4 pass. The earlier control on the
+       16384 signs, with a sigma-delta on the integral's fraction. The model bench put the bandwidth at 2.79, 2.51
+       and 2.41 MHz and the peaking at 1.90, 1.31 and 1.70 dB at tt, slow and fast in the sign-off run of commit
+       52f8f71, and the logic bench's cases with the DCO gain x0.7 and x1.4 pass. The earlier control on the
        lag-one sign correlation missed both rows, and the model notes keep that study.
    * - R2
      - Inverter delay moves by 2.2 to 2.7 from slow to fast. A 10-bit DTC of 750 ps at fast has an LSB of
@@ -56,7 +56,7 @@ until then.
        the top band with wire loads; 25 % of a CKV period as slack through the re-timer's flip-flops.
      - Covered on the extracted cells: the retimer bench of the divider configuration runs the MASH's own
        streams and a chirp at every corner with the drawn first cell and re-timer. Row retimer_fmax read 4.23,
-       3.65 and 4.23 GHz at tt, slow and fast in the sign-off run of commit 403ec14. The drawn wire first broke
+       3.65 and 4.23 GHz at tt, slow and fast in the sign-off run of commit 52f8f71. The drawn wire first broke
        the re-timer's clear at slow, and later the early clear of N 26 and 27 raced out1b at slow with mismatch.
        The re-timer now arms the early clear from out3 on the rising edge of out1, and duty_high read 54.01 % at
        slow over eight mismatch samples in the same run. The re-timer's layout notes record both.
@@ -76,8 +76,8 @@ until then.
      - Covered: the divider's restart is released on a CKREF falling edge with a trimmed first count, the gears
        step on the sign balance, and a single slip before tracking moves the integral by the gear-0 step towards
        lock and returns the gears to their start (the frequency aid). The model bench's cold start over the
-       whole period and +-0.84 % locks in all 240 runs at tt, slow and fast (15.6, 14.8 and 16.2 us in the sign-off
-       run of commit 403ec14),
+       whole period and +-0.84 % locks in all 240 runs at tt, slow and fast (18.2, 15.1 and 16.6 us in the sign-off
+       run of commit 52f8f71),
        and the logic bench closes 3.9 ns off (closed_off_phase) and half a period off with the DCO 0.84 %
        fast (slide_start).
    * - R7
@@ -179,21 +179,23 @@ until then.
        16 noisy cycles carries about 25 ppm rms of its own, so any change to a block could flip lock_typical.
      - medium
      - The drift is judged over a longer hold window, and its own noise is printed beside it.
-     - Not met. The drift is fitted over the hold window from the first changed decision to the end, 34 to 36
-       cycles, and printed with its own noise (tail_drift_noise_ppm). In the sign-off run of commit 403ec14 it
-       read 4.4, 58.6 and 1.6 ppm with 10.4, 18.0 and 12.6 ppm of noise at tt, slow and fast, so lock_corners
-       failed at slow. Three attempts on the window are in the loop notes, and the row stands as
-       ``loop_drift_noise`` and ``hemclock:spec:lock_corners`` in ``signoff/pending``.
+     - Covered in part. The drift is fitted over the hold window from the first changed decision to the end, 34
+       to 36 cycles, and printed with its own noise (tail_drift_noise_ppm). In the sign-off run of commit 52f8f71
+       it read 1.6, 14.5 and 13.1 ppm with 8.8, 16.5 and 11.7 ppm of noise at tt, slow and fast, so the noise is
+       still up to a third of the limit rather than a fifth. In the run of commit 403ec14 a phase kick of the DCO's
+       fine bank at a carry took the drift at slow to 58.6 ppm and lock_corners failed; the bank was mended (DCO
+       failure notes). The three attempts on the window are in the loop notes, and the target stands as
+       ``loop_drift_noise`` in ``signoff/pending``.
    * - R18
      - CI used 148 CPU minutes on a clean clone. A 2-core machine must still finish within 120 minutes, and
        the model, logic, flow, drawn cells and faults would add about 70.
      - high
      - The whole of ``.ci/run`` is held to 180 CPU minutes: the mmd deck cut to about 1 minute a sample, the
        model bench to 5 minutes a corner, the loop bench to about 21, and faults aimed at short rows.
-     - Covered: the whole of ``.ci/run``, drawn divider and both configurations included, took 162.8 CPU
-       minutes on a clean clone of commit 403ec14, and the README's CPU table splits it. The mmd deck is one
+     - Covered: the whole of ``.ci/run``, drawn divider and both configurations included, took 174.7 CPU
+       minutes on a clean clone of commit 52f8f71, and the README's CPU table splits it. The mmd deck is one
        transient a sample with the words driven straight onto the pins, the loop's pilot runs four cycles, and
-       the model bench takes about 4.5 CPU minutes a corner. The planted faults rerun the dtc bench, the duty
+       the model bench takes about 4.8 CPU minutes a corner. The planted faults rerun the dtc bench, the duty
        bench, LVS and four logic cases only. The stock flow of the logic, about 51 CPU minutes a run, would take
        it past 180 and runs as ``make flow`` outside CI.
    * - R19
@@ -202,12 +204,12 @@ until then.
      - high
      - Compare what both runs share deterministically (the slew up to the first sign change, the hold
        window's mean and rms) with the model averaged over several seeds.
-     - Covered in part: ``benches/loop_compare.py`` compares the slew up to the first changed decision and the
+     - Covered: ``benches/loop_compare.py`` compares the slew up to the first changed decision and the
        hold window's mean and rms, with the model averaged over eight seeds; its test passes a correct model on a
-       recorded tt run with a split sign and fails a model with the DCO gain doubled. step_error_pct read 8.4,
-       21.7 and 14.2 % at tt, slow and fast in the sign-off run of commit 403ec14. At slow the transistor error
-       carries a wander with the fractional word's period that the model does not, and the row stands in
-       ``signoff/pending``.
+       recorded tt run with a split sign and fails a model with the DCO gain doubled. step_error_pct read 1.4,
+       16.4 and 4.6 % at tt, slow and fast in the sign-off run of commit 52f8f71. In the run of commit 403ec14 it
+       read 21.7 % at slow, where the DCO's fine bank kicked FB at a carry; the bank was mended (DCO failure
+       notes).
    * - R20
      - A write from 25.00 to 26.24 lies beyond the fine range and needs a band refine, during which FB falls
        about 15 cycles behind the reference. A case that asks for no slip on every write fails on every run.
@@ -245,8 +247,9 @@ until then.
      - high
      - The gear is chosen from the pilot's spread (a step of 15 spreads or more), the first error is placed
        without the flip point, and the end words 24.96 and 26.24 run at every corner by a make target.
-     - Covered: the gear is the finest whose step is 15 pilot spreads or more (gear 4, 3 and 4 with 19.7, 16.5
-       and 27.5 spreads at tt, slow and fast in the sign-off run of commit 403ec14), the first error is placed
+     - Covered: the gear is the finest whose step is 15 pilot spreads or more and whose first error can be placed
+       (gear 4, 3 and 4 with 18.1, 16.3 and 33.7 spreads at tt, slow and fast in the sign-off run of commit
+       52f8f71; at fast gear 5 met the margin but could not be placed), the first error is placed
        eight gear steps beyond a fixed 30 ps flip estimate, without the pilot's flip point, and the loop closes on
        the first compared edge. ``make loop-ends`` runs 24.96 and 26.24 at tt, slow and fast; on 2026-12-22 all
        six runs locked with no slip, and 24.96 at slow, the one whose slew missed then, agreed within 8.3 % when

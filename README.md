@@ -26,31 +26,32 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 403ec14 (2026-12-23), which ran
-`signoff run` on both configurations. The divider configuration ended SIGNOFF PASS and the loop configuration
-SIGNOFF FAIL, on the two slow rows of the closed transistor loop that are marked missed (they now stand in
-`signoff/pending`). "Schematic" means the transistor netlists of spice/ with estimated wire loads and junction
-areas. "Extracted" means the four drawn divider cells from their layouts, with the wire between them estimated in
-spice/mmd.sp; every bench that holds the divider simulates it that way, the closed loop included. "Model" means the
-loop model of model/ with its parameters measured on the netlists at the same corner in the same run.
-doc/datasheet.md gives the same table with the lock sequence, area, power by block and the jitter budget.
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 52f8f71 (2026-12-23), which ran
+`signoff run` on both configurations and exited 0. The divider configuration ended SIGNOFF PASS and the loop
+configuration SIGNOFF OPEN: the only items that failed there are the three rows of the logic's stock flow, which is
+not run in CI, and they stand in `signoff/pending`. "Schematic" means the transistor netlists of spice/ with
+estimated wire loads and junction areas. "Extracted" means the four drawn divider cells from their layouts, with
+the wire between them estimated in spice/mmd.sp; every bench that holds the divider simulates it that way, the
+closed loop included. "Model" means the loop model of model/ with its parameters measured on the netlists at the
+same corner in the same run. doc/datasheet.md gives the same table with the lock sequence, area, power by block and
+the jitter budget.
 
 | row (limit) | tt | slow | fast | source, bench |
 |---|---|---|---|---|
-| tuning_low: lowest covered frequency, GHz (at most 3.12) | 2.907 | 2.879 | 2.893 | schematic, dco |
-| tuning_high: highest covered frequency, GHz (at least 3.28) | 3.517 | 3.571 | 3.410 | schematic, dco |
-| band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.02 | 2.80 | 3.44 | schematic, dco |
+| tuning_low: lowest covered frequency, GHz (at most 3.12) | 2.903 | 2.875 | 2.889 | schematic, dco |
+| tuning_high: highest covered frequency, GHz (at least 3.28) | 3.515 | 3.569 | 3.408 | schematic, dco |
+| band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.13 | 2.89 | 3.56 | schematic, dco |
 | dtc_range: DTC range, ps (at least 641) | 1045 | 1504 | 797 | schematic, dtc |
 | duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
 | duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
-| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.534 | 0.722 | 0.438 | model, model |
-| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.1 | -53.3 | -56.1 | model, model |
-| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 3.23 | 2.64 | 2.66 | model, model |
-| peaking: jitter peaking, dB (at most 2) | 1.77 | 1.38 | 1.44 | model, model |
-| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 15.6 | 14.8 | 16.2 | model, model |
-| lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 0 (missed) | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 8.4 | 21.7 (missed) | 14.2 | the same and model, loop |
-| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.5 | 9.6 | 16.3 | the same, loop |
+| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.528 | 0.726 | 0.454 | model, model |
+| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.1 | -53.3 | -55.1 | model, model |
+| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.79 | 2.51 | 2.41 | model, model |
+| peaking: jitter peaking, dB (at most 2) | 1.90 | 1.31 | 1.70 | model, model |
+| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.2 | 15.1 | 16.6 | model, model |
+| lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 1.4 | 16.4 | 4.6 | the same and model, loop |
+| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.6 | 9.6 | 16.3 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 19 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
@@ -69,12 +70,12 @@ The jitter is an estimate from simulated sensitivities and device noise (impulse
 DCO, `.noise` along the DTC's and refbuf's edges, the BBPD's input noise, the reference as a stated floor of
 -150 dBc/Hz), each taken through its transfer function of the loop, plus the residual modulator noise, the fine
 code's quantisation and the gain control's dither from time-domain model runs. At tt the largest shares are
-0.35 ps from the MASH residual after the DTC, 0.24 ps from the DTC, 0.21 ps from the BBPD's slicing and 0.17 ps
+0.35 ps from the MASH residual after the DTC, 0.23 ps from the DTC, 0.19 ps from the BBPD's slicing and 0.17 ps
 from the gain control's dither. `doc/plots/phase_noise_tt.png` (made by `python3 -m model.plot_noise` from that
 run's model_parameters.json) shows them by source.
 
 The gain control correlates a pseudo-random dither of the fine code with the next BBPD sign and steps Kp until
-that correlation reaches its target, so one register setting gives 2.6 to 3.6 MHz of bandwidth over every band
+that correlation reaches its target, so one register setting gives 2.4 to 3.8 MHz of bandwidth over every band
 and corner in the model. An earlier form, which used the lag-one correlation of the signs, followed the colour of
 the noise at the BBPD more than the loop gain and missed the bandwidth and peaking rows (doc/notes/model.md).
 
@@ -83,14 +84,14 @@ and the LMS sign slip fails the logic bench's untrimmed DTC case. The re-timer's
 patched into its schematic and its layout script alike, still matches LVS and fails the duty_offset row, and a
 missing via on the re-timer's restart net fails LVS.
 
-At slow the transistor loop stayed within its lock bound with no slip, but the drift fitted over its 36-cycle hold
-window read 58.6 ppm against 50 and its error wandered with 10.0 ps rms, where the model started from the same
-error with the same reference timing noise gave 7.8 ps. The difference carries a pattern of the fractional word's
-period of about 4 ps, which tt and fast do not show. The same bench locked at slow in the earlier runs of commits
-fa21beb and e0845e1, with 7.6 and 17.1 % of model agreement. The logic's three flow rows are judged by `make flow`
-outside CI, whose CPU budget one run would overrun, and the slack rows miss by 11.5 and 3.3 ns there
-(doc/notes/flow.md). Every row that is missed, and the plan targets that are not met, stand in `signoff/pending`
-with their attempts and best figures.
+In the sign-off run of commit 403ec14 the transistor loop did not lock at slow. Its error wandered with 10.0 ps rms
+against the model's 7.8, with a pattern of the word's five-cycle period. The fine code dithered across 1024 there,
+and the buf_1 drivers of the fine bank left a 512 LSB unit's node 1 to 2 ns behind the binary bits, so each change
+of decision across a carry kicked FB by about -10 ps. The fine bank's drivers now grow with their bits, with two
+buf_16 on each unit (doc/notes/dco_failures.md), and slow locks with 16.4 % of model agreement. The logic's three
+flow rows are judged by `make flow` outside CI, whose CPU budget one run would overrun, and the slack rows miss by
+11.5 and 3.3 ns there (doc/notes/flow.md). Every row that is missed, and the plan targets that are not met, stand
+in `signoff/pending` with their attempts and best figures.
 
 ## Sign-off
 
@@ -157,43 +158,46 @@ run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.19 | 0.44 | 0.15 |
-| gear, and its FB step a cycle (ps) | 4, 3.76 | 3, 7.22 | 4, 4.16 |
-| step over spread (at least 15) | 19.7 | 16.5 | 27.5 |
-| reference timing noise, seeded (ps rms) | 3.76 | 7.22 | 4.16 |
-| first phase error from the lock point (ps) | 32.9 | 49.6 | 89.6 |
-| closed cycles, hold window (cycles) | 42, 34 | 42, 36 | 54, 35 |
-| lock bound (ps), peak error in the hold window (ps) | 26.4, 11.2 | 50.6, 21.2 | 29.1, 13.1 |
-| phase drift over the hold window (ppm, at most 50), its noise (ppm) | 4.4, 10.4 | 58.6 (missed), 18.0 | 1.6, 12.6 |
+| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.22 | 0.45 | 0.13 |
+| gear, and its FB step a cycle (ps) | 4, 3.95 | 3, 7.37 | 4, 4.32 |
+| step over spread (at least 15) | 18.1 | 16.3 | 33.7 |
+| reference timing noise, seeded (ps rms) | 3.95 | 7.37 | 4.32 |
+| first phase error from the lock point (ps) | 33.9 | 45.4 | 93.7 |
+| closed cycles, hold window (cycles) | 42, 36 | 42, 36 | 53, 34 |
+| lock bound (ps), peak error in the hold window (ps) | 27.7, 9.4 | 51.6, 17.0 | 30.2, 9.7 |
+| phase drift over the hold window (ppm, at most 50), its noise (ppm) | 1.6, 8.8 | 14.5, 16.5 | 13.1, 11.7 |
 | cycle slips | 0 | 0 | 0 |
-| model against transistors: slew, hold mean, hold rms (%) | 2.1, 1.4, 8.4 | 1.2, 1.3, 21.7 (missed) | 3.3, 1.3, 14.2 |
-| power in lock (mW) | 12.55 | 9.61 | 16.26 |
-| CPU minutes: fit, pilot, closed loop | 1.5, 4.0, 20.1 | 1.4, 3.4, 16.7 | 1.4, 4.7, 31.1 |
+| model against transistors: slew, hold mean, hold rms (%) | 1.4, 1.3, 0.8 | 2.6, 0.0, 16.4 | 4.6, 2.4, 3.3 |
+| power in lock (mW) | 12.56 | 9.61 | 16.29 |
+| CPU minutes: fit, pilot, closed loop | 1.8, 4.0, 21.1 | 1.7, 3.7, 18.4 | 1.7, 4.9, 30.6 |
 
-The frequency test is still coarse. The drift's own noise is a fifth to a third of the limit (design review R17),
-and at slow a wander that the model does not show takes the drift past the limit.
+The frequency test is still coarse. The drift's own noise is a sixth to a third of the limit (design review
+R17). At fast the pilot's spread would allow gear 5, but its first error can't be placed within the bench's extra
+cycles, so the bench takes gear 4 (loop notes, Model agreement).
 
 ## CPU time of the benches
 
-The whole of `.ci/run` on the clean clone of commit 403ec14 (2026-12-23) took 162.8 CPU minutes (user and system
+The whole of `.ci/run` on the clean clone of commit 52f8f71 (2026-12-23) took 174.7 CPU minutes (user and system
 time of every process, from `/usr/bin/time`) and 50 minutes of wall time on 8 cores. The loop, model and logic
 benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck and divider
 benches, signoff's drawn checks and both fault checks, which print none.
 
 | part | runs in a sign-off | CPU (minutes) |
 |---|---|---|
-| loop: 25.7, 21.5 and 37.2 at tt, slow and fast | 3 | 84.4 |
-| model: 4.5, 4.5 and 4.4 | 3 | 13.4 |
-| logic | 1 | 3.5 |
-| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 61.6 |
-| whole of `.ci/run` | | 162.8 |
+| loop: 26.9, 23.8 and 37.2 at tt, slow and fast | 3 | 87.9 |
+| model: 5.0, 4.8 and 4.8 | 3 | 14.6 |
+| logic | 1 | 3.6 |
+| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 68.6 |
+| whole of `.ci/run` | | 174.7 |
 
 Against the run of commit ec78ef7 (149.9 minutes), the loop at fast grew by 9.6 minutes, because its first error
-lay 90 ps from the lock point and the bench ran 12 more cycles to keep a full hold window, and the logic bench by
-1.9 minutes with the gain control's longer cases. The stock flow is not in `.ci/run`: one run takes about 51 CPU
-minutes and would take it to about 214. The bbpd and dco_noise benches are not run in CI, since no row uses them.
-Spread over two cores, the 162.8 minutes come to about 82 minutes of wall time (not run on such a machine), and the
-longest single run, the loop at fast, takes 37.
+lies about 90 ps from the lock point and the bench runs 11 more cycles to keep a full hold window, and the logic
+bench by 2.0 minutes with the gain control's longer cases. Against the run of commit 403ec14 (162.8 minutes), every
+part but the loop at fast took 4 to 11 % more with the same step and cycle counts; the cause was not looked into.
+That leaves 5.3 minutes to the budget of 180, so a bench that grows must pay for it elsewhere. The stock flow is
+not in `.ci/run`: one run takes about 51 CPU minutes and would take it to about 226. The bbpd and dco_noise benches
+are not run in CI, since no row uses them. Spread over two cores, the 174.7 minutes come to about 87 minutes of
+wall time (not run on such a machine), and the longest single run, the loop at fast, takes 37.
 
 ## Repository
 

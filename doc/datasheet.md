@@ -123,54 +123,54 @@ centre is taken with the loop closed; a larger move refines the band first.
 
 The times below come from one cold start of the loop model at 25.6 (3.2 GHz), from reset at the lock point with
 no frequency error, printed by `python3 -m model.lock_sequence` from the model_parameters.json of each corner's
-model bench in the sign-off run of commit 403ec14 (2026-12-23). They are in microseconds from the release of reset.
+model bench in the sign-off run of commit 52f8f71 (2026-12-23). They are in microseconds from the release of reset.
 
 | step | tt | slow | fast |
 |---|---|---|---|
 | bias wait over, band search starts | 0.51 | 0.51 | 0.51 |
-| band found, divider released and loop closed | 12.69 (band 17) | 6.43 (band 17) | 6.43 (band 22) |
-| LMS on its slow step, frequency within 50 ppm for good | 16.78 | 9.24 | 11.28 |
-| tracking gear reached | 17.17 | 9.63 | 11.68 |
-| lock flag | 19.21 | 11.67 | 13.72 |
-| first gain-control step of Kp | 33.56 (4 to 5) | 26.02 (4 to 5) | 28.07 (4 to 3) |
-| last Kp change in 160 us | 131.88 (to 8) | 124.35 (to 11) | 126.37 (to 3) |
+| band found, divider released and loop closed | 6.43 (band 18) | 6.43 (band 18) | 9.56 (band 22) |
+| LMS on its slow step | 10.13 | 9.75 | 13.77 |
+| frequency within 50 ppm for good | 10.13 | 9.75 | 13.77 |
+| tracking gear reached | 10.52 | 10.14 | 14.16 |
+| lock flag | 12.56 | 12.18 | 16.20 |
+| first gain-control step of Kp | 26.92 (4 to 5) | 26.53 (4 to 5) | 30.56 (4 to 3) |
+| last Kp change in 160 us | 125.23 (to 5) | 124.84 (to 7) | 63.32 (to 4) |
 
-The band search takes one to three refine counts of 3.07 us each, and how many depends on the noise while the
-count is taken when the word lies near the edge between two bands. That is the case for 25.6 at tt, where this
-start needed all three. The cold_start row below is the worst of 240 starts that share one noise seed, so it can
-read less than this single start. Over eight seeds at 25.6 and tt the longest start reached 50 ppm in 16.91 us
-(the same model parameters, 2026-12-23). The gain control works in windows of 2048 to 16384 signs, so Kp keeps
-moving for about 100 us after the flag rises. Each step changes the proportional gain by a quarter or less and
-is taken in lock.
+The band search takes one to three refine counts of 3.07 us each, and how many depends on the noise while the count
+is taken when the word lies near the edge between two bands. The cold_start row below is the worst of 240 starts
+that share one noise seed. Over eight seeds at 25.6 and tt (the same model parameters, 2026-12-23) the band search
+took one or two refine counts, and the longest start reached 50 ppm in 13.39 us. The gain control works in windows
+of 2048 to 16384 signs, so Kp keeps moving for up to about 110 us after the flag rises. Each step changes the
+proportional gain by a quarter or less and is taken in lock.
 
 ## Performance
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 403ec14 (2026-12-23), which ran
-`signoff run` on both configurations. The divider configuration ended SIGNOFF PASS. The loop configuration ended
-SIGNOFF FAIL, because the transistor loop at slow missed two rows, and those rows now stand in `signoff/pending`
-(see below). The source column says where each figure comes from. "Schematic" means the transistor netlists of
-spice/ with estimated wire loads and junction areas. "Extracted" means the four drawn divider cells from their
-layouts with the wire between them estimated; every bench that holds the divider simulates it that way, the
-closed loop included. "Model" means the loop model with its parameters measured on the netlists at the same
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 52f8f71 (2026-12-23), which ran
+`signoff run` on both configurations and exited 0. The divider configuration ended SIGNOFF PASS. The loop
+configuration ended SIGNOFF OPEN, because the three rows of the logic's stock flow are not judged in CI and stand
+in `signoff/pending`. The source column says where each figure comes from. "Schematic" means the transistor
+netlists of spice/ with estimated wire loads and junction areas. "Extracted" means the four drawn divider cells
+from their layouts with the wire between them estimated; every bench that holds the divider simulates it that way,
+the closed loop included. "Model" means the loop model with its parameters measured on the netlists at the same
 corner in the same run. Jitter is an estimate from simulated sensitivities and device noise, never a noisy
 transient.
 
 | row (limit) | tt | slow | fast | source, bench |
 |---|---|---|---|---|
-| tuning_low: lowest covered frequency, GHz (at most 3.12) | 2.907 | 2.879 | 2.893 | schematic, dco |
-| tuning_high: highest covered frequency, GHz (at least 3.28) | 3.517 | 3.571 | 3.410 | schematic, dco |
-| band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.02 | 2.80 | 3.44 | schematic, dco |
+| tuning_low: lowest covered frequency, GHz (at most 3.12) | 2.903 | 2.875 | 2.889 | schematic, dco |
+| tuning_high: highest covered frequency, GHz (at least 3.28) | 3.515 | 3.569 | 3.408 | schematic, dco |
+| band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.13 | 2.89 | 3.56 | schematic, dco |
 | dtc_range: DTC range, ps (at least 641) | 1045 | 1504 | 797 | schematic, dtc |
 | duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
 | duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
-| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.534 | 0.722 | 0.438 | model, model |
-| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.1 | -53.3 | -56.1 | model, model |
-| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 3.23 | 2.64 | 2.66 | model, model |
-| peaking: jitter peaking, dB (at most 2) | 1.77 | 1.38 | 1.44 | model, model |
-| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 15.6 | 14.8 | 16.2 | model, model |
-| lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 0 (missed) | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 8.4 | 21.7 (missed) | 14.2 | the same and model, loop |
-| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.5 | 9.6 | 16.3 | the same, loop |
+| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.528 | 0.726 | 0.454 | model, model |
+| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.1 | -53.3 | -55.1 | model, model |
+| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.79 | 2.51 | 2.41 | model, model |
+| peaking: jitter peaking, dB (at most 2) | 1.90 | 1.31 | 1.70 | model, model |
+| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.2 | 15.1 | 16.6 | model, model |
+| lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 1.4 | 16.4 | 4.6 | the same and model, loop |
+| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.6 | 9.6 | 16.3 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 19 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
@@ -189,12 +189,6 @@ The last four rows are the drawn divider's, from `signoff/hemclock_divider.toml`
 judged in CI, because one run of the stock flow takes about 51 CPU minutes and would take CI past its budget of
 180. Their figures come from the fifth recorded run of `make flow` (commit 0f16dca, 2026-12-23, on the same RTL).
 
-At slow the transistor loop stayed within its lock bound with no slip, but the drift fitted over its 36-cycle hold
-window read 58.6 ppm against 50, and its error wandered with 10.0 ps rms where the model, started from the same
-error with the same reference timing noise, gave 7.8. The same bench locked at slow in the earlier runs of commits
-fa21beb and e0845e1, with 7.6 and 17.1 % of model agreement. Both rows and the attempts on them stand in
-`signoff/pending` and in the loop notes.
-
 ## Area
 
 | part | area (um2) | source |
@@ -207,7 +201,7 @@ fa21beb and e0845e1, with 7.6 and 17.1 % of model agreement. Both rows and the a
 | logic, standard cells | 263 723 | routed, stock OpenROAD flow, 21 769 cells |
 | logic, core | 615 201 | routed, stock OpenROAD flow |
 
-The drawn areas are sign-off's CELL.area_um2 in the sign-off run of commit 403ec14. The logic's come from the
+The drawn areas are sign-off's CELL.area_um2 in the sign-off run of commit 52f8f71. The logic's come from the
 fifth run of `make flow` (commit 0f16dca, 2026-12-23, the same RTL). The DCO, the coil, the DTC, the BBPD, the
 reference buffer and the CML buffer are not drawn, so their area is not given. The logic is far larger than such a
 loop needs: the DTC path's 21 by 20 bit multiplier and the band search's 40-bit arithmetic take most of it.
@@ -220,17 +214,17 @@ figures.
 
 | block | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
-| DCO core, clock buffer and CML buffer with the PHY load | 11.74 | 8.95 | 15.32 |
+| DCO core, clock buffer and CML buffer with the PHY load | 11.75 | 8.95 | 15.35 |
 | divider and re-timer | 0.54 | 0.47 | 0.60 |
 | DTC | 0.24 | 0.17 | 0.29 |
 | reference buffer | 0.013 | 0.011 | 0.014 |
-| BBPD | 0.009 | 0.007 | 0.010 |
+| BBPD | 0.009 | 0.008 | 0.010 |
 | kit inverters that drive the logic's outputs into the blocks | 0.010 | 0.009 | 0.010 |
-| total, the power row | 12.55 | 9.61 | 16.26 |
+| total, the power row | 12.56 | 9.61 | 16.29 |
 
 The DCO's supply also feeds the clock buffer and the CML buffer. The buffers bench at 3.28 GHz puts the clock
 buffer at 1.87, 1.54 and 2.18 mW and the CML buffer with its load at 5.19, 3.74 and 7.13 mW at tt, slow and fast,
-which leaves about 4.7 mW for the DCO core at tt. The stock flow's report_power puts the logic at 20.7 mW at
+which leaves about 4.7 mW for the DCO core and the fine bank's drivers at tt. The stock flow's report_power puts the logic at 20.7 mW at
 typical, with both clocks at 125 MHz and every net toggling once in ten clock cycles (fifth run of `make flow`). That
 is an estimate with no simulated activity, and the logic is not part of the power row.
 
@@ -245,20 +239,20 @@ runs. The shares add in power.
 
 | source | tt (ps rms) | slow (ps rms) | fast (ps rms) |
 |---|---|---|---|
-| MASH residual after the DTC | 0.351 | 0.472 | 0.268 |
-| DTC device noise | 0.237 | 0.400 | 0.153 |
-| BBPD slicing | 0.210 | 0.292 | 0.135 |
-| gain-control dither | 0.166 | 0.142 | 0.190 |
-| DCO | 0.130 | 0.125 | 0.158 |
-| reference | 0.127 | 0.118 | 0.113 |
-| refbuf | 0.020 | 0.032 | 0.012 |
-| BBPD input noise | 0.016 | 0.040 | 0.022 |
-| fine code quantisation | 0.012 | 0.000 | 0.063 |
-| random part (device noise and slicing) | 0.366 | 0.527 | 0.283 |
-| total, the jitter row | 0.534 | 0.722 | 0.438 |
+| MASH residual after the DTC | 0.345 | 0.490 | 0.287 |
+| DTC device noise | 0.227 | 0.393 | 0.162 |
+| BBPD slicing | 0.194 | 0.279 | 0.152 |
+| gain-control dither | 0.172 | 0.151 | 0.189 |
+| DCO | 0.144 | 0.131 | 0.142 |
+| reference | 0.117 | 0.114 | 0.127 |
+| refbuf | 0.019 | 0.031 | 0.013 |
+| BBPD input noise | 0.015 | 0.038 | 0.025 |
+| fine code quantisation | 0.076 | 0.000 | 0.039 |
+| random part (device noise and slicing) | 0.353 | 0.514 | 0.294 |
+| total, the jitter row | 0.528 | 0.726 | 0.454 |
 
-The model bench of the sign-off run of commit 403ec14 made these figures. `doc/plots/phase_noise_tt.png` shows the
-shares at tt by offset. At slow the DTC's noise nearly matches the MASH residual, because the DTC's inverters are
+The model bench of the sign-off run of commit 52f8f71 made these figures. `doc/plots/phase_noise_tt.png` shows the
+shares at tt by offset. At slow the DTC's noise comes close to the MASH residual, because the DTC's inverters are
 slowest there and its delay is longest.
 
 ## Plots

@@ -56,7 +56,7 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 
 Routing is clean in every run, so the violations row is met. The slack rows are not: the slow corner misses by about 10.4 ns and the fast one by 2.8 ns. The flow's CPU is over five times the 10 minutes of the plan, and most of it is detailed routing of about 19 000 cells.
 
-At 51 to 54 CPU minutes a run, the flow would take CI from 149.4 to about 203 CPU minutes, over the 180 allowed. It is therefore not a bench of signoff/hemclock.toml. It runs as `make flow`, and its rows (route_violations, slack_slow, slack_fast) stand in signoff/pending with the figures of the runs above. The CPU will not fall far while the logic has about 19 000 cells. The largest parts are the DTC path's 21 by 20 multiplier and the band search's 40-bit arithmetic, which are also the two worst timing paths.
+At 51 to 54 CPU minutes a run, the flow would take CI from 174.7 (the sign-off run of commit 52f8f71) to about 226 CPU minutes, over the 180 allowed. It is therefore not a bench of signoff/hemclock.toml. It runs as `make flow`, and its rows (route_violations, slack_slow, slack_fast) stand in signoff/pending with the figures of the runs above. The CPU will not fall far while the logic has about 19 000 cells. The largest parts are the DTC path's 21 by 20 multiplier and the band search's 40-bit arithmetic, which are also the two worst timing paths.
 
 ![Routed logic of attempt 2](../plots/flow_routing.png)
 

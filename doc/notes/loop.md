@@ -164,7 +164,14 @@ sign-off run, which allowed gear 5 (2.0 ps a cycle), and the placement of the fi
 more than the bench's 16 extra cycles of gear 5 can slew ("the first error can't come nearer than 67 ps of its
 place"). At fast the DTC offset tops out at 441 codes (172 ps), less than a DCO period, so some start phases can't
 be reached with the start trim's whole periods. The sign-off run of commit 403ec14 and D at fast both sat at that top
-(dtc_offset 441) and missed by 48 and 41 ps in gear 4. This stands open.
+(dtc_offset 441) and missed by 48 and 41 ps in gear 4. The bench now takes the finest gear that meets the spread
+margin and whose first error can be placed within its extra slew cycles (commit 52f8f71), so at fast it falls
+back to gear 4 where gear 5 can't be placed.
+
+The whole sign-off run of commit 52f8f71 (2026-12-23), with the mended fine bank and that gear choice, locked at
+tt, slow and fast. step_error_pct read 1.4, 16.4 and 4.6 %, the drift 1.6, 14.5 and 13.1 ppm with 8.8, 16.5 and
+11.7 ppm of noise, and the fast run took gear 4 with 33.7 spreads a step, its first error 94 ps from the lock point
+and 53 closed cycles. Slow repeated run E's figures, since the bench is deterministic for a given netlist.
 
 ### CPU time
 
