@@ -193,11 +193,13 @@ benches, signoff's drawn checks and both fault checks, which print none.
 Against the run of commit ec78ef7 (149.9 minutes), the loop at fast grew by 9.6 minutes, because its first error
 lies about 90 ps from the lock point and the bench runs 11 more cycles to keep a full hold window, and the logic
 bench by 2.0 minutes with the gain control's longer cases. Against the run of commit 403ec14 (162.8 minutes), every
-part but the loop at fast took 4 to 11 % more with the same step and cycle counts; the cause was not looked into.
-That leaves 5.3 minutes to the budget of 180, so a bench that grows must pay for it elsewhere. The stock flow is
-not in `.ci/run`: one run takes about 51 CPU minutes and would take it to about 226. The bbpd and dco_noise benches
-are not run in CI, since no row uses them. Spread over two cores, the 174.7 minutes come to about 87 minutes of
-wall time (not run on such a machine), and the longest single run, the loop at fast, takes 37.
+part but the loop at fast took 4 to 11 % more with the same step and cycle counts. A later whole run of commit
+ddd08d9, whose netlists, benches and logic are those of 52f8f71, printed the same figures in 148.8 CPU minutes and
+43 minutes of wall time, so the same work moves by about 15 % from run to run on this machine. That leaves 5.3
+minutes to the budget of 180, so a bench that grows must pay for it elsewhere. The stock flow is not in `.ci/run`:
+one run takes about 51 CPU minutes and would take it to about 226. The bbpd and dco_noise benches are not run in
+CI, since no row uses them. Spread over two cores, the 174.7 minutes come to about 87 minutes of wall time (not run
+on such a machine), and the longest single run, the loop at fast, takes 37.
 
 ## Repository
 
