@@ -105,6 +105,11 @@ def choose_gear(spread, fine_hz, target, placeable=None):
     return meeting[0]
 
 
+def first_error_place(step):
+    """Where the first error is aimed: START_STEPS gear steps late of the fixed flip estimate."""
+    return FLIP_LATE + START_STEPS * step
+
+
 def extra_cycles(placed, step):
     """Slew cycles beyond START_STEPS that a first error at placed needs in a gear of this step."""
     return max(0, math.ceil((abs(placed - FLIP_LATE) - START_STEPS * step) / step - 0.5))
@@ -536,7 +541,7 @@ def main():
 
     def placement(gear):
         step = gear_step(gear, dco["fine_hz"], target)
-        trim, offset, placed = place_start(pilot["start"], FLIP_LATE + START_STEPS * step, target, dtc["lsb"], top)
+        trim, offset, placed = place_start(pilot["start"], first_error_place(step), target, dtc["lsb"], top)
         return trim, offset, placed, extra_cycles(placed, step)
 
     # gear from the simulator's own spread (design review R12 and R23), the finest that can be placed
@@ -554,7 +559,7 @@ def main():
     presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * target / dco["fine_hz"]))
     # Where the trim's range or the DTC's top code keeps the first error from its place, the run gets
     # the extra slew cycles.
-    wanted = FLIP_LATE + START_STEPS * step_s
+    wanted = first_error_place(step_s)
     trim, offset, placed, extra = placement(gear)
     presets.update(start_trim=trim, dtc_offset=offset)
     if extra > MOST_EXTRA_CYCLES:

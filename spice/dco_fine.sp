@@ -6,8 +6,8 @@
 * varactor drops to its low capacitance and the frequency rises.
 * The drivers grow with the bits from f5 on (buf_2 to buf_16), so that the large source and
 * drain nodes settle about as fast as the small ones. With buf_1 on every bit, the 512 LSB units
-* took 2 to 3 ns at slow, and a code that fell across a carry (1110 to 1010) raised the
-* frequency for that time by the binary bits that rose, a phase kick of about -10 ps.
+* took about 2 ns to 90 % of their swing at slow, and a code that fell across a carry (1110 to
+* 1010) raised the frequency for that time by the binary bits that rose, a phase kick of about -10 ps.
 xb0 c0 f0 vdd vss sg13g2_buf_1
 xv0p c0 p c0 vss sg13_lv_nmos w=0.16u l=0.2u ng=1 ad=0.0544p as=0.0544p pd=1u ps=1u  $ 0.16 um width for one LSB (about 60 kHz), 0.2 um length for about 4 % range at 3.2 GHz
 xv0n c0 n c0 vss sg13_lv_nmos w=0.16u l=0.2u ng=1 ad=0.0544p as=0.0544p pd=1u ps=1u
