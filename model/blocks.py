@@ -9,6 +9,11 @@ FRACTION_BITS = 20
 ONE_PERIOD = 1 << FRACTION_BITS
 WORD_BITS = 25
 GAIN_FRACTION_BITS = 8
+# the DTC path and the LMS carry the gain as 10.3 and the residual as 1.12
+GAIN_CODE_FRACTION_BITS = 3
+GAIN_CODE_TOP = (1 << 13) - 1
+RESIDUAL_DROPPED_BITS = 8
+PRODUCT_FRACTION_BITS = FRACTION_BITS - RESIDUAL_DROPPED_BITS + GAIN_CODE_FRACTION_BITS
 FINE_TOP = (1 << FINE_BITS) - 1
 DTC_TOP = (1 << DTC_BITS) - 1
 TRACK_GEAR = 8
@@ -50,6 +55,14 @@ def gain_register(lsb_per_period):
     if not (math.isfinite(value) and 0 <= value < (1 << 12)):
         raise ValueError(f"DTC gain {lsb_per_period!r} is out of the register's range")
     return int(round(value * (1 << GAIN_FRACTION_BITS)))
+
+
+def gain_code(register):
+    """10.3 gain of the DTC path and the LMS from the 20-bit register, rounded and held at 1023.875."""
+    register = int(register)
+    if not 0 <= register < 1 << 20:
+        raise ValueError(f"DTC gain register {register} does not fit 20 bits")
+    return min((register + 16) >> (GAIN_FRACTION_BITS - GAIN_CODE_FRACTION_BITS), GAIN_CODE_TOP)
 
 
 class Dco:
@@ -127,16 +140,15 @@ class Bbpd:
 
 
 def dtc_code(residual, gain, offset=0, centre=None):
-    """rtl/dtc_path.sv and the adder of rtl/loop_logic.sv.
+    """rtl/dtc_path.sv: the 21-bit residual at 1.12 times the 10.3 gain, rounded, plus the offset.
 
     The code is shifted by the gain's distance from centre (the written gain), so that the
     LMS moves the slope of the DTC and leaves its mean delay where it was.
     """
-    product = residual * gain
-    rounded = ((product + (1 << 27)) >> 28) & 0x3FFF
-    code = min(rounded, DTC_TOP)
-    shift = 0 if centre is None else (centre - gain + 128) >> 8
-    return min(max(code + offset + shift, 0), DTC_TOP)
+    product = (residual >> RESIDUAL_DROPPED_BITS) * gain
+    rounded = (product + (1 << (PRODUCT_FRACTION_BITS - 1))) >> PRODUCT_FRACTION_BITS
+    shift = 0 if centre is None else (centre - gain + 4) >> GAIN_CODE_FRACTION_BITS
+    return min(max(rounded + offset + shift, 0), DTC_TOP)
 
 
 class Mash11:
@@ -316,6 +328,8 @@ class GainControl:
         self.lfsr = DITHER_SEED
         # dither of the last CKL (the one the next sign answers), +-1, or 0 when none was applied
         self.last = 0
+        # sign, run and last dither of the CKL before, as the correlation sees them
+        self.held = (False, False, 0)
         self.position = self.count = 0
         self.doublings = self.measured = self.measured_window = 0
         self.due = self.free = False
@@ -327,16 +341,19 @@ class GainControl:
         return present - self.last if run else 0
 
     def clock(self, early, run):
+        """One CKL. The sign reaches the correlation through the CKL register of rtl/hemclock_logic.sv,
+        so the count and Kp act on the sign, run and dither of the CKL before."""
+        sign, counting, answered = self.held
         window_now = min(self.window_start + self.doublings, self.window_final)
         window_end = False
-        if run and self.last:
-            agreement = 1 if early == (self.last > 0) else -1
+        if counting and answered:
+            agreement = 1 if sign == (answered > 0) else -1
             self.agreement_total += agreement
             self.signs += 1
             count_total = self.count + agreement
             window_end = self.position == (WINDOW_BASE << window_now) - 1
 
-        if run and self.adapt:
+        if counting and self.adapt:
             if self.due or self.free:
                 threshold = self.target << self.measured_window
                 if (2 * self.kp - 1) * self.measured > threshold:
@@ -351,13 +368,16 @@ class GainControl:
         else:
             self.due = self.free = False
 
+        if not counting:
+            self.position = self.count = 0
+        elif answered:
+            self.position, self.count = (0, 0) if window_end else (self.position + 1, count_total)
+
+        self.held = (bool(early), bool(run), self.last)
         if run:
-            if self.last:
-                self.position, self.count = (0, 0) if window_end else (self.position + 1, count_total)
             present = 1 if self.lfsr & 1 else -1
             feedback = ((self.lfsr >> DITHER_TAPS[0]) ^ (self.lfsr >> DITHER_TAPS[1])) & 1
             self.lfsr = ((self.lfsr << 1) | feedback) & 0x7FFF
             self.last = present
         else:
             self.last = 0
-            self.position = self.count = 0

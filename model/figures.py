@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from .blocks import FINE_TOP, ONE_PERIOD, Dco, Dtc, Mash11, dtc_code, frequency_word, gain_register
+from .blocks import FINE_TOP, ONE_PERIOD, Dco, Dtc, Mash11, dtc_code, frequency_word, gain_code, gain_register
 from .loop import T_REF, WINDOW_BASE, Loop, Settings, band_search, cold_start
 from .noise import (BAND_LOW_HZ, bandwidth_and_peaking, dither_psd, integrate, jitter_budget, line_amplitude,
                     log_smooth, response_figures, sequence_psd, spur_dbc, transfer_estimate)
@@ -151,7 +151,7 @@ def residual_error(params, word, gains, cycles):
     table = Dtc(params).table
     mash = Mash11(word)
     residuals = np.concatenate([[ONE_PERIOD], mash.sequence(cycles)[:-1, 1]])
-    registers = [gain_register(value) for value in gains[:cycles]]
+    registers = [gain_code(gain_register(value)) for value in gains[:cycles]]
     codes = np.array([dtc_code(int(residual), register) for residual, register in zip(residuals, registers)])
     error = table[codes] - period * residuals / ONE_PERIOD
     return error - error.mean()

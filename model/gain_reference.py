@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/model_gain_sequence.json from an Icarus run of rtl/gain_control.sv."""
+"""Writes tests/cases/model_gain_sequence.json from an Icarus run of rtl/gain_control.sv behind the sign register."""
 import json
 import sys
 from pathlib import Path
@@ -22,12 +22,17 @@ module gain_sequence;
     logic fb = 1'b1;
     logic rst_n = 1'b0;
     logic early = 1'b0;
+    logic early_ckl;
     logic run = 1'b0;
     logic [3:0] kp;
     logic signed [2:0] dither;
     logic [15:0] noise = 16'hB5C3;
     int bias;
-    gain_control loop_gain (.ckl(~fb), .rst_n(rst_n), .ckl_rst_n(rst_n), .early(early), .run(run), .enable(1'b1),
+    // the sign register of hemclock_logic
+    always @(negedge fb or negedge rst_n)
+        if (!rst_n) early_ckl <= 1'b0;
+        else early_ckl <= early;
+    gain_control loop_gain (.ckl(~fb), .rst_n(rst_n), .ckl_rst_n(rst_n), .early(early_ckl), .run(run), .enable(1'b1),
                             .kp_written(4'dKP), .kp_epoch(1'b0), .target(10'dTARGET), .window_start(3'dSTART),
                             .window_final(3'dFINAL), .kp(kp), .dither(dither));
     always #4 fb = ~fb;

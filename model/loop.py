@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .blocks import (DTC_TOP, FRACTION_BITS, GAIN_FRACTION_BITS, ONE_PERIOD, PROP_CENTRE, TRACK_GEAR,
-                     WINDOW_BASE, Dco, Dtc, GainControl, GearControl, Mash11, PiFilter, dtc_code, frequency_word,
-                     gain_register)
+from .blocks import (DTC_TOP, FRACTION_BITS, GAIN_CODE_FRACTION_BITS, GAIN_CODE_TOP, ONE_PERIOD, PROP_CENTRE,
+                     TRACK_GEAR, WINDOW_BASE, Dco, Dtc, GainControl, GearControl, Mash11, PiFilter, dtc_code,
+                     frequency_word, gain_code, gain_register)
 from .parameters import BAND_COUNT, F_REF, FINE_MID
 
 T_REF = 1.0 / F_REF
@@ -23,9 +23,9 @@ REFINE_MOST = 7
 REFINE_COUNTS = 3
 RESTART_HALF_CYCLES = 9
 
-# LMS on the DTC gain (LSB per DCO period, 8 fraction bits)
-LMS_FAST_STEP = 512
-LMS_SLOW_STEP = 32
+# LMS on the DTC gain (LSB per DCO period, 3 fraction bits)
+LMS_FAST_STEP = 16
+LMS_SLOW_STEP = 1
 LMS_WINDOW = 64
 LMS_BALANCE = 8
 LMS_WINDOWS_SETTLED = 2
@@ -125,7 +125,7 @@ class Loop:
         self.gears = GearControl(settings.gear_start, settings.gear_stop)
         if not 0 <= settings.lms_gear <= 15:
             raise ValueError(f"lms_gear {settings.lms_gear} does not fit its 4-bit field")
-        self.dtc_gain = gain_register(settings.dtc_gain)
+        self.dtc_gain = gain_code(gain_register(settings.dtc_gain))
         self.dtc_offset = int(settings.dtc_offset)
         if not 0 <= self.dtc_offset <= DTC_TOP:
             raise ValueError(f"DTC offset {settings.dtc_offset} out of range")
@@ -203,8 +203,11 @@ class Loop:
         # aid due at a CKL: -1 lowers the integral (FB gained a cycle), +1 raises it
         aids = {}
         gain = self.dtc_gain
-        # the code for CKD k is formed after CKL k - 2, so it carries the gain of that edge
-        gain_used = gain
+        # the code for CKD k is registered on CKL k - 2 from the gain copied on CKL k - 3, so it
+        # carries the gain from before that edge
+        gains_ahead = [gain] * 3
+        # sign, residual and LMS run of the last CKL, which the LMS takes through the sign register
+        lms_held = None
         dtc_offset = self.dtc_offset
         gain_control = self.gain
 
@@ -240,8 +243,8 @@ class Loop:
         frequency = step_scale * (band_hz + fine_hz * (pi.fine - FINE_MID) + prop_hz * (pi.prop - PROP_CENTRE))
         for k in range(cycles):
             residual = residuals[k]
-            code = dtc_code(residual, gain_used, dtc_offset, centre)
-            gain_used = gain
+            code = dtc_code(residual, gains_ahead.pop(0), dtc_offset, centre)
+            gains_ahead.append(gain)
             error = fb + fb_noise[k] - ckd_noise[k] - table[code]
 
             # the CKD that this edge meets, and slips
@@ -272,12 +275,13 @@ class Loop:
             gear = gears.gear
             at_stop = gear >= stop
             converged = not self.lms or lms_step == LMS_SLOW_STEP
-            if self.lms and gear >= lms_gear:
-                deviation = residual - ONE_PERIOD
+            if lms_held is not None:
+                held_early, held_residual = lms_held
+                deviation = held_residual - ONE_PERIOD
                 if abs(deviation) >= LMS_DEAD_ZONE:
-                    up = early != (deviation > 0)
+                    up = held_early != (deviation > 0)
                     gain += lms_step if up else -lms_step
-                    gain = min(max(gain, 0), (1 << 20) - 1)
+                    gain = min(max(gain, 0), GAIN_CODE_TOP)
                     lms_net += 1 if up else -1
                 lms_count += 1
                 if lms_count == LMS_WINDOW:
@@ -286,6 +290,7 @@ class Loop:
                         lms_step = LMS_SLOW_STEP
                         lms_settled = k
                     lms_net = lms_count = 0
+            lms_held = (early, residual) if self.lms and gear >= lms_gear else None
 
             # gain control, from the register values before this edge
             dithering = self.dither and at_stop and converged
@@ -333,7 +338,7 @@ class Loop:
             fines[k] = pi.fine
             kps[k] = kp
             gear_log[k] = gear
-            gains[k] = gain / (1 << GAIN_FRACTION_BITS)
+            gains[k] = gain / (1 << GAIN_CODE_FRACTION_BITS)
 
         self.dtc_gain = gain
         record = Record(errors, earlies, periods, modulus_log, phases, fines, kps, gear_log, gains, locked_log,

@@ -31,6 +31,9 @@ module gain_control #(
     logic signed [1:0]  last;
     logic               pending;
     logic               pending_valid;
+    logic               run_late;
+    logic               pending_late;
+    logic               pending_valid_late;
     logic [15:0]        position;
     logic signed [17:0] count;
     logic signed [17:0] count_total;
@@ -57,13 +60,14 @@ module gain_control #(
     assign present = lfsr[0] ? 2'sd1 : -2'sd1;
     assign dither  = run ? 3'(present) - 3'(last) : 3'sd0;
 
-    // Correlation window
+    // Correlation window. The sign comes through a CKL register, so the dither that it
+    // answers and its gating are held one CKL longer.
     assign window_sum  = {1'b0, window_start} + {1'b0, doublings};
     assign window_now  = window_sum > {1'b0, window_final} ? window_final : window_sum[2:0];
     assign window_last = (16'd512 << window_now) - 16'd1;
-    assign counted     = run && pending_valid;
+    assign counted     = run_late && pending_valid_late;
     assign window_end  = counted && position == window_last;
-    assign count_total = count + (early == pending ? 18'sd1 : -18'sd1);
+    assign count_total = count + (early == pending_late ? 18'sd1 : -18'sd1);
 
     always_ff @(posedge ckl or negedge ckl_rst_n) begin
         if (!ckl_rst_n) begin
@@ -71,19 +75,32 @@ module gain_control #(
             last          <= '0;
             pending       <= 1'b0;
             pending_valid <= 1'b0;
-            position      <= '0;
-            count         <= '0;
         end else if (!run) begin
             last          <= '0;
             pending_valid <= 1'b0;
-            position      <= '0;
-            count         <= '0;
         end else begin
             lfsr          <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
             last          <= present;
             pending       <= lfsr[0];
             pending_valid <= 1'b1;
-            if (counted) begin
+        end
+    end
+
+    always_ff @(posedge ckl or negedge ckl_rst_n) begin
+        if (!ckl_rst_n) begin
+            run_late           <= 1'b0;
+            pending_late       <= 1'b0;
+            pending_valid_late <= 1'b0;
+            position           <= '0;
+            count              <= '0;
+        end else begin
+            run_late           <= run;
+            pending_late       <= pending;
+            pending_valid_late <= pending_valid;
+            if (!run_late) begin
+                position <= '0;
+                count    <= '0;
+            end else if (counted) begin
                 position <= window_end ? 16'd0 : position + 16'd1;
                 count    <= window_end ? 18'sd0 : count_total;
             end
@@ -116,7 +133,7 @@ module gain_control #(
                 doublings <= '0;
                 due       <= 1'b0;
                 free      <= 1'b0;
-            end else if (!run) begin
+            end else if (!run_late) begin
                 due  <= 1'b0;
                 free <= 1'b0;
             end else begin

@@ -158,8 +158,10 @@ module hemclock_logic
     logic [3:0]  gear;
     logic        tracking;
     logic        residual_above, residual_near;
-    logic [19:0] lms_gain;
+    logic [12:0] lms_gain;
     logic [19:0] dtc_gain;
+    logic        early_ckl;
+    logic        lms_run_ckl;
     logic        converged;
     logic [3:0]  kp_adapted;
     logic signed [2:0] dither;
@@ -183,7 +185,7 @@ module hemclock_logic
     // Frequency aid: a slip before tracking pushes the integral the way it shows
     assign acquiring = applied.closed && applied.aid_enable && !applied.hold && gear < applied.gear_stop;
 
-    assign dtc_gain = applied.lms_enable ? lms_gain : applied.dtc_gain;
+    assign dtc_gain = applied.lms_enable ? {lms_gain, 5'd0} : applied.dtc_gain;
     assign kp = applied.gain_control_enable ? kp_adapted : applied.kp;
 
     loop_logic datapath (
@@ -218,14 +220,26 @@ module hemclock_logic
         .residual_near  (residual_near)
     );
 
+    // The sign reaches the LMS and the gain control through one CKL register, so the LMS
+    // and the correlation act one CKL after the comparison and their run is held with it
+    always_ff @(posedge ckl or negedge ckl_rst_n) begin
+        if (!ckl_rst_n) begin
+            early_ckl   <= 1'b0;
+            lms_run_ckl <= 1'b0;
+        end else begin
+            early_ckl   <= early;
+            lms_run_ckl <= lms_run;
+        end
+    end
+
     lms dtc_calibration (
         .ckl          (ckl),
         .rst_n        (rst_n),
         .ckl_rst_n    (ckl_rst_n),
-        .early        (early),
+        .early        (early_ckl),
         .above        (residual_above),
         .near         (residual_near),
-        .run          (lms_run),
+        .run          (lms_run_ckl),
         .enable       (applied.lms_enable),
         .gain_written (applied.dtc_gain),
         .gain_epoch   (applied.gain_epoch),
@@ -237,7 +251,7 @@ module hemclock_logic
         .ckl          (ckl),
         .rst_n        (rst_n),
         .ckl_rst_n    (ckl_rst_n),
-        .early        (early),
+        .early        (early_ckl),
         .run          (gain_control_run),
         .enable       (applied.gain_control_enable),
         .kp_written   (applied.kp),

@@ -1,13 +1,15 @@
 `timescale 1ns / 1ps
 
-// Sign-sign LMS of the DTC gain. Each comparison in the tracking gear moves the gain by
+// Sign-sign LMS of the DTC gain. Each comparison from the LMS gear on moves the gain by
 // mu in the direction early XOR (r > 1 period), where r is the residual that delayed the
 // CKD of that comparison, so a gain that is too low rises. The step is fast until two
-// 64-comparison windows in a row whose steps up and down nearly cancel.
+// 64-comparison windows in a row whose steps up and down nearly cancel. The gain is kept
+// as 10.3 bits of DTC LSB per DCO period, since ten integer bits reach the whole code range
+// at a residual of two periods and three fraction bits hold the slow step of 1/8 exactly.
 module lms #(
-    parameter logic [19:0] GAIN_RESET = 20'h1_86A0,
-    parameter logic [19:0] FAST_STEP = 20'd512,
-    parameter logic [19:0] SLOW_STEP = 20'd32,
+    parameter logic [12:0] GAIN_RESET = 13'd3125,
+    parameter logic [12:0] FAST_STEP = 13'd16,
+    parameter logic [12:0] SLOW_STEP = 13'd1,
     parameter int          SETTLED = 8
 ) (
     input  logic        ckl,
@@ -18,17 +20,24 @@ module lms #(
     input  logic        near,
     input  logic        run,
     input  logic        enable,
+    // register format, 8 fraction bits
     input  logic [19:0] gain_written,
     input  logic        gain_epoch,
-    output logic [19:0] gain,
+    output logic [12:0] gain,
     output logic        converged
 );
 
     logic        epoch_seen;
     logic        up;
     logic        step_taken;
-    logic [19:0] mu;
-    logic [20:0] raised;
+    logic [12:0] mu;
+    logic [13:0] raised;
+    logic [20:0] written_sum;
+    logic [12:0] written;
+
+    // Register value rounded to 10.3 and held at 1023.875
+    assign written_sum = {1'b0, gain_written} + 21'd16;
+    assign written     = |written_sum[20:18] ? 13'h1FFF : written_sum[17:5];
 
     assign up         = early ^ above;
     assign step_taken = run && !near;
@@ -43,12 +52,12 @@ module lms #(
         end else begin
             epoch_seen <= gain_epoch;
             if (!enable || epoch_seen != gain_epoch)
-                gain <= gain_written;
+                gain <= written;
             else if (step_taken) begin
                 if (up)
-                    gain <= raised[20] ? 20'hF_FFFF : raised[19:0];
+                    gain <= raised[13] ? 13'h1FFF : raised[12:0];
                 else
-                    gain <= gain < mu ? 20'd0 : gain - mu;
+                    gain <= gain < mu ? 13'd0 : gain - mu;
             end
         end
     end

@@ -38,7 +38,7 @@ module loop_logic (
     output logic [10:0] fine,
     output logic [4:0]  prop,
     output logic [3:0]  gear,
-    // Residual of the comparison being taken, for the LMS
+    // Residual of the sign in the LMS
     output logic        residual_above,
     output logic        residual_near
 );
@@ -50,10 +50,8 @@ module loop_logic (
     logic [4:0]  modulus;
     logic [4:0]  divider_modulus;
     logic [20:0] residual;
-    logic [20:0] residual_delayed;
-    logic [10:0] dtc_scaled;
-    logic signed [13:0] dtc_shift;
-    logic signed [14:0] dtc_sum;
+    logic [2:0]  above_delay;
+    logic [2:0]  near_delay;
 
     assign ckl = ~fb;
 
@@ -68,39 +66,30 @@ module loop_logic (
 
     assign divider_modulus = open_loop ? word[24:20] : modulus;
 
-    // The divider counts P one FB cycle after it is registered, so the residual waits
-    // one more CKL to stay aligned with the FB edge that its modulus moves
-    always_ff @(posedge ckl or negedge rst_n) begin
-        if (!rst_n)
-            residual_delayed <= ONE_PERIOD;
-        else
-            residual_delayed <= residual;
-    end
-
+    // The code of r(j) leaves on CKL j+1, with the modulus of the same step, and its CKD
+    // meets the registered sign at CKL j+4, so the residual's flags wait three CKL
     dtc_path dtc_scale (
-        .residual (residual_delayed),
+        .ckl      (ckl),
+        .rst_n    (rst_n),
+        .residual (residual),
         .gain     (dtc_gain),
-        .code     (dtc_scaled)
+        .centre   (dtc_centre),
+        .offset   (dtc_offset),
+        .code     (dtc)
     );
 
-    // The residual averages one period, so a gain away from dtc_centre would also move the
-    // mean CKD delay. The code is shifted back by the difference, so that an LMS step leaves
-    // the loop's phase where it was.
-    assign dtc_shift = 14'(($signed({1'b0, dtc_centre}) - $signed({1'b0, dtc_gain}) + 22'sd128) >>> 8);
-    assign dtc_sum = $signed({4'd0, dtc_scaled}) + $signed({4'd0, dtc_offset}) + dtc_shift;
-    assign dtc = dtc_sum < 0 ? 11'd0 : dtc_sum > 15'sd2047 ? 11'h7ff : dtc_sum[10:0];
-
-    // The code of residual_delayed reaches CKD at the next comparison, so its sign is
-    // held one more CKL to meet the BBPD sign of that comparison
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
-            residual_above <= 1'b0;
-            residual_near  <= 1'b1;
+            above_delay <= '0;
+            near_delay  <= '1;
         end else begin
-            residual_above <= residual_delayed > ONE_PERIOD;
-            residual_near  <= residual_delayed > ONE_PERIOD - NEAR && residual_delayed < ONE_PERIOD + NEAR;
+            above_delay <= {above_delay[1:0], residual > ONE_PERIOD};
+            near_delay  <= {near_delay[1:0], residual > ONE_PERIOD - NEAR && residual < ONE_PERIOD + NEAR};
         end
     end
+
+    assign residual_above = above_delay[2];
+    assign residual_near  = near_delay[2];
 
     modulus_reg divider_control (
         .fb         (fb),

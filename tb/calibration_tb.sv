@@ -13,8 +13,9 @@ module calibration_tb;
     logic        lms_enable = 1'b1;
     logic [19:0] gain_written = 20'd100000;
     logic        gain_epoch = 1'b0;
-    logic [19:0] gain;
+    logic [12:0] gain;
     logic        converged;
+    logic        early_ckl;
 
     logic        gc_run = 1'b0;
     logic        gc_enable = 1'b1;
@@ -37,8 +38,13 @@ module calibration_tb;
         .gain_epoch (gain_epoch), .gain (gain), .converged (converged)
     );
 
+    // The sign register of hemclock_logic in front of the gain control
+    always_ff @(posedge ckl or negedge rst_n)
+        if (!rst_n) early_ckl <= 1'b0;
+        else early_ckl <= early;
+
     gain_control loop_gain (
-        .ckl (ckl), .rst_n (rst_n), .ckl_rst_n (rst_n), .early (early), .run (gc_run),
+        .ckl (ckl), .rst_n (rst_n), .ckl_rst_n (rst_n), .early (early_ckl), .run (gc_run),
         .enable (gc_enable), .kp_written (kp_written), .kp_epoch (kp_epoch), .target (target),
         .window_start (window_start), .window_final (window_final), .kp (kp), .dither (dither)
     );
@@ -61,12 +67,12 @@ module calibration_tb;
     endtask
 
     initial begin
-        logic [19:0] start;
+        logic [12:0] start;
 
         rst_n = 1'bx;
         #1 rst_n = 1'b0;
         #1 rst_n = 1'b1;
-        check("reset gain", gain == 20'd100000 && !converged, $sformatf("%0d", gain));
+        check("reset gain", gain == 13'd3125 && !converged, $sformatf("%0d", gain));
         check("reset kp", kp == 4'd4, $sformatf("%0d", kp));
 
         // FB late with a long residual means too little DTC gain: the gain rises by the fast step
@@ -74,23 +80,23 @@ module calibration_tb;
         early = 1'b0;
         above = 1'b1;
         repeat (10) tick();
-        check("lms raises", gain == 20'd100000 + 10 * 512, $sformatf("%0d", gain));
+        check("lms raises", gain == 13'd3125 + 10 * 16, $sformatf("%0d", gain));
 
         // FB early with a long residual: it falls
         early = 1'b1;
         repeat (4) tick();
-        check("lms lowers", gain == 20'd100000 + 6 * 512, $sformatf("%0d", gain));
+        check("lms lowers", gain == 13'd3125 + 6 * 16, $sformatf("%0d", gain));
 
         // Early with a short residual raises it again, and a residual near one period does nothing
         above = 1'b0;
         tick();
-        check("lms short residual", gain == 20'd100000 + 7 * 512, $sformatf("%0d", gain));
+        check("lms short residual", gain == 13'd3125 + 7 * 16, $sformatf("%0d", gain));
         near = 1'b1;
         repeat (5) tick();
-        check("lms dead zone", gain == 20'd100000 + 7 * 512, $sformatf("%0d", gain));
+        check("lms dead zone", gain == 13'd3125 + 7 * 16, $sformatf("%0d", gain));
         near = 1'b0;
 
-        // Balanced steps for two windows end the fast step; then it moves by 32
+        // Balanced steps for two windows end the fast step; then it moves by 1/8 LSB a period
         repeat (200) begin
             early = ~early;
             tick();
@@ -100,20 +106,20 @@ module calibration_tb;
         early = 1'b0;
         above = 1'b1;
         repeat (3) tick();
-        check("lms slow step", gain == start + 3 * 32, $sformatf("%0d from %0d", gain, start));
+        check("lms slow step", gain == start + 3, $sformatf("%0d from %0d", gain, start));
 
-        // A write of the gain reloads it and starts the fast step again
+        // A write of the gain reloads it, rounded to 1/8, and starts the fast step again
         gain_written = 20'd150000;
         gain_epoch = 1'b1;
         tick();
-        check("lms reload", gain == 20'd150000 && !converged, $sformatf("%0d", gain));
+        check("lms reload", gain == 13'd4688 && !converged, $sformatf("%0d", gain));
         lms_run = 1'b0;
         tick();
-        check("lms stopped", gain == 20'd150000, $sformatf("%0d", gain));
+        check("lms stopped", gain == 13'd4688, $sformatf("%0d", gain));
         lms_enable = 1'b0;
         gain_written = 20'd90000;
         tick();
-        check("lms off follows the register", gain == 20'd90000, $sformatf("%0d", gain));
+        check("lms off follows the register", gain == 13'd2813, $sformatf("%0d", gain));
 
         // The dither is the first difference of +-1, so its sum is the last value
         check("no dither while stopped", dither == 3'sd0, $sformatf("%0d", dither));
@@ -142,7 +148,7 @@ module calibration_tb;
             tick();
         end
         check("kp before the first window ends", kp == 4'd4, $sformatf("%0d", kp));
-        repeat (4) begin
+        repeat (5) begin
             early = loop_gain.pending;
             tick();
         end

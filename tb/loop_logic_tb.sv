@@ -83,10 +83,10 @@ module loop_logic_tb;
         logic [20:0] integral;
         bit above_expected;
         logic [3:0] p_before;
-        logic [20:0] residual_before;
+        logic [20:0] residual_history [0:2];
 
         // Reset values before any clock
-        residual_before = 21'h10_0000;
+        for (int i = 0; i < 3; i++) residual_history[i] = 21'h10_0000;
         #0.5 rst_n = 1'b0;
         #0.5;
         check_known("reset");
@@ -271,21 +271,24 @@ module loop_logic_tb;
 
         // Divider control and DTC code over the MASH stream
         reset_logic();
+        for (int i = 0; i < 3; i++) residual_history[i] = 21'h10_0000;
         repeat (2000) begin
             p_before = p;
             fb = 1'b1;
             #0.1;
             check("group", g === group_of(16 + p), $sformatf("p %0d g %b", p, g));
             check("range", 16 + p >= 24 && 16 + p <= 27, $sformatf("N %0d", 16 + p));
-            above_expected = dut.residual_delayed > 21'h10_0000;
             #3.9 fb = 1'b0;
             #0.1;
+            // the code of each step leaves on the next CKL, its flags three CKL after that
+            above_expected = residual_history[2] > 21'h10_0000;
             check("lms residual", residual_above === above_expected, "");
-            check("dtc", dtc == ((longint'(dut.residual_delayed) * dtc_gain + 64'h800_0000) >> 28) + dtc_offset,
-                  $sformatf("dtc %0d residual %0d", dtc, dut.residual_delayed));
-            check("dtc one step late", dut.residual_delayed === residual_before,
-                  $sformatf("%0d against %0d", dut.residual_delayed, residual_before));
-            residual_before = dut.residual;
+            check("dtc", dtc == (((longint'(residual_history[0] >> 8) * ((dtc_gain + 16) >> 5) + 16384) >> 15)
+                                 + dtc_offset),
+                  $sformatf("dtc %0d residual %0d", dtc, residual_history[0]));
+            residual_history[2] = residual_history[1];
+            residual_history[1] = residual_history[0];
+            residual_history[0] = dut.residual;
             p_before = p;
             #3.9;
             check("p held between FB edges", p === p_before, "");

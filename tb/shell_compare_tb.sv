@@ -26,6 +26,9 @@ module shell_compare_tb;
     logic [4:0]  prop_old, prop_new;
     logic [4:0]  band_old, band_new;
     logic [38:0] outputs_old, outputs_new;
+    logic [12:0] gain_narrow;
+    longint      dtc_sum;
+    logic [10:0] dtc_expected;
 
     loop_cosim_reference previous (
         .ckref (ckref), .fb (fb), .early (early), .rst_n (rst_n),
@@ -43,7 +46,16 @@ module shell_compare_tb;
     // also hold it, as the divider benches do with their own restart.
     divider_model divider (.ckv (ckv), .restart (restart_old || divider_held), .p (p_old), .fb (fb));
 
-    assign outputs_old = {p_old, g_old, restart_old, dtc_old, fine_old, prop_old, band_old};
+    // The DTC path now takes the residual at 1.12 and the gain at 10.3, so the new code is
+    // checked against that formula on the old shell's own residual, which changes on the
+    // same CKL. The old shell has no LMS, so there is no shift.
+    assign gain_narrow  = (previous.gain + 20'd16) >> 5;
+    assign dtc_sum      = ((longint'(previous.core.residual_delayed >> 8) * gain_narrow + 16384) >> 15)
+                          + previous.dtc_offset;
+    assign dtc_expected = $isunknown({previous.core.residual_delayed, previous.gain}) ? 'x
+                        : dtc_sum > 2047 ? 11'h7ff : 11'(dtc_sum);
+
+    assign outputs_old = {p_old, g_old, restart_old, dtc_expected, fine_old, prop_old, band_old};
     assign outputs_new = {p_new, g_new, restart_new, dtc_new, fine_new, prop_new, band_new};
 
     // CKREF rises first at 4 ns, CKV runs at 3.2 GHz

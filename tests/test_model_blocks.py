@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model.blocks import (INTEGRAL_TOP, ONE_PERIOD, Bbpd, Dco, Dtc, GainControl, GearControl, Mash11, PiFilter,
-                          dtc_code, frequency_word, gain_register)
+                          dtc_code, frequency_word, gain_code, gain_register)
 from model.parameters import LoopParameters
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -52,13 +52,27 @@ def test_frequency_word_forms():
 # DTC
 
 def test_dtc_code_rounds_and_saturates():
-    gain = gain_register(390.625)
+    gain = gain_code(gain_register(390.625))
+    assert gain == 3125
     assert dtc_code(ONE_PERIOD, gain) == 391
     assert dtc_code(0, gain) == 0
     assert dtc_code(ONE_PERIOD // 2, gain) == 195
     assert dtc_code(ONE_PERIOD, gain, offset=100) == 491
-    assert dtc_code(2 * ONE_PERIOD - 1, gain_register(2000.0)) == 2047
+    assert dtc_code(2 * ONE_PERIOD - 1, gain_code(gain_register(2000.0))) == 2047
     assert dtc_code(ONE_PERIOD, gain, offset=2000) == 2047
+    # the residual's low 8 bits are dropped before the product
+    assert dtc_code(ONE_PERIOD + 255, gain) == dtc_code(ONE_PERIOD, gain)
+    # the LMS shift keeps the code of one period near the written gain's
+    assert dtc_code(ONE_PERIOD, gain + 16, offset=633, centre=gain) == 391 + 633
+
+
+def test_gain_code_rounds_the_register_to_eighths():
+    assert gain_code(gain_register(390.625)) == 3125
+    assert gain_code(15) == 0 and gain_code(16) == 1
+    assert gain_code(gain_register(1023.875)) == 8191
+    assert gain_code((1 << 20) - 1) == 8191
+    with pytest.raises(ValueError):
+        gain_code(1 << 20)
 
 
 def test_dtc_delay_is_line_plus_inl(params):
