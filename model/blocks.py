@@ -58,11 +58,11 @@ def gain_register(lsb_per_period):
 
 
 def gain_code(register):
-    """10.3 gain of the DTC path and the LMS from the 20-bit register, rounded and held at 1023.875."""
+    """10.3 gain of the DTC path and the LMS from the 20-bit register, cut and held at 1023.875."""
     register = int(register)
     if not 0 <= register < 1 << 20:
         raise ValueError(f"DTC gain register {register} does not fit 20 bits")
-    return min((register + 16) >> (GAIN_FRACTION_BITS - GAIN_CODE_FRACTION_BITS), GAIN_CODE_TOP)
+    return min(register >> (GAIN_FRACTION_BITS - GAIN_CODE_FRACTION_BITS), GAIN_CODE_TOP)
 
 
 class Dco:

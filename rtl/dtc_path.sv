@@ -2,29 +2,25 @@
 
 // DTC code from the MASH residual, registered on CKL. The residual enters at 1.12 and the
 // gain at 10.3 (DTC LSB per DCO period), so the product is 13 by 13 bits. The offset, the
-// LMS shift and a copy of the gain are registered a CKL ahead, which leaves the multiplier,
-// its rounding, one adder and the clamp between the CKL registers and the code.
+// LMS shift and copies of the gain and of three times the gain are registered a CKL ahead.
+// The product is taken in radix 4 and summed with the offset in a carry-save tree, which
+// leaves one carry-select adder and the clamp in front of the code register.
 module dtc_path (
     input  logic        ckl,
     input  logic        rst_n,
     input  logic [20:0] residual,
-    // register format, 8 fraction bits
-    input  logic [19:0] gain,
-    input  logic [19:0] centre,
+    input  logic [12:0] gain,
+    input  logic [12:0] centre,
     input  logic [10:0] offset,
     output logic [10:0] code
 );
 
-    // 20-bit register value to 10.3, rounded and held at 1023.875
-    function automatic logic [12:0] narrow(logic [19:0] value);
-        logic [20:0] sum;
-        sum = {1'b0, value} + 21'd16;
-        return |sum[20:18] ? 13'h1FFF : sum[17:5];
+    // Three-input carry-save step, sum in the low half and carry in the high half
+    function automatic logic [57:0] compress(logic [28:0] a, logic [28:0] b, logic [28:0] c);
+        return {((a & b) | (a & c) | (b & c)) << 1, a ^ b ^ c};
     endfunction
 
-    logic [12:0]        gain_now;
-    logic [12:0]        centre_now;
-    logic signed [12:0] shift_now;
+    logic signed [15:0] base_sum;
     logic signed [12:0] base_now;
     logic signed [13:0] start_sum;
     logic [10:0]        start_code;
@@ -32,40 +28,84 @@ module dtc_path (
     logic               stepped;
     logic               shown;
     logic [12:0]        gain_used;
+    logic [14:0]        triple_used;
     logic signed [12:0] base;
     logic [10:0]        code_reg;
 
-    logic [25:0]        product;
-    logic signed [28:0] sum;
+    logic [12:0]        digits;
+    logic [28:0]        terms [0:7];
+    logic [57:0]        level1 [0:1];
+    logic [57:0]        level2 [0:1];
+    logic [57:0]        level3;
+    logic [57:0]        level4;
+    logic [8:0]         sum_low;
+    logic [7:0]         sum_middle [0:1];
+    logic [7:0]         sum_upper [0:1];
+    logic [6:0]         sum_top [0:1];
+    logic               carry_middle;
+    logic               carry_upper;
+    logic [13:0]        high;
     logic [10:0]        code_next;
 
-    // Offset and LMS shift
-    assign gain_now   = narrow(gain);
-    assign centre_now = narrow(centre);
-    assign shift_now  = 13'(($signed({1'b0, centre_now}) - $signed({1'b0, gain_now}) + 15'sd4) >>> 3);
-    assign base_now   = $signed({2'b0, offset}) + shift_now;
+    // Offset plus the LMS shift, offset + round((centre - gain) / 8), in one sum
+    assign base_sum = $signed({2'b0, offset, 3'd4}) + $signed({3'b0, centre}) - $signed({3'b0, gain});
+    assign base_now = 13'(base_sum >>> 3);
 
     // Code at one period, the residual's reset value
-    assign start_sum  = $signed({3'b0, 11'(({1'b0, gain_now} + 14'd4) >> 3)}) + 14'(base_now);
+    assign start_sum  = $signed({3'b0, 11'(({1'b0, gain} + 14'd4) >> 3)}) + 14'(base_now);
     assign start_code = start_sum < 0 ? 11'd0 : start_sum > 14'sd2047 ? 11'h7ff : start_sum[10:0];
 
-    // Product, rounding, offset and clamp. The offset and the rounding bit are summed in the
-    // product's adder tree, so only one carry chain is left.
-    assign product   = residual[20:8] * gain_used;
-    assign sum       = $signed({3'b0, product}) + $signed({base, 15'd0}) + 29'sd16384;
-    assign code_next = sum < 0 ? 11'd0 : sum[28:15] > 14'sd2047 ? 11'h7ff : sum[25:15];
+    // Radix-4 partial products
+    assign digits = residual[20:8];
+
+    always_comb begin
+        for (int i = 0; i < 7; i++) begin
+            case (i == 6 ? {1'b0, digits[12]} : digits[2 * i +: 2])
+                2'd0:    terms[i] = '0;
+                2'd1:    terms[i] = 29'(gain_used) << (2 * i);
+                2'd2:    terms[i] = 29'(gain_used) << (2 * i + 1);
+                default: terms[i] = 29'(triple_used) << (2 * i);
+            endcase
+        end
+        // offset with the product's rounding bit
+        terms[7] = {{1{base[12]}}, base, 15'h4000};
+    end
+
+    // Carry-save tree, eight terms to two
+    assign level1[0] = compress(terms[0], terms[1], terms[2]);
+    assign level1[1] = compress(terms[3], terms[4], terms[5]);
+    assign level2[0] = compress(level1[0][28:0], level1[0][57:29], level1[1][28:0]);
+    assign level2[1] = compress(level1[1][57:29], terms[6], terms[7]);
+    assign level3    = compress(level2[0][28:0], level2[0][57:29], level2[1][28:0]);
+    assign level4    = compress(level3[28:0], level3[57:29], level2[1][57:29]);
+
+    // Carry-select adder in blocks of seven or eight bits; only the code and the sign are kept
+    assign sum_low    = {1'b0, level4[7:0]} + {1'b0, level4[36:29]};
+    assign sum_middle = '{{1'b0, level4[14:8]} + {1'b0, level4[43:37]},
+                          {1'b0, level4[14:8]} + {1'b0, level4[43:37]} + 8'd1};
+    assign sum_upper  = '{{1'b0, level4[21:15]} + {1'b0, level4[50:44]},
+                          {1'b0, level4[21:15]} + {1'b0, level4[50:44]} + 8'd1};
+    assign sum_top    = '{level4[28:22] + level4[57:51], level4[28:22] + level4[57:51] + 7'd1};
+
+    assign carry_middle = sum_middle[sum_low[8]][7];
+    assign carry_upper  = sum_upper[carry_middle][7];
+    assign high         = {sum_top[carry_upper], sum_upper[carry_middle][6:0]};
+
+    assign code_next = high[13] ? 11'd0 : high[12:11] != 2'd0 ? 11'h7ff : high[10:0];
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             stepped   <= 1'b0;
             shown     <= 1'b0;
             gain_used <= '0;
+            triple_used <= '0;
             base      <= '0;
             code_reg  <= '0;
         end else begin
             stepped   <= 1'b1;
             shown     <= stepped;
-            gain_used <= gain_now;
+            gain_used <= gain;
+            triple_used <= 15'(gain) + 15'(gain) * 2;
             base      <= base_now;
             code_reg  <= code_next;
         end

@@ -159,7 +159,9 @@ module hemclock_logic
     logic        tracking;
     logic        residual_above, residual_near;
     logic [12:0] lms_gain;
-    logic [19:0] dtc_gain;
+    logic [12:0] gain_written;
+    logic [12:0] dtc_gain;
+    logic [19:0] gain_reported;
     logic        early_ckl;
     logic        lms_run_ckl;
     logic        converged;
@@ -185,7 +187,11 @@ module hemclock_logic
     // Frequency aid: a slip before tracking pushes the integral the way it shows
     assign acquiring = applied.closed && applied.aid_enable && !applied.hold && gear < applied.gear_stop;
 
-    assign dtc_gain = applied.lms_enable ? {lms_gain, 5'd0} : applied.dtc_gain;
+    // DTC_GAIN cut to the 10.3 of the LMS and the DTC path and held at 1023.875. It is cut
+    // rather than rounded to keep an adder off the path to the DTC code's offset register.
+    assign gain_written  = |applied.dtc_gain[19:18] ? 13'h1FFF : applied.dtc_gain[17:5];
+    assign dtc_gain      = applied.lms_enable ? lms_gain : gain_written;
+    assign gain_reported = applied.lms_enable ? {lms_gain, 5'd0} : applied.dtc_gain;
     assign kp = applied.gain_control_enable ? kp_adapted : applied.kp;
 
     loop_logic datapath (
@@ -198,7 +204,7 @@ module hemclock_logic
         .word           (applied.word),
         .fine_preset    (applied.fine_preset),
         .dtc_gain       (dtc_gain),
-        .dtc_centre     (applied.dtc_gain),
+        .dtc_centre     (gain_written),
         .dtc_offset     (applied.dtc_offset),
         .start_trim     (applied.start_trim),
         .kp             (kp),
@@ -241,7 +247,7 @@ module hemclock_logic
         .near         (residual_near),
         .run          (lms_run_ckl),
         .enable       (applied.lms_enable),
-        .gain_written (applied.dtc_gain),
+        .gain_written (gain_written),
         .gain_epoch   (applied.gain_epoch),
         .gain         (lms_gain),
         .converged    (converged)
@@ -293,7 +299,7 @@ module hemclock_logic
         .ckl         (ckl),
         .ckref       (ckref),
         .rst_n       (rst_n),
-        .value       ({fine, kp, dtc_gain}),
+        .value       ({fine, kp, gain_reported}),
         .value_ckref (snapshot_ckref)
     );
 

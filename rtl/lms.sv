@@ -20,8 +20,7 @@ module lms #(
     input  logic        near,
     input  logic        run,
     input  logic        enable,
-    // register format, 8 fraction bits
-    input  logic [19:0] gain_written,
+    input  logic [12:0] gain_written,
     input  logic        gain_epoch,
     output logic [12:0] gain,
     output logic        converged
@@ -32,12 +31,6 @@ module lms #(
     logic        step_taken;
     logic [12:0] mu;
     logic [13:0] raised;
-    logic [20:0] written_sum;
-    logic [12:0] written;
-
-    // Register value rounded to 10.3 and held at 1023.875
-    assign written_sum = {1'b0, gain_written} + 21'd16;
-    assign written     = |written_sum[20:18] ? 13'h1FFF : written_sum[17:5];
 
     assign up         = early ^ above;
     assign step_taken = run && !near;
@@ -52,7 +45,7 @@ module lms #(
         end else begin
             epoch_seen <= gain_epoch;
             if (!enable || epoch_seen != gain_epoch)
-                gain <= written;
+                gain <= gain_written;
             else if (step_taken) begin
                 if (up)
                     gain <= raised[13] ? 13'h1FFF : raised[12:0];

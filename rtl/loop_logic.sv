@@ -16,8 +16,9 @@ module loop_logic (
     input  logic        reacquire,
     input  logic [24:0] word,
     input  logic [10:0] fine_preset,
-    input  logic [19:0] dtc_gain,
-    input  logic [19:0] dtc_centre,
+    // DTC LSB per DCO period, 10.3
+    input  logic [12:0] dtc_gain,
+    input  logic [12:0] dtc_centre,
     input  logic [10:0] dtc_offset,
     input  logic [2:0]  start_trim,
     input  logic [3:0]  kp,

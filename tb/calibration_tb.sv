@@ -11,7 +11,7 @@ module calibration_tb;
     logic        near = 1'b0;
     logic        lms_run = 1'b0;
     logic        lms_enable = 1'b1;
-    logic [19:0] gain_written = 20'd100000;
+    logic [12:0] gain_written = 13'd3125;
     logic        gain_epoch = 1'b0;
     logic [12:0] gain;
     logic        converged;
@@ -108,8 +108,8 @@ module calibration_tb;
         repeat (3) tick();
         check("lms slow step", gain == start + 3, $sformatf("%0d from %0d", gain, start));
 
-        // A write of the gain reloads it, rounded to 1/8, and starts the fast step again
-        gain_written = 20'd150000;
+        // A write of the gain reloads it and starts the fast step again
+        gain_written = 13'd4688;
         gain_epoch = 1'b1;
         tick();
         check("lms reload", gain == 13'd4688 && !converged, $sformatf("%0d", gain));
@@ -117,7 +117,7 @@ module calibration_tb;
         tick();
         check("lms stopped", gain == 13'd4688, $sformatf("%0d", gain));
         lms_enable = 1'b0;
-        gain_written = 20'd90000;
+        gain_written = 13'd2813;
         tick();
         check("lms off follows the register", gain == 13'd2813, $sformatf("%0d", gain));
 

@@ -12,8 +12,8 @@ module loop_logic_tb;
     logic        reacquire = 1'b0;
     logic [24:0] word = 25'(26843546);        // 25.6
     logic [10:0] fine_preset = 11'd1000;
-    logic [19:0] dtc_gain = 20'(100000);       // 390.625 LSB a period
-    logic [19:0] dtc_centre = 20'(100000);
+    logic [12:0] dtc_gain = 13'd3125;          // 390.625 LSB a period
+    logic [12:0] dtc_centre = 13'd3125;
     logic [10:0] dtc_offset = 11'd100;
     logic [2:0]  start_trim = 3'd0;
     logic [3:0]  kp = 4'd5;
@@ -283,7 +283,7 @@ module loop_logic_tb;
             // the code of each step leaves on the next CKL, its flags three CKL after that
             above_expected = residual_history[2] > 21'h10_0000;
             check("lms residual", residual_above === above_expected, "");
-            check("dtc", dtc == (((longint'(residual_history[0] >> 8) * ((dtc_gain + 16) >> 5) + 16384) >> 15)
+            check("dtc", dtc == (((longint'(residual_history[0] >> 8) * dtc_gain + 16384) >> 15)
                                  + dtc_offset),
                   $sformatf("dtc %0d residual %0d", dtc, residual_history[0]));
             residual_history[2] = residual_history[1];

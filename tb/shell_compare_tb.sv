@@ -49,7 +49,7 @@ module shell_compare_tb;
     // The DTC path now takes the residual at 1.12 and the gain at 10.3, so the new code is
     // checked against that formula on the old shell's own residual, which changes on the
     // same CKL. The old shell has no LMS, so there is no shift.
-    assign gain_narrow  = (previous.gain + 20'd16) >> 5;
+    assign gain_narrow  = previous.gain >> 5;
     assign dtc_sum      = ((longint'(previous.core.residual_delayed >> 8) * gain_narrow + 16384) >> 15)
                           + previous.dtc_offset;
     assign dtc_expected = $isunknown({previous.core.residual_delayed, previous.gain}) ? 'x

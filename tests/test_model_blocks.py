@@ -66,9 +66,9 @@ def test_dtc_code_rounds_and_saturates():
     assert dtc_code(ONE_PERIOD, gain + 16, offset=633, centre=gain) == 391 + 633
 
 
-def test_gain_code_rounds_the_register_to_eighths():
+def test_gain_code_cuts_the_register_to_eighths():
     assert gain_code(gain_register(390.625)) == 3125
-    assert gain_code(15) == 0 and gain_code(16) == 1
+    assert gain_code(31) == 0 and gain_code(32) == 1
     assert gain_code(gain_register(1023.875)) == 8191
     assert gain_code((1 << 20) - 1) == 8191
     with pytest.raises(ValueError):
