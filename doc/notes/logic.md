@@ -2,7 +2,7 @@
 
 The logic of the loop is one top, `hemclock_logic`. Its datapath (`loop_logic`: the PI filter with its acquisition gears, the MASH 1-1, the DTC path and the divider control) runs on CKL, the falling edge of FB, which in lock comes about 4 ns after each comparison, so the BBPD sign has settled and the DTC chain is idle whenever the logic moves. The LMS, the gain control and the CKL half of the lock detector run on CKL as well. The register block, the sequencer, the band search and the watchdog run on CKREF. Settings cross from CKREF to CKL by a toggle handshake, and status comes back through two-flop synchronisers.
 
-Every comparison is handled the same way. At CKL the sign (`early`) is taken straight into the PI filter, the new fine and proportional codes leave the logic, and the MASH steps once. The modulus of that step is registered on the next FB rising edge as P<3:0> and the group g. The transistor divider reads P before its re-timer (TO_RT), so a value registered on an FB rising edge is counted from the following FB rising edge on. The residual of the same step is held for one more CKL (`residual_delayed`) before it is scaled into the DTC code, so that the DTC moves CKD on the same reference edge at which the divider moves FB. The DTC code and the modulus that belong to reference edge k+1 both come from the MASH step at CKL of cycle k-2.
+Every comparison is handled the same way. At CKL the sign (`early`) is taken straight into the PI filter, the new fine and proportional codes leave the logic, and the MASH steps once. The modulus of that step is registered on the next FB rising edge as P<3:0> and the group g. The transistor divider reads P before its re-timer (TO_RT), so a value registered on an FB rising edge is counted from the following FB rising edge on. The residual of the same step is scaled into the DTC code and registered on the next CKL, so that the DTC moves CKD on the same reference edge at which the divider moves FB. The DTC code and the modulus that belong to reference edge k+1 both come from the MASH step at CKL of cycle k-2.
 
 For MASH step j, with FB rise k compared against CKD k and CKL k following FB rise k:
 
@@ -10,12 +10,13 @@ For MASH step j, with FB rise k compared against CKD k and CKL k following FB ri
 |---|---|---|
 | CKL j | computed by the MASH | computed by the MASH |
 | FB rise j+1 | registered as P and g | |
-| CKL j+1 | | moved to residual_delayed, DTC code leaves the logic |
+| CKL j+1 | | DTC code registered, leaves the logic |
 | FB rise j+2, CKD j+2 | read by the divider, counted until FB rise j+3 | code captured by the DTC |
 | FB rise j+3, CKD j+3 | FB carries the phase of m(j) | CKD delayed by r(j) |
-| CKL j+3 | | the sign of this comparison meets r(j) in the LMS |
+| CKL j+3 | | the sign of this comparison is registered |
+| CKL j+4 | | that sign meets r(j) in the LMS |
 
-Only this feed-forward path is one cycle longer. The loop filter still acts on the DCO one CKL after the comparison.
+Only this feed-forward path is one cycle longer. The loop filter still acts on the DCO one CKL after the comparison, while the LMS and the gain control act one CKL later, through the sign register.
 
 ## Ports of hemclock_logic
 
@@ -88,19 +89,44 @@ A change of the difference by exactly one is also registered as slip_ahead (down
 
 The watchdog on CKREF follows bit 0 of the CKL count through two flops. When that bit has not changed for 8 reference cycles while the divider runs, the sequencer drops the flag, abandons any pending handshake and starts again from START. The two-cycle clear that comes with START resets both ends of the handshake while FB is stopped. In direct mode it only drops the flag and sends the sequencer back to ACQUIRE, without a clear or a restart, because the divider benches hold the divider from outside.
 
+## DTC path
+
+The DTC code of MASH step j is formed from the MASH's own residual register, r(j) after CKL j, and registered on CKL j+1 with the offset, the LMS shift and the clamp included. It therefore leaves the logic on the same CKL as the modulus of that step reaches the divider, as in the table above. The residual enters the product with 12 of its 20 fraction bits (1.12, 13 bits) and the gain as 10.3 (13 bits), so the product has 15 fraction bits and is rounded at bit 14:
+
+`code = clamp(((r[20:8] x gain + 2^14) >> 15) + dtc_offset + ((centre - gain + 4) >> 3), 0, 2047)`
+
+Here centre is the written gain at 10.3. The 8 dropped residual bits are worth at most 0.1 LSB at a gain of 400, well below the code's own rounding. For example, r = 1.25 periods at 390.625 LSB per period gives 5120 x 3125 = 16 000 000, which rounds to 488 before the offset.
+
+The offset plus the shift and a copy of the gain (and of three times the gain) are registered one CKL ahead of the code, so the product and the shift always use the same gain. A code registered on CKL k-2 for CKD k carries the gain from before CKL k-3. What is left between the CKL registers and the code register is the radix-4 product, whose seven partial products are selected from the gain copies, a carry-save tree that also takes the offset and the rounding bit, one carry-select adder and the clamp.
+
+Until the second CKL after reset the port shows the code of one period, `((gain + 4) >> 3) + offset + shift` held to 0 to 2047, formed from the present settings and the LMS gain, so the DTC holds exactly the code it held before the change while FB is still. From the second CKL on the port is the register.
+
+Cells of the modules alone, mapped with `yosys -q -p "read_slang rtl/hemclock_pkg.sv rtl/mash11.sv rtl/dtc_path.sv rtl/modulus_reg.sv rtl/gear_control.sv rtl/pi_filter.sv rtl/loop_logic.sv rtl/lms.sv rtl/gain_control.sv --top MODULE; synth -top MODULE; dfflibmap -liberty LIB; abc -liberty LIB; stat"` with the typical Liberty (sg13g2_stdcell_typ_1p20V_25C), 2026-12-23:
+
+| module | commit 292ca47 | commit 040fccc |
+|---|---|---|
+| dtc_path | 2348 | 1080 |
+| lms | 355 | 319 |
+| gain_control | 1112 | 1105 |
+| loop_logic (with dtc_path) | 4577 | 3168 |
+
+A quick mapping of the whole logic at the slow Liberty, with a rough placement and flow/constraint.sdc, met 6 ns on every path from the CKL registers to the code register and to the offset register. It is an estimate, not a run of the flow. Two paths of these modules still missed there. The first is the start code's path from the settings copy and the LMS gain to the dtc port, which the SDC should treat as it treats the direct settings path. The second runs inside the gain control, from Kp through the 4 by 18 product and the threshold comparison back to Kp.
+
 ## DTC gain LMS
 
-The LMS is sign-sign. At every CKL from gear lms_gear on (reset 5, or gear_stop if that is lower) it takes the residual r that delayed this comparison's CKD (three MASH steps back, see the table above), and the gain moves by mu in the direction `early XOR (r > 1 period)`, so that a gain that is too low rises. A residual within 1/16 period of 1 gives no step. The step starts fast, mu = 2 DTC LSB per period (512 in gain units), and drops to mu = 1/8 LSB per period (32) after two 64-comparison windows in a row in which the steps up and down differ by 8 or less. The gain is held to 0 to 2^20 - 1.
+The LMS is sign-sign. At every CKL from gear lms_gear on (reset 5, or gear_stop if that is lower) it takes the registered sign and the residual r that delayed the CKD of that comparison (see the table above), and the gain moves by mu in the direction `early XOR (r > 1 period)`, so that a gain that is too low rises. A residual within 1/16 period of 1 gives no step. The step starts fast, mu = 2 DTC LSB per period, and drops to mu = 1/8 LSB per period after two 64-comparison windows in a row in which the steps up and down differ by 8 or less. The gain is kept as 10 integer and 3 fraction bits and held to 0 to 1023.875. Ten integer bits reach the whole code range at a residual of two periods, and three fraction bits hold the slow step exactly, where a 12-bit gain would have had to double it. The loop_logic output carries only the two flags (r above one period, r within 1/16 of it) through three flops, not the residual.
 
-The residual averages one period, so a gain change alone would also move the mean CKD delay, by one LSB for each LSB per period. At the fast step that is a phase ramp of about 1 ps a cycle, which the tracking gear can't follow, and the lock windows then fail on their balance. The DTC code is therefore shifted by the difference between the written gain and the LMS gain, `code = r x gain + dtc_offset + (dtc_gain register - gain)`, so the mean code stays at the register's gain plus dtc_offset. The reset values put it at 1024, which leaves room for the full swing of r x gain at any gain up to 1023 LSB per period. With the LMS off the shift is zero and the code is the one of the loop benches.
+The residual averages one period, so a gain change alone would also move the mean CKD delay, by one LSB for each LSB per period. At the fast step that is a phase ramp of about 1 ps a cycle, which the tracking gear can't follow, and the lock windows then fail on their balance. The DTC code is therefore shifted by the difference between the written gain and the LMS gain, `code = r x gain + dtc_offset + round(dtc_gain register - gain)`, so the mean code stays at the register's gain plus dtc_offset. The reset values put it at 1024, which leaves room for the full swing of r x gain at any gain up to 1023 LSB per period. With the LMS off the shift is zero and the code is the one of the loop benches.
 
 Until the LMS has converged, the gears stop at lms_gear rather than gear_stop, so the loop reaches tracking and the lock detector only with a settled DTC gain. The LMS then goes on at the slow step in every gear from lms_gear up. Starting it in gear 5 rather than in tracking brought the model's worst cold start from 17.4 to 14.7 us on its development set and from 20.5 to 18.6 us on the fast set that the model bench saved. On the fast set the lock flag now comes 2.4 to 4.6 us after that lock, because it waits for tracking, where before it could rise while the LMS was still on its fast step. With the LMS off, or with lms_gear at gear_stop or above, the gears run to gear_stop as before.
 
-The gain leaves reset at 390.625 LSB per period at every corner, and is reloaded from DTC_GAIN only when that register is applied. A RESTART keeps the gain and starts the fast step again. With the LMS off the DTC path uses the register.
+The gain leaves reset at 390.625 LSB per period at every corner, and is reloaded from DTC_GAIN only when that register is applied. A RESTART keeps the gain and starts the fast step again. With the LMS off the DTC path uses the register. The register keeps its 20-bit format with 8 fraction bits, and hemclock_logic cuts it to 10.3 where it enters the LMS and the DTC path. Reads of DTC_GAIN give the LMS gain with five zero bits below it, or the register itself with the LMS off.
+
+The LMS and the gain control's correlation take the sign from a CKL register, so they act on comparison k at CKL k+1. The residual flags, the LMS run condition and the gain control's pending dither and its valid flag are held one CKL longer to match, so every sign still meets the residual and the dither that it answers. The LMS therefore settles and hands over to the gain control one CKL later than before.
 
 ## Gain control
 
-The gain control sets Kp from a measurement of the loop gain. In tracking, once the LMS has converged, a 15-bit LFSR (x^15 + x^14 + 1, seed 0x4A3B) gives d = +-1 at every CKL, and the fine code carries the first difference of d on top of the filter's own value (an offset of -2, 0 or +2 LSB, or +-1 on the first CKL). The phase of FB therefore moves by d fine-LSB steps of one cycle each, and the sign of the next comparison answers it. We count the agreements (an early sign after a raised code counts +1, otherwise -1) over a window of 512 << field signs. The mean c of that count is
+The gain control sets Kp from a measurement of the loop gain. In tracking, once the LMS has converged, a 15-bit LFSR (x^15 + x^14 + 1, seed 0x4A3B) gives d = +-1 at every CKL, and the fine code carries the first difference of d on top of the filter's own value (an offset of -2, 0 or +2 LSB, or +-1 on the first CKL). The phase of FB therefore moves by d fine-LSB steps of one cycle each, and the sign of the next comparison answers it. We count the agreements (an early sign after a raised code counts +1, otherwise -1) over a window of 512 << field signs. The sign reaches the count through the CKL register in front of the LMS and the gain control, so the dither that it answers, its valid flag and the run condition of the count are held one CKL longer, and Kp moves one CKL later than the dither alone would allow. The mean c of that count is
 
 c = (1 - fb_duty) K F T_ref / f_c,
 
@@ -149,15 +175,15 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 | gain_control | CKL | LFSR dither of the fine code and Kp from its correlation with the next sign |
 | status_snapshot | CKL, CKREF | fine code, DTC gain and Kp for reading on CKREF |
 | sync2 | any | two-flop synchroniser |
-| loop_logic | CKL | the datapath, with residual_delayed and the LMS residual on CKL |
+| loop_logic | CKL | the datapath, with the residual flags for the LMS on CKL |
 | mash11 | CKL | MASH 1-1, 20-bit fraction, one-LSB LFSR dither in the first accumulator, gives N (N_int - 1 to N_int + 2) and the residual phase in DCO periods |
-| dtc_path | none | residual times the DTC gain, rounded and held to 0 to 2047 |
+| dtc_path | CKL | residual times the DTC gain (13 by 13 bits), rounded, plus the offset and the LMS shift, held to 0 to 2047 and registered |
 | modulus_reg | FB rising | P = N - 16 and the Gray group (00 for N 16 to 23, 01 for 24 to 27, 11 for 28 to 31), with the start trim before the first FB edge |
 | gear_control | CKL | steps the gear up by one after a 16-sign window whose early and late counts differ by 4 or less, and back to gear_start on a clear |
 | pi_filter | CKL, FB rising | integral and proportional paths with the frequency aid, sigma-delta and dither, fine code and proportional code |
 | loop_cosim | none | simulation shell for d_cosim that puts the plusargs into the registers |
 
-The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC code is the delayed residual times the gain in LSB per period, rounded, plus `dtc_offset` and the LMS shift, and the sum is held to 0 to 2047. With a gain of 390.625 (0.8 ps LSB at 3.2 GHz), no offset and the LMS off, the code runs from 0 to 781. It sits at 391 after reset, because residual_delayed resets to one period.
+The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC code is the residual times the gain in LSB per period, rounded, plus `dtc_offset` and the LMS shift, and the sum is held to 0 to 2047 (see DTC path). With a gain of 390.625 (0.8 ps LSB at 3.2 GHz), no offset and the LMS off, the code runs from 0 to 781. It sits at 391 after reset, because the residual resets to one period.
 
 ## Loop filter and gears
 
@@ -180,7 +206,7 @@ In d_cosim the settings are plusargs on the model line, read once at start by lo
 | n_frac | word | 25.6 | N + alpha, rounded to 20 fraction bits |
 | band | band_preset | 16 | coarse band, loaded on CKREF rising while restart is asserted |
 | fine | fine_preset | 1024 | fine code until the first CKL, and the integral's start |
-| dtc_gain | dtc_gain | 390.625 | DTC LSB per DCO period, 8 fraction bits |
+| dtc_gain | dtc_gain | 390.625 | DTC LSB per DCO period, 8 fraction bits in the register, cut to 3 in the DTC path |
 | dtc_offset | dtc_offset | 0 | DTC LSB added to the scaled residual |
 | start_trim | start_trim | 0 | signed trim (-4 to 3) of the modulus shown before the first FB edge |
 | kp | kp | 4 | proportional units in the tracking gear |
@@ -257,7 +283,7 @@ With hemclock_logic inside loop_cosim, the three cases at tt gave every figure o
 ## Where the timing contract is not followed
 
 - The plan has P, registered on FB rising, count the divider period that this edge starts. The transistor divider reads P before its re-timer, so the value counts from the next FB rising edge. The residual is delayed by one CKL to match, and the MASH step for reference edge k+1 is taken at CKL of cycle k-2 instead of k-1.
-- The DTC code is not registered at the output. It is the product of residual_delayed (clocked by CKL) and the gain plus the offset, so it settles one multiplier and one adder delay after CKL and must be stable at the DTC before the next CKD rising, about 4 ns later. The flow has to constrain this path from CKL to the output.
+- Until the second CKL after reset the DTC port shows the code of one period at the present settings, formed without a register from the settings and the LMS gain, because no CKL has run to register it. Neither source changes at the first CKL, so the path carries no timing, but the SDC does not name it yet and it shows as a CKL to dtc path (see DTC path).
 - Before the first FB edge after reset, P and g show N_int + start_trim from the MASH combinationally, so that the divider counts a valid modulus from its first edge. From the first FB rising edge on they come from the register.
 - Restart is released on a CKREF falling edge, not a rising one, to put the transistor divider's first FB edge near a CKD.
 - The band is loaded on CKREF rising while restart is asserted, not on CKL, because CKL does not run while the divider is held.
@@ -277,24 +303,24 @@ With hemclock_logic inside loop_cosim, the three cases at tt gave every figure o
 | calibration_tb | LMS step signs and sizes, dead zone, end of the fast step and reloads; the dither's steps, Kp's jump after a short window, one step a full window, limits, reload and freeze |
 | hemclock_logic_tb | the whole logic around a behavioural DCO (0.55 % bands, 55 kHz fine LSB), divider, DTC (0.6 ps LSB) and BBPD with 0.7 ps of seeded CKD jitter: cold start and the search steps, LMS, writes with and without a refine, the watchdog, targets outside every band, direct mode and the registers, with the reset values of CONTROL and ACQ_STEP |
 | reset_test | every output and reg_rdata at every address known during and after reset, with the inputs known from the start and with every input unknown until reset; prints x_outputs |
-| shell_compare_tb | loop_cosim against the shell before hemclock_logic (tb/loop_cosim_reference.sv, made by `make reference-shell`) on the same stimulus, at nine preset sets of the loop benches (among them the transistor loop's closed run, open for its first 3 CKL, at gears 2 and 5), two that drive the fine code into both ends, and three with the divider held from outside for 20 to 40 cycles, failing on any output that differs for 1 ps. The runs pass ki_shift 5 and the sigma-delta off, the filter settings of that shell |
+| shell_compare_tb | loop_cosim against the shell before hemclock_logic (tb/loop_cosim_reference.sv, made by `make reference-shell`) on the same stimulus, at nine preset sets of the loop benches (among them the transistor loop's closed run, open for its first 3 CKL, at gears 2 and 5), two that drive the fine code into both ends, and three with the divider held from outside for 20 to 40 cycles, failing on any output that differs for 1 ps. The runs pass ki_shift 5 and the sigma-delta off, the filter settings of that shell. The new dtc output is compared with the 13 by 13 formula applied to the old shell's own residual_delayed, which changes on the same CKL |
 
-Figures of hemclock_logic_tb from `make test-rtl`, 2026-12-23 (the whole target took 17 s of CPU), with the dither gain control, the sigma-delta and ki_shift 6. The figures before that change (2026-12-22, lag-one gain control, ki_shift 5) are in parentheses. No slip occurs in this testbench, so the aid does not act.
+Figures of hemclock_logic_tb from `make test-rtl`, 2026-12-23, at commit 040fccc (registered DTC code at 13 by 13 bits, the LMS and the gain control behind the sign register). The figures of commit 292ca47, before that change, are in parentheses. No slip occurs in this testbench, so the aid does not act.
 
 | case | result |
 |---|---|
-| cold start at 25.6 | lock flag after 16.0 us (15.4), band 19, search steps 16, 24, 20, 18 |
-| LMS from 390.6 LSB a period | 520.1 after 32 us of lock (520.4, ideal 520.8) |
-| Kp 32 us after the lock | 9 |
-| phase error in lock, 200 cycles | 2.5 ps peak (2.4) |
-| write to 25.64 | no refine, no restart, no slipped cycle, flag back after 4.5 us (3.5) |
-| write to 26.24 | refine to band 23, flag back after 11.5 us (11.0) |
-| DCO stopped for 12 cycles, with a write pending | flag dropped, sequencer back to START, relocked after 12.0 us (14.3) with the written word |
+| cold start at 25.6 | lock flag after 16.0 us (16.0), band 19, search steps 16, 24, 20, 18 |
+| LMS from 390.6 LSB a period | 521.4 after 32 us of lock (520.1, ideal 520.8) |
+| Kp 32 us after the lock | 6 (9) |
+| phase error in lock, 200 cycles | 2.2 ps peak (2.5) |
+| write to 25.64 | no refine, no restart, no slipped cycle, flag back after 4.7 us (4.5) |
+| write to 26.24 | refine to band 23, flag back after 11.5 us (11.5) |
+| DCO stopped for 12 cycles, with a write pending | flag dropped, sequencer back to START, relocked after 12.5 us (12.0) with the written word |
 | targets three band steps beyond band 31 and band 0 | FAILED at band 31 and band 0, cal_failed high, no lock |
-| direct mode, band preset 19 | lock flag after 7.0 us (5.8), no band search |
-| direct mode, DCO stopped for 12 cycles | flag dropped, no restart, relocked after 4.1 us (6.1) |
+| direct mode, band preset 19 | lock flag after 7.2 us (7.0), no band search |
+| direct mode, DCO stopped for 12 cycles | flag dropped, no restart, relocked after 12.3 us (4.1) |
 
-The testbench's only noise is 0.7 ps of white CKD jitter, so the gain control settles higher there (Kp 9) than in the loop model's corners.
+The testbench's only noise is 0.7 ps of white CKD jitter, so the gain control settles higher there than in the loop model's corners. Its Kp after 32 us is still in its short windows, and the one-CKL shift of the correlation moved it from 9 to 6. The relock in direct mode after the DCO stop now takes 12.3 us instead of 4.1 us. It has not been traced yet. The testbench still passes, and the flag waits for good lock windows as before.
 
 These are behavioural figures of the logic's own sequence, not the specification's cold-start row, which the loop model judges.
 

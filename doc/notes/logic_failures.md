@@ -37,3 +37,12 @@
 **No room for the dither on the proportional code.** The model's gain control dithered the proportional code by 3 units in the first-difference form, which swings it by 6 codes each way. At slow with 0.7 times the DCO gain Kp reaches 15, and 16 +- 15 already fills the 5-bit code, so the dither was clipped and the correlation read low. The dither is now one LSB of the fine code, which has room at any Kp.
 
 **Drift case outran a lower Kp.** drift_after_write first failed with the flag dropped 25 us into the drift. The plant has only the BBPD's own noise, so the gain control lowered Kp from 4 to 2 (and later to 1) during the drift, while the drift rate had been set from the Kp read at its start. The drift then needed a quarter of the integral's slew, which puts the lock window's sign balance at its threshold. The case now sets the rate from the Kp in use every 64 cycles, at a sixth of the slew, so the drift takes 287 680 cycles where a fixed Kp of 4 took 192 848.
+
+**A product cut to 13 bits.** The first registered DTC path wrote the product inside a concatenation, `{3'b0, residual[20:8] * gain_used}`. Operands in a concatenation are self-determined, so the product was only 13 bits wide, and synthesis removed the multiplier. The product now has its own 26-bit signal.
+
+**The registered product missed 6 ns.** With the product written as one expression, the quick slow-corner mapping left an array-like reduction and a ripple carry between the CKL registers and the code register, about 1.5 ns too long. The product is now radix 4 from registered copies of the gain and three times the gain, summed with the offset in a carry-save tree, and finished by a carry-select adder in blocks of seven or eight bits.
+
+**Rounding the written gain cost an adder.** DTC_GAIN was first rounded to 10.3, an incrementer in front of the offset and shift sum, which then missed 6 ns from the settings copy. The register is now cut to 10.3, which is exact for every gain that is a multiple of 1/8, the reset value included, and the offset and shift are formed in one sum.
+
+**The start code on a CKL path.** Loading the code of one period into the code register at the first CKL put the settings mux and four adders on a CKL to CKL path. The port now shows that code until the second CKL, and the register starts with the first residual.
+

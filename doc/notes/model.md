@@ -6,9 +6,9 @@ The loop model in `model/` is a sampled model of hemclock that takes one step pe
 
 We keep the FB edge time relative to the ideal reference grid. Each step goes through the blocks in the order the silicon uses them.
 
-1. CKD k is the reference edge k, plus its timing noise, plus the DTC delay `table[code]`. The code comes from the MASH residual r through `dtc_code`, which implements `dtc_path.sv` and the adder of `loop_logic.sv`. That adder includes the LMS shift `(written gain - gain + 128) >> 8`.
+1. CKD k is the reference edge k, plus its timing noise, plus the DTC delay `table[code]`. The code comes from the MASH residual r through `dtc_code`, which implements `dtc_path.sv`. The residual keeps 12 of its 20 fraction bits and the gain is the 10.3 code (`gain_code` cuts the 8-fraction register to it), so the product is 13 by 13 bits and is rounded at its 15th bit. The LMS shift `(written gain - gain + 4) >> 3` and dtc_offset are added before the clamp to 0 to 2047. The code for CKD k carries the gain from before CKL k - 3, because the DTC path copies the gain one CKL before it registers the code.
 2. The error is e = t_FB - t_CKD, so a late FB is positive. The BBPD says early when FB rose within its high time (fb_duty of a period) before CKD. It adds its input noise, and it decides at its offset, so early means e + noise < offset. Inside the metastable window a seeded coin decides. Because the decision looks at where CKD falls within FB's high phase, a slipped cycle behaves as it does in the circuit.
-3. At CKL the calibrations take the sign (LMS, gain control, lock detector), and so do the PI filter and the gears (`pi_filter.sv`, `gear_control.sv`). As in the RTL, a new Kp reaches the filter on the next CKL, and a new LMS gain reaches CKD two comparisons later. A single slip in acquisition moves the integral three CKL later (the frequency aid).
+3. At CKL the PI filter, the gears and the lock detector take the sign (`pi_filter.sv`, `gear_control.sv`). The LMS and the gain control's correlation take it one CKL later, through the sign register of `hemclock_logic.sv`, together with the residual, the run condition and the dither that belong to it. As in the RTL, a new Kp reaches the filter on the next CKL, and a new LMS gain reaches CKD four comparisons later. A single slip in acquisition moves the integral three CKL later (the frequency aid).
 4. The FB period is the modulus times the DCO period. The old codes hold for the first fb_duty of the period and the new codes for the rest, since the codes change at CKL. The DCO frequency is `band_hz[band] + fine_lsb (fine - 1024) + prop_unit (prop - 16)`. When the bench gives no per-band table, both gains scale as (f_band / dco_gain_reference_hz)^3, because a fixed capacitor step moves f by an amount proportional to f^3.
 
 The MASH pipeline is lined up the way the logic lines it up. Period i counts the modulus of MASH step i - (divider_latency - 2), and CKD k is delayed by the residual of step k - 1, where step 0 is the first step after reset. With the measured latency of two CKL cycles, FB and CKD therefore carry the same MASH step, and a run starts with no 2 alpha offset.
@@ -41,9 +41,9 @@ The logic's register settings are a `Settings` dataclass at their reset values (
 | PI filter, gears | `PiFilter`, `GearControl`, bit for bit, the aid, the sigma-delta, the dither and the gear limit included | pi_filter.sv, gear_control.sv, loop_logic.sv |
 | DTC path and LMS shift | `dtc_code`, bit for bit | dtc_path.sv, loop_logic.sv |
 | band search and refine | `band_search`: SAR from 16 over 64 cycles, refine over 384 moving round(\|e\|/S) bands (at most 7), up to three counts keeping the smallest \|e\|, 4 settle cycles, fails beyond 2S at band 0 or 31 | band_search.sv |
-| LMS | sign-sign, early XOR (r > 1), no step within 1/16 period of 1, 512 then 32 after two balanced 64-windows (spread 8 or less), from lms_gear on, with the gears held there until it has converged | lms.sv, hemclock_logic.sv |
+| LMS | sign-sign on the 10.3 gain, early XOR (r > 1), no step within 1/16 period of 1, 2 then 1/8 LSB a period after two balanced 64-windows (spread 8 or less), from lms_gear on, one CKL after the sign, with the gears held there until it has converged | lms.sv, hemclock_logic.sv |
 | frequency aid | a single slip before tracking moves the integral by acq_step >> gear_start the way the slip shows, three CKL after the slipped cycle, and clears the gears | lock_detector.sv, hemclock_logic.sv |
-| gain control | `GainControl`, bit for bit: LFSR dither of the fine code, its correlation with the next sign, Kp nearest target / 1024 over windows of 2048 to 16384 signs, 1 to 15, frozen until tracking and the LMS has converged | gain_control.sv |
+| gain control | `GainControl`, bit for bit with the sign register in front: LFSR dither of the fine code, its correlation with the next sign one CKL later, Kp nearest target / 1024 over windows of 2048 to 16384 signs, 1 to 15, frozen until tracking and the LMS has converged | gain_control.sv |
 | lock detector | 256-sign windows, balance, no slip, flag after lock_windows good windows, dropped at once on a slip | lock_detector.sv |
 
 `tests/cases/model_mash_sequence.json` (made by `model/mash_reference.py`), `tests/cases/model_filter_sequence.json` (made by `model/filter_reference.py`), `tests/cases/model_gain_sequence.json` (made by `model/gain_reference.py`) and `tests/cases/model_slip_sequence.json` (made by `model/slip_reference.py`) are Icarus runs of the RTL, the last three through `model/icarus_reference.py`. The tests hold the model to them step by step: 300 MASH steps at each of four words, 1000 filter steps of loop_logic through every gear with aids at both ends of the integral, a gear limit of 5, the sigma-delta and a dither of -2 to 2 from step 300 on, 9000 CKL of the gain control with signs that follow its dither more or less closely and a stop in the middle, and the slip outputs of the lock detector over 541 CKL edges that cross CKREF edges both ways and stop once for 20 cycles. A test regenerates each file and fails if the RTL no longer gives it.
@@ -116,6 +116,18 @@ For the lag-one gain control that the logic had then, its target mapped to Kp an
 | 24 | 1-3, 1-3, 1-2, 1-2, 1-3 | 2.3 to 6.5 | 7.6 |
 
 No single target holds 2 to 5 MHz and 2 dB at all five cases, even at one corner.
+
+## Cost of the 13 by 13 DTC path
+
+The DTC code is now formed from 13 bits of residual and a 10.3 gain, registered on CKL, and the LMS and the gain control's correlation act one CKL after the sign. We ran the model bench on the logic before that change (commit 292ca47) and after it (the model of commit f5b292c) with `make build` and then `signoff sim signoff/hemclock.toml model --corner C --out DIR` at each corner, 2026-12-23. Commit 040fccc changed only the RTL's adders and cut rather than rounded the written gain, which gives the same 10.3 gain for the reset value of 390.625 used by every run of the bench.
+
+| corner | spur_dbc before | spur_dbc after | jitter_ps before | jitter_ps after | lock_us before | lock_us after |
+|---|---|---|---|---|---|---|
+| tt | -46.13 | -45.83 | 0.528 | 0.537 | 18.21 | 18.22 |
+| slow | -53.29 | -53.30 | 0.726 | 0.739 | 15.05 | 15.06 |
+| fast | -55.11 | -55.88 | 0.454 | 0.447 | 16.59 | 16.21 |
+
+The residual share of the jitter moved from 0.345, 0.490 and 0.287 ps to 0.347, 0.500 and 0.275 ps at tt, slow and fast. The dropped residual bits are worth 0.1 DTC LSB at most, well below the code's own rounding, so the changes are of the size of the runs' scatter. The peaking moved from 1.90, 1.31 and 1.70 dB to 1.93, 1.69 and 1.47 dB and the settled Kp from 5, 8 and 4 to 6, 8 and 4, again within the scatter that repeated runs show. Every row stays within its limit.
 
 ## Failures met, and open findings
 
