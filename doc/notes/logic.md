@@ -110,6 +110,8 @@ Cells of the modules alone, mapped with `yosys -q -p "read_slang rtl/hemclock_pk
 | gain_control | 1112 | 1105 |
 | loop_logic (with dtc_path) | 4577 | 3168 |
 
+The logic bench (`python3 benches/logic_bench.py`, after `make logic`) passed all 19 cases on commit 040fccc with no unknown output, in 4.2 CPU minutes (2026-12-23).
+
 A quick mapping of the whole logic at the slow Liberty, with a rough placement and flow/constraint.sdc, met 6 ns on every path from the CKL registers to the code register and to the offset register. It is an estimate, not a run of the flow. Two paths of these modules still missed there. The first is the start code's path from the settings copy and the LMS gain to the dtc port, which the SDC should treat as it treats the direct settings path. The second runs inside the gain control, from Kp through the 4 by 18 product and the threshold comparison back to Kp.
 
 ## DTC gain LMS
