@@ -322,7 +322,7 @@ Figures of hemclock_logic_tb from `make test-rtl`, 2026-12-23, at commit 040fccc
 | direct mode, band preset 19 | lock flag after 7.2 us (7.0), no band search |
 | direct mode, DCO stopped for 12 cycles | flag dropped, no restart, relocked after 12.3 us (4.1) |
 
-The testbench's only noise is 0.7 ps of white CKD jitter, so the gain control settles higher there than in the loop model's corners. Its Kp after 32 us is still in its short windows, and the one-CKL shift of the correlation moved it from 9 to 6. The relock in direct mode after the DCO stop now takes 12.3 us instead of 4.1 us. It has not been traced yet. The testbench still passes, and the flag waits for good lock windows as before.
+The testbench's only noise is 0.7 ps of white CKD jitter, so the gain control settles higher there than in the loop model's corners. Its Kp after 32 us is still in its short windows, and the one-CKL shift of the correlation moved it from 9 to 6. The relock in direct mode after the DCO stop now takes 12.3 us instead of 4.1 us. That case runs with the LMS, the gain control and the sigma-delta off, so only the dropped residual bits differ, and the DTC gain stays at 390.625 against an ideal 520.8. The BBPD then sees a large MASH residual, and the time until the lock windows balance again depends on the draw. It has not been traced further, and the testbench still passes.
 
 These are behavioural figures of the logic's own sequence, not the specification's cold-start row, which the loop model judges.
 
