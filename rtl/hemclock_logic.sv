@@ -30,6 +30,7 @@ module hemclock_logic
 
     logic       ckl;
     logic       ckl_rst_n;
+    logic       restart_held;
     logic       datapath_clear;
 
     settings_t  settings;
@@ -120,7 +121,8 @@ module hemclock_logic
         .watch          (watch),
         .state          (state),
         .band           (band),
-        .restart        (restart),
+        .restart        (restart_held),
+        .restart_port   (restart),
         .locked         (locked),
         .cal_failed     (cal_failed)
     );
@@ -145,7 +147,7 @@ module hemclock_logic
         .ckl           (ckl),
         .ckl_rst_n     (ckl_rst_n),
         .clear         (datapath_clear),
-        .restart       (restart),
+        .restart       (restart_held),
         .settings_next (settings_next),
         .launch        (launch),
         .pending       (pending),

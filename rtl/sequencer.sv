@@ -52,6 +52,7 @@ module sequencer
     output state_t      state,
     output logic [4:0]  band,
     output logic        restart,
+    output logic        restart_port,
     output logic        locked,
     output logic        cal_failed
 );
@@ -86,12 +87,24 @@ module sequencer
     end
 
     // The divider is released on a falling CKREF edge, because its first FB edge comes
-    // 17 to 18 CKV cycles (about 5.5 ns) later, which then lands close to the next CKD
+    // 17 to 18 CKV cycles (about 5.5 ns) later, which then lands close to the next CKD.
+    // The port has a flop of its own, since it gets only half a period, and the copy
+    // inside fans out to the handshake. Both flops carry keep, because synthesis merges
+    // equal registers and a keep on one alone only decides which of the two survives.
+    (* keep *)
     always_ff @(negedge ckref or negedge rst_n) begin
         if (!rst_n)
             restart <= 1'b1;
         else
             restart <= hold_divider;
+    end
+
+    (* keep *)
+    always_ff @(negedge ckref or negedge rst_n) begin
+        if (!rst_n)
+            restart_port <= 1'b1;
+        else
+            restart_port <= hold_divider;
     end
 
     assign held = restart && (state == START || state == RESTART || state == BIAS_WAIT || state == IDLE);
