@@ -36,6 +36,7 @@ module hemclock_logic
     settings_t  settings;
     settings_t  settings_next;
     settings_t  shadow;
+    settings_t  direct_path;
     settings_t  applied;
 
     logic       enable, band_search_enable, direct;
@@ -152,6 +153,7 @@ module hemclock_logic
         .launch        (launch),
         .pending       (pending),
         .shadow        (shadow),
+        .direct        (direct_path),
         .applied       (applied),
         .load          (load)
     );
@@ -200,7 +202,7 @@ module hemclock_logic
         .dtc_gain       (dtc_gain),
         .dtc_centre     (applied.dtc_gain),
         .dtc_offset     (applied.dtc_offset),
-        .start_trim     (applied.start_trim),
+        .start_trim     (direct_path.start_trim),
         .kp             (kp),
         .ki_shift       (applied.ki_shift),
         .gear_start     (applied.gear_start),

@@ -43,14 +43,10 @@ module pi_filter #(
     logic [10:0] fine_reg;
     logic [4:0]  prop_reg;
 
-    // Gear step and Ki
-    logic        tracking;
-    logic [10:0] step_next;
-    logic [20:0] ki_next;
-    logic [20:0] ki;
-    logic [21:0] fine_step;
-
     // Terms ready before the sign
+    logic        tracking;
+    logic [10:0] step;
+    logic [20:0] ki;
     logic [20:0] integral_held;
     logic [21:0] aid_amount;
     logic [21:0] raised;
@@ -61,6 +57,7 @@ module pi_filter #(
 
     // Both outcomes of the sign
     logic        primed;
+    logic [21:0] fine_step;
     logic [21:0] integral_up, integral_down;
     logic signed [24:0] fine_up, fine_down;
     logic [20:0] integral_next;
@@ -72,28 +69,13 @@ module pi_filter #(
     assign tracking = gear >= TRACK_GEAR[3:0];
 
     // Gear steps
-    assign step_next = tracking ? 11'd0 : acq_step >> gear;
-    assign ki_next = tracking ? 21'(({17'd0, kp} * PROP_UNIT_Q10) >> ki_shift)
-                              : 21'({10'd0, step_next} << (4'(FRACTION) - {1'b0, ki_shift}));
-
-    // The gear, Kp and the settings change only on CKL, so the values taken here on FB rising
-    // are the ones the next CKL uses. The shifts then stay off the CKL to CKL paths.
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n) begin
-            primed     <= 1'b0;
-            ki         <= '0;
-            fine_step  <= '0;
-            aid_amount <= '0;
-        end else begin
-            primed     <= 1'b1;
-            ki         <= ki_next;
-            fine_step  <= {1'b0, ki_next} + {1'b0, step_next, 10'd0};
-            aid_amount <= {1'b0, aid_step, 10'd0};
-        end
-    end
+    assign step = tracking ? 11'd0 : acq_step >> gear;
+    assign ki = tracking ? 21'(({17'd0, kp} * PROP_UNIT_Q10) >> ki_shift)
+                         : 21'({10'd0, step} << (4'(FRACTION) - {1'b0, ki_shift}));
 
     // Frequency aid, saturating at both ends
     assign integral_held = closed ? integral : {fine_preset, 10'h200};
+    assign aid_amount    = {1'b0, aid_step, 10'd0};
     assign raised        = {1'b0, integral_held} + aid_amount;
     assign lowered       = {1'b0, integral_held} - aid_amount;
     assign integral_base = aid_up   ? (raised[21] ? FULL_SCALE : raised[20:0])
@@ -104,9 +86,10 @@ module pi_filter #(
     // of fractions, so the sum's low bits are the residue's next value.
     assign carried = $signed({15'd0, sigma_delta ? residue : 10'd0}) + ($signed(25'(dither)) <<< FRACTION);
 
-    // Both sums are formed from registers during the whole CKL period, so the sign,
+    // Both sums are formed from CKL registers during the whole CKL period, so the sign,
     // which arrives shortly before CKL, only selects between them. The terms that do not
     // come from the integral are added first, so its own path meets one adder after the aid.
+    assign fine_step     = {1'b0, ki} + {1'b0, step, 10'd0};
     assign offset_up     = carried + $signed({3'd0, fine_step});
     assign offset_down   = carried - $signed({3'd0, fine_step});
     assign integral_up   = {1'b0, integral_base} + {1'b0, ki};
@@ -123,6 +106,13 @@ module pi_filter #(
     assign fine_whole = 15'(fine_sum >>> FRACTION);
     assign fine_next  = fine_whole < 0 ? 11'd0 : fine_whole > 15'sd2047 ? 11'h7ff : fine_whole[10:0];
     assign prop_next  = !tracking ? 5'd16 : early ? 5'd16 - {1'b0, kp} : 5'd16 + {1'b0, kp};
+
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n)
+            primed <= 1'b0;
+        else
+            primed <= 1'b1;
+    end
 
     // A CKL with no FB rise since reset has no terms, so it leaves the filter alone
     always_ff @(posedge ckl or negedge rst_n) begin

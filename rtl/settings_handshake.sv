@@ -19,11 +19,13 @@ module settings_handshake
     output logic      pending,
     output settings_t shadow,
 
+    output settings_t direct,
     output settings_t applied,
     output logic      load
 );
 
     settings_t copy;
+    settings_t crossed;
     logic      request;
     logic [1:0] acknowledge_sync;
     logic [1:0] request_sync;
@@ -53,7 +55,13 @@ module settings_handshake
         end
     end
 
-    // CKL side
+    // CKL side. The start trim is read only before the first FB edge, while the datapath
+    // still takes the direct path, so it does not cross.
+    always_comb begin
+        crossed            = shadow;
+        crossed.start_trim = '0;
+    end
+
     always_ff @(posedge ckl or negedge ckl_rst_n) begin
         if (!ckl_rst_n) begin
             copy         <= '0;
@@ -70,9 +78,9 @@ module settings_handshake
             loaded       <= 1'b1;
             load         <= 1'b0;
             if (!loaded)
-                copy <= shadow;
+                copy <= crossed;
             else if (request_sync[1] != acknowledge) begin
-                copy        <= shadow;
+                copy        <= crossed;
                 acknowledge <= request_sync[1];
                 load        <= 1'b1;
             end
@@ -80,6 +88,7 @@ module settings_handshake
     end
 
     // Direct path while CKL is stopped; a false path for timing
-    assign applied = loaded ? copy : restart ? settings_next : shadow;
+    assign direct  = restart ? settings_next : shadow;
+    assign applied = loaded ? copy : direct;
 
 endmodule
