@@ -14,11 +14,17 @@ module gear_control #(
     input  logic       hold,
     input  logic       clear,
     input  logic [3:0] gear_start,
+    input  logic [3:0] gear_start_next,
     input  logic [3:0] gear_stop,
-    output logic [3:0] gear
+    output logic [3:0] gear,
+    // The gear after this CKL is gear_kept, or one more when gear_raised (which follows the sign)
+    output logic [3:0] gear_kept,
+    output logic       gear_raised
 );
 
     logic [3:0] advance;
+    logic [3:0] advance_kept;
+    logic       window_end;
     logic [3:0] count;
     logic [4:0] early_count;
     logic [4:0] early_total;
@@ -31,23 +37,28 @@ module gear_control #(
     // |2 * early - 16| <= THRESHOLD
     assign balanced = (early_total >= 5'(8 - THRESHOLD / 2)) && (early_total <= 5'(8 + THRESHOLD / 2));
 
+    // Next gear, with the sign's part kept apart
+    assign advance_kept = clear ? 4'd0 : advance;
+    assign window_end   = !clear && !hold && count == 4'd15 && gear < gear_stop;
+    assign gear_kept    = gear_start_next + advance_kept;
+    assign gear_raised  = window_end && balanced;
+
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             advance     <= '0;
             count       <= '0;
             early_count <= '0;
-        end else if (clear) begin
-            advance     <= '0;
-            count       <= '0;
-            early_count <= '0;
-        end else if (!hold) begin
-            count <= count + 4'd1;
-            if (count == 4'd15) begin
+        end else begin
+            advance <= advance_kept + {3'd0, gear_raised};
+            if (clear) begin
+                count       <= '0;
                 early_count <= '0;
-                if (balanced && gear < gear_stop)
-                    advance <= advance + 4'd1;
-            end else begin
-                early_count <= early_total;
+            end else if (!hold) begin
+                count <= count + 4'd1;
+                if (count == 4'd15)
+                    early_count <= '0;
+                else
+                    early_count <= early_total;
             end
         end
     end

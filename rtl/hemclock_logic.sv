@@ -38,6 +38,8 @@ module hemclock_logic
     settings_t  shadow;
     settings_t  direct_path;
     settings_t  applied;
+    settings_t  upcoming;
+    logic       settings_ready;
 
     logic       enable, band_search_enable, direct;
     logic [4:0] band_preset;
@@ -155,6 +157,8 @@ module hemclock_logic
         .shadow        (shadow),
         .direct        (direct_path),
         .applied       (applied),
+        .ready         (settings_ready),
+        .upcoming      (upcoming),
         .load          (load)
     );
 
@@ -207,7 +211,13 @@ module hemclock_logic
         .ki_shift       (applied.ki_shift),
         .gear_start     (applied.gear_start),
         .gear_stop      (gear_limit),
-        .acq_step       (applied.acq_step),
+        .ready          (settings_ready),
+        .next_ki_shift  (upcoming.ki_shift),
+        .next_acq_step  (upcoming.acq_step),
+        .next_gear_start(upcoming.gear_start),
+        .first_ki_shift (direct_path.ki_shift),
+        .first_acq_step (direct_path.acq_step),
+        .first_gear_start(direct_path.gear_start),
         .sigma_delta    (applied.sigma_delta),
         .dither         (dither),
         .aid_down       (acquiring && slip_ahead),

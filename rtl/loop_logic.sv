@@ -24,7 +24,14 @@ module loop_logic (
     input  logic [2:0]  ki_shift,
     input  logic [3:0]  gear_start,
     input  logic [3:0]  gear_stop,
-    input  logic [10:0] acq_step,
+    // Filter settings after this CKL, and for the first CKL after a release (ready low)
+    input  logic        ready,
+    input  logic [2:0]  next_ki_shift,
+    input  logic [10:0] next_acq_step,
+    input  logic [3:0]  next_gear_start,
+    input  logic [2:0]  first_ki_shift,
+    input  logic [10:0] first_acq_step,
+    input  logic [3:0]  first_gear_start,
     input  logic        sigma_delta,
     // Gain control's dither on the fine code
     input  logic signed [2:0] dither,
@@ -47,6 +54,8 @@ module loop_logic (
     localparam logic [20:0] NEAR = 21'h01_0000;
 
     logic        ckl;
+    logic [3:0]  gear_kept;
+    logic        gear_raised;
     logic [4:0]  modulus;
     logic [4:0]  divider_modulus;
     logic [20:0] residual;
@@ -118,9 +127,12 @@ module loop_logic (
         .early      (early),
         .hold       (hold),
         .clear      (open_loop || reacquire || aid_down || aid_up),
-        .gear_start (gear_start),
-        .gear_stop  (gear_stop),
-        .gear       (gear)
+        .gear_start      (gear_start),
+        .gear_start_next (next_gear_start),
+        .gear_stop       (gear_stop),
+        .gear            (gear),
+        .gear_kept       (gear_kept),
+        .gear_raised     (gear_raised)
     );
 
     pi_filter filter (
@@ -130,16 +142,23 @@ module loop_logic (
         .early       (early),
         .hold        (hold),
         .open_loop   (open_loop),
-        .gear        (gear),
-        .kp          (kp),
-        .ki_shift    (ki_shift),
-        .acq_step    (acq_step),
+        .gear             (gear),
+        .gear_kept        (gear_kept),
+        .gear_raised      (gear_raised),
+        .kp               (kp),
+        .ki_shift         (ki_shift),
+        .ready            (ready),
+        .next_ki_shift    (next_ki_shift),
+        .next_acq_step    (next_acq_step),
+        .next_gear_start  (next_gear_start),
+        .first_ki_shift   (first_ki_shift),
+        .first_acq_step   (first_acq_step),
+        .first_gear_start (first_gear_start),
         .fine_preset (fine_preset),
         .sigma_delta (sigma_delta),
         .dither      (dither),
         .aid_down    (aid_down),
         .aid_up      (aid_up),
-        .aid_step    (acq_step >> gear_start),
         .fine        (fine),
         .prop        (prop)
     );

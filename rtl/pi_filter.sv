@@ -19,17 +19,25 @@ module pi_filter #(
     input  logic              hold,
     input  logic              open_loop,
     input  logic [3:0]        gear,
+    input  logic [3:0]        gear_kept,
+    input  logic              gear_raised,
     input  logic [3:0]        kp,
     // Ki is the proportional step over 2^ki_shift, in frequency
     input  logic [2:0]        ki_shift,
-    input  logic [10:0]       acq_step,
+    // Settings after this CKL, and those of the first CKL after a release (ready low)
+    input  logic              ready,
+    input  logic [2:0]        next_ki_shift,
+    input  logic [10:0]       next_acq_step,
+    input  logic [3:0]        next_gear_start,
+    input  logic [2:0]        first_ki_shift,
+    input  logic [10:0]       first_acq_step,
+    input  logic [3:0]        first_gear_start,
     input  logic [10:0]       fine_preset,
     input  logic              sigma_delta,
     input  logic signed [2:0] dither,
     // Frequency aid, in fine LSB
     input  logic              aid_down,
     input  logic              aid_up,
-    input  logic [10:0]       aid_step,
     output logic [10:0]       fine,
     output logic [4:0]        prop
 );
@@ -43,9 +51,21 @@ module pi_filter #(
     logic [10:0] fine_reg;
     logic [4:0]  prop_reg;
 
+    // Acquisition terms, registered from the gear and settings of the next CKL
+    logic [10:0] step_kept, step_raised;
+    logic [20:0] ki_kept, ki_raised;
+    logic [21:0] sum_kept, sum_raised;
+    logic [20:0] acquire_ki_reg;
+    logic [21:0] acquire_sum_reg;
+    logic [21:0] aid_amount_reg;
+    logic [10:0] first_step;
+    logic [20:0] first_ki;
+    logic [20:0] acquire_ki;
+    logic [21:0] acquire_sum;
+
     // Terms ready before the sign
     logic        tracking;
-    logic [10:0] step;
+    logic [20:0] track_ki;
     logic [20:0] ki;
     logic [20:0] integral_held;
     logic [21:0] aid_amount;
@@ -66,16 +86,43 @@ module pi_filter #(
     logic [10:0] fine_next;
     logic [4:0]  prop_next;
 
-    assign tracking = gear >= TRACK_GEAR[3:0];
+    // Next gear's step, for both outcomes of the window
+    assign step_kept   = gear_kept >= TRACK_GEAR[3:0] ? 11'd0 : next_acq_step >> gear_kept;
+    assign step_raised = gear_kept >= TRACK_GEAR[3:0] - 4'd1 ? 11'd0 : step_kept >> 1;
+    assign ki_kept     = 21'({10'd0, step_kept} << (4'(FRACTION) - {1'b0, next_ki_shift}));
+    assign ki_raised   = 21'({10'd0, step_raised} << (4'(FRACTION) - {1'b0, next_ki_shift}));
+    assign sum_kept    = {1'b0, ki_kept} + {1'b0, step_kept, 10'd0};
+    assign sum_raised  = {1'b0, ki_raised} + {1'b0, step_raised, 10'd0};
 
-    // Gear steps
-    assign step = tracking ? 11'd0 : acq_step >> gear;
-    assign ki = tracking ? 21'(({17'd0, kp} * PROP_UNIT_Q10) >> ki_shift)
-                         : 21'({10'd0, step} << (4'(FRACTION) - {1'b0, ki_shift}));
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            acquire_ki_reg  <= '0;
+            acquire_sum_reg <= '0;
+            aid_amount_reg  <= '0;
+        end else begin
+            acquire_ki_reg  <= gear_raised ? ki_raised : ki_kept;
+            acquire_sum_reg <= gear_raised ? sum_raised : sum_kept;
+            aid_amount_reg  <= {1'b0, next_acq_step >> next_gear_start, 10'd0};
+        end
+    end
+
+    // The first CKL after a release finds the registers stale, so it forms the terms from the
+    // CKREF side, which has held still since before the release. The gears are then at gear_start.
+    assign first_step = first_gear_start >= TRACK_GEAR[3:0] ? 11'd0 : first_acq_step >> first_gear_start;
+    assign first_ki   = 21'({10'd0, first_step} << (4'(FRACTION) - {1'b0, first_ki_shift}));
+
+    assign acquire_ki  = ready ? acquire_ki_reg : first_ki;
+    assign acquire_sum = ready ? acquire_sum_reg : {1'b0, first_ki} + {1'b0, first_step, 10'd0};
+    assign aid_amount  = ready ? aid_amount_reg : {1'b0, first_acq_step >> first_gear_start, 10'd0};
+
+    // Tracking gear
+    assign tracking  = gear >= TRACK_GEAR[3:0];
+    assign track_ki  = 21'(({17'd0, kp} * PROP_UNIT_Q10) >> ki_shift);
+    assign ki        = tracking ? track_ki : acquire_ki;
+    assign fine_step = tracking ? {1'b0, track_ki} : acquire_sum;
 
     // Frequency aid, saturating at both ends
     assign integral_held = closed ? integral : {fine_preset, 10'h200};
-    assign aid_amount    = {1'b0, aid_step, 10'd0};
     assign raised        = {1'b0, integral_held} + aid_amount;
     assign lowered       = {1'b0, integral_held} - aid_amount;
     assign integral_base = aid_up   ? (raised[21] ? FULL_SCALE : raised[20:0])
@@ -89,7 +136,6 @@ module pi_filter #(
     // Both sums are formed from CKL registers during the whole CKL period, so the sign,
     // which arrives shortly before CKL, only selects between them. The terms that do not
     // come from the integral are added first, so its own path meets one adder after the aid.
-    assign fine_step     = {1'b0, ki} + {1'b0, step, 10'd0};
     assign offset_up     = carried + $signed({3'd0, fine_step});
     assign offset_down   = carried - $signed({3'd0, fine_step});
     assign integral_up   = {1'b0, integral_base} + {1'b0, ki};

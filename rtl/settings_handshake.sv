@@ -21,6 +21,8 @@ module settings_handshake
 
     output settings_t direct,
     output settings_t applied,
+    output logic      ready,
+    output settings_t upcoming,
     output logic      load
 );
 
@@ -86,6 +88,10 @@ module settings_handshake
             end
         end
     end
+
+    // The CKL side's settings after the next CKL, for terms registered ahead of their use
+    assign ready    = loaded;
+    assign upcoming = !loaded || request_sync[1] != acknowledge ? crossed : copy;
 
     // Direct path while CKL is stopped; a false path for timing
     assign direct  = restart ? settings_next : shadow;

@@ -21,6 +21,10 @@ module loop_logic_tb;
     logic [3:0]  gear_start = 4'd8;
     logic [3:0]  gear_stop = 4'd8;
     logic [10:0] acq_step = 11'd400;
+    logic        ready;
+    logic [2:0]  next_ki_shift, first_ki_shift;
+    logic [10:0] next_acq_step, first_acq_step;
+    logic [3:0]  next_gear_start, first_gear_start;
     logic        aid_down = 1'b0;
     logic        aid_up = 1'b0;
     logic        sigma_delta = 1'b0;
@@ -41,6 +45,22 @@ module loop_logic_tb;
     int failures = 0;
 
     loop_logic dut (.*);
+
+    // The filter settings set here hold from one reset to the next, as the handshake's copy
+    // does, so the next CKL and the first CKL after a reset see the same values
+    assign next_ki_shift    = ki_shift;
+    assign next_acq_step    = acq_step;
+    assign next_gear_start  = gear_start;
+    assign first_ki_shift   = ki_shift;
+    assign first_acq_step   = acq_step;
+    assign first_gear_start = gear_start;
+
+    always @(negedge fb or negedge rst_n) begin
+        if (!rst_n)
+            ready <= 1'b0;
+        else
+            ready <= 1'b1;
+    end
 
     task automatic check(string name, bit condition, string detail);
         if (!condition) begin
