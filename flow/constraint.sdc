@@ -53,10 +53,12 @@ set_max_delay 6.0 -ignore_clock_latency -from $ckref_to_ckl_sync -to [get_clocks
 set_false_path -hold -from $ckref_to_ckl_sync -to [get_clocks fb]
 
 # The shadow is still from the launch until the acknowledge returns, and the copy takes
-# it two CKL edges after the request reaches the synchroniser.
+# it two CKL edges after the request reaches the synchroniser. The PI filter's acquisition
+# terms are formed from the same shadow and registered on that edge.
 set shadow [get_cells {crossing.shadow*}]
-set_max_delay 6.0 -ignore_clock_latency -from $shadow -to [get_cells {crossing.copy*}]
-set_false_path -hold -from $shadow -to [get_cells {crossing.copy*}]
+set shadow_takers [get_cells {crossing.copy* datapath.filter.acquire_* datapath.filter.aid_amount_reg*}]
+set_max_delay 6.0 -ignore_clock_latency -from $shadow -to $shadow_takers
+set_false_path -hold -from $shadow -to $shadow_takers
 
 # Settings that reach the CKL side through the direct path of the handshake, the restart
 # and the CKL-side clear. The datapath reads the direct path only while restart holds FB
@@ -71,7 +73,9 @@ set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # The handshake's loaded flag rises on the CKL edge at which the copy takes the shadow, so
-# the settings mux it selects keeps its value, and its paths get two CKL cycles.
+# the settings mux it selects keeps its value, and its paths get two CKL cycles. The same
+# holds for the PI filter's acquisition terms, whose registers take on that edge the value
+# that the CKREF side gave them before it, since the gears have not moved yet.
 set_multicycle_path -setup 2 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 set_multicycle_path -hold 1 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 
