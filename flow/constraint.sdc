@@ -53,17 +53,17 @@ set_max_delay 6.0 -ignore_clock_latency -from $ckref_to_ckl_sync -to [get_clocks
 set_false_path -hold -from $ckref_to_ckl_sync -to [get_clocks fb]
 
 # The shadow is still from the launch until the acknowledge returns, and the copy takes
-# it two CKL edges after the request reaches the synchroniser. The PI filter's acquisition
-# terms are formed from the same shadow and registered on that edge.
+# it two CKL edges after the request reaches the synchroniser.
 set shadow [get_cells {crossing.shadow*}]
-set shadow_takers [get_cells {crossing.copy* datapath.filter.acquire_* datapath.filter.aid_amount_reg*}]
-set_max_delay 6.0 -ignore_clock_latency -from $shadow -to $shadow_takers
-set_false_path -hold -from $shadow -to $shadow_takers
+set_max_delay 6.0 -ignore_clock_latency -from $shadow -to [get_cells {crossing.copy*}]
+set_false_path -hold -from $shadow -to [get_cells {crossing.copy*}]
 
 # Settings that reach the CKL side through the direct path of the handshake, the restart
 # and the CKL-side clear. The datapath reads the direct path only while restart holds FB
 # still, and the first CKL after the release comes more than a CKREF period after the last
 # change. The fine code's snapshot enters the settings in the sequencer, so it counts here.
+# The PI filter's acquisition registers also take the shadow, on the copy's edge, through
+# the handshake's next settings, and it has then been still for two CKL periods.
 set quasi_static [get_cells {crossing.shadow* registers.* control.* snapshot.value_ckref*}]
 set_max_delay 8.0 -ignore_clock_latency -from $quasi_static -to [get_clocks fb]
 set_false_path -hold -from $quasi_static -to [get_clocks fb]

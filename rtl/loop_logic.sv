@@ -122,11 +122,11 @@ module loop_logic (
 
     // Loop filter. A slip in acquisition starts the gears again, as the phase is lost.
     gear_control gears (
-        .ckl        (ckl),
-        .rst_n      (rst_n),
-        .early      (early),
-        .hold       (hold),
-        .clear      (open_loop || reacquire || aid_down || aid_up),
+        .ckl             (ckl),
+        .rst_n           (rst_n),
+        .early           (early),
+        .hold            (hold),
+        .clear           (open_loop || reacquire || aid_down || aid_up),
         .gear_start      (gear_start),
         .gear_start_next (next_gear_start),
         .gear_stop       (gear_stop),
@@ -136,12 +136,12 @@ module loop_logic (
     );
 
     pi_filter filter (
-        .ckl         (ckl),
-        .fb          (fb),
-        .rst_n       (rst_n),
-        .early       (early),
-        .hold        (hold),
-        .open_loop   (open_loop),
+        .ckl              (ckl),
+        .fb               (fb),
+        .rst_n            (rst_n),
+        .early            (early),
+        .hold             (hold),
+        .open_loop        (open_loop),
         .gear             (gear),
         .gear_kept        (gear_kept),
         .gear_raised      (gear_raised),
@@ -154,13 +154,13 @@ module loop_logic (
         .first_ki_shift   (first_ki_shift),
         .first_acq_step   (first_acq_step),
         .first_gear_start (first_gear_start),
-        .fine_preset (fine_preset),
-        .sigma_delta (sigma_delta),
-        .dither      (dither),
-        .aid_down    (aid_down),
-        .aid_up      (aid_up),
-        .fine        (fine),
-        .prop        (prop)
+        .fine_preset      (fine_preset),
+        .sigma_delta      (sigma_delta),
+        .dither           (dither),
+        .aid_down         (aid_down),
+        .aid_up           (aid_up),
+        .fine             (fine),
+        .prop             (prop)
     );
 
 endmodule

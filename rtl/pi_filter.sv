@@ -7,6 +7,7 @@
 // A first-order sigma-delta carries the integral's fraction onto the fine code, and the
 // gain control's dither is added to it. A slip in acquisition moves the integral by one
 // more gear-start step towards the reference. Opening the loop restores the presets.
+// The acquisition Ki and step are formed a CKL ahead, from the gear that CKL will use.
 module pi_filter #(
     parameter int TRACK_GEAR = 8,
     // Proportional unit over fine LSB, Q10 (12 kHz / 55 kHz)
@@ -35,7 +36,7 @@ module pi_filter #(
     input  logic [10:0]       fine_preset,
     input  logic              sigma_delta,
     input  logic signed [2:0] dither,
-    // Frequency aid, in fine LSB
+    // Frequency aid
     input  logic              aid_down,
     input  logic              aid_up,
     output logic [10:0]       fine,
@@ -55,8 +56,9 @@ module pi_filter #(
     logic [10:0] step_kept, step_raised;
     logic [20:0] ki_kept, ki_raised;
     logic [21:0] sum_kept, sum_raised;
-    logic [20:0] acquire_ki_reg;
-    logic [21:0] acquire_sum_reg;
+    logic        raised_reg;
+    logic [20:0] kept_ki_reg, raised_ki_reg;
+    logic [21:0] kept_sum_reg, raised_sum_reg;
     logic [21:0] aid_amount_reg;
     logic [10:0] first_step;
     logic [20:0] first_ki;
@@ -94,15 +96,23 @@ module pi_filter #(
     assign sum_kept    = {1'b0, ki_kept} + {1'b0, step_kept, 10'd0};
     assign sum_raised  = {1'b0, ki_raised} + {1'b0, step_raised, 10'd0};
 
+    // Both outcomes are registered and the sign's choice is kept beside them. Selecting
+    // before the registers let synthesis share one adder behind the sign's mux.
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
-            acquire_ki_reg  <= '0;
-            acquire_sum_reg <= '0;
-            aid_amount_reg  <= '0;
+            raised_reg     <= 1'b0;
+            kept_ki_reg    <= '0;
+            raised_ki_reg  <= '0;
+            kept_sum_reg   <= '0;
+            raised_sum_reg <= '0;
+            aid_amount_reg <= '0;
         end else begin
-            acquire_ki_reg  <= gear_raised ? ki_raised : ki_kept;
-            acquire_sum_reg <= gear_raised ? sum_raised : sum_kept;
-            aid_amount_reg  <= {1'b0, next_acq_step >> next_gear_start, 10'd0};
+            raised_reg     <= gear_raised;
+            kept_ki_reg    <= ki_kept;
+            raised_ki_reg  <= ki_raised;
+            kept_sum_reg   <= sum_kept;
+            raised_sum_reg <= sum_raised;
+            aid_amount_reg <= {1'b0, next_acq_step >> next_gear_start, 10'd0};
         end
     end
 
@@ -111,8 +121,9 @@ module pi_filter #(
     assign first_step = first_gear_start >= TRACK_GEAR[3:0] ? 11'd0 : first_acq_step >> first_gear_start;
     assign first_ki   = 21'({10'd0, first_step} << (4'(FRACTION) - {1'b0, first_ki_shift}));
 
-    assign acquire_ki  = ready ? acquire_ki_reg : first_ki;
-    assign acquire_sum = ready ? acquire_sum_reg : {1'b0, first_ki} + {1'b0, first_step, 10'd0};
+    assign acquire_ki  = !ready ? first_ki : raised_reg ? raised_ki_reg : kept_ki_reg;
+    assign acquire_sum = !ready ? {1'b0, first_ki} + {1'b0, first_step, 10'd0}
+                       : raised_reg ? raised_sum_reg : kept_sum_reg;
     assign aid_amount  = ready ? aid_amount_reg : {1'b0, first_acq_step >> first_gear_start, 10'd0};
 
     // Tracking gear
