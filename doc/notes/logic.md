@@ -66,6 +66,8 @@ In the directed testbench (see Verification) a cold start reached RESTART after 
 
 While the divider is held, the datapath reads the registers directly, because CKL does not run. On the first CKL after restart the CKL side takes its own copy, and from then on a change reaches it only by the handshake. START after the watchdog and RESTART clear the CKL side (filter, MASH, gears, the LMS step, the lock detector) for their first two cycles, while restart already holds FB still. The LMS gain and Kp are kept.
 
+The restart port has a flop of its own beside the one that the handshake and the datapath read. Both take hold_divider on the falling CKREF edge and are always equal, but the port's flop drives only the port, which gets half a CKREF period less its 2 ns outside, while the other drives about 170 inputs. Yosys merges equal flops, so both always blocks carry a keep attribute. With a keep on one of them alone, synthesis still merged the two. The synthesised netlist holds control.restart and control.restart_port.
+
 An apply in TRACK or ACQUIRE drops the lock flag and goes to APPLY. If the word changed and the new target lies more than 256 fine LSB from the band's centre, the handshake opens the loop and REFINE runs from the present band, followed by RESTART. Otherwise the handshake applies the new set with the loop closed, and the CKL side goes back to gear_start and clears its lock detector. The distance is `(fine - 1024) + (new word - old word) / 512` in fine LSB, where fine is the last snapshot. For example, a write from 25.60 to 25.64 while the fine code sits at 1040 gives 16 + 80 = 96, so no refine, while a write to 26.24 gives 1296. An apply in BAND_SEARCH, REFINE or FAILED, or one that clears enable, starts again from START. In direct mode every apply goes to RESTART, and no band search runs. A handshake is never started while another is pending, and a write that arrives meanwhile waits.
 
 The lock output is high only in TRACK, and only while the CKL side holds its flag. cal_failed is high in FAILED.
@@ -134,6 +136,16 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 | CKL count bit 0 (watchdog) | CKL | CKREF | two flops |
 | datapath clear | CKREF | CKL reset | released while restart holds FB still |
 
+## Settings crossing
+
+The CKREF side writes the shadow from settings_next on every CKREF edge while restart holds the divider, and otherwise only when it launches a handshake. The CKL side keeps its own copy. Until the first CKL after a release the datapath reads the direct path, which is settings_next while restart is high and the shadow after it falls. The first CKL after the release takes the shadow into the copy and sets the ready flag (`loaded`), and from then on the datapath reads the copy. That first CKL still sees the settings of the release, because it reads the shadow through the direct path, and the shadow has not changed since the last CKREF rising edge before the release.
+
+The handshake also gives the settings that the CKL side will hold after the next CKL (`upcoming`). That is the shadow on the first CKL and on the CKL that takes a handshake, and the copy otherwise. The PI filter registers its acquisition terms from it (see Loop filter and gears).
+
+The start trim does not cross. Only the divider control reads it, before the first FB edge after a reset, and the CKL side reads the direct path until then. The divider control therefore takes it from the direct path, and the copy holds zero in its place.
+
+The settings mux stays in front of the MASH and the divider control. The outputs must show the register values from time zero, before the first CKREF edge (the shell for d_cosim forces the registers then, and the shell before hemclock_logic shows its plusargs from that time), so the direct path can't be a CKREF register. A CKL register can't hold it either, because CKL does not run while restart holds the divider, and at power-up the CKL side clocks once on the direct path when restart pulls FB low.
+
 ## Modules
 
 | module | clock | function |
@@ -141,9 +153,9 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 | hemclock_logic | all | the top |
 | hemclock_pkg | none | the settings bundle and the sequencer states |
 | register_block | CKREF | registers, read mux and the apply request |
-| sequencer | CKREF | start-up and write sequence, band and restart outputs, lock and cal_failed flags |
+| sequencer | CKREF | start-up and write sequence, band and restart outputs (the port with a flop of its own), lock and cal_failed flags |
 | band_search | CKREF, FB | FB edge count, successive approximation and refine |
-| settings_handshake | CKREF, CKL | the settings crossing, with the direct path while CKL is stopped |
+| settings_handshake | CKREF, CKL | the settings crossing, with the direct path while CKL is stopped and the settings of the next CKL |
 | lock_detector | CKL, CKREF | cycle difference, single slips with their direction, sign balance, fine_limit and the watchdog |
 | lms | CKL | sign-sign DTC gain calibration |
 | gain_control | CKL | LFSR dither of the fine code and Kp from its correlation with the next sign |
@@ -152,9 +164,9 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 | loop_logic | CKL | the datapath, with residual_delayed and the LMS residual on CKL |
 | mash11 | CKL | MASH 1-1, 20-bit fraction, one-LSB LFSR dither in the first accumulator, gives N (N_int - 1 to N_int + 2) and the residual phase in DCO periods |
 | dtc_path | none | residual times the DTC gain, rounded and held to 0 to 2047 |
-| modulus_reg | FB rising | P = N - 16 and the Gray group (00 for N 16 to 23, 01 for 24 to 27, 11 for 28 to 31), with the start trim before the first FB edge |
-| gear_control | CKL | steps the gear up by one after a 16-sign window whose early and late counts differ by 4 or less, and back to gear_start on a clear |
-| pi_filter | CKL, FB rising | integral and proportional paths with the frequency aid, sigma-delta and dither, fine code and proportional code |
+| modulus_reg | FB rising | P = N - 16 and the Gray group (00 for N 16 to 23, 01 for 24 to 27, 11 for 28 to 31), with the start trim from the direct path before the first FB edge |
+| gear_control | CKL | steps the gear up by one after a 16-sign window whose early and late counts differ by 4 or less, and back to gear_start on a clear; gives the next CKL's gear with the window's step apart |
+| pi_filter | CKL, FB rising | integral and proportional paths with the frequency aid, sigma-delta and dither, fine code and proportional code; the acquisition Ki, fine step and aid step registered a CKL ahead |
 | loop_cosim | none | simulation shell for d_cosim that puts the plusargs into the registers |
 
 The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC code is the delayed residual times the gain in LSB per period, rounded, plus `dtc_offset` and the LMS shift, and the sum is held to 0 to 2047. With a gain of 390.625 (0.8 ps LSB at 3.2 GHz), no offset and the LMS off, the code runs from 0 to 781. It sits at 391 after reset, because residual_delayed resets to one period.
@@ -169,7 +181,13 @@ Every code raises the DCO frequency as it rises, so a late sign (FB after CKD) r
 
 The fine code is formed as `(integral_base + residue + dither x 1024) +- (Ki + step x 1024)` in one adder beside the integral's own, and held to 0 to 2047. Its low ten bits are the next residue, since the step and the dither are whole LSBs. Away from the ends this equals adding the step and the dither to the new integral's carry. Where the integral saturates the sum saturates the same way, and the model follows the RTL's form there too.
 
-The sign only selects. Both outcomes of a comparison (integral plus and minus Ki, the fine code plus and minus Ki and the gear step, each with its clamp) are formed from CKL registers during the whole CKL period, and the sign, which arrives about 150 ps after the later of FB and CKD, picks one of them at the next CKL. The terms that do not come from the integral (Ki, the gear step, the sigma-delta residue and the dither) are summed first, so the integral's own path holds the aid's adder and one more adder with its clamp. A CKL with no FB rise since reset leaves the filter alone. That never happens in use, because restart holds FB low before the loop closes. `make test`, the Icarus filter and gain-control references included, gives the same codes cycle for cycle as the split on FB rising that came before it.
+The sign only selects. Both outcomes of a comparison (integral plus and minus Ki, the fine code plus and minus Ki and the gear step, each with its clamp) are formed from registers during the whole CKL period, and the sign, which arrives about 150 ps after the later of FB and CKD, picks one of them at the next CKL. The terms that do not come from the integral (Ki, the gear step, the sigma-delta residue and the dither) are summed first, so the integral's own path holds the aid's adder and one more adder with its clamp. A CKL with no FB rise since reset leaves the filter alone. That never happens in use, because restart holds FB low before the loop closes.
+
+In the acquisition gears Ki, the fine step (Ki + step x 1024) and the aid's step come from CKL registers, so the gear's shifts and the step's own adder stay off the paths into the integral and the fine code. Each CKL writes them from the gear and the settings that the next CKL will use. The next gear is the next settings' gear_start plus the advance, plus one when a balanced window ends on this CKL, and that last part follows the sign of this CKL. We therefore register the terms of both gears with the choice beside them, and the next CKL picks one through a mux of registers. The next settings come from the handshake (see Settings crossing). Ki in the tracking gear (Kp x 223 >> ki_shift) stays combinational, because Kp comes from the gain control's own register. It is a 4-bit product and a shift, which settle beside the aid's adder.
+
+The first CKL after a release finds these registers stale, because CKL has not run while restart held the divider. Until the handshake's ready flag is set on that CKL, the filter forms the terms from the direct path, which has held still since before the release. The gears are then at gear_start, because every release follows a reset of the CKL side. For example, with acq_step 400, gear_start 0 and ki_shift 6, the first CKL takes the step of 400 LSB and Ki = 400 << 4 = 6400 (6.25 LSB) from the CKREF side and writes the same values into the registers for the second CKL.
+
+`make test`, the Icarus filter and gain-control references included, gives the same codes cycle for cycle as the combinational form before it.
 
 ## Simulation shell
 
@@ -320,6 +338,34 @@ The RTL was synthesised with `yosys -p "read_slang <the RTL files of the Makefil
 A first timing estimate was made without placement or buffering: Yosys mapped the RTL to the slow Liberty (1.08 V, 125 C) with `dfflibmap` and `abc -D 6000`, and OpenSTA timed it with CKREF at 8 ns and FB at 6 ns as asynchronous clocks, ideal clocks and no wires (2026-12-22). Timed alone with its settings as false paths, the datapath before hemclock_logic missed 6 ns by 3.9 ns in the PI filter (sign to integral to fine code). With the variable Ki shift and the settings mux it missed by 7.1 ns, and by 5.0 ns once the fine code's step was added in the same adder as Ki (below). The whole logic misses by 9.1 ns on CKL and 10.6 ns on CKREF. Much of that is unbuffered fanout: the handshake's `loaded` flag drives 218 inputs (the settings mux) and restart 170 (the direct path and the shadow's enable). The rest of the CKL path is the gear's shift of acq_step and Ki in front of the PI filter's adder. The flow will have to buffer those nets and treat the settings copy as quasi-static. The shifted step and Ki are now registered on FB rising (see Loop filter and gears), so only one carry chain and its clamp lie between the sign and the fine code, and the shift, the product Kp x 223 and the residue's adder run in FB's low half.
 
 That split does not meet timing yet. pi_filter alone was mapped the same way (`yosys -p "read_slang rtl/pi_filter.sv; synth -top pi_filter; dfflibmap -liberty LIB; abc -D 6000 -liberty LIB"` with the slow Liberty, 2026-12-23) and timed in OpenSTA with FB and CKL as one 6 ns clock in antiphase (3 ns halves), the sign arriving 0.15 ns after FB rising and the other inputs 0.3 ns after CKL, with ideal clocks and no wires. The sign's path to the fine code is the 25-bit adder as a ripple chain and its clamp, 6.3 ns, and misses its half by 3.6 ns. The low half, from CKL through the aid's adder, the residue's adder and the dither to the FB-rising registers, misses by 6.3 ns. Both halves together hold about the same logic as the full-period path before. The next step is to form both sums (plus and minus the step) and their clamps ahead of the sign, so that the sign only selects, and to take the aid and the residue into the integral's own register on CKL so that the low half holds one adder. The flow's timing-driven mapping should also give a faster adder than this ripple chain. We then formed both sums ahead of the sign and removed the FB-rising registers. Mapped and timed the same way (one 6 ns CKL clock, the sign 3.15 ns after CKL, 2026-12-23), pi_filter alone missed by 7.7 ns with the residue and dither added to the integral's base, and by 4.3 ns once the terms that do not come from the integral were summed first (the committed form). Forming each sum for every outcome of the aid as well made it 5.6 ns, because the chain of terms (Kp x 223, the shift, the step, the residue and the aid) then became the longest path, so that form was not kept. The remaining path is the closed mux, the aid's 21-bit adder and the 25-bit fine sum, mapped by ABC as ripple chains at about 0.2 ns a bit.
+
+The acquisition terms registered a CKL ahead, the restart port's own flop and the start trim on the CKREF side were then checked with a quick estimate (2026-12-23): Yosys and ABC at the slow Liberty (`synth -flatten`, `dfflibmap`, `abc -D 6000`), a rough placement in OpenROAD with repair_design, and OpenSTA with flow/constraint.sdc at the slow and fast Liberty and ideal clocks. It is a guide for the RTL, not the stock flow. The figures below are the worst slack into each group of registers or ports at slow, before (commit 292ca47) and after (commit cae5fce). Runs of the same PI filter moved by up to 0.4 ns from one synthesis to the next, so smaller changes are noise.
+
+| path (slow, ns) | before | after |
+|---|---|---|
+| whole logic at slow, at fast | -10.15, -2.76 | -9.93, -2.60 |
+| settings (crossing.copy) to filter.integral | -4.80 | -4.05 (from filter.closed) |
+| settings (crossing.copy) to filter.fine_reg | -5.04 | -4.23 (from filter.closed) |
+| settings to the new acquisition registers | | -2.25 |
+| crossing.copy to the MASH registers | -2.64 | -2.50 |
+| crossing.copy to the p and g ports | -2.79 | -2.49 |
+| restart register to the restart port | +1.29 | +1.67 |
+| sign (early) to the gears | -0.35 | -0.34 |
+
+The gear's adder and shifts have left the filter's worst paths. What remains is the integral's own chain (the closed mux, the aid's adder and clamp, then the adder with Ki or the fine sum and its clamp), two ripple carry chains at about 0.2 ns a bit. The new acquisition registers take the next gear's adder, two shifts and the step's adder in one CKL period. The paths to P, g and the MASH still pass the settings mux, and P and g still show the start modulus through the divider control's output mux before the first FB edge (see Settings crossing).
+
+Cells after synthesis with the typical Liberty (`yosys -p "read_slang rtl/hemclock_pkg.sv <the other RTL files> --top MODULE; synth -top MODULE; dfflibmap -liberty LIB; abc -liberty LIB; stat"`, 2026-12-23), with flip-flops in parentheses:
+
+| module | before (292ca47) | after (cae5fce) |
+|---|---|---|
+| pi_filter | 1240 (49) | 1830 (112) |
+| gear_control | 94 (13) | 106 (13) |
+| settings_handshake | 1115 (280) | 970 (277) |
+| sequencer | 506 (35) | 505 (36) |
+| loop_logic | 4577 (189) | 5175 (252) |
+| hemclock_logic | 11864 (1172) | 12338 (1233) |
+
+The filter grew by 590 cells, most of them the registers of both outcomes of a window (86 flops) and the terms formed for the first CKL after a release. The estimate's netlist had 12 389 cells against 11 845 before.
 
 ## Rules from the design review
 

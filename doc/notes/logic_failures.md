@@ -37,3 +37,11 @@
 **No room for the dither on the proportional code.** The model's gain control dithered the proportional code by 3 units in the first-difference form, which swings it by 6 codes each way. At slow with 0.7 times the DCO gain Kp reaches 15, and 16 +- 15 already fills the 5-bit code, so the dither was clipped and the correlation read low. The dither is now one LSB of the fine code, which has room at any Kp.
 
 **Drift case outran a lower Kp.** drift_after_write first failed with the flag dropped 25 us into the drift. The plant has only the BBPD's own noise, so the gain control lowered Kp from 4 to 2 (and later to 1) during the drift, while the drift rate had been set from the Kp read at its start. The drift then needed a quarter of the integral's slew, which puts the lock window's sign balance at its threshold. The case now sets the rate from the Kp in use every 64 cycles, at a sixth of the slew, so the drift takes 287 680 cycles where a fixed Kp of 4 took 192 848.
+
+**Ki on FB rising left half a period.** The first attempt to take the gear's shifts off the CKL paths registered Ki, the fine step and the aid step on FB rising, from the gear and Kp that CKL had just set. That is cycle for cycle the same, but those registers feed the CKL registers, so the adders behind them got 3 ns instead of 6. In the quick estimate the fine code's worst path went from -5.2 to -6.2 ns. The terms are now registered on CKL from the gear and settings of the next CKL.
+
+**A choice by the sign before the registers.** The next CKL's gear depends on the sign of this CKL when a window ends, and the first CKL-registered form selected the kept or raised gear's terms before its registers. Synthesis then shared one shifter and adder behind that select, which put them after the sign: -3.4 ns from early in the estimate. Both outcomes are now registered, with the choice in a flop beside them.
+
+**One expression for the fine sums.** Writing each fine sum as one five-term expression, so that synthesis could build a carry-save tree, made the fine code's worst path -6.4 ns instead of -4.5 in the estimate. The form with the offsets summed first was kept.
+
+**Equal restart flops merged.** The restart port's own flop and the handshake's restart take the same input and reset, and Yosys merged them even with a keep attribute on one always block (the port was then driven by the shared flop). Both always blocks now carry keep, and the flattened netlist holds both flops.
