@@ -272,6 +272,8 @@ These come from `python3 benches/logic_loop.py lock open acquire --corner C`, ru
 
 With hemclock_logic inside loop_cosim, the three cases at tt gave every figure of the tt column again, to the digits shown (2026-12-22, the same command from a copy of benches/logic_loop.py whose image path pointed at an image built by `make LOGIC=build/logic_dev logic`, 5.0 CPU minutes).
 
+With the acquisition terms registered a CKL ahead (commit cae5fce), `make loop-behavioural` printed every figure of the lock, open and acquisition cases at tt exactly as at commit 292ca47 (2026-12-23, about 2.5 CPU minutes each). That version of benches/logic_loop.py reports other figures than the table above, and in both runs its acquisition case ends unlocked (acquire_locked 0, tail peak 66.1 ps, start error 172.8 ps, no slip), while the lock case locks with a tail peak of 1.34 ps and the open case gives a spread of 5.2e-10 ps.
+
 ## Where the timing contract is not followed
 
 - The plan has P, registered on FB rising, count the divider period that this edge starts. The transistor divider reads P before its re-timer, so the value counts from the next FB rising edge. The residual is delayed by one CKL to match, and the MASH step for reference edge k+1 is taken at CKL of cycle k-2 instead of k-1.
