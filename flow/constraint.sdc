@@ -62,6 +62,8 @@ set_false_path -hold -from $shadow -to [get_cells {crossing.copy*}]
 # and the CKL-side clear. The datapath reads the direct path only while restart holds FB
 # still, and the first CKL after the release comes more than a CKREF period after the last
 # change. The fine code's snapshot enters the settings in the sequencer, so it counts here.
+# The PI filter's acquisition registers also take the shadow, on the copy's edge, through
+# the handshake's next settings, and it has then been still for two CKL periods.
 set quasi_static [get_cells {crossing.shadow* registers.* control.* snapshot.value_ckref*}]
 set_max_delay 8.0 -ignore_clock_latency -from $quasi_static -to [get_clocks fb]
 set_false_path -hold -from $quasi_static -to [get_clocks fb]
@@ -71,7 +73,9 @@ set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # The handshake's loaded flag rises on the CKL edge at which the copy takes the shadow, so
-# the settings mux it selects keeps its value, and its paths get two CKL cycles.
+# the settings mux it selects keeps its value, and its paths get two CKL cycles. The same
+# holds for the PI filter's acquisition terms, whose registers take on that edge the value
+# that the CKREF side gave them before it, since the gears have not moved yet.
 set_multicycle_path -setup 2 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 set_multicycle_path -hold 1 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 

@@ -30,12 +30,16 @@ module hemclock_logic
 
     logic       ckl;
     logic       ckl_rst_n;
+    logic       restart_held;
     logic       datapath_clear;
 
     settings_t  settings;
     settings_t  settings_next;
     settings_t  shadow;
+    settings_t  direct_path;
     settings_t  applied;
+    settings_t  upcoming;
+    logic       settings_ready;
 
     logic       enable, band_search_enable, direct;
     logic [4:0] band_preset;
@@ -120,7 +124,8 @@ module hemclock_logic
         .watch          (watch),
         .state          (state),
         .band           (band),
-        .restart        (restart),
+        .restart        (restart_held),
+        .restart_port   (restart),
         .locked         (locked),
         .cal_failed     (cal_failed)
     );
@@ -145,12 +150,15 @@ module hemclock_logic
         .ckl           (ckl),
         .ckl_rst_n     (ckl_rst_n),
         .clear         (datapath_clear),
-        .restart       (restart),
+        .restart       (restart_held),
         .settings_next (settings_next),
         .launch        (launch),
         .pending       (pending),
         .shadow        (shadow),
+        .direct        (direct_path),
         .applied       (applied),
+        .ready         (settings_ready),
+        .upcoming      (upcoming),
         .load          (load)
     );
 
@@ -206,12 +214,18 @@ module hemclock_logic
         .dtc_gain       (dtc_gain),
         .dtc_centre     (gain_written),
         .dtc_offset     (applied.dtc_offset),
-        .start_trim     (applied.start_trim),
+        .start_trim     (direct_path.start_trim),
         .kp             (kp),
         .ki_shift       (applied.ki_shift),
         .gear_start     (applied.gear_start),
         .gear_stop      (gear_limit),
-        .acq_step       (applied.acq_step),
+        .ready          (settings_ready),
+        .next_ki_shift  (upcoming.ki_shift),
+        .next_acq_step  (upcoming.acq_step),
+        .next_gear_start (upcoming.gear_start),
+        .first_ki_shift (direct_path.ki_shift),
+        .first_acq_step (direct_path.acq_step),
+        .first_gear_start (direct_path.gear_start),
         .sigma_delta    (applied.sigma_delta),
         .dither         (dither),
         .aid_down       (acquiring && slip_ahead),

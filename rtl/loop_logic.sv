@@ -25,7 +25,14 @@ module loop_logic (
     input  logic [2:0]  ki_shift,
     input  logic [3:0]  gear_start,
     input  logic [3:0]  gear_stop,
-    input  logic [10:0] acq_step,
+    // Filter settings after this CKL, and for the first CKL after a release (ready low)
+    input  logic        ready,
+    input  logic [2:0]  next_ki_shift,
+    input  logic [10:0] next_acq_step,
+    input  logic [3:0]  next_gear_start,
+    input  logic [2:0]  first_ki_shift,
+    input  logic [10:0] first_acq_step,
+    input  logic [3:0]  first_gear_start,
     input  logic        sigma_delta,
     // Gain control's dither on the fine code
     input  logic signed [2:0] dither,
@@ -48,6 +55,8 @@ module loop_logic (
     localparam logic [20:0] NEAR = 21'h01_0000;
 
     logic        ckl;
+    logic [3:0]  gear_kept;
+    logic        gear_raised;
     logic [4:0]  modulus;
     logic [4:0]  divider_modulus;
     logic [20:0] residual;
@@ -103,35 +112,45 @@ module loop_logic (
 
     // Loop filter. A slip in acquisition starts the gears again, as the phase is lost.
     gear_control gears (
-        .ckl        (ckl),
-        .rst_n      (rst_n),
-        .early      (early),
-        .hold       (hold),
-        .clear      (open_loop || reacquire || aid_down || aid_up),
-        .gear_start (gear_start),
-        .gear_stop  (gear_stop),
-        .gear       (gear)
+        .ckl             (ckl),
+        .rst_n           (rst_n),
+        .early           (early),
+        .hold            (hold),
+        .clear           (open_loop || reacquire || aid_down || aid_up),
+        .gear_start      (gear_start),
+        .gear_start_next (next_gear_start),
+        .gear_stop       (gear_stop),
+        .gear            (gear),
+        .gear_kept       (gear_kept),
+        .gear_raised     (gear_raised)
     );
 
     pi_filter filter (
-        .ckl         (ckl),
-        .fb          (fb),
-        .rst_n       (rst_n),
-        .early       (early),
-        .hold        (hold),
-        .open_loop   (open_loop),
-        .gear        (gear),
-        .kp          (kp),
-        .ki_shift    (ki_shift),
-        .acq_step    (acq_step),
-        .fine_preset (fine_preset),
-        .sigma_delta (sigma_delta),
-        .dither      (dither),
-        .aid_down    (aid_down),
-        .aid_up      (aid_up),
-        .aid_step    (acq_step >> gear_start),
-        .fine        (fine),
-        .prop        (prop)
+        .ckl              (ckl),
+        .fb               (fb),
+        .rst_n            (rst_n),
+        .early            (early),
+        .hold             (hold),
+        .open_loop        (open_loop),
+        .gear             (gear),
+        .gear_kept        (gear_kept),
+        .gear_raised      (gear_raised),
+        .kp               (kp),
+        .ki_shift         (ki_shift),
+        .ready            (ready),
+        .next_ki_shift    (next_ki_shift),
+        .next_acq_step    (next_acq_step),
+        .next_gear_start  (next_gear_start),
+        .first_ki_shift   (first_ki_shift),
+        .first_acq_step   (first_acq_step),
+        .first_gear_start (first_gear_start),
+        .fine_preset      (fine_preset),
+        .sigma_delta      (sigma_delta),
+        .dither           (dither),
+        .aid_down         (aid_down),
+        .aid_up           (aid_up),
+        .fine             (fine),
+        .prop             (prop)
     );
 
 endmodule

@@ -46,3 +46,10 @@
 
 **The start code on a CKL path.** Loading the code of one period into the code register at the first CKL put the settings mux and four adders on a CKL to CKL path. The port now shows that code until the second CKL, and the register starts with the first residual.
 
+**Ki on FB rising left half a period.** The first attempt to take the gear's shifts off the CKL paths registered Ki, the fine step and the aid step on FB rising, from the gear and Kp that CKL had just set. That is cycle for cycle the same, but those registers feed the CKL registers, so the adders behind them got 3 ns instead of 6. In the quick estimate the fine code's worst path went from -5.2 to -6.2 ns. The terms are now registered on CKL from the gear and settings of the next CKL.
+
+**A choice by the sign before the registers.** The next CKL's gear depends on the sign of this CKL when a window ends, and the first CKL-registered form selected the kept or raised gear's terms before its registers. Synthesis then shared one shifter and adder behind that select, which put them after the sign: -3.4 ns from early in the estimate. Both outcomes are now registered, with the choice in a flop beside them.
+
+**One expression for the fine sums.** Writing each fine sum as one five-term expression, so that synthesis could build a carry-save tree, made the fine code's worst path -6.4 ns instead of -4.5 in the estimate. The form with the offsets summed first was kept.
+
+**Equal restart flops merged.** The restart port's own flop and the handshake's restart take the same input and reset, and Yosys merged them even with a keep attribute on one always block (the port was then driven by the shared flop). Both always blocks now carry keep, and the flattened netlist holds both flops.
