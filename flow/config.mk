@@ -41,9 +41,11 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Liberty's fanout limit of 8 binds the clock tree as well
+# Liberty's fanout limit of 8 binds the clock tree as well. Left to itself, CTS built
+# both trees of buf_16 alone, which drew 40 % of the logic's power in lock.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 
 # Fillers only. Decap cells in the fill are a known trap of this kit's flow.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

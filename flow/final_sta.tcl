@@ -20,8 +20,46 @@ if { $::env(FLOW_MODE) == "timing" } {
 } else {
   # Lock: FB runs at the reference rate
   create_clock -name fb -period 8.0 [get_ports fb]
-  set_power_activity -global -activity 0.1
+  read_vcd -scope $::env(FLOW_SCOPE) $::env(FLOW_VCD)
   report_power
+
+  # Nets whose driver got a simulated activity
+  set listing $::env(FLOW_ANNOTATION)
+  sta::redirect_file_begin $listing
+  report_activity_annotation -report_annotated
+  sta::redirect_file_end
+  set simulated_pins [dict create]
+  set stream [open $listing]
+  while { [gets $stream line] >= 0 } {
+    if { [regexp {^\s*vcd\s+(\S+)\s*$} $line -> name] } {
+      dict set simulated_pins $name 1
+    }
+  }
+  close $stream
+  # A port's direction filter crashes this OpenROAD build, so the input ports
+  # are found by name instead
+  set inputs [dict create]
+  foreach port [all_inputs] {
+    dict set inputs [get_full_name $port] 1
+  }
+  set nets 0
+  set simulated 0
+  foreach net [get_nets *] {
+    set drivers [get_pins -quiet -of_objects $net -filter "direction==output"]
+    if { [llength $drivers] == 1 } {
+      set driver [get_full_name [lindex $drivers 0]]
+    } elseif { [llength $drivers] == 0 && [dict exists $inputs [get_full_name $net]] } {
+      set driver [get_full_name $net]
+    } else {
+      continue
+    }
+    incr nets
+    if { [dict exists $simulated_pins $driver] } {
+      incr simulated
+    }
+  }
+  puts "nets = $nets"
+  puts "simulated_nets = $simulated"
   set total [lindex [sta::design_power [sta::cmd_scene]] 3]
   puts "power_w = [format %.6e $total]"
 

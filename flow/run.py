@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The logic through the stock ORFS flow, and the figures of the routed result."""
 
+import argparse
 import math
 import os
 import re
@@ -11,9 +12,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-WORK = ROOT / "build" / "flow"
+TB = ROOT / "tb"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "hemclock_logic"
+
+# Fixed, so that a rerun on another machine places and routes the same way
+NUM_CORES = 2
+
+# Reference cycles of lock whose activity is recorded, and the least share of nets that
+# must get it from the simulation for the power to count
+ACTIVITY_WINDOW = 1024
+MIN_ACTIVITY_SHARE = 95.0
+SCOPE = "flow_activity_tb/dut"
+
+# The kit's flops and latches are zero-delay, and the clock tree's buffers then reach
+# the leaves in different delta cycles, so a flop could take its neighbour's new value.
+# Each flop and latch output is delayed by this much in the simulation copy (ns).
+CLOCK_TO_Q = 0.02
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -111,10 +126,47 @@ def worst_slack(text):
 
 
 def datasheet(text):
-    values = figures(text, ["power_w", "core_area_um2", "cell_area_um2", "cells"])
+    values = figures(text, ["power_w", "core_area_um2", "cell_area_um2", "cells", "nets", "simulated_nets"])
     if values["power_w"] <= 0 or values["cells"] < 1 or values["cell_area_um2"] > values["core_area_um2"]:
         raise FlowError(f"implausible figures {values}")
+    values["activity_share_pct"] = activity_share(values["nets"], values["simulated_nets"])
     return values
+
+
+def activity_share(nets, simulated):
+    """Per cent of the driven nets whose driver got its activity from the simulation."""
+    if nets < 1 or simulated < 0 or simulated > nets:
+        raise FlowError(f"{simulated} simulated nets out of {nets}")
+    share = 100.0 * simulated / nets
+    if share < MIN_ACTIVITY_SHARE:
+        raise FlowError(f"only {share:.1f} % of the nets got a simulated activity")
+    return share
+
+
+# Activity simulation
+
+def simulation_cells(text):
+    """The kit's cell models in a form that Icarus runs: no specify blocks, and each
+    timing check's delayed copy of a pin replaced by the pin itself."""
+    text = re.sub(r"\bspecify\b.*?\bendspecify\b", "", text, flags=re.S)
+    text = re.sub(r"^\s*wire\s+delayed_\w+(\s*,\s*delayed_\w+)*\s*;\s*$", "", text, flags=re.M)
+    text = re.sub(r"\bdelayed_(\w+)", r"\1", text)
+    text, count = re.subn(r"^(\s*)(ihp_(?:dff|latch)\w*)\s*\(", rf"\1\2 #({CLOCK_TO_Q}) (", text, flags=re.M)
+    if count == 0 or "specify" in text or "delayed_" in text:
+        raise FlowError("the kit's cell models did not take the simulation edits")
+    return text
+
+
+def activity_log(text):
+    """Lock time and the flag's cycles from the testbench's log."""
+    if not re.search(r"^PASS flow_activity_tb", text, flags=re.M):
+        failed = re.search(r"^FAIL flow_activity_tb.*$", text, flags=re.M)
+        raise FlowError(failed.group(0) if failed else "the activity testbench did not finish")
+    lock = re.search(r"^locked after (\S+) us", text, flags=re.M)
+    flag = re.search(r"^lock flag high in (\d+) of (\d+) reference cycles", text, flags=re.M)
+    if not lock or not flag:
+        raise FlowError("the activity testbench's log gives no lock time or flag count")
+    return {"lock_us": number(lock.group(1)), "flag_cycles": int(flag.group(1)), "window": int(flag.group(2))}
 
 
 def cpu_seconds(text):
@@ -130,74 +182,113 @@ def cpu_seconds(text):
 
 # Runs
 
-def timed(command, log, env):
+def timed(command, log, env, cwd):
     clock = log.with_suffix(".time")
     with open(log, "w") as output:
         completed = subprocess.run(["/usr/bin/time", "-f", "%U %S", "-o", str(clock), *command],
-                                   cwd=WORK, env=env, stdout=output, stderr=subprocess.STDOUT)
+                                   cwd=cwd, env=env, stdout=output, stderr=subprocess.STDOUT)
     if completed.returncode != 0:
         raise FlowError(f"{' '.join(command[:2])} exited with {completed.returncode} (see {log})")
     return cpu_seconds(read(clock))
-
-
-def cores():
-    if os.environ.get("NUM_CORES"):
-        return os.environ["NUM_CORES"]
-    return subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
 
 
 def flow_home(env):
     return env.get("FLOW_HOME", "/opt/orfs/flow")
 
 
-def run_flow(env):
+def run_flow(work, env):
     home = flow_home(env)
     command = ["make", "-f", f"{home}/Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-               f"WORK_HOME={WORK}", f"FLOW_HOME={home}", f"NUM_CORES={cores()}"]
-    return timed(command, WORK / "flow.log", env)
+               f"WORK_HOME={work}", f"FLOW_HOME={home}", f"NUM_CORES={NUM_CORES}"]
+    return timed(command, work / "flow.log", env, work)
 
 
-def run_sta(corner, mode, results, env):
+def run_activity(work, results, env):
+    """Icarus on the routed netlist in lock; returns the log's figures and the CPU seconds."""
+    folder = work / "activity"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    models = Path(env.get("PDK_ROOT", "/opt/pdk")) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    (folder / "cells.v").write_text(simulation_cells(read(models / "sg13g2_stdcell.v")))
+    compile_command = ["iverilog", "-g2012", "-s", "flow_activity_tb", "-o", "activity.vvp",
+                       str(results / "6_final.v"), "cells.v", str(models / "sg13g2_udp.v"),
+                       str(TB / "divider_model.sv"), str(TB / "flow_activity_tb.sv")]
+    seconds = timed(compile_command, folder / "compile.log", env, folder)
+    seconds += timed(["vvp", "-n", "activity.vvp", f"+window={ACTIVITY_WINDOW}", "+vcd=activity.vcd"],
+                     folder / "simulation.log", env, folder)
+    return activity_log(read(folder / "simulation.log")), seconds
+
+
+def run_sta(corner, mode, work, results, env):
     env = dict(env, FLOW_RESULTS=str(results), FLOW_SDC=str(FLOW / "constraint.sdc"),
-               FLOW_LIBERTY=f"{flow_home(env)}/platforms/{PLATFORM}/lib/{LIBERTY[corner]}", FLOW_MODE=mode)
-    log = WORK / f"final_{mode}_{corner}.log"
-    seconds = timed(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "final_sta.tcl")], log, env)
+               FLOW_LIBERTY=f"{flow_home(env)}/platforms/{PLATFORM}/lib/{LIBERTY[corner]}", FLOW_MODE=mode,
+               FLOW_VCD=str(work / "activity" / "activity.vcd"), FLOW_SCOPE=SCOPE,
+               FLOW_ANNOTATION=str(work / "activity" / "annotated.txt"))
+    log = work / f"final_{mode}_{corner}.log"
+    seconds = timed(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW / "final_sta.tcl")], log, env, work)
     return read(log), seconds
 
 
+def power(work, results, env):
+    lock, seconds = run_activity(work, results, env)
+    text, spent = run_sta("typ", "power", work, results, env)
+    return lock, datasheet(text), seconds + spent
+
+
+def work_folder(env):
+    """The sign-off run's own folder, or build/flow for make flow."""
+    if env.get("SIGNOFF_DIR"):
+        return Path(env["SIGNOFF_DIR"]).resolve() / "flow"
+    return ROOT / "build" / "flow"
+
+
 def main():
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    WORK.mkdir(parents=True)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--power", action="store_true",
+                        help="only the activity simulation and the power of the routed result already there")
+    arguments = parser.parse_args()
+
     env = dict(os.environ)
-    results = WORK / "results" / PLATFORM / DESIGN / "base"
-    reports = WORK / "reports" / PLATFORM / DESIGN / "base"
-    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+    # Unset, the detailed router takes its own fixed seed
+    env.pop("OR_SEED", None)
+    work = work_folder(env)
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
     try:
-        seconds = run_flow(env)
-        count = violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
-        slack = {}
-        for corner in ("slow", "fast"):
-            text, spent = run_sta(corner, "timing", results, env)
-            slack[corner] = worst_slack(text)
+        if arguments.power:
+            lock, sheet, seconds = power(work, results, env)
+        else:
+            if work.exists():
+                shutil.rmtree(work)
+            work.mkdir(parents=True)
+            seconds = run_flow(work, env)
+            count = violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
+            slack = {}
+            for corner in ("slow", "fast"):
+                text, spent = run_sta(corner, "timing", work, results, env)
+                slack[corner] = worst_slack(text)
+                seconds += spent
+            lock, sheet, spent = power(work, results, env)
             seconds += spent
-        text, spent = run_sta("typ", "power", results, env)
-        sheet = datasheet(text)
-        seconds += spent
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    print(f"violations = {count}")
-    print(f"slack_slow_ns = {slack['slow']:.3f}")
-    print(f"slack_fast_ns = {slack['fast']:.3f}")
+    if not arguments.power:
+        print(f"violations = {count}")
+        print(f"slack_slow_ns = {slack['slow']:.3f}")
+        print(f"slack_fast_ns = {slack['fast']:.3f}")
     print(f"area_um2 = {sheet['core_area_um2']:.0f}")
     print(f"cell_area_um2 = {sheet['cell_area_um2']:.0f}")
-    print(f"power_mw = {sheet['power_w'] * 1e3:.3f}")
     print(f"cells = {sheet['cells']:.0f}")
+    print(f"power_mw = {sheet['power_w'] * 1e3:.3f}")
+    print(f"activity_share_pct = {sheet['activity_share_pct']:.2f}")
     print(f"cpu_minutes = {seconds / 60:.2f}")
-    print("note: power is at tt in lock with both clocks at 125 MHz, and every net toggles 0.1 times a "
-          "clock cycle (no simulated activity)")
+    print(f"note: power is at tt with both clocks at 125 MHz and the activity of {lock['window']} reference "
+          f"cycles of the routed netlist in lock (locked after {lock['lock_us']:.2f} us, flag high in "
+          f"{lock['flag_cycles']} of them), {sheet['simulated_nets']:.0f} of {sheet['nets']:.0f} nets simulated")
     return 0
 
 

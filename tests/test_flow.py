@@ -1,10 +1,13 @@
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from flow import run
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def case(name):
@@ -79,6 +82,39 @@ def test_datasheet_figures():
     assert sheet["core_area_um2"] == pytest.approx(412000.0)
     assert sheet["cell_area_um2"] == pytest.approx(201300.5)
     assert sheet["cells"] == 15210
+    assert sheet["activity_share_pct"] == pytest.approx(99.0017, abs=1e-4)
+
+
+def test_power_report_without_activity_share_fails():
+    text = case("flow_power.txt").replace("simulated_nets = 21421\n", "")
+    with pytest.raises(run.FlowError):
+        run.datasheet(text)
+
+
+def test_garbled_activity_share_fails():
+    text = case("flow_power.txt").replace("simulated_nets = 21421", "simulated_nets = 21,421")
+    with pytest.raises(run.FlowError):
+        run.datasheet(text)
+
+
+def test_activity_share_known_answers():
+    assert run.activity_share(2000, 2000) == pytest.approx(100.0)
+    assert run.activity_share(2000, 1950) == pytest.approx(97.5)
+
+
+def test_default_toggle_rate_is_no_figure():
+    # A power report whose activity mostly came from the default rate
+    with pytest.raises(run.FlowError):
+        run.activity_share(2000, 1000)
+    with pytest.raises(run.FlowError):
+        run.activity_share(2000, 0)
+
+
+def test_impossible_activity_share_fails():
+    with pytest.raises(run.FlowError):
+        run.activity_share(0, 0)
+    with pytest.raises(run.FlowError):
+        run.activity_share(2000, 2001)
 
 
 def test_cpu_seconds_add_user_and_system():
@@ -88,3 +124,51 @@ def test_cpu_seconds_add_user_and_system():
 def test_garbled_time_fails():
     with pytest.raises(run.FlowError):
         run.cpu_seconds("Command terminated by signal 9\n")
+
+
+def test_activity_log_figures():
+    lock = run.activity_log(case("flow_activity.log"))
+    assert lock == {"lock_us": pytest.approx(16.12), "flag_cycles": 1000, "window": 1024}
+
+
+def test_activity_log_without_lock_fails():
+    with pytest.raises(run.FlowError, match="no lock"):
+        run.activity_log("FAIL flow_activity_tb: no lock within 40000 ns\n")
+
+
+def test_cut_activity_log_fails():
+    text = case("flow_activity.log").split("PASS")[0]
+    with pytest.raises(run.FlowError):
+        run.activity_log(text)
+
+
+def test_activity_log_without_flag_count_fails():
+    text = case("flow_activity.log").replace("lock flag high", "lock flag")
+    with pytest.raises(run.FlowError):
+        run.activity_log(text)
+
+
+def test_simulation_cells_drop_timing_and_delay_flops():
+    text = run.simulation_cells(case("flow_cell_models.v"))
+    assert "specify" not in text and "delayed_" not in text
+    assert f"ihp_dff_r #({run.CLOCK_TO_Q}) (int_fwire_IQ, notifier, CLK, D, int_fwire_r, xcr_0);" in text
+    assert "nand (Y, A, B);" in text
+
+
+def test_simulation_cells_need_a_sequential_cell():
+    with pytest.raises(run.FlowError):
+        run.simulation_cells("module sg13g2_inv_1 (Y, A);\n  not (Y, A);\nendmodule\n")
+
+
+def test_activity_testbench_locks_on_the_rtl(tmp_path):
+    config = (ROOT / "flow" / "config.mk").read_text()
+    sources = [str(ROOT / "rtl" / name) for name in re.findall(r"\b(\w+\.sv)\b", config)]
+    image = tmp_path / "activity.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "flow_activity_tb", "-o", str(image), *sources,
+                    str(ROOT / "tb" / "divider_model.sv"), str(ROOT / "tb" / "flow_activity_tb.sv")],
+                   check=True, capture_output=True)
+    completed = subprocess.run(["vvp", "-n", str(image), "+window=256", "+vcd=activity.vcd"], cwd=tmp_path,
+                               check=True, capture_output=True, text=True)
+    lock = run.activity_log(completed.stdout)
+    assert lock["window"] == 256 and 10 < lock["lock_us"] < 30
+    assert (tmp_path / "activity.vcd").stat().st_size > 0
