@@ -1,8 +1,10 @@
 # Logic flow
 
-The logic (hemclock_logic and the modules it uses) goes through the stock OpenROAD-flow-scripts flow on the ihp-sg13g2 platform. `make flow` runs `flow/run.py`, which empties build/flow, runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` from the RTL into it, and then times the routed database itself. Nothing is written into the source tree or under $FLOW_HOME.
+The logic (hemclock_logic and the modules it uses) goes through the stock OpenROAD-flow-scripts flow on the ihp-sg13g2 platform. `flow/run.py` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` from the RTL, times the routed database itself, simulates the routed netlist in lock and takes the power from that activity. It is the bench "flow" of the loop's sign-off configuration, and `make flow` runs the same script by hand. Under the sign-off it works in the run's own folder, and by hand in build/flow. Nothing is written into the source tree or under $FLOW_HOME.
 
-After the flow, the script opens 6_final.odb with the flow's own SPEF (OpenRCX, one RC corner) in one OpenROAD session for each Liberty corner and reads flow/constraint.sdc again, with clocks propagated and recovery and removal checks switched on. The slack of a corner is the worst of all max checks (setup, recovery, max delay, outputs) and all min checks (hold, removal). The script fails when the flow fails or when a report, a figure or a number in it is missing or can't be read.
+The flow always runs on two threads (NUM_CORES in run.py), whatever the machine offers, because the detailed router's result depends on its thread count and a rerun must route the same way. OR_SEED is removed from the environment, so the router keeps its own fixed seed.
+
+After the flow, the script opens 6_final.odb with the flow's own SPEF (OpenRCX, one RC corner) in one OpenROAD session for each Liberty corner and reads flow/constraint.sdc again, with clocks propagated and recovery and removal checks switched on. The slack of a corner is the worst of all max checks (setup, recovery, max delay, outputs) and all min checks (hold, removal). The script fails when the flow, the simulation or a session fails, and when a report, a figure or a number in it is missing or can't be read.
 
 | figure | source |
 |---|---|
@@ -10,8 +12,21 @@ After the flow, the script opens 6_final.odb with the flow's own SPEF (OpenRCX, 
 | slack_slow_ns, slack_fast_ns | flow/final_sta.tcl on the routed database, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, 5 % derate |
 | area_um2, cell_area_um2 | routed core area, and the area of every cell except the fillers |
 | cells | instances except the fillers |
-| power_mw | report_power at typical (1.2 V, 25 C) with both clocks at 125 MHz, as in lock, and every net toggling 0.1 times a clock cycle (set_power_activity -global). It is an estimate with no simulated activity |
-| cpu_minutes | user plus system time of the flow and the three OpenROAD sessions, from /usr/bin/time |
+| power_mw | report_power at typical (1.2 V, 25 C) with both clocks at 125 MHz, as in lock, and the activity of the simulation below |
+| activity_share_pct | share of the driven nets whose driver got its activity from the simulation |
+| cpu_minutes | user plus system time of the flow, the simulation and the three OpenROAD sessions, from /usr/bin/time |
+
+## Power from simulated activity
+
+The power figure uses the switching of the routed netlist itself. tb/flow_activity_tb.sv instantiates hemclock_logic by its ports alone, so the same testbench runs the RTL or the flow's 6_final.v with the kit's cell models. Around it sits the loop of the directed testbench: a behavioural DCO whose best band for 25.6 is 19, the divider model of tb/divider_model.sv, a DTC of 0.6 ps an LSB and a BBPD that samples FB on CKD. The registers keep their reset values, so the logic makes a cold start with the band search, the gears, the LMS and the gain control, as it would on the chip.
+
+The testbench waits for the lock flag (at most 40 us) and only then opens the VCD with `$dumpvars`, so the recorded window holds nothing of the start. It records 1024 CKREF cycles (8.2 us) and fails if restart or cal_failed rises meanwhile, since that means the loop was opened again. It prints how many of those cycles had the flag high. Note that the lock detector can drop the flag for a 256-sign window while the sequencer stays in tracking. On the RTL the flag was high in 512 of the 1024 cycles, with the loop in TRACK throughout, while the routed netlist kept it in all of them.
+
+OpenSTA then reads the VCD with `read_vcd -scope flow_activity_tb/dut` into the typical session, after FB has been redefined at 8 ns, and runs report_power. `report_activity_annotation -report_annotated` lists the pins that got a VCD activity, and the session counts the nets whose driver (a cell output or an input port) is among them. The bench fails when fewer than 95 % of the driven nets were simulated, because the rest of the power would then come from OpenSTA's default toggle rate. In the runs so far every net was simulated, since the VCD holds every cell's pins.
+
+Icarus can't read the kit's models as they are. Their specify blocks use edge-sensitive paths with ifnone, which Icarus rejects, and the functional part reads the delayed pin copies that only the timing checks drive. run.py therefore writes a copy of sg13g2_stdcell.v into the simulation folder without the specify blocks and with every delayed pin replaced by the pin itself. In that copy every flop and latch output is also delayed by 20 ps. The models have zero delay, and the clock tree's buffers then reach the leaves in different delta cycles, so without the delay a flop could take the new value of a flop clocked one buffer earlier.
+
+`python3 flow/run.py --power` repeats only the simulation and the power session on the routed result that is already in the work folder. The simulation took 16 and 27 CPU seconds on the present RTL in attempts 6 and 7, and the power session 12 and 16.
 
 ## Clocks and constraints
 
@@ -32,6 +47,7 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 
 | setting | value | reason |
 |---|---|---|
+| NUM_CORES | 2, in run.py | the detailed router's result depends on its thread count, so a rerun routes the same way |
 | SYNTH_HDL_FRONTEND | slang | the RTL uses SystemVerilog packages and structs |
 | SYNTH_OPERATIONS_ARGS | -booth | with the default Kogge-Stone carry map, ABC ran for more than ten CPU minutes inside synthesis and was stopped. Booth multipliers and Yosys' own carry chains synthesise in 36 s |
 | REMOVE_ABC_BUFFERS | 1 | the timing repair before placement only resizes gates on an unbuffered netlist, and it spent minutes on the reset's fanout |
@@ -42,21 +58,30 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 | MAKE_TRACKS | 0.48 by 0.42 um on Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
 | FASTROUTE_TCL | layer adjustment 0.3 | keeps global routing from filling tracks that the detailed router needs |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree as well |
+| CTS_BUF_LIST | sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8 | left to itself, CTS built both trees of buf_16 alone, 40 % of the logic's power in lock (see Clock tree below) |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | the signoff manual (closing, ihp-sg13g2) lists decap cells in the fill as a trap on this kit |
+
+### The rebuilt logic
+
+The plan aims at 6 000 cells or fewer after the flow and 10 CPU minutes a run. In attempt 6 the 21 769 cells took 69.6 CPU minutes in the flow: 0.6 in synthesis, 2.5 in placement, 6.2 in CTS with its repair, 5.0 in global routing with the antenna repair, and most of the rest in detailed routing. Scaled by the cell count, a block of about 6 000 cells comes to roughly 15 minutes at the same settings, and less where the repair has little left to do. We kept the settings above for it. The utilization and density can stay, because the router's work follows the density of the cell cluster (about 60 %) rather than the core size. The repair limits cost little once the slack is near zero, because repair then has few endpoints to work on. SKIP_INCREMENTAL_REPAIR is the one to revisit if the rebuilt logic meets timing after CTS but misses it after routing. A block that small would also allow DETAILED_ROUTE_END_ITERATION to cap the router, but that has not been tried.
+
+### Clock tree
+
+With the default buffer choice the flow took sg13g2_buf_16 as root, sink and every level of both trees (328 of them). In attempt 6, 9.3 mW of the 22.9 mW went into the clock network. We ran CTS again on the placed database of attempt 6 (3_place.odb) with the buffer list above, and compared it with the flow's own tree (4_cts.odb) at the typical Liberty with placement parasitics and the default activity, which does not change the clock's own share. The clock group fell from 8.52 to 3.08 mW, and the skew moved from 0.16 to 0.18 ns on CKREF and from 0.11 to 0.15 ns on FB. The sequential group (8.1 mW) is nearly all the flops' own clock pin energy, so it follows the flop count and not the flow.
 
 ## Results
 
-| run | violations | slack_slow_ns | slack_fast_ns | core area, cell area (um2) | cells | power_mw | CPU minutes |
-|---|---|---|---|---|---|---|---|
-| attempt 1 | 0 | -10.51 | -4.05 | 425 049, 236 026 | 18 999 | 18.6 | 64.8 |
-| attempt 2 | 0 | -10.54 | -4.11 | 546 633, 233 250 | 18 867 | 18.6 | 53.5 |
-| attempt 3 (timing only) | 0 | -10.51 | -2.83 | as attempt 1 | | | 0.2 |
-| attempt 4 | 0 | -10.41 | -2.81 | 546 633, 233 375 | 18 837 | 18.6 | 51.3 |
-| attempt 5 (RTL with the dither gain control) | 0 | -11.46 | -3.25 | 615 201, 263 723 | 21 769 | 20.7 | 82.1 (6 threads) |
+| run | violations | slack_slow_ns | slack_fast_ns | core area, cell area (um2) | cells | power_mw | activity_share_pct | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| attempt 1 | 0 | -10.51 | -4.05 | 425 049, 236 026 | 18 999 | 18.6 (0.1 toggle) | | 64.8 |
+| attempt 2 | 0 | -10.54 | -4.11 | 546 633, 233 250 | 18 867 | 18.6 (0.1 toggle) | | 53.5 |
+| attempt 3 (timing only) | 0 | -10.51 | -2.83 | as attempt 1 | | | | 0.2 |
+| attempt 4 | 0 | -10.41 | -2.81 | 546 633, 233 375 | 18 837 | 18.6 (0.1 toggle) | | 51.3 |
+| attempt 5 (RTL with the dither gain control) | 0 | -11.46 | -3.25 | 615 201, 263 723 | 21 769 | 20.7 (0.1 toggle) | | 82.1 (6 threads) |
+| attempt 6 (same RTL, simulated activity) | 0 | -11.46 | -3.25 | 615 201, 263 723 | 21 769 | 22.90 | 100.00 | 70.3 |
+| attempt 7 (sign-off bench, clock tree of buf_2 to buf_8) | 0 | -11.43 | -3.24 | 615 201, 257 218 | 21 857 | 19.44 | 100.00 | 70.1 |
 
-Routing is clean in every run, so the violations row is met. The slack rows are not: the slow corner misses by about 10.4 ns and the fast one by 2.8 ns. The flow's CPU is over five times the 10 minutes of the plan, and most of it is detailed routing of about 19 000 cells.
-
-At 51 to 54 CPU minutes a run, the flow would take CI from 174.7 (the sign-off run of commit 52f8f71) to about 226 CPU minutes, over the 180 allowed. It is therefore not a bench of signoff/hemclock.toml. It runs as `make flow`, and its rows (route_violations, slack_slow, slack_fast) stand in signoff/pending with the figures of the runs above. The CPU will not fall far while the logic has about 19 000 cells. The largest parts are the DTC path's 21 by 20 multiplier and the band search's 40-bit arithmetic, which are also the two worst timing paths.
+Routing is clean in every run, so the violations row is met. The slack rows are not, and neither are the plan's cell count, power and CPU on the present RTL, which has about 3.6 times the cells of the target. Their figures stand in signoff/pending until the rebuilt RTL runs through the bench. The largest parts of the present logic are the DTC path's 21 by 20 multiplier and the band search's 40-bit arithmetic, which are also the two worst timing paths.
 
 ![Routed logic of attempt 2](../plots/flow_routing.png)
 
@@ -73,6 +98,10 @@ The plot is the flow's own final_routing picture of attempt 2, scaled down to 55
 **Attempt 4.** The whole flow with the committed configuration and SDC, command `NUM_CORES=2 python3 flow/run.py` (2026-12-23, 03:08 to 03:37 UTC). Repair now saw the crossings as bounded and the loaded flag's two cycles, and the slack came within 0.1 ns of attempt 3's, so the RTL sets it.
 
 **Attempt 5.** The RTL of attempts 1 to 4 was that of the logic before the dither gain control, the fine sigma-delta and the filter's both-outcome form. The same configuration ran on the RTL with them (commit 0f16dca, `NUM_CORES=6 python3 flow/run.py` at the lowest priority beside a CI run, 2026-12-23, 03:38 to 04:10 UTC). Routing is still clean. The logic grew to 21 769 cells and 263 723 um2 of cells, and the slow slack fell to -11.46 ns, where the restart register and the DTC path to the dtc port lead. Six threads took 82 CPU minutes against 51 on two.
+
+**Attempt 6.** The flow of attempts 4 and 5 on two threads, on commit 292ca47 (the RTL of commit 0f16dca), command `NUM_CORES=2 FLOW_HOME=/opt/orfs/flow python3 flow/run.py` (2026-12-23, 15:29 to 16:07 UTC, 38 minutes of wall time beside other work on the machine). The timing sessions gave the figures of attempt 5 again. The power session was then taken from the simulated activity with `python3 flow/run.py --power` on the routed result in build/flow, from the working tree committed as f95db4c (16:08 UTC). The netlist locked 16.12 us after reset and held the flag over all 1024 recorded cycles, and every one of the 21 637 driven nets was simulated. The power rose from 20.7 mW at the default toggle rate to 22.90 mW, of which 9.3 mW is the clock network and 9.0 mW the flops. The flow took 69.6 CPU minutes, the two timing sessions 0.2, the simulation 0.3 and the power session 0.2.
+
+**Attempt 7.** The whole bench as the sign-off runs it, with the clock tree of buf_2 to buf_8, on commit f95db4c, command `signoff sim signoff/hemclock.toml flow --corner tt --out /tmp/flow_sim` (2026-12-23, 16:09 to 16:46 UTC). The sign-off read every figure, met route_violations and missed the other four rows, as expected on this RTL. The smaller clock buffers cut the clock network from 9.3 to 5.8 mW, and the whole logic from 22.90 to 19.44 mW, with 88 more cells and 6 500 um2 less cell area. The slack moved by less than 0.03 ns. The netlist again locked after 16.12 us and held the flag over the window, and all 21 725 driven nets were simulated. The run took 70.1 CPU minutes (69.1 in the flow, 55 of them in detailed routing, 0.3 in timing, 0.5 in the simulation and 0.3 in the power session) and 37.6 minutes of wall time, so the bench's time-out is 60 minutes until the rebuilt logic is in.
 
 ## Failing paths
 
@@ -97,3 +126,7 @@ These are the worst paths of attempt 3 at slow (attempt 4 agrees within 0.1 ns),
 **Slack read as zero.** OpenSTA's worst_slack returns seconds, so the first figures printed -0.0000 ns. final_sta.tcl now scales them to ns, and the parser rejects any slack beyond 1000 ns, which is what an unconstrained check gives.
 
 **Crossings that the first SDC missed.** Synthesis merged the top bit of the reference Gray count with the binary count's, so one Gray bit started at lock.reference_count[7] and was timed as a synchronous path. The fine code's snapshot enters settings_next in the sequencer and reaches the CKL registers through the direct path of the handshake, which the first SDC timed as a synchronous CKREF to CKL path (-8.5 ns). Both are now named in the SDC.
+
+**Icarus and the kit's cell models.** Icarus stops on the models' specify blocks (edge-sensitive paths with ifnone), and without them the delayed pin copies of the timing checks are undriven. run.py now writes a simulation copy without specify blocks and with the plain pins, and adds the 20 ps clock-to-Q described under Power from simulated activity.
+
+**A port filter crashed OpenSTA.** The first share count asked for the input ports of each net with a direction filter, and OpenROAD 26Q2 stopped with a segmentation fault in dbNetwork::direction. The session now finds the input ports by name from all_inputs.
