@@ -79,6 +79,12 @@ set_false_path -hold -from [get_ports rst_n]
 set_multicycle_path -setup 2 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 set_multicycle_path -hold 1 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 
+# Before the second CKL after a clear the DTC port shows the start code, formed from the
+# settings without a register. The copy takes the shadow on the first CKL, whose value the
+# datapath already reads through the direct path, and it changes again only through a
+# handshake, which needs more than one CKL. A copy change therefore never reaches the port.
+set_false_path -from [get_cells {crossing.copy*}] -to [get_ports {dtc[*]}]
+
 # Crossings from CKL and FB to CKREF
 
 # First stages of the two-flop synchronisers, the toggles and the Gray-coded FB count

@@ -114,7 +114,7 @@ Cells of the modules alone, mapped with `yosys -q -p "read_slang rtl/hemclock_pk
 
 The logic bench (`python3 benches/logic_bench.py`, after `make logic`) passed all 19 cases on commit 040fccc with no unknown output, in 4.2 CPU minutes (2026-12-23).
 
-A quick mapping of the whole logic at the slow Liberty, with a rough placement and flow/constraint.sdc, met 6 ns on every path from the CKL registers to the code register and to the offset register. It is an estimate, not a run of the flow. Two paths of these modules still missed there. The first is the start code's path from the settings copy and the LMS gain to the dtc port, which the SDC should treat as it treats the direct settings path. The second runs inside the gain control, from Kp through the 4 by 18 product and the threshold comparison back to Kp.
+A quick mapping of the whole logic at the slow Liberty, with a rough placement and flow/constraint.sdc, met 6 ns on every path from the CKL registers to the code register and to the offset register. It is an estimate, not a run of the flow. Two paths of these modules still missed there. The first is the start code's path from the settings copy and the LMS gain to the dtc port. The copy's part is now a false path in the SDC, and the same estimate then put the dtc port at -2.39 ns instead of -3.17 ns, all of it from the LMS gain, which can change on the first CKL (see Where the timing contract is not followed). The second runs inside the gain control, from Kp through the 4 by 18 product and the threshold comparison back to Kp.
 
 ## DTC gain LMS
 
@@ -305,7 +305,7 @@ With the acquisition terms registered a CKL ahead (commit cae5fce), `make loop-b
 ## Where the timing contract is not followed
 
 - The plan has P, registered on FB rising, count the divider period that this edge starts. The transistor divider reads P before its re-timer, so the value counts from the next FB rising edge. The residual is delayed by one CKL to match, and the MASH step for reference edge k+1 is taken at CKL of cycle k-2 instead of k-1.
-- Until the second CKL after reset the DTC port shows the code of one period at the present settings, formed without a register from the settings and the LMS gain, because no CKL has run to register it. Neither source changes at the first CKL, so the path carries no timing, but the SDC does not name it yet and it shows as a CKL to dtc path (see DTC path).
+- Until the second CKL after reset the DTC port shows the code of one period at the present settings, formed without a register from the settings and the LMS gain, because no CKL has run to register it. The settings copy takes the shadow on the first CKL, which holds the value the datapath already read through the direct path, so the SDC sets the copy to the dtc port as a false path. The LMS gain is not exempt. When a DTC_GAIN write is applied while restart holds the divider and the LMS is on, the LMS reloads the written gain on the first CKL, and the port then shows the start code with the new gain from that CKL to the second. This path must meet the 3 ns from CKL to FB rising (see DTC path).
 - Before the first FB edge after reset, P and g show N_int + start_trim from the MASH combinationally, so that the divider counts a valid modulus from its first edge. From the first FB rising edge on they come from the register.
 - Restart is released on a CKREF falling edge, not a rising one, to put the transistor divider's first FB edge near a CKD.
 - The band is loaded on CKREF rising while restart is asserted, not on CKL, because CKL does not run while the divider is held.
