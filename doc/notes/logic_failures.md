@@ -54,7 +54,7 @@
 
 **Equal restart flops merged.** The restart port's own flop and the handshake's restart take the same input and reset, and Yosys merged them even with a keep attribute on one always block (the port was then driven by the shared flop). Both always blocks now carry keep, and the flattened netlist holds both flops.
 
-**The aid's clamp after the Ki sum.** To take the aid's adder out of series with Ki, the integral was formed as one three-term sum (integral, signed aid, plus or minus Ki) and clamped once at the end. When the aid alone would have clamped, the integral starts from full scale or zero, so the results are known (full scale or its complement of Ki going up or down, Ki or zero going down or up). The fine code then needed five-term sums and extra sums for the clamped cases, and the registered sums of Ki and the gear step gave way to registers of the step. In the quick estimate against commit 52ad735 (2026-12-23) the integral went from -4.16 to -2.93 ns and the registered sums' -3.58 ns disappeared, but the fine code went from -4.11 to -4.71 ns and the netlist from 11 145 to 11 489 cells. The filter was left as it was.
+**The aid's clamp after the Ki sum.** To take the aid's adder out of series with Ki, the integral was formed as one three-term sum (integral, signed aid, plus or minus Ki) and clamped once at the end. When the aid alone would have clamped, the integral starts from full scale or zero, so the results are known (full scale or its complement of Ki going up or down, Ki or zero going down or up). The fine code then needed five-term sums and extra sums for the clamped cases, and the registered sums of Ki and the gear step gave way to registers of the step. In the quick estimate against commit 52ad735 (2026-12-23) the integral went from -4.16 to -2.93 ns and the registered sums' -3.58 ns disappeared, but the fine code went from -4.11 to -4.71 ns and the netlist from 11 145 to 11 489 cells. The filter was left as it was. A third form kept the fine code as before (the clamped aid, then one adder with the other terms summed first) and took only the integral's three-term sum and the step registers. The integral then reached -3.13 ns, but the fine code fell to -4.75 ns, because its offsets now added Ki and the step from the first CKL's shifts, and the netlist had 11 244 cells.
 
 **Prefix adders rebuilt as ripple chains.** A second form wrote every sum of the filter as carry-save steps and a Sklansky prefix adder (a function in the RTL), kept the aid's adder in series and clamped each sum once. The netlist fell to 11 019 cells, but the fine code went to -7.31 ns and the integral to -6.80 ns. ABC with `-D 6000` sees no wires or buffers, judges these paths to meet 6 ns and recovers area, so the prefix adders came back as o21ai and a21oi ripple chains. The filter was left as it was. Adder architecture written in the RTL does not survive this mapping, so the gain has to come from fewer levels between registers.
 
