@@ -85,6 +85,11 @@ set_multicycle_path -hold 1 -from [get_cells {crossing.loaded*}] -to [get_clocks
 # handshake, which needs more than one CKL. A copy change therefore never reaches the port.
 set_false_path -from [get_cells {crossing.copy*}] -to [get_ports {dtc[*]}]
 
+# P and the group show the start modulus, also without a register, until the first FB rising
+# edge after a clear. Restart holds FB low, so that edge comes before the first CKL, which
+# is the first edge at which the copy can change.
+set_false_path -from [get_cells {crossing.copy*}] -to [get_ports {p[*] g[*]}]
+
 # Crossings from CKL and FB to CKREF
 
 # First stages of the two-flop synchronisers, the toggles and the Gray-coded FB count

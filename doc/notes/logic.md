@@ -306,13 +306,15 @@ With the acquisition terms registered a CKL ahead (commit cae5fce), `make loop-b
 
 - The plan has P, registered on FB rising, count the divider period that this edge starts. The transistor divider reads P before its re-timer, so the value counts from the next FB rising edge. The residual is delayed by one CKL to match, and the MASH step for reference edge k+1 is taken at CKL of cycle k-2 instead of k-1.
 - Until the second CKL after reset the DTC port shows the code of one period at the present settings, formed without a register from the settings and the LMS gain, because no CKL has run to register it. The settings copy takes the shadow on the first CKL, which holds the value the datapath already read through the direct path, so the SDC sets the copy to the dtc port as a false path. The LMS gain is not exempt. When a DTC_GAIN write is applied while restart holds the divider and the LMS is on, the LMS reloads the written gain on the first CKL, and the port then shows the start code with the new gain from that CKL to the second. This path must meet the 3 ns from CKL to FB rising (see DTC path).
-- Before the first FB edge after reset, P and g show N_int + start_trim from the MASH combinationally, so that the divider counts a valid modulus from its first edge. From the first FB rising edge on they come from the register.
+- Before the first FB edge after reset, P and g show N_int + start_trim from the MASH combinationally, so that the divider counts a valid modulus from its first edge. From the first FB rising edge on they come from the register. Restart holds FB low, so that rising edge comes before the first CKL, the first edge at which the settings copy can change. The SDC therefore sets the copy to p and g as a false path as well.
 - Restart is released on a CKREF falling edge, not a rising one, to put the transistor divider's first FB edge near a CKD.
 - The band is loaded on CKREF rising while restart is asserted, not on CKL, because CKL does not run while the divider is held.
 - The CKL side is reset by `rst_n` and by the sequencer's two-cycle clear, which comes from a CKREF flop. The clear is released only while restart holds FB still, so the flow must treat it as an asynchronous reset with no recovery check against CKL.
 - While the divider is held, the datapath reads the register outputs directly (settings_handshake, `applied` before the first CKL). That path carries no timing, because CKL does not run while it is used.
 - The PI filter forms both outcomes of the sign a CKL period ahead, so the sign's own path from the BBPD is a select. Every other filter path is a full CKL period from CKL registers.
 - The behavioural DTC moves its stage selects 1 ns after CKD falls, when every stage is low, so that a select never cuts an edge in flight. The code is still captured on CKD rising and applies from the following reference edge, as in the DTC.
+
+The two false paths were checked with the quick estimate used for the RTL (Yosys and ABC at the slow Liberty, a rough placement with repair_design in OpenROAD, OpenSTA with flow/constraint.sdc and ideal clocks), which is a guide and not the stock flow. On commit 52ad735 the dtc port went from -3.17 to -2.39 ns at slow, and the worst path at fast from -1.18 ns (settings copy to g) to -1.02 ns (2026-12-23). What is left at fast on p and g starts at a CKL flag that synthesis shares with the DTC path (dtc_scale.stepped) and also reaches the ports only through the start modulus, but the SDC names no CKL register there yet.
 
 ## Verification
 
