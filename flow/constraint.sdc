@@ -80,9 +80,11 @@ set_multicycle_path -setup 2 -from [get_cells {crossing.loaded*}] -to [get_clock
 set_multicycle_path -hold 1 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 
 # Before the second CKL after a clear the DTC port shows the start code, formed from the
-# settings without a register. The copy takes the shadow on the first CKL, whose value the
-# datapath already reads through the direct path, and it changes again only through a
-# handshake, which needs more than one CKL. A copy change therefore never reaches the port.
+# settings without a register. The copy takes the shadow on the first CKL, the same edge at
+# which the settings mux turns to it from the direct path, which holds the same value. It
+# changes again only through a handshake, which takes more than one CKL, and from the
+# second CKL the port shows the register. The LMS gain can change on the first CKL, so it
+# keeps its path to the port.
 set_false_path -from [get_cells {crossing.copy*}] -to [get_ports {dtc[*]}]
 
 # P and the group show the start modulus, also without a register, until the first FB rising
