@@ -79,6 +79,19 @@ set_false_path -hold -from [get_ports rst_n]
 set_multicycle_path -setup 2 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 set_multicycle_path -hold 1 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
 
+# Before the second CKL after a clear the DTC port shows the start code, formed from the
+# settings without a register. The copy takes the shadow on the first CKL, the same edge at
+# which the settings mux turns to it from the direct path, which holds the same value. It
+# changes again only through a handshake, which takes more than one CKL, and from the
+# second CKL the port shows the register. The LMS gain can change on the first CKL, so it
+# keeps its path to the port.
+set_false_path -from [get_cells {crossing.copy*}] -to [get_ports {dtc[*]}]
+
+# P and the group show the start modulus, also without a register, until the first FB rising
+# edge after a clear. Restart holds FB low, so that edge comes before the first CKL, which
+# is the first edge at which the copy can change.
+set_false_path -from [get_cells {crossing.copy*}] -to [get_ports {p[*] g[*]}]
+
 # Crossings from CKL and FB to CKREF
 
 # First stages of the two-flop synchronisers, the toggles and the Gray-coded FB count
