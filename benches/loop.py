@@ -53,6 +53,14 @@ SUPPLY_CURRENTS = ("i(vdd)", *(f"i(v_{block})" for block in SUPPLY_BLOCKS))
 # figure rather than from the pilot's own reading, which can be far off when the open-loop phase hardly moves.
 FLIP_LATE = 30e-12
 
+# First error placement
+PLACE_TOLERANCE = 25e-12
+MOST_RESTART_EXTRA = 4
+RESIDUAL_CYCLES = 4096
+# The divider misses the first CKV rise after restart falls when the rise comes within about 20 ps of the
+# release (divider failure notes), so a restart phase is only predicted inside this share of a CKV period.
+CAUGHT_PHASE = (0.2, 0.9)
+
 # Outside CI: the same preset at the loop's step and at a quarter of it (design review R12)
 QUARTER_CYCLES = 20
 
@@ -105,9 +113,12 @@ def choose_gear(spread, fine_hz, target, placeable=None):
     return meeting[0]
 
 
-def first_error_place(step):
-    """Where the first error is aimed: START_STEPS gear steps late of the fixed flip estimate."""
-    return FLIP_LATE + START_STEPS * step
+def first_error_place(step, side=1):
+    """Where the first error is aimed: START_STEPS gear steps late (side 1) or early (side -1) of the
+    fixed flip estimate."""
+    if side not in (1, -1):
+        raise ValueError(f"aim side {side!r} is not 1 or -1")
+    return FLIP_LATE + side * START_STEPS * step
 
 
 def extra_cycles(placed, step):
@@ -127,6 +138,75 @@ def place_start(start, wanted, target, lsb, top):
         error = start + trim / target - offset * lsb
         if best is None or abs(error - wanted) < abs(best[2] - wanted):
             best = (trim, offset, error)
+    return best
+
+
+def dtc_top(word, gain):
+    """Highest DTC offset that the fractional correction never clips, from the MASH's own residuals."""
+    from model import blocks
+
+    register = blocks.gain_register(gain)
+    residuals = blocks.Mash11(word).sequence(RESIDUAL_CYCLES)[:, 1]
+    return blocks.DTC_TOP - blocks.dtc_code(int(residuals.max()), register)
+
+
+def release_phase(time, restart, ckv, level):
+    """Restart's fall, the CKV frequency about it, and the wait from it to the next CKV rise (in periods)."""
+    falls = measure.crossings(time, restart, level, "fall")
+    if falls.size != 1:
+        raise SimulationError(f"restart fell {falls.size} times in the pilot, not once")
+    release = falls[0]
+    rises = measure.crossings(time, ckv, level, "rise")
+    near = rises[np.abs(rises - release) < 3e-9]
+    if near.size < 8:
+        raise SimulationError(f"only {near.size} CKV edges near the divider's release")
+    period, first = np.polyfit(np.arange(near.size), near, 1)
+    if period <= 0:
+        raise SimulationError("CKV edges do not advance")
+    phase = ((first - release) / period) % 1.0
+    return release, phase, 1 / period
+
+
+def restart_shift(phase, frequency, cycles, lead=0.0):
+    """Move of the first FB edge when the release comes `cycles` reference cycles later, or None.
+
+    phase is the pilot's wait from the release to the next CKV rise, in periods, and lead the closed
+    run's own DCO phase gain over the pilot's by the release. A shift is given only where both
+    releases fall inside CAUGHT_PHASE, so that the divider starts on the same CKV rise after each.
+    """
+    moved = phase - lead - cycles * T_REF * frequency
+    wrapped = moved % 1.0
+    if cycles and not all(CAUGHT_PHASE[0] <= value <= CAUGHT_PHASE[1] for value in (phase, wrapped)):
+        return None
+    return (wrapped - phase) / frequency if cycles else -lead / frequency
+
+
+def choose_placement(start, step, target, lsb, top, shifts):
+    """Restart cycles, aim side, trim and offset for the first compared edge.
+
+    shifts maps extra restart cycles to the first edge's move (None where it can't be predicted).
+    A placement within PLACE_TOLERANCE of its aim beats one outside it, then fewer simulated cycles
+    (extra restart cycles plus extra slew cycles), then a miss within a DTC LSB, then the late side,
+    then the nearer miss.
+    """
+    if not math.isfinite(start) or step <= 0 or lsb <= 0 or top < 0:
+        raise ValueError(f"can't place a first error from start {start}, step {step}, LSB {lsb}, top {top}")
+    best, best_key = None, None
+    for cycles, shift in sorted(shifts.items()):
+        if shift is None:
+            continue
+        for side in (1, -1):
+            wanted = first_error_place(step, side)
+            trim, offset, placed = place_start(start + shift, wanted, target, lsb, top)
+            miss = placed - wanted
+            extra = extra_cycles(placed, step)
+            key = (abs(miss) > PLACE_TOLERANCE, cycles + extra, abs(miss) > lsb, side != 1, abs(miss))
+            if best_key is None or key < best_key:
+                best_key = key
+                best = {"restart_extra": cycles, "side": side, "trim": trim, "offset": offset, "placed": placed,
+                        "wanted": wanted, "miss": miss, "extra": extra}
+    if best is None:
+        raise ValueError("no restart cycle count can be predicted")
     return best
 
 
@@ -302,10 +382,11 @@ def deck_stop(rises, ckd_latest):
     return rises[-1] + ckd_latest + DECISION_WAIT + 0.5e-9
 
 
-def loop_deck(c, presets, cycles, sigma, title, ckd_latest, step=STEP):
+def loop_deck(c, presets, cycles, sigma, title, ckd_latest, step=STEP, release=False):
     """The whole transistor loop: reference, refbuf, DTC, BBPD, DCO, divider and the logic.
 
     ckd_latest is the longest delay from a reference edge to its CKD edge (the DTC's top code).
+    release also writes restart and CKV to release_waves.txt.
     """
     deck = preamble(c, title)
     source, rises = reference_source(c, cycles + 1, sigma, SEED, 2e-9)
@@ -322,7 +403,7 @@ def loop_deck(c, presets, cycles, sigma, title, ckd_latest, step=STEP):
     deck += logic_block(c, presets)
     stop = deck_stop(rises, ckd_latest)
     deck += f"""
-.save v(ref_in) v(ckref) v(ckd) v(fb) v(early) {' '.join(SUPPLY_CURRENTS)}
+.save v(ref_in) v(ckref) v(ckd) v(fb) v(early) {' '.join(SUPPLY_CURRENTS)}{' v(restart) v(ckv)' if release else ''}
 .tran {step} {stop} 0 {step}
 .control
 set num_threads=1
@@ -331,6 +412,7 @@ set wr_vecnames
 option numdgt=12
 run
 wrdata loop_waves.txt v(ckd) v(fb) v(early) {' '.join(SUPPLY_CURRENTS)}
+{'wrdata release_waves.txt v(restart) v(ckv)' if release else ''}
 echo hemclock_done
 .endc
 .end
@@ -374,6 +456,7 @@ def open_loop(c, path, target):
     error = every_error[START_CYCLES:]
     if error.size < 3:
         raise SimulationError(f"only {error.size} compared edges after the start-up cycles")
+    every_fb = fb_rises
     fb_rises = fb_rises[START_CYCLES:]
     drift, start = np.polyfit(np.arange(error.size), error, 1)
     periods = np.diff(fb_rises)
@@ -382,7 +465,7 @@ def open_loop(c, path, target):
     return {
         "error": error, "drift": drift, "zero": 0.0 if zero is None else zero, "zero_seen": zero is not None,
         # the phase that a run at the corrected frequency starts with, back at the first compared edge
-        "start": start - drift * START_CYCLES, "fb_rises": fb_rises,
+        "start": start - drift * START_CYCLES, "fb_rises": fb_rises, "first_fb": float(every_fb[0]),
         "spread": float(np.std(periods - counts * dco_period)),
     }
 
@@ -527,26 +610,41 @@ def main():
 
     # pilot with the loop held open, no noise
     cycles = RESTART_CYCLES + START_CYCLES + PILOT_CYCLES
-    deck, rises = loop_deck(c, presets, cycles, 0.0, f"hemclock loop held open at {c['name']}", dtc["latest"])
+    deck, rises = loop_deck(c, presets, cycles, 0.0, f"hemclock loop held open at {c['name']}", dtc["latest"],
+                            release=True)
     simulated = deck_stop(rises, dtc["latest"]) / T_REF
     _, pilot_cpu = spice_run.run_deck(c["dir"], "pilot", deck, minutes=30)
     pilot = open_loop(c, c["dir"] / "loop_waves.txt", target)
     (c["dir"] / "loop_waves.txt").rename(c["dir"] / "pilot_waves.txt")
+    time, (restart, ckv) = measure.read_table(c["dir"] / "release_waves.txt", ["v(restart)", "v(ckv)"])
+    release, phase, f_pilot = release_phase(time, restart, ckv, c["vdd"] / 2)
 
-    # Whole DCO periods from the divider's start trim, the rest from the DTC offset. The offset's
-    # range is less than a DCO period at fast, so some first errors can't be placed in a fine gear.
-    top = 2 ** DTC_BITS - 1 - math.ceil(2 / target / dtc["lsb"])
+    # closed-loop fine preset from the pilot's drift
+    presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * target / dco["fine_hz"]))
+    if not 0 <= presets["fine"] < 2 ** FINE_BITS:
+        raise SimulationError(f"fine preset {presets['fine']} out of range")
+    f_closed = f_pilot + dco["fine_hz"] * (presets["fine"] - dco["fine"])
+
+    # Whole DCO periods from the start trim, the rest from the DTC offset, and each restart cycle beyond
+    # the pilot's moves the DCO's phase at the release by frac(T_REF f). The offset alone spans less
+    # than a DCO period at fast.
+    top = dtc_top(word, float(presets["dtc_gain"]))
     if top < 0:
-        raise SimulationError(f"two DCO periods need more than the DTC's {2 ** DTC_BITS} codes")
+        raise SimulationError(f"the fractional correction needs more than the DTC's {2 ** DTC_BITS} codes")
+    lead = (f_closed - f_pilot) * release
+    settle = -(f_closed - f_pilot) * (pilot["first_fb"] - release) / f_closed
+    shifts = {}
+    for count in range(MOST_RESTART_EXTRA + 1):
+        shift = restart_shift(phase, f_closed, count, lead)
+        shifts[count] = None if shift is None else shift + settle
 
     def placement(gear):
         step = gear_step(gear, dco["fine_hz"], target)
-        trim, offset, placed = place_start(pilot["start"], first_error_place(step), target, dtc["lsb"], top)
-        return trim, offset, placed, extra_cycles(placed, step)
+        return choose_placement(pilot["start"], step, target, dtc["lsb"], top, shifts)
 
     # gear from the simulator's own spread (design review R12 and R23), the finest that can be placed
     gear = choose_gear(pilot["spread"], dco["fine_hz"], target,
-                       placeable=lambda candidate: placement(candidate)[3] <= MOST_EXTRA_CYCLES)
+                       placeable=lambda candidate: placement(candidate)["extra"] <= MOST_EXTRA_CYCLES)
     counted = gear is not None
     if gear is None:
         gear = GEARS[-1]
@@ -555,22 +653,14 @@ def main():
 
     # Closed loop from corrected presets. The logic counts FB's fall at power-up among its open
     # cycles (FB starts high), so one more is asked for to close the loop on the first compared edge.
-    presets.update(hold=0, open_cycles=START_CYCLES + 1, gear=gear, gear_stop=gear)
-    presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * target / dco["fine_hz"]))
-    # Where the trim's range or the DTC's top code keeps the first error from its place, the run gets
-    # the extra slew cycles.
-    wanted = first_error_place(step_s)
-    trim, offset, placed, extra = placement(gear)
-    presets.update(start_trim=trim, dtc_offset=offset)
+    placed = placement(gear)
+    restart_cycles = RESTART_CYCLES + placed["restart_extra"]
+    presets.update(hold=0, open_cycles=START_CYCLES + 1, gear=gear, gear_stop=gear, restart_cycles=restart_cycles,
+                   start_trim=placed["trim"], dtc_offset=placed["offset"])
+    extra = placed["extra"]
     if extra > MOST_EXTRA_CYCLES:
-        raise SimulationError(f"the first error can't come nearer than {(placed - wanted) * 1e12:.0f} ps of its place")
-    if not 0 <= presets["fine"] < 2 ** FINE_BITS:
-        raise SimulationError(f"fine preset {presets['fine']} out of range")
-    # The finest gear slewed at about half a step a cycle and turned only at cycle 12 at fast, which left
-    # 26 cycles of hold, so its run gets START_STEPS more cycles.
-    if gear == GEARS[0]:
-        extra += START_STEPS
-    cycles = RESTART_CYCLES + START_CYCLES + CLOSED_CYCLES + extra
+        raise SimulationError(f"the first error can't come nearer than {placed['miss'] * 1e12:.0f} ps of its place")
+    cycles = restart_cycles + START_CYCLES + CLOSED_CYCLES + extra
     deck, rises = loop_deck(c, presets, cycles, sigma, f"hemclock closed loop at {c['name']}", dtc["latest"])
     simulated += deck_stop(rises, dtc["latest"]) / T_REF
     _, loop_cpu = spice_run.run_deck(c["dir"], "loop", deck, minutes=40)
@@ -584,8 +674,9 @@ def main():
     rate = (pilot_cpu + loop_cpu) / 60 / simulated
     figures = {
         "word": word, "band_preset": presets["band"], "fine_preset": presets["fine"],
-        "dtc_offset": presets["dtc_offset"], "start_trim": presets["start_trim"],
-        "placement_miss_ps": (placed - wanted) * 1e12, "closed_cycles": CLOSED_CYCLES + extra,
+        "dtc_offset": presets["dtc_offset"], "start_trim": presets["start_trim"], "restart_cycles": restart_cycles,
+        "release_phase": phase, "aim_side": placed["side"], "placement_miss_ps": placed["miss"] * 1e12,
+        "closed_cycles": CLOSED_CYCLES + extra,
         "fine_lsb_khz": dco["fine_hz"] / 1e3, "prop_unit_khz": dco["prop_hz"] / 1e3, "dtc_lsb_ps": dtc["lsb"] * 1e12,
         "pilot_drift_ppm": pilot["drift"] / T_REF * 1e6, "bbpd_zero_ps": pilot["zero"] * 1e12,
         "bbpd_zero_seen": int(pilot["zero_seen"]), "fb_spread_ps": pilot["spread"] * 1e12, "gear": gear,
