@@ -147,7 +147,9 @@ def dtc_top(word, gain):
 
     register = blocks.gain_register(gain)
     residuals = blocks.Mash11(word).sequence(RESIDUAL_CYCLES)[:, 1]
-    return blocks.DTC_TOP - blocks.dtc_code(int(residuals.max()), register)
+    code = blocks.dtc_code(int(residuals.max()), register)
+    # a correction that reaches the top code is clipped already
+    return blocks.DTC_TOP - code if code < blocks.DTC_TOP else -1
 
 
 def release_phase(time, restart, ckv, level):

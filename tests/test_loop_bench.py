@@ -160,3 +160,116 @@ def test_deck_ends_once_the_last_decision_is_in(tmp_path):
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         loop.open_loop({"vdd": VDD}, tmp_path / "missing.txt", 25.6 * loop.F_REF)
+
+
+def test_aim_on_either_side_of_the_flip_estimate():
+    assert loop.first_error_place(4e-12) == pytest.approx(loop.FLIP_LATE + 32e-12)
+    assert loop.first_error_place(4e-12, -1) == pytest.approx(loop.FLIP_LATE - 32e-12)
+    with pytest.raises(ValueError):
+        loop.first_error_place(4e-12, 0)
+
+
+def test_dtc_top_leaves_room_for_two_periods_of_residual():
+    # 801 LSB a period: the MASH's residual reaches almost two periods, about 1601 codes
+    assert 2047 - 2 * 801 <= loop.dtc_top(25.6, 801.0) <= 2047 - 2 * 801 + 4
+    assert 2047 - 2 * 400 <= loop.dtc_top(25.6, 400.0) <= 2047 - 2 * 400 + 4
+    assert loop.dtc_top(25.6, 1100.0) < 0
+    with pytest.raises(ValueError):
+        loop.dtc_top(25.6, float("nan"))
+
+
+def release_waves(release, first_rise, frequency, span=12e-9, step=2e-12):
+    time = np.arange(0.0, span, step)
+    restart = np.where(time < release, VDD, 0.0)
+    ckv = np.where(((time - first_rise) * frequency) % 1.0 < 0.5, VDD, 0.0)
+    return time, restart, ckv
+
+
+def test_release_phase_from_restart_and_ckv():
+    # CKV rises at 1 ns plus whole 312.5 ps periods, so at 5.0625 and 5.375 ns about a release at 5.1 ns
+    time, restart, ckv = release_waves(5.1e-9, 1e-9, 3.2e9)
+    release, phase, frequency = loop.release_phase(time, restart, ckv, VDD / 2)
+    assert release == pytest.approx(5.1e-9, abs=2e-12)
+    assert phase == pytest.approx(0.88, abs=0.01)
+    assert frequency == pytest.approx(3.2e9, rel=1e-3)
+
+
+def test_release_phase_needs_one_release():
+    time, restart, ckv = release_waves(5.1e-9, 1e-9, 3.2e9)
+    for wrong in (np.full(time.shape, VDD), np.where((time > 3e-9) & (time < 4e-9), 0.0, restart)):
+        with pytest.raises(SimulationError):
+            loop.release_phase(time, wrong, ckv, VDD / 2)
+    with pytest.raises(SimulationError):
+        loop.release_phase(time, restart, np.zeros(time.shape), VDD / 2)
+
+
+def test_restart_cycles_move_the_first_edge():
+    # 25.6 periods a reference cycle at 3.2 GHz: one more cycle takes 0.6 of a period off the wait
+    # before the next CKV rise, and wraps 0.5 to 0.9
+    assert loop.restart_shift(0.5, 3.2e9, 0) == 0.0
+    assert loop.restart_shift(0.5, 3.2e9, 1) == pytest.approx(125e-12)
+    assert loop.restart_shift(0.5, 3.2e9, 2) == pytest.approx(-62.5e-12)
+    assert loop.restart_shift(0.5, 3.2e9, 3) == pytest.approx(62.5e-12)
+    # a release that comes near a CKV rise, in the pilot or after the move, is not predicted
+    assert loop.restart_shift(0.5, 3.2e9, 4) is None
+    assert loop.restart_shift(0.1, 3.2e9, 2) is None
+    # the closed run's own DCO, a tenth of a period ahead at the release, brings FB earlier
+    assert loop.restart_shift(0.5, 3.2e9, 0, lead=0.1) == pytest.approx(-31.25e-12)
+    assert loop.restart_shift(0.5, 3.2e9, 1, lead=0.1) == pytest.approx(93.75e-12)
+
+
+def test_placement_reaches_the_aim_with_one_more_restart_cycle():
+    # 3.2 GHz, 0.5 ps LSB and 320 codes (160 ps): FB at 0 with no trim can't reach 46 ps, nor 14 ps,
+    # and one more restart cycle moves it 125 ps late
+    step = 2e-12
+    shifts = {0: 0.0, 1: 125e-12, 2: -62.5e-12}
+    placed = loop.choose_placement(0.0, step, 3.2e9, 0.5e-12, 320, shifts)
+    assert placed["restart_extra"] == 1
+    assert placed["side"] == 1
+    assert (placed["trim"], placed["offset"]) == (0, 158)
+    assert placed["miss"] == pytest.approx(0.0, abs=0.5e-12)
+    assert placed["extra"] == 0
+    assert placed["wanted"] == pytest.approx(loop.FLIP_LATE + loop.START_STEPS * step)
+
+    # the pilot's own release is taken where it reaches the aim
+    placed = loop.choose_placement(100e-12, step, 3.2e9, 0.5e-12, 320, shifts)
+    assert (placed["restart_extra"], placed["side"], placed["trim"], placed["offset"]) == (0, 1, 0, 108)
+
+
+def test_placement_picks_the_cheaper_of_unequal_cases_in_either_order():
+    step = 2e-12
+    wanted = loop.first_error_place(step)
+    # 160 ps of reach: FB 100 ps late of the aim is placed as it is, FB 234 ps late only with three
+    # more restart cycles (the nearest miss without them is 46 ps, on the early side)
+    near = {0: 0.0, 3: 125e-12}
+    far = {3: 125e-12, 0: 0.0}
+    for shifts in (near, far):
+        placed = loop.choose_placement(wanted + 100e-12, step, 3.2e9, 0.5e-12, 320, shifts)
+        assert placed["restart_extra"] == 0
+        assert abs(placed["miss"]) <= 0.5e-12
+        placed = loop.choose_placement(wanted + 234e-12, step, 3.2e9, 0.5e-12, 320, shifts)
+        assert placed["restart_extra"] == 3
+        assert abs(placed["miss"]) <= 0.5e-12
+    # 8 ps of reach: the early aim is met, the late one missed by 24 ps, inside the tolerance
+    early = loop.first_error_place(step, -1)
+    placed = loop.choose_placement(early + 8e-12, step, 3.2e9, 0.4e-12, 20, {0: 0.0, 1: None})
+    assert placed["side"] == -1
+    assert placed["miss"] == pytest.approx(0.0, abs=0.4e-12)
+    # with both sides on their aims, the late one
+    placed = loop.choose_placement(wanted + 60e-12, step, 3.2e9, 0.4e-12, 400, {0: 0.0})
+    assert placed["side"] == 1
+
+
+def test_placement_outside_the_tolerance_is_reported():
+    # 4 codes of reach: the nearest miss is returned for the bench to judge
+    placed = loop.choose_placement(-150e-12, 2e-12, 3.2e9, 0.4e-12, 4, {0: 0.0})
+    assert abs(placed["miss"]) > loop.PLACE_TOLERANCE
+
+
+def test_placement_of_impossible_inputs_fails():
+    for start, step, lsb, top in ((float("nan"), 2e-12, 0.4e-12, 400), (0.0, 0.0, 0.4e-12, 400),
+                                  (0.0, 2e-12, -0.4e-12, 400), (0.0, 2e-12, 0.4e-12, -1)):
+        with pytest.raises(ValueError):
+            loop.choose_placement(start, step, 3.2e9, lsb, top, {0: 0.0})
+    with pytest.raises(ValueError):
+        loop.choose_placement(0.0, 2e-12, 3.2e9, 0.4e-12, 400, {0: None, 1: None})
