@@ -57,9 +57,10 @@ FLIP_LATE = 30e-12
 PLACE_TOLERANCE = 25e-12
 MOST_RESTART_EXTRA = 4
 RESIDUAL_CYCLES = 4096
-# The divider misses the first CKV rise after restart falls when the rise comes within about 20 ps of the
-# release (divider failure notes), so a restart phase is only predicted inside this share of a CKV period.
-CAUGHT_PHASE = (0.2, 0.9)
+# The divider starts on the first CKV rise after restart falls, whether it comes 7 ps after the fall (tt pilot)
+# or about 240 ps after it (divider bench), so the rise it takes only changes in the last quarter of a period.
+# A restart phase is predicted only inside this share of a CKV period.
+CAUGHT_PHASE = (0.02, 0.75)
 
 # Outside CI: the same preset at the loop's step and at a quarter of it (design review R12)
 QUARTER_CYCLES = 20
@@ -152,35 +153,45 @@ def dtc_top(word, gain):
     return blocks.DTC_TOP - code if code < blocks.DTC_TOP else -1
 
 
-def release_phase(time, restart, ckv, level):
-    """Restart's fall, the CKV frequency about it, and the wait from it to the next CKV rise (in periods)."""
+def release_edges(time, restart, ckv, level):
+    """Restart's fall and the CKV rises of the pilot."""
     falls = measure.crossings(time, restart, level, "fall")
     if falls.size != 1:
         raise SimulationError(f"restart fell {falls.size} times in the pilot, not once")
-    release = falls[0]
     rises = measure.crossings(time, ckv, level, "rise")
-    near = rises[np.abs(rises - release) < 3e-9]
-    if near.size < 8:
-        raise SimulationError(f"only {near.size} CKV edges near the divider's release")
-    period, first = np.polyfit(np.arange(near.size), near, 1)
-    if period <= 0:
+    if np.count_nonzero(rises > falls[0]) < 8 or np.count_nonzero(rises < falls[0]) < 2:
+        raise SimulationError("too few CKV edges about the divider's release")
+    if np.any(np.diff(rises) <= 0):
         raise SimulationError("CKV edges do not advance")
-    phase = ((first - release) / period) % 1.0
-    return release, phase, 1 / period
+    return falls[0], rises
 
 
-def restart_shift(phase, frequency, cycles, lead=0.0):
+def release_wait(rises, release):
+    """Wait from a release to the next CKV rise, in that CKV period, and the rise's index."""
+    index = int(np.searchsorted(rises, release, side="right"))
+    if not 0 < index < rises.size:
+        raise SimulationError(f"no CKV rise about a release at {release * 1e9:.3f} ns")
+    return (rises[index] - release) / (rises[index] - rises[index - 1]), index
+
+
+def restart_shift(rises, release, first_fb, cycles, change=0.0):
     """Move of the first FB edge when the release comes `cycles` reference cycles later, or None.
 
-    phase is the pilot's wait from the release to the next CKV rise, in periods, and lead the closed
-    run's own DCO phase gain over the pilot's by the release. A shift is given only where both
-    releases fall inside CAUGHT_PHASE, so that the divider starts on the same CKV rise after each.
+    rises are the pilot's CKV rises, and change the closed run's own fractional frequency change,
+    which moves every CKV edge by -change t. The DCO is still settling at the release (its
+    frequency climbs by about 0.4 % over the first 15 ns), so the move is read from the pilot's own
+    edges, not from frac(T_REF f). It is given only where both releases fall inside CAUGHT_PHASE,
+    so that the divider starts on the first rise after each.
     """
-    moved = phase - lead - cycles * T_REF * frequency
-    wrapped = moved % 1.0
-    if cycles and not all(CAUGHT_PHASE[0] <= value <= CAUGHT_PHASE[1] for value in (phase, wrapped)):
+    closed = rises * (1 - change)
+    wait, first = release_wait(closed, release)
+    later, moved = release_wait(closed, release + cycles * T_REF)
+    if cycles and not all(CAUGHT_PHASE[0] <= value <= CAUGHT_PHASE[1] for value in (wait, later)):
         return None
-    return (wrapped - phase) / frequency if cycles else -lead / frequency
+    launch = int(np.searchsorted(rises, first_fb)) - 1
+    if launch < 0 or launch + moved - first >= rises.size:
+        raise SimulationError("the pilot's CKV edges do not cover the first FB edge")
+    return closed[launch + moved - first] - rises[launch] - cycles * T_REF
 
 
 def choose_placement(start, step, target, lsb, top, shifts):
@@ -619,26 +630,23 @@ def main():
     pilot = open_loop(c, c["dir"] / "loop_waves.txt", target)
     (c["dir"] / "loop_waves.txt").rename(c["dir"] / "pilot_waves.txt")
     time, (restart, ckv) = measure.read_table(c["dir"] / "release_waves.txt", ["v(restart)", "v(ckv)"])
-    release, phase, f_pilot = release_phase(time, restart, ckv, c["vdd"] / 2)
+    release, ckv_rises = release_edges(time, restart, ckv, c["vdd"] / 2)
+    phase = release_wait(ckv_rises, release)[0]
 
     # closed-loop fine preset from the pilot's drift
     presets["fine"] = int(round(dco["fine"] + pilot["drift"] / T_REF * target / dco["fine_hz"]))
     if not 0 <= presets["fine"] < 2 ** FINE_BITS:
         raise SimulationError(f"fine preset {presets['fine']} out of range")
-    f_closed = f_pilot + dco["fine_hz"] * (presets["fine"] - dco["fine"])
+    change = dco["fine_hz"] * (presets["fine"] - dco["fine"]) / target
 
     # Whole DCO periods from the start trim, the rest from the DTC offset, and each restart cycle beyond
-    # the pilot's moves the DCO's phase at the release by frac(T_REF f). The offset alone spans less
-    # than a DCO period at fast.
+    # the pilot's moves the DCO's phase at the release by about frac(T_REF f). The offset alone spans
+    # less than a DCO period at fast.
     top = dtc_top(word, float(presets["dtc_gain"]))
     if top < 0:
         raise SimulationError(f"the fractional correction needs more than the DTC's {2 ** DTC_BITS} codes")
-    lead = (f_closed - f_pilot) * release
-    settle = -(f_closed - f_pilot) * (pilot["first_fb"] - release) / f_closed
-    shifts = {}
-    for count in range(MOST_RESTART_EXTRA + 1):
-        shift = restart_shift(phase, f_closed, count, lead)
-        shifts[count] = None if shift is None else shift + settle
+    shifts = {count: restart_shift(ckv_rises, release, pilot["first_fb"], count, change)
+              for count in range(MOST_RESTART_EXTRA + 1)}
 
     def placement(gear):
         step = gear_step(gear, dco["fine_hz"], target)
