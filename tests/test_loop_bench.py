@@ -185,37 +185,60 @@ def release_waves(release, first_rise, frequency, span=12e-9, step=2e-12):
     return time, restart, ckv
 
 
-def test_release_phase_from_restart_and_ckv():
+def test_release_and_ckv_edges():
     # CKV rises at 1 ns plus whole 312.5 ps periods, so at 5.0625 and 5.375 ns about a release at 5.1 ns
     time, restart, ckv = release_waves(5.1e-9, 1e-9, 3.2e9)
-    release, phase, frequency = loop.release_phase(time, restart, ckv, VDD / 2)
+    release, rises = loop.release_edges(time, restart, ckv, VDD / 2)
     assert release == pytest.approx(5.1e-9, abs=2e-12)
-    assert phase == pytest.approx(0.88, abs=0.01)
-    assert frequency == pytest.approx(3.2e9, rel=1e-3)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, 312.5e-12), abs=2.5e-12)
+    wait, index = loop.release_wait(rises, release)
+    assert wait == pytest.approx(0.88, abs=0.01)
+    assert rises[index] == pytest.approx(5.375e-9, abs=1e-12)
 
 
-def test_release_phase_needs_one_release():
+def test_release_needs_one_fall_and_a_running_ckv():
     time, restart, ckv = release_waves(5.1e-9, 1e-9, 3.2e9)
     for wrong in (np.full(time.shape, VDD), np.where((time > 3e-9) & (time < 4e-9), 0.0, restart)):
         with pytest.raises(SimulationError):
-            loop.release_phase(time, wrong, ckv, VDD / 2)
+            loop.release_edges(time, wrong, ckv, VDD / 2)
     with pytest.raises(SimulationError):
-        loop.release_phase(time, restart, np.zeros(time.shape), VDD / 2)
+        loop.release_edges(time, restart, np.zeros(time.shape), VDD / 2)
+    with pytest.raises(SimulationError):
+        loop.release_wait(np.array([1e-9, 2e-9]), 3e-9)
 
 
 def test_restart_cycles_move_the_first_edge():
-    # 25.6 periods a reference cycle at 3.2 GHz: one more cycle takes 0.6 of a period off the wait
-    # before the next CKV rise, and wraps 0.5 to 0.9
-    assert loop.restart_shift(0.5, 3.2e9, 0) == 0.0
-    assert loop.restart_shift(0.5, 3.2e9, 1) == pytest.approx(125e-12)
-    assert loop.restart_shift(0.5, 3.2e9, 2) == pytest.approx(-62.5e-12)
-    assert loop.restart_shift(0.5, 3.2e9, 3) == pytest.approx(62.5e-12)
-    # a release that comes near a CKV rise, in the pilot or after the move, is not predicted
-    assert loop.restart_shift(0.5, 3.2e9, 4) is None
-    assert loop.restart_shift(0.1, 3.2e9, 2) is None
-    # the closed run's own DCO, a tenth of a period ahead at the release, brings FB earlier
-    assert loop.restart_shift(0.5, 3.2e9, 0, lead=0.1) == pytest.approx(-31.25e-12)
-    assert loop.restart_shift(0.5, 3.2e9, 1, lead=0.1) == pytest.approx(93.75e-12)
+    # 25.6 periods a reference cycle at 3.2 GHz, released half a period before a rise, first FB edge
+    # 17.3 periods later: each cycle takes 0.6 of a period off the wait before the next CKV rise
+    period = 312.5e-12
+    rises = period * np.arange(800)
+    release = 20.5 * period
+    first_fb = release + 17.8 * period
+    assert loop.restart_shift(rises, release, first_fb, 0) == 0.0
+    assert loop.restart_shift(rises, release, first_fb, 2) == pytest.approx(-62.5e-12)
+    assert loop.restart_shift(rises, release, first_fb, 3) == pytest.approx(62.5e-12)
+    assert loop.restart_shift(rises, release, first_fb, 4) == pytest.approx(-125e-12)
+    # a wait of 0.9 of a period after the move, or of 0.01 in the pilot, is not predicted
+    assert loop.restart_shift(rises, release, first_fb, 1) is None
+    assert loop.restart_shift(rises, 20.99 * period, first_fb, 2) is None
+    # a closed run 0.1 % faster brings every edge earlier by a thousandth of its time
+    assert loop.restart_shift(rises, release, first_fb, 0, 1e-3) == pytest.approx(-1e-3 * 38 * period)
+    assert loop.restart_shift(rises, release, first_fb, 3, 1e-3) == pytest.approx(62.5e-12 - 1e-3 * 115 * period)
+
+
+def test_restart_move_follows_the_pilots_own_edges():
+    # at 3.125 GHz a reference cycle holds exactly 25 periods, so a later release changes nothing,
+    # whatever frac(T_REF x 3.2 GHz) would say
+    period = 320e-12
+    rises = period * np.arange(800)
+    for cycles in range(4):
+        assert loop.restart_shift(rises, 20.5 * period, 38.3 * period, cycles) == pytest.approx(0.0, abs=1e-16)
+    # a DCO that speeds up to 3.2 GHz from 31.7 ns on: three cycles later the divider starts 75 rises
+    # on, and the first FB edge's launch then lies where 14 of them are 312.5 ps long
+    late = np.concatenate([period * np.arange(100), period * 99 + 312.5e-12 * np.arange(1, 700)])
+    assert loop.restart_shift(late, 20.5 * period, 38.3 * period, 3) == pytest.approx(-105e-12)
+    with pytest.raises(SimulationError):
+        loop.restart_shift(rises[:60], 20.5 * period, 38.3 * period, 2)
 
 
 def test_placement_reaches_the_aim_with_one_more_restart_cycle():
