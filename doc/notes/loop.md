@@ -14,18 +14,18 @@ trap.
    from which the DTC gain register is set (DTC LSB per DCO period).
 2. Pilot. The whole deck runs with the loop held open (`+hold=1`), no reference noise, for the restart, three
    start-up cycles and four more. It gives the simulator's own cycle-to-cycle FB period spread at fixed codes,
-   the phase drift of the preset against the DCO-only fit, and the phase at the first compared edge.
+   the phase drift of the preset against the DCO-only fit, the phase at the first compared edge, and the CKV
+   edges about restart's fall.
 3. Gear. The lock test runs at the finest gear whose FB step is 15 times the pilot's spread or more (design
-   review R12 and R23). With the present cells that is gear 4 at every corner at 25.6, 3.5 to 4.3 ps of FB
-   movement a cycle. A run where no gear qualifies does not count.
-4. Closed loop. The fine preset is corrected by the pilot's drift. The divider's start trim (whole DCO periods)
-   and the DTC offset place the first compared edge eight gear steps late of a fixed 30 ps flip estimate. The
-   BBPD flips 20 to 50 ps late of the 50 % crossings in the loop, and the pilot cannot be relied on to find the
-   point, because with a well fitted preset the open-loop phase hardly moves. The loop is held open for
-   `open_cycles` = 4 comparisons and closes on the first compared edge. Note that the logic counts FB's fall
-   at power-up as one of them, because FB starts high. The loop then runs 42 cycles with seeded Gaussian timing
-   noise of the gear step's size on the reference. Every transient stops 0.5 ns after the last CKD edge's BBPD
-   decision is in, and the DCO fits stop at 12.5 ns, after the 34th CKV edge that they measure.
+   review R12 and R23) and whose first error can be placed. A run where no gear qualifies does not count.
+4. Closed loop. The fine preset is corrected by the pilot's drift, and the first compared edge is placed eight
+   gear steps late of a fixed 30 ps flip estimate (see below). The BBPD flips 20 to 50 ps late of the 50 %
+   crossings in the loop, and the pilot cannot be relied on to find the point, because with a well fitted
+   preset the open-loop phase hardly moves. The loop is held open for `open_cycles` = 4 comparisons and closes
+   on the first compared edge. Note that the logic counts FB's fall at power-up as one of them, because FB
+   starts high. The loop then runs 42 cycles with seeded Gaussian timing noise of the gear step's size on the
+   reference. Every transient stops 0.5 ns after the last CKD edge's BBPD decision is in, and the DCO fits stop
+   at 12.5 ns, after the 34th CKV edge that they measure.
 5. Judgement. The hold window runs from the first changed BBPD decision to the end, and its mean error is the
    lock point. The run is locked when no cycle slips, the window holds 28 cycles or more, the error stays within
    four gear steps plus three noise sigmas of the lock point through the window, both decisions occur there,
@@ -36,6 +36,56 @@ trap.
    `benches/loop_compare.py` compares the slew of the error up to the first changed decision, and the hold
    window's mean and rms, with the model's averages. step_error_pct is the largest of the three differences,
    as a share of the transistor figure (design review R19).
+
+### Placing the first error
+
+Three settings of the logic move the first compared edge.
+
+| setting | moves the first error | range in the bench |
+|---|---|---|
+| `start_trim` | by whole DCO periods | -4 to 3 |
+| `dtc_offset` | earlier by one DTC LSB a code (0.39 ps at fast, 0.74 ps at slow) | 0 to the top code |
+| `restart_cycles` | by the change of the DCO's phase at the release, about frac(8 ns x f_CKV) of a period a cycle | 1 to 5 |
+
+The top code is what the fractional correction leaves of the DTC's 2048 codes. The bench takes it from
+`model.blocks.dtc_code` at the largest residual of 4096 MASH cycles, which is almost two DCO periods (443 codes at
+fast, 826 at tt). At fast the offset therefore spans 172 ps, about 0.55 of a DCO period, and with the trim's
+whole periods some start phases can't be reached.
+
+The restart cycles fill that gap. The divider starts on the first CKV rise after restart falls and launches its
+first FB edge 17 rises later. Each added cycle releases the divider 8 ns later against a DCO that keeps running,
+while the compared CKD edge moves by the same 8 ns. At 3.2 GHz a reference cycle holds 25.6 periods, so the wait
+for the first rise shrinks by 0.6 of a period a cycle (modulo one), and the first error moves with it. With the
+offset's 0.55 of a period, one or two added cycles reach any phase, for about 0.5 CPU minutes each.
+
+The pilot writes restart and CKV, and the bench reads each move from the pilot's own CKV edges. The DCO is still
+settling at the release: at fast its frequency climbed from 3.186 GHz between 2 and 8 ns to 3.201 GHz after 20 ns,
+so the cycle after the release held about 25.5 periods, and frac(8 ns x 3.2 GHz) would have put the move of one
+added cycle 29 ps off. The corrected fine preset moves every CKV edge of the closed run by its fractional
+frequency change times the edge's time, which the bench adds. A move is used only where the wait from the
+release to the next rise lies between 0.02 and 0.75 of a period, both in the pilot and after the move. Near a
+rise the divider may take the next one instead, which would put the first error a whole period off. In run F the
+pilots released 7 to 29 ps (0.02 to 0.09 of a period) before a rise, and every first FB edge still came 17 rises
+after that rise. The divider bench releases about 240 ps before a rise with the same count, so the change of
+rise lies in the last quarter of the period.
+
+Among all candidates (added restart cycles, aim side, trim and offset) the bench takes, in this order:
+
+1. one within 25 ps of its aim,
+2. the fewest added cycles, restart cycles plus the extra slew cycles of a first error beyond its aim,
+3. one within a DTC LSB of its aim,
+4. the late side,
+5. the nearest.
+
+The early aim, eight steps early of the flip estimate, is used only where it is reached with fewer cycles than the
+late one. A gear can be placed when its placement needs no more than 16 extra slew cycles, as before. The bench
+prints `restart_cycles`, `release_phase` (the pilot's wait in periods), `aim_side`, `placement_miss_ps` and
+`closed_cycles`.
+
+For example, the pilot at fast in run F put the first error 29.7 ps early with no trim and no offset, released
+0.06 of a period before a rise, and offered gear 5 (2.07 ps a step, 17.4 spreads). Its aim was 46.6 ps, out of
+the offset's reach from either trim. One added restart cycle moved the first error 131 ps late, and 141 codes of
+offset then placed it within 0.1 ps of the aim.
 
 The reference noise is a stated stimulus near the gear step. The loop's device noise belongs to the jitter
 estimate of the model bench.
@@ -64,6 +114,30 @@ digits as the sign-off run.
 
 The three corners of the present bench (B at tt and fast, C at slow) take 69.8 CPU minutes, against 70.0 in the
 sign-off run of commit ec78ef7, so the longer hold is paid for by the shorter transients.
+
+### Runs with the placed first error
+
+Run G was made with `signoff sim signoff/hemclock.toml loop --corner C --samples 0 --out DIR` on commit 4228ff8
+(2026-12-23), fast alone beside the stopped first attempt and then tt and slow two at once beside it, on a
+shared machine. Run F (tt and slow on commit 04b27d8, same decks) gave the same figures to the printed digits,
+CPU aside. The sign-off run of commit 52f8f71 is given for comparison.
+
+| figure | G, tt | G, slow | G, fast | sign-off 52f8f71, fast |
+|---|---|---|---|---|
+| gear, step over spread | 4, 18.1 | 3, 16.3 | 5, 16.2 | 4, 33.7 |
+| restart cycles, start trim, DTC offset | 1, 2, 442 | 1, 3, 53 | 2, 0, 147 | 1, not printed |
+| placement miss (ps, within 25) | -0.06 | -0.35 | -0.13 | |
+| closed cycles (at most 42) | 42 | 42 | 42 | 53 |
+| first error from the lock point (ps) | 29.7 | 43.6 | 19.2 | 93.7 |
+| first changed decision, hold cycles | 7, 36 | 7, 36 | 9, 34 | |
+| drift (ppm, at most 50), its noise (ppm) | -1.8, 9.8 | 17.2, 16.9 | 2.3, 5.7 | 13.1, 11.7 |
+| slips, locked | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| step_error_pct (at most 20) | 6.7 | 8.8 | 4.4 | 4.6 |
+| CPU minutes: fit, pilot, closed loop | 1.5, 3.3, 18.6 | 1.4, 2.9, 15.1 | 1.4, 3.9, 21.0 | 1.7, 4.9, 30.6 |
+| CPU minutes in all | 23.5 | 19.4 | 26.2 | 37.2 |
+
+The three corners took 69.1 CPU minutes against 87.9 in the sign-off run of commit 52f8f71 (26.9, 23.8 and 37.2).
+At fast the closed run holds 42 cycles instead of 53, and gear 5 turned at cycle 9 with 34 hold cycles.
 
 ### Drift noise in the hold window
 
@@ -184,6 +258,7 @@ closed run, the slew and a hold of 28 cycles or more. At fast that alone is abou
 | 1 | each transient stops 0.5 ns after the last BBPD decision, about 3.6 ns a deck earlier | A | 23.2, not run, 28.5 |
 | 2 | 42 closed cycles, for the drift's noise | B | 23.1, not run, 27.4 |
 | 3 | DCO fits stop at 12.5 ns instead of 15 ns, with the same frequencies | C | not run, 19.3, not run |
+| 4 | first error placed with restart cycles, so no extra slew cycles, and the finest gear without its extra cycles | G | 23.5, 19.4, 26.2 |
 
 ### Ends of the range
 
@@ -282,6 +357,27 @@ the filter took the decision of the edge before the first compared one. The tran
 moved FB by a whole gear step (4.5 ps at tt) where the model moved half (2.3 ps), which showed as a 14 % slew
 difference at tt and slow and a 16.6 % hold rms difference at tt (sign-off run of commit ec78ef7). The bench now
 asks for `open_cycles` = START_CYCLES + 1, and run A at tt read 5.4 %.
+
+At fast the DTC offset tops out at about 441 codes (172 ps), less than a DCO period, and the start trim moves the
+first error by whole periods, so some start phases could not be reached. The sign-off run of commit 52f8f71 put
+the first error 94 ps from the lock point at fast and ran 53 closed cycles, 11 of them extra slew cycles. The
+bench now also chooses the number of restart cycles (see Placing the first error).
+
+The first version of that placement took the move of an added restart cycle as frac(8 ns x f), with f from the
+CKV edges about the release, and trusted it only for a release 0.2 to 0.9 of a period before a rise. All three
+pilots released 0.02 to 0.09 of a period before a rise, so no added cycle was allowed, and fast fell back to gear
+4 and the early aim with a 21.6 ps miss and 5 extra slew cycles (commit 04b27d8). Its closed run was stopped.
+The pilots showed that a rise 7 ps after the release is still taken, and the local frequency at the release
+(3.188 GHz at fast) would have put the move 29 ps off, because the DCO is still settling. The window is now 0.02
+to 0.75 of a period, and the moves come from the pilot's own edges (commit 4228ff8).
+
+The finest gear had START_STEPS more closed cycles from commit ce68fab on, when the closed run had 37 cycles. With
+42 cycles and a placed first error it no longer needs them, and they alone would have kept fast at 50 closed
+cycles, so the bench dropped them. We checked this with `model.loop.phase_step` at fast's fine LSB (69 kHz) and
+gear 5, the other parameters from the stored tt loop record, a lock point of 23 ps, reference noise of one gear
+step and eight seeds. From its aim the loop first changed its decision at cycle 9 to 12, which leaves 30 or more
+of the 42 cycles for the hold. A first error 5 ps beyond the aim turned at cycle 12 to 14, and the bench gives
+such a miss two extra slew cycles.
 
 ## Behavioural loop
 
