@@ -112,8 +112,8 @@ module dtc_path (
     end
 
     // Until the second CKL the code is the one of the reset residual, one period, at the
-    // present settings. Its path does not change while FB runs, as the settings and the
-    // LMS gain are still at the first CKL.
+    // present settings. The LMS gain can change at the first CKL (a DTC_GAIN write applied
+    // while restart holds the divider), so its path to the port is timed.
     assign code = shown ? code_reg : start_code;
 
 endmodule

@@ -84,7 +84,7 @@ prints `restart_cycles`, `release_phase` (the pilot's wait in periods), `aim_sid
 
 For example, the pilot at fast in run F put the first error 29.7 ps early with no trim and no offset, released
 0.06 of a period before a rise, and offered gear 5 (2.07 ps a step, 17.4 spreads). Its aim was 46.6 ps, out of
-the offset's reach from either trim. One added restart cycle moved the first error 131 ps late, and 141 codes of
+the offset's reach from either trim. One added restart cycle moved the first error 131 ps late, and 147 codes of
 offset then placed it within 0.1 ps of the aim.
 
 The reference noise is a stated stimulus near the gear step. The loop's device noise belongs to the jitter
