@@ -146,7 +146,7 @@ def dtc_top(word, gain):
     """Highest DTC offset that the fractional correction never clips, from the MASH's own residuals."""
     from model import blocks
 
-    register = blocks.gain_register(gain)
+    register = blocks.gain_code(blocks.gain_register(gain))
     residuals = blocks.Mash11(word).sequence(RESIDUAL_CYCLES)[:, 1]
     code = blocks.dtc_code(int(residuals.max()), register)
     # a correction that reaches the top code is clipped already

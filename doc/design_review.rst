@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the requirements and the plan
-and worked concrete cases through it. A second reading of the plan added R13 to R15, and the review of the first loop that locked on transistors
-added R16 to R23. Each finding below keeps its
+and worked concrete cases through it. A second reading of the plan added R13 to R15, the review of the first loop that locked on transistors
+added R16 to R23, and the review of the built loop, after every row but the logic's flow rows was met, added R24 to R29. Each finding below keeps its
 failing case, its severity, the fix taken and the run that covers it. "Covered" means that run exists and passes
 at the corners named; "pending" names the part that will cover it, and the item stands in ``signoff/pending``
 until then.
@@ -254,3 +254,76 @@ until then.
        the first compared edge. ``make loop-ends`` runs 24.96 and 26.24 at tt, slow and fast; on 2026-12-22 all
        six runs locked with no slip, and 24.96 at slow, the one whose slew missed then, agreed within 8.3 % when
        run again on commit fa21beb. The figures are in the loop notes.
+   * - R24
+     - The lock flag, the watchdog and the synchroniser that brings the CKL side's verdict across all run on
+       CKREF. When the reference stops in lock, nothing clocks the verdict out, so ``locked`` stays at 1 while
+       the integral walks the DCO towards one end of the fine bank, up to about 1.5 % off. R14 covered a stopped
+       FB only.
+     - high
+     - A watchdog on the CKL side follows the reference count and clears the flag asynchronously within 2 us of
+       a stopped reference, and the integral holds its last code until the reference returns and the sequencer
+       starts again.
+     - Not yet covered: the CKL-side watchdog, the holdover and the logic-bench case that stops CKREF in lock
+       are not built. The finding stands in ``signoff/pending`` (review_lost_reference).
+   * - R25
+     - At an integer word every residual falls in the LMS's dead zone, so both step counts stay at zero and
+       ``converged`` is set after two windows with the gain at its reset value. A later write to 25.04 (no
+       refine) does not clear it, so the gears don't wait at the LMS gear. With the measured LSBs the gain is
+       then 38 % low at tt and 52 % at fast, about 50 ps rms of residual reaches the BBPD for 15 to 28 us, and
+       the flag returns 4.3 us after the write. The write cases pass with the LMS sign flipped.
+     - high
+     - A window counts towards convergence only when it took a minimum number of steps, and every applied word
+       change clears ``converged``.
+     - Not yet covered: the LMS change and the logic-bench case that locks at 25.00 and writes 25.04 are not
+       built, and the LMS sign fault is not yet judged on that case. The finding stands in ``signoff/pending``
+       (review_lms_integer_word).
+   * - R26
+     - A DCO that drifts past the end of the fine range after lock slips about once in 500 cycles. A 256-sign
+       window whose phase passes the lock point near its middle holds no slip and a small imbalance, so with
+       lock_windows at 1 the flag rises again between slips, and TRACK has no way out but a register write.
+     - high
+     - After a slip in TRACK the flag needs several clean windows with the fine code clear of its ends, and the
+       sequencer goes back to REFINE when the fine code sits at an end, or to ACQUIRE after repeated slips.
+     - Not yet covered: the sequencer's exits from TRACK and the logic-bench case with the DCO drifted past the
+       fine range in lock are not built. The finding stands in ``signoff/pending`` (review_track_exit).
+   * - R27
+     - The DTC code was formed from the delayed residual through a 21 by 20 multiplier, rounding, offset and
+       clamp in the half period between CKL and CKD, 10.5 ns short at slow, and the band search ran a 40-bit
+       division on CKREF. Together they made most of the 21 769 cells and of the 20.7 mW that the flow
+       estimated.
+     - high
+     - The DTC code is formed from the MASH's present residual and registered on CKL, offset, LMS shift and clamp
+       included, on the same CKL as before, so it stays aligned with P. The residual enters at 13 bits (1.12) and
+       the gain at 13 bits (10.3, the width that keeps the LMS's steps of 2 and 1/8 LSB a period). The LMS and the
+       gain control take the sign through one CKL register. The PI filter's acquisition terms are registered a CKL
+       ahead and the restart port has a flop of its own. The band search is to compare its count with a target
+       formed once per word in 16 bits or fewer.
+     - Partly covered: the logic bench's 19 cases, the reset test, the Icarus benches and the shell comparison
+       pass on the rebuilt DTC path, and the transistor loop locks on it at tt, slow and fast (CI_RUN). The
+       model bench put the truncation's cost at +0.3, 0.0 and -0.8 dB of spur and +0.009, +0.013 and -0.007 ps of
+       jitter at tt, slow and fast. The stock flow still misses: FLOW8_SUMMARY. slack_slow and slack_fast stand in
+       ``signoff/pending``, and the filter's integral path, the band search, the settings into the MASH and the
+       gain control's Kp are what the logic notes list as left.
+   * - R28
+     - model_agreement compares the transistor loop with a model built from the loop bench's own fit and takes
+       the transistor run's own lock point as the BBPD offset. The parameter set behind the jitter, spur,
+       bandwidth and peaking rows is never compared, so a model bench with a gain off by two still passes, and
+       the model bench types the BBPD slope scale as 1.0 and the FB duty as 0.5 at every corner.
+     - medium
+     - The loop bench measures the blocks with the model bench's own code at its corner, builds the compared
+       model from those figures, corrected only by the deck's measured trap pull, and keeps the measured BBPD
+       offset. The model bench measures the slope scale and the FB duty.
+     - Not yet covered: step_error_pct still comes from the loop bench's own fit. The finding stands in
+       ``signoff/pending`` (review_block_fitted_agreement).
+   * - R29
+     - The logic's power was in neither the power row nor the datasheet's total. The flow's report_power gave
+       20.7 mW at an assumed toggle rate of 0.1, more than the 12.6 mW of the whole analog loop, and CI never ran
+       the flow.
+     - medium
+     - The flow bench runs its own Icarus simulation of the routed netlist in lock (a cold start to the lock flag,
+       then 1024 reference cycles into a VCD), OpenSTA reads the activity with read_vcd before report_power at the
+       typical Liberty, and the bench prints the share of nets that got a simulated activity. The logic_power_mw
+       row (at most 3 mW at tt) and the datasheet's power table take the logic from that run.
+     - Partly covered: the simulated activity reaches every driven net, and the logic draws FLOW8_POWER in lock
+       (FLOW8_RUN). The flow is not yet a bench of the sign-off configuration, because one run takes about
+       FLOW8_CPU CPU minutes and CI has 180 in all, so logic_power_mw stands in ``signoff/pending``.
