@@ -147,6 +147,9 @@ def dtc_top(word, gain):
     from model import blocks
 
     register = blocks.gain_code(blocks.gain_register(gain))
+    # the 10.3 gain holds at 1023.875, and a larger one leaves the correction short
+    if register == blocks.GAIN_CODE_TOP:
+        return -1
     residuals = blocks.Mash11(word).sequence(RESIDUAL_CYCLES)[:, 1]
     code = blocks.dtc_code(int(residuals.max()), register)
     # a correction that reaches the top code is clipped already
