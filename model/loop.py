@@ -17,8 +17,9 @@ BIAS_WAIT_CYCLES = 63
 SEARCH_CYCLES = 64
 REFINE_CYCLES = 384
 COUNT_SETTLE = 4
-# one coarse step of 0.55 % over the refine window, in units of the word (2 + 1/8 - 1/64)
-REFINE_STEP_RATIO = 2.109375
+# the count error is summed in sixteenths of a DCO cycle and held to +-32767 at every cycle
+COUNT_FRACTION_BITS = 4
+COUNT_ERROR_LIMIT = 2 ** 15 - 1
 REFINE_MOST = 7
 REFINE_COUNTS = 3
 RESTART_HALF_CYCLES = 9
@@ -374,31 +375,78 @@ class Counter:
         self.phase += self.dco.frequency(band, FINE_MID) * cycles * T_REF / self.n_int
         self.cycles += cycles
 
-    def error(self, band, window):
-        """Count error e = C N_int 2^20 - W word over a window that opens after the settle cycles."""
+    def edges(self, band, window):
+        """FB edges in each reference cycle of a window that opens after the settle cycles."""
         self.run(band, COUNT_SETTLE)
-        before = math.floor(self.phase)
+        rate = self.dco.frequency(band, FINE_MID) * T_REF / self.n_int
+        start = self.phase
+        marks = [math.floor(start + rate * cycle) for cycle in range(window)]
         self.run(band, window)
-        count = math.floor(self.phase) - before
-        return count * self.n_int * ONE_PERIOD - window * self.word
+        marks.append(math.floor(self.phase))
+        return [after - before for before, after in zip(marks, marks[1:])]
+
+
+def summed_error(edges, n_int, offset):
+    """Count error at the end of a window, summed a cycle at a time in sixteenths of a DCO cycle.
+
+    It starts from minus offset (the word's fraction over the window), and each cycle adds
+    N_int for every FB edge and takes N_int away.
+    """
+    unit = n_int << COUNT_FRACTION_BITS
+    error = -offset
+    for count in edges:
+        error = min(max(error + (count - 1) * unit, -COUNT_ERROR_LIMIT), COUNT_ERROR_LIMIT)
+    return error
+
+
+def search_targets(word_code):
+    """Per-word constants of the band search, in sixteenths of a DCO cycle.
+
+    The word's fraction over 64 and over 384 reference cycles, both rounded down, and one
+    coarse step of 0.55 % over 384 cycles (2 + 1/8 - 1/64 times the word) from its top nine bits.
+    """
+    fraction = word_code & (ONE_PERIOD - 1)
+    top = word_code >> 16
+    step = 2 * top + (top >> 3) - (top >> 6)
+    return fraction >> 10, (3 * fraction) >> 9, step
+
+
+def refine_moves(magnitude, step):
+    """round(|e| / step), at most REFINE_MOST, as the comparisons against half a step and on."""
+    moves = 0
+    while moves < REFINE_MOST and magnitude >= (step >> 1) + moves * step:
+        moves += 1
+    return moves
 
 
 def band_search(params, word, phase=0.0, scale=1.0):
     """Successive approximation from band 16, then the refine. Returns (band, cycles, failed)."""
     counter = Counter(params, word, phase, scale)
-    band = 0
-    for bit in (16, 8, 4, 2, 1):
-        error = counter.error(band | bit, SEARCH_CYCLES)
-        counter.run(band | bit, 1)
-        if error <= 0:
-            band |= bit
+    band, failed = search_bands(counter, counter.word)
+    return band, counter.cycles, failed
+
+
+def search_bands(counter, word_code, refine_from=None):
+    """The search and refine over any counter with edges(band, window) and run(band, cycles).
+
+    With refine_from set, only the refine runs, from that band. Returns (band, failed).
+    """
+    n_int = word_code >> FRACTION_BITS
+    search_offset, refine_offset, step = search_targets(word_code)
+    band = refine_from
+    if band is None:
+        band = 0
+        for bit in (16, 8, 4, 2, 1):
+            error = summed_error(counter.edges(band | bit, SEARCH_CYCLES), n_int, search_offset)
+            counter.run(band | bit, 1)
+            if error <= 0:
+                band |= bit
 
     # up to three counts, each moving by the rounded number of coarse steps it sees, keeping the best
-    step = REFINE_STEP_RATIO * counter.word
     kept = None
     for count in range(REFINE_COUNTS):
-        error = counter.error(band, REFINE_CYCLES)
-        moves = min(int(abs(error) / step + 0.5), REFINE_MOST)
+        error = summed_error(counter.edges(band, REFINE_CYCLES), n_int, refine_offset)
+        moves = refine_moves(abs(error), step)
         counter.run(band, moves + 2)
         if kept is None or abs(error) < abs(kept[1]):
             kept = (band, error)
@@ -408,7 +456,7 @@ def band_search(params, word, phase=0.0, scale=1.0):
         band = moved
     band, error = kept
     failed = (band == 0 and error > 2 * step) or (band == BAND_COUNT - 1 and error < -2 * step)
-    return band, counter.cycles, failed
+    return band, failed
 
 
 @dataclass

@@ -72,11 +72,34 @@ The lock output is high only in TRACK, and only while the CKL side holds its fla
 
 ## Band search and refine
 
-FB rising edges are counted by a 10-bit Gray counter on FB, read on CKREF through two flops. A count C over W reference cycles is compared with the target as `e = C x N_int x 2^20 - W x word`, so e / 2^20 is the error in DCO cycles over the window and no division is needed. The MASH is stopped while the loop is open, so the divider counts N_int. After each band change four cycles pass before the window opens.
+FB rising edges are counted by a 2-bit Gray counter on FB, read on CKREF through two flops. FB stays below 250 MHz (3.6 GHz over an N_int of 16 or more), so at most two edges fall in a reference cycle and the difference of two reads is exact. The MASH is stopped while the loop is open, so the divider counts N_int. After each band change four cycles pass before the window opens.
 
-The search is a 5-bit successive approximation. It starts with band 16 and tries each bit from bit 4 down, counting over W = 64. When e > 0 the DCO is fast and the bit is cleared, otherwise it stays set. A count over 64 cycles resolves about 1.5 %, so the result can be two or three bands off, which the refine corrects.
+We never form the count itself. The error of a window of W reference cycles is summed while the window runs, in sixteenths of a DCO cycle. It starts from minus the word's fraction times 16 W, rounded down, and every reference cycle adds 16 N_int for each FB edge it saw and takes 16 N_int away. At the end of the window it holds
 
-The refine counts over W = 384 at the band found and moves by k = round(|e| / S) bands against the sign of e, with k at most 7 and the band held to 0 to 31. S = 2.109 x word is one coarse step of 0.55 % over the window, and k is found by subtracting S once a cycle. It counts again at the new band, and once more if that count still asks for a move, and keeps the band with the smallest |e|. When k is 0 the refine ends. It fails (FAILED, cal_failed high, no lock claimed) when the band kept is 0 with e > 2S, or 31 with e < -2S, that is when the target lies more than two coarse steps beyond the end bands.
+e = 16 (C x N_int - W x word / 2^20), rounded up,
+
+where C is the count. So e / 16 is the surplus of DCO cycles over the window, and a positive e means the DCO is fast. Since C x N_int is a whole number, the sign of e is exactly the sign of the full product. Two 16-bit registers hold e and -e, each held to +-32767, so the magnitude is a select and a cycle's step is one add of -16 N_int, 0, 16 N_int or 32 N_int.
+
+The targets are formed once, on the cycle that starts the search or the refine, and held until it ends.
+
+| target | bits | formed as | at 25.6 |
+|---|---|---|---|
+| N_int | 5 | word[24:20] | 25 |
+| fraction over 64 cycles | 10 | word[19:10] | 614 |
+| fraction over 384 cycles | 13 | 3 x word[19:0] / 2^9, as two short sums | 3686 |
+| S, one coarse step over 384 cycles | 11 | (2 + 1/8 - 1/64) x word[24:16] | 863 |
+
+The search is a 5-bit successive approximation. It starts with band 16 and tries each bit from bit 4 down, counting over W = 64. When e > 0 the DCO is fast and the bit is cleared, otherwise it stays set. For example, 66 edges at 25.6 give e = 400 x 2 - 614 = 186, that is 11.6 DCO cycles fast, and the bit is cleared. A count over 64 cycles resolves about 1.5 %, so the result can be two or three bands off, which the refine corrects.
+
+The refine counts over W = 384 at the band found and moves by k = round(|e| / S) bands against the sign of e, with k at most 7 and the band held to 0 to 31. S is 0.55 % of the window (54 DCO cycles at 25.6). k is found by comparing |e| with S/2, 3S/2, 5S/2 and so on, one comparison a cycle. A count of 397 at 25.6 gives e = 400 x 13 - 3686 = 1514, which passes S/2 and 3S/2 but not 5S/2, so the band moves down by 2. The refine counts again at the new band, and once more if that count still asks for a move, and keeps the band with the smallest |e|. When k is 0 the refine ends. It fails (FAILED, cal_failed high, no lock claimed) when the band kept is 0 with e > 2S, or 31 with e < -2S, that is when the target lies more than two coarse steps beyond the end bands.
+
+Every quantity is 16 bits or narrower, and a step takes one CKREF cycle: a search count takes 69 cycles (settle, window and decision) and a refine count 390 + k. The loop model's band search (`band_search` and `Counter` in the model) sums the same error a cycle at a time and rounds the same way.
+
+The form before this one compared C x N_int x 2^20 with W x word in 40 bits and divided |e| by S with a 40-bit subtraction a cycle. The new sign is exact, and so are the comparisons that keep the best count, so only k can differ, where |e| lies within about a sixteenth of a DCO cycle of a half step, or where S from nine bits of the word rounds the other way. Over 6192 model searches (86 words from 22 to 30, four start phases, the DCO at 0.97, 1 and 1.03 times its frequency, and six parameter sets of the tests and of the model bench, 2026-12-23) the two forms chose the same band and verdict every time, and 13 searches took one cycle more. All 13 were at 28.4 and 28.6, above the top band, where the extra band of the move is lost at band 31 anyway. On the runs of 2026-12-23 the hemclock_logic_tb figures below, every measured line of the logic bench's 19 cases and the model bench's lock_us at tt, slow and fast (18.212, 15.052 and 16.588 us) were the same as with the 40-bit form.
+
+The module went from 2397 cells (191 flip-flops) to 1271 cells (143 flip-flops), with `yosys -p "read_slang rtl/hemclock_pkg.sv rtl/band_search.sv --top band_search; synth -top band_search; dfflibmap -liberty LIB; abc -liberty LIB; stat"` and the typical Liberty of the kit (Yosys 0.69, 2026-12-23). The longest CKREF path left in it runs from the synchronised count through the summing add and its clamp.
+
+tests/test_band_search_rtl.py runs the module in Icarus around a behavioural DCO (0.55 % bands) for cold starts, refines and targets beyond both end bands, two of them far enough out to hold the error at its limits. It feeds the FB edges that the RTL counted in each window to the model's search and requires the same error at every window, the same targets, band, verdict and number of cycles.
 
 ## Lock detector and watchdog
 
@@ -128,7 +151,7 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 |---|---|---|---|
 | settings (word, presets, gains, gears, enables, loop open or closed) | CKREF | CKL | toggle handshake; the CKREF copy stays still until the acknowledge returns |
 | reference cycle count | CKREF | CKL | 8-bit Gray code, two flops |
-| FB edge count | FB rising | CKREF | 10-bit Gray code, two flops |
+| FB edge count | FB rising | CKREF | 2-bit Gray code, two flops |
 | tracking, lock flag, fine_limit, LMS converged | CKL | CKREF | two flops each |
 | fine, LMS gain, Kp snapshot | CKL | CKREF | snapshot with a toggle every 16 CKL, the toggle through two flops |
 | CKL count bit 0 (watchdog) | CKL | CKREF | two flops |
@@ -142,7 +165,7 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 | hemclock_pkg | none | the settings bundle and the sequencer states |
 | register_block | CKREF | registers, read mux and the apply request |
 | sequencer | CKREF | start-up and write sequence, band and restart outputs, lock and cal_failed flags |
-| band_search | CKREF, FB | FB edge count, successive approximation and refine |
+| band_search | CKREF, FB | FB edge count, count error summed in 16 bits, successive approximation and refine |
 | settings_handshake | CKREF, CKL | the settings crossing, with the direct path while CKL is stopped |
 | lock_detector | CKL, CKREF | cycle difference, single slips with their direction, sign balance, fine_limit and the watchdog |
 | lms | CKL | sign-sign DTC gain calibration |

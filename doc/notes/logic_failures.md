@@ -37,3 +37,5 @@
 **No room for the dither on the proportional code.** The model's gain control dithered the proportional code by 3 units in the first-difference form, which swings it by 6 codes each way. At slow with 0.7 times the DCO gain Kp reaches 15, and 16 +- 15 already fills the 5-bit code, so the dither was clipped and the correlation read low. The dither is now one LSB of the fine code, which has room at any Kp.
 
 **Drift case outran a lower Kp.** drift_after_write first failed with the flag dropped 25 us into the drift. The plant has only the BBPD's own noise, so the gain control lowered Kp from 4 to 2 (and later to 1) during the drift, while the drift rate had been set from the Kp read at its start. The drift then needed a quarter of the integral's slew, which puts the lock window's sign balance at its threshold. The case now sets the rate from the Kp in use every 64 cycles, at a sixth of the slew, so the drift takes 287 680 cycles where a fixed Kp of 4 took 192 848.
+
+**Band search testbench held in reset.** The first run of the band search's own testbench started rst_n low at time zero, which is the lost reset edge above, so the flops stayed unknown and every window read zero FB edges. The testbench now starts with rst_n high and pulls it low 0.5 ns in.
