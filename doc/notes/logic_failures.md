@@ -59,3 +59,4 @@
 **Prefix adders rebuilt as ripple chains.** A second form wrote every sum of the filter as carry-save steps and a Sklansky prefix adder (a function in the RTL), kept the aid's adder in series and clamped each sum once. The netlist fell to 11 019 cells, but the fine code went to -7.31 ns and the integral to -6.80 ns. ABC with `-D 6000` sees no wires or buffers, judges these paths to meet 6 ns and recovers area, so the prefix adders came back as o21ai and a21oi ripple chains. The filter was left as it was. Adder architecture written in the RTL does not survive this mapping, so the gain has to come from fewer levels between registers.
 
 **First-CKL terms dominate the shadow path.** In both forms above about 6 ns of the path from the shadow to the filter is spent before any adder, in the shifts of acq_step by gear_start and of the step by 10 - ki_shift that the first CKL after a release forms from the direct path. The SDC gives that path 8 ns, a CKREF period. It is still open.
+**Band search testbench held in reset.** The first run of the band search's own testbench started rst_n low at time zero, which is the lost reset edge above, so the flops stayed unknown and every window read zero FB edges. The testbench now starts with rst_n high and pulls it low 0.5 ns in.
