@@ -296,12 +296,12 @@ until then.
        included, on the same CKL as before, so it stays aligned with P. The residual enters at 13 bits (1.12) and
        the gain at 13 bits (10.3, the width that keeps the LMS's steps of 2 and 1/8 LSB a period). The LMS and the
        gain control take the sign through one CKL register. The PI filter's acquisition terms are registered a CKL
-       ahead and the restart port has a flop of its own. The band search is to compare its count with a target
-       formed once per word in 16 bits or fewer.
+       ahead and the restart port has a flop of its own. The band search sums its count error in 16 bits against
+       targets formed once per word, with no division.
      - Partly covered: the logic bench's 19 cases, the reset test, the Icarus benches and the shell comparison
-       pass on the rebuilt DTC path, and the transistor loop locks on it at tt, slow and fast (CI_RUN). The
+       pass on the rebuilt DTC path, and the model bench's rows hold at tt, slow and fast on it. The
        model bench put the truncation's cost at +0.3, 0.0 and -0.8 dB of spur and +0.009, +0.013 and -0.007 ps of
-       jitter at tt, slow and fast. The stock flow still misses: FLOW8_SUMMARY. slack_slow and slack_fast stand in
+       jitter at tt, slow and fast. The stock flow has not yet met the slack rows on the rebuilt logic. slack_slow and slack_fast stand in
        ``signoff/pending``, and the filter's integral path, the band search, the settings into the MASH and the
        gain control's Kp are what the logic notes list as left.
    * - R28
@@ -324,6 +324,6 @@ until then.
        then 1024 reference cycles into a VCD), OpenSTA reads the activity with read_vcd before report_power at the
        typical Liberty, and the bench prints the share of nets that got a simulated activity. The logic_power_mw
        row (at most 3 mW at tt) and the datasheet's power table take the logic from that run.
-     - Partly covered: the simulated activity reaches every driven net, and the logic draws FLOW8_POWER in lock
-       (FLOW8_RUN). The flow is not yet a bench of the sign-off configuration, because one run takes about
-       FLOW8_CPU CPU minutes and CI has 180 in all, so logic_power_mw stands in ``signoff/pending``.
+     - Partly covered: the simulated activity reaches every driven net, and the logic drew 19.44 mW in lock
+       before the rebuild (flow bench, commit f95db4c). The flow is not yet a bench of the sign-off configuration,
+       because one run took 70 CPU minutes and CI has 180 in all, so logic_power_mw stands in ``signoff/pending``.

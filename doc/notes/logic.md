@@ -205,7 +205,6 @@ The settings mux stays in front of the MASH and the divider control. The outputs
 | hemclock_pkg | none | the settings bundle and the sequencer states |
 | register_block | CKREF | registers, read mux and the apply request |
 | sequencer | CKREF | start-up and write sequence, band and restart outputs (the port with a flop of its own), lock and cal_failed flags |
-| band_search | CKREF, FB | FB edge count, successive approximation and refine |
 | settings_handshake | CKREF, CKL | the settings crossing, with the direct path while CKL is stopped and the settings of the next CKL |
 | sequencer | CKREF | start-up and write sequence, band and restart outputs, lock and cal_failed flags |
 | band_search | CKREF, FB | FB edge count, count error summed in 16 bits, successive approximation and refine |
