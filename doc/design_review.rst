@@ -299,11 +299,13 @@ until then.
        ahead and the restart port has a flop of its own. The band search sums its count error in 16 bits against
        targets formed once per word, with no division.
      - Partly covered: the logic bench's 19 cases, the reset test, the Icarus benches and the shell comparison
-       pass on the rebuilt DTC path, and the model bench's rows hold at tt, slow and fast on it. The
+       pass on the rebuilt DTC path, and the transistor loop locks on it at tt, slow and fast with 6.7, 8.8 and
+       2.7 % of model agreement (sign-off run of commit 29fc368). The
        model bench put the truncation's cost at +0.3, 0.0 and -0.8 dB of spur and +0.009, +0.013 and -0.007 ps of
-       jitter at tt, slow and fast. The stock flow has not yet met the slack rows on the rebuilt logic. slack_slow and slack_fast stand in
-       ``signoff/pending``, and the filter's integral path, the band search, the settings into the MASH and the
-       gain control's Kp are what the logic notes list as left.
+       jitter at tt, slow and fast. The stock flow on the registered DTC path, before the band search's rebuild, gave -4.67 and -1.90 ns at
+       slow and fast against -11.43 and -3.24 before (attempts 8 and 7 of the flow note). slack_slow and slack_fast stand in
+       ``signoff/pending``, and the handshake's ready flag into the start code, the filter's integral path, the
+       settings into the MASH and the gain control's Kp are what the flow note lists as left.
    * - R28
      - model_agreement compares the transistor loop with a model built from the loop bench's own fit and takes
        the transistor run's own lock point as the BBPD offset. The parameter set behind the jitter, spur,
@@ -324,6 +326,6 @@ until then.
        then 1024 reference cycles into a VCD), OpenSTA reads the activity with read_vcd before report_power at the
        typical Liberty, and the bench prints the share of nets that got a simulated activity. The logic_power_mw
        row (at most 3 mW at tt) and the datasheet's power table take the logic from that run.
-     - Partly covered: the simulated activity reaches every driven net, and the logic drew 19.44 mW in lock
-       before the rebuild (flow bench, commit f95db4c). The flow is not yet a bench of the sign-off configuration,
-       because one run took 70 CPU minutes and CI has 180 in all, so logic_power_mw stands in ``signoff/pending``.
+     - Partly covered: the simulated activity reaches every driven net, and the partly rebuilt logic drew 17.98 mW
+       in lock (attempt 8 of the flow note, commit d34c3c2). The flow is not yet a bench of the sign-off
+       configuration, because one run took 60 CPU minutes and CI has 180 in all, so logic_power_mw stands in ``signoff/pending``.

@@ -26,10 +26,10 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 52f8f71 (2026-12-23), which ran
-`signoff run` on both configurations and exited 0. The divider configuration ended SIGNOFF PASS and the loop
-configuration SIGNOFF OPEN: the only items that failed there are the three rows of the logic's stock flow, which is
-not run in CI, and they stand in `signoff/pending`. "Schematic" means the transistor netlists of spice/ with
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 29fc368 (2026-12-23), which ran
+`signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
+ended SIGNOFF PASS and the loop configuration SIGNOFF OPEN: the only items that failed there are the three rows of
+the logic's stock flow, which is not yet a bench of that configuration, and they stand in `signoff/pending`. "Schematic" means the transistor netlists of spice/ with
 estimated wire loads and junction areas. "Extracted" means the four drawn divider cells from their layouts, with
 the wire between them estimated in spice/mmd.sp; every bench that holds the divider simulates it that way, the
 closed loop included. "Model" means the loop model of model/ with its parameters measured on the netlists at the
@@ -44,20 +44,22 @@ the jitter budget.
 | dtc_range: DTC range, ps (at least 641) | 1045 | 1504 | 797 | schematic, dtc |
 | duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
 | duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
-| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.528 | 0.726 | 0.454 | model, model |
-| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.1 | -53.3 | -55.1 | model, model |
-| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.79 | 2.51 | 2.41 | model, model |
-| peaking: jitter peaking, dB (at most 2) | 1.90 | 1.31 | 1.70 | model, model |
-| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.2 | 15.1 | 16.6 | model, model |
+| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.537 | 0.739 | 0.447 | model, model |
+| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -45.8 | -53.3 | -55.9 | model, model |
+| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.76 | 2.50 | 2.62 | model, model |
+| peaking: jitter peaking, dB (at most 2) | 1.93 | 1.69 | 1.47 | model, model |
+| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.2 | 15.1 | 16.2 | model, model |
 | lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 1.4 | 16.4 | 4.6 | the same and model, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 6.7 | 8.8 | 2.7 | the same and model, loop |
 | power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.6 | 9.6 | 16.3 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 19 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
-| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow`, not in CI |
-| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -11.46 (missed) | | | routed logic, `make flow`, not in CI |
-| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | -3.25 (missed) | | | routed logic, `make flow`, not in CI |
+| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow` of commit d34c3c2, not in CI |
+| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -4.67 (missed) | | | the same |
+| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | -1.90 (missed) | | | the same |
+| logic_cells: cells of the routed logic (at most 6 000, own row) | 18 450 (missed) | | | the same |
+| logic_power_mw: logic in a simulated lock, mW (at most 3 at tt, own row) | 17.98 (missed) | | | the same |
 | dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc |
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
@@ -69,10 +71,10 @@ the jitter budget.
 The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity and `.noise` of the
 DCO, `.noise` along the DTC's and refbuf's edges, the BBPD's input noise, the reference as a stated floor of
 -150 dBc/Hz), each taken through its transfer function of the loop, plus the residual modulator noise, the fine
-code's quantisation and the gain control's dither from time-domain model runs. At tt the largest shares are
-0.35 ps from the MASH residual after the DTC, 0.23 ps from the DTC, 0.19 ps from the BBPD's slicing and 0.17 ps
-from the gain control's dither. `doc/plots/phase_noise_tt.png` (made by `python3 -m model.plot_noise` from that
-run's model_parameters.json) shows them by source.
+code's quantisation and the gain control's dither from time-domain model runs. In the sign-off run of commit 52f8f71 the largest shares at tt
+were 0.35 ps from the MASH residual after the DTC, 0.23 ps from the DTC, 0.19 ps from the BBPD's slicing and
+0.17 ps from the gain control's dither. `doc/plots/phase_noise_tt.png` (made by `python3 -m model.plot_noise` from
+that run's model_parameters.json) shows them by source.
 
 The gain control correlates a pseudo-random dither of the fine code with the next BBPD sign and steps Kp until
 that correlation reaches its target, so one register setting gives 2.4 to 3.8 MHz of bandwidth over every band
@@ -84,14 +86,18 @@ and the LMS sign slip fails the logic bench's untrimmed DTC case. The re-timer's
 patched into its schematic and its layout script alike, still matches LVS and fails the duty_offset row, and a
 missing via on the re-timer's restart net fails LVS.
 
-In the sign-off run of commit 403ec14 the transistor loop did not lock at slow. Its error wandered with 10.0 ps rms
-against the model's 7.8, with a pattern of the word's five-cycle period. The fine code dithered across 1024 there,
-and the buf_1 drivers of the fine bank left a 512 LSB unit's node 1 to 2 ns behind the binary bits, so each change
-of decision across a carry kicked FB by about -10 ps. The fine bank's drivers now grow with their bits, with two
-buf_16 on each unit (doc/notes/dco_failures.md), and slow locks with 16.4 % of model agreement. The logic's three
-flow rows are judged by `make flow` outside CI, whose CPU budget one run would overrun, and the slack rows miss by
-11.5 and 3.3 ns there (doc/notes/flow.md). Every row that is missed, and the plan targets that are not met, stand
-in `signoff/pending` with their attempts and best figures.
+The logic is being rebuilt for timing and size (design review R27). The DTC code is now formed from the MASH's
+present residual at 13 bits times a 13-bit gain and registered on CKL, on the same CKL as before, in place of a
+21 by 20 multiplier between CKL and CKD. The LMS and the gain control take the sign through a CKL register, the PI
+filter's acquisition terms are registered a CKL ahead, the restart port has a flop of its own, and the band search
+sums its count error in 16 bits against targets formed once per word, with no division. The truncation moved the
+spur by +0.3, 0.0 and -0.8 dB and the jitter by +0.009, +0.013 and -0.007 ps at tt, slow and fast (doc/notes/logic.md).
+The stock flow of the logic before the band search's rebuild (`make flow`, commit d34c3c2, doc/notes/flow.md,
+attempt 8) routed clean and took the slow slack from -11.43 to -4.67 ns and the fast one from -3.24 to -1.90 ns,
+but still holds 18 450 cells and takes 60 CPU minutes, so it stays out of CI. The paths left are the handshake's
+ready flag into the start code and start modulus, the PI filter's integral, the settings into the MASH and the
+gain control's Kp. Every row that is missed, the design review's findings not yet built (R24 to R26 and R28), and
+the plan targets that are not met stand in `signoff/pending` with their attempts and best figures.
 
 ## Sign-off
 
@@ -136,7 +142,7 @@ layouts), runs `make test`, then `signoff run signoff/hemclock_divider.toml` and
 and prints `signoff/pending`. Runs outside CI: `make loop-ends` (the transistor loop at 24.96 and 26.24 at every
 corner), `make divider-crossings` (the divider benches at ss and -40 C and at ff and 125 C, both at 1.14 V),
 `make loop-behavioural`, `make logic-sweep`, `make bench-dco_noise` and `make flow` (the logic through the stock
-OpenROAD flow, about 51 CPU minutes, see doc/notes/flow.md). `python3 -m model.lock_sequence FILE` prints the lock
+OpenROAD flow, about 60 CPU minutes, see doc/notes/flow.md). `python3 -m model.lock_sequence FILE` prints the lock
 sequence's times from a model bench's model_parameters.json.
 
 ## Registers
@@ -159,47 +165,49 @@ run:
 | figure | tt | slow | fast |
 |---|---|---|---|
 | simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.22 | 0.45 | 0.13 |
-| gear, and its FB step a cycle (ps) | 4, 3.95 | 3, 7.37 | 4, 4.32 |
-| step over spread (at least 15) | 18.1 | 16.3 | 33.7 |
-| reference timing noise, seeded (ps rms) | 3.95 | 7.37 | 4.32 |
-| first phase error from the lock point (ps) | 33.9 | 45.4 | 93.7 |
-| closed cycles, hold window (cycles) | 42, 36 | 42, 36 | 53, 34 |
-| lock bound (ps), peak error in the hold window (ps) | 27.7, 9.4 | 51.6, 17.0 | 30.2, 9.7 |
-| phase drift over the hold window (ppm, at most 50), its noise (ppm) | 1.6, 8.8 | 14.5, 16.5 | 13.1, 11.7 |
+| gear, and its FB step a cycle (ps) | 4, 3.95 | 3, 7.37 | 5, 2.07 |
+| step over spread (at least 15) | 18.1 | 16.3 | 16.2 |
+| reference timing noise, seeded (ps rms) | 3.95 | 7.37 | 2.07 |
+| added restart cycles, first error's miss of its aim (ps) | 1, -0.06 | 1, -0.35 | 2, -0.04 |
+| first phase error (ps), lock point (ps) | 29.7, 30.8 | 43.6, 44.3 | 19.1, 23.6 |
+| closed cycles, hold window (cycles) | 42, 36 | 42, 36 | 42, 34 |
+| lock bound (ps), peak error in the hold window (ps) | 27.7, 13.7 | 51.6, 18.6 | 14.5, 6.2 |
+| phase drift over the hold window (ppm, at most 50), its noise (ppm) | -1.8, 9.8 | 17.2, 16.9 | 2.5, 5.5 |
 | cycle slips | 0 | 0 | 0 |
-| model against transistors: slew, hold mean, hold rms (%) | 1.4, 1.3, 0.8 | 2.6, 0.0, 16.4 | 4.6, 2.4, 3.3 |
-| power in lock (mW) | 12.56 | 9.61 | 16.29 |
-| CPU minutes: fit, pilot, closed loop | 1.8, 4.0, 21.1 | 1.7, 3.7, 18.4 | 1.7, 4.9, 30.6 |
+| model against transistors: slew, hold mean, hold rms (%) | 2.3, 2.9, 6.7 | 2.2, 1.1, 8.8 | 2.4, 2.7, 1.5 |
+| power in lock (mW) | 12.56 | 9.61 | 16.26 |
+| CPU minutes: fit, pilot, closed loop | 1.9, 3.9, 18.2 | 1.7, 3.5, 14.9 | 1.8, 4.6, 24.9 |
 
-The frequency test is still coarse. The drift's own noise is a sixth to a third of the limit (design review
-R17). At fast the pilot's spread would allow gear 5, but its first error can't be placed within the bench's extra
-cycles, so the bench takes gear 4 (loop notes, Model agreement).
+The first error is placed within 25 ps of its aim at every corner from the divider's start trim, the DTC offset,
+the side of the aim and up to four added reference cycles before the divider's release, each of which moves the
+DCO's phase at the release by the amount that the pilot's own CKV edges show (loop notes, Placing the first
+error). No corner needs extra slew cycles, and at fast the bench now takes gear 5. The frequency test is still
+coarse: the drift's own noise is a ninth to a third of the limit (design review R17).
 
 ## CPU time of the benches
 
-The whole of `.ci/run` on the clean clone of commit 52f8f71 (2026-12-23) took 174.7 CPU minutes (user and system
-time of every process, from `/usr/bin/time`) and 50 minutes of wall time on 8 cores. The loop, model and logic
+The whole of `.ci/run` on the clean clone of commit 29fc368 (2026-12-23) took 170.1 CPU minutes (user and system
+time of every process, from `/usr/bin/time`) and 48.5 minutes of wall time on 8 cores. For its first 14 minutes a
+run of the stock flow (`make flow`, two threads) shared the machine. The loop, model and logic
 benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck and divider
 benches, signoff's drawn checks and both fault checks, which print none.
 
 | part | runs in a sign-off | CPU (minutes) |
 |---|---|---|
-| loop: 26.9, 23.8 and 37.2 at tt, slow and fast | 3 | 87.9 |
-| model: 5.0, 4.8 and 4.8 | 3 | 14.6 |
-| logic | 1 | 3.6 |
-| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 68.6 |
-| whole of `.ci/run` | | 174.7 |
+| loop: 24.0, 20.2 and 31.3 at tt, slow and fast | 3 | 75.5 |
+| model: 4.9, 4.9 and 4.9 | 3 | 14.7 |
+| logic | 1 | 4.5 |
+| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 75.4 |
+| whole of `.ci/run` | | 170.1 |
 
-Against the run of commit ec78ef7 (149.9 minutes), the loop at fast grew by 9.6 minutes, because its first error
-lies about 90 ps from the lock point and the bench runs 11 more cycles to keep a full hold window, and the logic
-bench by 2.0 minutes with the gain control's longer cases. Against the run of commit 403ec14 (162.8 minutes), every
-part but the loop at fast took 4 to 11 % more with the same step and cycle counts. A later whole run of commit
-ddd08d9, whose netlists, benches and logic are those of 52f8f71, printed the same figures in 148.8 CPU minutes and
-43 minutes of wall time, so the same work moves by about 15 % from run to run on this machine. That leaves 5.3
-minutes to the budget of 180, so a bench that grows must pay for it elsewhere. The stock flow is not in `.ci/run`:
-one run takes about 51 CPU minutes and would take it to about 226. The bbpd and dco_noise benches are not run in
-CI, since no row uses them. Spread over two cores, the 174.7 minutes come to about 87 minutes of wall time (not run
-on such a machine), and the longest single run, the loop at fast, takes 37.
+Against the run of commit 52f8f71 (174.7 minutes), the loop fell by 12.4 minutes, because every corner now runs 42
+closed cycles with its first error placed, where fast ran 53. The rest grew by 6.8 minutes with the band search's
+Icarus tests, the flow's tests and the shared machine. A second whole run of commit ddd08d9 on the same work as
+52f8f71 printed the same figures in 148.8 CPU minutes, so the same work moves by about 15 % from run to run on this
+machine, and 9.9 minutes to the budget of 180 is a thin margin. The stock flow is not in `.ci/run`: one run of the
+present logic takes about 60 CPU minutes (doc/notes/flow.md, attempt 8) and would take it to about 230. The bbpd
+and dco_noise benches are not run in CI, since no row uses them. Spread over two cores, the 170.1 minutes come to
+about 85 minutes of wall time (not run on such a machine), and the longest single run, the loop at fast, takes 31.
 
 ## Repository
 

@@ -109,6 +109,8 @@ The registers sit on a synchronous port on CKREF. Every register is 16 bits wide
 | 0xD | LOOP_STATUS | 10:0 | fine | | fine code, sampled every 16 CKL |
 | (read only) | | 14:11 | kp | | Kp in use |
 
+The DTC path and the LMS use the gain cut to 10 integer and 3 fraction bits, so the written value's five lowest bits are dropped (exact for every multiple of 1/8 LSB, the reset value included) and a gain above 1023.875 is held there. With the LMS on, DTC_GAIN_LOW and DTC_GAIN_HIGH read the live gain in the same format, with those five bits at 0.
+
 The reset values bring the loop up at 25.6 (3.2 GHz) with no register write. A write to CONTROL must keep bit 7 set for the sigma-delta, and a write to ACQ_STEP sets lms_gear as well, so software that wants the reset behaviour writes 5 there.
 
 ## Lock sequence
@@ -145,10 +147,10 @@ proportional gain by a quarter or less and is taken in lock.
 
 ## Performance
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 52f8f71 (2026-12-23), which ran
-`signoff run` on both configurations and exited 0. The divider configuration ended SIGNOFF PASS. The loop
-configuration ended SIGNOFF OPEN, because the three rows of the logic's stock flow are not judged in CI and stand
-in `signoff/pending`. The source column says where each figure comes from. "Schematic" means the transistor
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 29fc368 (2026-12-23), which ran
+`signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
+ended SIGNOFF PASS. The loop configuration ended SIGNOFF OPEN, because the three rows of the logic's stock flow are
+not yet judged in CI and stand in `signoff/pending`. The source column says where each figure comes from. "Schematic" means the transistor
 netlists of spice/ with estimated wire loads and junction areas. "Extracted" means the four drawn divider cells
 from their layouts with the wire between them estimated; every bench that holds the divider simulates it that way,
 the closed loop included. "Model" means the loop model with its parameters measured on the netlists at the same
@@ -163,20 +165,22 @@ transient.
 | dtc_range: DTC range, ps (at least 641) | 1045 | 1504 | 797 | schematic, dtc |
 | duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
 | duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
-| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.528 | 0.726 | 0.454 | model, model |
-| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.1 | -53.3 | -55.1 | model, model |
-| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.79 | 2.51 | 2.41 | model, model |
-| peaking: jitter peaking, dB (at most 2) | 1.90 | 1.31 | 1.70 | model, model |
-| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.2 | 15.1 | 16.6 | model, model |
+| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.537 | 0.739 | 0.447 | model, model |
+| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -45.8 | -53.3 | -55.9 | model, model |
+| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.76 | 2.50 | 2.62 | model, model |
+| peaking: jitter peaking, dB (at most 2) | 1.93 | 1.69 | 1.47 | model, model |
+| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.2 | 15.1 | 16.2 | model, model |
 | lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 1.4 | 16.4 | 4.6 | the same and model, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 6.7 | 8.8 | 2.7 | the same and model, loop |
 | power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.6 | 9.6 | 16.3 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 19 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
-| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow`, not in CI |
-| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -11.46 (missed) | | | routed logic, `make flow`, not in CI |
-| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | -3.25 (missed) | | | routed logic, `make flow`, not in CI |
+| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow` of commit d34c3c2, not in CI |
+| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -4.67 (missed) | | | the same |
+| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | -1.90 (missed) | | | the same |
+| logic_cells: cells of the routed logic (at most 6 000, own row) | 18 450 (missed) | | | the same |
+| logic_power_mw: logic in a simulated lock, mW (at most 3 at tt, own row) | 17.98 (missed) | | | the same |
 | dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc |
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
@@ -185,9 +189,10 @@ transient.
 | stream_errors: count or placement errors over the MASH's streams (at most 0) | 0 | 0 | 0 | extracted, retimer |
 | duty_offset: largest distance of the duty from 50 %, % (at most 6, own row) | 3.50 | 4.03 | 3.09 | extracted, duty |
 
-The last four rows are the drawn divider's, from `signoff/hemclock_divider.toml`. The flow's three rows are not
-judged in CI, because one run of the stock flow takes about 51 CPU minutes and would take CI past its budget of
-180. Their figures come from the fifth recorded run of `make flow` (commit 0f16dca, 2026-12-23, on the same RTL).
+The last four rows are the drawn divider's, from `signoff/hemclock_divider.toml`. The flow's rows are not yet
+judged in CI, because one run of the stock flow takes about 60 CPU minutes and would take CI past its budget of
+180. Their figures come from the eighth recorded run of `make flow` (commit d34c3c2, 2026-12-23), on the logic with
+the registered DTC path but before the band search's rebuild.
 
 ## Area
 
@@ -198,35 +203,38 @@ judged in CI, because one run of the stock flow takes about 51 CPU minutes and w
 | div23_static, cell 4 | 120.45 | drawn, 16.50 x 7.30 um |
 | retimer | 356.48 | drawn, 29.22 x 12.20 um |
 | divider, the five cells | 792.19 | sum of the drawn cells, wiring between them not drawn |
-| logic, standard cells | 263 723 | routed, stock OpenROAD flow, 21 769 cells |
-| logic, core | 615 201 | routed, stock OpenROAD flow |
+| logic, standard cells | 228 370 | routed, stock OpenROAD flow, 18 450 cells |
+| logic, core | 551 215 | routed, stock OpenROAD flow |
 
-The drawn areas are sign-off's CELL.area_um2 in the sign-off run of commit 52f8f71. The logic's come from the
-fifth run of `make flow` (commit 0f16dca, 2026-12-23, the same RTL). The DCO, the coil, the DTC, the BBPD, the
-reference buffer and the CML buffer are not drawn, so their area is not given. The logic is far larger than such a
-loop needs: the DTC path's 21 by 20 bit multiplier and the band search's 40-bit arithmetic take most of it.
+The drawn areas are sign-off's CELL.area_um2 in the sign-off run of commit 29fc368. The logic's come from the
+eighth run of `make flow` (commit d34c3c2, 2026-12-23, before the band search's rebuild). The DCO, the coil, the DTC, the BBPD, the
+reference buffer and the CML buffer are not drawn, so their area is not given. The logic is still about three times
+larger than such a loop needs, and its rebuild goes on (design review R27).
 
 ## Power
 
 The loop bench gives each block its own supply in the closed transistor loop and averages each one over the hold
-window in lock at 25.6 (3.2 GHz). The logic runs in Icarus beside ngspice there, so its power is not in these
-figures.
+window in lock at 25.6 (3.2 GHz), here in the sign-off run of commit 29fc368. The logic runs in Icarus beside
+ngspice there, so its power comes from the stock flow instead.
 
 | block | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
 | DCO core, clock buffer and CML buffer with the PHY load | 11.75 | 8.95 | 15.35 |
 | divider and re-timer | 0.54 | 0.47 | 0.60 |
-| DTC | 0.24 | 0.17 | 0.29 |
+| DTC | 0.24 | 0.17 | 0.27 |
 | reference buffer | 0.013 | 0.011 | 0.014 |
 | BBPD | 0.009 | 0.008 | 0.010 |
 | kit inverters that drive the logic's outputs into the blocks | 0.010 | 0.009 | 0.010 |
-| total, the power row | 12.56 | 9.61 | 16.29 |
+| total, the power row | 12.56 | 9.61 | 16.26 |
+| logic, routed, simulated activity in lock, typical Liberty | 17.98 | | |
+| total with the logic | 30.54 | | |
 
 The DCO's supply also feeds the clock buffer and the CML buffer. The buffers bench at 3.28 GHz puts the clock
 buffer at 1.87, 1.54 and 2.18 mW and the CML buffer with its load at 5.19, 3.74 and 7.13 mW at tt, slow and fast,
-which leaves about 4.7 mW for the DCO core and the fine bank's drivers at tt. The stock flow's report_power puts the logic at 20.7 mW at
-typical, with both clocks at 125 MHz and every net toggling once in ten clock cycles (fifth run of `make flow`). That
-is an estimate with no simulated activity, and the logic is not part of the power row.
+which leaves about 4.7 mW for the DCO core and the fine bank's drivers at tt. The logic's line comes from the eighth run of
+`make flow` (commit d34c3c2): report_power at the typical Liberty with both clocks at 125 MHz and the activity of an
+Icarus run of the routed netlist over 1024 reference cycles in lock, every driven net simulated. It is not part of
+the power row, which the loop bench judges, and the sum with it stays well inside the 50 mW of the specification.
 
 ## Jitter budget
 

@@ -1,6 +1,6 @@
 # Logic flow
 
-The logic (hemclock_logic and the modules it uses) goes through the stock OpenROAD-flow-scripts flow on the ihp-sg13g2 platform. `flow/run.py` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` from the RTL, times the routed database itself, simulates the routed netlist in lock and takes the power from that activity. It is the bench "flow" of the loop's sign-off configuration, and `make flow` runs the same script by hand. Under the sign-off it works in the run's own folder, and by hand in build/flow. Nothing is written into the source tree or under $FLOW_HOME.
+The logic (hemclock_logic and the modules it uses) goes through the stock OpenROAD-flow-scripts flow on the ihp-sg13g2 platform. `flow/run.py` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` from the RTL, times the routed database itself, simulates the routed netlist in lock and takes the power from that activity. It is written as a command bench of the sign-off ("flow"), which is left out of the loop's configuration until one run fits CI's CPU budget (see Results), and `make flow` runs it by hand in build/flow. Under the sign-off it works in the run's own folder. Nothing is written into the source tree or under $FLOW_HOME.
 
 The flow always runs on two threads (NUM_CORES in run.py), whatever the machine offers, because the detailed router's result depends on its thread count and a rerun must route the same way. OR_SEED is removed from the environment, so the router keeps its own fixed seed.
 
@@ -80,8 +80,9 @@ With the default buffer choice the flow took sg13g2_buf_16 as root, sink and eve
 | attempt 5 (RTL with the dither gain control) | 0 | -11.46 | -3.25 | 615 201, 263 723 | 21 769 | 20.7 (0.1 toggle) | | 82.1 (6 threads) |
 | attempt 6 (same RTL, simulated activity) | 0 | -11.46 | -3.25 | 615 201, 263 723 | 21 769 | 22.90 | 100.00 | 70.3 |
 | attempt 7 (sign-off bench, clock tree of buf_2 to buf_8) | 0 | -11.43 | -3.24 | 615 201, 257 218 | 21 857 | 19.44 | 100.00 | 70.1 |
+| attempt 8 (registered DTC path and acquisition terms, old band search, `make flow`) | 0 | -4.67 | -1.90 | 551 215, 228 370 | 18 450 | 17.98 | 100.00 | 59.7 |
 
-Routing is clean in every run, so the violations row is met. The slack rows are not, and neither are the plan's cell count, power and CPU on the present RTL, which has about 3.6 times the cells of the target. Their figures stand in signoff/pending until the rebuilt RTL runs through the bench. The largest parts of the present logic are the DTC path's 21 by 20 multiplier and the band search's 40-bit arithmetic, which are also the two worst timing paths.
+Routing is clean in every run. The slack rows are not met, and neither are the plan's cell count, power and CPU. Attempt 8 ran on the logic with the registered DTC path and it took the slow slack from -11.43 to -4.67 ns, but the cells only from 21 857 to 18 450, since the flow adds about two thirds to the 11 000 cells of synthesis in buffers, taps and repair. At about 60 CPU minutes a run, the flow would take CI well over its 180, so it is not a bench of signoff/hemclock.toml for now. Its rows (route_violations, slack_slow, slack_fast) and the project's logic_cells and logic_power_mw stand in signoff/pending with these figures, and `make flow` runs it by hand.
 
 ![Routed logic of attempt 2](../plots/flow_routing.png)
 
@@ -103,7 +104,11 @@ The plot is the flow's own final_routing picture of attempt 2, scaled down to 55
 
 **Attempt 7.** The whole bench as the sign-off runs it, with the clock tree of buf_2 to buf_8, on commit f95db4c, command `signoff sim signoff/hemclock.toml flow --corner tt --out /tmp/flow_sim` (2026-12-23, 16:09 to 16:46 UTC). The sign-off read every figure, met route_violations and missed the other four rows, as expected on this RTL. The smaller clock buffers cut the clock network from 9.3 to 5.8 mW, and the whole logic from 22.90 to 19.44 mW, with 88 more cells and 6 500 um2 less cell area. The slack moved by less than 0.03 ns. The netlist again locked after 16.12 us and held the flag over the window, and all 21 725 driven nets were simulated. The run took 70.1 CPU minutes (69.1 in the flow, 55 of them in detailed routing, 0.3 in timing, 0.5 in the simulation and 0.3 in the power session) and 37.6 minutes of wall time, so the bench's time-out is 60 minutes until the rebuilt logic is in.
 
+**Attempt 8.** The logic with the DTC code registered from the present residual (13 by 13 product), the sign registered before the LMS and the gain control, the PI filter's acquisition terms registered a CKL ahead, the restart port on a flop of its own, and the SDC's two false paths through the start code and the start modulus, but still the old band search. Commit d34c3c2, command `make flow` (2026-12-23, 17:29 to 18:04 UTC, beside other simulations on the machine). Synthesis gave about 11 000 cells, and the routed logic holds 18 450. The worst paths at slow are now the handshake's ready flag to the dtc port through the start code's select (-4.67 ns), the settings shadow to the PI filter's fine code (-3.59 ns) and the old band search (-3.17 ns), and at fast the ready flag to g (-1.90 ns). The netlist locked after 16.12 us and all 18 308 driven nets were simulated, for 17.98 mW. The run took 59.7 CPU minutes, 47 of them in detailed routing.
+
 ## Failing paths
+
+The table below holds the worst paths of attempt 3 at slow, with what was done about each. After attempt 8 the paths left are the ready flag's select of the start code and the start modulus (a new register of the handshake that the SDC does not yet name), the PI filter's integral and fine code from the settings and from the filter's closed flag, the settings into the MASH and the P and group registers, and the gain control's Kp. The band search of attempt 8 was the old one. The rebuilt band search sums its error in 16 bits and has about 2 ns of slack at slow in a synthesis estimate.
 
 These are the worst paths of attempt 3 at slow (attempt 4 agrees within 0.1 ns), grouped by start and end.
 
