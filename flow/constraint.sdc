@@ -76,21 +76,28 @@ set_false_path -hold -from [get_ports rst_n]
 # the settings mux it selects keeps its value, and its paths get two CKL cycles. The same
 # holds for the PI filter's acquisition terms, whose registers take on that edge the value
 # that the CKREF side gave them before it, since the gears have not moved yet.
-set_multicycle_path -setup 2 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
-set_multicycle_path -hold 1 -from [get_cells {crossing.loaded*}] -to [get_clocks fb]
+# Synthesis names the flag's flop after the ready output that it drives, so both names are given.
+set loaded_flag [get_cells {crossing.loaded* crossing.ready*}]
+set_multicycle_path -setup 2 -from $loaded_flag -to [get_clocks fb]
+set_multicycle_path -hold 1 -from $loaded_flag -to [get_clocks fb]
 
 # Before the second CKL after a clear the DTC port shows the start code, formed from the
 # settings without a register. The copy takes the shadow on the first CKL, the same edge at
 # which the settings mux turns to it from the direct path, which holds the same value. It
 # changes again only through a handshake, which takes more than one CKL, and from the
-# second CKL the port shows the register. The LMS gain can change on the first CKL, so it
-# keeps its path to the port.
+# second CKL the port shows the register. The LMS gain can change on the first CKL, and the
+# start code is formed from the gain that the LMS holds after that edge, so it keeps its value
+# there too (the logic bench checks it at every first CKL).
 set_false_path -from [get_cells {crossing.copy*}] -to [get_ports {dtc[*]}]
+set_false_path -from [get_cells {dtc_calibration.gain* dtc_calibration.epoch_seen*}] -to [get_ports {dtc[*]}]
 
 # P and the group show the start modulus, also without a register, until the first FB rising
 # edge after a clear. Restart holds FB low, so that edge comes before the first CKL, which
 # is the first edge at which the copy can change.
 set_false_path -from [get_cells {crossing.copy*}] -to [get_ports {p[*] g[*]}]
+# The same holds for every CKL register: the only paths from them to the ports pass through
+# the start modulus, since the divider control's own registers take FB rising.
+set_false_path -fall_from [get_clocks fb] -to [get_ports {p[*] g[*]}]
 
 # Crossings from CKL and FB to CKREF
 

@@ -10,6 +10,8 @@ module dtc_path (
     input  logic        rst_n,
     input  logic [20:0] residual,
     input  logic [12:0] gain,
+    // The gain that the first CKL leaves, for the start code
+    input  logic [12:0] start_gain,
     input  logic [12:0] centre,
     input  logic [10:0] offset,
     output logic [10:0] code
@@ -22,6 +24,8 @@ module dtc_path (
 
     logic signed [15:0] base_sum;
     logic signed [12:0] base_now;
+    logic signed [15:0] start_base_sum;
+    logic signed [12:0] start_base;
     logic signed [13:0] start_sum;
     logic [10:0]        start_code;
 
@@ -51,8 +55,11 @@ module dtc_path (
     assign base_sum = $signed({2'b0, offset, 3'd4}) + $signed({3'b0, centre}) - $signed({3'b0, gain});
     assign base_now = 13'(base_sum >>> 3);
 
-    // Code at one period, the residual's reset value
-    assign start_sum  = $signed({3'b0, 11'(({1'b0, gain} + 14'd4) >> 3)}) + 14'(base_now);
+    // Code at one period, the residual's reset value, from the gain that the LMS holds after
+    // the first CKL, so that the code does not change at that edge
+    assign start_base_sum = $signed({2'b0, offset, 3'd4}) + $signed({3'b0, centre}) - $signed({3'b0, start_gain});
+    assign start_base     = 13'(start_base_sum >>> 3);
+    assign start_sum  = $signed({3'b0, 11'(({1'b0, start_gain} + 14'd4) >> 3)}) + 14'(start_base);
     assign start_code = start_sum < 0 ? 11'd0 : start_sum > 14'sd2047 ? 11'h7ff : start_sum[10:0];
 
     // Radix-4 partial products
@@ -113,7 +120,7 @@ module dtc_path (
 
     // Until the second CKL the code is the one of the reset residual, one period, at the
     // present settings. The LMS gain can change at the first CKL (a DTC_GAIN write applied
-    // while restart holds the divider), so its path to the port is timed.
+    // while restart holds the divider), and the start code takes the gain after that edge.
     assign code = shown ? code_reg : start_code;
 
 endmodule

@@ -13,6 +13,8 @@ module gear_control #(
     input  logic       early,
     input  logic       hold,
     input  logic       clear,
+    // Low until the first CKL after a release has taken the settings
+    input  logic       ready,
     input  logic [3:0] gear_start,
     input  logic [3:0] gear_start_next,
     input  logic [3:0] gear_stop,
@@ -24,13 +26,17 @@ module gear_control #(
 
     logic [3:0] advance;
     logic [3:0] advance_kept;
+    logic [3:0] gear_reg;
     logic       window_end;
     logic [3:0] count;
     logic [4:0] early_count;
     logic [4:0] early_total;
     logic       balanced;
 
-    assign gear = gear_start + advance;
+    // The gear is registered as the gear after each CKL, gear_kept plus the raise, which
+    // equals gear_start + advance from the settings that CKL leaves. Before the first CKL
+    // after a release the register has not yet seen those settings, so the sum is used.
+    assign gear = ready ? gear_reg : gear_start + advance;
 
     assign early_total = early_count + {4'd0, early};
 
@@ -46,10 +52,12 @@ module gear_control #(
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             advance     <= '0;
+            gear_reg    <= '0;
             count       <= '0;
             early_count <= '0;
         end else begin
-            advance <= advance_kept + {3'd0, gear_raised};
+            advance  <= advance_kept + {3'd0, gear_raised};
+            gear_reg <= gear_kept + {3'd0, gear_raised};
             if (clear) begin
                 count       <= '0;
                 early_count <= '0;

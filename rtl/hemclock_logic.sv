@@ -31,10 +31,12 @@ module hemclock_logic
     logic       ckl;
     logic       ckl_rst_n;
     logic       restart_held;
+    logic       restart_next;
     logic       datapath_clear;
 
     settings_t  settings;
     settings_t  settings_next;
+    settings_t  settings_held;
     settings_t  shadow;
     settings_t  direct_path;
     settings_t  applied;
@@ -113,6 +115,7 @@ module hemclock_logic
         .search_done    (search_done),
         .search_failed  (search_failed),
         .settings_next  (settings_next),
+        .settings_held  (settings_held),
         .shadow         (shadow),
         .launch         (launch),
         .pending        (pending),
@@ -126,6 +129,7 @@ module hemclock_logic
         .band           (band),
         .restart        (restart_held),
         .restart_port   (restart),
+        .restart_next   (restart_next),
         .locked         (locked),
         .cal_failed     (cal_failed)
     );
@@ -151,7 +155,9 @@ module hemclock_logic
         .ckl_rst_n     (ckl_rst_n),
         .clear         (datapath_clear),
         .restart       (restart_held),
+        .restart_ckref (restart_next),
         .settings_next (settings_next),
+        .settings_held (settings_held),
         .launch        (launch),
         .pending       (pending),
         .shadow        (shadow),
@@ -169,6 +175,8 @@ module hemclock_logic
     logic [12:0] lms_gain;
     logic [12:0] gain_written;
     logic [12:0] dtc_gain;
+    logic [12:0] dtc_start_gain;
+    logic        lms_reloads;
     logic [19:0] gain_reported;
     logic        early_ckl;
     logic        lms_run_ckl;
@@ -199,6 +207,9 @@ module hemclock_logic
     // rather than rounded to keep an adder off the path to the DTC code's offset register.
     assign gain_written  = |applied.dtc_gain[19:18] ? 13'h1FFF : applied.dtc_gain[17:5];
     assign dtc_gain      = applied.lms_enable ? lms_gain : gain_written;
+    // The start code's gain, as the LMS leaves it after the next CKL, which takes no step
+    // before the second CKL after a release
+    assign dtc_start_gain = applied.lms_enable && !lms_reloads ? lms_gain : gain_written;
     assign gain_reported = applied.lms_enable ? {lms_gain, 5'd0} : applied.dtc_gain;
     assign kp = applied.gain_control_enable ? kp_adapted : applied.kp;
 
@@ -213,6 +224,7 @@ module hemclock_logic
         .fine_preset    (applied.fine_preset),
         .dtc_gain       (dtc_gain),
         .dtc_centre     (gain_written),
+        .dtc_start_gain (dtc_start_gain),
         .dtc_offset     (applied.dtc_offset),
         .start_trim     (direct_path.start_trim),
         .kp             (kp),
@@ -264,6 +276,7 @@ module hemclock_logic
         .gain_written (gain_written),
         .gain_epoch   (applied.gain_epoch),
         .gain         (lms_gain),
+        .reloads      (lms_reloads),
         .converged    (converged)
     );
 
@@ -303,10 +316,22 @@ module hemclock_logic
         .watchdog     (watchdog)
     );
 
-    // Status back to CKREF
-    sync2 tracking_sync   (.clk(ckref), .rst_n(rst_n), .in(tracking),   .out(tracking_ckref));
-    sync2 lock_sync       (.clk(ckref), .rst_n(rst_n), .in(lock_ckl),   .out(lock_ckref));
-    sync2 fine_limit_sync (.clk(ckref), .rst_n(rst_n), .in(fine_limit), .out(fine_limit_ckref));
+    // Status back to CKREF, each from a CKL register so that no logic lies before a synchroniser
+    logic tracking_ckl, fine_limit_ckl;
+
+    always_ff @(posedge ckl or negedge ckl_rst_n) begin
+        if (!ckl_rst_n) begin
+            tracking_ckl   <= 1'b0;
+            fine_limit_ckl <= 1'b0;
+        end else begin
+            tracking_ckl   <= tracking;
+            fine_limit_ckl <= fine_limit;
+        end
+    end
+
+    sync2 tracking_sync   (.clk(ckref), .rst_n(rst_n), .in(tracking_ckl),   .out(tracking_ckref));
+    sync2 lock_sync       (.clk(ckref), .rst_n(rst_n), .in(lock_ckl),       .out(lock_ckref));
+    sync2 fine_limit_sync (.clk(ckref), .rst_n(rst_n), .in(fine_limit_ckl), .out(fine_limit_ckref));
     sync2 converged_sync  (.clk(ckref), .rst_n(rst_n), .in(converged),  .out(converged_ckref));
 
     status_snapshot #(.WIDTH(35)) snapshot (

@@ -23,6 +23,8 @@ module lms #(
     input  logic [12:0] gain_written,
     input  logic        gain_epoch,
     output logic [12:0] gain,
+    // The next CKL takes gain_written
+    output logic        reloads,
     output logic        converged
 );
 
@@ -32,6 +34,7 @@ module lms #(
     logic [12:0] mu;
     logic [13:0] raised;
 
+    assign reloads    = !enable || epoch_seen != gain_epoch;
     assign up         = early ^ above;
     assign step_taken = run && !near;
     assign mu         = converged ? SLOW_STEP : FAST_STEP;
@@ -44,7 +47,7 @@ module lms #(
             epoch_seen <= 1'b0;
         end else begin
             epoch_seen <= gain_epoch;
-            if (!enable || epoch_seen != gain_epoch)
+            if (reloads)
                 gain <= gain_written;
             else if (step_taken) begin
                 if (up)

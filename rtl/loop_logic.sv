@@ -19,6 +19,8 @@ module loop_logic (
     // DTC LSB per DCO period, 10.3
     input  logic [12:0] dtc_gain,
     input  logic [12:0] dtc_centre,
+    // DTC gain after the first CKL, for the start code
+    input  logic [12:0] dtc_start_gain,
     input  logic [10:0] dtc_offset,
     input  logic [2:0]  start_trim,
     input  logic [3:0]  kp,
@@ -83,6 +85,7 @@ module loop_logic (
         .rst_n    (rst_n),
         .residual (residual),
         .gain     (dtc_gain),
+        .start_gain (dtc_start_gain),
         .centre   (dtc_centre),
         .offset   (dtc_offset),
         .code     (dtc)
@@ -117,6 +120,7 @@ module loop_logic (
         .early           (early),
         .hold            (hold),
         .clear           (open_loop || reacquire || aid_down || aid_up),
+        .ready           (ready),
         .gear_start      (gear_start),
         .gear_start_next (next_gear_start),
         .gear_stop       (gear_stop),

@@ -23,10 +23,14 @@ module mash11 #(
     logic        stepped;
     logic [4:0]  modulus_reg;
 
-    logic [20:0] sum1, sum2;
-    logic        dither;
+    logic [20:0] sum1;
+    logic [21:0] total;
+    logic [1:0]  carries;
+    logic        carry2;
     logic [4:0]  modulus_next;
+    logic [21:0] residual_wide;
     logic [20:0] residual_next;
+    logic        dither;
 
     assign integer_part = word[24:20];
     assign fraction     = word[19:0];
@@ -34,15 +38,21 @@ module mash11 #(
     // x^31 + x^28 + 1
     assign dither = lfsr[30];
 
-    // Both stages in one step
-    assign sum1 = {1'b0, acc1} + {1'b0, fraction} + {20'd0, dither};
-    assign sum2 = {1'b0, acc2} + {1'b0, sum1[19:0]};
+    // Both stages in one step. The second stage's sum, acc2 + (sum1 mod 2^20), is taken as
+    // acc2 + acc1 + fraction + dither in one carry-save sum, whose bits above 20 count both
+    // carries, so the first stage's adder does not lie in front of the second's.
+    assign sum1    = {1'b0, acc1} + {1'b0, fraction} + {20'd0, dither};
+    assign total   = {2'd0, acc2} + {2'd0, acc1} + {2'd0, fraction} + {21'd0, dither};
+    assign carries = total[21:20];
+    assign carry2  = carries != {1'b0, sum1[20]};
 
-    assign modulus_next = integer_part + {4'd0, sum1[20]} + {4'd0, sum2[20]} - {4'd0, carry2_last};
+    assign modulus_next = integer_part + {3'd0, carries} - {4'd0, carry2_last};
 
     // The phase that this step leaves on FB is acc2(old) - acc2(new) periods, within
-    // (-1, 1). We add one period so the DTC code is never negative.
-    assign residual_next = 21'h10_0000 + {1'b0, acc2} - {1'b0, sum2[19:0]};
+    // (-1, 1). We add one period so the DTC code is never negative. With acc2(new) =
+    // acc2 + (sum1 mod 2^20) - carry2 2^20, that is (1 + carry2) 2^20 - (sum1 mod 2^20).
+    assign residual_wide = {carry2, !carry2, 20'd0} - {2'd0, sum1[19:0]};
+    assign residual_next = residual_wide[20:0];
 
     // Until the first step the divider counts N_int, which keeps the flops on a constant reset
     assign modulus = stepped ? modulus_reg : integer_part;
@@ -58,8 +68,8 @@ module mash11 #(
             residual    <= 21'h10_0000;
         end else begin
             acc1        <= sum1[19:0];
-            acc2        <= sum2[19:0];
-            carry2_last <= sum2[20];
+            acc2        <= total[19:0];
+            carry2_last <= carry2;
             lfsr        <= {lfsr[29:0], lfsr[30] ^ lfsr[27]};
             stepped     <= 1'b1;
             modulus_reg <= modulus_next;

@@ -37,6 +37,7 @@ module sequencer
 
     // Settings handshake
     output settings_t   settings_next,
+    output settings_t   settings_held,
     input  settings_t   shadow,
     output logic        launch,
     input  logic        pending,
@@ -53,6 +54,8 @@ module sequencer
     output logic [4:0]  band,
     output logic        restart,
     output logic        restart_port,
+    // The value restart holds at the next CKREF rising edge, for the CKREF side
+    output logic        restart_next,
     output logic        locked,
     output logic        cal_failed
 );
@@ -107,6 +110,11 @@ module sequencer
             restart_port <= hold_divider;
     end
 
+    // Restart takes hold_divider on the falling edge, and hold_divider follows the state,
+    // which changes only on the rising edge, so at each rising edge restart equals the
+    // hold_divider of the cycle before it (and both are high out of reset)
+    assign restart_next = hold_divider;
+
     assign held = restart && (state == START || state == RESTART || state == BIAS_WAIT || state == IDLE);
 
     // Refine decision for a write while the loop runs
@@ -130,6 +138,22 @@ module sequencer
         endcase
         settings_next        = settings;
         settings_next.closed = closed_next;
+    end
+
+    // The settings that the datapath reads directly while restart is high. Restart is high
+    // only in START, RESTART, BIAS_WAIT and IDLE, and for half a cycle after a change from
+    // them, or in ACQUIRE after the watchdog in direct mode, where no refine is needed. So
+    // the closed flag here follows the state alone, equal to closed_next in each of those,
+    // and the word's comparison for the refine stays on the CKREF side.
+    always_comb begin
+        settings_held = settings;
+        case (state)
+            START:           settings_held.closed = direct;
+            RESTART,
+            ACQUIRE, TRACK:  settings_held.closed = 1'b1;
+            APPLY:           settings_held.closed = closed_request;
+            default:         settings_held.closed = 1'b0;
+        endcase
     end
 
     assign launch = state == APPLY && !launched;

@@ -14,7 +14,11 @@ module settings_handshake
 
     input  logic      clear,
     input  logic      restart,
+    // restart as the CKREF rising edge sees it, formed from the state without the flop
+    input  logic      restart_ckref,
     input  settings_t settings_next,
+    // The same settings for the direct path, formed without the CKREF side's comparisons
+    input  settings_t settings_held,
     input  logic      launch,
     output logic      pending,
     output settings_t shadow,
@@ -48,7 +52,7 @@ module settings_handshake
             acknowledge_sync <= '0;
         end else begin
             acknowledge_sync <= {acknowledge_sync[0], acknowledge};
-            if (restart)
+            if (restart_ckref)
                 shadow <= settings_next;
             else if (launch && !pending) begin
                 shadow  <= settings_next;
@@ -94,7 +98,7 @@ module settings_handshake
     assign upcoming = !loaded || request_sync[1] != acknowledge ? crossed : copy;
 
     // Direct path while CKL is stopped; a false path for timing
-    assign direct  = restart ? settings_next : shadow;
+    assign direct  = restart ? settings_held : shadow;
     assign applied = loaded ? copy : direct;
 
 endmodule

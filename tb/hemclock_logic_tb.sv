@@ -115,6 +115,33 @@ module hemclock_logic_tb;
         end
     endtask
 
+    // The direct path's closed flag is formed from the state alone; it must equal the one
+    // that the shadow takes whenever restart lets the datapath read it
+    int closed_mismatches = 0;
+    always @(negedge ckref or posedge ckref)
+        if (rst_n && dut.restart_held && dut.settings_held.closed !== dut.settings_next.closed) begin
+            closed_mismatches++;
+            check("direct_closed", 1'b0, "direct path's closed flag differs from the shadow's while restart is high");
+        end
+
+    // The registered gear must equal gear_start + advance once the settings are taken
+    always @(negedge fb) begin
+        #0.1;
+        if (rst_n && dut.datapath.gears.ready
+            && dut.datapath.gears.gear_reg !== 4'(dut.datapath.gears.gear_start + dut.datapath.gears.advance))
+            check("gear_register", 1'b0, "registered gear differs from gear_start + advance");
+    end
+
+    // The start code must not change at the first CKL after a release, the edge at which
+    // the LMS may take a written gain; the port's timing relies on it
+    logic [10:0] dtc_before_ckl;
+    always @(negedge fb) begin
+        dtc_before_ckl = dtc;
+        #0.2;
+        if (rst_n && dut.datapath.dtc_scale.stepped && !dut.datapath.dtc_scale.shown && dtc !== dtc_before_ckl)
+            check("start_code", 1'b0, $sformatf("start code moved from %0d to %0d at the first CKL", dtc_before_ckl, dtc));
+    end
+
     task automatic write_register(logic [3:0] address, logic [15:0] data);
         @(negedge ckref);
         reg_write = 1'b1;
@@ -342,6 +369,22 @@ module hemclock_logic_tb;
         $display("direct mode, DCO stopped: relocked after %.2f us", taken / 1000);
         check("direct watchdog relock", taken > 0, "");
         check("direct watchdog no restart", !restarted, "");
+
+        // With the LMS on, a DTC_GAIN write while restart holds the divider reaches the LMS at
+        // the first CKL after the release; the start code check above watches that edge.
+        // 450.125 LSB a period rounds differently from the gain before it in the start code.
+        write_register(4'h0, 16'h0029);
+        wait_lock(20000, taken);
+        write_register(4'h8, {8'd40, 4'd8, 4'd0});
+        repeat (8) @(posedge ckref);
+        check("direct gain write held", restart && dut.state == RESTART, $sformatf("state %0d", dut.state));
+        write_register(4'h5, 16'hC220);
+        write_register(4'h6, 16'h0001);
+        repeat (4) @(posedge ckref);
+        check("direct gain write drops the flag", !locked && restart, "");
+        wait_lock(20000, taken);
+        $display("direct mode, DTC_GAIN written: relocked after %.2f us", taken / 1000);
+        check("direct gain write relock", taken > 0, "");
 
         // Registers read back, status is read only
         reset_logic();

@@ -13,6 +13,8 @@ module loop_logic_tb;
     logic [24:0] word = 25'(26843546);        // 25.6
     logic [10:0] fine_preset = 11'd1000;
     logic [12:0] dtc_gain = 13'd3125;          // 390.625 LSB a period
+    logic [12:0] dtc_start_gain;
+    assign dtc_start_gain = dtc_gain;
     logic [12:0] dtc_centre = 13'd3125;
     logic [10:0] dtc_offset = 11'd100;
     logic [2:0]  start_trim = 3'd0;
