@@ -15,9 +15,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export HEMCLOCK_SDC = $(FLOW_DIR)/constraint.sdc
 
-# The default Kogge-Stone carry map kept ABC busy for over ten CPU minutes on this
-# logic, so Booth multipliers and Yosys' own carry chains are used instead.
-export SYNTH_OPERATIONS_ARGS = -booth
+# Booth multipliers and the platform's Kogge-Stone carry map. On the logic before its
+# rebuild the carry map kept ABC busy for over ten CPU minutes, so it was left out; on the
+# rebuilt logic ABC takes 27 s with it, and the ripple carries of the CKL adders missed 6 ns.
+export SYNTH_OPERATIONS_ARGS = -booth -extra-map $(FLOW_HOME)/platforms/common/lcu_kogge_stone.v
 
 # Both corners in one session, so that repair sees slow setup and fast hold together
 export CORNERS = slow fast
@@ -29,6 +30,10 @@ export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# Repair after the tree without its buffer move, which strung chains of 30 and more
+# sg13g2_buf_1 in series on the PI filter's paths and left them slower (flow note, attempt 10)
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
 
 # Floorplan. Timing repair before placement only resized gates on a netlist with no
 # buffers, and spent minutes on the reset's fanout, so ABC's buffers are removed

@@ -47,8 +47,8 @@ module filter_sequence;
     always @(negedge fb or negedge rst_n) ready <= rst_n;
     loop_logic datapath (.fb(fb), .early(early), .rst_n(rst_n), .hold(1'b0), .open_loop(1'b0), .reacquire(1'b0),
                          .word(25'd26843546), .fine_preset(11'd1000), .dtc_gain(13'd3125), .dtc_centre(13'd3125),
-                         .dtc_offset(11'd0), .start_trim(3'd0), .kp(4'd4), .ki_shift(3'd6), .gear_start(4'd0),
-                         .gear_stop(gear_stop), .ready(ready), .next_ki_shift(3'd6), .next_acq_step(11'd400),
+                         .dtc_offset(11'd0), .start_trim(3'd0), .dtc_start_gain(13'd3125), .kp(4'd4),
+                         .kp_adapted(4'd4), .adaptive(1'b0), .ki_shift(3'd6), .gear_stop(gear_stop), .ready(ready), .next_ki_shift(3'd6), .next_acq_step(11'd400),
                          .next_gear_start(4'd0), .first_ki_shift(3'd6), .first_acq_step(11'd400),
                          .first_gear_start(4'd0), .sigma_delta(1'b1), .dither(dither),
                          .aid_down(aid_down), .aid_up(aid_up), .p(p),

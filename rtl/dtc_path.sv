@@ -4,7 +4,7 @@
 // gain at 10.3 (DTC LSB per DCO period), so the product is 13 by 13 bits. The offset, the
 // LMS shift and copies of the gain and of three times the gain are registered a CKL ahead.
 // The product is taken in radix 4 and summed with the offset in a carry-save tree, which
-// leaves one carry-select adder and the clamp in front of the code register.
+// leaves one carry-propagate adder and the clamp in front of the code register.
 module dtc_path (
     input  logic        ckl,
     input  logic        rst_n,
@@ -42,12 +42,7 @@ module dtc_path (
     logic [57:0]        level2 [0:1];
     logic [57:0]        level3;
     logic [57:0]        level4;
-    logic [8:0]         sum_low;
-    logic [7:0]         sum_middle [0:1];
-    logic [7:0]         sum_upper [0:1];
-    logic [6:0]         sum_top [0:1];
-    logic               carry_middle;
-    logic               carry_upper;
+    logic [28:0]        sum;
     logic [13:0]        high;
     logic [10:0]        code_next;
 
@@ -86,17 +81,10 @@ module dtc_path (
     assign level3    = compress(level2[0][28:0], level2[0][57:29], level2[1][28:0]);
     assign level4    = compress(level3[28:0], level3[57:29], level2[1][57:29]);
 
-    // Carry-select adder in blocks of seven or eight bits; only the code and the sign are kept
-    assign sum_low    = {1'b0, level4[7:0]} + {1'b0, level4[36:29]};
-    assign sum_middle = '{{1'b0, level4[14:8]} + {1'b0, level4[43:37]},
-                          {1'b0, level4[14:8]} + {1'b0, level4[43:37]} + 8'd1};
-    assign sum_upper  = '{{1'b0, level4[21:15]} + {1'b0, level4[50:44]},
-                          {1'b0, level4[21:15]} + {1'b0, level4[50:44]} + 8'd1};
-    assign sum_top    = '{level4[28:22] + level4[57:51], level4[28:22] + level4[57:51] + 7'd1};
-
-    assign carry_middle = sum_middle[sum_low[8]][7];
-    assign carry_upper  = sum_upper[carry_middle][7];
-    assign high         = {sum_top[carry_upper], sum_upper[carry_middle][6:0]};
+    // One carry-propagate adder, which the flow maps with a parallel prefix carry; only the
+    // code and the sign are kept
+    assign sum  = level4[28:0] + level4[57:29];
+    assign high = sum[28:15];
 
     assign code_next = high[13] ? 11'd0 : high[12:11] != 2'd0 ? 11'h7ff : high[10:0];
 

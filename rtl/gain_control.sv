@@ -49,10 +49,10 @@ module gain_control #(
     logic [2:0]         measured_window;
     logic               due;
     logic               free;
-    logic signed [22:0] product;
     logic signed [23:0] threshold;
-    logic signed [23:0] below;
-    logic signed [23:0] above;
+    logic signed [25:0] twice_product;
+    logic signed [25:0] lower_margin;
+    logic signed [25:0] raise_margin;
     logic               lower_kp;
     logic               raise_kp;
 
@@ -109,12 +109,16 @@ module gain_control #(
 
     // Nearest Kp: step down when (2 Kp - 1) c is above 2 target / 1024, up when (2 Kp + 1) c
     // is below it, with c = measured / (512 << measured_window)
-    assign product   = $signed({1'b0, kp}) * measured;
-    assign threshold = $signed({7'd0, target, 7'd0}) >>> (3'd7 - measured_window);
-    assign below     = 24'(product) * 2 - 24'(measured);
-    assign above     = 24'(product) * 2 + 24'(measured);
-    assign lower_kp  = below > threshold;
-    assign raise_kp  = above < threshold;
+    // Each test is the sign of one sum, so that one carry chain follows the partial products
+    // of 2 Kp c: (2 Kp - 1) c > t when t + c - 2 Kp c < 0, and (2 Kp + 1) c < t when
+    // 2 Kp c + c - t < 0
+    assign threshold     = $signed({7'd0, target, 7'd0}) >>> (3'd7 - measured_window);
+    assign twice_product = (kp[0] ? 26'(measured) <<< 1 : 26'sd0) + (kp[1] ? 26'(measured) <<< 2 : 26'sd0)
+                         + (kp[2] ? 26'(measured) <<< 3 : 26'sd0) + (kp[3] ? 26'(measured) <<< 4 : 26'sd0);
+    assign lower_margin  = 26'(threshold) + 26'(measured) - twice_product;
+    assign raise_margin  = twice_product + 26'(measured) - 26'(threshold);
+    assign lower_kp     = lower_margin[25];
+    assign raise_kp     = raise_margin[25];
 
     // Kp and the window schedule, kept over a restart
     always_ff @(posedge ckl or negedge rst_n) begin

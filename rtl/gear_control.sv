@@ -15,8 +15,9 @@ module gear_control #(
     input  logic       clear,
     // Low until the first CKL after a release has taken the settings
     input  logic       ready,
-    input  logic [3:0] gear_start,
     input  logic [3:0] gear_start_next,
+    // gear_start on the direct path, which the datapath reads before the first CKL
+    input  logic [3:0] gear_start_first,
     input  logic [3:0] gear_stop,
     output logic [3:0] gear,
     // The gear after this CKL is gear_kept, or one more when gear_raised (which follows the sign)
@@ -32,22 +33,34 @@ module gear_control #(
     logic [4:0] early_count;
     logic [4:0] early_total;
     logic       balanced;
+    logic       balanced_late, balanced_early;
+    logic [3:0] gear_raised_next, advance_raised;
 
     // The gear is registered as the gear after each CKL, gear_kept plus the raise, which
     // equals gear_start + advance from the settings that CKL leaves. Before the first CKL
-    // after a release the register has not yet seen those settings, so the sum is used.
-    assign gear = ready ? gear_reg : gear_start + advance;
+    // after a release the register has not yet seen those settings, and the gears stand at
+    // gear_start, since the datapath is cleared or the loop was open before every release
+    // (the logic bench checks the advance there), so gear_start is taken from the direct
+    // path, which is what the datapath reads while ready is low.
+    assign gear = ready ? gear_reg : gear_start_first;
 
     assign early_total = early_count + {4'd0, early};
 
-    // |2 * early - 16| <= THRESHOLD
-    assign balanced = (early_total >= 5'(8 - THRESHOLD / 2)) && (early_total <= 5'(8 + THRESHOLD / 2));
+    // |2 * early - 16| <= THRESHOLD, formed for both signs from the count before the sign
+    // arrives, so that the sign only selects
+    assign balanced_late  = (early_count >= 5'(8 - THRESHOLD / 2)) && (early_count <= 5'(8 + THRESHOLD / 2));
+    assign balanced_early = (early_count + 5'd1 >= 5'(8 - THRESHOLD / 2)) && (early_count + 5'd1 <= 5'(8 + THRESHOLD / 2));
+    assign balanced = early ? balanced_early : balanced_late;
 
     // Next gear, with the sign's part kept apart
     assign advance_kept = clear ? 4'd0 : advance;
     assign window_end   = !clear && !hold && count == 4'd15 && gear < gear_stop;
     assign gear_kept    = gear_start_next + advance_kept;
     assign gear_raised  = window_end && balanced;
+
+    // The raised gear is formed before the sign too
+    assign advance_raised   = advance_kept + 4'd1;
+    assign gear_raised_next = gear_kept + 4'd1;
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
@@ -56,8 +69,8 @@ module gear_control #(
             count       <= '0;
             early_count <= '0;
         end else begin
-            advance  <= advance_kept + {3'd0, gear_raised};
-            gear_reg <= gear_kept + {3'd0, gear_raised};
+            advance  <= gear_raised ? advance_raised : advance_kept;
+            gear_reg <= gear_raised ? gear_raised_next : gear_kept;
             if (clear) begin
                 count       <= '0;
                 early_count <= '0;

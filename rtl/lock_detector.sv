@@ -82,10 +82,23 @@ module lock_detector #(
     logic [3:0]            good_windows;
     logic                  good;
 
-    assign early_total = early_count + COUNT_BITS'(early);
-    assign imbalance = early_total >= COUNT_BITS'(WINDOW / 2)
-                     ? (COUNT_BITS + 1)'(2 * early_total - WINDOW) : (COUNT_BITS + 1)'(WINDOW - 2 * early_total);
-    assign good = clean && !slip && imbalance <= (COUNT_BITS + 1)'(balance);
+    // The window's balance is judged for both signs from the count before the sign arrives,
+    // so that the sign only selects
+    logic [COUNT_BITS-1:0] count_early;
+    logic [COUNT_BITS:0]   imbalance_late, imbalance_early;
+
+    function automatic logic [COUNT_BITS:0] imbalance_of(logic [COUNT_BITS-1:0] total);
+        return total >= COUNT_BITS'(WINDOW / 2) ? (COUNT_BITS + 1)'(2 * total - WINDOW)
+                                                : (COUNT_BITS + 1)'(WINDOW - 2 * total);
+    endfunction
+
+    assign count_early     = early_count + COUNT_BITS'(1);
+    assign early_total     = early ? count_early : early_count;
+    assign imbalance_late  = imbalance_of(early_count);
+    assign imbalance_early = imbalance_of(count_early);
+    assign imbalance = early ? imbalance_early : imbalance_late;
+    assign good = clean && !slip && (early ? imbalance_early <= (COUNT_BITS + 1)'(balance)
+                                           : imbalance_late <= (COUNT_BITS + 1)'(balance));
 
     always_ff @(posedge ckl or negedge ckl_rst_n) begin
         if (!ckl_rst_n) begin

@@ -23,9 +23,11 @@ module loop_logic (
     input  logic [12:0] dtc_start_gain,
     input  logic [10:0] dtc_offset,
     input  logic [2:0]  start_trim,
+    // Kp is kp_adapted when adaptive, kp otherwise
     input  logic [3:0]  kp,
+    input  logic [3:0]  kp_adapted,
+    input  logic        adaptive,
     input  logic [2:0]  ki_shift,
-    input  logic [3:0]  gear_start,
     input  logic [3:0]  gear_stop,
     // Filter settings after this CKL, and for the first CKL after a release (ready low)
     input  logic        ready,
@@ -58,6 +60,10 @@ module loop_logic (
 
     logic        ckl;
     logic [3:0]  gear_kept;
+    logic        gears_clear;
+
+    // A slip in acquisition starts the gears again, as the phase is lost
+    assign gears_clear = open_loop || reacquire || aid_down || aid_up;
     logic        gear_raised;
     logic [4:0]  modulus;
     logic [4:0]  divider_modulus;
@@ -119,10 +125,10 @@ module loop_logic (
         .rst_n           (rst_n),
         .early           (early),
         .hold            (hold),
-        .clear           (open_loop || reacquire || aid_down || aid_up),
+        .clear           (gears_clear),
         .ready           (ready),
-        .gear_start      (gear_start),
         .gear_start_next (next_gear_start),
+        .gear_start_first (first_gear_start),
         .gear_stop       (gear_stop),
         .gear            (gear),
         .gear_kept       (gear_kept),
@@ -137,9 +143,11 @@ module loop_logic (
         .hold             (hold),
         .open_loop        (open_loop),
         .gear             (gear),
-        .gear_kept        (gear_kept),
+        .clear            (gears_clear),
         .gear_raised      (gear_raised),
         .kp               (kp),
+        .kp_adapted       (kp_adapted),
+        .adaptive         (adaptive),
         .ki_shift         (ki_shift),
         .ready            (ready),
         .next_ki_shift    (next_ki_shift),

@@ -20,9 +20,13 @@ module pi_filter #(
     input  logic              hold,
     input  logic              open_loop,
     input  logic [3:0]        gear,
-    input  logic [3:0]        gear_kept,
+    // The gears go back to gear_start on this CKL
+    input  logic              clear,
     input  logic              gear_raised,
+    // Kp is kp_adapted when adaptive, kp otherwise
     input  logic [3:0]        kp,
+    input  logic [3:0]        kp_adapted,
+    input  logic              adaptive,
     // Ki is the proportional step over 2^ki_shift, in frequency
     input  logic [2:0]        ki_shift,
     // Settings after this CKL, and those of the first CKL after a release (ready low)
@@ -54,6 +58,10 @@ module pi_filter #(
 
     // Acquisition terms, registered from the gear and settings of the next CKL
     logic [10:0] step_kept, step_raised;
+    logic [10:0] step_now, step_set;
+    logic [20:0] ki_set;
+    logic [21:0] sum_set;
+    logic [10:0] kept_step_reg, raised_step_reg;
     logic [20:0] ki_kept, ki_raised;
     logic [21:0] sum_kept, sum_raised;
     logic        raised_reg;
@@ -67,33 +75,45 @@ module pi_filter #(
 
     // Terms ready before the sign
     logic        tracking;
+    logic [3:0]  kp_used;
     logic [20:0] track_ki;
     logic [20:0] ki;
     logic [20:0] integral_held;
     logic [21:0] aid_amount;
     logic [21:0] raised;
     logic [21:0] lowered;
-    logic [20:0] integral_base;
+    logic        pinned_top, pinned_bottom;
+    logic signed [22:0] aid_term;
     logic signed [24:0] carried;
-    logic signed [24:0] offset_up, offset_down;
+    logic signed [24:0] pinned_base;
 
     // Both outcomes of the sign
     logic        primed;
     logic [21:0] fine_step;
-    logic [21:0] integral_up, integral_down;
+    logic signed [23:0] integral_up, integral_down;
     logic signed [24:0] fine_up, fine_down;
+    logic signed [24:0] pinned_up, pinned_down;
+    logic [20:0] integral_up_next, integral_down_next;
     logic [20:0] integral_next;
-    logic signed [24:0] fine_sum;
-    logic signed [14:0] fine_whole;
+    logic signed [24:0] fine_sum_up, fine_sum_down;
+    logic [10:0] fine_next_up, fine_next_down;
+    logic [9:0]  residue_next;
     logic [10:0] fine_next;
     logic [4:0]  prop_next;
 
-    // Next gear's step, for both outcomes of the window
-    assign step_kept   = gear_kept >= TRACK_GEAR[3:0] ? 11'd0 : next_acq_step >> gear_kept;
-    assign step_raised = gear_kept >= TRACK_GEAR[3:0] - 4'd1 ? 11'd0 : step_kept >> 1;
-    assign ki_kept     = 21'({10'd0, step_kept} << (4'(FRACTION) - {1'b0, next_ki_shift}));
+    // Next gear's terms, for both outcomes of the window. Without a clear the gear after this
+    // CKL is the present one, or one more, and the settings are those in use, since every
+    // change of them clears the gears; so the kept terms are the present ones and the raised
+    // step is half the present step. A clear takes gear_start from the next settings.
+    assign step_now    = !ready ? first_step : raised_reg ? raised_step_reg : kept_step_reg;
+    assign step_set    = next_gear_start >= TRACK_GEAR[3:0] ? 11'd0 : next_acq_step >> next_gear_start;
+    assign ki_set      = 21'({10'd0, step_set} << (4'(FRACTION) - {1'b0, next_ki_shift}));
+    assign sum_set     = {1'b0, ki_set} + {1'b0, step_set, 10'd0};
+    assign step_kept   = clear ? step_set : step_now;
+    assign ki_kept     = clear ? ki_set : acquire_ki;
+    assign sum_kept    = clear ? sum_set : acquire_sum;
+    assign step_raised = gear >= TRACK_GEAR[3:0] - 4'd1 ? 11'd0 : step_now >> 1;
     assign ki_raised   = 21'({10'd0, step_raised} << (4'(FRACTION) - {1'b0, next_ki_shift}));
-    assign sum_kept    = {1'b0, ki_kept} + {1'b0, step_kept, 10'd0};
     assign sum_raised  = {1'b0, ki_raised} + {1'b0, step_raised, 10'd0};
 
     // Both outcomes are registered and the sign's choice is kept beside them. Selecting
@@ -101,6 +121,8 @@ module pi_filter #(
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             raised_reg     <= 1'b0;
+            kept_step_reg  <= '0;
+            raised_step_reg <= '0;
             kept_ki_reg    <= '0;
             raised_ki_reg  <= '0;
             kept_sum_reg   <= '0;
@@ -108,6 +130,8 @@ module pi_filter #(
             aid_amount_reg <= '0;
         end else begin
             raised_reg     <= gear_raised;
+            kept_step_reg  <= step_kept;
+            raised_step_reg <= step_raised;
             kept_ki_reg    <= ki_kept;
             raised_ki_reg  <= ki_raised;
             kept_sum_reg   <= sum_kept;
@@ -128,41 +152,84 @@ module pi_filter #(
 
     // Tracking gear
     assign tracking  = gear >= TRACK_GEAR[3:0];
-    assign track_ki  = 21'(({17'd0, kp} * PROP_UNIT_Q10) >> ki_shift);
+    // Ki of both Kp sources, selected after the product, so that the gain control's enable
+    // only selects. The product and the shift are written out, since synthesis shares a
+    // multiplier or a shifter between two exclusive uses and would put the select back in
+    // front of them.
+    function automatic logic [20:0] tracking_ki(logic [3:0] k, logic [2:0] shift);
+        logic [20:0] product;
+        product = '0;
+        for (int b = 0; b < 11; b++)
+            if (PROP_UNIT_Q10[b])
+                product = product + (21'(k) << b);
+        case (shift)
+            3'd0:    return product;
+            3'd1:    return product >> 1;
+            3'd2:    return product >> 2;
+            3'd3:    return product >> 3;
+            3'd4:    return product >> 4;
+            3'd5:    return product >> 5;
+            3'd6:    return product >> 6;
+            default: return product >> 7;
+        endcase
+    endfunction
+
+    assign kp_used   = adaptive ? kp_adapted : kp;
+    assign track_ki  = adaptive ? tracking_ki(kp_adapted, ki_shift) : tracking_ki(kp, ki_shift);
     assign ki        = tracking ? track_ki : acquire_ki;
     assign fine_step = tracking ? {1'b0, track_ki} : acquire_sum;
 
-    // Frequency aid, saturating at both ends
+    // Frequency aid, saturating at both ends. The aided base is min(held + aid, full scale)
+    // or max(held - aid, 0); where neither end is reached it is held +- aid, and that term
+    // enters the same sums as Ki, so no adder lies in front of another on the integral's
+    // path. Where an end is reached the base is pinned there, and those sums, formed apart
+    // from the integral, are selected instead.
     assign integral_held = closed ? integral : {fine_preset, 10'h200};
     assign raised        = {1'b0, integral_held} + aid_amount;
     assign lowered       = {1'b0, integral_held} - aid_amount;
-    assign integral_base = aid_up   ? (raised[21] ? FULL_SCALE : raised[20:0])
-                         : aid_down ? (lowered[21] ? 21'd0 : lowered[20:0])
-                         : integral_held;
+    assign pinned_top    = aid_up && raised[21];
+    assign pinned_bottom = !aid_up && aid_down && lowered[21];
+    assign aid_term      = aid_up ? $signed({1'b0, aid_amount}) : aid_down ? -$signed({1'b0, aid_amount}) : 23'sd0;
+    assign pinned_base   = pinned_top ? $signed({4'd0, FULL_SCALE}) : 25'sd0;
 
     // The fine code carries the sigma-delta residue and the dither. Both are whole numbers
     // of fractions, so the sum's low bits are the residue's next value.
     assign carried = $signed({15'd0, sigma_delta ? residue : 10'd0}) + ($signed(25'(dither)) <<< FRACTION);
 
-    // Both sums are formed from CKL registers during the whole CKL period, so the sign,
-    // which arrives shortly before CKL, only selects between them. The terms that do not
-    // come from the integral are added first, so its own path meets one adder after the aid.
-    assign offset_up     = carried + $signed({3'd0, fine_step});
-    assign offset_down   = carried - $signed({3'd0, fine_step});
-    assign integral_up   = {1'b0, integral_base} + {1'b0, ki};
-    assign integral_down = {1'b0, integral_base} - {1'b0, ki};
-    assign fine_up       = $signed({4'd0, integral_base}) + offset_up;
-    assign fine_down     = $signed({4'd0, integral_base}) + offset_down;
+    // Both outcomes of the sign are formed from CKL registers during the whole CKL period,
+    // so the sign, which arrives shortly before CKL, only selects between them.
+    assign integral_up   = $signed({3'd0, integral_held}) + 24'(aid_term) + $signed({3'd0, ki});
+    assign integral_down = $signed({3'd0, integral_held}) + 24'(aid_term) - $signed({3'd0, ki});
+    assign fine_up       = $signed({4'd0, integral_held}) + 25'(aid_term) + carried + $signed({3'd0, fine_step});
+    assign fine_down     = $signed({4'd0, integral_held}) + 25'(aid_term) + carried - $signed({3'd0, fine_step});
+    assign pinned_up     = pinned_base + carried + $signed({3'd0, fine_step});
+    assign pinned_down   = pinned_base + carried - $signed({3'd0, fine_step});
 
-    // Integral path, saturating at both ends
-    assign integral_next = early ? (integral_down[21] ? 21'd0 : integral_down[20:0])
-                                 : (integral_up[21] ? FULL_SCALE : integral_up[20:0]);
+    // Integral path, saturating at both ends. A base pinned at the bottom plus Ki is Ki, and
+    // one pinned at the top less Ki is full scale less Ki; every other sum lies above zero
+    // going up and below full scale going down.
+    assign integral_up_next   = pinned_bottom ? ki
+                              : integral_up > $signed({3'd0, FULL_SCALE}) ? FULL_SCALE : integral_up[20:0];
+    assign integral_down_next = pinned_top ? FULL_SCALE - ki
+                              : integral_down < 0 ? 21'd0 : integral_down[20:0];
+    assign integral_next = early ? integral_down_next : integral_up_next;
 
     // Fine code, with the acquisition step beside Ki
-    assign fine_sum   = early ? fine_down : fine_up;
-    assign fine_whole = 15'(fine_sum >>> FRACTION);
-    assign fine_next  = fine_whole < 0 ? 11'd0 : fine_whole > 15'sd2047 ? 11'h7ff : fine_whole[10:0];
-    assign prop_next  = !tracking ? 5'd16 : early ? 5'd16 - {1'b0, kp} : 5'd16 + {1'b0, kp};
+    // Each outcome is clamped before the sign selects it. A sign's mux right behind the two
+    // sums let synthesis merge them into one adder behind the sign.
+    function automatic logic [10:0] clamped(logic signed [24:0] sum);
+        logic signed [14:0] whole;
+        whole = 15'(sum >>> FRACTION);
+        return whole < 0 ? 11'd0 : whole > 15'sd2047 ? 11'h7ff : whole[10:0];
+    endfunction
+
+    assign fine_sum_up    = pinned_top || pinned_bottom ? pinned_up : fine_up;
+    assign fine_sum_down  = pinned_top || pinned_bottom ? pinned_down : fine_down;
+    assign fine_next_up   = clamped(fine_sum_up);
+    assign fine_next_down = clamped(fine_sum_down);
+    assign fine_next      = early ? fine_next_down : fine_next_up;
+    assign residue_next   = early ? fine_sum_down[9:0] : fine_sum_up[9:0];
+    assign prop_next  = !tracking ? 5'd16 : early ? 5'd16 - {1'b0, kp_used} : 5'd16 + {1'b0, kp_used};
 
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n)
@@ -184,7 +251,7 @@ module pi_filter #(
         end else if (!hold && primed) begin
             closed   <= 1'b1;
             integral <= integral_next;
-            residue  <= sigma_delta ? fine_sum[9:0] : 10'd0;
+            residue  <= sigma_delta ? residue_next : 10'd0;
             fine_reg <= fine_next;
             prop_reg <= prop_next;
         end

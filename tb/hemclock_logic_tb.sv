@@ -124,11 +124,15 @@ module hemclock_logic_tb;
             check("direct_closed", 1'b0, "direct path's closed flag differs from the shadow's while restart is high");
         end
 
-    // The registered gear must equal gear_start + advance once the settings are taken
+    // The registered gear must equal gear_start + advance once the settings are taken, and
+    // the gears must stand at gear_start at the first CKL after a release, where the filter
+    // takes its terms from the direct path
     always @(negedge fb) begin
+        if (rst_n && !dut.datapath.gears.ready && dut.datapath.gears.advance !== 4'd0)
+            check("first_gear", 1'b0, $sformatf("advance %0d before the first CKL", dut.datapath.gears.advance));
         #0.1;
         if (rst_n && dut.datapath.gears.ready
-            && dut.datapath.gears.gear_reg !== 4'(dut.datapath.gears.gear_start + dut.datapath.gears.advance))
+            && dut.datapath.gears.gear_reg !== 4'(dut.applied.gear_start + dut.datapath.gears.advance))
             check("gear_register", 1'b0, "registered gear differs from gear_start + advance");
     end
 

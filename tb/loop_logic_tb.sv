@@ -14,6 +14,8 @@ module loop_logic_tb;
     logic [10:0] fine_preset = 11'd1000;
     logic [12:0] dtc_gain = 13'd3125;          // 390.625 LSB a period
     logic [12:0] dtc_start_gain;
+    logic [3:0]  kp_adapted = 4'd0;
+    logic        adaptive = 1'b0;
     assign dtc_start_gain = dtc_gain;
     logic [12:0] dtc_centre = 13'd3125;
     logic [10:0] dtc_offset = 11'd100;
