@@ -26,7 +26,7 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 29fc368 (2026-12-23), which ran
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 2981294 (2026-12-24), which ran
 `signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
 ended SIGNOFF PASS and the loop configuration SIGNOFF OPEN: the only items that failed there are the three rows of
 the logic's stock flow, which is not yet a bench of that configuration, and they stand in `signoff/pending`. "Schematic" means the transistor netlists of spice/ with
@@ -55,11 +55,11 @@ the jitter budget.
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 19 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
-| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow` of commit d34c3c2, not in CI |
-| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -4.67 (missed) | | | the same |
-| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | -1.90 (missed) | | | the same |
-| logic_cells: cells of the routed logic (at most 6 000, own row) | 18 450 (missed) | | | the same |
-| logic_power_mw: logic in a simulated lock, mW (at most 3 at tt, own row) | 17.98 (missed) | | | the same |
+| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow` of commit b41b6e7, not in CI |
+| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -1.26 (missed) | | | the same |
+| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | 0.10 | | | the same |
+| logic_cells: cells of the routed logic (at most 6 000, own row) | 16 334 (missed) | | | the same |
+| logic_power_mw: logic in a simulated lock, mW (at most 3 at tt, own row) | 17.85 (missed) | | | the same |
 | dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc |
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
@@ -92,11 +92,15 @@ present residual at 13 bits times a 13-bit gain and registered on CKL, on the sa
 filter's acquisition terms are registered a CKL ahead, the restart port has a flop of its own, and the band search
 sums its count error in 16 bits against targets formed once per word, with no division. The truncation moved the
 spur by +0.3, 0.0 and -0.8 dB and the jitter by +0.009, +0.013 and -0.007 ps at tt, slow and fast (doc/notes/logic.md).
-The stock flow of the logic before the band search's rebuild (`make flow`, commit d34c3c2, doc/notes/flow.md,
-attempt 8) routed clean and took the slow slack from -11.43 to -4.67 ns and the fast one from -3.24 to -1.90 ns,
-but still holds 18 450 cells and takes 60 CPU minutes, so it stays out of CI. The paths left are the handshake's
-ready flag into the start code and start modulus, the PI filter's integral, the settings into the MASH and the
-gain control's Kp. Every row that is missed, the design review's findings not yet built (R24 to R26 and R28), and
+The paths that the stock flow listed were then rebuilt, nearly all without changing a value that the logic
+computes: the direct path's closed flag, the gear, the MASH's second stage, the PI filter's aid and acquisition
+terms, the tracking Ki, the gain control's Kp test and the DTC product's last adder, with the Kogge-Stone carry map
+in synthesis (doc/notes/flow.md, attempts 10 and 11). The stock flow of commit b41b6e7 (`make flow`, attempt 11)
+routed clean, met the fast corner with 0.10 ns and missed the slow one by 1.26 ns, against -4.50 and -1.82 ns on
+the logic with the rebuilt band search (attempt 9) and -11.43 and -3.24 ns before the rebuild. It still holds
+16 334 cells, draws 17.85 mW in the simulated lock and takes 67 CPU minutes, so it stays out of CI. The paths left
+are Kp from the settings and the filter's closed flag into the PI filter's sums, the gain control's Kp test and
+the restart flop. Every row that is missed, the design review's findings not yet built (R24 to R26 and R28), and
 the plan targets that are not met stand in `signoff/pending` with their attempts and best figures.
 
 ## Sign-off
@@ -142,7 +146,7 @@ layouts), runs `make test`, then `signoff run signoff/hemclock_divider.toml` and
 and prints `signoff/pending`. Runs outside CI: `make loop-ends` (the transistor loop at 24.96 and 26.24 at every
 corner), `make divider-crossings` (the divider benches at ss and -40 C and at ff and 125 C, both at 1.14 V),
 `make loop-behavioural`, `make logic-sweep`, `make bench-dco_noise` and `make flow` (the logic through the stock
-OpenROAD flow, about 60 CPU minutes, see doc/notes/flow.md). `python3 -m model.lock_sequence FILE` prints the lock
+OpenROAD flow, about 67 CPU minutes, see doc/notes/flow.md). `python3 -m model.lock_sequence FILE` prints the lock
 sequence's times from a model bench's model_parameters.json.
 
 ## Registers
@@ -186,23 +190,23 @@ coarse: the drift's own noise is a ninth to a third of the limit (design review 
 
 ## CPU time of the benches
 
-The whole of `.ci/run` on the clean clone of commit 29fc368 (2026-12-23) took 170.1 CPU minutes (user and system
-time of every process, from `/usr/bin/time`) and 48.5 minutes of wall time on 8 cores. For its first 14 minutes a
-run of the stock flow (`make flow`, two threads) shared the machine. The loop, model and logic
+The whole of `.ci/run` on the clean clone of commit 2981294 (2026-12-24) took 182.1 CPU minutes (user and system
+time of every process, from `/usr/bin/time`) and 48.9 minutes of wall time on 8 cores, with nothing else on the
+machine. That is 2.1 minutes over the budget of 180: the budget is missed in this run, and bench_cpu_targets in
+`signoff/pending` says so. The loop, model and logic
 benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck and divider
 benches, signoff's drawn checks and both fault checks, which print none.
 
 | part | runs in a sign-off | CPU (minutes) |
 |---|---|---|
-| loop: 24.0, 20.2 and 31.3 at tt, slow and fast | 3 | 75.5 |
-| model: 4.9, 4.9 and 4.9 | 3 | 14.7 |
+| loop: 28.1, 24.5 and 33.9 at tt, slow and fast | 3 | 86.5 |
+| model: 5.0, 5.0 and 5.2 | 3 | 15.2 |
 | logic | 1 | 4.5 |
-| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 75.4 |
-| whole of `.ci/run` | | 170.1 |
+| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 75.9 |
+| whole of `.ci/run` | | 182.1 |
 
-Against the run of commit 52f8f71 (174.7 minutes), the loop fell by 12.4 minutes, because every corner now runs 42
-closed cycles with its first error placed, where fast ran 53. The rest grew by 6.8 minutes with the band search's
-Icarus tests, the flow's tests and the shared machine. A second whole run of commit ddd08d9 on the same work as
+Against the run of commit 29fc368 (170.1 minutes, 75.5 of them in the loop), the loop grew by 11 minutes with the
+same 42 closed cycles and the same figures, so this machine's CPU time moved, not the work. A second whole run of commit ddd08d9 on the same work as
 52f8f71 printed the same figures in 148.8 CPU minutes, so the same work moves by about 15 % from run to run on this
 machine, and 9.9 minutes to the budget of 180 is a thin margin. The stock flow is not in `.ci/run`: one run of the
 present logic takes about 60 CPU minutes (doc/notes/flow.md, attempt 8) and would take it to about 230. The bbpd

@@ -147,7 +147,7 @@ proportional gain by a quarter or less and is taken in lock.
 
 ## Performance
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 29fc368 (2026-12-23), which ran
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 2981294 (2026-12-24), which ran
 `signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
 ended SIGNOFF PASS. The loop configuration ended SIGNOFF OPEN, because the three rows of the logic's stock flow are
 not yet judged in CI and stand in `signoff/pending`. The source column says where each figure comes from. "Schematic" means the transistor
@@ -176,11 +176,11 @@ transient.
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 19 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
-| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow` of commit d34c3c2, not in CI |
-| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -4.67 (missed) | | | the same |
-| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | -1.90 (missed) | | | the same |
-| logic_cells: cells of the routed logic (at most 6 000, own row) | 18 450 (missed) | | | the same |
-| logic_power_mw: logic in a simulated lock, mW (at most 3 at tt, own row) | 17.98 (missed) | | | the same |
+| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow` of commit b41b6e7, not in CI |
+| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -1.26 (missed) | | | the same |
+| slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | 0.10 | | | the same |
+| logic_cells: cells of the routed logic (at most 6 000, own row) | 16 334 (missed) | | | the same |
+| logic_power_mw: logic in a simulated lock, mW (at most 3 at tt, own row) | 17.85 (missed) | | | the same |
 | dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc |
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
@@ -191,8 +191,8 @@ transient.
 
 The last four rows are the drawn divider's, from `signoff/hemclock_divider.toml`. The flow's rows are not yet
 judged in CI, because one run of the stock flow takes about 60 CPU minutes and would take CI past its budget of
-180. Their figures come from the eighth recorded run of `make flow` (commit d34c3c2, 2026-12-23), on the logic with
-the registered DTC path but before the band search's rebuild.
+180. Their figures come from the eleventh recorded run of `make flow` (commit b41b6e7, 2026-12-23), on the rebuilt
+logic.
 
 ## Area
 
@@ -203,18 +203,18 @@ the registered DTC path but before the band search's rebuild.
 | div23_static, cell 4 | 120.45 | drawn, 16.50 x 7.30 um |
 | retimer | 356.48 | drawn, 29.22 x 12.20 um |
 | divider, the five cells | 792.19 | sum of the drawn cells, wiring between them not drawn |
-| logic, standard cells | 228 370 | routed, stock OpenROAD flow, 18 450 cells |
-| logic, core | 551 215 | routed, stock OpenROAD flow |
+| logic, standard cells | 210 100 | routed, stock OpenROAD flow, 16 334 cells |
+| logic, core | 535 424 | routed, stock OpenROAD flow |
 
-The drawn areas are sign-off's CELL.area_um2 in the sign-off run of commit 29fc368. The logic's come from the
-eighth run of `make flow` (commit d34c3c2, 2026-12-23, before the band search's rebuild). The DCO, the coil, the DTC, the BBPD, the
-reference buffer and the CML buffer are not drawn, so their area is not given. The logic is still about three times
-larger than such a loop needs, and its rebuild goes on (design review R27).
+The drawn areas are sign-off's CELL.area_um2 in the sign-off run of commit 2981294. The logic's come from the
+eleventh run of `make flow` (commit b41b6e7, 2026-12-23). The DCO, the coil, the DTC, the BBPD, the
+reference buffer and the CML buffer are not drawn, so their area is not given. The logic is still about two and a half
+times larger than such a loop needs (design review R27).
 
 ## Power
 
 The loop bench gives each block its own supply in the closed transistor loop and averages each one over the hold
-window in lock at 25.6 (3.2 GHz), here in the sign-off run of commit 29fc368. The logic runs in Icarus beside
+window in lock at 25.6 (3.2 GHz), here in the sign-off run of commit 2981294. The logic runs in Icarus beside
 ngspice there, so its power comes from the stock flow instead.
 
 | block | tt (mW) | slow (mW) | fast (mW) |
@@ -226,13 +226,13 @@ ngspice there, so its power comes from the stock flow instead.
 | BBPD | 0.009 | 0.008 | 0.010 |
 | kit inverters that drive the logic's outputs into the blocks | 0.010 | 0.009 | 0.010 |
 | total, the power row | 12.56 | 9.61 | 16.26 |
-| logic, routed, simulated activity in lock, typical Liberty | 17.98 | | |
-| total with the logic | 30.54 | | |
+| logic, routed, simulated activity in lock, typical Liberty | 17.85 | | |
+| total with the logic | 30.41 | | |
 
 The DCO's supply also feeds the clock buffer and the CML buffer. The buffers bench at 3.28 GHz puts the clock
 buffer at 1.87, 1.54 and 2.18 mW and the CML buffer with its load at 5.19, 3.74 and 7.13 mW at tt, slow and fast,
-which leaves about 4.7 mW for the DCO core and the fine bank's drivers at tt. The logic's line comes from the eighth run of
-`make flow` (commit d34c3c2): report_power at the typical Liberty with both clocks at 125 MHz and the activity of an
+which leaves about 4.7 mW for the DCO core and the fine bank's drivers at tt. The logic's line comes from the eleventh run of
+`make flow` (commit b41b6e7): report_power at the typical Liberty with both clocks at 125 MHz and the activity of an
 Icarus run of the routed netlist over 1024 reference cycles in lock, every driven net simulated. It is not part of
 the power row, which the loop bench judges, and the sum with it stays well inside the 50 mW of the specification.
 

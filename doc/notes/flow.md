@@ -49,11 +49,12 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 |---|---|---|
 | NUM_CORES | 2, in run.py | the detailed router's result depends on its thread count, so a rerun routes the same way |
 | SYNTH_HDL_FRONTEND | slang | the RTL uses SystemVerilog packages and structs |
-| SYNTH_OPERATIONS_ARGS | -booth | with the default Kogge-Stone carry map, ABC ran for more than ten CPU minutes inside synthesis and was stopped. Booth multipliers and Yosys' own carry chains synthesise in 36 s |
+| SYNTH_OPERATIONS_ARGS | -booth and the platform's Kogge-Stone carry map | on the logic before its rebuild the carry map kept ABC busy for more than ten CPU minutes and was left out; on the rebuilt logic synthesis takes 45 s with it, and without it the CKL adders were ripple carries of 30 gates and more |
 | REMOVE_ABC_BUFFERS | 1 | the timing repair before placement only resizes gates on an unbuffered netlist, and it spent minutes on the reset's fanout |
 | CORNERS | slow fast | repair sees slow setup and fast hold in one session |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1, 0.05 ns | margin for the difference between the flow's multi-corner session and the single-corner timing afterwards |
 | TNS_END_PERCENT, SKIP_LAST_GASP, SKIP_INCREMENTAL_REPAIR | 5, 1, 1 | repair after the tree and in global routing cost 8 and 11 CPU minutes in the first run, with setup far from closing |
+| SETUP_MOVE_SEQUENCE | unbuffer, sizeup, swap, clone, split | the repair's buffer move strung chains of 30 and more sg13g2_buf_1 in series inside the PI filter's paths (132 such buffers after the tree in one run) and left them slower; without it the worst slack after the tree rose from -2.07 to -1.64 ns on the same placement and the repair took 258 instead of 384 CPU seconds (see Experiments) |
 | CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.6 | the first run at 45 % ended at 56 % after buffering and needed 40 CPU minutes of detailed routing |
 | MAKE_TRACKS | 0.48 by 0.42 um on Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
 | FASTROUTE_TCL | layer adjustment 0.3 | keeps global routing from filling tracks that the detailed router needs |
@@ -81,8 +82,11 @@ With the default buffer choice the flow took sg13g2_buf_16 as root, sink and eve
 | attempt 6 (same RTL, simulated activity) | 0 | -11.46 | -3.25 | 615 201, 263 723 | 21 769 | 22.90 | 100.00 | 70.3 |
 | attempt 7 (sign-off bench, clock tree of buf_2 to buf_8) | 0 | -11.43 | -3.24 | 615 201, 257 218 | 21 857 | 19.44 | 100.00 | 70.1 |
 | attempt 8 (registered DTC path and acquisition terms, old band search, `make flow`) | 0 | -4.67 | -1.90 | 551 215, 228 370 | 18 450 | 17.98 | 100.00 | 59.7 |
+| attempt 9 (rebuilt band search, `make flow`) | 0 | -4.50 | -1.82 | 486 753, 199 147 | 15 518 | 17.24 | 100.00 | 60.6 |
+| attempt 10 (direct path, gear, MASH, start code and status registers rebuilt for timing, SDC naming the loaded flag as synthesised, `make flow`) | 0 | -2.09 | +0.10 | 511 296, 202 600 | 15 701 | 17.52 | 100.00 | 62.0 |
+| attempt 11 (PI filter, gain control and DTC adder rebuilt, Kogge-Stone carries, repair without its buffer move, `make flow`) | 0 | -1.26 | +0.10 | 535 424, 210 100 | 16 334 | 17.85 | 100.00 | 67.1 |
 
-Routing is clean in every run. The slack rows are not met, and neither are the plan's cell count, power and CPU. Attempt 8 ran on the logic with the registered DTC path and it took the slow slack from -11.43 to -4.67 ns, but the cells only from 21 857 to 18 450, since the flow adds about two thirds to the 11 000 cells of synthesis in buffers, taps and repair. At about 60 CPU minutes a run, the flow would take CI well over its 180, so it is not a bench of signoff/hemclock.toml for now. Its rows (route_violations, slack_slow, slack_fast) and the project's logic_cells and logic_power_mw stand in signoff/pending with these figures, and `make flow` runs it by hand.
+Routing is clean in every run. Attempt 8 ran on the logic with the registered DTC path and it took the slow slack from -11.43 to -4.67 ns, but the cells only from 21 857 to 18 450, since the flow adds about two thirds to the 11 000 cells of synthesis in buffers, taps and repair. Attempts 10 and 11 rebuilt the paths that the flow listed, nearly all of them without changing a value that the logic computes (see Attempts), and took the slow slack to -1.26 ns and the fast one to +0.10 ns, but the cells stay near 15 000 and the power near 17 mW, because the rebuild kept every function and register of the logic. At about 60 CPU minutes a run, 45 of them in detailed routing, the flow would take CI well over its 180, so it is not a bench of signoff/hemclock.toml for now. Its rows (route_violations, slack_slow, slack_fast) and the project's logic_cells and logic_power_mw stand in signoff/pending with these figures, and `make flow` runs it by hand.
 
 ![Routed logic of attempt 2](../plots/flow_routing.png)
 
@@ -106,9 +110,54 @@ The plot is the flow's own final_routing picture of attempt 2, scaled down to 55
 
 **Attempt 8.** The logic with the DTC code registered from the present residual (13 by 13 product), the sign registered before the LMS and the gain control, the PI filter's acquisition terms registered a CKL ahead, the restart port on a flop of its own, and the SDC's two false paths through the start code and the start modulus, but still the old band search. Commit d34c3c2, command `make flow` (2026-12-23, 17:29 to 18:04 UTC, beside other simulations on the machine). Synthesis gave about 11 000 cells, and the routed logic holds 18 450. The worst paths at slow are now the handshake's ready flag to the dtc port through the start code's select (-4.67 ns), the settings shadow to the PI filter's fine code (-3.59 ns) and the old band search (-3.17 ns), and at fast the ready flag to g (-1.90 ns). The netlist locked after 16.12 us and all 18 308 driven nets were simulated, for 17.98 mW. The run took 59.7 CPU minutes, 47 of them in detailed routing.
 
+**Attempt 9.** The whole flow on the logic with the rebuilt band search, commit 1253582 (the RTL of commit 29fc368), command `make flow` (2026-12-23, 20:21 to 20:54 UTC). The band search left the list of failing paths, and the slack moved to -4.50 and -1.82 ns. The routed logic holds 15 518 cells, and drew 17.24 mW in the simulated lock, with every one of its 15 366 nets simulated. Detailed routing took 45.6 of the 60.6 CPU minutes, in seven iterations from 4 080 violations after the first.
+
+**Attempt 10.** Commit c006a91, command `make flow` (2026-12-23, 21:59 to 22:32 UTC). After the tree of attempt 9, the worst path began at crossing.ready, the flop that synthesis keeps for the handshake's loaded flag under the name of the ready output it drives, so the SDC's two CKL cycles from crossing.loaded did not reach it; the SDC now names both. The next paths and what was done about each. Every change computes the same values as before but two: the start code takes the gain that the LMS holds after the first CKL, and tracking and fine_limit reach CKREF one CKL later.
+
+| path | slack after the tree (ns) | change |
+|---|---|---|
+| shadow.word through the sequencer's refine test into the direct path's closed flag | -3.44 | the direct path's closed flag is formed from the state alone (settings_held in sequencer.sv), which equals closed_next in every state where restart is high; the logic bench checks the two at every CKREF edge of a restart |
+| restart (falling CKREF) to the 136 shadow enables | -0.74 | the shadow loads on the value that restart holds at the next rising edge, the sequencer's hold_divider, formed from the state registers |
+| gear_start and the advance through their sum into every gear comparison | -2.78 | the gear is registered as gear_kept plus the raise; the logic bench checks it against gear_start + advance at every CKL |
+| LMS gain into the start code and the dtc port | -4.25 | the start code takes the gain that the LMS holds after the first CKL, so the port keeps its value at that edge, and the SDC cuts the path; the logic bench checks the port at every first CKL, on a case that writes 450.125 LSB a period while restart holds the divider |
+| the CKL registers through the start modulus to p and g | -3.45 | false path in the SDC: the divider control's own registers take FB rising, so any other path to p and g passes through the start modulus, which the ports show only before the first FB edge |
+| the MASH's first stage in front of its second | -1.5 | acc2 + acc1 + fraction + dither in one sum, whose bits above 20 count both carries |
+| tracking and fine_limit into their synchronisers | -0.95 | each is registered on CKL first, so that no logic lies before a synchroniser |
+
+The routed result met the fast corner with 0.10 ns and missed the slow one by 2.09 ns, on the PI filter's integral and fine code, the gain control's Kp and the MASH.
+
+**Attempt 11.** Commit b41b6e7, command `make flow` (2026-12-23, 23:05 to 23:49 UTC, beside the whole CI run of the same commit). The rest of the list, again computing the same values, which random comparisons in Icarus against the modules of commit c006a91 showed: 400 000 CKL of the PI filter alone on random inputs (81 000 of them with the aided base pinned at full scale and 12 600 at zero), 1 000 000 random Kp decisions of the gain control, and 600 000 CKL of loop_logic with random signs, aids, handshake loads and releases, 4 748 gear raises among them, with no difference; those benches are not part of the repository. The stored filter sequence of the model tests (model_filter_sequence.json) also came out unchanged.
+
+| path | slack after the tree (ns) | change |
+|---|---|---|
+| the PI filter's aid adder in front of the integral's and the fine code's | -2.07 | the aid enters the same sums as Ki and the fine step; where the aided base would pass an end it is pinned there, and those sums, formed apart from the integral, are selected instead |
+| the sign in front of one merged fine adder | -2.43 | each outcome is clamped before the sign selects it, since a mux right behind two sums let synthesis merge them into one adder behind the sign |
+| the advance through a shift into the kept and raised acquisition terms | -1.70 | without a clear the kept terms are the present ones and the raised step is half the present step |
+| the gain control's enable in front of the tracking Ki's product | -1.83 | Ki of both Kp sources, written out as sums and fixed shifts, selected after the product |
+| the gain control's Kp test | -1.80 | each test is the sign of one sum after the partial products of 2 Kp c |
+| the sign into the gear's and the lock detector's window counts | -0.79 | both signs' outcomes are formed from the count before the sign, which only selects |
+| the DTC product's carry-select adder | -1.25 | one adder, which the Kogge-Stone carry map of the platform now maps |
+
+Routing is clean, the fast corner holds 0.10 ns and the slow corner misses by 1.26 ns. The netlist locked after 16.13 us and every one of its 16 195 nets was simulated, for 17.85 mW. Synthesis gave 14 000 cells and the routed logic holds 16 334. The run took 67.1 CPU minutes, 50.6 of them in detailed routing, with the whole CI run on the other six cores.
+
+## Experiments
+
+These ran on copies of a run's databases, outside the bench, with one setting changed; their figures are not attempts. After the tree, slack is OpenSTA's on the placement parasitics of 4_cts.odb at slow, with the SDC of the run.
+
+| run | change | detailed routing (CPU minutes) | worst slack after the tree (ns) |
+|---|---|---|---|
+| attempt 9 | as committed then | 45.6 | -4.54 |
+| attempt 9 from its floorplan | PLACE_DENSITY 0.42 | 34.3 | -4.70 |
+| attempt 9 from its floorplan | PLACE_DENSITY 0.42, one site of padding each side in global and detailed placement | 20.5 | -5.17 |
+| attempt 9 from its floorplan | two sites of padding in global placement, one in detailed | 23.4 | -5.26 |
+| placement of the RTL between attempts 10 and 11 | repair after the tree with TNS_END_PERCENT 100 and last gasp | stopped after 1 400 repair iterations with the worst slack unmoved at -1.63 | |
+| the same placement | repair without its buffer move | | -1.64 (-2.07 with it), 258 CPU seconds of CTS against 384 |
+
+Padding halves the detailed router's work, which is what the flow would need to come near CI's budget, but it costs about 0.6 ns of slack at slow, so it is not taken while that row is missed.
+
 ## Failing paths
 
-The table below holds the worst paths of attempt 3 at slow, with what was done about each. After attempt 8 the paths left are the ready flag's select of the start code and the start modulus (a new register of the handshake that the SDC does not yet name), the PI filter's integral and fine code from the settings and from the filter's closed flag, the settings into the MASH and the P and group registers, and the gain control's Kp. The band search of attempt 8 was the old one. The rebuilt band search sums its error in 16 bits and has about 2 ns of slack at slow in a synthesis estimate.
+The table below holds the worst paths of attempt 3 at slow, with what was done about each. Attempts 10 and 11 above list the paths after attempt 8 and their changes. After attempt 11 the paths left at slow are Kp from the settings copy and the filter's closed flag into the fine code and the integral (-1.26 ns), the gain control's Kp test back to Kp (-1.26 ns), the restart flop through the direct path into the integral and Kp (-0.96 ns, bound at 8 ns), and the restart flop to the sequencer's counters, which take the next rising edge half a period later (-0.53 ns). The fast corner meets every path.
 
 These are the worst paths of attempt 3 at slow (attempt 4 agrees within 0.1 ns), grouped by start and end.
 

@@ -122,7 +122,7 @@ The DTC code of MASH step j is formed from the MASH's own residual register, r(j
 
 Here centre is the written gain at 10.3. The 8 dropped residual bits are worth at most 0.1 LSB at a gain of 400, well below the code's own rounding. For example, r = 1.25 periods at 390.625 LSB per period gives 5120 x 3125 = 16 000 000, which rounds to 488 before the offset.
 
-The offset plus the shift and a copy of the gain (and of three times the gain) are registered one CKL ahead of the code, so the product and the shift always use the same gain. A code registered on CKL k-2 for CKD k carries the gain from before CKL k-3. What is left between the CKL registers and the code register is the radix-4 product, whose seven partial products are selected from the gain copies, a carry-save tree that also takes the offset and the rounding bit, one carry-select adder and the clamp.
+The offset plus the shift and a copy of the gain (and of three times the gain) are registered one CKL ahead of the code, so the product and the shift always use the same gain. A code registered on CKL k-2 for CKD k carries the gain from before CKL k-3. What is left between the CKL registers and the code register is the radix-4 product, whose seven partial products are selected from the gain copies, a carry-save tree that also takes the offset and the rounding bit, one adder (mapped by the flow with a parallel prefix carry) and the clamp.
 
 Until the second CKL after reset the port shows the code of one period, `((gain + 4) >> 3) + offset + shift` held to 0 to 2047, formed from the present settings and the LMS gain, so the DTC holds exactly the code it held before the change while FB is still. From the second CKL on the port is the register.
 
@@ -171,7 +171,7 @@ A bang-bang detector can't tell a frequency error from a phase error. If the loo
 
 A slip says which way the frequency is off, and the lock detector already counts it. When slip_ahead or slip_behind is high while the loop is closed, not held, with CONTROL.aid set and the gear below gear_stop, the next CKL moves the integral by acq_step >> gear_start fine LSB against the slip (down when FB gained a cycle) and clears the gears back to gear_start. The gears start again because the phase is lost. In the model, a push without the restart left the loop in a slow gear with the frequency still off. The aid never acts in tracking, where a slip only drops the flag as before. At 24.96 the push (400 LSB at 56 kHz, 0.72 %) leaves 0.12 % of a 0.84 % error, and the loop locks one slip later.
 
-The latency is three CKL edges from the cycle in which CKL passed a CKREF edge. Two come from the Gray count's synchronising flops and one from the registered slip. The push goes into the integral's base ahead of the sign's adder. The base comes from registers at CKL, so the extra adder and its clamp settle long before the sign arrives and stay off the critical path.
+The latency is three CKL edges from the cycle in which CKL passed a CKREF edge. Two come from the Gray count's synchronising flops and one from the registered slip. The push enters the same sums as Ki and the fine step, so no adder lies in front of another on the integral's path. Where the pushed base would pass an end of the range it is pinned there, as a clamp of the push alone would leave it, and those sums, formed apart from the integral, are selected instead (pi_filter.sv).
 
 We chose the aid over a restart of the divider on a CKREF edge. A restart would need the sequencer to see the slip through a synchroniser and would still leave the frequency error to the gears, while the aid works on the CKL side alone with a count that was already there. The shell for d_cosim keeps it off with the other calibrations, so the loop benches run exactly as before. With the aid forced on in a copy of that shell, 13 of the 14 runs of `make shell-compare` still matched the shell before hemclock_logic (2026-12-22). The one that differed starts from gear 0 at 26.24 with the testbench's CKV fixed at 3.2 GHz, so its FB slips against CKREF about every 40 cycles.
 
@@ -189,7 +189,7 @@ We chose the aid over a restart of the divider on a CKREF edge. A restart would 
 
 ## Settings crossing
 
-The CKREF side writes the shadow from settings_next on every CKREF edge while restart holds the divider, and otherwise only when it launches a handshake. The CKL side keeps its own copy. Until the first CKL after a release the datapath reads the direct path, which is settings_next while restart is high and the shadow after it falls. The first CKL after the release takes the shadow into the copy and sets the ready flag (`loaded`), and from then on the datapath reads the copy. That first CKL still sees the settings of the release, because it reads the shadow through the direct path, and the shadow has not changed since the last CKREF rising edge before the release.
+The CKREF side writes the shadow from settings_next on every CKREF edge while restart holds the divider, and otherwise only when it launches a handshake. The CKL side keeps its own copy. Until the first CKL after a release the datapath reads the direct path, which is the register settings while restart is high and the shadow after it falls. There the closed flag is formed from the state alone (settings_held), which equals the shadow's closed_next in every state where restart is high, so the refine test's word comparison stays on the CKREF side; the logic bench checks the two at every CKREF edge of a restart. The shadow loads on the value that restart holds at the next CKREF rising edge, the sequencer's hold_divider, rather than on the restart flop, which takes the falling edge. The first CKL after the release takes the shadow into the copy and sets the ready flag (`loaded`), and from then on the datapath reads the copy. That first CKL still sees the settings of the release, because it reads the shadow through the direct path, and the shadow has not changed since the last CKREF rising edge before the release.
 
 The handshake also gives the settings that the CKL side will hold after the next CKL (`upcoming`). That is the shadow on the first CKL and on the CKL that takes a handshake, and the copy otherwise. The PI filter registers its acquisition terms from it (see Loop filter and gears).
 
@@ -330,11 +330,12 @@ With the acquisition terms registered a CKL ahead (commit cae5fce), `make loop-b
 ## Where the timing contract is not followed
 
 - The plan has P, registered on FB rising, count the divider period that this edge starts. The transistor divider reads P before its re-timer, so the value counts from the next FB rising edge. The residual is delayed by one CKL to match, and the MASH step for reference edge k+1 is taken at CKL of cycle k-2 instead of k-1.
-- Until the second CKL after reset the DTC port shows the code of one period at the present settings, formed without a register from the settings and the LMS gain, because no CKL has run to register it. The settings copy takes the shadow on the first CKL, which holds the value the datapath already read through the direct path, so the SDC sets the copy to the dtc port as a false path. The LMS gain is not exempt. When a DTC_GAIN write is applied while restart holds the divider and the LMS is on, the LMS reloads the written gain on the first CKL, and the port then shows the start code with the new gain from that CKL to the second. This path must meet the 3 ns from CKL to FB rising (see DTC path).
+- Until the second CKL after reset the DTC port shows the code of one period at the present settings, formed without a register from the settings and the LMS gain, because no CKL has run to register it. The settings copy takes the shadow on the first CKL, which holds the value the datapath already read through the direct path, so the SDC sets the copy to the dtc port as a false path. When a DTC_GAIN write is applied while restart holds the divider and the LMS is on, the LMS reloads the written gain on the first CKL. The start code is formed from the gain that the LMS holds after that edge (the written gain while a reload is due), so the port keeps its value there, and the SDC sets the LMS gain to the dtc port as a false path too. The logic bench checks the port at every first CKL, with a case that writes 450.125 LSB a period during a restart, which rounds differently in the start code from the gain before it.
 - Before the first FB edge after reset, P and g show N_int + start_trim from the MASH combinationally, so that the divider counts a valid modulus from its first edge. From the first FB rising edge on they come from the register. Restart holds FB low, so that rising edge comes before the first CKL, the first edge at which the settings copy can change. The SDC therefore sets the copy to p and g as a false path as well.
 - Restart is released on a CKREF falling edge, not a rising one, to put the transistor divider's first FB edge near a CKD.
 - The band is loaded on CKREF rising while restart is asserted, not on CKL, because CKL does not run while the divider is held.
 - The CKL side is reset by `rst_n` and by the sequencer's two-cycle clear, which comes from a CKREF flop. The clear is released only while restart holds FB still, so the flow must treat it as an asynchronous reset with no recovery check against CKL.
+- Tracking and fine_limit are registered on CKL before their two-flop synchronisers, so that no logic lies in front of a synchroniser. The sequencer therefore sees tracking one CKL after the gears reach gear_stop.
 - While the divider is held, the datapath reads the register outputs directly (settings_handshake, `applied` before the first CKL). That path carries no timing, because CKL does not run while it is used.
 - The PI filter forms both outcomes of the sign a CKL period ahead, so the sign's own path from the BBPD is a select. Every other filter path is a full CKL period from CKL registers.
 - The behavioural DTC moves its stage selects 1 ns after CKD falls, when every stage is low, so that a select never cuts an edge in flight. The code is still captured on CKD rising and applies from the following reference edge, as in the DTC.
