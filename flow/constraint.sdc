@@ -81,6 +81,15 @@ set loaded_flag [get_cells {crossing.loaded* crossing.ready*}]
 set_multicycle_path -setup 2 -from $loaded_flag -to [get_clocks fb]
 set_multicycle_path -hold 1 -from $loaded_flag -to [get_clocks fb]
 
+# The gain control's Kp reaches the PI filter's sums only through the terms of the first CKL
+# after a release, read while the loaded flag is low; on every other CKL the filter reads Ki
+# from registers that took the Kp of the CKL before. Kp changes only on CKL, and CKL stood
+# still for the restart, a CKREF period or more, before that first edge, so the path has two.
+set kp_register [get_cells {loop_gain.kp*}]
+set filter_sums [get_cells {datapath.filter.fine_reg* datapath.filter.integral* datapath.filter.residue*}]
+set_multicycle_path -setup 2 -from $kp_register -to $filter_sums
+set_multicycle_path -hold 1 -from $kp_register -to $filter_sums
+
 # Before the second CKL after a clear the DTC port shows the start code, formed from the
 # settings without a register. The copy takes the shadow on the first CKL, the same edge at
 # which the settings mux turns to it from the direct path, which holds the same value. It

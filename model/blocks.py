@@ -301,6 +301,8 @@ DITHER_TAPS = (14, 13)
 WINDOW_BASE = 512
 KP_LOWEST = 1
 KP_HIGHEST = 15
+# CKL that the gain control takes to form its two tests from a new measure
+MEASURE_BUILD = 5
 
 
 class GainControl:
@@ -309,8 +311,8 @@ class GainControl:
     The fine code moves by the first difference of d = +-1, so one dither step is a phase step
     of one fine LSB for one cycle. Over a window of 512 << field signs, c is the mean of d times
     the next sign (early +1). Kp moves until Kp c is nearest target / 1024: straight there while
-    the windows are shorter than window_final, one step a window after that. With adapt off it
-    only dithers.
+    the windows are shorter than window_final, one step a window after that, each move five
+    CKL after the measure it acts on and every other CKL at most. With adapt off it only dithers.
     """
 
     def __init__(self, kp=4, target=368, window_start=2, window_final=5, adapt=True):
@@ -333,6 +335,10 @@ class GainControl:
         self.position = self.count = 0
         self.doublings = self.measured = self.measured_window = 0
         self.due = self.free = False
+        # CKL left before Kp may act on a new measure
+        self.build = 0
+        # Kp moved on the last CKL, whose tests are then not taken
+        self.stepped = False
         self.agreement_total = self.signs = 0
 
     def dither(self, run):
@@ -354,19 +360,26 @@ class GainControl:
             window_end = self.position == (WINDOW_BASE << window_now) - 1
 
         if counting and self.adapt:
-            if self.due or self.free:
+            kp_before = self.kp
+            if (self.due or self.free) and self.build == 0 and not self.stepped:
                 threshold = self.target << self.measured_window
                 if (2 * self.kp - 1) * self.measured > threshold:
                     self.kp = max(self.kp - 1, KP_LOWEST)
                 elif (2 * self.kp + 1) * self.measured < threshold:
                     self.kp = min(self.kp + 1, KP_HIGHEST)
-            self.due = window_end
+            self.stepped = self.kp != kp_before
+            self.due = window_end or (self.due and self.build > 0)
             if window_end:
                 self.measured, self.measured_window = count_total, window_now
                 self.free = window_now < self.window_final
                 self.doublings += self.free
+                self.build = MEASURE_BUILD
+            else:
+                self.build = max(self.build - 1, 0)
         else:
             self.due = self.free = False
+            self.build = 0
+            self.stepped = False
 
         if not counting:
             self.position = self.count = 0

@@ -2,13 +2,15 @@
 
 // DTC code from the MASH residual, registered on CKL. The residual enters at 1.12 and the
 // gain at 10.3 (DTC LSB per DCO period), so the product is 13 by 13 bits. The offset, the
-// LMS shift and copies of the gain and of three times the gain are registered a CKL ahead.
-// The product is taken in radix 4 and summed with the offset in a carry-save tree, which
+// LMS shift and the product's radix-4 partial products are registered a CKL ahead, the
+// latter from the MASH's next residual, so they hold the residual that the MASH registers on
+// the same edge. The partial products are summed with the offset in a carry-save tree, which
 // leaves one carry-propagate adder and the clamp in front of the code register.
 module dtc_path (
     input  logic        ckl,
     input  logic        rst_n,
-    input  logic [20:0] residual,
+    // The MASH's residual after this CKL, which the residual register takes on it
+    input  logic [20:0] residual_next,
     input  logic [12:0] gain,
     // The gain that the first CKL leaves, for the start code
     input  logic [12:0] start_gain,
@@ -31,8 +33,9 @@ module dtc_path (
 
     logic               stepped;
     logic               shown;
-    logic [12:0]        gain_used;
-    logic [14:0]        triple_used;
+    logic [14:0]        triple;
+    logic [14:0]        multiple [0:6];
+    logic [14:0]        multiple_next [0:6];
     logic signed [12:0] base;
     logic [10:0]        code_reg;
 
@@ -57,18 +60,26 @@ module dtc_path (
     assign start_sum  = $signed({3'b0, 11'(({1'b0, start_gain} + 14'd4) >> 3)}) + 14'(start_base);
     assign start_code = start_sum < 0 ? 11'd0 : start_sum > 14'sd2047 ? 11'h7ff : start_sum[10:0];
 
-    // Radix-4 partial products
-    assign digits = residual[20:8];
+    // Radix-4 partial products of the next residual: the multiple of the gain that each digit
+    // selects, registered, and shifted to its place after the register. Three times the gain
+    // is formed beside the selection, from the gain itself.
+    assign digits = residual_next[20:8];
+    assign triple = 15'(gain) + (15'(gain) << 1);
 
     always_comb begin
         for (int i = 0; i < 7; i++) begin
             case (i == 6 ? {1'b0, digits[12]} : digits[2 * i +: 2])
-                2'd0:    terms[i] = '0;
-                2'd1:    terms[i] = 29'(gain_used) << (2 * i);
-                2'd2:    terms[i] = 29'(gain_used) << (2 * i + 1);
-                default: terms[i] = 29'(triple_used) << (2 * i);
+                2'd0:    multiple_next[i] = '0;
+                2'd1:    multiple_next[i] = 15'(gain);
+                2'd2:    multiple_next[i] = 15'(gain) << 1;
+                default: multiple_next[i] = triple;
             endcase
         end
+    end
+
+    always_comb begin
+        for (int i = 0; i < 7; i++)
+            terms[i] = 29'(multiple[i]) << (2 * i);
         // offset with the product's rounding bit
         terms[7] = {{1{base[12]}}, base, 15'h4000};
     end
@@ -92,15 +103,15 @@ module dtc_path (
         if (!rst_n) begin
             stepped   <= 1'b0;
             shown     <= 1'b0;
-            gain_used <= '0;
-            triple_used <= '0;
+            for (int i = 0; i < 7; i++)
+                multiple[i] <= '0;
             base      <= '0;
             code_reg  <= '0;
         end else begin
             stepped   <= 1'b1;
             shown     <= stepped;
-            gain_used <= gain;
-            triple_used <= 15'(gain) + 15'(gain) * 2;
+            for (int i = 0; i < 7; i++)
+                multiple[i] <= multiple_next[i];
             base      <= base_now;
             code_reg  <= code_next;
         end

@@ -4,7 +4,7 @@
 // code by the first difference of d = +-1, and the next sign is correlated with d over a window,
 // which gives the BBPD gain at whatever noise the loop has. Kp is moved until Kp times that
 // correlation is nearest target / 1024, straight there after the short first windows and one
-// step a window once they reach full length.
+// step a window once they reach full length. Kp acts on a window's measure five CKL after it.
 module gain_control #(
     parameter logic [3:0]  KP_RESET = 4'd4,
     parameter logic [14:0] LFSR_SEED = 15'h4A3B
@@ -22,6 +22,8 @@ module gain_control #(
     input  logic [2:0]        window_start,
     input  logic [2:0]        window_final,
     output logic [3:0]        kp,
+    // Kp after this CKL, for terms that the PI filter registers ahead of their use
+    output logic [3:0]        kp_next,
     // fine-code offset of this CKL, -2 to +2
     output logic signed [2:0] dither
 );
@@ -49,12 +51,24 @@ module gain_control #(
     logic [2:0]         measured_window;
     logic               due;
     logic               free;
+    logic [2:0]         build;
     logic signed [23:0] threshold;
-    logic signed [25:0] twice_product;
     logic signed [25:0] lower_margin;
     logic signed [25:0] raise_margin;
     logic               lower_kp;
     logic               raise_kp;
+    logic               decide;
+    logic               step_down;
+    logic               step_up;
+    logic signed [25:0] product_step;
+    // -measured, taken while building, so that no negation lies behind Kp's test
+    logic signed [17:0] measured_negated;
+    // Kp stepped on the last edge, and which way; Kp's limits for the next test
+    logic               stepped;
+    logic               moving;
+    logic               stepped_down;
+    logic               kp_above_one;
+    logic               kp_below_top;
 
     // Dither
     assign present = lfsr[0] ? 2'sd1 : -2'sd1;
@@ -108,17 +122,42 @@ module gain_control #(
     end
 
     // Nearest Kp: step down when (2 Kp - 1) c is above 2 target / 1024, up when (2 Kp + 1) c
-    // is below it, with c = measured / (512 << measured_window)
-    // Each test is the sign of one sum, so that one carry chain follows the partial products
-    // of 2 Kp c: (2 Kp - 1) c > t when t + c - 2 Kp c < 0, and (2 Kp + 1) c < t when
-    // 2 Kp c + c - t < 0
-    assign threshold     = $signed({7'd0, target, 7'd0}) >>> (3'd7 - measured_window);
-    assign twice_product = (kp[0] ? 26'(measured) <<< 1 : 26'sd0) + (kp[1] ? 26'(measured) <<< 2 : 26'sd0)
-                         + (kp[2] ? 26'(measured) <<< 3 : 26'sd0) + (kp[3] ? 26'(measured) <<< 4 : 26'sd0);
-    assign lower_margin  = 26'(threshold) + 26'(measured) - twice_product;
-    assign raise_margin  = twice_product + 26'(measured) - 26'(threshold);
-    assign lower_kp     = lower_margin[25];
-    assign raise_kp     = raise_margin[25];
+    // is below it, with c = measured / (512 << measured_window). Both tests are kept as the
+    // signs of two registers, t + c - 2 Kp c and 2 Kp c + c - t, so that the test and Kp's
+    // step stand alone between Kp and Kp. A new measure builds them in five CKL: t + c and
+    // c - t first, then 2 Kp c one bit of Kp a CKL; Kp waits for them. Each step of Kp then
+    // moves 2 Kp c by 2 c on the same edge.
+    localparam logic [2:0] BUILD_START = 3'd5;
+    assign threshold = $signed({7'd0, target, 7'd0}) >>> (3'd7 - measured_window);
+    assign lower_kp  = lower_margin[25];
+    assign raise_kp  = raise_margin[25];
+    // A step of Kp moves 2 Kp c by 2 c on the next edge, and no test is taken on that CKL
+    assign decide    = (due || free) && build == 3'd0 && !stepped;
+    assign step_down = decide && lower_kp && kp_above_one;
+    assign step_up   = decide && !step_down && raise_kp && kp_below_top;
+    // The change of 2 Kp c on this edge: one partial product while building, +-2 c after a step
+    always_comb begin
+        product_step = 26'sd0;
+        case (build)
+            3'd4: if (kp[0]) product_step = 26'(measured) <<< 1;
+            3'd3: if (kp[1]) product_step = 26'(measured) <<< 2;
+            3'd2: if (kp[2]) product_step = 26'(measured) <<< 3;
+            3'd1: if (kp[3]) product_step = 26'(measured) <<< 4;
+            default: if (stepped) product_step = stepped_down ? 26'(measured_negated) <<< 1 : 26'(measured) <<< 1;
+        endcase
+    end
+
+    always_comb begin
+        kp_next = kp;
+        moving  = 1'b0;
+        if (!enable || epoch_seen != kp_epoch)
+            kp_next = kp_written;
+        else if (run_late && step_down)
+            kp_next = kp - 4'd1;
+        else if (run_late && step_up)
+            kp_next = kp + 4'd1;
+        moving = enable && epoch_seen == kp_epoch && run_late && (step_down || step_up);
+    end
 
     // Kp and the window schedule, kept over a restart
     always_ff @(posedge ckl or negedge rst_n) begin
@@ -130,30 +169,49 @@ module gain_control #(
             measured_window <= '0;
             due             <= 1'b0;
             free            <= 1'b0;
+            build           <= '0;
+            lower_margin    <= '0;
+            raise_margin    <= '0;
+            measured_negated <= '0;
+            stepped         <= 1'b0;
+            stepped_down    <= 1'b0;
+            kp_above_one    <= KP_RESET > 4'd1;
+            kp_below_top    <= KP_RESET != 4'd15;
         end else begin
-            epoch_seen <= kp_epoch;
+            epoch_seen   <= kp_epoch;
+            kp           <= kp_next;
+            kp_above_one <= kp_next > 4'd1;
+            kp_below_top <= kp_next != 4'd15;
+            stepped      <= moving;
+            stepped_down <= step_down;
             if (!enable || epoch_seen != kp_epoch) begin
-                kp        <= kp_written;
                 doublings <= '0;
                 due       <= 1'b0;
                 free      <= 1'b0;
+                build     <= '0;
             end else if (!run_late) begin
-                due  <= 1'b0;
-                free <= 1'b0;
+                due   <= 1'b0;
+                free  <= 1'b0;
+                build <= '0;
             end else begin
-                if (due || free) begin
-                    if (lower_kp && kp > 4'd1)
-                        kp <= kp - 4'd1;
-                    else if (raise_kp && kp != 4'd15)
-                        kp <= kp + 4'd1;
+                if (build == BUILD_START) begin
+                    lower_margin     <= 26'(threshold) + 26'(measured);
+                    raise_margin     <= 26'(measured) - 26'(threshold);
+                    measured_negated <= -measured;
+                end else begin
+                    lower_margin <= lower_margin - product_step;
+                    raise_margin <= raise_margin + product_step;
                 end
-                due <= window_end;
+                due <= window_end || (due && build != 3'd0);
                 if (window_end) begin
                     measured        <= count_total;
                     measured_window <= window_now;
+                    build           <= BUILD_START;
                     free            <= window_now < window_final;
                     if (window_now < window_final)
                         doublings <= doublings + 3'd1;
+                end else if (build != 3'd0) begin
+                    build <= build - 3'd1;
                 end
             end
         end

@@ -19,7 +19,12 @@ module gear_control #(
     // gear_start on the direct path, which the datapath reads before the first CKL
     input  logic [3:0] gear_start_first,
     input  logic [3:0] gear_stop,
+    // The settings' gear_stop after this CKL and on the direct path, which ends the frequency aid
+    input  logic [3:0] aid_stop_next,
+    input  logic [3:0] aid_stop_first,
     output logic [3:0] gear,
+    // gear below the settings' gear_stop, registered with the gear
+    output logic       below_aid_stop,
     // The gear after this CKL is gear_kept, or one more when gear_raised (which follows the sign)
     output logic [3:0] gear_kept,
     output logic       gear_raised
@@ -35,6 +40,7 @@ module gear_control #(
     logic       balanced;
     logic       balanced_late, balanced_early;
     logic [3:0] gear_raised_next, advance_raised;
+    logic       below_reg;
 
     // The gear is registered as the gear after each CKL, gear_kept plus the raise, which
     // equals gear_start + advance from the settings that CKL leaves. Before the first CKL
@@ -43,6 +49,7 @@ module gear_control #(
     // (the logic bench checks the advance there), so gear_start is taken from the direct
     // path, which is what the datapath reads while ready is low.
     assign gear = ready ? gear_reg : gear_start_first;
+    assign below_aid_stop = ready ? below_reg : gear_start_first < aid_stop_first;
 
     assign early_total = early_count + {4'd0, early};
 
@@ -66,11 +73,13 @@ module gear_control #(
         if (!rst_n) begin
             advance     <= '0;
             gear_reg    <= '0;
+            below_reg   <= 1'b0;
             count       <= '0;
             early_count <= '0;
         end else begin
             advance  <= gear_raised ? advance_raised : advance_kept;
             gear_reg <= gear_raised ? gear_raised_next : gear_kept;
+            below_reg <= gear_raised ? gear_raised_next < aid_stop_next : gear_kept < aid_stop_next;
             if (clear) begin
                 count       <= '0;
                 early_count <= '0;

@@ -182,6 +182,7 @@ module hemclock_logic
     logic        lms_run_ckl;
     logic        converged;
     logic [3:0]  kp_adapted;
+    logic [3:0]  kp_adapted_next;
     logic signed [2:0] dither;
     logic [3:0]  kp;
     logic        lock_ckl, fine_limit;
@@ -189,6 +190,7 @@ module hemclock_logic
     logic [3:0]  lms_from;
     logic [3:0]  gear_limit;
     logic        acquiring;
+    logic        below_aid_stop;
     logic        slip_ahead, slip_behind;
 
     assign tracking = applied.closed && gear >= applied.gear_stop;
@@ -201,7 +203,7 @@ module hemclock_logic
                            && (converged || !applied.lms_enable);
 
     // Frequency aid: a slip before tracking pushes the integral the way it shows
-    assign acquiring = applied.closed && applied.aid_enable && !applied.hold && gear < applied.gear_stop;
+    assign acquiring = applied.closed && applied.aid_enable && !applied.hold && below_aid_stop;
 
     // DTC_GAIN cut to the 10.3 of the LMS and the DTC path and held at 1023.875. It is cut
     // rather than rounded to keep an adder off the path to the DTC code's offset register.
@@ -230,8 +232,14 @@ module hemclock_logic
         .kp             (applied.kp),
         .kp_adapted     (kp_adapted),
         .adaptive       (applied.gain_control_enable),
-        .ki_shift       (applied.ki_shift),
+        .kp_next        (kp_adapted_next),
+        .next_kp        (upcoming.kp),
+        .next_adaptive  (upcoming.gain_control_enable),
+        .first_kp       (direct_path.kp),
+        .first_adaptive (direct_path.gain_control_enable),
         .gear_stop      (gear_limit),
+        .aid_stop_next  (upcoming.gear_stop),
+        .aid_stop_first (direct_path.gear_stop),
         .ready          (settings_ready),
         .next_ki_shift  (upcoming.ki_shift),
         .next_acq_step  (upcoming.acq_step),
@@ -249,19 +257,27 @@ module hemclock_logic
         .fine           (fine),
         .prop           (prop),
         .gear           (gear),
+        .below_aid_stop (below_aid_stop),
         .residual_above (residual_above),
         .residual_near  (residual_near)
     );
 
     // The sign reaches the LMS and the gain control through one CKL register, so the LMS
-    // and the correlation act one CKL after the comparison and their run is held with it
+    // and the correlation act one CKL after the comparison and their run is held with it.
+    // The status flags for CKREF take a CKL register here too.
+    logic tracking_ckl, fine_limit_ckl;
+
     always_ff @(posedge ckl or negedge ckl_rst_n) begin
         if (!ckl_rst_n) begin
-            early_ckl   <= 1'b0;
-            lms_run_ckl <= 1'b0;
+            early_ckl      <= 1'b0;
+            lms_run_ckl    <= 1'b0;
+            tracking_ckl   <= 1'b0;
+            fine_limit_ckl <= 1'b0;
         end else begin
-            early_ckl   <= early;
-            lms_run_ckl <= lms_run;
+            early_ckl      <= early;
+            lms_run_ckl    <= lms_run;
+            tracking_ckl   <= tracking;
+            fine_limit_ckl <= fine_limit;
         end
     end
 
@@ -294,6 +310,7 @@ module hemclock_logic
         .window_start (applied.window_start),
         .window_final (applied.window_final),
         .kp           (kp_adapted),
+        .kp_next      (kp_adapted_next),
         .dither       (dither)
     );
 
@@ -317,18 +334,8 @@ module hemclock_logic
         .watchdog     (watchdog)
     );
 
-    // Status back to CKREF, each from a CKL register so that no logic lies before a synchroniser
-    logic tracking_ckl, fine_limit_ckl;
-
-    always_ff @(posedge ckl or negedge ckl_rst_n) begin
-        if (!ckl_rst_n) begin
-            tracking_ckl   <= 1'b0;
-            fine_limit_ckl <= 1'b0;
-        end else begin
-            tracking_ckl   <= tracking;
-            fine_limit_ckl <= fine_limit;
-        end
-    end
+    // Status back to CKREF, each from a CKL register (above) so that no logic lies before a
+    // synchroniser
 
     sync2 tracking_sync   (.clk(ckref), .rst_n(rst_n), .in(tracking_ckl),   .out(tracking_ckref));
     sync2 lock_sync       (.clk(ckref), .rst_n(rst_n), .in(lock_ckl),       .out(lock_ckref));

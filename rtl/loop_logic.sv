@@ -27,8 +27,16 @@ module loop_logic (
     input  logic [3:0]  kp,
     input  logic [3:0]  kp_adapted,
     input  logic        adaptive,
-    input  logic [2:0]  ki_shift,
+    // Kp and its source after this CKL, and on the direct path for the first CKL after a release
+    input  logic [3:0]  kp_next,
+    input  logic [3:0]  next_kp,
+    input  logic        next_adaptive,
+    input  logic [3:0]  first_kp,
+    input  logic        first_adaptive,
     input  logic [3:0]  gear_stop,
+    // The settings' gear_stop after this CKL and on the direct path
+    input  logic [3:0]  aid_stop_next,
+    input  logic [3:0]  aid_stop_first,
     // Filter settings after this CKL, and for the first CKL after a release (ready low)
     input  logic        ready,
     input  logic [2:0]  next_ki_shift,
@@ -50,6 +58,7 @@ module loop_logic (
     output logic [10:0] fine,
     output logic [4:0]  prop,
     output logic [3:0]  gear,
+    output logic        below_aid_stop,
     // Residual of the sign in the LMS
     output logic        residual_above,
     output logic        residual_near
@@ -68,6 +77,7 @@ module loop_logic (
     logic [4:0]  modulus;
     logic [4:0]  divider_modulus;
     logic [20:0] residual;
+    logic [20:0] residual_next;
     logic [2:0]  above_delay;
     logic [2:0]  near_delay;
 
@@ -79,7 +89,8 @@ module loop_logic (
         .rst_n    (rst_n),
         .word     (word),
         .modulus  (modulus),
-        .residual (residual)
+        .residual (residual),
+        .residual_next (residual_next)
     );
 
     assign divider_modulus = open_loop ? word[24:20] : modulus;
@@ -89,7 +100,7 @@ module loop_logic (
     dtc_path dtc_scale (
         .ckl      (ckl),
         .rst_n    (rst_n),
-        .residual (residual),
+        .residual_next (residual_next),
         .gain     (dtc_gain),
         .start_gain (dtc_start_gain),
         .centre   (dtc_centre),
@@ -130,7 +141,10 @@ module loop_logic (
         .gear_start_next (next_gear_start),
         .gear_start_first (first_gear_start),
         .gear_stop       (gear_stop),
+        .aid_stop_next   (aid_stop_next),
+        .aid_stop_first  (aid_stop_first),
         .gear            (gear),
+        .below_aid_stop  (below_aid_stop),
         .gear_kept       (gear_kept),
         .gear_raised     (gear_raised)
     );
@@ -143,12 +157,17 @@ module loop_logic (
         .hold             (hold),
         .open_loop        (open_loop),
         .gear             (gear),
+        .gear_kept        (gear_kept),
         .clear            (gears_clear),
         .gear_raised      (gear_raised),
         .kp               (kp),
         .kp_adapted       (kp_adapted),
         .adaptive         (adaptive),
-        .ki_shift         (ki_shift),
+        .kp_next          (kp_next),
+        .next_kp          (next_kp),
+        .next_adaptive    (next_adaptive),
+        .first_kp         (first_kp),
+        .first_adaptive   (first_adaptive),
         .ready            (ready),
         .next_ki_shift    (next_ki_shift),
         .next_acq_step    (next_acq_step),

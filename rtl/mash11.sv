@@ -12,7 +12,9 @@ module mash11 #(
     input  logic        rst_n,
     input  logic [24:0] word,
     output logic [4:0]  modulus,
-    output logic [20:0] residual
+    output logic [20:0] residual,
+    // The residual after this step, which the register above takes on this clock
+    output logic [20:0] residual_next
 );
 
     logic [4:0]  integer_part;
@@ -28,8 +30,8 @@ module mash11 #(
     logic [1:0]  carries;
     logic        carry2;
     logic [4:0]  modulus_next;
-    logic [21:0] residual_wide;
-    logic [20:0] residual_next;
+    logic [4:0]  modulus_base;
+    logic [21:0] negated;
     logic        dither;
 
     assign integer_part = word[24:20];
@@ -46,13 +48,26 @@ module mash11 #(
     assign carries = total[21:20];
     assign carry2  = carries != {1'b0, sum1[20]};
 
-    assign modulus_next = integer_part + {3'd0, carries} - {4'd0, carry2_last};
+    // N_int - carry2_last is ready from registers, so the carries only select among its sums
+    assign modulus_base = integer_part - {4'd0, carry2_last};
+    always_comb begin
+        case (carries)
+            2'd0:    modulus_next = modulus_base;
+            2'd1:    modulus_next = modulus_base + 5'd1;
+            2'd2:    modulus_next = modulus_base + 5'd2;
+            default: modulus_next = modulus_base + 5'd3;
+        endcase
+    end
 
     // The phase that this step leaves on FB is acc2(old) - acc2(new) periods, within
     // (-1, 1). We add one period so the DTC code is never negative. With acc2(new) =
     // acc2 + (sum1 mod 2^20) - carry2 2^20, that is (1 + carry2) 2^20 - (sum1 mod 2^20).
-    assign residual_wide = {carry2, !carry2, 20'd0} - {2'd0, sum1[19:0]};
-    assign residual_next = residual_wide[20:0];
+    // Its low 20 bits are -sum1 mod 2^20, taken beside sum1 as the sum negated, which is
+    // ~acc1 + ~fraction + 2 - dither = 2^21 - sum1. Its bit 20 differs from sum1's own bit 20
+    // exactly when sum1 mod 2^20 is not zero, and (1 + carry2) 2^20 less a zero keeps bit 20
+    // at !carry2, less anything else at carry2.
+    assign negated       = {2'd0, ~acc1} + {2'd0, ~fraction} + {20'd0, !dither, dither};
+    assign residual_next = {!(carry2 ^ negated[20] ^ sum1[20]), negated[19:0]};
 
     // Until the first step the divider counts N_int, which keeps the flops on a constant reset
     assign modulus = stepped ? modulus_reg : integer_part;

@@ -20,6 +20,8 @@ module pi_filter #(
     input  logic              hold,
     input  logic              open_loop,
     input  logic [3:0]        gear,
+    // The gear after this CKL unless the sign raises it
+    input  logic [3:0]        gear_kept,
     // The gears go back to gear_start on this CKL
     input  logic              clear,
     input  logic              gear_raised,
@@ -27,8 +29,14 @@ module pi_filter #(
     input  logic [3:0]        kp,
     input  logic [3:0]        kp_adapted,
     input  logic              adaptive,
-    // Ki is the proportional step over 2^ki_shift, in frequency
-    input  logic [2:0]        ki_shift,
+    // The same after this CKL, and on the direct path for the first CKL after a release
+    input  logic [3:0]        kp_next,
+    input  logic [3:0]        next_kp,
+    input  logic              next_adaptive,
+    input  logic [3:0]        first_kp,
+    input  logic              first_adaptive,
+    // Ki is the proportional step over 2^ki_shift, in frequency; the shift is read after
+    // this CKL and on the direct path only
     // Settings after this CKL, and those of the first CKL after a release (ready low)
     input  logic              ready,
     input  logic [2:0]        next_ki_shift,
@@ -58,6 +66,7 @@ module pi_filter #(
 
     // Acquisition terms, registered from the gear and settings of the next CKL
     logic [10:0] step_kept, step_raised;
+    logic        last_gear;
     logic [10:0] step_now, step_set;
     logic [20:0] ki_set;
     logic [21:0] sum_set;
@@ -76,7 +85,10 @@ module pi_filter #(
     // Terms ready before the sign
     logic        tracking;
     logic [3:0]  kp_used;
-    logic [20:0] track_ki;
+    logic        kept_tracks, raised_tracks, first_tracks;
+    logic [20:0] track_ki_next, first_track_ki;
+    logic [20:0] kept_ki_final, raised_ki_final;
+    logic [21:0] kept_step_final, raised_step_final;
     logic [20:0] ki;
     logic [20:0] integral_held;
     logic [21:0] aid_amount;
@@ -112,9 +124,21 @@ module pi_filter #(
     assign step_kept   = clear ? step_set : step_now;
     assign ki_kept     = clear ? ki_set : acquire_ki;
     assign sum_kept    = clear ? sum_set : acquire_sum;
-    assign step_raised = gear >= TRACK_GEAR[3:0] - 4'd1 ? 11'd0 : step_now >> 1;
-    assign ki_raised   = 21'({10'd0, step_raised} << (4'(FRACTION) - {1'b0, next_ki_shift}));
-    assign sum_raised  = {1'b0, ki_raised} + {1'b0, step_raised, 10'd0};
+    // The raised terms are formed from each source of the present step and selected after
+    // the shift and the sum, so that the window's choice of the last CKL only selects.
+    function automatic logic [20:0] raised_ki(logic [10:0] step, logic [2:0] shift);
+        return 21'({10'd0, step >> 1} << (4'(FRACTION) - {1'b0, shift}));
+    endfunction
+    function automatic logic [21:0] raised_sum(logic [10:0] step, logic [2:0] shift);
+        return {1'b0, raised_ki(step, shift)} + {1'b0, step >> 1, 10'd0};
+    endfunction
+
+    assign last_gear   = gear >= TRACK_GEAR[3:0] - 4'd1;
+    assign step_raised = last_gear ? 11'd0 : step_now >> 1;
+    assign ki_raised   = last_gear ? 21'd0 : !ready ? raised_ki(first_step, next_ki_shift)
+                       : raised_reg ? raised_ki(raised_step_reg, next_ki_shift) : raised_ki(kept_step_reg, next_ki_shift);
+    assign sum_raised  = last_gear ? 22'd0 : !ready ? raised_sum(first_step, next_ki_shift)
+                       : raised_reg ? raised_sum(raised_step_reg, next_ki_shift) : raised_sum(kept_step_reg, next_ki_shift);
 
     // Both outcomes are registered and the sign's choice is kept beside them. Selecting
     // before the registers let synthesis share one adder behind the sign's mux.
@@ -128,6 +152,10 @@ module pi_filter #(
             kept_sum_reg   <= '0;
             raised_sum_reg <= '0;
             aid_amount_reg <= '0;
+            kept_ki_final  <= '0;
+            raised_ki_final <= '0;
+            kept_step_final <= '0;
+            raised_step_final <= '0;
         end else begin
             raised_reg     <= gear_raised;
             kept_step_reg  <= step_kept;
@@ -137,31 +165,81 @@ module pi_filter #(
             kept_sum_reg   <= sum_kept;
             raised_sum_reg <= sum_raised;
             aid_amount_reg <= {1'b0, next_acq_step >> next_gear_start, 10'd0};
+            kept_ki_final  <= kept_tracks ? track_ki_next : ki_kept;
+            raised_ki_final <= raised_tracks ? track_ki_next : ki_raised;
+            kept_step_final <= kept_tracks ? {1'b0, track_ki_next} : sum_kept;
+            raised_step_final <= raised_tracks ? {1'b0, track_ki_next} : sum_raised;
         end
     end
 
     // The first CKL after a release finds the registers stale, so it forms the terms from the
     // CKREF side, which has held still since before the release. The gears are then at gear_start.
-    assign first_step = first_gear_start >= TRACK_GEAR[3:0] ? 11'd0 : first_acq_step >> first_gear_start;
-    assign first_ki   = 21'({10'd0, first_step} << (4'(FRACTION) - {1'b0, first_ki_shift}));
+    // Their shifts are written out, since synthesis otherwise shares one shifter between them
+    // and the next settings' shifts, and the handshake's select then stands in front of the sums
+    function automatic logic [10:0] step_of_gear(logic [10:0] step, logic [3:0] gear_start);
+        case (gear_start)
+            4'd0:    return step;
+            4'd1:    return step >> 1;
+            4'd2:    return step >> 2;
+            4'd3:    return step >> 3;
+            4'd4:    return step >> 4;
+            4'd5:    return step >> 5;
+            4'd6:    return step >> 6;
+            4'd7:    return step >> 7;
+            4'd8:    return step >> 8;
+            4'd9:    return step >> 9;
+            4'd10:   return step >> 10;
+            default: return 11'd0;
+        endcase
+    endfunction
+    function automatic logic [20:0] ki_of_step(logic [10:0] step, logic [2:0] shift);
+        case (shift)
+            3'd0:    return 21'(step) << 10;
+            3'd1:    return 21'(step) << 9;
+            3'd2:    return 21'(step) << 8;
+            3'd3:    return 21'(step) << 7;
+            3'd4:    return 21'(step) << 6;
+            3'd5:    return 21'(step) << 5;
+            3'd6:    return 21'(step) << 4;
+            default: return 21'(step) << 3;
+        endcase
+    endfunction
+
+    assign first_step = first_gear_start >= TRACK_GEAR[3:0] ? 11'd0 : step_of_gear(first_acq_step, first_gear_start);
+    assign first_ki   = ki_of_step(first_step, first_ki_shift);
 
     assign acquire_ki  = !ready ? first_ki : raised_reg ? raised_ki_reg : kept_ki_reg;
     assign acquire_sum = !ready ? {1'b0, first_ki} + {1'b0, first_step, 10'd0}
                        : raised_reg ? raised_sum_reg : kept_sum_reg;
-    assign aid_amount  = ready ? aid_amount_reg : {1'b0, first_acq_step >> first_gear_start, 10'd0};
+    assign aid_amount  = ready ? aid_amount_reg : {1'b0, step_of_gear(first_acq_step, first_gear_start), 10'd0};
 
     // Tracking gear
     assign tracking  = gear >= TRACK_GEAR[3:0];
     // Ki of both Kp sources, selected after the product, so that the gain control's enable
-    // only selects. The product and the shift are written out, since synthesis shares a
-    // multiplier or a shifter between two exclusive uses and would put the select back in
-    // front of them.
+    // only selects. Kp has 16 values, so the product is a table of 16 words, which synthesis
+    // forms in a few levels of logic where the sum of shifted Kp took a carry chain. The
+    // shift is written out, since synthesis shares a shifter between two exclusive uses and
+    // would put the select back in front of it.
     function automatic logic [20:0] tracking_ki(logic [3:0] k, logic [2:0] shift);
         logic [20:0] product;
-        product = '0;
-        for (int b = 0; b < 11; b++)
-            if (PROP_UNIT_Q10[b])
-                product = product + (21'(k) << b);
+        case (k)
+            4'd0:    product = 21'(0 * PROP_UNIT_Q10);
+            4'd1:    product = 21'(1 * PROP_UNIT_Q10);
+            4'd2:    product = 21'(2 * PROP_UNIT_Q10);
+            4'd3:    product = 21'(3 * PROP_UNIT_Q10);
+            4'd4:    product = 21'(4 * PROP_UNIT_Q10);
+            4'd5:    product = 21'(5 * PROP_UNIT_Q10);
+            4'd6:    product = 21'(6 * PROP_UNIT_Q10);
+            4'd7:    product = 21'(7 * PROP_UNIT_Q10);
+            4'd8:    product = 21'(8 * PROP_UNIT_Q10);
+            4'd9:    product = 21'(9 * PROP_UNIT_Q10);
+            4'd10:   product = 21'(10 * PROP_UNIT_Q10);
+            4'd11:   product = 21'(11 * PROP_UNIT_Q10);
+            4'd12:   product = 21'(12 * PROP_UNIT_Q10);
+            4'd13:   product = 21'(13 * PROP_UNIT_Q10);
+            4'd14:   product = 21'(14 * PROP_UNIT_Q10);
+            default: product = 21'(15 * PROP_UNIT_Q10);
+        endcase
         case (shift)
             3'd0:    return product;
             3'd1:    return product >> 1;
@@ -174,10 +252,24 @@ module pi_filter #(
         endcase
     endfunction
 
+    // Ki and the fine code's step of the next CKL, registered for both outcomes of the gear
+    // window, so that only the window's choice and the release's select stand in front of the
+    // sums. The next gear tracks if it is gear_kept, or gear_kept + 1 when raised, from 8 on,
+    // and the next Kp and settings are those the next CKL reads.
+    assign kept_tracks   = gear_kept >= TRACK_GEAR[3:0];
+    assign raised_tracks = 4'(gear_kept + 4'd1) >= TRACK_GEAR[3:0];
+    assign track_ki_next = next_adaptive ? tracking_ki(kp_next, next_ki_shift) : tracking_ki(next_kp, next_ki_shift);
+
+    // The first CKL after a release forms them from the direct path and the gain control's
+    // Kp, which has held still since the CKL before the stop
+    assign first_tracks   = first_gear_start >= TRACK_GEAR[3:0];
+    assign first_track_ki = first_adaptive ? tracking_ki(kp_adapted, first_ki_shift) : tracking_ki(first_kp, first_ki_shift);
+
     assign kp_used   = adaptive ? kp_adapted : kp;
-    assign track_ki  = adaptive ? tracking_ki(kp_adapted, ki_shift) : tracking_ki(kp, ki_shift);
-    assign ki        = tracking ? track_ki : acquire_ki;
-    assign fine_step = tracking ? {1'b0, track_ki} : acquire_sum;
+    assign ki        = !ready ? (first_tracks ? first_track_ki : acquire_ki)
+                     : raised_reg ? raised_ki_final : kept_ki_final;
+    assign fine_step = !ready ? (first_tracks ? {1'b0, first_track_ki} : acquire_sum)
+                     : raised_reg ? raised_step_final : kept_step_final;
 
     // Frequency aid, saturating at both ends. The aided base is min(held + aid, full scale)
     // or max(held - aid, 0); where neither end is reached it is held +- aid, and that term
@@ -223,10 +315,11 @@ module pi_filter #(
         return whole < 0 ? 11'd0 : whole > 15'sd2047 ? 11'h7ff : whole[10:0];
     endfunction
 
+    // The pinned and the free sums are clamped apart, so that the aid's end test only selects.
     assign fine_sum_up    = pinned_top || pinned_bottom ? pinned_up : fine_up;
     assign fine_sum_down  = pinned_top || pinned_bottom ? pinned_down : fine_down;
-    assign fine_next_up   = clamped(fine_sum_up);
-    assign fine_next_down = clamped(fine_sum_down);
+    assign fine_next_up   = pinned_top || pinned_bottom ? clamped(pinned_up) : clamped(fine_up);
+    assign fine_next_down = pinned_top || pinned_bottom ? clamped(pinned_down) : clamped(fine_down);
     assign fine_next      = early ? fine_next_down : fine_next_up;
     assign residue_next   = early ? fine_sum_down[9:0] : fine_sum_up[9:0];
     assign prop_next  = !tracking ? 5'd16 : early ? 5'd16 - {1'b0, kp_used} : 5'd16 + {1'b0, kp_used};

@@ -74,6 +74,7 @@ module sequencer
     logic       closed_next;
     logic       refine_needed;
     logic       held;
+    logic       restart_seen;
 
     // Divider restart
     assign restart_done = band_loaded && restart_count >= restart_cycles && !datapath_clear;
@@ -115,7 +116,16 @@ module sequencer
     // hold_divider of the cycle before it (and both are high out of reset)
     assign restart_next = hold_divider;
 
-    assign held = restart && (state == START || state == RESTART || state == BIAS_WAIT || state == IDLE);
+    // The rising edge's own copy of restart, for the CKREF side's logic, so that no path
+    // there starts from the falling edge's flop and gets only half a period
+    always_ff @(posedge ckref or negedge rst_n) begin
+        if (!rst_n)
+            restart_seen <= 1'b1;
+        else
+            restart_seen <= hold_divider;
+    end
+
+    assign held = restart_seen && (state == START || state == RESTART || state == BIAS_WAIT || state == IDLE);
 
     // Refine decision for a write while the loop runs
     localparam logic signed [25:0] FAR = 26'(REFINE_DISTANCE);
@@ -157,13 +167,13 @@ module sequencer
     end
 
     assign launch = state == APPLY && !launched;
-    assign watch  = !restart && (state == BAND_SEARCH || state == REFINE || state == ACQUIRE
+    assign watch  = !restart_seen && (state == BAND_SEARCH || state == REFINE || state == ACQUIRE
                               || state == TRACK || state == FAILED || state == APPLY);
 
     // A write is taken where the sequencer can act on it; in APPLY it waits
     always_comb begin
         case (state)
-            START, IDLE, BIAS_WAIT, RESTART: apply_taken = apply && restart && !watchdog;
+            START, IDLE, BIAS_WAIT, RESTART: apply_taken = apply && restart_seen && !watchdog;
             BAND_SEARCH, REFINE, FAILED,
             ACQUIRE, TRACK:                  apply_taken = apply && !watchdog;
             default:                         apply_taken = 1'b0;
@@ -222,7 +232,7 @@ module sequencer
                             state <= IDLE;
                         else if (!direct)
                             state <= BIAS_WAIT;
-                        else if (restart_done && !restart)
+                        else if (restart_done && !restart_seen)
                             state <= ACQUIRE;
                     end
 
@@ -282,7 +292,7 @@ module sequencer
                         band_loaded <= 1'b1;
                         if (restart_count < restart_cycles)
                             restart_count <= restart_count + 8'd1;
-                        if (restart_done && !restart) begin
+                        if (restart_done && !restart_seen) begin
                             state      <= ACQUIRE;
                             wait_count <= '0;
                         end

@@ -138,7 +138,8 @@ module calibration_tb;
         check("dither stops", dither == 3'sd0, $sformatf("%0d", dither));
 
         // Signs that repeat the last dither (c = 1): after the first short window Kp goes
-        // straight to the nearest value, 1, one step a CKL
+        // straight to the nearest value, 1, one step every other CKL, once its tests are built
+        // five CKL after the window
         kp_written = 4'd4;
         kp_epoch = ~kp_epoch;
         tick();
@@ -152,10 +153,15 @@ module calibration_tb;
             early = loop_gain.pending;
             tick();
         end
+        check("kp waits for its tests", kp == 4'd4, $sformatf("%0d", kp));
+        repeat (7) begin
+            early = loop_gain.pending;
+            tick();
+        end
         check("kp jumps down", kp == 4'd1, $sformatf("%0d", kp));
 
         // Signs against the dither (c = -1) take it up to 15 after the next window
-        repeat (1024 + 16) begin
+        repeat (1024 + 40) begin
             early = ~loop_gain.pending;
             tick();
         end
@@ -168,7 +174,7 @@ module calibration_tb;
         kp_epoch = ~kp_epoch;
         tick();
         check("kp reload", kp == 4'd8, $sformatf("%0d", kp));
-        repeat (512 + 4) begin
+        repeat (512 + 9) begin
             early = loop_gain.pending;
             tick();
         end

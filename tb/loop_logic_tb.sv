@@ -27,6 +27,10 @@ module loop_logic_tb;
     logic [10:0] acq_step = 11'd400;
     logic        ready;
     logic [2:0]  next_ki_shift, first_ki_shift;
+    logic [3:0]  kp_next, next_kp, first_kp;
+    logic [3:0]  aid_stop_next, aid_stop_first;
+    logic        below_aid_stop;
+    logic        next_adaptive, first_adaptive;
     logic [10:0] next_acq_step, first_acq_step;
     logic [3:0]  next_gear_start, first_gear_start;
     logic        aid_down = 1'b0;
@@ -58,6 +62,13 @@ module loop_logic_tb;
     assign first_ki_shift   = ki_shift;
     assign first_acq_step   = acq_step;
     assign first_gear_start = gear_start;
+    assign kp_next          = kp_adapted;
+    assign aid_stop_next    = gear_stop;
+    assign aid_stop_first   = gear_stop;
+    assign next_kp          = kp;
+    assign next_adaptive    = adaptive;
+    assign first_kp         = kp;
+    assign first_adaptive   = adaptive;
 
     always @(negedge fb or negedge rst_n) begin
         if (!rst_n)

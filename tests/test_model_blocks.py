@@ -174,7 +174,8 @@ def test_gain_control_matches_the_rtl_sequence():
     # Kp jumped by more than one in the short windows and moved both ways
     kps = np.array(reference["rows"])[:, 3]
     steps = np.diff(kps)
-    assert steps.max() >= 1 and steps.min() <= -1 and np.any(np.abs(np.diff(np.flatnonzero(steps))) == 1)
+    # (one step every other CKL while the windows are short)
+    assert steps.max() >= 1 and steps.min() <= -1 and np.any(np.abs(np.diff(np.flatnonzero(steps))) == 2)
 
 
 def test_gain_control_refuses_garbled_settings():
