@@ -176,21 +176,29 @@ module pi_filter #(
     // CKREF side, which has held still since before the release. The gears are then at gear_start.
     // Their shifts are written out, since synthesis otherwise shares one shifter between them
     // and the next settings' shifts, and the handshake's select then stands in front of the sums
-    function automatic logic [10:0] step_of_gear(logic [10:0] step, logic [3:0] gear_start);
-        case (gear_start)
-            4'd0:    return step;
-            4'd1:    return step >> 1;
-            4'd2:    return step >> 2;
-            4'd3:    return step >> 3;
-            4'd4:    return step >> 4;
-            4'd5:    return step >> 5;
-            4'd6:    return step >> 6;
-            4'd7:    return step >> 7;
-            4'd8:    return step >> 8;
-            4'd9:    return step >> 9;
-            4'd10:   return step >> 10;
-            default: return 11'd0;
+    // A right shift written out as a case, one for each use
+    function automatic logic [20:0] shifted_down(logic [20:0] value, logic [3:0] amount);
+        case (amount)
+            4'd0:    return value;
+            4'd1:    return value >> 1;
+            4'd2:    return value >> 2;
+            4'd3:    return value >> 3;
+            4'd4:    return value >> 4;
+            4'd5:    return value >> 5;
+            4'd6:    return value >> 6;
+            4'd7:    return value >> 7;
+            4'd8:    return value >> 8;
+            4'd9:    return value >> 9;
+            4'd10:   return value >> 10;
+            4'd11:   return value >> 11;
+            4'd12:   return value >> 12;
+            4'd13:   return value >> 13;
+            4'd14:   return value >> 14;
+            default: return value >> 15;
         endcase
+    endfunction
+    function automatic logic [10:0] step_of_gear(logic [10:0] step, logic [3:0] gear_start);
+        return 11'(shifted_down(21'(step), gear_start));
     endfunction
     function automatic logic [20:0] ki_of_step(logic [10:0] step, logic [2:0] shift);
         case (shift)
@@ -240,16 +248,7 @@ module pi_filter #(
             4'd14:   product = 21'(14 * PROP_UNIT_Q10);
             default: product = 21'(15 * PROP_UNIT_Q10);
         endcase
-        case (shift)
-            3'd0:    return product;
-            3'd1:    return product >> 1;
-            3'd2:    return product >> 2;
-            3'd3:    return product >> 3;
-            3'd4:    return product >> 4;
-            3'd5:    return product >> 5;
-            3'd6:    return product >> 6;
-            default: return product >> 7;
-        endcase
+        return shifted_down(product, {1'b0, shift});
     endfunction
 
     // Ki and the fine code's step of the next CKL, registered for both outcomes of the gear
