@@ -29,7 +29,10 @@ SEED = 20261222
 RESTART_CYCLES = 1
 START_CYCLES = 3
 PILOT_CYCLES = 4
-CLOSED_CYCLES = 42
+# 42 closed cycles held 36, 36 and 34 cycles in the window at tt, slow and fast (sign-off run
+# of commit 2981294); 38 leave 32, 32 and 30 of the 28 that the lock test needs, and the four
+# cycles a corner pay for the flow bench's CPU time
+CLOSED_CYCLES = 38
 HOLD_CYCLES = 28
 ACQ_STEP = 400
 GEARS = (5, 4, 3, 2)

@@ -19,6 +19,9 @@ export HEMCLOCK_SDC = $(FLOW_DIR)/constraint.sdc
 # rebuild the carry map kept ABC busy for over ten CPU minutes, so it was left out; on the
 # rebuilt logic ABC takes 27 s with it, and the ripple carries of the CKL adders missed 6 ns.
 export SYNTH_OPERATIONS_ARGS = -booth -extra-map $(FLOW_HOME)/platforms/common/lcu_kogge_stone.v
+# Yosys's own quick ABC pass, before the flow's mapping, rebuilt the mapped carries as chains;
+# without it the worst slack after the tree rose from -1.28 to -0.80 ns (flow note, Experiments)
+export SYNTH_ARGS = -noabc
 
 # Both corners in one session, so that repair sees slow setup and fast hold together
 export CORNERS = slow fast

@@ -50,6 +50,7 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 | NUM_CORES | 2, in run.py | the detailed router's result depends on its thread count, so a rerun routes the same way |
 | SYNTH_HDL_FRONTEND | slang | the RTL uses SystemVerilog packages and structs |
 | SYNTH_OPERATIONS_ARGS | -booth and the platform's Kogge-Stone carry map | on the logic before its rebuild the carry map kept ABC busy for more than ten CPU minutes and was left out; on the rebuilt logic synthesis takes 45 s with it, and without it the CKL adders were ripple carries of 30 gates and more |
+| SYNTH_ARGS | -noabc | Yosys's own quick ABC pass ran before the flow's mapping and rebuilt the carry map's adders; without it the worst slack after the tree rose from -1.28 to -0.80 ns for 2 % more cells (see Experiments) |
 | REMOVE_ABC_BUFFERS | 1 | the timing repair before placement only resizes gates on an unbuffered netlist, and it spent minutes on the reset's fanout |
 | CORNERS | slow fast | repair sees slow setup and fast hold in one session |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1, 0.05 ns | margin for the difference between the flow's multi-corner session and the single-corner timing afterwards |
@@ -57,7 +58,7 @@ Every crossing keeps a bound (set_max_delay -ignore_clock_latency) and loses its
 | SETUP_MOVE_SEQUENCE | unbuffer, sizeup, swap, clone, split | the repair's buffer move strung chains of 30 and more sg13g2_buf_1 in series inside the PI filter's paths (132 such buffers after the tree in one run) and left them slower; without it the worst slack after the tree rose from -2.07 to -1.64 ns on the same placement and the repair took 258 instead of 384 CPU seconds (see Experiments) |
 | CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.6 | the first run at 45 % ended at 56 % after buffering and needed 40 CPU minutes of detailed routing |
 | MAKE_TRACKS | 0.48 by 0.42 um on Metal1 to Metal5 | the platform's own tracks miss the cells' grid |
-| FASTROUTE_TCL | layer adjustment 0.3 | keeps global routing from filling tracks that the detailed router needs |
+| FASTROUTE_TCL | layer adjustment 0.8 on Metal2, 0.6 on Metal3, 0.4 on Metal4 and Metal5 | with 0.3 on every layer the global router put nine tenths of the wire on Metal2 and Metal3, where the cells' pins are reached, and the detailed router met 5 030 violations after its first pass and took 50.6 CPU minutes in attempt 11; the layer-by-layer figures move wire up to Metal4 and Metal5 (see Experiments) |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the clock tree as well |
 | CTS_BUF_LIST | sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8 | left to itself, CTS built both trees of buf_16 alone, 40 % of the logic's power in lock (see Clock tree below) |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | the signoff manual (closing, ihp-sg13g2) lists decap cells in the fill as a trap on this kit |
@@ -140,6 +141,24 @@ The routed result met the fast corner with 0.10 ns and missed the slow one by 2.
 
 Routing is clean, the fast corner holds 0.10 ns and the slow corner misses by 1.26 ns. The netlist locked after 16.13 us and every one of its 16 195 nets was simulated, for 17.85 mW. Synthesis gave 14 000 cells and the routed logic holds 16 334. The run took 67.1 CPU minutes, 50.6 of them in detailed routing, with the whole CI run on the other six cores.
 
+**Attempt 12.** The RTL of commit 9f200f0 with the layer adjustments now in flow/fastroute.tcl, command `python3 flow/run.py` on a copy of that working tree (2026-12-24, 03:19 to 03:42 UTC). The paths after attempt 11 and what was done about each. Every change but the gain control's computes the same values as before: the Icarus benches, the shell comparison, the logic bench's 19 cases and the stored filter sequence of the model tests (model_filter_sequence.json, unchanged) were run on it, and no random comparison against the earlier modules was run this time. The gain control now acts on a window's measure five CKL after the window and moves Kp at most every other CKL; the model's GainControl takes the same timing, and the stored gain sequence, written again from an Icarus run of rtl/gain_control.sv, matches the model in all its 9 000 rows.
+
+| path | slack (ns) | change |
+|---|---|---|
+| the gain control's Kp test back to Kp | -1.26 | the two tests are kept as registers, t + c - 2 Kp c and 2 Kp c + c - t, built over five CKL from a new measure (one bit of Kp a CKL) and moved by 2 c on the edge after each step of Kp, which skips its test on that CKL; Kp's limits are registered from the next Kp |
+| Kp from the settings copy and from the gain control through the tracking Ki into the filter's sums | -1.26 | Ki and the fine step of the next CKL are registered for both outcomes of the gear window, from the gain control's next Kp and the handshake's next settings, and Ki of Kp is a table of 16 words; the first CKL after a release forms them from the direct path and the gain control's Kp, which has held still since before the stop, and the SDC gives that path two CKL |
+| the filter's closed flag through the aid's end test into the clamp | -1.26 | the pinned and the free sums are clamped apart, and the end test only selects |
+| the raised gear's window choice in front of the raised terms | -0.80 | the raised terms are formed from each step register and selected after the shift and the sum |
+| the MASH's residual into the DTC product | -1.02 | the partial products are registered from the MASH's next residual, and the residual's low bits are the negated sum, formed beside the first stage's sum |
+| the MASH's carries into the modulus | -0.70 | the carries select among N_int - carry2_last plus 0 to 3 |
+| restart (falling CKREF) to the sequencer's counters | -0.53 | the CKREF side's logic reads a rising-edge copy of restart, which holds restart's value at every rising edge |
+| the aid's gear test in front of the aid's sums (after the tree) | -1.11 | the gear's comparison with gear_stop is registered with the gear |
+| one shifter shared between the first CKL's terms and the next settings' (after the tree) | -1.54 | the first CKL's shifts are written out as cases |
+
+Routing is clean, the fast corner holds 0.10 ns and the slow one misses by 1.20 ns. The routed logic holds 17 706 cells and drew 20.57 mW in the simulated lock, every one of its 17 529 nets simulated. The run took 41.8 CPU minutes, 28.0 of them in detailed routing, of which the second pass after the antenna repair (two antenna violations) took about 7.
+
+**Attempt 13.** The RTL of commit 174f1d3 with SYNTH_ARGS = -noabc (see Experiments), command `python3 flow/run.py` on a copy of the working tree that became the commit which made the flow a bench of signoff/hemclock.toml (2026-12-24, 03:57 to 04:22 UTC). Routing is clean, the fast corner holds 0.10 ns and the slow one misses by 0.62 ns. The routed logic holds 17 841 cells and drew 20.95 mW in the simulated lock, every one of its 17 637 nets simulated. The run took 42.1 CPU minutes: 0.7 in synthesis, 3.5 in placement, 2.4 in CTS, 4.9 in global routing, 27.3 in detailed routing and 1.6 in the final report.
+
 ## Experiments
 
 These ran on copies of a run's databases, outside the bench, with one setting changed; their figures are not attempts. After the tree, slack is OpenSTA's on the placement parasitics of 4_cts.odb at slow, with the SDC of the run.
@@ -152,12 +171,20 @@ These ran on copies of a run's databases, outside the bench, with one setting ch
 | attempt 9 from its floorplan | two sites of padding in global placement, one in detailed | 23.4 | -5.26 |
 | placement of the RTL between attempts 10 and 11 | repair after the tree with TNS_END_PERCENT 100 and last gasp | stopped after 1 400 repair iterations with the worst slack unmoved at -1.63 | |
 | the same placement | repair without its buffer move | | -1.64 (-2.07 with it), 258 CPU seconds of CTS against 384 |
+| attempt 11 after its tree, global and detailed routing only | layer adjustment 0.6 on Metal2, 0.45 on Metal3, 0.15 on Metal4 and Metal5 | 21.4, 3 203 violations after the first pass | |
+| the same | 0.7, 0.55, 0.3 and 0.3 | 19.3, 2 998 after the first pass | |
+| the same | 0.5 on every layer | 26.1, 3 839 after the first pass | |
+| the same | 0.8, 0.6, 0.4 and 0.4, as now committed | 18.8, 2 744 after the first pass | |
+| attempt 12 from its floorplan | PLACE_DENSITY 0.42, one site of padding each side in global and detailed placement | 10.7, no antenna repair needed | -1.77 (-1.28 in attempt 12); routed -1.50 against -1.20 |
+| attempt 12 from its floorplan | PLACE_DENSITY 0.5 | stopped in routing | -1.62 |
+| the RTL of commit 174f1d3 | SYNTH_ARGS = -noabc, so that Yosys's own quick ABC pass does not remap the carry map's adders before the flow's mapping | | -0.80, with 15 524 cells after synthesis against 15 167 |
+| the RTL between commits 9f200f0 and 174f1d3 | SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL, which the former needs | | -4.13 |
 
-Padding halves the detailed router's work, which is what the flow would need to come near CI's budget, but it costs about 0.6 ns of slack at slow, so it is not taken while that row is missed.
+The detailed routing column is the stage's CPU time (user and system). In attempt 11 it was 50.6 minutes, with 5 030 violations after the first pass. The layer adjustments are taken. Padding halves the detailed router's work again, but it cost 0.3 ns of routed slack at slow in attempt 12's placement, so it is not taken while that row is missed.
 
 ## Failing paths
 
-The table below holds the worst paths of attempt 3 at slow, with what was done about each. Attempts 10 and 11 above list the paths after attempt 8 and their changes. After attempt 11 the paths left at slow are Kp from the settings copy and the filter's closed flag into the fine code and the integral (-1.26 ns), the gain control's Kp test back to Kp (-1.26 ns), the restart flop through the direct path into the integral and Kp (-0.96 ns, bound at 8 ns), and the restart flop to the sequencer's counters, which take the next rising edge half a period later (-0.53 ns). The fast corner meets every path.
+The table below holds the worst paths of attempt 3 at slow, with what was done about each. Attempts 10 and 11 above list the paths after attempt 8 and their changes. After attempt 13 the paths left at slow are the settings copy through the PI filter's aid and sigma-delta terms into the fine code (-0.62 ns), the gain control's margin sums from its build counter (-0.57 ns), the raised gear's Ki into the integral (-0.54 ns), the start code to the dtc port and the DTC product into the code register (-0.38 ns), and the MASH into the modulus and the partial products (-0.36 ns). The fast corner meets every path.
 
 These are the worst paths of attempt 3 at slow (attempt 4 agrees within 0.1 ns), grouped by start and end.
 
