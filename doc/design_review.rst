@@ -299,15 +299,19 @@ until then.
        ahead and the restart port has a flop of its own. The band search sums its count error in 16 bits against
        targets formed once per word, with no division.
      - Partly covered: the logic bench's 19 cases, the reset test, the Icarus benches and the shell comparison
-       pass on the rebuilt logic, and the transistor loop locks on it at tt, slow and fast with 2.7 to 8.8 % of model
-       agreement (sign-off run of commit b41b6e7). The model bench put the truncation's cost at +0.3, 0.0 and
+       pass on the rebuilt logic, and the transistor loop locks on it at tt, slow and fast with 7.4 to 8.6 % of model
+       agreement (sign-off run of commit fe50615). The model bench put the truncation's cost at +0.3, 0.0 and
        -0.8 dB of spur and +0.009, +0.013 and -0.007 ps of jitter at tt, slow and fast (commit 29fc368). The
        stock flow gave -11.43 and -3.24 ns at slow and fast before the rebuild (attempt 7 of the flow note),
-       -4.50 and -1.82 with the registered DTC path and the rebuilt band search (attempt 9), and -1.26 and
-       +0.10 once the paths that the flow listed were rebuilt (attempt 11, commit b41b6e7). The fast corner now holds 0.10 ns and the slow one misses by 1.26 ns, on Kp into the PI filter's sums, the gain control's Kp test and the restart flop.
-       The logic still holds 16 334 cells after the flow against the plan's 6 000, and the flow takes about
-       60 CPU minutes, so it is not yet a bench of the sign-off configuration; slack_slow, slack_fast,
-       logic_cells and logic_flow stand in ``signoff/pending``.
+       -4.50 and -1.82 with the registered DTC path and the rebuilt band search (attempt 9), -1.26 and +0.10
+       once the paths that the flow listed were rebuilt (attempt 11, commit b41b6e7), and -0.62 and +0.10 with the
+       PI filter's Ki, the gain control's tests and the DTC product's partial products registered and Yosys's
+       quick ABC pass left out (attempt 13, and the flow bench of the sign-off run of commit fe50615). The flow is
+       now a bench of the sign-off configuration: route_violations and slack_fast are met there, and slack_slow,
+       judged in CI, misses by 0.62 ns on the settings copy through the PI filter's aid and sigma-delta terms, the
+       gain control's margin sums and the raised gear's Ki. The logic holds 17 841 cells after the flow against
+       the plan's 6 000, and the flow takes 42 CPU minutes against 10, so slack_slow, logic_cells and
+       bench_cpu_targets stand in ``signoff/pending``.
    * - R28
      - model_agreement compares the transistor loop with a model built from the loop bench's own fit and takes
        the transistor run's own lock point as the BBPD offset. The parameter set behind the jitter, spur,
@@ -328,7 +332,8 @@ until then.
        then 1024 reference cycles into a VCD), OpenSTA reads the activity with read_vcd before report_power at the
        typical Liberty, and the bench prints the share of nets that got a simulated activity. The logic_power_mw
        row (at most 3 mW at tt) and the datasheet's power table take the logic from that run.
-     - Partly covered: the simulated activity reaches every driven net, and the rebuilt logic drew 17.85 mW
-       in lock (attempt 11 of the flow note, commit b41b6e7), against 17.98 mW in attempt 8. The flow is not yet
-       a bench of the sign-off configuration, because one run takes about 60 CPU minutes and CI has 180 in all,
-       so logic_power_mw stands in ``signoff/pending``.
+     - Partly covered: the flow bench is in the sign-off configuration and CI runs it. The simulated activity
+       reaches every driven net, and the logic drew 20.95 mW in lock (sign-off run of commit fe50615), against
+       17.85 mW in attempt 11 of the flow note before Ki and the gain control's tests were registered. The
+       datasheet's power table adds it to the transistor blocks. logic_power_mw misses its 3 mW and stands in
+       ``signoff/pending``.

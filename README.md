@@ -26,10 +26,10 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 2981294 (2026-12-24), which ran
+Every figure below comes from the whole `.ci/run` on a clean clone of commit fe50615 (2026-12-24), which ran
 `signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
-ended SIGNOFF PASS and the loop configuration SIGNOFF OPEN: the only items that failed there are the three rows of
-the logic's stock flow, which is not yet a bench of that configuration, and they stand in `signoff/pending`. "Schematic" means the transistor netlists of spice/ with
+ended SIGNOFF PASS and the loop configuration SIGNOFF OPEN: the only items that failed there are three rows of
+the logic's stock flow, slack_slow, logic_cells and logic_power_mw, and they stand in `signoff/pending`. "Schematic" means the transistor netlists of spice/ with
 estimated wire loads and junction areas. "Extracted" means the four drawn divider cells from their layouts, with
 the wire between them estimated in spice/mmd.sp; every bench that holds the divider simulates it that way, the
 closed loop included. "Model" means the loop model of model/ with its parameters measured on the netlists at the
@@ -44,22 +44,22 @@ the jitter budget.
 | dtc_range: DTC range, ps (at least 641) | 1045 | 1504 | 797 | schematic, dtc |
 | duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
 | duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
-| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.537 | 0.739 | 0.447 | model, model |
-| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -45.8 | -53.3 | -55.9 | model, model |
-| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.76 | 2.50 | 2.62 | model, model |
-| peaking: jitter peaking, dB (at most 2) | 1.93 | 1.69 | 1.47 | model, model |
+| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.529 | 0.743 | 0.451 | model, model |
+| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -45.9 | -53.6 | -55.2 | model, model |
+| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.85 | 2.93 | 2.67 | model, model |
+| peaking: jitter peaking, dB (at most 2) | 1.82 | 1.32 | 1.49 | model, model |
 | cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.2 | 15.1 | 16.2 | model, model |
 | lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 6.7 | 8.8 | 2.7 | the same and model, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 8.6 | 7.6 | 7.4 | the same and model, loop |
 | power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.6 | 9.6 | 16.3 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 19 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
-| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, `make flow` of commit b41b6e7, not in CI |
-| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -1.26 (missed) | | | the same |
+| route_violations: violations after the stock flow (at most 0) | 0 | | | routed logic, flow |
+| slack_slow: worst slack at slow, 5 % derate, ns (at least 0) | -0.62 (missed) | | | the same |
 | slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | 0.10 | | | the same |
-| logic_cells: cells of the routed logic (at most 6 000, own row) | 16 334 (missed) | | | the same |
-| logic_power_mw: logic in a simulated lock, mW (at most 3 at tt, own row) | 17.85 (missed) | | | the same |
+| logic_cells: cells of the routed logic (at most 6 000) | 17 841 (missed) | | | the same |
+| logic_power_mw: logic in a simulated lock, mW (at most 3 at tt) | 20.95 (missed) | | | the same |
 | dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc |
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
@@ -93,15 +93,17 @@ filter's acquisition terms are registered a CKL ahead, the restart port has a fl
 sums its count error in 16 bits against targets formed once per word, with no division. The truncation moved the
 spur by +0.3, 0.0 and -0.8 dB and the jitter by +0.009, +0.013 and -0.007 ps at tt, slow and fast (doc/notes/logic.md).
 The paths that the stock flow listed were then rebuilt, nearly all without changing a value that the logic
-computes: the direct path's closed flag, the gear, the MASH's second stage, the PI filter's aid and acquisition
-terms, the tracking Ki, the gain control's Kp test and the DTC product's last adder, with the Kogge-Stone carry map
-in synthesis (doc/notes/flow.md, attempts 10 and 11). The stock flow of commit b41b6e7 (`make flow`, attempt 11)
-routed clean, met the fast corner with 0.10 ns and missed the slow one by 1.26 ns, against -4.50 and -1.82 ns on
-the logic with the rebuilt band search (attempt 9) and -11.43 and -3.24 ns before the rebuild. It still holds
-16 334 cells, draws 17.85 mW in the simulated lock and takes 67 CPU minutes, so it stays out of CI. The paths left
-are Kp from the settings and the filter's closed flag into the PI filter's sums, the gain control's Kp test and
-the restart flop. Every row that is missed, the design review's findings not yet built (R24 to R26 and R28), and
-the plan targets that are not met stand in `signoff/pending` with their attempts and best figures.
+computes: the direct path's closed flag, the gear, the MASH, the PI filter's aid, acquisition and tracking terms,
+Ki and the fine step registered for both gear outcomes, and the DTC product's partial products registered from
+the MASH's next residual (doc/notes/flow.md, attempts 10 to 13). The gain control now keeps its two Kp tests as
+registered sums, so Kp acts five CKL after a window and moves at most every other CKL, and the model follows it.
+The flow is a bench of `signoff/hemclock.toml`, with global routing holding back most of Metal2 and Metal3 and
+Yosys's quick ABC pass left out. In this run it routed clean, met the fast corner with 0.10 ns and missed the slow
+one by 0.62 ns, against -1.26 ns in attempt 11 and -11.43 ns before the rebuild. The logic holds 17 841 cells,
+draws 20.95 mW in the simulated lock and takes 42 to 50 CPU minutes, which takes CI over its budget (CPU time of
+the benches, below). The paths left are the settings copy through the PI filter's aid and sigma-delta terms, the
+gain control's margin sums and the raised gear's Ki. Every row that is missed, the design review's findings not
+yet built (R24 to R26 and R28), and the plan targets that are not met stand in `signoff/pending` with their attempts and best figures.
 
 ## Sign-off
 
@@ -145,8 +147,8 @@ bench). `make bench-NAME CORNER=slow` runs one bench at one corner, `make logic-
 layouts), runs `make test`, then `signoff run signoff/hemclock_divider.toml` and `signoff run signoff/hemclock.toml`,
 and prints `signoff/pending`. Runs outside CI: `make loop-ends` (the transistor loop at 24.96 and 26.24 at every
 corner), `make divider-crossings` (the divider benches at ss and -40 C and at ff and 125 C, both at 1.14 V),
-`make loop-behavioural`, `make logic-sweep`, `make bench-dco_noise` and `make flow` (the logic through the stock
-OpenROAD flow, about 67 CPU minutes, see doc/notes/flow.md). `python3 -m model.lock_sequence FILE` prints the lock
+`make loop-behavioural`, `make logic-sweep`, `make bench-dco_noise` and `make flow` (the flow bench alone, the logic
+through the stock OpenROAD flow, about 42 CPU minutes, see doc/notes/flow.md). `python3 -m model.lock_sequence FILE` prints the lock
 sequence's times from a model bench's model_parameters.json.
 
 ## Registers
@@ -173,45 +175,48 @@ run:
 | step over spread (at least 15) | 18.1 | 16.3 | 16.2 |
 | reference timing noise, seeded (ps rms) | 3.95 | 7.37 | 2.07 |
 | added restart cycles, first error's miss of its aim (ps) | 1, -0.06 | 1, -0.35 | 2, -0.04 |
-| first phase error (ps), lock point (ps) | 29.7, 30.8 | 43.6, 44.3 | 19.1, 23.6 |
-| closed cycles, hold window (cycles) | 42, 36 | 42, 36 | 42, 34 |
-| lock bound (ps), peak error in the hold window (ps) | 27.7, 13.7 | 51.6, 18.6 | 14.5, 6.2 |
-| phase drift over the hold window (ppm, at most 50), its noise (ppm) | -1.8, 9.8 | 17.2, 16.9 | 2.5, 5.5 |
+| first phase error (ps), lock point (ps) | 29.6, 30.8 | 43.5, 44.4 | 19.3, 23.4 |
+| closed cycles, hold window (cycles) | 38, 32 | 38, 32 | 38, 30 |
+| lock bound (ps), peak error in the hold window (ps) | 27.7, 13.7 | 51.6, 18.6 | 14.5, 6.5 |
+| phase drift over the hold window (ppm, at most 50), its noise (ppm) | -0.6, 12.3 | 27.8, 20.2 | -1.9, 6.5 |
 | cycle slips | 0 | 0 | 0 |
-| model against transistors: slew, hold mean, hold rms (%) | 2.3, 2.9, 6.7 | 2.2, 1.1, 8.8 | 2.4, 2.7, 1.5 |
+| model against transistors: slew, hold mean, hold rms (%) | 1.4, 3.4, 8.6 | 1.3, 1.0, 7.6 | 2.7, 2.7, 7.4 |
 | power in lock (mW) | 12.56 | 9.61 | 16.26 |
-| CPU minutes: fit, pilot, closed loop | 1.9, 3.9, 18.2 | 1.7, 3.5, 14.9 | 1.8, 4.6, 24.9 |
+| CPU minutes: fit, pilot, closed loop | 2.5, 6.0, 24.9 | 2.6, 5.5, 21.6 | 2.3, 7.7, 29.8 |
 
 The first error is placed within 25 ps of its aim at every corner from the divider's start trim, the DTC offset,
 the side of the aim and up to four added reference cycles before the divider's release, each of which moves the
 DCO's phase at the release by the amount that the pilot's own CKV edges show (loop notes, Placing the first
 error). No corner needs extra slew cycles, and at fast the bench now takes gear 5. The frequency test is still
-coarse: the drift's own noise is a ninth to a third of the limit (design review R17).
+coarse: the drift's own noise is an eighth to two fifths of the limit (design review R17).
 
 ## CPU time of the benches
 
-The whole of `.ci/run` on the clean clone of commit 2981294 (2026-12-24) took 182.1 CPU minutes (user and system
-time of every process, from `/usr/bin/time`) and 48.9 minutes of wall time on 8 cores, with nothing else on the
-machine. That is 2.1 minutes over the budget of 180: the budget is missed in this run, and bench_cpu_targets in
-`signoff/pending` says so. The loop, model and logic
-benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck and divider
-benches, signoff's drawn checks and both fault checks, which print none.
+The whole of `.ci/run` on the clean clone of commit fe50615 (2026-12-24) took 266.4 CPU minutes (user and system
+time of every process, from `/usr/bin/time`) and 57.2 minutes of wall time on 8 cores, with nothing else on the
+machine. That is 86 minutes over the budget of 180: the budget is missed in this run, and bench_cpu_targets in
+`signoff/pending` says so. The flow, loop, model and logic benches print their own CPU time. The rest is the build
+(logic and layouts), the tests, the deck and divider benches, signoff's drawn checks and both fault checks, which
+print none.
 
 | part | runs in a sign-off | CPU (minutes) |
 |---|---|---|
-| loop: 28.1, 24.5 and 33.9 at tt, slow and fast | 3 | 86.5 |
-| model: 5.0, 5.0 and 5.2 | 3 | 15.2 |
-| logic | 1 | 4.5 |
-| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 75.9 |
-| whole of `.ci/run` | | 182.1 |
+| flow: synthesis to routed logic on two threads, timing at slow and fast, simulated lock and power | 1 | 50.4 |
+| loop: 33.3, 29.7 and 39.7 at tt, slow and fast | 3 | 102.7 |
+| model: 6.1, 5.9 and 6.0 | 3 | 18.0 |
+| logic | 1 | 5.3 |
+| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 90.0 |
+| whole of `.ci/run` | | 266.4 |
 
-Against the run of commit 29fc368 (170.1 minutes, 75.5 of them in the loop), the loop grew by 11 minutes with the
-same 42 closed cycles and the same figures, so this machine's CPU time moved, not the work. A second whole run of commit ddd08d9 on the same work as
-52f8f71 printed the same figures in 148.8 CPU minutes, so the same work moves by about 15 % from run to run on this
-machine, and 9.9 minutes to the budget of 180 is a thin margin. The stock flow is not in `.ci/run`: one run of the
-present logic takes about 60 CPU minutes (doc/notes/flow.md, attempt 8) and would take it to about 230. The bbpd
-and dco_noise benches are not run in CI, since no row uses them. Spread over two cores, the 170.1 minutes come to
-about 85 minutes of wall time (not run on such a machine), and the longest single run, the loop at fast, takes 31.
+The flow bench is new in this run. Alone on the machine it took 42.1 CPU minutes on the same tree (doc/notes/flow.md,
+attempt 13), and the run of commit 2981294 took 182.1 minutes without it, with 42 closed loop cycles where 38 now
+run. Every other part took 15 to 40 % more CPU time here than in that run for the same or less work, while the
+flow's two threads ran beside the eight of the other benches, so this machine's CPU time moved with its load as
+well. The run of commit 2981294, less about 6 minutes for four closed cycles a corner, plus the flow alone comes
+to about 218 minutes, an estimate from those two runs and not a run of its own. Either way the budget needs a smaller logic, whose flow the
+plan puts at 10 CPU minutes. The bbpd and dco_noise benches are not run in CI, since no row uses them. Spread
+over two cores, the 266.4 minutes come to about 133 minutes of wall time (not run on such a machine), over CI's
+120, and the longest single run, the loop at fast, takes 40.
 
 ## Repository
 

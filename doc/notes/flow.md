@@ -1,6 +1,6 @@
 # Logic flow
 
-The logic (hemclock_logic and the modules it uses) goes through the stock OpenROAD-flow-scripts flow on the ihp-sg13g2 platform. `flow/run.py` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` from the RTL, times the routed database itself, simulates the routed netlist in lock and takes the power from that activity. It is written as a command bench of the sign-off ("flow"), which is left out of the loop's configuration until one run fits CI's CPU budget (see Results), and `make flow` runs it by hand in build/flow. Under the sign-off it works in the run's own folder. Nothing is written into the source tree or under $FLOW_HOME.
+The logic (hemclock_logic and the modules it uses) goes through the stock OpenROAD-flow-scripts flow on the ihp-sg13g2 platform. `flow/run.py` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` from the RTL, times the routed database itself, simulates the routed netlist in lock and takes the power from that activity. It is the command bench "flow" of signoff/hemclock.toml, which CI runs, and `make flow` runs it by hand in build/flow. Under the sign-off it works in the run's own folder. Nothing is written into the source tree or under $FLOW_HOME.
 
 The flow always runs on two threads (NUM_CORES in run.py), whatever the machine offers, because the detailed router's result depends on its thread count and a rerun must route the same way. OR_SEED is removed from the environment, so the router keeps its own fixed seed.
 
@@ -86,12 +86,15 @@ With the default buffer choice the flow took sg13g2_buf_16 as root, sink and eve
 | attempt 9 (rebuilt band search, `make flow`) | 0 | -4.50 | -1.82 | 486 753, 199 147 | 15 518 | 17.24 | 100.00 | 60.6 |
 | attempt 10 (direct path, gear, MASH, start code and status registers rebuilt for timing, SDC naming the loaded flag as synthesised, `make flow`) | 0 | -2.09 | +0.10 | 511 296, 202 600 | 15 701 | 17.52 | 100.00 | 62.0 |
 | attempt 11 (PI filter, gain control and DTC adder rebuilt, Kogge-Stone carries, repair without its buffer move, `make flow`) | 0 | -1.26 | +0.10 | 535 424, 210 100 | 16 334 | 17.85 | 100.00 | 67.1 |
+| attempt 12 (registered Ki and gain-control tests, registered DTC partial products, routing layer adjustments) | 0 | -1.20 | +0.10 | 589 685, 230 982 | 17 706 | 20.57 | 100.00 | 41.8 |
+| attempt 13 (Yosys's quick ABC pass left out) | 0 | -0.62 | +0.10 | 602 190, 233 080 | 17 841 | 20.95 | 100.00 | 42.1 |
+| flow bench of the sign-off run of commit fe50615 (the tree of attempt 13) | 0 | -0.62 | +0.10 | 602 190, 233 080 | 17 841 | 20.95 | 100.00 | 50.4 (beside the other benches) |
 
-Routing is clean in every run. Attempt 8 ran on the logic with the registered DTC path and it took the slow slack from -11.43 to -4.67 ns, but the cells only from 21 857 to 18 450, since the flow adds about two thirds to the 11 000 cells of synthesis in buffers, taps and repair. Attempts 10 and 11 rebuilt the paths that the flow listed, nearly all of them without changing a value that the logic computes (see Attempts), and took the slow slack to -1.26 ns and the fast one to +0.10 ns, but the cells stay near 15 000 and the power near 17 mW, because the rebuild kept every function and register of the logic. At about 60 CPU minutes a run, 45 of them in detailed routing, the flow would take CI well over its 180, so it is not a bench of signoff/hemclock.toml for now. Its rows (route_violations, slack_slow, slack_fast) and the project's logic_cells and logic_power_mw stand in signoff/pending with these figures, and `make flow` runs it by hand.
+Routing is clean in every run. Attempt 8 ran on the logic with the registered DTC path and it took the slow slack from -11.43 to -4.67 ns, but the cells only from 21 857 to 18 450, since the flow adds about two thirds to the 11 000 cells of synthesis in buffers, taps and repair. Attempts 10 and 11 rebuilt the paths that the flow listed, nearly all of them without changing a value that the logic computes (see Attempts), and took the slow slack to -1.26 ns and the fast one to +0.10 ns, but the cells stay near 15 000 and the power near 17 mW, because the rebuild kept every function and register of the logic. Attempts 12 and 13 registered Ki, the gain control's tests and the DTC product's partial products, held back more of the lower routing layers and left Yosys's quick ABC pass out, and took the slow slack to -0.62 ns and the run to 42 CPU minutes, 27 of them in detailed routing. The registered terms added about 1 400 cells, and the power rose to 20.95 mW. The flow is now a bench of signoff/hemclock.toml, and the sign-off run of commit fe50615 repeated attempt 13's figures exactly; there route_violations and slack_fast are met, and slack_slow, logic_cells and logic_power_mw stand in signoff/pending. With the flow CI took 266 CPU minutes against its 180 (README, CPU time of the benches).
 
-![Routed logic of attempt 2](../plots/flow_routing.png)
+![Routed logic of the sign-off run of commit fe50615](../plots/flow_routing.png)
 
-The plot is the flow's own final_routing picture of attempt 2, scaled down to 550 pixels.
+The plot is the flow's own final_routing picture from the flow bench of the sign-off run of commit fe50615, scaled down to 550 pixels with PIL.
 
 ## Attempts
 

@@ -159,7 +159,7 @@ c = (1 - fb_duty) K F T_ref / f_c,
 
 where K is the BBPD gain at whatever noise the loop has, F the fine LSB and f_c the carrier. The loop gain a cycle of the proportional path is G = Kp K u T_ref / f_c with u the proportional unit, so Kp c = (1 - fb_duty) G F / u. At the end of a window Kp moves towards the value that puts Kp c nearest target / 1024: down when (2 Kp - 1) x count > target << window, up when (2 Kp + 1) x count < target << window, held to 1 to 15. That is one 4 x 18-bit product and two comparisons, with no divider.
 
-The first window is 2048 signs (window_start) and each following one is twice as long, up to 16384 (window_final). After a short window Kp goes straight to the nearest value, one step a CKL on the held count. The first window of 2048 signs can leave it far off (it went from 4 to 12 and 8 in the logic bench's dco_gain cases), and the next two bring it within a step of where it settles, about 115 us into tracking. From the first full window on it moves one step a window. The schedule starts again after reset and after a write of GAIN, and Kp is kept over a restart or a frequency write. Everything is frozen while the loop is not tracking or is held, and with CONTROL.gain_control at 0 there is no dither and Kp is the register's.
+The first window is 2048 signs (window_start) and each following one is twice as long, up to 16384 (window_final). After a short window Kp goes straight to the nearest value on the held count, one step every other CKL, from five CKL after the window on. The two tests, (2 Kp - 1) c above 2 target / 1024 and (2 Kp + 1) c below it, are kept as the signs of two registered sums, t + c - 2 Kp c and 2 Kp c + c - t. A new measure builds them in five CKL (t + c and c - t first, then one bit of Kp's product a CKL), and each step of Kp moves them by 2 c on the next edge, on which no test is taken, so no product lies between Kp and Kp. The first window of 2048 signs can leave it far off (it went from 4 to 12 and 8 in the logic bench's dco_gain cases), and the next two bring it within a step of where it settles, about 115 us into tracking. From the first full window on it moves one step a window. The schedule starts again after reset and after a write of GAIN, and Kp is kept over a restart or a frequency write. Everything is frozen while the loop is not tracking or is held, and with CONTROL.gain_control at 0 there is no dither and Kp is the register's.
 
 The target of 368 aims at G of about 0.125 a cycle. With fb_duty 0.5 and F / u = 5.79, 6.15 and 5.42 at tt, slow and fast, it gives G = 0.124, 0.117 and 0.133. On the linearised loop 2 MHz falls at G of about 0.065 and 5 MHz at about 0.165 at every corner (loop model notes, Attempts toward the bandwidth and peaking rows). Because c is measured through the BBPD, K is the one that the whole noise at its input sets, and that is what the lag-one correlation before it could not see.
 
@@ -236,7 +236,7 @@ The fine code is formed as `(integral_base + residue + dither x 1024) +- (Ki + s
 
 The sign only selects. Both outcomes of a comparison (integral plus and minus Ki, the fine code plus and minus Ki and the gear step, each with its clamp) are formed from registers during the whole CKL period, and the sign, which arrives about 150 ps after the later of FB and CKD, picks one of them at the next CKL. The terms that do not come from the integral (Ki, the gear step, the sigma-delta residue and the dither) are summed first, so the integral's own path holds the aid's adder and one more adder with its clamp. A CKL with no FB rise since reset leaves the filter alone. That never happens in use, because restart holds FB low before the loop closes.
 
-In the acquisition gears Ki, the fine step (Ki + step x 1024) and the aid's step come from CKL registers, so the gear's shifts and the step's own adder stay off the paths into the integral and the fine code. Each CKL writes them from the gear and the settings that the next CKL will use. The next gear is the next settings' gear_start plus the advance, plus one when a balanced window ends on this CKL, and that last part follows the sign of this CKL. We therefore register the terms of both gears with the choice beside them, and the next CKL picks one through a mux of registers. The next settings come from the handshake (see Settings crossing). Ki in the tracking gear (Kp x 223 >> ki_shift) stays combinational, because Kp comes from the gain control's own register. It is a 4-bit product and a shift, which settle beside the aid's adder.
+In the acquisition gears Ki, the fine step (Ki + step x 1024) and the aid's step come from CKL registers, so the gear's shifts and the step's own adder stay off the paths into the integral and the fine code. Each CKL writes them from the gear and the settings that the next CKL will use. The next gear is the next settings' gear_start plus the advance, plus one when a balanced window ends on this CKL, and that last part follows the sign of this CKL. We therefore register the terms of both gears with the choice beside them, and the next CKL picks one through a mux of registers. The next settings come from the handshake (see Settings crossing). Ki in the tracking gear (Kp x 223 >> ki_shift, a table of 16 words and a shift) is registered the same way, for both gears, from the Kp that the next CKL uses: the gain control's next Kp when it is enabled, the next settings' Kp otherwise. The first CKL after a release forms it from the direct path and the gain control's Kp, which has held still since the CKL before the stop, and the SDC gives that path two CKL.
 
 The first CKL after a release finds these registers stale, because CKL has not run while restart held the divider. Until the handshake's ready flag is set on that CKL, the filter forms the terms from the direct path, which has held still since before the release. The gears are then at gear_start, because every release follows a reset of the CKL side. For example, with acq_step 400, gear_start 0 and ki_shift 6, the first CKL takes the step of 400 LSB and Ki = 400 << 4 = 6400 (6.25 LSB) from the CKREF side and writes the same values into the registers for the second CKL.
 

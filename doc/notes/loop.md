@@ -152,8 +152,9 @@ rms, which the reference noise (one gear step) and the loop's own dither set at 
 | 1 | the fit taken on FB's own phase (error plus reference offset), on the error plus a share of the offsets, and with a five-cycle pattern for the fractional word's codes; recomputed from the records of the sign-off run of commit ec78ef7 | no new run | no better than 12.4, 10.2, 12.7 (FB's own phase has a lag-one correlation of 0.55 to 0.65, so its true standard error is about twice its white figure) |
 | 2 | the loop closes on the first compared edge | A | 11.1, not run, 19.0 |
 | 3 | 42 closed cycles instead of 37 | B and C | 8.5, 8.7, 14.1 |
+| 4 | 38 closed cycles instead of 42, for the CPU time (see CPU time) | sign-off run of commit fe50615 | 12.3, 20.2, 6.5 |
 
-At tt and slow the noise is now under a fifth of the 50 ppm limit. At fast the first error lies 45 ps from the
+After attempt 3 the noise was under a fifth of the 50 ppm limit at tt and slow; attempt 4 gave four of those cycles back for CPU time, and the noise is now a quarter to two fifths of the limit at tt and slow, and an eighth at fast. The rest of this paragraph describes attempt 3. At fast the first error lies 45 ps from the
 lock point, because the lock point there is the earliest of the three (23 ps against the 30 ps flip estimate).
 The decision first changes at cycle 10 and leaves 33 cycles of hold, and the error's rms in the window was 6.0 ps
 against 4.9 in the sign-off run. A fifth of the limit at fast would need about 42 hold cycles at that rms, so
@@ -259,6 +260,15 @@ closed run, the slew and a hold of 28 cycles or more. At fast that alone is abou
 | 2 | 42 closed cycles, for the drift's noise | B | 23.1, not run, 27.4 |
 | 3 | DCO fits stop at 12.5 ns instead of 15 ns, with the same frequencies | C | not run, 19.3, not run |
 | 4 | first error placed with restart cycles, so no extra slew cycles, and the finest gear without its extra cycles | G | 23.5, 19.4, 26.2 |
+| 5 | 38 closed cycles instead of 42, leaving 32, 32 and 30 hold cycles, to pay part of the flow bench's CPU time | sign-off run of commit fe50615 | 33.3, 29.7, 39.7 |
+
+In attempt 5 every bench of the run took more CPU time than the same work had in the run of commit 2981294
+(28.1, 24.5 and 33.9 minutes with 42 cycles), since the flow bench's two threads now run beside the other eight;
+the pilot alone rose from 3.9 to 6.0 minutes at tt with no change to it. Four cycles at 0.4 to 0.5 CPU minutes
+each save about 6 minutes over the three corners on a machine that is otherwise as loaded. A ceiling of 8 ps on
+the transient step in place of 6 ps was tried at tt on commit 1023738 (`signoff sim signoff/hemclock.toml loop
+--corner tt`, 2026-12-24) and not kept: the closed loop took 22.8 CPU minutes against 21.8, since the step is set
+by the truncation error at the DCO's edges and not by the ceiling, and only the fits fell, from 1.9 to 1.3 minutes.
 
 ### Ends of the range
 

@@ -239,7 +239,7 @@ Open points for the logic: the proportional code needs room for Kp and the dithe
 The logic now has this gain control, and the model's defaults are the RTL's (see Logic in the model and the logic notes, Gain control). Three things differ from attempt 6.
 
 - The dither is one fine LSB in the first-difference form, on the fine code, rather than 3 proportional units on the proportional code. At Kp 15 the proportional code already spans 1 to 31, so it had no room left for the dither. A fine LSB is 5.4 to 6.2 proportional units at the three corners, so the target becomes 368 for the same G of about 0.125 (G = 0.124, 0.117 and 0.133 at tt, slow and fast).
-- The windows start at 2048 signs and double up to 16384. After each short window Kp goes straight to the value nearest the target, and from the first full window on it moves one step a window. The fine dither correlates about twice as strongly as the 3-unit one, so a 16384-sign window scatters about as little as the 32768 of attempt 6. In the logic bench's dco_gain cases Kp made its last move 113 and 244 us after the lock claim, where one step a 32768-sign window from reset took up to 2.9 ms.
+- The windows start at 2048 signs and double up to 16384. After each short window Kp goes straight to the value nearest the target, one step every other CKL from five CKL after the window (as rtl/gain_control.sv does since the flow note's attempt 12), and from the first full window on it moves one step a window. The fine dither correlates about twice as strongly as the 3-unit one, so a 16384-sign window scatters about as little as the 32768 of attempt 6. In the logic bench's dco_gain cases Kp made its last move 113 and 244 us after the lock claim, where one step a 32768-sign window from reset took up to 2.9 ms.
 - A tracking run settles for the short windows and four full ones (79 872 cycles) rather than 16 windows, so loop_figures takes 43 to 51 s of CPU at a corner.
 
 Attempt 7 is this design at the reset settings, run as `python3 -m model.figures tests/cases/logic_parameters_C.json` on 2026-12-23 (commit 0a3d830), and the model bench then gave the same figures on its own fits (`signoff sim signoff/hemclock.toml model --corner C --out DIR`, 2026-12-23, same model). Every case held one Kp over its measured record.
