@@ -210,9 +210,10 @@ print none.
 
 The flow bench is new in this run. Alone on the machine it took 42.1 CPU minutes on the same tree (doc/notes/flow.md,
 attempt 13), and the run of commit 2981294 took 182.1 minutes without it, with 42 closed loop cycles where 38 now
-run. Every other part took 15 to 40 % more CPU time here than in that run for the same or less work, while the
-flow's two threads ran beside the eight of the other benches, so this machine's CPU time moved with its load as
-well. The run of commit 2981294, less about 6 minutes for four closed cycles a corner, plus the flow alone comes
+run. Every other part took 17 to 21 % more CPU time here than in that run for the same or less work (the loop's
+pilot, unchanged, 54 % more at tt), while the flow's two threads ran beside the eight of the other benches, so this
+machine's CPU time moved with its load as well. A second whole run, on a clean clone of commit 73df456 (documents only on top of fe50615), printed the same
+figures in 248.4 CPU minutes and 53.7 minutes of wall time, the flow bench taking 47.7. The run of commit 2981294, less about 6 minutes for four closed cycles a corner, plus the flow alone comes
 to about 218 minutes, an estimate from those two runs and not a run of its own. Either way the budget needs a smaller logic, whose flow the
 plan puts at 10 CPU minutes. The bbpd and dco_noise benches are not run in CI, since no row uses them. Spread
 over two cores, the 266.4 minutes come to about 133 minutes of wall time (not run on such a machine), over CI's
