@@ -125,8 +125,7 @@ module gain_control #(
     // is below it, with c = measured / (512 << measured_window). Both tests are kept as the
     // signs of two registers, t + c - 2 Kp c and 2 Kp c + c - t, so that the test and Kp's
     // step stand alone between Kp and Kp. A new measure builds them in five CKL: t + c and
-    // c - t first, then 2 Kp c one bit of Kp a CKL; Kp waits for them. Each step of Kp then
-    // moves 2 Kp c by 2 c on the same edge.
+    // c - t first, then 2 Kp c one bit of Kp a CKL; Kp waits for them.
     localparam logic [2:0] BUILD_START = 3'd5;
     assign threshold = $signed({7'd0, target, 7'd0}) >>> (3'd7 - measured_window);
     assign lower_kp  = lower_margin[25];
