@@ -35,10 +35,10 @@ until then.
        1.5 ps or more at slow, and 1.2 ps at slow leaves 605 ps at fast, below 641 ps.
      - high
      - 11-bit DTC, 750 ps or more at fast, LSB of 1.0 ps or less at slow, INL budgeted in ps per corner.
-     - Covered: the dtc bench prints range_ps, lsb_ps and inl_ps at tt, slow and fast (797 ps at fast,
-       0.735 ps at slow). The crossings ss -40 C and ff 125 C at 1.14 V were run once outside CI: range and
-       launch hold, but INL grows to 3.4 and 7.8 ps there and the model's spur to -34.8 and -33.5 dBc, open after
-       three attempts as ``dtc_crossing_spur``.
+     - Covered: the dtc bench prints range_ps, lsb_ps and inl_ps at tt, slow and fast (968 ps at fast,
+       0.550 ps at slow, 2026-12-25). The crossings ss -40 C and ff 125 C at 1.14 V were run once outside CI:
+       range, launch and the model's spur (-50.9 and -53.9 dBc) hold, but INL is 1.89 ps at ss -40 C, listed as
+       ``dtc_crossing_inl``.
    * - R3
      - An all-MIM tank moves -6 % at slow and +7 % at fast, so bands starting at 2.95 GHz at tt reach only
        3.13 GHz at fast and tuning_low fails.
@@ -113,8 +113,8 @@ until then.
      - The planted DTC fault is two bits' capacitors swapped, which moves the spur row; the dtc bench launches
        a code every cycle at the CKL instant at both duty extremes.
      - Covered: the dtc bench launches a code every cycle at both duty extremes at every corner, and the
-       [[fault]] dtc_capacitor_swap moves the spur row to -19.0, -13.7 and -21.5 dBc at tt, slow and fast
-       (patched copies, 2026-12-22).
+       [[fault]] dtc_capacitor_swap moves the spur row to -18.1, -19.5 and -18.5 dBc at tt, slow and fast
+       (patched copies, 2026-12-25).
    * - R11
      - Benches share no results, so the loop repeats fits and faults rerun rows at every corner; the critical
        path passes 35 minutes.
@@ -398,3 +398,9 @@ until then.
        cycles, and the aim comes from the measured lock point.
      - Not yet covered: the bench's cycle count, its test on a recorded error sequence and the recorded end-word
        runs are not built. The finding stands in ``signoff/pending`` (review_loop_verdict).
+   * - R35
+     - Under the kit's mismatch models the weak-inverter DTC's 512 LSB stages moved 2 to 7 LSB, and the spur
+       reached -32.1 dBc.
+     - high
+     - Resistor-discharged stages with 1.5 um capacitors.
+     - Covered: dtc_mismatch_spur, three seeds at tt.

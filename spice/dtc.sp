@@ -1,101 +1,124 @@
-* DTC: 11-bit inverter chain with MOS capacitor loads and a code register clocked by its own output
+* DTC: 11-bit chain of resistor-discharged inverters with MOS capacitor loads and a code register clocked by its own output
 .subckt dtc in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdd vss
 
 * stage U1: c10, first half (512 LSB)
-* weak driver, twice minimum length against flicker noise; its current sets the delay per capacitor
-xm_nu1_n nu1 in vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-xm_nu1_p nu1 in vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
+* pull-up, sized only to restore the node within the low half of the reference
+xm_nu1_p nu1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The pull-down runs through a kit poly resistor of about 590 ohm, so the node falls as R C from
+* vdd; with 512 LSB of gate that makes the range about 1 ns. A resistor this large (16 um wide)
+* matches far better than a transistor's current under the kit's mismatch models, and its delay
+* moves less with process, supply and temperature.
+xr_nu1 nu1 nu1_m vss rppd w=16u l=36.29u
+* switch, its on resistance a few percent of the resistor, so its own spread barely reaches the delay
+xm_nu1_n nu1_m in vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 * estimated wire load
 c_nu1_wire nu1 vss 3f
-* Gate capacitor, 0.5 um long so the channel follows a 100 ps ramp. Its source and drain
-* are driven to vss (on) or vdd (off), so no node floats and nothing is stored between cycles.
-xm_nu1_cap10 nu1_x10 nu1 nu1_x10 vss sg13_lv_nmos w=49.37u l=0.5u ng=17 ad=8.89p as=8.89p pd=58.4u ps=58.4u
-* bit driver, NMOS at 0.3 of the capacitor width keeps its RC far below the ramp
-xm_nu1_drv10n nu1_x10 s10 vss vss sg13_lv_nmos w=14.81u l=0.13u ng=5 ad=3.02p as=3.02p pd=19.8u ps=19.8u
-xm_nu1_drv10p nu1_x10 s10 vdd vdd sg13_lv_pmos w=7.41u l=0.13u ng=3 ad=1.68p as=1.68p pd=11.2u ps=11.2u
-* follower, fast against the node ramp because its lag is what bends the delay curve
-xm_nu1_fn nu1_f nu1 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm_nu1_fp nu1_f nu1 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* Gate capacitor, source and drain driven to vss (on) or vdd (off). 1.5 um long because the kit
+* draws a 2 nm length error for each device, 0.13 % of this one; its channel still follows the ramp.
+* Every width in the chain was trimmed so that each bit's step is binary at tt.
+xm_nu1_cap10 nu1_x10 nu1 nu1_x10 vss sg13_lv_nmos w=25.96u l=1.5u ng=7 ad=5.044p as=5.044p pd=32.39u ps=32.39u
+* bit driver, NMOS 0.9 times the capacitor's width and PMOS half that, its RC far below the ramp
+xm_nu1_drv10n nu1_x10 s10 vss vss sg13_lv_nmos w=23.37u l=0.13u ng=6 ad=3.972p as=5.296p pd=25.41u ps=33.88u
+xm_nu1_drv10p nu1_x10 s10 vdd vdd sg13_lv_pmos w=11.68u l=0.13u ng=3 ad=2.648p as=2.648p pd=16.94u ps=16.94u
+* Follower: its trip point is where the ramp is read, so it is 0.36 um long and wide to match well,
+* and wide so that it lags the ramp little.
+xm_nu1_fn nu1_f nu1 vss vss sg13_lv_nmos w=9u l=0.36u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+xm_nu1_fp nu1_f nu1 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p pd=23.64u ps=23.64u
 
 * stage U2: c10, second half (512 LSB)
-xm_nu2_n nu2 nu1_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-xm_nu2_p nu2 nu1_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
+xm_nu2_p nu2 nu1_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xr_nu2 nu2 nu2_m vss rppd w=16u l=36.29u
+xm_nu2_n nu2_m nu1_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nu2_wire nu2 vss 3f
-xm_nu2_cap10 nu2_x10 nu2 nu2_x10 vss sg13_lv_nmos w=49.37u l=0.5u ng=17 ad=8.89p as=8.89p pd=58.4u ps=58.4u
-xm_nu2_drv10n nu2_x10 s10 vss vss sg13_lv_nmos w=14.81u l=0.13u ng=5 ad=3.02p as=3.02p pd=19.8u ps=19.8u
-xm_nu2_drv10p nu2_x10 s10 vdd vdd sg13_lv_pmos w=7.41u l=0.13u ng=3 ad=1.68p as=1.68p pd=11.2u ps=11.2u
-xm_nu2_fn nu2_f nu2 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm_nu2_fp nu2_f nu2 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm_nu2_cap10 nu2_x10 nu2 nu2_x10 vss sg13_lv_nmos w=25.96u l=1.5u ng=7 ad=5.044p as=5.044p pd=32.39u ps=32.39u
+xm_nu2_drv10n nu2_x10 s10 vss vss sg13_lv_nmos w=23.37u l=0.13u ng=6 ad=3.972p as=5.296p pd=25.41u ps=33.88u
+xm_nu2_drv10p nu2_x10 s10 vdd vdd sg13_lv_pmos w=11.68u l=0.13u ng=3 ad=2.648p as=2.648p pd=16.94u ps=16.94u
+xm_nu2_fn nu2_f nu2 vss vss sg13_lv_nmos w=9u l=0.36u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+xm_nu2_fp nu2_f nu2 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p pd=23.64u ps=23.64u
 
 * stage U3: c9 (512 LSB)
-xm_nu3_n nu3 nu2_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-xm_nu3_p nu3 nu2_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
+xm_nu3_p nu3 nu2_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xr_nu3 nu3 nu3_m vss rppd w=16u l=36.29u
+xm_nu3_n nu3_m nu2_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nu3_wire nu3 vss 3f
-xm_nu3_cap9 nu3_x9 nu3 nu3_x9 vss sg13_lv_nmos w=49.17u l=0.5u ng=17 ad=8.85p as=8.85p pd=58.2u ps=58.2u
-xm_nu3_drv9n nu3_x9 s9 vss vss sg13_lv_nmos w=14.75u l=0.13u ng=5 ad=3.01p as=3.01p pd=19.7u ps=19.7u
-xm_nu3_drv9p nu3_x9 s9 vdd vdd sg13_lv_pmos w=7.38u l=0.13u ng=3 ad=1.67p as=1.67p pd=11.2u ps=11.2u
-xm_nu3_fn nu3_f nu3 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm_nu3_fp nu3_f nu3 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm_nu3_cap9 nu3_x9 nu3 nu3_x9 vss sg13_lv_nmos w=25.95u l=1.5u ng=7 ad=5.042p as=5.042p pd=32.38u ps=32.38u
+xm_nu3_drv9n nu3_x9 s9 vss vss sg13_lv_nmos w=23.35u l=0.13u ng=6 ad=3.97p as=5.294p pd=25.39u ps=33.86u
+xm_nu3_drv9p nu3_x9 s9 vdd vdd sg13_lv_pmos w=11.68u l=0.13u ng=3 ad=2.647p as=2.647p pd=16.93u ps=16.93u
+xm_nu3_fn nu3_f nu3 vss vss sg13_lv_nmos w=9u l=0.36u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+xm_nu3_fp nu3_f nu3 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p pd=23.64u ps=23.64u
 
 * stage V: c8 (256 LSB)
-xm_nv_n nv nu3_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-xm_nv_p nv nu3_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
+xm_nv_p nv nu3_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xr_nv nv nv_m vss rppd w=16u l=36.29u
+xm_nv_n nv_m nu3_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nv_wire nv vss 3f
-xm_nv_cap8 nv_x8 nv nv_x8 vss sg13_lv_nmos w=23.91u l=0.5u ng=8 ad=4.06p as=5.08p pd=26.6u ps=33.3u
-xm_nv_drv8n nv_x8 s8 vss vss sg13_lv_nmos w=7.17u l=0.13u ng=3 ad=1.63p as=1.63p pd=10.9u ps=10.9u
-xm_nv_drv8p nv_x8 s8 vdd vdd sg13_lv_pmos w=3.58u l=0.13u ng=2 ad=0.609p as=1.22p pd=4.26u ps=8.52u
-xm_nv_fn nv_f nv vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm_nv_fp nv_f nv vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm_nv_cap8 nv_x8 nv nv_x8 vss sg13_lv_nmos w=12.68u l=1.5u ng=4 ad=2.155p as=3.233p pd=14.04u ps=21.06u
+xm_nv_drv8n nv_x8 s8 vss vss sg13_lv_nmos w=11.41u l=0.13u ng=3 ad=2.587p as=2.587p pd=16.58u ps=16.58u
+xm_nv_drv8p nv_x8 s8 vdd vdd sg13_lv_pmos w=5.706u l=0.13u ng=2 ad=0.97p as=1.94p pd=6.386u ps=12.77u
+* Held off (source and drain at vdd), so that with its switched capacitor the node carries 512 LSB
+* of gate like a U stage does, which keeps this stage's step tracking the U stages over temperature
+* and supply. D1, D2 and L carry the same.
+xm_nv_off vdd nv vdd vss sg13_lv_nmos w=12.8u l=1.5u ng=4 ad=2.176p as=3.264p pd=14.16u ps=21.24u
+xm_nv_fn nv_f nv vss vss sg13_lv_nmos w=9u l=0.36u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+xm_nv_fp nv_f nv vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p pd=23.64u ps=23.64u
 
 * stage D1: c7 (128 LSB)
-xm_nd1_n nd1 nv_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-xm_nd1_p nd1 nv_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
+xm_nd1_p nd1 nv_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xr_nd1 nd1 nd1_m vss rppd w=16u l=36.29u
+xm_nd1_n nd1_m nv_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nd1_wire nd1 vss 3f
-xm_nd1_cap7 nd1_x7 nd1 nd1_x7 vss sg13_lv_nmos w=11.64u l=0.5u ng=4 ad=1.98p as=2.97p pd=13u ps=19.5u
-xm_nd1_drv7n nd1_x7 s7 vss vss sg13_lv_nmos w=3.49u l=0.13u ng=2 ad=0.593p as=1.19p pd=4.17u ps=8.34u
-xm_nd1_drv7p nd1_x7 s7 vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
-xm_nd1_fn nd1_f nd1 vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm_nd1_fp nd1_f nd1 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm_nd1_cap7 nd1_x7 nd1 nd1_x7 vss sg13_lv_nmos w=6.216u l=1.5u ng=2 ad=1.057p as=2.114p pd=6.896u ps=13.79u
+xm_nd1_drv7n nd1_x7 s7 vss vss sg13_lv_nmos w=5.595u l=0.13u ng=2 ad=0.9511p as=1.902p pd=6.275u ps=12.55u
+xm_nd1_drv7p nd1_x7 s7 vdd vdd sg13_lv_pmos w=2.797u l=0.13u ng=1 ad=0.9511p as=0.9511p pd=6.275u ps=6.275u
+xm_nd1_off vdd nd1 vdd vss sg13_lv_nmos w=19.2u l=1.5u ng=5 ad=3.917p as=3.917p pd=25.08u ps=25.08u
+xm_nd1_fn nd1_f nd1 vss vss sg13_lv_nmos w=9u l=0.36u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+xm_nd1_fp nd1_f nd1 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p pd=23.64u ps=23.64u
 
-* stage D2: c5 and c6 (32 and 64 LSB)
-xm_nd2_n nd2 nd1_f vss vss sg13_lv_nmos w=2.2u l=0.26u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-xm_nd2_p nd2 nd1_f vdd vdd sg13_lv_pmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
+* stage D2: c6 (64 LSB)
+xm_nd2_p nd2 nd1_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xr_nd2 nd2 nd2_m vss rppd w=16u l=36.29u
+xm_nd2_n nd2_m nd1_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nd2_wire nd2 vss 3f
-xm_nd2_cap5 nd2_x5 nd2 nd2_x5 vss sg13_lv_nmos w=2.9u l=0.5u ng=1 ad=0.986p as=0.986p pd=6.48u ps=6.48u
-xm_nd2_drv5n nd2_x5 s5 vss vss sg13_lv_nmos w=0.87u l=0.13u ng=1 ad=0.296p as=0.296p pd=2.42u ps=2.42u
-xm_nd2_drv5p nd2_x5 s5 vdd vdd sg13_lv_pmos w=0.43u l=0.13u ng=1 ad=0.146p as=0.146p pd=1.54u ps=1.54u
-xm_nd2_cap6 nd2_x6 nd2 nd2_x6 vss sg13_lv_nmos w=5.82u l=0.5u ng=2 ad=0.989p as=1.98p pd=6.5u ps=13u
-xm_nd2_drv6n nd2_x6 s6 vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u
-xm_nd2_drv6p nd2_x6 s6 vdd vdd sg13_lv_pmos w=0.88u l=0.13u ng=1 ad=0.299p as=0.299p pd=2.44u ps=2.44u
-* follower at twice the size, as it drives the doubled LSB stage
-xm_nd2_fn nd2_f nd2 vss vss sg13_lv_nmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm_nd2_fp nd2_f nd2 vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+xm_nd2_cap6 nd2_x6 nd2 nd2_x6 vss sg13_lv_nmos w=3.073u l=1.5u ng=1 ad=1.045p as=1.045p pd=6.825u ps=6.825u
+xm_nd2_drv6n nd2_x6 s6 vss vss sg13_lv_nmos w=2.765u l=0.13u ng=1 ad=0.9403p as=0.9403p pd=6.211u ps=6.211u
+xm_nd2_drv6p nd2_x6 s6 vdd vdd sg13_lv_pmos w=1.383u l=0.13u ng=1 ad=0.4701p as=0.4701p pd=3.445u ps=3.445u
+xm_nd2_off vdd nd2 vdd vss sg13_lv_nmos w=22.4u l=1.5u ng=6 ad=3.808p as=5.077p pd=24.44u ps=32.59u
+xm_nd2_fn nd2_f nd2 vss vss sg13_lv_nmos w=9u l=0.36u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+xm_nd2_fp nd2_f nd2 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p pd=23.64u ps=23.64u
 
-* stage L: c0 to c4 (1 to 16 LSB). Driver, follower, wire and load are twice those of a weak
-* stage, so a capacitor here counts half and the LSB capacitor stays above minimum width.
-xm_nl_n nl nd2_f vss vss sg13_lv_nmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
-xm_nl_p nl nd2_f vdd vdd sg13_lv_pmos w=8.8u l=0.26u ng=3 ad=1.99p as=1.99p pd=13.1u ps=13.1u
-c_nl_wire nl vss 6f
-xm_nl_cap0 nl_x0 nl nl_x0 vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* stage L: c0 to c5 (1 to 32 LSB). c5 sits here rather than beside c6, since two large bits on
+* one node did not add: their steps bend together.
+xm_nl_p nl nd2_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xr_nl nl nl_m vss rppd w=16u l=36.29u
+xm_nl_n nl_m nd2_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
+c_nl_wire nl vss 3f
+* c0 and c1 are drawn at the minimum width and shortened instead to keep their area
+xm_nl_cap0 nl_x0 nl nl_x0 vss sg13_lv_nmos w=0.15u l=0.458u ng=1 ad=0.05102p as=0.05102p pd=0.9801u ps=0.9801u
 xm_nl_drv0n nl_x0 s0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv0p nl_x0 s0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap1 nl_x1 nl nl_x1 vss sg13_lv_nmos w=0.308u l=0.5u ng=1 ad=0.105p as=0.105p pd=1.3u ps=1.3u
+xm_nl_cap1 nl_x1 nl nl_x1 vss sg13_lv_nmos w=0.15u l=0.871u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv1n nl_x1 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv1p nl_x1 s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap2 nl_x2 nl nl_x2 vss sg13_lv_nmos w=0.6615u l=0.5u ng=1 ad=0.225p as=0.225p pd=2u ps=2u
-xm_nl_drv2n nl_x2 s2 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xm_nl_cap2 nl_x2 nl nl_x2 vss sg13_lv_nmos w=0.17u l=1.5u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u
+xm_nl_drv2n nl_x2 s2 vss vss sg13_lv_nmos w=0.153u l=0.13u ng=1 ad=0.05202p as=0.05202p pd=0.986u ps=0.986u
 xm_nl_drv2p nl_x2 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap3 nl_x3 nl nl_x3 vss sg13_lv_nmos w=1.361u l=0.5u ng=1 ad=0.463p as=0.463p pd=3.4u ps=3.4u
-xm_nl_drv3n nl_x3 s3 vss vss sg13_lv_nmos w=0.41u l=0.13u ng=1 ad=0.139p as=0.139p pd=1.5u ps=1.5u
-xm_nl_drv3p nl_x3 s3 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-xm_nl_cap4 nl_x4 nl nl_x4 vss sg13_lv_nmos w=2.704u l=0.5u ng=1 ad=0.919p as=0.919p pd=6.09u ps=6.09u
-xm_nl_drv4n nl_x4 s4 vss vss sg13_lv_nmos w=0.81u l=0.13u ng=1 ad=0.275p as=0.275p pd=2.3u ps=2.3u
-xm_nl_drv4p nl_x4 s4 vdd vdd sg13_lv_pmos w=0.41u l=0.13u ng=1 ad=0.139p as=0.139p pd=1.5u ps=1.5u
-xm_nl_fn out nl vss vss sg13_lv_nmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm_nl_fp out nl vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-* dummy gate on out, so the last follower sees the load of a doubled driver
-xm_dummy_n dummy out vss vss sg13_lv_nmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.5p pd=5.08u ps=10.2u
-xm_dummy_p dummy out vdd vdd sg13_lv_pmos w=8.8u l=0.26u ng=3 ad=1.99p as=1.99p pd=13.1u ps=13.1u
+xm_nl_cap3 nl_x3 nl nl_x3 vss sg13_lv_nmos w=0.3403u l=1.5u ng=1 ad=0.1157p as=0.1157p pd=1.361u ps=1.361u
+xm_nl_drv3n nl_x3 s3 vss vss sg13_lv_nmos w=0.3063u l=0.13u ng=1 ad=0.1041p as=0.1041p pd=1.293u ps=1.293u
+xm_nl_drv3p nl_x3 s3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm_nl_cap4 nl_x4 nl nl_x4 vss sg13_lv_nmos w=0.6965u l=1.5u ng=1 ad=0.2368p as=0.2368p pd=2.073u ps=2.073u
+xm_nl_drv4n nl_x4 s4 vss vss sg13_lv_nmos w=0.6268u l=0.13u ng=1 ad=0.2131p as=0.2131p pd=1.934u ps=1.934u
+xm_nl_drv4p nl_x4 s4 vdd vdd sg13_lv_pmos w=0.3134u l=0.13u ng=1 ad=0.1066p as=0.1066p pd=1.307u ps=1.307u
+xm_nl_cap5 nl_x5 nl nl_x5 vss sg13_lv_nmos w=1.425u l=1.5u ng=1 ad=0.4847p as=0.4847p pd=3.531u ps=3.531u
+xm_nl_drv5n nl_x5 s5 vss vss sg13_lv_nmos w=1.283u l=0.13u ng=1 ad=0.4362p as=0.4362p pd=3.246u ps=3.246u
+xm_nl_drv5p nl_x5 s5 vdd vdd sg13_lv_pmos w=0.6415u l=0.13u ng=1 ad=0.2181p as=0.2181p pd=1.963u ps=1.963u
+xm_nl_off vdd nl vdd vss sg13_lv_nmos w=22.28u l=1.5u ng=6 ad=3.788p as=5.05p pd=24.32u ps=32.43u
+* Output follower, 4.5/9 um: the node's R C ramp is slower than an inverter's, and this size gives
+* CKD about the rise time that the BBPD and the loop's lock point were set for.
+xm_nl_fn out nl vss vss sg13_lv_nmos w=4.5u l=0.26u ng=2 ad=0.765p as=1.53p pd=5.18u ps=10.36u
+xm_nl_fp out nl vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+* dummy gate on out, the load with which the output stage and its CKD edge were set
+xm_dummy_n dummy out vss vss sg13_lv_nmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.496p pd=5.08u ps=10.16u
+xm_dummy_p dummy out vdd vdd sg13_lv_pmos w=8.8u l=0.26u ng=3 ad=1.995p as=1.995p pd=13.09u ps=13.09u
 
 * register clock from out
 xm_ckb_n ckb out vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -105,8 +128,8 @@ xm_ck_p ck ckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u
 
 * Code register: master TG (open while ck is low), inverter, slave TG, then a static buffer into
 * the bit drivers. Only minimum devices switch when a code arrives, which can happen while an edge
-* is in flight (CKL at 60 % of the period at slow). The buffers of c8, c9 and c10 are 2, 4 and 8
-* times wider because their drivers load them with up to 85 fF and must settle soon after CKD rises.
+* is in flight (CKL at 60 % of the period at slow). The buffers of c8, c9 and c10 are 3, 6 and 12
+* times wider because their drivers load them with up to 130 fF and must settle soon after CKD rises.
 * Weak keepers (0.15/0.5 um, an eighth of a TG) hold both latch nodes. Without them the floating
 * nodes left the operating point unsolvable at ss and -40 C.
 * bit 0
@@ -220,8 +243,8 @@ xm_mid8_n mb8 m8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 xm_mid8_p mb8 m8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm_slave8_n mb8 ck sb8 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm_slave8_p mb8 ckb sb8 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm_buf8_n s8 sb8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xm_buf8_p s8 sb8 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xm_buf8_n s8 sb8 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xm_buf8_p s8 sb8 vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 xm_keep_m8_n m8 mb8 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_keep_m8_p m8 mb8 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_keep_s8_n sb8 s8 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -233,8 +256,8 @@ xm_mid9_n mb9 m9 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 xm_mid9_p mb9 m9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm_slave9_n mb9 ck sb9 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm_slave9_p mb9 ckb sb9 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm_buf9_n s9 sb9 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xm_buf9_p s9 sb9 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xm_buf9_n s9 sb9 vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+xm_buf9_p s9 sb9 vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u
 xm_keep_m9_n m9 mb9 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_keep_m9_p m9 mb9 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_keep_s9_n sb9 s9 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -246,8 +269,8 @@ xm_mid10_n mb10 m10 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 xm_mid10_p mb10 m10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xm_slave10_n mb10 ck sb10 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xm_slave10_p mb10 ckb sb10 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xm_buf10_n s10 sb10 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xm_buf10_p s10 sb10 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.816p as=1.63p pd=5.48u ps=11u
+xm_buf10_n s10 sb10 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u
+xm_buf10_p s10 sb10 vdd vdd sg13_lv_pmos w=7.2u l=0.13u ng=2 ad=1.224p as=2.448p pd=7.88u ps=15.76u
 xm_keep_m10_n m10 mb10 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_keep_m10_p m10 mb10 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_keep_s10_n sb10 s10 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u

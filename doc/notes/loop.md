@@ -44,15 +44,16 @@ Three settings of the logic move the first compared edge.
 | setting | moves the first error | range in the bench |
 |---|---|---|
 | `start_trim` | by whole DCO periods | -4 to 3 |
-| `dtc_offset` | earlier by one DTC LSB a code (0.39 ps at fast, 0.74 ps at slow) | 0 to the top code |
+| `dtc_offset` | earlier by one DTC LSB a code (0.47 ps at fast, 0.55 ps at slow) | 0 to the top code |
 | `restart_cycles` | by the change of the DCO's phase at the release, about frac(8 ns x f_CKV) of a period a cycle | 1 to 5 |
 
 The top code is what the fractional correction leaves of the DTC's 2048 codes. The bench takes it from
-`model.blocks.dtc_code` at the largest residual of 4096 MASH cycles, which is almost two DCO periods (443 codes at
-fast, 826 at tt). At fast the offset therefore spans 172 ps, about 0.55 of a DCO period, and with the trim's
-whole periods some start phases can't be reached.
+`model.blocks.dtc_code` at the largest residual of 4096 MASH cycles, which is almost two DCO periods (730 codes at
+fast, 821 at tt and 911 at slow for word 25.6 with the DTC gains of the runs of 2026-12-25). At fast the offset
+therefore spans 345 ps, about 1.1 DCO periods. With the earlier DTC it spanned 172 ps there (443 codes), and with
+the trim's whole periods some start phases could not be reached.
 
-The restart cycles fill that gap. The divider starts on the first CKV rise after restart falls and launches its
+The restart cycles fill such a gap. The divider starts on the first CKV rise after restart falls and launches its
 first FB edge 17 rises later. Each added cycle releases the divider 8 ns later against a DCO that keeps running,
 while the compared CKD edge moves by the same 8 ns. At 3.2 GHz a reference cycle holds 25.6 periods, so the wait
 for the first rise shrinks by 0.6 of a period a cycle (modulo one), and the first error moves with it. With the

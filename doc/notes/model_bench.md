@@ -39,57 +39,39 @@ Every row that the bench judges is met at every corner.
 
 ## DTC crossings
 
-Two crossings that the corners leave out, ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, are where the DTC's stages drift apart most, and its INL grows to 3.4 and 7.8 ps (Reference buffer and DTC, Results). We ran the model bench at both on commit cb378f1, 2026-12-23:
+Two crossings that the corners leave out, ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, are where the DTC's stages drift apart most (Reference buffer and DTC, Crossings). The bench was run at both on the resistor-discharged DTC, 2026-12-25:
 
 ```
 signoff sim signoff/hemclock.toml model --corner slow --at vdd=1.14 --at temp=-40 --out DIR
 signoff sim signoff/hemclock.toml model --corner fast --at vdd=1.14 --at temp=125 --out DIR
 ```
 
-Both miss the spur row, and the gain control settles at Kp 1, so the jitter, bandwidth and peaking rows are missed as well.
+Every row that the bench judges is met at both.
 
 | figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---|---|
-| jitter (ps rms, model, estimate) | 3.82 (missed), worst at 25.6 | 2.48 (missed), worst at 25.6 |
-| spur (dBc, model) | -34.8 (missed) at 26.01, 1.25 MHz | -33.5 (missed) at 26.01, 1.25 MHz |
-| bandwidth (MHz, model) | 5.60 (missed) | 1.38 (missed) |
-| peaking (dB, model) | 9.85 (missed) | 10.2 (missed) |
-| cold start (us, worst of 240) | 17.6 | 10.9 |
-| Kp that the gain control settled at | 1 | 1 |
-| rms at the BBPD input (ps) | 4.02 | 2.55 |
-| DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.533, 3.41, 0.75 | 0.617, 7.83, 1.35 |
-| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.54, 0.078 | 0.86, 0.074 |
-| BBPD offset (ps), noise (ps rms, estimate) | +1.67, 0.273 | -0.73, 0.121 |
-| CPU: blocks, DCO, whole bench (min) | 1.55, 1.52, 3.51 | 1.57, 1.41, 3.37 |
+| jitter (ps rms, model, estimate) | 0.498 | 0.504 |
+| spur (dBc, model) | -50.9 at 25.001 | -53.9 at 24.999 |
+| bandwidth (MHz, model, farthest from 3.5) | 2.94 | 2.85 |
+| peaking (dB, model) | 1.63 | 1.58 |
+| cold start (us, worst of 240) | 15.6 | 16.1 |
+| Kp settled at, worst-jitter case | 7 | 4 |
+| DTC LSB (ps), INL of the weight run (ps), worst check of the sum (ps) | 0.543, 1.41, 0.16 | 0.488, 0.59, 0.53 |
+| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.44, 0.080 | 0.58, 0.076 |
 
-Until that commit the bench stopped at ss, 1.14 V, -40 C in `jitter_budget` with "the BBPD gain did not converge". With Kp at 1 the loop is weak, and the rms at the BBPD input is mostly DCO noise (3.7 of the 4.0 ps). It follows the rms that sets the BBPD gain at about the 0.65th power. The solve took the geometric mean of its guess and the result at each step, which closed only about 17 % of the remaining gap, so 60 steps did not reach the tolerance of 1e-6. `jitter_budget` now brackets the fixed point by doubling or halving from 1 ps and bisects in log sigma, and it rejects any gain at which the linearised loop is unstable. Where there is no fixed point it says so: the rms at the input stays above or below the rms that sets the gain over 1 fs to 10 ns, or the loop turns unstable first. Where the old solve converged, the new one agrees with it to 1e-7.
-
-With a DTC whose stages all carry the same gate load (Reference buffer and DTC, Attempts at the crossings, attempt 2), the same benches met the spur row at both crossings, and the gain control settled at Kp 15 (commit 3bb9ea7, 2026-12-23, and `--corner tt` and `--corner fast` on commit 3d81fd6, which holds the same netlist and model). That DTC is not in the netlist, because at slow (`--corner slow`, same date) this bench's weight run stopped with "a CKD edge does not follow its own reference edge".
-
-| figure, matched DTC | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | tt | fast |
-|---|---|---|---|---|
-| jitter (ps rms, model, estimate) | 0.694 | 0.987 | 0.752 | 0.694 |
-| spur (dBc, model) | -57.0 at 24.96, 5 MHz | -51.9 at 24.999, 0.125 MHz | -58.5 at 26.01, 2.5 MHz | -59.8 at 25.01, 2.5 MHz |
-| bandwidth (MHz, model) | 10.7 (missed) | 11.2 (missed) | 13.4 (missed) | 19.1 (missed) |
-| peaking (dB, model) | 2.31 (missed) | 2.27 (missed) | 2.25 (missed) | 2.32 (missed) |
-| cold start (us, worst of 240) | 17.4 | 10.6 | 15.7 | 18.2 |
-| Kp that the gain control settled at | 15 | 15 | 15 | 15 |
-| DTC LSB (ps), INL (ps), worst check of the sum (ps) | 0.535, 0.52, 0.16 | 0.613, 0.81, 0.63 | 0.511, 0.37, 0.29 | 0.389, 0.40, 0.15 |
-| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.60, 0.078 | 0.96, 0.074 | 0.65, 0.063 | 0.41, 0.040 |
+Until commit cb378f1 the bench stopped at ss, 1.14 V, -40 C in `jitter_budget` with "the BBPD gain did not converge". With the earlier DTC the gain control settled at Kp 1 there, the loop was weak, and the rms at the BBPD input was mostly DCO noise (3.7 of the 4.0 ps). It follows the rms that sets the BBPD gain at about the 0.65th power. The solve took the geometric mean of its guess and the result at each step, which closed only about 17 % of the remaining gap, so 60 steps did not reach the tolerance of 1e-6. `jitter_budget` now brackets the fixed point by doubling or halving from 1 ps and bisects in log sigma, and it rejects any gain at which the linearised loop is unstable. Where there is no fixed point it says so: the rms at the input stays above or below the rms that sets the gain over 1 fs to 10 ns, or the loop turns unstable first. Where the old solve converged, the new one agrees with it to 1e-7.
 
 ## Planted capacitor swap
 
-tests/faults/dtc_capacitor_swap.patch connects the c5 and c6 capacitors of stage D2 to each other's bit drivers. The bit weights follow the capacitors, so bit 5 weighs about twice its value and bit 6 about half, while the LMS can only trim the DTC's gain. The spur row catches it at every corner. These come from `signoff sim signoff/hemclock.toml model --corner C` on a copy of commit c3bdaac with the patch applied, 2026-12-22, beside the clean spur of the same commit. The [[fault]] entry dtc_capacitor_swap reruns the spur row on a patched copy in every sign-off, and the whole run of commit 88229d7 caught it.
+tests/faults/dtc_capacitor_swap.patch connects the c5 capacitor of stage L and the c6 capacitor of stage D2 to each other's bit drivers. The bit weights follow the capacitors, so bit 5 weighs about twice its value and bit 6 about half, while the LMS can only trim the DTC's gain. The [[fault]] entry dtc_capacitor_swap applies it to a copy in every sign-off and expects the dtc_inl row to fail. On a patched copy (`signoff sim signoff/hemclock.toml dtc --corner C` and `model --corner C`, 2026-12-25) both benches missed their rows at every corner:
 
-| figure | tt | slow | fast |
+| figure, patched copy | tt | slow | fast |
 |---|---|---|---|
-| spur (dBc, model), swapped | -19.0 | -13.7 | -21.5 |
-| spur (dBc, model), clean, commit c3bdaac | -46.0 | -54.8 | -54.2 |
-| worst spur at N + alpha, offset (MHz) | 26.001, 0.63 | 26.001, 0.38 | 26.001, 0.75 |
-| bit 5, bit 6 weight (ps), swapped | 31.8, 16.7 | 46.1, 24.0 | 23.7, 12.9 |
-| DTC INL (ps), swapped | 16.4 | 23.6 | 12.2 |
+| DTC INL (ps), dtc bench | 16.3 | 17.7 | 15.2 |
+| spur (dBc, model) | -18.1 at 25.0005 | -19.5 at 25.9995 | -18.5 at 25.9995 |
+| bit 5, bit 6 weight (ps), weight run | 32.3, 16.2 | 34.9, 17.5 | 29.7, 15.1 |
 
-The jitter row is missed as well (4.76, 6.96 and 5.60 ps rms).
+The model bench also missed its peaking row at every corner, its bandwidth row at tt and slow and its jitter row at tt and slow.
 
 ## Problems met
 
