@@ -35,10 +35,9 @@ until then.
        1.5 ps or more at slow, and 1.2 ps at slow leaves 605 ps at fast, below 641 ps.
      - high
      - 11-bit DTC, 750 ps or more at fast, LSB of 1.0 ps or less at slow, INL budgeted in ps per corner.
-     - Covered: the dtc bench prints range_ps, lsb_ps and inl_ps at tt, slow and fast (968 ps at fast,
-       0.550 ps at slow, 2026-12-25). The crossings ss -40 C and ff 125 C at 1.14 V were run once outside CI:
-       range, launch and the model's spur (-50.9 and -53.9 dBc) hold, but INL is 1.89 ps at ss -40 C, listed as
-       ``dtc_crossing_inl``.
+     - Covered: the dtc bench prints range_ps, lsb_ps and inl_ps at tt, slow and fast (888 ps at fast,
+       0.508 ps at slow, 2026-12-25). The crossings ss -40 C and ff 125 C at 1.14 V were run once outside CI:
+       range, INL (0.80 and 0.53 ps), launch and the model's spur (-51.5 and -60.9 dBc) hold.
    * - R3
      - An all-MIM tank moves -6 % at slow and +7 % at fast, so bands starting at 2.95 GHz at tt reach only
        3.13 GHz at fast and tuning_low fails.
@@ -402,5 +401,5 @@ until then.
      - Under the kit's mismatch models the weak-inverter DTC's 512 LSB stages moved 2 to 7 LSB, and the spur
        reached -32.1 dBc.
      - high
-     - Resistor-discharged stages with 1.5 um capacitors.
+     - Resistor-discharged stages with 1.5 um capacitors, and CKD re-driven by two inverters for the BBPD.
      - Covered: dtc_mismatch_spur, three seeds at tt.

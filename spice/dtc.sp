@@ -4,11 +4,12 @@
 * stage U1: c10, first half (512 LSB)
 * pull-up, sized only to restore the node within the low half of the reference
 xm_nu1_p nu1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* The pull-down runs through a kit poly resistor of about 590 ohm, so the node falls as R C from
-* vdd; with 512 LSB of gate that makes the range about 1 ns. A resistor this large (16 um wide)
-* matches far better than a transistor's current under the kit's mismatch models, and its delay
-* moves less with process, supply and temperature.
-xr_nu1 nu1 nu1_m vss rppd w=16u l=36.29u
+* The pull-down runs through a kit poly resistor of about 530 ohm, so the node falls as R C from
+* vdd; with 512 LSB of gate that makes the range about 0.96 ns at tt, and code 0 takes about 1.9 ns
+* at slow, as the loop's start trim needs there (with the two output inverters below). A resistor
+* this large (16 um wide) matches far better than a transistor's current under the kit's mismatch
+* models, and its delay moves less with process, supply and temperature.
+xr_nu1 nu1 nu1_m vss rppd w=16u l=32.66u
 * switch, its on resistance a few percent of the resistor, so its own spread barely reaches the delay
 xm_nu1_n nu1_m in vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 * estimated wire load
@@ -27,7 +28,7 @@ xm_nu1_fp nu1_f nu1 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p 
 
 * stage U2: c10, second half (512 LSB)
 xm_nu2_p nu2 nu1_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xr_nu2 nu2 nu2_m vss rppd w=16u l=36.29u
+xr_nu2 nu2 nu2_m vss rppd w=16u l=32.66u
 xm_nu2_n nu2_m nu1_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nu2_wire nu2 vss 3f
 xm_nu2_cap10 nu2_x10 nu2 nu2_x10 vss sg13_lv_nmos w=25.96u l=1.5u ng=7 ad=5.044p as=5.044p pd=32.39u ps=32.39u
@@ -38,7 +39,7 @@ xm_nu2_fp nu2_f nu2 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p 
 
 * stage U3: c9 (512 LSB)
 xm_nu3_p nu3 nu2_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xr_nu3 nu3 nu3_m vss rppd w=16u l=36.29u
+xr_nu3 nu3 nu3_m vss rppd w=16u l=32.66u
 xm_nu3_n nu3_m nu2_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nu3_wire nu3 vss 3f
 xm_nu3_cap9 nu3_x9 nu3 nu3_x9 vss sg13_lv_nmos w=25.95u l=1.5u ng=7 ad=5.042p as=5.042p pd=32.38u ps=32.38u
@@ -49,7 +50,7 @@ xm_nu3_fp nu3_f nu3 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p 
 
 * stage V: c8 (256 LSB)
 xm_nv_p nv nu3_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xr_nv nv nv_m vss rppd w=16u l=36.29u
+xr_nv nv nv_m vss rppd w=16u l=32.66u
 xm_nv_n nv_m nu3_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nv_wire nv vss 3f
 xm_nv_cap8 nv_x8 nv nv_x8 vss sg13_lv_nmos w=12.68u l=1.5u ng=4 ad=2.155p as=3.233p pd=14.04u ps=21.06u
@@ -64,7 +65,7 @@ xm_nv_fp nv_f nv vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p pd=
 
 * stage D1: c7 (128 LSB)
 xm_nd1_p nd1 nv_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xr_nd1 nd1 nd1_m vss rppd w=16u l=36.29u
+xr_nd1 nd1 nd1_m vss rppd w=16u l=32.66u
 xm_nd1_n nd1_m nv_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nd1_wire nd1 vss 3f
 xm_nd1_cap7 nd1_x7 nd1 nd1_x7 vss sg13_lv_nmos w=6.216u l=1.5u ng=2 ad=1.057p as=2.114p pd=6.896u ps=13.79u
@@ -76,7 +77,7 @@ xm_nd1_fp nd1_f nd1 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p 
 
 * stage D2: c6 (64 LSB)
 xm_nd2_p nd2 nd1_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xr_nd2 nd2 nd2_m vss rppd w=16u l=36.29u
+xr_nd2 nd2 nd2_m vss rppd w=16u l=32.66u
 xm_nd2_n nd2_m nd1_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nd2_wire nd2 vss 3f
 xm_nd2_cap6 nd2_x6 nd2 nd2_x6 vss sg13_lv_nmos w=3.073u l=1.5u ng=1 ad=1.045p as=1.045p pd=6.825u ps=6.825u
@@ -89,34 +90,45 @@ xm_nd2_fp nd2_f nd2 vdd vdd sg13_lv_pmos w=18u l=0.36u ng=5 ad=3.672p as=3.672p 
 * stage L: c0 to c5 (1 to 32 LSB). c5 sits here rather than beside c6, since two large bits on
 * one node did not add: their steps bend together.
 xm_nl_p nl nd2_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xr_nl nl nl_m vss rppd w=16u l=36.29u
+xr_nl nl nl_m vss rppd w=16u l=32.66u
 xm_nl_n nl_m nd2_f vss vss sg13_lv_nmos w=13.2u l=0.13u ng=4 ad=2.244p as=3.366p pd=14.56u ps=21.84u
 c_nl_wire nl vss 3f
 * c0 and c1 are drawn at the minimum width and shortened instead to keep their area
-xm_nl_cap0 nl_x0 nl nl_x0 vss sg13_lv_nmos w=0.15u l=0.458u ng=1 ad=0.05102p as=0.05102p pd=0.9801u ps=0.9801u
+xm_nl_cap0 nl_x0 nl nl_x0 vss sg13_lv_nmos w=0.15u l=0.5075u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv0n nl_x0 s0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv0p nl_x0 s0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap1 nl_x1 nl nl_x1 vss sg13_lv_nmos w=0.15u l=0.871u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xm_nl_cap1 nl_x1 nl nl_x1 vss sg13_lv_nmos w=0.15u l=0.9651u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv1n nl_x1 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xm_nl_drv1p nl_x1 s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap2 nl_x2 nl nl_x2 vss sg13_lv_nmos w=0.17u l=1.5u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u
-xm_nl_drv2n nl_x2 s2 vss vss sg13_lv_nmos w=0.153u l=0.13u ng=1 ad=0.05202p as=0.05202p pd=0.986u ps=0.986u
+xm_nl_cap2 nl_x2 nl nl_x2 vss sg13_lv_nmos w=0.1884u l=1.5u ng=1 ad=0.06404p as=0.06404p pd=1.057u ps=1.057u
+xm_nl_drv2n nl_x2 s2 vss vss sg13_lv_nmos w=0.1695u l=0.13u ng=1 ad=0.05764p as=0.05764p pd=1.019u ps=1.019u
 xm_nl_drv2p nl_x2 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap3 nl_x3 nl nl_x3 vss sg13_lv_nmos w=0.3403u l=1.5u ng=1 ad=0.1157p as=0.1157p pd=1.361u ps=1.361u
-xm_nl_drv3n nl_x3 s3 vss vss sg13_lv_nmos w=0.3063u l=0.13u ng=1 ad=0.1041p as=0.1041p pd=1.293u ps=1.293u
-xm_nl_drv3p nl_x3 s3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xm_nl_cap4 nl_x4 nl nl_x4 vss sg13_lv_nmos w=0.6965u l=1.5u ng=1 ad=0.2368p as=0.2368p pd=2.073u ps=2.073u
-xm_nl_drv4n nl_x4 s4 vss vss sg13_lv_nmos w=0.6268u l=0.13u ng=1 ad=0.2131p as=0.2131p pd=1.934u ps=1.934u
-xm_nl_drv4p nl_x4 s4 vdd vdd sg13_lv_pmos w=0.3134u l=0.13u ng=1 ad=0.1066p as=0.1066p pd=1.307u ps=1.307u
-xm_nl_cap5 nl_x5 nl nl_x5 vss sg13_lv_nmos w=1.425u l=1.5u ng=1 ad=0.4847p as=0.4847p pd=3.531u ps=3.531u
-xm_nl_drv5n nl_x5 s5 vss vss sg13_lv_nmos w=1.283u l=0.13u ng=1 ad=0.4362p as=0.4362p pd=3.246u ps=3.246u
-xm_nl_drv5p nl_x5 s5 vdd vdd sg13_lv_pmos w=0.6415u l=0.13u ng=1 ad=0.2181p as=0.2181p pd=1.963u ps=1.963u
+xm_nl_cap3 nl_x3 nl nl_x3 vss sg13_lv_nmos w=0.3771u l=1.5u ng=1 ad=0.1282p as=0.1282p pd=1.434u ps=1.434u
+xm_nl_drv3n nl_x3 s3 vss vss sg13_lv_nmos w=0.3393u l=0.13u ng=1 ad=0.1154p as=0.1154p pd=1.359u ps=1.359u
+xm_nl_drv3p nl_x3 s3 vdd vdd sg13_lv_pmos w=0.1697u l=0.13u ng=1 ad=0.05769p as=0.05769p pd=1.019u ps=1.019u
+xm_nl_cap4 nl_x4 nl nl_x4 vss sg13_lv_nmos w=0.7717u l=1.5u ng=1 ad=0.2624p as=0.2624p pd=2.223u ps=2.223u
+xm_nl_drv4n nl_x4 s4 vss vss sg13_lv_nmos w=0.6945u l=0.13u ng=1 ad=0.2361p as=0.2361p pd=2.069u ps=2.069u
+xm_nl_drv4p nl_x4 s4 vdd vdd sg13_lv_pmos w=0.3473u l=0.13u ng=1 ad=0.1181p as=0.1181p pd=1.375u ps=1.375u
+xm_nl_cap5 nl_x5 nl nl_x5 vss sg13_lv_nmos w=1.579u l=1.5u ng=1 ad=0.5368p as=0.5368p pd=3.838u ps=3.838u
+xm_nl_drv5n nl_x5 s5 vss vss sg13_lv_nmos w=1.421u l=0.13u ng=1 ad=0.4831p as=0.4831p pd=3.522u ps=3.522u
+xm_nl_drv5p nl_x5 s5 vdd vdd sg13_lv_pmos w=0.7105u l=0.13u ng=1 ad=0.2416p as=0.2416p pd=2.101u ps=2.101u
 xm_nl_off vdd nl vdd vss sg13_lv_nmos w=22.28u l=1.5u ng=6 ad=3.788p as=5.05p pd=24.32u ps=32.43u
-* Output follower, 4.5/9 um: the node's R C ramp is slower than an inverter's, and this size gives
-* CKD about the rise time that the BBPD and the loop's lock point were set for.
-xm_nl_fn out nl vss vss sg13_lv_nmos w=4.5u l=0.26u ng=2 ad=0.765p as=1.53p pd=5.18u ps=10.36u
-xm_nl_fp out nl vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
-* dummy gate on out, the load with which the output stage and its CKD edge were set
+
+* Output stage. The node's R C ramp is fast at the top and slow at the foot, and a CKD taken
+* straight from a follower on it moved the BBPD's flip point against FB from where the loop's lock
+* point was set (6 ps earlier at tt, 10 ps at slow). So the follower (4.5/9 um, the load with which
+* stage L was trimmed) feeds two inverters, and the last one, 3/6 um at 0.26 um behind a 2/4 um
+* inverter, gives CKD the edge with which the BBPD's threshold was set, within about 1 ps at every
+* corner.
+xm_nl_fn nl_o nl vss vss sg13_lv_nmos w=4.5u l=0.26u ng=2 ad=0.765p as=1.53p pd=5.18u ps=10.36u
+xm_nl_fp nl_o nl vdd vdd sg13_lv_pmos w=9u l=0.26u ng=3 ad=2.04p as=2.04p pd=13.36u ps=13.36u
+* middle inverter, small so that the follower's ramp sees little load
+xm_ob_n nl_b nl_o vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm_ob_p nl_b nl_o vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+* CKD driver, 3/6 um at 0.26 um
+xm_out_n out nl_b vss vss sg13_lv_nmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm_out_p out nl_b vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
+* dummy gate on out, the load with which the CKD driver and its edge were set
 xm_dummy_n dummy out vss vss sg13_lv_nmos w=4.4u l=0.26u ng=2 ad=0.748p as=1.496p pd=5.08u ps=10.16u
 xm_dummy_p dummy out vdd vdd sg13_lv_pmos w=8.8u l=0.26u ng=3 ad=1.995p as=1.995p pd=13.09u ps=13.09u
 

@@ -28,4 +28,4 @@
 2. A minimum switch in series with a long device: the switch alone still gave 0.5 to 0.9 %.
 3. The resistor chain: a kit rppd pull-down through a wide switch, capacitors 1.5 um long, followers 9/18 um at 0.36 um. Its first forms failed elsewhere. With held-on and held-off loads on every stage the spur samples gave -51.7, -49.4 and -45.7 dBc, but code 0 took 2.29 ns at tt, and the loop bench could not place its first error at slow (scratch worktrees, 2026-12-24). With no held loads the loop locked at every corner, but the dtc bench's INL was 1.44 ps at tt, because c5 and c6 on one node did not add; the weight run's table of single bits read 0.05 ps there, as it holds no code that mixes them. With held-off loads and c5 still beside c6, the INL at fast was 1.46 to 1.70 ps. With c5 moved to L every row of the dtc and model benches was met, but with the earlier 3/6 um output follower CKD rose in 136 to 176 ps against 110 ps before, and the loop at slow did not lock (drift 58.7 ppm). The kept netlist has a 4.5/9 um output follower and stage L trimmed for it: -49.3, -45.5 and -45.7 dBc (Reference buffer and DTC, Mismatch).
 
-**Output follower and the cold crossing.** Stage L, read by the output follower, loses about 5 % on the other stages at ss, 1.14 V, -40 C, and the INL there is 1.89 ps. With a follower equal to the chain's (9/18 um at 0.36 um) in its place, a scratch run of the dtc bench put that loss at about 2.5 %, but the stage needed a new trim and CKD's edge moved again, so it was not taken. The miss stands in `signoff/pending` as dtc_crossing_inl.
+**Output follower and the cold crossing.** Stage L, read by the output follower, loses about 5 % on the other stages at ss, 1.14 V, -40 C, and the INL there is 1.89 ps. With a follower equal to the chain's (9/18 um at 0.36 um) in its place, a scratch run of the dtc bench put that loss at about 2.5 %, but the stage needed a new trim and CKD's edge moved again, so it was not taken then. With the output stage of the next entry and the resistors 10 % shorter, the INL there is 0.80 ps (`signoff sim signoff/hemclock.toml dtc --corner slow --at vdd=1.14 --at temp=-40`, 2026-12-25), so the listed miss was closed.
