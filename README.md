@@ -26,10 +26,10 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 14f628d (2026-12-24), which ran
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 711630f (2026-12-25), which ran
 `signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
 ended SIGNOFF PASS and the loop configuration SIGNOFF OPEN: the only rows that failed there are model_agreement at
-slow, logic_cells and logic_power_mw, and they stand in `signoff/pending` with their attempts. "Schematic" means the transistor netlists of spice/ with
+tt and fast, logic_cells and logic_power_mw, and they stand in `signoff/pending` with their attempts. "Schematic" means the transistor netlists of spice/ with
 estimated wire loads and junction areas. "Extracted" means the four drawn divider cells from their layouts, with
 the wire between them estimated in spice/mmd.sp; every bench that holds the divider simulates it that way, the
 closed loop included. "Model" means the loop model of model/ with its parameters measured on the netlists at the
@@ -41,17 +41,17 @@ the jitter budget.
 | tuning_low: lowest covered frequency, GHz (at most 3.12) | 2.903 | 2.875 | 2.889 | schematic, dco |
 | tuning_high: highest covered frequency, GHz (at least 3.28) | 3.515 | 3.569 | 3.408 | schematic, dco |
 | band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.13 | 2.89 | 3.56 | schematic, dco |
-| dtc_range: DTC range, ps (at least 641) | 1045 | 1504 | 797 | schematic, dtc |
+| dtc_range: DTC range, ps (at least 641) | 958 | 1039 | 888 | schematic, dtc |
 | duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
 | duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
-| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.529 | 0.740 | 0.441 | model, model |
-| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.2 | -54.2 | -55.3 | model, model |
-| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.79 | 2.53 | 2.53 | model, model |
-| peaking: jitter peaking, dB (at most 2) | 1.76 | 1.41 | 1.44 | model, model |
-| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.4 | 15.1 | 16.6 | model, model |
+| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.454 | 0.534 | 0.425 | model, model |
+| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -58.7 | -50.0 | -59.6 | model, model |
+| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.82 | 2.45 | 2.91 | model, model |
+| peaking: jitter peaking, dB (at most 2) | 1.62 | 1.53 | 1.45 | model, model |
+| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.5 | 15.9 | 16.1 | model, model |
 | lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 7.9 | 23.5 (missed) | 13.5 | the same and model, loop |
-| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.5 | 9.5 | 16.2 | the same, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 25.8 (missed) | 10.5 | 23.6 (missed) | the same and model, loop |
+| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.8 | 9.8 | 16.6 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 22 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
@@ -60,7 +60,8 @@ the jitter budget.
 | slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | 0.074 | | | the same |
 | logic_cells: cells of the routed logic (at most 6 000) | 10 277 (missed) | | | the same |
 | logic_power_mw: logic in a simulated lock, mW (at most 3 at tt) | 10.38 (missed) | | | the same |
-| dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc |
+| dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.51 | 1.12 | 0.54 | schematic, dtc |
+| dtc_mismatch_spur: worst spur after the LMS with the DTC's bit weights under mismatch, three seeds, dBc (at most -40, own row) | -44.7 | | | schematic, dtc_mismatch, and model |
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
 | first_cell_fmax: first DIV2/3 cell counting 4 and 5, GHz (at least 3.6) | 5.56 | 4.13 | 5.56 | extracted, first_cell |
@@ -71,10 +72,11 @@ the jitter budget.
 The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity and `.noise` of the
 DCO, `.noise` along the DTC's and refbuf's edges, the BBPD's input noise, the reference as a stated floor of
 -150 dBc/Hz), each taken through its transfer function of the loop, plus the residual modulator noise, the fine
-code's quantisation and the gain control's dither from time-domain model runs. In the sign-off run of commit 52f8f71 the largest shares at tt
-were 0.35 ps from the MASH residual after the DTC, 0.23 ps from the DTC, 0.19 ps from the BBPD's slicing and
-0.17 ps from the gain control's dither. `doc/plots/phase_noise_tt.png` (made by `python3 -m model.plot_noise` from
-that run's model_parameters.json) shows them by source.
+code's quantisation and the gain control's dither from time-domain model runs. In the sign-off run of commit 711630f the largest shares at tt
+were 0.31 ps from the MASH residual after the DTC, 0.17 ps from the gain control's dither, 0.15 ps from the BBPD's
+slicing, and 0.14 ps each from the DCO and the DTC. `doc/plots/phase_noise_tt.png` (made by `python3 -m
+model.plot_noise` from the model_parameters.json of the sign-off run of commit 52f8f71, with the earlier DTC) shows
+the shares by source.
 
 The gain control correlates a pseudo-random dither of the fine code with the next BBPD sign and steps Kp until
 that correlation reaches its target, so one register setting gives 2.4 to 3.8 MHz of bandwidth over every band
@@ -153,53 +155,59 @@ run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.22 | 0.47 | 0.13 |
+| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.20 | 0.47 | 0.10 |
 | gear, and its FB step a cycle (ps) | 4, 3.95 | 3, 7.37 | 5, 2.07 |
-| step over spread (at least 15) | 17.6 | 15.7 | 16.4 |
+| step over spread (at least 15) | 19.3 | 15.7 | 20.3 |
 | reference timing noise, seeded (ps rms) | 3.95 | 7.37 | 2.07 |
-| added restart cycles, first error's miss of its aim (ps) | 1, 0.10 | 1, -0.11 | 2, -0.13 |
-| first phase error (ps), lock point (ps) | 30.6, 29.7 | 47.4, 40.8 | 20.4, 22.6 |
-| closed cycles, hold window (cycles) | 38, 32 | 38, 32 | 38, 28 |
-| lock bound (ps), peak error in the hold window (ps) | 27.7, 11.5 | 51.6, 19.5 | 14.5, 6.8 |
-| phase drift over the hold window (ppm, at most 50), its noise (ppm) | -19.9, 12.2 | 15.7, 24.8 | 17.9, 9.6 |
+| restart cycles, first error's miss of its aim (ps) | 1, -0.13 | 1, -0.03 | 1, 0.07 |
+| first phase error (ps), lock point (ps) | 29.7, 30.4 | 48.2, 41.3 | -11.5, 24.7 |
+| closed cycles, hold window (cycles) | 38, 32 | 38, 32 | 38, 33 |
+| lock bound (ps), peak error in the hold window (ps) | 27.7, 15.6 | 51.6, 29.7 | 14.5, 5.1 |
+| phase drift over the hold window (ppm, at most 50), its noise (ppm) | -12.9, 16.5 | 1.6, 31.1 | 3.6, 6.1 |
 | cycle slips | 0 | 0 | 0 |
-| the DCO's own settling against the pilot's mean, first and last compared cycle (MHz) | -0.08, 0.11 | -0.21, 0.31 | 0.04, -0.05 |
-| model against transistors: slew, hold mean, hold rms (%) | 7.9, 2.7, 6.9 | 2.8, 7.4, 23.5 | 1.0, 3.4, 13.5 |
-| power in lock (mW) | 12.50 | 9.55 | 16.19 |
-| CPU minutes: fit with the DCO's settling run, pilot, closed loop | 3.2, 5.0, 20.8 | 3.1, 4.5, 17.1 | 3.2, 6.5, 26.1 |
+| the DCO's own settling against the pilot's mean, first and last compared cycle (MHz) | -0.08, 0.11 | -0.21, 0.31 | 0.02, -0.04 |
+| model against transistors: slew, hold mean, hold rms (%) | 5.5, 2.1, 25.8 | 4.1, 10.5, 0.2 | 1.3, 0.1, 23.6 |
+| power in lock (mW) | 12.80 | 9.85 | 16.56 |
+| CPU minutes: fit with the DCO's settling run, pilot, closed loop | 5.7, 6.9, 33.6 | 5.3, 5.6, 27.7 | 5.6, 8.4, 39.3 |
 
 The first error is placed within 25 ps of its aim at every corner from the divider's start trim, the DTC offset,
 the side of the aim and up to four added reference cycles before the divider's release, each of which moves the
 DCO's phase at the release by the amount that the pilot's own CKV edges show (loop notes, Placing the first
-error). No corner needs extra slew cycles, and at fast the bench now takes gear 5. The frequency test is still
-coarse: the drift's own noise is a fifth to a half of the limit (design review R17). At slow the model's hold rms
-came out 23.5 % above the transistor run's, past the 20 % of model_agreement, although the model follows that run
-within 2 ps for 28 cycles when it is given the run's decisions (loop notes, Model agreement).
+error). No corner needs extra slew cycles. At fast the bench aimed early of its flip estimate and the loop still
+settled without a slip. The frequency test is still coarse: the drift's own noise is an eighth to three fifths of the
+limit (design review R17). The model's hold rms came out 26 % below the transistor run's at tt and 24 % above it
+at fast, past the 20 % of model_agreement, while the slew and the hold mean agree within 5.5 % at tt and fast and
+slow meets the row (loop notes, Model agreement; DTC notes, Output stage).
 
 ## CPU time of the benches
 
-The whole of `.ci/run` on the clean clone of commit 14f628d (2026-12-24) took 222.4 CPU minutes (user and system
-time of every process, from `/usr/bin/time`) and 54.0 minutes of wall time on 8 cores, with nothing else on the
-machine. The project's target is 150, so that a run on two cores stays inside CI's 120 minutes: the target is
-missed in this run, and bench_cpu_targets in `signoff/pending` says so. The flow, loop, model and logic benches
-print their own CPU time. The rest is the build (logic and layouts), the tests, the deck and divider benches,
-signoff's drawn checks and both fault checks, which print none.
+The whole of `.ci/run` on the clean clone of commit 711630f (2026-12-25) took 325.4 CPU minutes (user and system
+time of every process, from `/usr/bin/time`) and 77.4 minutes of wall time on 8 cores. That machine also ran up
+to four other model-bench simulations for most of the run, so every figure below is inflated: two processes on one
+core each count their full time. The last run with nothing else on the machine, of commit 14f628d (2026-12-24),
+took 222.4 CPU minutes and 54.0 minutes of wall time. The project's target is 150, so that a run on two cores
+stays inside CI's 120 minutes: the target is missed, and bench_cpu_targets in `signoff/pending` says so. The flow,
+loop, model, logic and dtc_mismatch benches print their own CPU time. The rest is the build (logic and layouts),
+the tests, the deck and divider benches, signoff's drawn checks and both fault checks, which print none.
 
-| part | runs in a sign-off | CPU (minutes) |
-|---|---|---|
-| flow: synthesis to routed logic on two threads, timing at slow and fast, simulated lock and power | 1 | 23.8 |
-| loop: 29.0, 24.7 and 35.8 at tt, slow and fast | 3 | 89.5 |
-| model: 5.3, 5.3 and 5.2 | 3 | 15.7 |
-| logic | 1 | 5.0 |
-| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 88.4 |
-| whole of `.ci/run` | | 222.4 |
+| part | runs in a sign-off | CPU (minutes), run of 711630f | run of 14f628d |
+|---|---|---|---|
+| flow: synthesis to routed logic on two threads, timing at slow and fast, simulated lock and power | 1 | 30.0 | 23.8 |
+| loop: 46.3, 38.6 and 53.3 at tt, slow and fast (29.0, 24.7 and 35.8) | 3 | 138.2 | 89.5 |
+| model: 8.3, 8.3 and 8.2 (5.3, 5.3 and 5.2) | 3 | 24.9 | 15.7 |
+| logic | 1 | 7.0 | 5.0 |
+| dtc_mismatch: three samples at tt, 2.8 each | 3 | 8.3 | not built |
+| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 117.0 | 88.4 |
+| whole of `.ci/run` | | 325.4 | 222.4 |
 
-The flow bench took 50.4 CPU minutes in the run of commit fe50615 and 30.3 in a clean-clone run of commit f3ed854
-(206.2 CPU minutes in all), so the lean logic took 27 minutes off the flow. The loop bench's run of the DCO alone,
-which its model comparison takes the DCO's settling from, adds about 1.3 CPU minutes a corner. The loop bench is now
-the largest part, and the plan's 21 minutes a corner are missed at every corner. The bbpd and dco_noise benches are
-not run in CI, since no row uses them. Spread over two cores, the 222.4 minutes come to about 111 minutes of wall
-time (not run on such a machine), just inside CI's 120, and the longest single run, the loop at fast, takes 36.
+The DTC of commit 711630f does not make the loop costlier by itself: the closed loop at tt took 18 minutes of wall
+time on the chain of weak inverters and on the resistor-discharged chain, run side by side with nothing else on
+the machine (DTC notes, problems met, CKD's edge and the BBPD's flip point). The dtc_mismatch bench is new and adds
+about 8 CPU minutes. The loop bench is the largest part, and the plan's 21 minutes a corner are missed at every
+corner; its time-out is 60 minutes, because the fast corner passed 45 minutes of wall time on a loaded machine.
+The bbpd and dco_noise benches are not run in CI, since no row uses them. Spread over two cores, the 222.4 minutes
+of the unloaded run come to about 111 minutes of wall time (not run on such a machine), and with the dtc_mismatch
+bench about 115, just inside CI's 120.
 
 ## Repository
 

@@ -148,10 +148,10 @@ proportional gain by a quarter or less and is taken in lock.
 
 ## Performance
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 14f628d (2026-12-24), which ran
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 711630f (2026-12-25), which ran
 `signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
 ended SIGNOFF PASS. The loop configuration ended SIGNOFF OPEN, because three rows are missed and stand in
-`signoff/pending` with their attempts: model_agreement at slow, logic_cells and logic_power_mw. The source column says where each figure comes from. "Schematic" means the transistor
+`signoff/pending` with their attempts: model_agreement at tt and fast, logic_cells and logic_power_mw. The source column says where each figure comes from. "Schematic" means the transistor
 netlists of spice/ with estimated wire loads and junction areas. "Extracted" means the four drawn divider cells
 from their layouts with the wire between them estimated; every bench that holds the divider simulates it that way,
 the closed loop included. "Model" means the loop model with its parameters measured on the netlists at the same
@@ -163,17 +163,17 @@ transient.
 | tuning_low: lowest covered frequency, GHz (at most 3.12) | 2.903 | 2.875 | 2.889 | schematic, dco |
 | tuning_high: highest covered frequency, GHz (at least 3.28) | 3.515 | 3.569 | 3.408 | schematic, dco |
 | band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.13 | 2.89 | 3.56 | schematic, dco |
-| dtc_range: DTC range, ps (at least 641) | 1045 | 1504 | 797 | schematic, dtc |
+| dtc_range: DTC range, ps (at least 641) | 958 | 1039 | 888 | schematic, dtc |
 | duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
 | duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
-| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.529 | 0.740 | 0.441 | model, model |
-| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -46.2 | -54.2 | -55.3 | model, model |
-| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.79 | 2.53 | 2.53 | model, model |
-| peaking: jitter peaking, dB (at most 2) | 1.76 | 1.41 | 1.44 | model, model |
-| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.4 | 15.1 | 16.6 | model, model |
+| jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.454 | 0.534 | 0.425 | model, model |
+| spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -58.7 | -50.0 | -59.6 | model, model |
+| bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.82 | 2.45 | 2.91 | model, model |
+| peaking: jitter peaking, dB (at most 2) | 1.62 | 1.53 | 1.45 | model, model |
+| cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.5 | 15.9 | 16.1 | model, model |
 | lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 7.9 | 23.5 (missed) | 13.5 | the same and model, loop |
-| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.5 | 9.5 | 16.2 | the same, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 25.8 (missed) | 10.5 | 23.6 (missed) | the same and model, loop |
+| power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.8 | 9.8 | 16.6 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 22 | | | logic |
 | reset_unknowns: outputs unknown after reset (at most 0) | 0 | | | RTL in Icarus, reset test |
@@ -182,7 +182,8 @@ transient.
 | slack_fast: worst slack at fast, 5 % derate, ns (at least 0) | 0.074 | | | the same |
 | logic_cells: cells of the routed logic (at most 6 000) | 10 277 (missed) | | | the same |
 | logic_power_mw: logic in a simulated lock, mW (at most 3 at tt) | 10.38 (missed) | | | the same |
-| dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.79 | 0.59 | 0.49 | schematic, dtc |
+| dtc_inl: DTC INL, ps (at most 1.5, own row) | 0.51 | 1.12 | 0.54 | schematic, dtc |
+| dtc_mismatch_spur: worst spur after the LMS with the DTC's bit weights under mismatch, three seeds, dBc (at most -40, own row) | -44.7 | | | schematic, dtc_mismatch, and model |
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
 | first_cell_fmax: first DIV2/3 cell counting 4 and 5, GHz (at least 3.6) | 5.56 | 4.13 | 5.56 | extracted, first_cell |
@@ -191,8 +192,8 @@ transient.
 | duty_offset: largest distance of the duty from 50 %, % (at most 6, own row) | 3.50 | 4.03 | 3.09 | extracted, duty |
 
 The last four rows are the drawn divider's, from `signoff/hemclock_divider.toml`. The flow's rows come from the
-flow bench of the same run, which took 23.8 CPU minutes there. CI as a whole took 222.4 CPU minutes, over the
-project's target of 150 (README, CPU time of the benches).
+flow bench of the same run, which took 30.0 CPU minutes there on a machine shared with other simulations. CI as
+a whole took 325.4 CPU minutes, over the project's target of 150 (README, CPU time of the benches).
 
 ## Area
 
@@ -214,20 +215,20 @@ times the 6 000 cells that the plan gives it (flow notes, Logic size).
 ## Power
 
 The loop bench gives each block its own supply in the closed transistor loop and averages each one over the hold
-window in lock at 25.6 (3.2 GHz), here in the sign-off run of commit 14f628d. The logic runs in Icarus beside
+window in lock at 25.6 (3.2 GHz), here in the sign-off run of commit 711630f. The logic runs in Icarus beside
 ngspice there, so its power comes from the stock flow instead.
 
 | block | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
 | DCO core, clock buffer and CML buffer with the PHY load | 11.75 | 8.95 | 15.35 |
 | divider and re-timer | 0.54 | 0.47 | 0.60 |
-| DTC | 0.24 | 0.17 | 0.27 |
-| reference buffer | 0.013 | 0.011 | 0.014 |
-| BBPD | 0.008 | 0.007 | 0.009 |
-| kit inverters that drive the logic's outputs into the blocks | -0.046 | -0.049 | -0.059 |
-| total, the power row | 12.50 | 9.55 | 16.19 |
+| DTC | 0.53 | 0.47 | 0.62 |
+| reference buffer | 0.015 | 0.013 | 0.017 |
+| BBPD | 0.008 | 0.007 | 0.010 |
+| kit inverters that drive the logic's outputs into the blocks | -0.045 | -0.048 | -0.048 |
+| total, the power row | 12.80 | 9.85 | 16.56 |
 | logic, routed, simulated activity in lock, typical Liberty | 10.38 | | |
-| total with the logic | 22.88 | | |
+| total with the logic | 23.18 | | |
 
 The DCO's supply also feeds the clock buffer and the CML buffer. The buffers bench at 3.28 GHz puts the clock
 buffer at 1.87, 1.54 and 2.18 mW and the CML buffer with its load at 5.19, 3.74 and 7.13 mW at tt, slow and fast,
@@ -240,8 +241,8 @@ the co-simulated logic, and why their average over the hold window falls below z
 
 ## Jitter budget
 
-The jitter is the model's estimate at the worst of five operating cases at each corner (26.24 at tt and fast,
-24.96 at slow). Every device source is taken from simulated sensitivities and device noise: impulse sensitivity
+The jitter is the model's estimate at the worst of five operating cases at each corner (26.24 at tt, 24.96 at
+slow and 25.6 at fast). Every device source is taken from simulated sensitivities and device noise: impulse sensitivity
 and `.noise` of the DCO, `.noise` along the DTC's and the reference buffer's edges, and the BBPD's input noise.
 The reference is a stated floor of -150 dBc/Hz. Each goes through its transfer function of the loop. The MASH
 residual after the DTC, the fine code's quantisation and the gain control's dither come from time-domain model
@@ -249,21 +250,22 @@ runs. The shares add in power.
 
 | source | tt (ps rms) | slow (ps rms) | fast (ps rms) |
 |---|---|---|---|
-| MASH residual after the DTC | 0.345 | 0.490 | 0.287 |
-| DTC device noise | 0.227 | 0.393 | 0.162 |
-| BBPD slicing | 0.194 | 0.279 | 0.152 |
-| gain-control dither | 0.172 | 0.151 | 0.189 |
-| DCO | 0.144 | 0.131 | 0.142 |
-| reference | 0.117 | 0.114 | 0.127 |
-| refbuf | 0.019 | 0.031 | 0.013 |
-| BBPD input noise | 0.015 | 0.038 | 0.025 |
-| fine code quantisation | 0.076 | 0.000 | 0.039 |
-| random part (device noise and slicing) | 0.353 | 0.514 | 0.294 |
-| total, the jitter row | 0.528 | 0.726 | 0.454 |
+| MASH residual after the DTC | 0.314 | 0.373 | 0.283 |
+| DTC device noise | 0.139 | 0.203 | 0.102 |
+| BBPD slicing | 0.148 | 0.209 | 0.141 |
+| gain-control dither | 0.170 | 0.145 | 0.180 |
+| DCO | 0.140 | 0.119 | 0.140 |
+| reference | 0.120 | 0.125 | 0.129 |
+| refbuf | 0.020 | 0.035 | 0.014 |
+| BBPD input noise | 0.015 | 0.042 | 0.025 |
+| fine code quantisation | 0.047 | 0.082 | 0.030 |
+| random part (device noise and slicing) | 0.275 | 0.343 | 0.260 |
+| total, the jitter row | 0.454 | 0.534 | 0.425 |
 
-The model bench of the sign-off run of commit 52f8f71 made these figures. `doc/plots/phase_noise_tt.png` shows the
-shares at tt by offset. At slow the DTC's noise comes close to the MASH residual, because the DTC's inverters are
-slowest there and its delay is longest.
+The model bench of the sign-off run of commit 711630f made these figures. `doc/plots/phase_noise_tt.png` shows the
+shares at tt by source, from the model bench of the sign-off run of commit 52f8f71 with the earlier DTC, whose DTC
+share was 0.227 ps. The resistor-discharged DTC's noise is lowest at fast and highest at slow, where its delay is
+longest.
 
 ## Plots
 

@@ -34,7 +34,7 @@ The widths were trimmed from the dtc bench's table of static codes so that each 
 
 The BBPD's StrongARM samples when CKD turns its tail on and decides over the tens of picoseconds after, so where it flips against FB depends on the shape of CKD's rising edge, not only on its 50 % crossing. The loop's placement of its first error, its hold window and the model's BBPD were set with the flip point that the chain of weak inverters gave: 31.1, 45.3 and 24.2 ps of FB behind CKD at tt, slow and fast in the loop bench's decisions. An R C ramp is fast at the top and slow at the foot, and a follower on it gives CKD another edge: straight from stage L's follower the flip point came 6 ps earlier at tt and about 10 ps earlier at slow (DTC: problems met, CKD's edge and the BBPD's flip point).
 
-So the follower (4.5/9 um, with its dummy load for the trim of stage L) drives a 2/4 um inverter, which drives the CKD driver, 3/6 um at 0.26 um, with a dummy gate of 4.4/8.8 um on CKD. The last stage sees an inverter's edge, as the chain of weak inverters' follower did, and a scratch deck of refbuf, DTC and BBPD with a linear FB ramp put the flip point within 1 ps of the chain of weak inverters' at all three corners. The two inverters add about 0.12 ns. The loop's start trim spans whole DCO periods from -4 to 3 and the DTC offset the rest, and at slow an added 0.12 ns put the late aim out of reach, so the resistors are 10 % shorter than in the first form of the chain: code 0 again takes 1.50, 1.87 and 1.22 ns at tt, slow and fast.
+So the follower (4.5/9 um) drives only a 2/4 um inverter, which drives the CKD driver, 3/6 um at 0.26 um, with a dummy gate of 4.4/8.8 um on CKD. The driver sees an inverter's edge, and a scratch deck of refbuf, DTC and BBPD with a linear FB ramp put the flip point within 1 ps of the chain of weak inverters' at all three corners. The two inverters add about 0.12 ns at slow. The loop's start trim spans whole DCO periods from -4 to 3 and the DTC offset the rest, and at slow the late aim is out of reach once code 0 takes much more than 1.9 ns. The resistors are sized for that: code 0 takes 1.50, 1.87 and 1.22 ns at tt, slow and fast, and the range is 958 ps at tt.
 
 ## Code register and timing
 
@@ -71,7 +71,7 @@ Schematic with estimated wire loads, `signoff sim signoff/hemclock.toml dtc --co
 
 The delays run from the DTC's input to CKD. The range moves by a ratio of 1.17 from fast to slow, because the resistor and the gate capacitance set it and both move little with the corner. The stages below U3 (codes 0 to 511) come out 0.22 % heavier than the U stages at tt, 0.37 % at slow and 0.21 % lighter at fast, which sets the INL. The DTC holds 210 transistors, 7 kit resistors and 7 wire capacitors, and refbuf holds two kit cells and 2 wire capacitors. The loop bench gives the DTC's power in lock (datasheet, Power).
 
-The model bench estimates the DTC's random jitter from `.noise` along its edges (Model bench): 0.45, 0.68 and 0.32 ps rms an edge at tt, slow and fast (`signoff sim signoff/hemclock.toml model --corner C`, 2026-12-25).
+The model bench estimates the DTC's random jitter from `.noise` along its edges (Model bench): 0.42, 0.62 and 0.29 ps rms an edge at tt, slow and fast in the sign-off run of commit 711630f.
 
 ## Mismatch
 

@@ -29,3 +29,9 @@
 3. The resistor chain: a kit rppd pull-down through a wide switch, capacitors 1.5 um long, followers 9/18 um at 0.36 um. Its first forms failed elsewhere. With held-on and held-off loads on every stage the spur samples gave -51.7, -49.4 and -45.7 dBc, but code 0 took 2.29 ns at tt, and the loop bench could not place its first error at slow (scratch worktrees, 2026-12-24). With no held loads the loop locked at every corner, but the dtc bench's INL was 1.44 ps at tt, because c5 and c6 on one node did not add; the weight run's table of single bits read 0.05 ps there, as it holds no code that mixes them. With held-off loads and c5 still beside c6, the INL at fast was 1.46 to 1.70 ps. With c5 moved to L every row of the dtc and model benches was met, but with the earlier 3/6 um output follower CKD rose in 136 to 176 ps against 110 ps before, and the loop at slow did not lock (drift 58.7 ppm). The kept netlist has a 4.5/9 um output follower and stage L trimmed for it: -49.3, -45.5 and -45.7 dBc (Reference buffer and DTC, Mismatch).
 
 **Output follower and the cold crossing.** Stage L, read by the output follower, loses about 5 % on the other stages at ss, 1.14 V, -40 C, and the INL there is 1.89 ps. With a follower equal to the chain's (9/18 um at 0.36 um) in its place, a scratch run of the dtc bench put that loss at about 2.5 %, but the stage needed a new trim and CKD's edge moved again, so it was not taken then. With the output stage of the next entry and the resistors 10 % shorter, the INL there is 0.80 ps (`signoff sim signoff/hemclock.toml dtc --corner slow --at vdd=1.14 --at temp=-40`, 2026-12-25), so the listed miss was closed.
+
+**CKD's edge and the BBPD's flip point.** With CKD taken straight from stage L's follower (4.5/9 um) on the R C node, the loop bench at tt locked, but model_agreement read 34.1 % against 20, where the chain of weak inverters read 7.9 % (`signoff sim signoff/hemclock.toml loop --corner tt` on both netlists side by side, 2026-12-25). The BBPD's flip point in the run's own decisions had moved from 31.1 to 26.3 ps of FB behind CKD and the lock point from 29.7 to 22.9 ps. The bench places the first error from a fixed 30 ps flip estimate, so it came 38 ps from the lock point instead of 31, the slew took 10 cycles instead of 7, and the transistor run's hold rms was 6.35 ps against the model's 4.19. Cause: the StrongARM samples as CKD turns its tail on, so its flip point follows the shape of CKD's edge, and a follower on an R C ramp gives an edge that is fast at the top and slow at the foot. A scratch deck of refbuf, DTC and BBPD, FB a linear 94 ps ramp at delays 1.5 ps apart, put the flip point at 25.3 against 31.3 ps at tt, 43.8 against 54.3 at slow and 15.3 against 18.8 at fast (its slow and fast figures lie some ps from the loop's own, so only the differences count). The two closed loops at tt took the same 18 minutes of wall time, so the chain costs the loop no CPU.
+
+1. A smaller single follower: 3.75/7.5 um gave 31.3 ps at tt but 52.8 at slow and 19.8 at fast in the scratch deck, and 3/6 um gave 24.8 at fast. No single size matched all three corners.
+2. Two inverters after the follower, 2/4 um and then a 3/6 um CKD driver at 0.26 um: the flip point came within 1 ps of the old chain's at every corner, and the loop at tt gave 12.8 %. But the two add about 0.12 ns at slow. The pilot's start came to -880 ps there, the start trim reaches three DCO periods, so the late aim was out of reach without an extra restart cycle; the bench aimed early, the first error came 76 ps from the lock point, and the hold window held 24 cycles: not locked. At fast it held 27 of the 28 that the lock test needs.
+3. Kept: the same two inverters with the rppd resistors 10 % shorter (32.66 um), and stage L's capacitors 10.8 % wider for the follower's lighter load. Code 0 takes 1.50, 1.87 and 1.22 ns again at tt, slow and fast, and the loop locked at tt and slow with model_agreement 25.8 and 10.5 % (same command, 2026-12-25): the hold rms at tt came out 6.76 ps against the model's 5.01, while at slow the row is met for the first time. The fast run timed out at 45 minutes of wall time with seven other simulations on the machine; the sign-off run under README, Results, gives the fast corner.

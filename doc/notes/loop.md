@@ -44,20 +44,20 @@ Three settings of the logic move the first compared edge.
 | setting | moves the first error | range in the bench |
 |---|---|---|
 | `start_trim` | by whole DCO periods | -4 to 3 |
-| `dtc_offset` | earlier by one DTC LSB a code (0.47 ps at fast, 0.55 ps at slow) | 0 to the top code |
+| `dtc_offset` | earlier by one DTC LSB a code (0.43 ps at fast, 0.51 ps at slow) | 0 to the top code |
 | `restart_cycles` | by the change of the DCO's phase at the release, about frac(8 ns x f_CKV) of a period a cycle | 1 to 5 |
 
 The top code is what the fractional correction leaves of the DTC's 2048 codes. The bench takes it from
-`model.blocks.dtc_code` at the largest residual of 4096 MASH cycles, which is almost two DCO periods (730 codes at
-fast, 821 at tt and 911 at slow for word 25.6 with the DTC gains of the runs of 2026-12-25). At fast the offset
-therefore spans 345 ps, about 1.1 DCO periods. With the earlier DTC it spanned 172 ps there (443 codes), and with
-the trim's whole periods some start phases could not be reached.
+`model.blocks.dtc_code` at the largest residual of 4096 MASH cycles, which is almost two DCO periods (610 codes at
+fast, 713 at tt and 816 at slow for word 25.6 with the DTC gains of the sign-off run of commit 711630f). At fast
+the offset therefore spans 265 ps, about 0.85 of a DCO period, and with the trim's whole periods some start
+phases can't be reached.
 
 The restart cycles fill such a gap. The divider starts on the first CKV rise after restart falls and launches its
 first FB edge 17 rises later. Each added cycle releases the divider 8 ns later against a DCO that keeps running,
 while the compared CKD edge moves by the same 8 ns. At 3.2 GHz a reference cycle holds 25.6 periods, so the wait
 for the first rise shrinks by 0.6 of a period a cycle (modulo one), and the first error moves with it. With the
-offset's 0.55 of a period, one or two added cycles reach any phase, for about 0.5 CPU minutes each.
+offset's 0.85 of a period, one or two added cycles reach any phase, for about 0.5 CPU minutes each.
 
 The pilot writes restart and CKV, and the bench reads each move from the pilot's own CKV edges. The DCO is still
 settling at the release: at fast its frequency climbed from 3.186 GHz between 2 and 8 ns to 3.201 GHz after 20 ns,
@@ -285,6 +285,13 @@ single decisions near the threshold. A model that follows the run within 2 ps fo
 cycle a quarter larger, so one transistor run's hold rms can't be matched within 20 % by eight seeds that share its
 reference offsets. model_agreement stands in `signoff/pending` with these attempts, until the block-fitted comparison
 of the design review's R28 judges it.
+
+In the sign-off run of commit 711630f, with the resistor-discharged DTC and its CKD re-driven by two inverters,
+the row read 25.8, 10.5 and 23.6 % at tt, slow and fast. The slew and the hold mean agree within 5.5 % at tt and
+fast, and only the hold rms misses there: the transistor run's 6.76 ps against the model's 5.01 at tt, and 2.61
+against 3.22 at fast. The BBPD's flip point in the run's own decisions (32.1, 46.5 and 24.7 ps of FB behind CKD)
+lies within 1.5 ps of the chain of weak inverters' (31.1, 45.3 and 24.2 ps). The DTC notes give the three attempts
+at CKD's edge (DTC: problems met, CKD's edge and the BBPD's flip point).
 
 ### CPU time
 

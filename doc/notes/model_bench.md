@@ -39,7 +39,7 @@ Every row that the bench judges is met at every corner.
 
 ## DTC crossings
 
-Two crossings that the corners leave out, ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, are where the DTC's stages drift apart most (Reference buffer and DTC, Crossings). The bench was run at both on the resistor-discharged DTC, 2026-12-25:
+Two crossings that the corners leave out, ss, 1.14 V, -40 C and ff, 1.14 V, 125 C, are where the DTC's stages drift apart most (Reference buffer and DTC, Crossings). The bench was run at both on the DTC of commit 711630f, 2026-12-25:
 
 ```
 signoff sim signoff/hemclock.toml model --corner slow --at vdd=1.14 --at temp=-40 --out DIR
@@ -50,28 +50,28 @@ Every row that the bench judges is met at both.
 
 | figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
 |---|---|---|
-| jitter (ps rms, model, estimate) | 0.498 | 0.504 |
-| spur (dBc, model) | -50.9 at 25.001 | -53.9 at 24.999 |
-| bandwidth (MHz, model, farthest from 3.5) | 2.94 | 2.85 |
-| peaking (dB, model) | 1.63 | 1.58 |
-| cold start (us, worst of 240) | 15.6 | 16.1 |
+| jitter (ps rms, model, estimate) | 0.448 | 0.481 |
+| spur (dBc, model) | -51.5 at 26.01 | -60.9 at 26.001 |
+| bandwidth (MHz, model, farthest from 3.5) | 2.71 | 2.70 |
+| peaking (dB, model) | 1.75 | 1.55 |
+| cold start (us, worst of 240) | 16.1 | 16.1 |
 | Kp settled at, worst-jitter case | 7 | 4 |
-| DTC LSB (ps), INL of the weight run (ps), worst check of the sum (ps) | 0.543, 1.41, 0.16 | 0.488, 0.59, 0.53 |
-| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.44, 0.080 | 0.58, 0.076 |
+| DTC LSB (ps), INL of the weight run (ps), worst check of the sum (ps) | 0.501, 1.34, 0.55 | 0.450, 0.38, 0.59 |
+| DTC, refbuf white jitter an edge (ps rms, estimate) | 0.40, 0.080 | 0.53, 0.076 |
 
 Until commit cb378f1 the bench stopped at ss, 1.14 V, -40 C in `jitter_budget` with "the BBPD gain did not converge". With the earlier DTC the gain control settled at Kp 1 there, the loop was weak, and the rms at the BBPD input was mostly DCO noise (3.7 of the 4.0 ps). It follows the rms that sets the BBPD gain at about the 0.65th power. The solve took the geometric mean of its guess and the result at each step, which closed only about 17 % of the remaining gap, so 60 steps did not reach the tolerance of 1e-6. `jitter_budget` now brackets the fixed point by doubling or halving from 1 ps and bisects in log sigma, and it rejects any gain at which the linearised loop is unstable. Where there is no fixed point it says so: the rms at the input stays above or below the rms that sets the gain over 1 fs to 10 ns, or the loop turns unstable first. Where the old solve converged, the new one agrees with it to 1e-7.
 
 ## Planted capacitor swap
 
-tests/faults/dtc_capacitor_swap.patch connects the c5 capacitor of stage L and the c6 capacitor of stage D2 to each other's bit drivers. The bit weights follow the capacitors, so bit 5 weighs about twice its value and bit 6 about half, while the LMS can only trim the DTC's gain. The [[fault]] entry dtc_capacitor_swap applies it to a copy in every sign-off and expects the dtc_inl row to fail. On a patched copy (`signoff sim signoff/hemclock.toml dtc --corner C` and `model --corner C`, 2026-12-25) both benches missed their rows at every corner:
+tests/faults/dtc_capacitor_swap.patch connects the c5 capacitor of stage L and the c6 capacitor of stage D2 to each other's bit drivers. The bit weights follow the capacitors, so bit 5 weighs about twice its value and bit 6 about half, while the LMS can only trim the DTC's gain. The [[fault]] entry dtc_capacitor_swap applies it to a copy in every sign-off and expects the dtc_inl row to fail. The INL below comes from that fault check in the sign-off run of commit 711630f, and the rest from the model bench on a patched copy of that commit (`signoff sim signoff/hemclock.toml model --corner C`, 2026-12-25). Both benches missed their rows at every corner:
 
 | figure, patched copy | tt | slow | fast |
 |---|---|---|---|
-| DTC INL (ps), dtc bench | 16.3 | 17.7 | 15.2 |
-| spur (dBc, model) | -18.1 at 25.0005 | -19.5 at 25.9995 | -18.5 at 25.9995 |
-| bit 5, bit 6 weight (ps), weight run | 32.3, 16.2 | 34.9, 17.5 | 29.7, 15.1 |
+| DTC INL (ps), dtc bench | 15.0 | 16.1 | 13.6 |
+| spur (dBc, model) | -19.4 at 25.9995 | -18.6 at 25.0005 | -20.9 at 25.0005 |
+| bit 5, bit 6 weight (ps), weight run | 29.8, 15.3 | 32.3, 16.5 | 27.4, 14.2 |
 
-The model bench also missed its peaking row at every corner, its bandwidth row at tt and slow and its jitter row at tt and slow.
+The model bench also missed its bandwidth and peaking rows at every corner and its jitter row at tt and fast.
 
 ## Problems met
 
