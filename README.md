@@ -207,7 +207,8 @@ about 8 CPU minutes. The loop bench is the largest part, and the plan's 21 minut
 corner; its time-out is 60 minutes, because the fast corner passed 45 minutes of wall time on a loaded machine.
 The bbpd and dco_noise benches are not run in CI, since no row uses them. Spread over two cores, the 222.4 minutes
 of the unloaded run come to about 111 minutes of wall time (not run on such a machine), and with the dtc_mismatch
-bench about 115, just inside CI's 120.
+bench about 115. A loaded machine moves a run by about a fifth, which takes that to about 138 minutes, past CI's
+120: only the target of 150 CPU minutes keeps a two-core run inside it, and neither run meets it.
 
 ## Repository
 
