@@ -2,7 +2,7 @@
 
 hemclock is a fractional-N bang-bang digital PLL for IHP SG13G2 at 1.2 V. It makes a 3.12 to 3.28 GHz clock for
 the PHY of a wide stacked-memory interface from a 125 MHz reference, with a fractional word of 20 bits, so the
-carrier can be set in steps of 6 Hz. The reference is delayed by a DTC by the accumulated phase error of a MASH
+carrier can be set in steps of 119 Hz. The reference is delayed by a DTC by the accumulated phase error of a MASH
 1-1, so the sense-amplifier BBPD sees only the small residual and its gain stays high. A PI digital filter steers
 an LC DCO through a MIM coarse bank of 32 bands and MOS fine and proportional banks. A CML buffer drives the PHY,
 and a four-stage DIV2/3 divider ends in a duty-cycle extension re-timer, which gives the BBPD a clean FB edge with
@@ -85,7 +85,7 @@ The registers sit on a synchronous port on CKREF. Every register is 16 bits wide
 | 0x3 | PRESET | 10:0 | fine_preset | 1024 | fine code while the loop is open, and the integral's start |
 | | | 15:11 | band_preset | 16 | band when band_search is 0 or direct is 1 |
 | 0x4 | GAIN | 3:0 | kp | 4 | proportional units in tracking; the gain control starts from it |
-| | | 6:4 | ki_shift | 6 | Ki = Kp / 2^ki_shift in frequency |
+| | | 6:4 | ki_shift | 6 | Ki = Kp x 223/1024 fine LSB / 2^ki_shift, which in frequency is Kp / 2^ki_shift times 0.218 x fine LSB / prop unit (1.39 at tt to 1.41 at slow, from the model bench's units in the sign-off run of commit 711630f) |
 | 0x5 | DTC_GAIN_LOW | 15:0 | dtc_gain[15:0] | 0x86A0 | staged; reads the live LMS gain |
 | 0x6 | DTC_GAIN_HIGH | 3:0 | dtc_gain[19:16] | 0x1 | writing it applies the gain (DTC LSB per DCO period, 8 fraction bits, reset 390.625) and restarts the LMS from it; reads the live LMS gain |
 | 0x7 | DTC_OFFSET | 10:0 | dtc_offset | 633 | DTC LSB added to the scaled residual; the mean code is dtc_gain + dtc_offset |
@@ -117,12 +117,16 @@ The reset values bring the loop up at 25.6 (3.2 GHz) with no register write. A w
 
 After reset the logic brings the loop up without a register write. The sequencer waits 0.5 us for the bias, then
 counts FB against CKREF to find the band (a 5-bit search over 64 reference cycles a step, then one to three refine
-counts over 384 cycles). It restarts the divider on a reference edge, so the loop closes within half a nanosecond of
-phase, and the acquisition gears halve the step from gear 0 to tracking. The DTC gain LMS runs from gear 5, and the
-gears wait there until it has left its fast step. In tracking the gain control starts, the lock detector judges
-windows of 256 signs, and the lock flag rises. Every applied write drops the flag and restarts the divider on a reference edge, and the loop re-acquires from
-gear_start with the live fine code. A new word whose distance from the band's centre, the live fine code's offset
-from 1024 plus the word's move in fine LSB, exceeds 256 LSB refines the band first.
+counts over 384 cycles). It restarts the divider on a reference edge, so the loop closes within half a nanosecond
+of phase, and the acquisition gears halve the step from gear 0 to tracking. The DTC gain LMS runs from gear 5, and
+the gears wait there until it has left its fast step. In tracking the gain control starts, the lock detector judges
+windows of 256 signs, and the lock flag rises. The band is chosen once, by the band search or by a write that
+refines. In lock the fine bank holds the DCO's drift over the whole temperature range at a steady supply. A move of
+the supply across its range together with the temperature, or at tt of the supply alone near 3.28 GHz, takes the
+DCO past an end of the fine range and fails: the loop slips, and until the exits from TRACK are built only a write
+recovers it. Every applied write drops the flag and restarts the divider on a reference edge, and the loop
+re-acquires from gear_start with the live fine code. A new word whose distance from the band's centre, the live
+fine code's offset from 1024 plus the word's move in fine LSB, exceeds 256 LSB refines the band first.
 
 The times below come from one cold start of the loop model at 25.6 (3.2 GHz), from reset at the lock point with
 no frequency error, printed by `python3 -m model.lock_sequence` from the model_parameters.json of each corner's

@@ -269,7 +269,7 @@ The residual is `1 + acc2(old) - acc2(new)` periods, between 0 and 2. The DTC co
 
 ## Loop filter and gears
 
-The sign is registered once on CKL, in loop_logic, and nothing else takes `early`, because its input delay leaves it about 2 ns before CKL. On the next CKL the filter moves the integral and the fine code by that registered sign. In the tracking gear (gear 8) the proportional code is 16 - Kp after an early sign and 16 + Kp after a late one, decoded from the sign register with the Kp and gear in use, so it changes on the CKL that takes the sign. The integral moves by Ki = Kp x 223 >> ki_shift in units of 1/1024 fine LSB. The value 223/1024 is the proportional unit over the fine LSB (12 kHz over 55 kHz), so Ki is Kp / 2^ki_shift in frequency. The integral keeps 10 fraction bits. A first-order sigma-delta carries the fraction onto the fine bank: the residue left by the last code is added to the next sum, and only the carry reaches the code. Without it the integer part toggled in slow patterns that acted as a second bang-bang path, and the loop ran at up to 2.5 times its linear bandwidth with up to 5.9 dB of peaking (loop model notes). With the sigma-delta, ki_shift 6 rather than 7 keeps the cold start inside 20 us.
+The sign is registered once on CKL, in loop_logic, and nothing else takes `early`, because its input delay leaves it about 2 ns before CKL. On the next CKL the filter moves the integral and the fine code by that registered sign. In the tracking gear (gear 8) the proportional code is 16 - Kp after an early sign and 16 + Kp after a late one, decoded from the sign register with the Kp and gear in use, so it changes on the CKL that takes the sign. The integral moves by Ki = Kp x 223 >> ki_shift in units of 1/1024 fine LSB. The value 223/1024 is the plan's proportional unit over its fine LSB (12 kHz over 55 kHz). The built DCO's fine LSB is 6.40, 6.49 and 6.48 proportional units at tt, slow and fast in the model bench's units (sign-off run of commit 711630f), so Ki in frequency is 1.39 to 1.41 times Kp / 2^ki_shift (hemclock datasheet, Registers). The integral keeps 10 fraction bits. A first-order sigma-delta carries the fraction onto the fine bank: the residue left by the last code is added to the next sum, and only the carry reaches the code. Without it the integer part toggled in slow patterns that acted as a second bang-bang path, and the loop ran at up to 2.5 times its linear bandwidth with up to 5.9 dB of peaking (loop model notes). With the sigma-delta, ki_shift 6 rather than 7 keeps the cold start inside 20 us.
 
 In gears 0 to 7 the proportional bank stays at 16 and the proportional step is added to the fine code instead. The step is `acq_step >> gear` fine LSBs, so with acq_step = 400 it runs 400, 200, 100, 50, 25, 12, 6 and 3 LSB, and gear 0 is about 0.7 % of 3.2 GHz. Ki is again the step over 2^ki_shift. The gear starts at `gear_start` and climbs by one after every window of 16 registered signs whose early and late counts differ by 4 or less, until it reaches `gear_stop`. A window whose signs all point one way keeps the gear, because the phase is still being pulled in. Setting `gear_start = gear_stop` holds one gear, which is how the lock test runs. The gears go back to gear_start on the CKL side's reset, on an open loop and on a frequency aid, and while the LMS has not converged they stop at lms_gear.
 
@@ -323,7 +323,7 @@ In d_cosim the settings are plusargs on the model line, read once at start by lo
 | restart_cycles | restart_cycles | 4 | restart falls on the first CKREF falling edge after this many rising edges |
 | hold | CONTROL.hold | 0 | 1 freezes the filter and the gears (open loop) |
 | open_cycles | | 0 | K above 0 freezes the filter and the gears for the first K CKL edges |
-| ki_shift | ki_shift | 6 | Ki = Kp / 2^ki_shift |
+| ki_shift | ki_shift | 6 | Ki = Kp x 223/1024 fine LSB / 2^ki_shift |
 | sigma_delta | CONTROL.sigma_delta | 1 | 0 truncates the integral's fraction |
 
 The start trim moves every FB edge after the first by whole DCO periods, and `dtc_offset` places CKD within one period, so the two together set the phase at which a run starts. The transistor loop bench takes both from its open-loop pilot run.
@@ -526,4 +526,4 @@ Three rules of the design review's later findings shape the control logic, and e
 
 - Cold start (R13). Every cold start begins from the same DTC gain (390.625 LSB per period) at every corner, the LMS takes its fast step first, and the gain control stays frozen until the LMS has converged. With the DTC gain 40 % off at slow the MASH residual reaches the BBPD as about 51 ps rms, the sign correlation turns negative, and a gain control left running would drive Kp to its minimum.
 - Stopped FB (R14). The watchdog on CKREF drops the flag and restarts the sequencer when CKL has stopped, since the CKL side can't do it itself.
-- Frequency writes (R5, R15, R20). Every write goes through the sequencer and re-acquires from gear_start. A write that moves the target more than 256 fine LSB (0.44 % at 55 kHz, about one coarse step) from the band's centre runs the refine first, so the fine bank keeps room for the drift over temperature. Writes that refine drop the flag and relock. Writes that do not refine must not slip.
+- Frequency writes (R5, R15, R20). Every write goes through the sequencer and re-acquires from gear_start. A write that moves the target more than 256 fine LSB (0.44 % at 55 kHz, about one coarse step) from the band's centre runs the refine first, so the fine bank keeps room for the drift over temperature at a steady supply. Writes that refine drop the flag and relock. Writes that do not refine must not slip.
