@@ -181,34 +181,37 @@ slow meets the row (loop notes, Model agreement; DTC notes, Output stage).
 
 ## CPU time of the benches
 
-The whole of `.ci/run` on the clean clone of commit 711630f (2026-12-25) took 325.4 CPU minutes (user and system
-time of every process, from `/usr/bin/time`) and 77.4 minutes of wall time on 8 cores. That machine also ran up
-to four other model-bench simulations for most of the run, so every figure below is inflated: two processes on one
-core each count their full time. The last run with nothing else on the machine, of commit 14f628d (2026-12-24),
-took 222.4 CPU minutes and 54.0 minutes of wall time. The project's target is 150, so that a run on two cores
-stays inside CI's 120 minutes: the target is missed, and bench_cpu_targets in `signoff/pending` says so. The flow,
-loop, model, logic and dtc_mismatch benches print their own CPU time. The rest is the build (logic and layouts),
-the tests, the deck and divider benches, signoff's drawn checks and both fault checks, which print none.
+The whole of `.ci/run` on the clean clone of commit 75f509d (2026-12-25) took 165.9 CPU minutes (user and system
+time of every process, from `/usr/bin/time`) and 37.7 minutes of wall time on 8 cores, with nothing else on the
+machine. Its circuits, benches and logic are those of commit 711630f, and every figure of its rows came out the
+same. The project's target is 150, so that a run on two cores stays inside CI's 120 minutes: the target is missed
+by 15.9 minutes, and bench_cpu_targets in `signoff/pending` says so. The flow, loop, model, logic and dtc_mismatch
+benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck benches, the
+divider benches, signoff's drawn checks and both fault checks, which print none; the wall time of each of their
+run folders, one ngspice thread each, is given beside them as an estimate of their CPU time.
 
-| part | runs in a sign-off | CPU (minutes), run of 711630f | run of 14f628d |
-|---|---|---|---|
-| flow: synthesis to routed logic on two threads, timing at slow and fast, simulated lock and power | 1 | 30.0 | 23.8 |
-| loop: 46.3, 38.6 and 53.3 at tt, slow and fast (29.0, 24.7 and 35.8) | 3 | 138.2 | 89.5 |
-| model: 8.3, 8.3 and 8.2 (5.3, 5.3 and 5.2) | 3 | 24.9 | 15.7 |
-| logic | 1 | 7.0 | 5.0 |
-| dtc_mismatch: three samples at tt, 2.8 each | 3 | 8.3 | not built |
-| build, tests, deck benches (dco, dtc, buffers, mmd over 24 samples), divider benches (first_cell, retimer, duty), drawn checks and faults | | 117.0 | 88.4 |
-| whole of `.ci/run` | | 325.4 | 222.4 |
+| part | runs in a sign-off | CPU (minutes), run of 75f509d | run of 711630f, loaded | run of 14f628d |
+|---|---|---|---|---|
+| flow: synthesis to routed logic on two threads, timing at slow and fast, simulated lock and power | 1 | 17.7 | 30.0 | 23.8 |
+| loop: 20.6, 17.2 and 24.0 at tt, slow and fast (fit with the DCO's settling run, pilot and closed loop) | 3 | 61.8 | 138.2 | 89.5 |
+| model: 4.0 at each corner | 3 | 12.1 | 24.9 | 15.7 |
+| logic | 1 | 3.5 | 7.0 | 5.0 |
+| dtc_mismatch: three samples at tt, 1.5 each | 3 | 4.4 | 8.3 | not built |
+| the rest: mmd over 24 samples (about 22.5 of wall time), dtc (10.0), retimer (8.3), dco (8.0), first_cell (3.9), duty (1.6) and buffers (0.3), then the build, tests, drawn checks and faults | | 66.5 | 117.0 | 88.4 |
+| whole of `.ci/run` | | 165.9 | 325.4 | 222.4 |
 
-The DTC of commit 711630f does not make the loop costlier by itself: the closed loop at tt took 18 minutes of wall
-time on the chain of weak inverters and on the resistor-discharged chain, run side by side with nothing else on
-the machine (DTC notes, problems met, CKD's edge and the BBPD's flip point). The dtc_mismatch bench is new and adds
-about 8 CPU minutes. The loop bench is the largest part, and the plan's 21 minutes a corner are missed at every
-corner; its time-out is 60 minutes, because the fast corner passed 45 minutes of wall time on a loaded machine.
-The bbpd and dco_noise benches are not run in CI, since no row uses them. Spread over two cores, the 222.4 minutes
-of the unloaded run come to about 111 minutes of wall time (not run on such a machine), and with the dtc_mismatch
-bench about 115. A loaded machine moves a run by about a fifth, which takes that to about 138 minutes, past CI's
-120: only the target of 150 CPU minutes keeps a two-core run inside it, and neither run meets it.
+The run of commit 711630f shared its machine with up to four other model-bench simulations, so its figures are
+inflated: two processes on one core each count their full time. The run of commit 14f628d had the machine to
+itself too, with the chain of weak inverters in the DTC, and took 56.5 minutes more; the model bench alone took
+5.3 minutes a corner there against 4.0. What part of that difference is the machine's was not measured. The loop bench is the largest part,
+and the plan's 21 minutes a corner are missed at fast; its time-out is 60 minutes, because the fast corner passed
+45 minutes of wall time on a loaded machine. Its closed run steps at 6 ps through every DCO period, so the device
+models' evaluation sets its cost: with KLU in place of the default solver the pilot at tt took the same 3.2 minutes,
+and at fast its operating point failed (`signoff sim signoff/hemclock.toml loop --corner C` on commit 75f509d
+with `.option klu` in the loop's decks, 2026-12-25, not kept). The bbpd and dco_noise benches are not run in CI,
+since no row uses them. Spread over two cores, the 165.9 minutes come to about 83 minutes of wall time (not run on
+such a machine), and the fifth by which load moves a run takes that to about 100, inside CI's 120; the target of
+150 CPU minutes, which keeps that margin on any machine, is still missed.
 
 ## Repository
 

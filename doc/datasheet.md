@@ -196,8 +196,9 @@ transient.
 | duty_offset: largest distance of the duty from 50 %, % (at most 6, own row) | 3.50 | 4.03 | 3.09 | extracted, duty |
 
 The last four rows are the drawn divider's, from `signoff/hemclock_divider.toml`. The flow's rows come from the
-flow bench of the same run, which took 30.0 CPU minutes there on a machine shared with other simulations. CI as
-a whole took 325.4 CPU minutes, over the project's target of 150 (README, CPU time of the benches).
+flow bench of the same run, which took 30.0 CPU minutes there on a machine shared with other simulations. The
+whole CI run of commit 75f509d, with the same circuits and logic and nothing else on the machine, took 165.9 CPU
+minutes, over the project's target of 150 (README, CPU time of the benches).
 
 ## Area
 
