@@ -159,11 +159,16 @@ def gate(column, zone, track):
     rect("poly", x - 0.065, low, x + 0.065, high)
     square("poly", x, y, 0.3)
     square("cont", x, y, 0.16)
-    square("m1", x, y, 0.31)
+    rect("m1", x - 0.155, y - 0.14, x + 0.155, y + 0.14)  # as high as a track
 
 
+# A gate track is 0.28 um high, so that no track is wider than 0.3 um and the space between tracks
+# on the 0.5 um pitch is 0.22 um (M1.e). Each end runs 0.155 um past its last column, which holds a
+# via's 0.05 um end enclosure on both ends (V1.c1). A track of one column runs 0.165 um past it, for
+# 0.09 um2 of Metal1 (M1.d).
 def track(number, first, last):
-    rect("m1", x_of(first) - 0.155, y_of(number) - 0.155, x_of(last) + 0.155, y_of(number) + 0.155)
+    end = 0.165 if first == last else 0.155
+    rect("m1", x_of(first) - end, y_of(number) - 0.14, x_of(last) + end, y_of(number) + 0.14)
 
 
 def drop(column, zone, number):

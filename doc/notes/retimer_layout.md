@@ -4,7 +4,7 @@
 
 The re-timer is drawn as one row by layout/retimer.py, with the NMOS devices below, the PMOS devices above and a channel of six gate tracks between them. From left to right it holds the group latches, the early-reset select, the bit2 select, the arm, the clear, the hold latch, the sampler, the output flip-flop and the FB gate. Every device is the kit's single-finger PCell at its schematic size, so no ng in spice/retimer.sp was changed. Devices in series or sharing a node are abutted on one diffusion strip.
 
-Gates are contacted in the channel and joined there on Metal1. Source and drain strips reach the channel on Metal2. Only to_rt and clr cross the cell on Metal3. The four CKV gates of the sampler and the output flip-flop share their poly between the NMOS and the PMOS, so CKV is one straight Metal1 track of about 5 um with four contacts. The precharge nodes y5 and y7 are also on Metal1 tracks, with short Metal2 drops to their strips.
+Gates are contacted in the channel and joined there on Metal1. Source and drain strips reach the channel on Metal2. Only to_rt and clr cross the cell on Metal3. The four CKV gates of the sampler and the output flip-flop share their poly between the NMOS and the PMOS, so CKV is one straight Metal1 track of about 5 um with four contacts. The precharge nodes y5 and y7 are also on Metal1 tracks, with short Metal2 drops to their strips. The gate tracks are 0.28 um high on a 0.5 um pitch, so that none is wider than 0.3 um and neighbouring tracks are 0.22 um apart, which M1.e asks beside a wider line over a run of more than 1 um.
 
 Two places in the script are kept for the planted faults in tests/faults. The restart pin is a Metal2 pad joined to the gate stub by one via, marked "restart pin via". The gates of xpe3 and xne3 reach the lp1 track through one via on a short Metal2 jumper, marked "early select decode", and lg1 runs on to the same column one track lower.
 
@@ -29,6 +29,12 @@ The pSD of the VSS tap came 0.28 um from the gates of the 3 um NMOS devices, aga
 ### Small Metal1 islands (M1.d)
 
 The strip of a 0.4 um device with a via pad on it held less than 0.09 um2 of Metal1 (17 places). The via pads are now 0.45 um long and run on along the strip, away from the channel. The internal node ne2 has no via, so its strip was widened to 0.24 um.
+
+### Gate tracks too close for their width (M1.e)
+
+Cause: gate tracks and gate pads 0.31 um high on the 0.5 um pitch were wider than 0.3 um and left 0.19 um between neighbouring tracks over runs of 1.4 to 2.9 um, against 0.22 um in M1.e (15 places). The kit's DRC deck, as sign-off runs it and as run_drc.py runs it in full, did not report them.
+
+Fix: tracks and gate pads are 0.28 um high, and the spaces 0.22 um. A track of one column runs 0.165 um past its contact instead of 0.155 um, so that it still holds 0.09 um2 of Metal1 (M1.d).
 
 ### Tap contacts past the tap diffusion (Cnt.c, Cnt.g2)
 
