@@ -26,10 +26,10 @@ clean FB edge with a pulse near half a period for every modulus.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 711630f (2026-12-25), which ran
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 4224c3d (2026-12-26), which ran
 `signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
 ended SIGNOFF PASS and the loop configuration SIGNOFF OPEN: the only rows that failed there are model_agreement at
-tt and fast, logic_cells and logic_power_mw, and they stand in `signoff/pending` with their attempts. "Schematic" means the transistor netlists of spice/ with
+tt, logic_cells and logic_power_mw, and they stand in `signoff/pending` with their attempts. "Schematic" means the transistor netlists of spice/ with
 estimated wire loads and junction areas. "Extracted" means the four drawn divider cells from their layouts, with
 the wire between them estimated in spice/mmd.sp; every bench that holds the divider simulates it that way, the
 closed loop included. "Model" means the loop model of model/ with its parameters measured on the netlists at the
@@ -42,15 +42,15 @@ the jitter budget.
 | tuning_high: highest covered frequency, GHz (at least 3.28) | 3.515 | 3.569 | 3.408 | schematic, dco |
 | band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.13 | 2.89 | 3.56 | schematic, dco |
 | dtc_range: DTC range, ps (at least 641) | 958 | 1039 | 888 | schematic, dtc |
-| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
-| duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
+| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.97 | 47.15 | extracted divider, mmd |
+| duty_high: highest FB duty, same runs, % (at most 60) | 53.58 | 54.03 | 53.18 | extracted divider, mmd |
 | jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.454 | 0.534 | 0.425 | model, model |
 | spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -58.7 | -50.0 | -59.6 | model, model |
 | bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.82 | 2.45 | 2.91 | model, model |
 | peaking: jitter peaking, dB (at most 2) | 1.62 | 1.53 | 1.45 | model, model |
 | cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.5 | 15.9 | 16.1 | model, model |
 | lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 25.8 (missed) | 10.5 | 23.6 (missed) | the same and model, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 34.5 (missed) | 10.3 | 2.2 | the same and model, loop |
 | power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.8 | 9.8 | 16.6 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 22 | | | logic |
@@ -65,14 +65,14 @@ the jitter budget.
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
 | first_cell_fmax: first DIV2/3 cell counting 4 and 5, GHz (at least 3.6) | 5.56 | 4.13 | 5.56 | extracted, first_cell |
-| retimer_fmax: every FB edge on its CKV edge, N 23 to 28, GHz (at least 3.6) | 4.23 | 3.65 | 4.23 | extracted, retimer |
+| retimer_fmax: every FB edge on its CKV edge, N 23 to 28, GHz (at least 3.6) | 4.23 | 3.70 | 4.23 | extracted, retimer |
 | stream_errors: count or placement errors over the MASH's streams (at most 0) | 0 | 0 | 0 | extracted, retimer |
-| duty_offset: largest distance of the duty from 50 %, % (at most 6, own row) | 3.50 | 4.03 | 3.09 | extracted, duty |
+| duty_offset: largest distance of the duty from 50 %, % (at most 6, own row) | 3.50 | 4.04 | 3.09 | extracted, duty |
 
 The jitter is an estimate from simulated sensitivities and device noise (impulse sensitivity and `.noise` of the
 DCO, `.noise` along the DTC's and refbuf's edges, the BBPD's input noise, the reference as a stated floor of
 -150 dBc/Hz), each taken through its transfer function of the loop, plus the residual modulator noise, the fine
-code's quantisation and the gain control's dither from time-domain model runs. In the sign-off run of commit 711630f the largest shares at tt
+code's quantisation and the gain control's dither from time-domain model runs. In the same run the largest shares at tt
 were 0.31 ps from the MASH residual after the DTC, 0.17 ps from the gain control's dither, 0.15 ps from the BBPD's
 slicing, and 0.14 ps each from the DCO and the DTC. `doc/plots/phase_noise_tt.png` (made by `python3 -m
 model.plot_noise` from the model_parameters.json of the sign-off run of commit 52f8f71, with the earlier DTC) shows
@@ -111,7 +111,7 @@ spice/mmd.sp adds an estimated wire load on the nets between the cells until the
 | div23_tspc, first DIV2/3 cell | 33 | 12.96 x 9.23 | 119.62 | 22.3 | doc/plots/layout_div23_tspc.png |
 | div23, cells 2 and 3 | 33 | 13.53 x 7.23 | 97.82 | 17.7 | doc/plots/layout_div23.png |
 | div23_static, cell 4 | 50 | 16.50 x 7.30 | 120.45 | 32.3 | doc/plots/layout_div23_static.png |
-| retimer | 74 | 29.22 x 12.20 | 356.48 | 60.3 | doc/plots/layout_retimer.png |
+| retimer | 74 | 29.22 x 12.20 | 356.48 | 58.6 | doc/plots/layout_retimer.png |
 
 The areas are sign-off's CELL.area_um2 and the wiring its CELL.wiring_fF (vdd and vss included), from the whole
 run named under Results. `make layout-plots` makes the PNGs from the built GDS. The layout notes in doc/notes/ give
@@ -155,50 +155,54 @@ run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.20 | 0.47 | 0.10 |
+| simulator's own FB period spread, open loop, fixed codes, no noise (ps rms) | 0.23 | 0.47 | 0.12 |
 | gear, and its FB step a cycle (ps) | 4, 3.95 | 3, 7.37 | 5, 2.07 |
-| step over spread (at least 15) | 19.3 | 15.7 | 20.3 |
+| step over spread (at least 15) | 17.2 | 15.7 | 17.3 |
 | reference timing noise, seeded (ps rms) | 3.95 | 7.37 | 2.07 |
-| restart cycles, first error's miss of its aim (ps) | 1, -0.13 | 1, -0.03 | 1, 0.07 |
-| first phase error (ps), lock point (ps) | 29.7, 30.4 | 48.2, 41.3 | -11.5, 24.7 |
+| restart cycles, first error's miss of its aim (ps) | 1, -0.22 | 1, -0.07 | 1, 0.04 |
+| first phase error (ps), lock point (ps) | 29.4, 30.7 | 48.2, 41.3 | -11.0, 24.1 |
 | closed cycles, hold window (cycles) | 38, 32 | 38, 32 | 38, 33 |
-| lock bound (ps), peak error in the hold window (ps) | 27.7, 15.6 | 51.6, 29.7 | 14.5, 5.1 |
-| phase drift over the hold window (ppm, at most 50), its noise (ppm) | -12.9, 16.5 | 1.6, 31.1 | 3.6, 6.1 |
+| lock bound (ps), peak error in the hold window (ps) | 27.7, 15.5 | 51.6, 29.8 | 14.5, 7.3 |
+| phase drift over the hold window (ppm, at most 50), its noise (ppm) | -11.9, 16.5 | 1.6, 31.0 | -1.4, 7.1 |
 | cycle slips | 0 | 0 | 0 |
 | the DCO's own settling against the pilot's mean, first and last compared cycle (MHz) | -0.08, 0.11 | -0.21, 0.31 | 0.02, -0.04 |
-| model against transistors: slew, hold mean, hold rms (%) | 5.5, 2.1, 25.8 | 4.1, 10.5, 0.2 | 1.3, 0.1, 23.6 |
+| model against transistors: slew, hold mean, hold rms (%) | 3.0, 1.2, 34.5 | 4.1, 10.3, 0.3 | 2.2, 1.2, 1.0 |
 | power in lock (mW) | 12.80 | 9.85 | 16.56 |
-| CPU minutes: fit with the DCO's settling run, pilot, closed loop | 5.7, 6.9, 33.6 | 5.3, 5.6, 27.7 | 5.6, 8.4, 39.3 |
+| CPU minutes: fit with the DCO's settling run, pilot, closed loop | 3.3, 4.0, 19.5 | 3.2, 3.3, 15.9 | 3.2, 5.0, 24.3 |
 
 The first error is placed within 25 ps of its aim at every corner from the divider's start trim, the DTC offset,
 the side of the aim and up to four added reference cycles before the divider's release, each of which moves the
 DCO's phase at the release by the amount that the pilot's own CKV edges show (loop notes, Placing the first
 error). No corner needs extra slew cycles. At fast the bench aimed early of its flip estimate and the loop still
-settled without a slip. The frequency test is still coarse: the drift's own noise is an eighth to three fifths of the
-limit (design review R17). The model's hold rms came out 26 % below the transistor run's at tt and 24 % above it
-at fast, past the 20 % of model_agreement, while the slew and the hold mean agree within 5.5 % at tt and fast and
-slow meets the row (loop notes, Model agreement; DTC notes, Output stage).
+settled without a slip. The frequency test is still coarse: the drift's own noise is a seventh to three fifths of the
+limit (design review R17). The model's hold rms came out 35 % below the transistor run's at tt (4.42 against 6.75
+ps), past the 20 % of model_agreement, while the slew and the hold mean agree within 3.1 % there, and slow and
+fast meet the row (loop notes, Model agreement; DTC notes, Output stage).
 
 ## CPU time of the benches
 
 The whole of `.ci/run` on the clean clone of commit 75f509d (2026-12-25) took 165.9 CPU minutes (user and system
 time of every process, from `/usr/bin/time`) and 37.7 minutes of wall time on 8 cores, with nothing else on the
 machine. Its circuits, benches and logic are those of commit 711630f, and every figure of its rows came out the
-same. The project's target is 150, so that a run on two cores stays inside CI's 120 minutes: the target is missed
-by 15.9 minutes, and bench_cpu_targets in `signoff/pending` says so. The flow, loop, model, logic and dtc_mismatch
+same. The run of commit 4224c3d (2026-12-26), whose figures the Results give and whose circuits differ from it only in the
+re-timer's Metal1 tracks, took 201.4 CPU minutes and 48.2 minutes of wall time, also with nothing else on the
+machine. Every bench that prints its CPU time took longer there, the model bench, which holds no drawn cell, 5.1 to
+5.3 minutes a corner against 4.0, so the machine ran slower that day; how much of the difference is the machine's
+was not measured. The project's target is 150, so that a run on two cores stays inside CI's 120 minutes: the target is missed
+by 15.9 minutes in the run of 75f509d and by 51.4 in that of 4224c3d, and bench_cpu_targets in `signoff/pending` says so. The flow, loop, model, logic and dtc_mismatch
 benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck benches, the
 divider benches, signoff's drawn checks and both fault checks, which print none; the wall time of each of their
 run folders, one ngspice thread each, is given beside them as an estimate of their CPU time.
 
-| part | runs in a sign-off | CPU (minutes), run of 75f509d | run of 711630f, loaded | run of 14f628d |
-|---|---|---|---|---|
-| flow: synthesis to routed logic on two threads, timing at slow and fast, simulated lock and power | 1 | 17.7 | 30.0 | 23.8 |
-| loop: 20.6, 17.2 and 24.0 at tt, slow and fast (fit with the DCO's settling run, pilot and closed loop) | 3 | 61.8 | 138.2 | 89.5 |
-| model: 4.0 at each corner | 3 | 12.1 | 24.9 | 15.7 |
-| logic | 1 | 3.5 | 7.0 | 5.0 |
-| dtc_mismatch: three samples at tt, 1.5 each | 3 | 4.4 | 8.3 | not built |
-| the rest: mmd over 24 samples (about 22.5 of wall time), dtc (10.0), retimer (8.3), dco (8.0), first_cell (3.9), duty (1.6) and buffers (0.3), then the build, tests, drawn checks and faults | | 66.5 | 117.0 | 88.4 |
-| whole of `.ci/run` | | 165.9 | 325.4 | 222.4 |
+| part | runs in a sign-off | CPU (minutes), run of 75f509d | run of 4224c3d | run of 711630f, loaded | run of 14f628d |
+|---|---|---|---|---|---|
+| flow: synthesis to routed logic on two threads, timing at slow and fast, simulated lock and power | 1 | 17.7 | 20.3 | 30.0 | 23.8 |
+| loop: 20.6, 17.2 and 24.0 at tt, slow and fast (fit with the DCO's settling run, pilot and closed loop) | 3 | 61.8 | 81.6 | 138.2 | 89.5 |
+| model: 4.0 at each corner | 3 | 12.1 | 15.5 | 24.9 | 15.7 |
+| logic | 1 | 3.5 | 4.5 | 7.0 | 5.0 |
+| dtc_mismatch: three samples at tt, 1.5 each | 3 | 4.4 | 5.3 | 8.3 | not built |
+| the rest: mmd over 24 samples (about 22.5 of wall time), dtc (10.0), retimer (8.3), dco (8.0), first_cell (3.9), duty (1.6) and buffers (0.3), then the build, tests, drawn checks and faults | | 66.5 | 74.2 | 117.0 | 88.4 |
+| whole of `.ci/run` | | 165.9 | 201.4 | 325.4 | 222.4 |
 
 The run of commit 711630f shared its machine with up to four other model-bench simulations, so its figures are
 inflated: two processes on one core each count their full time. The run of commit 14f628d had the machine to
@@ -210,8 +214,9 @@ models' evaluation sets its cost: with KLU in place of the default solver the pi
 and at fast its operating point failed (`signoff sim signoff/hemclock.toml loop --corner C` on commit 75f509d
 with `.option klu` in the loop's decks, 2026-12-25, not kept). The bbpd and dco_noise benches are not run in CI,
 since no row uses them. Spread over two cores, the 165.9 minutes come to about 83 minutes of wall time (not run on
-such a machine), and the fifth by which load moves a run takes that to about 100, inside CI's 120; the target of
-150 CPU minutes, which keeps that margin on any machine, is still missed.
+such a machine), and the fifth by which load moves a run takes that to about 100, inside CI's 120; the 201.4 minutes of the run
+of 4224c3d come to about 101 and 121, past it. The target of 150 CPU minutes, which keeps that margin on any
+machine, is still missed.
 
 ## Repository
 

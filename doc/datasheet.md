@@ -152,10 +152,10 @@ proportional gain by a quarter or less and is taken in lock.
 
 ## Performance
 
-Every figure below comes from the whole `.ci/run` on a clean clone of commit 711630f (2026-12-25), which ran
+Every figure below comes from the whole `.ci/run` on a clean clone of commit 4224c3d (2026-12-26), which ran
 `signoff run` on both configurations and exited 0, unless its row names another run. The divider configuration
 ended SIGNOFF PASS. The loop configuration ended SIGNOFF OPEN, because three rows are missed and stand in
-`signoff/pending` with their attempts: model_agreement at tt and fast, logic_cells and logic_power_mw. The source column says where each figure comes from. "Schematic" means the transistor
+`signoff/pending` with their attempts: model_agreement at tt, logic_cells and logic_power_mw. The source column says where each figure comes from. "Schematic" means the transistor
 netlists of spice/ with estimated wire loads and junction areas. "Extracted" means the four drawn divider cells
 from their layouts with the wire between them estimated; every bench that holds the divider simulates it that way,
 the closed loop included. "Model" means the loop model with its parameters measured on the netlists at the same
@@ -168,15 +168,15 @@ transient.
 | tuning_high: highest covered frequency, GHz (at least 3.28) | 3.515 | 3.569 | 3.408 | schematic, dco |
 | band_overlap: smallest band overlap in 3.12 to 3.28 GHz, % (at least 1) | 3.13 | 2.89 | 3.56 | schematic, dco |
 | dtc_range: DTC range, ps (at least 641) | 958 | 1039 | 888 | schematic, dtc |
-| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.96 | 47.15 | extracted divider, mmd |
-| duty_high: highest FB duty, same runs, % (at most 60) | 53.57 | 54.01 | 53.18 | extracted divider, mmd |
+| duty_low: lowest FB duty, N 23 to 28, 8 mismatch samples, % (at least 40) | 47.56 | 47.97 | 47.15 | extracted divider, mmd |
+| duty_high: highest FB duty, same runs, % (at most 60) | 53.58 | 54.03 | 53.18 | extracted divider, mmd |
 | jitter: integrated 10 kHz to 62.5 MHz, ps rms, estimate (at most 2) | 0.454 | 0.534 | 0.425 | model, model |
 | spur: worst fractional spur after the LMS, dBc (at most -40; stretch -45) | -58.7 | -50.0 | -59.6 | model, model |
 | bandwidth: closed-loop -3 dB, farthest from 3.5 MHz, MHz (2 to 5) | 2.82 | 2.45 | 2.91 | model, model |
 | peaking: jitter peaking, dB (at most 2) | 1.62 | 1.53 | 1.45 | model, model |
 | cold_start: worst of 240 starts to 50 ppm, band search included, us (at most 20) | 18.5 | 15.9 | 16.1 | model, model |
 | lock_typical, lock_corners: the transistor loop reaches and holds lock (1 = locked) | 1 | 1 | 1 | schematic with the extracted divider, loop |
-| model_agreement: model against transistors on a phase step, % (at most 20) | 25.8 (missed) | 10.5 | 23.6 (missed) | the same and model, loop |
+| model_agreement: model against transistors on a phase step, % (at most 20) | 34.5 (missed) | 10.3 | 2.2 | the same and model, loop |
 | power: supply power in lock, CML and PHY load included, mW (at most 50, tt) | 12.8 | 9.8 | 16.6 | the same, loop |
 | logic_bench: failed cases of the self-checking bench (at most 0) | 0 | | | RTL around the model, logic |
 | logic_cases: cases run (at least 8) | 22 | | | logic |
@@ -191,14 +191,15 @@ transient.
 | cml_swing: CML swing at 3.28 GHz, mV (at least 600, own row) | 1017 | 847 | 1081 | schematic, buffers |
 | ckv_swing: smallest CKV peak-to-peak, V (at least 1.08, own row) | 1.30 | 1.21 | 1.36 | schematic, buffers |
 | first_cell_fmax: first DIV2/3 cell counting 4 and 5, GHz (at least 3.6) | 5.56 | 4.13 | 5.56 | extracted, first_cell |
-| retimer_fmax: every FB edge on its CKV edge, N 23 to 28, GHz (at least 3.6) | 4.23 | 3.65 | 4.23 | extracted, retimer |
+| retimer_fmax: every FB edge on its CKV edge, N 23 to 28, GHz (at least 3.6) | 4.23 | 3.70 | 4.23 | extracted, retimer |
 | stream_errors: count or placement errors over the MASH's streams (at most 0) | 0 | 0 | 0 | extracted, retimer |
-| duty_offset: largest distance of the duty from 50 %, % (at most 6, own row) | 3.50 | 4.03 | 3.09 | extracted, duty |
+| duty_offset: largest distance of the duty from 50 %, % (at most 6, own row) | 3.50 | 4.04 | 3.09 | extracted, duty |
 
 The last four rows are the drawn divider's, from `signoff/hemclock_divider.toml`. The flow's rows come from the
-flow bench of the same run, which took 30.0 CPU minutes there on a machine shared with other simulations. The
-whole CI run of commit 75f509d, with the same circuits and logic and nothing else on the machine, took 165.9 CPU
-minutes, over the project's target of 150 (README, CPU time of the benches).
+flow bench of the same run, which took 20.3 CPU minutes there. That whole run took 201.4 CPU minutes, and the
+whole CI run of commit 75f509d, whose circuits differ only in the re-timer's Metal1 tracks, 165.9 CPU minutes,
+both with nothing else on the machine and both over the project's target of 150 (README, CPU time of the
+benches).
 
 ## Area
 
@@ -220,17 +221,17 @@ times the 6 000 cells that the plan gives it (flow notes, Logic size).
 ## Power
 
 The loop bench gives each block its own supply in the closed transistor loop and averages each one over the hold
-window in lock at 25.6 (3.2 GHz), here in the sign-off run of commit 711630f. The logic runs in Icarus beside
+window in lock at 25.6 (3.2 GHz), here in the sign-off run of commit 4224c3d. The logic runs in Icarus beside
 ngspice there, so its power comes from the stock flow instead.
 
 | block | tt (mW) | slow (mW) | fast (mW) |
 |---|---|---|---|
-| DCO core, clock buffer and CML buffer with the PHY load | 11.75 | 8.95 | 15.35 |
-| divider and re-timer | 0.54 | 0.47 | 0.60 |
+| DCO core, clock buffer and CML buffer with the PHY load | 11.75 | 8.94 | 15.35 |
+| divider and re-timer | 0.53 | 0.47 | 0.60 |
 | DTC | 0.53 | 0.47 | 0.62 |
 | reference buffer | 0.015 | 0.013 | 0.017 |
 | BBPD | 0.008 | 0.007 | 0.010 |
-| kit inverters that drive the logic's outputs into the blocks | -0.045 | -0.048 | -0.048 |
+| kit inverters that drive the logic's outputs into the blocks | -0.046 | -0.048 | -0.048 |
 | total, the power row | 12.80 | 9.85 | 16.56 |
 | logic, routed, simulated activity in lock, typical Liberty | 10.38 | | |
 | total with the logic | 23.18 | | |

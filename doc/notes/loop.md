@@ -293,6 +293,14 @@ against 3.22 at fast. The BBPD's flip point in the run's own decisions (32.1, 46
 lies within 1.5 ps of the chain of weak inverters' (31.1, 45.3 and 24.2 ps). The DTC notes give the three attempts
 at CKD's edge (DTC: problems met, CKD's edge and the BBPD's flip point).
 
+In the sign-off run of commit 4224c3d, whose only change to the circuits is the re-timer's gate tracks (0.28 um
+high instead of 0.31, and 0.22 um apart instead of 0.19), the extracted re-timer carries 58.6 fF of wiring instead
+of 60.3, and the row read 34.5, 10.3 and 2.2 %. The first error and the lock point moved by 0.7 ps or less (29.4
+and 30.7 ps at tt, -11.0 and 24.1 ps at fast), yet the hold rms went to 6.75 ps against the model's 4.42 at tt and
+to 3.01 against 3.04 at fast. The slew and the hold mean agree within 3.1 % at tt and 2.2 % at fast. So a change this
+small moved the row by 9 points at tt and 21 at fast, in line with the finding above that one run's limit cycle
+turns on single decisions near the threshold; the block-fitted comparison of R28 is to judge it.
+
 ### CPU time
 
 The plan gives the loop 21 CPU minutes a corner. The fast corner costs 0.46 to 0.53 CPU minutes a reference cycle

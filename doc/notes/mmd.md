@@ -116,24 +116,24 @@ The duty bench (benches/duty.py) runs the re-timer bench's sweep deck at a fixed
 
 ## Results
 
-The divider benches come from the whole `signoff run -j 2 signoff/hemclock_divider.toml` on commit 2985f55 (2026-12-23, 02:28 to 02:38 UTC, SIGNOFF PASS with both faults caught), with all four cells extracted. The mmd rows come from `signoff sim -j 2 signoff/hemclock.toml mmd --corner C` on the same commit (2026-12-23, 02:38 to 02:52 UTC). They hold over 8 mismatch samples at each corner, and the table gives the range over the samples. The other benches run without mismatch.
+These come from the whole `.ci/run` on a clean clone of commit 4224c3d (2026-12-26): the divider benches from its `signoff run signoff/hemclock_divider.toml` (SIGNOFF PASS with both faults caught), with all four cells extracted, and the mmd rows from its `signoff run signoff/hemclock.toml`. They hold over 8 mismatch samples at each corner, and the table gives the range over the samples. The other benches run without mismatch.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| mmd.duty_min_pct | 47.56 to 47.63 | 47.96 to 48.07 | 47.15 to 47.23 | 40 or more |
-| mmd.duty_max_pct | 53.51 to 53.57 | 53.89 to 54.01 | 53.09 to 53.18 | 60 or less |
+| mmd.duty_min_pct | 47.56 to 47.65 | 47.97 to 48.08 | 47.15 to 47.24 | 40 or more |
+| mmd.duty_max_pct | 53.51 to 53.58 | 53.91 to 54.03 | 53.10 to 53.18 | 60 or less |
 | first_cell.fmax_ghz | 5.56 | 4.13 | 5.56 | 3.6 or more |
-| retimer.fmax_ghz | 4.23 | 3.65 | 4.23 | 3.6 or more |
-| retimer.count_fmax_ghz | 4.47 | 3.89 | 4.47 | |
+| retimer.fmax_ghz | 4.23 | 3.70 | 4.23 | 3.6 or more |
+| retimer.count_fmax_ghz | 4.47 | 3.94 | 4.47 | |
 | retimer.stream_errors | 0 | 0 | 0 | 0 |
-| retimer.sampler_slack_ps, pct | 193.8, 63.5 | 150.6, 49.4 | 222.7, 73.0 | |
-| retimer.path_slack_ps, pct | 161.4, 53.1 | 97.6, 32.0 | 201.4, 66.0 | |
-| duty.duty_offset_pct | 3.50 | 4.03 | 3.09 | 6 or less |
+| retimer.sampler_slack_ps, pct | 193.9, 63.3 | 151.9, 49.8 | 222.9, 73.0 | |
+| retimer.path_slack_ps, pct | 163.2, 53.6 | 102.4, 33.6 | 203.2, 66.6 | |
+| duty.duty_offset_pct | 3.50 | 4.04 | 3.09 | 6 or less |
 
 The retimer's fmax_ghz at tt and fast is the last right cycle of the top N in the chirp, which ends at 4.5 GHz, so
 it is a floor. The first cell's figure at tt and fast is the end of its chirp (5.6 GHz) for the same reason.
 
-At slow the re-timer is the tighter of the two. Its sampler keeps 49 % of a period and the path through the output flip-flop 32 % at
+At slow the re-timer is the tighter of the two. Its sampler keeps 50 % of a period and the path through the output flip-flop 34 % at
 3.28 GHz, and the chirp kept every FB edge on its CKV edge up to about 3.9 GHz. Since the early clear is taken from the arm, every slow mismatch sample clears FB in the first out1b window, and duty_max is set by N = 25 in the late mode. The third device in the clear stack moved the late-mode duty up by about 0.1 % against the sign-off run of commit ec78ef7, and the early-mode duty down by about 1.5 % at slow, because the clear no longer waits for the match.
 
 ## Crossings

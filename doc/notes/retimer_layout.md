@@ -95,14 +95,14 @@ Fix: the Makefile's GDS rule gives each KLayout run its own TMPDIR, made by mkte
 
 ## Figures
 
-These come from `signoff run -j 2 signoff/hemclock_divider.toml` on commit 2985f55, 2026-12-23 from 02:28 to 02:38 UTC (SIGNOFF PASS, build/signoff/hemclock_divider/report.json). The other three divider cells passed DRC and LVS in the same run.
+These come from the whole `.ci/run` on a clean clone of commit 4224c3d (2026-12-26), whose `signoff run signoff/hemclock_divider.toml` ended SIGNOFF PASS (build/signoff/hemclock_divider/report.json). The other three divider cells passed DRC and LVS in the same run. The kit's run_drc.py in full, density rules left out, found nothing in the four cells of that clone; it did not report the re-timer's M1.e spaces either while they were 0.19 um (Failures met and their fixes, Gate tracks too close for their width).
 
 | Figure | Value |
 | --- | --- |
-| drc | no violation |
+| drc | no violation of the kit's deck as sign-off runs it |
 | lvs | 74 devices and 14 ports match |
 | Size | 29.22 um x 12.20 um |
 | retimer.area_um2 | 356.48 |
-| retimer.wiring_fF | 60.28 |
+| retimer.wiring_fF | 58.62 |
 
-The size was read with KLayout from the bounding box of build/gds/retimer.gds written by the same script, and it agrees with the area. Summed per net over build/signoff/hemclock_divider/netlists/retimer.spice from the same run, the fast path still carries 3.9 fF on y7, 3.7 fF on CKV, 3.5 fF on q7 and 2.7 fF on y5, couplings included.
+The size was read with KLayout from the bounding box of build/gds/retimer.gds written by the same script, and it agrees with the area. Summed per net over build/signoff/hemclock_divider/netlists/retimer.spice from the same run, the fast path still carries 3.65 fF on y7, 3.47 fF on CKV, 3.33 fF on q7 and 2.58 fF on y5, couplings included.
