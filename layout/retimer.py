@@ -5,6 +5,9 @@ import klayout.db as db
 HALF = 0.255
 Y_NTOP = 3.8
 Y_TRACK0 = Y_NTOP + 0.35
+# Gate tracks and gate pads are 0.28 um high: none is wider than 0.3 um, and tracks on the 0.5 um
+# pitch are 0.22 um apart (M1.e).
+TRACK_HALF = 0.14
 Y_PBOT = Y_TRACK0 + 5 * 0.5 + 0.35
 Y_PTOP = Y_PBOT + 4.0
 Y_VDD = Y_PTOP + 0.75
@@ -159,16 +162,15 @@ def gate(column, zone, track):
     rect("poly", x - 0.065, low, x + 0.065, high)
     square("poly", x, y, 0.3)
     square("cont", x, y, 0.16)
-    rect("m1", x - 0.155, y - 0.14, x + 0.155, y + 0.14)  # as high as a track
+    rect("m1", x - 0.155, y - TRACK_HALF, x + 0.155, y + TRACK_HALF)
 
 
-# A gate track is 0.28 um high, so that no track is wider than 0.3 um and the space between tracks
-# on the 0.5 um pitch is 0.22 um (M1.e). Each end runs 0.155 um past its last column, which holds a
-# via's 0.05 um end enclosure on both ends (V1.c1). A track of one column runs 0.165 um past it, for
-# 0.09 um2 of Metal1 (M1.d).
+# Each end of a gate track runs 0.155 um past its last column, which holds a via's 0.05 um end
+# enclosure on both ends (V1.c1). A track of one column runs 0.165 um past it, for 0.09 um2 of
+# Metal1 (M1.d).
 def track(number, first, last):
     end = 0.165 if first == last else 0.155
-    rect("m1", x_of(first) - end, y_of(number) - 0.14, x_of(last) + end, y_of(number) + 0.14)
+    rect("m1", x_of(first) - end, y_of(number) - TRACK_HALF, x_of(last) + end, y_of(number) + TRACK_HALF)
 
 
 def drop(column, zone, number):
