@@ -188,7 +188,8 @@ same. The run of commit 4224c3d (2026-12-26), whose figures the Results give and
 re-timer's Metal1 tracks, took 201.4 CPU minutes and 48.2 minutes of wall time, also with nothing else on the
 machine. Every bench that prints its CPU time took longer there, the model bench, which holds no drawn cell, 5.1 to
 5.3 minutes a corner against 4.0, so the machine ran slower that day; how much of the difference is the machine's
-was not measured. The project's target is 150, so that a run on two cores stays inside CI's 120 minutes: the target is missed
+was not measured. The run of commit 7d0b947, documents only on top of it, took 216.1 CPU minutes and
+51.2 minutes of wall time the same day, with every figure as in the run of 4224c3d. The project's target is 150, so that a run on two cores stays inside CI's 120 minutes: the target is missed
 by 15.9 minutes in the run of 75f509d and by 51.4 in that of 4224c3d, and bench_cpu_targets in `signoff/pending` says so. The flow, loop, model, logic and dtc_mismatch
 benches print their own CPU time. The rest is the build (logic and layouts), the tests, the deck benches, the
 divider benches, signoff's drawn checks and both fault checks, which print none; the wall time of each of their
